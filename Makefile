@@ -1,0 +1,57 @@
+# khora-strobe build
+PYTHON ?= python3
+XSCHEM ?= xschem
+IVERILOG ?= iverilog
+CORNER ?= tt
+
+LEAVES := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
+LEVELS := $(patsubst spice/%.spice,build/spice/%.spice,$(wildcard spice/*.spice))
+PDK_ROOT ?= /opt/pdk
+KIT_CDL := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.cdl
+KIT_CELLS := build/kit/BUFx2_ASAP7_75t_R.spice
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: all netlists rtl test loop signoff clean
+all: netlists rtl
+
+netlists: $(LEAVES) $(LEVELS) $(KIT_CELLS)
+
+# Leaf schematics: xschem netlist, then the wire load on every internal net.
+# xschem still writes a netlist when a symbol is missing, so its log is checked too.
+build/cells/%.spice: cells/%.sch xschemrc $(wildcard xschem/*.sym) tools/wireload.py
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/xschem $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
+	@if grep -q "IS MISSING" build/xschem/$*.log; then cat build/xschem/$*.log; exit 1; fi
+	@mkdir -p build/cells
+	$(PYTHON) tools/wireload.py build/xschem/$*.spice $@
+
+# Hand-written levels above the leaves
+build/spice/%.spice: spice/%.spice tools/wireload.py
+	@mkdir -p build/spice
+	$(PYTHON) tools/wireload.py $< $@
+
+# Kit cells from the kit's CDL, whose devices carry no extracted parasitics
+build/kit/%.spice: $(KIT_CDL) tools/kitcell.py tools/wireload.py
+	@mkdir -p build/kit
+	$(PYTHON) tools/kitcell.py $(KIT_CDL) $* build/kit/$*.raw
+	$(PYTHON) tools/wireload.py build/kit/$*.raw $@
+
+rtl: build/rtl/ctrl
+
+build/rtl/ctrl: $(RTL)
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -o $@ $(RTL)
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# Closed loop at one corner, figures printed
+loop: all
+	signoff sim signoff/strobe.toml loop --corner $(CORNER)
+
+signoff: all
+	signoff run signoff/strobe.toml
+
+clean:
+	rm -rf build

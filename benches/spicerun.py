@@ -1,0 +1,87 @@
+"""Run an ngspice deck inside a signoff command bench and read back its measures."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+ERROR_PATTERNS = (
+    r"^\s*error",
+    r"simulation\(s\) aborted",
+    r"timestep too small",
+    r"singular matrix",
+    r"no such vector",
+    r"measure .* failed",
+    r"could not find",
+    r"unknown subckt",
+    r"fatal",
+)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def environment():
+    """Header, netlist and run folder that signoff hands to a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SpiceError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def level(name):
+    """Path of a built hand-written SPICE level."""
+    path = ROOT / "build" / "spice" / f"{name}.spice"
+    if not path.exists():
+        raise SpiceError(f"{path} is not built (make netlists)")
+    return path
+
+
+def deck_text(title, body, levels=()):
+    env = environment()
+    lines = [title, f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"']
+    lines += [f'.include "{level(name)}"' for name in levels]
+    lines.append(body)
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def check_log(log):
+    for line in log.splitlines():
+        for pattern in ERROR_PATTERNS:
+            if re.search(pattern, line, re.IGNORECASE):
+                raise SpiceError(f"ngspice: {line.strip()}")
+
+
+def parse_measures(log):
+    """Every `name = number` line of an ngspice log, as floats."""
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)", line, re.IGNORECASE)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def run(name, title, body, levels=(), expect=(), timeout=3600):
+    """Write DIR/name.sp, run ngspice in batch, check the log, and return its measures.
+
+    Every name in expect must be measured, because a failed .meas keeps no value."""
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text(title, body, levels))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
+                            text=True, timeout=timeout)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exit {result.returncode} on {deck}")
+    check_log(log)
+    values = parse_measures(log)
+    missing = [key for key in expect if key.lower() not in values]
+    if missing:
+        raise SpiceError(f"{deck}: not measured: {', '.join(missing)}")
+    return values

@@ -1,0 +1,6 @@
+.subckt master in out c0 c1 c2 c3 c4 c5 c6 ld vdd vss
+xsection0 in s1 c0 c1 c2 c3 c4 c5 c6 ld vdd vss section
+xsection1 s1 s2 c0 c1 c2 c3 c4 c5 c6 ld vdd vss section
+xsection2 s2 s3 c0 c1 c2 c3 c4 c5 c6 ld vdd vss section
+xsection3 s3 out c0 c1 c2 c3 c4 c5 c6 ld vdd vss section
+.ends

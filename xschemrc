@@ -1,0 +1,5 @@
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH ${XSCHEM_SHAREDIR}/xschem_library/devices
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]/xschem
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]/cells
+set netlist_type spice

@@ -1,0 +1,98 @@
+# Delay line
+
+## Design
+
+A section is an entry-select line. The input clock goes to a NAND3 entry gate at each of 16 taps, and exactly one entry is enabled by the coarse code (c6..c3). The selected entry launches the edge into a chain of loaded pairs that runs towards a fixed exit, so the coarse code sets how many pairs the edge crosses. At the exit an eight-step interpolator blends the last chain node (a0) with a node one pair later (late), and a restore inverter drives the next section. The fine code (c2..c0) sets the interpolator weight, so one code step is an eighth of a pair delay. A rising input gives a rising output, so sections chain directly.
+
+The insertion path is four stages: entry NAND3, the tap's A gate, the interpolator and the restore inverter. We chose entry select over an output tap mux because the mux adds a heavily loaded mux node (eight tristate drains) to the short end of the range, where the review showed the budget to be tight. The measured comparison between the two structures has not been run yet.
+
+| Port | Dir | Meaning |
+|---|---|---|
+| in | in | Clock from the previous section or the receiver |
+| out | out | Delayed clock, full swing, in phase with in |
+| c0..c2 | in | Fine code, c0 the LSB |
+| c3..c6 | in | Coarse code, c6 the MSB |
+| ld | in | Code-load strobe from the controller |
+| vdd, vss | supply | |
+
+The master line (`master`) is four sections in series. The slave (`slave`) is one section with a dummy load on its output that equals the input of a following section, so its delay matches a master section.
+
+### Chain
+
+Each tap cell (`line_tap`) holds the entry gate, a NAND2 A gate and an inverter B. The A gate takes the chain from the tap above on one input and the entry on the other. The chain above the selected tap is static, with every B output high, so the selected entry sees its A gate as an inverter. Below it, deselected entries sit high and every A gate passes the chain. The top tap's chain input is tied to vdd.
+
+| Device | Fins, flavour | Reason |
+|---|---|---|
+| Entry NAND3 | 3, SLVT; in nearest the output | Insertion path; the other two inputs are static selects |
+| A gate NAND2 | 3, SLVT | On the insertion path; 3 fins for the mismatch budget |
+| B inverter | 3, RVT | Slower than SLVT, so the pair delay reaches the 2.4 GHz end at FF |
+| Load inverter on A | 2, RVT, output unused | Sets the pair delay and balances it against the interpolator span |
+
+### Interpolator
+
+The interpolator (`line_interp`) has tristate inverters on a shared node. A fixed 1-fin unit always drives from a0. For each fine bit there is an early unit on a0 and a late unit on late, enabled in opposite states, with 1, 2 and 4 fins for c0, c1 and c2. The late weight is therefore the fine code in eighths, and the fine code needs no decoder. The late node is a copy of the chain's A gate, so the interpolator span is one pair. The 6-fin SLVT restore inverter drives the 16 entry gates of the next section.
+
+### Code capture
+
+The code must change only while the whole section is low. With an entry-select line, every entry gate output is high while in is low, whatever the selects, and the interpolator output is fixed while a0 and late are both low. Both hold from the falling edge at out to the next rising edge at in, as long as the section delay is shorter than the input low time. That is true at every lock point (a quarter period against at least 40% of a period low).
+
+The capture cell (`line_capture`) works on the section's own output:
+
+- A static flop samples ld on the rising edge of out. It is the only element that sees an asynchronous input, and it has the out high time (at least 125 ps at 3.2 GHz) to resolve.
+- Seven static latches take the code bus while out is low and the sampled ld is high. The enable is a NOR of out and the inverted flop output, so it falls as soon as out rises, ahead of any change of the flop.
+- Because the bus is steady around ld, the latches change all seven bits once, right after the falling edge at out, and then only pass a steady value.
+
+The latency from ld rising to the first rising edge launched with the new code is between one and two input periods, plus the section delay for it to reach out. The controller's stale-sample count must cover this. The predecoder (`line_decode`) turns c3, c4 and c5, c6 into two one-of-four groups with NOR2 gates, and each entry NAND3 takes one line of each group.
+
+When the section delay exceeds the input low time (long codes at slow corners, far from any lock point), the falling edge at out can come while in is high. A code change then cuts the pulse in flight at the old entry and can give a runt. This cannot happen at a lock point, and the chain clears itself within one section delay.
+
+### Device count
+
+| Cell | Devices | Instances | Total |
+|---|---|---|---|
+| line_tap | 14 | 16 | 224 |
+| line_interp | 34 | 1 | 34 |
+| line_decode | 32 | 1 | 32 |
+| line_capture | 80 | 1 | 80 |
+| Section | | | 370 |
+| line_load (slave dummy) | 6 | 1 | 6 |
+
+Only the chain, entry and interpolator devices are SLVT. The decoder and capture are LVT and the B inverters RVT. SLVT leakage is about 1.2 nA a fin at TT, 25 °C.
+
+## Line bench
+
+The bench drives the slave (section plus dummy load) from a 50 Ω source with 20 ps edges through an SLVT buffer of 2 and 8 fins. It steps the code with the load protocol compressed to three input periods a code at 3.2 GHz: the bus changes at the start of a slot, ld is high from 0.25 to 1.75 periods, and the rising edge of the third period is measured. The coarse codes at fine 0 and code 127 are measured first, then every fine code of the coarse step that holds 78.1 ps and of the one that holds 104.2 ps. The code bus is driven from sources through 1 kΩ. The delay table is written to `line_delay.csv` in the run folder.
+
+| Figure | Meaning |
+|---|---|
+| spare_steps_3g2 | Coarse steps (eight codes each) below the code that gives 78.1 ps |
+| spare_steps_2g4 | Coarse steps above the code that gives 104.2 ps, up to code 127 |
+| fine_step_max_ps | Largest step over the two fine sweeps, the coarse boundary included |
+| fine_dnl_lsb | Largest deviation of a step from its sweep's mean step |
+| insertion_ps | Delay at code 0 |
+| pair_delay_ps | Mean coarse step from code 0 to code 120 |
+
+## Results
+
+Line bench, schematic (transistors) with estimated wire loads, run with `signoff sim` at each corner and crossing below. The SS rows with doubled wires (cwire 0.3 fF) are the range and insertion cases of the plan.
+
+| Run | insertion_ps | pair_delay_ps | fine_step_max_ps | fine_dnl_lsb | spare_steps_3g2 | spare_steps_2g4 | Code 127 (ps) |
+|---|---|---|---|---|---|---|---|
+| TT | 30.83 | 8.19 | 1.50 | 0.47 | 5.74 | 6.92 | 160.6 |
+| SS, 125 °C | 40.22 | 11.00 | 1.94 | 0.41 | 3.37 | 10.08 | 214.6 |
+| SS, −40 °C | 33.05 | 9.34 | 1.78 | 0.53 | 4.80 | 8.38 | 181.2 |
+| SS, −40 °C, doubled wires | 37.71 | 11.42 | 2.08 | 0.46 | 3.45 | 10.06 | 218.6 |
+| SS, 125 °C, doubled wires | 45.70 | 13.37 | 2.37 | 0.42 | 2.39 | 11.53 | 257.4 |
+| FF | 25.11 | 6.38 | 1.17 | 0.47 | 8.24 | 3.56 | 126.0 |
+
+Every run meets the insertion budget (50 ps at SS, −40 °C, doubled wires), the fine step budget (2.5 ps) and one spare coarse step at each end. The tightest figure is the fine step at SS, 125 °C with doubled wires, 0.13 ps inside its budget. FF has 3.6 spare steps at the long end, so the pair delay can be shortened if the fine step needs more margin. The TT run took 4.8 CPU minutes.
+
+Not run yet: the comparison with an output tap mux, mismatch (slave against the mean of four), power at 3.2 GHz, the FF corner at 125 °C and low supply, and a check of the slave dummy against a real next section inside the bench. An exploratory deck at TT gave 0.25 ps less delay with the dummy than with a real next section (earlier sizing).
+
+## Failures met
+
+- Long codes read as negative delays. The first delay measure started its search for the output edge before the measured input edge, so a delay longer than the time between them picked the previous output edge. The measure now starts at the source edge of the measured period, and the bench fails any delay within 10 ps of a period.
+- Non-monotonic coarse boundary at FF. With unloaded chain nodes the interpolator span (B0 plus the late gate driving seven late units) was longer than a chain pair, and the step from fine 7 to the next coarse code was negative (exploratory deck, FF). A 2-fin load inverter on every A node lengthens the pair and cures it. Making the late gate larger did not help, because it loads B0.
+- Range at FF. With 2-fin SLVT pairs the longest delay at FF was 110 ps, one spare step short. RVT B inverters with 3 fins and the load inverter give the range.
+- A run with the kit's buffer cells driving the code bus did not finish in 15 CPU minutes. Those cells are the extracted netlists, with many small RC nodes. The bench now drives the bus through 1 kΩ.
+- Singular matrix during the operating point. Gate loads drawn as devices with drain, source and body on one rail left internal model nodes without a path, and gmin stepping reported it. The loads are now inverters with their own output net, and the slave dummy is a lumped copy of the deselected entry gates.
