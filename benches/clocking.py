@@ -15,57 +15,11 @@ SOURCE_OHMS = 50
 # A line section input is the gate of 16 entry gates of 3 n and 3 p SLVT fins. The
 # detector carries a dummy of the same fin count on ref, so ck_r sees the load class of
 # ck_m and ck_s. ref is driven like an rx output, fb like a section output.
-LOADS = """
-.subckt secload in vdd vss
-Nn0 o0 in vss vss nmos_slvt nfin=3
-Np0 o0 in vdd vdd pmos_slvt nfin=3
-Co0 o0 vss {cwire}
-Nn1 o1 in vss vss nmos_slvt nfin=3
-Np1 o1 in vdd vdd pmos_slvt nfin=3
-Co1 o1 vss {cwire}
-Nn2 o2 in vss vss nmos_slvt nfin=3
-Np2 o2 in vdd vdd pmos_slvt nfin=3
-Co2 o2 vss {cwire}
-Nn3 o3 in vss vss nmos_slvt nfin=3
-Np3 o3 in vdd vdd pmos_slvt nfin=3
-Co3 o3 vss {cwire}
-Nn4 o4 in vss vss nmos_slvt nfin=3
-Np4 o4 in vdd vdd pmos_slvt nfin=3
-Co4 o4 vss {cwire}
-Nn5 o5 in vss vss nmos_slvt nfin=3
-Np5 o5 in vdd vdd pmos_slvt nfin=3
-Co5 o5 vss {cwire}
-Nn6 o6 in vss vss nmos_slvt nfin=3
-Np6 o6 in vdd vdd pmos_slvt nfin=3
-Co6 o6 vss {cwire}
-Nn7 o7 in vss vss nmos_slvt nfin=3
-Np7 o7 in vdd vdd pmos_slvt nfin=3
-Co7 o7 vss {cwire}
-Nn8 o8 in vss vss nmos_slvt nfin=3
-Np8 o8 in vdd vdd pmos_slvt nfin=3
-Co8 o8 vss {cwire}
-Nn9 o9 in vss vss nmos_slvt nfin=3
-Np9 o9 in vdd vdd pmos_slvt nfin=3
-Co9 o9 vss {cwire}
-Nn10 o10 in vss vss nmos_slvt nfin=3
-Np10 o10 in vdd vdd pmos_slvt nfin=3
-Co10 o10 vss {cwire}
-Nn11 o11 in vss vss nmos_slvt nfin=3
-Np11 o11 in vdd vdd pmos_slvt nfin=3
-Co11 o11 vss {cwire}
-Nn12 o12 in vss vss nmos_slvt nfin=3
-Np12 o12 in vdd vdd pmos_slvt nfin=3
-Co12 o12 vss {cwire}
-Nn13 o13 in vss vss nmos_slvt nfin=3
-Np13 o13 in vdd vdd pmos_slvt nfin=3
-Co13 o13 vss {cwire}
-Nn14 o14 in vss vss nmos_slvt nfin=3
-Np14 o14 in vdd vdd pmos_slvt nfin=3
-Co14 o14 vss {cwire}
-Nn15 o15 in vss vss nmos_slvt nfin=3
-Np15 o15 in vdd vdd pmos_slvt nfin=3
-Co15 o15 vss {cwire}
-.ends
+ENTRY_GATE = """Nn{k} o{k} in vss vss nmos_slvt nfin=3
+Np{k} o{k} in vdd vdd pmos_slvt nfin=3
+Co{k} o{k} vss {{cwire}}
+"""
+LOADS = ".subckt secload in vdd vss\n" + "".join(ENTRY_GATE.format(k=k) for k in range(16)) + """.ends
 .subckt driver in out vdd vss
 Nn1 mid in vss vss nmos_rvt nfin=2
 Np1 mid in vdd vdd pmos_rvt nfin=2
@@ -257,11 +211,11 @@ def detector_deck(tests, timed=()):
 
 
 def detector_sweep(name, supply, tests, timed=()):
-    """Rows of (prior decision, measured skew, decision, latch time, dec time, timed)."""
+    """Rows of (prior decision, measured skew, decision, latch time, dec time, timed, source skew)."""
     body, plan, expect = detector_deck(tests, timed)
     values = spicerun.run(name, "* clocking: detector skew sweep", body, expect=expect)
     rows = []
-    for index, (_, prior, is_timed) in enumerate(plan):
+    for index, (skew, prior, is_timed) in enumerate(plan):
         if prior is None:
             continue
         edge = values[f"tr{index}"]
@@ -269,7 +223,7 @@ def detector_sweep(name, supply, tests, timed=()):
         decision = level(values[f"dec{index}"], supply)
         latch = values[f"tq{index}"] - edge if is_timed else None
         settle = values[f"td{index}"] - edge if is_timed else None
-        rows.append((prior, measured, decision, latch, settle, is_timed))
+        rows.append((prior, measured, decision, latch, settle, is_timed, skew))
     return rows
 
 
@@ -282,8 +236,11 @@ def flips(rows):
 
 
 def detector(supply):
-    coarse = [step * 2e-12 for step in range(-5, 6)]
-    centre = float(np.mean(flips(detector_sweep("bbpd_coarse", supply, coarse))))
+    coarse = [step * 2e-12 for step in range(-7, 8)]
+    rows = detector_sweep("bbpd_coarse", supply, coarse)
+    # the ref and fb drivers differ, so the skew at the pins is the source skew plus a bias
+    bias = float(np.mean([row[1] - row[6] for row in rows]))
+    centre = float(np.mean(flips(rows))) - bias
 
     fine = [centre + step * 0.2e-12 for step in range(-6, 7)]
     timed = [(centre + 1e-12, 0), (centre - 1e-12, 1)]
@@ -302,7 +259,8 @@ def detector(supply):
 def receiver_deck(duty, stby_points=None):
     """rx from 50 ohm with 20 ps edges. ck_m and ck_s drive section-like loads, ck_r the
     detector, ck_d the divider. The detector's fb runs from its own source, so that
-    ck_s carries no extra load."""
+    no rx output carries an extra load. In the standby run fb follows ck_m, as the
+    master output would, so the detector stops with the clock."""
     width = duty * PERIOD - EDGE
     stby = "pwl(" + " ".join(stby_points) + ")" if stby_points else "0"
     return [LOADS, OPTIONS,
@@ -318,7 +276,7 @@ def receiver_deck(duty, stby_points=None):
             "xls ck_s vdd 0 secload",
             f"vfb fsrc 0 pulse(0 {{vdd}} 110p {EDGE} {EDGE} {PERIOD / 2 - EDGE:.5e} {PERIOD})",
             f"rfb fsrc fin {SOURCE_OHMS}",
-            "xdfb fin fb vdd 0 driver",
+            "xdfb {} fb vdd 0 driver".format("ck_m" if stby_points else "fin"),
             "xdet ck_r fb dec vddd 0 bbpd",
             "xdiv ck_d out vddv 0 div4",
             "Cm ck_m 0 {cwire}",

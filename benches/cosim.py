@@ -46,20 +46,21 @@ def compile_controller(folder, init_code, drop=None, image="ctrl.vvp", preload=N
 
 
 def controller_lines(image="ctrl.vvp", clk="ck_logic", dec="dec", win="win", rst_n="rst_n", stby="stby",
-                     lock="lock", vdd="vdd", vss="0", delay=1e-12, buffers=True):
+                     lock="lock", vdd="vdd", vss="0", delay=1e-12, buffers=True, extra_in=(), extra_out=()):
     """Bridges, the d_cosim instance and the ctrl_io buffer level, as deck lines.
 
     The analog outputs are the nodes in BUFFERED (code_m0..code_m6, code_s0..code_s6,
     ld, fl_en, pdn1, pdn2, pup1, pup2), each driven by a kit buffer, and lock, driven
     by a bridge alone because it is only observed. buffers=False drives the analog
     outputs from the bridges directly, for behavioural benches without transistors."""
-    for node in (clk, dec, win, rst_n, stby, lock, vdd, vss):
+    for node in (clk, dec, win, rst_n, stby, lock, vdd, vss, *extra_in, *extra_out):
         if not re.fullmatch(r"[A-Za-z0-9_.]+", str(node)):
             raise CosimError(f"bad node name {node!r}")
-    digital_in = " ".join(f"ctl_{name}" for name in INPUTS)
+    digital_in = " ".join([f"ctl_{name}" for name in INPUTS] + [f"ctl_x_{node}" for node in extra_in])
     code_m = " ".join(f"ctl_m{bit}" for bit in reversed(range(7)))
     code_s = " ".join(f"ctl_s{bit}" for bit in reversed(range(7)))
     digital_out = f"{code_m} {code_s} ctl_ld ctl_lock ctl_fl_en ctl_pdn1 ctl_pdn2 ctl_pup1 ctl_pup2"
+    digital_out += "".join(f" ctl_x_{node}" for node in extra_out)
     bridged = [f"ctl_m{bit}" for bit in range(7)] + [f"ctl_s{bit}" for bit in range(7)]
     bridged += ["ctl_ld", "ctl_fl_en", "ctl_pdn1", "ctl_pdn2", "ctl_pup1", "ctl_pup2"]
     driven = " ".join(f"{name}_d" for name in bridged)
@@ -72,11 +73,14 @@ def controller_lines(image="ctrl.vvp", clk="ck_logic", dec="dec", win="win", rst
         # breakpoint (timestep too small); 1 ps ramps run, and the buffer shapes the edge.
         ".model ctl_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1e-12 t_fall=1e-12",
         f'.model ctl_logic d_cosim simulation="ivlng" sim_args=["{image}"] delay={delay:g}',
-        f"actl_in [{clk} {rst_n} {dec} {win} {stby}] [{digital_in}] ctl_adc",
+        f"actl_in [{' '.join([clk, rst_n, dec, win, stby, *extra_in])}] [{digital_in}] ctl_adc",
         f"actl [{digital_in}] [{digital_out}] ctl_logic",
         f"actl_out [{' '.join(bridged)}] [{outputs}] ctl_dac",
         f"actl_lock [ctl_lock] [{lock}] ctl_dac",
     ]
+    if extra_out:
+        digital = " ".join(f"ctl_x_{node}" for node in extra_out)
+        lines.append(f"actl_extra [{digital}] [{' '.join(extra_out)}] ctl_dac")
     if buffers:
         lines.append(f"xctl_io {driven} {' '.join(BUFFERED)} {vdd} {vss} ctrl_io")
     return "\n".join(lines)

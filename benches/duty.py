@@ -1,4 +1,3 @@
-"""Duty loop bench: the pwcl level with its leaves, locked duty, presets, settling and power."""
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,7 +8,7 @@ import measure
 import spicerun
 
 PRESETS = {"pdn2": 45.0, "pdn1": 47.5, "pup1": 52.5, "pup2": 55.0}
-LOCKED_NS = 30.0
+LOCKED_NS = 36.0
 AVERAGE_CYCLES = 16
 DRIFT_LIMIT_PCT = 0.25
 SETTLE_BAND_PCT = 0.5
@@ -22,6 +21,7 @@ VCTL_AT_50 = {2.4e9: 0.459, 3.2e9: 0.470}
 KC_PER_V = {2.4e9: 1.18, 3.2e9: 1.6}
 AMP_BALANCED_V = 0.455
 AMP_GAIN = 2.77
+FOLLOWER_VGS = 0.263
 
 
 class BenchError(RuntimeError):
@@ -82,13 +82,19 @@ def deck(frequency, duty_in, preset=None, fast_lock=True, stop_ns=LOCKED_NS, col
     period = 1.0 / frequency
     high = duty_in * period - 20e-12
     pins = {name: ("{vdd}" if name == preset else "0") for name in PRESETS}
+    # The operating point with .ic on the integrating nodes fails to converge in some
+    # cases, so a locked case starts from uic. vq is set too, because its 200 fF hold
+    # would otherwise start at 0 V and kick the loop by several percent.
+    start_option = "" if cold else " uic"
     if cold:
         standby = f"pwl(0 {{vdd}} {STANDBY_NS}n {{vdd}} {STANDBY_NS + 0.02}n 0)"
         start = ""
     else:
         standby = "0"
         vc, vr, vctl = start_state(frequency, duty_in, PRESETS[preset] if preset else 50.0)
-        start = f".ic v(xpwcl.vc)={vc:.4f} v(xpwcl.vr)={vr:.4f} v(xpwcl.vctl)={vctl:.4f}"
+        vq = vctl - FOLLOWER_VGS
+        start = (f".ic v(xpwcl.vc)={vc:.4f} v(xpwcl.vr)={vr:.4f} v(xpwcl.vctl)={vctl:.4f} "
+                 f"v(xpwcl.xctrl.vq)={vq:.4f}")
     return f"""
 vdd vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
@@ -107,7 +113,7 @@ vpup2 pup2 0 {pins["pup2"]}
 xpwcl in strobe stby fl_en pdn1 pdn2 pup1 pup2 win vdd 0 pwcl
 cload strobe 0 20f
 {start}
-.tran 1p {stop_ns}n
+.tran 1p {stop_ns}n{start_option}
 .meas tran supply_a avg i(vdd) from={stop_ns - 10}n to={stop_ns}n
 .meas tran win_end find v(win) at={stop_ns - 0.05}n
 .control
@@ -122,9 +128,12 @@ def simulate(case):
     name, frequency, duty_in, preset, fast_lock, stop_ns, cold = case
     folder = Path(spicerun.environment()["SIGNOFF_DIR"])
     body = deck(frequency, duty_in, preset, fast_lock, stop_ns, cold, wave=name)
-    values = spicerun.run(name, f"* duty loop case {name}", body, levels=["pwcl"],
-                          expect=["supply_a", "win_end"])
-    time, traces = measure.read_wrdata(folder / f"{name}.txt", ["strobe"])
+    try:
+        values = spicerun.run(name, f"* duty loop case {name}", body, levels=["pwcl"],
+                              expect=["supply_a", "win_end"])
+        time, traces = measure.read_wrdata(folder / f"{name}.txt", ["strobe"])
+    except (spicerun.SpiceError, measure.MeasureError) as error:
+        return case, error, None, None
     return case, values, time, traces["strobe"]
 
 
@@ -154,7 +163,14 @@ def main(names):
         results = list(pool.map(simulate, chosen))
 
     for (name, frequency, duty_in, preset, fast_lock, stop_ns, cold), values, time, strobe in results:
-        starts, duties = measure.duty(time, strobe, supply / 2)
+        if strobe is None:
+            failures.append(f"{name}: {values}")
+            continue
+        try:
+            starts, duties = measure.duty(time, strobe, supply / 2)
+        except measure.MeasureError as error:
+            failures.append(f"{name}: {error}")
+            continue
         if cold:
             try:
                 settle = settle_after(starts, duties, STANDBY_NS * 1e-9, SETTLE_BAND_PCT)

@@ -22,16 +22,23 @@ START_ERROR = -10e-12      # slave starts this far from its lock point
 HELD_CYCLES = 32
 LOCK_SETTLE = 4 * PERIOD   # held window starts at least this long after lock rises
 RESET_RELEASE = 2e-9
-SETTLE_STOP = 260e-9
+SETTLE_STOP = 280e-9
+# A 2 ps step halves the settling run's CPU time; the fitted line's bridges then place
+# each edge up to one step late, about 0.5 ps on average against 0.2 ps at 1 ps.
+SETTLE_STEP = 2e-12
 TEN_CYCLES = 10 * PERIOD
-BRIDGE_LATENCY = 0.5e-12   # fitted line: half the 1 ps output ramp
+# Fitted line: input bridge, co-simulation delay, half the output ramp and, at the 2 ps
+# step, the input bridge's late detection; measured as slave delay against the table.
+BRIDGE_LATENCY = 3.2e-12
 LEVELS_SETTLE = ("pwcl",) + cosim.LEVELS
 LEVELS_TRANSISTOR = LEVELS_SETTLE + ("section", "master", "slave")
 SECTIONS = ("xmaster.xsection0", "xmaster.xsection1", "xmaster.xsection2", "xmaster.xsection3", "xslave.xsection")
-DUTY_NODES = ("vc", "vr", "vctl")
+DUTY_NODES = ("vc", "vr", "vctl", "xctrl.vq")
 
-# Duty loop start: vctl moved from its lock value by this much puts the duty about 5% off
-DUTY_KICK_VOLTS = float(os.environ.get("LOOP_DUTY_KICK_VOLTS", "0.0"))
+# Duty loop start about 5% wide of its lock point at 3.2 GHz, tt: measured 55.5% over the
+# third to sixth cycles, after the first two cycles of start-up
+DUTY_WIDE = {"vc": 0.3490, "vr": 0.3510, "vctl": 0.460, "xctrl.vq": 0.197}
+START_CYCLES = slice(2, 6)
 
 WAVES = ("ck_s", "sout", "strobe", "lock", "dec", "ck_logic", "ld") + cosim.CODE_M
 INNER = tuple(f"xpwcl.{node}" for node in DUTY_NODES)
@@ -74,31 +81,21 @@ def start_code(table, error=START_ERROR):
     return min(table, key=lambda code: abs(table[code] - target))
 
 
-def compile_line_fit(folder, table, init_code):
+def compile_fitted_loop(folder, table, init_code):
+    """One Icarus image with the controller and the fitted line; returns its file name."""
     with open(folder / "line_fit.hex", "w") as handle:
         for code in range(128):
-            handle.write(f"{round((table[code] - BRIDGE_LATENCY) * 1e15):08x}\n")
-    image = folder / "line_fit.vvp"
-    command = ["iverilog", "-g2012", "-s", "line_fit", f"-Pline_fit.INIT_CODE={init_code}",
-               "-o", str(image), str(ROOT / "model" / "line_fit.sv")]
+            handle.write(f"{round(table[code] * 1e15):08x}\n")
+    image = folder / "loop_fit.vvp"
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    sources += [str(ROOT / "model" / "line_fit.sv"), str(ROOT / "model" / "loop_fit_top.sv")]
+    command = ["iverilog", "-g2012", "-s", "loop_fit_top", f"-Ploop_fit_top.INIT_CODE={init_code}",
+               f"-Ploop_fit_top.LATENCY_FS={round(BRIDGE_LATENCY * 1e15)}",
+               "-o", str(image), *sources]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
-        raise LoopError(f"iverilog failed on the fitted line:\n{result.stdout}{result.stderr}")
+        raise LoopError(f"iverilog failed on the fitted loop:\n{result.stdout}{result.stderr}")
     return image.name
-
-
-def fitted_line(image):
-    code_m = " ".join(f"ctl_m{bit}" for bit in reversed(range(7)))
-    code_s = " ".join(f"ctl_s{bit}" for bit in reversed(range(7)))
-    return "\n".join([
-        "* LINE FITTED TO THE LINE BENCH",
-        ".model line_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-15 fall_delay=1e-15",
-        ".model line_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1e-12 t_fall=1e-12",
-        f'.model line_model d_cosim simulation="ivlng" sim_args=["{image}"] delay=1e-15',
-        "aline_in [ck_m ck_s] [line_ck_m line_ck_s] line_adc",
-        f"aline [line_ck_m line_ck_s {code_m} {code_s} ctl_ld] [line_fb line_sout] line_model",
-        "aline_out [line_fb line_sout] [fb sout] line_dac",
-    ])
 
 
 # TRANSISTOR LINE
@@ -122,7 +119,7 @@ def transistor_line(code):
 
 # DECKS
 
-def front_end(stop):
+def front_end(stop, largest_step):
     return f"""vdd vdd 0 {{vdd}}
 vsrc src 0 pulse(0 {{vdd}} {PERIOD / 2:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})
 rsrc src clk_in 50
@@ -132,8 +129,9 @@ xbbpd ck_r fb dec vdd 0 bbpd
 xdiv ck_d ck_logic vdd 0 div4
 xpwcl sout strobe stby fl_en pdn1 pdn2 pup1 pup2 win vdd 0 pwcl
 cload strobe 0 20f
-.options method=trap
-.tran 1p {stop:g}"""
+* The detector's and divider's bistable nodes need a path to ground for the operating point.
+.options method=trap rshunt=1e10
+.tran 1p {stop:g} 0 {largest_step:g}"""
 
 
 def duty_start(volts):
@@ -187,7 +185,8 @@ def settle_figures(time_axis, values, supply):
     launch, error = slave_error(time_axis, values, supply)
     cycles, duty = measure.duty(time_axis, values["v(strobe)"], supply / 2)
     span, rises = held_window(time_axis, values, supply)
-    figures = {"lock_ns": rises[-1] * 1e9 if len(rises) else float("nan")}
+    figures = {"lock_ns": rises[-1] * 1e9 if len(rises) else float("nan"),
+               "start_duty_error_pct": float(np.mean(duty[START_CYCLES]) - 50.0)}
     if span is None:
         figures["locked"] = 0
         return figures, (launch, error, cycles, duty, span)
@@ -238,12 +237,15 @@ def main():
     # SETTLING RUN, LINE FITTED
     table = fitted_table()
     init = start_code(table)
-    image = compile_line_fit(folder, table, init)
+    image = compile_fitted_loop(folder, table, init)
     body = "\n".join([
-        front_end(SETTLE_STOP),
-        fitted_line(image),
+        front_end(SETTLE_STOP, SETTLE_STEP),
+        # the receiver's outputs carry a section's input load, as they do with the transistor line
+        "xload_m ck_m vdd 0 line_load",
+        "xload_s ck_s vdd 0 line_load",
         cosim.reset_source("rst_n", RESET_RELEASE),
-        cosim.hookup(folder, init, clk="ck_logic"),
+        cosim.controller_lines(image=image, clk="ck_logic", extra_in=("ck_m", "ck_s"), extra_out=("fb", "sout")),
+        duty_start(DUTY_WIDE),
     ])
     time_axis, values, cpu_settle = simulate("loop_settle", body, LEVELS_SETTLE)
     figures, traces = settle_figures(time_axis, values, supply)
@@ -254,7 +256,9 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if not figures["locked"]:
-        raise LoopError("the settling run did not lock, so the transistor run has no lock point to start from")
+        # slave_error_ps then stays unmeasured, so its row fails with this reason
+        print("the settling run did not lock, so the transistor run has no lock point to start from", file=sys.stderr)
+        return
 
     # TEN REFERENCE CYCLES, TRANSISTORS
     # Start on the short side of the dither, with the synchroniser and vote preloaded with
@@ -263,9 +267,10 @@ def main():
     last = {node: float(values[f"v(xpwcl.{node})"][-1]) for node in DUTY_NODES}
     image = cosim.compile_controller(folder, ten_start, image="ctrl_ten.vvp", preload=True)
     body = "\n".join([
-        front_end(TEN_CYCLES + PERIOD / 2),
+        front_end(TEN_CYCLES + PERIOD / 2, 1e-12),
         transistor_line(ten_start),
-        cosim.reset_source("rst_n", 50e-12),
+        # a preloaded controller resets on the falling edge of rst_n, which must come after time zero
+        "vctl_rst_n rst_n 0 pwl(0 {vdd} 20p {vdd} 30p 0 60p 0 70p {vdd})",
         cosim.controller_lines(image=image.name, clk="ck_logic"),
         duty_start(last),
     ])

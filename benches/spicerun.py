@@ -5,17 +5,25 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+# A singular matrix during gmin stepping is only a warning when source stepping then finds
+# the operating point; a point that is never found reports "could not be simulated".
 ERROR_PATTERNS = (
     r"^\s*error",
     r"simulation\(s\) aborted",
     r"timestep too small",
-    r"singular matrix",
+    r"could not be simulated",
     r"no such vector",
     r"measure .* failed",
     r"could not find",
     r"unknown subckt",
     r"fatal",
 )
+
+
+# The Icarus shim of d_cosim cannot roll back when ngspice rejects a step after a digital
+# event. It reports the reversal and goes on, so a reversal this small is only a timing error.
+REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
+REVERSAL_LIMIT = 1e-12
 
 
 class SpiceError(RuntimeError):
@@ -50,6 +58,9 @@ def deck_text(title, body, levels=()):
 
 def check_log(log):
     for line in log.splitlines():
+        reversal = REVERSAL.search(line)
+        if reversal and float(reversal.group(1)) - float(reversal.group(2)) <= REVERSAL_LIMIT:
+            continue
         for pattern in ERROR_PATTERNS:
             if re.search(pattern, line, re.IGNORECASE):
                 raise SpiceError(f"ngspice: {line.strip()}")

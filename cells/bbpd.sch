@@ -14,295 +14,306 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=refb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ref}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {ref input 4/4 fins, the load class of a section input} 40 -60 0 0 0.2 0.2 {}
+T {ref input 4/4 fins} 40 -60 0 0 0.2 0.2 {}
 C {pfet.sym} 320 0 0 0 {name=Nr1p model=pmos_rvt nfin=4}
 C {lab_pin.sym} 340 -30 0 0 {name=l5 lab=refb}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=ref}
 C {lab_pin.sym} 340 30 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 340 0 0 0 {name=l8 lab=vdd}
-C {nfet.sym} 640 0 0 0 {name=Nr2n model=nmos_rvt nfin=3}
-C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=clks}
-C {lab_pin.sym} 620 0 0 0 {name=l10 lab=refb}
+C {nfet.sym} 640 0 0 0 {name=Ndmn model=nmos_slvt nfin=42}
+C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=dmy}
+C {lab_pin.sym} 620 0 0 0 {name=l10 lab=ref}
 C {lab_pin.sym} 660 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vss}
-T {drives the tail, precharge and flop clocks} 680 -60 0 0 0.2 0.2 {}
-C {pfet.sym} 960 0 0 0 {name=Nr2p model=pmos_rvt nfin=3}
-C {lab_pin.sym} 980 -30 0 0 {name=l13 lab=clks}
-C {lab_pin.sym} 940 0 0 0 {name=l14 lab=refb}
+T {dummy: with r1, ref loads ck_r like a section input (16 entry gates of 3/3 SLVT), trimmed for zero skew} 680 -60 0 0 0.2 0.2 {}
+C {pfet.sym} 960 0 0 0 {name=Ndmp model=pmos_slvt nfin=42}
+C {lab_pin.sym} 980 -30 0 0 {name=l13 lab=dmy}
+C {lab_pin.sym} 940 0 0 0 {name=l14 lab=ref}
 C {lab_pin.sym} 980 30 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 980 0 0 0 {name=l16 lab=vdd}
-C {nfet.sym} 1280 0 0 0 {name=Nf1n model=nmos_rvt nfin=4}
-C {lab_pin.sym} 1300 -30 0 0 {name=l17 lab=fa}
-C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=fb}
+C {nfet.sym} 1280 0 0 0 {name=Nr2n model=nmos_rvt nfin=3}
+C {lab_pin.sym} 1300 -30 0 0 {name=l17 lab=clks}
+C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=refb}
 C {lab_pin.sym} 1300 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1300 0 0 0 {name=l20 lab=vss}
-T {fb input 4/4 fins like ref} 1320 -60 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 0 0 0 {name=Nf1p model=pmos_rvt nfin=4}
-C {lab_pin.sym} 1620 -30 0 0 {name=l21 lab=fa}
-C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=fb}
+T {drives the tail, precharge and flop clocks} 1320 -60 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 0 0 0 {name=Nr2p model=pmos_rvt nfin=3}
+C {lab_pin.sym} 1620 -30 0 0 {name=l21 lab=clks}
+C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=refb}
 C {lab_pin.sym} 1620 30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 1620 0 0 0 {name=l24 lab=vdd}
-C {nfet.sym} 0 160 0 0 {name=Nf2n model=nmos_rvt nfin=2}
-C {lab_pin.sym} 20 130 0 0 {name=l25 lab=fc}
-C {lab_pin.sym} -20 160 0 0 {name=l26 lab=fa}
+C {nfet.sym} 0 160 0 0 {name=Nf1n model=nmos_rvt nfin=2}
+C {lab_pin.sym} 20 130 0 0 {name=l25 lab=fa}
+C {lab_pin.sym} -20 160 0 0 {name=l26 lab=fb}
 C {lab_pin.sym} 20 190 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 160 0 0 {name=l28 lab=vss}
-T {f2, f3 delay fb by the sense amplifier aperture, 2 then 1 fin to keep the trim wire-insensitive} 40 100 0 0 0.2 0.2 {}
-C {pfet.sym} 320 160 0 0 {name=Nf2p model=pmos_rvt nfin=2}
-C {lab_pin.sym} 340 130 0 0 {name=l29 lab=fc}
-C {lab_pin.sym} 300 160 0 0 {name=l30 lab=fa}
+T {fb input 2/2 fins} 40 100 0 0 0.2 0.2 {}
+C {pfet.sym} 320 160 0 0 {name=Nf1p model=pmos_rvt nfin=2}
+C {lab_pin.sym} 340 130 0 0 {name=l29 lab=fa}
+C {lab_pin.sym} 300 160 0 0 {name=l30 lab=fb}
 C {lab_pin.sym} 340 190 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 340 160 0 0 {name=l32 lab=vdd}
-C {nfet.sym} 640 160 0 0 {name=Nf3n model=nmos_rvt nfin=1}
-C {lab_pin.sym} 660 130 0 0 {name=l33 lab=fbb}
-C {lab_pin.sym} 620 160 0 0 {name=l34 lab=fc}
+C {nfet.sym} 640 160 0 0 {name=Nf2n model=nmos_rvt nfin=2}
+C {lab_pin.sym} 660 130 0 0 {name=l33 lab=fc}
+C {lab_pin.sym} 620 160 0 0 {name=l34 lab=fa}
 C {lab_pin.sym} 660 190 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 660 160 0 0 {name=l36 lab=vss}
-T {fb and its complement drive the pair, full swing on both sides} 680 100 0 0 0.2 0.2 {}
-C {pfet.sym} 960 160 0 0 {name=Nf3p model=pmos_rvt nfin=1}
-C {lab_pin.sym} 980 130 0 0 {name=l37 lab=fbb}
-C {lab_pin.sym} 940 160 0 0 {name=l38 lab=fc}
+T {f2, f3 delay fb by the sense amplifier aperture, 2 then 1 fin to keep the trim wire-insensitive} 680 100 0 0 0.2 0.2 {}
+C {pfet.sym} 960 160 0 0 {name=Nf2p model=pmos_rvt nfin=2}
+C {lab_pin.sym} 980 130 0 0 {name=l37 lab=fc}
+C {lab_pin.sym} 940 160 0 0 {name=l38 lab=fa}
 C {lab_pin.sym} 980 190 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 980 160 0 0 {name=l40 lab=vdd}
-C {nfet.sym} 1280 160 0 0 {name=Nf4n model=nmos_rvt nfin=7}
-C {lab_pin.sym} 1300 130 0 0 {name=l41 lab=fbi}
-C {lab_pin.sym} 1260 160 0 0 {name=l42 lab=fbb}
+C {nfet.sym} 1280 160 0 0 {name=Nf3n model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1300 130 0 0 {name=l41 lab=fbb}
+C {lab_pin.sym} 1260 160 0 0 {name=l42 lab=fc}
 C {lab_pin.sym} 1300 190 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1300 160 0 0 {name=l44 lab=vss}
-T {7/7 fins: its load on fbb trims the offset to zero at tt} 1320 100 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 160 0 0 {name=Nf4p model=pmos_rvt nfin=7}
-C {lab_pin.sym} 1620 130 0 0 {name=l45 lab=fbi}
-C {lab_pin.sym} 1580 160 0 0 {name=l46 lab=fbb}
+T {fb and its complement drive the pair, full swing on both sides} 1320 100 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 160 0 0 {name=Nf3p model=pmos_rvt nfin=1}
+C {lab_pin.sym} 1620 130 0 0 {name=l45 lab=fbb}
+C {lab_pin.sym} 1580 160 0 0 {name=l46 lab=fc}
 C {lab_pin.sym} 1620 190 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 1620 160 0 0 {name=l48 lab=vdd}
-C {nfet.sym} 0 320 0 0 {name=Ntail model=nmos_rvt nfin=4}
-C {lab_pin.sym} 20 290 0 0 {name=l49 lab=tail}
-C {lab_pin.sym} -20 320 0 0 {name=l50 lab=clks}
+C {nfet.sym} 0 320 0 0 {name=Nf4n model=nmos_rvt nfin=10}
+C {lab_pin.sym} 20 290 0 0 {name=l49 lab=fbi}
+C {lab_pin.sym} -20 320 0 0 {name=l50 lab=fbb}
 C {lab_pin.sym} 20 350 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 20 320 0 0 {name=l52 lab=vss}
-T {tail 4 fins: fast decision} 40 260 0 0 0.2 0.2 {}
-C {nfet.sym} 320 320 0 0 {name=Ninp model=nmos_rvt nfin=4}
-C {lab_pin.sym} 340 290 0 0 {name=l53 lab=xp}
-C {lab_pin.sym} 300 320 0 0 {name=l54 lab=fbi}
-C {lab_pin.sym} 340 350 0 0 {name=l55 lab=tail}
-C {lab_pin.sym} 340 320 0 0 {name=l56 lab=vss}
-T {input pair 4 fins, offset sigma about 0.3 ps} 360 260 0 0 0.2 0.2 {}
-C {nfet.sym} 640 320 0 0 {name=Ninn model=nmos_rvt nfin=4}
-C {lab_pin.sym} 660 290 0 0 {name=l57 lab=xn}
-C {lab_pin.sym} 620 320 0 0 {name=l58 lab=fbb}
-C {lab_pin.sym} 660 350 0 0 {name=l59 lab=tail}
+T {10/10 fins: its load on fbb trims the offset to zero at tt} 40 260 0 0 0.2 0.2 {}
+C {pfet.sym} 320 320 0 0 {name=Nf4p model=pmos_rvt nfin=10}
+C {lab_pin.sym} 340 290 0 0 {name=l53 lab=fbi}
+C {lab_pin.sym} 300 320 0 0 {name=l54 lab=fbb}
+C {lab_pin.sym} 340 350 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 340 320 0 0 {name=l56 lab=vdd}
+C {nfet.sym} 640 320 0 0 {name=Ntail model=nmos_rvt nfin=4}
+C {lab_pin.sym} 660 290 0 0 {name=l57 lab=tail}
+C {lab_pin.sym} 620 320 0 0 {name=l58 lab=clks}
+C {lab_pin.sym} 660 350 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 660 320 0 0 {name=l60 lab=vss}
-C {nfet.sym} 960 320 0 0 {name=Nshort model=nmos_rvt nfin=1}
+T {tail 4 fins: fast decision} 680 260 0 0 0.2 0.2 {}
+C {nfet.sym} 960 320 0 0 {name=Ninp model=nmos_rvt nfin=4}
 C {lab_pin.sym} 980 290 0 0 {name=l61 lab=xp}
-C {lab_pin.sym} 940 320 0 0 {name=l62 lab=vdd}
-C {lab_pin.sym} 980 350 0 0 {name=l63 lab=xn}
+C {lab_pin.sym} 940 320 0 0 {name=l62 lab=fbi}
+C {lab_pin.sym} 980 350 0 0 {name=l63 lab=tail}
 C {lab_pin.sym} 980 320 0 0 {name=l64 lab=vss}
-T {always on: keeps a discharge path when fb moves after the decision} 1000 260 0 0 0.2 0.2 {}
-C {nfet.sym} 1280 320 0 0 {name=Nlnp model=nmos_rvt nfin=2}
-C {lab_pin.sym} 1300 290 0 0 {name=l65 lab=op}
-C {lab_pin.sym} 1260 320 0 0 {name=l66 lab=on}
-C {lab_pin.sym} 1300 350 0 0 {name=l67 lab=xp}
+T {input pair 4 fins: 10 mV threshold sigma each} 1000 260 0 0 0.2 0.2 {}
+C {nfet.sym} 1280 320 0 0 {name=Ninn model=nmos_rvt nfin=4}
+C {lab_pin.sym} 1300 290 0 0 {name=l65 lab=xn}
+C {lab_pin.sym} 1260 320 0 0 {name=l66 lab=fbb}
+C {lab_pin.sym} 1300 350 0 0 {name=l67 lab=tail}
 C {lab_pin.sym} 1300 320 0 0 {name=l68 lab=vss}
-T {cross-coupled pair} 1320 260 0 0 0.2 0.2 {}
-C {nfet.sym} 1600 320 0 0 {name=Nlnn model=nmos_rvt nfin=2}
-C {lab_pin.sym} 1620 290 0 0 {name=l69 lab=on}
-C {lab_pin.sym} 1580 320 0 0 {name=l70 lab=op}
+C {nfet.sym} 1600 320 0 0 {name=Nshort model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1620 290 0 0 {name=l69 lab=xp}
+C {lab_pin.sym} 1580 320 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} 1620 350 0 0 {name=l71 lab=xn}
 C {lab_pin.sym} 1620 320 0 0 {name=l72 lab=vss}
-C {pfet.sym} 0 480 0 0 {name=Nlpp model=pmos_rvt nfin=2}
+T {always on: keeps a discharge path when fb moves after the decision} 1640 260 0 0 0.2 0.2 {}
+C {nfet.sym} 0 480 0 0 {name=Nlnp model=nmos_rvt nfin=2}
 C {lab_pin.sym} 20 450 0 0 {name=l73 lab=op}
 C {lab_pin.sym} -20 480 0 0 {name=l74 lab=on}
-C {lab_pin.sym} 20 510 0 0 {name=l75 lab=vdd}
-C {lab_pin.sym} 20 480 0 0 {name=l76 lab=vdd}
-C {pfet.sym} 320 480 0 0 {name=Nlpn model=pmos_rvt nfin=2}
+C {lab_pin.sym} 20 510 0 0 {name=l75 lab=xp}
+C {lab_pin.sym} 20 480 0 0 {name=l76 lab=vss}
+T {cross-coupled pair 2 fins, regenerates against the wire load} 40 420 0 0 0.2 0.2 {}
+C {nfet.sym} 320 480 0 0 {name=Nlnn model=nmos_rvt nfin=2}
 C {lab_pin.sym} 340 450 0 0 {name=l77 lab=on}
 C {lab_pin.sym} 300 480 0 0 {name=l78 lab=op}
-C {lab_pin.sym} 340 510 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 340 480 0 0 {name=l80 lab=vdd}
-C {pfet.sym} 640 480 0 0 {name=Nprop model=pmos_rvt nfin=1}
+C {lab_pin.sym} 340 510 0 0 {name=l79 lab=xn}
+C {lab_pin.sym} 340 480 0 0 {name=l80 lab=vss}
+C {pfet.sym} 640 480 0 0 {name=Nlpp model=pmos_rvt nfin=2}
 C {lab_pin.sym} 660 450 0 0 {name=l81 lab=op}
-C {lab_pin.sym} 620 480 0 0 {name=l82 lab=clks}
+C {lab_pin.sym} 620 480 0 0 {name=l82 lab=on}
 C {lab_pin.sym} 660 510 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 660 480 0 0 {name=l84 lab=vdd}
-T {precharge while ref is low} 680 420 0 0 0.2 0.2 {}
-C {pfet.sym} 960 480 0 0 {name=Npron model=pmos_rvt nfin=1}
+C {pfet.sym} 960 480 0 0 {name=Nlpn model=pmos_rvt nfin=2}
 C {lab_pin.sym} 980 450 0 0 {name=l85 lab=on}
-C {lab_pin.sym} 940 480 0 0 {name=l86 lab=clks}
+C {lab_pin.sym} 940 480 0 0 {name=l86 lab=op}
 C {lab_pin.sym} 980 510 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 980 480 0 0 {name=l88 lab=vdd}
-C {pfet.sym} 1280 480 0 0 {name=Nprxp model=pmos_rvt nfin=1}
-C {lab_pin.sym} 1300 450 0 0 {name=l89 lab=xp}
+C {pfet.sym} 1280 480 0 0 {name=Nprop model=pmos_rvt nfin=1}
+C {lab_pin.sym} 1300 450 0 0 {name=l89 lab=op}
 C {lab_pin.sym} 1260 480 0 0 {name=l90 lab=clks}
 C {lab_pin.sym} 1300 510 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 1300 480 0 0 {name=l92 lab=vdd}
-T {precharge of the pair drains, no memory} 1320 420 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 480 0 0 {name=Nprxn model=pmos_rvt nfin=1}
-C {lab_pin.sym} 1620 450 0 0 {name=l93 lab=xn}
+T {precharge 1 fin, while ref is low} 1320 420 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 480 0 0 {name=Npron model=pmos_rvt nfin=1}
+C {lab_pin.sym} 1620 450 0 0 {name=l93 lab=on}
 C {lab_pin.sym} 1580 480 0 0 {name=l94 lab=clks}
 C {lab_pin.sym} 1620 510 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 1620 480 0 0 {name=l96 lab=vdd}
-C {nfet.sym} 0 640 0 0 {name=Ns1n model=nmos_rvt nfin=1}
-C {lab_pin.sym} 20 610 0 0 {name=l97 lab=set}
-C {lab_pin.sym} -20 640 0 0 {name=l98 lab=op}
-C {lab_pin.sym} 20 670 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 20 640 0 0 {name=l100 lab=vss}
-T {equal loads on op and on, whatever the latch holds} 40 580 0 0 0.2 0.2 {}
-C {pfet.sym} 320 640 0 0 {name=Ns1p model=pmos_rvt nfin=1}
-C {lab_pin.sym} 340 610 0 0 {name=l101 lab=set}
-C {lab_pin.sym} 300 640 0 0 {name=l102 lab=op}
+C {pfet.sym} 0 640 0 0 {name=Nprxp model=pmos_rvt nfin=1}
+C {lab_pin.sym} 20 610 0 0 {name=l97 lab=xp}
+C {lab_pin.sym} -20 640 0 0 {name=l98 lab=clks}
+C {lab_pin.sym} 20 670 0 0 {name=l99 lab=vdd}
+C {lab_pin.sym} 20 640 0 0 {name=l100 lab=vdd}
+T {precharge of the pair drains, no memory} 40 580 0 0 0.2 0.2 {}
+C {pfet.sym} 320 640 0 0 {name=Nprxn model=pmos_rvt nfin=1}
+C {lab_pin.sym} 340 610 0 0 {name=l101 lab=xn}
+C {lab_pin.sym} 300 640 0 0 {name=l102 lab=clks}
 C {lab_pin.sym} 340 670 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 340 640 0 0 {name=l104 lab=vdd}
-C {nfet.sym} 640 640 0 0 {name=Ns2n model=nmos_rvt nfin=1}
-C {lab_pin.sym} 660 610 0 0 {name=l105 lab=rst}
-C {lab_pin.sym} 620 640 0 0 {name=l106 lab=on}
+C {nfet.sym} 640 640 0 0 {name=Ns1n model=nmos_rvt nfin=1}
+C {lab_pin.sym} 660 610 0 0 {name=l105 lab=set}
+C {lab_pin.sym} 620 640 0 0 {name=l106 lab=op}
 C {lab_pin.sym} 660 670 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 660 640 0 0 {name=l108 lab=vss}
-C {pfet.sym} 960 640 0 0 {name=Ns2p model=pmos_rvt nfin=1}
-C {lab_pin.sym} 980 610 0 0 {name=l109 lab=rst}
-C {lab_pin.sym} 940 640 0 0 {name=l110 lab=on}
+T {equal loads on op and on, whatever the latch holds} 680 580 0 0 0.2 0.2 {}
+C {pfet.sym} 960 640 0 0 {name=Ns1p model=pmos_rvt nfin=1}
+C {lab_pin.sym} 980 610 0 0 {name=l109 lab=set}
+C {lab_pin.sym} 940 640 0 0 {name=l110 lab=op}
 C {lab_pin.sym} 980 670 0 0 {name=l111 lab=vdd}
 C {lab_pin.sym} 980 640 0 0 {name=l112 lab=vdd}
-C {nfet.sym} 1280 640 0 0 {name=Nsn1 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 1300 610 0 0 {name=l113 lab=qb}
-C {lab_pin.sym} 1260 640 0 0 {name=l114 lab=set}
+C {nfet.sym} 1280 640 0 0 {name=Ns2n model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1300 610 0 0 {name=l113 lab=rst}
+C {lab_pin.sym} 1260 640 0 0 {name=l114 lab=on}
 C {lab_pin.sym} 1300 670 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 1300 640 0 0 {name=l116 lab=vss}
-T {NOR latch: q high after set (fb high)} 1320 580 0 0 0.2 0.2 {}
-C {nfet.sym} 1600 640 0 0 {name=Nsn2 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 1620 610 0 0 {name=l117 lab=qb}
-C {lab_pin.sym} 1580 640 0 0 {name=l118 lab=q}
-C {lab_pin.sym} 1620 670 0 0 {name=l119 lab=vss}
-C {lab_pin.sym} 1620 640 0 0 {name=l120 lab=vss}
-C {pfet.sym} 0 800 0 0 {name=Nsp1 model=pmos_rvt nfin=2}
-C {lab_pin.sym} 20 770 0 0 {name=l121 lab=sx1}
+C {pfet.sym} 1600 640 0 0 {name=Ns2p model=pmos_rvt nfin=1}
+C {lab_pin.sym} 1620 610 0 0 {name=l117 lab=rst}
+C {lab_pin.sym} 1580 640 0 0 {name=l118 lab=on}
+C {lab_pin.sym} 1620 670 0 0 {name=l119 lab=vdd}
+C {lab_pin.sym} 1620 640 0 0 {name=l120 lab=vdd}
+C {nfet.sym} 0 800 0 0 {name=Nsn1 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 20 770 0 0 {name=l121 lab=qb}
 C {lab_pin.sym} -20 800 0 0 {name=l122 lab=set}
-C {lab_pin.sym} 20 830 0 0 {name=l123 lab=vdd}
-C {lab_pin.sym} 20 800 0 0 {name=l124 lab=vdd}
-C {pfet.sym} 320 800 0 0 {name=Nsp2 model=pmos_rvt nfin=2}
+C {lab_pin.sym} 20 830 0 0 {name=l123 lab=vss}
+C {lab_pin.sym} 20 800 0 0 {name=l124 lab=vss}
+T {NOR latch: q high after set (fb high)} 40 740 0 0 0.2 0.2 {}
+C {nfet.sym} 320 800 0 0 {name=Nsn2 model=nmos_rvt nfin=1}
 C {lab_pin.sym} 340 770 0 0 {name=l125 lab=qb}
 C {lab_pin.sym} 300 800 0 0 {name=l126 lab=q}
-C {lab_pin.sym} 340 830 0 0 {name=l127 lab=sx1}
-C {lab_pin.sym} 340 800 0 0 {name=l128 lab=vdd}
-C {nfet.sym} 640 800 0 0 {name=Nsn3 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 660 770 0 0 {name=l129 lab=q}
-C {lab_pin.sym} 620 800 0 0 {name=l130 lab=rst}
-C {lab_pin.sym} 660 830 0 0 {name=l131 lab=vss}
-C {lab_pin.sym} 660 800 0 0 {name=l132 lab=vss}
-C {nfet.sym} 960 800 0 0 {name=Nsn4 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 980 770 0 0 {name=l133 lab=q}
-C {lab_pin.sym} 940 800 0 0 {name=l134 lab=qb}
-C {lab_pin.sym} 980 830 0 0 {name=l135 lab=vss}
-C {lab_pin.sym} 980 800 0 0 {name=l136 lab=vss}
-C {pfet.sym} 1280 800 0 0 {name=Nsp3 model=pmos_rvt nfin=2}
-C {lab_pin.sym} 1300 770 0 0 {name=l137 lab=sx2}
+C {lab_pin.sym} 340 830 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 340 800 0 0 {name=l128 lab=vss}
+C {pfet.sym} 640 800 0 0 {name=Nsp1 model=pmos_rvt nfin=2}
+C {lab_pin.sym} 660 770 0 0 {name=l129 lab=sx1}
+C {lab_pin.sym} 620 800 0 0 {name=l130 lab=set}
+C {lab_pin.sym} 660 830 0 0 {name=l131 lab=vdd}
+C {lab_pin.sym} 660 800 0 0 {name=l132 lab=vdd}
+C {pfet.sym} 960 800 0 0 {name=Nsp2 model=pmos_rvt nfin=2}
+C {lab_pin.sym} 980 770 0 0 {name=l133 lab=qb}
+C {lab_pin.sym} 940 800 0 0 {name=l134 lab=q}
+C {lab_pin.sym} 980 830 0 0 {name=l135 lab=sx1}
+C {lab_pin.sym} 980 800 0 0 {name=l136 lab=vdd}
+C {nfet.sym} 1280 800 0 0 {name=Nsn3 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1300 770 0 0 {name=l137 lab=q}
 C {lab_pin.sym} 1260 800 0 0 {name=l138 lab=rst}
-C {lab_pin.sym} 1300 830 0 0 {name=l139 lab=vdd}
-C {lab_pin.sym} 1300 800 0 0 {name=l140 lab=vdd}
-C {pfet.sym} 1600 800 0 0 {name=Nsp4 model=pmos_rvt nfin=2}
+C {lab_pin.sym} 1300 830 0 0 {name=l139 lab=vss}
+C {lab_pin.sym} 1300 800 0 0 {name=l140 lab=vss}
+C {nfet.sym} 1600 800 0 0 {name=Nsn4 model=nmos_rvt nfin=1}
 C {lab_pin.sym} 1620 770 0 0 {name=l141 lab=q}
 C {lab_pin.sym} 1580 800 0 0 {name=l142 lab=qb}
-C {lab_pin.sym} 1620 830 0 0 {name=l143 lab=sx2}
-C {lab_pin.sym} 1620 800 0 0 {name=l144 lab=vdd}
-C {nfet.sym} 0 960 0 0 {name=Nr3n model=nmos_rvt nfin=1}
-C {lab_pin.sym} 20 930 0 0 {name=l145 lab=rk}
-C {lab_pin.sym} -20 960 0 0 {name=l146 lab=refb}
-C {lab_pin.sym} 20 990 0 0 {name=l147 lab=vss}
-C {lab_pin.sym} 20 960 0 0 {name=l148 lab=vss}
-T {own clock pair for the flop, so its state never loads clks} 40 900 0 0 0.2 0.2 {}
-C {pfet.sym} 320 960 0 0 {name=Nr3p model=pmos_rvt nfin=1}
-C {lab_pin.sym} 340 930 0 0 {name=l149 lab=rk}
-C {lab_pin.sym} 300 960 0 0 {name=l150 lab=refb}
-C {lab_pin.sym} 340 990 0 0 {name=l151 lab=vdd}
+C {lab_pin.sym} 1620 830 0 0 {name=l143 lab=vss}
+C {lab_pin.sym} 1620 800 0 0 {name=l144 lab=vss}
+C {pfet.sym} 0 960 0 0 {name=Nsp3 model=pmos_rvt nfin=2}
+C {lab_pin.sym} 20 930 0 0 {name=l145 lab=sx2}
+C {lab_pin.sym} -20 960 0 0 {name=l146 lab=rst}
+C {lab_pin.sym} 20 990 0 0 {name=l147 lab=vdd}
+C {lab_pin.sym} 20 960 0 0 {name=l148 lab=vdd}
+C {pfet.sym} 320 960 0 0 {name=Nsp4 model=pmos_rvt nfin=2}
+C {lab_pin.sym} 340 930 0 0 {name=l149 lab=q}
+C {lab_pin.sym} 300 960 0 0 {name=l150 lab=qb}
+C {lab_pin.sym} 340 990 0 0 {name=l151 lab=sx2}
 C {lab_pin.sym} 340 960 0 0 {name=l152 lab=vdd}
-C {nfet.sym} 640 960 0 0 {name=Nr4n model=nmos_rvt nfin=1}
-C {lab_pin.sym} 660 930 0 0 {name=l153 lab=rkb}
-C {lab_pin.sym} 620 960 0 0 {name=l154 lab=rk}
+C {nfet.sym} 640 960 0 0 {name=Nr3n model=nmos_rvt nfin=1}
+C {lab_pin.sym} 660 930 0 0 {name=l153 lab=rk}
+C {lab_pin.sym} 620 960 0 0 {name=l154 lab=refb}
 C {lab_pin.sym} 660 990 0 0 {name=l155 lab=vss}
 C {lab_pin.sym} 660 960 0 0 {name=l156 lab=vss}
-C {pfet.sym} 960 960 0 0 {name=Nr4p model=pmos_rvt nfin=1}
-C {lab_pin.sym} 980 930 0 0 {name=l157 lab=rkb}
-C {lab_pin.sym} 940 960 0 0 {name=l158 lab=rk}
+T {own clock pair for the flop, so its state never loads clks} 680 900 0 0 0.2 0.2 {}
+C {pfet.sym} 960 960 0 0 {name=Nr3p model=pmos_rvt nfin=1}
+C {lab_pin.sym} 980 930 0 0 {name=l157 lab=rk}
+C {lab_pin.sym} 940 960 0 0 {name=l158 lab=refb}
 C {lab_pin.sym} 980 990 0 0 {name=l159 lab=vdd}
 C {lab_pin.sym} 980 960 0 0 {name=l160 lab=vdd}
-C {nfet.sym} 1280 960 0 0 {name=Nttmn model=nmos_rvt nfin=1}
-C {lab_pin.sym} 1300 930 0 0 {name=l161 lab=q}
-C {lab_pin.sym} 1260 960 0 0 {name=l162 lab=rkb}
-C {lab_pin.sym} 1300 990 0 0 {name=l163 lab=t_m1}
+C {nfet.sym} 1280 960 0 0 {name=Nr4n model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1300 930 0 0 {name=l161 lab=rkb}
+C {lab_pin.sym} 1260 960 0 0 {name=l162 lab=rk}
+C {lab_pin.sym} 1300 990 0 0 {name=l163 lab=vss}
 C {lab_pin.sym} 1300 960 0 0 {name=l164 lab=vss}
-T {retiming flop on the next rising edge of ref: a whole period to resolve at any duty} 1320 900 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 960 0 0 {name=Nttmp model=pmos_rvt nfin=1}
-C {lab_pin.sym} 1620 930 0 0 {name=l165 lab=q}
+C {pfet.sym} 1600 960 0 0 {name=Nr4p model=pmos_rvt nfin=1}
+C {lab_pin.sym} 1620 930 0 0 {name=l165 lab=rkb}
 C {lab_pin.sym} 1580 960 0 0 {name=l166 lab=rk}
-C {lab_pin.sym} 1620 990 0 0 {name=l167 lab=t_m1}
+C {lab_pin.sym} 1620 990 0 0 {name=l167 lab=vdd}
 C {lab_pin.sym} 1620 960 0 0 {name=l168 lab=vdd}
-C {nfet.sym} 0 1120 0 0 {name=Ntimn model=nmos_rvt nfin=1}
-C {lab_pin.sym} 20 1090 0 0 {name=l169 lab=t_m2}
-C {lab_pin.sym} -20 1120 0 0 {name=l170 lab=t_m1}
-C {lab_pin.sym} 20 1150 0 0 {name=l171 lab=vss}
+C {nfet.sym} 0 1120 0 0 {name=Nttmn model=nmos_rvt nfin=1}
+C {lab_pin.sym} 20 1090 0 0 {name=l169 lab=q}
+C {lab_pin.sym} -20 1120 0 0 {name=l170 lab=rkb}
+C {lab_pin.sym} 20 1150 0 0 {name=l171 lab=t_m1}
 C {lab_pin.sym} 20 1120 0 0 {name=l172 lab=vss}
-C {pfet.sym} 320 1120 0 0 {name=Ntimp model=pmos_rvt nfin=1}
-C {lab_pin.sym} 340 1090 0 0 {name=l173 lab=t_m2}
-C {lab_pin.sym} 300 1120 0 0 {name=l174 lab=t_m1}
-C {lab_pin.sym} 340 1150 0 0 {name=l175 lab=vdd}
+T {retiming flop on the next rising edge of ref: a whole period to resolve at any duty} 40 1060 0 0 0.2 0.2 {}
+C {pfet.sym} 320 1120 0 0 {name=Nttmp model=pmos_rvt nfin=1}
+C {lab_pin.sym} 340 1090 0 0 {name=l173 lab=q}
+C {lab_pin.sym} 300 1120 0 0 {name=l174 lab=rk}
+C {lab_pin.sym} 340 1150 0 0 {name=l175 lab=t_m1}
 C {lab_pin.sym} 340 1120 0 0 {name=l176 lab=vdd}
-C {pfet.sym} 640 1120 0 0 {name=Ntkmpa model=pmos_rvt nfin=1}
-C {lab_pin.sym} 660 1090 0 0 {name=l177 lab=tkm_p}
-C {lab_pin.sym} 620 1120 0 0 {name=l178 lab=t_m2}
-C {lab_pin.sym} 660 1150 0 0 {name=l179 lab=vdd}
-C {lab_pin.sym} 660 1120 0 0 {name=l180 lab=vdd}
-T {keepers 1 fin} 680 1060 0 0 0.2 0.2 {}
-C {pfet.sym} 960 1120 0 0 {name=Ntkmpe model=pmos_rvt nfin=1}
-C {lab_pin.sym} 980 1090 0 0 {name=l181 lab=t_m1}
-C {lab_pin.sym} 940 1120 0 0 {name=l182 lab=rkb}
-C {lab_pin.sym} 980 1150 0 0 {name=l183 lab=tkm_p}
+C {nfet.sym} 640 1120 0 0 {name=Ntimn model=nmos_rvt nfin=1}
+C {lab_pin.sym} 660 1090 0 0 {name=l177 lab=t_m2}
+C {lab_pin.sym} 620 1120 0 0 {name=l178 lab=t_m1}
+C {lab_pin.sym} 660 1150 0 0 {name=l179 lab=vss}
+C {lab_pin.sym} 660 1120 0 0 {name=l180 lab=vss}
+C {pfet.sym} 960 1120 0 0 {name=Ntimp model=pmos_rvt nfin=1}
+C {lab_pin.sym} 980 1090 0 0 {name=l181 lab=t_m2}
+C {lab_pin.sym} 940 1120 0 0 {name=l182 lab=t_m1}
+C {lab_pin.sym} 980 1150 0 0 {name=l183 lab=vdd}
 C {lab_pin.sym} 980 1120 0 0 {name=l184 lab=vdd}
-C {nfet.sym} 1280 1120 0 0 {name=Ntkmne model=nmos_rvt nfin=1}
-C {lab_pin.sym} 1300 1090 0 0 {name=l185 lab=t_m1}
-C {lab_pin.sym} 1260 1120 0 0 {name=l186 lab=rk}
-C {lab_pin.sym} 1300 1150 0 0 {name=l187 lab=tkm_n}
-C {lab_pin.sym} 1300 1120 0 0 {name=l188 lab=vss}
-C {nfet.sym} 1600 1120 0 0 {name=Ntkmna model=nmos_rvt nfin=1}
-C {lab_pin.sym} 1620 1090 0 0 {name=l189 lab=tkm_n}
-C {lab_pin.sym} 1580 1120 0 0 {name=l190 lab=t_m2}
-C {lab_pin.sym} 1620 1150 0 0 {name=l191 lab=vss}
-C {lab_pin.sym} 1620 1120 0 0 {name=l192 lab=vss}
-C {nfet.sym} 0 1280 0 0 {name=Nttsn model=nmos_rvt nfin=1}
-C {lab_pin.sym} 20 1250 0 0 {name=l193 lab=t_m2}
+C {pfet.sym} 1280 1120 0 0 {name=Ntkmpa model=pmos_rvt nfin=1}
+C {lab_pin.sym} 1300 1090 0 0 {name=l185 lab=tkm_p}
+C {lab_pin.sym} 1260 1120 0 0 {name=l186 lab=t_m2}
+C {lab_pin.sym} 1300 1150 0 0 {name=l187 lab=vdd}
+C {lab_pin.sym} 1300 1120 0 0 {name=l188 lab=vdd}
+T {keepers 1 fin} 1320 1060 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 1120 0 0 {name=Ntkmpe model=pmos_rvt nfin=1}
+C {lab_pin.sym} 1620 1090 0 0 {name=l189 lab=t_m1}
+C {lab_pin.sym} 1580 1120 0 0 {name=l190 lab=rkb}
+C {lab_pin.sym} 1620 1150 0 0 {name=l191 lab=tkm_p}
+C {lab_pin.sym} 1620 1120 0 0 {name=l192 lab=vdd}
+C {nfet.sym} 0 1280 0 0 {name=Ntkmne model=nmos_rvt nfin=1}
+C {lab_pin.sym} 20 1250 0 0 {name=l193 lab=t_m1}
 C {lab_pin.sym} -20 1280 0 0 {name=l194 lab=rk}
-C {lab_pin.sym} 20 1310 0 0 {name=l195 lab=tq}
+C {lab_pin.sym} 20 1310 0 0 {name=l195 lab=tkm_n}
 C {lab_pin.sym} 20 1280 0 0 {name=l196 lab=vss}
-C {pfet.sym} 320 1280 0 0 {name=Nttsp model=pmos_rvt nfin=1}
-C {lab_pin.sym} 340 1250 0 0 {name=l197 lab=t_m2}
-C {lab_pin.sym} 300 1280 0 0 {name=l198 lab=rkb}
-C {lab_pin.sym} 340 1310 0 0 {name=l199 lab=tq}
-C {lab_pin.sym} 340 1280 0 0 {name=l200 lab=vdd}
-C {nfet.sym} 640 1280 0 0 {name=Ntisn model=nmos_rvt nfin=1}
-C {lab_pin.sym} 660 1250 0 0 {name=l201 lab=dec}
-C {lab_pin.sym} 620 1280 0 0 {name=l202 lab=tq}
-C {lab_pin.sym} 660 1310 0 0 {name=l203 lab=vss}
+C {nfet.sym} 320 1280 0 0 {name=Ntkmna model=nmos_rvt nfin=1}
+C {lab_pin.sym} 340 1250 0 0 {name=l197 lab=tkm_n}
+C {lab_pin.sym} 300 1280 0 0 {name=l198 lab=t_m2}
+C {lab_pin.sym} 340 1310 0 0 {name=l199 lab=vss}
+C {lab_pin.sym} 340 1280 0 0 {name=l200 lab=vss}
+C {nfet.sym} 640 1280 0 0 {name=Nttsn model=nmos_rvt nfin=1}
+C {lab_pin.sym} 660 1250 0 0 {name=l201 lab=t_m2}
+C {lab_pin.sym} 620 1280 0 0 {name=l202 lab=rk}
+C {lab_pin.sym} 660 1310 0 0 {name=l203 lab=tq}
 C {lab_pin.sym} 660 1280 0 0 {name=l204 lab=vss}
-C {pfet.sym} 960 1280 0 0 {name=Ntisp model=pmos_rvt nfin=1}
-C {lab_pin.sym} 980 1250 0 0 {name=l205 lab=dec}
-C {lab_pin.sym} 940 1280 0 0 {name=l206 lab=tq}
-C {lab_pin.sym} 980 1310 0 0 {name=l207 lab=vdd}
+C {pfet.sym} 960 1280 0 0 {name=Nttsp model=pmos_rvt nfin=1}
+C {lab_pin.sym} 980 1250 0 0 {name=l205 lab=t_m2}
+C {lab_pin.sym} 940 1280 0 0 {name=l206 lab=rkb}
+C {lab_pin.sym} 980 1310 0 0 {name=l207 lab=tq}
 C {lab_pin.sym} 980 1280 0 0 {name=l208 lab=vdd}
-C {pfet.sym} 1280 1280 0 0 {name=Ntkspa model=pmos_rvt nfin=1}
-C {lab_pin.sym} 1300 1250 0 0 {name=l209 lab=tks_p}
-C {lab_pin.sym} 1260 1280 0 0 {name=l210 lab=dec}
-C {lab_pin.sym} 1300 1310 0 0 {name=l211 lab=vdd}
-C {lab_pin.sym} 1300 1280 0 0 {name=l212 lab=vdd}
-C {pfet.sym} 1600 1280 0 0 {name=Ntkspe model=pmos_rvt nfin=1}
-C {lab_pin.sym} 1620 1250 0 0 {name=l213 lab=tq}
-C {lab_pin.sym} 1580 1280 0 0 {name=l214 lab=rk}
-C {lab_pin.sym} 1620 1310 0 0 {name=l215 lab=tks_p}
+C {nfet.sym} 1280 1280 0 0 {name=Ntisn model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1300 1250 0 0 {name=l209 lab=dec}
+C {lab_pin.sym} 1260 1280 0 0 {name=l210 lab=tq}
+C {lab_pin.sym} 1300 1310 0 0 {name=l211 lab=vss}
+C {lab_pin.sym} 1300 1280 0 0 {name=l212 lab=vss}
+C {pfet.sym} 1600 1280 0 0 {name=Ntisp model=pmos_rvt nfin=1}
+C {lab_pin.sym} 1620 1250 0 0 {name=l213 lab=dec}
+C {lab_pin.sym} 1580 1280 0 0 {name=l214 lab=tq}
+C {lab_pin.sym} 1620 1310 0 0 {name=l215 lab=vdd}
 C {lab_pin.sym} 1620 1280 0 0 {name=l216 lab=vdd}
-C {nfet.sym} 0 1440 0 0 {name=Ntksne model=nmos_rvt nfin=1}
-C {lab_pin.sym} 20 1410 0 0 {name=l217 lab=tq}
-C {lab_pin.sym} -20 1440 0 0 {name=l218 lab=rkb}
-C {lab_pin.sym} 20 1470 0 0 {name=l219 lab=tks_n}
-C {lab_pin.sym} 20 1440 0 0 {name=l220 lab=vss}
-C {nfet.sym} 320 1440 0 0 {name=Ntksna model=nmos_rvt nfin=1}
-C {lab_pin.sym} 340 1410 0 0 {name=l221 lab=tks_n}
-C {lab_pin.sym} 300 1440 0 0 {name=l222 lab=dec}
-C {lab_pin.sym} 340 1470 0 0 {name=l223 lab=vss}
-C {lab_pin.sym} 340 1440 0 0 {name=l224 lab=vss}
+C {pfet.sym} 0 1440 0 0 {name=Ntkspa model=pmos_rvt nfin=1}
+C {lab_pin.sym} 20 1410 0 0 {name=l217 lab=tks_p}
+C {lab_pin.sym} -20 1440 0 0 {name=l218 lab=dec}
+C {lab_pin.sym} 20 1470 0 0 {name=l219 lab=vdd}
+C {lab_pin.sym} 20 1440 0 0 {name=l220 lab=vdd}
+C {pfet.sym} 320 1440 0 0 {name=Ntkspe model=pmos_rvt nfin=1}
+C {lab_pin.sym} 340 1410 0 0 {name=l221 lab=tq}
+C {lab_pin.sym} 300 1440 0 0 {name=l222 lab=rk}
+C {lab_pin.sym} 340 1470 0 0 {name=l223 lab=tks_p}
+C {lab_pin.sym} 340 1440 0 0 {name=l224 lab=vdd}
+C {nfet.sym} 640 1440 0 0 {name=Ntksne model=nmos_rvt nfin=1}
+C {lab_pin.sym} 660 1410 0 0 {name=l225 lab=tq}
+C {lab_pin.sym} 620 1440 0 0 {name=l226 lab=rkb}
+C {lab_pin.sym} 660 1470 0 0 {name=l227 lab=tks_n}
+C {lab_pin.sym} 660 1440 0 0 {name=l228 lab=vss}
+C {nfet.sym} 960 1440 0 0 {name=Ntksna model=nmos_rvt nfin=1}
+C {lab_pin.sym} 980 1410 0 0 {name=l229 lab=tks_n}
+C {lab_pin.sym} 940 1440 0 0 {name=l230 lab=dec}
+C {lab_pin.sym} 980 1470 0 0 {name=l231 lab=vss}
+C {lab_pin.sym} 980 1440 0 0 {name=l232 lab=vss}

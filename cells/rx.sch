@@ -105,57 +105,57 @@ C {lab_pin.sym} 1620 290 0 0 {name=l69 lab=gks_n}
 C {lab_pin.sym} 1580 320 0 0 {name=l70 lab=sq}
 C {lab_pin.sym} 1620 350 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1620 320 0 0 {name=l72 lab=vss}
-C {pfet.sym} 0 480 0 0 {name=Nnap1 model=pmos_rvt nfin=3}
+C {pfet.sym} 0 480 0 0 {name=Nnap1 model=pmos_rvt nfin=8}
 C {lab_pin.sym} 20 450 0 0 {name=l73 lab=gate}
 C {lab_pin.sym} -20 480 0 0 {name=l74 lab=clk_in}
 C {lab_pin.sym} 20 510 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 20 480 0 0 {name=l76 lab=vdd}
-T {gate NAND: clk_in near the output for speed} 40 420 0 0 0.2 0.2 {}
-C {pfet.sym} 320 480 0 0 {name=Nnap2 model=pmos_rvt nfin=3}
+T {gate NAND drives 3 x 24 + 8 fins: clk_in near the output} 40 420 0 0 0.2 0.2 {}
+C {pfet.sym} 320 480 0 0 {name=Nnap2 model=pmos_rvt nfin=8}
 C {lab_pin.sym} 340 450 0 0 {name=l77 lab=gate}
 C {lab_pin.sym} 300 480 0 0 {name=l78 lab=en}
 C {lab_pin.sym} 340 510 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 340 480 0 0 {name=l80 lab=vdd}
-C {nfet.sym} 640 480 0 0 {name=Nnan1 model=nmos_rvt nfin=4}
+C {nfet.sym} 640 480 0 0 {name=Nnan1 model=nmos_rvt nfin=12}
 C {lab_pin.sym} 660 450 0 0 {name=l81 lab=gate}
 C {lab_pin.sym} 620 480 0 0 {name=l82 lab=clk_in}
 C {lab_pin.sym} 660 510 0 0 {name=l83 lab=nx}
 C {lab_pin.sym} 660 480 0 0 {name=l84 lab=vss}
-T {2x n fins for the stack, balances rise and fall} 680 420 0 0 0.2 0.2 {}
-C {nfet.sym} 960 480 0 0 {name=Nnan2 model=nmos_rvt nfin=4}
+T {1.5x the p fins for the stack, sets the duty} 680 420 0 0 0.2 0.2 {}
+C {nfet.sym} 960 480 0 0 {name=Nnan2 model=nmos_rvt nfin=12}
 C {lab_pin.sym} 980 450 0 0 {name=l85 lab=nx}
 C {lab_pin.sym} 940 480 0 0 {name=l86 lab=en}
 C {lab_pin.sym} 980 510 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 980 480 0 0 {name=l88 lab=vss}
-C {nfet.sym} 1280 480 0 0 {name=Nomn model=nmos_rvt nfin=4}
+C {nfet.sym} 1280 480 0 0 {name=Nomn model=nmos_rvt nfin=12}
 C {lab_pin.sym} 1300 450 0 0 {name=l89 lab=ck_m}
 C {lab_pin.sym} 1260 480 0 0 {name=l90 lab=gate}
 C {lab_pin.sym} 1300 510 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 1300 480 0 0 {name=l92 lab=vss}
-T {ck_m driver, same for every output so they match} 1320 420 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 480 0 0 {name=Nomp model=pmos_rvt nfin=4}
+T {ck_m driver 12/12: a section input is 96 SLVT fins, same for ck_m, ck_s, ck_r} 1320 420 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 480 0 0 {name=Nomp model=pmos_rvt nfin=12}
 C {lab_pin.sym} 1620 450 0 0 {name=l93 lab=ck_m}
 C {lab_pin.sym} 1580 480 0 0 {name=l94 lab=gate}
 C {lab_pin.sym} 1620 510 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 1620 480 0 0 {name=l96 lab=vdd}
-C {nfet.sym} 0 640 0 0 {name=Nosn model=nmos_rvt nfin=4}
+C {nfet.sym} 0 640 0 0 {name=Nosn model=nmos_rvt nfin=12}
 C {lab_pin.sym} 20 610 0 0 {name=l97 lab=ck_s}
 C {lab_pin.sym} -20 640 0 0 {name=l98 lab=gate}
 C {lab_pin.sym} 20 670 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 20 640 0 0 {name=l100 lab=vss}
-T {ck_s driver, same for every output so they match} 40 580 0 0 0.2 0.2 {}
-C {pfet.sym} 320 640 0 0 {name=Nosp model=pmos_rvt nfin=4}
+T {ck_s driver 12/12: a section input is 96 SLVT fins, same for ck_m, ck_s, ck_r} 40 580 0 0 0.2 0.2 {}
+C {pfet.sym} 320 640 0 0 {name=Nosp model=pmos_rvt nfin=12}
 C {lab_pin.sym} 340 610 0 0 {name=l101 lab=ck_s}
 C {lab_pin.sym} 300 640 0 0 {name=l102 lab=gate}
 C {lab_pin.sym} 340 670 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 340 640 0 0 {name=l104 lab=vdd}
-C {nfet.sym} 640 640 0 0 {name=Norn model=nmos_rvt nfin=4}
+C {nfet.sym} 640 640 0 0 {name=Norn model=nmos_rvt nfin=12}
 C {lab_pin.sym} 660 610 0 0 {name=l105 lab=ck_r}
 C {lab_pin.sym} 620 640 0 0 {name=l106 lab=gate}
 C {lab_pin.sym} 660 670 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 660 640 0 0 {name=l108 lab=vss}
-T {ck_r driver, same for every output so they match} 680 580 0 0 0.2 0.2 {}
-C {pfet.sym} 960 640 0 0 {name=Norp model=pmos_rvt nfin=4}
+T {ck_r driver 12/12: a section input is 96 SLVT fins, same for ck_m, ck_s, ck_r} 680 580 0 0 0.2 0.2 {}
+C {pfet.sym} 960 640 0 0 {name=Norp model=pmos_rvt nfin=12}
 C {lab_pin.sym} 980 610 0 0 {name=l109 lab=ck_r}
 C {lab_pin.sym} 940 640 0 0 {name=l110 lab=gate}
 C {lab_pin.sym} 980 670 0 0 {name=l111 lab=vdd}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 1300 610 0 0 {name=l113 lab=ck_d}
 C {lab_pin.sym} 1260 640 0 0 {name=l114 lab=gate}
 C {lab_pin.sym} 1300 670 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 1300 640 0 0 {name=l116 lab=vss}
-T {ck_d driver, same for every output so they match} 1320 580 0 0 0.2 0.2 {}
+T {ck_d driver: the divider input is 4 fins} 1320 580 0 0 0.2 0.2 {}
 C {pfet.sym} 1600 640 0 0 {name=Nodp model=pmos_rvt nfin=4}
 C {lab_pin.sym} 1620 610 0 0 {name=l117 lab=ck_d}
 C {lab_pin.sym} 1580 640 0 0 {name=l118 lab=gate}

@@ -2,7 +2,8 @@
 `timescale 1fs / 1fs
 
 module line_fit #(
-  parameter logic [6:0] INIT_CODE = 7'd0  // code held at start
+  parameter logic [6:0] INIT_CODE = 7'd0,  // code held at start
+  parameter int LATENCY_FS = 0             // bridge latency taken off each path once
 ) (
   input  logic       ck_m,
   input  logic       ck_s,
@@ -33,9 +34,9 @@ module line_fit #(
 
   // EDGES
   // Transport delays, because the master holds more than one period in flight.
-  always @(posedge ck_m) fb <= #(4 * section_fs[held_m]) 1'b1;
-  always @(negedge ck_m) fb <= #(4 * section_fs[held_m]) 1'b0;
-  always @(posedge ck_s) sout <= #(section_fs[held_s]) 1'b1;
-  always @(negedge ck_s) sout <= #(section_fs[held_s]) 1'b0;
+  always @(posedge ck_m) fb <= #(4 * section_fs[held_m] - LATENCY_FS) 1'b1;
+  always @(negedge ck_m) fb <= #(4 * section_fs[held_m] - LATENCY_FS) 1'b0;
+  always @(posedge ck_s) sout <= #(section_fs[held_s] - LATENCY_FS) 1'b1;
+  always @(negedge ck_s) sout <= #(section_fs[held_s] - LATENCY_FS) 1'b0;
 
 endmodule

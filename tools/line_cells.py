@@ -1,4 +1,7 @@
 """Leaf cells of the line section as device lists (name, model, nfin, d, g, s, b)."""
+import sys
+
+import gensch
 
 P = "pmos_slvt"
 N = "nmos_slvt"
@@ -110,24 +113,6 @@ def capture(s=S):
     return ports + ["vdd", "vss"], d
 
 
-def subckt(name, ports, devs):
-    lines = [f".subckt {name} {' '.join(ports)}"]
-    for dev in devs:
-        nm, model, nfin, dd, g, s_, b = dev
-        lines.append(f"{nm} {dd} {g} {s_} {b} {model} nfin={nfin}")
-    lines.append(".ends")
-    return "\n".join(lines)
-
-
-CELLS = {"line_tap": tap, "line_interp": interp, "line_decode": decode, "line_capture": capture}
-
-if __name__ == "__main__":
-    total = 0
-    for name, fn in CELLS.items():
-        ports, devs = fn()
-        print(subckt(name, ports, devs))
-
-
 def load(s=S):
     """Input load of a section: sixteen deselected entry gates, lumped."""
     d = []
@@ -141,4 +126,47 @@ def load(s=S):
     return ["in", "vdd", "vss"], d
 
 
-CELLS["line_load"] = load
+CELLS = {"line_tap": tap, "line_interp": interp, "line_decode": decode, "line_capture": capture, "line_load": load}
+OUTPUTS = {"line_tap": ["a", "xout"], "line_interp": ["out"], "line_decode": ["p0", "p1", "p2", "p3", "q0", "q1", "q2", "q3"],
+           "line_capture": [f"c{i}" for i in range(7)] + [f"cb{i}" for i in range(7)], "line_load": []}
+NOTES = {
+    "line_tap": {
+        "Nen": "entry gate: 3 fins, SLVT, in at the top of the stack for the insertion path",
+        "Na": "A gate: 3 fins SLVT; 3 fins keep the stage's mismatch within the slave budget",
+        "Nb": "B inverter: 3 fins RVT, slower than SLVT so that a pair spans the 2.4 GHz end at FF",
+        "Nx": "load inverter: 2 fins RVT, sets the pair delay and balances it with the interpolator span",
+    },
+    "line_interp": {
+        "Nl": "late node: copy of the chain's A gate, 3 fins SLVT",
+        "Nf": "fixed early unit, 1 fin: weight 1 of 8",
+        "Ne": "early units: 1, 2 and 4 fins for code bits c0, c1, c2",
+        "Nl0": "late units: 1, 2 and 4 fins, enabled by the same bits",
+        "No": "restore: 6 fins SLVT, drives the next section's sixteen entry gates",
+    },
+    "line_decode": {"Np0": "predecode NOR2: LVT, 1 fin n, 2 fins p; static, off the signal path"},
+    "line_capture": {
+        "Nk": "ld flop on the rising edge of out, minimum LVT",
+        "Ng": "enable: NOR of out and the held ld, so it drops as soon as out rises",
+        "Nc0": "code latches: static, minimum LVT, loaded once per out-low phase",
+    },
+    "line_load": {"Nn1": "sixteen deselected entry gates lumped (fins x16), selects tied low as in a section"},
+}
+
+
+def write(folder):
+    for name, cell in CELLS.items():
+        ports, devices = cell()
+        outputs = OUTPUTS[name]
+        inputs = [port for port in ports if port not in outputs and port not in ("vdd", "vss")]
+        if ports != inputs + outputs + ["vdd", "vss"]:
+            raise ValueError(f"{name}: ports must list inputs, then outputs, then vdd vss")
+        notes = dict(NOTES[name])
+        rows = []
+        for device, model, nfin, drain, gate, source, _ in devices:
+            key = next((key for key in notes if device.startswith(key)), None)
+            rows.append((device, model, nfin, drain, gate, source, notes.pop(key) if key else ""))
+        gensch.build(f"{folder}/{name}.sch", inputs, outputs, rows, "line_cells.py")
+
+
+if __name__ == "__main__":
+    write(sys.argv[1] if len(sys.argv) > 1 else "cells")

@@ -1,0 +1,127 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loop  # noqa: E402
+import measure  # noqa: E402
+
+SUPPLY = 0.7
+PERIOD = loop.PERIOD
+
+
+def square(time_axis, period, high, delay=0.0, edge=10e-12):
+    """Trapezoid clock: rising at delay + k*period, high for high seconds."""
+    phase = np.mod(time_axis - delay, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - high) / edge, 0, 1)
+    return SUPPLY * (rise - fall)
+
+
+def waves(slave_delay, duty, lock_at, cycles=80):
+    time_axis = np.arange(0, cycles * PERIOD, 0.5e-12)
+    values = {
+        "v(ck_s)": square(time_axis, PERIOD, PERIOD / 2, delay=20e-12),
+        "v(sout)": square(time_axis, PERIOD, PERIOD / 2, delay=20e-12 + slave_delay),
+        "v(strobe)": square(time_axis, PERIOD, duty / 100 * PERIOD, delay=50e-12),
+        "v(lock)": np.where(time_axis > lock_at, SUPPLY, 0.0),
+    }
+    for bit in range(7):
+        values[f"v(code_m{bit})"] = np.full(time_axis.shape, SUPPLY if (37 >> bit) & 1 else 0.0)
+    return time_axis, values
+
+
+def test_interpolate_is_linear_between_measured_codes():
+    table = loop.interpolate({0: 30.0, 8: 38.0, 127: 157.0})
+    assert table[4] == pytest.approx(34e-12)
+    assert table[8] == pytest.approx(38e-12)
+    assert table[67] == pytest.approx(97.5e-12)
+
+
+def test_interpolate_needs_both_ends():
+    with pytest.raises(loop.LoopError):
+        loop.interpolate({1: 30.0, 127: 157.0})
+    with pytest.raises(loop.LoopError):
+        loop.interpolate({0: 30.0, 120: 157.0})
+
+
+def test_start_code_sits_ten_picoseconds_short():
+    table = {code: (30 + code) * 1e-12 for code in range(128)}
+    assert loop.start_code(table) == 38            # 68 ps against a 78.125 ps quarter period
+    assert loop.start_code(table, error=+10e-12) == 58
+
+
+def test_slave_error_sign_and_size():
+    time_axis, values = waves(slave_delay=PERIOD / 4 + 3e-12, duty=50, lock_at=1e-9)
+    _, error = loop.slave_error(time_axis, values, SUPPLY)
+    assert np.allclose(error, 3e-12, atol=0.05e-12)
+    time_axis, values = waves(slave_delay=PERIOD / 4 - 3e-12, duty=50, lock_at=1e-9)
+    _, error = loop.slave_error(time_axis, values, SUPPLY)
+    assert np.allclose(error, -3e-12, atol=0.05e-12)
+
+
+def test_settle_figures_lock_and_worsts():
+    time_axis, values = waves(slave_delay=PERIOD / 4 + 2e-12, duty=51, lock_at=5e-9)
+    figures, _ = loop.settle_figures(time_axis, values, SUPPLY)
+    assert figures["locked"] == 1
+    assert figures["held_slave_error_ps"] == pytest.approx(2.0, abs=0.05)
+    assert figures["held_duty_error_pct"] == pytest.approx(1.0, abs=0.1)
+    assert figures["held_code_min"] == figures["held_code_max"] == 37
+
+
+def test_settle_figures_fail_on_phase_or_duty():
+    time_axis, values = waves(slave_delay=PERIOD / 4 + 7e-12, duty=50, lock_at=5e-9)
+    assert loop.settle_figures(time_axis, values, SUPPLY)[0]["locked"] == 0
+    time_axis, values = waves(slave_delay=PERIOD / 4, duty=48, lock_at=5e-9)
+    assert loop.settle_figures(time_axis, values, SUPPLY)[0]["locked"] == 0
+
+
+def test_lock_too_late_for_the_held_cycles_is_not_locked():
+    time_axis, values = waves(slave_delay=PERIOD / 4, duty=50, lock_at=70 * PERIOD)
+    assert loop.settle_figures(time_axis, values, SUPPLY)[0]["locked"] == 0
+    time_axis, values = waves(slave_delay=PERIOD / 4, duty=50, lock_at=1.0)
+    assert loop.settle_figures(time_axis, values, SUPPLY)[0]["locked"] == 0
+
+
+def test_missing_wave_fails():
+    time_axis, values = waves(slave_delay=PERIOD / 4, duty=50, lock_at=5e-9)
+    del values["v(strobe)"]
+    with pytest.raises(KeyError):
+        loop.settle_figures(time_axis, values, SUPPLY)
+
+
+def test_flat_slave_output_fails():
+    time_axis, values = waves(slave_delay=PERIOD / 4, duty=50, lock_at=5e-9)
+    values["v(sout)"] = np.zeros_like(time_axis)
+    with pytest.raises(measure.MeasureError):
+        loop.slave_error(time_axis, values, SUPPLY)
+
+
+def ten_cycle_waves(short, step):
+    time_axis = np.arange(0, 10 * PERIOD, 0.5e-12)
+    values = {
+        "v(ck_s)": square(time_axis, PERIOD, PERIOD / 2, delay=20e-12),
+        "v(sout)": square(time_axis, PERIOD, PERIOD / 2, delay=20e-12 + PERIOD / 4 - 1e-12),
+        "v(ck_logic)": square(time_axis, 4 * PERIOD, 2 * PERIOD, delay=100e-12),
+        "v(dec)": np.full(time_axis.shape, SUPPLY if short else 0.0),
+    }
+    code = np.where(time_axis > 5 * PERIOD, 40 + step, 40)
+    for bit in range(7):
+        values[f"v(code_m{bit})"] = np.where((code >> bit) & 1, SUPPLY, 0.0)
+    return time_axis, values
+
+
+def test_ten_cycles_count_step_and_decision():
+    figures = loop.ten_cycle_figures(*ten_cycle_waves(short=True, step=1), SUPPLY, 40)
+    assert figures["ten_cycle_logic_edges"] == 3
+    assert figures["ten_cycle_dec_short"] == 1
+    assert figures["ten_cycle_step"] == 1
+    assert figures["slave_error_ps"] == pytest.approx(-1.0, abs=0.05)
+
+
+def test_ten_cycles_opposite_sign():
+    figures = loop.ten_cycle_figures(*ten_cycle_waves(short=False, step=-1), SUPPLY, 40)
+    assert figures["ten_cycle_dec_short"] == 0
+    assert figures["ten_cycle_step"] == -1

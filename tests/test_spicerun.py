@@ -1,0 +1,38 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import spicerun  # noqa: E402
+
+
+def test_measures_are_read_by_name():
+    log = "tpd                 =  1.227860e-11 targ=  2.9e-09 trig=  2.98e-09\nwidth = -3.5e-12\n"
+    assert spicerun.parse_measures(log) == {"tpd": pytest.approx(1.22786e-11), "width": pytest.approx(-3.5e-12)}
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  tpd  trig(TRIG) : bad syntax",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.4675e-08",
+    "run simulation(s) aborted",
+    "Error: The operating point could not be simulated successfully.",
+    "Error: time reversal (1.2e-07->1.1e-07) in Icarus Shim VPI!",
+])
+def test_errors_in_the_log_fail(line):
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.check_log("Note: fine\n" + line + "\n")
+
+
+def test_femtosecond_reversal_passes():
+    spicerun.check_log("Error: time reversal (1.23777963e-07->1.2377795e-07) in Icarus Shim VPI!\n")
+
+
+def test_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.environment()
+
+
+def test_singular_matrix_while_stepping_is_a_warning():
+    spicerun.check_log("Warning: singular matrix:  check node n.x1.n1#t\nNote: Source stepping completed\n")

@@ -22,7 +22,55 @@ A master line of four identical sections is locked to one period by a bang-bang 
 
 This is the first cut: every analog block as transistors at the typical corner, the controller's fine tracking, and the closed loop signed off at tt. The results below come from the runs named beside them. Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+### Results
+
+Every figure below comes from the schematic (transistors, with 0.15 fF on every internal net and no mismatch) unless it says otherwise. "Bench" names the script in `benches/`, run through `signoff sim` at the corner given.
+
+| Figure | Value | Limit or budget | Run |
+|---|---|---|---|
+| Closed loop locked, settling run | LOOP_LOCKED | 1 | `loop`, tt, settling run (line fitted to the line bench at tt, every other block transistors) |
+| Lock flag up after reset release | LOOP_LOCK_NS | | `loop`, tt, settling run |
+| Worst slave error over the held cycles | LOOP_HELD_PS | ±6 ps | `loop`, tt, settling run |
+| Worst duty error over the held cycles | LOOP_DUTY_PCT | ±1.5% | `loop`, tt, settling run |
+| Slave error, ten reference cycles on transistors | LOOP_SLAVE_PS | ±6 ps | `loop`, tt, transistor run |
+| Detector decision and code step in those cycles | LOOP_STEP | short, +1 | `loop`, tt, transistor run |
+| Coarse steps spare at 3.2 GHz | 5.74 (tt), 3.37 (ss), 8.24 (ff) | ≥ 1 | `line`, 25, 125 and −40 °C |
+| Coarse steps spare at 2.4 GHz | 6.92 (tt), 10.08 (ss), 3.56 (ff) | ≥ 1 | `line`, 25, 125 and −40 °C |
+| Largest fine step | 1.50 (tt), 2.37 (ss, 125 °C, doubled wires) | ≤ 2.5 ps | `line` |
+| Section insertion delay | 30.8 (tt), 37.7 (ss, −40 °C, doubled wires) | ≤ 50 ps at ss, −40 °C, doubled wires | `line` |
+| Detector offset | −0.10 (tt), −2.2 (ss, −40 °C) | ≤ 2 ps | `clocking` |
+| Receiver skew among ck_m, ck_s, ck_r | 0.03 ps | | `clocking`, tt |
+| Duty error, 40 to 60% input, 2.4 and 3.2 GHz | −0.27 to +0.72% | ±1.5% | `duty`, tt, no mismatch |
+| Preset error, 45 to 55%, 40 and 60% input, 3.2 GHz | −0.17 to +0.96% | ±1.5% | `duty`, tt, no mismatch |
+| Duty settling from standby exit, fast lock on | 49.6 ns | 40 ns planned | `duty`, tt, 2.4 GHz |
+| Duty loop power, 3.2 GHz | 0.127 mW | 0.35 mW planned | `duty`, tt |
+| Receiver, detector, divider power, 3.2 GHz | 0.041, 0.021, 0.004 mW | 0.15, 0.05, 0.05 mW planned | `clocking`, tt |
+
+The duty figures were read from the duty bench's waveforms with its own functions, because that run reached signoff's 30-minute time-out in its last case. The line, clocking and duty benches are described in `doc/line.md`, `doc/clocking.md` and `doc/duty_loop.md`, the closed loop and its CPU time in `doc/loop.md`, and the controller in `doc/controller.md`. `doc/design_review.rst` lists the faults found in the plan and what covers each.
+
+![Lock transient at tt](doc/lock_transient.png)
+
+## Ports and registers
+
+| Port | Dir | Meaning |
+|---|---|---|
+| clk_in | in | Forwarded clock, 2.4 to 3.2 GHz, 40 to 60% duty |
+| rst_n | in | Asynchronous reset, released synchronously inside |
+| stby | in | Standby; every delay code is kept |
+| reg_clk, reg_we, reg_re, reg_addr[2:0], reg_wdata[7:0], reg_rdata[7:0] | in, out | Register port on the host's free-running reg_clk of 50 to 200 MHz |
+| strobe | out | Quarter-period strobe into 20 fF |
+| lock, lol, oor | out | Locked; loss of lock, held until STATUS is read; input clock out of range or stopped |
+| vdd, vss | supply | 0.7 V ±5% |
+
+| Address | Register | Fields |
+|---|---|---|
+| 0 | CTRL | duty preset [2:0] (0 to 4 give 45, 47.5, 50, 52.5, 55%, reset 2), fast-lock enable [3] (reset 1) |
+| 1 | CODE | master code, read only, captured by a handshake |
+| 2 | STATUS | lock, lol, oor, duty locked, controller state [2:0]; a read with reg_re high clears lol |
+| 3, 4 | FREQ_MIN, FREQ_MAX | bounds of the logic-clock count, scaled so that 2.4 and 3.2 GHz fit at both ends of the reg_clk range |
+| 5 | TRIM | reserved for the per-byte deskew trim |
+
+The first controller has fine tracking, the code-load strobe and the lock flag only. The register port, the frequency monitor, loss of lock and the coarse search are not built yet and stand in `signoff/pending`. The rules they must follow are set here: lol clears only on a STATUS read with reg_re asserted, the frequency count runs in the logic-clock domain and crosses to reg_clk by a handshake, and the monitor is held in reset through standby and judges only windows that ran wholly with the clock enabled.
 
 ## Commands
 

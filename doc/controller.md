@@ -52,15 +52,18 @@ An update counter counts votes since reset, standby exit or the last time two su
 
 The controller runs inside ngspice as a d_cosim instance with Icarus Verilog (benches/cosim.py). `compile_controller` builds rtl/*.sv with the chosen INIT_CODE and DROP into the run folder, and `controller_lines` returns the deck lines: an adc_bridge for clk, rst_n, dec, win and stby, the d_cosim instance, dac_bridges for every output and the ctrl_io level. ctrl_io puts one kit BUFx2_ASAP7_75t_R between each bridge and the analog input it drives (code_m, code_s, ld, fl_en and the four presets). lock only drives a bridge, since it is observed and not used by an analog block.
 
-The hook-up was checked in plain ngspice without the kit buffers (cosim alone, 60 ns, TT): with dec held high from INIT_CODE 60 the code stepped every 11.25 ns (9 logic cycles), ld was high for exactly 1.25 ns, and the bits read back from the analog nodes matched the expected count, so no edge was counted twice.
+The hook-up was checked in plain ngspice without the kit buffers (cosim alone, 60 ns, TT): with dec held high from INIT_CODE 60 the code stepped every 11.25 ns (9 logic cycles), ld was high for exactly 1.25 ns, and the bits read back from the analog nodes matched the expected count, so no edge was counted twice. With the kit buffers the 30 ns path probe (benches/bringup/path_probe.py, tt) gives the same: updates 9 logic cycles apart and ld high for one cycle.
+
+The buffer is the kit's BUFx2_ASAP7_75t_R taken from the kit's CDL by `tools/kitcell.py` at build time, because the extracted SPICE of the same cell stalled the transient (see below).
 
 Traps met with d_cosim:
 
 - Verilog ports map in declaration order, inputs first, then outputs, and a vector MSB first. The bridges list code_m6 down to code_m0 to match.
 - Every adc_bridge has in_low equal to in_high, so an edge never passes through an unknown state that Verilog would see as a second posedge.
-- XSPICE bridges and d_cosim default to 1 ns delays. Every delay is set to 1 ps, and the dac_bridges ramp in 10 ps.
+- XSPICE bridges and d_cosim default to 1 ns delays. Every delay is set to 1 ps, and the dac_bridges ramp in 1 ps. A 10 ps ramp into a buffer stopped the run with "timestep too small" at a later clock breakpoint; the buffer shapes the edge that the line sees.
 - ngspice lowers the case of sim_args, so the image is a plain lower-case file name in the run folder, where spicerun starts ngspice.
-- The kit cell's extracted netlist fails the operating point with ngspice's default solver, so the controller lines set `.options klu`. A 1 kΩ resistor sits between each dac_bridge and its buffer because a bridge driving the extracted input directly slows the run to steps below 1e-16 s.
+- ngspice runs one Icarus image a process. A bench that needs more digital models builds them into one image around ctrl (`model/loop_fit_top.sv`), and `controller_lines` bridges the extra ports.
+- A preloaded controller (`PRELOAD`, for benches that start in lock and last a few logic cycles) releases its reset asynchronously and needs a falling edge of rst_n after time zero.
 
 ## Bring-up loop
 
@@ -83,7 +86,6 @@ tests/test_measure.py covers benches/measure.py, the waveform measurements used 
 
 ## Not done
 
-- The transistor check of the buffered path did not finish. With the kit buffers from the signoff netlist the 30 ns probe (benches/bringup/path_probe.py) stops at 14.7 ns with "timestep too small" at the clock buffer's input, even with KLU and series resistors. The same deck with the buffers' devices and no extracted parasitics runs 5 ns in 10 s.
 - Coarse search, loss of lock, out-of-range flag, frequency monitor and the register port are not in this cut.
 
 ## Failures met
@@ -96,5 +98,5 @@ tests/test_measure.py covers benches/measure.py, the waveform measurements used 
 | Bring-up deck: singular matrix | Ramp capacitors fed by current sources have no DC path | Ramps stop smoothly near the supply, 1 GΩ to ground |
 | Bring-up line started at code 0 | The dac_bridges give 0 V at the operating point, before the controller drives the code | `.ic` on the sections' hold nodes at INIT_CODE |
 | locked = 0 in a clean run | The held window began at the lock crossing itself, where the flag sits at the threshold | Held window starts four input periods after lock rises |
-| Kit buffer deck: operating point failed | Extracted milliohm resistors with the default solver | `.options klu` |
-| Kit buffer deck: femtosecond steps, then "timestep too small" | Bridges and ideal sources driving the extracted inputs | Series 1 kΩ helps but does not cure it; open |
+| Kit buffer deck: operating point failed | Extracted milliohm resistors with the default solver | The buffer now comes from the kit's CDL, without the extracted wiring |
+| Kit buffer deck: "timestep too small" at 14.7 ns | 10 ps dac_bridge ramps into the buffers | 1 ps ramps |

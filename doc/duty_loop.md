@@ -32,7 +32,7 @@ The whole loop has 171 transistors. The currents below are at tt, 25 °C, from D
 | `pwcl_drv` | 8 | NOR gate with stby, then strobeb (2 fins) and strobe (14/12 fins LVT into 20 fF) |
 | `pwcl_pump` ×2 | 8 each | Source and sink of Ip = 9.0 µA, each two 4-fin RVT devices in series for output resistance; LVT switches; one 8-fin LVT branch device on each side, 1:1 to the branch lines |
 | `pwcl_preset` | 18 | Preset units of 0.18 Ip fed into pump P's internal nodes (below) |
-| `pwcl_amp` | 5 + R, C | NMOS SLVT pair, SLVT mirror load, 60 kΩ·rfac from vctl to the mirror node and C_A = 85 fF·cfac. A0 = 2.77 and the output pole is 57.4 MHz |
+| `pwcl_amp` | 5 + R, C | NMOS SLVT pair, SLVT mirror load, 60 kΩ·rfac from vctl to the mirror node and C_A = 60 fF·cfac. A0 = 2.77 and the output pole is 81.1 MHz (AC analysis, tt) |
 | `pwcl_cmfb` | 18 | Common-mode sense pair against vmid (1 MΩ divider), PMOS correction sources and fixed NMOS sinks on vc and vr, and the standby hold switches |
 | `pwcl_vddc` | 78 + R | Ladder, dummy ladder, eight comparators, window logic and the branch current DAC |
 
@@ -42,7 +42,7 @@ The integrating capacitors are C = 1.3 pF·cfac on each of vc and vr, ideal beca
 
 The first ramp sets the falling edge. While in is high the ramp node is parked on vq, a source-follower copy of vctl (vq = vctl − Vgs, held by 200 fF). When in falls the node rises from vq at a fixed I0 = 10 µA into 5 fF, and the NAND that forms `late` switches when it crosses its threshold. So the falling edge comes tf = C (Vth − vq)/I0 after the input edge, linear in vctl at about 0.5 ns/V. `late` is in OR (not ramp), so its rising edge comes from in alone and does not depend on vctl.
 
-The second ramp delays only the rising edge, by a fixed dr = C (vdd − Vth)/Ir of about 100 ps (6 fF, Ir = 20 µA). Its falling edge is fast. The net edge shift tf − dr therefore runs from −dr (vq at the threshold, tf near zero) to about +dr. That lower bound is the stage's maximum narrowing. At 3.2 GHz with 40% input the narrowest pulse is then the input high time less dr, about 25 ps plus the small tf, which the driver still takes to full swing. Both ramps are reset hard after their threshold crossing (PMOS and NMOS that follow the restored output), so neither keeps history from the previous cycle.
+The second ramp delays only the rising edge, by a fixed dr = C (vdd − Vth)/Ir of about 100 ps (6 fF, Ir = 20 µA). Its falling edge is fast. The net edge shift tf − dr therefore runs from −dr (vq at the threshold, tf near zero) to about +dr. That lower bound is the stage's maximum narrowing. It is not yet small enough: at 3.2 GHz with 40% input and vctl at the amplifier's ceiling (0.64 V) the strobe gives no pulse at all (open-loop run of ctrl and driver, tt). The high time of `late` (125 ps) is then too short for the fixed ramp to cross its threshold. There is no runt, but the plan asks for a full-swing pulse at that end, so dr or the top of vq must come down. Both ramps are reset hard after their threshold crossing (PMOS and NMOS that follow the restored output), so neither keeps history from the previous cycle.
 
 The insertion delay from in to strobe is 187 ps at tt. It is absorbed by the deskew trim.
 
@@ -65,12 +65,12 @@ The loop is second order as in the paper's Eq. 3, with ωn² = G·A0·ωa·Kc/C 
 | G = 4 Ip | 36 µA | 36 µA |
 | C (each node) | 1.3 pF | 1.3 pF |
 | A0 | 2.77 | 2.77 |
-| ωa/2π | 57.4 MHz | 57.4 MHz |
+| ωa/2π | 81.1 MHz | 81.1 MHz |
 | Kc (duty per volt of vctl) | 1.18 /V | 2.44 /V |
-| ωn/2π | 28.8 MHz | 41.4 MHz |
-| ζ | 1.00 | 0.69 |
+| ωn/2π | 34.2 MHz | 49.2 MHz |
+| ζ | 1.19 | 0.83 |
 
-ωa was chosen so the two ends sit at the edges of the ζ range of 0.7 to 1. The Kc ratio of 2.07 is just outside what that range can hold, so 3.2 GHz lands at 0.69. These numbers come from block simulations at tt only and have not been recomputed at ss or ff.
+Both ends miss the plan's box (ζ from 0.7 to 1, ωn/2π from 20 to 45 MHz), and no single ωa can satisfy both. The Kc ratio of 2.07 between the two frequencies is just above the (1/0.7)² that the ζ range allows. With C_A = 85 fF (ωa/2π = 57.4 MHz) the formula gives ζ of 1.00 and 0.69, yet the closed loop at 3.2 GHz overshot by about a quarter of a 4.6% step. The second-order model therefore misses phase, most likely from the vq follower pole (about 160 MHz with its 200 fF hold) and the per-cycle sampling of the ramp. We raised ωa to add damping and took C_A = 60 fF. Reducing the Kc spread between 2.4 and 3.2 GHz comes next. These numbers come from block simulations at tt only.
 
 ### Fast lock
 
@@ -102,26 +102,50 @@ With stby high, the bias cell cuts its reference current and pulls pbias to vdd 
 
 ## Presetting a 5% duty error
 
-A closed-loop bench presets the duty loop by `.ic` on vc, vr and vctl (without `uic`, so the rest of the circuit starts from its operating point). The common mode is set to 0.35 V. vctl is set to the lock value moved by 0.05/Kc, and vc − vr to the value that the amplifier needs for that vctl.
+A closed-loop bench presets the duty loop by `.ic` on vc, vr, vctl and the control stage's vq (`xctrl.vq` inside the pwcl instance), with `uic`. The common mode is set to 0.35 V. vctl is set to the lock value moved by 0.05/Kc, vc − vr to the value that the amplifier needs for that vctl, and vq to vctl − 0.263 V (the follower's Vgs at tt). vq must be set because its 200 fF hold would otherwise start at 0 V and kick the duty by several percent in the first cycles. We also tried the operating point with `.ic` and no `uic`, but it failed to converge in one case (3.2 GHz, 40% input), so the duty bench uses `uic` as well.
 
-| Case at tt | v(vc) | v(vr) | v(vctl) | Start duty |
-|---|---|---|---|---|
-| 2.4 GHz, lock point (50%) | 0.3508 | 0.3492 | 0.459 | 50% |
-| 2.4 GHz, 5% wide | 0.3432 | 0.3568 | 0.417 | 55% |
-| 3.2 GHz, lock point (50%) | 0.3527 | 0.3473 | 0.470 | 50% |
-| 3.2 GHz, 5% wide | 0.3490 | 0.3510 | 0.449 | 55% |
+| Case at tt, 50% input | v(vc) | v(vr) | v(vctl) | v(vq) | Start duty |
+|---|---|---|---|---|---|
+| 2.4 GHz, lock point | 0.3508 | 0.3492 | 0.459 | 0.196 | 50% |
+| 2.4 GHz, 5% wide | 0.3432 | 0.3568 | 0.417 | 0.154 | 55% |
+| 3.2 GHz, lock point | 0.3527 | 0.3473 | 0.470 | 0.207 | 50% |
+| 3.2 GHz, 5% wide | 0.3490 | 0.3510 | 0.449 | 0.186 | 55% |
 
-These values come from the open-loop sweeps above and the amplifier's DC transfer (balanced output 0.455 V at vc = vr = 0.35 V, gain 2.77). A wider duty needs a lower vctl, so the 5% wide start has vc below vr.
+These values come from the open-loop sweeps above and the amplifier's DC transfer (balanced output 0.455 V at vc = vr = 0.35 V, gain 2.77). A wider duty needs a lower vctl, so the 5% wide start has vc below vr. The start duty is the intended one and has not been checked in a closed-loop run. The duty bench uses the same rule (`start_state`) to start its locked cases near their lock points.
 
 ## Results
 
-RESULTS
+All figures below come from the schematic (transistors with 0.15 fF on every internal net) in the duty bench (`benches/duty.py`) at tt (0.7 V, 25 °C), run once through `signoff sim` with the development configuration. That run hit signoff's 30-minute time-out during its last case (the 220 ns run with fast lock off), so the bench printed nothing. The figures were read from the waveforms of the completed cases with the bench's own functions (`measure.duty`, `final_duty`, `settle_after`), and the power from the case's `.meas` log. Each locked case runs 36 ns from a start near its lock point and averages the strobe duty at vdd/2 over the last 16 cycles. The bench fails a case whose duty still drifts by more than 0.25% across those cycles. No mismatch is drawn.
+
+| Case (3.2 GHz unless named) | Input duty 40% | Input duty 60% |
+|---|---|---|
+| 50% (duty_error_pct), 3.2 GHz | +0.09 | +0.72 |
+| 50% (duty_error_pct), 2.4 GHz | −0.27 | +0.62 |
+| 45% preset, pdn2 (preset_error_pct) | +0.26 | +0.96 |
+| 47.5% preset, pdn1 | +0.25 | +0.92 |
+| 52.5% preset, pup1 | −0.05 | +0.75 |
+| 55% preset, pup2 | −0.17 | +0.89 |
+
+With 50% input the error is +0.38% at 3.2 GHz and +0.21% at 2.4 GHz. The presets were not run at 2.4 GHz, to keep the bench near its CPU budget.
+
+| Figure | Value | Run |
+|---|---|---|
+| pwcl_power_mw, 3.2 GHz, 50% input, locked | 0.127 | duty bench, tt; includes the 20 fF strobe load |
+| settle_ns, standby exit with fast lock | 49.6 | duty bench, tt, 2.4 GHz, 50% input |
+| settle_slow_ns, standby exit, fl_en low | not measured (time-out) | duty bench, tt, 2.4 GHz, 50% input (220 ns run) |
+
+Settling is counted from the fall of stby to the last time the duty leaves its final value ± 0.5%. With fast lock the strobe sits near 32% (the narrow end) for about 20 ns while the branches slew vc − vr, and then takes about 30 ns more inside the ±100 mV window, where only Ip acts and the amplifier is still saturated. That second part is what keeps settle_ns above the 40 ns planned for the cold duty transient. A window closer to the lock points (they lie within about ±40 mV now that the amplifier is centred) would shorten it.
+
+Two effects remain in the locked error. A common offset of about +0.3% comes from the pumps seeing strobe and strobeb at their switch thresholds rather than at vdd/2. A spread of about 0.7% between 40% and 60% input comes from the remaining output conductance on vc and vr, because the lock point of vc − vr moves with vctl (A0 is only 2.77). Both eat into the mismatch budget and are the next items to reduce.
+
+The bench ran for over 30 minutes of wall time with two cases at a time on a shared machine, against 10 minutes a corner planned for the duty bench. The locked cases cost about 2.5 s of CPU per simulated ns each. The case list has to shrink (fewer presets, a shorter slow-lock case) before the bench can go into CI.
 
 ## Not done yet
 
 - Only tt has been run. ss, ff and the crossings are not run, and the control stage's range will shrink at ff, where rfac and cfac of 0.8 make dr about 0.64 times its tt value.
 - No mismatch run. The pump devices are 8 fins in two stacks of 4, far short of the 150 to 350 fins that σI ≤ 1.6% needs, and the comparator, CMFB and ladder devices are small too.
-- The standby current, the strobe pulse at standby exit and the narrowest pulse at 3.2 GHz with 40% input have not been measured by a bench.
+- The standby current and the strobe pulses at standby exit have not been measured by a bench. The narrowest pulse was checked only open loop, and it fails (see Control stage).
+- The closed-loop start from the 5% preset has not been run.
 
 ## Failures met
 
@@ -130,4 +154,5 @@ RESULTS
 - First ramp stage threshold crossing depended on vq, which moved the rising edge with vctl. `late` is now in OR (not ramp), so its rising edge comes from in.
 - Branch DAC with NMOS pass switches feeding an NMOS diode: the diode sat at 0.6 V and the switches could not pass current, so fast lock added almost nothing. The switches now sit near ground, under a PMOS diode.
 - Input-duty-dependent lock error of about 2% between 40% and 60% input. The cause was the output conductance of the 1-fin common-mode and ladder sources on vc and vr, which turns the vc − vr offset at lock into a differential current. Stacking them, halving the ladder current and centring the amplifier's balanced output on the mean lock point (SLVT load) brought the spread to 0.7%.
-- Fast-lock window of ±50 mV did not contain the lock points at the wide and narrow ends of the range. It is now ±100 mV.
+- Fast-lock window of ±50 mV did not contain the lock points at the wide and narrow ends of the range with the first amplifier, whose balanced output sat 75 mV below the mean lock point. It is now ±100 mV, which is wider than needed since the amplifier was centred.
+- Locked cases started from an operating point with `.ic` failed to converge in one case, and starting with `uic` on vc, vr and vctl alone kicked the duty by about 8% in the first cycles, because vq started at 0 V. The bench now starts with `uic` and also sets vq.

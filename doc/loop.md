@@ -1,0 +1,29 @@
+# Closed loop
+
+## Runs
+
+The closed loop is judged by the `loop` bench (`benches/loop.py`) at 3.2 GHz, with the input clock from 50 Ω with 20 ps edges at 50% duty and the strobe into 20 fF. A whole settling run with every block as transistors costs far more than 30 CPU minutes a corner (see below), so the bench uses the two runs that the specification allows in its place. Every figure it prints belongs to one of them.
+
+- **Settling run.** The receiver, detector, divider, duty loop and kit buffers are transistors, and the controller runs in Icarus through d_cosim. The master and slave line is a delay per code (`model/line_fit.sv`) fitted at the same corner. The bench measures the section delay of the transistor line at every coarse code and at every fine code around the start and lock points (the line bench's decks), interpolates linearly between them, and writes one entry per code. The controller starts from the code whose slave delay lies nearest a quarter period less 10 ps, and the duty loop starts wide of its lock point (`.ic` on vc, vr and vctl, about 5% at tt). The run lasts 260 ns. It prints `locked`, the lock time, the worst slave and duty errors over the last 32 cycles and the codes held there.
+- **Ten reference cycles on transistors.** Everything is transistors: the four master sections, the slave, the receiver, detector, divider, duty loop and kit buffers, with the controller in d_cosim. The run starts at the lower of the two codes held at the end of the settling run, with every section's code latches and the duty loop's integrating nodes preset to the settled state. The controller's synchroniser and vote are preloaded with a "short" decision (the `PRELOAD` parameters of `ctrl`), so a step falls inside the ten cycles. The run prints the number of logic-clock edges, whether the transistor detector itself says short (`ten_cycle_dec_short`), the code step, and `slave_error_ps`, the worst slave error on transistors over the ten cycles.
+
+A row's figure names its run: `locked` comes from the settling run and `slave_error_ps` from the ten transistor cycles.
+
+Both runs write their waveforms into the run folder. The settling run also writes `lock_trace.csv`, from which `tools/plot_lock.py` draws the lock transient.
+
+## CPU time
+
+RESULTS_CPU
+
+## Failures met
+
+- **The kit's buffer netlist.** The `BUFx2_ASAP7_75t_R` subcircuit that the kit's extracted SPICE gives has resistors of about 0.03 Ω. With it the operating point failed with the default solver, and with a bridge driving it the transient stalled at femtosecond steps. We take the buffer from the kit's CDL instead (`tools/kitcell.py`), which has the same devices without the extracted wiring, and add the estimated wire load like every other netlist.
+- **Bridge ramps.** A 10 ps ramp on the controller's dac_bridge outputs into a kit buffer stopped the run with "timestep too small" at a later clock breakpoint, even without the buffer's parasitics. With 1 ps ramps the run goes through, and the kit buffer shapes the edge that the line sees.
+- **One Icarus image a process.** A second d_cosim instance for the fitted line failed with "This VVP simulation has already run and can not be reused" and then crashed ngspice. The controller and the fitted line are now built into one image (`model/loop_fit_top.sv`).
+- **Operating point.** The whole deck had no operating point (gmin and source stepping failed) because of the detector's and divider's bistable nodes. `.options rshunt=1e10` (70 pA a node at 0.7 V) gives one, as it does in the clocking bench.
+- **Receiver load.** The first settling run locked with the slave 5 ps long. With only the bridges on ck_m and ck_s, the receiver's outputs were 10.6 ps ahead of ck_r, whose dummy load is trimmed against a section's input, so the master locked one skew long. The settling run now puts a section's input load (`line_load`) on ck_m and ck_s, as the transistor line does.
+- **Bridge latency counted per section.** The fitted line first took the bridge latency off each section's table entry, so the master (four entries) lost it four times and the slave once. It is now taken off each path once.
+- **Lock time.** In the same run the code reached its lock point at 183 ns and would have qualified lock at about 273 ns, after the 260 ns run ended. With the two fixes above the travel is shorter and the run lasts 280 ns.
+- **Duty start.** The integrating nodes set from the open-loop sweep (vctl of 0.449 V) started the strobe near 60%, not 55%, because the ramp's held start level vq also needs setting and the first cycles still move. vctl of 0.460 V with vq of 0.197 V gives 55.5% over the third to sixth cycles at tt, which the bench prints as `start_duty_error_pct`.
+- **Time reversal in the co-simulation.** ngspice rejected a step after a digital event twice in a 280 ns run, and the Icarus shim, which cannot roll back, reported a time reversal of 13 and 54 fs as an error. The bench tolerates reversals of 1 ps or less and fails on any larger one.
+- **Step of the settling run.** At a 1 ps largest step the settling run costs about 9 CPU seconds per ns. At 2 ps it costs half, and the fitted line's input bridge then places each edge up to one step late, so the slave error it shows moves by about 0.5 ps. The settling run uses 2 ps; the ten transistor cycles use 1 ps.
