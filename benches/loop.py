@@ -129,8 +129,9 @@ xbbpd ck_r fb dec vdd 0 bbpd
 xdiv ck_d ck_logic vdd 0 div4
 xpwcl sout strobe stby fl_en pdn1 pdn2 pup1 pup2 win vdd 0 pwcl
 cload strobe 0 20f
-* The detector's and divider's bistable nodes need a path to ground for the operating point.
-.options method=trap rshunt=1e10
+* The bistable nodes of the detector, divider and capture latches need a path to ground for the
+* operating point; 1e10 was not enough at -40 C.
+.options method=trap rshunt=1e9
 .tran 1p {stop:g} 0 {largest_step:g}"""
 
 

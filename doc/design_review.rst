@@ -28,8 +28,8 @@ First review
      - After each move the controller drops the stale samples (now counted with the code-load
        latency too) and votes on four fresh ones, three of four to move.
      - Icarus test of the controller with a stubbed detector (tests/test_ctrl.py); closed loop
-       at tt (``loop``). The logic bench with the real pipeline and the closed loop at ss and
-       ff are not built yet.
+       at tt (``loop``, settling run), where the code dithers between two values and lock
+       asserts. The logic bench around the model and the closed loop at ss and ff are pending.
    * - R2
      - The coarse search reads stale samples. At ss, 3.2 GHz and 40% duty the coarse step is
        88 ps against a 125 ps high window, so the search steps over the period and locks at
@@ -95,7 +95,8 @@ First review
      - major
      - Measure the loop's CPU time first and use the specification's two-run scheme where it is
        over 30 minutes a corner.
-     - The loop bench's CPU time is recorded in the README at tt.
+     - The loop bench's CPU time at tt and the estimate for a whole transistor settling run
+       are recorded in doc/loop.md. The loop bench uses the two-run scheme.
    * - R11
      - Duty inside the window does not mean duty near target, so lock can return with the duty
        4 to 7% off after standby exit.
@@ -130,8 +131,9 @@ Second review
      - A load strobe one logic cycle after the bus settles. Each section captures all seven
        bits with its own clock, only while the whole section is low. The controller drops the
        samples made stale by the added latency.
-     - Closed loop at tt runs the protocol through kit buffers. The glitch bench stepping the
-       code across coarse boundaries with skewed bus arrival is pending.
+     - The ten transistor cycles of the ``loop`` bench run the protocol through kit buffers into
+       the sections' own capture cells and show one clean code step. The glitch bench stepping
+       the code across coarse boundaries with skewed bus arrival is pending.
    * - S2
      - The duty and glitch benches state no clock frequency or input duty, so a stage with too
        little range passes at 3.2 GHz and one with too much range makes runts at standby exit.

@@ -20,7 +20,7 @@ A master line of four identical sections is locked to one period by a bang-bang 
 
 ## Status
 
-This is the first cut: every analog block as transistors at the typical corner, the controller's fine tracking, and the closed loop signed off at tt. The results below come from the runs named beside them. Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints.
+This is the first cut: every analog block as transistors at the typical corner, the controller's fine tracking, and the closed loop met at tt. The closed-loop figures below come from `signoff sim signoff/strobe.toml loop --corner tt`. The loop starts with the slave 9.6 ps short of its lock point and the strobe duty 4.5% wide of it. The results below come from the runs named beside them. Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints.
 
 ### Results
 
@@ -28,12 +28,12 @@ Every figure below comes from the schematic (transistors, with 0.15 fF on every 
 
 | Figure | Value | Limit or budget | Run |
 |---|---|---|---|
-| Closed loop locked, settling run | LOOP_LOCKED | 1 | `loop`, tt, settling run (line fitted to the line bench at tt, every other block transistors) |
-| Lock flag up after reset release | LOOP_LOCK_NS | | `loop`, tt, settling run |
-| Worst slave error over the held cycles | LOOP_HELD_PS | ±6 ps | `loop`, tt, settling run |
-| Worst duty error over the held cycles | LOOP_DUTY_PCT | ±1.5% | `loop`, tt, settling run |
-| Slave error, ten reference cycles on transistors | LOOP_SLAVE_PS | ±6 ps | `loop`, tt, transistor run |
-| Detector decision and code step in those cycles | LOOP_STEP | short, +1 | `loop`, tt, transistor run |
+| Closed loop locked, settling run | 1 | 1 | `loop`, tt, settling run (line fitted to the line bench at tt, every other block transistors) |
+| Lock flag up after reset release | 229.9 ns | | `loop`, tt, settling run |
+| Worst slave error over the held cycles | +2.65 ps (codes 47 and 48) | ±6 ps | `loop`, tt, settling run |
+| Worst duty error over the held cycles | +0.67% | ±1.5% | `loop`, tt, settling run |
+| Slave error, ten reference cycles on transistors | +2.32 ps | ±6 ps | `loop`, tt, transistor run |
+| Detector decision and code step in those cycles | short, +1 | short, +1 | `loop`, tt, transistor run |
 | Coarse steps spare at 3.2 GHz | 5.74 (tt), 3.37 (ss), 8.24 (ff) | ≥ 1 | `line`, 25, 125 and −40 °C |
 | Coarse steps spare at 2.4 GHz | 6.92 (tt), 10.08 (ss), 3.56 (ff) | ≥ 1 | `line`, 25, 125 and −40 °C |
 | Largest fine step | 1.50 (tt), 2.37 (ss, 125 °C, doubled wires) | ≤ 2.5 ps | `line` |

@@ -96,3 +96,9 @@ Not run yet: the comparison with an output tap mux, mismatch (slave against the 
 - Range at FF. With 2-fin SLVT pairs the longest delay at FF was 110 ps, one spare step short. RVT B inverters with 3 fins and the load inverter give the range.
 - A run with the kit's buffer cells driving the code bus did not finish in 15 CPU minutes. Those cells are the extracted netlists, with many small RC nodes. The bench now drives the bus through 1 kΩ.
 - Singular matrix during the operating point. Gate loads drawn as devices with drain, source and body on one rail left internal model nodes without a path, and gmin stepping reported it. The loads are now inverters with their own output net, and the slave dummy is a lumped copy of the deselected entry gates.
+
+## Delay per code
+
+![Section delay per code](delay_per_code.png)
+
+The plot shows the section delay per code from the line bench's tables (schematic, `signoff sim signoff/strobe.toml line` at tt and 25 °C, ss and 125 °C, ff and −40 °C), drawn by `tools/plot_line.py`. Every coarse code and the fine codes around the two lock points are measured; the bench interpolates nothing.

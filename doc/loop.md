@@ -13,14 +13,46 @@ Both runs write their waveforms into the run folder. The settling run also write
 
 ## CPU time
 
-RESULTS_CPU
+The CPU times below are from `signoff sim signoff/strobe.toml loop --corner tt`, with up to six other simulations sharing the machine.
+
+| Part | CPU time | Simulated |
+|---|---|---|
+| Line table at the corner (four decks of the line bench, two at a time) | about 4 min | 17 codes and 14 fine codes, 3 periods each |
+| Settling run | 1647 s | 280 ns at a 2 ps largest step |
+| Ten reference cycles on transistors | 436 s | 3.3 ns at a 1 ps largest step |
+
+The ten transistor cycles cost about 130 CPU seconds per simulated ns, with the operating point. A whole settling run on transistors (280 ns) would therefore take about 37,000 CPU seconds, roughly ten hours a corner. This is an estimate from the measured cost per ns; that run was not made. It is far over the 30 minutes a corner that the specification allows before the two-run scheme, so the scheme serves.
+
+## Results at tt
+
+| Figure | Value | Run |
+|---|---|---|
+| locked | 1 | settling run |
+| Lock flag up | 229.9 ns | settling run |
+| Start slave error | −9.6 ps (code 36) | fitted table at tt |
+| Start duty error (third to sixth cycle) | +4.5% | settling run |
+| Worst slave error over the last 32 cycles | +2.65 ps | settling run |
+| Worst duty error over the last 32 cycles | +0.67% | settling run |
+| Codes held | 47, 48 | settling run |
+| Logic-clock edges, detector decision, code step | 2, short, +1 | ten transistor cycles |
+| slave_error_ps | +2.32 ps | ten transistor cycles |
+
+The slave error sits between +1.4 and +2.7 ps while the code dithers, in both runs, so the lock point lies about 2 ps long of a quarter period. The detector's offset (−0.1 ps in the clocking bench) does not explain it. The sum of the reference skew, the slave's dummy load against a real next section and the detector's aperture with the line's own edges has not been broken down yet.
+
+![Lock transient at tt](lock_transient.png)
+
+The plot is drawn by `tools/plot_lock.py` from the settling run's `lock_trace.csv`. The dashed line marks lock.
+
+## Other corners
+
+At ss the settling run's phase loop locked (lock flag at 185 ns, slave error within 1.7 ps over the held cycles) but the strobe duty stayed 43% away from 50%, so `locked` is 0. The duty loop has been designed at tt only. Note that the lock flag rose although the duty was far off: the converter's window flag says only that vc and vr are close, which is the case that the plan's "duty locked" qualification is meant to catch. FF_RESULT
 
 ## Failures met
 
 - **The kit's buffer netlist.** The `BUFx2_ASAP7_75t_R` subcircuit that the kit's extracted SPICE gives has resistors of about 0.03 Ω. With it the operating point failed with the default solver, and with a bridge driving it the transient stalled at femtosecond steps. We take the buffer from the kit's CDL instead (`tools/kitcell.py`), which has the same devices without the extracted wiring, and add the estimated wire load like every other netlist.
 - **Bridge ramps.** A 10 ps ramp on the controller's dac_bridge outputs into a kit buffer stopped the run with "timestep too small" at a later clock breakpoint, even without the buffer's parasitics. With 1 ps ramps the run goes through, and the kit buffer shapes the edge that the line sees.
 - **One Icarus image a process.** A second d_cosim instance for the fitted line failed with "This VVP simulation has already run and can not be reused" and then crashed ngspice. The controller and the fitted line are now built into one image (`model/loop_fit_top.sv`).
-- **Operating point.** The whole deck had no operating point (gmin and source stepping failed) because of the detector's and divider's bistable nodes. `.options rshunt=1e10` (70 pA a node at 0.7 V) gives one, as it does in the clocking bench.
+- **Operating point.** The whole deck had no operating point (gmin and source stepping failed) because of the bistable nodes of the detector, divider and code latches. `.options rshunt=1e10` gave one at tt and ss, as it does in the clocking bench, but not at ff and −40 °C. The bench uses `rshunt=1e9`, which draws at most 0.7 nA a node, against the 9 µA pump current on the integrating nodes.
 - **Receiver load.** The first settling run locked with the slave 5 ps long. With only the bridges on ck_m and ck_s, the receiver's outputs were 10.6 ps ahead of ck_r, whose dummy load is trimmed against a section's input, so the master locked one skew long. The settling run now puts a section's input load (`line_load`) on ck_m and ck_s, as the transistor line does.
 - **Bridge latency counted per section.** The fitted line first took the bridge latency off each section's table entry, so the master (four entries) lost it four times and the slave once. It is now taken off each path once.
 - **Lock time.** In the same run the code reached its lock point at 183 ns and would have qualified lock at about 273 ns, after the 260 ns run ended. With the two fixes above the travel is shorter and the run lasts 280 ns.
