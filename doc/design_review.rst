@@ -1,12 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and had only the
-requirements and the plan. They worked concrete cases through it at the worst corner and
-reported faults they could show. A second reading of the plan added five cases on code
-transfer, the duty loop's range, the frequency monitor and the register port. Every fix
-below is in the design or in the description of a part not built yet. Where the covering
-test or run does not exist yet, the table says so and the item stands in signoff/pending.
+The table below keeps the faults found in the plan before design, each shown by a concrete
+case at the worst corner, and five more cases from a second reading of the plan on code
+transfer, the duty loop's range, the frequency monitor and the register port. Every fix is
+in the design or in the description of a part not built yet. Where the covering test or run
+does not exist yet, the table says so and the item stands in signoff/pending.
 
 First review
 ------------
@@ -140,7 +139,9 @@ Second review
      - major
      - The duty bench runs at 2.4 and 3.2 GHz. The control range has a maximum as well as a
        minimum at every corner. The standby-exit glitch case runs at 3.2 GHz with 40% input.
-     - Duty bench at tt. The glitch bench and the range limits at ss and ff are pending.
+     - Duty bench at tt, at 2.4 and 3.2 GHz. The maximum is not met yet: at 3.2 GHz with 40%
+       input the top of the control range gives no strobe pulse, which stands in the pending
+       list. The glitch bench and the range at ss and ff are pending.
    * - S3
      - The frequency monitor keeps counting through standby, so the first window after exit
        holds half the count and raises a false loss of lock.

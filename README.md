@@ -20,19 +20,22 @@ A master line of four identical sections is locked to one period by a bang-bang 
 
 ## Status
 
-This is the first cut: every analog block as transistors at the typical corner, the controller's fine tracking, and the closed loop met at tt. The closed-loop figures below come from `signoff sim signoff/strobe.toml loop --corner tt`. The loop starts with the slave 9.6 ps short of its lock point and the strobe duty 4.5% wide of it. The results below come from the runs named beside them. Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints.
+This is the first cut: every analog block as transistors designed at the typical corner, the controller's fine tracking, and the closed loop locked at tt. Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints.
+
+The closed loop is judged by two runs, as the specification allows where a whole transistor settling run would take over 30 minutes a corner (about ten CPU hours here). The settling run has the line fitted to the line bench at the same corner and every other block as transistors. Ten reference cycles then run with every block as transistors, started in lock. The closed-loop figures below come from the whole sign-off run (`signoff run signoff/strobe.toml` in `.ci/run` on a clean clone of commit c113836), which starts the slave 9.6 ps short of its lock point and the strobe duty 4.5% wide of it. That run ends `SIGNOFF OPEN`: lock_typical and both range rows are met, and every other row is on the pending list.
 
 ### Results
 
-Every figure below comes from the schematic (transistors, with 0.15 fF on every internal net and no mismatch) unless it says otherwise. "Bench" names the script in `benches/`, run through `signoff sim` at the corner given.
+Every figure below comes from the schematic (transistors, with 0.15 fF on every internal net and no mismatch) unless it says otherwise. The run column names the bench in `benches/`, run through `signoff sim` at the corner given. The loop and line benches are in `signoff/strobe.toml`; the clocking and duty benches were run with a configuration that lists only their block's leaves, and are not in the sign-off configuration yet.
 
 | Figure | Value | Limit or budget | Run |
 |---|---|---|---|
 | Closed loop locked, settling run | 1 | 1 | `loop`, tt, settling run (line fitted to the line bench at tt, every other block transistors) |
+| Closed loop at ss and ff | ss: phase locked, duty 36% off, locked 0; ff: settling run locked 1, transistor cycles found no operating point | | `loop`, ss and ff, settling run (see `doc/loop.md`) |
 | Lock flag up after reset release | 229.9 ns | | `loop`, tt, settling run |
 | Worst slave error over the held cycles | +2.65 ps (codes 47 and 48) | ±6 ps | `loop`, tt, settling run |
 | Worst duty error over the held cycles | +0.67% | ±1.5% | `loop`, tt, settling run |
-| Slave error, ten reference cycles on transistors | +2.32 ps | ±6 ps | `loop`, tt, transistor run |
+| Slave error, ten reference cycles on transistors | +2.31 ps | ±6 ps | `loop`, tt, transistor run |
 | Detector decision and code step in those cycles | short, +1 | short, +1 | `loop`, tt, transistor run |
 | Coarse steps spare at 3.2 GHz | 5.74 (tt), 3.37 (ss), 8.24 (ff) | ≥ 1 | `line`, 25, 125 and −40 °C |
 | Coarse steps spare at 2.4 GHz | 6.92 (tt), 10.08 (ss), 3.56 (ff) | ≥ 1 | `line`, 25, 125 and −40 °C |
@@ -82,13 +85,13 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | Tests (what CI calls) | `make test` |
 | Whole sign-off | `make signoff` |
 
-`make all` netlists the xschem leaves into `build/cells`, copies the hand-written levels into `build/spice` and adds 0.15 fF ({cwire}) on every internal net of both. Python packages are taken from PyPI as named in `requirements.txt`.
+`make all` netlists the xschem leaves into `build/cells`, copies the hand-written levels into `build/spice`, takes the kit's BUFx2_ASAP7_75t_R from the kit's CDL into `build/kit`, adds 0.15 fF ({cwire}) on every internal net of all three, and compiles the controller. Python packages are taken from PyPI as named in `requirements.txt`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | leaf cells as xschem schematics |
+| `cells/` | leaf cells as xschem schematics; the line's and the duty loop's are written by `tools/line_cells.py` and `tools/pwcl_cells.py`, and a test checks that they match |
 | `xschem/` | the FinFET symbols of the project |
 | `spice/` | hand-written levels above the leaves |
 | `benches/` | signoff command benches and their measurement code |
@@ -97,3 +100,4 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | `tests/` | pytest tests; `tests/cases/` holds inputs written here |
 | `doc/` | design notes, the review table and the plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tools/` | build steps (wire loads, the kit buffer from the kit's CDL), schematic writers and plot scripts |

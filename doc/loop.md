@@ -13,39 +13,43 @@ Both runs write their waveforms into the run folder. The settling run also write
 
 ## CPU time
 
-The CPU times below are from `signoff sim signoff/strobe.toml loop --corner tt`, with up to six other simulations sharing the machine.
+The CPU times below are from the whole sign-off run (`signoff run signoff/strobe.toml` in `.ci/run`, clean clone of commit c113836), with the loop at three corners and the line bench at six running together on 8 cores. That run took 2471 s of wall time for its spec checks.
 
 | Part | CPU time | Simulated |
 |---|---|---|
 | Line table at the corner (four decks of the line bench, two at a time) | about 4 min | 17 codes and 14 fine codes, 3 periods each |
-| Settling run | 1647 s | 280 ns at a 2 ps largest step |
-| Ten reference cycles on transistors | 436 s | 3.3 ns at a 1 ps largest step |
+| Settling run | 1631 s | 280 ns at a 2 ps largest step |
+| Ten reference cycles on transistors | 422 s | 3.3 ns at a 1 ps largest step |
 
 The ten transistor cycles cost about 130 CPU seconds per simulated ns, with the operating point. A whole settling run on transistors (280 ns) would therefore take about 37,000 CPU seconds, roughly ten hours a corner. This is an estimate from the measured cost per ns; that run was not made. It is far over the 30 minutes a corner that the specification allows before the two-run scheme, so the scheme serves.
 
 ## Results at tt
+
+The figures come from the same sign-off run.
 
 | Figure | Value | Run |
 |---|---|---|
 | locked | 1 | settling run |
 | Lock flag up | 229.9 ns | settling run |
 | Start slave error | −9.6 ps (code 36) | fitted table at tt |
-| Start duty error (third to sixth cycle) | +4.5% | settling run |
+| Start duty error (third to sixth cycle) | +4.54% | settling run |
 | Worst slave error over the last 32 cycles | +2.65 ps | settling run |
 | Worst duty error over the last 32 cycles | +0.67% | settling run |
 | Codes held | 47, 48 | settling run |
 | Logic-clock edges, detector decision, code step | 2, short, +1 | ten transistor cycles |
-| slave_error_ps | +2.32 ps | ten transistor cycles |
+| slave_error_ps | +2.31 ps | ten transistor cycles |
 
 The slave error sits between +1.4 and +2.7 ps while the code dithers, in both runs, so the lock point lies about 2 ps long of a quarter period. The detector's offset (−0.1 ps in the clocking bench) does not explain it. The sum of the reference skew, the slave's dummy load against a real next section and the detector's aperture with the line's own edges has not been broken down yet.
 
 ![Lock transient at tt](lock_transient.png)
 
-The plot is drawn by `tools/plot_lock.py` from the settling run's `lock_trace.csv`. The dashed line marks lock.
+The plot is drawn by `tools/plot_lock.py` from the settling run's `lock_trace.csv` of an earlier `signoff sim signoff/strobe.toml loop --corner tt`, which differed from the sign-off run only in `rshunt=1e10` and gave the same lock time and held errors to within 0.01 ps and 0.01%. The dashed line marks lock.
 
 ## Other corners
 
-At ss the settling run's phase loop locked (lock flag at 185 ns, slave error within 1.7 ps over the held cycles) but the strobe duty stayed 43% away from 50%, so `locked` is 0. The duty loop has been designed at tt only. Note that the lock flag rose although the duty was far off: the converter's window flag says only that vc and vr are close, which is the case that the plan's "duty locked" qualification is meant to catch. FF_RESULT
+At ss the settling run's phase loop locked (lock flag at 185 ns, slave error within 1.7 ps over the held cycles) but the strobe duty stayed 36 to 43% away from 50% (36% in the sign-off run), so `locked` is 0 and the transistor cycles are not run. The duty loop has been designed at tt only. Note that the lock flag rose although the duty was far off: the converter's window flag says only that vc and vr are close, which is the case that the plan's "duty locked" qualification is meant to catch.
+
+At ff the settling run locked at 241 ns with the slave within 0.98 ps and the duty within 1.36% over the held cycles (sign-off run). The ten transistor cycles then failed: the whole transistor deck has no operating point at ff and −40 °C, even with `rshunt=1e9`, and the run stops before its first step. A trial of the same deck with `uic` (every node but the preset ones at 0 V) passed its first 0.2 ns; that start has not been made part of the bench or run through the ten cycles yet.
 
 ## Failures met
 
