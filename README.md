@@ -97,7 +97,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | `benches/` | signoff command benches and their measurement code |
 | `rtl/` | the controller in SystemVerilog |
 | `model/` | behavioural models fitted to the benches |
-| `tests/` | pytest tests; `tests/cases/` holds inputs written here |
+| `tests/` | pytest tests of the measurement code, build steps, controller and plot readers |
 | `doc/` | design notes, the review table and the plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tools/` | build steps (wire loads, the kit buffer from the kit's CDL), schematic writers and plot scripts |

@@ -87,7 +87,18 @@ Line bench, schematic (transistors) with estimated wire loads, run with `signoff
 
 Every run meets the insertion budget (50 ps at SS, −40 °C, doubled wires), the fine step budget (2.5 ps) and one spare coarse step at each end. The tightest figure is the fine step at SS, 125 °C with doubled wires, 0.13 ps inside its budget. FF has 3.6 spare steps at the long end, so the pair delay can be shortened if the fine step needs more margin. The TT run took 4.8 CPU minutes.
 
-Not run yet: the comparison with an output tap mux, mismatch (slave against the mean of four), power at 3.2 GHz, the FF corner at 125 °C and low supply, and a check of the slave dummy against a real next section inside the bench. An exploratory deck at TT gave 0.25 ps less delay with the dummy than with a real next section (earlier sizing).
+The whole sign-off run (`signoff run signoff/strobe.toml` on a clean clone of commit c113836) runs the line bench at both temperature ends of every corner, as the range rows ask. Both range rows are met there:
+
+| Run (sign-off) | spare_steps_3g2 | spare_steps_2g4 | fine_step_max_ps | insertion_ps | pair_delay_ps |
+|---|---|---|---|---|---|
+| TT, −40 °C | 6.48 | 5.86 | 1.42 | 28.27 | 7.57 |
+| TT, 125 °C | 4.94 | 7.99 | 1.54 | 34.24 | 8.90 |
+| SS, −40 °C | 4.80 | 8.38 | 1.78 | 33.05 | 9.34 |
+| SS, 125 °C | 3.37 | 10.08 | 1.94 | 40.22 | 11.00 |
+| FF, −40 °C | 8.24 | 3.56 | 1.17 | 25.11 | 6.38 |
+| FF, 125 °C | 6.37 | 5.93 | 1.40 | 30.17 | 7.46 |
+
+Not run yet: the comparison with an output tap mux, mismatch (slave against the mean of four), power at 3.2 GHz, FF at low supply, and a check of the slave dummy against a real next section inside the bench. An exploratory deck at TT gave 0.25 ps less delay with the dummy than with a real next section (earlier sizing).
 
 ## Failures met
 
