@@ -4,7 +4,7 @@
 
 The closed loop is judged by the `loop` bench (`benches/loop.py`) at 3.2 GHz, with the input clock from 50 Ω with 20 ps edges at 50% duty and the strobe into 20 fF. A whole settling run with every block as transistors costs far more than 30 CPU minutes a corner (see below), so the bench uses the two runs that the specification allows in its place. Every figure it prints belongs to one of them.
 
-- **Settling run.** The receiver, detector, divider, duty loop and kit buffers are transistors, and the controller runs in Icarus through d_cosim. The master and slave line is a delay per code (`model/line_fit.sv`) fitted at the same corner. The bench measures the section delay of the transistor line at every coarse code and at every fine code around the start and lock points (the line bench's decks), interpolates linearly between them, and writes one entry per code. The controller starts from the code whose slave delay lies nearest a quarter period less 10 ps, and the duty loop starts wide of its lock point (`.ic` on vc, vr and vctl, about 5% at tt). The run lasts 260 ns. It prints `locked`, the lock time, the worst slave and duty errors over the last 32 cycles and the codes held there.
+- **Settling run.** The receiver, detector, divider, duty loop and kit buffers are transistors, and the controller runs in Icarus through d_cosim. The master and slave line is a delay per code (`model/line_fit.sv`) fitted at the same corner. The bench measures the section delay of the transistor line at every coarse code and at every fine code around the start and lock points (the line bench's decks), interpolates linearly between them, and writes one entry per code. The controller starts from the code whose slave delay lies nearest a quarter period less 10 ps, and the duty loop starts wide of its lock point (`.ic` on vc, vr, vctl and the control stage's held start level vq, about 5% at tt). The run lasts 280 ns. It prints `locked`, the lock time, the worst slave and duty errors over the last 32 cycles and the codes held there.
 - **Ten reference cycles on transistors.** Everything is transistors: the four master sections, the slave, the receiver, detector, divider, duty loop and kit buffers, with the controller in d_cosim. The run starts at the lower of the two codes held at the end of the settling run, with every section's code latches and the duty loop's integrating nodes preset to the settled state. The controller's synchroniser and vote are preloaded with a "short" decision (the `PRELOAD` parameters of `ctrl`), so a step falls inside the ten cycles. The run prints the number of logic-clock edges, whether the transistor detector itself says short (`ten_cycle_dec_short`), the code step, and `slave_error_ps`, the worst slave error on transistors over the ten cycles.
 
 A row's figure names its run: `locked` comes from the settling run and `slave_error_ps` from the ten transistor cycles.
