@@ -163,13 +163,12 @@ def simulate(name, body, levels):
 def slave_error(time_axis, values, supply):
     starts = measure.crossings(time_axis, values["v(ck_s)"], supply / 2, "rise")
     ends = measure.crossings(time_axis, values["v(sout)"], supply / 2, "rise")
-    return measure.delays(starts, ends)[0], measure.delays(starts, ends)[1] - QUARTER
+    launch, delay = measure.delays(starts, ends)
+    return launch, delay - QUARTER
 
 
-def code_at(time_axis, values, supply, when):
-    bits = [values[f"v({name})"] for name in cosim.CODE_M]
-    codes = measure.code_trace(bits, supply / 2)
-    return int(codes[np.searchsorted(time_axis, when, side="right") - 1])
+def code_trace(values, supply):
+    return measure.code_trace([values[f"v({name})"] for name in cosim.CODE_M], supply / 2)
 
 
 def held_window(time_axis, values, supply):
@@ -196,9 +195,11 @@ def settle_figures(time_axis, values, supply):
                                        (cycles, duty), supply / 2)
     figures["held_slave_error_ps"] = measure.worst(launch, error, start, stop) * 1e12
     figures["held_duty_error_pct"] = measure.worst(cycles, duty - 50.0, start, stop)
-    held = [code_at(time_axis, values, supply, when) for when in launch if start <= when <= stop]
-    figures["held_code_min"] = min(held)
-    figures["held_code_max"] = max(held)
+    launched = np.asarray(launch)
+    launched = launched[(launched >= start) & (launched <= stop)]
+    held = code_trace(values, supply)[np.searchsorted(time_axis, launched, side="right") - 1]
+    figures["held_code_min"] = int(held.min())
+    figures["held_code_max"] = int(held.max())
     return figures, (launch, error, cycles, duty, span)
 
 
@@ -218,8 +219,7 @@ def write_trace(folder, traces, time_axis, values, supply):
 def ten_cycle_figures(time_axis, values, supply, start_code):
     """Divider count, the detector's own decision and the controller's step in the transistor run."""
     logic_rises = measure.crossings(time_axis, values["v(ck_logic)"], supply / 2, "rise")
-    codes = measure.code_trace([values[f"v({name})"] for name in cosim.CODE_M], supply / 2)
-    moved = int(codes[-1]) - start_code
+    moved = int(code_trace(values, supply)[-1]) - start_code
     decisions = measure.window(time_axis, values["v(dec)"], 3 * PERIOD, time_axis[-1])[1]
     launch, error = slave_error(time_axis, values, supply)
     return {
