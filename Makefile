@@ -1,5 +1,7 @@
 # khora-strobe build
-PYTHON ?= python3
+HOST_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 XSCHEM ?= xschem
 IVERILOG ?= iverilog
 CORNER ?= tt
@@ -11,14 +13,25 @@ KIT_CDL := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.cdl
 KIT_CELLS := build/kit/BUFx2_ASAP7_75t_R.spice
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl test loop signoff clean
-all: netlists rtl
+.PHONY: all netlists rtl venv test loop signoff clean
+all: venv netlists rtl
+
+# Python environment of the tests, benches and plots, pinned in requirements.txt
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# signoff starts the benches as python3, so the environment goes first on the PATH
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 netlists: $(LEAVES) $(LEVELS) $(KIT_CELLS)
 
 # Leaf schematics: xschem netlist, then the wire load on every internal net.
 # xschem still writes a netlist when a symbol is missing, so its log is checked too.
-build/cells/%.spice: cells/%.sch xschemrc $(wildcard xschem/*.sym) tools/wireload.py
+build/cells/%.spice: cells/%.sch xschemrc $(wildcard xschem/*.sym) tools/wireload.py | $(VENV)/ready
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/xschem $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
@@ -27,12 +40,12 @@ build/cells/%.spice: cells/%.sch xschemrc $(wildcard xschem/*.sym) tools/wireloa
 	$(PYTHON) tools/wireload.py build/xschem/$*.spice $@
 
 # Hand-written levels above the leaves
-build/spice/%.spice: spice/%.spice tools/wireload.py
+build/spice/%.spice: spice/%.spice tools/wireload.py | $(VENV)/ready
 	@mkdir -p build/spice
 	$(PYTHON) tools/wireload.py $< $@
 
 # Kit cells from the kit's CDL, whose devices carry no extracted parasitics
-build/kit/%.spice: $(KIT_CDL) tools/kitcell.py tools/wireload.py
+build/kit/%.spice: $(KIT_CDL) tools/kitcell.py tools/wireload.py | $(VENV)/ready
 	@mkdir -p build/kit
 	$(PYTHON) tools/kitcell.py $(KIT_CDL) $* build/kit/$*.raw
 	$(PYTHON) tools/wireload.py build/kit/$*.raw $@

@@ -91,7 +91,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 
 | Folder | Contents |
 |---|---|
-| `cells/` | leaf cells as xschem schematics; the line's and the duty loop's are written by `tools/line_cells.py` and `tools/pwcl_cells.py`, and a test checks that they match |
+| `cells/` | leaf cells as xschem schematics, kept by hand, with the reason for each size beside its device |
 | `xschem/` | the FinFET symbols of the project |
 | `spice/` | hand-written levels above the leaves |
 | `benches/` | signoff command benches and their measurement code |
