@@ -66,5 +66,10 @@ loop: all
 signoff: all
 	signoff run signoff/strobe.toml
 
+# The line over 32 mismatch seeds at one corner, figures printed
+.PHONY: line-mismatch-32
+line-mismatch-32: all
+	LINE_MISMATCH_SEEDS=32 signoff sim signoff/strobe.toml line_mismatch --corner $(CORNER)
+
 clean:
 	rm -rf build

@@ -12,19 +12,16 @@ PERIOD = 312.5e-12
 EDGE = 20e-12
 SOURCE_OHMS = 50
 
-# A line section input is the gate of 16 entry gates of 3 n and 3 p SLVT fins. The
-# detector carries a dummy of the same fin count on ref, so ck_r sees the load class of
-# ck_m and ck_s. ref is driven like an rx output, fb like a section output.
-ENTRY_GATE = """Nn{k} o{k} in vss vss nmos_slvt nfin=3
-Np{k} o{k} in vdd vdd pmos_slvt nfin=3
-Co{k} o{k} vss {{cwire}}
-"""
-LOADS = ".subckt secload in vdd vss\n" + "".join(ENTRY_GATE.format(k=k) for k in range(16)) + """.ends
-.subckt driver in out vdd vss
-Nn1 mid in vss vss nmos_rvt nfin=2
-Np1 mid in vdd vdd pmos_rvt nfin=2
-Nn2 out mid vss vss nmos_rvt nfin=4
-Np2 out mid vdd vdd pmos_rvt nfin=4
+# ck_m, ck_s and ck_r each drive a section input (section_copy, the same gates as a real
+# section). The detector sees ref and fb through the tap buffers of two such copies, and
+# its offset is the skew between the two copy inputs. ref is driven like an rx output, fb
+# like a section's restore inverter.
+LEVELS = ("section",)
+DRIVERS = """.subckt driver in out vdd vss
+Nn1 mid in vss vss nmos_slvt nfin=2
+Np1 mid in vdd vdd pmos_slvt nfin=2
+Nn2 out mid vss vss nmos_slvt nfin=6
+Np2 out mid vdd vdd pmos_slvt nfin=6
 Cmid mid vss {cwire}
 .ends
 .subckt refdriver in out vdd vss
@@ -181,15 +178,19 @@ def detector_deck(tests, timed=()):
         fall = rise + PERIOD / 2
         points += [f"{rise:.5e} 0", f"{rise + EDGE:.5e} {{vdd}}", f"{fall:.5e} {{vdd}}", f"{fall + EDGE:.5e} 0"]
     stop = start + (len(plan) + 1) * PERIOD
-    lines = [LOADS, OPTIONS,
+    lines = [DRIVERS, OPTIONS,
              "vdd vdd 0 {vdd}",
              "vdet vddd 0 {vdd}",
              f"vref rsrc 0 pulse(0 {{vdd}} {start:.5e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.5e} {PERIOD})",
              f"rref rsrc rin {SOURCE_OHMS}",
-             "xdref rin ref vdd 0 refdriver",
+             "xdref rin ck_r vdd 0 refdriver",
+             "xcr ck_r ref vdd 0 section_copy",
              "vfb fsrc 0 pwl(" + " ".join(points) + ")",
              f"rfb fsrc fin {SOURCE_OHMS}",
-             "xdfb fin fb vdd 0 driver",
+             "xdfb fin fbl vdd 0 driver",
+             "xcf fbl fb vdd 0 section_copy",
+             "Ccr ck_r 0 {cwire}",
+             "Cfbl fbl 0 {cwire}",
              "Cref ref 0 {cwire}",
              "Cfb fb 0 {cwire}",
              "xdut ref fb dec vddd 0 bbpd",
@@ -198,8 +199,8 @@ def detector_deck(tests, timed=()):
     for index, (skew, prior, is_timed) in enumerate(plan):
         if prior is None:
             continue
-        lines += [f".meas tran tr{index} when v(ref)='vdd/2' rise={index + 1}",
-                  f".meas tran tf{index} when v(fb)='vdd/2' rise={index + 1}",
+        lines += [f".meas tran tr{index} when v(ck_r)='vdd/2' rise={index + 1}",
+                  f".meas tran tf{index} when v(fbl)='vdd/2' rise={index + 1}",
                   f".meas tran dec{index} find v(dec) at={start + (index + 1.45) * PERIOD:.5e}"]
         expect += [f"tr{index}", f"tf{index}", f"dec{index}"]
         if is_timed:
@@ -213,7 +214,7 @@ def detector_deck(tests, timed=()):
 def detector_sweep(name, supply, tests, timed=()):
     """Rows of (prior decision, measured skew, decision, latch time, dec time, timed, source skew)."""
     body, plan, expect = detector_deck(tests, timed)
-    values = spicerun.run(name, "* clocking: detector skew sweep", body, expect=expect)
+    values = spicerun.run(name, "* clocking: detector skew sweep", body, levels=LEVELS, expect=expect)
     rows = []
     for index, (skew, prior, is_timed) in enumerate(plan):
         if prior is None:
@@ -263,7 +264,7 @@ def receiver_deck(duty, stby_points=None):
     master output would, so the detector stops with the clock."""
     width = duty * PERIOD - EDGE
     stby = "pwl(" + " ".join(stby_points) + ")" if stby_points else "0"
-    return [LOADS, OPTIONS,
+    return [DRIVERS, OPTIONS,
             "vdd vdd 0 {vdd}",
             "vrx vddr 0 {vdd}",
             "vdet vddd 0 {vdd}",
@@ -272,17 +273,23 @@ def receiver_deck(duty, stby_points=None):
             f"rclk csrc clk_in {SOURCE_OHMS}",
             f"vstby stby 0 {stby}",
             "xrx clk_in stby ck_m ck_s ck_r ck_d vddr 0 rx",
-            "xlm ck_m vdd 0 secload",
-            "xls ck_s vdd 0 secload",
+            "xlm ck_m tm vdd 0 section_copy",
+            "xls ck_s ts vdd 0 section_copy",
+            "xlr ck_r ref vdd 0 section_copy",
             f"vfb fsrc 0 pulse(0 {{vdd}} 110p {EDGE} {EDGE} {PERIOD / 2 - EDGE:.5e} {PERIOD})",
             f"rfb fsrc fin {SOURCE_OHMS}",
-            "xdfb {} fb vdd 0 driver".format("ck_m" if stby_points else "fin"),
-            "xdet ck_r fb dec vddd 0 bbpd",
+            "xdfb {} fbl vdd 0 driver".format("ck_m" if stby_points else "fin"),
+            "xlf fbl fb vdd 0 section_copy",
+            "xdet ref fb dec vddd 0 bbpd",
             "xdiv ck_d out vddv 0 div4",
             "Cm ck_m 0 {cwire}",
             "Cs ck_s 0 {cwire}",
             "Cr ck_r 0 {cwire}",
             "Cd ck_d 0 {cwire}",
+            "Ctm tm 0 {cwire}",
+            "Cts ts 0 {cwire}",
+            "Cref ref 0 {cwire}",
+            "Cfbl fbl 0 {cwire}",
             "Cfb fb 0 {cwire}",
             "Cout out 0 {cwire}"]
 
@@ -306,7 +313,8 @@ def receiver(duty, with_power):
         lines += [f".meas tran out_rise trig v(out) val='0.1*vdd' rise=2 targ v(out) val='0.9*vdd' rise=2",
                   f".meas tran out_fall trig v(out) val='0.9*vdd' fall=2 targ v(out) val='0.1*vdd' fall=2"]
         expect += ["out_rise", "out_fall"]
-    values = spicerun.run(f"rx_d{round(duty * 100)}", "* clocking: receiver", "\n".join(lines), expect=expect)
+    values = spicerun.run(f"rx_d{round(duty * 100)}", "* clocking: receiver", "\n".join(lines),
+                          levels=LEVELS, expect=expect)
 
     k = first
     duty_in = duty_pct(values[f"clk_in_r{k}"], values[f"clk_in_f{k}"], values[f"clk_in_r{k + 1}"])
@@ -348,7 +356,7 @@ def standby(supply):
     lines += [".control", "run",
               "wrdata rx_standby.dat v(ck_m) v(ck_s) v(ck_r) v(ck_d)",
               ".endc"]
-    values = spicerun.run("rx_standby", "* clocking: receiver standby", "\n".join(lines),
+    values = spicerun.run("rx_standby", "* clocking: receiver standby", "\n".join(lines), levels=LEVELS,
                           expect=["s_vrx", "s_vdet", "s_vdiv"])
     idle = {source: -values[f"s_{source}"] * supply * 1e6 for source in ("vrx", "vdet", "vdiv")}
     time, waves = read_waves(Path(spicerun.environment()["SIGNOFF_DIR"]) / "rx_standby.dat", 4)
@@ -368,7 +376,7 @@ def standby(supply):
 
 def divider(supply, frequency):
     period = 1 / frequency
-    lines = [LOADS, OPTIONS,
+    lines = [DRIVERS, OPTIONS,
              "vdd vdd 0 {vdd}",
              f"vclk csrc 0 pulse(0 {{vdd}} 100p {EDGE} {EDGE} {period / 2 - EDGE:.5e} {period:.5e})",
              f"rclk csrc cin {SOURCE_OHMS}",
@@ -386,7 +394,7 @@ def divider(supply, frequency):
               f".meas tran bottom min v(out) from={100e-12 + 6 * period:.5e}"]
     expect += ["top", "bottom"]
     values = spicerun.run(f"div4_{frequency / 1e9:.1f}g", "* clocking: divider", "\n".join(lines),
-                          expect=expect)
+                          levels=LEVELS, expect=expect)
     rises = [values[f"up{k}"] for k in range(2, 6)]
     falls = [values[f"down{k}"] for k in range(2, 6)]
     return divides_by_four(rises, falls, period) and values["top"] > 0.9 * supply \

@@ -15,6 +15,11 @@ PERIOD = 312.5e-12        # every code is measured at 3.2 GHz
 SLOT = 3                  # input periods a code
 EDGE = 20e-12
 TOP_CODE = 127
+# Stand-in for what hangs on a tap buffer (a detector input is 4/4 fins); it sits behind
+# the buffer, so it does not reach the measured section output.
+TAP_LOAD = ("Nl{name}n {name}_b {name} 0 0 nmos_rvt nfin=4\n"
+            "Nl{name}p {name}_b {name} vdd vdd pmos_rvt nfin=4\n"
+            "c{name} {name} 0 {{cwire}}")
 
 
 # MEASUREMENTS
@@ -109,7 +114,15 @@ def code_bus(codes, period):
     return lines
 
 
-def deck_body(codes, period=PERIOD):
+SLAVE_LINE = "xline in out tap c0 c1 c2 c3 c4 c5 c6 ld vdd 0 slave"
+MASTER_LINE = "xline in out tap c0 c1 c2 c3 c4 c5 c6 ld vdd 0 master"
+
+
+def deck_body(codes, period=PERIOD, instance=SLAVE_LINE, count=False):
+    """Line from a buffered 50 ohm source, one code a slot, the slot's last rising edge measured.
+
+    The slave's output edge is the first after the input edge. The master is about a period
+    long, so its output edge is found by counting rising edges from the start instead."""
     lines = ["vdd vdd 0 {vdd}"]
 
     # Input: 50 ohm source with 20 ps edges, then a buffer like the receiver's output
@@ -117,38 +130,65 @@ def deck_body(codes, period=PERIOD):
     lines.append("rsrc src drive 50")
     lines.append("Nbuf1n mid drive 0 0 nmos_slvt nfin=2\nNbuf1p mid drive vdd vdd pmos_slvt nfin=2")
     lines.append("Nbuf2n in mid 0 0 nmos_slvt nfin=8\nNbuf2p in mid vdd vdd pmos_slvt nfin=8")
-    lines.append("cmid mid 0 {cwire}\ncin in 0 {cwire}\ncout out 0 {cwire}")
+    lines.append("cmid mid 0 {cwire}\ncin in 0 {cwire}")
 
-    # Section under test with the next section's input load
-    lines.append("xline in out c0 c1 c2 c3 c4 c5 c6 ld vdd 0 slave")
+    # Line with its next-section copy, and what hangs on the tap buffer
+    lines.append(instance)
+    lines.append(TAP_LOAD.format(name="tap"))
     lines += code_bus(codes, period)
 
-    # Rising edge in the last period of each slot, after its code has loaded
     for index in range(len(codes)):
         start = (index * SLOT + SLOT - 1) * period + period / 2
-        lines.append(f".meas tran d{index} trig v(in) val='vdd/2' rise=1 td={start * 1e12:.3f}p "
-                     f"targ v(out) val='vdd/2' rise=1 td={start * 1e12:.3f}p")
+        if count:
+            edge = index * SLOT + SLOT
+            lines.append(f".meas tran d{index} trig v(in) val='vdd/2' rise={edge} "
+                         f"targ v(out) val='vdd/2' rise={edge}")
+        else:
+            lines.append(f".meas tran d{index} trig v(in) val='vdd/2' rise=1 td={start * 1e12:.3f}p "
+                         f"targ v(out) val='vdd/2' rise=1 td={start * 1e12:.3f}p")
         lines.append(f".meas tran t{index} when v(in)='vdd/2' rise=1 td={start * 1e12:.3f}p")
-    stop = len(codes) * SLOT * period + period
+    stop = (len(codes) * SLOT + (2 if count else 1)) * period
     lines.append(f".tran 1p {stop * 1e12:.1f}p")
     lines.append(".options method=trap")
     return "\n".join(lines)
 
 
-def measure(name, codes):
-    body = deck_body(codes)
+def measure(name, codes, period=PERIOD, instance=SLAVE_LINE, master=False,
+            levels=("section", "slave", "master")):
+    """Delay in ps for every code: the slave, or the master when master is set."""
+    body = deck_body(codes, period, instance, count=master)
     expect = [f"d{i}" for i in range(len(codes))] + [f"t{i}" for i in range(len(codes))]
-    values = spicerun.run(name, f"* line bench {name}", body, levels=("section", "slave"), expect=expect)
+    values = spicerun.run(name, f"* line bench {name}", body, levels=levels, expect=expect)
     table = {}
     for index, code in enumerate(codes):
-        start = (index * SLOT + SLOT - 1) * PERIOD + PERIOD / 2
+        start = (index * SLOT + SLOT - 1) * period + period / 2
         delay = values[f"d{index}"]
         launch = values[f"t{index}"] - start
-        # a delay near a period would be read against the wrong edge
-        if not 0 < delay < PERIOD - launch - 10e-12:
-            raise spicerun.SpiceError(f"{name}: code {code} delay {delay * 1e12:.1f} ps is outside one period")
+        if master:
+            # the counted input edge must be the one measured in its slot
+            valid = 0 < delay < 2 * period and abs(launch) < period / 2
+        else:
+            # a delay near a period would be read against the wrong edge
+            valid = 0 < delay < period - launch - 10e-12
+        if not valid:
+            raise spicerun.SpiceError(f"{name}: code {code} delay {delay * 1e12:.1f} ps is outside its window")
         table[code] = delay * 1e12
     return table
+
+
+# MASTER AGAINST SLAVE
+
+def lock_point(table, quarter):
+    """Lower code of the two whose slave delays bracket a quarter period."""
+    code = int(crossing_code(table, quarter))
+    if not 0 <= code < TOP_CODE:
+        raise ValueError(f"no lock code for {quarter} ps")
+    return code
+
+
+def slave_against_master(slave_delay, master_delay):
+    """Slave delay minus a quarter of the master delay, in ps."""
+    return slave_delay - master_delay / 4
 
 
 def run_parallel(jobs):
@@ -177,6 +217,15 @@ def main():
         for code in sorted(table):
             writer.writerow([code, f"{table[code]:.3f}"])
 
+    # MASTER AT THE LOCK CODES
+    # The slave's delay comes from its table, taken at 3.2 GHz; a held code gives the same
+    # delay at 2.4 GHz because every node settles within the low phase.
+    locks = [(lock_point(table, QUARTER_3G2_PS), 1 / 3.2e9, "3g2"),
+             (lock_point(table, QUARTER_2G4_PS), 1 / 2.4e9, "2g4")]
+    jobs = [(f"line_master_{label}", [code], period, MASTER_LINE, True) for code, period, label in locks]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        masters = list(pool.map(lambda job: measure(*job), jobs))
+
     below, above = spare_steps(table)
     largest, dnl = fine_figures(table, sweeps)
     pair = (table[120] - table[0]) / 15
@@ -187,6 +236,10 @@ def main():
     print(f"insertion_ps = {table[0]:.3f}")
     print(f"pair_delay_ps = {pair:.3f}")
     print(f"longest_ps = {table[TOP_CODE]:.3f}")
+    for (code, period, label), master in zip(locks, masters):
+        print(f"lock_code_{label} = {code}")
+        print(f"master_delay_{label}_ps = {master[code]:.3f}")
+        print(f"slave_minus_quarter_master_{label}_ps = {slave_against_master(table[code], master[code]):.3f}")
     for code in sorted(table):
         print(f"# code {code:3d}  {table[code]:8.3f} ps")
 

@@ -106,3 +106,37 @@ def test_sweep_coarse_is_clamped():
     assert line.sweep_coarse(linear_table(40.0, 1.0), 78.125) == 4
     assert line.sweep_coarse(linear_table(90.0, 1.0), 78.125) == 0
     assert line.sweep_coarse(linear_table(10.0, 0.5), 104.167) == 14
+
+
+# MASTER AGAINST SLAVE
+
+def test_lock_point_is_the_lower_code_of_the_bracket():
+    assert line.lock_point(linear_table(40.0, 1.0), 78.125) == 38
+    assert line.lock_point(linear_table(40.0, 2.0), 104.167) == 32
+
+
+def test_lock_point_outside_the_range_fails():
+    with pytest.raises(ValueError):
+        line.lock_point(linear_table(90.0, 1.0), 78.125)
+
+
+def test_slave_against_master_sign():
+    assert line.slave_against_master(80.0, 312.5) == pytest.approx(80.0 - 78.125)
+    assert line.slave_against_master(76.0, 312.5) == pytest.approx(76.0 - 78.125)
+
+
+def test_master_deck_counts_edges():
+    body = line.deck_body([40, 41], 400e-12, line.MASTER_LINE, count=True)
+    lines = [text for text in body.splitlines() if text.startswith(".meas tran d")]
+    assert "trig v(in) val='vdd/2' rise=3 targ v(out) val='vdd/2' rise=3" in lines[0]
+    assert "trig v(in) val='vdd/2' rise=6 targ v(out) val='vdd/2' rise=6" in lines[1]
+    assert "master" in body
+
+
+def test_slave_deck_searches_from_the_input_edge():
+    body = line.deck_body([40], 400e-12)
+    measure = [text for text in body.splitlines() if text.startswith(".meas tran d0")][0]
+    # third period of the slot rises at 1000 ps
+    assert "trig v(in) val='vdd/2' rise=1 td=1000.000p" in measure
+    assert "targ v(out) val='vdd/2' rise=1 td=1000.000p" in measure
+    assert " slave" in body

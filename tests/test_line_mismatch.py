@@ -1,0 +1,96 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import line_mismatch  # noqa: E402
+
+TARGET = 416.667
+
+
+def linear_master(code, insertion=120.0, step=4.0):
+    return insertion + step * code
+
+
+def fake_run(calls, insertion=120.0, step=4.0):
+    def run(codes):
+        calls.append(list(codes))
+        return {code: linear_master(code, insertion, step) for code in codes}
+    return run
+
+
+# SEARCH
+
+def test_bracket_found_from_below():
+    calls = []
+    codes, measured = line_mismatch.lock_codes(fake_run(calls), 60)
+    # 120 + 4 * code crosses 416.667 at code 74.17
+    assert codes == (74, 75)
+    assert measured[74] <= TARGET < measured[75]
+
+
+def test_bracket_found_from_above():
+    calls = []
+    codes, _ = line_mismatch.lock_codes(fake_run(calls), 100)
+    assert codes == (74, 75)
+
+
+def test_bracket_at_the_start_takes_one_run():
+    calls = []
+    codes, _ = line_mismatch.lock_codes(fake_run(calls), 74)
+    assert codes == (74, 75)
+    assert calls == [[74, 75]]
+
+
+def test_slow_master_moves_the_lock_code_down():
+    codes, _ = line_mismatch.lock_codes(fake_run([], insertion=128.0), 74)
+    assert codes == (72, 73)
+
+
+def test_master_that_never_reaches_a_period_fails():
+    with pytest.raises(line_mismatch.SearchError):
+        line_mismatch.lock_codes(fake_run([], insertion=0.0, step=1.0), 100)
+
+
+def test_falling_master_fails():
+    with pytest.raises(line_mismatch.SearchError):
+        line_mismatch.next_code({70: 420.0, 71: 410.0}, TARGET)
+
+
+def test_next_code_is_none_for_adjacent_codes():
+    assert line_mismatch.next_code({70: 410.0, 71: 420.0}, TARGET) is None
+
+
+def test_next_code_without_measurements_fails():
+    with pytest.raises(line_mismatch.SearchError):
+        line_mismatch.next_code({}, TARGET)
+
+
+# ERRORS
+
+def test_slave_errors_known_answer_and_sign():
+    slave = {74: 103.0, 75: 105.5}
+    errors = line_mismatch.slave_errors(slave, (74, 75), period_ps=416.667)
+    assert errors[0] == pytest.approx(103.0 - 104.16675)
+    assert errors[1] == pytest.approx(105.5 - 104.16675)
+
+
+def test_slave_errors_missing_code_fails():
+    with pytest.raises(KeyError):
+        line_mismatch.slave_errors({74: 103.0}, (74, 75))
+
+
+# NETLIST
+
+def test_cell_sources_follow_includes(tmp_path):
+    leaf = tmp_path / "leaf.spice"
+    leaf.write_text(".subckt leaf a\n.ends\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f'* cells\n.include "{leaf}"\n')
+    assert line_mismatch.cell_sources(netlist) == [netlist, leaf]
+
+
+def test_cell_sources_missing_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        line_mismatch.cell_sources(tmp_path / "none.spice")
