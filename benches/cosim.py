@@ -17,8 +17,9 @@ class CosimError(RuntimeError):
     pass
 
 
-def compile_controller(folder, init_code, drop=None, image="ctrl.vvp", preload=None):
-    """Compile rtl/*.sv into folder/image with INIT_CODE (and DROP) set, and return the image path.
+def compile_controller(folder, init_code, drop=None, image="ctrl.vvp", top="ctrl", sources=(), parameters=None):
+    """Compile rtl/*.sv and any extra sources into folder/image with top's INIT_CODE (and DROP)
+    set, and return the image path.
 
     ngspice lowers the case of sim_args, so the image name must be lower case and the
     deck must run in folder."""
@@ -28,31 +29,33 @@ def compile_controller(folder, init_code, drop=None, image="ctrl.vvp", preload=N
         raise CosimError(f"INIT_CODE {init_code} outside 0..127")
     if shutil.which("iverilog") is None:
         raise CosimError("iverilog not found")
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    if not sources:
+    rtl = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    if not rtl:
         raise CosimError("no rtl/*.sv")
-    overrides = [f"-Pctrl.INIT_CODE={int(init_code)}"]
+    settings = {"INIT_CODE": int(init_code)}
     if drop is not None:
-        overrides.append(f"-Pctrl.DROP={int(drop)}")
-    if preload is not None:
-        # preload: the decision (True for short) held in a synchroniser and vote that start in lock
-        overrides += ["-Pctrl.PRELOAD=1", f"-Pctrl.PRELOAD_SHORT={int(bool(preload))}"]
+        settings["DROP"] = int(drop)
+    settings.update(parameters or {})
+    overrides = [f"-P{top}.{name}={value}" for name, value in settings.items()]
     target = Path(folder) / image
-    result = subprocess.run(["iverilog", "-g2012", "-s", "ctrl", *overrides, "-o", str(target), *sources],
-                            capture_output=True, text=True)
+    command = ["iverilog", "-g2012", "-s", top, *overrides, "-o", str(target), *rtl, *map(str, sources)]
+    result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not target.exists():
         raise CosimError(f"iverilog failed:\n{result.stdout}{result.stderr}")
     return target
 
 
 def controller_lines(image="ctrl.vvp", clk="ck_logic", dec="dec", win="win", rst_n="rst_n", stby="stby",
-                     lock="lock", vdd="vdd", vss="0", delay=1e-12, buffers=True, extra_in=(), extra_out=()):
+                     lock="lock", vdd="vdd", vss="0", delay=1e-12, buffers=True, extra_in=(), extra_out=(),
+                     observed=()):
     """Bridges, the d_cosim instance and the ctrl_io buffer level, as deck lines.
 
     The analog outputs are the nodes in BUFFERED (code_m0..code_m6, code_s0..code_s6,
     ld, fl_en, pdn1, pdn2, pup1, pup2), each driven by a kit buffer, and lock, driven
     by a bridge alone because it is only observed. buffers=False drives the analog
-    outputs from the bridges directly, for behavioural benches without transistors."""
+    outputs from the bridges directly, for behavioural benches without transistors.
+    Outputs named in observed drive no transistor in the deck, so they get a bridge
+    alone and the others one kit buffer each in place of the ctrl_io level."""
     for node in (clk, dec, win, rst_n, stby, lock, vdd, vss, *extra_in, *extra_out):
         if not re.fullmatch(r"[A-Za-z0-9_.]+", str(node)):
             raise CosimError(f"bad node name {node!r}")
@@ -61,10 +64,16 @@ def controller_lines(image="ctrl.vvp", clk="ck_logic", dec="dec", win="win", rst
     code_s = " ".join(f"ctl_s{bit}" for bit in reversed(range(7)))
     digital_out = f"{code_m} {code_s} ctl_ld ctl_lock ctl_fl_en ctl_pdn1 ctl_pdn2 ctl_pup1 ctl_pup2"
     digital_out += "".join(f" ctl_x_{node}" for node in extra_out)
+    unknown = set(observed) - set(BUFFERED)
+    if unknown:
+        raise CosimError(f"not a buffered output: {', '.join(sorted(unknown))}")
     bridged = [f"ctl_m{bit}" for bit in range(7)] + [f"ctl_s{bit}" for bit in range(7)]
     bridged += ["ctl_ld", "ctl_fl_en", "ctl_pdn1", "ctl_pdn2", "ctl_pup1", "ctl_pup2"]
     driven = " ".join(f"{name}_d" for name in bridged)
-    outputs = " ".join(f"{name}_d" for name in bridged) if buffers else " ".join(BUFFERED)
+    if buffers:
+        outputs = " ".join(node if node in observed else f"{name}_d" for name, node in zip(bridged, BUFFERED))
+    else:
+        outputs = " ".join(BUFFERED)
     lines = [
         "* CONTROLLER",
         # in_low equal to in_high: an unknown state on every edge reads as two posedges.
@@ -81,7 +90,10 @@ def controller_lines(image="ctrl.vvp", clk="ck_logic", dec="dec", win="win", rst
     if extra_out:
         digital = " ".join(f"ctl_x_{node}" for node in extra_out)
         lines.append(f"actl_extra [{digital}] [{' '.join(extra_out)}] ctl_dac")
-    if buffers:
+    if buffers and observed:
+        lines += [f"xctl_{node} {name}_d {vdd} {vss} {node} BUFx2_ASAP7_75t_R"
+                  for name, node in zip(bridged, BUFFERED) if node not in observed]
+    elif buffers:
         lines.append(f"xctl_io {driven} {' '.join(BUFFERED)} {vdd} {vss} ctrl_io")
     return "\n".join(lines)
 

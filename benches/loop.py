@@ -1,9 +1,10 @@
 """Closed loop at 3.2 GHz: a settling run with the line fitted to the line bench, then ten reference cycles on transistors."""
 import csv
+import math
 import os
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,10 +20,13 @@ PERIOD = 312.5e-12
 QUARTER = PERIOD / 4
 EDGE = 20e-12
 START_ERROR = -10e-12      # slave starts this far from its lock point
+LOGIC_PERIOD = 4 * PERIOD
+DROP = 3                   # the controller's default, from the measured decision latency
+UPDATE = (DROP + 4) * LOGIC_PERIOD
 HELD_CYCLES = 32
-LOCK_SETTLE = 4 * PERIOD   # held window starts at least this long after lock rises
+LOCK_SETTLE = 4 * UPDATE   # lock holds four updates before the held window
 RESET_RELEASE = 2e-9
-SETTLE_STOP = 280e-9
+SETTLE_STOP = 240e-9
 # A 2 ps step halves the settling run's CPU time; the fitted line's bridges then place
 # each edge up to one step late, about 0.5 ps on average against 0.2 ps at 1 ps.
 SETTLE_STEP = 2e-12
@@ -30,6 +34,10 @@ TEN_CYCLES = 10 * PERIOD
 # Fitted line: input bridge, co-simulation delay, half the output ramp and, at the 2 ps
 # step, the input bridge's late detection; measured as slave delay against the table.
 BRIDGE_LATENCY = 3.2e-12
+# The whole transistor deck finds no operating point at ff and -40 C by gmin or source
+# stepping, with or without the .ic below, so it goes straight to ngspice's transient
+# operating point, with the sources at DC, in 0.5 ps steps over 1 ns.
+TRANSIENT_OP = "optran 0 0 0 0.5p 1n 0"
 LEVELS_SETTLE = ("pwcl",) + cosim.LEVELS
 LEVELS_TRANSISTOR = LEVELS_SETTLE + ("section", "master", "slave")
 SECTIONS = ("xmaster.xsection0", "xmaster.xsection1", "xmaster.xsection2", "xmaster.xsection3", "xslave.xsection")
@@ -117,6 +125,21 @@ def transistor_line(code):
     ])
 
 
+def divider_start():
+    """Johnson counter one state before its output rises, so the first logic edge comes on the
+    first receiver edge."""
+    high = ("da", "a_m1", "qa", "b_m1", "qbb")
+    low = ("a_m2", "qab", "b_m2")
+    return ".ic " + " ".join([f"v(xdiv.{node})={{vdd}}" for node in high] + [f"v(xdiv.{node})=0" for node in low])
+
+
+def detector_start(short):
+    """Sense-amplifier latch and retiming flop holding a decision, short or long."""
+    held = {"xbbpd.q": short, "xbbpd.qb": not short, "xbbpd.t_m1": short, "xbbpd.t_m2": not short,
+            "xbbpd.tq": not short, "dec": short}
+    return ".ic " + " ".join(f"v({node})={'{vdd}' if high else 0}" for node, high in held.items())
+
+
 # DECKS
 
 def front_end(stop, largest_step):
@@ -139,23 +162,63 @@ def duty_start(volts):
     return ".ic " + " ".join(f"v(xpwcl.{node})={volts[node]:.6f}" for node in DUTY_NODES)
 
 
-def waves(name):
+def settle_body(table, init, stop=SETTLE_STOP, step=SETTLE_STEP, image="loop_fit.vvp"):
+    return "\n".join([
+        front_end(stop, step),
+        # the receiver's outputs carry a section's input load, as they do with the transistor line
+        "xload_m ck_m vdd 0 line_load",
+        "xload_s ck_s vdd 0 line_load",
+        cosim.reset_source("rst_n", RESET_RELEASE),
+        # The fitted line takes the code inside Icarus, so the code and ld bridges drive no
+        # transistor and their kit buffers, half the run's CPU time, are left out.
+        cosim.controller_lines(image=image, clk="ck_logic", extra_in=("ck_m", "ck_s"), extra_out=("fb", "sout"),
+                               observed=cosim.CODE_M + cosim.CODE_S + ("ld",)),
+        duty_start(DUTY_WIDE),
+    ])
+
+
+def ten_cycle_body(image, code, short, duty_volts, stop=TEN_CYCLES + PERIOD / 2):
+    return "\n".join([
+        front_end(stop, 1e-12),
+        transistor_line(code),
+        divider_start(),
+        # start the detector on the opposite decision, so only its own sampling can make the step
+        detector_start(not short),
+        "vctl_rst_n rst_n 0 {vdd}",
+        cosim.controller_lines(image=image, clk="ck_logic"),
+        duty_start(duty_volts),
+    ])
+
+
+def waves(name, operating_point=""):
     vectors = " ".join(f"v({wave})" for wave in WAVES + INNER)
+    # Only the measured vectors are kept, because every node at every step costs memory and time.
     return f""".control
+save {vectors}
+{operating_point}
+run
 set wr_singlescale
 set wr_vecnames
-run
 wrdata {name}.dat {vectors}
+rusage all
 .endc"""
 
 
-def simulate(name, body, levels):
-    folder = Path(spicerun.environment()["SIGNOFF_DIR"])
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spicerun.run(name, f"* closed loop, {name}", body + "\n" + waves(name), levels=levels)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+def simulate(name, body, levels, operating_point=""):
+    """Run one deck in the run folder; returns its waves and the CPU seconds of its ngspice."""
+    env = spicerun.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    deck = folder / f"{name}.sp"
+    deck.write_text(spicerun.deck_text(f"* closed loop, {name}", body + "\n" + waves(name, operating_point), levels))
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode != 0:
+        raise spicerun.SpiceError(f"ngspice exit {process.returncode} on {deck}")
+    spicerun.check_log((folder / f"{name}.log").read_text())
     time_axis, values = measure.read_wrdata(folder / f"{name}.dat", [f"v({wave})" for wave in WAVES + INNER])
-    return time_axis, values, cpu
+    return time_axis, values, usage.ru_utime + usage.ru_stime
 
 
 # FIGURES
@@ -172,7 +235,7 @@ def code_trace(values, supply):
 
 
 def held_window(time_axis, values, supply):
-    """Last HELD_CYCLES cycles, provided lock rose early enough before them."""
+    """Last HELD_CYCLES cycles, provided lock rose at least LOCK_SETTLE before them."""
     stop = time_axis[-1] - PERIOD
     start = stop - HELD_CYCLES * PERIOD
     rises = measure.crossings(time_axis, values["v(lock)"], supply / 2, "rise")
@@ -181,12 +244,52 @@ def held_window(time_axis, values, supply):
     return (start, stop), rises
 
 
+def decision_margins(time_axis, values, supply, start):
+    """Setup and hold of every dec edge after start against the logic clock's rising edges.
+
+    Returns (setup, hold) in seconds, the smallest over all dec edges between two clock edges."""
+    clock = measure.crossings(time_axis, values["v(ck_logic)"], supply / 2, "rise")
+    edges = measure.crossings(time_axis, values["v(dec)"], supply / 2, "both")
+    edges = edges[(edges > max(start, clock[0] if clock.size else math.inf)) & (edges < (clock[-1] if clock.size else -math.inf))]
+    if edges.size == 0:
+        raise measure.MeasureError("no dec edge between two logic-clock edges")
+    after = np.searchsorted(clock, edges, side="left")
+    return float(np.min(clock[after] - edges)), float(np.min(edges - clock[after - 1]))
+
+
+def decision_latency(time_axis, values, supply):
+    """Largest time from the logic-clock edge that moved the code to the next dec edge, over
+    every move followed by a dec edge before the next move; None when no move flipped dec."""
+    clock = measure.crossings(time_axis, values["v(ck_logic)"], supply / 2, "rise")
+    edges = measure.crossings(time_axis, values["v(dec)"], supply / 2, "both")
+    code = code_trace(values, supply)
+    moves = time_axis[1:][np.diff(code) != 0]
+    latencies = []
+    for index, moved in enumerate(moves):
+        before = clock[clock <= moved]
+        if before.size == 0:
+            raise measure.MeasureError(f"code moved at {moved:g} s before any logic-clock edge")
+        following = moves[index + 1] if index + 1 < len(moves) else time_axis[-1]
+        flips = edges[(edges > moved) & (edges < following)]
+        if flips.size:
+            latencies.append(flips[0] - before[-1])
+    return max(latencies) if latencies else None
+
+
 def settle_figures(time_axis, values, supply):
     launch, error = slave_error(time_axis, values, supply)
     cycles, duty = measure.duty(time_axis, values["v(strobe)"], supply / 2)
     span, rises = held_window(time_axis, values, supply)
     figures = {"lock_ns": rises[-1] * 1e9 if len(rises) else float("nan"),
                "start_duty_error_pct": float(np.mean(duty[START_CYCLES]) - 50.0)}
+    setup, hold = decision_margins(time_axis, values, supply, RESET_RELEASE)
+    figures["dec_setup_margin_ps"] = setup * 1e12
+    figures["dec_hold_margin_ps"] = hold * 1e12
+    latency = decision_latency(time_axis, values, supply)
+    if latency is not None:
+        figures["dec_latency_cycles"] = latency / LOGIC_PERIOD
+        # the sample at edge ceil(latency) is the first fresh one; the vote reads it an edge later
+        figures["drop_spare_samples"] = DROP - math.ceil(latency / LOGIC_PERIOD)
     if span is None:
         figures["locked"] = 0
         return figures, (launch, error, cycles, duty, span)
@@ -217,17 +320,41 @@ def write_trace(folder, traces, time_axis, values, supply):
 
 
 def ten_cycle_figures(time_axis, values, supply, start_code):
-    """Divider count, the detector's own decision and the controller's step in the transistor run."""
+    """Divider count, the decision at the voting edge, the code step and the worst slave error."""
     logic_rises = measure.crossings(time_axis, values["v(ck_logic)"], supply / 2, "rise")
-    moved = int(code_trace(values, supply)[-1]) - start_code
-    decisions = measure.window(time_axis, values["v(dec)"], 3 * PERIOD, time_axis[-1])[1]
+    code = code_trace(values, supply)
+    if code[0] != start_code:
+        raise measure.MeasureError(f"run starts at code {code[0]}, not {start_code}")
+    if logic_rises.size < 2:
+        raise measure.MeasureError("fewer than two logic-clock edges")
+    # the bench's start state votes on the sample taken at the second edge
+    sampled = np.interp(logic_rises[1], time_axis, values["v(dec)"])
     launch, error = slave_error(time_axis, values, supply)
     return {
         "ten_cycle_logic_edges": len(logic_rises),
-        "ten_cycle_dec_short": int(np.all(decisions > supply / 2)),
-        "ten_cycle_step": moved,
+        "ten_cycle_dec_short": int(sampled > supply / 2),
+        "ten_cycle_step": int(code[-1]) - start_code,
         "slave_error_ps": measure.worst(launch, error, launch[0], launch[-1]) * 1e12,
     }
+
+
+def right_sign(lower_step, upper_step):
+    """1 when the run at the lower code stepped up once and the one at the upper code down once."""
+    return int(lower_step == 1 and upper_step == -1)
+
+
+def ten_cycle_codes(figures):
+    """The two codes of the dither held at the end of the settling run."""
+    lower = int(figures["held_code_min"])
+    upper = int(figures["held_code_max"])
+    if upper - lower > 1:
+        raise LoopError(f"held codes {lower} and {upper} are not one dither")
+    return lower, max(upper, lower + 1)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def main():
@@ -239,46 +366,43 @@ def main():
     table = fitted_table()
     init = start_code(table)
     image = compile_fitted_loop(folder, table, init)
-    body = "\n".join([
-        front_end(SETTLE_STOP, SETTLE_STEP),
-        # the receiver's outputs carry a section's input load, as they do with the transistor line
-        "xload_m ck_m vdd 0 line_load",
-        "xload_s ck_s vdd 0 line_load",
-        cosim.reset_source("rst_n", RESET_RELEASE),
-        cosim.controller_lines(image=image, clk="ck_logic", extra_in=("ck_m", "ck_s"), extra_out=("fb", "sout")),
-        duty_start(DUTY_WIDE),
-    ])
-    time_axis, values, cpu_settle = simulate("loop_settle", body, LEVELS_SETTLE)
+    time_axis, values, cpu_settle = simulate("loop_settle", settle_body(table, init, image=image), LEVELS_SETTLE)
     figures, traces = settle_figures(time_axis, values, supply)
     write_trace(folder, traces, time_axis, values, supply)
     print(f"start_code = {init}")
     print(f"start_slave_error_ps = {(table[init] - QUARTER) * 1e12:.3f}")
     print(f"settle_cpu_s = {cpu_settle:.0f}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     if not figures["locked"]:
-        # slave_error_ps then stays unmeasured, so its row fails with this reason
-        print("the settling run did not lock, so the transistor run has no lock point to start from", file=sys.stderr)
+        # slave_error_ps and the ten-cycle figures then stay unmeasured, so their rows fail with this reason
+        print("the settling run did not lock, so the transistor runs have no lock point to start from", file=sys.stderr)
         return
 
     # TEN REFERENCE CYCLES, TRANSISTORS
-    # Start on the short side of the dither, with the synchroniser and vote preloaded with
-    # the decision the detector must give there, so a step falls inside ten cycles.
-    ten_start = int(figures["held_code_min"])
+    # One run at each code of the dither. The controller drops the samples taken before the
+    # detector has seen a whole line transit and is one sample short of a vote that steps
+    # toward the other code, so the step comes only from the transistor detector.
     last = {node: float(values[f"v(xpwcl.{node})"][-1]) for node in DUTY_NODES}
-    image = cosim.compile_controller(folder, ten_start, image="ctrl_ten.vvp", preload=True)
-    body = "\n".join([
-        front_end(TEN_CYCLES + PERIOD / 2, 1e-12),
-        transistor_line(ten_start),
-        # a preloaded controller resets on the falling edge of rst_n, which must come after time zero
-        "vctl_rst_n rst_n 0 pwl(0 {vdd} 20p {vdd} 30p 0 60p 0 70p {vdd})",
-        cosim.controller_lines(image=image.name, clk="ck_logic"),
-        duty_start(last),
-    ])
-    time_axis, values, cpu_ten = simulate("loop_ten", body, LEVELS_TRANSISTOR)
-    for name, value in ten_cycle_figures(time_axis, values, supply, ten_start).items():
-        print(f"{name} = {value:.6g}")
-    print(f"ten_cycle_cpu_s = {cpu_ten:.0f}")
+    lower, upper = ten_cycle_codes(figures)
+    runs = {"lower": (lower, True, 2), "upper": (upper, False, 1)}
+    jobs = {}
+    for name, (code, short, votes) in runs.items():
+        image = cosim.compile_controller(folder, code, image=f"ctrl_ten_{name}.vvp", top="ctrl_start",
+                                         sources=[ROOT / "benches" / "ctrl_start.sv"],
+                                         parameters={"DROP_LEFT": 2, "SHORT_VOTES": votes})
+        jobs[name] = (f"loop_ten_{name}", ten_cycle_body(image.name, code, short, last), LEVELS_TRANSISTOR, TRANSIENT_OP)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = {name: pool.submit(simulate, *job) for name, job in jobs.items()}
+        results = {name: future.result() for name, future in results.items()}
+    steps = {}
+    for name, (time_axis, values, cpu) in results.items():
+        code = runs[name][0]
+        ten = ten_cycle_figures(time_axis, values, supply, code)
+        steps[name] = ten["ten_cycle_step"]
+        print(f"ten_cycle_start_code = {code}")
+        print_figures(ten)
+        print(f"ten_cycle_cpu_s = {cpu:.0f}")
+    print(f"ten_cycle_right_sign = {right_sign(steps['lower'], steps['upper'])}")
 
 
 if __name__ == "__main__":

@@ -3,10 +3,8 @@
 
 module ctrl #(
   parameter logic [6:0] INIT_CODE = 7'd64,  // preset master and slave code
-  parameter int DROP = 5,                    // stale samples dropped after a move
-  parameter int QUALIFY = 8,                 // updates before lock
-  parameter bit PRELOAD = 1'b0,              // start in lock, one fresh sample from a move
-  parameter bit PRELOAD_SHORT = 1'b1         // decision held in the preloaded pipeline
+  parameter int DROP = 3,                    // stale samples dropped after a move
+  parameter int QUALIFY = 8                  // updates before lock
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -32,35 +30,43 @@ module ctrl #(
     if (!rst_n) reset_sync <= 2'b00;
     else        reset_sync <= {reset_sync[0], 1'b1};
 
-  // A preloaded start releases at once, because its bench runs only a few logic cycles.
-  assign reset_n = PRELOAD ? rst_n : reset_sync[1];
+  assign reset_n = reset_sync[1];
 
-  // SYNCHRONISERS
-  logic [1:0] dec_sync;
+  // DECISION RETIMING
+  // dec comes from the detector's retiming flop on the reference clock, which is locked to
+  // clk, so one flop on clk takes it at a fixed phase. The loop bench measures that phase
+  // margin at every corner; win comes from the duty loop's comparators and is synchronised.
+  logic       dec_sample;
   logic [1:0] win_sync;
   logic       short_line;
   logic       duty_in_window;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      dec_sync <= PRELOAD ? {2{PRELOAD_SHORT}} : 2'b00;
-      win_sync <= 2'b00;
+      dec_sample <= 1'b0;
+      win_sync   <= 2'b00;
     end else begin
-      dec_sync <= {dec_sync[0], dec};
-      win_sync <= {win_sync[0], win};
+      dec_sample <= dec;
+      win_sync   <= {win_sync[0], win};
     end
 
-  assign short_line = dec_sync[1];
+  assign short_line = dec_sample;
   assign duty_in_window = win_sync[1];
 
   // STANDBY RESUME
-  // Set asynchronously because the logic clock is already stopped while stby is high.
+  // running is cleared without a clock, because the logic clock is already stopped while
+  // stby is high, so the first edge after standby or reset sees resume high.
+  logic clear_n;
+  logic running;
   logic resume;
 
-  always_ff @(posedge clk or negedge reset_n or posedge stby)
-    if (!reset_n)  resume <= 1'b0;
-    else if (stby) resume <= 1'b1;
-    else           resume <= 1'b0;
+  assign clear_n = reset_n && !stby;
+
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n) running <= 1'b0;
+    else          running <= 1'b1;
+
+  assign resume = !running;
 
   // VOTE
   localparam int DROP_WIDTH = $clog2(DROP + 2);
@@ -80,9 +86,9 @@ module ctrl #(
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      drop_count   <= PRELOAD ? '0 : DROP_WIDTH'(DROP);
-      sample_count <= PRELOAD ? 2'd3 : 2'd0;
-      high_count   <= PRELOAD ? (PRELOAD_SHORT ? 3'd2 : 3'd0) : 3'd0;
+      drop_count   <= DROP_WIDTH'(DROP);
+      sample_count <= 2'd0;
+      high_count   <= 3'd0;
     end else if (resume || move_up || move_down) begin
       drop_count   <= DROP_WIDTH'(DROP);
       sample_count <= 2'd0;
@@ -145,13 +151,9 @@ module ctrl #(
       else if (update_count != 4'hf)          update_count <= update_count + 4'd1;
     end
 
-  // Four moves in a row one way drop lock; stby drops it without a clock.
-  logic lock_clear_n;
-
-  assign lock_clear_n = reset_n && !stby;
-
-  always_ff @(posedge clk or negedge lock_clear_n)
-    if (!lock_clear_n)                                   lock <= 1'b0;
+  // Four moves in a row one way drop lock, and stby drops it without a clock.
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n)                                        lock <= 1'b0;
     else if (vote_done && same_way && run_count == 2'd2 &&
              (move_up || move_down))                     lock <= 1'b0;
     else if (qualified)                                  lock <= 1'b1;
@@ -165,6 +167,9 @@ module ctrl #(
     if (!reset_n) begin
       duty_preset <= 3'd2;
       fast_lock   <= 1'b1;
+    end else begin
+      duty_preset <= duty_preset;
+      fast_lock   <= fast_lock;
     end
 
   assign fl_en = fast_lock;

@@ -10,16 +10,17 @@ RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
 
 # The stub line takes the code on a falling input edge while ld is high, and the
 # detector answers three input periods later (line transit, sample, retime), as the
-# transistor blocks do. The logic clock is the input divided by four.
+# transistor blocks do, or LATE periods later still. The logic clock is the input divided by four.
 TESTBENCH = r"""
 `timescale 1ps / 1ps
 module tb;
   parameter int INIT = 40;
   parameter int TARGET = 52;
   parameter int CYCLES = 600;
-  parameter int DROP = 5;
+  parameter int DROP = 3;
   parameter bit WIN = 1;
   parameter bit STANDBY = 0;
+  parameter int LATE = 0;         // extra detector delay in input periods
 
   logic clk_in = 0, gate = 1, rst_n = 0, win = WIN, stby = 0;
   logic [1:0] divider = 0;
@@ -27,6 +28,7 @@ module tb;
   logic [6:0] code_m, code_s, line_code;
   logic ld, lock, fl_en, pdn1, pdn2, pup1, pup2;
   logic transit = 0, sample = 0, dec = 0;
+  logic [15:0] late = 0;
   int cycle = 0, lock_cycle = -1, low_code = 127, high_code = 0, failures = 0;
 
   ctrl #(.INIT_CODE(7'(INIT)), .DROP(DROP)) dut (.*);
@@ -42,7 +44,8 @@ module tb;
   always @(posedge clk_in) begin
     transit <= line_code < TARGET;
     sample <= transit;
-    dec <= sample;
+    late <= {late[14:0], sample};
+    dec <= LATE ? late[LATE - 1] : sample;
   end
 
   // CHECKS
@@ -150,6 +153,74 @@ def test_standby_clears_lock_and_keeps_code(tmp_path):
 
 
 def test_stale_samples_break_lock(tmp_path):
-    results, log = simulate(tmp_path, INIT=48, TARGET=52, DROP=0)
+    # Eight periods more of detector delay make three of the four samples after a move stale
+    # at DROP = 0, so the vote steps past the lock point.
+    results, log = simulate(tmp_path, INIT=48, TARGET=52, DROP=0, LATE=8)
     assert results["failures"] == 0, log
     assert results["lock"] == 0 or results["high_code"] - results["low_code"] > 1
+
+
+def test_drop_covers_a_longer_detector(tmp_path):
+    results, log = simulate(tmp_path, INIT=48, TARGET=52, DROP=3, LATE=4)
+    assert results["failures"] == 0, log
+    assert results["lock"] == 1
+    assert {results["low_code"], results["high_code"]} <= {51, 52}
+
+
+# BENCH START STATE
+# The loop bench's wrapper starts the controller in lock with two samples still to drop
+# and three votes cast, so the sample taken at the second edge alone decides the third.
+START_BENCH = r"""
+`timescale 1ps / 1ps
+module tb;
+  parameter bit FIRST = 1;
+  parameter bit SECOND = 1;
+  parameter int VOTES = 2;
+  logic clk = 0, rst_n = 1, dec = FIRST, win = 1, stby = 0;
+  logic [6:0] code_m, code_s;
+  logic ld, lock, fl_en, pdn1, pdn2, pup1, pup2;
+
+  ctrl_start #(.INIT_CODE(7'd40), .SHORT_VOTES(VOTES)) dut (.*);
+
+  initial begin
+    #160 clk = 1;
+    $display("RESULT lock_at_start=%0d", lock);
+    #625 clk = 0;
+    dec = SECOND;
+    #625 clk = 1;
+    $display("RESULT code_after_second=%0d", code_m);
+    #625 clk = 0;
+    dec = ~SECOND;
+    #625 clk = 1;
+    #1 $display("RESULT code_after_third=%0d", code_m);
+    $display("RESULT failures=0");
+    $finish;
+  end
+endmodule
+"""
+
+
+def simulate_start(tmp_path, **parameters):
+    bench = tmp_path / "start.sv"
+    bench.write_text(START_BENCH)
+    image = tmp_path / "start.vvp"
+    overrides = [f"-Ptb.{name}={value}" for name, value in parameters.items()]
+    sources = [str(bench), *RTL, str(ROOT / "benches" / "ctrl_start.sv")]
+    build = subprocess.run(["iverilog", "-g2012", "-s", "tb", *overrides, "-o", str(image), *sources],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        pytest.fail(f"iverilog failed:\n{build.stderr}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60, check=True)
+    results = dict(re.findall(r"^RESULT (\w+)=(-?\d+)$", run.stdout, re.MULTILINE))
+    if "failures" not in results:
+        pytest.fail(f"bench did not finish:\n{run.stdout}\n{run.stderr}")
+    return {name: int(value) for name, value in results.items()}
+
+
+@pytest.mark.parametrize("second, votes, code", [(1, 2, 41), (0, 2, 40), (0, 1, 39), (1, 1, 40)])
+def test_start_state_steps_on_the_second_sample(tmp_path, second, votes, code):
+    results = simulate_start(tmp_path, FIRST=1 - second, SECOND=second, VOTES=votes)
+    assert results["failures"] == 0
+    assert results["lock_at_start"] == 1
+    assert results["code_after_second"] == 40
+    assert results["code_after_third"] == code

@@ -20,13 +20,15 @@ def square(time_axis, period, high, delay=0.0, edge=10e-12):
     return SUPPLY * (rise - fall)
 
 
-def waves(slave_delay, duty, lock_at, cycles=80):
+def waves(slave_delay, duty, lock_at, cycles=200):
     time_axis = np.arange(0, cycles * PERIOD, 0.5e-12)
     values = {
         "v(ck_s)": square(time_axis, PERIOD, PERIOD / 2, delay=20e-12),
         "v(sout)": square(time_axis, PERIOD, PERIOD / 2, delay=20e-12 + slave_delay),
         "v(strobe)": square(time_axis, PERIOD, duty / 100 * PERIOD, delay=50e-12),
         "v(lock)": np.where(time_axis > lock_at, SUPPLY, 0.0),
+        "v(ck_logic)": square(time_axis, 4 * PERIOD, 2 * PERIOD, delay=100e-12),
+        "v(dec)": square(time_axis, 8 * PERIOD, 4 * PERIOD, delay=300e-12),
     }
     for bit in range(7):
         values[f"v(code_m{bit})"] = np.full(time_axis.shape, SUPPLY if (37 >> bit) & 1 else 0.0)
@@ -79,8 +81,11 @@ def test_settle_figures_fail_on_phase_or_duty():
 
 
 def test_lock_too_late_for_the_held_cycles_is_not_locked():
-    time_axis, values = waves(slave_delay=PERIOD / 4, duty=50, lock_at=70 * PERIOD)
+    # lock must hold four updates (112 input cycles) before the last 32 cycles of 200
+    time_axis, values = waves(slave_delay=PERIOD / 4, duty=50, lock_at=60 * PERIOD)
     assert loop.settle_figures(time_axis, values, SUPPLY)[0]["locked"] == 0
+    time_axis, values = waves(slave_delay=PERIOD / 4, duty=50, lock_at=50 * PERIOD)
+    assert loop.settle_figures(time_axis, values, SUPPLY)[0]["locked"] == 1
     time_axis, values = waves(slave_delay=PERIOD / 4, duty=50, lock_at=1.0)
     assert loop.settle_figures(time_axis, values, SUPPLY)[0]["locked"] == 0
 
@@ -99,15 +104,17 @@ def test_flat_slave_output_fails():
         loop.slave_error(time_axis, values, SUPPLY)
 
 
-def ten_cycle_waves(short, step):
-    time_axis = np.arange(0, 10 * PERIOD, 0.5e-12)
+def ten_cycle_waves(short, step, edges=3):
+    time_axis = np.arange(0, 10.5 * PERIOD, 0.5e-12)
+    first = 0.7 * PERIOD if edges == 3 else 2.6 * PERIOD
     values = {
         "v(ck_s)": square(time_axis, PERIOD, PERIOD / 2, delay=20e-12),
         "v(sout)": square(time_axis, PERIOD, PERIOD / 2, delay=20e-12 + PERIOD / 4 - 1e-12),
-        "v(ck_logic)": square(time_axis, 4 * PERIOD, 2 * PERIOD, delay=100e-12),
-        "v(dec)": np.full(time_axis.shape, SUPPLY if short else 0.0),
+        "v(ck_logic)": square(time_axis, 4 * PERIOD, 2 * PERIOD, delay=first),
+        # the detector starts on the opposite decision and settles after three cycles
+        "v(dec)": np.where((time_axis > 3 * PERIOD) == short, SUPPLY, 0.0),
     }
-    code = np.where(time_axis > 5 * PERIOD, 40 + step, 40)
+    code = np.where(time_axis > 9 * PERIOD, 40 + step, 40)
     for bit in range(7):
         values[f"v(code_m{bit})"] = np.where((code >> bit) & 1, SUPPLY, 0.0)
     return time_axis, values
@@ -125,3 +132,90 @@ def test_ten_cycles_opposite_sign():
     figures = loop.ten_cycle_figures(*ten_cycle_waves(short=False, step=-1), SUPPLY, 40)
     assert figures["ten_cycle_dec_short"] == 0
     assert figures["ten_cycle_step"] == -1
+
+
+def test_ten_cycles_two_edges():
+    figures = loop.ten_cycle_figures(*ten_cycle_waves(short=True, step=1, edges=2), SUPPLY, 40)
+    assert figures["ten_cycle_logic_edges"] == 2
+
+
+def test_ten_cycles_wrong_start_code_fails():
+    with pytest.raises(measure.MeasureError):
+        loop.ten_cycle_figures(*ten_cycle_waves(short=True, step=1), SUPPLY, 41)
+
+
+def test_ten_cycles_without_logic_clock_fails():
+    time_axis, values = ten_cycle_waves(short=True, step=1)
+    values["v(ck_logic)"] = np.zeros_like(time_axis)
+    with pytest.raises(measure.MeasureError):
+        loop.ten_cycle_figures(time_axis, values, SUPPLY, 40)
+
+
+def test_right_sign_needs_both_runs():
+    assert loop.right_sign(1, -1) == 1
+    assert loop.right_sign(-1, 1) == 0
+    assert loop.right_sign(1, 0) == 0
+    assert loop.right_sign(0, -1) == 0
+    assert loop.right_sign(2, -1) == 0
+
+
+def test_ten_cycle_codes_from_the_dither():
+    assert loop.ten_cycle_codes({"held_code_min": 47, "held_code_max": 48}) == (47, 48)
+    assert loop.ten_cycle_codes({"held_code_min": 47, "held_code_max": 47}) == (47, 48)
+    with pytest.raises(loop.LoopError):
+        loop.ten_cycle_codes({"held_code_min": 46, "held_code_max": 48})
+
+
+# DECISION TIMING
+
+def decision_waves(dec_edges, moves=(), cycles=40):
+    """Logic clock crossing mid-supply at 105 ps + k * 4T, dec toggling at dec_edges, code 40 stepping at moves."""
+    time_axis = np.arange(0, cycles * PERIOD, 0.5e-12)
+    state = np.searchsorted(np.asarray(dec_edges), time_axis, side="right") % 2
+    values = {
+        "v(ck_logic)": square(time_axis, 4 * PERIOD, 2 * PERIOD, delay=100e-12),
+        "v(dec)": SUPPLY * state.astype(float),
+    }
+    code = 40 + np.searchsorted(np.asarray(moves), time_axis, side="right")
+    for bit in range(7):
+        values[f"v(code_m{bit})"] = np.where((code >> bit) & 1, SUPPLY, 0.0)
+    return time_axis, values
+
+
+CLOCK = 105e-12 + 4 * PERIOD * np.arange(10)
+
+
+def test_decision_margins_known_answer():
+    # one dec edge 40 ps before a clock edge and one 25 ps after another
+    time_axis, values = decision_waves([CLOCK[2] - 40e-12, CLOCK[4] + 25e-12])
+    setup, hold = loop.decision_margins(time_axis, values, SUPPLY, 0.0)
+    assert setup == pytest.approx(40e-12, abs=1e-12)
+    assert hold == pytest.approx(25e-12, abs=1e-12)
+
+
+def test_decision_margins_swapped():
+    time_axis, values = decision_waves([CLOCK[2] + 40e-12, CLOCK[4] - 25e-12])
+    setup, hold = loop.decision_margins(time_axis, values, SUPPLY, 0.0)
+    assert setup == pytest.approx(25e-12, abs=1e-12)
+    assert hold == pytest.approx(40e-12, abs=1e-12)
+
+
+def test_decision_margins_without_dec_edge_fails():
+    time_axis, values = decision_waves([])
+    with pytest.raises(measure.MeasureError):
+        loop.decision_margins(time_axis, values, SUPPLY, 0.0)
+
+
+def test_decision_latency_is_the_largest():
+    # moves just after clock edges 1 and 5; dec flips 2.2 and 2.6 logic periods after them
+    moves = [CLOCK[1] + 5e-12, CLOCK[5] + 5e-12]
+    flips = [CLOCK[1] + 2.2 * 4 * PERIOD, CLOCK[5] + 2.6 * 4 * PERIOD]
+    time_axis, values = decision_waves(flips, moves)
+    assert loop.decision_latency(time_axis, values, SUPPLY) == pytest.approx(2.6 * 4 * PERIOD, abs=1e-12)
+    time_axis, values = decision_waves([CLOCK[1] + 2.6 * 4 * PERIOD, CLOCK[5] + 2.2 * 4 * PERIOD], moves)
+    assert loop.decision_latency(time_axis, values, SUPPLY) == pytest.approx(2.6 * 4 * PERIOD, abs=1e-12)
+
+
+def test_decision_latency_ignores_moves_without_a_flip():
+    time_axis, values = decision_waves([], [CLOCK[1] + 5e-12])
+    assert loop.decision_latency(time_axis, values, SUPPLY) is None
