@@ -115,14 +115,10 @@ def code_bus(codes, period):
 
 
 SLAVE_LINE = "xline in out tap c0 c1 c2 c3 c4 c5 c6 ld vdd 0 slave"
-MASTER_LINE = "xline in out tap c0 c1 c2 c3 c4 c5 c6 ld vdd 0 master"
 
 
-def deck_body(codes, period=PERIOD, instance=SLAVE_LINE, count=False):
-    """Line from a buffered 50 ohm source, one code a slot, the slot's last rising edge measured.
-
-    The slave's output edge is the first after the input edge. The master is about a period
-    long, so its output edge is found by counting rising edges from the start instead."""
+def deck_body(codes, period=PERIOD, instance=SLAVE_LINE):
+    """Slave from a buffered 50 ohm source, one code a slot, the slot's last rising edge measured."""
     lines = ["vdd vdd 0 {vdd}"]
 
     # Input: 50 ohm source with 20 ps edges, then a buffer like the receiver's output
@@ -139,24 +135,18 @@ def deck_body(codes, period=PERIOD, instance=SLAVE_LINE, count=False):
 
     for index in range(len(codes)):
         start = (index * SLOT + SLOT - 1) * period + period / 2
-        if count:
-            edge = index * SLOT + SLOT
-            lines.append(f".meas tran d{index} trig v(in) val='vdd/2' rise={edge} "
-                         f"targ v(out) val='vdd/2' rise={edge}")
-        else:
-            lines.append(f".meas tran d{index} trig v(in) val='vdd/2' rise=1 td={start * 1e12:.3f}p "
-                         f"targ v(out) val='vdd/2' rise=1 td={start * 1e12:.3f}p")
+        lines.append(f".meas tran d{index} trig v(in) val='vdd/2' rise=1 td={start * 1e12:.3f}p "
+                     f"targ v(out) val='vdd/2' rise=1 td={start * 1e12:.3f}p")
         lines.append(f".meas tran t{index} when v(in)='vdd/2' rise=1 td={start * 1e12:.3f}p")
-    stop = (len(codes) * SLOT + (2 if count else 1)) * period
+    stop = (len(codes) * SLOT + 1) * period
     lines.append(f".tran 1p {stop * 1e12:.1f}p")
     lines.append(".options method=trap")
     return "\n".join(lines)
 
 
-def measure(name, codes, period=PERIOD, instance=SLAVE_LINE, master=False,
-            levels=("section", "slave", "master")):
-    """Delay in ps for every code: the slave, or the master when master is set."""
-    body = deck_body(codes, period, instance, count=master)
+def measure(name, codes, period=PERIOD, instance=SLAVE_LINE, levels=("section", "slave")):
+    """Slave delay in ps for every code."""
+    body = deck_body(codes, period, instance)
     expect = [f"d{i}" for i in range(len(codes))] + [f"t{i}" for i in range(len(codes))]
     values = spicerun.run(name, f"* line bench {name}", body, levels=levels, expect=expect)
     table = {}
@@ -164,27 +154,14 @@ def measure(name, codes, period=PERIOD, instance=SLAVE_LINE, master=False,
         start = (index * SLOT + SLOT - 1) * period + period / 2
         delay = values[f"d{index}"]
         launch = values[f"t{index}"] - start
-        if master:
-            # the counted input edge must be the one measured in its slot
-            valid = 0 < delay < 2 * period and abs(launch) < period / 2
-        else:
-            # a delay near a period would be read against the wrong edge
-            valid = 0 < delay < period - launch - 10e-12
-        if not valid:
-            raise spicerun.SpiceError(f"{name}: code {code} delay {delay * 1e12:.1f} ps is outside its window")
+        # a delay near a period would be read against the wrong edge
+        if not 0 < delay < period - launch - 10e-12:
+            raise spicerun.SpiceError(f"{name}: code {code} delay {delay * 1e12:.1f} ps is outside one period")
         table[code] = delay * 1e12
     return table
 
 
 # MASTER AGAINST SLAVE
-
-def lock_point(table, quarter):
-    """Lower code of the two whose slave delays bracket a quarter period."""
-    code = int(crossing_code(table, quarter))
-    if not 0 <= code < TOP_CODE:
-        raise ValueError(f"no lock code for {quarter} ps")
-    return code
-
 
 def slave_against_master(slave_delay, master_delay):
     """Slave delay minus a quarter of the master delay, in ps."""
@@ -217,15 +194,6 @@ def main():
         for code in sorted(table):
             writer.writerow([code, f"{table[code]:.3f}"])
 
-    # MASTER AT THE LOCK CODES
-    # The slave's delay comes from its table, taken at 3.2 GHz; a held code gives the same
-    # delay at 2.4 GHz because every node settles within the low phase.
-    locks = [(lock_point(table, QUARTER_3G2_PS), 1 / 3.2e9, "3g2"),
-             (lock_point(table, QUARTER_2G4_PS), 1 / 2.4e9, "2g4")]
-    jobs = [(f"line_master_{label}", [code], period, MASTER_LINE, True) for code, period, label in locks]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        masters = list(pool.map(lambda job: measure(*job), jobs))
-
     below, above = spare_steps(table)
     largest, dnl = fine_figures(table, sweeps)
     pair = (table[120] - table[0]) / 15
@@ -236,10 +204,6 @@ def main():
     print(f"insertion_ps = {table[0]:.3f}")
     print(f"pair_delay_ps = {pair:.3f}")
     print(f"longest_ps = {table[TOP_CODE]:.3f}")
-    for (code, period, label), master in zip(locks, masters):
-        print(f"lock_code_{label} = {code}")
-        print(f"master_delay_{label}_ps = {master[code]:.3f}")
-        print(f"slave_minus_quarter_master_{label}_ps = {slave_against_master(table[code], master[code]):.3f}")
     for code in sorted(table):
         print(f"# code {code:3d}  {table[code]:8.3f} ps")
 

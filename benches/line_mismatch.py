@@ -15,15 +15,80 @@ import spicerun  # noqa: E402
 
 PERIOD = 1 / 2.4e9
 PERIOD_PS = PERIOD * 1e12
+LOAD_MARGIN = 40e-12        # latch and decoder settling after the output falls
 SEEDS = 8
-GUESS_CODES = [40, 64, 88, 112]
-MOST_RUNS = 4             # master runs a seed may take to bracket its lock code
-TOP = ("xmaster in out tap c0 c1 c2 c3 c4 c5 c6 ld vdd 0 master\n"
-       "xslave in out tap c0 c1 c2 c3 c4 c5 c6 ld vdd 0 slave")
+GUESS_CODES = [48, 88]
+MOST_RUNS = 3                # code windows a seed may take to bracket its lock code
+SECTION_NAMES = ("section0", "section1", "section2", "section3", "slave")
+# Each master section and the slave with its own copy of a next-section input
+TOP = "\n".join(f"x{name} in out tap c0 c1 c2 c3 c4 c5 c6 ld vdd 0 slave" for name in SECTION_NAMES)
 
 
 class SearchError(RuntimeError):
     pass
+
+
+# SECTION DECK
+
+def section_deck(codes, instance, period=PERIOD):
+    """One section with its next-section copy, a new code every input period.
+
+    ld is held high, so each code latch follows the bus while the section output is low.
+    The bus moves as the input falls, the latch opens when the output follows, and the
+    next rising edge then runs on the new code. That holds while both section edges leave
+    the latch and decoder time to settle within half a period, and the bench checks it. The
+    first period repeats the first code, because the latches start from an arbitrary state."""
+    lines = ["vdd vdd 0 {vdd}",
+             f"vsrc src 0 pulse(0 {{vdd}} {period / 2 * 1e12:.3f}p 20p 20p {(period / 2 - line.EDGE) * 1e12:.3f}p {period * 1e12:.3f}p)",
+             "rsrc src drive 50",
+             "Nbuf1n mid drive 0 0 nmos_slvt nfin=2\nNbuf1p mid drive vdd vdd pmos_slvt nfin=2",
+             "Nbuf2n in mid 0 0 nmos_slvt nfin=8\nNbuf2p in mid vdd vdd pmos_slvt nfin=8",
+             "cmid mid 0 {cwire}\ncin in 0 {cwire}",
+             instance,
+             line.TAP_LOAD.format(name="tap")]
+
+    # Code bus through 1 kohm, ld high after the start
+    sequence = [codes[0]] + list(codes)
+    for bit in range(7):
+        points = []
+        level = None
+        for index, code in enumerate(sequence):
+            new = "{vdd}" if (code >> bit) & 1 else "0"
+            moment = index * period * 1e12
+            if level is None:
+                points.append(f"0 {new}")
+            elif new != level:
+                points += [f"{moment + 1:.3f}p {level}", f"{moment + 21:.3f}p {new}"]
+            level = new
+        lines += [f"vb{bit} b{bit} 0 pwl({' '.join(points)} {len(sequence) * period * 1e12 + 100:.3f}p {level})",
+                  f"rb{bit} b{bit} c{bit} 1k"]
+    # ld starts low, because with ld high at the operating point some mismatch draws gave
+    # no operating point
+    lines += ["vbld bld 0 pwl(0 0 1p 0 21p {vdd})", "rbld bld ld 1k"]
+
+    for index in range(len(codes)):
+        start = (index + 1) * period + period / 2
+        lines += [f".meas tran d{index} trig v(in) val='vdd/2' rise=1 td={start * 1e12:.3f}p "
+                  f"targ v(out) val='vdd/2' rise=1 td={start * 1e12:.3f}p",
+                  f".meas tran f{index} trig v(in) val='vdd/2' fall=1 td={start * 1e12:.3f}p "
+                  f"targ v(out) val='vdd/2' fall=1 td={start * 1e12:.3f}p"]
+    lines += [f".tran 1p {(len(sequence) + 0.5) * period * 1e12:.1f}p", ".options method=trap"]
+    return "\n".join(lines)
+
+
+def section_delays(name, codes, instance, period=PERIOD):
+    """Rising delay in ps for every code; an edge that leaves the code no time to load fails."""
+    expect = [f"d{i}" for i in range(len(codes))] + [f"f{i}" for i in range(len(codes))]
+    values = spicerun.run(name, f"* line mismatch {name}", section_deck(codes, instance, period),
+                          levels=("section", "slave"), expect=expect)
+    table = {}
+    for index, code in enumerate(codes):
+        rise, fall = values[f"d{index}"], values[f"f{index}"]
+        if not (0 < rise < period / 2 - LOAD_MARGIN and 0 < fall < period / 2 - LOAD_MARGIN):
+            raise spicerun.SpiceError(f"{name}: code {code} delays {rise * 1e12:.1f} and "
+                                      f"{fall * 1e12:.1f} ps leave no time for the code to load")
+        table[code] = rise * 1e12
+    return table
 
 
 # LOCK CODE SEARCH
@@ -68,20 +133,23 @@ def next_code(measured, target):
 
 
 def lock_codes(run, start, target=PERIOD_PS, most=MOST_RUNS):
-    """Dither codes (low, high) and every master delay measured, as {code: ps}.
+    """Dither codes (low, high), master delays and slave delays, both as {code: ps}.
 
-    run takes a list of codes and returns their delays; each call measures a code and the
-    one above it, because a run's operating point costs more than a second code."""
-    measured = {}
+    run takes a window of codes and returns the master and slave delays at each."""
+    master, slave = {}, {}
     code = start
     for _ in range(most):
-        codes = [code] if code + 1 in measured or code == line.TOP_CODE else [code, code + 1]
-        measured.update(run([c for c in codes if c not in measured]))
-        code = next_code(measured, target)
+        window = [c for c in range(code - 1, code + 2) if 0 <= c <= line.TOP_CODE and c not in master]
+        if not window:
+            raise SearchError(f"no code left to run near {code}")
+        found_master, found_slave = run(window)
+        master.update(found_master)
+        slave.update(found_slave)
+        code = next_code(master, target)
         if code is None:
-            below = max(key for key, value in measured.items() if value <= target)
-            return (below, below + 1), measured
-    raise SearchError(f"no lock code bracketed in {most} runs")
+            below = max(key for key, value in master.items() if value <= target)
+            return (below, below + 1), master, slave
+    raise SearchError(f"no lock code bracketed in {most} windows")
 
 
 def slave_errors(slave, codes, period_ps=PERIOD_PS):
@@ -118,20 +186,24 @@ def main():
     # FIRST GUESS FROM THE NOMINAL SLAVE
     guess = line.measure("lm_guess", GUESS_CODES, PERIOD)
     start = max(0, min(line.TOP_CODE - 1, int(line.crossing_code(guess, PERIOD_PS / 4))))
+    print(f"# nominal slave crosses a quarter period near code {line.crossing_code(guess, PERIOD_PS / 4):.2f}")
 
     # SEEDS
+    # The master is run section by section, each into its own next-section copy and from the
+    # same buffer as the slave; the four delays add up to the master delay.
     def one_seed(seed):
         copies, top, devices = mismatch.draw(sources, TOP, seed, sigvt)
         path = folder / f"line_seed{seed}.spice"
         path.write_text(copies)
-        master_line, slave_line = top.splitlines()
+        instances = top.splitlines()
 
-        def master(codes):
-            return line.measure(f"lm_seed{seed}_master_{codes[0]}", codes, PERIOD,
-                                f'.include "{path}"\n{master_line}', master=True)
+        def window(codes):
+            tables = [section_delays(f"lm_seed{seed}_{name}_{codes[0]}", codes, f'.include "{path}"\n{instance}')
+                      for name, instance in zip(SECTION_NAMES, instances)]
+            master = {code: sum(table[code] for table in tables[:4]) for code in codes}
+            return master, tables[4]
 
-        codes, masters = lock_codes(master, start)
-        slave = line.measure(f"lm_seed{seed}_slave", list(codes), PERIOD, f'.include "{path}"\n{slave_line}')
+        codes, masters, slave = lock_codes(window, start)
         return seed, len(devices), codes, masters, slave
 
     with ThreadPoolExecutor(max_workers=2) as pool:

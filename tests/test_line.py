@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -110,27 +111,9 @@ def test_sweep_coarse_is_clamped():
 
 # MASTER AGAINST SLAVE
 
-def test_lock_point_is_the_lower_code_of_the_bracket():
-    assert line.lock_point(linear_table(40.0, 1.0), 78.125) == 38
-    assert line.lock_point(linear_table(40.0, 2.0), 104.167) == 32
-
-
-def test_lock_point_outside_the_range_fails():
-    with pytest.raises(ValueError):
-        line.lock_point(linear_table(90.0, 1.0), 78.125)
-
-
 def test_slave_against_master_sign():
     assert line.slave_against_master(80.0, 312.5) == pytest.approx(80.0 - 78.125)
     assert line.slave_against_master(76.0, 312.5) == pytest.approx(76.0 - 78.125)
-
-
-def test_master_deck_counts_edges():
-    body = line.deck_body([40, 41], 400e-12, line.MASTER_LINE, count=True)
-    lines = [text for text in body.splitlines() if text.startswith(".meas tran d")]
-    assert "trig v(in) val='vdd/2' rise=3 targ v(out) val='vdd/2' rise=3" in lines[0]
-    assert "trig v(in) val='vdd/2' rise=6 targ v(out) val='vdd/2' rise=6" in lines[1]
-    assert "master" in body
 
 
 def test_slave_deck_searches_from_the_input_edge():
@@ -140,3 +123,17 @@ def test_slave_deck_searches_from_the_input_edge():
     assert "trig v(in) val='vdd/2' rise=1 td=1000.000p" in measure
     assert "targ v(out) val='vdd/2' rise=1 td=1000.000p" in measure
     assert " slave" in body
+
+
+# PLANTED FAULT
+
+def test_planted_fault_swaps_c3_and_c6_in_a_copy(tmp_path):
+    root = Path(__file__).resolve().parent.parent
+    patch = root / "tests" / "cases" / "line_coarse_bits_swapped.patch"
+    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "slave.spice").write_text((root / "spice" / "slave.spice").read_text())
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
+    patched = (tmp_path / "spice" / "slave.spice").read_text()
+    assert "xsection in out c0 c1 c2 c6 c4 c5 c3 ld vdd vss section" in patched
+    assert "c0 c1 c2 c3 c4 c5 c6 ld vdd vss section" in (root / "spice" / "slave.spice").read_text()

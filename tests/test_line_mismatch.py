@@ -16,7 +16,8 @@ def linear_master(code, insertion=120.0, step=4.0):
 def fake_run(calls, insertion=120.0, step=4.0):
     def run(codes):
         calls.append(list(codes))
-        return {code: linear_master(code, insertion, step) for code in codes}
+        master = {code: linear_master(code, insertion, step) for code in codes}
+        return master, {code: value / 4 + 0.5 for code, value in master.items()}
     return run
 
 
@@ -24,33 +25,39 @@ def fake_run(calls, insertion=120.0, step=4.0):
 
 def test_bracket_found_from_below():
     calls = []
-    codes, measured = line_mismatch.lock_codes(fake_run(calls), 60)
+    codes, master, slave = line_mismatch.lock_codes(fake_run(calls), 70, most=3)
     # 120 + 4 * code crosses 416.667 at code 74.17
     assert codes == (74, 75)
-    assert measured[74] <= TARGET < measured[75]
+    assert master[74] <= TARGET < master[75]
+    assert slave[74] == pytest.approx(master[74] / 4 + 0.5)
 
 
 def test_bracket_found_from_above():
     calls = []
-    codes, _ = line_mismatch.lock_codes(fake_run(calls), 100)
+    codes, _, _ = line_mismatch.lock_codes(fake_run(calls), 78)
     assert codes == (74, 75)
 
 
 def test_bracket_at_the_start_takes_one_run():
     calls = []
-    codes, _ = line_mismatch.lock_codes(fake_run(calls), 74)
+    codes, _, _ = line_mismatch.lock_codes(fake_run(calls), 74)
     assert codes == (74, 75)
-    assert calls == [[74, 75]]
+    assert calls == [[73, 74, 75]]
 
 
 def test_slow_master_moves_the_lock_code_down():
-    codes, _ = line_mismatch.lock_codes(fake_run([], insertion=128.0), 74)
+    codes, _, _ = line_mismatch.lock_codes(fake_run([], insertion=128.0), 74)
     assert codes == (72, 73)
 
 
 def test_master_that_never_reaches_a_period_fails():
     with pytest.raises(line_mismatch.SearchError):
         line_mismatch.lock_codes(fake_run([], insertion=0.0, step=1.0), 100)
+
+
+def test_search_gives_up_after_its_windows():
+    with pytest.raises(line_mismatch.SearchError):
+        line_mismatch.lock_codes(fake_run([], insertion=0.0, step=1.0), 20, most=2)
 
 
 def test_falling_master_fails():
@@ -94,3 +101,17 @@ def test_cell_sources_follow_includes(tmp_path):
 def test_cell_sources_missing_netlist_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         line_mismatch.cell_sources(tmp_path / "none.spice")
+
+
+# DECK
+
+def test_section_deck_moves_the_bus_as_the_input_falls():
+    body = line_mismatch.section_deck([72, 73], "xline in out tap c0 c1 c2 c3 c4 c5 c6 ld vdd 0 slave", 400e-12)
+    bus = {text.split()[0]: text for text in body.splitlines() if text.startswith("vb")}
+    # 72 = 1001000 and 73 = 1001001: only c0 moves, at the start of the third period
+    assert "800.000p" not in bus["vb3"] and "801.000p 0 821.000p {vdd}" in bus["vb0"]
+    assert bus["vbld"] == "vbld bld 0 pwl(0 0 1p 0 21p {vdd})"
+    measures = [text for text in body.splitlines() if text.startswith(".meas tran d")]
+    assert "td=600.000p" in measures[0] and "td=1000.000p" in measures[1]
+    # the last falling edge (input at 1200 ps) must be inside the run
+    assert ".tran 1p 1400.0p" in body

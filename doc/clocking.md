@@ -14,7 +14,7 @@ The receiver (`rx`) gates the forwarded clock and fans it out to the master line
 
 clk_in goes straight to a NAND2 whose other input is the gate enable `en`. `en` is the inverted output of a static flop that samples stby on the falling edge of clk_in. Because the flop output moves only just after a falling edge, the NAND sees `en` change while clk_in is low, so a pulse is never cut. Four inverters on the NAND output give the four outputs in phase with clk_in.
 
-ck_m, ck_s and ck_r come from identical 12/12-fin drivers and see the same load class. A section input is 16 entry gates of 3 n and 3 p SLVT fins (96 fins). The detector carries a dummy inverter of 42/42 SLVT fins on ref beside its 4/4 input inverter, trimmed so that ck_r lands with ck_m and ck_s into the section-like testbench load. ck_d has a 4/4-fin driver because the divider input is small and its timing is not compared with anything.
+ck_m, ck_s and ck_r come from identical 12/12-fin drivers, and each drives a section input: ck_m the master's first section, ck_s the slave, and ck_r a copy of a section input (`section_copy`, see the line notes) whose tap buffer drives the detector's ref. The three loads are the same gates, so the outputs need no trim against each other. ck_d has a 4/4-fin driver because the divider input is small and its timing is not compared with anything.
 
 On standby entry the current high phase finishes, and every output falls at the first falling edge of clk_in after stby is sampled, one to two input periods after stby rises. On exit the flop sets `en` at the first falling edge after stby falls, and the first output pulse is the next full high phase. The restart therefore comes one to two periods after stby falls and always begins with a whole pulse. In standby clk_in still toggles the gate flop, which is the receiver's standby power.
 
@@ -22,6 +22,7 @@ On standby entry the current high phase finishes, and every output falls at the 
 
 The detector is a StrongARM sense amplifier, a NOR set-reset latch and a retiming flop.
 
+- ref and fb arrive through the tap buffers of two section copies, one on ck_r and one on the master's last section output, so the detector compares two edges of the same shape. Each pin carries 4/4 fins (r1 on ref, f1 and a 2/2 dummy on fb), so the buffers see the same load. The offset is taken between the two copy inputs, which is where the loop compares the master with ck_r.
 - ref passes two inverters (r1, r2) to `clks`, which drives the tail and the precharge devices. The sense amplifier evaluates while ref is high.
 - fb passes four inverters. The input pair compares the true signal (`fbi`) with its complement (`fbb`). The two extra stages delay fb by the sense amplifier's aperture, so the decision flips when fb and ref cross mid-supply together at the pins. f4's fin count (10/10) is the trim.
 - An always-on device between the drains of the input pair keeps a discharge path on both sides after the decision, when fb moves on during evaluation.

@@ -15,7 +15,20 @@ The insertion path is four stages: entry NAND3, the tap's A gate, the interpolat
 | ld | in | Code-load strobe from the controller |
 | vdd, vss | supply | |
 
-The master line (`master`) is four sections in series. The slave (`slave`) is one section with a dummy load on its output that equals the input of a following section, so its delay matches a master section.
+### Section loads
+
+Every section output drives the input of a real section or of an exact copy of one, so the master's four sections and the slave see the same load. The copy (`section_copy`) holds the 16 taps of a section wired as in a section, with one p and one q select tied high, because exactly one of each is high in a section at any code. The deselected entry gates then sit in the same states as in a real section. The chain below the selected tap runs open at a0 and x0, which is two stages away from the input.
+
+Every section input also carries a tap buffer (`line_buf`), 1/1 then 4/4 SLVT fins. In a section its output is left open. In a copy it is the only way out: the master's copy drives the detector's fb and the slave's copy drives the control stage of the duty loop. The receiver's ck_r drives a third copy whose buffer drives the detector's ref, so ref and fb both come through a copy and a buffer. The buffer's first stage is all that the copy adds to a section input, and since every section carries it, the copy is exact.
+
+| Subcircuit | Ports | Contents |
+|---|---|---|
+| `section` | in out c0..c6 ld vdd vss | 16 taps, interpolator, capture, decoder, tap buffer on in |
+| `section_copy` | in tap vdd vss | 16 taps with fixed selects and the tap buffer; tap is the buffered in |
+| `master` | in out tap c0..c6 ld vdd vss | four sections and a copy on out; tap drives the detector's fb |
+| `slave` | in out tap c0..c6 ld vdd vss | one section and a copy on out; tap drives the duty loop |
+
+The slave delay is taken from in to out at half the supply, as before. The tap buffer adds its delay to the strobe path and to fb and ref alike, and the later deskew trim absorbs it on the strobe. out is a port of master and slave, so the build adds no wire load there, and each adds its own {cwire} on out to match s1 to s3.
 
 ### Chain
 
@@ -54,14 +67,15 @@ When the section delay exceeds the input low time (long codes at slow corners, f
 | line_interp | 34 | 1 | 34 |
 | line_decode | 32 | 1 | 32 |
 | line_capture | 80 | 1 | 80 |
-| Section | | | 370 |
-| line_load (slave dummy) | 6 | 1 | 6 |
+| line_buf (in every section) | 4 | 1 | 4 |
+| Section with its tap buffer | | | 374 |
+| section_copy (16 taps and a tap buffer) | | | 228 |
 
 Only the chain, entry and interpolator devices are SLVT. The decoder and capture are LVT and the B inverters RVT. SLVT leakage is about 1.2 nA a fin at TT, 25 °C.
 
 ## Line bench
 
-The bench drives the slave (section plus dummy load) from a 50 Ω source with 20 ps edges through an SLVT buffer of 2 and 8 fins. It steps the code with the load protocol compressed to three input periods a code at 3.2 GHz: the bus changes at the start of a slot, ld is high from 0.25 to 1.75 periods, and the rising edge of the third period is measured. The coarse codes at fine 0 and code 127 are measured first, then every fine code of the coarse step that holds 78.1 ps and of the one that holds 104.2 ps. The code bus is driven from sources through 1 kΩ. The delay table is written to `line_delay.csv` in the run folder.
+The bench drives the slave (a section and its copy) from a 50 Ω source with 20 ps edges through an SLVT buffer of 2 and 8 fins. It steps the code with the load protocol compressed to three input periods a code at 3.2 GHz: the bus changes at the start of a slot, ld is high from 0.25 to 1.75 periods, and the rising edge of the third period is measured. The coarse codes at fine 0 and code 127 are measured first, then every fine code of the coarse step that holds 78.1 ps and of the one that holds 104.2 ps. The code bus is driven from sources through 1 kΩ. The delay table is written to `line_delay.csv` in the run folder.
 
 | Figure | Meaning |
 |---|---|
@@ -71,6 +85,25 @@ The bench drives the slave (section plus dummy load) from a 50 Ω source with 20
 | fine_dnl_lsb | Largest deviation of a step from its sweep's mean step |
 | insertion_ps | Delay at code 0 |
 | pair_delay_ps | Mean coarse step from code 0 to code 120 |
+
+The slave's tap buffer drives a 4/4-fin RVT inverter, which stands for the control stage input. It sits behind the buffer and does not reach the measured output.
+
+## Mismatch bench
+
+`benches/line_mismatch.py` judges the slave at the master's own lock code at 2.4 GHz with mismatch. Each FinFET of the four master sections, the slave and their copies gets its own DELVTRAND, drawn with σ = sigvt/√nfin from fixed seeds 1 to 8 by the shared mismatch helper. The bench first measures the nominal slave at codes 48 and 88 with the line bench deck to guess the lock code. For every seed it then runs each of the five sections on its own, into its own drawn copy of a section input and from the same buffer as the line bench, at a window of three codes around the guess. The master delay at a code is the sum of its four sections, and the lock code is the highest code whose master delay is at most one period (416.7 ps). Because the loop dithers between that code and the next, the slave is judged at both, and each seed prints two values of `slave_error_ps` (slave delay minus 104.17 ps). A seed whose window does not bracket one period gets a new window, up to three.
+
+The sections are run apart because the cascade of four sections finds no operating point in ngspice (see the failures below). Running them apart leaves out the difference between the receiver's edge at the first section and a section's edge at the next, which is the same for every seed, and the small change of a copy's gate load with its own mismatch.
+
+In these runs ld rises just after the start and stays high. The bus moves as the input falls, each code latch opens when the section output follows, and the next rising edge runs on the new code, so one code takes one period instead of three. This holds while the code has time to pass the latch and the decoder between the falling output and the next rising input, so the bench fails any code whose rising or falling delay is within 40 ps of half a period. A first try at 3.2 GHz left 16 ps for that and gave a coarse step of 17 ps, so the runs are at 2.4 GHz, where the falling delay near the lock codes (about 122 ps at tt) leaves 86 ps.
+
+| Figure | Meaning |
+|---|---|
+| slave_error_ps | Slave delay minus a quarter period at each of the two dither codes, every seed (row slave_delay_line_mismatch, ±6 ps) |
+| slave_minus_quarter_master_sigma_ps | σ over the seeds of slave delay minus a quarter of the master delay, at the lower dither code |
+| slave_minus_quarter_master_worst_ps | The largest of those differences |
+| cpu_s | CPU seconds of all the ngspice runs |
+
+`make line-mismatch-32 CORNER=tt` runs 32 seeds (LINE_MISMATCH_SEEDS=32) through `signoff sim`.
 
 ## Results
 
@@ -102,6 +135,9 @@ Not run yet: the comparison with an output tap mux, mismatch (slave against the 
 
 ## Failures met
 
+- No operating point for a cascade of sections. With the new loads, a deck with the master (four sections and a copy), with the master and the slave, or with just two sections in series failed dynamic and true gmin stepping, source stepping and the transient operating point at tt, with or without `.ic` on the code latches, `.nodeset`, rshunt of 1 GΩ, a larger gmin or KLU. One section with its copy converges every time. One master deck at 2.4 GHz did converge by source stepping (about 45 CPU s for the operating point), and the same deck at 3.2 GHz did not, so the cascade is not dependable. The mismatch bench therefore runs the sections apart, and the line bench does not print the slave against a quarter of the master. The closed loop's transistor run, which starts its line from `.ic` on the latches with rshunt, is the only cascade left, and it has not been run here with the new loads.
+- No operating point for one mismatch draw. With ld already high at the operating point, section 1 of seed 1 at tt failed gmin stepping, source stepping and the transient operating point, also with rshunt or a larger gmin. The same deck with ld low at the start converges by gmin stepping, so ld now rises 1 ps after the start.
+- Timestep too small with a larger step. A maximum step of 3 or 6 ps, tried to speed the mismatch runs, ended in "timestep too small" at an input edge of the source, so every line deck keeps 1 ps.
 - Long codes read as negative delays. The first delay measure started its search for the output edge before the measured input edge, so a delay longer than the time between them picked the previous output edge. The measure now starts at the source edge of the measured period, and the bench fails any delay within 10 ps of a period.
 - Non-monotonic coarse boundary at FF. With unloaded chain nodes the interpolator span (B0 plus the late gate driving seven late units) was longer than a chain pair, and the step from fine 7 to the next coarse code was negative (exploratory deck, FF). A 2-fin load inverter on every A node lengthens the pair and cures it. Making the late gate larger did not help, because it loads B0.
 - Range at FF. With 2-fin SLVT pairs the longest delay at FF was 110 ps, one spare step short. RVT B inverters with 3 fins and the load inverter give the range.
