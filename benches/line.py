@@ -2,6 +2,7 @@
 import csv
 import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -117,7 +118,7 @@ def code_bus(codes, period):
 SLAVE_LINE = "xline in out tap c0 c1 c2 c3 c4 c5 c6 ld vdd 0 slave"
 
 
-def deck_body(codes, period=PERIOD, instance=SLAVE_LINE):
+def deck_body(codes, period=PERIOD, instance=SLAVE_LINE, nodeset=""):
     """Slave from a buffered 50 ohm source, one code a slot, the slot's last rising edge measured."""
     lines = ["vdd vdd 0 {vdd}"]
 
@@ -139,16 +140,92 @@ def deck_body(codes, period=PERIOD, instance=SLAVE_LINE):
                      f"targ v(out) val='vdd/2' rise=1 td={start * 1e12:.3f}p")
         lines.append(f".meas tran t{index} when v(in)='vdd/2' rise=1 td={start * 1e12:.3f}p")
     stop = (len(codes) * SLOT + 1) * period
+    lines.append(nodeset)
     lines.append(f".tran 1p {stop * 1e12:.1f}p")
     lines.append(".options method=trap")
     return "\n".join(lines)
 
 
-def measure(name, codes, period=PERIOD, instance=SLAVE_LINE, levels=("section", "slave")):
-    """Slave delay in ps for every code."""
-    body = deck_body(codes, period, instance)
+# OPERATING POINT START
+
+def read_node_voltages(path):
+    """{node: volts} from an ngspice wrnodev file; internal device nodes are left out."""
+    voltages = {}
+    for text in Path(path).read_text().splitlines():
+        match = re.match(r"^\.ic\s+v\(([^)]+)\)\s*=\s*([-+0-9.eE]+)\s*$", text.strip())
+        if match and "#" not in match.group(1):
+            voltages[match.group(1).lower()] = float(match.group(2))
+    if not voltages:
+        raise ValueError(f"{path}: no node voltages")
+    return voltages
+
+
+def part_voltages(name, instance):
+    """Node voltages of one part alone (instance is xpart ...), in low, bus and ld at 0."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    result = folder / f"{name}.nodes"
+    lines = ["vdd vdd 0 {vdd}", "vin in 0 0", instance]
+    lines += [f"rb{bit} c{bit} 0 1k" for bit in range(7)] + ["rbld ld 0 1k"]
+    lines += [".options method=trap", ".control", "op", f"wrnodev {result}", ".endc"]
+    spicerun.run(name, f"* line bench {name}", "\n".join(lines), levels=("section",))
+    voltages = read_node_voltages(result)
+    return {node[len("xpart."):]: value for node, value in voltages.items() if node.startswith("xpart.")}
+
+
+def solved_parts():
+    """Node voltages of a section and of a copy, each solved alone."""
+    section = part_voltages("op_section", "xpart in out c0 c1 c2 c3 c4 c5 c6 ld vdd 0 section")
+    copy = part_voltages("op_copy", "xpart in tap vdd 0 section_copy\nctap tap 0 {cwire}")
+    return section, copy
+
+
+def line_nodeset(instances, parts=None):
+    """.nodeset for a section and its copy under each instance name given.
+
+    At the start the input is low and every section sits in the same state, so a section
+    and a copy solved alone give a starting point for any number of them. Without it the
+    operating point of a section with its copy failed at -40 C."""
+    section, copy = parts if parts is not None else solved_parts()
+    supply = float(os.environ["SIGNOFF_VDD"])
+    # the deck's own nodes with the input low: buffer, line output, tap and its load
+    nodes = [f"v({node})={value:.5g}" for node, value in
+             (("drive", 0.0), ("mid", supply), ("in", 0.0), ("out", 0.0), ("tap", 0.0), ("tap_b", supply), ("ld", 0.0))]
+    for instance in instances:
+        nodes += [f"v({instance}.xsection.{node})={value:.5g}" for node, value in sorted(section.items())]
+        nodes += [f"v({instance}.xnext.{node})={value:.5g}" for node, value in sorted(copy.items())]
+    return "\n".join(f".nodeset {' '.join(nodes[i:i + 8])}" for i in range(0, len(nodes), 8))
+
+
+def nan_start(name):
+    """True when the log of run name shows the whole first solution as NaN."""
+    log = Path(os.environ["SIGNOFF_DIR"]) / f"{name}.log"
+    if not log.exists():
+        return False
+    text = log.read_text()
+    return "Transient solution failed" in text and re.search(r"^vdd\s+-?nan\b", text, re.MULTILINE) is not None
+
+
+def run_deck(name, title, body, levels, expect):
+    """spicerun.run, once more when the first solution came out as NaN.
+
+    Decks with several sections sometimes return NaN on every node at the first iteration of
+    the operating point, and the same deck run again goes on to converge."""
+    try:
+        return spicerun.run(name, title, body, levels=levels, expect=expect)
+    except spicerun.SpiceError:
+        if not nan_start(name):
+            raise
+    print(f"# {name}: the first operating point iteration gave NaN, run again", flush=True)
+    return spicerun.run(f"{name}_again", title, body, levels=levels, expect=expect)
+
+
+def measure(name, codes, period=PERIOD, instance=SLAVE_LINE, levels=("section", "slave"), nodeset=None):
+    """Slave delay in ps for every code, from nodeset (made here when None)."""
+    if nodeset is None:
+        nodeset = line_nodeset(["xline"])
+    body = deck_body(codes, period, instance, nodeset)
     expect = [f"d{i}" for i in range(len(codes))] + [f"t{i}" for i in range(len(codes))]
-    values = spicerun.run(name, f"* line bench {name}", body, levels=levels, expect=expect)
+    values = run_deck(name, f"* line bench {name}", body, levels, expect)
     table = {}
     for index, code in enumerate(codes):
         start = (index * SLOT + SLOT - 1) * period + period / 2
@@ -169,6 +246,8 @@ def slave_against_master(slave_delay, master_delay):
 
 
 def run_parallel(jobs):
+    nodeset = line_nodeset(["xline"])
+    jobs = [(name, codes, PERIOD, SLAVE_LINE, ("section", "slave"), nodeset) for name, codes in jobs]
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda job: measure(*job), jobs))
     table = {}

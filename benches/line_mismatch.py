@@ -30,7 +30,7 @@ class SearchError(RuntimeError):
 
 # SECTION DECK
 
-def section_deck(codes, instance, period=PERIOD):
+def section_deck(codes, instance, period=PERIOD, nodeset=""):
     """One section with its next-section copy, a new code every input period.
 
     ld is held high, so each code latch follows the bus while the section output is low.
@@ -72,15 +72,15 @@ def section_deck(codes, instance, period=PERIOD):
                   f"targ v(out) val='vdd/2' rise=1 td={start * 1e12:.3f}p",
                   f".meas tran f{index} trig v(in) val='vdd/2' fall=1 td={start * 1e12:.3f}p "
                   f"targ v(out) val='vdd/2' fall=1 td={start * 1e12:.3f}p"]
-    lines += [f".tran 1p {(len(sequence) + 0.5) * period * 1e12:.1f}p", ".options method=trap"]
+    lines += [nodeset, f".tran 1p {(len(sequence) + 0.5) * period * 1e12:.1f}p", ".options method=trap"]
     return "\n".join(lines)
 
 
-def section_delays(name, codes, instance, period=PERIOD):
+def section_delays(name, codes, instance, period=PERIOD, nodeset=""):
     """Rising delay in ps for every code; an edge that leaves the code no time to load fails."""
     expect = [f"d{i}" for i in range(len(codes))] + [f"f{i}" for i in range(len(codes))]
-    values = spicerun.run(name, f"* line mismatch {name}", section_deck(codes, instance, period),
-                          levels=("section", "slave"), expect=expect)
+    values = line.run_deck(name, f"* line mismatch {name}", section_deck(codes, instance, period, nodeset),
+                           ("section", "slave"), expect)
     table = {}
     for index, code in enumerate(codes):
         rise, fall = values[f"d{index}"], values[f"f{index}"]
@@ -188,6 +188,9 @@ def main():
     start = max(0, min(line.TOP_CODE - 1, int(line.crossing_code(guess, PERIOD_PS / 4))))
     print(f"# nominal slave crosses a quarter period near code {line.crossing_code(guess, PERIOD_PS / 4):.2f}")
 
+    parts = line.solved_parts()
+    nodesets = {name: line.line_nodeset([f"x{name}"], parts) for name in SECTION_NAMES}
+
     # SEEDS
     # The master is run section by section, each into its own next-section copy and from the
     # same buffer as the slave; the four delays add up to the master delay.
@@ -198,7 +201,8 @@ def main():
         instances = top.splitlines()
 
         def window(codes):
-            tables = [section_delays(f"lm_seed{seed}_{name}_{codes[0]}", codes, f'.include "{path}"\n{instance}')
+            tables = [section_delays(f"lm_seed{seed}_{name}_{codes[0]}", codes, f'.include "{path}"\n{instance}',
+                                     nodeset=nodesets[name])
                       for name, instance in zip(SECTION_NAMES, instances)]
             master = {code: sum(table[code] for table in tables[:4]) for code in codes}
             return master, tables[4]

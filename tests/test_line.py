@@ -137,3 +137,28 @@ def test_planted_fault_swaps_c3_and_c6_in_a_copy(tmp_path):
     patched = (tmp_path / "spice" / "slave.spice").read_text()
     assert "xsection in out c0 c1 c2 c6 c4 c5 c3 ld vdd vss section" in patched
     assert "c0 c1 c2 c3 c4 c5 c6 ld vdd vss section" in (root / "spice" / "slave.spice").read_text()
+
+
+# NAN AT THE START
+
+NAN_LOG = """Transient solution failed -
+
+Node                                   Last Voltage        Previous Iter
+vdd                                             nan                  nan
+src                                               0                    0
+"""
+
+
+def test_nan_start_is_recognised(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "deck.log").write_text(NAN_LOG)
+    assert line.nan_start("deck")
+
+
+def test_other_failures_are_not_nan_starts(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "deck.log").write_text(NAN_LOG.replace("nan", "0.7", 2))
+    assert not line.nan_start("deck")
+    (tmp_path / "gmin.log").write_text("Warning: source stepping failed\nvdd nan nan\n")
+    assert not line.nan_start("gmin")
+    assert not line.nan_start("missing")

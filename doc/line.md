@@ -137,6 +137,8 @@ Not run yet: the comparison with an output tap mux, mismatch (slave against the 
 
 - No operating point for a cascade of sections. With the new loads, a deck with the master (four sections and a copy), with the master and the slave, or with just two sections in series failed dynamic and true gmin stepping, source stepping and the transient operating point at tt, with or without `.ic` on the code latches, `.nodeset`, rshunt of 1 GΩ, a larger gmin or KLU. One section with its copy converges every time. One master deck at 2.4 GHz did converge by source stepping (about 45 CPU s for the operating point), and the same deck at 3.2 GHz did not, so the cascade is not dependable. The mismatch bench therefore runs the sections apart, and the line bench does not print the slave against a quarter of the master. The closed loop's transistor run, which starts its line from `.ic` on the latches with rshunt, is the only cascade left, and it has not been run here with the new loads.
 - No operating point for one mismatch draw. With ld already high at the operating point, section 1 of seed 1 at tt failed gmin stepping, source stepping and the transient operating point, also with rshunt or a larger gmin. The same deck with ld low at the start converges by gmin stepping, so ld now rises 1 ps after the start.
+- No operating point for a section with its copy at −40 °C. The line bench at tt, −40 °C failed gmin stepping, source stepping and the transient operating point, also with rshunt down to 100 MΩ, gmin stepping in 100 steps or `.ic`/`.nodeset` on the latches alone, while a section alone and a copy alone converged. Both benches now first solve a section and a copy alone (input, bus and ld low) and start every deck from a `.nodeset` of those voltages on every node, with the deck's own nodes (buffer, output, tap) at their logic levels. Every section sits in the same state with its input low, so this works for any number of them. The cascade was not tried again with this start.
+- NaN at the first iteration. Now and then a deck returns NaN on every node at the first iteration of the operating point and stops, with no gmin or source stepping (line bench at tt, −40 °C, and a mismatch deck at tt). The same deck run again goes on to converge, so both benches run such a deck once more and say so in their output. Any other failure, or a second NaN, fails the bench. The cause is not known.
 - Timestep too small with a larger step. A maximum step of 3 or 6 ps, tried to speed the mismatch runs, ended in "timestep too small" at an input edge of the source, so every line deck keeps 1 ps.
 - Long codes read as negative delays. The first delay measure started its search for the output edge before the measured input edge, so a delay longer than the time between them picked the previous output edge. The measure now starts at the source edge of the measured period, and the bench fails any delay within 10 ps of a period.
 - Non-monotonic coarse boundary at FF. With unloaded chain nodes the interpolator span (B0 plus the late gate driving seven late units) was longer than a chain pair, and the step from fine 7 to the next coarse code was negative (exploratory deck, FF). A 2-fin load inverter on every A node lengthens the pair and cures it. Making the late gate larger did not help, because it loads B0.
