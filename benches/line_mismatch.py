@@ -210,16 +210,14 @@ def main():
         codes, masters, slave = lock_codes(window, start)
         return seed, len(devices), codes, masters, slave
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(one_seed, range(1, seeds + 1)))
-
     spread = []
-    for seed, count, codes, masters, slave in results:
-        print(f"# seed {seed}, sigvt {sigvt * 1e3:.1f} mV a fin, {count} devices drawn")
-        for code, error in zip(codes, slave_errors(slave, codes)):
-            print(f"#   code {code}: master {masters[code]:.3f} ps, slave {slave[code]:.3f} ps")
-            print(f"slave_error_ps = {error:.3f}")
-        spread.append(line.slave_against_master(slave[codes[0]], masters[codes[0]]))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for seed, count, codes, masters, slave in pool.map(one_seed, range(1, seeds + 1)):
+            print(f"# seed {seed}, sigvt {sigvt * 1e3:.1f} mV a fin, {count} devices drawn")
+            for code, error in zip(codes, slave_errors(slave, codes)):
+                print(f"#   code {code}: master {masters[code]:.3f} ps, slave {slave[code]:.3f} ps")
+                print(f"slave_error_ps = {error:.3f}", flush=True)
+            spread.append(line.slave_against_master(slave[codes[0]], masters[codes[0]]))
 
     spread = np.array(spread)
     print(f"slave_minus_quarter_master_sigma_ps = {np.std(spread, ddof=1):.3f}")

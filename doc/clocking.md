@@ -76,13 +76,19 @@ The divider is a two-bit Johnson counter of two static transmission-gate flops w
 
 The detector is measured in one transient per sweep. The fb source gets its own edge time in every period, and each test skew comes once after a period with fb 30 ps late and once after a period with fb 30 ps early, so any memory of the previous decision shows as two different flip points. A coarse sweep in 2 ps steps finds the flip, and a fine sweep in 0.2 ps steps around it gives the offset to 0.1 ps. The skew is measured at the pins, because the ref and fb drivers differ.
 
-The receiver runs with its real loads: ck_m and ck_s each drive 16 inverters of 3/3 SLVT fins, which stand for a section's entry gates, ck_r drives a detector and ck_d a divider. The standby run places stby edges at awkward phases of clk_in: mid-high, mid-low, at the falling edge, at and just before the rising edge, and 5 to 10 ps either side of the falling edge, where the gate flop samples.
+The receiver runs with its real loads: ck_m, ck_s and ck_r each drive a section copy, the copy on ck_r feeds the detector's ref through its tap buffer, and ck_d drives a divider. The detector's fb runs from its own source through a section-like driver (2/2 then 6/6 SLVT fins, as the restore inverter) and a second copy. The standby run places stby edges at awkward phases of clk_in: mid-high, mid-low, at the falling edge, at and just before the rising edge, and 5 to 10 ps either side of the falling edge, where the gate flop samples.
 
 The operating point of circuits with latches does not converge at −40 °C in ngspice 45 with ASAP7. Every deck of this testbench sets `.option rshunt=1e10`, which adds 70 pA a node and changes no figure here.
 
 `python3 benches/clocking.py --seeds N` is a mismatch run over fixed seeds 1 to N. It draws DELVTRAND with sigvt/sqrt(nfin) for every device of the three cells (the testbench's own loads and drivers stay nominal) and prints the mean, sigma and worst detector offset and the worst receiver skew.
 
 ## Results
+
+### With the section loads
+
+The receiver and detector changes above (section copies on every receiver output, the tap-buffered ref and fb, the 42/42 dummy on ref replaced by a 2/2 dummy on fb) have not been measured yet. At tt the detector's coarse sweep alone ran for over 5 CPU minutes before it was stopped: it is 62 reference periods at a 0.5 ps step, and the two copies more than double the deck. The detector offset will have moved, because f4 was trimmed for the old drivers, and it needs a new trim at tt against these loads. Until then the table below describes the earlier version only.
+
+### Before the section loads
 
 All figures are from the schematics, in the `clocking` testbench run by `signoff sim` at each corner and crossing listed. One run takes about 5.5 CPU minutes at TT, of which the standby run takes 2.6.
 
@@ -131,4 +137,5 @@ The mismatch run (`--seeds`) has not been run.
 - **Retiming on the falling edge of ref.** At SS with doubled wires the latch took 127 ps for a 1 ps skew, longer than the 125 ps high time of a 40% input. The flop now takes the next rising edge.
 - **Section load underestimated.** The first receiver drove 4/4 fins on each output, against a section input of 96 SLVT fins. The drivers are now 12/12, and the detector's ref carries a dummy of the same fin count, so ck_r matches ck_m and ck_s.
 - **No operating point at −40 °C.** Every deck with latches failed gmin and source stepping at −40 °C. `.option rshunt=1e10` is set in the testbench.
+- **Loads unlike the loop's.** The bench stood in for a section input with 16 inverters, and the 42/42 dummy on ref was trimmed against that. An independent deck of the closed loop at tt measured ck_r 1.58 ps late, against 0.03 ps in this bench. Every receiver output now drives a real section input or its exact copy, here and in the loop, so the outputs need no trim, and the dummy is gone.
 - **Offset at SS and −40 °C.** The flip point is −2.2 ps there, outside the 2 ps budget. Not yet mended.

@@ -107,31 +107,30 @@ In these runs ld rises just after the start and stays high. The bus moves as the
 
 ## Results
 
-Line bench, schematic (transistors) with estimated wire loads, run with `signoff sim` at each corner and crossing below. The SS rows with doubled wires (cwire 0.3 fF) are the range and insertion cases of the plan.
+Line bench, schematic (transistors) with estimated wire loads, slave with its section copy, run with `signoff sim signoff/strobe.toml line` at the corner and temperature given (commit of these notes). The range rows ask for both temperature ends of every corner. We ran one end at tt and ff and both at ss.
 
-| Run | insertion_ps | pair_delay_ps | fine_step_max_ps | fine_dnl_lsb | spare_steps_3g2 | spare_steps_2g4 | Code 127 (ps) |
-|---|---|---|---|---|---|---|---|
-| TT | 30.83 | 8.19 | 1.50 | 0.47 | 5.74 | 6.92 | 160.6 |
-| SS, 125 °C | 40.22 | 11.00 | 1.94 | 0.41 | 3.37 | 10.08 | 214.6 |
-| SS, −40 °C | 33.05 | 9.34 | 1.78 | 0.53 | 4.80 | 8.38 | 181.2 |
-| SS, −40 °C, doubled wires | 37.71 | 11.42 | 2.08 | 0.46 | 3.45 | 10.06 | 218.6 |
-| SS, 125 °C, doubled wires | 45.70 | 13.37 | 2.37 | 0.42 | 2.39 | 11.53 | 257.4 |
-| FF | 25.11 | 6.38 | 1.17 | 0.47 | 8.24 | 3.56 | 126.0 |
+| Run | insertion_ps | pair_delay_ps | fine_step_max_ps | fine_dnl_lsb | spare_steps_3g2 | spare_steps_2g4 | longest_ps | CPU min |
+|---|---|---|---|---|---|---|---|---|
+| TT, −40 °C | 28.76 | 7.57 | 1.41 | 0.50 | 6.43 | 5.91 | 148.6 | 7.4 |
+| SS, −40 °C | 33.65 | 9.34 | 1.76 | 0.51 | 4.71 | 8.43 | 181.7 | 8.3 |
+| SS, 125 °C | 40.96 | 11.00 | 1.92 | 0.40 | 3.31 | 10.18 | 215.3 | 8.3 |
+| FF, −40 °C | 25.53 | 6.38 | 1.16 | 0.46 | 8.20 | 3.61 | 126.4 | 7.3 |
 
-Every run meets the insertion budget (50 ps at SS, −40 °C, doubled wires), the fine step budget (2.5 ps) and one spare coarse step at each end. The tightest figure is the fine step at SS, 125 °C with doubled wires, 0.13 ps inside its budget. FF has 3.6 spare steps at the long end, so the pair delay can be shortened if the fine step needs more margin. The TT run took 4.8 CPU minutes.
+Both range rows are met in every run, and the largest fine step stays within 2.5 ps. Against the runs with the lumped dummy (sign-off run on commit c113836), the insertion grew by 0.5 to 0.7 ps and the spare steps moved by less than 0.1. The SS, 125 °C run is the 3.2 GHz end with the least margin (3.31 steps).
 
-The whole sign-off run (`signoff run signoff/strobe.toml` on a clean clone of commit c113836) runs the line bench at both temperature ends of every corner, as the range rows ask. Both range rows are met there:
+The CPU column is the user time of the whole bench, about 7 to 8 CPU minutes a temperature against the 5 planned. Each deck now holds a section and a copy (602 devices against 376 with the lumped dummy), and the runs are longer in proportion.
 
-| Run (sign-off) | spare_steps_3g2 | spare_steps_2g4 | fine_step_max_ps | insertion_ps | pair_delay_ps |
-|---|---|---|---|---|---|
-| TT, −40 °C | 6.48 | 5.86 | 1.42 | 28.27 | 7.57 |
-| TT, 125 °C | 4.94 | 7.99 | 1.54 | 34.24 | 8.90 |
-| SS, −40 °C | 4.80 | 8.38 | 1.78 | 33.05 | 9.34 |
-| SS, 125 °C | 3.37 | 10.08 | 1.94 | 40.22 | 11.00 |
-| FF, −40 °C | 8.24 | 3.56 | 1.17 | 25.11 | 6.38 |
-| FF, 125 °C | 6.37 | 5.93 | 1.40 | 30.17 | 7.46 |
+Not run with the new loads: TT and FF at 125 °C, the doubled-wire cases (insertion at SS, −40 °C, whose budget is 50 ps and which measured 37.7 ps with the dummy, and the fine step at SS, 125 °C, 2.37 ps with the dummy against 2.5 ps), power at 3.2 GHz, FF at low supply and the comparison with an output tap mux. The slave against a quarter of the master, asked of this bench, is not printed, because the cascade of sections has no dependable operating point (see below). The mismatch bench gives it section by section.
 
-Not run yet: the comparison with an output tap mux, mismatch (slave against the mean of four), power at 3.2 GHz, FF at low supply, and a check of the slave dummy against a real next section inside the bench. An exploratory deck at TT gave 0.25 ps less delay with the dummy than with a real next section (earlier sizing).
+### Mismatch
+
+MISMATCH_RESULTS
+
+## Planted fault
+
+`tests/cases/line_coarse_bits_swapped.patch` wires the slave's section with c3 and c6 swapped, a slip on one instance line. The `[[fault]]` entry line_coarse_bits_swapped in `signoff/strobe.toml` applies it to a copy, rebuilds the netlists and expects range_spare_3g2 to fail. With the bits swapped, coarse code 1 enters at tap 8, so the delay jumps by eight pairs after code 0 and the 3.2 GHz crossing falls inside the first coarse step.
+
+We ran it at tt, −40 °C by applying the patch to a copy of the worktree, `make netlists` there, and `signoff sim signoff/strobe.toml line --corner tt --at temp=-40`. The row failed with spare_steps_3g2 = 0.974 (at least 1 needed), against 6.43 without the fault. The margin is thin at that end. Estimated from the insertion and pair delay of the clean runs (tt, 125 °C from the earlier run with the lumped dummy), the same slip gives about 0.6 steps at tt, 125 °C and below 0.5 at SS, while at FF, −40 °C it gives about 1.03 and passes. The fault should therefore be caught at four of the six corner and temperature runs. Only the tt, −40 °C case was simulated. `signoff run` with its fault checks was not run.
 
 ## Failures met
 
@@ -150,4 +149,4 @@ Not run yet: the comparison with an output tap mux, mismatch (slave against the 
 
 ![Section delay per code](delay_per_code.png)
 
-The plot shows the section delay per code from the line bench's tables (schematic, `signoff sim signoff/strobe.toml line` at tt and 25 °C, ss and 125 °C, ff and −40 °C), drawn by `tools/plot_line.py`. Every coarse code and the fine codes around the two lock points are measured; the bench interpolates nothing.
+The plot shows the section delay per code from the line bench's tables (schematic with the section copy, `signoff sim signoff/strobe.toml line` at tt and −40 °C, ss and 125 °C, ff and −40 °C), drawn by `tools/plot_line.py` from the `line_delay.csv` of each run. Every coarse code and the fine codes around the two lock points are measured; the bench interpolates nothing.
