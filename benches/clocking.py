@@ -194,7 +194,7 @@ def detector_deck(tests, timed=()):
              "Cref ref 0 {cwire}",
              "Cfb fb 0 {cwire}",
              "xdut ref fb dec vddd 0 bbpd",
-             f".tran 0.5p {stop:.5e}"]
+             f".tran 1p {stop:.5e}"]
     expect = []
     for index, (skew, prior, is_timed) in enumerate(plan):
         if prior is None:

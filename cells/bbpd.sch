@@ -86,7 +86,7 @@ C {lab_pin.sym} 20 290 0 0 {name=l49 lab=fbi}
 C {lab_pin.sym} -20 320 0 0 {name=l50 lab=fbb}
 C {lab_pin.sym} 20 350 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 20 320 0 0 {name=l52 lab=vss}
-T {10/10 fins: its load on fbb trims the offset to zero at tt} 40 260 0 0 0.2 0.2 {}
+T {10/10 fins: its load on fbb trims the offset, set at tt for the earlier ref and fb drivers} 40 260 0 0 0.2 0.2 {}
 C {pfet.sym} 320 320 0 0 {name=Nf4p model=pmos_rvt nfin=10}
 C {lab_pin.sym} 340 290 0 0 {name=l53 lab=fbi}
 C {lab_pin.sym} 300 320 0 0 {name=l54 lab=fbb}

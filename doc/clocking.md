@@ -74,7 +74,7 @@ The divider is a two-bit Johnson counter of two static transmission-gate flops w
 | rx_power_mw, bbpd_power_mw, div4_power_mw | Supply power at 3.2 GHz, 50% duty |
 | rx_standby_uw, bbpd_standby_uw, div4_standby_uw | Supply power in standby with clk_in running |
 
-The detector is measured in one transient per sweep. The fb source gets its own edge time in every period, and each test skew comes once after a period with fb 30 ps late and once after a period with fb 30 ps early, so any memory of the previous decision shows as two different flip points. A coarse sweep in 2 ps steps finds the flip, and a fine sweep in 0.2 ps steps around it gives the offset to 0.1 ps. The skew is measured at the pins, because the ref and fb drivers differ.
+The detector is measured in one transient per sweep, at a 1 ps step (0.5 ps before the section copies more than doubled the deck). The fb source gets its own edge time in every period, and each test skew comes once after a period with fb 30 ps late and once after a period with fb 30 ps early, so any memory of the previous decision shows as two different flip points. A coarse sweep in 2 ps steps finds the flip, and a fine sweep in 0.2 ps steps around it gives the offset to 0.1 ps. The skew is measured at the pins, because the ref and fb drivers differ.
 
 The receiver runs with its real loads: ck_m, ck_s and ck_r each drive a section copy, the copy on ck_r feeds the detector's ref through its tap buffer, and ck_d drives a divider. The detector's fb runs from its own source through a section-like driver (2/2 then 6/6 SLVT fins, as the restore inverter) and a second copy. The standby run places stby edges at awkward phases of clk_in: mid-high, mid-low, at the falling edge, at and just before the rising edge, and 5 to 10 ps either side of the falling edge, where the gate flop samples.
 

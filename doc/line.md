@@ -23,10 +23,10 @@ Every section input also carries a tap buffer (`line_buf`), 1/1 then 4/4 SLVT fi
 
 | Subcircuit | Ports | Contents |
 |---|---|---|
-| `section` | in out c0..c6 ld vdd vss | 16 taps, interpolator, capture, decoder, tap buffer on in |
-| `section_copy` | in tap vdd vss | 16 taps with fixed selects and the tap buffer; tap is the buffered in |
-| `master` | in out tap c0..c6 ld vdd vss | four sections and a copy on out; tap drives the detector's fb |
-| `slave` | in out tap c0..c6 ld vdd vss | one section and a copy on out; tap drives the duty loop |
+| `section` | in out c0..c6 ld vdd vss | 16 taps, interpolator, capture, decoder and a tap buffer on in |
+| `section_copy` | in tap vdd vss | 16 taps with fixed selects and the tap buffer, whose output is tap |
+| `master` | in out tap c0..c6 ld vdd vss | Four sections and a copy on out, whose tap drives the detector's fb |
+| `slave` | in out tap c0..c6 ld vdd vss | One section and a copy on out, whose tap drives the duty loop |
 
 The slave delay is taken from in to out at half the supply, as before. The tap buffer adds its delay to the strobe path and to fb and ref alike, and the later deskew trim absorbs it on the strobe. out is a port of master and slave, so the build adds no wire load there, and each adds its own {cwire} on out to match s1 to s3.
 
@@ -43,7 +43,7 @@ Each tap cell (`line_tap`) holds the entry gate, a NAND2 A gate and an inverter 
 
 ### Interpolator
 
-The interpolator (`line_interp`) has tristate inverters on a shared node. A fixed 1-fin unit always drives from a0. For each fine bit there is an early unit on a0 and a late unit on late, enabled in opposite states, with 1, 2 and 4 fins for c0, c1 and c2. The late weight is therefore the fine code in eighths, and the fine code needs no decoder. The late node is a copy of the chain's A gate, so the interpolator span is one pair. The 6-fin SLVT restore inverter drives the 16 entry gates of the next section.
+The interpolator (`line_interp`) has tristate inverters on a shared node. A fixed 1-fin unit always drives from a0. For each fine bit there is an early unit on a0 and a late unit on late, enabled in opposite states, with 1, 2 and 4 fins for c0, c1 and c2. The late weight is therefore the fine code in eighths, and the fine code needs no decoder. The late node is a copy of the chain's A gate, so the interpolator span is one pair. The 6-fin SLVT restore inverter drives the 16 entry gates and the tap buffer of the next section or its copy.
 
 ### Code capture
 
@@ -75,7 +75,7 @@ Only the chain, entry and interpolator devices are SLVT. The decoder and capture
 
 ## Line bench
 
-The bench drives the slave (a section and its copy) from a 50 Ω source with 20 ps edges through an SLVT buffer of 2 and 8 fins. It steps the code with the load protocol compressed to three input periods a code at 3.2 GHz: the bus changes at the start of a slot, ld is high from 0.25 to 1.75 periods, and the rising edge of the third period is measured. The coarse codes at fine 0 and code 127 are measured first, then every fine code of the coarse step that holds 78.1 ps and of the one that holds 104.2 ps. The code bus is driven from sources through 1 kΩ. The delay table is written to `line_delay.csv` in the run folder.
+The bench drives the slave (a section and its copy) from a 50 Ω source with 20 ps edges through an SLVT buffer of 2 and 8 fins. It steps the code with the load protocol compressed to three input periods a code at 3.2 GHz: the bus changes at the start of a slot, ld is high from 0.25 to 1.75 periods, and the rising edge of the third period is measured. The coarse codes at fine 0 and code 127 are measured first, then every fine code of the coarse step that holds 78.1 ps and of the one that holds 104.2 ps. The code bus is driven from sources through 1 kΩ. The delay table is written to `line_delay.csv` in the run folder. Every deck starts from a `.nodeset` made from a section and a copy solved alone, and a deck whose first solution comes out as NaN is run once more (see the failures below).
 
 | Figure | Meaning |
 |---|---|
@@ -85,6 +85,7 @@ The bench drives the slave (a section and its copy) from a 50 Ω source with 20 
 | fine_dnl_lsb | Largest deviation of a step from its sweep's mean step |
 | insertion_ps | Delay at code 0 |
 | pair_delay_ps | Mean coarse step from code 0 to code 120 |
+| longest_ps | Delay at code 127 |
 
 The slave's tap buffer drives a 4/4-fin RVT inverter, which stands for the control stage input. It sits behind the buffer and does not reach the measured output.
 
@@ -92,9 +93,9 @@ The slave's tap buffer drives a 4/4-fin RVT inverter, which stands for the contr
 
 `benches/line_mismatch.py` judges the slave at the master's own lock code at 2.4 GHz with mismatch. Each FinFET of the four master sections, the slave and their copies gets its own DELVTRAND, drawn with σ = sigvt/√nfin from fixed seeds 1 to 8 by the shared mismatch helper. The bench first measures the nominal slave at codes 48 and 88 with the line bench deck to guess the lock code. For every seed it then runs each of the five sections on its own, into its own drawn copy of a section input and from the same buffer as the line bench, at a window of three codes around the guess. The master delay at a code is the sum of its four sections, and the lock code is the highest code whose master delay is at most one period (416.7 ps). Because the loop dithers between that code and the next, the slave is judged at both, and each seed prints two values of `slave_error_ps` (slave delay minus 104.17 ps). A seed whose window does not bracket one period gets a new window, up to three.
 
-The sections are run apart because the cascade of four sections finds no operating point in ngspice (see the failures below). Running them apart leaves out the difference between the receiver's edge at the first section and a section's edge at the next, which is the same for every seed, and the small change of a copy's gate load with its own mismatch.
+The sections are run apart because the cascade of sections found no dependable operating point in ngspice when the bench was written (see the failures below), and it has not been tried again with the nodeset start. Running them apart leaves out the difference between the receiver's edge at the first section and a section's edge at the next, which is the same for every seed, and the small change of a copy's gate load with its own mismatch.
 
-In these runs ld rises just after the start and stays high. The bus moves as the input falls, each code latch opens when the section output follows, and the next rising edge runs on the new code, so one code takes one period instead of three. This holds while the code has time to pass the latch and the decoder between the falling output and the next rising input, so the bench fails any code whose rising or falling delay is within 40 ps of half a period. A first try at 3.2 GHz left 16 ps for that and gave a coarse step of 17 ps, so the runs are at 2.4 GHz, where the falling delay near the lock codes (about 122 ps at tt) leaves 86 ps.
+In these runs ld rises just after the start and stays high. The bus moves as the input falls, each code latch opens when the section output follows, and the next rising edge runs on the new code, so one code takes one period instead of three. This holds while the code has time to pass the latch and the decoder between the falling output and the next rising input, so the bench fails any code whose rising or falling delay is within 40 ps of half a period. A first try at 3.2 GHz left 16 ps for that and gave a 17 ps step at a coarse boundary, so the runs are at 2.4 GHz, where the falling delay near the lock codes (about 122 ps at tt) leaves 86 ps.
 
 | Figure | Meaning |
 |---|---|
@@ -107,7 +108,7 @@ In these runs ld rises just after the start and stays high. The bus moves as the
 
 ## Results
 
-Line bench, schematic (transistors) with estimated wire loads, slave with its section copy, run with `signoff sim signoff/strobe.toml line` at the corner and temperature given (commit of these notes). The range rows ask for both temperature ends of every corner. We ran one end at tt and ff and both at ss.
+Line bench, schematic (transistors) with estimated wire loads, slave with its section copy, run with `signoff sim signoff/strobe.toml line` at the corner and temperature given, on the working tree of commit ff07552. The range rows ask for both temperature ends of every corner. We ran one end at tt and ff and both at ss.
 
 | Run | insertion_ps | pair_delay_ps | fine_step_max_ps | fine_dnl_lsb | spare_steps_3g2 | spare_steps_2g4 | longest_ps | CPU min |
 |---|---|---|---|---|---|---|---|---|
@@ -134,16 +135,16 @@ We ran it at tt, −40 °C by applying the patch to a copy of the worktree, `mak
 
 ## Failures met
 
-- No operating point for a cascade of sections. With the new loads, a deck with the master (four sections and a copy), with the master and the slave, or with just two sections in series failed dynamic and true gmin stepping, source stepping and the transient operating point at tt, with or without `.ic` on the code latches, `.nodeset`, rshunt of 1 GΩ, a larger gmin or KLU. One section with its copy converges every time. One master deck at 2.4 GHz did converge by source stepping (about 45 CPU s for the operating point), and the same deck at 3.2 GHz did not, so the cascade is not dependable. The mismatch bench therefore runs the sections apart, and the line bench does not print the slave against a quarter of the master. The closed loop's transistor run, which starts its line from `.ic` on the latches with rshunt, is the only cascade left, and it has not been run here with the new loads.
+- No operating point for a cascade of sections. With the new loads, a deck with the master (four sections and a copy), with the master and the slave, or with just two sections in series failed dynamic and true gmin stepping, source stepping and the transient operating point at tt, with or without `.ic` on the code latches, `.nodeset`, rshunt of 1 GΩ, a larger gmin or KLU. A section alone converges. One master deck at 2.4 GHz did converge by source stepping (about 45 CPU s for the operating point), and the same deck at 3.2 GHz did not, so the cascade is not dependable. The mismatch bench therefore runs the sections apart, and the line bench does not print the slave against a quarter of the master. The closed loop's transistor run, which starts its line from `.ic` on the latches with rshunt, is the only cascade left, and it has not been run here with the new loads.
 - No operating point for one mismatch draw. With ld already high at the operating point, section 1 of seed 1 at tt failed gmin stepping, source stepping and the transient operating point, also with rshunt or a larger gmin. The same deck with ld low at the start converges by gmin stepping, so ld now rises 1 ps after the start.
 - No operating point for a section with its copy at −40 °C. The line bench at tt, −40 °C failed gmin stepping, source stepping and the transient operating point, also with rshunt down to 100 MΩ, gmin stepping in 100 steps or `.ic`/`.nodeset` on the latches alone, while a section alone and a copy alone converged. Both benches now first solve a section and a copy alone (input, bus and ld low) and start every deck from a `.nodeset` of those voltages on every node, with the deck's own nodes (buffer, output, tap) at their logic levels. Every section sits in the same state with its input low, so this works for any number of them. The cascade was not tried again with this start.
-- NaN at the first iteration. Now and then a deck returns NaN on every node at the first iteration of the operating point and stops, with no gmin or source stepping (line bench at tt, −40 °C, and a mismatch deck at tt). The same deck run again goes on to converge, so both benches run such a deck once more and say so in their output. Any other failure, or a second NaN, fails the bench. The cause is not known.
+- NaN at the first iteration. Several decks returned NaN on every node at the first iteration of the operating point and stopped, with no gmin or source stepping. A master deck and a mismatch deck that did this went on to gmin stepping when run again by hand, so both benches run such a deck once more and say so in their output. Any other failure, or a second NaN, fails the bench. At tt, −40 °C the second run gave NaN again, and only the nodeset start above cured it. The cause is not known.
 - Timestep too small with a larger step. A maximum step of 3 or 6 ps, tried to speed the mismatch runs, ended in "timestep too small" at an input edge of the source, so every line deck keeps 1 ps.
 - Long codes read as negative delays. The first delay measure started its search for the output edge before the measured input edge, so a delay longer than the time between them picked the previous output edge. The measure now starts at the source edge of the measured period, and the bench fails any delay within 10 ps of a period.
 - Non-monotonic coarse boundary at FF. With unloaded chain nodes the interpolator span (B0 plus the late gate driving seven late units) was longer than a chain pair, and the step from fine 7 to the next coarse code was negative (exploratory deck, FF). A 2-fin load inverter on every A node lengthens the pair and cures it. Making the late gate larger did not help, because it loads B0.
 - Range at FF. With 2-fin SLVT pairs the longest delay at FF was 110 ps, one spare step short. RVT B inverters with 3 fins and the load inverter give the range.
 - A run with the kit's buffer cells driving the code bus did not finish in 15 CPU minutes. Those cells are the extracted netlists, with many small RC nodes. The bench now drives the bus through 1 kΩ.
-- Singular matrix during the operating point. Gate loads drawn as devices with drain, source and body on one rail left internal model nodes without a path, and gmin stepping reported it. The loads are now inverters with their own output net, and the slave dummy is a lumped copy of the deselected entry gates.
+- Singular matrix during the operating point. Gate loads drawn as devices with drain, source and body on one rail left internal model nodes without a path, and gmin stepping reported it. The loads are now inverters with their own output net, and the slave's dummy at the time became a lumped copy of the deselected entry gates.
 
 ## Delay per code
 
