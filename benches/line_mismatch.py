@@ -16,6 +16,7 @@ import spicerun  # noqa: E402
 PERIOD = 1 / 2.4e9
 PERIOD_PS = PERIOD * 1e12
 LOAD_MARGIN = 40e-12        # latch and decoder settling after the output falls
+WARM_UP = 2                 # periods on the first code before the first measured edge
 SEEDS = 8
 GUESS_CODES = [48, 88]
 MOST_RUNS = 3                # code windows a seed may take to bracket its lock code
@@ -37,7 +38,8 @@ def section_deck(codes, instance, period=PERIOD, nodeset=""):
     The bus moves as the input falls, the latch opens when the output follows, and the
     next rising edge then runs on the new code. That holds while both section edges leave
     the latch and decoder time to settle within half a period, and the bench checks it. The
-    first period repeats the first code, because the latches start from an arbitrary state."""
+    first two periods hold the first code, because the latches start from the state of the
+    nodeset, whose long code can still be loading one period in."""
     lines = ["vdd vdd 0 {vdd}",
              f"vsrc src 0 pulse(0 {{vdd}} {period / 2 * 1e12:.3f}p 20p 20p {(period / 2 - line.EDGE) * 1e12:.3f}p {period * 1e12:.3f}p)",
              "rsrc src drive 50",
@@ -48,7 +50,7 @@ def section_deck(codes, instance, period=PERIOD, nodeset=""):
              line.TAP_LOAD.format(name="tap")]
 
     # Code bus through 1 kohm, ld high after the start
-    sequence = [codes[0]] + list(codes)
+    sequence = [codes[0]] * WARM_UP + list(codes)
     for bit in range(7):
         points = []
         level = None
@@ -67,7 +69,7 @@ def section_deck(codes, instance, period=PERIOD, nodeset=""):
     lines += ["vbld bld 0 pwl(0 0 1p 0 21p {vdd})", "rbld bld ld 1k"]
 
     for index in range(len(codes)):
-        start = (index + 1) * period + period / 2
+        start = (index + WARM_UP) * period + period / 2
         lines += [f".meas tran d{index} trig v(in) val='vdd/2' rise=1 td={start * 1e12:.3f}p "
                   f"targ v(out) val='vdd/2' rise=1 td={start * 1e12:.3f}p",
                   f".meas tran f{index} trig v(in) val='vdd/2' fall=1 td={start * 1e12:.3f}p "

@@ -108,10 +108,10 @@ def test_cell_sources_missing_netlist_fails(tmp_path):
 def test_section_deck_moves_the_bus_as_the_input_falls():
     body = line_mismatch.section_deck([72, 73], "xline in out tap c0 c1 c2 c3 c4 c5 c6 ld vdd 0 slave", 400e-12)
     bus = {text.split()[0]: text for text in body.splitlines() if text.startswith("vb")}
-    # 72 = 1001000 and 73 = 1001001: only c0 moves, at the start of the third period
-    assert "800.000p" not in bus["vb3"] and "801.000p 0 821.000p {vdd}" in bus["vb0"]
+    # 72 = 1001000 and 73 = 1001001: only c0 moves, at the start of the fourth period
+    assert "1200.000p" not in bus["vb3"] and "1201.000p 0 1221.000p {vdd}" in bus["vb0"]
     assert bus["vbld"] == "vbld bld 0 pwl(0 0 1p 0 21p {vdd})"
     measures = [text for text in body.splitlines() if text.startswith(".meas tran d")]
-    assert "td=600.000p" in measures[0] and "td=1000.000p" in measures[1]
-    # the last falling edge (input at 1200 ps) must be inside the run
-    assert ".tran 1p 1400.0p" in body
+    assert "td=1000.000p" in measures[0] and "td=1400.000p" in measures[1]
+    # the last falling edge (input at 1600 ps) must be inside the run
+    assert ".tran 1p 1800.0p" in body

@@ -95,7 +95,7 @@ The slave's tap buffer drives a 4/4-fin RVT inverter, which stands for the contr
 
 The sections are run apart because the cascade of sections found no dependable operating point in ngspice when the bench was written (see the failures below), and it has not been tried again with the nodeset start. Running them apart leaves out the difference between the receiver's edge at the first section and a section's edge at the next, which is the same for every seed, and the small change of a copy's gate load with its own mismatch.
 
-In these runs ld rises just after the start and stays high. The bus moves as the input falls, each code latch opens when the section output follows, and the next rising edge runs on the new code, so one code takes one period instead of three. This holds while the code has time to pass the latch and the decoder between the falling output and the next rising input, so the bench fails any code whose rising or falling delay is within 40 ps of half a period. A first try at 3.2 GHz left 16 ps for that and gave a 17 ps step at a coarse boundary, so the runs are at 2.4 GHz, where the falling delay near the lock codes (about 122 ps at tt) leaves 86 ps.
+In these runs ld rises just after the start and stays high. The bus moves as the input falls, each code latch opens when the section output follows, and the next rising edge runs on the new code, so one code takes one period instead of three. This holds while the code has time to pass the latch and the decoder between the falling output and the next rising input, so the bench fails any code whose rising or falling delay is within 40 ps of half a period. A first try at 3.2 GHz left 16 ps for that and gave a 17 ps step at a coarse boundary, so the runs are at 2.4 GHz, where the falling delay near the lock codes (about 122 ps at tt) leaves 86 ps. The first two periods hold the first code, because the latches start from the nodeset's state, which may hold a long code.
 
 | Figure | Meaning |
 |---|---|
@@ -139,6 +139,7 @@ We ran it at tt, −40 °C by applying the patch to a copy of the worktree, `mak
 - No operating point for one mismatch draw. With ld already high at the operating point, section 1 of seed 1 at tt failed gmin stepping, source stepping and the transient operating point, also with rshunt or a larger gmin. The same deck with ld low at the start converges by gmin stepping, so ld now rises 1 ps after the start.
 - No operating point for a section with its copy at −40 °C. The line bench at tt, −40 °C failed gmin stepping, source stepping and the transient operating point, also with rshunt down to 100 MΩ, gmin stepping in 100 steps or `.ic`/`.nodeset` on the latches alone, while a section alone and a copy alone converged. Both benches now first solve a section and a copy alone (input, bus and ld low) and start every deck from a `.nodeset` of those voltages on every node, with the deck's own nodes (buffer, output, tap) at their logic levels. Every section sits in the same state with its input low, so this works for any number of them. The cascade was not tried again with this start.
 - NaN at the first iteration. Several decks returned NaN on every node at the first iteration of the operating point and stopped, with no gmin or source stepping. A master deck and a mismatch deck that did this went on to gmin stepping when run again by hand, so both benches run such a deck once more and say so in their output. Any other failure, or a second NaN, fails the bench. At tt, −40 °C the second run gave NaN again, and only the nodeset start above cured it. The cause is not known.
+- A code still loading at the first measured edge. With one period on the first code, section 0 of seed 3 at tt gave 123.8 ps at code 70 (about 103 ps for the other sections) and a falling edge before its input edge. The latches had started on a long code, whose falling output came after the measured rising input, so the new code arrived with the edge in flight. The bench caught it by its load-time check and stopped. Two periods now hold the first code.
 - Timestep too small with a larger step. A maximum step of 3 or 6 ps, tried to speed the mismatch runs, ended in "timestep too small" at an input edge of the source, so every line deck keeps 1 ps.
 - Long codes read as negative delays. The first delay measure started its search for the output edge before the measured input edge, so a delay longer than the time between them picked the previous output edge. The measure now starts at the source edge of the measured period, and the bench fails any delay within 10 ps of a period.
 - Non-monotonic coarse boundary at FF. With unloaded chain nodes the interpolator span (B0 plus the late gate driving seven late units) was longer than a chain pair, and the step from fine 7 to the next coarse code was negative (exploratory deck, FF). A 2-fin load inverter on every A node lengthens the pair and cures it. Making the late gate larger did not help, because it loads B0.
