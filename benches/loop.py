@@ -35,9 +35,12 @@ TEN_CYCLES = 10 * PERIOD
 # step, the input bridge's late detection; measured as slave delay against the table.
 BRIDGE_LATENCY = 3.2e-12
 # The whole transistor deck finds no operating point at ff and -40 C by gmin or source
-# stepping, with or without the .ic below, so it goes straight to ngspice's transient
-# operating point, with the sources at DC, in 0.5 ps steps over 1 ns.
-TRANSIENT_OP = "optran 0 0 0 0.5p 1n 0"
+# stepping, so a failed Newton start goes straight to ngspice's transient operating point,
+# with the sources at DC, in 0.5 ps steps over 1 ns.
+TRANSIENT_OP = "optran 1 0 0 0.5p 1n 0"
+# The ten-cycle decks find no operating point at tt either (doc/loop.md), and a failed run
+# would take the settling run's figures with it, so they run only with LOOP_TEN_CYCLES=1.
+TEN_CYCLE_RUNS = os.environ.get("LOOP_TEN_CYCLES") == "1"
 LEVELS_SETTLE = ("pwcl",) + cosim.LEVELS
 LEVELS_TRANSISTOR = LEVELS_SETTLE + ("section", "master", "slave")
 SECTIONS = ("xmaster.xsection0", "xmaster.xsection1", "xmaster.xsection2", "xmaster.xsection3", "xslave.xsection")
@@ -127,16 +130,13 @@ def transistor_line(code):
 
 def divider_start():
     """Johnson counter one state before its output rises, so the first logic edge comes on the
-    first receiver edge."""
-    high = ("da", "a_m1", "qa", "b_m1", "qbb")
-    low = ("a_m2", "qab", "b_m2")
-    return ".ic " + " ".join([f"v(xdiv.{node})={{vdd}}" for node in high] + [f"v(xdiv.{node})=0" for node in low])
+    first receiver edge. Only the slave latches, which hold while the clock is low, are set."""
+    return ".ic v(xdiv.qa)={vdd} v(xdiv.qab)=0 v(xdiv.qbb)={vdd} v(ck_logic)=0"
 
 
 def detector_start(short):
     """Sense-amplifier latch and retiming flop holding a decision, short or long."""
-    held = {"xbbpd.q": short, "xbbpd.qb": not short, "xbbpd.t_m1": short, "xbbpd.t_m2": not short,
-            "xbbpd.tq": not short, "dec": short}
+    held = {"xbbpd.q": short, "xbbpd.qb": not short, "xbbpd.tq": not short, "dec": short}
     return ".ic " + " ".join(f"v({node})={'{vdd}' if high else 0}" for node, high in held.items())
 
 
@@ -245,16 +245,19 @@ def held_window(time_axis, values, supply):
 
 
 def decision_margins(time_axis, values, supply, start):
-    """Setup and hold of every dec edge after start against the logic clock's rising edges.
+    """Setup and hold of the dec edges after start against the logic clock's rising edge moved
+    by whole input periods, since a decision can flip at any reference edge.
 
     Returns (setup, hold) in seconds, the smallest over all dec edges between two clock edges."""
     clock = measure.crossings(time_axis, values["v(ck_logic)"], supply / 2, "rise")
     edges = measure.crossings(time_axis, values["v(dec)"], supply / 2, "both")
-    edges = edges[(edges > max(start, clock[0] if clock.size else math.inf)) & (edges < (clock[-1] if clock.size else -math.inf))]
+    if clock.size < 2:
+        raise measure.MeasureError("fewer than two logic-clock edges")
+    edges = edges[(edges > max(start, clock[0])) & (edges < clock[-1])]
     if edges.size == 0:
         raise measure.MeasureError("no dec edge between two logic-clock edges")
-    after = np.searchsorted(clock, edges, side="left")
-    return float(np.min(clock[after] - edges)), float(np.min(edges - clock[after - 1]))
+    phase = np.mod(edges - clock[np.searchsorted(clock, edges) - 1], PERIOD)
+    return float(np.min(PERIOD - phase)), float(np.min(phase))
 
 
 def decision_latency(time_axis, values, supply):
@@ -282,9 +285,12 @@ def settle_figures(time_axis, values, supply):
     span, rises = held_window(time_axis, values, supply)
     figures = {"lock_ns": rises[-1] * 1e9 if len(rises) else float("nan"),
                "start_duty_error_pct": float(np.mean(duty[START_CYCLES]) - 50.0)}
-    setup, hold = decision_margins(time_axis, values, supply, RESET_RELEASE)
-    figures["dec_setup_margin_ps"] = setup * 1e12
-    figures["dec_hold_margin_ps"] = hold * 1e12
+    try:
+        setup, hold = decision_margins(time_axis, values, supply, RESET_RELEASE)
+        figures["dec_setup_margin_ps"] = setup * 1e12
+        figures["dec_hold_margin_ps"] = hold * 1e12
+    except measure.MeasureError as error:
+        print(f"retiming margin not measured: {error}", file=sys.stderr)
     latency = decision_latency(time_axis, values, supply)
     if latency is not None:
         figures["dec_latency_cycles"] = latency / LOGIC_PERIOD
@@ -376,6 +382,10 @@ def main():
     if not figures["locked"]:
         # slave_error_ps and the ten-cycle figures then stay unmeasured, so their rows fail with this reason
         print("the settling run did not lock, so the transistor runs have no lock point to start from", file=sys.stderr)
+        return
+
+    if not TEN_CYCLE_RUNS:
+        print("ten transistor cycles not run: set LOOP_TEN_CYCLES=1", file=sys.stderr)
         return
 
     # TEN REFERENCE CYCLES, TRANSISTORS

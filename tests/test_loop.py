@@ -200,6 +200,14 @@ def test_decision_margins_swapped():
     assert hold == pytest.approx(40e-12, abs=1e-12)
 
 
+def test_decision_margins_fold_whole_periods():
+    # a dec edge three periods and 30 ps after a clock edge can flip 30 ps after one
+    time_axis, values = decision_waves([CLOCK[2] + 3 * PERIOD + 30e-12, CLOCK[5] + 2 * PERIOD + 100e-12])
+    setup, hold = loop.decision_margins(time_axis, values, SUPPLY, 0.0)
+    assert hold == pytest.approx(30e-12, abs=1e-12)
+    assert setup == pytest.approx(PERIOD - 100e-12, abs=1e-12)
+
+
 def test_decision_margins_without_dec_edge_fails():
     time_axis, values = decision_waves([])
     with pytest.raises(measure.MeasureError):
