@@ -170,7 +170,7 @@ def settle_body(table, init, stop=SETTLE_STOP, step=SETTLE_STEP, image="loop_fit
         "xload_s ck_s vdd 0 line_load",
         cosim.reset_source("rst_n", RESET_RELEASE),
         # The fitted line takes the code inside Icarus, so the code and ld bridges drive no
-        # transistor and their kit buffers, half the run's CPU time, are left out.
+        # transistor and their kit buffers (about 5% of the run's CPU time) are left out.
         cosim.controller_lines(image=image, clk="ck_logic", extra_in=("ck_m", "ck_s"), extra_out=("fb", "sout"),
                                observed=cosim.CODE_M + cosim.CODE_S + ("ld",)),
         duty_start(DUTY_WIDE),
@@ -192,7 +192,7 @@ def ten_cycle_body(image, code, short, duty_volts, stop=TEN_CYCLES + PERIOD / 2)
 
 def waves(name, operating_point=""):
     vectors = " ".join(f"v({wave})" for wave in WAVES + INNER)
-    # Only the measured vectors are kept, because every node at every step costs memory and time.
+    # Only the measured vectors are kept, to bound the memory of the long runs.
     return f""".control
 save {vectors}
 {operating_point}

@@ -35,15 +35,16 @@ The cuts made without weakening a figure:
 
 | Run at tt | CPU time | Simulated |
 |---|---|---|
-| Line table (four decks of the line bench, two at a time) | about 2 min | 17 codes and 14 fine codes, 3 periods each |
-| Settling run | 1096 s (ngspice analysis 1119 s) | 240 ns at a 2 ps largest step |
+| Line table (four decks of the line bench, two at a time), compile and measurement | about 210 s | 17 codes and 14 fine codes, 3 periods each |
+| Settling run | 1090 and 1096 s in two runs (ngspice analysis 1119 s) | 240 ns at a 2 ps largest step |
+| Whole bench without the ten-cycle runs | 1298 s user time of `signoff sim` | |
 | Ten reference cycles on transistors, each | not measured: 132 and 137 s until the operating point failed | 3.28 ns at a 1 ps largest step |
 
-The settling run at tt (1096 s) came down from 1631 s in the sign-off run of the first cut. With the line table the bench takes about 20 CPU minutes a corner without the ten-cycle runs. The first cut's ten-cycle run took 422 s, so the two runs would add about 14 minutes if their operating points were found as quickly.
+The settling run at tt came down from 1631 s in the sign-off run of the first cut to 1090 s. The bench takes about 22 CPU minutes a corner without the ten-cycle runs, against a target of about 20. The first cut's ten-cycle run took 422 s, so the two runs would add about 14 minutes if their operating points were found as quickly.
 
 ## Results at tt
 
-The figures come from `signoff sim signoff/strobe.toml loop --corner tt` on this branch.
+The figures come from `signoff sim signoff/strobe.toml loop --corner tt` on this branch. Two runs gave the same figures.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -80,6 +81,7 @@ The ten-cycle decks hold the code latches of every section (k, kb and the load l
 | ff, −40 °C | transient operating point only (`optran 0 0 0 0.5p 1n 0`), every `.ic` | found (96 s with the first 30 ps) |
 | tt | transient operating point only, every `.ic` (the bench's own runs) | failed (132 and 137 s) |
 | tt | default solver, Newton then transient operating point, fewer or no divider and detector `.ic`, line latches by `.nodeset` or k alone, bridges' unknown level at 0 V | failed |
+| tt | reset pulse after time zero and the start state deposited when rst_n rises, as in the first cut, every `.ic`, default solver | failed |
 | tt | controller replaced by DC sources at its start values through the same kit buffers, transient operating point only | found (104 s with the first 30 ps) |
 
 In the bench's own runs at tt the transient operating point succeeded once, and ngspice then failed on a second operating point, which it solves after the co-simulation's time-zero events. With the controller's bridges replaced by sources the same deck starts, so the fault lies in how the d_cosim outputs arrive at time zero. It is not fixed yet. The first cut's ten-cycle deck, which had no `.ic` on the divider and detector and a reset pulse after time zero, found its operating point at tt and not at ff.
