@@ -110,6 +110,8 @@ tests/test_measure.py covers benches/measure.py, the waveform measurements used 
 ## Not done
 
 - Coarse search, loss of lock, out-of-range flag, frequency monitor and the register port are not in this cut.
+- The capture flop's clock arrival and hold time have not been checked against the 14 ps retiming hold margin, because the flow has not been run on this controller.
+- DROP and the retiming margin have been measured at tt only.
 
 ## Failures met
 

@@ -5,7 +5,7 @@
 The closed loop is judged by the `loop` bench (`benches/loop.py`) at 3.2 GHz, with the input clock from 50 Ω with 20 ps edges at 50% duty and the strobe into 20 fF. A whole settling run with every block as transistors costs far more than 30 CPU minutes a corner (see below), so the bench uses the two runs that the specification allows in its place. Every figure it prints belongs to one of them.
 
 - **Settling run.** The receiver, detector, divider, duty loop and the kit buffers on the duty-loop controls are transistors, and the controller runs in Icarus through d_cosim. The master and slave line is a delay per code (`model/line_fit.sv`) fitted at the same corner. The bench measures the section delay of the transistor line at every coarse code and at every fine code around the start and lock points (the line bench's decks), interpolates linearly between them, and writes one entry per code. The controller starts from the code whose slave delay lies nearest a quarter period less 10 ps, and the duty loop starts wide of its lock point (`.ic` on vc, vr, vctl and the control stage's held start level vq, about 5% at tt). The run lasts 240 ns. Lock must then hold for four updates (28 logic cycles, 35 ns) before the last 32 input cycles are judged. The run prints `locked`, the lock time, the worst slave and duty errors over those 32 cycles, the codes held there, and the controller's retiming margin and decision latency (see `doc/controller.md`).
-- **Ten reference cycles on transistors.** Everything is transistors: the four master sections, the slave, the receiver, detector, divider, duty loop and kit buffers, with the controller in d_cosim. Two runs are made, one at each code of the dither held at the end of the settling run. Each starts with the code latches of every section at that code, the duty loop's integrating nodes at the settled state and the divider one state before its output rises, so the first logic-clock edge falls in the first reference cycle. The detector's latch and retiming flop start on the opposite decision. The controller is started in lock by the bench wrapper `benches/ctrl_start.sv`, with two samples still to drop and one sample short of a vote. The sample taken at the second logic edge, about three reference cycles after the detector's first whole line transit, therefore decides alone whether the third edge steps the code: up from the lower code, down from the upper, or not at all. Each run prints `ten_cycle_logic_edges`, the decision sampled (`ten_cycle_dec_short`), the code step and `slave_error_ps`, the worst slave error over its ten cycles. `ten_cycle_right_sign` is 1 only when the lower run stepped up by one and the upper run down by one.
+- **Ten reference cycles on transistors.** Everything is transistors: the four master sections, the slave, the receiver, detector, divider, duty loop and kit buffers, with the controller in d_cosim. Two runs are made, one at each code of the dither held at the end of the settling run. Each starts with the code latches of every section at that code, the duty loop's integrating nodes at the settled state and the divider one state before its output rises, so the first logic-clock edge falls in the first reference cycle. The detector's latch and retiming flop start on the opposite decision. The controller is started in lock by the bench wrapper `benches/ctrl_start.sv`, with two samples still to drop and one sample short of a vote. The sample taken at the second logic edge, after the detector has judged at least one whole line transit, therefore decides alone whether the third edge steps the code: up from the lower code, down from the upper, or not at all. Each run prints `ten_cycle_logic_edges`, the decision sampled (`ten_cycle_dec_short`), the code step and `slave_error_ps`, the worst slave error over its ten cycles. `ten_cycle_right_sign` is 1 only when the lower run stepped up by one and the upper run down by one.
 
 The ten-cycle runs are off by default and run only with `LOOP_TEN_CYCLES=1` in the environment, because at tt their decks found no operating point on this branch (see below). A failed run makes the bench exit non-zero, and signoff then drops the settling run's figures as well. Until the decks start, `slave_error_ps`, `ten_cycle_logic_edges` and `ten_cycle_right_sign` are not printed, so their rows fail as not measured.
 
