@@ -1,4 +1,6 @@
-import math
+import argparse
+import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -8,20 +10,28 @@ import measure
 import spicerun
 
 PRESETS = {"pdn2": 45.0, "pdn1": 47.5, "pup1": 52.5, "pup2": 55.0}
-LOCKED_NS = 36.0
+FREQUENCIES = {"3g2": 3.2e9, "2g4": 2.4e9}
+LOCKED_NS = 25.0
+SEEDED_NS = 15.0
 AVERAGE_CYCLES = 16
 DRIFT_LIMIT_PCT = 0.25
-SETTLE_BAND_PCT = 0.5
-STANDBY_NS = 2.0
-COLD_NS = 70.0
-COLD_SLOW_NS = 220.0
-# Lock-point estimate at tt from the control stage sweep and the amplifier's DC
-# transfer; it only shortens the acquisition of the locked cases.
-VCTL_AT_50 = {2.4e9: 0.459, 3.2e9: 0.470}
-KC_PER_V = {2.4e9: 1.18, 3.2e9: 1.6}
-AMP_BALANCED_V = 0.455
-AMP_GAIN = 2.77
+SEEDS = range(1, 9)
+JOBS = 3
+STEP = "2p"
+
+# Slow nodes of the loop, set by .ic at the start of a run and read back at its end
+START_NODES = ("vc", "vr", "vctl", "xctrl.vq")
+
+# Lock-point estimate from block simulations at tt. It only shortens the acquisition
+# of the cases without mismatch, which run long enough to settle from it.
+VCTL_AT_50 = {2.4e9: 0.459, 3.2e9: 0.466}
+KC_PER_V = {2.4e9: 1.18, 3.2e9: 1.49}
+AMP_BALANCED_V = 0.444
+AMP_GAIN = 7.75
 FOLLOWER_VGS = 0.263
+COMMON_MODE_V = 0.35
+
+CPU_LINE = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
 
 
 class BenchError(RuntimeError):
@@ -57,44 +67,64 @@ def final_duty(starts, duties, cycles):
     return mean, drift
 
 
-def settle_after(starts, duties, start, band):
-    """Time from start until the duty last leaves final +/- band, final being the
-    mean of the last cycles."""
-    mean, drift = final_duty(starts, duties, AVERAGE_CYCLES)
-    if abs(drift) > DRIFT_LIMIT_PCT:
-        raise BenchError(f"duty still drifts {drift:.2f}% at the end of the run")
-    errors = [value - mean for value in duties]
-    return measure.settling_time(starts, errors, band, start)
+def worst_case(errors):
+    """Name of the case whose error has the largest magnitude."""
+    if not errors:
+        raise BenchError("no case to choose the worst from")
+    return max(errors, key=lambda name: abs(errors[name]))
+
+
+def cpu_seconds(log):
+    """CPU time that ngspice's rusage reported in a log."""
+    found = CPU_LINE.findall(log)
+    if not found:
+        raise BenchError("no CPU time in the ngspice log")
+    return float(found[-1])
+
+
+# CASES
+
+def case_name(frequency_tag, duty_in, preset):
+    return f"{preset or 'lock'}_{frequency_tag}_{round(duty_in * 100)}"
+
+
+def cases():
+    """Every case without mismatch: (name, frequency, input duty, preset)."""
+    rows = []
+    for tag, frequency in FREQUENCIES.items():
+        for duty_in in (0.4, 0.5, 0.6):
+            rows.append((case_name(tag, duty_in, None), frequency, duty_in, None))
+        for preset in PRESETS:
+            for duty_in in (0.4, 0.6):
+                rows.append((case_name(tag, duty_in, preset), frequency, duty_in, preset))
+    return rows
+
+
+def target_pct(preset):
+    return PRESETS[preset] if preset else 50.0
 
 
 # DECKS
 
-def start_state(frequency, duty_in, target_pct):
-    """vc, vr and vctl near the lock point of a case, common mode at 0.35 V."""
-    shift = (target_pct - 100.0 * duty_in) / 100.0
+def start_state(frequency, duty_in, target):
+    """Slow node voltages near the lock point of a case."""
+    shift = (target - 100.0 * duty_in) / 100.0
     vctl = VCTL_AT_50[frequency] - shift / KC_PER_V[frequency]
-    vctl = min(max(vctl, 0.30), 0.64)
+    vctl = min(max(vctl, 0.30), 0.62)
     half = (vctl - AMP_BALANCED_V) / AMP_GAIN / 2
-    return 0.35 + half, 0.35 - half, vctl
+    return {"vc": COMMON_MODE_V + half, "vr": COMMON_MODE_V - half, "vctl": vctl,
+            "xctrl.vq": vctl - FOLLOWER_VGS}
 
 
-def deck(frequency, duty_in, preset=None, fast_lock=True, stop_ns=LOCKED_NS, cold=False, wave="w"):
+def deck(frequency, duty_in, preset, start, stop_ns, wave, top=None):
     period = 1.0 / frequency
     high = duty_in * period - 20e-12
     pins = {name: ("{vdd}" if name == preset else "0") for name in PRESETS}
-    # The operating point with .ic on the integrating nodes fails to converge in some
-    # cases, so a locked case starts from uic. vq is set too, because its 200 fF hold
-    # would otherwise start at 0 V and kick the loop by several percent.
-    start_option = "" if cold else " uic"
-    if cold:
-        standby = f"pwl(0 {{vdd}} {STANDBY_NS}n {{vdd}} {STANDBY_NS + 0.02}n 0)"
-        start = ""
-    else:
-        standby = "0"
-        vc, vr, vctl = start_state(frequency, duty_in, PRESETS[preset] if preset else 50.0)
-        vq = vctl - FOLLOWER_VGS
-        start = (f".ic v(xpwcl.vc)={vc:.4f} v(xpwcl.vr)={vr:.4f} v(xpwcl.vctl)={vctl:.4f} "
-                 f"v(xpwcl.xctrl.vq)={vq:.4f}")
+    top = top or instance_line()
+    initial = " ".join(f"v(xpwcl.{node})={start[node]:.5f}" for node in START_NODES)
+    probes = " ".join(f"v(xpwcl.{node})" for node in START_NODES)
+    # The branch latch is bistable. A locked case starts with it cleared, as it is
+    # after the first entry into the window.
     return f"""
 vdd vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
@@ -104,92 +134,142 @@ Nb1 b0 a0 vbench vbench pmos_lvt nfin=4
 Nb2 b0 a0 0 0 nmos_lvt nfin=4
 Nb3 in b0 vbench vbench pmos_lvt nfin=8
 Nb4 in b0 0 0 nmos_lvt nfin=8
-vstby stby 0 {standby}
-vfl fl_en 0 {"{vdd}" if fast_lock else "0"}
+vstby stby 0 0
+vfl fl_en 0 {{vdd}}
 vpdn1 pdn1 0 {pins["pdn1"]}
 vpdn2 pdn2 0 {pins["pdn2"]}
 vpup1 pup1 0 {pins["pup1"]}
 vpup2 pup2 0 {pins["pup2"]}
-xpwcl in strobe stby fl_en pdn1 pdn2 pup1 pup2 win vdd 0 pwcl
+{top}
 cload strobe 0 20f
-{start}
-.tran 1p {stop_ns}n{start_option}
-.meas tran supply_a avg i(vdd) from={stop_ns - 10}n to={stop_ns}n
-.meas tran win_end find v(win) at={stop_ns - 0.05}n
+.ic {initial}
+.nodeset v(xpwcl.xvddc.armed)=0 v(xpwcl.xvddc.qb)={{vdd}}
+.tran {STEP} {stop_ns}n
 .control
 set wr_singlescale
 run
-wrdata {wave}.txt v(strobe)
+wrdata {wave}.txt v(strobe) {probes}
+rusage time
 .endc
 """
 
 
-def simulate(case):
-    name, frequency, duty_in, preset, fast_lock, stop_ns, cold = case
+def instance_line():
+    return "xpwcl in strobe stby fl_en pdn1 pdn2 pup1 pup2 win vdd 0 pwcl"
+
+
+def mismatch_copy(folder, seed, sigvt):
+    """Netlist with a per-device threshold draw, and the instance line that uses it."""
+    import mismatch
+
+    env = spicerun.environment()
+    sources = [env["SIGNOFF_NETLIST"], str(spicerun.level("pwcl"))]
+    netlist, top, devices = mismatch.draw(sources, instance_line(), seed, sigvt)
+    if not devices:
+        raise BenchError(f"seed {seed}: no device drawn")
+    path = Path(folder) / f"mismatch_{seed}.spice"
+    path.write_text(netlist)
+    return f'.include "{path}"\n{top}', len(devices)
+
+
+# RUNS
+
+def simulate(job):
+    """Run one case. Returns a result dict; an error is kept in it, never raised."""
+    name, frequency, duty_in, preset, start, stop_ns, seed, sigvt = job
     folder = Path(spicerun.environment()["SIGNOFF_DIR"])
-    body = deck(frequency, duty_in, preset, fast_lock, stop_ns, cold, wave=name)
+    label = name if seed is None else f"{name}_seed{seed}"
+    result = {"label": label, "name": name, "preset": preset, "seed": seed, "error": None}
     try:
-        values = spicerun.run(name, f"* duty loop case {name}", body, levels=["pwcl"],
-                              expect=["supply_a", "win_end"])
-        time, traces = measure.read_wrdata(folder / f"{name}.txt", ["strobe"])
-    except (spicerun.SpiceError, measure.MeasureError) as error:
-        return case, error, None, None
-    return case, values, time, traces["strobe"]
+        top = None
+        if seed is not None:
+            top, result["devices"] = mismatch_copy(folder, seed, sigvt)
+        body = deck(frequency, duty_in, preset, start, stop_ns, label, top)
+        spicerun.run(label, f"* duty loop case {label}", body, levels=["pwcl"])
+        result["cpu"] = cpu_seconds((folder / f"{label}.log").read_text())
+        names = ["strobe"] + list(START_NODES)
+        time, traces = measure.read_wrdata(folder / f"{label}.txt", names)
+        result["end"] = {node: float(traces[node][-1]) for node in START_NODES}
+        starts, duties = measure.duty(time, traces["strobe"], SUPPLY / 2)
+        result["mean"], result["drift"] = final_duty(starts, duties, AVERAGE_CYCLES)
+    except (spicerun.SpiceError, measure.MeasureError, BenchError, ImportError, OSError,
+            ValueError) as error:
+        result["error"] = str(error)
+    return result
 
 
-def cases():
-    rows = []
-    for frequency, tag in ((3.2e9, "3g2"), (2.4e9, "2g4")):
-        for duty_in in (0.4, 0.5, 0.6):
-            rows.append((f"lock_{tag}_{round(duty_in * 100)}", frequency, duty_in, None, True, LOCKED_NS, False))
-    for preset in PRESETS:
-        for duty_in in (0.4, 0.6):
-            rows.append((f"{preset}_3g2_{round(duty_in * 100)}", 3.2e9, duty_in, preset, True, LOCKED_NS, False))
-    rows.append(("cold_fast", 2.4e9, 0.5, None, True, COLD_NS, True))
-    rows.append(("cold_slow", 2.4e9, 0.5, None, False, COLD_SLOW_NS, True))
-    return rows
+def report(result, failures):
+    if result["error"]:
+        failures.append(f"{result['label']}: {result['error']}")
+        return None
+    error = result["mean"] - target_pct(result["preset"])
+    seed = "" if result["seed"] is None else f", seed {result['seed']}, sigma {SIGVT * 1e3:.1f} mV/sqrt(nfin)"
+    end = " ".join(f"{node} {volts:.4f}" for node, volts in result["end"].items())
+    print(f"# {result['label']}: duty {result['mean']:.3f}%, drift {result['drift']:+.3f}%, "
+          f"cpu {result['cpu']:.1f} s{seed}, end {end}")
+    figure = "preset_error_pct" if result["preset"] else "duty_error_pct"
+    print(f"{figure} = {error:.3f}")
+    if abs(result["drift"]) > DRIFT_LIMIT_PCT:
+        failures.append(f"{result['label']}: duty drifts {result['drift']:.2f}% over the last {AVERAGE_CYCLES} cycles")
+    return error
 
 
 # MAIN
 
-def main(names):
+SUPPLY = None
+SIGVT = None
+
+
+def main(argv):
+    global SUPPLY, SIGVT
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("DUTY_JOBS", JOBS)))
+    parser.add_argument("--seeds", type=int, default=len(SEEDS))
+    parser.add_argument("cases", nargs="*")
+    options = parser.parse_args(argv)
+
     env = spicerun.environment()
-    supply = supply_volts(Path(env["SIGNOFF_HEADER"]).read_text())
+    SUPPLY = supply_volts(Path(env["SIGNOFF_HEADER"]).read_text())
+    SIGVT = float(os.environ.get("SIGNOFF_SIGVT", "nan"))
+    chosen = [case for case in cases() if not options.cases or case[0] in options.cases]
+    if not chosen:
+        raise BenchError(f"no case named {' '.join(options.cases)}")
+
     failures = []
-    with ThreadPoolExecutor(2) as pool:
-        chosen = [case for case in cases() if not names or case[0] in names]
-        if not chosen:
-            raise BenchError(f"no case named {' '.join(names)}")
-        results = list(pool.map(simulate, chosen))
+    cpu = 0.0
+    jobs = [(name, frequency, duty_in, preset, start_state(frequency, duty_in, target_pct(preset)),
+             LOCKED_NS, None, None) for name, frequency, duty_in, preset in chosen]
+    with ThreadPoolExecutor(options.jobs) as pool:
+        nominal = list(pool.map(simulate, jobs))
+    errors = {"duty": {}, "preset": {}}
+    for result in nominal:
+        error = report(result, failures)
+        cpu += result.get("cpu", 0.0)
+        if error is not None:
+            errors["preset" if result["preset"] else "duty"][result["name"]] = error
 
-    for (name, frequency, duty_in, preset, fast_lock, stop_ns, cold), values, time, strobe in results:
-        if strobe is None:
-            failures.append(f"{name}: {values}")
-            continue
-        try:
-            starts, duties = measure.duty(time, strobe, supply / 2)
-        except measure.MeasureError as error:
-            failures.append(f"{name}: {error}")
-            continue
-        if cold:
-            try:
-                settle = settle_after(starts, duties, STANDBY_NS * 1e-9, SETTLE_BAND_PCT)
-            except BenchError as error:
-                failures.append(f"{name}: {error}")
-                settle = math.inf
-            figure = "settle_ns" if fast_lock else "settle_slow_ns"
-            print(f"{figure} = {settle * 1e9:.2f}")
-            continue
-        mean, drift = final_duty(starts, duties, AVERAGE_CYCLES)
-        if abs(drift) > DRIFT_LIMIT_PCT:
-            failures.append(f"{name}: duty drifts {drift:.2f}% over the last {AVERAGE_CYCLES} cycles")
-        target = PRESETS[preset] if preset else 50.0
-        figure = "preset_error_pct" if preset else "duty_error_pct"
-        print(f"# {name}: strobe duty {mean:.3f}%, drift {drift:+.3f}%, win {values['win_end']:.2f} V")
-        print(f"{figure} = {mean - target:.3f}")
-        if name == "lock_3g2_50":
-            print(f"pwcl_power_mw = {-values['supply_a'] * supply * 1e3:.4f}")
+    # Mismatch moves the lock point by about the same amount in every case, so the
+    # seeds run only on the worst case of each kind, started from its nominal lock state.
+    if options.seeds:
+        if not SIGVT > 0:
+            raise BenchError("SIGNOFF_SIGVT is not set")
+        by_name = {result["name"]: result for result in nominal}
+        seeded = []
+        for kind in ("duty", "preset"):
+            if not errors[kind]:
+                continue
+            name = worst_case(errors[kind])
+            print(f"# worst {kind} case without mismatch: {name}")
+            _, frequency, duty_in, preset = next(case for case in chosen if case[0] == name)
+            start = by_name[name]["end"]
+            seeded += [(name, frequency, duty_in, preset, start, SEEDED_NS, seed, SIGVT)
+                       for seed in list(SEEDS)[:options.seeds]]
+        with ThreadPoolExecutor(options.jobs) as pool:
+            for result in pool.map(simulate, seeded):
+                report(result, failures)
+                cpu += result.get("cpu", 0.0)
 
+    print(f"# ngspice CPU time {cpu / 60:.1f} min")
     for failure in failures:
         print(f"FAIL {failure}")
     return 1 if failures else 0

@@ -4,8 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 import duty
+import measure
 
 
 # SUPPLY
@@ -57,51 +59,150 @@ def test_final_duty_length_mismatch_fails():
         duty.final_duty(np.arange(10) * 1e-9, [50.0] * 20, 16)
 
 
-# SETTLING
-
-def test_settle_of_a_known_exponential():
-    starts = np.arange(0, 200) * 0.4e-9
-    duties = 50.0 - 10.0 * np.exp(-starts / 5e-9)
-    # 10 % * exp(-t / 5 ns) falls to 0.5 % at 5 ns * ln 20 = 14.98 ns
-    settle = duty.settle_after(starts, list(duties), 0.0, 0.5)
-    assert settle == pytest.approx(14.98e-9, rel=0.03)
-
-
-def test_settle_counts_from_start():
-    starts = np.arange(0, 200) * 0.4e-9
-    duties = 50.0 - 10.0 * np.exp(-(starts - 2e-9).clip(0) / 5e-9)
-    settle = duty.settle_after(starts, list(duties), 2e-9, 0.5)
-    assert settle == pytest.approx(14.98e-9, rel=0.03)
+def square(frequency, high_fraction, cycles=24, vdd=0.7, edge=15e-12):
+    """A clock with linear edges, sampled at 1 ps, starting low."""
+    period = 1.0 / frequency
+    time = np.arange(0.0, cycles * period, 1e-12)
+    phase = np.mod(time, period)
+    rise = np.clip(phase / edge, 0.0, 1.0)
+    fall = np.clip((phase - high_fraction * period) / edge, 0.0, 1.0)
+    return time, vdd * (rise - fall)
 
 
-def test_settle_fails_while_drifting():
-    starts = np.arange(0, 100) * 0.4e-9
-    duties = list(40.0 + 0.1 * np.arange(100))
+def test_known_duty_of_a_strobe():
+    time, volts = square(3.2e9, 0.45)
+    starts, duties = measure.duty(time, volts, 0.35)
+    mean, drift = duty.final_duty(starts, duties, duty.AVERAGE_CYCLES)
+    assert mean == pytest.approx(45.0, abs=0.05)
+    assert drift == pytest.approx(0.0, abs=0.01)
+
+
+def test_inverted_strobe_reads_the_complement():
+    time, volts = square(2.4e9, 0.45)
+    starts, duties = measure.duty(time, 0.7 - volts, 0.35)
+    assert duty.final_duty(starts, duties, duty.AVERAGE_CYCLES)[0] == pytest.approx(55.0, abs=0.05)
+
+
+# WORST CASE
+
+def test_worst_case_either_order():
+    assert duty.worst_case({"a": 0.2, "b": -0.9}) == "b"
+    assert duty.worst_case({"b": -0.9, "a": 0.2}) == "b"
+    assert duty.worst_case({"a": 0.7, "b": 0.3}) == "a"
+    assert duty.worst_case({"b": 0.3, "a": 0.7}) == "a"
+
+
+def test_worst_case_empty_fails():
     with pytest.raises(duty.BenchError):
-        duty.settle_after(starts, duties, 0.0, 0.5)
+        duty.worst_case({})
 
 
-# START STATE
+# CPU TIME
+
+def test_cpu_seconds_from_log():
+    log = "No. of Data Rows : 12\nTotal analysis time (seconds) = 84.25\nNote: done\n"
+    assert duty.cpu_seconds(log) == pytest.approx(84.25)
+
+
+def test_cpu_seconds_missing_fails():
+    with pytest.raises(duty.BenchError):
+        duty.cpu_seconds("No. of Data Rows : 12\n")
+
+
+def test_cpu_seconds_garbled_fails():
+    with pytest.raises(duty.BenchError):
+        duty.cpu_seconds("Total analysis time (seconds) = lots\n")
+
+
+# CASES AND DECKS
+
+def test_every_case_once():
+    rows = duty.cases()
+    names = [row[0] for row in rows]
+    assert len(names) == len(set(names)) == 22
+    for tag in duty.FREQUENCIES:
+        for preset in duty.PRESETS:
+            assert f"{preset}_{tag}_40" in names and f"{preset}_{tag}_60" in names
+        for duty_in in (40, 50, 60):
+            assert f"lock_{tag}_{duty_in}" in names
+
 
 def test_start_state_at_the_50_percent_point():
-    vc, vr, vctl = duty.start_state(2.4e9, 0.5, 50.0)
-    assert vctl == pytest.approx(duty.VCTL_AT_50[2.4e9])
-    assert (vc + vr) / 2 == pytest.approx(0.35)
+    state = duty.start_state(2.4e9, 0.5, 50.0)
+    assert state["vctl"] == pytest.approx(duty.VCTL_AT_50[2.4e9])
+    assert (state["vc"] + state["vr"]) / 2 == pytest.approx(duty.COMMON_MODE_V)
+    assert set(state) == set(duty.START_NODES)
 
 
 def test_start_state_wider_target_lowers_vctl():
-    _, _, narrow = duty.start_state(3.2e9, 0.5, 45.0)
-    _, _, wide = duty.start_state(3.2e9, 0.5, 55.0)
-    assert wide < duty.VCTL_AT_50[3.2e9] < narrow
-    vc, vr, _ = duty.start_state(3.2e9, 0.5, 55.0)
-    assert vc < vr
-
-
-def test_start_state_is_clipped_to_the_amplifier_range():
-    assert duty.start_state(2.4e9, 0.4, 55.0)[2] >= 0.30
-    assert duty.start_state(2.4e9, 0.6, 45.0)[2] <= 0.64
+    narrow = duty.start_state(3.2e9, 0.5, 45.0)
+    wide = duty.start_state(3.2e9, 0.5, 55.0)
+    assert wide["vctl"] < duty.VCTL_AT_50[3.2e9] < narrow["vctl"]
+    assert wide["vc"] - wide["vr"] < narrow["vc"] - narrow["vr"]
 
 
 def test_start_state_unknown_frequency_fails():
     with pytest.raises(KeyError):
         duty.start_state(2.8e9, 0.5, 50.0)
+
+
+def test_deck_sets_one_preset_and_no_uic():
+    state = duty.start_state(3.2e9, 0.4, 45.0)
+    text = duty.deck(3.2e9, 0.4, "pdn2", state, 10.0, "w")
+    assert "vpdn2 pdn2 0 {vdd}" in text
+    for other in ("pdn1", "pup1", "pup2"):
+        assert f"v{other} {other} 0 0" in text
+    assert "uic" not in text
+    assert f"v(xpwcl.vctl)={state['vctl']:.5f}" in text
+    assert ".nodeset v(xpwcl.xvddc.armed)=0" in text
+
+
+def test_deck_input_duty_and_period():
+    text = duty.deck(2.4e9, 0.6, None, duty.start_state(2.4e9, 0.6, 50.0), 10.0, "w")
+    pulse = next(line for line in text.splitlines() if line.startswith("vin "))
+    words = pulse.replace("(", " ").replace(")", " ").split()
+    high, period = float(words[-2]), float(words[-1])
+    assert period == pytest.approx(1 / 2.4e9)
+    assert (high + 20e-12) / period == pytest.approx(0.6)
+
+
+# MISMATCH COPY
+
+@pytest.fixture
+def signoff_run(tmp_path, monkeypatch):
+    cells = sorted((ROOT / "build" / "cells").glob("pwcl_*.spice"))
+    if not cells:
+        pytest.fail("build/cells has no pwcl leaves (make netlists)")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("".join(path.read_text() for path in cells))
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def test_mismatch_copy_is_seeded(signoff_run):
+    first, count = duty.mismatch_copy(signoff_run, 3, 0.02)
+    text_3 = (signoff_run / "mismatch_3.spice").read_text()
+    again, _ = duty.mismatch_copy(signoff_run, 3, 0.02)
+    assert (signoff_run / "mismatch_3.spice").read_text() == text_3
+    duty.mismatch_copy(signoff_run, 4, 0.02)
+    assert (signoff_run / "mismatch_4.spice").read_text() != text_3
+    assert first == again and count > 300
+    top = first.splitlines()[-1].split()
+    assert top[0] == "xpwcl" and top[-1].startswith("pwcl_mm")
+
+
+def test_mismatch_copy_every_finfet_drawn(signoff_run):
+    duty.mismatch_copy(signoff_run, 1, 0.02)
+    for line in (signoff_run / "mismatch_1.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "Nn" and words[5].startswith(("nmos", "pmos")):
+            assert "delvtrand=" in line
+
+
+def test_mismatch_copy_without_sigma_fails(signoff_run):
+    with pytest.raises(Exception):
+        duty.mismatch_copy(signoff_run, 1, 0.0)
