@@ -19,8 +19,14 @@ SEEDS = range(1, 9)
 JOBS = 3
 STEP = "2p"
 
-# Slow nodes of the loop, set by .ic at the start of a run and read back at its end
+# Slow nodes of the loop, read back at the end of a run. A seeded run starts from all of
+# them. A run without mismatch sets only vc, vr and vctl and lets the operating point
+# find the control stage's held level.
 START_NODES = ("vc", "vr", "vctl", "xctrl.vq")
+
+LOCKED_NODESET = {"xpwcl.xvddc.armed": 0, "xpwcl.xvddc.qb": 0.7, "win": 0.7, "xpwcl.xvddc.winb": 0,
+                  "xpwcl.xvddc.clr": 0.7,
+                  **{f"xpwcl.xvddc.{side}{tap}": 0 for side in ("hi", "lo") for tap in range(1, 5)}}
 
 # Lock-point estimate from block simulations at tt. It only shortens the acquisition
 # of the cases without mismatch, which run long enough to settle from it.
@@ -28,7 +34,6 @@ VCTL_AT_50 = {2.4e9: 0.459, 3.2e9: 0.466}
 KC_PER_V = {2.4e9: 1.18, 3.2e9: 1.49}
 AMP_BALANCED_V = 0.444
 AMP_GAIN = 7.75
-FOLLOWER_VGS = 0.263
 COMMON_MODE_V = 0.35
 
 CPU_LINE = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
@@ -112,8 +117,7 @@ def start_state(frequency, duty_in, target):
     vctl = VCTL_AT_50[frequency] - shift / KC_PER_V[frequency]
     vctl = min(max(vctl, 0.30), 0.62)
     half = (vctl - AMP_BALANCED_V) / AMP_GAIN / 2
-    return {"vc": COMMON_MODE_V + half, "vr": COMMON_MODE_V - half, "vctl": vctl,
-            "xctrl.vq": vctl - FOLLOWER_VGS}
+    return {"vc": COMMON_MODE_V + half, "vr": COMMON_MODE_V - half, "vctl": vctl}
 
 
 def deck(frequency, duty_in, preset, start, stop_ns, wave, top=None):
@@ -121,10 +125,12 @@ def deck(frequency, duty_in, preset, start, stop_ns, wave, top=None):
     high = duty_in * period - 20e-12
     pins = {name: ("{vdd}" if name == preset else "0") for name in PRESETS}
     top = top or instance_line()
-    initial = " ".join(f"v(xpwcl.{node})={start[node]:.5f}" for node in START_NODES)
+    initial = " ".join(f"v(xpwcl.{node})={volts:.5f}" for node, volts in start.items())
     probes = " ".join(f"v(xpwcl.{node})" for node in START_NODES)
     # The branch latch is bistable. A locked case starts with it cleared, as it is
-    # after the first entry into the window.
+    # after the first entry into the window, and the fast-lock comparators start
+    # inside the window. Without these nodesets gmin stepping fails at ff and -40 C.
+    nodeset = " ".join(f"v({node})={volts}" for node, volts in LOCKED_NODESET.items())
     return f"""
 vdd vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
@@ -143,7 +149,7 @@ vpup2 pup2 0 {pins["pup2"]}
 {top}
 cload strobe 0 20f
 .ic {initial}
-.nodeset v(xpwcl.xvddc.armed)=0 v(xpwcl.xvddc.qb)={{vdd}}
+.nodeset {nodeset}
 .tran {STEP} {stop_ns}n
 .control
 set wr_singlescale
@@ -158,12 +164,30 @@ def instance_line():
     return "xpwcl in strobe stby fl_en pdn1 pdn2 pup1 pup2 win vdd 0 pwcl"
 
 
+def netlist_sources(path):
+    """A netlist file and every file it reaches through .include, in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such netlist")
+    sources = [path]
+    for line in path.read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0].lower() == ".include":
+            if len(words) < 2:
+                raise BenchError(f"{path}: .include without a file")
+            target = Path(words[1].strip().strip('"').strip("'"))
+            if not target.is_absolute():
+                target = path.parent / target
+            sources += netlist_sources(target)
+    return sources
+
+
 def mismatch_copy(folder, seed, sigvt):
     """Netlist with a per-device threshold draw, and the instance line that uses it."""
     import mismatch
 
     env = spicerun.environment()
-    sources = [env["SIGNOFF_NETLIST"], str(spicerun.level("pwcl"))]
+    sources = netlist_sources(env["SIGNOFF_NETLIST"]) + [spicerun.level("pwcl")]
     netlist, top, devices = mismatch.draw(sources, instance_line(), seed, sigvt)
     if not devices:
         raise BenchError(f"seed {seed}: no device drawn")

@@ -131,7 +131,7 @@ def test_start_state_at_the_50_percent_point():
     state = duty.start_state(2.4e9, 0.5, 50.0)
     assert state["vctl"] == pytest.approx(duty.VCTL_AT_50[2.4e9])
     assert (state["vc"] + state["vr"]) / 2 == pytest.approx(duty.COMMON_MODE_V)
-    assert set(state) == set(duty.START_NODES)
+    assert set(state) == {"vc", "vr", "vctl"}
 
 
 def test_start_state_wider_target_lowers_vctl():
@@ -154,7 +154,7 @@ def test_deck_sets_one_preset_and_no_uic():
         assert f"v{other} {other} 0 0" in text
     assert "uic" not in text
     assert f"v(xpwcl.vctl)={state['vctl']:.5f}" in text
-    assert ".nodeset v(xpwcl.xvddc.armed)=0" in text
+    assert ".nodeset v(xpwcl.xvddc.armed)=0 " in text
 
 
 def test_deck_input_duty_and_period():
@@ -174,7 +174,7 @@ def signoff_run(tmp_path, monkeypatch):
     if not cells:
         pytest.fail("build/cells has no pwcl leaves (make netlists)")
     netlist = tmp_path / "netlist.spice"
-    netlist.write_text("".join(path.read_text() for path in cells))
+    netlist.write_text("* cells\n" + "".join(f'.include "{path}"\n' for path in cells))
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=0.7\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
@@ -206,3 +206,20 @@ def test_mismatch_copy_every_finfet_drawn(signoff_run):
 def test_mismatch_copy_without_sigma_fails(signoff_run):
     with pytest.raises(Exception):
         duty.mismatch_copy(signoff_run, 1, 0.0)
+
+
+def test_netlist_sources_follow_includes(tmp_path):
+    leaf = tmp_path / "leaf.spice"
+    leaf.write_text(".subckt leaf a b\n.ends\n")
+    middle = tmp_path / "middle.spice"
+    middle.write_text(".include leaf.spice\n")
+    top = tmp_path / "top.spice"
+    top.write_text(f'* top\n.INCLUDE "{middle}"\n')
+    assert duty.netlist_sources(top) == [top, middle, leaf]
+
+
+def test_netlist_sources_missing_include_fails(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text('.include "gone.spice"\n')
+    with pytest.raises(duty.BenchError):
+        duty.netlist_sources(top)
