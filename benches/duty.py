@@ -12,7 +12,7 @@ import spicerun
 PRESETS = {"pdn2": 45.0, "pdn1": 47.5, "pup1": 52.5, "pup2": 55.0}
 FREQUENCIES = {"3g2": 3.2e9, "2g4": 2.4e9}
 LOCKED_NS = 25.0
-SEEDED_NS = 15.0
+SEEDED_NS = 35.0
 AVERAGE_CYCLES = 16
 DRIFT_LIMIT_PCT = 0.25
 SEEDS = range(1, 9)
@@ -36,6 +36,8 @@ AMP_BALANCED_V = 0.444
 AMP_GAIN = 7.75
 COMMON_MODE_V = 0.35
 
+RAMP_NS = 1.0
+OP_FAILED = "operating point could not be simulated"
 CPU_LINE = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
 
 
@@ -120,10 +122,11 @@ def start_state(frequency, duty_in, target):
     return {"vc": COMMON_MODE_V + half, "vr": COMMON_MODE_V - half, "vctl": vctl}
 
 
-def deck(frequency, duty_in, preset, start, stop_ns, wave, top=None):
+def deck(frequency, duty_in, preset, start, stop_ns, wave, top=None, ramp=False):
     period = 1.0 / frequency
     high = duty_in * period - 20e-12
-    pins = {name: ("{vdd}" if name == preset else "0") for name in PRESETS}
+    supply = f"pwl(0 0 {RAMP_NS}n {{vdd}})" if ramp else "{vdd}"
+    pins = {name: (supply if name == preset else "0") for name in PRESETS}
     top = top or instance_line()
     initial = " ".join(f"v(xpwcl.{node})={volts:.5f}" for node, volts in start.items())
     probes = " ".join(f"v(xpwcl.{node})" for node in START_NODES)
@@ -132,8 +135,8 @@ def deck(frequency, duty_in, preset, start, stop_ns, wave, top=None):
     # inside the window. Without these nodesets gmin stepping fails at ff and -40 C.
     nodeset = " ".join(f"v({node})={volts}" for node, volts in LOCKED_NODESET.items())
     return f"""
-vdd vdd 0 {{vdd}}
-vbench vbench 0 {{vdd}}
+vdd vdd 0 {supply}
+vbench vbench 0 {supply}
 vin src 0 pulse(0 {{vdd}} 0 20p 20p {high:.6e} {period:.6e})
 rsrc src a0 50
 Nb1 b0 a0 vbench vbench pmos_lvt nfin=4
@@ -141,7 +144,7 @@ Nb2 b0 a0 0 0 nmos_lvt nfin=4
 Nb3 in b0 vbench vbench pmos_lvt nfin=8
 Nb4 in b0 0 0 nmos_lvt nfin=8
 vstby stby 0 0
-vfl fl_en 0 {{vdd}}
+vfl fl_en 0 {supply}
 vpdn1 pdn1 0 {pins["pdn1"]}
 vpdn2 pdn2 0 {pins["pdn2"]}
 vpup1 pup1 0 {pins["pup1"]}
@@ -209,7 +212,16 @@ def simulate(job):
         if seed is not None:
             top, result["devices"] = mismatch_copy(folder, seed, sigvt)
         body = deck(frequency, duty_in, preset, start, stop_ns, label, top)
-        spicerun.run(label, f"* duty loop case {label}", body, levels=["pwcl"])
+        try:
+            spicerun.run(label, f"* duty loop case {label}", body, levels=["pwcl"])
+        except spicerun.SpiceError:
+            # At ff and -40 C the operating point can fail in gmin and source stepping.
+            # Such a case is run again from a supply ramp, whose first point is all zero.
+            if OP_FAILED not in (folder / f"{label}.log").read_text():
+                raise
+            result["ramp"] = True
+            body = deck(frequency, duty_in, preset, start, stop_ns, label, top, ramp=True)
+            spicerun.run(label, f"* duty loop case {label}", body, levels=["pwcl"])
         result["cpu"] = cpu_seconds((folder / f"{label}.log").read_text())
         names = ["strobe"] + list(START_NODES)
         time, traces = measure.read_wrdata(folder / f"{label}.txt", names)
@@ -229,6 +241,8 @@ def report(result, failures):
     error = result["mean"] - target_pct(result["preset"])
     seed = "" if result["seed"] is None else f", seed {result['seed']}, sigma {SIGVT * 1e3:.1f} mV/sqrt(nfin)"
     end = " ".join(f"{node} {volts:.4f}" for node, volts in result["end"].items())
+    if result.get("ramp"):
+        end += ", started from a supply ramp"
     print(f"# {result['label']}: duty {result['mean']:.3f}%, drift {result['drift']:+.3f}%, "
           f"cpu {result['cpu']:.1f} s{seed}, end {end}")
     figure = "preset_error_pct" if result["preset"] else "duty_error_pct"
@@ -274,6 +288,8 @@ def main(argv):
 
     # Mismatch moves the lock point by about the same amount in every case, so the
     # seeds run only on the worst case of each kind, started from its nominal lock state.
+    # The amplifier's offset still kicks vctl at the start, and the loop's slow pole
+    # (about 10 ns at tt) needs the longer run to settle.
     if options.seeds:
         if not SIGVT > 0:
             raise BenchError("SIGNOFF_SIGVT is not set")

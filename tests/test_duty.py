@@ -223,3 +223,13 @@ def test_netlist_sources_missing_include_fails(tmp_path):
     top.write_text('.include "gone.spice"\n')
     with pytest.raises(duty.BenchError):
         duty.netlist_sources(top)
+
+
+def test_ramped_deck_starts_every_supply_at_zero():
+    text = duty.deck(3.2e9, 0.6, "pup2", duty.start_state(3.2e9, 0.6, 55.0), 10.0, "w", ramp=True)
+    ramp = f"pwl(0 0 {duty.RAMP_NS}n {{vdd}})"
+    for name in ("vdd vdd", "vbench vbench", "vfl fl_en", "vpup2 pup2"):
+        assert f"{name} 0 {ramp}" in text
+    assert "vpup1 pup1 0 0" in text
+    plain = duty.deck(3.2e9, 0.6, "pup2", duty.start_state(3.2e9, 0.6, 55.0), 10.0, "w")
+    assert "pwl" not in plain
