@@ -10,8 +10,8 @@ import spicerun
 
 FREQUENCIES = {"2g4": 2.4e9, "3g2": 3.2e9}
 INPUT_DUTIES = (0.4, 0.5, 0.6)
-VCTL_OFFSETS = (-0.2, -0.15, -0.1, -0.05, 0.0, 0.05, 0.1, 0.15, 0.2)
-SETTLE_NS = 25.0
+VCTL_OFFSETS = (-0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2)
+SETTLE_NS = 20.0
 STEP_CYCLES = 3
 EDGE_PS = 20.0
 KC_SPAN_V = 0.1
@@ -20,6 +20,9 @@ FULL_SWING = 0.8
 # resistance, so that each step settles within its first cycle.
 VCTL_SOURCE_OHMS = 1e3
 VCTL_LOAD_F = 60e-15
+# The strobe latch and the two run latches are bistable; without a hint the standby operating
+# point was once found by source stepping with a latch at mid-supply.
+LATCH_NODESET = ".nodeset v(xctrl.q)=0 v(xctrl.mr)=0 v(xctrl.mf)=0"
 
 
 class BenchError(RuntimeError):
@@ -206,6 +209,7 @@ xctrl in vctl stby edge vstage 0 pwcl_ctrl
 xdrv edge stby strobe strobeb vstage 0 pwcl_drv
 cload strobe 0 20f
 cloadb strobeb 0 1f
+{LATCH_NODESET}
 .tran 2p {stop * 1e9:.4f}n
 .meas tran stage_a avg i(vstage) from={power_from:.6e} to={power_to:.6e}
 .control
@@ -218,14 +222,15 @@ wrdata {wave}.txt v(in) v(strobe)
 
 
 def standby_deck():
-    return """
-vstage vstage 0 {vdd}
+    return f"""
+vstage vstage 0 {{vdd}}
 vin in 0 0
-vctl vctl 0 {vdd/2}
-vstby stby 0 {vdd}
+vctl vctl 0 {{vdd/2}}
+vstby stby 0 {{vdd}}
 xctrl in vctl stby edge vstage 0 pwcl_ctrl
 xdrv edge stby strobe strobeb vstage 0 pwcl_drv
 cload strobe 0 20f
+{LATCH_NODESET}
 .control
 op
 let standby_a = i(vstage)
