@@ -19,19 +19,17 @@ SEEDS = range(1, 9)
 JOBS = 3
 STEP = "2p"
 
-# Slow nodes of the loop, read back at the end of a run. A seeded run starts from all of
-# them. A run without mismatch sets only vc, vr and vctl and lets the operating point
-# find the control stage's held level.
-START_NODES = ("vc", "vr", "vctl", "xctrl.vq")
+# Slow nodes of the loop, set by .ic at the start of a run and read back at its end
+START_NODES = ("vc", "vr", "vctl")
 
 LOCKED_NODESET = {"xpwcl.xvddc.armed": 0, "xpwcl.xvddc.qb": 0.7, "win": 0.7, "xpwcl.xvddc.winb": 0,
                   "xpwcl.xvddc.clr": 0.7,
                   **{f"xpwcl.xvddc.{side}{tap}": 0 for side in ("hi", "lo") for tap in range(1, 5)}}
 
-# Lock-point estimate from block simulations at tt. It only shortens the acquisition
-# of the cases without mismatch, which run long enough to settle from it.
-VCTL_AT_50 = {2.4e9: 0.459, 3.2e9: 0.466}
-KC_PER_V = {2.4e9: 1.18, 3.2e9: 1.49}
+# Lock-point estimate: the control stage shifts nothing at vctl = vdd/2 and gives about
+# 1.15 of duty per volt. It only shortens the acquisition of the cases without mismatch.
+VCTL_AT_50 = {2.4e9: 0.35, 3.2e9: 0.35}
+KC_PER_V = {2.4e9: 1.15, 3.2e9: 1.15}
 AMP_BALANCED_V = 0.444
 AMP_GAIN = 7.75
 COMMON_MODE_V = 0.35
@@ -117,7 +115,7 @@ def start_state(frequency, duty_in, target):
     """Slow node voltages near the lock point of a case."""
     shift = (target - 100.0 * duty_in) / 100.0
     vctl = VCTL_AT_50[frequency] - shift / KC_PER_V[frequency]
-    vctl = min(max(vctl, 0.30), 0.62)
+    vctl = min(max(vctl, 0.15), 0.55)
     half = (vctl - AMP_BALANCED_V) / AMP_GAIN / 2
     return {"vc": COMMON_MODE_V + half, "vr": COMMON_MODE_V - half, "vctl": vctl}
 

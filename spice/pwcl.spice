@@ -1,7 +1,7 @@
 * pulsewidth control loop with strobe driver
 .subckt pwcl in strobe stby fl_en pdn1 pdn2 pup1 pup2 win vdd vss
 xbias stby pbias nbias stbyb pbp nbp vdd vss pwcl_bias
-xctrl in vctl pbias nbias edge vdd vss pwcl_ctrl
+xctrl in vctl stby edge vdd vss pwcl_ctrl
 xdrv edge stby strobe strobeb vdd vss pwcl_drv
 
 * PUMPS AND PRESETS
