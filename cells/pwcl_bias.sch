@@ -73,7 +73,7 @@ C {lab_pin.sym} 740 270 0 0 {name=l39 lab=nbp}
 C {lab_pin.sym} 700 300 0 0 {name=l40 lab=nbp}
 C {lab_pin.sym} 740 330 0 0 {name=l41 lab=nd1}
 C {lab_pin.sym} 740 300 0 0 {name=l42 lab=vss}
-T {pump sink diode, half a sink: 8 x 21 fins at 20 uA} 680 345 0 0 0.2 0.2 {}
+T {pump sink diode, half a sink, 8 x 21 fins at 20 uA} 680 345 0 0 0.2 0.2 {}
 C {nfet.sym} 980 300 0 0 {name=N11 model=nmos_rvt nfin=21}
 C {lab_pin.sym} 1000 270 0 0 {name=l43 lab=nd1}
 C {lab_pin.sym} 960 300 0 0 {name=l44 lab=nbp}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 1000 470 0 0 {name=l75 lab=pd1}
 C {lab_pin.sym} 960 500 0 0 {name=l76 lab=pbp}
 C {lab_pin.sym} 1000 530 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 1000 500 0 0 {name=l78 lab=vdd}
-T {pump source diode: 8 x 20 fins at 20 uA, one fin short of half a source to match the sinks} 940 545 0 0 0.2 0.2 {}
+T {pump source diode, 8 x 20 fins at 20 uA, one fin short of half a source to match the sinks} 940 545 0 0 0.2 0.2 {}
 C {pfet.sym} 1240 500 0 0 {name=N20 model=pmos_rvt nfin=20}
 C {lab_pin.sym} 1260 470 0 0 {name=l79 lab=pd2}
 C {lab_pin.sym} 1220 500 0 0 {name=l80 lab=pbp}

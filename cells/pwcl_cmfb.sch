@@ -106,7 +106,7 @@ C {lab_pin.sym} 480 470 0 0 {name=l69 lab=ci1}
 C {lab_pin.sym} 440 500 0 0 {name=l70 lab=cmp}
 C {lab_pin.sym} 480 530 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 480 500 0 0 {name=l72 lab=vdd}
-T {injector, 12 x 16 fins: sigma I about 1.5 % of 10 uA} 420 545 0 0 0.2 0.2 {}
+T {injector, 12 x 16 fins for about 1.5 % sigma at 10 uA} 420 545 0 0 0.2 0.2 {}
 C {pfet.sym} 720 500 0 0 {name=N19 model=pmos_rvt nfin=16}
 C {lab_pin.sym} 740 470 0 0 {name=l73 lab=ci2}
 C {lab_pin.sym} 700 500 0 0 {name=l74 lab=cmp}

@@ -80,7 +80,7 @@ C {lab_pin.sym} 1260 270 0 0 {name=l49 lab=dn}
 C {lab_pin.sym} 1220 300 0 0 {name=l50 lab=pdn1b}
 C {lab_pin.sym} 1260 330 0 0 {name=l51 lab=sa}
 C {lab_pin.sym} 1260 300 0 0 {name=l52 lab=vdd}
-T {feeds dn: lowers the down current} 1200 345 0 0 0.2 0.2 {}
+T {feeds dn and lowers the down current} 1200 345 0 0 0.2 0.2 {}
 C {pfet.sym} 1500 300 0 0 {name=N14 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 1520 270 0 0 {name=l53 lab=dn}
 C {lab_pin.sym} 1480 300 0 0 {name=l54 lab=pdn2b}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 1780 270 0 0 {name=l57 lab=bs1}
 C {lab_pin.sym} 1740 300 0 0 {name=l58 lab=pb}
 C {lab_pin.sym} 1780 330 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1780 300 0 0 {name=l60 lab=vdd}
-T {unit B, 7/42: A + B = 0.357 Ip for 45% (0.364 ideal)} 1720 345 0 0 0.2 0.2 {}
+T {unit B, 7/42 of Ip, A + B = 0.357 Ip for 45% (0.364 ideal)} 1720 345 0 0 0.2 0.2 {}
 C {pfet.sym} 2020 300 0 0 {name=N16 model=pmos_rvt nfin=7}
 C {lab_pin.sym} 2040 270 0 0 {name=l61 lab=bs2}
 C {lab_pin.sym} 2000 300 0 0 {name=l62 lab=pb}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 2040 670 0 0 {name=l125 lab=up}
 C {lab_pin.sym} 2000 700 0 0 {name=l126 lab=pup1}
 C {lab_pin.sym} 2040 730 0 0 {name=l127 lab=ta}
 C {lab_pin.sym} 2040 700 0 0 {name=l128 lab=vss}
-T {drains up: lowers the up current} 1980 745 0 0 0.2 0.2 {}
+T {drains up and lowers the up current} 1980 745 0 0 0.2 0.2 {}
 C {nfet.sym} 200 900 0 0 {name=N33 model=nmos_lvt nfin=2}
 C {lab_pin.sym} 220 870 0 0 {name=l129 lab=up}
 C {lab_pin.sym} 180 900 0 0 {name=l130 lab=pup2}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 480 870 0 0 {name=l133 lab=tb}
 C {lab_pin.sym} 440 900 0 0 {name=l134 lab=nb}
 C {lab_pin.sym} 480 930 0 0 {name=l135 lab=dt1}
 C {lab_pin.sym} 480 900 0 0 {name=l136 lab=vss}
-T {unit D, 7/42: C + D for 55%} 420 945 0 0 0.2 0.2 {}
+T {unit D, 7/42 of Ip, C + D for 55%} 420 945 0 0 0.2 0.2 {}
 C {nfet.sym} 720 900 0 0 {name=N35 model=nmos_rvt nfin=7}
 C {lab_pin.sym} 740 870 0 0 {name=l137 lab=dt1}
 C {lab_pin.sym} 700 900 0 0 {name=l138 lab=nb}

@@ -20,7 +20,7 @@ C {lab_pin.sym} 220 70 0 0 {name=l1 lab=us1}
 C {lab_pin.sym} 180 100 0 0 {name=l2 lab=pb}
 C {lab_pin.sym} 220 130 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 220 100 0 0 {name=l4 lab=vdd}
-T {source Ip = 40 uA, 8 x 42 fins: gm/I near 10, so sigma I is about 1.1 %, stacked for output resistance} 160 145 0 0 0.2 0.2 {}
+T {source Ip = 37 uA, 8 x 42 fins of gate area for matching, stacked for output resistance} 160 145 0 0 0.2 0.2 {}
 C {pfet.sym} 460 100 0 0 {name=N2 model=pmos_rvt nfin=42}
 C {lab_pin.sym} 480 70 0 0 {name=l5 lab=us2}
 C {lab_pin.sym} 440 100 0 0 {name=l6 lab=pb}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 480 270 0 0 {name=l37 lab=out}
 C {lab_pin.sym} 440 300 0 0 {name=l38 lab=sw}
 C {lab_pin.sym} 480 330 0 0 {name=l39 lab=up}
 C {lab_pin.sym} 480 300 0 0 {name=l40 lab=vdd}
-T {steering switches: the source and sink never stop, so their stacks never collapse} 420 345 0 0 0.2 0.2 {}
+T {steering switches keep the source and sink running, so their stacks never collapse} 420 345 0 0 0.2 0.2 {}
 C {pfet.sym} 720 300 0 0 {name=N11 model=pmos_lvt nfin=8}
 C {lab_pin.sym} 740 270 0 0 {name=l41 lab=park}
 C {lab_pin.sym} 700 300 0 0 {name=l42 lab=swb}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 1520 270 0 0 {name=l53 lab=dn}
 C {lab_pin.sym} 1480 300 0 0 {name=l54 lab=nb}
 C {lab_pin.sym} 1520 330 0 0 {name=l55 lab=ds1}
 C {lab_pin.sym} 1520 300 0 0 {name=l56 lab=vss}
-T {sink Ip = 40 uA, 8 x 42 fins, sized as the source} 1460 345 0 0 0.2 0.2 {}
+T {sink Ip = 37 uA, 8 x 42 fins, sized as the source} 1460 345 0 0 0.2 0.2 {}
 C {nfet.sym} 1760 300 0 0 {name=N15 model=nmos_rvt nfin=42}
 C {lab_pin.sym} 1780 270 0 0 {name=l57 lab=ds1}
 C {lab_pin.sym} 1740 300 0 0 {name=l58 lab=nb}

@@ -322,7 +322,7 @@ C {lab_pin.sym} 1520 1470 0 0 {name=l229 lab=win}
 C {lab_pin.sym} 1480 1500 0 0 {name=l230 lab=hi1}
 C {lab_pin.sym} 1520 1530 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 1520 1500 0 0 {name=l232 lab=vss}
-T {rvt: a comparator low sits near 0.15 V} 1460 1545 0 0 0.2 0.2 {}
+T {rvt, because a comparator low sits near 0.15 V} 1460 1545 0 0 0.2 0.2 {}
 C {nfet.sym} 1760 1500 0 0 {name=N55 model=nmos_rvt nfin=1}
 C {lab_pin.sym} 1780 1470 0 0 {name=l233 lab=win}
 C {lab_pin.sym} 1740 1500 0 0 {name=l234 lab=lo1}
@@ -364,7 +364,7 @@ C {lab_pin.sym} 1520 1670 0 0 {name=l261 lab=q_m}
 C {lab_pin.sym} 1480 1700 0 0 {name=l262 lab=clr}
 C {lab_pin.sym} 1520 1730 0 0 {name=l263 lab=vdd}
 C {lab_pin.sym} 1520 1700 0 0 {name=l264 lab=vdd}
-T {branch latch: set in standby, cleared at the first window entry} 1460 1745 0 0 0.2 0.2 {}
+T {branch latch, set in standby and cleared at the first window entry} 1460 1745 0 0 0.2 0.2 {}
 C {pfet.sym} 1760 1700 0 0 {name=N63 model=pmos_lvt nfin=1}
 C {lab_pin.sym} 1780 1670 0 0 {name=l265 lab=armed}
 C {lab_pin.sym} 1740 1700 0 0 {name=l266 lab=qb}
@@ -508,7 +508,7 @@ C {lab_pin.sym} 480 2470 0 0 {name=l373 lab=pbx}
 C {lab_pin.sym} 440 2500 0 0 {name=l374 lab=on}
 C {lab_pin.sym} 480 2530 0 0 {name=l375 lab=sum}
 C {lab_pin.sym} 480 2500 0 0 {name=l376 lab=vss}
-T {branch enable: fast lock on, latch set, not in standby} 420 2545 0 0 0.2 0.2 {}
+T {branch enable when fast lock is on, the latch set and stby low} 420 2545 0 0 0.2 0.2 {}
 C {pfet.sym} 720 2500 0 0 {name=N91 model=pmos_lvt nfin=32}
 C {lab_pin.sym} 740 2470 0 0 {name=l377 lab=pbx}
 C {lab_pin.sym} 700 2500 0 0 {name=l378 lab=pbx}
@@ -541,7 +541,7 @@ C {lab_pin.sym} 220 2670 0 0 {name=l397 lab=pa}
 C {lab_pin.sym} 180 2700 0 0 {name=l398 lab=vr}
 C {lab_pin.sym} 220 2730 0 0 {name=l399 lab=pt}
 C {lab_pin.sym} 220 2700 0 0 {name=l400 lab=vss}
-T {park buffer: holds the pump park node near vr against the preset current} 160 2745 0 0 0.2 0.2 {}
+T {park buffer holds the pumps park node at vr against the preset current} 160 2745 0 0 0.2 0.2 {}
 C {nfet.sym} 460 2700 0 0 {name=N97 model=nmos_slvt nfin=16}
 C {lab_pin.sym} 480 2670 0 0 {name=l401 lab=park}
 C {lab_pin.sym} 440 2700 0 0 {name=l402 lab=park}

@@ -2,157 +2,171 @@
 
 ## Design
 
-The strobe driver sits inside a pulsewidth control loop after the fast-locking PWCL paper ("A 500-MHz–1.25-GHz Fast-Locking Pulsewidth Control Loop With Presettable Duty Cycle", Sections II to IV), moved on chip and to 0.7 V. The slave output enters a control stage that moves only its falling edge. The driver's last two stages give strobe and strobeb, and these switch two matched charge pumps. Pump P charges vc while strobe is high and discharges it while strobe is low. Pump N does the same on vr with strobeb, so vc − vr integrates (2D − 1) times the pump current. A differential error amplifier reads vc − vr and drives vctl, the control input of the control stage. A slow common-mode loop holds (vc + vr)/2 near mid-supply.
+The strobe driver sits inside a pulsewidth control loop after the fast-locking PWCL paper ("A 500-MHz–1.25-GHz Fast-Locking Pulsewidth Control Loop With Presettable Duty Cycle", Sections II to IV), moved on chip and to 0.7 V. The slave output enters a control stage that moves only its falling edge. The driver's last two stages give strobe and strobeb, and these steer two matched charge pumps. Pump P charges vc while strobe is high and discharges it while strobe is low. Pump N does the same on vr with strobeb, so vc − vr integrates (2D − 1) times the pump current. A differential amplifier reads vc − vr and drives vctl, the control input of the control stage. A slow common-mode loop holds (vc + vr)/2 near mid-supply.
 
-Fast lock follows Section III of the paper. A voltage-difference-to-digital converter (VDDC) of eight comparators on a ladder centred on vr finds how far vc is from vr. Outside the lock window it switches extra current into both pumps, and inside the window the extra current is off. Presets follow Section IV: added sinks lower one current of pump P.
+The lock point depends only on how well the four pump currents match. A current error common to both pumps cancels, while a random error moves the lock point by D = ½ + (δdn,P + δup,N − δup,P − δdn,N)/8, so σD = σI/4. Any other static current ΔI on vc or vr moves it by ΔI/(4·Ip). For that reason only these devices touch the integrating nodes:
 
-Every block is a flat xschem leaf (`cells/pwcl_*.sch`). The level `spice/pwcl.spice` joins them and holds the two integrating capacitors.
+- the pump switches, behind sources and sinks sized for matching,
+- the common-mode injectors and sinks, sized for the same matching,
+- transistor gates (amplifier, common-mode sense, window comparators, buffers),
+- the standby hold switches, which are off in operation.
+
+Fast lock follows Section III of the paper. Eight comparators sit on a resistor ladder that hangs on a unity-gain buffered copy of vr, so no ladder current flows in vr. Outside the lock window a branch current DAC adds about 2, 4, 6 or 8 times Ip to both pumps by region. The branches are latched off at the first entry into the window and stay off until the next standby, so amplifier and comparator offsets cannot leave them on in lock. Presets follow Section IV: added sinks lower one current of pump P.
+
+Every block is a flat xschem leaf (`cells/pwcl_*.sch`). The level `spice/pwcl.spice` joins them and holds the integrating capacitors and the park capacitor.
 
 | Port | Dir | Meaning |
 |---|---|---|
 | in | in | Slave output |
 | strobe | out | Strobe into 20 fF |
-| stby | in | Standby: loop off, vc at vdd, vr at vss, strobe low |
-| fl_en | in | Fast-lock enable; low keeps the switched branches off |
+| stby | in | Standby: every current off, vc at vdd, vr at vss, strobe low, branch latch set |
+| fl_en | in | Fast-lock enable. Low keeps the switched branches off |
 | pdn1, pdn2 | in | Presets 47.5% and 45% |
-| pup1, pup2 | in | Presets 52.5% and 55%; all four low gives 50% |
+| pup1, pup2 | in | Presets 52.5% and 55%. All four low gives 50% |
 | win | out | High while both window comparators say vc is within the lock window of vr. Not valid in standby |
 | vdd, vss | supply | |
 
-Internal nets of note are vc, vr (integrating nodes), vctl (amplifier output), pbias and nbias (bias lines), pbx and nbx (switched-branch lines).
+Internal nets of note are vc and vr (integrating nodes), vctl (amplifier output), park (the pumps' parking node), pbp and nbp (pump bias lines), pbx and nbx (branch lines) and xvddc.armed (the branch latch).
 
-## Blocks
+## Blocks and sizes
 
-The whole loop has 171 transistors. The currents below are at tt, 25 °C, from DC operating points of the schematic.
+The whole loop has about 320 FinFETs. Currents are at tt, 25 °C, from DC operating points of the schematic.
 
-| Leaf | Devices | Function and sizing |
-|---|---|---|
-| `pwcl_bias` | 8 | PMOS diode (2 fins RVT) and a 25 kΩ·rfac resistor set Iref ≈ 10 µA, so Iref follows (vdd − Vsg)/R. A 1:1 mirror makes the NMOS line. Both lines are pulled off and the resistor current is cut in standby |
-| `pwcl_ctrl` | 20 | Control stage, two ramps (below) |
-| `pwcl_drv` | 8 | NOR gate with stby, then strobeb (2 fins) and strobe (14/12 fins LVT into 20 fF) |
-| `pwcl_pump` ×2 | 8 each | Source and sink of Ip = 9.0 µA, each two 4-fin RVT devices in series for output resistance; LVT switches; one 8-fin LVT branch device on each side, 1:1 to the branch lines |
-| `pwcl_preset` | 18 | Preset units of 0.18 Ip fed into pump P's internal nodes (below) |
-| `pwcl_amp` | 5 + R, C | NMOS SLVT pair, SLVT mirror load, 60 kΩ·rfac from vctl to the mirror node and C_A = 60 fF·cfac. A0 = 2.77 and the output pole is 81.1 MHz (AC analysis, tt) |
-| `pwcl_cmfb` | 18 | Common-mode sense pair against vmid (1 MΩ divider), PMOS correction sources and fixed NMOS sinks on vc and vr, and the standby hold switches |
-| `pwcl_vddc` | 78 + R | Ladder, dummy ladder, eight comparators, window logic and the branch current DAC |
+| Leaf | Contents and sizing |
+|---|---|
+| `pwcl_bias` | PMOS diode and 25 kΩ·rfac set Iref ≈ 10 µA. Two stacked diodes (8 × 20 fins PMOS, 8 × 21 fins NMOS) at 20 µA make the pump lines pbp and nbp, so every pump and preset device copies a diode of its own stack length. The PMOS diode is one fin short of half a source, which brings source and sink within 1% of each other at tt (36.5 and 36.8 µA) and 3% at ss. Every line is pulled off in standby |
+| `pwcl_pump` ×2 | Source and sink of Ip = 36.7 µA, each 8 devices of 42 fins in series (336 fins of gate area). Four 8-fin LVT switches steer the source and the sink either to the output or to park, so neither ever stops and their stacks never collapse. A local inverter makes the complement of the switch signal. One 32-fin LVT branch device on each side copies the branch lines |
+| `pwcl_preset` | Units of 8 and 7 fins in stacks of 8, copied from the pump lines, so s/Ip is a fin ratio: 8/42 = 0.190 (47.5% and 52.5%) and 15/42 = 0.357 (45% and 55%, against 0.364 ideal) |
+| `pwcl_amp` | NMOS SLVT pair of 64 fins, PMOS mirror of 32 fins, 150 kΩ·rfac from vctl to the mirror node, C_A = 25 fF·cfac, tail 10 µA |
+| `pwcl_cmfb` | Sense pairs against vmid (1 MΩ divider, cut in standby), a 12 × 8 fin PMOS diode, and 12 × 16 fin PMOS injectors and NMOS sinks of about 10 µA on each of vc and vr. Standby holds vc at vdd and vr at vss (8-fin LVT) |
+| `pwcl_vddc` | Ladder buffer (128-fin pair), ladder of 2.5 µA from the bias, eight comparators (128-fin pairs and 32-fin loads on the two window comparators), window NOR, branch latch, branch DAC and the park buffer (16-fin pair, 60 µA tail) |
 
-The integrating capacitors are C = 1.3 pF·cfac on each of vc and vr, ideal because the kit has no capacitor.
+The integrating capacitors are C = 15 pF·cfac on each of vc and vr, and park has 1 pF·cfac. They are ideal because the kit has no capacitor. C is large because the pump current is set by matching, not by speed.
 
-### Control stage
+### Pumps and park
 
-The first ramp sets the falling edge. While in is high the ramp node is parked on vq, a source-follower copy of vctl (vq = vctl − Vgs, held by 200 fF). When in falls the node rises from vq at a fixed I0 = 10 µA into 5 fF, and the NAND that forms `late` switches when it crosses its threshold. So the falling edge comes tf = C (Vth − vq)/I0 after the input edge, linear in vctl at about 0.5 ns/V. `late` is in OR (not ramp), so its rising edge comes from in alone and does not depend on vctl.
-
-The second ramp delays only the rising edge, by a fixed dr = C (vdd − Vth)/Ir of about 100 ps (6 fF, Ir = 20 µA). Its falling edge is fast. The net edge shift tf − dr therefore runs from −dr (vq at the threshold, tf near zero) to about +dr. That lower bound is the stage's maximum narrowing. It is not yet small enough: at 3.2 GHz with 40% input and vctl at the amplifier's ceiling (0.64 V) the strobe gives no pulse at all (open-loop run of ctrl and driver, tt). The high time of `late` (125 ps) is then too short for the fixed ramp to cross its threshold. There is no runt, but the plan asks for a full-swing pulse at that end, so dr or the top of vq must come down. Both ramps are reset hard after their threshold crossing (PMOS and NMOS that follow the restored output), so neither keeps history from the previous cycle.
-
-The insertion delay from in to strobe is 187 ps at tt. It is absorbed by the deskew trim.
-
-Open-loop sweep of vctl with 50% input (ctrl and driver, tt, schematic):
-
-| vctl (V) | 0.40 | 0.45 | 0.50 | 0.55 | 0.60 | 0.65 |
-|---|---|---|---|---|---|---|
-| Strobe duty at 2.4 GHz (%) | 57.3 | 51.1 | 45.2 | 39.2 | 34.1 | 30.7 |
-| Strobe duty at 3.2 GHz (%) | 100 | 54.8 | 42.6 | 33.8 | 26.5 | 20.2 |
-
-Below about 0.42 V at 3.2 GHz the falling edge moves past the next rising edge and the output stays high. The lock points of the specified cases are all above that.
-
-### Loop numbers
-
-The loop is second order as in the paper's Eq. 3, with ωn² = G·A0·ωa·Kc/C and 2ζωn = ωa. Kc is the slope of the sweep above at the 50% lock point, and it is steeper at 3.2 GHz than the 1/T ratio alone gives because the ramp is non-linear near the top of the range.
-
-| Quantity | 2.4 GHz | 3.2 GHz |
-|---|---|---|
-| Ip (pump source and sink) | 9.0 µA | 9.0 µA |
-| G = 4 Ip | 36 µA | 36 µA |
-| C (each node) | 1.3 pF | 1.3 pF |
-| A0 | 2.77 | 2.77 |
-| ωa/2π | 81.1 MHz | 81.1 MHz |
-| Kc (duty per volt of vctl) | 1.18 /V | 2.44 /V |
-| ωn/2π | 34.2 MHz | 49.2 MHz |
-| ζ | 1.19 | 0.83 |
-
-Both ends miss the plan's box (ζ from 0.7 to 1, ωn/2π from 20 to 45 MHz), and no single ωa can satisfy both. The Kc ratio of 2.07 between the two frequencies is just above the (1/0.7)² that the ζ range allows. With C_A = 85 fF (ωa/2π = 57.4 MHz) the formula gives ζ of 1.00 and 0.69, yet the closed loop at 3.2 GHz overshot by about a quarter of a 4.6% step. The second-order model therefore misses phase, most likely from the vq follower pole (about 160 MHz with its 200 fF hold) and the per-cycle sampling of the ramp. We raised ωa to add damping and took C_A = 60 fF. Reducing the Kc spread between 2.4 and 3.2 GHz comes next. These numbers come from block simulations at tt only.
+A source that is switched off collapses: its drain runs to the rail and its internal nodes follow. With 336 fins of stacked gate area the charge that each reconnection takes from vc is a sizeable fraction of one cycle's pump charge. It is common to both pumps at 50%, but a preset makes one pump's currents unequal and the error no longer cancels. The pumps therefore steer. Each source and sink always carries its current, either into its output or into park, and park is held at vr by its own buffer. The two pumps' park currents cancel except for the preset current (D·s, up to about 6 µA), which the park buffer's 60 µA tail absorbs.
 
 ### Fast lock
 
-The ladder carries about 2.5 µA from stacked PMOS and NMOS sources on pbias and nbias, so its tap spacing is a current ratio times a resistor ratio and follows Iref, not the resistor spread. vr sits at its middle. The taps are vr ± 100 mV (window, 40 kΩ·rfac) and then every 25 mV (10 kΩ·rfac) out to ± 175 mV. Because the ladder's two sources never match exactly, a dummy ladder of the same currents loads vc, so the residual current (23 nA into vr at DC) appears on both nodes.
+The ladder current comes from pbias and nbias, so the tap spacing is a current ratio times a resistor ratio and follows Iref, not the resistor spread. The window taps are vrb ± 25 mV (10 kΩ·rfac), and then every 20 mV (8 kΩ·rfac) out to ± 85 mV. A DC operating point at tt gives 2.2 µA of ladder current, so the window edges sit 22 mV from vrb (21 mV at ss). The ladder buffer has a systematic offset of +7.5 mV at tt and +17 mV at ss, because its two input devices sit at different drain voltages, so the window is centred above vr. Each comparator is a five-transistor OTA whose output is high when vc lies beyond its tap. Every tripped comparator adds a 2 Ip unit (80 µA from nbias) into the branch DAC, whose current flows through the enable switch into the pbx diode and its nbx mirror. Each pump's branch devices copy it 1:1.
 
-Each comparator is a five-transistor OTA (SLVT pair, 5 µA tail) whose output is high when vc lies beyond its tap. The two window comparators form win through a NOR. Every comparator output drives an NMOS pass switch that adds a 2 Ip unit (20 µA from nbias) into the branch DAC, so the branch current grows with each tap pair that vc passes. The DAC current flows through the fl_en switch into a PMOS diode (pbx) and its mirror (nbx), and each pump's branch devices copy it 1:1. When vc is inside the window or fl_en is low, the NAND of fl_en and "outside" shuts both branch lines hard, so no branch current leaks into the locked loop.
-
-Branch current added to each pump, DC sweep of vc with vr = 0.35 V (tt, schematic, before the ladder resistors were doubled, so the thresholds here are the earlier 50 to 87 mV and only the currents carry over):
-
-| Region | Added current | Multiple of Ip |
-|---|---|---|
-| Inside window | 0.7 nA | 0 |
-| First pair | 23 µA | 2.6 |
-| Second pair | 37 µA | 4.1 |
-| Third pair | 48 µA | 5.4 |
-| Fourth pair and beyond | 56 to 59 µA | 6.2 to 6.5 |
-
-The plan asked for 2, 4 and 8 times Ip by region. The first steps land near 2 and 4, but the top step saturates at about 6.5 times because the DAC diode runs out of headroom at 0.7 V.
+The branch latch is a NOR latch. Standby sets it (armed high). The first time both window comparators say "inside" with standby low, it clears, and it stays clear until the next standby. The DAC's enable switch and the pulls on the branch lines follow fl_en AND armed AND NOT stby, so with the latch clear no branch current can flow even when a region comparator trips.
 
 ### Presets
 
-A preset lowers one current of pump P by s = 2 Ip (1 − 2D)/(1 − D) for D below 50%, and by the mirror value on the up current above 50% (Section IV of the paper). That gives s = 0.19 Ip at 47.5% and 0.36 Ip at 45%. We build it from two equal units of 0.18 Ip. pdn1 enables one unit and pdn2 both, which gives 0.18 and 0.36 Ip. The error of the single unit at 47.5% is 0.01 Ip, about 0.15% of duty. The down-side units are PMOS sources that feed pump P's internal down node (the node between its sink and its switch), so the switch passes Ip − s. The up-side units are NMOS sinks on the internal up node. The unit current comes from a local diode of 11 fins carrying 5 µA, copied by 4-fin devices.
-
-The common-mode loop injects equal currents into vc and vr, which is what keeps this rule exact. A common-mode loop that trimmed the pump currents instead would change the rule to s = (1 − 2D)/(D(1 − D)).
+A preset lowers one current of pump P by s = 2 Ip (1 − 2D)/(1 − D) for D below 50%, and by the mirror value on the up current above 50%. That gives s = 0.190 Ip at 47.5% and 0.364 Ip at 45%. The down-side units are PMOS sources into pump P's dn node, so the sink passes Ip − s to the output. The up-side units are NMOS sinks on its up node. Because the pumps steer, the units see a node that never collapses. The common-mode loop injects equal currents into vc and vr, which keeps the rule exact, and it must absorb the preset's common-mode current of (1 − D)·s/2 per node (about 3.6 µA at 45%).
 
 ### Standby
 
-With stby high, the bias cell cuts its reference current and pulls pbias to vdd and nbias to vss. That turns off the pumps, amplifier, common-mode loop, ladder, comparators, DAC and control-stage currents. A PMOS holds vc at vdd and an NMOS holds vr at vss, and the driver's NOR holds strobe low. At exit vc − vr is the full supply, far outside the window, so fast lock acts from the first cycle. win is not meaningful in standby because the comparators have no tail current. The standby current has not been simulated yet.
+With stby high the bias cell cuts its reference and pulls pbias, pbp and nbias, nbp to their rails. That turns off the pumps, amplifier, common-mode loop, ladder, buffers, comparators, DAC and the control stage's currents. The vmid divider is cut, the injector gate is pulled to vdd, and the window comparator outputs are pulled high so the window logic has defined inputs. A PMOS holds vc at vdd and an NMOS holds vr at vss, and the driver's NOR holds strobe low. At exit vc − vr is the full supply, far outside the window, so fast lock acts from the first cycle.
 
-## Presetting a 5% duty error
+The DC operating point with stby high does not converge (every node of the loop then hangs between off devices). The standby figure below is taken from a transient that starts from the active operating point and raises stby.
 
-A closed-loop bench presets the duty loop by `.ic` on vc, vr, vctl and the control stage's vq (`xctrl.vq` inside the pwcl instance), with `uic`. The common mode is set to 0.35 V. vctl is set to the lock value moved by 0.05/Kc, vc − vr to the value that the amplifier needs for that vctl, and vq to vctl − 0.263 V (the follower's Vgs at tt). vq must be set because its 200 fF hold would otherwise start at 0 V and kick the duty by several percent in the first cycles. We also tried the operating point with `.ic` and no `uic`, but it failed to converge in one case (3.2 GHz, 40% input), so the duty bench uses `uic` as well.
+## Matching budget
 
-| Case at tt, 50% input | v(vc) | v(vr) | v(vctl) | v(vq) | Start duty |
-|---|---|---|---|---|---|
-| 2.4 GHz, lock point | 0.3508 | 0.3492 | 0.459 | 0.196 | 50% |
-| 2.4 GHz, 5% wide | 0.3432 | 0.3568 | 0.417 | 0.154 | 55% |
-| 3.2 GHz, lock point | 0.3527 | 0.3473 | 0.470 | 0.207 | 50% |
-| 3.2 GHz, 5% wide | 0.3490 | 0.3510 | 0.449 | 0.186 | 55% |
+σ of a device current is about gm/I · σVt with σVt = 20 mV/√nfin. The stacks are in moderate inversion (gm/I from a DC sweep of an 8-stack at tt).
 
-These values come from the open-loop sweeps above and the amplifier's DC transfer (balanced output 0.455 V at vc = vr = 0.35 V, gain 2.77). A wider duty needs a lower vctl, so the 5% wide start has vc below vr. The start duty is the intended one and has not been checked in a closed-loop run. The duty bench uses the same rule (`start_state`) to start its locked cases near their lock points.
+| Item | Size | Current | gm/I | σ of each | Duty σ | Budget |
+|---|---|---|---|---|---|---|
+| Pump sources and sinks (4) | 8 × 42 fins | 36.7 µA | 11.5 /V | 1.25% | 0.31% | 0.3% |
+| Common-mode injectors and sinks (4) | 12 × 16 fins | 10 µA | 10.5 /V | 1.5% | 0.20% | 0.2% (all other static current) |
+| Preset units at 45% or 55% (2) | 8 × 8 and 8 × 7 fins | 13 µA | 11.5 /V | 2.7% | 0.07% | 0.15% |
+| Branch devices, window logic | | off in lock | | | 0 | |
+| Total | | | | | 0.38% | 0.4% |
+
+The pump stacks sit just above the plan's 1.2% per device at tt. The seeded runs below measure the spread directly.
+
+The window must contain every lock point with the offsets at 3σ. Input-referred offsets are σ ≈ 3.5 mV for the amplifier (64-fin pair, 32-fin mirror), 2.5 mV for the ladder buffer and 2.5 mV for each window comparator, plus about 2.5 mV of tap error from the 1-fin ladder sources, about 5.5 mV in all, so 3σ is about 16 mV. At tt the lock points of vc − vr in the duty bench span −15 mV (55% from 40% input at 2.4 GHz) to +20 mV (45% from 60% input at 2.4 GHz). With the window at 22 mV and its +7.5 mV centre shift, the upper edge lies at +30 mV and the lower at −15 mV. So the window does not hold every lock point with the offsets at 3σ, and the upper edge lies beyond the amplifier's linear input range (about +20 mV at tt). The latch covers a lock point below the window, because the standby exit approaches from above and crosses the window. A lock point above it would leave the branches on. The first-cut control stage is the main cause, because its lock points use nearly the whole amplifier output range (vctl from 0.33 to 0.59 V). The new stage's lock points span about ±0.13 V around vdd/2, and the amplifier's balanced output must then move from 0.444 V to vdd/2.
+
+## Loop numbers
+
+The loop is second order as in the paper's Eq. 3, with ωn² = G·A0·ωa·Kc/C and 2ζωn = ωa, where G = 4·Ip.
+
+| Quantity | tt, 2.4 GHz | tt, 3.2 GHz | ss | ff |
+|---|---|---|---|---|
+| Ip (source, sink) | 36.5, 36.8 µA | 36.5, 36.8 µA | 27.6, 28.5 µA | 49.7, 49.8 µA |
+| C (15 pF·cfac) | 15 pF | 15 pF | 18 pF | 12 pF |
+| A0 | 7.75 | 7.75 | 5.79 | 9.33 |
+| ωa/2π | 115 MHz | 115 MHz | 77.9 MHz | 195 MHz |
+| Kc | 1.15 /V | 1.49 /V | 1.15 /V assumed | 1.15 /V assumed |
+| ωn/2π | 40.0 MHz | 45.5 MHz | 22.7 MHz | 74.3 MHz |
+| ζ | 1.44 | 1.26 | 1.72 | 1.31 |
+
+Ip comes from DC operating points of the bias cell and a pump with its output held at 0.35 V. A0 and ωa come from an AC analysis of the amplifier alone with 1 fF on vctl, at each corner with its rfac and cfac. At ff the pump DC run holds only the bias cell and two pumps, because the operating point with the other leaves fails there. Kc at tt is the slope of the first-cut control stage between the lock points at 40% and 60% input in the duty bench runs. At ss and ff it is the new control stage's planned value, because the first-cut stage has no usable slope there (see Results).
+
+None of the corners lands in the planned box (ζ from 0.7 to 1, ωn/2π from 20 to 45 MHz). The loop is overdamped everywhere, and ωn spreads by 3.3 times from ss to ff, because Ip follows (vdd − Vsg)/R while C follows cfac, and both the amplifier's gain and its pole follow the process and temperature. We have not tuned it further for two reasons. First, the second-order model misses the first-cut control stage's held level. With C = 10 pF and C_A = 50 fF the formula gave ζ ≈ 0.6 at 3.2 GHz, yet the closed loop at tt rang with a damping near 0.45. Second, the new control stage will change Kc and its own pole. The next steps are a larger C_A for ζ near 0.85 once the new stage is in, and a pump bias that follows C (for example a switched-capacitor reference at the clock) to cut the ωn spread. An overdamped loop has a slow real pole (about 10 ns at tt), which sets the length of the seeded runs.
 
 ## Results
 
-All figures below come from the schematic (transistors with 0.15 fF on every internal net) in the duty bench (`benches/duty.py`) at tt (0.7 V, 25 °C), run once through `signoff sim` with the development configuration. That run hit signoff's 30-minute time-out during its last case (the 220 ns run with fast lock off), so the bench printed nothing. The figures were read from the waveforms of the completed cases with the bench's own functions (`measure.duty`, `final_duty`, `settle_after`), and the power from the case's `.meas` log. Each locked case runs 36 ns from a start near its lock point and averages the strobe duty at vdd/2 over the last 16 cycles. The bench fails a case whose duty still drifts by more than 0.25% across those cycles. No mismatch is drawn.
+Every figure below comes from the schematic (transistors with 0.15 fF on every internal net). All but the last subsection ran with the first-cut control stage and driver, before the new control stage was merged. The duty bench (`benches/duty.py`, stanza `duty` in `signoff/strobe.toml`) starts each case near its lock point by `.ic` on vc, vr and vctl (no `uic`), runs 25 ns and averages the strobe duty at vdd/2 over the last 16 cycles. A case whose duty still drifts by more than 0.25% across those cycles fails. The seeded runs draw DELVTRAND on every FinFET of the loop with σ = sigvt/√nfin (20 mV) from seeds 1 to 8, on the corner's worst duty case and worst preset case, each started from that case's nominal end state and run for 35 ns.
 
-| Case (3.2 GHz unless named) | Input duty 40% | Input duty 60% |
+### tt without mismatch
+
+Run: `signoff sim signoff/strobe.toml duty --corner tt` (two parallel cases). Error in % of duty.
+
+| Case | 3.2 GHz, 40% in | 3.2 GHz, 50% in | 3.2 GHz, 60% in | 2.4 GHz, 40% in | 2.4 GHz, 50% in | 2.4 GHz, 60% in |
+|---|---|---|---|---|---|---|
+| 50% (duty_error_pct) | +0.14 | +0.18 | +0.24 | +0.03 | +0.21 | +0.33 |
+| 45%, pdn2 (preset_error_pct) | +0.44 | | +0.56 | +0.34 | | +0.89 |
+| 47.5%, pdn1 | +0.25 | | +0.37 | +0.15 | | +0.51 |
+| 52.5%, pup1 | −0.03 | | +0.07 | −0.17 | | +0.20 |
+| 55%, pup2 | −0.23 | | −0.11 | −0.51 | | +0.01 |
+
+Every case settled (largest drift 0.07%). The worst cases are lock_2g4_60 (+0.33%) and pdn2_2g4_60 (+0.89%). Most of the preset error is static: the 15/42 unit gives 0.357 Ip against 0.364, which alone puts the 45% preset about 0.1% high, and the rest grows with the input duty because the control stage then works further from its centre.
+
+### tt with mismatch
+
+Run: the bench's seeded runs at tt (35 ns each, two in parallel), started from the end states of the tt run above. Error in % of duty, drift in brackets where it exceeds 0.1%.
+
+| Seed | lock_2g4_60 (duty_error_pct) | pdn2_2g4_60 (preset_error_pct) |
 |---|---|---|
-| 50% (duty_error_pct), 3.2 GHz | +0.09 | +0.72 |
-| 50% (duty_error_pct), 2.4 GHz | −0.27 | +0.62 |
-| 45% preset, pdn2 (preset_error_pct) | +0.26 | +0.96 |
-| 47.5% preset, pdn1 | +0.25 | +0.92 |
-| 52.5% preset, pup1 | −0.05 | +0.75 |
-| 55% preset, pup2 | −0.17 | +0.89 |
+| 1 | +0.74 | +1.10 |
+| 2 | +0.99 (−0.16, supply ramp) | +2.47 (−0.20, supply ramp) |
+| 3 | +0.86 (−0.16) | +1.55 (−0.19) |
+| 4 | −2.28 (+1.09, supply ramp, not settled) | −4.06 (+0.89, not settled) |
+| 5 | −0.05 (supply ramp) | +2.80 |
+| 6 | −0.67 (+0.19) | −1.34 (+0.23) |
+| 7 | +1.38 (−0.16) | +3.76 (−0.20) |
+| 8 | +1.45 | +3.01 (−0.12) |
+| σ of the seven settled seeds | 0.77 | 1.69 |
 
-With 50% input the error is +0.38% at 3.2 GHz and +0.21% at 2.4 GHz. The presets were not run at 2.4 GHz, to keep the bench near its CPU budget.
+The spread is two to four times the budget's 0.38%, and five of the sixteen runs fall outside ±1.5%, so the duty and preset rows are not met under mismatch. Seed 4 did not settle in either case, and several others still drift by 0.15 to 0.2% over the last 16 cycles, so their figures are a little high. The budget assumed that a stack of eight devices matches like one device of the whole gate area. The spread suggests that it does not, and that the current of each stack follows a few of its devices (most likely the one at the rail end). We have not yet split the spread by device. The next step is a sensitivity run per pump device, and then wider devices in shorter stacks, which keep the gate area at a lower current density.
 
-| Figure | Value | Run |
-|---|---|---|
-| pwcl_power_mw, 3.2 GHz, 50% input, locked | 0.127 | duty bench, tt; includes the 20 fF strobe load |
-| settle_ns, standby exit with fast lock | 49.6 | duty bench, tt, 2.4 GHz, 50% input |
-| settle_slow_ns, standby exit, fl_en low | not measured (time-out) | duty bench, tt, 2.4 GHz, 50% input (220 ns run) |
+Four seeded runs started from the supply ramp, because their operating point failed at tt with the drawn offsets.
 
-Settling is counted from the fall of stby to the last time the duty leaves its final value ± 0.5%. With fast lock the strobe sits near 32% (the narrow end) for about 20 ns while the branches slew vc − vr, and then takes about 30 ns more inside the ±100 mV window, where only Ip acts and the amplifier is still saturated. That second part is what keeps settle_ns above the 40 ns planned for the cold duty transient. A window closer to the lock points (they lie within about ±40 mV now that the amplifier is centred) would shorten it.
+### ss and ff
 
-Two effects remain in the locked error. A common offset of about +0.3% comes from the pumps seeing strobe and strobeb at their switch thresholds rather than at vdd/2. A spread of about 0.7% between 40% and 60% input comes from the remaining output conductance on vc and vr, because the lock point of vc − vr moves with vctl (A0 is only 2.77). Both eat into the mismatch budget and are the next items to reduce.
+At ss (125 °C, 0.665 V, passives 1.2) the loop does not lock at 3.2 GHz with 40% or 50% input. It limit-cycles between about 8% and 97% duty, because the first-cut control stage's slope near the 50% point rises to about 19 /V there (vctl moved 40 mV while the duty went from 97% to 20%). With 60% input it settles (lock_3g2_60 at 51.8%, pdn2_3g2_60 at 45.4%, last 16 cycles of 25 ns runs). These six cases come from a run with C = 15 pF that was stopped after them. With C = 30 pF the 50% case at 3.2 GHz still swung from 97% to 21% before settling near 54% within 25 ns, so more integrating capacitance alone does not cure it. The cause is the control stage's range, which follows a resistor and a capacitor, and the new control stage removes it.
 
-The bench ran for over 30 minutes of wall time with two cases at a time on a shared machine, against 10 minutes a corner planned for the duty bench. The locked cases cost about 2.5 s of CPU per simulated ns each. The case list has to shrink (fewer presets, a shorter slow-lock case) before the bench can go into CI.
+At ff (−40 °C, 0.735 V, passives 0.8) ngspice finds no operating point for the loop: dynamic gmin, true gmin and source stepping all fail, and the transient operating point then stops with a time step too small. The same happens for the bias cell with the VDDC alone, and for the bias cell with a down preset enabled (which converges with gmin = 1e-15). Nodesets on the fast-lock comparators and latch and a smaller gmin did not help the whole loop. The bench now retries a case whose operating point fails from a supply ramp (every source at 0 V at time zero and at its value after 1 ns), which has a trivial first point. That path ran in four seeded runs at tt and has not been run at ff, so no ff figure exists.
 
-## Not done yet
+### Standby
 
-- Only tt has been run. ss, ff and the crossings are not run, and the control stage's range will shrink at ff, where rfac and cfac of 0.8 make dr about 0.64 times its tt value.
-- No mismatch run. The pump devices are 8 fins in two stacks of 4, far short of the 150 to 350 fins that σI ≤ 1.6% needs, and the comparator, CMFB and ladder devices are small too.
-- The standby current and the strobe pulses at standby exit have not been measured by a bench. The narrowest pulse was checked only open loop, and it fails (see Control stage).
-- The closed-loop start from the 5% preset has not been run.
+A transient at tt starts from the active operating point with the input held low, raises stby at 0.5 ns and runs 100 ns (10 ps steps). This run uses the merged new control stage and driver. Over the last 5 ns the whole PWCL draws 4.1 µA from vdd (2.9 µW), against 5 µW for all analog blocks in standby. vc sits at 0.6997 V and vr at 31 µV, the branch latch is set, win is low and strobe is low. We have not split the 4.1 µA by block. An earlier run of the same kind with the first-cut control stage and the first pumps (before steering) drew 0.62 µA, and at that time the 2-fin hold switches had left vc at 0.41 V after 20 ns.
+
+### With the new control stage
+
+After the merge we ran two tt cases of the bench (25 ns each, two in parallel), lock_3g2_50 and pdn2_2g4_60. Neither settled. lock_3g2_50 ended at 45.0% and was still rising by 1.35% over the last 16 cycles, and pdn2_2g4_60 ended at 40.4% (drift +0.63%). The new stage gives no strobe edge for the first 7 ns of a run while its own bias starts, and the pumps integrate that error, so the loop starts from about 9% duty instead of near its lock point. The bench's start and run length must be set again for the new stage, and the amplifier's balanced output moved from 0.444 V to vdd/2. The CPU time was 144 and 141 s for the two cases, about 5.7 s a simulated ns against 2.8 to 5.2 s with the first-cut stage.
+
+### CPU
+
+Each case's CPU time is ngspice's analysis time from `rusage time`, printed by the bench. At tt the 22 cases without mismatch took 35.4 CPU minutes (69 to 129 s each, about 2.8 to 5.2 s a simulated ns). The 16 seeded runs of 35 ns took 35.3 CPU minutes, so the bench needs about 71 CPU minutes at tt against the 50 planned. With 15 ns seeded runs it fitted (49.8 CPU minutes), but the seeds had not settled.
+
+| Corner | Cases without mismatch | Seeded runs | Total |
+|---|---|---|---|
+| tt | 35.4 min | 35.3 min (16 runs, 108 to 161 s each) | 70.7 min |
+| ss | not run in full | not run | |
+| ff | no operating point | not run | |
 
 ## Failures met
 
-- Current-starved control stage: delay is C·ΔV/I, so the duty slope against vctl varied by more than five times over the lock points and the loop limit-cycled at 3.2 GHz with 40% input. We replaced it by a start-level ramp (vq from a follower of vctl, fixed slope), which is linear in vctl.
-- Control stage with one ramp for both edges: at 3.2 GHz with 40% input the ramp could not reach its clamp level in the 125 ps high time after its fixed fall, so the loop lost control and locked at 32%. We split it into a variable ramp for the falling edge and a fixed ramp for the rising edge.
-- First ramp stage threshold crossing depended on vq, which moved the rising edge with vctl. `late` is now in OR (not ramp), so its rising edge comes from in.
-- Branch DAC with NMOS pass switches feeding an NMOS diode: the diode sat at 0.6 V and the switches could not pass current, so fast lock added almost nothing. The switches now sit near ground, under a PMOS diode.
-- Input-duty-dependent lock error of about 2% between 40% and 60% input. The cause was the output conductance of the 1-fin common-mode and ladder sources on vc and vr, which turns the vc − vr offset at lock into a differential current. Stacking them, halving the ladder current and centring the amplifier's balanced output on the mean lock point (SLVT load) brought the spread to 0.7%.
-- Fast-lock window of ±50 mV did not contain the lock points at the wide and narrow ends of the range with the first amplifier, whose balanced output sat 75 mV below the mean lock point. It is now ±100 mV, which is wider than needed since the amplifier was centred.
-- Locked cases started from an operating point with `.ic` failed to converge in one case, and starting with `uic` on vc, vr and vctl alone kicked the duty by about 8% in the first cycles, because vq started at 0 V. The bench now starts with `uic` and also sets vq.
+- Preset error with switched pumps. With the pumps switched on and off, 45% from 40% input at 3.2 GHz locked at 44.0% (−1.0%, 60 ns run at tt). The stacked sources and sinks collapse while their switch is open and take charge from vc at every reconnection, and with a preset the two pumps no longer do it alike. We changed to steering pumps with a park node, which gave +0.46%.
+- Park node on the ladder buffer. The ladder buffer could not hold the preset's park current, so park and the ladder rose by 80 mV, the region comparators tripped and the DAC's 80 µA units overpowered the 2-fin pulls on the branch lines, although the latch was clear. Park now has its own buffer, and the DAC's enable switch follows the latch and not fl_en alone.
+- Steering skew between the pumps. With strobe and strobeb as each pump's switch pair, the overlap of the two switches differed between P and N by one driver stage, which gave −0.67% at 55% from 60% input. Each pump now makes its own complement with a local inverter (−0.20%).
+- Weak standby holds. The 2-fin hold switches had pulled vc only to 0.41 V 20 ns after standby entry, against 15 pF. They are 8-fin LVT now.
+- ff operating point. At ff and −40 °C ngspice finds no operating point for the loop, nor for the bias cell with the VDDC or with a down preset. A gmin of 1e-15 fixed the preset case only, and nodesets on the fast-lock logic did not help the loop. The VDDC converged with some device sizes and not with others, so the failure is numerical rather than a missing DC path. The bench now retries such a case from a supply ramp (see Results).
+- Seeded runs too short. The first seeded runs lasted 15 ns from the nominal end state. The amplifier's and the control stage's own offsets move vctl at the start by up to 0.1 V, and the overdamped loop's slow pole (about 10 ns) had not settled, so the seeds read −12% to +6% with drifts up to 1.5%. They run 35 ns now.
+- ss limit cycle. With the first-cut control stage the loop limit-cycles at ss and 3.2 GHz (see Results). It needs the new control stage.
+- Mismatch spread four times the budget. The seeded runs at tt gave σ = 0.77% (lock_2g4_60) and 1.69% (pdn2_2g4_60) against the 0.38% that the sizes were chosen for. The cause is not isolated yet (see Results).
+- Amplifier mirror offset. With a 2-fin mirror load the mirror's own mismatch added about 20 mV of input offset, four times the window margin. The mirror is 32 fins now.
