@@ -26,8 +26,9 @@ LOCKED_NODESET = {"xpwcl.xvddc.armed": 0, "xpwcl.xvddc.qb": 0.7, "win": 0.7, "xp
                   "xpwcl.xvddc.clr": 0.7,
                   **{f"xpwcl.xvddc.{side}{tap}": 0 for side in ("hi", "lo") for tap in range(1, 5)}}
 
-# Lock-point estimate: the control stage shifts nothing at vctl = vdd/2 and gives about
-# 1.15 of duty per volt. It only shortens the acquisition of the cases without mismatch.
+# LOCK-POINT ESTIMATE
+# The control stage shifts nothing at vctl = vdd/2 and gives about 1.15 of duty per volt.
+# The estimate only shortens the acquisition of the cases without mismatch.
 VCTL_AT_50 = {2.4e9: 0.35, 3.2e9: 0.35}
 KC_PER_V = {2.4e9: 1.15, 3.2e9: 1.15}
 AMP_BALANCED_V = 0.444
