@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cosim  # noqa: E402
+import duty  # noqa: E402
 import line  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
@@ -41,14 +42,13 @@ TRANSIENT_OP = "optran 1 0 0 0.5p 1n 0"
 # The ten-cycle decks find no operating point at tt either (doc/loop.md), and a failed run
 # would take the settling run's figures with it, so they run only with LOOP_TEN_CYCLES=1.
 TEN_CYCLE_RUNS = os.environ.get("LOOP_TEN_CYCLES") == "1"
-LEVELS_SETTLE = ("pwcl",) + cosim.LEVELS
-LEVELS_TRANSISTOR = LEVELS_SETTLE + ("section", "master", "slave")
+LEVELS_SETTLE = ("pwcl", "section") + cosim.LEVELS
+LEVELS_TRANSISTOR = LEVELS_SETTLE + ("master", "slave")
 SECTIONS = ("xmaster.xsection0", "xmaster.xsection1", "xmaster.xsection2", "xmaster.xsection3", "xslave.xsection")
-DUTY_NODES = ("vc", "vr", "vctl", "xctrl.vq")
+DUTY_NODES = duty.START_NODES
 
-# Duty loop start about 5% wide of its lock point at 3.2 GHz, tt: measured 55.5% over the
-# third to sixth cycles, after the first two cycles of start-up
-DUTY_WIDE = {"vc": 0.3490, "vr": 0.3510, "vctl": 0.460, "xctrl.vq": 0.197}
+# Duty loop start 5% wide of its lock point at 3.2 GHz, from the duty bench's lock-point estimate
+DUTY_WIDE = duty.start_state(3.2e9, 0.5, 55.0)
 START_CYCLES = slice(2, 6)
 
 WAVES = ("ck_s", "sout", "strobe", "lock", "dec", "ck_logic", "ld") + cosim.CODE_M
@@ -122,8 +122,8 @@ def transistor_line(code):
         initial.append(f"v({section}.xcapture.lds)=0")
     return "\n".join([
         "* LINE",
-        f"xmaster ck_m fb {' '.join(cosim.CODE_M)} ld vdd 0 master",
-        f"xslave ck_s sout {' '.join(cosim.CODE_S)} ld vdd 0 slave",
+        f"xmaster ck_m mout fb {' '.join(cosim.CODE_M)} ld vdd 0 master",
+        f"xslave ck_s sout stap {' '.join(cosim.CODE_S)} ld vdd 0 slave",
         ".ic " + " ".join(initial),
     ])
 
@@ -148,9 +148,11 @@ vsrc src 0 pulse(0 {{vdd}} {PERIOD / 2:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g
 rsrc src clk_in 50
 vstby stby 0 0
 xrx clk_in stby ck_m ck_s ck_r ck_d vdd 0 rx
-xbbpd ck_r fb dec vdd 0 bbpd
+* the reference takes its edge through a section input and tap buffer, as fb does
+xcr ck_r ref vdd 0 section_copy
+xbbpd ref fb dec vdd 0 bbpd
 xdiv ck_d ck_logic vdd 0 div4
-xpwcl sout strobe stby fl_en pdn1 pdn2 pup1 pup2 win vdd 0 pwcl
+xpwcl stap strobe stby fl_en pdn1 pdn2 pup1 pup2 win vdd 0 pwcl
 cload strobe 0 20f
 * The bistable nodes of the detector, divider and capture latches need a path to ground for the
 * operating point; 1e10 was not enough at -40 C.
@@ -159,19 +161,25 @@ cload strobe 0 20f
 
 
 def duty_start(volts):
-    return ".ic " + " ".join(f"v(xpwcl.{node})={volts[node]:.6f}" for node in DUTY_NODES)
+    """Integrating nodes and control level, with the branch latch cleared as after the first window entry."""
+    initial = ".ic " + " ".join(f"v(xpwcl.{node})={volts[node]:.6f}" for node in DUTY_NODES)
+    nodeset = ".nodeset " + " ".join(f"v({node})={value}" for node, value in duty.LOCKED_NODESET.items())
+    return initial + "\n" + nodeset
 
 
 def settle_body(table, init, stop=SETTLE_STOP, step=SETTLE_STEP, image="loop_fit.vvp"):
     return "\n".join([
         front_end(stop, step),
-        # the receiver's outputs carry a section's input load, as they do with the transistor line
-        "xload_m ck_m vdd 0 line_load",
-        "xload_s ck_s vdd 0 line_load",
+        # The receiver's outputs carry a section's input, and the fitted outputs reach the detector
+        # and the duty loop through a section input and its tap buffer, as in the transistor line.
+        "xload_m ck_m tap_m vdd 0 section_copy",
+        "xload_s ck_s tap_s vdd 0 section_copy",
+        "xcopy_m mfit fb vdd 0 section_copy",
+        "xcopy_s sout stap vdd 0 section_copy",
         cosim.reset_source("rst_n", RESET_RELEASE),
         # The fitted line takes the code inside Icarus, so the code and ld bridges drive no
         # transistor and their kit buffers (about 5% of the run's CPU time) are left out.
-        cosim.controller_lines(image=image, clk="ck_logic", extra_in=("ck_m", "ck_s"), extra_out=("fb", "sout"),
+        cosim.controller_lines(image=image, clk="ck_logic", extra_in=("ck_m", "ck_s"), extra_out=("mfit", "sout"),
                                observed=cosim.CODE_M + cosim.CODE_S + ("ld",)),
         duty_start(DUTY_WIDE),
     ])
