@@ -197,12 +197,13 @@ def line_nodeset(instances, parts=None):
 
 
 def nan_start(name):
-    """True when the log of run name shows the whole first solution as NaN."""
+    """True when the log of run name shows NaN nodes at the first iteration, before any stepping."""
     log = Path(os.environ["SIGNOFF_DIR"]) / f"{name}.log"
     if not log.exists():
         return False
     text = log.read_text()
-    return "Transient solution failed" in text and re.search(r"^vdd\s+-?nan\b", text, re.MULTILINE) is not None
+    return ("Transient solution failed" in text and "stepping" not in text
+            and re.search(r"^\S+\s+-?nan\s", text, re.MULTILINE) is not None)
 
 
 def run_deck(name, title, body, levels, expect):

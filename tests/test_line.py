@@ -155,10 +155,17 @@ def test_nan_start_is_recognised(tmp_path, monkeypatch):
     assert line.nan_start("deck")
 
 
+def test_nan_below_a_good_supply_is_a_nan_start(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "deck.log").write_text(NAN_LOG.replace("vdd                                             nan                  nan",
+                                                       "vdd 0.7 0.7\ndrive nan nan"))
+    assert line.nan_start("deck")
+
+
 def test_other_failures_are_not_nan_starts(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "deck.log").write_text(NAN_LOG.replace("nan", "0.7", 2))
     assert not line.nan_start("deck")
-    (tmp_path / "gmin.log").write_text("Warning: source stepping failed\nvdd nan nan\n")
+    (tmp_path / "gmin.log").write_text("Note: Starting source stepping\nTransient solution failed -\ndrive nan nan\n")
     assert not line.nan_start("gmin")
     assert not line.nan_start("missing")

@@ -125,7 +125,23 @@ Not run with the new loads: TT and FF at 125 °C, the doubled-wire cases (insert
 
 ### Mismatch
 
-MISMATCH_RESULTS
+The mismatch bench at tt (`signoff sim signoff/strobe.toml line_mismatch --corner tt`, schematic, sigvt 20 mV) stopped at seed 7 with no operating point for section 0 (see the failures), so it gives six seeds and no row figure. The six seeds are below. Each master locks at codes 70 to 72, where the nominal slave crosses a quarter period at code 71.04.
+
+| Seed | Dither codes | Master at the lower code (ps) | slave_error_ps at the two codes | Slave minus a quarter of the master (ps) |
+|---|---|---|---|---|
+| 1 | 71, 72 | 415.73 | −0.71, −0.20 | −0.48 |
+| 2 | 70, 71 | 416.57 | −0.01, +0.57 | +0.01 |
+| 3 | 71, 72 | 414.15 | +0.04, +0.32 | +0.67 |
+| 4 | 71, 72 | 415.78 | −1.42, +0.06 | −1.19 |
+| 5 | 71, 72 | 414.98 | −1.68, −0.54 | −1.26 |
+| 6 | 71, 72 | 415.26 | −0.43, +0.51 | −0.08 |
+
+- Every slave_error_ps lies between −1.68 and +0.57 ps, well inside ±6 ps.
+- σ of the slave against a quarter of the master is 0.75 ps over the six seeds (plan budget 1.0 ps). The review's independent deck gave 0.93 ps over 16 seeds, and six seeds cannot tell the two apart.
+- The line devices were not widened. SS and FF were not run, so whether the slower corners need wider devices is still open.
+- The run took 21.9 CPU minutes (12.3 minutes of wall time with two runs at once), about 3.5 CPU minutes a seed against 5 planned for all eight.
+
+The 32-seed run (`make line-mismatch-32 CORNER=tt`) was started once. It stopped at seed 3 on the load-time check (see the failures), after seeds 1 and 2 had given the same codes and errors as above within 0.01 ps. It was not run again, for lack of time.
 
 ## Planted fault
 
@@ -140,6 +156,7 @@ We ran it at tt, −40 °C by applying the patch to a copy of the worktree, `mak
 - No operating point for a section with its copy at −40 °C. The line bench at tt, −40 °C failed gmin stepping, source stepping and the transient operating point, also with rshunt down to 100 MΩ, gmin stepping in 100 steps or `.ic`/`.nodeset` on the latches alone, while a section alone and a copy alone converged. Both benches now first solve a section and a copy alone (input, bus and ld low) and start every deck from a `.nodeset` of those voltages on every node, with the deck's own nodes (buffer, output, tap) at their logic levels. Every section sits in the same state with its input low, so this works for any number of them. The cascade was not tried again with this start.
 - NaN at the first iteration. Several decks returned NaN on every node at the first iteration of the operating point and stopped, with no gmin or source stepping. A master deck and a mismatch deck that did this went on to gmin stepping when run again by hand, so both benches run such a deck once more and say so in their output. Any other failure, or a second NaN, fails the bench. At tt, −40 °C the second run gave NaN again, and only the nodeset start above cured it. The cause is not known.
 - A code still loading at the first measured edge. With one period on the first code, section 0 of seed 3 at tt gave 123.8 ps at code 70 (about 103 ps for the other sections) and a falling edge before its input edge. The latches had started on a long code, whose falling output came after the measured rising input, so the new code arrived with the edge in flight. The bench caught it by its load-time check and stopped. Two periods now hold the first code.
+- No operating point for seed 7. In the eight-seed run at tt, section 0 of seed 7 stopped at the first iteration with NaN on the internal nodes but a good supply node, which the rerun rule did not yet cover. Run again by hand it went to gmin stepping and failed there too. The rerun rule now takes any NaN node before stepping, but the run has not been repeated, and this draw may still have no operating point.
 - Timestep too small with a larger step. A maximum step of 3 or 6 ps, tried to speed the mismatch runs, ended in "timestep too small" at an input edge of the source, so every line deck keeps 1 ps.
 - Long codes read as negative delays. The first delay measure started its search for the output edge before the measured input edge, so a delay longer than the time between them picked the previous output edge. The measure now starts at the source edge of the measured period, and the bench fails any delay within 10 ps of a period.
 - Non-monotonic coarse boundary at FF. With unloaded chain nodes the interpolator span (B0 plus the late gate driving seven late units) was longer than a chain pair, and the step from fine 7 to the next coarse code was negative (exploratory deck, FF). A 2-fin load inverter on every A node lengthens the pair and cures it. Making the late gate larger did not help, because it loads B0.
