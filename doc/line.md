@@ -121,7 +121,9 @@ Both range rows are met in every run, and the largest fine step stays within 2.5
 
 The CPU column is the user time of the whole bench, about 7 to 8 CPU minutes a temperature against the 5 planned. Each deck now holds a section and a copy (602 devices against 376 with the lumped dummy), and the runs are longer in proportion.
 
-Not run with the new loads: TT and FF at 125 °C, the doubled-wire cases (insertion at SS, −40 °C, whose budget is 50 ps and which measured 37.7 ps with the dummy, and the fine step at SS, 125 °C, 2.37 ps with the dummy against 2.5 ps), power at 3.2 GHz, FF at low supply and the comparison with an output tap mux. The slave against a quarter of the master, asked of this bench, is not printed, because the cascade of sections has no dependable operating point (see below). The mismatch bench gives it section by section.
+The doubled-wire budget cases were run outside signoff, with the bench's own deck and nodeset functions, the SS model card, 0.665 V and cwire at 0.3 fF in a header written by hand. The insertion at SS, −40 °C is 38.36 ps against the 50 ps budget (37.7 ps with the dummy), in 28 CPU seconds. The largest fine step at SS, 125 °C is 2.363 ps against the 2.5 ps budget (2.37 ps with the dummy), taken over the 3.2 GHz lock step (codes 16 to 24, crossing at code 18.7) and codes 40 to 48, in 140 CPU seconds. The 2.4 GHz lock step (codes 32 to 40, crossing at 34.4) was not swept.
+
+Not run with the new loads: TT and FF at 125 °C, power at 3.2 GHz, FF at low supply and the comparison with an output tap mux. The slave against a quarter of the master, asked of this bench, is not printed, because the cascade of sections has no dependable operating point (see below). The mismatch bench gives it section by section.
 
 ### Mismatch
 
