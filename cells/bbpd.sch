@@ -81,18 +81,18 @@ C {lab_pin.sym} 1580 160 0 0 {name=l46 lab=fc}
 C {lab_pin.sym} 1620 190 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 1620 160 0 0 {name=l48 lab=vdd}
 T {1 fin, pairs with Nf3n} 1560 205 0 0 0.2 0.2 {}
-C {nfet.sym} 0 320 0 0 {name=Nf4n model=nmos_rvt nfin=10}
+C {nfet.sym} 0 320 0 0 {name=Nf4n model=nmos_rvt nfin=3}
 C {lab_pin.sym} 20 290 0 0 {name=l49 lab=fbi}
 C {lab_pin.sym} -20 320 0 0 {name=l50 lab=fbb}
 C {lab_pin.sym} 20 350 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 20 320 0 0 {name=l52 lab=vss}
-T {10/10 fins: its load on fbb trims the offset, set at tt for the earlier ref and fb drivers} 40 260 0 0 0.2 0.2 {}
-C {pfet.sym} 320 320 0 0 {name=Nf4p model=pmos_rvt nfin=10}
+T {3/3 fins: its load on fbb trims the offset to zero at tt with the tap-buffered ref and fb} 40 260 0 0 0.2 0.2 {}
+C {pfet.sym} 320 320 0 0 {name=Nf4p model=pmos_rvt nfin=3}
 C {lab_pin.sym} 340 290 0 0 {name=l53 lab=fbi}
 C {lab_pin.sym} 300 320 0 0 {name=l54 lab=fbb}
 C {lab_pin.sym} 340 350 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 340 320 0 0 {name=l56 lab=vdd}
-T {10 fins, pairs with Nf4n} 280 365 0 0 0.2 0.2 {}
+T {3 fins, pairs with Nf4n} 280 365 0 0 0.2 0.2 {}
 C {nfet.sym} 640 320 0 0 {name=Ntail model=nmos_rvt nfin=4}
 C {lab_pin.sym} 660 290 0 0 {name=l57 lab=tail}
 C {lab_pin.sym} 620 320 0 0 {name=l58 lab=clks}

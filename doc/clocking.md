@@ -24,7 +24,7 @@ The detector is a StrongARM sense amplifier, a NOR set-reset latch and a retimin
 
 - ref and fb arrive through the tap buffers of two section copies, one on ck_r and one on the master's last section output, so the detector compares two edges of the same shape. Each pin carries 4/4 fins (r1 on ref, f1 and a 2/2 dummy on fb), so the buffers see the same load. The offset is taken between the two copy inputs, which is where the loop compares the master with ck_r.
 - ref passes two inverters (r1, r2) to `clks`, which drives the tail and the precharge devices. The sense amplifier evaluates while ref is high.
-- fb passes four inverters. The input pair compares the true signal (`fbi`) with its complement (`fbb`). The two extra stages delay fb by the sense amplifier's aperture, so the decision flips when fb and ref cross mid-supply together at the pins. f4's fin count (10/10) is the trim.
+- fb passes four inverters. The input pair compares the true signal (`fbi`) with its complement (`fbb`). The two extra stages delay fb by the sense amplifier's aperture, so the decision flips when fb and ref cross mid-supply together at the pins. f4's fin count (3/3) is the trim.
 - An always-on device between the drains of the input pair keeps a discharge path on both sides after the decision, when fb moves on during evaluation.
 - Inverters between the amplifier outputs and the NOR latch give both outputs the same load whatever the latch holds.
 - The retiming flop takes the latch on the next rising edge of ref, so `dec` changes once per period at a fixed phase, and the amplifier has a whole period to resolve at any input duty. The flop has its own clock pair (r3, r4) taken from `refb`, so its state never loads `clks`.
@@ -86,7 +86,24 @@ The operating point of circuits with latches does not converge at −40 °C in n
 
 ### With the section loads
 
-The receiver and detector changes above (section copies on every receiver output, the tap-buffered ref and fb, the 42/42 dummy on ref replaced by a 2/2 dummy on fb) have not been measured yet. At tt the detector's coarse sweep alone ran for over 5 CPU minutes before it was stopped: it is 62 reference periods at a 0.5 ps step, and the two copies more than double the deck. The detector offset will have moved, because f4 was trimmed for the old drivers, and it needs a new trim at tt against these loads. Until then the table below describes the earlier version only.
+Schematic with estimated wire loads, section copies as above, at tt (`signoff sim` of a configuration that lists the bench's leaves, running the detector sweeps and the three receiver runs of `benches/clocking.py`). The standby run and the divider check were not repeated.
+
+| Figure | f4 at 10/10 | f4 at 6/6 | f4 at 3/3 (kept) |
+|---|---|---|---|
+| bbpd_offset_after_0_ps | 4.48 | 1.87 | 0.05 |
+| bbpd_offset_after_1_ps | 4.49 | 1.87 | 0.05 |
+| bbpd_resolve_ok | 1 | 1 | 1 |
+| bbpd_latch_ps | 74.7 | 70.6 | 69.6 |
+| bbpd_latency_ps | 353.3 | not printed | |
+| rx_duty_out_pct_40, 50, 60 | 39.52, 49.52, 59.52 | not run | |
+| rx_skew_ps | 0.00 | not run | |
+| rx_power_mw, bbpd_power_mw, div4_power_mw | 0.0306, 0.0109, 0.0035 | not run | |
+| CPU minutes | 11.1 | 6.9 (detector only) | 6.9 (detector only) |
+
+- The three receiver outputs now drive the same gates, and their skew is zero to the bench's 0.01 ps.
+- With f4 at 10/10 the detector flips when fb leads by 4.5 ps, outside the 2 ps budget. The old trim leaned on the 42/42 dummy, which slowed ref, and on the old drivers. f4 is now 3/3 fins, which lightens fbb and gives +0.05 ps at tt. The receiver runs, the standby run, the divider, SS, FF and the crossings were not repeated with this trim, and the mismatch run (`--seeds`) has not been run.
+- The receiver's duty distortion grew from 0.21% to 0.48% of the period with the real loads.
+- The detector draws less without the ref dummy (0.011 mW against 0.021 mW).
 
 ### Before the section loads
 
