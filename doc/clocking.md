@@ -101,7 +101,7 @@ Schematic with estimated wire loads, section copies as above, at tt (`signoff si
 | CPU minutes | 11.1 | 6.9 (detector only) | 6.9 (detector only) |
 
 - The three receiver outputs now drive the same gates, and their skew is zero to the bench's 0.01 ps.
-- With f4 at 10/10 the detector flips when fb leads by 4.5 ps, outside the 2 ps budget. The old trim leaned on the 42/42 dummy, which slowed ref, and on the old drivers. f4 is now 3/3 fins, which lightens fbb and gives +0.05 ps at tt. The receiver runs, the standby run, the divider, SS, FF and the crossings were not repeated with this trim, and the mismatch run (`--seeds`) has not been run.
+- With f4 at 10/10 the detector flips when fb leads by 4.5 ps, outside the 2 ps budget. The old trim leaned on the 42/42 dummy, which slowed ref, and on the old drivers. f4 is now 3/3 fins, which lightens fbb and gives +0.05 ps at tt. The receiver runs, the standby run, the divider, SS, FF and the crossings were not repeated with this trim.
 - The receiver's duty distortion grew from 0.21% to 0.48% of the period with the real loads.
 - The detector draws less without the ref dummy (0.011 mW against 0.021 mW).
 
