@@ -46,16 +46,13 @@ def compile_controller(folder, init_code, drop=None, image="ctrl.vvp", top="ctrl
 
 
 def controller_lines(image="ctrl.vvp", clk="ck_logic", dec="dec", win="win", rst_n="rst_n", stby="stby",
-                     lock="lock", vdd="vdd", vss="0", delay=1e-12, buffers=True, extra_in=(), extra_out=(),
-                     observed=()):
+                     lock="lock", vdd="vdd", vss="0", delay=1e-12, buffers=True, extra_in=(), extra_out=()):
     """Bridges, the d_cosim instance and the ctrl_io buffer level, as deck lines.
 
     The analog outputs are the nodes in BUFFERED (code_m0..code_m6, code_s0..code_s6,
     ld, fl_en, pdn1, pdn2, pup1, pup2), each driven by a kit buffer, and lock, driven
     by a bridge alone because it is only observed. buffers=False drives the analog
-    outputs from the bridges directly, for behavioural benches without transistors.
-    Outputs named in observed drive no transistor in the deck, so they get a bridge
-    alone and the others one kit buffer each in place of the ctrl_io level."""
+    outputs from the bridges directly, for behavioural benches without transistors."""
     for node in (clk, dec, win, rst_n, stby, lock, vdd, vss, *extra_in, *extra_out):
         if not re.fullmatch(r"[A-Za-z0-9_.]+", str(node)):
             raise CosimError(f"bad node name {node!r}")
@@ -64,16 +61,10 @@ def controller_lines(image="ctrl.vvp", clk="ck_logic", dec="dec", win="win", rst
     code_s = " ".join(f"ctl_s{bit}" for bit in reversed(range(7)))
     digital_out = f"{code_m} {code_s} ctl_ld ctl_lock ctl_fl_en ctl_pdn1 ctl_pdn2 ctl_pup1 ctl_pup2"
     digital_out += "".join(f" ctl_x_{node}" for node in extra_out)
-    unknown = set(observed) - set(BUFFERED)
-    if unknown:
-        raise CosimError(f"not a buffered output: {', '.join(sorted(unknown))}")
     bridged = [f"ctl_m{bit}" for bit in range(7)] + [f"ctl_s{bit}" for bit in range(7)]
     bridged += ["ctl_ld", "ctl_fl_en", "ctl_pdn1", "ctl_pdn2", "ctl_pup1", "ctl_pup2"]
     driven = " ".join(f"{name}_d" for name in bridged)
-    if buffers:
-        outputs = " ".join(node if node in observed else f"{name}_d" for name, node in zip(bridged, BUFFERED))
-    else:
-        outputs = " ".join(BUFFERED)
+    outputs = " ".join(f"{name}_d" for name in bridged) if buffers else " ".join(BUFFERED)
     lines = [
         "* CONTROLLER",
         # in_low equal to in_high: an unknown state on every edge reads as two posedges.
@@ -90,10 +81,7 @@ def controller_lines(image="ctrl.vvp", clk="ck_logic", dec="dec", win="win", rst
     if extra_out:
         digital = " ".join(f"ctl_x_{node}" for node in extra_out)
         lines.append(f"actl_extra [{digital}] [{' '.join(extra_out)}] ctl_dac")
-    if buffers and observed:
-        lines += [f"xctl_{node} {name}_d {vdd} {vss} {node} BUFx2_ASAP7_75t_R"
-                  for name, node in zip(bridged, BUFFERED) if node not in observed]
-    elif buffers:
+    if buffers:
         lines.append(f"xctl_io {driven} {' '.join(BUFFERED)} {vdd} {vss} ctrl_io")
     return "\n".join(lines)
 

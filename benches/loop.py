@@ -169,10 +169,9 @@ def settle_body(table, init, stop=SETTLE_STOP, step=SETTLE_STEP, image="loop_fit
         "xload_m ck_m vdd 0 line_load",
         "xload_s ck_s vdd 0 line_load",
         cosim.reset_source("rst_n", RESET_RELEASE),
-        # The fitted line takes the code inside Icarus, so the code and ld bridges drive no
-        # transistor and their kit buffers (about 5% of the run's CPU time) are left out.
-        cosim.controller_lines(image=image, clk="ck_logic", extra_in=("ck_m", "ck_s"), extra_out=("fb", "sout"),
-                               observed=cosim.CODE_M + cosim.CODE_S + ("ld",)),
+        # The code and ld buffers drive no transistor here, but without them the deck found no
+        # operating point at ff and -40 C, so the whole ctrl_io level stays.
+        cosim.controller_lines(image=image, clk="ck_logic", extra_in=("ck_m", "ck_s"), extra_out=("fb", "sout")),
         duty_start(DUTY_WIDE),
     ])
 

@@ -74,7 +74,6 @@ Traps met with d_cosim:
 - XSPICE bridges and d_cosim default to 1 ns delays. Every delay is set to 1 ps, and the dac_bridges ramp in 1 ps. A 10 ps ramp into a buffer stopped the run with "timestep too small" at a later clock breakpoint; the buffer shapes the edge that the line sees.
 - ngspice lowers the case of sim_args, so the image is a plain lower-case file name in the run folder, where spicerun starts ngspice.
 - ngspice runs one Icarus image a process. A bench that needs more digital models builds them into one image around ctrl (`model/loop_fit_top.sv`), and `controller_lines` bridges the extra ports.
-- A bench whose outputs drive no transistor can name them in `observed`. They are then bridged without a kit buffer, and the other outputs get one buffer each in place of the ctrl_io level.
 
 ## Bench start state
 

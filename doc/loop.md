@@ -4,7 +4,7 @@
 
 The closed loop is judged by the `loop` bench (`benches/loop.py`) at 3.2 GHz, with the input clock from 50 Ω with 20 ps edges at 50% duty and the strobe into 20 fF. A whole settling run with every block as transistors costs far more than 30 CPU minutes a corner (see below), so the bench uses the two runs that the specification allows in its place. Every figure it prints belongs to one of them.
 
-- **Settling run.** The receiver, detector, divider, duty loop and the kit buffers on the duty-loop controls are transistors, and the controller runs in Icarus through d_cosim. The master and slave line is a delay per code (`model/line_fit.sv`) fitted at the same corner. The bench measures the section delay of the transistor line at every coarse code and at every fine code around the start and lock points (the line bench's decks), interpolates linearly between them, and writes one entry per code. The controller starts from the code whose slave delay lies nearest a quarter period less 10 ps, and the duty loop starts wide of its lock point (`.ic` on vc, vr, vctl and the control stage's held start level vq, about 5% at tt). The run lasts 240 ns. Lock must then hold for four updates (28 logic cycles, 35 ns) before the last 32 input cycles are judged. The run prints `locked`, the lock time, the worst slave and duty errors over those 32 cycles, the codes held there, and the controller's retiming margin and decision latency (see `doc/controller.md`).
+- **Settling run.** The receiver, detector, divider, duty loop and kit buffers are transistors, and the controller runs in Icarus through d_cosim. The master and slave line is a delay per code (`model/line_fit.sv`) fitted at the same corner. The bench measures the section delay of the transistor line at every coarse code and at every fine code around the start and lock points (the line bench's decks), interpolates linearly between them, and writes one entry per code. The controller starts from the code whose slave delay lies nearest a quarter period less 10 ps, and the duty loop starts wide of its lock point (`.ic` on vc, vr, vctl and the control stage's held start level vq, about 5% at tt). The run lasts 240 ns. Lock must then hold for four updates (28 logic cycles, 35 ns) before the last 32 input cycles are judged. The run prints `locked`, the lock time, the worst slave and duty errors over those 32 cycles, the codes held there, and the controller's retiming margin and decision latency (see `doc/controller.md`).
 - **Ten reference cycles on transistors.** Everything is transistors: the four master sections, the slave, the receiver, detector, divider, duty loop and kit buffers, with the controller in d_cosim. Two runs are made, one at each code of the dither held at the end of the settling run. Each starts with the code latches of every section at that code, the duty loop's integrating nodes at the settled state and the divider one state before its output rises, so the first logic-clock edge falls in the first reference cycle. The detector's latch and retiming flop start on the opposite decision. The controller is started in lock by the bench wrapper `benches/ctrl_start.sv`, with two samples still to drop and one sample short of a vote. The sample taken at the second logic edge, after the detector has judged at least one whole line transit, therefore decides alone whether the third edge steps the code: up from the lower code, down from the upper, or not at all. Each run prints `ten_cycle_logic_edges`, the decision sampled (`ten_cycle_dec_short`), the code step and `slave_error_ps`, the worst slave error over its ten cycles. `ten_cycle_right_sign` is 1 only when the lower run stepped up by one and the upper run down by one.
 
 The ten-cycle runs are off by default and run only with `LOOP_TEN_CYCLES=1` in the environment, because at tt their decks found no operating point on this branch (see below). A failed run makes the bench exit non-zero, and signoff then drops the settling run's figures as well. Until the decks start, `slave_error_ps`, `ten_cycle_logic_edges` and `ten_cycle_right_sign` are not printed, so their rows fail as not measured.
@@ -30,21 +30,20 @@ We measured what the settling run's time goes to with 10 ns cuts of its deck at 
 The cuts made without weakening a figure:
 
 - The controller retimes dec in one flop in place of the two-flop synchroniser, and DROP falls from 5 to 3 on the measured latency (`doc/controller.md`). An update takes 7 logic cycles instead of 9, so lock comes at 181 ns instead of 230 ns and the run is 240 ns long instead of 280.
-- In the settling run the code bus and ld drive no transistor, because the fitted line takes the code inside Icarus. Their fifteen kit buffers are left out, and the code is read from the bridges.
 - Only the measured vectors are saved.
 
 | Run at tt | CPU time | Simulated |
 |---|---|---|
 | Line table (four decks of the line bench, two at a time), compile and measurement | about 210 s | 17 codes and 14 fine codes, 3 periods each |
-| Settling run | 1090 and 1096 s in two runs (ngspice analysis 1119 s) | 240 ns at a 2 ps largest step |
-| Whole bench without the ten-cycle runs | 1298 s user time of `signoff sim` | |
+| Settling run, code and ld buffers left out | 1090 and 1096 s in two runs (ngspice analysis 1119 s) | 240 ns at a 2 ps largest step |
+| Whole bench without the ten-cycle runs, code and ld buffers left out | 1298 s user time of `signoff sim` | |
 | Ten reference cycles on transistors, each | not measured: 132 and 137 s until the operating point failed | 3.28 ns at a 1 ps largest step |
 
-The settling run at tt came down from 1631 s in the sign-off run of the first cut to 1090 s. The bench takes about 22 CPU minutes a corner without the ten-cycle runs, against a target of about 20. The first cut's ten-cycle run took 422 s, so the two runs would add about 14 minutes if their operating points were found as quickly.
+The settling run at tt came down from 1631 s in the sign-off run of the first cut to 1090 s, most of it from the shorter update. With the buffers back it should take about 5% more. The bench takes about 22 CPU minutes a corner without the ten-cycle runs, against a target of about 20. The first cut's ten-cycle run took 422 s, so the two runs would add about 14 minutes if their operating points were found as quickly.
 
 ## Results at tt
 
-The figures come from `signoff sim signoff/strobe.toml loop --corner tt` on this branch. Two runs gave the same figures.
+The figures come from `signoff sim signoff/strobe.toml loop --corner tt` on this branch, with the code and ld buffers left out of the settling run (see Failures met). Two runs gave the same figures.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -92,6 +91,7 @@ The settling run was not run at ss or ff on this branch. In the first cut's sign
 
 ## Failures met
 
+- **Code buffers left out of the settling run.** The code bus and ld drive no transistor in the settling run, because the fitted line takes the code inside Icarus, so we left their fifteen kit buffers out (5% of the CPU time). The deck then found no operating point at ff and −40 °C (gmin, source stepping and the transient operating point all failed), while the same deck with the buffers found it in 5 s. The buffers are back. The tt figures below were measured with them left out. They do not drive the fitted line, so only the CPU time should differ, but the tt run has not been repeated with them.
 - **The kit's buffer netlist.** The `BUFx2_ASAP7_75t_R` subcircuit that the kit's extracted SPICE gives has resistors of about 0.03 Ω. With it the operating point failed with the default solver, and with a bridge driving it the transient stalled at femtosecond steps. We take the buffer from the kit's CDL instead (`tools/kitcell.py`), which has the same devices without the extracted wiring, and add the estimated wire load like every other netlist.
 - **Bridge ramps.** A 10 ps ramp on the controller's dac_bridge outputs into a kit buffer stopped the run with "timestep too small" at a later clock breakpoint, even without the buffer's parasitics. With 1 ps ramps the run goes through, and the kit buffer shapes the edge that the line sees.
 - **One Icarus image a process.** A second d_cosim instance for the fitted line failed with "This VVP simulation has already run and can not be reused" and then crashed ngspice. The controller and the fitted line are now built into one image (`model/loop_fit_top.sv`).
