@@ -38,8 +38,9 @@ The loop bench measures, in its settling run, where every dec edge falls against
 | Corner | Hold margin | Setup margin | Decision latency | Run |
 |---|---|---|---|---|
 | tt | 14.0 ps | 294 ps | 1.76 logic cycles | loop bench, settling run |
+| ff, −40 °C | 10.2 ps | 300 ps | 1.76 logic cycles | loop bench, settling run |
 
-dec changes 14 to 18 ps after the receiver edge that also clocks the divider, because the detector's retiming flop and the divider see the same edge through similar delays. The capture flop therefore samples dec about 14 ps before it may change. A synthesised flop whose clock arrives more than about 10 ps after the controller's clock pin, or whose hold time is longer, would sample dec while it changes. The flow has not been run on this controller yet. Clocking the detector's retiming flop on the falling reference edge would move dec by half a period, to about 170 ps of hold and 140 ps of setup by the figures above. That is a change of the detector cell and has not been simulated.
+At tt dec changes 14 to 18 ps after the receiver edge that also clocks the divider, because the detector's retiming flop and the divider see the same edge through similar delays. The capture flop therefore samples dec about 14 ps before it may change. At ff the margin is 10 ps. A synthesised flop whose clock arrives later than that after the controller's clock pin, or whose hold time is longer, would sample dec while it changes. The flow has not been run on this controller yet. Clocking the detector's retiming flop on the falling reference edge would move dec by half a period, to about 170 ps of hold and 140 ps of setup by the figures above. That is a change of the detector cell and has not been simulated.
 
 ## Drop count
 
@@ -47,7 +48,7 @@ DROP is the number of samples after a move that may still show the old code. We 
 
 Note that the line in the settling run is the fitted model, which takes the code on the first falling input edge while ld is high, as the sections do. The bridges add about 3 ps.
 
-A count that takes the capture as late as possible gives the bound we use. ld rises at edge 1 and falls at edge 2, so every section holds the new code by edge 2. The first rising edge launched after that leaves the master one period later, is sampled at that reference edge and retimed at the next, so dec is fresh about three input periods after edge 2, one period ahead of edge 3. The flop takes it at edge 3, which makes DROP = 3, and the architecture's count of three samples agrees once the synchroniser is replaced by the retiming flop. The measured latency at tt is shorter (1.76 logic cycles, because the sections take the code early in the ld window), so DROP = 3 leaves one sample spare there. We keep 3 until the latency has been measured at ss and ff.
+A count that takes the capture as late as possible gives the bound we use. ld rises at edge 1 and falls at edge 2, so every section holds the new code by edge 2. The first rising edge launched after that leaves the master one period later, is sampled at that reference edge and retimed at the next, so dec is fresh about three input periods after edge 2, one period ahead of edge 3. The flop takes it at edge 3, which makes DROP = 3, and the architecture's count of three samples agrees once the synchroniser is replaced by the retiming flop. The measured latency at tt is shorter (1.76 logic cycles, because the sections take the code early in the ld window), so DROP = 3 leaves one sample spare there and at ff. We keep 3 until the latency has been measured at ss.
 
 ## Code load
 
@@ -109,8 +110,8 @@ tests/test_measure.py covers benches/measure.py, the waveform measurements used 
 ## Not done
 
 - Coarse search, loss of lock, out-of-range flag, frequency monitor and the register port are not in this cut.
-- The capture flop's clock arrival and hold time have not been checked against the 14 ps retiming hold margin, because the flow has not been run on this controller.
-- DROP and the retiming margin have been measured at tt only.
+- The capture flop's clock arrival and hold time have not been checked against the retiming hold margin (10 ps at ff), because the flow has not been run on this controller.
+- DROP and the retiming margin have been measured at tt and ff, not at ss.
 
 ## Failures met
 

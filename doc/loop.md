@@ -87,7 +87,16 @@ In the bench's own runs at tt the transient operating point succeeded once, and 
 
 ## Other corners
 
-The settling run was not run at ss or ff on this branch. In the first cut's sign-off run it locked its phase but not the duty at ss (36% off), and locked at 241 ns at ff.
+The settling run at ff (−40 °C, `signoff sim signoff/strobe.toml loop --corner ff`, code and ld buffers in place) gave `locked` 0. The lock flag rose at 189.9 ns and the slave stayed within +0.98 ps over the held cycles (codes 66 and 67), but the worst duty error there was −1.54%, just outside ±1.5%. The first cut's sign-off run had 1.36% at ff. The duty loop is being redesigned, so we have not looked further. The settling run took 1121 CPU s and the whole bench 1276 s user time.
+
+| Figure at ff | Value |
+|---|---|
+| Start slave error | −10.0 ps (code 54) |
+| Start duty error | +3.50% |
+| Decision latency, largest | 1.76 logic cycles |
+| Retiming setup and hold margin, folded | 300 ps, 10.2 ps |
+
+The settling run was not run at ss on this branch. In the first cut's sign-off run it locked its phase but not the duty at ss (36% off). The ten-cycle runs were not run at ff or ss, since they are off.
 
 ## Failures met
 
