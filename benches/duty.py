@@ -5,6 +5,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
 import spicerun
@@ -16,11 +18,16 @@ SEEDED_NS = 35.0
 AVERAGE_CYCLES = 16
 DRIFT_LIMIT_PCT = 0.25
 SEEDS = range(1, 9)
-JOBS = 3
+JOBS = 2
 STEP = "2p"
+BIAS_NS = 14.0
 
 # Slow nodes of the loop, set by .ic at the start of a run and read back at its end
 START_NODES = ("vc", "vr", "vctl")
+
+# The control stage's ramp bias is servoed to a switched capacitor, which has no DC
+# value. These nodes start from a short run of the stage alone at the same clock.
+BIAS_NODES = ("pg", "fb", "nq", "nb")
 
 LOCKED_NODESET = {"xpwcl.xvddc.armed": 0, "xpwcl.xvddc.qb": 0.7, "win": 0.7, "xpwcl.xvddc.winb": 0,
                   "xpwcl.xvddc.clr": 0.7,
@@ -73,6 +80,22 @@ def final_duty(starts, duties, cycles):
     return mean, drift
 
 
+def tail_means(time, traces, window):
+    """Mean of every trace over the last window of a run, weighted by time step.
+    The control stage's bias nodes carry the clock's ripple, so an end value would not do."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or time[-1] - time[0] < window:
+        raise BenchError("run shorter than the averaging window")
+    inside = time >= time[-1] - window
+    means = {}
+    for node, trace in traces.items():
+        trace = np.asarray(trace, dtype=float)
+        if trace.shape != time.shape or not np.all(np.isfinite(trace[inside])):
+            raise BenchError(f"trace {node} does not match the time axis")
+        means[node] = float(np.trapezoid(trace[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return means
+
+
 def worst_case(errors):
     """Name of the case whose error has the largest magnitude."""
     if not errors:
@@ -121,13 +144,58 @@ def start_state(frequency, duty_in, target):
     return {"vc": COMMON_MODE_V + half, "vr": COMMON_MODE_V - half, "vctl": vctl}
 
 
-def deck(frequency, duty_in, preset, start, stop_ns, wave, top=None, ramp=False):
+def source_lines(frequency, duty_in, supply):
     period = 1.0 / frequency
     high = duty_in * period - 20e-12
+    return f"""vbench vbench 0 {supply}
+vin src 0 pulse(0 {{vdd}} 0 20p 20p {high:.6e} {period:.6e})
+rsrc src a0 50
+Nb1 b0 a0 vbench vbench pmos_lvt nfin=4
+Nb2 b0 a0 0 0 nmos_lvt nfin=4
+Nb3 in b0 vbench vbench pmos_lvt nfin=8
+Nb4 in b0 0 0 nmos_lvt nfin=8"""
+
+
+def bias_deck(frequency, wave):
+    probes = " ".join(f"v(xctrl.{node})" for node in BIAS_NODES)
+    return f"""
+vdd vdd 0 {{vdd}}
+{source_lines(frequency, 0.5, "{vdd}")}
+vctl vsrc 0 {{vdd/2}}
+rctl vsrc vctl 150k
+cctl vctl 0 25f
+vstby stby 0 0
+xctrl in vctl stby edge vdd 0 pwcl_ctrl
+xdrv edge stby strobe strobeb vdd 0 pwcl_drv
+cload strobe 0 20f
+.nodeset v(xctrl.q)=0 v(xctrl.mr)=0 v(xctrl.mf)=0
+.tran {STEP} {BIAS_NS}n
+.control
+set wr_singlescale
+run
+wrdata {wave}.txt {probes}
+rusage time
+.endc
+"""
+
+
+def stage_bias(frequency):
+    """End voltages of the control stage's bias nodes after a run of the stage alone."""
+    folder = Path(spicerun.environment()["SIGNOFF_DIR"])
+    label = f"bias_{round(frequency / 1e8)}"
+    spicerun.run(label, f"* control stage bias at {label}", bias_deck(frequency, label))
+    time, traces = measure.read_wrdata(folder / f"{label}.txt", list(BIAS_NODES))
+    values = tail_means(time, traces, 1e-9)
+    return values, cpu_seconds((folder / f"{label}.log").read_text())
+
+
+def deck(frequency, duty_in, preset, start, stop_ns, wave, top=None, ramp=False, bias=None):
     supply = f"pwl(0 0 {RAMP_NS}n {{vdd}})" if ramp else "{vdd}"
     pins = {name: (supply if name == preset else "0") for name in PRESETS}
     top = top or instance_line()
     initial = " ".join(f"v(xpwcl.{node})={volts:.5f}" for node, volts in start.items())
+    if bias:
+        initial += " " + " ".join(f"v(xpwcl.xctrl.{node})={volts:.5f}" for node, volts in bias.items())
     probes = " ".join(f"v(xpwcl.{node})" for node in START_NODES)
     # The branch latch is bistable. A locked case starts with it cleared, as it is
     # after the first entry into the window, and the fast-lock comparators start
@@ -135,13 +203,7 @@ def deck(frequency, duty_in, preset, start, stop_ns, wave, top=None, ramp=False)
     nodeset = " ".join(f"v({node})={volts}" for node, volts in LOCKED_NODESET.items())
     return f"""
 vdd vdd 0 {supply}
-vbench vbench 0 {supply}
-vin src 0 pulse(0 {{vdd}} 0 20p 20p {high:.6e} {period:.6e})
-rsrc src a0 50
-Nb1 b0 a0 vbench vbench pmos_lvt nfin=4
-Nb2 b0 a0 0 0 nmos_lvt nfin=4
-Nb3 in b0 vbench vbench pmos_lvt nfin=8
-Nb4 in b0 0 0 nmos_lvt nfin=8
+{source_lines(frequency, duty_in, supply)}
 vstby stby 0 0
 vfl fl_en 0 {supply}
 vpdn1 pdn1 0 {pins["pdn1"]}
@@ -202,7 +264,7 @@ def mismatch_copy(folder, seed, sigvt):
 
 def simulate(job):
     """Run one case. Returns a result dict; an error is kept in it, never raised."""
-    name, frequency, duty_in, preset, start, stop_ns, seed, sigvt = job
+    name, frequency, duty_in, preset, start, stop_ns, seed, sigvt, bias = job
     folder = Path(spicerun.environment()["SIGNOFF_DIR"])
     label = name if seed is None else f"{name}_seed{seed}"
     result = {"label": label, "name": name, "preset": preset, "seed": seed, "error": None}
@@ -210,7 +272,7 @@ def simulate(job):
         top = None
         if seed is not None:
             top, result["devices"] = mismatch_copy(folder, seed, sigvt)
-        body = deck(frequency, duty_in, preset, start, stop_ns, label, top)
+        body = deck(frequency, duty_in, preset, start, stop_ns, label, top, bias=bias)
         try:
             spicerun.run(label, f"* duty loop case {label}", body, levels=["pwcl"])
         except spicerun.SpiceError:
@@ -219,7 +281,7 @@ def simulate(job):
             if OP_FAILED not in (folder / f"{label}.log").read_text():
                 raise
             result["ramp"] = True
-            body = deck(frequency, duty_in, preset, start, stop_ns, label, top, ramp=True)
+            body = deck(frequency, duty_in, preset, start, stop_ns, label, top, ramp=True, bias=bias)
             spicerun.run(label, f"* duty loop case {label}", body, levels=["pwcl"])
         result["cpu"] = cpu_seconds((folder / f"{label}.log").read_text())
         names = ["strobe"] + list(START_NODES)
@@ -261,9 +323,11 @@ def main(argv):
     global SUPPLY, SIGVT
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("DUTY_JOBS", JOBS)))
-    parser.add_argument("--seeds", type=int, default=len(SEEDS))
+    parser.add_argument("--seeds", type=int, default=int(os.environ.get("DUTY_SEEDS", len(SEEDS))))
     parser.add_argument("cases", nargs="*")
     options = parser.parse_args(argv)
+    if not options.cases and os.environ.get("DUTY_CASES"):
+        options.cases = os.environ["DUTY_CASES"].split(",")
 
     env = spicerun.environment()
     SUPPLY = supply_volts(Path(env["SIGNOFF_HEADER"]).read_text())
@@ -274,8 +338,18 @@ def main(argv):
 
     failures = []
     cpu = 0.0
+    frequencies = sorted({case[1] for case in chosen})
+    with ThreadPoolExecutor(options.jobs) as pool:
+        calibrations = list(pool.map(stage_bias, frequencies))
+    biases = {}
+    for frequency, (values, seconds) in zip(frequencies, calibrations):
+        biases[frequency] = values
+        cpu += seconds
+        settled = " ".join(f"{node} {volts:.4f}" for node, volts in values.items())
+        print(f"# control stage bias at {frequency / 1e9:.1f} GHz: {settled}, cpu {seconds:.1f} s")
+
     jobs = [(name, frequency, duty_in, preset, start_state(frequency, duty_in, target_pct(preset)),
-             LOCKED_NS, None, None) for name, frequency, duty_in, preset in chosen]
+             LOCKED_NS, None, None, biases[frequency]) for name, frequency, duty_in, preset in chosen]
     with ThreadPoolExecutor(options.jobs) as pool:
         nominal = list(pool.map(simulate, jobs))
     errors = {"duty": {}, "preset": {}}
@@ -301,7 +375,7 @@ def main(argv):
             print(f"# worst {kind} case without mismatch: {name}")
             _, frequency, duty_in, preset = next(case for case in chosen if case[0] == name)
             start = by_name[name]["end"]
-            seeded += [(name, frequency, duty_in, preset, start, SEEDED_NS, seed, SIGVT)
+            seeded += [(name, frequency, duty_in, preset, start, SEEDED_NS, seed, SIGVT, biases[frequency])
                        for seed in list(SEEDS)[:options.seeds]]
         with ThreadPoolExecutor(options.jobs) as pool:
             for result in pool.map(simulate, seeded):

@@ -166,6 +166,55 @@ def test_deck_input_duty_and_period():
     assert (high + 20e-12) / period == pytest.approx(0.6)
 
 
+def test_deck_starts_the_stage_bias():
+    state = duty.start_state(2.4e9, 0.5, 50.0)
+    bias = {"pg": 0.42, "fb": 0.17, "nq": 0.5, "nb": 0.49}
+    text = duty.deck(2.4e9, 0.5, None, state, 10.0, "w", bias=bias)
+    line = next(line for line in text.splitlines() if line.startswith(".ic "))
+    assert "v(xpwcl.xctrl.pg)=0.42000" in line
+    assert "v(xpwcl.xctrl.nb)=0.49000" in line
+    assert "xctrl" not in duty.deck(2.4e9, 0.5, None, state, 10.0, "w")
+
+
+def test_bias_deck_clock_and_stage():
+    text = duty.bias_deck(3.2e9, "w")
+    pulse = next(line for line in text.splitlines() if line.startswith("vin "))
+    assert float(pulse.replace(")", " ").split()[-1]) == pytest.approx(1 / 3.2e9)
+    assert "xctrl in vctl stby edge vdd 0 pwcl_ctrl" in text
+    assert "uic" not in text
+
+
+# STAGE BIAS AVERAGE
+
+def test_tail_means_of_a_ripple():
+    time = np.linspace(0, 14e-9, 14001)
+    ripple = 0.4 + 0.05 * np.sign(np.sin(2 * np.pi * 2.4e9 * time))
+    ramp = 0.1 * time / 14e-9
+    means = duty.tail_means(time, {"pg": ripple, "nb": ramp}, 1e-9)
+    assert means["pg"] == pytest.approx(0.4, abs=0.01)
+    assert means["nb"] == pytest.approx(0.1 * 13.5 / 14, abs=1e-4)
+
+
+def test_tail_means_uses_only_the_window():
+    time = np.linspace(0, 10e-9, 1001)
+    step = np.where(time < 9e-9, 0.0, 0.6)
+    assert duty.tail_means(time, {"fb": step}, 1e-9)["fb"] == pytest.approx(0.6, abs=0.01)
+    assert duty.tail_means(time, {"fb": step}, 2e-9)["fb"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_tail_means_short_run_fails():
+    with pytest.raises(duty.BenchError):
+        duty.tail_means([0.0, 0.5e-9], {"pg": [0.4, 0.4]}, 1e-9)
+
+
+def test_tail_means_garbled_trace_fails():
+    time = np.linspace(0, 2e-9, 11)
+    with pytest.raises(duty.BenchError):
+        duty.tail_means(time, {"pg": np.full(10, 0.4)}, 1e-9)
+    with pytest.raises(duty.BenchError):
+        duty.tail_means(time, {"pg": np.full(11, np.nan)}, 1e-9)
+
+
 # MISMATCH COPY
 
 @pytest.fixture
