@@ -29,7 +29,8 @@ START_NODES = ("vc", "vr", "vctl")
 # value. These nodes start from a short run of the stage alone at the same clock.
 BIAS_NODES = ("pg", "fb", "nq", "nb")
 
-LOCKED_NODESET = {"xpwcl.xvddc.armed": 0, "xpwcl.xvddc.qb": 0.7, "win": 0.7, "xpwcl.xvddc.winb": 0,
+LOCKED_NODESET = {"xpwcl.xctrl.q": 0, "xpwcl.xctrl.mr": 0, "xpwcl.xctrl.mf": 0,
+                  "xpwcl.xvddc.armed": 0, "xpwcl.xvddc.qb": 0.7, "win": 0.7, "xpwcl.xvddc.winb": 0,
                   "xpwcl.xvddc.clr": 0.7,
                   **{f"xpwcl.xvddc.{side}{tap}": 0 for side in ("hi", "lo") for tap in range(1, 5)}}
 
@@ -38,8 +39,8 @@ LOCKED_NODESET = {"xpwcl.xvddc.armed": 0, "xpwcl.xvddc.qb": 0.7, "win": 0.7, "xp
 # The estimate only shortens the acquisition of the cases without mismatch.
 VCTL_AT_50 = {2.4e9: 0.35, 3.2e9: 0.35}
 KC_PER_V = {2.4e9: 1.15, 3.2e9: 1.15}
-AMP_BALANCED_V = 0.444
-AMP_GAIN = 7.75
+AMP_BALANCED_V = 0.437
+AMP_GAIN = 6.9
 COMMON_MODE_V = 0.35
 
 RAMP_NS = 1.0
@@ -197,9 +198,10 @@ def deck(frequency, duty_in, preset, start, stop_ns, wave, top=None, ramp=False,
     if bias:
         initial += " " + " ".join(f"v(xpwcl.xctrl.{node})={volts:.5f}" for node, volts in bias.items())
     probes = " ".join(f"v(xpwcl.{node})" for node in START_NODES)
-    # The branch latch is bistable. A locked case starts with it cleared, as it is
-    # after the first entry into the window, and the fast-lock comparators start
-    # inside the window. Without these nodesets gmin stepping fails at ff and -40 C.
+    # The branch latch and the control stage's run and strobe latches are bistable.
+    # A locked case starts with the branch latch cleared, as it is after the first
+    # entry into the window, and with the stage's latches reset. A stage latch found
+    # set gave no strobe edge for 12 ns.
     nodeset = " ".join(f"v({node})={volts}" for node, volts in LOCKED_NODESET.items())
     return f"""
 vdd vdd 0 {supply}

@@ -42,7 +42,7 @@ C {lab_pin.sym} 1480 100 0 0 {name=l20 lab=nbias}
 C {lab_pin.sym} 1520 130 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 1520 100 0 0 {name=l22 lab=vss}
 T {tail 10 uA} 1460 145 0 0 0.2 0.2 {}
-C {capa.sym} 1760 100 0 0 {name=C1 value="\{25f*cfac\}" m=1}
+C {capa.sym} 1760 100 0 0 {name=C1 value="\{50f*cfac\}" m=1}
 C {lab_pin.sym} 1760 70 0 0 {name=l23 lab=vctl}
 C {lab_pin.sym} 1760 130 0 0 {name=l24 lab=vss}
-T {output pole, the loop's second pole} 1720 145 0 0 0.2 0.2 {}
+T {output pole near 65 MHz: sets the damping to about 0.85 at tt} 1720 145 0 0 0.2 0.2 {}

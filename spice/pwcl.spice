@@ -8,8 +8,8 @@ xdrv edge stby strobe strobeb vdd vss pwcl_drv
 xpump_p strobeb pbp nbp pbx nbx vc park up_p dn_p vdd vss pwcl_pump
 xpump_n strobe pbp nbp pbx nbx vr park up_n dn_n vdd vss pwcl_pump
 xpreset pdn1 pdn2 pup1 pup2 pbp nbp up_p dn_p vdd vss pwcl_preset
-cvc vc vss {15p*cfac}
-cvr vr vss {15p*cfac}
+cvc vc vss {8.5p*cfac}
+cvr vr vss {8.5p*cfac}
 cpark park vss {1p*cfac}
 
 * AMPLIFIER, COMMON MODE AND FAST LOCK

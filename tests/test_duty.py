@@ -154,7 +154,9 @@ def test_deck_sets_one_preset_and_no_uic():
         assert f"v{other} {other} 0 0" in text
     assert "uic" not in text
     assert f"v(xpwcl.vctl)={state['vctl']:.5f}" in text
-    assert ".nodeset v(xpwcl.xvddc.armed)=0 " in text
+    nodeset = next(line for line in text.splitlines() if line.startswith(".nodeset "))
+    assert "v(xpwcl.xvddc.armed)=0 " in nodeset
+    assert "v(xpwcl.xctrl.q)=0 " in nodeset
 
 
 def test_deck_input_duty_and_period():
@@ -173,7 +175,8 @@ def test_deck_starts_the_stage_bias():
     line = next(line for line in text.splitlines() if line.startswith(".ic "))
     assert "v(xpwcl.xctrl.pg)=0.42000" in line
     assert "v(xpwcl.xctrl.nb)=0.49000" in line
-    assert "xctrl" not in duty.deck(2.4e9, 0.5, None, state, 10.0, "w")
+    plain = duty.deck(2.4e9, 0.5, None, state, 10.0, "w")
+    assert "xctrl" not in next(line for line in plain.splitlines() if line.startswith(".ic "))
 
 
 def test_bias_deck_clock_and_stage():
