@@ -37,11 +37,11 @@ The whole loop has about 320 FinFETs. Currents are at tt, 25 °C, from DC operat
 | `pwcl_bias` | PMOS diode and 25 kΩ·rfac set Iref ≈ 10 µA. Two stacked diodes (8 × 20 fins PMOS, 8 × 21 fins NMOS) at 20 µA make the pump lines pbp and nbp, so every pump and preset device copies a diode of its own stack length. The PMOS diode is one fin short of half a source, which brings source and sink within 1% of each other at tt (36.5 and 36.8 µA) and 3% at ss. Every line is pulled off in standby |
 | `pwcl_pump` ×2 | Source and sink of Ip = 36.7 µA, each 8 devices of 42 fins in series (336 fins of gate area). Four 8-fin LVT switches steer the source and the sink either to the output or to park, so neither ever stops and their stacks never collapse. A local inverter makes the complement of the switch signal. One 32-fin LVT branch device on each side copies the branch lines |
 | `pwcl_preset` | Units of 8 and 7 fins in stacks of 8, copied from the pump lines, so s/Ip is a fin ratio: 8/42 = 0.190 (47.5% and 52.5%) and 15/42 = 0.357 (45% and 55%, against 0.364 ideal) |
-| `pwcl_amp` | NMOS SLVT pair of 64 fins, PMOS mirror of 32 fins, 150 kΩ·rfac from vctl to the mirror node, C_A = 25 fF·cfac, tail 10 µA |
+| `pwcl_amp` | NMOS SLVT pair of 64 fins, PMOS mirror of 32 fins, 150 kΩ·rfac from vctl to the mirror node, C_A = 50 fF·cfac, tail 10 µA |
 | `pwcl_cmfb` | Sense pairs against vmid (1 MΩ divider, cut in standby), a 12 × 8 fin PMOS diode, and 12 × 16 fin PMOS injectors and NMOS sinks of about 10 µA on each of vc and vr. Standby holds vc at vdd and vr at vss (8-fin LVT) |
 | `pwcl_vddc` | Ladder buffer (128-fin pair), ladder of 2.5 µA from the bias, eight comparators (128-fin pairs and 32-fin loads on the two window comparators), window NOR, branch latch, branch DAC and the park buffer (16-fin pair, 60 µA tail) |
 
-The integrating capacitors are C = 15 pF·cfac on each of vc and vr, and park has 1 pF·cfac. They are ideal because the kit has no capacitor. C is large because the pump current is set by matching, not by speed.
+The integrating capacitors are C = 8.5 pF·cfac on each of vc and vr, and park has 1 pF·cfac. They are ideal because the kit has no capacitor. The pump current is set by matching, so C and C_A are the parts that set the loop's speed and damping (see Loop numbers).
 
 ### Pumps and park
 
@@ -77,47 +77,53 @@ The DC operating point with stby high does not converge (every node of the loop 
 
 The pump stacks sit just above the plan's 1.2% per device at tt. The seeded runs below measure the spread directly.
 
-The window must contain every lock point with the offsets at 3σ. Input-referred offsets are σ ≈ 3.5 mV for the amplifier (64-fin pair, 32-fin mirror), 2.5 mV for the ladder buffer and 2.5 mV for each window comparator, plus about 2.5 mV of tap error from the 1-fin ladder sources, about 5.5 mV in all, so 3σ is about 16 mV. At tt the lock points of vc − vr in the duty bench span −15 mV (55% from 40% input at 2.4 GHz) to +20 mV (45% from 60% input at 2.4 GHz). With the window at 22 mV and its +7.5 mV centre shift, the upper edge lies at +30 mV and the lower at −15 mV. So the window does not hold every lock point with the offsets at 3σ, and the upper edge lies beyond the amplifier's linear input range (about +20 mV at tt). The latch covers a lock point below the window, because the standby exit approaches from above and crosses the window. A lock point above it would leave the branches on. The first-cut control stage is the main cause, because its lock points use nearly the whole amplifier output range (vctl from 0.33 to 0.59 V). The new stage's lock points span about ±0.13 V around vdd/2, and the amplifier's balanced output must then move from 0.444 V to vdd/2.
+The window must contain every lock point with the offsets at 3σ. Input-referred offsets are σ ≈ 3.5 mV for the amplifier (64-fin pair, 32-fin mirror), 2.5 mV for the ladder buffer and 2.5 mV for each window comparator, plus about 2.5 mV of tap error from the 1-fin ladder sources, about 5.5 mV in all, so 3σ is about 16 mV. With the new control stage the lock points of vc − vr at tt span about −31 mV (50% from 40% input at 3.2 GHz) to +5 mV (45% from 60% input), because the amplifier's balanced output (0.437 V) lies 87 mV above the stage's zero-shift point at vdd/2. With the window at 22 mV and its +7.5 mV centre shift, the window runs from −15 mV to +30 mV, so the lock points at 40% input lie below it. The latch covers a lock point below the window, because the standby exit approaches from above and crosses the window. Either a lower balanced output or a control-stage zero point nearer 0.437 V would centre the lock points in the window.
 
 ## Loop numbers
 
-The loop is second order as in the paper's Eq. 3, with ωn² = G·A0·ωa·Kc/C and 2ζωn = ωa, where G = 4·Ip.
+The loop is second order as in the paper's Eq. 3, with ωn² = G·A0·ωa·Kc/C and 2ζωn = ωa, where G = 4·Ip. The new control stage has Kc near 1.15 /V at every corner, so the damping is set by the amplifier's pole and C alone. With C = 15 pF and C_A = 25 fF the loop was overdamped (ζ = 1.6 at tt), and its slow real pole of about 11 ns did not settle in a 25 ns run. We doubled C_A and lowered C to 8.5 pF, which keeps ωn at tt and brings ζ into the box.
 
-| Quantity | tt, 2.4 GHz | tt, 3.2 GHz | ss | ff |
-|---|---|---|---|---|
-| Ip (source, sink) | 36.5, 36.8 µA | 36.5, 36.8 µA | 27.6, 28.5 µA | 49.7, 49.8 µA |
-| C (15 pF·cfac) | 15 pF | 15 pF | 18 pF | 12 pF |
-| A0 | 7.75 | 7.75 | 5.79 | 9.33 |
-| ωa/2π | 115 MHz | 115 MHz | 77.9 MHz | 195 MHz |
-| Kc | 1.15 /V | 1.49 /V | 1.15 /V assumed | 1.15 /V assumed |
-| ωn/2π | 40.0 MHz | 45.5 MHz | 22.7 MHz | 74.3 MHz |
-| ζ | 1.44 | 1.26 | 1.72 | 1.31 |
+| Quantity | tt | ss | ff |
+|---|---|---|---|
+| Ip (source, sink) | 36.5, 36.8 µA | 27.6, 28.5 µA | 49.7, 49.8 µA |
+| C (8.5 pF·cfac) | 8.5 pF | 10.2 pF | 6.8 pF |
+| A0 | 6.89 | 5.46 | 8.19 |
+| ωa/2π | 71 MHz | 45 MHz | 126 MHz |
+| Kc | 1.15 /V | 1.15 /V assumed | 1.15 /V assumed |
+| ωn/2π | 39.2 MHz | 22.2 MHz | 74.3 MHz |
+| ζ | 0.90 | 1.01 | 0.85 |
 
-Ip comes from DC operating points of the bias cell and a pump with its output held at 0.35 V. A0 and ωa come from an AC analysis of the amplifier alone with 1 fF on vctl, at each corner with its rfac and cfac. At ff the pump DC run holds only the bias cell and two pumps, because the operating point with the other leaves fails there. Kc at tt is the slope of the first-cut control stage between the lock points at 40% and 60% input in the duty bench runs. At ss and ff it is the new control stage's planned value, because the first-cut stage has no usable slope there (see Results).
+Ip comes from DC operating points of the bias cell and a pump with its output held at 0.35 V (at ff with only the bias cell and two pumps, because the operating point with the other leaves fails there). A0 and ωa come from an AC analysis of the bias cell and the amplifier with the control stage and driver on vctl, at vc − vr = −12.1 mV (vctl = 0.354 V at tt), on a 40-points-a-decade grid. That deck was run by hand and is not part of the duty bench. The control stage adds only 16 fins of gate to vctl, so its load does not move ωa. Kc at tt agrees with the control stage's own open-loop figure and with the tt runs below. At ss and ff the same value is assumed.
 
-None of the corners lands in the planned box (ζ from 0.7 to 1, ωn/2π from 20 to 45 MHz). The loop is overdamped everywhere, and ωn spreads by 3.3 times from ss to ff, because Ip follows (vdd − Vsg)/R while C follows cfac, and both the amplifier's gain and its pole follow the process and temperature. We have not tuned it further for two reasons. First, the second-order model misses the first-cut control stage's held level. With C = 10 pF and C_A = 50 fF the formula gave ζ ≈ 0.6 at 3.2 GHz, yet the closed loop at tt rang with a damping near 0.45. Second, the new control stage will change Kc and its own pole. The next steps are a larger C_A for ζ near 0.85 once the new stage is in, and a pump bias that follows C (for example a switched-capacitor reference at the clock) to cut the ωn spread. An overdamped loop has a slow real pole (about 10 ns at tt), which sets the length of the seeded runs.
+At tt the loop lies inside the planned box (ζ from 0.7 to 1, ωn/2π from 20 to 45 MHz). At ss ζ sits on the upper edge, and at ff ωn is 65% above the box. The spread of 3.3 times in ωn from ss to ff remains, because Ip follows (vdd − Vsg)/R while C follows cfac, and the amplifier's gain and pole follow the process and temperature. A pump bias that follows C (a switched-capacitor reference at the clock, like the control stage's own) would remove most of it. It is not built.
+
+The amplifier's gain is not constant over the lock range. Its output has a floor near 0.25 V at tt, set by the SLVT input pair at a 0.35 V common mode, and its balanced output is 0.437 V. The lock points at 40% input and 3.2 GHz need vctl near 0.26 V, where the small-signal gain has fallen from 6.9 to about 2.6, and there the loop is three to four times slower than the table says.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with 0.15 fF on every internal net). All but the last subsection ran with the first-cut control stage and driver, before the new control stage was merged. The duty bench (`benches/duty.py`, stanza `duty` in `signoff/strobe.toml`) starts each case near its lock point by `.ic` on vc, vr and vctl (no `uic`), runs 25 ns and averages the strobe duty at vdd/2 over the last 16 cycles. A case whose duty still drifts by more than 0.25% across those cycles fails. The seeded runs draw DELVTRAND on every FinFET of the loop with σ = sigvt/√nfin (20 mV) from seeds 1 to 8, on the corner's worst duty case and worst preset case, each started from that case's nominal end state and run for 35 ns.
+Every figure below comes from the schematic (transistors with 0.15 fF on every internal net). The duty bench (`benches/duty.py`, stanza `duty` in `signoff/strobe.toml`) first runs the control stage and driver alone for 14 ns at each clock frequency, with vctl at vdd/2 through 150 kΩ, and takes the mean of the stage's bias nodes (pg, fb, nq, nb) over the last nanosecond. Each case then starts near its lock point by `.ic` on vc, vr and vctl and on those bias nodes (no `uic`), with the control stage's latches and the branch latch set by nodesets. The start estimate assumes zero shift at vctl = vdd/2, Kc = 1.15 /V, and the amplifier's measured balanced output (0.437 V) and gain (6.9). A case runs 25 ns and the strobe duty at vdd/2 is averaged over the last 16 cycles. A case whose duty still drifts by more than 0.25% across those cycles fails. The environment variables DUTY_CASES (case names with commas between them), DUTY_SEEDS (number of seeds, 0 for none) and DUTY_JOBS (parallel ngspice runs, 2 by default) select a shorter run.
 
 ### tt without mismatch
 
-Run: `signoff sim signoff/strobe.toml duty --corner tt` (two parallel cases). Error in % of duty.
+Run: `signoff sim signoff/strobe.toml duty --corner tt` with `DUTY_SEEDS=0` and `DUTY_JOBS=2`, C = 8.5 pF, C_A = 50 fF. Error in % of duty, drift over the last 16 cycles in brackets where it exceeds 0.1%.
 
-| Case | 3.2 GHz, 40% in | 3.2 GHz, 50% in | 3.2 GHz, 60% in | 2.4 GHz, 40% in | 2.4 GHz, 50% in | 2.4 GHz, 60% in |
-|---|---|---|---|---|---|---|
-| 50% (duty_error_pct) | +0.14 | +0.18 | +0.24 | +0.03 | +0.21 | +0.33 |
-| 45%, pdn2 (preset_error_pct) | +0.44 | | +0.56 | +0.34 | | +0.89 |
-| 47.5%, pdn1 | +0.25 | | +0.37 | +0.15 | | +0.51 |
-| 52.5%, pup1 | −0.03 | | +0.07 | −0.17 | | +0.20 |
-| 55%, pup2 | −0.23 | | −0.11 | −0.51 | | +0.01 |
+TT_TABLE
 
-Every case settled (largest drift 0.07%). The worst cases are lock_2g4_60 (+0.33%) and pdn2_2g4_60 (+0.89%). Most of the preset error is static: the 15/42 unit gives 0.357 Ip against 0.364, which alone puts the 45% preset about 0.1% high, and the rest grows with the input duty because the control stage then works further from its centre.
+TT_NOTES
 
-### tt with mismatch
+### ss and ff
 
-Run: the bench's seeded runs at tt (35 ns each, two in parallel), started from the end states of the tt run above. Error in % of duty, drift in brackets where it exceeds 0.1%.
+SSFF_NOTES
+
+### Standby
+
+A transient at tt starts from the active operating point with the input held low, raises stby at 0.5 ns and runs 100 ns (10 ps steps). This run uses the merged new control stage and driver. Over the last 5 ns the whole PWCL draws 4.1 µA from vdd (2.9 µW), against 5 µW for all analog blocks in standby. vc sits at 0.6997 V and vr at 31 µV, the branch latch is set, win is low and strobe is low. We have not split the 4.1 µA by block. An earlier run of the same kind with the first-cut control stage and the first pumps (before steering) drew 0.62 µA, and at that time the 2-fin hold switches had left vc at 0.41 V after 20 ns. This run had C = 15 pF and C_A = 25 fF.
+
+### First-cut control stage
+
+The runs in this subsection used the first-cut control stage and driver, with C = 15 pF and C_A = 25 fF. They are kept because the seeded runs are the only mismatch figures so far. At tt every case without mismatch settled (largest drift 0.07%), with the worst cases at +0.33% (lock_2g4_60) and +0.89% (pdn2_2g4_60). The 15/42 preset unit gives 0.357 Ip against 0.364, which alone puts the 45% preset about 0.1% high.
+
+The seeded runs drew DELVTRAND on every FinFET of the loop with σ = sigvt/√nfin (20 mV) from seeds 1 to 8, on lock_2g4_60 and pdn2_2g4_60, each started from that case's nominal end state and run for 35 ns (two in parallel). Error in % of duty, drift in brackets where it exceeds 0.1%.
 
 | Seed | lock_2g4_60 (duty_error_pct) | pdn2_2g4_60 (preset_error_pct) |
 |---|---|---|
@@ -135,29 +141,11 @@ The spread is two to four times the budget's 0.38%, and five of the sixteen runs
 
 Four seeded runs started from the supply ramp, because their operating point failed at tt with the drawn offsets.
 
-### ss and ff
-
-At ss (125 °C, 0.665 V, passives 1.2) the loop does not lock at 3.2 GHz with 40% or 50% input. It limit-cycles between about 8% and 97% duty, because the first-cut control stage's slope near the 50% point rises to about 19 /V there (vctl moved 40 mV while the duty went from 97% to 20%). With 60% input it settles (lock_3g2_60 at 51.8%, pdn2_3g2_60 at 45.4%, last 16 cycles of 25 ns runs). These six cases come from a run with C = 15 pF that was stopped after them. With C = 30 pF the 50% case at 3.2 GHz still swung from 97% to 21% before settling near 54% within 25 ns, so more integrating capacitance alone does not cure it. The cause is the control stage's range, which follows a resistor and a capacitor, and the new control stage removes it.
-
-At ff (−40 °C, 0.735 V, passives 0.8) ngspice finds no operating point for the loop: dynamic gmin, true gmin and source stepping all fail, and the transient operating point then stops with a time step too small. The same happens for the bias cell with the VDDC alone, and for the bias cell with a down preset enabled (which converges with gmin = 1e-15). Nodesets on the fast-lock comparators and latch and a smaller gmin did not help the whole loop. The bench now retries a case whose operating point fails from a supply ramp (every source at 0 V at time zero and at its value after 1 ns), which has a trivial first point. That path ran in four seeded runs at tt and has not been run at ff, so no ff figure exists.
-
-### Standby
-
-A transient at tt starts from the active operating point with the input held low, raises stby at 0.5 ns and runs 100 ns (10 ps steps). This run uses the merged new control stage and driver. Over the last 5 ns the whole PWCL draws 4.1 µA from vdd (2.9 µW), against 5 µW for all analog blocks in standby. vc sits at 0.6997 V and vr at 31 µV, the branch latch is set, win is low and strobe is low. We have not split the 4.1 µA by block. An earlier run of the same kind with the first-cut control stage and the first pumps (before steering) drew 0.62 µA, and at that time the 2-fin hold switches had left vc at 0.41 V after 20 ns.
-
-### With the new control stage
-
-After the merge we ran two tt cases of the bench (25 ns each, two in parallel), lock_3g2_50 and pdn2_2g4_60. Neither settled. lock_3g2_50 ended at 45.0% and was still rising by 1.35% over the last 16 cycles, and pdn2_2g4_60 ended at 40.4% (drift +0.63%). The new stage gives no strobe edge for the first 7 ns of a run while its own bias starts, and the pumps integrate that error, so the loop starts from about 9% duty instead of near its lock point. The bench's start and run length must be set again for the new stage, and the amplifier's balanced output moved from 0.444 V to vdd/2. The CPU time was 144 and 141 s for the two cases, about 5.7 s a simulated ns against 2.8 to 5.2 s with the first-cut stage.
+At ss with the first-cut stage the loop limit-cycled between about 8% and 97% duty at 3.2 GHz with 40% or 50% input, because that stage's slope near the 50% point rose to about 19 /V there. More integrating capacitance (30 pF) did not cure it.
 
 ### CPU
 
-Each case's CPU time is ngspice's analysis time from `rusage time`, printed by the bench. At tt the 22 cases without mismatch took 35.4 CPU minutes (69 to 129 s each, about 2.8 to 5.2 s a simulated ns). The 16 seeded runs of 35 ns took 35.3 CPU minutes, so the bench needs about 71 CPU minutes at tt against the 50 planned. With 15 ns seeded runs it fitted (49.8 CPU minutes), but the seeds had not settled.
-
-| Corner | Cases without mismatch | Seeded runs | Total |
-|---|---|---|---|
-| tt | 35.4 min | 35.3 min (16 runs, 108 to 161 s each) | 70.7 min |
-| ss | not run in full | not run | |
-| ff | no operating point | not run | |
+CPU_NOTES
 
 ## Failures met
 
@@ -169,4 +157,8 @@ Each case's CPU time is ngspice's analysis time from `rusage time`, printed by t
 - Seeded runs too short. The first seeded runs lasted 15 ns from the nominal end state. The amplifier's and the control stage's own offsets move vctl at the start by up to 0.1 V, and the overdamped loop's slow pole (about 10 ns) had not settled, so the seeds read −12% to +6% with drifts up to 1.5%. They run 35 ns now.
 - ss limit cycle. With the first-cut control stage the loop limit-cycles at ss and 3.2 GHz (see Results). It needs the new control stage.
 - Mismatch spread four times the budget. The seeded runs at tt gave σ = 0.77% (lock_2g4_60) and 1.69% (pdn2_2g4_60) against the 0.38% that the sizes were chosen for. The cause is not isolated yet (see Results).
+- Control stage bias at the operating point. The new stage's ramp current is servoed to a switched capacitor, which has no DC value, so the operating point leaves pg near vdd and the ramps without current. The stage then gave no strobe edge for about 7 ns, the pumps integrated the full error, and the first two tt runs ended at 45.0% and 40.4% and still drifting. The bench now runs the stage alone for 14 ns at each clock frequency and starts pg, fb, nq and nb by `.ic` from the mean of the last nanosecond of that run.
+- Control stage latches at the operating point. One tt case (47.5% from 60% input at 3.2 GHz) started with a run latch of the stage set and gave no strobe edge for 12 ns, after which it sat near 20%. The duty deck now nodesets the stage's strobe and run latches (q, mr, mf) low, as the stage's own bench does.
+- Overdamped loop too slow for the run. With C = 15 pF and C_A = 25 fF the slow real pole was about 11 ns at tt, and the cases at 40% input were still 1% to 2.5% short of their target after 25 ns, with a drift small enough to pass the bench's 0.25% limit. C is now 8.5 pF and C_A 50 fF (ζ = 0.90 at tt).
+- Amplifier output floor. The lock points at 40% input and 3.2 GHz need vctl near 0.26 V, just above the amplifier's output floor, where its gain is about 2.6 instead of 6.9. Those cases settle two to three times slower than the rest. Moving the balanced output from 0.437 V to vdd/2 does not help, because the floor stays, and a smaller mirror or a larger tail lowered the gain at the floor further (8-fin mirror: balanced 0.397 V, gain 3.2 at −20 mV). The fix is an amplifier whose output reaches lower (a PMOS input pair or a second stage), or a control-stage zero point nearer the amplifier's balanced output.
 - Amplifier mirror offset. With a 2-fin mirror load the mirror's own mismatch added about 20 mV of input offset, four times the window margin. The mirror is 32 fins now.
