@@ -221,20 +221,33 @@ wrdata {wave}.txt v(in) v(strobe)
     return body, steps
 
 
-def standby_deck():
+def standby_deck(supply):
+    # The standby operating point is reached by sweeping stby up from the active one, because
+    # at ff and -40 C a direct operating point fails: the nodes between open switches leak
+    # too little to define them.
+    step = supply / 20
     return f"""
 vstage vstage 0 {{vdd}}
-vin in 0 0
-vctl vctl 0 {{vdd/2}}
-vstby stby 0 {{vdd}}
+vbench vbench 0 {{vdd}}
+vin src 0 0
+rsrc src a0 50
+Nb1 b0 a0 vbench vbench pmos_lvt nfin=4
+Nb2 b0 a0 0 0 nmos_lvt nfin=4
+Nb3 in b0 vbench vbench pmos_lvt nfin=8
+Nb4 in b0 0 0 nmos_lvt nfin=8
+vctl vsrc 0 {{vdd/2}}
+rctl vsrc vctl {VCTL_SOURCE_OHMS:g}
+cctl vctl 0 {VCTL_LOAD_F:g}
+vstby stby 0 0
 xctrl in vctl stby edge vstage 0 pwcl_ctrl
 xdrv edge stby strobe strobeb vstage 0 pwcl_drv
 cload strobe 0 20f
 {LATCH_NODESET}
 .control
-op
-let standby_a = i(vstage)
-let standby_strobe = v(strobe)
+dc vstby 0 {supply:.4f} {step:.5f}
+let last = length(v(strobe)) - 1
+let standby_a = i(vstage)[last]
+let standby_strobe = v(strobe)[last]
 print standby_a standby_strobe
 .endc
 """
@@ -289,7 +302,7 @@ def main():
     with ThreadPoolExecutor(2) as pool:
         runs = {tag: pool.submit(run_sweep, tag, supply) for tag in FREQUENCIES}
         results = {tag: future.result() for tag, future in runs.items()}
-    standby = spicerun.run("standby", "* control stage in standby", standby_deck(),
+    standby = spicerun.run("standby", "* control stage in standby", standby_deck(supply),
                            expect=["standby_a", "standby_strobe"])
 
     margins = []
