@@ -97,7 +97,7 @@ Ip comes from DC operating points of the bias cell and a pump with its output he
 
 At tt the loop lies inside the planned box (ζ from 0.7 to 1, ωn/2π from 20 to 45 MHz). At ss ζ sits on the upper edge, and at ff ωn is 65% above the box. The spread of 3.3 times in ωn from ss to ff remains, because Ip follows (vdd − Vsg)/R while C follows cfac, and the amplifier's gain and pole follow the process and temperature. A pump bias that follows C (a switched-capacitor reference at the clock, like the control stage's own) would remove most of it. It is not built.
 
-The amplifier's gain is not constant over the lock range. Its output has a floor near 0.25 V at tt, set by the SLVT input pair at a 0.35 V common mode, and its balanced output is 0.437 V. The lock points at 40% input and 3.2 GHz need vctl near 0.26 V, where the small-signal gain has fallen from 6.9 to about 2.6, and there the loop is three to four times slower than the table says.
+The amplifier's gain is not constant over the lock range. Its output has a floor near 0.25 V at tt, set by the SLVT input pair at a 0.35 V common mode, and its balanced output is 0.437 V. The lock points at 40% input and 3.2 GHz need vctl near 0.26 V, where the small-signal gain has fallen from 6.9 to about 2.6, and there the loop is about two and a half times slower than the table says.
 
 ## Results
 
@@ -107,13 +107,27 @@ Every figure below comes from the schematic (transistors with 0.15 fF on every i
 
 Run: `signoff sim signoff/strobe.toml duty --corner tt` with `DUTY_SEEDS=0` and `DUTY_JOBS=2`, C = 8.5 pF, C_A = 50 fF. Error in % of duty, drift over the last 16 cycles in brackets where it exceeds 0.1%.
 
-TT_TABLE
+| Case | 3.2 GHz, 40% in | 3.2 GHz, 50% in | 3.2 GHz, 60% in | 2.4 GHz, 40% in | 2.4 GHz, 50% in | 2.4 GHz, 60% in |
+|---|---|---|---|---|---|---|
+| 50% (duty_error_pct) | −0.54 | +0.10 | +0.16 | −0.34 (+0.11) | −0.01 | +0.07 |
+| 45%, pdn2 (preset_error_pct) | +0.25 |  | +0.37 | +0.16 |  | failed |
+| 47.5%, pdn1 | −0.09 |  | +0.24 | −0.08 |  | +0.07 (+0.14) |
+| 52.5%, pup1 | −1.43 (+0.16) |  | −0.07 | not run |  | not run |
+| 55%, pup2 | −2.64 (+0.21) |  | −0.34 | not run |  | not run |
 
-TT_NOTES
+Every case at 3.2 GHz except the wide presets from 40% input settled within ±0.55% of its target, with a drift of 0.1% or less. pup1_3g2_40 (−1.43%, drift +0.16%) and pup2_3g2_40 (−2.64%, drift +0.21%) had not settled after 25 ns. They need vctl of about 0.22 to 0.24 V, at the amplifier's output floor, where its gain has nearly gone (vc − vr reached −38 and −45 mV). Both pass the bench's drift limit, so the bench reports them as figures although they are not lock points. pup2_3g2_40 lies outside ±1.5%. The 50% case from 40% input is slow for the same reason (−0.54%, drift +0.09%). The 2.4 GHz cases that ran and settled lie within ±0.35% of their targets.
+
+pdn2_2g4_60 failed. The control stage gave no strobe edge for the first 12.8 ns, although it started from the same bias and latch states as the other cases (vctl = 0.480 V). The pumps integrated the missing strobe, vctl fell to 0.20 V, and at the end of the run the duty was still rising through 26% (13 cycles measured, 16 needed). The same start-up stall hit pdn1_3g2_60 (vctl = 0.459 V) before the stage's latches were nodeset, and it did not recur there afterwards. We have not found which node of the stage holds it. A stall like this after standby exit would cost the loop far more than its lock time, so it is a finding for the control stage.
+
+The run was stopped after 18 of the 22 cases to meet the commit time, so it printed no summary. The figures above were read from the per-case waveform files with the bench's own measurement (measure.duty and final_duty at vdd/2 over the last 16 cycles). Not run: pup1_2g4_40, pup1_2g4_60, pup2_2g4_40, pup2_2g4_60.
+
+The mismatch seeds have not been run with the new control stage, and the DC mismatch sweep of one pump has not been run either. The matching of the pumps is therefore as it was with the first-cut stage (see First-cut control stage), which does not meet the rows under mismatch.
 
 ### ss and ff
 
-SSFF_NOTES
+The nominal cases have not been run at ss or ff with the new control stage, C = 8.5 pF and C_A = 50 fF, because the tt run took the time. At ss the first-cut stage's limit cycle should be gone, since the new stage's slope there stays near 1.15 /V, but this has not been simulated.
+
+At ff (−40 °C, 0.735 V, passives 0.8) the operating point of the duty deck still fails. We tried lock_3g2_50 by hand with the new start (`.ic` on the stage's bias nodes and on vc, vr, vctl, nodesets on every latch). Dynamic gmin, true gmin and source stepping all failed, and the transient operating point stopped with a time step too small at the input buffer's gate (a0). The same happened with the first-cut stage, and for the bias cell with the VDDC alone. The bench retries such a case from a supply ramp (every source at 0 V at time zero and at its value after 1 ns), which has a trivial first point. That path has run in four seeded runs at tt and has not been run at ff, so no ff figure exists.
 
 ### Standby
 
@@ -145,7 +159,15 @@ At ss with the first-cut stage the loop limit-cycled between about 8% and 97% du
 
 ### CPU
 
-CPU_NOTES
+Each case's CPU time is ngspice's analysis time from `rusage time`, printed by the bench. With the new control stage a 25 ns case takes 150 to 190 CPU seconds at tt (6 to 7.5 s a simulated ns, against 2.8 to 5.2 s with the first-cut stage), and the two bias runs of the stage take 25 and 27 s.
+
+| Corner | Cases without mismatch | Seeded runs | Total |
+|---|---|---|---|
+| tt | 47.4 min (18 of 22 cases and the two bias runs) | not run | 47.4 min so far |
+| ss | not run | not run | |
+| ff | no operating point (by hand) | not run | |
+
+The bench no longer fits the 50 CPU minutes planned at tt. The 22 nominal cases alone take about an hour, and eight seeds on two cases at 35 ns would add about 55 minutes.
 
 ## Failures met
 
