@@ -180,7 +180,7 @@ The bench no longer fits the 50 CPU minutes planned at tt. The 22 nominal cases 
 - ss limit cycle. With the first-cut control stage the loop limit-cycles at ss and 3.2 GHz (see Results). It needs the new control stage.
 - Mismatch spread four times the budget. The seeded runs at tt gave σ = 0.77% (lock_2g4_60) and 1.69% (pdn2_2g4_60) against the 0.38% that the sizes were chosen for. The cause is not isolated yet (see Results).
 - Control stage bias at the operating point. The new stage's ramp current is servoed to a switched capacitor, which has no DC value, so the operating point leaves pg near vdd and the ramps without current. The stage then gave no strobe edge for about 7 ns, the pumps integrated the full error, and the first two tt runs ended at 45.0% and 40.4% and still drifting. The bench now runs the stage alone for 14 ns at each clock frequency and starts pg, fb, nq and nb by `.ic` from the mean of the last nanosecond of that run.
-- Control stage latches at the operating point. One tt case (47.5% from 60% input at 3.2 GHz) started with a run latch of the stage set and gave no strobe edge for 12 ns, after which it sat near 20%. The duty deck now nodesets the stage's strobe and run latches (q, mr, mf) low, as the stage's own bench does.
+- Control stage latches at the operating point. One tt case (47.5% from 60% input at 3.2 GHz) started with a run latch of the stage set and gave no strobe edge for 12 ns, after which it sat near 20%. The duty deck now nodesets the stage's strobe and run latches (q, mr, mf) low, as the stage's own bench does. That cured this case, but pdn2_2g4_60 (vctl = 0.480 V) still stalled for 12.8 ns with the nodesets in place and failed. The cause inside the stage is not found.
 - Overdamped loop too slow for the run. With C = 15 pF and C_A = 25 fF the slow real pole was about 11 ns at tt, and the cases at 40% input were still 1% to 2.5% short of their target after 25 ns, with a drift small enough to pass the bench's 0.25% limit. C is now 8.5 pF and C_A 50 fF (ζ = 0.90 at tt).
 - Amplifier output floor. The lock points at 40% input and 3.2 GHz need vctl near 0.26 V, just above the amplifier's output floor, where its gain is about 2.6 instead of 6.9. Those cases settle two to three times slower than the rest. Moving the balanced output from 0.437 V to vdd/2 does not help, because the floor stays, and a smaller mirror or a larger tail lowered the gain at the floor further (8-fin mirror: balanced 0.397 V, gain 3.2 at −20 mV). The fix is an amplifier whose output reaches lower (a PMOS input pair or a second stage), or a control-stage zero point nearer the amplifier's balanced output.
 - Amplifier mirror offset. With a 2-fin mirror load the mirror's own mismatch added about 20 mV of input offset, four times the window margin. The mirror is 32 fins now.
