@@ -71,5 +71,13 @@ signoff: all
 line-mismatch-32: all
 	LINE_MISMATCH_SEEDS=32 signoff sim signoff/strobe.toml line_mismatch --corner $(CORNER)
 
+# Duty loop and control stage at one corner; these benches are not in the sign-off run yet
+.PHONY: duty control-stage
+duty: all
+	signoff sim benches/blocks.toml duty --corner $(CORNER)
+
+control-stage: all
+	signoff sim benches/blocks.toml control_stage --corner $(CORNER)
+
 clean:
 	rm -rf build

@@ -205,8 +205,8 @@ vctl vsrc 0 pwl({control_text})
 rctl vsrc vctl {VCTL_SOURCE_OHMS:g}
 cctl vctl 0 {VCTL_LOAD_F:g}
 vstby stby 0 0
-xctrl in vctl stby edge vstage 0 pwcl_ctrl
-xdrv edge stby strobe strobeb vstage 0 pwcl_drv
+xctrl in vctl stby edge vstage 0 duty_ctrl
+xdrv edge stby strobe strobeb vstage 0 duty_drv
 cload strobe 0 20f
 cloadb strobeb 0 1f
 {LATCH_NODESET}
@@ -239,8 +239,8 @@ vctl vsrc 0 {{vdd/2}}
 rctl vsrc vctl {VCTL_SOURCE_OHMS:g}
 cctl vctl 0 {VCTL_LOAD_F:g}
 vstby stby 0 0
-xctrl in vctl stby edge vstage 0 pwcl_ctrl
-xdrv edge stby strobe strobeb vstage 0 pwcl_drv
+xctrl in vctl stby edge vstage 0 duty_ctrl
+xdrv edge stby strobe strobeb vstage 0 duty_drv
 cload strobe 0 20f
 {LATCH_NODESET}
 .control

@@ -166,8 +166,8 @@ vctl vsrc 0 {{vdd/2}}
 rctl vsrc vctl 150k
 cctl vctl 0 25f
 vstby stby 0 0
-xctrl in vctl stby edge vdd 0 pwcl_ctrl
-xdrv edge stby strobe strobeb vdd 0 pwcl_drv
+xctrl in vctl stby edge vdd 0 duty_ctrl
+xdrv edge stby strobe strobeb vdd 0 duty_drv
 cload strobe 0 20f
 .nodeset v(xctrl.q)=0 v(xctrl.mr)=0 v(xctrl.mf)=0
 .tran {STEP} {BIAS_NS}n
@@ -227,7 +227,7 @@ rusage time
 
 
 def instance_line():
-    return "xpwcl in strobe stby fl_en pdn1 pdn2 pup1 pup2 win vdd 0 pwcl"
+    return "xpwcl in strobe stby fl_en pdn1 pdn2 pup1 pup2 win vdd 0 duty_loop"
 
 
 def netlist_sources(path):
@@ -253,7 +253,7 @@ def mismatch_copy(folder, seed, sigvt):
     import mismatch
 
     env = spicerun.environment()
-    sources = netlist_sources(env["SIGNOFF_NETLIST"]) + [spicerun.level("pwcl")]
+    sources = netlist_sources(env["SIGNOFF_NETLIST"]) + [spicerun.level("duty_loop")]
     netlist, top, devices = mismatch.draw(sources, instance_line(), seed, sigvt)
     if not devices:
         raise BenchError(f"seed {seed}: no device drawn")
@@ -276,7 +276,7 @@ def simulate(job):
             top, result["devices"] = mismatch_copy(folder, seed, sigvt)
         body = deck(frequency, duty_in, preset, start, stop_ns, label, top, bias=bias)
         try:
-            spicerun.run(label, f"* duty loop case {label}", body, levels=["pwcl"])
+            spicerun.run(label, f"* duty loop case {label}", body, levels=["duty_loop"])
         except spicerun.SpiceError:
             # At ff and -40 C the operating point can fail in gmin and source stepping.
             # Such a case is run again from a supply ramp, whose first point is all zero.
@@ -284,7 +284,7 @@ def simulate(job):
                 raise
             result["ramp"] = True
             body = deck(frequency, duty_in, preset, start, stop_ns, label, top, ramp=True, bias=bias)
-            spicerun.run(label, f"* duty loop case {label}", body, levels=["pwcl"])
+            spicerun.run(label, f"* duty loop case {label}", body, levels=["duty_loop"])
         result["cpu"] = cpu_seconds((folder / f"{label}.log").read_text())
         names = ["strobe"] + list(START_NODES)
         time, traces = measure.read_wrdata(folder / f"{label}.txt", names)

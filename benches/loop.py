@@ -11,7 +11,6 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cosim  # noqa: E402
-import duty  # noqa: E402
 import line  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
@@ -45,10 +44,11 @@ TEN_CYCLE_RUNS = os.environ.get("LOOP_TEN_CYCLES") == "1"
 LEVELS_SETTLE = ("pwcl", "section") + cosim.LEVELS
 LEVELS_TRANSISTOR = LEVELS_SETTLE + ("master", "slave")
 SECTIONS = ("xmaster.xsection0", "xmaster.xsection1", "xmaster.xsection2", "xmaster.xsection3", "xslave.xsection")
-DUTY_NODES = duty.START_NODES
+DUTY_NODES = ("vc", "vr", "vctl", "xctrl.vq")
 
-# Duty loop start 5% wide of its lock point at 3.2 GHz, from the duty bench's lock-point estimate
-DUTY_WIDE = duty.start_state(3.2e9, 0.5, 55.0)
+# Duty loop start about 5% wide of its lock point at 3.2 GHz, tt: measured 55.5% over the
+# third to sixth cycles, after the first two cycles of start-up
+DUTY_WIDE = {"vc": 0.3490, "vr": 0.3510, "vctl": 0.460, "xctrl.vq": 0.197}
 START_CYCLES = slice(2, 6)
 
 WAVES = ("ck_s", "sout", "strobe", "lock", "dec", "ck_logic", "ld") + cosim.CODE_M
@@ -161,10 +161,7 @@ cload strobe 0 20f
 
 
 def duty_start(volts):
-    """Integrating nodes and control level, with the branch latch cleared as after the first window entry."""
-    initial = ".ic " + " ".join(f"v(xpwcl.{node})={volts[node]:.6f}" for node in DUTY_NODES)
-    nodeset = ".nodeset " + " ".join(f"v({node})={value}" for node, value in duty.LOCKED_NODESET.items())
-    return initial + "\n" + nodeset
+    return ".ic " + " ".join(f"v(xpwcl.{node})={volts[node]:.6f}" for node in DUTY_NODES)
 
 
 def settle_body(table, init, stop=SETTLE_STOP, step=SETTLE_STEP, image="loop_fit.vvp"):

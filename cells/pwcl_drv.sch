@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} 0 60 0 0 {name=p1 lab=edge}
+C {ipin.sym} 0 60 0 0 {name=p1 lab=a}
 C {ipin.sym} 0 90 0 0 {name=p2 lab=stby}
 C {opin.sym} 0 120 0 0 {name=p3 lab=strobe}
 C {opin.sym} 0 150 0 0 {name=p4 lab=strobeb}
@@ -18,12 +18,12 @@ C {lab_pin.sym} 220 100 0 0 {name=l10 lab=vdd}
 T {NOR holds strobe low in standby} 160 145 0 0 0.2 0.2 {}
 C {pfet.sym} 460 100 0 0 {name=N2 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 480 70 0 0 {name=l11 lab=y}
-C {lab_pin.sym} 440 100 0 0 {name=l12 lab=edge}
+C {lab_pin.sym} 440 100 0 0 {name=l12 lab=a}
 C {lab_pin.sym} 480 130 0 0 {name=l13 lab=m1}
 C {lab_pin.sym} 480 100 0 0 {name=l14 lab=vdd}
 C {nfet.sym} 720 100 0 0 {name=N3 model=nmos_lvt nfin=2}
 C {lab_pin.sym} 740 70 0 0 {name=l15 lab=y}
-C {lab_pin.sym} 700 100 0 0 {name=l16 lab=edge}
+C {lab_pin.sym} 700 100 0 0 {name=l16 lab=a}
 C {lab_pin.sym} 740 130 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 740 100 0 0 {name=l18 lab=vss}
 C {nfet.sym} 980 100 0 0 {name=N4 model=nmos_lvt nfin=2}

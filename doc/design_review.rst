@@ -44,8 +44,8 @@ First review
      - critical
      - Largest fine step at most 2.5 ps, sigma of slave against the mean of four at most 1.0 ps
        with wider pair devices, optional split master code with a rounded slave code.
-     - Line bench prints the largest step and DNL at each corner. The mismatch bench and the
-       closed loop at 3.2 GHz over corners are pending.
+     - Line bench prints the largest step and DNL at each corner; ``line_mismatch`` runs at
+       every corner in the sign-off run. The closed loop at 3.2 GHz over corners is pending.
    * - R4
      - The short end of the range is out of reach. At ss an input buffer, an 8:1 mux, an
        interpolator and a restore inverter need 63 to 73 ps against 56 ps available.
@@ -88,7 +88,8 @@ First review
        8-fin sources.
      - major
      - Every pump source and sink sized for sigma(I) at most 1.6%, stacked for output resistance.
-     - The duty bench over mismatch seeds is pending; the first cut runs without mismatch.
+     - Seeded duty runs at tt (outside the sign-off run) gave 0.77 to 1.69% of duty sigma, so
+       the sizing is still open and the duty rows stand in signoff/pending.
    * - R10
      - The closed loop costs 35 to 70 CPU minutes a corner and the whole CI about 670 CPU minutes.
      - major
@@ -163,3 +164,187 @@ Second review
      - major
      - A reg_re input is added. lol clears only on a STATUS read with reg_re asserted.
      - Not built yet: pending with the register port.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The master's last section drove only the detector's input while the others drove a
+       next section, so it ran 7.5 ps fast and the slave sat about 2 ps long at tt, nearing
+       5 ps at ss with doubled wires.
+     - critical
+     - Every section output drives a real next-section input or an exact copy, and the strobe
+       path hangs on the slave through a buffer inside that copy. The receiver outputs and the
+       detector's reference are trimmed against their real loads.
+     - Every section output drives a section or ``section_copy``, and ref and fb both come through
+       a copy and its tap buffer; the detector was retrimmed to +0.05 ps at tt (clocking
+       bench, tt). Line bench at every corner and ``line_mismatch`` in the sign-off run. The
+       slave against a quarter of the master in one cascade is not printed, because cascades
+       find no dependable operating point, and stands in signoff/pending with the closed
+       loop at ss and ff.
+   * - D2
+     - 1-fin ladder and common-mode sources on vc and vr gave about 2.2% of duty sigma with
+       perfect pumps, and the 1-fin preset reference about 1% at 45%.
+     - critical
+     - Only the pump outputs, matched common-mode injectors and gates touch vc and vr. The duty
+       sigma budget is split 0.3% pumps, 0.2% other static current, 0.15% preset units.
+     - Duty loop redesigned (doc/duty_loop.md). Its seeded runs at tt gave a duty sigma of 0.77 and
+       1.69% against 0.38% planned, with the first control stage. The duty bench runs
+       outside the sign-off run for its CPU time, and the duty rows stand in
+       signoff/pending.
+   * - D3
+     - The control stage's range followed a resistor and ideal capacitors and moved 0.64 to
+       1.44 times over the corners: the 45% preset from 60% input at 2.4 GHz was out of reach
+       at ff, and the narrow end gave no pulse at ss.
+     - critical
+     - Ramp currents from a bias proportional to C·f, so the range is a fixed fraction of the
+       period at every corner and both frequencies.
+     - Control stage with a switched-capacitor ramp bias: Kc from 1.07 to 1.21 per volt at tt, ss
+       and ff and both frequencies (``make control-stage``, doc/control_stage.md), and a
+       full-swing narrow pulse at ss, -40 C and 0.665 V. The range ends fall short of the 8%
+       margin and the ss characteristic at 3.2 GHz is not monotonic at its ends; both stand
+       in signoff/pending.
+   * - D4
+     - With an amplifier gain of 2.77 the lock points of vc − vr spread over about 90 mV, and
+       offsets left about 7% of seeded cases locked outside the fast-lock window.
+     - major
+     - Higher amplifier gain, comparators sized for offset, and the branches latched off at the
+       first window entry until standby exit or reset.
+     - Amplifier gain 6.9 at tt and a branch latch cleared at the first window entry. The lock
+       points at tt span -15 to +20 mV against the window, so the item stands in
+       signoff/pending.
+   * - D5
+     - The preloaded vote moved the code in the ten transistor cycles whatever the detector
+       said, and the held window was shorter than one update.
+     - major
+     - Two ten-cycle runs at the two codes of the dither with the pipeline one sample short;
+       the settling run holds lock for four updates.
+     - Two ten-cycle runs at the dither codes, with a bench wrapper (benches/ctrl_start.sv) that
+       starts the controller one sample short, and a settling run that holds lock for four
+       updates. The ten-cycle decks find no operating point at tt, so the runs are off and
+       rows loop_ten_cycle_count and loop_ten_cycle_sign stand in signoff/pending.
+   * - D6
+     - After standby exit the lock flag waited for eight fresh updates, about 93 ns at 3.2 GHz,
+       and the dropped sample count exceeded the measured latency.
+     - major
+     - A short requalification after standby exit, and the dropped count from the measured
+       latency.
+     - DROP = 3 from the measured decision latency with the retiming flop (doc/controller.md,
+       settling runs at tt and ff). The short requalification after standby exit is not
+       built yet and stands in signoff/pending.
+   * - D7
+     - The duty loop drew about 13 µW in standby, and the whole deck had no operating point
+       without uic or rshunt.
+     - major
+     - Every duty-loop current path off in standby, and an operating point that converges at
+       every corner.
+     - Every duty-loop current path is off in standby: 4.1 uA for the whole loop at tt in a
+       transient (doc/duty_loop.md) and 45 nA for the control stage. The duty deck at ff and
+       the all-transistor ten-cycle decks still find no operating point; both and the power
+       bench stand in signoff/pending.
+   * - D8
+     - The README's commands failed on a fresh machine because only the CI script installed
+       the Python packages.
+     - minor
+     - The Makefile builds the pinned Python environment that its targets need, and the CI
+       script calls ``make test``.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - D9
+     - The leaf schematics were written by a Python schematic writer, and bench-only preload
+       parameters sat in the product RTL.
+     - minor
+     - The schematics are the sources, with each size's reason beside its device, and the
+       writers are gone. A bench wrapper sets the pipeline state.
+     - The writers and their test are gone, and the size reasons are texts beside the devices in
+       the schematics. rtl/ctrl.sv has no preload parameter; benches/ctrl_start.sv sets the
+       start state (tests/test_ctrl.py).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The CPU budgets did not follow the measured rates: the duty bench's cases could not fit
+       25 CPU minutes, and the two ten-cycle runs alone took 13.5 minutes.
+     - major
+     - Budgets from measured rates, seeded runs started at their nominal lock state, CI under
+       60 minutes.
+     - Measured: the loop bench takes about 45 CPU minutes a corner with the redesigned duty loop
+       and the duty bench about 115 at tt, so the duty bench runs outside the sign-off run.
+       Each bench's CPU time is in doc/loop.md; the overruns stand in signoff/pending.
+   * - E2
+     - A ladder current centred on vr put a current on vr again, 0.42% of duty sigma on its
+       own.
+     - critical
+     - The ladder hangs on a unity-gain buffered copy of vr.
+     - The ladder hangs on a unity-gain copy of vr. Its share of the duty sigma is part of the
+       seeded duty runs, which stand in signoff/pending.
+   * - E3
+     - With the window wider than the amplifier's linear range, the loop crawled on the base
+       current with the control stage at its end, about 67 ns at 60% input and the 45% preset.
+     - major
+     - The window edge inside the amplifier's linear range, a control range of about ±23% of the
+       period with ends at least 8% of duty beyond every lock point, and a full-swing narrow
+       pulse at ss, −40 °C and 0.665 V.
+     - Partly: from 50% input the control stage reaches about -20 to +23% of the period at 2.4 GHz
+       and -20 to +15% at 3.2 GHz at tt, short of the 8% margin; the narrow pulse is full
+       swing at ss, -40 C and 0.665 V; the amplifier's output floor limits the 40%-input
+       lock points at 3.2 GHz. All three stand in signoff/pending.
+   * - E4
+     - The ten-cycle runs could not see the transistor decision, because sample, synchroniser
+       and vote need three logic edges and ten reference cycles hold two or three.
+     - major
+     - The divider is started so that its first edge falls in the first reference cycle and the
+       vote is preloaded one sample short, or the synchroniser is dropped for a retiming on a
+       fixed phase.
+     - The second option: the two-flop synchroniser is dropped and the decision is retimed in one
+       flop on the logic clock. The loop bench prints the margin, 294 ps setup and 14.0 ps
+       hold at tt and 300 and 10.2 ps at ff. The thin hold side and ss stand in
+       signoff/pending.
+   * - E5
+     - A duty-locked flag that follows the branch latch is wrong with fast lock off, where the
+       branches never switch.
+     - major
+     - Duty locked from the window comparators staying inside for the settling time, restarted
+       on preset writes, out of range, loss of lock and standby exit.
+     - Not built yet: the controller's duty-locked qualification and its logic bench cases
+       stand in signoff/pending.
+
+Jitter of the first control stage
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The control stage's ramps of 10 to 20 µA for about 100 ps each added about 0.7 ps rms,
+       and the unfiltered bias lines up to 1.57 ps, against 0.4 ps for all added jitter.
+     - major (stretch row)
+     - Ramps at a few hundred µA or shortened, no slow ramp into a logic threshold, bias lines
+       filtered.
+     - Partly: ramps at about 300 uA with their bias filtered. A hand estimate from .noise gives
+       0.58 to 0.77 ps an edge at tt, mostly comparator noise, against 0.3 ps
+       (doc/control_stage.md); it and the jitter bench stand in signoff/pending.

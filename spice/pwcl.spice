@@ -1,19 +1,14 @@
 * pulsewidth control loop with strobe driver
 .subckt pwcl in strobe stby fl_en pdn1 pdn2 pup1 pup2 win vdd vss
-xbias stby pbias nbias stbyb pbp nbp vdd vss pwcl_bias
-xctrl in vctl stby edge vdd vss pwcl_ctrl
+xbias stby pbias nbias stbyb vdd vss pwcl_bias
+xctrl in vctl pbias nbias edge vdd vss pwcl_ctrl
 xdrv edge stby strobe strobeb vdd vss pwcl_drv
-
-* PUMPS AND PRESETS
-xpump_p strobeb pbp nbp pbx nbx vc park up_p dn_p vdd vss pwcl_pump
-xpump_n strobe pbp nbp pbx nbx vr park up_n dn_n vdd vss pwcl_pump
-xpreset pdn1 pdn2 pup1 pup2 pbp nbp up_p dn_p vdd vss pwcl_preset
-cvc vc vss {8.5p*cfac}
-cvr vr vss {8.5p*cfac}
-cpark park vss {1p*cfac}
-
-* AMPLIFIER, COMMON MODE AND FAST LOCK
+xpump_p strobeb pbias nbias pbx nbx vc up_p dn_p vdd vss pwcl_pump
+xpump_n strobe pbias nbias pbx nbx vr up_n dn_n vdd vss pwcl_pump
+xpreset pdn1 pdn2 pup1 pup2 pbias nbias up_p dn_p vdd vss pwcl_preset
 xamp vc vr nbias vctl vdd vss pwcl_amp
-xcmfb vc vr nbias nbp stby stbyb vdd vss pwcl_cmfb
-xvddc vc vr pbias nbias fl_en stby stbyb nbx pbx win park vdd vss pwcl_vddc
+xcmfb vc vr nbias stby stbyb vdd vss pwcl_cmfb
+xvddc vc vr pbias nbias fl_en nbx pbx win vdd vss pwcl_vddc
+cvc vc vss {1.3p*cfac}
+cvr vr vss {1.3p*cfac}
 .ends

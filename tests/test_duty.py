@@ -183,7 +183,7 @@ def test_bias_deck_clock_and_stage():
     text = duty.bias_deck(3.2e9, "w")
     pulse = next(line for line in text.splitlines() if line.startswith("vin "))
     assert float(pulse.replace(")", " ").split()[-1]) == pytest.approx(1 / 3.2e9)
-    assert "xctrl in vctl stby edge vdd 0 pwcl_ctrl" in text
+    assert "xctrl in vctl stby edge vdd 0 duty_ctrl" in text
     assert "uic" not in text
 
 
@@ -222,9 +222,9 @@ def test_tail_means_garbled_trace_fails():
 
 @pytest.fixture
 def signoff_run(tmp_path, monkeypatch):
-    cells = sorted((ROOT / "build" / "cells").glob("pwcl_*.spice"))
+    cells = sorted((ROOT / "build" / "cells").glob("duty_*.spice"))
     if not cells:
-        pytest.fail("build/cells has no pwcl leaves (make netlists)")
+        pytest.fail("build/cells has no duty loop leaves (make netlists)")
     netlist = tmp_path / "netlist.spice"
     netlist.write_text("* cells\n" + "".join(f'.include "{path}"\n' for path in cells))
     header = tmp_path / "header.spice"
@@ -244,7 +244,7 @@ def test_mismatch_copy_is_seeded(signoff_run):
     assert (signoff_run / "mismatch_4.spice").read_text() != text_3
     assert first == again and count > 300
     top = first.splitlines()[-1].split()
-    assert top[0] == "xpwcl" and top[-1].startswith("pwcl_mm")
+    assert top[0] == "xpwcl" and top[-1].startswith("duty_loop_mm")
 
 
 def test_mismatch_copy_every_finfet_drawn(signoff_run):

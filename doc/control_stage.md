@@ -2,7 +2,7 @@
 
 ## Design
 
-The control stage (`pwcl_ctrl`) moves only the falling edge of the slave's strobe path. Each edge of `in` starts its own linear ramp, and each ramp ends at a comparator:
+The control stage (`duty_ctrl`) moves only the falling edge of the slave's strobe path. Each edge of `in` starts its own linear ramp, and each ramp ends at a comparator:
 
 - The rise of `in` releases `rampr`, which falls from vdd at a fixed slope. Its comparator fires when it passes vmr, a divider tap at 0.465·vdd, and that sets the strobe latch. This is the rising edge of the strobe, and it does not depend on vctl.
 - The fall of `in` releases `rampf`, a copy of the same ramp. Its comparator fires when it passes vctl and resets the strobe latch. A higher vctl ends the ramp sooner and gives a narrower strobe.
@@ -21,15 +21,15 @@ Three details carry the timing:
 - The ramps start from vdd, held by a 24-fin PMOS while idle. A 22 fF kick capacitor, driven by the inverse of the run signal, drops the ramp about 0.1 V at release, which shortens the rising-edge ramp.
 - The comparators see vctl anywhere from 0.15 to 0.55 V, so each of their two stages has an NMOS and a PMOS pair in parallel. Diode loads keep the internal nodes near mid-supply whichever pair conducts, and half-width cross-coupled loads add gain without hysteresis. No ramp drives a logic threshold directly.
 
-The driver (`pwcl_drv`) is unchanged from the first cut except for its input name: a NOR with stby, then strobeb (2 fins) and strobe (14/12 fins into 20 fF). `edge` is low while the strobe is high.
+The driver (`duty_drv`) is unchanged from the first cut except for its input name: a NOR with stby, then strobeb (2 fins) and strobe (14/12 fins into 20 fF). `edge` is low while the strobe is high.
 
 | Port | Cell | Dir | Meaning |
 |---|---|---|---|
-| in | pwcl_ctrl | in | Slave's strobe path |
-| vctl | pwcl_ctrl | in | Control voltage, gate load only (two 8-fin SLVT gates) |
+| in | duty_ctrl | in | Slave's strobe path |
+| vctl | duty_ctrl | in | Control voltage, gate load only (two 8-fin SLVT gates) |
 | stby | both | in | Standby: every current path off, strobe low |
-| edge | pwcl_ctrl, pwcl_drv | out, in | Low while the strobe is high |
-| strobe, strobeb | pwcl_drv | out | Strobe into 20 fF and its complement |
+| edge | duty_ctrl, duty_drv | out, in | Low while the strobe is high |
+| strobe, strobeb | duty_drv | out | Strobe into 20 fF and its complement |
 | vdd, vss | both | supply | |
 
 | Element | Value | Reason |
@@ -40,7 +40,7 @@ The driver (`pwcl_drv`) is unchanged from the first cut except for its input nam
 | Comparator tails | 80 µA NMOS and 80 µA PMOS in the first stage | |
 | Divider | 100 k, 7 k, 43 k, 50 k (·rfac) | vmr = 0.465·vdd and vref = vdd/4 by ratio |
 
-`pwcl_ctrl` has 206 FinFETs and 16 passives. `pwcl_drv` has 8 FinFETs.
+`duty_ctrl` has 206 FinFETs and 16 passives. `duty_drv` has 8 FinFETs.
 
 ## Results
 
@@ -98,7 +98,7 @@ The bias servo is not held through standby. At standby exit the OTA pulls pg dow
 - The range misses the 8% margin. At tt the narrow end with 60% input stops near 39 to 40% (37% needed), and at 3.2 GHz the wide end with 40% input overruns (see below). The narrow end is set by the falling-edge comparator at vctl near 0.55 V, where only its NMOS pair conducts and it is 10 ps slower than the rising-edge comparator.
 - At the wide end the falling ramp can outlast a period: with vctl at vdd/2 − 0.2 V and 40% input at 3.2 GHz it still runs when the next fall of `in` arrives, and the strobe then stays high for a cycle (recorded as 100%). The duty loop then sees a wide strobe and raises vctl, so the error has the right sign, but the characteristic is not monotonic there. A shorter fixed delay in the run latches and comparators, or a steeper ramp with a larger Kc, is the next step.
 - At ss, and at ss with −40 °C, the characteristic at 3.2 GHz is only usable near vdd/2. The fixed delays (edge pulse, run latch, comparator, strobe latch) grow to about a third of the period, and the same overrun appears at both ends. At 2.4 GHz ss is monotonic over the whole sweep except the last step at the wide end.
-- No mismatch run, no impulse-sensitivity run, no closed-loop run. The duty loop's level (`spice/pwcl.spice`) still instances the old ports on this branch, so the loop and duty benches fail here until the rebuilt level is merged.
+- No mismatch run, no impulse-sensitivity run, no closed-loop run. The stage is part of the redesigned duty loop (`spice/duty_loop.spice`), which is not yet in the closed loop.
 - The fast-and-hot and passives-against-transistors crossings were not run. Wire loads were not doubled.
 - The bias servo is not held through standby (see above).
 
