@@ -17,8 +17,9 @@ class CosimError(RuntimeError):
     pass
 
 
-def compile_controller(folder, init_code, drop=None, image="ctrl.vvp", preload=None):
-    """Compile rtl/*.sv into folder/image with INIT_CODE (and DROP) set, and return the image path.
+def compile_controller(folder, init_code, drop=None, image="ctrl.vvp", top="ctrl", sources=(), parameters=None):
+    """Compile rtl/*.sv and any extra sources into folder/image with top's INIT_CODE (and DROP)
+    set, and return the image path.
 
     ngspice lowers the case of sim_args, so the image name must be lower case and the
     deck must run in folder."""
@@ -28,18 +29,17 @@ def compile_controller(folder, init_code, drop=None, image="ctrl.vvp", preload=N
         raise CosimError(f"INIT_CODE {init_code} outside 0..127")
     if shutil.which("iverilog") is None:
         raise CosimError("iverilog not found")
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    if not sources:
+    rtl = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    if not rtl:
         raise CosimError("no rtl/*.sv")
-    overrides = [f"-Pctrl.INIT_CODE={int(init_code)}"]
+    settings = {"INIT_CODE": int(init_code)}
     if drop is not None:
-        overrides.append(f"-Pctrl.DROP={int(drop)}")
-    if preload is not None:
-        # preload: the decision (True for short) held in a synchroniser and vote that start in lock
-        overrides += ["-Pctrl.PRELOAD=1", f"-Pctrl.PRELOAD_SHORT={int(bool(preload))}"]
+        settings["DROP"] = int(drop)
+    settings.update(parameters or {})
+    overrides = [f"-P{top}.{name}={value}" for name, value in settings.items()]
     target = Path(folder) / image
-    result = subprocess.run(["iverilog", "-g2012", "-s", "ctrl", *overrides, "-o", str(target), *sources],
-                            capture_output=True, text=True)
+    command = ["iverilog", "-g2012", "-s", top, *overrides, "-o", str(target), *rtl, *map(str, sources)]
+    result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not target.exists():
         raise CosimError(f"iverilog failed:\n{result.stdout}{result.stderr}")
     return target

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -106,3 +107,65 @@ def test_sweep_coarse_is_clamped():
     assert line.sweep_coarse(linear_table(40.0, 1.0), 78.125) == 4
     assert line.sweep_coarse(linear_table(90.0, 1.0), 78.125) == 0
     assert line.sweep_coarse(linear_table(10.0, 0.5), 104.167) == 14
+
+
+# MASTER AGAINST SLAVE
+
+def test_slave_against_master_sign():
+    assert line.slave_against_master(80.0, 312.5) == pytest.approx(80.0 - 78.125)
+    assert line.slave_against_master(76.0, 312.5) == pytest.approx(76.0 - 78.125)
+
+
+def test_slave_deck_searches_from_the_input_edge():
+    body = line.deck_body([40], 400e-12)
+    measure = [text for text in body.splitlines() if text.startswith(".meas tran d0")][0]
+    # third period of the slot rises at 1000 ps
+    assert "trig v(in) val='vdd/2' rise=1 td=1000.000p" in measure
+    assert "targ v(out) val='vdd/2' rise=1 td=1000.000p" in measure
+    assert " slave" in body
+
+
+# PLANTED FAULT
+
+def test_planted_fault_swaps_c3_and_c6_in_a_copy(tmp_path):
+    root = Path(__file__).resolve().parent.parent
+    patch = root / "tests" / "cases" / "line_coarse_bits_swapped.patch"
+    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "slave.spice").write_text((root / "spice" / "slave.spice").read_text())
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
+    patched = (tmp_path / "spice" / "slave.spice").read_text()
+    assert "xsection in out c0 c1 c2 c6 c4 c5 c3 ld vdd vss section" in patched
+    assert "c0 c1 c2 c3 c4 c5 c6 ld vdd vss section" in (root / "spice" / "slave.spice").read_text()
+
+
+# NAN AT THE START
+
+NAN_LOG = """Transient solution failed -
+
+Node                                   Last Voltage        Previous Iter
+vdd                                             nan                  nan
+src                                               0                    0
+"""
+
+
+def test_nan_start_is_recognised(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "deck.log").write_text(NAN_LOG)
+    assert line.nan_start("deck")
+
+
+def test_nan_below_a_good_supply_is_a_nan_start(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "deck.log").write_text(NAN_LOG.replace("vdd                                             nan                  nan",
+                                                       "vdd 0.7 0.7\ndrive nan nan"))
+    assert line.nan_start("deck")
+
+
+def test_other_failures_are_not_nan_starts(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "deck.log").write_text(NAN_LOG.replace("nan", "0.7", 2))
+    assert not line.nan_start("deck")
+    (tmp_path / "gmin.log").write_text("Note: Starting source stepping\nTransient solution failed -\ndrive nan nan\n")
+    assert not line.nan_start("gmin")
+    assert not line.nan_start("missing")

@@ -1,0 +1,236 @@
+"""Master and slave at the master's own lock code at 2.4 GHz, over fixed mismatch seeds."""
+import os
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import line  # noqa: E402
+import mismatch  # noqa: E402
+import spicerun  # noqa: E402
+
+PERIOD = 1 / 2.4e9
+PERIOD_PS = PERIOD * 1e12
+LOAD_MARGIN = 40e-12        # latch and decoder settling after the output falls
+WARM_UP = 2                 # periods on the first code before the first measured edge
+SEEDS = 8
+GUESS_CODES = [48, 88]
+MOST_RUNS = 3                # code windows a seed may take to bracket its lock code
+SECTION_NAMES = ("section0", "section1", "section2", "section3", "slave")
+# Each master section and the slave with its own copy of a next-section input
+TOP = "\n".join(f"x{name} in out tap c0 c1 c2 c3 c4 c5 c6 ld vdd 0 slave" for name in SECTION_NAMES)
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+# SECTION DECK
+
+def section_deck(codes, instance, period=PERIOD, nodeset=""):
+    """One section with its next-section copy, a new code every input period.
+
+    ld is held high, so each code latch follows the bus while the section output is low.
+    The bus moves as the input falls, the latch opens when the output follows, and the
+    next rising edge then runs on the new code. That holds while both section edges leave
+    the latch and decoder time to settle within half a period, and the bench checks it. The
+    first two periods hold the first code, because the latches start from the state of the
+    nodeset, whose long code can still be loading one period in."""
+    lines = ["vdd vdd 0 {vdd}",
+             f"vsrc src 0 pulse(0 {{vdd}} {period / 2 * 1e12:.3f}p 20p 20p {(period / 2 - line.EDGE) * 1e12:.3f}p {period * 1e12:.3f}p)",
+             "rsrc src drive 50",
+             "Nbuf1n mid drive 0 0 nmos_slvt nfin=2\nNbuf1p mid drive vdd vdd pmos_slvt nfin=2",
+             "Nbuf2n in mid 0 0 nmos_slvt nfin=8\nNbuf2p in mid vdd vdd pmos_slvt nfin=8",
+             "cmid mid 0 {cwire}\ncin in 0 {cwire}",
+             instance,
+             line.TAP_LOAD.format(name="tap")]
+
+    # Code bus through 1 kohm, ld high after the start
+    sequence = [codes[0]] * WARM_UP + list(codes)
+    for bit in range(7):
+        points = []
+        level = None
+        for index, code in enumerate(sequence):
+            new = "{vdd}" if (code >> bit) & 1 else "0"
+            moment = index * period * 1e12
+            if level is None:
+                points.append(f"0 {new}")
+            elif new != level:
+                points += [f"{moment + 1:.3f}p {level}", f"{moment + 21:.3f}p {new}"]
+            level = new
+        lines += [f"vb{bit} b{bit} 0 pwl({' '.join(points)} {len(sequence) * period * 1e12 + 100:.3f}p {level})",
+                  f"rb{bit} b{bit} c{bit} 1k"]
+    # ld starts low, because with ld high at the operating point some mismatch draws gave
+    # no operating point
+    lines += ["vbld bld 0 pwl(0 0 1p 0 21p {vdd})", "rbld bld ld 1k"]
+
+    for index in range(len(codes)):
+        start = (index + WARM_UP) * period + period / 2
+        lines += [f".meas tran d{index} trig v(in) val='vdd/2' rise=1 td={start * 1e12:.3f}p "
+                  f"targ v(out) val='vdd/2' rise=1 td={start * 1e12:.3f}p",
+                  f".meas tran f{index} trig v(in) val='vdd/2' fall=1 td={start * 1e12:.3f}p "
+                  f"targ v(out) val='vdd/2' fall=1 td={start * 1e12:.3f}p"]
+    lines += [nodeset, f".tran 1p {(len(sequence) + 0.5) * period * 1e12:.1f}p", ".options method=trap"]
+    return "\n".join(lines)
+
+
+def section_delays(name, codes, instance, period=PERIOD, nodeset=""):
+    """Rising delay in ps for every code; an edge that leaves the code no time to load fails."""
+    expect = [f"d{i}" for i in range(len(codes))] + [f"f{i}" for i in range(len(codes))]
+    values = line.run_deck(name, f"* line mismatch {name}", section_deck(codes, instance, period, nodeset),
+                           ("section", "slave"), expect)
+    table = {}
+    for index, code in enumerate(codes):
+        rise, fall = values[f"d{index}"], values[f"f{index}"]
+        if not (0 < rise < period / 2 - LOAD_MARGIN and 0 < fall < period / 2 - LOAD_MARGIN):
+            raise spicerun.SpiceError(f"{name}: code {code} delays {rise * 1e12:.1f} and "
+                                      f"{fall * 1e12:.1f} ps leave no time for the code to load")
+        table[code] = rise * 1e12
+    return table
+
+
+# LOCK CODE SEARCH
+
+def next_code(measured, target):
+    """Next code to run, or None once two adjacent codes bracket the target.
+
+    measured maps code to master delay in ps. The dither codes are the highest code at or
+    below the target and the one above it."""
+    if not measured:
+        raise SearchError("nothing measured")
+    low = [code for code, delay in measured.items() if delay <= target]
+    high = [code for code, delay in measured.items() if delay > target]
+    below = max(low) if low else None
+    above = min(high) if high else None
+    if below is not None and above is not None:
+        if above < below:
+            raise SearchError(f"master delay falls with code between {above} and {below}")
+        if above == below + 1:
+            return None
+        share = (target - measured[below]) / (measured[above] - measured[below])
+        return min(above - 1, max(below + 1, below + round(share * (above - below))))
+    known = sorted(measured)
+    if len(known) >= 2:
+        slope = (measured[known[-1]] - measured[known[0]]) / (known[-1] - known[0])
+    else:
+        # about 70% of the delay grows with the code
+        slope = 0.7 * measured[known[0]] / max(known[0], 1)
+    if slope <= 0:
+        raise SearchError("master delay does not grow with code")
+    if below is not None:
+        jump = max(1, round((target - measured[below]) / slope))
+        code = below + jump
+        if code > line.TOP_CODE:
+            raise SearchError(f"master delay at code {line.TOP_CODE} is below {target:.1f} ps")
+        return code
+    jump = max(1, round((measured[above] - target) / slope))
+    code = above - jump
+    if code < 0:
+        raise SearchError(f"master delay at code 0 is above {target:.1f} ps")
+    return code
+
+
+def lock_codes(run, start, target=PERIOD_PS, most=MOST_RUNS):
+    """Dither codes (low, high), master delays and slave delays, both as {code: ps}.
+
+    run takes a window of codes and returns the master and slave delays at each."""
+    master, slave = {}, {}
+    code = start
+    for _ in range(most):
+        window = [c for c in range(code - 1, code + 2) if 0 <= c <= line.TOP_CODE and c not in master]
+        if not window:
+            raise SearchError(f"no code left to run near {code}")
+        found_master, found_slave = run(window)
+        master.update(found_master)
+        slave.update(found_slave)
+        code = next_code(master, target)
+        if code is None:
+            below = max(key for key, value in master.items() if value <= target)
+            return (below, below + 1), master, slave
+    raise SearchError(f"no lock code bracketed in {most} windows")
+
+
+def slave_errors(slave, codes, period_ps=PERIOD_PS):
+    """Slave delay minus a quarter period at each dither code, in ps."""
+    return [slave[code] - period_ps / 4 for code in codes]
+
+
+# NETLIST
+
+def cell_sources(netlist):
+    """The files that the signoff netlist includes, and the netlist itself."""
+    paths = [Path(netlist)]
+    for text_line in Path(netlist).read_text().splitlines():
+        match = re.match(r"\s*\.include\s+[\"']?([^\"'\s]+)", text_line, re.IGNORECASE)
+        if match:
+            paths.append(Path(match.group(1)))
+    return paths
+
+
+def main():
+    env = spicerun.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    sigvt = float(os.environ.get("SIGNOFF_SIGVT", "nan"))
+    if not sigvt > 0:
+        raise SearchError("SIGNOFF_SIGVT is not set")
+    seeds = int(os.environ.get("LINE_MISMATCH_SEEDS", SEEDS))
+    if seeds < 2:
+        raise SearchError("two seeds or more are needed for a sigma")
+    levels = [spicerun.level(name) for name in ("section", "master", "slave")]
+    sources = cell_sources(env["SIGNOFF_NETLIST"]) + levels
+    print(f"sigvt_mv = {sigvt * 1e3:.1f}")
+    print(f"seeds = {seeds}")
+
+    # FIRST GUESS FROM THE NOMINAL SLAVE
+    guess = line.measure("lm_guess", GUESS_CODES, PERIOD)
+    start = max(0, min(line.TOP_CODE - 1, int(line.crossing_code(guess, PERIOD_PS / 4))))
+    print(f"# nominal slave crosses a quarter period near code {line.crossing_code(guess, PERIOD_PS / 4):.2f}")
+
+    parts = line.solved_parts()
+    nodesets = {name: line.line_nodeset([f"x{name}"], parts) for name in SECTION_NAMES}
+
+    # SEEDS
+    # The master is run section by section, each into its own next-section copy and from the
+    # same buffer as the slave; the four delays add up to the master delay.
+    def one_seed(seed):
+        copies, top, devices = mismatch.draw(sources, TOP, seed, sigvt)
+        path = folder / f"line_seed{seed}.spice"
+        path.write_text(copies)
+        instances = top.splitlines()
+
+        def window(codes):
+            tables = [section_delays(f"lm_seed{seed}_{name}_{codes[0]}", codes, f'.include "{path}"\n{instance}',
+                                     nodeset=nodesets[name])
+                      for name, instance in zip(SECTION_NAMES, instances)]
+            master = {code: sum(table[code] for table in tables[:4]) for code in codes}
+            return master, tables[4]
+
+        codes, masters, slave = lock_codes(window, start)
+        return seed, len(devices), codes, masters, slave
+
+    spread = []
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for seed, count, codes, masters, slave in pool.map(one_seed, range(1, seeds + 1)):
+            print(f"# seed {seed}, sigvt {sigvt * 1e3:.1f} mV a fin, {count} devices drawn")
+            for code, error in zip(codes, slave_errors(slave, codes)):
+                print(f"#   code {code}: master {masters[code]:.3f} ps, slave {slave[code]:.3f} ps")
+                print(f"slave_error_ps = {error:.3f}", flush=True)
+            spread.append(line.slave_against_master(slave[codes[0]], masters[codes[0]]))
+
+    spread = np.array(spread)
+    print(f"slave_minus_quarter_master_sigma_ps = {np.std(spread, ddof=1):.3f}")
+    print(f"slave_minus_quarter_master_worst_ps = {spread[np.argmax(np.abs(spread))]:.3f}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"cpu_s = {cpu:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SpiceError, mismatch.MismatchError, SearchError, ValueError) as error:
+        print(f"line_mismatch bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

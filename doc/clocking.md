@@ -14,7 +14,7 @@ The receiver (`rx`) gates the forwarded clock and fans it out to the master line
 
 clk_in goes straight to a NAND2 whose other input is the gate enable `en`. `en` is the inverted output of a static flop that samples stby on the falling edge of clk_in. Because the flop output moves only just after a falling edge, the NAND sees `en` change while clk_in is low, so a pulse is never cut. Four inverters on the NAND output give the four outputs in phase with clk_in.
 
-ck_m, ck_s and ck_r come from identical 12/12-fin drivers and see the same load class. A section input is 16 entry gates of 3 n and 3 p SLVT fins (96 fins). The detector carries a dummy inverter of 42/42 SLVT fins on ref beside its 4/4 input inverter, trimmed so that ck_r lands with ck_m and ck_s into the section-like testbench load. ck_d has a 4/4-fin driver because the divider input is small and its timing is not compared with anything.
+ck_m, ck_s and ck_r come from identical 12/12-fin drivers, and each drives a section input: ck_m the master's first section, ck_s the slave, and ck_r a copy of a section input (`section_copy`, see the line notes) whose tap buffer drives the detector's ref. The three loads are the same gates, so the outputs need no trim against each other. ck_d has a 4/4-fin driver because the divider input is small and its timing is not compared with anything.
 
 On standby entry the current high phase finishes, and every output falls at the first falling edge of clk_in after stby is sampled, one to two input periods after stby rises. On exit the flop sets `en` at the first falling edge after stby falls, and the first output pulse is the next full high phase. The restart therefore comes one to two periods after stby falls and always begins with a whole pulse. In standby clk_in still toggles the gate flop, which is the receiver's standby power.
 
@@ -22,8 +22,9 @@ On standby entry the current high phase finishes, and every output falls at the 
 
 The detector is a StrongARM sense amplifier, a NOR set-reset latch and a retiming flop.
 
+- ref and fb arrive through the tap buffers of two section copies, one on ck_r and one on the master's last section output, so the detector compares two edges of the same shape. Each pin carries 4/4 fins (r1 on ref, f1 and a 2/2 dummy on fb), so the buffers see the same load. The offset is taken between the two copy inputs, which is where the loop compares the master with ck_r.
 - ref passes two inverters (r1, r2) to `clks`, which drives the tail and the precharge devices. The sense amplifier evaluates while ref is high.
-- fb passes four inverters. The input pair compares the true signal (`fbi`) with its complement (`fbb`). The two extra stages delay fb by the sense amplifier's aperture, so the decision flips when fb and ref cross mid-supply together at the pins. f4's fin count (10/10) is the trim.
+- fb passes four inverters. The input pair compares the true signal (`fbi`) with its complement (`fbb`). The two extra stages delay fb by the sense amplifier's aperture, so the decision flips when fb and ref cross mid-supply together at the pins. f4's fin count (3/3) is the trim.
 - An always-on device between the drains of the input pair keeps a discharge path on both sides after the decision, when fb moves on during evaluation.
 - Inverters between the amplifier outputs and the NOR latch give both outputs the same load whatever the latch holds.
 - The retiming flop takes the latch on the next rising edge of ref, so `dec` changes once per period at a fixed phase, and the amplifier has a whole period to resolve at any input duty. The flop has its own clock pair (r3, r4) taken from `refb`, so its state never loads `clks`.
@@ -73,15 +74,38 @@ The divider is a two-bit Johnson counter of two static transmission-gate flops w
 | rx_power_mw, bbpd_power_mw, div4_power_mw | Supply power at 3.2 GHz, 50% duty |
 | rx_standby_uw, bbpd_standby_uw, div4_standby_uw | Supply power in standby with clk_in running |
 
-The detector is measured in one transient per sweep. The fb source gets its own edge time in every period, and each test skew comes once after a period with fb 30 ps late and once after a period with fb 30 ps early, so any memory of the previous decision shows as two different flip points. A coarse sweep in 2 ps steps finds the flip, and a fine sweep in 0.2 ps steps around it gives the offset to 0.1 ps. The skew is measured at the pins, because the ref and fb drivers differ.
+The detector is measured in one transient per sweep, at a 1 ps step (0.5 ps before the section copies more than doubled the deck). The fb source gets its own edge time in every period, and each test skew comes once after a period with fb 30 ps late and once after a period with fb 30 ps early, so any memory of the previous decision shows as two different flip points. A coarse sweep in 2 ps steps finds the flip, and a fine sweep in 0.2 ps steps around it gives the offset to 0.1 ps. The skew is measured at the pins, because the ref and fb drivers differ.
 
-The receiver runs with its real loads: ck_m and ck_s each drive 16 inverters of 3/3 SLVT fins, which stand for a section's entry gates, ck_r drives a detector and ck_d a divider. The standby run places stby edges at awkward phases of clk_in: mid-high, mid-low, at the falling edge, at and just before the rising edge, and 5 to 10 ps either side of the falling edge, where the gate flop samples.
+The receiver runs with its real loads: ck_m, ck_s and ck_r each drive a section copy, the copy on ck_r feeds the detector's ref through its tap buffer, and ck_d drives a divider. The detector's fb runs from its own source through a section-like driver (2/2 then 6/6 SLVT fins, as the restore inverter) and a second copy. The standby run places stby edges at awkward phases of clk_in: mid-high, mid-low, at the falling edge, at and just before the rising edge, and 5 to 10 ps either side of the falling edge, where the gate flop samples.
 
 The operating point of circuits with latches does not converge at −40 °C in ngspice 45 with ASAP7. Every deck of this testbench sets `.option rshunt=1e10`, which adds 70 pA a node and changes no figure here.
 
 `python3 benches/clocking.py --seeds N` is a mismatch run over fixed seeds 1 to N. It draws DELVTRAND with sigvt/sqrt(nfin) for every device of the three cells (the testbench's own loads and drivers stay nominal) and prints the mean, sigma and worst detector offset and the worst receiver skew.
 
 ## Results
+
+### With the section loads
+
+Schematic with estimated wire loads, section copies as above, at tt (`signoff sim` of a configuration that lists the bench's leaves, running the detector sweeps and the three receiver runs of `benches/clocking.py`). The standby run and the divider check were not repeated.
+
+| Figure | f4 at 10/10 | f4 at 6/6 | f4 at 3/3 (kept) |
+|---|---|---|---|
+| bbpd_offset_after_0_ps | 4.48 | 1.87 | 0.05 |
+| bbpd_offset_after_1_ps | 4.49 | 1.87 | 0.05 |
+| bbpd_resolve_ok | 1 | 1 | 1 |
+| bbpd_latch_ps | 74.7 | 70.6 | 69.6 |
+| bbpd_latency_ps | 353.3 | not printed | |
+| rx_duty_out_pct_40, 50, 60 | 39.52, 49.52, 59.52 | not run | |
+| rx_skew_ps | 0.00 | not run | |
+| rx_power_mw, bbpd_power_mw, div4_power_mw | 0.0306, 0.0109, 0.0035 | not run | |
+| CPU minutes | 11.1 | 6.9 (detector only) | 6.9 (detector only) |
+
+- The three receiver outputs now drive the same gates, and their skew is zero to the bench's 0.01 ps.
+- With f4 at 10/10 the detector flips when fb leads by 4.5 ps, outside the 2 ps budget. The old trim leaned on the 42/42 dummy, which slowed ref, and on the old drivers. f4 is now 3/3 fins, which lightens fbb and gives +0.05 ps at tt. The receiver runs, the standby run, the divider, SS, FF and the crossings were not repeated with this trim.
+- The receiver's duty distortion grew from 0.21% to 0.48% of the period with the real loads.
+- The detector draws less without the ref dummy (0.011 mW against 0.021 mW).
+
+### Before the section loads
 
 All figures are from the schematics, in the `clocking` testbench run by `signoff sim` at each corner and crossing listed. One run takes about 5.5 CPU minutes at TT, of which the standby run takes 2.6.
 
@@ -130,4 +154,5 @@ The mismatch run (`--seeds`) has not been run.
 - **Retiming on the falling edge of ref.** At SS with doubled wires the latch took 127 ps for a 1 ps skew, longer than the 125 ps high time of a 40% input. The flop now takes the next rising edge.
 - **Section load underestimated.** The first receiver drove 4/4 fins on each output, against a section input of 96 SLVT fins. The drivers are now 12/12, and the detector's ref carries a dummy of the same fin count, so ck_r matches ck_m and ck_s.
 - **No operating point at −40 °C.** Every deck with latches failed gmin and source stepping at −40 °C. `.option rshunt=1e10` is set in the testbench.
+- **Loads unlike the loop's.** The bench stood in for a section input with 16 inverters, and the 42/42 dummy on ref was trimmed against that. An independent deck of the closed loop at tt measured ck_r 1.58 ps late, against 0.03 ps in this bench. Every receiver output now drives a real section input or its exact copy, here and in the loop, so the outputs need no trim, and the dummy is gone.
 - **Offset at SS and −40 °C.** The flip point is −2.2 ps there, outside the 2 ps budget. Not yet mended.

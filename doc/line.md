@@ -15,7 +15,20 @@ The insertion path is four stages: entry NAND3, the tap's A gate, the interpolat
 | ld | in | Code-load strobe from the controller |
 | vdd, vss | supply | |
 
-The master line (`master`) is four sections in series. The slave (`slave`) is one section with a dummy load on its output that equals the input of a following section, so its delay matches a master section.
+### Section loads
+
+Every section output drives the input of a real section or of an exact copy of one, so the master's four sections and the slave see the same load. The copy (`section_copy`) holds the 16 taps of a section wired as in a section, with one p and one q select tied high, because exactly one of each is high in a section at any code. The deselected entry gates then sit in the same states as in a real section. The chain below the selected tap runs open at a0 and x0, which is two stages away from the input.
+
+Every section input also carries a tap buffer (`line_buf`), 1/1 then 4/4 SLVT fins. In a section its output is left open. In a copy it is the only way out: the master's copy drives the detector's fb and the slave's copy drives the control stage of the duty loop. The receiver's ck_r drives a third copy whose buffer drives the detector's ref, so ref and fb both come through a copy and a buffer. The buffer's first stage is all that the copy adds to a section input, and since every section carries it, the copy is exact.
+
+| Subcircuit | Ports | Contents |
+|---|---|---|
+| `section` | in out c0..c6 ld vdd vss | 16 taps, interpolator, capture, decoder and a tap buffer on in |
+| `section_copy` | in tap vdd vss | 16 taps with fixed selects and the tap buffer, whose output is tap |
+| `master` | in out tap c0..c6 ld vdd vss | Four sections and a copy on out, whose tap drives the detector's fb |
+| `slave` | in out tap c0..c6 ld vdd vss | One section and a copy on out, whose tap drives the duty loop |
+
+The slave delay is taken from in to out at half the supply, as before. The tap buffer adds its delay to the strobe path and to fb and ref alike, and the later deskew trim absorbs it on the strobe. out is a port of master and slave, so the build adds no wire load there, and each adds its own {cwire} on out to match s1 to s3.
 
 ### Chain
 
@@ -30,7 +43,7 @@ Each tap cell (`line_tap`) holds the entry gate, a NAND2 A gate and an inverter 
 
 ### Interpolator
 
-The interpolator (`line_interp`) has tristate inverters on a shared node. A fixed 1-fin unit always drives from a0. For each fine bit there is an early unit on a0 and a late unit on late, enabled in opposite states, with 1, 2 and 4 fins for c0, c1 and c2. The late weight is therefore the fine code in eighths, and the fine code needs no decoder. The late node is a copy of the chain's A gate, so the interpolator span is one pair. The 6-fin SLVT restore inverter drives the 16 entry gates of the next section.
+The interpolator (`line_interp`) has tristate inverters on a shared node. A fixed 1-fin unit always drives from a0. For each fine bit there is an early unit on a0 and a late unit on late, enabled in opposite states, with 1, 2 and 4 fins for c0, c1 and c2. The late weight is therefore the fine code in eighths, and the fine code needs no decoder. The late node is a copy of the chain's A gate, so the interpolator span is one pair. The 6-fin SLVT restore inverter drives the 16 entry gates and the tap buffer of the next section or its copy.
 
 ### Code capture
 
@@ -54,14 +67,15 @@ When the section delay exceeds the input low time (long codes at slow corners, f
 | line_interp | 34 | 1 | 34 |
 | line_decode | 32 | 1 | 32 |
 | line_capture | 80 | 1 | 80 |
-| Section | | | 370 |
-| line_load (slave dummy) | 6 | 1 | 6 |
+| line_buf (in every section) | 4 | 1 | 4 |
+| Section with its tap buffer | | | 374 |
+| section_copy (16 taps and a tap buffer) | | | 228 |
 
 Only the chain, entry and interpolator devices are SLVT. The decoder and capture are LVT and the B inverters RVT. SLVT leakage is about 1.2 nA a fin at TT, 25 °C.
 
 ## Line bench
 
-The bench drives the slave (section plus dummy load) from a 50 Ω source with 20 ps edges through an SLVT buffer of 2 and 8 fins. It steps the code with the load protocol compressed to three input periods a code at 3.2 GHz: the bus changes at the start of a slot, ld is high from 0.25 to 1.75 periods, and the rising edge of the third period is measured. The coarse codes at fine 0 and code 127 are measured first, then every fine code of the coarse step that holds 78.1 ps and of the one that holds 104.2 ps. The code bus is driven from sources through 1 kΩ. The delay table is written to `line_delay.csv` in the run folder.
+The bench drives the slave (a section and its copy) from a 50 Ω source with 20 ps edges through an SLVT buffer of 2 and 8 fins. It steps the code with the load protocol compressed to three input periods a code at 3.2 GHz: the bus changes at the start of a slot, ld is high from 0.25 to 1.75 periods, and the rising edge of the third period is measured. The coarse codes at fine 0 and code 127 are measured first, then every fine code of the coarse step that holds 78.1 ps and of the one that holds 104.2 ps. The code bus is driven from sources through 1 kΩ. The delay table is written to `line_delay.csv` in the run folder. Every deck starts from a `.nodeset` made from a section and a copy solved alone, and a deck whose first solution comes out as NaN is run once more (see the failures below).
 
 | Figure | Meaning |
 |---|---|
@@ -71,45 +85,89 @@ The bench drives the slave (section plus dummy load) from a 50 Ω source with 20
 | fine_dnl_lsb | Largest deviation of a step from its sweep's mean step |
 | insertion_ps | Delay at code 0 |
 | pair_delay_ps | Mean coarse step from code 0 to code 120 |
+| longest_ps | Delay at code 127 |
+
+The slave's tap buffer drives a 4/4-fin RVT inverter, which stands for the control stage input. It sits behind the buffer and does not reach the measured output.
+
+## Mismatch bench
+
+`benches/line_mismatch.py` judges the slave at the master's own lock code at 2.4 GHz with mismatch. Each FinFET of the four master sections, the slave and their copies gets its own DELVTRAND, drawn with σ = sigvt/√nfin from fixed seeds 1 to 8 by the shared mismatch helper. The bench first measures the nominal slave at codes 48 and 88 with the line bench deck to guess the lock code. For every seed it then runs each of the five sections on its own, into its own drawn copy of a section input and from the same buffer as the line bench, at a window of three codes around the guess. The master delay at a code is the sum of its four sections, and the lock code is the highest code whose master delay is at most one period (416.7 ps). Because the loop dithers between that code and the next, the slave is judged at both, and each seed prints two values of `slave_error_ps` (slave delay minus 104.17 ps). A seed whose window does not bracket one period gets a new window, up to three.
+
+The sections are run apart because the cascade of sections found no dependable operating point in ngspice when the bench was written (see the failures below), and it has not been tried again with the nodeset start. Running them apart leaves out the difference between the receiver's edge at the first section and a section's edge at the next, which is the same for every seed, and the small change of a copy's gate load with its own mismatch.
+
+In these runs ld rises just after the start and stays high. The bus moves as the input falls, each code latch opens when the section output follows, and the next rising edge runs on the new code, so one code takes one period instead of three. This holds while the code has time to pass the latch and the decoder between the falling output and the next rising input, so the bench fails any code whose rising or falling delay is within 40 ps of half a period. A first try at 3.2 GHz left 16 ps for that and gave a 17 ps step at a coarse boundary, so the runs are at 2.4 GHz, where the falling delay near the lock codes (about 122 ps at tt) leaves 86 ps. The first two periods hold the first code, because the latches start from the nodeset's state, which may hold a long code.
+
+| Figure | Meaning |
+|---|---|
+| slave_error_ps | Slave delay minus a quarter period at each of the two dither codes, every seed (row slave_delay_line_mismatch, ±6 ps) |
+| slave_minus_quarter_master_sigma_ps | σ over the seeds of slave delay minus a quarter of the master delay, at the lower dither code |
+| slave_minus_quarter_master_worst_ps | The largest of those differences |
+| cpu_s | CPU seconds of all the ngspice runs |
+
+`make line-mismatch-32 CORNER=tt` runs 32 seeds (LINE_MISMATCH_SEEDS=32) through `signoff sim`.
 
 ## Results
 
-Line bench, schematic (transistors) with estimated wire loads, run with `signoff sim` at each corner and crossing below. The SS rows with doubled wires (cwire 0.3 fF) are the range and insertion cases of the plan.
+Line bench, schematic (transistors) with estimated wire loads, slave with its section copy, run with `signoff sim signoff/strobe.toml line` at the corner and temperature given, on the working tree of commit ff07552. The range rows ask for both temperature ends of every corner. We ran one end at tt and ff and both at ss.
 
-| Run | insertion_ps | pair_delay_ps | fine_step_max_ps | fine_dnl_lsb | spare_steps_3g2 | spare_steps_2g4 | Code 127 (ps) |
-|---|---|---|---|---|---|---|---|
-| TT | 30.83 | 8.19 | 1.50 | 0.47 | 5.74 | 6.92 | 160.6 |
-| SS, 125 °C | 40.22 | 11.00 | 1.94 | 0.41 | 3.37 | 10.08 | 214.6 |
-| SS, −40 °C | 33.05 | 9.34 | 1.78 | 0.53 | 4.80 | 8.38 | 181.2 |
-| SS, −40 °C, doubled wires | 37.71 | 11.42 | 2.08 | 0.46 | 3.45 | 10.06 | 218.6 |
-| SS, 125 °C, doubled wires | 45.70 | 13.37 | 2.37 | 0.42 | 2.39 | 11.53 | 257.4 |
-| FF | 25.11 | 6.38 | 1.17 | 0.47 | 8.24 | 3.56 | 126.0 |
+| Run | insertion_ps | pair_delay_ps | fine_step_max_ps | fine_dnl_lsb | spare_steps_3g2 | spare_steps_2g4 | longest_ps | CPU min |
+|---|---|---|---|---|---|---|---|---|
+| TT, −40 °C | 28.76 | 7.57 | 1.41 | 0.50 | 6.43 | 5.91 | 148.6 | 7.4 |
+| SS, −40 °C | 33.65 | 9.34 | 1.76 | 0.51 | 4.71 | 8.43 | 181.7 | 8.3 |
+| SS, 125 °C | 40.96 | 11.00 | 1.92 | 0.40 | 3.31 | 10.18 | 215.3 | 8.3 |
+| FF, −40 °C | 25.53 | 6.38 | 1.16 | 0.46 | 8.20 | 3.61 | 126.4 | 7.3 |
 
-Every run meets the insertion budget (50 ps at SS, −40 °C, doubled wires), the fine step budget (2.5 ps) and one spare coarse step at each end. The tightest figure is the fine step at SS, 125 °C with doubled wires, 0.13 ps inside its budget. FF has 3.6 spare steps at the long end, so the pair delay can be shortened if the fine step needs more margin. The TT run took 4.8 CPU minutes.
+Both range rows are met in every run, and the largest fine step stays within 2.5 ps. Against the runs with the lumped dummy (sign-off run on commit c113836), the insertion grew by 0.5 to 0.7 ps and the spare steps moved by less than 0.1. The SS, 125 °C run is the 3.2 GHz end with the least margin (3.31 steps).
 
-The whole sign-off run (`signoff run signoff/strobe.toml` on a clean clone of commit c113836) runs the line bench at both temperature ends of every corner, as the range rows ask. Both range rows are met there:
+The CPU column is the user time of the whole bench, about 7 to 8 CPU minutes a temperature against the 5 planned. Each deck now holds a section and a copy (602 devices against 376 with the lumped dummy), and the runs are longer in proportion.
 
-| Run (sign-off) | spare_steps_3g2 | spare_steps_2g4 | fine_step_max_ps | insertion_ps | pair_delay_ps |
-|---|---|---|---|---|---|
-| TT, −40 °C | 6.48 | 5.86 | 1.42 | 28.27 | 7.57 |
-| TT, 125 °C | 4.94 | 7.99 | 1.54 | 34.24 | 8.90 |
-| SS, −40 °C | 4.80 | 8.38 | 1.78 | 33.05 | 9.34 |
-| SS, 125 °C | 3.37 | 10.08 | 1.94 | 40.22 | 11.00 |
-| FF, −40 °C | 8.24 | 3.56 | 1.17 | 25.11 | 6.38 |
-| FF, 125 °C | 6.37 | 5.93 | 1.40 | 30.17 | 7.46 |
+The doubled-wire budget cases were run outside signoff, with the bench's own deck and nodeset functions, the SS model card, 0.665 V and cwire at 0.3 fF in a header written by hand. The insertion at SS, −40 °C is 38.36 ps against the 50 ps budget (37.7 ps with the dummy), in 28 CPU seconds. The largest fine step at SS, 125 °C is 2.363 ps against the 2.5 ps budget (2.37 ps with the dummy), taken over the 3.2 GHz lock step (codes 16 to 24, crossing at code 18.7) and codes 40 to 48, in 140 CPU seconds. The 2.4 GHz lock step (codes 32 to 40, crossing at 34.4) was not swept.
 
-Not run yet: the comparison with an output tap mux, mismatch (slave against the mean of four), power at 3.2 GHz, FF at low supply, and a check of the slave dummy against a real next section inside the bench. An exploratory deck at TT gave 0.25 ps less delay with the dummy than with a real next section (earlier sizing).
+Not run with the new loads: TT and FF at 125 °C, power at 3.2 GHz, FF at low supply and the comparison with an output tap mux. The slave against a quarter of the master, asked of this bench, is not printed, because the cascade of sections has no dependable operating point (see below). The mismatch bench gives it section by section.
+
+### Mismatch
+
+The mismatch bench at tt (`signoff sim signoff/strobe.toml line_mismatch --corner tt`, schematic, sigvt 20 mV) stopped at seed 7 with no operating point for section 0 (see the failures), so it gives six seeds and no row figure. The six seeds are below. Each master locks at codes 70 to 72, where the nominal slave crosses a quarter period at code 71.04.
+
+| Seed | Dither codes | Master at the lower code (ps) | slave_error_ps at the two codes | Slave minus a quarter of the master (ps) |
+|---|---|---|---|---|
+| 1 | 71, 72 | 415.73 | −0.71, −0.20 | −0.48 |
+| 2 | 70, 71 | 416.57 | −0.01, +0.57 | +0.01 |
+| 3 | 71, 72 | 414.15 | +0.04, +0.32 | +0.67 |
+| 4 | 71, 72 | 415.78 | −1.42, +0.06 | −1.19 |
+| 5 | 71, 72 | 414.98 | −1.68, −0.54 | −1.26 |
+| 6 | 71, 72 | 415.26 | −0.43, +0.51 | −0.08 |
+
+- Every slave_error_ps lies between −1.68 and +0.57 ps, well inside ±6 ps.
+- σ of the slave against a quarter of the master is 0.75 ps over the six seeds (plan budget 1.0 ps). The review's independent deck gave 0.93 ps over 16 seeds, and six seeds cannot tell the two apart.
+- The line devices were not widened. SS and FF were not run, so whether the slower corners need wider devices is still open.
+- The run took 21.9 CPU minutes (12.3 minutes of wall time with two runs at once), about 3.5 CPU minutes a seed against 5 planned for all eight.
+
+The 32-seed run (`make line-mismatch-32 CORNER=tt`) was started once. It stopped at seed 3 on the load-time check (see the failures), after seeds 1 and 2 had given the same codes and errors as above within 0.01 ps. It was not run again, for lack of time.
+
+## Planted fault
+
+`tests/cases/line_coarse_bits_swapped.patch` wires the slave's section with c3 and c6 swapped, a slip on one instance line. The `[[fault]]` entry line_coarse_bits_swapped in `signoff/strobe.toml` applies it to a copy, rebuilds the netlists and expects range_spare_3g2 to fail. With the bits swapped, coarse code 1 enters at tap 8, so the delay jumps by eight pairs after code 0 and the 3.2 GHz crossing falls inside the first coarse step.
+
+We ran it at tt, −40 °C by applying the patch to a copy of the worktree, `make netlists` there, and `signoff sim signoff/strobe.toml line --corner tt --at temp=-40`. The row failed with spare_steps_3g2 = 0.974 (at least 1 needed), against 6.43 without the fault. The margin is thin at that end. Estimated from the insertion and pair delay of the clean runs (tt, 125 °C from the earlier run with the lumped dummy), the same slip gives about 0.6 steps at tt, 125 °C and below 0.5 at SS, while at FF, −40 °C it gives about 1.03 and passes. The fault should therefore be caught at four of the six corner and temperature runs. Only the tt, −40 °C case was simulated. `signoff run` with its fault checks was not run.
 
 ## Failures met
 
+- No operating point for a cascade of sections. With the new loads, a deck with the master (four sections and a copy), with the master and the slave, or with just two sections in series failed dynamic and true gmin stepping, source stepping and the transient operating point at tt, with or without `.ic` on the code latches, `.nodeset`, rshunt of 1 GΩ, a larger gmin or KLU. A section alone converges. One master deck at 2.4 GHz did converge by source stepping (about 45 CPU s for the operating point), and the same deck at 3.2 GHz did not, so the cascade is not dependable. The mismatch bench therefore runs the sections apart, and the line bench does not print the slave against a quarter of the master. The closed loop's transistor run, which starts its line from `.ic` on the latches with rshunt, is the only cascade left, and it has not been run here with the new loads.
+- No operating point for one mismatch draw. With ld already high at the operating point, section 1 of seed 1 at tt failed gmin stepping, source stepping and the transient operating point, also with rshunt or a larger gmin. The same deck with ld low at the start converges by gmin stepping, so ld now rises 1 ps after the start.
+- No operating point for a section with its copy at −40 °C. The line bench at tt, −40 °C failed gmin stepping, source stepping and the transient operating point, also with rshunt down to 100 MΩ, gmin stepping in 100 steps or `.ic`/`.nodeset` on the latches alone, while a section alone and a copy alone converged. Both benches now first solve a section and a copy alone (input, bus and ld low) and start every deck from a `.nodeset` of those voltages on every node, with the deck's own nodes (buffer, output, tap) at their logic levels. Every section sits in the same state with its input low, so this works for any number of them. The cascade was not tried again with this start.
+- NaN at the first iteration. Several decks returned NaN on every node at the first iteration of the operating point and stopped, with no gmin or source stepping. A master deck and a mismatch deck that did this went on to gmin stepping when run again by hand, so both benches run such a deck once more and say so in their output. Any other failure, or a second NaN, fails the bench. At tt, −40 °C the second run gave NaN again, and only the nodeset start above cured it. The cause is not known.
+- A code still loading at the first measured edge. With one period on the first code, section 0 of seed 3 at tt gave 123.8 ps at code 70 (about 103 ps for the other sections) and a falling edge before its input edge. The latches had started on a long code, whose falling output came after the measured rising input, so the new code arrived with the edge in flight. The bench caught it by its load-time check and stopped. Two periods now hold the first code.
+- No operating point for seed 7. In the eight-seed run at tt, section 0 of seed 7 stopped at the first iteration with NaN on the internal nodes but a good supply node, which the rerun rule did not yet cover. Run again by hand it went to gmin stepping and failed there too. The rerun rule now takes any NaN node before stepping, but the run has not been repeated, and this draw may still have no operating point.
+- Timestep too small with a larger step. A maximum step of 3 or 6 ps, tried to speed the mismatch runs, ended in "timestep too small" at an input edge of the source, so every line deck keeps 1 ps.
 - Long codes read as negative delays. The first delay measure started its search for the output edge before the measured input edge, so a delay longer than the time between them picked the previous output edge. The measure now starts at the source edge of the measured period, and the bench fails any delay within 10 ps of a period.
 - Non-monotonic coarse boundary at FF. With unloaded chain nodes the interpolator span (B0 plus the late gate driving seven late units) was longer than a chain pair, and the step from fine 7 to the next coarse code was negative (exploratory deck, FF). A 2-fin load inverter on every A node lengthens the pair and cures it. Making the late gate larger did not help, because it loads B0.
 - Range at FF. With 2-fin SLVT pairs the longest delay at FF was 110 ps, one spare step short. RVT B inverters with 3 fins and the load inverter give the range.
 - A run with the kit's buffer cells driving the code bus did not finish in 15 CPU minutes. Those cells are the extracted netlists, with many small RC nodes. The bench now drives the bus through 1 kΩ.
-- Singular matrix during the operating point. Gate loads drawn as devices with drain, source and body on one rail left internal model nodes without a path, and gmin stepping reported it. The loads are now inverters with their own output net, and the slave dummy is a lumped copy of the deselected entry gates.
+- Singular matrix during the operating point. Gate loads drawn as devices with drain, source and body on one rail left internal model nodes without a path, and gmin stepping reported it. The loads are now inverters with their own output net, and the slave's dummy at the time became a lumped copy of the deselected entry gates.
 
 ## Delay per code
 
 ![Section delay per code](delay_per_code.png)
 
-The plot shows the section delay per code from the line bench's tables (schematic, `signoff sim signoff/strobe.toml line` at tt and 25 °C, ss and 125 °C, ff and −40 °C), drawn by `tools/plot_line.py`. Every coarse code and the fine codes around the two lock points are measured; the bench interpolates nothing.
+The plot shows the section delay per code from the line bench's tables (schematic with the section copy, `signoff sim signoff/strobe.toml line` at tt and −40 °C, ss and 125 °C, ff and −40 °C), drawn by `tools/plot_line.py` from the `line_delay.csv` of each run. Every coarse code and the fine codes around the two lock points are measured; the bench interpolates nothing.
