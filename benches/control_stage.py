@@ -31,19 +31,6 @@ class BenchError(RuntimeError):
 
 # MEASUREMENTS
 
-def supply_volts(header_text):
-    """The vdd parameter of a corner header."""
-    for line in header_text.splitlines():
-        words = line.lower().replace("=", " ").split()
-        if len(words) >= 3 and words[0] == ".param" and "vdd" in words[1:-1]:
-            index = words.index("vdd", 1)
-            try:
-                return float(words[index + 1])
-            except ValueError:
-                break
-    raise BenchError("no vdd parameter in the corner header")
-
-
 def step_duties(time, strobe, level, period, windows):
     """Mean strobe duty (fraction of period) of the pulses that rise inside each window.
 
@@ -298,7 +285,7 @@ def report(tag, supply, values, steps, time, traces):
 
 def main():
     env = spicerun.environment()
-    supply = supply_volts(Path(env["SIGNOFF_HEADER"]).read_text())
+    supply = spicerun.supply_volts(Path(env["SIGNOFF_HEADER"]).read_text())
     with ThreadPoolExecutor(2) as pool:
         runs = {tag: pool.submit(run_sweep, tag, supply) for tag in FREQUENCIES}
         results = {tag: future.result() for tag, future in runs.items()}

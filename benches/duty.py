@@ -54,19 +54,6 @@ class BenchError(RuntimeError):
 
 # MEASUREMENTS
 
-def supply_volts(header_text):
-    """The vdd parameter of a corner header."""
-    for line in header_text.splitlines():
-        words = line.lower().replace("=", " ").split()
-        if len(words) >= 3 and words[0] == ".param" and "vdd" in words[1:-1]:
-            index = words.index("vdd", 1)
-            try:
-                return float(words[index + 1])
-            except (IndexError, ValueError):
-                break
-    raise BenchError("no vdd parameter in the corner header")
-
-
 def final_duty(starts, duties, cycles):
     """Mean duty of the last cycles, and its drift: the mean of the last half of
     them less the mean of the first half."""
@@ -332,7 +319,7 @@ def main(argv):
         options.cases = os.environ["DUTY_CASES"].split(",")
 
     env = spicerun.environment()
-    SUPPLY = supply_volts(Path(env["SIGNOFF_HEADER"]).read_text())
+    SUPPLY = spicerun.supply_volts(Path(env["SIGNOFF_HEADER"]).read_text())
     SIGVT = float(os.environ.get("SIGNOFF_SIGVT", "nan"))
     chosen = [case for case in cases() if not options.cases or case[0] in options.cases]
     if not chosen:

@@ -39,6 +39,19 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def supply_volts(header_text):
+    """The vdd parameter of a corner header."""
+    for line in header_text.splitlines():
+        words = line.lower().replace("=", " ").split()
+        if len(words) >= 3 and words[0] == ".param" and "vdd" in words[1:-1]:
+            index = words.index("vdd", 1)
+            try:
+                return float(words[index + 1])
+            except (IndexError, ValueError):
+                break
+    raise SpiceError("no vdd parameter in the corner header")
+
+
 def level(name):
     """Path of a built hand-written SPICE level."""
     path = ROOT / "build" / "spice" / f"{name}.spice"

@@ -17,26 +17,6 @@ def square(period, duty, cycles, delay=0.0, supply=0.7, edge=10e-12, step=1e-12)
     return time, supply * values
 
 
-# SUPPLY
-
-def test_supply_one_parameter_a_line():
-    assert stage.supply_volts("* ss\n.temp 125\n.param vdd=0.665\n.param rfac=1.2\n") == pytest.approx(0.665)
-
-
-def test_supply_several_parameters_a_line():
-    assert stage.supply_volts(".param rfac=0.8 vdd = 0.735 cfac=0.8\n") == pytest.approx(0.735)
-
-
-def test_supply_missing_fails():
-    with pytest.raises(stage.BenchError):
-        stage.supply_volts(".param rfac=1\n.temp 25\n")
-
-
-def test_supply_garbled_fails():
-    with pytest.raises(stage.BenchError):
-        stage.supply_volts(".param vdd=abc\n")
-
-
 # STEP DUTIES
 
 def test_step_duties_known_answer():

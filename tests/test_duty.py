@@ -10,27 +10,6 @@ import duty
 import measure
 
 
-# SUPPLY
-
-def test_supply_from_header():
-    header = "* corner\n.param vdd=0.665 rfac=1.2 cfac=1.2\n.temp 125\n"
-    assert duty.supply_volts(header) == pytest.approx(0.665)
-
-
-def test_supply_spaced_form():
-    assert duty.supply_volts(".param vdd = 0.735\n") == pytest.approx(0.735)
-
-
-def test_supply_missing_fails():
-    with pytest.raises(duty.BenchError):
-        duty.supply_volts(".param rfac=1\n.temp 25\n")
-
-
-def test_supply_garbled_fails():
-    with pytest.raises(duty.BenchError):
-        duty.supply_volts(".param vdd=abc\n")
-
-
 # FINAL DUTY
 
 def test_final_duty_mean_of_last_cycles():

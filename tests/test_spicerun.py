@@ -36,3 +36,25 @@ def test_outside_signoff_fails(monkeypatch):
 
 def test_singular_matrix_while_stepping_is_a_warning():
     spicerun.check_log("Warning: singular matrix:  check node n.x1.n1#t\nNote: Source stepping completed\n")
+
+
+# SUPPLY
+
+def test_supply_from_header():
+    header = "* corner\n.param vdd=0.665 rfac=1.2 cfac=1.2\n.temp 125\n"
+    assert spicerun.supply_volts(header) == pytest.approx(0.665)
+
+
+def test_supply_several_parameters_a_line():
+    assert spicerun.supply_volts(".param rfac=0.8 vdd = 0.735 cfac=0.8\n") == pytest.approx(0.735)
+
+
+def test_supply_missing_fails():
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.supply_volts(".param rfac=1\n.temp 25\n")
+
+
+@pytest.mark.parametrize("header", [".param vdd=abc\n", ".param vdd\n"])
+def test_supply_garbled_fails(header):
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.supply_volts(header)
