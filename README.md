@@ -20,36 +20,36 @@ A master line of four identical sections is locked to one period by a bang-bang 
 
 ## Status
 
-This is the first cut: every analog block as transistors designed at the typical corner, the controller's fine tracking, and the closed loop locked at tt. Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints.
+The line, the receiver and the detector now carry their real loads: every section output drives a real section input or an exact copy of one, and the detector's two inputs and the duty loop's input each come through a copy's tap buffer. The controller retimes the detector's decision in one flop and drops three samples after a move. The duty loop has been redesigned for corners and matching (`cells/duty_*.sch`, `spice/duty_loop.spice`) with a new control stage whose ramps follow a switched-capacitor bias, but it is not in the closed loop yet. A settling run with it costs about two CPU hours a corner, so the closed loop still carries the first-cut duty loop (`cells/pwcl_*.sch`, `spice/pwcl.spice`). Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints.
 
-The closed loop is judged by two runs, as the specification allows where a whole transistor settling run would take over 30 minutes a corner (about ten CPU hours here). The settling run has the line fitted to the line bench at the same corner and every other block as transistors. Ten reference cycles then run with every block as transistors, started in lock. The closed-loop figures below come from the whole sign-off run (`signoff run signoff/strobe.toml` in `.ci/run` on a clean clone of commit c113836), which starts the slave 9.6 ps short of its lock point and the strobe duty 4.5% wide of it. That run ends `SIGNOFF OPEN`: lock_typical and both range rows are met, and every other row is on the pending list.
+The closed loop is judged by two runs, as the specification allows where a whole transistor settling run would take over 30 minutes a corner. The settling run has the line fitted to the line bench at the same corner and every other block as transistors. Ten reference cycles then run twice with every block as transistors, started in lock at the two codes of the dither, so that the transistor detector makes the step. Those two runs find no operating point at tt yet and are off in CI (`LOOP_TEN_CYCLES=1` starts them), so the rows that need them stand on the pending list.
 
 ### Results
 
-Every figure below comes from the schematic (transistors, with 0.15 fF on every internal net and no mismatch) unless it says otherwise. The run column names the bench in `benches/`, run through `signoff sim` at the corner given. The loop and line benches are in `signoff/strobe.toml`; the clocking and duty benches were run with a configuration that lists only their block's leaves, and are not in the sign-off configuration yet.
+Every figure below comes from the schematic (transistors, with 0.15 fF on every internal net) and has no mismatch unless it says so. The run column names the bench in `benches/` and the corner. `loop`, `line` and `line_mismatch` are in `signoff/strobe.toml`. The duty and control-stage benches run from `benches/blocks.toml` (`make duty`, `make control-stage`) and are not in the sign-off run, because the duty bench takes about 115 CPU minutes a corner.
 
 | Figure | Value | Limit or budget | Run |
 |---|---|---|---|
-| Closed loop locked, settling run | 1 | 1 | `loop`, tt, settling run (line fitted to the line bench at tt, every other block transistors) |
-| Closed loop at ss and ff | ss: phase locked, duty 36% off, locked 0; ff: settling run locked 1, transistor cycles found no operating point | | `loop`, ss and ff, settling run (see `doc/loop.md`) |
-| Lock flag up after reset release | 229.9 ns | | `loop`, tt, settling run |
-| Worst slave error over the held cycles | +2.65 ps (codes 47 and 48) | ±6 ps | `loop`, tt, settling run |
-| Worst duty error over the held cycles | +0.67% | ±1.5% | `loop`, tt, settling run |
-| Slave error, ten reference cycles on transistors | +2.31 ps | ±6 ps | `loop`, tt, transistor run |
-| Detector decision and code step in those cycles | short, +1 | short, +1 | `loop`, tt, transistor run |
-| Coarse steps spare at 3.2 GHz | 5.74 (tt), 3.37 (ss), 8.24 (ff) | ≥ 1 | `line`, 25, 125 and −40 °C |
-| Coarse steps spare at 2.4 GHz | 6.92 (tt), 10.08 (ss), 3.56 (ff) | ≥ 1 | `line`, 25, 125 and −40 °C |
-| Largest fine step | 1.50 (tt), 2.37 (ss, 125 °C, doubled wires) | ≤ 2.5 ps | `line` |
-| Section insertion delay | 30.8 (tt), 37.7 (ss, −40 °C, doubled wires) | ≤ 50 ps at ss, −40 °C, doubled wires | `line` |
-| Detector offset | −0.10 (tt), −2.2 (ss, −40 °C) | ≤ 2 ps | `clocking` |
-| Receiver skew among ck_m, ck_s, ck_r | 0.03 ps | | `clocking`, tt |
-| Duty error, 40 to 60% input, 2.4 and 3.2 GHz | −0.27 to +0.72% | ±1.5% | `duty`, tt, no mismatch |
-| Preset error, 45 to 55%, 40 and 60% input, 3.2 GHz | −0.17 to +0.96% | ±1.5% | `duty`, tt, no mismatch |
-| Duty settling from standby exit, fast lock on | 49.6 ns | 40 ns planned | `duty`, tt, 2.4 GHz |
-| Duty loop power, 3.2 GHz | 0.127 mW | 0.35 mW planned | `duty`, tt |
-| Receiver, detector, divider power, 3.2 GHz | 0.041, 0.021, 0.004 mW | 0.15, 0.05, 0.05 mW planned | `clocking`, tt |
+| Closed loop locked, settling run | 1 | 1 | `loop`, tt, settling run before the section loads were added (line fitted to the line bench, first-cut duty loop, see `doc/loop.md`) |
+| Lock flag up after reset release | 181.1 ns | | same run |
+| Worst slave and duty error over the held cycles | +2.65 ps, +0.42% (codes 47 and 48) | ±6 ps, ±1.5% | same run |
+| Closed loop at ff | settling run held −1.54% of duty before the section loads; with them it finds no operating point | | `loop`, ff |
+| Decision retiming margin, setup and hold | 294 and 14.0 ps (tt), 300 and 10.2 ps (ff) | | `loop`, settling runs before the section loads |
+| Coarse steps spare at 3.2 GHz | 6.43 (tt, −40 °C), 4.71 and 3.31 (ss, −40 and 125 °C), 8.20 (ff, −40 °C) | ≥ 1 | `line` |
+| Coarse steps spare at 2.4 GHz | 5.91 (tt, −40 °C), 8.43 and 10.18 (ss, −40 and 125 °C), 3.61 (ff, −40 °C) | ≥ 1 | `line` |
+| Largest fine step | 1.41 (tt), 1.92 (ss, 125 °C), 2.36 (ss, 125 °C, doubled wires) | ≤ 2.5 ps | `line` |
+| Section insertion delay | 28.8 (tt), 38.4 (ss, −40 °C, doubled wires) | ≤ 50 ps at ss, −40 °C, doubled wires | `line` |
+| Slave minus a quarter period at the lock code, 2.4 GHz, mismatch | −1.68 to +0.57 ps over seeds 1 to 6; seed 7 found no operating point | ±6 ps | `line_mismatch`, tt |
+| σ of slave minus a quarter of the master, mismatch | 0.75 ps over 6 seeds | 1.0 ps planned | `line_mismatch`, tt |
+| Detector offset with the section loads | +0.05 ps | ≤ 2 ps | `clocking`, tt |
+| Redesigned duty loop, duty error, 40 to 60% input, 2.4 and 3.2 GHz | −0.54 to +0.16% | ±1.5% | `duty`, tt, 18 of 22 cases run |
+| Redesigned duty loop, preset error | −2.64 to +0.37%; one case failed to start | ±1.5% | `duty`, tt |
+| Redesigned duty loop, duty σ over 8 seeds | 0.77% (50%), 1.69% (45% preset), with the first-cut control stage | 0.38% planned | `duty`, tt |
+| Redesigned duty loop, ζ and ωn/2π | 0.90, 39.2 MHz (tt); 1.01, 22.2 MHz (ss); 0.85, 74.3 MHz (ff) | 0.7 to 1, 20 to 45 MHz | block simulations in `doc/duty_loop.md` |
+| Control stage duty per volt | 1.07 to 1.21 per volt at tt, ss and ff, 2.4 and 3.2 GHz (ss at 3.2 GHz only near vdd/2) | the same at every corner | `control_stage` |
+| Control stage and driver random jitter, estimate from .noise sensitivities | 0.77 ps (2.4 GHz), 0.58 ps (3.2 GHz) an edge | 0.3 ps planned | hand estimate in `doc/control_stage.md`, tt |
 
-The duty figures were read from the duty bench's waveforms with its own functions, because that run reached signoff's 30-minute time-out in its last case. The line, clocking and duty benches are described in `doc/line.md`, `doc/clocking.md` and `doc/duty_loop.md`, the closed loop and its CPU time in `doc/loop.md`, and the controller in `doc/controller.md`. `doc/design_review.rst` lists the faults found in the plan and what covers each.
+The line figures are described in `doc/line.md`, the receiver and detector in `doc/clocking.md`, the crossings run so far in `doc/crossings.md`, the redesigned duty loop in `doc/duty_loop.md` and its control stage in `doc/control_stage.md`, the closed loop and its CPU time in `doc/loop.md`, and the controller in `doc/controller.md`. `doc/design_review.rst` lists the faults found in the plan and the first cut, and what covers each.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -84,8 +84,11 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | Closed loop at tt, printing its figures | `make loop CORNER=tt` |
 | Tests (what CI calls) | `make test` |
 | Whole sign-off | `make signoff` |
+| Line over 32 mismatch seeds | `make line-mismatch-32 CORNER=tt` |
+| Redesigned duty loop, every case and 8 seeds | `make duty CORNER=tt` |
+| Control stage, open-loop sweep | `make control-stage CORNER=tt` |
 
-`make all` netlists the xschem leaves into `build/cells`, copies the hand-written levels into `build/spice`, takes the kit's BUFx2_ASAP7_75t_R from the kit's CDL into `build/kit`, adds 0.15 fF ({cwire}) on every internal net of all three, and compiles the controller. Python packages are taken from PyPI as named in `requirements.txt`.
+`make all` builds the Python environment in `build/venv` from the pinned `requirements.txt`, netlists the xschem leaves into `build/cells`, copies the hand-written levels into `build/spice`, takes the kit's BUFx2_ASAP7_75t_R from the kit's CDL into `build/kit`, adds 0.15 fF ({cwire}) on every internal net of all three, and compiles the controller. Python packages are taken from PyPI as named in `requirements.txt`.
 
 ## Layout of the repository
 
@@ -94,10 +97,10 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | `cells/` | leaf cells as xschem schematics, kept by hand, with the reason for each size beside its device |
 | `xschem/` | the FinFET symbols of the project |
 | `spice/` | hand-written levels above the leaves |
-| `benches/` | signoff command benches and their measurement code |
+| `benches/` | signoff command benches, their measurement code, the controller's bench wrapper and the development configuration `blocks.toml` |
 | `rtl/` | the controller in SystemVerilog |
 | `model/` | behavioural models fitted to the benches |
 | `tests/` | pytest tests of the measurement code, build steps, controller and plot readers |
 | `doc/` | design notes, the review table and the plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tools/` | build steps (wire loads, the kit buffer from the kit's CDL), schematic writers and plot scripts |
+| `tools/` | build steps (wire loads, the kit buffer from the kit's CDL) and plot scripts |

@@ -98,6 +98,10 @@ The settling run at ff (−40 °C, `signoff sim signoff/strobe.toml loop --corne
 
 The settling run was not run at ss on this branch. In the first cut's sign-off run it locked its phase but not the duty at ss (36% off). The ten-cycle runs were not run at ff or ss, since they are off.
 
+## Sign-off run with the section loads
+
+The section loads reached the loop bench after the figures above. The settling run now puts a section copy on ck_m and ck_s, feeds the detector's ref through a copy on ck_r, and takes fb and the duty loop's input from the tap buffers of copies on the fitted outputs, as the transistor line does. In the clean-clone sign-off run of commit 1ae8d80 (`.ci/run`, 8 cores) the settling run at tt and ss took over 58 CPU minutes each, against about 18 before, because every copy's 16 entry gates switch on every edge. At ff the settling run found no operating point (gmin stepping, source stepping and the transient operating point failed), so the bench printed nothing there. The loop bench's time-out is 150 minutes for this reason, and its CPU time stands on the pending list. The fitted outputs are driven by bridges, so the copies on them could shrink to the tap buffer alone without changing an edge; that has not been run yet.
+
 ## Failures met
 
 - **Code buffers left out of the settling run.** The code bus and ld drive no transistor in the settling run, because the fitted line takes the code inside Icarus, so we left their fifteen kit buffers out (5% of the CPU time). The deck then found no operating point at ff and −40 °C (gmin, source stepping and the transient operating point all failed), while the same deck with the buffers found it in 5 s. The buffers are back. The tt figures below were measured with them left out. They do not drive the fitted line, so only the CPU time should differ, but the tt run has not been repeated with them.
