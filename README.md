@@ -35,12 +35,12 @@ Every figure below comes from the schematic (transistors, with 0.15 fF on every 
 | Worst slave and duty error over the held cycles | +2.65 ps, +0.42% (codes 47 and 48) | ±6 ps, ±1.5% | same run |
 | Closed loop at ff | settling run held −1.54% of duty before the section loads; with them it finds no operating point | | `loop`, ff |
 | Decision retiming margin, setup and hold | 294 and 14.0 ps (tt), 300 and 10.2 ps (ff) | | `loop`, settling runs before the section loads |
-| Coarse steps spare at 3.2 GHz | 6.43 (tt, −40 °C), 4.71 and 3.31 (ss, −40 and 125 °C), 8.20 (ff, −40 °C) | ≥ 1 | `line` |
-| Coarse steps spare at 2.4 GHz | 5.91 (tt, −40 °C), 8.43 and 10.18 (ss, −40 and 125 °C), 3.61 (ff, −40 °C) | ≥ 1 | `line` |
+| Coarse steps spare at 3.2 GHz | 6.43 and 4.89 (tt), 4.71 and 3.31 (ss), 8.20 and 6.31 (ff), at −40 and 125 °C | ≥ 1 | `line`, clean-clone sign-off run of commit 1ae8d80 |
+| Coarse steps spare at 2.4 GHz | 5.91 and 8.08 (tt), 8.43 and 10.18 (ss), 3.61 and 5.97 (ff), at −40 and 125 °C | ≥ 1 | same run |
 | Largest fine step | 1.41 (tt), 1.92 (ss, 125 °C), 2.36 (ss, 125 °C, doubled wires) | ≤ 2.5 ps | `line` |
 | Section insertion delay | 28.8 (tt), 38.4 (ss, −40 °C, doubled wires) | ≤ 50 ps at ss, −40 °C, doubled wires | `line` |
-| Slave minus a quarter period at the lock code, 2.4 GHz, mismatch | −1.68 to +0.57 ps over seeds 1 to 6; seed 7 found no operating point | ±6 ps | `line_mismatch`, tt |
-| σ of slave minus a quarter of the master, mismatch | 0.75 ps over 6 seeds | 1.0 ps planned | `line_mismatch`, tt |
+| Slave minus a quarter period at the lock code, 2.4 GHz, mismatch | −1.53 to +1.77 ps over 8 seeds (ss); −1.68 to +0.57 ps over seeds 1 to 6 (tt, seed 7 found no operating point); ff stopped at seed 1 | ±6 ps | `line_mismatch`, clean-clone sign-off run of commit 1ae8d80 (tt: an earlier run) |
+| σ of slave minus a quarter of the master, mismatch | 0.68 ps over 8 seeds (ss), 0.75 ps over 6 seeds (tt) | 1.0 ps planned | `line_mismatch` |
 | Detector offset with the section loads | +0.05 ps | ≤ 2 ps | `clocking`, tt |
 | Redesigned duty loop, duty error, 40 to 60% input, 2.4 and 3.2 GHz | −0.54 to +0.16% | ±1.5% | `duty`, tt, 18 of 22 cases run |
 | Redesigned duty loop, preset error | −2.64 to +0.37%; one case failed to start | ±1.5% | `duty`, tt |
