@@ -167,12 +167,14 @@ def duty_start(volts):
 def settle_body(table, init, stop=SETTLE_STOP, step=SETTLE_STEP, image="loop_fit.vvp"):
     return "\n".join([
         front_end(stop, step),
-        # The receiver's outputs carry a section's input, and the fitted outputs reach the detector
-        # and the duty loop through a section input and its tap buffer, as in the transistor line.
+        # The receiver's outputs carry a section's input. The fitted outputs reach the detector and
+        # the duty loop through the tap buffer of a section input, as in the transistor line; the
+        # bridges drive them as ideal edges, so the copy's entry gates would change no edge and
+        # are left out, which saves a third of the run's devices.
         "xload_m ck_m tap_m vdd 0 section_copy",
         "xload_s ck_s tap_s vdd 0 section_copy",
-        "xcopy_m mfit fb vdd 0 section_copy",
-        "xcopy_s sout stap vdd 0 section_copy",
+        "xbuf_m mfit fb vdd 0 line_buf",
+        "xbuf_s sout stap vdd 0 line_buf",
         cosim.reset_source("rst_n", RESET_RELEASE),
         # The code and ld buffers drive no transistor here, but without them the deck found no
         # operating point at ff and -40 C, so the whole ctrl_io level stays.

@@ -100,7 +100,7 @@ The settling run was not run at ss on this branch. In the first cut's sign-off r
 
 ## Sign-off run with the section loads
 
-The section loads reached the loop bench after the figures above. The settling run now puts a section copy on ck_m and ck_s, feeds the detector's ref through a copy on ck_r, and takes fb and the duty loop's input from the tap buffers of copies on the fitted outputs, as the transistor line does. In the clean-clone sign-off run of commit 1ae8d80 (`.ci/run`, 8 cores) the settling run at tt and ss took over 58 CPU minutes each, against about 18 before, because every copy's 16 entry gates switch on every edge. At ff the settling run found no operating point (gmin stepping, source stepping and the transient operating point failed), so the bench printed nothing there. The loop bench's time-out is 150 minutes for this reason, and its CPU time stands on the pending list. The fitted outputs are driven by bridges, so the copies on them could shrink to the tap buffer alone without changing an edge; that has not been run yet.
+The section loads reached the loop bench after the figures above. The settling run now puts a section copy on ck_m and ck_s, feeds the detector's ref through a copy on ck_r, and takes fb and the duty loop's input from the tap buffers of copies on the fitted outputs, as the transistor line does. In the clean-clone sign-off run of commit 1ae8d80 (`.ci/run`, 8 cores) the settling run at tt and ss took over 58 CPU minutes each, against about 18 before, because every copy's 16 entry gates switch on every edge. At ff the settling run found no operating point (gmin stepping, source stepping and the transient operating point failed), so the bench printed nothing there. The fitted outputs are driven by bridges as ideal edges, so the copies on them now shrink to their tap buffer (`line_buf`) alone, which changes no edge and removes a third of the run's devices. That change was made after the clean-clone run and has not been run through the loop bench here. The loop bench's time-out is 150 minutes, and its CPU time stands on the pending list.
 
 ## Failures met
 
