@@ -24,6 +24,15 @@ VCTL_LOAD_F = 60e-15
 # point was once found by source stepping with a latch at mid-supply.
 LATCH_NODESET = ".nodeset v(xctrl.q)=0 v(xctrl.mr)=0 v(xctrl.mf)=0"
 
+# Input buffer from the 50 ohm source, and the stage and driver into the strobe load
+INPUT_BUFFER = """rsrc src a0 50
+Nb1 b0 a0 vbench vbench pmos_lvt nfin=4
+Nb2 b0 a0 0 0 nmos_lvt nfin=4
+Nb3 in b0 vbench vbench pmos_lvt nfin=8
+Nb4 in b0 0 0 nmos_lvt nfin=8"""
+STAGE = """xctrl in vctl stby edge vstage 0 duty_ctrl
+xdrv edge stby strobe strobeb vstage 0 duty_drv
+cload strobe 0 20f"""
 
 class BenchError(RuntimeError):
     pass
@@ -183,18 +192,12 @@ def sweep_deck(frequency, supply, wave):
 vstage vstage 0 {{vdd}}
 vbench vbench 0 {{vdd}}
 vin src 0 pwl({clock_text})
-rsrc src a0 50
-Nb1 b0 a0 vbench vbench pmos_lvt nfin=4
-Nb2 b0 a0 0 0 nmos_lvt nfin=4
-Nb3 in b0 vbench vbench pmos_lvt nfin=8
-Nb4 in b0 0 0 nmos_lvt nfin=8
+{INPUT_BUFFER}
 vctl vsrc 0 pwl({control_text})
 rctl vsrc vctl {VCTL_SOURCE_OHMS:g}
 cctl vctl 0 {VCTL_LOAD_F:g}
 vstby stby 0 0
-xctrl in vctl stby edge vstage 0 duty_ctrl
-xdrv edge stby strobe strobeb vstage 0 duty_drv
-cload strobe 0 20f
+{STAGE}
 cloadb strobeb 0 1f
 {LATCH_NODESET}
 .tran 2p {stop * 1e9:.4f}n
@@ -217,18 +220,12 @@ def standby_deck(supply):
 vstage vstage 0 {{vdd}}
 vbench vbench 0 {{vdd}}
 vin src 0 0
-rsrc src a0 50
-Nb1 b0 a0 vbench vbench pmos_lvt nfin=4
-Nb2 b0 a0 0 0 nmos_lvt nfin=4
-Nb3 in b0 vbench vbench pmos_lvt nfin=8
-Nb4 in b0 0 0 nmos_lvt nfin=8
+{INPUT_BUFFER}
 vctl vsrc 0 {{vdd/2}}
 rctl vsrc vctl {VCTL_SOURCE_OHMS:g}
 cctl vctl 0 {VCTL_LOAD_F:g}
 vstby stby 0 0
-xctrl in vctl stby edge vstage 0 duty_ctrl
-xdrv edge stby strobe strobeb vstage 0 duty_drv
-cload strobe 0 20f
+{STAGE}
 {LATCH_NODESET}
 .control
 dc vstby 0 {supply:.4f} {step:.5f}
