@@ -149,7 +149,7 @@ rsrc src clk_in 50
 vstby stby 0 0
 xrx clk_in stby ck_m ck_s ck_r ck_d vdd 0 rx
 * the reference takes its edge through a section input and tap buffer, as fb does
-xcr ck_r ref vdd 0 section_copy
+xcr ck_r ref vdd 0 section_input
 xbbpd ref fb dec vdd 0 bbpd
 xdiv ck_d ck_logic vdd 0 div4
 xpwcl stap strobe stby fl_en pdn1 pdn2 pup1 pup2 win vdd 0 pwcl
@@ -169,10 +169,9 @@ def settle_body(table, init, stop=SETTLE_STOP, step=SETTLE_STEP, image="loop_fit
         front_end(stop, step),
         # The receiver's outputs carry a section's input. The fitted outputs reach the detector and
         # the duty loop through the tap buffer of a section input, as in the transistor line; the
-        # bridges drive them as ideal edges, so the copy's entry gates would change no edge and
-        # are left out, which saves a third of the run's devices.
-        "xload_m ck_m tap_m vdd 0 section_copy",
-        "xload_s ck_s tap_s vdd 0 section_copy",
+        # bridges drive them as ideal edges, so the entry gates would change no edge and are left out.
+        "xload_m ck_m tap_m vdd 0 section_input",
+        "xload_s ck_s tap_s vdd 0 section_input",
         "xbuf_m mfit fb vdd 0 line_buf",
         "xbuf_s sout stap vdd 0 line_buf",
         cosim.reset_source("rst_n", RESET_RELEASE),
