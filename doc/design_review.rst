@@ -187,7 +187,10 @@ Review of the first cut
        detector's reference are trimmed against their real loads.
      - Every section output drives a section or ``section_copy``, and ref and fb both come through
        a copy and its tap buffer; the detector was retrimmed to +0.05 ps at tt (clocking
-       bench, tt). Line bench at every corner and ``line_mismatch`` in the sign-off run. The
+       bench, tt). The settling run's receiver loads are ``section_input``, the copy with its
+       deselected taps cut to their entry gates, which moved no edge by more than 0.015 ps in a
+       10 ns cut of the settling deck at tt (``tests/test_section_input.py`` keeps it equal to
+       the copy's gates). Line bench at every corner and ``line_mismatch`` in the sign-off run. The
        slave against a quarter of the master in one cascade is not printed, because cascades
        find no dependable operating point, and stands in signoff/pending with the closed
        loop at ss and ff.
