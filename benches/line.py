@@ -175,7 +175,7 @@ def part_voltages(name, instance):
 def solved_parts():
     """Node voltages of a section and of a copy, each solved alone."""
     section = part_voltages("op_section", "xpart in out c0 c1 c2 c3 c4 c5 c6 ld vdd 0 section")
-    copy = part_voltages("op_copy", "xpart in tap vdd 0 section_copy\nctap tap 0 {cwire}")
+    copy = part_voltages("op_copy", "xpart in tap vdd 0 section_input\nctap tap 0 {cwire}")
     return section, copy
 
 

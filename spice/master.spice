@@ -6,6 +6,6 @@ xsection3 s3 out c0 c1 c2 c3 c4 c5 c6 ld vdd vss section
 
 * LAST SECTION LOAD
 * out is a port, so the build adds no wire load to it; cout stands in for it as on s1 to s3.
-xnext out tap vdd vss section_copy
+xnext out tap vdd vss section_input
 cout out vss {cwire}
 .ends
