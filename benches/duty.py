@@ -14,12 +14,16 @@ import spicerun
 PRESETS = {"pdn2": 45.0, "pdn1": 47.5, "pup1": 52.5, "pup2": 55.0}
 FREQUENCIES = {"3g2": 3.2e9, "2g4": 2.4e9}
 LOCKED_NS = 25.0
-SEEDED_NS = 35.0
+SEEDED_NS = 30.0
 AVERAGE_CYCLES = 16
 DRIFT_LIMIT_PCT = 0.25
 SEEDS = range(1, 9)
-JOBS = 2
+JOBS = 3
 STEP = "2p"
+# The time points of these decks are set by the largest step, not by truncation error.
+# A rejected point never recovers here (the step falls to 1e-23 s), and above 5 ps the
+# control stage's edges cause one, so a run whose step collapses at 4 ps is run again at 2 ps.
+LARGEST_STEPS = ("4p", "2p")
 BIAS_NS = 14.0
 
 # Slow nodes of the loop, set by .ic at the start of a run and read back at its end
@@ -39,12 +43,13 @@ LOCKED_NODESET = {"xpwcl.xctrl.q": 0, "xpwcl.xctrl.mr": 0, "xpwcl.xctrl.mf": 0,
 # The estimate only shortens the acquisition of the cases without mismatch.
 VCTL_AT_50 = {2.4e9: 0.35, 3.2e9: 0.35}
 KC_PER_V = {2.4e9: 1.15, 3.2e9: 1.15}
-AMP_BALANCED_V = 0.437
-AMP_GAIN = 6.9
+AMP_BALANCED_V = 0.318
+AMP_GAIN = 7.0
 COMMON_MODE_V = 0.35
 
 RAMP_NS = 1.0
 OP_FAILED = "operating point could not be simulated"
+STEP_COLLAPSED = "timestep too small"
 CPU_LINE = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
 
 
@@ -99,6 +104,42 @@ def cpu_seconds(log):
     return float(found[-1])
 
 
+def retry_for(log):
+    """What a failed run is repeated with: a supply ramp, a smaller step, or nothing."""
+    text = log.lower()
+    if OP_FAILED in text:
+        return "ramp"
+    if STEP_COLLAPSED in text:
+        return "step"
+    return None
+
+
+def run_with_retries(label, title, make_body, levels=(), ramps=True):
+    """Run a deck, repeating it from a supply ramp when its operating point fails and at a
+    smaller largest step when its step collapses. Returns the CPU seconds of every attempt
+    and the retries made."""
+    folder = Path(spicerun.environment()["SIGNOFF_DIR"])
+    ramp, steps, cpu, retries = False, list(LARGEST_STEPS), 0.0, []
+    while True:
+        try:
+            spicerun.run(label, title, make_body(ramp, steps[0]), levels=levels)
+        except spicerun.SpiceError:
+            log_path = folder / f"{label}.log"
+            log = log_path.read_text() if log_path.exists() else ""
+            if CPU_LINE.search(log):
+                cpu += cpu_seconds(log)
+            reason = retry_for(log)
+            if reason == "ramp" and ramps and not ramp:
+                ramp = True
+            elif reason == "step" and len(steps) > 1:
+                steps.pop(0)
+            else:
+                raise
+            retries.append(reason)
+            continue
+        return cpu + cpu_seconds((folder / f"{label}.log").read_text()), retries
+
+
 # CASES
 
 def case_name(frequency_tag, duty_in, preset):
@@ -144,7 +185,7 @@ Nb3 in b0 vbench vbench pmos_lvt nfin=8
 Nb4 in b0 0 0 nmos_lvt nfin=8"""
 
 
-def bias_deck(frequency, wave):
+def bias_deck(frequency, wave, largest=LARGEST_STEPS[0]):
     probes = " ".join(f"v(xctrl.{node})" for node in BIAS_NODES)
     return f"""
 vdd vdd 0 {{vdd}}
@@ -157,12 +198,12 @@ xctrl in vctl stby edge vdd 0 duty_ctrl
 xdrv edge stby strobe strobeb vdd 0 duty_drv
 cload strobe 0 20f
 .nodeset v(xctrl.q)=0 v(xctrl.mr)=0 v(xctrl.mf)=0
-.tran {STEP} {BIAS_NS}n
+.tran {STEP} {BIAS_NS}n 0 {largest}
 .control
 set wr_singlescale
 run
 wrdata {wave}.txt {probes}
-rusage time
+rusage all
 .endc
 """
 
@@ -171,13 +212,15 @@ def stage_bias(frequency):
     """End voltages of the control stage's bias nodes after a run of the stage alone."""
     folder = Path(spicerun.environment()["SIGNOFF_DIR"])
     label = f"bias_{round(frequency / 1e8)}"
-    spicerun.run(label, f"* control stage bias at {label}", bias_deck(frequency, label))
+    cpu, _ = run_with_retries(label, f"* control stage bias at {label}",
+                              lambda ramp, largest: bias_deck(frequency, label, largest), ramps=False)
     time, traces = measure.read_wrdata(folder / f"{label}.txt", list(BIAS_NODES))
     values = tail_means(time, traces, 1e-9)
-    return values, cpu_seconds((folder / f"{label}.log").read_text())
+    return values, cpu
 
 
-def deck(frequency, duty_in, preset, start, stop_ns, wave, top=None, ramp=False, bias=None):
+def deck(frequency, duty_in, preset, start, stop_ns, wave, top=None, ramp=False, bias=None,
+         largest=LARGEST_STEPS[0]):
     supply = f"pwl(0 0 {RAMP_NS}n {{vdd}})" if ramp else "{vdd}"
     pins = {name: (supply if name == preset else "0") for name in PRESETS}
     top = top or instance_line()
@@ -203,12 +246,12 @@ vpup2 pup2 0 {pins["pup2"]}
 cload strobe 0 20f
 .ic {initial}
 .nodeset {nodeset}
-.tran {STEP} {stop_ns}n
+.tran {STEP} {stop_ns}n 0 {largest}
 .control
 set wr_singlescale
 run
 wrdata {wave}.txt v(strobe) {probes}
-rusage time
+rusage all
 .endc
 """
 
@@ -261,18 +304,15 @@ def simulate(job):
         top = None
         if seed is not None:
             top, result["devices"] = mismatch_copy(folder, seed, sigvt)
-        body = deck(frequency, duty_in, preset, start, stop_ns, label, top, bias=bias)
-        try:
-            spicerun.run(label, f"* duty loop case {label}", body, levels=["duty_loop"])
-        except spicerun.SpiceError:
-            # At ff and -40 C the operating point can fail in gmin and source stepping.
-            # Such a case is run again from a supply ramp, whose first point is all zero.
-            if OP_FAILED not in (folder / f"{label}.log").read_text():
-                raise
-            result["ramp"] = True
-            body = deck(frequency, duty_in, preset, start, stop_ns, label, top, ramp=True, bias=bias)
-            spicerun.run(label, f"* duty loop case {label}", body, levels=["duty_loop"])
-        result["cpu"] = cpu_seconds((folder / f"{label}.log").read_text())
+        # At ff and -40 C the operating point can fail in gmin and source stepping.
+        # Such a case is run again from a supply ramp, whose first point is all zero.
+        result["cpu"], retries = run_with_retries(
+            label, f"* duty loop case {label}",
+            lambda ramp, largest: deck(frequency, duty_in, preset, start, stop_ns, label, top,
+                                       ramp=ramp, bias=bias, largest=largest),
+            levels=["duty_loop"])
+        result["ramp"] = "ramp" in retries
+        result["small_step"] = "step" in retries
         names = ["strobe"] + list(START_NODES)
         time, traces = measure.read_wrdata(folder / f"{label}.txt", names)
         result["end"] = {node: float(traces[node][-1]) for node in START_NODES}
@@ -293,6 +333,8 @@ def report(result, failures):
     end = " ".join(f"{node} {volts:.4f}" for node, volts in result["end"].items())
     if result.get("ramp"):
         end += ", started from a supply ramp"
+    if result.get("small_step"):
+        end += f", run again at a {LARGEST_STEPS[-1]} largest step"
     print(f"# {result['label']}: duty {result['mean']:.3f}%, drift {result['drift']:+.3f}%, "
           f"cpu {result['cpu']:.1f} s{seed}, end {end}")
     figure = "preset_error_pct" if result["preset"] else "duty_error_pct"

@@ -93,6 +93,66 @@ def test_cpu_seconds_garbled_fails():
         duty.cpu_seconds("Total analysis time (seconds) = lots\n")
 
 
+# RETRIES
+
+def test_retry_for_each_failure():
+    assert duty.retry_for("Error: The operating point could not be simulated successfully.") == "ramp"
+    assert duty.retry_for('doAnalyses: TRAN:  Timestep too small; time = 6.5e-11') == "step"
+    assert duty.retry_for("Error: unknown subckt: xpwcl") is None
+
+
+def fake_runs(monkeypatch, folder, logs):
+    """spicerun.run replaced by one that writes the next log and fails unless it is the last."""
+    bodies = []
+
+    def run(label, title, body, levels=(), expect=(), timeout=3600):
+        bodies.append(body)
+        (folder / f"{label}.log").write_text(logs[len(bodies) - 1])
+        if len(bodies) < len(logs):
+            raise duty.spicerun.SpiceError("failed")
+        return {}
+
+    monkeypatch.setattr(duty.spicerun, "run", run)
+    return bodies
+
+
+def test_collapsed_step_runs_again_at_the_smaller_step(signoff_run, monkeypatch):
+    logs = ["Timestep too small\nTotal analysis time (seconds) = 3.5\n",
+            "Total analysis time (seconds) = 40.0\n"]
+    bodies = fake_runs(monkeypatch, signoff_run, logs)
+    cpu, retries = duty.run_with_retries("case", "* case", lambda ramp, largest: f"{ramp} {largest}")
+    assert bodies == ["False 4p", "False 2p"]
+    assert cpu == pytest.approx(43.5)
+    assert retries == ["step"]
+
+
+def test_failed_operating_point_runs_from_a_ramp(signoff_run, monkeypatch):
+    logs = ["The operating point could not be simulated\nTotal analysis time (seconds) = 9.0\n",
+            "Total analysis time (seconds) = 30.0\n"]
+    bodies = fake_runs(monkeypatch, signoff_run, logs)
+    cpu, retries = duty.run_with_retries("case", "* case", lambda ramp, largest: f"{ramp} {largest}")
+    assert bodies == ["False 4p", "True 4p"]
+    assert cpu == pytest.approx(39.0) and retries == ["ramp"]
+
+
+def test_other_failure_is_not_retried(signoff_run, monkeypatch):
+    fake_runs(monkeypatch, signoff_run, ["Error: unknown subckt\n", "Total analysis time (seconds) = 1\n"])
+    with pytest.raises(duty.spicerun.SpiceError):
+        duty.run_with_retries("case", "* case", lambda ramp, largest: "deck")
+
+
+def test_collapse_at_the_smallest_step_fails(signoff_run, monkeypatch):
+    fake_runs(monkeypatch, signoff_run, ["Timestep too small\n"] * 3 + ["Total analysis time (seconds) = 1\n"])
+    with pytest.raises(duty.spicerun.SpiceError):
+        duty.run_with_retries("case", "* case", lambda ramp, largest: "deck")
+
+
+def test_bias_run_takes_no_supply_ramp(signoff_run, monkeypatch):
+    fake_runs(monkeypatch, signoff_run, ["The operating point could not be simulated\n", "Total analysis time (seconds) = 1\n"])
+    with pytest.raises(duty.spicerun.SpiceError):
+        duty.run_with_retries("bias", "* bias", lambda ramp, largest: "deck", ramps=False)
+
+
 # CASES AND DECKS
 
 def test_every_case_once():
@@ -136,6 +196,13 @@ def test_deck_sets_one_preset_and_no_uic():
     nodeset = next(line for line in text.splitlines() if line.startswith(".nodeset "))
     assert "v(xpwcl.xvddc.armed)=0 " in nodeset
     assert "v(xpwcl.xctrl.q)=0 " in nodeset
+
+
+def test_deck_largest_step():
+    state = duty.start_state(3.2e9, 0.5, 50.0)
+    assert ".tran 2p 10.0n 0 4p" in duty.deck(3.2e9, 0.5, None, state, 10.0, "w")
+    assert ".tran 2p 10.0n 0 2p" in duty.deck(3.2e9, 0.5, None, state, 10.0, "w", largest="2p")
+    assert f".tran 2p {duty.BIAS_NS}n 0 4p" in duty.bias_deck(3.2e9, "w")
 
 
 def test_deck_input_duty_and_period():
