@@ -48,6 +48,9 @@ AMP_GAIN = 7.0
 COMMON_MODE_V = 0.35
 
 RAMP_NS = 1.0
+# The operating point with vc and vr held by .ic fails in some cases at tt for no reason
+# that we found; a start a fraction of a millivolt away in common mode usually converges.
+START_SHIFTS_V = (-0.25e-3, 1e-3)
 OP_FAILED = "operating point could not be simulated"
 STEP_COLLAPSED = "timestep too small"
 CPU_LINE = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
@@ -105,37 +108,43 @@ def cpu_seconds(log):
 
 
 def retry_for(log):
-    """What a failed run is repeated with: a supply ramp, a smaller step, or nothing."""
+    """What a failed run is repeated with: another start, a smaller step, or nothing."""
     text = log.lower()
     if OP_FAILED in text:
-        return "ramp"
+        return "start"
     if STEP_COLLAPSED in text:
         return "step"
     return None
 
 
-def run_with_retries(label, title, make_body, levels=(), ramps=True):
-    """Run a deck, repeating it from a supply ramp when its operating point fails and at a
-    smaller largest step when its step collapses. Returns the CPU seconds of every attempt
-    and the retries made."""
+def run_with_retries(label, title, make_body, levels=(), starts=True):
+    """Run a deck made by make_body(shift, ramp, largest). A failed operating point is tried
+    again with vc and vr shifted in common mode and then from a supply ramp; a collapsed
+    step, at a smaller largest step. Returns the CPU seconds of every attempt and the
+    retries made."""
     folder = Path(spicerun.environment()["SIGNOFF_DIR"])
+    shifts = [0.0] + (list(START_SHIFTS_V) if starts else [])
     ramp, steps, cpu, retries = False, list(LARGEST_STEPS), 0.0, []
     while True:
         try:
-            spicerun.run(label, title, make_body(ramp, steps[0]), levels=levels)
+            spicerun.run(label, title, make_body(shifts[0], ramp, steps[0]), levels=levels)
         except spicerun.SpiceError:
             log_path = folder / f"{label}.log"
             log = log_path.read_text() if log_path.exists() else ""
             if CPU_LINE.search(log):
                 cpu += cpu_seconds(log)
             reason = retry_for(log)
-            if reason == "ramp" and ramps and not ramp:
-                ramp = True
+            if reason == "start" and len(shifts) > 1:
+                shifts.pop(0)
+                retries.append("shift")
+            elif reason == "start" and starts and not ramp:
+                shifts, ramp = [0.0], True
+                retries.append("ramp")
             elif reason == "step" and len(steps) > 1:
                 steps.pop(0)
+                retries.append("step")
             else:
                 raise
-            retries.append(reason)
             continue
         return cpu + cpu_seconds((folder / f"{label}.log").read_text()), retries
 
@@ -213,17 +222,19 @@ def stage_bias(frequency):
     folder = Path(spicerun.environment()["SIGNOFF_DIR"])
     label = f"bias_{round(frequency / 1e8)}"
     cpu, _ = run_with_retries(label, f"* control stage bias at {label}",
-                              lambda ramp, largest: bias_deck(frequency, label, largest), ramps=False)
+                              lambda shift, ramp, largest: bias_deck(frequency, label, largest),
+                              starts=False)
     time, traces = measure.read_wrdata(folder / f"{label}.txt", list(BIAS_NODES))
     values = tail_means(time, traces, 1e-9)
     return values, cpu
 
 
 def deck(frequency, duty_in, preset, start, stop_ns, wave, top=None, ramp=False, bias=None,
-         largest=LARGEST_STEPS[0]):
+         largest=LARGEST_STEPS[0], shift=0.0):
     supply = f"pwl(0 0 {RAMP_NS}n {{vdd}})" if ramp else "{vdd}"
     pins = {name: (supply if name == preset else "0") for name in PRESETS}
     top = top or instance_line()
+    start = {node: volts + (shift if node in ("vc", "vr") else 0.0) for node, volts in start.items()}
     initial = " ".join(f"v(xpwcl.{node})={volts:.5f}" for node, volts in start.items())
     if bias:
         initial += " " + " ".join(f"v(xpwcl.xctrl.{node})={volts:.5f}" for node, volts in bias.items())
@@ -304,14 +315,16 @@ def simulate(job):
         top = None
         if seed is not None:
             top, result["devices"] = mismatch_copy(folder, seed, sigvt)
-        # At ff and -40 C the operating point can fail in gmin and source stepping.
-        # Such a case is run again from a supply ramp, whose first point is all zero.
+        # At ff and -40 C the operating point fails in gmin and source stepping whatever the
+        # start. Such a case is run again from a supply ramp, whose first point is all zero;
+        # the .ic values are then lost, and the control stage's bias takes about 13 ns to come up.
         result["cpu"], retries = run_with_retries(
             label, f"* duty loop case {label}",
-            lambda ramp, largest: deck(frequency, duty_in, preset, start, stop_ns, label, top,
-                                       ramp=ramp, bias=bias, largest=largest),
+            lambda shift, ramp, largest: deck(frequency, duty_in, preset, start, stop_ns, label, top,
+                                              ramp=ramp, bias=bias, largest=largest, shift=shift),
             levels=["duty_loop"])
         result["ramp"] = "ramp" in retries
+        result["shifts"] = retries.count("shift")
         result["small_step"] = "step" in retries
         names = ["strobe"] + list(START_NODES)
         time, traces = measure.read_wrdata(folder / f"{label}.txt", names)
@@ -326,13 +339,16 @@ def simulate(job):
 
 def report(result, failures):
     if result["error"]:
-        failures.append(f"{result['label']}: {result['error']}")
+        note = ", started from a supply ramp" if result.get("ramp") else ""
+        failures.append(f"{result['label']}: {result['error']}{note}")
         return None
     error = result["mean"] - target_pct(result["preset"])
     seed = "" if result["seed"] is None else f", seed {result['seed']}, sigma {SIGVT * 1e3:.1f} mV/sqrt(nfin)"
     end = " ".join(f"{node} {volts:.4f}" for node, volts in result["end"].items())
     if result.get("ramp"):
         end += ", started from a supply ramp"
+    elif result.get("shifts"):
+        end += f", start shifted {result['shifts']} time(s) for the operating point"
     if result.get("small_step"):
         end += f", run again at a {LARGEST_STEPS[-1]} largest step"
     print(f"# {result['label']}: duty {result['mean']:.3f}%, drift {result['drift']:+.3f}%, "
@@ -392,8 +408,7 @@ def main(argv):
 
     # Mismatch moves the lock point by about the same amount in every case, so the
     # seeds run only on the worst case of each kind, started from its nominal lock state.
-    # The amplifier's offset still kicks vctl at the start, and the loop's slow pole
-    # (about 10 ns at tt) needs the longer run to settle.
+    # The amplifier's offset still kicks vctl at the start, so these runs are longer.
     if options.seeds:
         if not SIGVT > 0:
             raise BenchError("SIGNOFF_SIGVT is not set")

@@ -96,7 +96,7 @@ def test_cpu_seconds_garbled_fails():
 # RETRIES
 
 def test_retry_for_each_failure():
-    assert duty.retry_for("Error: The operating point could not be simulated successfully.") == "ramp"
+    assert duty.retry_for("Error: The operating point could not be simulated successfully.") == "start"
     assert duty.retry_for('doAnalyses: TRAN:  Timestep too small; time = 6.5e-11') == "step"
     assert duty.retry_for("Error: unknown subckt: xpwcl") is None
 
@@ -120,37 +120,49 @@ def test_collapsed_step_runs_again_at_the_smaller_step(signoff_run, monkeypatch)
     logs = ["Timestep too small\nTotal analysis time (seconds) = 3.5\n",
             "Total analysis time (seconds) = 40.0\n"]
     bodies = fake_runs(monkeypatch, signoff_run, logs)
-    cpu, retries = duty.run_with_retries("case", "* case", lambda ramp, largest: f"{ramp} {largest}")
-    assert bodies == ["False 4p", "False 2p"]
+    cpu, retries = duty.run_with_retries("case", "* case", lambda shift, ramp, largest: f"{shift} {ramp} {largest}")
+    assert bodies == ["0.0 False 4p", "0.0 False 2p"]
     assert cpu == pytest.approx(43.5)
     assert retries == ["step"]
 
 
-def test_failed_operating_point_runs_from_a_ramp(signoff_run, monkeypatch):
+def test_failed_operating_point_shifts_the_start(signoff_run, monkeypatch):
     logs = ["The operating point could not be simulated\nTotal analysis time (seconds) = 9.0\n",
             "Total analysis time (seconds) = 30.0\n"]
     bodies = fake_runs(monkeypatch, signoff_run, logs)
-    cpu, retries = duty.run_with_retries("case", "* case", lambda ramp, largest: f"{ramp} {largest}")
-    assert bodies == ["False 4p", "True 4p"]
-    assert cpu == pytest.approx(39.0) and retries == ["ramp"]
+    cpu, retries = duty.run_with_retries("case", "* case", lambda shift, ramp, largest: f"{shift} {ramp} {largest}")
+    assert bodies == ["0.0 False 4p", f"{duty.START_SHIFTS_V[0]} False 4p"]
+    assert cpu == pytest.approx(39.0) and retries == ["shift"]
+
+
+def test_failed_operating_points_end_in_a_ramp(signoff_run, monkeypatch):
+    failed = "The operating point could not be simulated\nTotal analysis time (seconds) = 2.0\n"
+    tries = 1 + len(duty.START_SHIFTS_V)
+    logs = [failed] * tries + ["Total analysis time (seconds) = 30.0\n"]
+    bodies = fake_runs(monkeypatch, signoff_run, logs)
+    cpu, retries = duty.run_with_retries("case", "* case", lambda shift, ramp, largest: f"{shift} {ramp} {largest}")
+    assert bodies[-1] == "0.0 True 4p"
+    assert [body.split()[1] for body in bodies[:-1]] == ["False"] * tries
+    assert retries == ["shift"] * len(duty.START_SHIFTS_V) + ["ramp"]
+    assert cpu == pytest.approx(2.0 * tries + 30.0)
 
 
 def test_other_failure_is_not_retried(signoff_run, monkeypatch):
     fake_runs(monkeypatch, signoff_run, ["Error: unknown subckt\n", "Total analysis time (seconds) = 1\n"])
     with pytest.raises(duty.spicerun.SpiceError):
-        duty.run_with_retries("case", "* case", lambda ramp, largest: "deck")
+        duty.run_with_retries("case", "* case", lambda shift, ramp, largest: "deck")
 
 
 def test_collapse_at_the_smallest_step_fails(signoff_run, monkeypatch):
     fake_runs(monkeypatch, signoff_run, ["Timestep too small\n"] * 3 + ["Total analysis time (seconds) = 1\n"])
     with pytest.raises(duty.spicerun.SpiceError):
-        duty.run_with_retries("case", "* case", lambda ramp, largest: "deck")
+        duty.run_with_retries("case", "* case", lambda shift, ramp, largest: "deck")
 
 
 def test_bias_run_takes_no_supply_ramp(signoff_run, monkeypatch):
     fake_runs(monkeypatch, signoff_run, ["The operating point could not be simulated\n", "Total analysis time (seconds) = 1\n"])
     with pytest.raises(duty.spicerun.SpiceError):
-        duty.run_with_retries("bias", "* bias", lambda ramp, largest: "deck", ramps=False)
+        duty.run_with_retries("bias", "* bias", lambda shift, ramp, largest: "deck", starts=False)
 
 
 # CASES AND DECKS
@@ -323,6 +335,15 @@ def test_netlist_sources_missing_include_fails(tmp_path):
         duty.netlist_sources(top)
 
 
+def test_shift_moves_vc_and_vr_only():
+    state = duty.start_state(3.2e9, 0.4, 55.0)
+    line = next(l for l in duty.deck(3.2e9, 0.4, "pup2", state, 10.0, "w", shift=1e-3).splitlines()
+                if l.startswith(".ic "))
+    assert f"v(xpwcl.vc)={state['vc'] + 1e-3:.5f}" in line
+    assert f"v(xpwcl.vr)={state['vr'] + 1e-3:.5f}" in line
+    assert f"v(xpwcl.vctl)={state['vctl']:.5f}" in line
+
+
 def test_ramped_deck_starts_every_supply_at_zero():
     text = duty.deck(3.2e9, 0.6, "pup2", duty.start_state(3.2e9, 0.6, 55.0), 10.0, "w", ramp=True)
     ramp = f"pwl(0 0 {duty.RAMP_NS}n {{vdd}})"
@@ -331,3 +352,13 @@ def test_ramped_deck_starts_every_supply_at_zero():
     assert "vpup1 pup1 0 0" in text
     plain = duty.deck(3.2e9, 0.6, "pup2", duty.start_state(3.2e9, 0.6, 55.0), 10.0, "w")
     assert "pwl" not in plain
+
+
+def test_failed_case_names_its_ramp_start():
+    failures = []
+    result = {"label": "pup1_2g4_60", "error": "only 4 cycles measured, 16 needed", "ramp": True}
+    assert duty.report(result, failures) is None
+    assert failures == ["pup1_2g4_60: only 4 cycles measured, 16 needed, started from a supply ramp"]
+    failures = []
+    duty.report({**result, "ramp": False}, failures)
+    assert failures == ["pup1_2g4_60: only 4 cycles measured, 16 needed"]

@@ -101,6 +101,8 @@ The bias servo is not held through standby. At standby exit the OTA pulls pg dow
 - No mismatch run, no impulse-sensitivity run, no closed-loop run. The stage is part of the redesigned duty loop (`spice/duty_loop.spice`), which is not yet in the closed loop.
 - The fast-and-hot and passives-against-transistors crossings were not run. Wire loads were not doubled.
 - The bias servo is not held through standby (see above).
+- The start-up stall seen in the duty bench (no strobe edge for 12.8 ns in pdn2_2g4_60 and pup1_2g4_60) is this stage's start-up from a supply ramp, which the bench used when an operating point failed. pg rises with vdd through its capacitor to vdd and the servo's 20 µA OTA tail needs about 13 ns to pull it back, while vref and vmr charge through the divider. A start-up aid for pg (for example a pull-down released by the first ramp crossing) would shorten both this and the standby exit. It is not built.
+- The stage and driver are 214 of the duty loop's 508 FinFETs and about 57% of its device evaluation time in the duty bench (duty loop notes, CPU).
 
 ## Failures met
 

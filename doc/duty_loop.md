@@ -32,18 +32,18 @@ Internal nets of note are vc and vr (integrating nodes), vctl (amplifier output)
 
 ## Blocks and sizes
 
-The whole loop has about 320 FinFETs. Currents are at tt, 25 °C, from DC operating points of the schematic.
+The whole loop has 508 FinFETs. Currents are at tt, 25 °C, from DC operating points of the schematic.
 
 | Leaf | Contents and sizing |
 |---|---|
 | `duty_bias` | PMOS diode and 25 kΩ·rfac set Iref ≈ 10 µA. Two stacked diodes (8 × 20 fins PMOS, 8 × 21 fins NMOS) at 20 µA make the pump lines pbp and nbp, so every pump and preset device copies a diode of its own stack length. The PMOS diode is one fin short of half a source, which brings source and sink within 1% of each other at tt (36.5 and 36.8 µA) and 3% at ss. Every line is pulled off in standby |
 | `duty_pump` ×2 | Source and sink of Ip = 36.7 µA, each 8 devices of 42 fins in series (336 fins of gate area). Four 8-fin LVT switches steer the source and the sink either to the output or to park, so neither ever stops and their stacks never collapse. A local inverter makes the complement of the switch signal. One 32-fin LVT branch device on each side copies the branch lines |
 | `duty_preset` | Units of 8 and 7 fins in stacks of 8, copied from the pump lines, so s/Ip is a fin ratio: 8/42 = 0.190 (47.5% and 52.5%) and 15/42 = 0.357 (45% and 55%, against 0.364 ideal) |
-| `duty_amp` | NMOS SLVT pair of 64 fins, PMOS mirror of 32 fins, 150 kΩ·rfac from vctl to the mirror node, C_A = 50 fF·cfac, tail 10 µA |
+| `duty_amp` | Two stages. NMOS SLVT pair of 64 fins, PMOS mirror of 32 fins and 10 µA tail, then a 12-fin PMOS common-source stage with a 20 µA load. Rf = 50 kΩ·rfac and Cf = 45 fF·cfac from vctl to the first stage's output (see Amplifier range) |
 | `duty_cmfb` | Sense pairs against vmid (1 MΩ divider, cut in standby), a 12 × 8 fin PMOS diode, and 12 × 16 fin PMOS injectors and NMOS sinks of about 10 µA on each of vc and vr. Standby holds vc at vdd and vr at vss (8-fin LVT) |
 | `duty_vddc` | Ladder buffer (128-fin pair), ladder of 2.5 µA from the bias, eight comparators (128-fin pairs and 32-fin loads on the two window comparators), window NOR, branch latch, branch DAC and the park buffer (16-fin pair, 60 µA tail) |
 
-The integrating capacitors are C = 8.5 pF·cfac on each of vc and vr, and park has 1 pF·cfac. They are ideal because the kit has no capacitor. The pump current is set by matching, so C and C_A are the parts that set the loop's speed and damping (see Loop numbers).
+The integrating capacitors are C = 8.5 pF·cfac on each of vc and vr, and park has 1 pF·cfac. They are ideal because the kit has no capacitor. The pump current is set by matching, so C and the amplifier's Rf and Cf are the parts that set the loop's speed and damping (see Loop numbers).
 
 ### Pumps and park
 
@@ -77,33 +77,52 @@ The DC operating point with stby high does not converge (every node of the loop 
 | Branch devices, window logic | | off in lock | | | 0 | |
 | Total | | | | | 0.38% | 0.4% |
 
-The pump stacks sit just above the plan's 1.2% per device at tt. The seeded runs below measure the spread directly.
+The pump stacks sit just above the plan's 1.2% per device at tt. A stack of eight does not share its mismatch evenly, so we measured each device's weight. In a DC operating point at tt (bias cell and one pump, out and park held at 0.35 V, schematic) each stack device in turn took a DELVTRAND of 2 mV:
+
+| Stack | Current | dI/I per volt of each device, output end first | Sum | σ of the stack at 20 mV/√42 |
+|---|---|---|---|---|
+| Source (PMOS) | 36.5 µA | 2.47, 1.54, 1.16, 0.96, 0.83, 0.74, 0.67, 0.61 | 9.0 /V | 1.10% |
+| Sink (NMOS) | 36.8 µA | 3.03, 2.12, 1.60, 1.31, 1.12, 0.98, 0.87, 0.78 | 11.8 /V | 1.43% |
+
+The device at the output end of each stack carries about a quarter of the weight, and the rail end the least. Spread evenly, the same sums would give 1.00% and 1.32%, so the uneven weights cost only about 10%. The four stacks then give σD = 0.32%, close to the budget. The stacks therefore do not explain the seeded spread of the first-cut runs (0.77% and 1.69%), and that spread is not yet split by device.
 
 The window must contain every lock point with the offsets at 3σ. Input-referred offsets are σ ≈ 3.5 mV for the amplifier (64-fin pair, 32-fin mirror), 2.5 mV for the ladder buffer and 2.5 mV for each window comparator, plus about 2.5 mV of tap error from the 1-fin ladder sources, about 5.5 mV in all, so 3σ is about 16 mV. With the new control stage the lock points of vc − vr at tt span about −31 mV (50% from 40% input at 3.2 GHz) to +5 mV (45% from 60% input), because the amplifier's balanced output (0.437 V) lies 87 mV above the stage's zero-shift point at vdd/2. With the window at 22 mV and its +7.5 mV centre shift, the window runs from −15 mV to +30 mV, so the lock points at 40% input lie below it. The latch covers a lock point below the window, because the standby exit approaches from above and crosses the window. Either a lower balanced output or a control-stage zero point nearer 0.437 V would centre the lock points in the window.
 
 ## Loop numbers
 
-The loop is second order as in the paper's Eq. 3, with ωn² = G·A0·ωa·Kc/C and 2ζωn = ωa, where G = 4·Ip. The new control stage has Kc near 1.15 /V at every corner, so the damping is set by the amplifier's pole and C alone. With C = 15 pF and C_A = 25 fF the loop was overdamped (ζ = 1.6 at tt), and its slow real pole of about 11 ns did not settle in a 25 ns run. We doubled C_A and lowered C to 8.5 pF, which keeps ωn at tt and brings ζ into the box.
+The loop is second order as in the paper's Eq. 3, with ωn² = G·A0·ωa·Kc/C and 2ζωn = ωa, where G = 4·Ip. The new control stage has Kc near 1.15 /V at every corner, so the damping is set by the amplifier's pole and C alone. With C = 15 pF and a single-stage amplifier loaded by 25 fF the loop was overdamped (ζ = 1.6 at tt), and its slow real pole of about 11 ns did not settle in a 25 ns run. C is now 8.5 pF, and the two-stage amplifier's pole 1/(Rf·Cf) sits near 72 MHz at tt.
 
 | Quantity | tt | ss | ff |
 |---|---|---|---|
 | Ip (source, sink) | 36.5, 36.8 µA | 27.6, 28.5 µA | 49.7, 49.8 µA |
 | C (8.5 pF·cfac) | 8.5 pF | 10.2 pF | 6.8 pF |
-| A0 | 6.89 | 5.46 | 8.19 |
-| ωa/2π | 71 MHz | 45 MHz | 126 MHz |
+| A0 | 6.99 | 4.76 | 9.57 |
+| ωa/2π | 72.1 MHz | 50.9 MHz | 112.6 MHz |
 | Kc | 1.15 /V | 1.15 /V assumed | 1.15 /V assumed |
-| ωn/2π | 39.2 MHz | 22.2 MHz | 74.3 MHz |
-| ζ | 0.90 | 1.01 | 0.85 |
+| ωn/2π | 39.9 MHz | 22.1 MHz | 76.0 MHz |
+| ζ | 0.90 | 1.15 | 0.74 |
 
-Ip comes from DC operating points of the bias cell and a pump with its output held at 0.35 V (at ff with only the bias cell and two pumps, because the operating point with the other leaves fails there). A0 and ωa come from an AC analysis of the bias cell and the amplifier with the control stage and driver on vctl, at vc − vr = −12.1 mV (vctl = 0.354 V at tt), on a 40-points-a-decade grid. That deck was run by hand and is not part of the duty bench. The control stage adds only 16 fins of gate to vctl, so its load does not move ωa. Kc at tt agrees with the control stage's own open-loop figure and with the tt runs below. At ss and ff the same value is assumed.
+Ip comes from DC operating points of the bias cell and a pump with its output held at 0.35 V (at ff with only the bias cell and two pumps, because the operating point with the other leaves fails there). A0 and ωa come from an AC analysis of the bias cell and the amplifier with the control stage and driver on vctl, at vc − vr = 0 and a common mode of vdd/2, on a 40-points-a-decade grid. That deck was run by hand at each corner and is not part of the duty bench. Kc at tt agrees with the control stage's own open-loop figure and with the tt runs below. At ss and ff the same value is assumed.
 
-At tt the loop lies inside the planned box (ζ from 0.7 to 1, ωn/2π from 20 to 45 MHz). At ss ζ sits on the upper edge, and at ff ωn is 65% above the box. The spread of 3.3 times in ωn from ss to ff remains, because Ip follows (vdd − Vsg)/R while C follows cfac, and the amplifier's gain and pole follow the process and temperature. A pump bias that follows C (a switched-capacitor reference at the clock, like the control stage's own) would remove most of it. It is not built.
+At tt the loop lies inside the planned box (ζ from 0.7 to 1, ωn/2π from 20 to 45 MHz). At ss ζ is 15% above the box, and at ff ωn is 70% above it. The spread of 3.4 times in ωn from ss to ff remains, because Ip follows (vdd − Vsg)/R while C follows cfac, and the amplifier's gain follows its tail current and the thermal voltage (A0 = Gm1·Rf with the input pair in weak inversion). A pump bias that follows C (a switched-capacitor reference at the clock, like the control stage's own) would remove most of it. It is not built.
 
-The amplifier's gain is not constant over the lock range. Its output has a floor near 0.25 V at tt, set by the SLVT input pair at a 0.35 V common mode, and its balanced output is 0.437 V. The lock points at 40% input and 3.2 GHz need vctl near 0.26 V, where the small-signal gain has fallen from 6.9 to about 2.6, and there the loop is about two and a half times slower than the table says.
+### Amplifier range
+
+The lock points need vctl from about 0.21 V (55% from 40% input at 3.2 GHz, where the control stage is near its wide end) to 0.48 V (45% from 60% input). The first amplifier was one five-transistor stage with a resistor from its output to the mirror node. Its output compressed below about 0.3 V, because the input pair steers fully within ±25 mV and the output device leaves saturation near 0.25 V at a 0.35 V common mode. Its balanced output was 0.437 V. At 0.26 V its gain had fallen from 7.8 to 2.5, so the cases at 40% input and 3.2 GHz settled two to three times slower than the rest, and the wide presets there had not settled after 25 ns.
+
+The amplifier now has a second stage. The first stage keeps the 64-fin SLVT pair, the 32-fin mirror and the 10 µA tail, with vr on the diode side. Its output o1 drives a 12-fin PMOS common-source stage with a 20 µA NMOS load (4 fins from nbias). Rf = 50 kΩ·rfac from vctl back to o1 holds o1 nearly still, so the pair's output current flows through Rf and A0 = Gm1·Rf. Cf = 45 fF·cfac across Rf sets the pole. The balanced output is vdd − Vsg of the common-source device at 20 µA, 0.318 V at tt, 0.322 V at ss and 0.323 V at ff. A PMOS input pair was tried first. It moves the compression to the top of the range (gain 2.7 at 0.48 V), which the narrow presets need.
+
+DC sweep of vc − vr at a common mode of vdd/2, bias cell, amplifier, control stage and driver (hand deck, schematic):
+
+| vctl at tt (V) | 0.136 | 0.188 | 0.250 | 0.318 | 0.388 | 0.456 | 0.516 | 0.566 |
+|---|---|---|---|---|---|---|---|---|
+| Small-signal gain | 4.5 | 5.7 | 6.6 | 7.0 | 7.0 | 6.5 | 5.6 | 4.3 |
+
+At ss the gain stays above 3.7 from 0.19 to 0.46 V, and at ff above 4.4 from 0.09 to 0.58 V. The second stage adds 20 µA (14 µW at tt) while the loop is active. Its load follows nbias, so it should draw nothing in standby, but the standby run below predates it.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with 0.15 fF on every internal net). The duty bench (`benches/duty.py`, stanza `duty` in `signoff/strobe.toml`) first runs the control stage and driver alone for 14 ns at each clock frequency, with vctl at vdd/2 through 150 kΩ, and takes the mean of the stage's bias nodes (pg, fb, nq, nb) over the last nanosecond. Each case then starts near its lock point by `.ic` on vc, vr and vctl and on those bias nodes (no `uic`), with the control stage's latches and the branch latch set by nodesets. The start estimate assumes zero shift at vctl = vdd/2, Kc = 1.15 /V, and the amplifier's measured balanced output (0.437 V) and gain (6.9). A case runs 25 ns and the strobe duty at vdd/2 is averaged over the last 16 cycles. A case whose duty still drifts by more than 0.25% across those cycles fails. The environment variables DUTY_CASES (case names with commas between them), DUTY_SEEDS (number of seeds, 0 for none) and DUTY_JOBS (parallel ngspice runs, 2 by default) select a shorter run.
+Every figure below comes from the schematic (transistors with 0.15 fF on every internal net). The duty bench (`benches/duty.py`, stanza `duty` in `benches/blocks.toml`, `make duty CORNER=...`) first runs the control stage and driver alone for 14 ns at each clock frequency, with vctl at vdd/2 through 150 kΩ, and takes the mean of the stage's bias nodes (pg, fb, nq, nb) over the last nanosecond. Each case then starts near its lock point by `.ic` on vc, vr and vctl and on those bias nodes (no `uic`), with the control stage's latches and the branch latch set by nodesets. The start estimate assumes zero shift at vctl = vdd/2, Kc = 1.15 /V, and the amplifier's balanced output (0.318 V) and gain (7.0) at tt. A case runs 25 ns at a 4 ps largest step, and the strobe duty at vdd/2 is averaged over the last 16 cycles. A case whose duty still drifts by more than 0.25% across those cycles fails. Eight seeded runs of 30 ns then start from the end state of the worst duty case and eight from the worst preset case. The environment variables DUTY_CASES (case names with commas between them), DUTY_SEEDS (number of seeds, 0 for none) and DUTY_JOBS (parallel ngspice runs, 3 by default) select a shorter run.
 
 ### tt without mismatch
 
@@ -153,7 +172,7 @@ The seeded runs drew DELVTRAND on every FinFET of the loop with σ = sigvt/√nf
 | 8 | +1.45 | +3.01 (−0.12) |
 | σ of the seven settled seeds | 0.77 | 1.69 |
 
-The spread is two to four times the budget's 0.38%, and five of the sixteen runs fall outside ±1.5%, so the duty and preset rows are not met under mismatch. Seed 4 did not settle in either case, and several others still drift by 0.15 to 0.2% over the last 16 cycles, so their figures are a little high. The budget assumed that a stack of eight devices matches like one device of the whole gate area. The spread suggests that it does not, and that the current of each stack follows a few of its devices (most likely the one at the rail end). We have not yet split the spread by device. The next step is a sensitivity run per pump device, and then wider devices in shorter stacks, which keep the gate area at a lower current density.
+The spread is two to four times the budget's 0.38%, and five of the sixteen runs fall outside ±1.5%, so the duty and preset rows are not met under mismatch. Seed 4 did not settle in either case, and several others still drift by 0.15 to 0.2% over the last 16 cycles, so their figures are a little high. The budget assumed that a stack of eight devices matches like one device of the whole gate area. The DC weights above show that the stacks nearly do, so most of the spread must come from elsewhere (switches and steering, the common-mode injectors, or runs that had not settled). We have not split it by device.
 
 Four seeded runs started from the supply ramp, because their operating point failed at tt with the drawn offsets.
 
@@ -161,15 +180,26 @@ At ss with the first-cut stage the loop limit-cycled between about 8% and 97% du
 
 ### CPU
 
-Each case's CPU time is ngspice's analysis time from `rusage time`, printed by the bench. With the new control stage a 25 ns case takes 150 to 190 CPU seconds at tt (6 to 7.5 s a simulated ns, against 2.8 to 5.2 s with the first-cut stage), and the two bias runs of the stage take 25 and 27 s.
+Each run's CPU time is ngspice's analysis time from `rusage all`, printed by the bench, which also counts the failed attempts of a retried run. On the shared machine the CPU seconds of one process move by up to a factor of 1.8 between equal runs (the same kind of 25 ns case took 74 to 131 s in one run), so the comparisons below rest on ngspice's iteration counts and on runs made side by side.
 
-| Corner | Cases without mismatch | Seeded runs | Total |
-|---|---|---|---|
-| tt | 47.4 min (18 of 22 cases and the two bias runs) | not run | 47.4 min so far |
-| ss | not run | not run | |
-| ff | no operating point (by hand) | not run | |
+We took lock_3g2_50 at tt apart with short cuts of its deck (4 ns unless noted, `rusage all`):
 
-The bench no longer fits the 50 CPU minutes planned at tt. The 22 nominal cases alone take about an hour, and eight seeds on two cases at 35 ns would add about 55 minutes.
+| Finding | Figure |
+|---|---|
+| Device evaluation | 89% of the transient time (18.3 of 20.6 s) |
+| Time points at the old 2 ps largest step | 2158 in 4 ns, none rejected: every step is the largest step, so no block or node forces a smaller one by truncation error |
+| Newton iterations | 3.6 a time point, the same with abstol at 1e-10 or vntol at 1e-5 |
+| Control stage and driver alone (214 FinFETs), beside the whole loop | 1.5 ms an iteration against 2.7 ms for the whole loop, so the stage is about 57% of the device evaluation |
+| Operating point | 2639 iterations (dynamic gmin stepping), about 7 s a case |
+| Largest step 4 ps over 25 ns | 28938 transient iterations, 40% fewer than at 2 ps |
+| Largest step 5 ps over 25 ns | 25583 transient iterations, 47% fewer |
+| Largest step 6, 8 or 10 ps | the step collapses to about 1e-23 s within the first nanosecond, at the control stage's edges (the stage alone does the same) |
+
+So the duty decks cost what their device count costs at the largest step. The bench wrote `.tran 2p`, which makes 2 ps the largest step, and no node needs less. Larger steps hit a numerical trap instead: once ngspice rejects a time point in these decks, every smaller step fails too, down to 1e-23 s. We did not find a block that avoids it, so the bench now runs at a 4 ps largest step and repeats a run at 2 ps when its step collapses. The same case ended at 50.099% with 2 ps, 50.033% with 4 ps and 50.063% with 5 ps (lock_3g2_50, tt, scratch runs of the bench's deck), and lock_3g2_40 at −0.54% and −0.42% with the single-stage amplifier. The other reductions were the seeded runs at 30 ns instead of 35 and three parallel runs as the bench's default.
+
+The settling run of the closed loop with the redesigned loop (about 30 CPU s a simulated ns against 4.6) was not slowed mainly by the duty loop. We cut the current settling deck of the loop bench to 3 ns at tt (fitted line, section copies on the receiver outputs) and ran it with the first cut and with the redesigned loop side by side. Both took 1734 time points, with 6258 and 6647 transient iterations, and 45.4 and 62.0 s of transient time, so the redesigned loop costs about 37% more there. The 4.6 s a ns came from the settling run before the section copies were added, and those copies alone took that run from about 18 to over 58 CPU minutes (loop notes, CPU time).
+
+RESULTS_CPU_TABLE
 
 ## Failures met
 
@@ -177,12 +207,14 @@ The bench no longer fits the 50 CPU minutes planned at tt. The 22 nominal cases 
 - Park node on the ladder buffer. The ladder buffer could not hold the preset's park current, so park and the ladder rose by 80 mV, the region comparators tripped and the DAC's 80 µA units overpowered the 2-fin pulls on the branch lines, although the latch was clear. Park now has its own buffer, and the DAC's enable switch follows the latch and not fl_en alone.
 - Steering skew between the pumps. With strobe and strobeb as each pump's switch pair, the overlap of the two switches differed between P and N by one driver stage, which gave −0.67% at 55% from 60% input. Each pump now makes its own complement with a local inverter (−0.20%).
 - Weak standby holds. The 2-fin hold switches had pulled vc only to 0.41 V 20 ns after standby entry, against 15 pF. They are 8-fin LVT now.
-- ff operating point. At ff and −40 °C ngspice finds no operating point for the loop, nor for the bias cell with the VDDC or with a down preset. A gmin of 1e-15 fixed the preset case only, and nodesets on the fast-lock logic did not help the loop. The VDDC converged with some device sizes and not with others, so the failure is numerical rather than a missing DC path. The bench now retries such a case from a supply ramp (see Results).
+- ff operating point. At ff and −40 °C ngspice finds no operating point for the loop, nor for the bias cell with the VDDC or with a down preset. A gmin of 1e-15 fixed the preset case only, and nodesets on the fast-lock logic did not help the loop. The VDDC converged with some device sizes and not with others, so the failure is numerical rather than a missing DC path. The bench now retries such a case from a supply ramp (see Results). With the two-stage amplifier the bias cell and amplifier alone also fail at ff, while the same devices written flat converge in 370 iterations, and `rshunt` at 1e12 Ω made both the amplifier and the VDDC subsets converge but not the whole loop. The supply-ramp path found its first point and ran 3 ns of lock_3g2_50 at ff and a 4 ps largest step in a scratch run, so the bench reaches ff through it.
 - Seeded runs too short. The first seeded runs lasted 15 ns from the nominal end state. The amplifier's and the control stage's own offsets move vctl at the start by up to 0.1 V, and the overdamped loop's slow pole (about 10 ns) had not settled, so the seeds read −12% to +6% with drifts up to 1.5%. They run 35 ns now.
 - ss limit cycle. With the first-cut control stage the loop limit-cycles at ss and 3.2 GHz (see Results). It needs the new control stage.
 - Mismatch spread four times the budget. The seeded runs at tt gave σ = 0.77% (lock_2g4_60) and 1.69% (pdn2_2g4_60) against the 0.38% that the sizes were chosen for. The cause is not isolated yet (see Results).
 - Control stage bias at the operating point. The new stage's ramp current is servoed to a switched capacitor, which has no DC value, so the operating point leaves pg near vdd and the ramps without current. The stage then gave no strobe edge for about 7 ns, the pumps integrated the full error, and the first two tt runs ended at 45.0% and 40.4% and still drifting. The bench now runs the stage alone for 14 ns at each clock frequency and starts pg, fb, nq and nb by `.ic` from the mean of the last nanosecond of that run.
 - Control stage latches at the operating point. One tt case (47.5% from 60% input at 3.2 GHz) started with a run latch of the stage set and gave no strobe edge for 12 ns, after which it sat near 20%. The duty deck now nodesets the stage's strobe and run latches (q, mr, mf) low, as the stage's own bench does. That cured this case, but pdn2_2g4_60 (vctl = 0.480 V) still stalled for 12.8 ns with the nodesets in place and failed. The cause inside the stage is not found.
-- Overdamped loop too slow for the run. With C = 15 pF and C_A = 25 fF the slow real pole was about 11 ns at tt, and the cases at 40% input were still 1% to 2.5% short of their target after 25 ns, with a drift small enough to pass the bench's 0.25% limit. C is now 8.5 pF and C_A 50 fF (ζ = 0.90 at tt).
-- Amplifier output floor. The lock points at 40% input and 3.2 GHz need vctl near 0.26 V, just above the amplifier's output floor, where its gain is about 2.6 instead of 6.9. Those cases settle two to three times slower than the rest. Moving the balanced output from 0.437 V to vdd/2 does not help, because the floor stays, and a smaller mirror or a larger tail lowered the gain at the floor further (8-fin mirror: balanced 0.397 V, gain 3.2 at −20 mV). The fix is an amplifier whose output reaches lower (a PMOS input pair or a second stage), or a control-stage zero point nearer the amplifier's balanced output.
+- Start-up stall (pdn2_2g4_60 and pup1_2g4_60). The stall is not held by a latch. Both cases had their operating point fail at tt, and the bench then ran them from a supply ramp, which it reported only for cases that passed. From a supply ramp ngspice does not keep the `.ic` values, so the control stage starts from zero. pg rises with vdd through its 150 fF capacitor to vdd (to 0.89 V at 1 ns), the servo's 20 µA OTA tail pulls it back, and vref and vmr charge through the divider (500 fF each). The ramps carry no current until then, so the first strobe edge came at 12.8 ns in both runs (pup1_2g4_60 in the tt run of this revision, internal nodes from a 1.5 ns scratch run of its deck). The operating point itself fails at random: the same deck converged with the bias nodes rounded to four digits, and with vc and vr 0.25 mV lower, but not 0.25 mV higher. The bench now tries the operating point again with vc and vr shifted in common mode by −0.25 mV and then +1 mV before it falls back to a supply ramp, and it prints the retries of every case. The stage's own start-up of about 13 ns after a supply ramp (and 15 to 20 ns after standby exit, control stage notes) stays, and no circuit change for it is made.
+- Overdamped loop too slow for the run. With C = 15 pF and C_A = 25 fF the slow real pole was about 11 ns at tt, and the cases at 40% input were still 1% to 2.5% short of their target after 25 ns, with a drift small enough to pass the bench's 0.25% limit. C was lowered to 8.5 pF and C_A raised to 50 fF (ζ = 0.90 at tt), and the two-stage amplifier keeps that damping.
+- Amplifier output floor. The lock points at 40% input and 3.2 GHz need vctl from 0.21 to 0.26 V, where the single-stage amplifier's gain had fallen from 7.8 to 2.5 or less, so those cases settled two to three times slower than the rest and the wide presets there had not settled in 25 ns (−1.43% and −2.64%). Moving its balanced output to vdd/2, a smaller mirror or a larger tail did not help, and a PMOS input pair moved the compression to the narrow presets. A second stage fixed it: the amplifier keeps a gain of 4.5 or more from 0.14 to 0.57 V at tt, and the same cases gave −0.07% and −0.45% after 25 ns with drifts under 0.03% (see Amplifier range and Results).
+- Step collapse at larger time steps. With a largest step of 6 ps or more, every duty deck and the control stage alone stopped within the first nanosecond with a time step of about 1e-23 s, at the stage's edges. Once a time point is rejected no smaller step converges, so the bench cannot let truncation error choose the step. It runs at 4 ps (no rejected point in any tt run so far) and repeats a run at 2 ps when the step collapses.
 - Amplifier mirror offset. With a 2-fin mirror load the mirror's own mismatch added about 20 mV of input offset, four times the window margin. The mirror is 32 fins now.
