@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -100,7 +101,8 @@ def worst_case(errors):
 
 
 def cpu_seconds(log):
-    """CPU time that ngspice's rusage reported in a log."""
+    """Analysis time that ngspice's rusage reported in a log. On a loaded machine it runs
+    ahead of the process's CPU time, because it follows the clock."""
     found = CPU_LINE.findall(log)
     if not found:
         raise BenchError("no CPU time in the ngspice log")
@@ -352,7 +354,7 @@ def report(result, failures):
     if result.get("small_step"):
         end += f", run again at a {LARGEST_STEPS[-1]} largest step"
     print(f"# {result['label']}: duty {result['mean']:.3f}%, drift {result['drift']:+.3f}%, "
-          f"cpu {result['cpu']:.1f} s{seed}, end {end}")
+          f"analysis {result['cpu']:.1f} s{seed}, end {end}")
     figure = "preset_error_pct" if result["preset"] else "duty_error_pct"
     print(f"{figure} = {error:.3f}")
     if abs(result["drift"]) > DRIFT_LIMIT_PCT:
@@ -393,7 +395,7 @@ def main(argv):
         biases[frequency] = values
         cpu += seconds
         settled = " ".join(f"{node} {volts:.4f}" for node, volts in values.items())
-        print(f"# control stage bias at {frequency / 1e9:.1f} GHz: {settled}, cpu {seconds:.1f} s")
+        print(f"# control stage bias at {frequency / 1e9:.1f} GHz: {settled}, analysis {seconds:.1f} s")
 
     jobs = [(name, frequency, duty_in, preset, start_state(frequency, duty_in, target_pct(preset)),
              LOCKED_NS, None, None, biases[frequency]) for name, frequency, duty_in, preset in chosen]
@@ -428,7 +430,9 @@ def main(argv):
                 report(result, failures)
                 cpu += result.get("cpu", 0.0)
 
-    print(f"# ngspice CPU time {cpu / 60:.1f} min")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# ngspice analysis time {cpu / 60:.1f} min, "
+          f"CPU time of the ngspice runs {(children.ru_utime + children.ru_stime) / 60:.1f} min")
     for failure in failures:
         print(f"FAIL {failure}")
     return 1 if failures else 0

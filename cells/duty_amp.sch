@@ -45,7 +45,7 @@ C {lab_pin.sym} 220 270 0 0 {name=l23 lab=vctl}
 C {lab_pin.sym} 180 300 0 0 {name=l24 lab=o1}
 C {lab_pin.sym} 220 330 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 220 300 0 0 {name=l26 lab=vdd}
-T {common source: vctl reaches 0.13 to 0.57 V with gain 4.5 or more. 12 fins put the balanced output near 0.32 V} 160 345 0 0 0.2 0.2 {}
+T {common source: vctl spans 0.14 to 0.57 V with a gain of 4.3 or more at tt. 12 fins put the balanced output near 0.32 V} 160 345 0 0 0.2 0.2 {}
 C {nfet.sym} 460 300 0 0 {name=N7 model=nmos_rvt nfin=4}
 C {lab_pin.sym} 480 270 0 0 {name=l27 lab=vctl}
 C {lab_pin.sym} 440 300 0 0 {name=l28 lab=nbias}

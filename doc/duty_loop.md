@@ -15,7 +15,7 @@ Fast lock follows Section III of the paper. Eight comparators sit on a resistor 
 
 Every block is a flat xschem leaf (`cells/duty_*.sch`). The level `spice/duty_loop.spice` joins them and holds the integrating capacitors and the park capacitor.
 
-This redesigned loop is characterised by its own benches (`make duty`, `make control-stage`) and is not yet in the closed loop. The closed loop still carries the first cut (`cells/pwcl_*.sch`, `spice/pwcl.spice`), because a settling run with the redesigned loop ran at about 30 CPU s a simulated ns. That integration run at tt, with the line's section loads and an earlier state of the redesigned loop (15 pF integrating capacitors), reached 90 of its 240 ns after 47 CPU minutes and was stopped, against about 4.6 CPU s a ns with the first cut. The first cut's design and figures are in the previous revision of these notes in the project history. Its known misses (no pulse at the narrow end at 3.2 GHz, a range that follows a resistor, 8-fin pump sources, about 13 µW in standby) stay on the pending list.
+This redesigned loop is characterised by its own benches (`make duty`, `make control-stage`) and is not yet in the closed loop. The closed loop still carries the first cut (`cells/pwcl_*.sch`, `spice/pwcl.spice`). An integration run at tt with an earlier state of the redesigned loop ran at about 30 CPU s a simulated ns against 4.6 with the first cut, but most of that difference came from the section copies that entered the settling deck in the same integration. In a 3 ns cut of the current settling deck the redesigned loop costs about 37% more than the first cut (see CPU). The first cut's design and figures are in the previous revision of these notes in the project history. Its known misses (no pulse at the narrow end at 3.2 GHz, a range that follows a resistor, 8-fin pump sources, about 13 µW in standby) stay on the pending list.
 
 | Port | Dir | Meaning |
 |---|---|---|
@@ -86,7 +86,7 @@ The pump stacks sit just above the plan's 1.2% per device at tt. A stack of eigh
 
 The device at the output end of each stack carries about a quarter of the weight, and the rail end the least. Spread evenly, the same sums would give 1.00% and 1.32%, so the uneven weights cost only about 10%. The four stacks then give σD = 0.32%, close to the budget. The stacks therefore do not explain the seeded spread of the first-cut runs (0.77% and 1.69%), and that spread is not yet split by device.
 
-The window must contain every lock point with the offsets at 3σ. Input-referred offsets are σ ≈ 3.5 mV for the amplifier (64-fin pair, 32-fin mirror), 2.5 mV for the ladder buffer and 2.5 mV for each window comparator, plus about 2.5 mV of tap error from the 1-fin ladder sources, about 5.5 mV in all, so 3σ is about 16 mV. With the new control stage the lock points of vc − vr at tt span about −31 mV (50% from 40% input at 3.2 GHz) to +5 mV (45% from 60% input), because the amplifier's balanced output (0.437 V) lies 87 mV above the stage's zero-shift point at vdd/2. With the window at 22 mV and its +7.5 mV centre shift, the window runs from −15 mV to +30 mV, so the lock points at 40% input lie below it. The latch covers a lock point below the window, because the standby exit approaches from above and crosses the window. Either a lower balanced output or a control-stage zero point nearer 0.437 V would centre the lock points in the window.
+The window must contain every lock point with the offsets at 3σ. Input-referred offsets are σ ≈ 3.5 mV for the amplifier's first stage (64-fin pair, 32-fin mirror), 2.5 mV for the ladder buffer and 2.5 mV for each window comparator, plus about 2.5 mV of tap error from the 1-fin ladder sources, about 5.5 mV in all, so 3σ is about 16 mV. With the two-stage amplifier the lock points of vc − vr at tt span −15.6 mV (pup2_3g2_40) to +24.7 mV (pdn2_2g4_60), because its balanced output (0.318 V) lies near the middle of the vctl range the lock points need. With the window at 22 mV and its +7.5 mV centre shift, the window runs from −15 mV to +30 mV, so every lock point but pup2_3g2_40 (0.6 mV below) lies inside it, without the offsets. With the offsets at 3σ (16 mV) the 55% and 52.5% presets from 40% input and the 45% and 47.5% presets from 60% input can lie outside. The latch still covers a lock point below the window, because the standby exit approaches from above and crosses the window, but the duty-locked flag needs the lock point inside. Removing the ladder buffer's offset would centre the window on the lock points. The second stage adds about 1.5 mV of input-referred offset (estimate from its fin counts, not simulated).
 
 ## Loop numbers
 
@@ -126,29 +126,55 @@ Every figure below comes from the schematic (transistors with 0.15 fF on every i
 
 ### tt without mismatch
 
-Run: `signoff sim signoff/strobe.toml duty --corner tt` with `DUTY_SEEDS=0` and `DUTY_JOBS=2`, C = 8.5 pF, C_A = 50 fF. Error in % of duty, drift over the last 16 cycles in brackets where it exceeds 0.1%.
+Run: `make duty CORNER=tt` with `DUTY_JOBS=2`, on the two-stage amplifier and the 4 ps largest step (commit 479aca9). Error in % of duty, drift over the last 16 cycles in brackets where it exceeds 0.1%.
 
 | Case | 3.2 GHz, 40% in | 3.2 GHz, 50% in | 3.2 GHz, 60% in | 2.4 GHz, 40% in | 2.4 GHz, 50% in | 2.4 GHz, 60% in |
 |---|---|---|---|---|---|---|
-| 50% (duty_error_pct) | −0.54 | +0.10 | +0.16 | −0.34 (+0.11) | −0.01 | +0.07 |
-| 45%, pdn2 (preset_error_pct) | +0.25 |  | +0.37 | +0.16 |  | failed |
-| 47.5%, pdn1 | −0.09 |  | +0.24 | −0.08 |  | +0.07 (+0.14) |
-| 52.5%, pup1 | −1.43 (+0.16) |  | −0.07 | not run |  | not run |
-| 55%, pup2 | −2.64 (+0.21) |  | −0.34 | not run |  | not run |
+| 50% (duty_error_pct) | −0.11 | +0.17 | +0.36 | −0.06 (+0.17) | +0.05 (+0.10) | +0.36 (−0.11) |
+| 45%, pdn2 (preset_error_pct) | +0.48 |  | +0.75 | +0.40 |  | +0.88 (−0.12) |
+| 47.5%, pdn1 | +0.03 |  | +0.32 | +0.13 |  | +0.22 |
+| 52.5%, pup1 | −0.07 |  | +0.05 | −0.07 |  | +0.10 (separate run, see below) |
+| 55%, pup2 | −0.45 |  | −0.25 | −0.55 |  | −0.33 (+0.10) |
 
-Every case at 3.2 GHz except the wide presets from 40% input settled within ±0.55% of its target, with a drift of 0.1% or less. pup1_3g2_40 (−1.43%, drift +0.16%) and pup2_3g2_40 (−2.64%, drift +0.21%) had not settled after 25 ns. They need vctl of about 0.22 to 0.24 V, at the amplifier's output floor, where its gain has nearly gone (vc − vr reached −38 and −45 mV). Both pass the bench's drift limit, so the bench reports them as figures although they are not lock points. pup2_3g2_40 lies outside ±1.5%. The 50% case from 40% input is slow for the same reason (−0.54%, drift +0.09%). The 2.4 GHz cases that ran and settled lie within ±0.35% of their targets.
+Every case that ran settled, with drifts of 0.17% or less, and every figure lies within ±0.9%. The wide presets from 40% input at 3.2 GHz, which had not settled with the single-stage amplifier (−1.43% and −2.64%), now give −0.07% and −0.45%. The worst duty case is lock_3g2_60 (+0.36%) and the worst preset case pdn2_2g4_60 (+0.88%).
 
-pdn2_2g4_60 failed. The control stage gave no strobe edge for the first 12.8 ns, although it started from the same bias and latch states as the other cases (vctl = 0.480 V). The pumps integrated the missing strobe, vctl fell to 0.20 V, and at the end of the run the duty was still rising through 26% (13 cycles measured, 16 needed). The same start-up stall hit pdn1_3g2_60 (vctl = 0.459 V) before the stage's latches were nodeset, and it did not recur there afterwards. We have not found which node of the stage holds it. A stall like this after standby exit would cost the loop far more than its lock time, so it is a finding for the control stage.
+pup1_2g4_60 failed. Its operating point failed, the bench ran it from a supply ramp, and the control stage then gave its first strobe edge at 12.8 ns, so only 4 cycles were measured (see Failures met, start-up stall). The bench of that run had no shifted retry yet. Run alone with it (`DUTY_CASES=pup1_2g4_60`, commit d8a3329), the case found its operating point at the first shifted start (vc and vr 0.25 mV lower) and gave +0.10% with a drift of −0.03%.
 
-The run was stopped after 18 of the 22 cases to meet the commit time, so it printed no summary. The figures above were read from the per-case waveform files with the bench's own measurement (measure.duty and final_duty at vdd/2 over the last 16 cycles). Not run: pup1_2g4_40, pup1_2g4_60, pup2_2g4_40, pup2_2g4_60.
+The lock points of vc − vr span −15.6 mV (pup2_3g2_40) to +24.7 mV (pdn2_2g4_60), against −31 to +5 mV with the single-stage amplifier. The errors follow vc − vr: at every preset the case from 60% input, where vc − vr is about 25 mV higher, reads 0.1% to 0.45% higher than the one from 40% input. A likely cause is pump P's park node, which is held at vr, so its steered source and sink see a different voltage at every switching when vc ≠ vr. The preset errors also carry an offset of their own (+0.4% to +0.9% at 45%, −0.25% to −0.55% at 55%), of which the 15/42 unit explains about 0.1%. Neither has been split further.
 
-The mismatch seeds have not been run with the new control stage, and the DC mismatch sweep of one pump has not been run either. The matching of the pumps is therefore as it was with the first-cut stage (see First-cut control stage), which does not meet the rows under mismatch.
+### tt with mismatch
+
+The same run drew DELVTRAND on every FinFET of the loop with σ = sigvt/√nfin (20 mV) from seeds 1 to 8, on the worst cases lock_3g2_60 and pdn2_2g4_60, each started from that case's nominal end state and run for 30 ns. Error in % of duty, drift in brackets where it exceeds 0.1%.
+
+| Seed | lock_3g2_60 (duty_error_pct) | pdn2_2g4_60 (preset_error_pct) |
+|---|---|---|
+| 1 | +0.15 (2 ps) | +0.42 (2 ps) |
+| 2 | failed: supply ramp, not settled | failed: supply ramp, 15 cycles |
+| 3 | +0.75 (−0.13) | +1.44 |
+| 4 | +0.32 (2 ps) | +0.84 (−0.10, 2 ps) |
+| 5 | +0.95 | +1.55 (2 ps) |
+| 6 | +0.17 | +0.56 |
+| 7 | failed: supply ramp, not settled | +1.06 |
+| 8 | +0.37 (2 ps) | +1.18 (2 ps) |
+| Mean and σ of the settled seeds | +0.45, σ 0.33 (6 seeds) | +1.01, σ 0.43 (7 seeds) |
+
+"2 ps" marks a run whose step collapsed at 4 ps and that ran again at 2 ps. The spread is now close to the budget's 0.38%, against 0.77% and 1.69% with the first-cut control stage and single-stage amplifier, which had not settled in several seeds. pdn2_2g4_60 seed 5 lies outside +1.5%, because the nominal case already sits at +0.88%. Three runs failed: their operating point failed with the drawn offsets, they ran from a supply ramp, and the control stage's start-up then left too little of the run (see Failures met). That run's bench had no shifted retry yet, so these seeds have not been tried with it.
 
 ### ss and ff
 
-The nominal cases have not been run at ss or ff with the new control stage, C = 8.5 pF and C_A = 50 fF, because the tt run took the time. At ss the first-cut stage's limit cycle should be gone, since the new stage's slope there stays near 1.15 /V, but this has not been simulated.
+Run: `make duty CORNER=ss` with `DUTY_SEEDS=0` and `DUTY_JOBS=1` (125 °C, 0.665 V, passives 1.2), same commit as the tt run. Error in % of duty, drift in brackets where it exceeds 0.1%.
 
-At ff (−40 °C, 0.735 V, passives 0.8) the operating point of the duty deck still fails. We tried lock_3g2_50 by hand with the new start (`.ic` on the stage's bias nodes and on vc, vr, vctl, nodesets on every latch). Dynamic gmin, true gmin and source stepping all failed, and the transient operating point stopped with a time step too small at the input buffer's gate (a0). The same happened with the first-cut stage, and for the bias cell with the VDDC alone. The bench retries such a case from a supply ramp (every source at 0 V at time zero and at its value after 1 ns), which has a trivial first point. That path has run in four seeded runs at tt and has not been run at ff, so no ff figure exists.
+| Case | 3.2 GHz, 40% in | 3.2 GHz, 50% in | 3.2 GHz, 60% in | 2.4 GHz, 40% in | 2.4 GHz, 50% in | 2.4 GHz, 60% in |
+|---|---|---|---|---|---|---|
+| 50% (duty_error_pct) | −1.67 (+0.20) | +1.03 (−0.18) | +2.56 (−0.42) | −1.14 (+0.18) | +0.34 (−0.11) | +1.75 (−0.43) |
+| 45%, pdn2 (preset_error_pct) | +0.20 |  | +4.14 (−0.39) | −0.14 |  | +3.24 (−0.44) |
+| 47.5%, pdn1 | −0.41 |  | +3.27 (−0.44) | −0.68 (+0.12) |  | +2.43 (−0.47) |
+| 52.5%, pup1 | −3.78 (+0.33) |  | +1.97 (−0.35) | −1.79 (+0.20) |  | +1.19 (−0.40) |
+| 55%, pup2 | −5.34 (+0.48) |  | +1.42 (−0.35) | −2.51 (+0.23) |  | +0.62 (−0.35) |
+
+Twelve of the 22 cases fail the bench's drift limit, and most of the others are still moving. Every case from 60% input drifts down by about 0.4% over its last 16 cycles, and the wide presets from 40% input drift up, so none of these figures is a lock point. The loop at ss is slower (ωn/2π = 22 MHz, ζ = 1.15), and the start estimate, which uses the tt values of Kc and of the amplifier, is further from the lock points. The first nanoseconds at 3.2 GHz with 40% input also show the control stage skipping cycles (28%, 82%, 65%, 31% in lock_3g2_40), as in its own ss figures. A longer run at ss, or a start estimate per corner, is the next step. The first-cut stage's limit cycle at ss does not appear.
+
+At ff (−40 °C, 0.735 V, passives 0.8) the bench stopped at its first step: the bias run of the control stage alone at 2.4 GHz found no operating point (gmin stepping, source stepping and the transient operating point failed), also with `.ic` on its bias nodes in a scratch copy. So no ff figure exists. The control-stage bench's own decks converge at ff. In scratch decks of lock_3g2_50 at ff the whole loop converges as a plain operating point (1146 iterations, 51 with nodesets from the same deck at 25 °C) and with `.ic` on vctl and the stage's bias nodes (972 iterations), but not with `.ic` on vc and vr, whatever the nodesets or a shift of up to 2 mV. A start that holds vc and vr without `.ic` would open ff to the bench.
 
 ### Standby
 
@@ -199,7 +225,13 @@ So the duty decks cost what their device count costs at the largest step. The be
 
 The settling run of the closed loop with the redesigned loop (about 30 CPU s a simulated ns against 4.6) was not slowed mainly by the duty loop. We cut the current settling deck of the loop bench to 3 ns at tt (fitted line, section copies on the receiver outputs) and ran it with the first cut and with the redesigned loop side by side. Both took 1734 time points, with 6258 and 6647 transient iterations, and 45.4 and 62.0 s of transient time, so the redesigned loop costs about 37% more there. The 4.6 s a ns came from the settling run before the section copies were added, and those copies alone took that run from about 18 to over 58 CPU minutes (loop notes, CPU time).
 
-RESULTS_CPU_TABLE
+| Corner | Cases without mismatch | Seeded runs | Whole bench |
+|---|---|---|---|
+| tt | 43.4 min (22 cases) | 57.9 min (16 runs, 6 repeated at 2 ps, 3 from a supply ramp) | 107.7 min of ngspice analysis time, 88.7 min of CPU (user time of `signoff sim`), 55 min wall with two runs in parallel |
+| ss | 50.4 min (22 cases) | not run | 38.2 min of CPU, 50 min wall with one run at a time |
+| ff | stopped at the stage's bias run | not run | |
+
+A 25 ns case at tt took 24000 to 34000 Newton iterations at the 4 ps step, against about 51000 at 2 ps, and 74 to 205 s of analysis time (3.0 to 8.2 s a simulated ns, operating point included) depending on the machine's load. The first cut took 2.8 to 5.2 s a ns. The whole bench at tt still misses the 50 CPU minutes, mostly through the seeded runs: six of them had their step collapse at 4 ps and ran a second time at 2 ps, and three spent their run on a supply ramp. The bench's summary line now also gives the CPU time of its ngspice runs, because ngspice's analysis time follows the clock and runs ahead of the CPU time on a loaded machine.
 
 ## Failures met
 
@@ -215,6 +247,6 @@ RESULTS_CPU_TABLE
 - Control stage latches at the operating point. One tt case (47.5% from 60% input at 3.2 GHz) started with a run latch of the stage set and gave no strobe edge for 12 ns, after which it sat near 20%. The duty deck now nodesets the stage's strobe and run latches (q, mr, mf) low, as the stage's own bench does. That cured this case, but pdn2_2g4_60 (vctl = 0.480 V) still stalled for 12.8 ns with the nodesets in place and failed. The cause inside the stage is not found.
 - Start-up stall (pdn2_2g4_60 and pup1_2g4_60). The stall is not held by a latch. Both cases had their operating point fail at tt, and the bench then ran them from a supply ramp, which it reported only for cases that passed. From a supply ramp ngspice does not keep the `.ic` values, so the control stage starts from zero. pg rises with vdd through its 150 fF capacitor to vdd (to 0.89 V at 1 ns), the servo's 20 µA OTA tail pulls it back, and vref and vmr charge through the divider (500 fF each). The ramps carry no current until then, so the first strobe edge came at 12.8 ns in both runs (pup1_2g4_60 in the tt run of this revision, internal nodes from a 1.5 ns scratch run of its deck). The operating point itself fails at random: the same deck converged with the bias nodes rounded to four digits, and with vc and vr 0.25 mV lower, but not 0.25 mV higher. The bench now tries the operating point again with vc and vr shifted in common mode by −0.25 mV and then +1 mV before it falls back to a supply ramp, and it prints the retries of every case. The stage's own start-up of about 13 ns after a supply ramp (and 15 to 20 ns after standby exit, control stage notes) stays, and no circuit change for it is made.
 - Overdamped loop too slow for the run. With C = 15 pF and C_A = 25 fF the slow real pole was about 11 ns at tt, and the cases at 40% input were still 1% to 2.5% short of their target after 25 ns, with a drift small enough to pass the bench's 0.25% limit. C was lowered to 8.5 pF and C_A raised to 50 fF (ζ = 0.90 at tt), and the two-stage amplifier keeps that damping.
-- Amplifier output floor. The lock points at 40% input and 3.2 GHz need vctl from 0.21 to 0.26 V, where the single-stage amplifier's gain had fallen from 7.8 to 2.5 or less, so those cases settled two to three times slower than the rest and the wide presets there had not settled in 25 ns (−1.43% and −2.64%). Moving its balanced output to vdd/2, a smaller mirror or a larger tail did not help, and a PMOS input pair moved the compression to the narrow presets. A second stage fixed it: the amplifier keeps a gain of 4.5 or more from 0.14 to 0.57 V at tt, and the same cases gave −0.07% and −0.45% after 25 ns with drifts under 0.03% (see Amplifier range and Results).
-- Step collapse at larger time steps. With a largest step of 6 ps or more, every duty deck and the control stage alone stopped within the first nanosecond with a time step of about 1e-23 s, at the stage's edges. Once a time point is rejected no smaller step converges, so the bench cannot let truncation error choose the step. It runs at 4 ps (no rejected point in any tt run so far) and repeats a run at 2 ps when the step collapses.
+- Amplifier output floor. The lock points at 40% input and 3.2 GHz need vctl from 0.21 to 0.26 V, where the single-stage amplifier's gain had fallen from 7.8 to 2.5 or less, so those cases settled two to three times slower than the rest and the wide presets there had not settled in 25 ns (−1.43% and −2.64%). Moving its balanced output to vdd/2, a smaller mirror or a larger tail did not help, and a PMOS input pair moved the compression to the narrow presets. A second stage fixed it: the amplifier keeps a gain of 4.3 or more from 0.14 to 0.57 V at tt, and the same cases gave −0.07% and −0.45% after 25 ns with drifts under 0.03% (see Amplifier range and Results).
+- Step collapse at larger time steps. With a largest step of 6 ps or more, every duty deck and the control stage alone stopped within the first nanosecond with a time step of about 1e-23 s, at the stage's edges. Once a time point is rejected no smaller step converges, so the bench cannot let truncation error choose the step. It runs at 4 ps and repeats a run at 2 ps when the step collapses. In the tt run every case without mismatch ran through at 4 ps, and six of the 16 seeded runs collapsed and ran again at 2 ps.
 - Amplifier mirror offset. With a 2-fin mirror load the mirror's own mismatch added about 20 mV of input offset, four times the window margin. The mirror is 32 fins now.
