@@ -108,7 +108,7 @@ At tt the loop lies inside the planned box (ζ from 0.7 to 1, ωn/2π from 20 to
 
 ### Amplifier range
 
-The lock points need vctl from about 0.21 V (55% from 40% input at 3.2 GHz, where the control stage is near its wide end) to 0.48 V (45% from 60% input). The first amplifier was one five-transistor stage with a resistor from its output to the mirror node. Its output compressed below about 0.3 V, because the input pair steers fully within ±25 mV and the output device leaves saturation near 0.25 V at a 0.35 V common mode. Its balanced output was 0.437 V. At 0.26 V its gain had fallen from 7.8 to 2.5, so the cases at 40% input and 3.2 GHz settled two to three times slower than the rest, and the wide presets there had not settled after 25 ns.
+The lock points need vctl from about 0.21 V (55% from 40% input at 3.2 GHz, where the control stage is near its wide end) to 0.48 V (45% from 60% input). The first amplifier was one five-transistor stage with a resistor from its output to the mirror node. Its output compressed below about 0.3 V, because the input pair steers most of its tail current within ±30 mV and the output device comes close to the tail node (0.23 V) at a 0.35 V common mode. Its balanced output was 0.437 V (0.444 V in the hand sweep). At 0.27 V its gain had fallen from 7.8 to 2.5, so the cases at 40% input and 3.2 GHz settled two to three times slower than the rest, and the wide presets there had not settled after 25 ns.
 
 The amplifier now has a second stage. The first stage keeps the 64-fin SLVT pair, the 32-fin mirror and the 10 µA tail, with vr on the diode side. Its output o1 drives a 12-fin PMOS common-source stage with a 20 µA NMOS load (4 fins from nbias). Rf = 50 kΩ·rfac from vctl back to o1 holds o1 nearly still, so the pair's output current flows through Rf and A0 = Gm1·Rf. Cf = 45 fF·cfac across Rf sets the pole. The balanced output is vdd − Vsg of the common-source device at 20 µA, 0.318 V at tt, 0.322 V at ss and 0.323 V at ff. A PMOS input pair was tried first. It moves the compression to the top of the range (gain 2.7 at 0.48 V), which the narrow presets need.
 
