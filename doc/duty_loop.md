@@ -158,7 +158,7 @@ The same run drew DELVTRAND on every FinFET of the loop with σ = sigvt/√nfin 
 | 8 | +0.37 (2 ps) | +1.18 (2 ps) |
 | Mean and σ of the settled seeds | +0.45, σ 0.33 (6 seeds) | +1.01, σ 0.43 (7 seeds) |
 
-"2 ps" marks a run whose step collapsed at 4 ps and that ran again at 2 ps. The spread is now close to the budget's 0.38%, against 0.77% and 1.69% with the first-cut control stage and single-stage amplifier, which had not settled in several seeds. pdn2_2g4_60 seed 5 lies outside +1.5%, because the nominal case already sits at +0.88%. Three runs failed: their operating point failed with the drawn offsets, they ran from a supply ramp, and the control stage's start-up then left too little of the run (see Failures met). That run's bench had no shifted retry yet, so these seeds have not been tried with it.
+"2 ps" marks a run whose step collapsed at 4 ps and that ran again at 2 ps. The spread is now close to the budget's 0.38%, against 0.77% and 1.69% with the first-cut control stage and single-stage amplifier, which had not settled in several seeds. pdn2_2g4_60 seed 5 lies outside +1.5%, because the nominal case already sits at +0.88%. Three runs failed: their operating point failed with the drawn offsets, they ran from a supply ramp, and the control stage's start-up then left too little of the run (see Failures met). A second run with the shifted retry (commit f387cd2, `DUTY_CASES=lock_3g2_60,pdn2_2g4_60`, three parallel runs) gave the same figures for every seed, and the three operating points failed at both shifted starts as well. A start for the seeded runs that does not hold vc and vr by `.ic` is the next step here too.
 
 ### ss and ff
 
@@ -229,6 +229,7 @@ The settling run of the closed loop with the redesigned loop (about 30 CPU s a s
 |---|---|---|---|
 | tt | 43.4 min (22 cases) | 57.9 min (16 runs, 6 repeated at 2 ps, 3 from a supply ramp) | 107.7 min of ngspice analysis time, 88.7 min of CPU (user time of `signoff sim`), 55 min wall with two runs in parallel |
 | ss | 50.4 min (22 cases) | not run | 38.2 min of CPU, 50 min wall with one run at a time |
+| tt, seeded runs again | 2 cases, 4.3 min | 16 runs, the same retries | 60.7 min of CPU of the ngspice runs, 23 min wall with three runs in parallel |
 | ff | stopped at the stage's bias run | not run | |
 
 A 25 ns case at tt took 24000 to 34000 Newton iterations at the 4 ps step, against about 51000 at 2 ps, and 74 to 205 s of analysis time (3.0 to 8.2 s a simulated ns, operating point included) depending on the machine's load. The first cut took 2.8 to 5.2 s a ns. The whole bench at tt still misses the 50 CPU minutes, mostly through the seeded runs: six of them had their step collapse at 4 ps and ran a second time at 2 ps, and three spent their run on a supply ramp. The bench's summary line now also gives the CPU time of its ngspice runs, because ngspice's analysis time follows the clock and runs ahead of the CPU time on a loaded machine.
