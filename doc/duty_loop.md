@@ -182,7 +182,7 @@ A transient at tt starts from the active operating point with the input held low
 
 ### First-cut control stage
 
-The runs in this subsection used the first-cut control stage and driver, with C = 15 pF and C_A = 25 fF. They are kept because the seeded runs are the only mismatch figures so far. At tt every case without mismatch settled (largest drift 0.07%), with the worst cases at +0.33% (lock_2g4_60) and +0.89% (pdn2_2g4_60). The 15/42 preset unit gives 0.357 Ip against 0.364, which alone puts the 45% preset about 0.1% high.
+The runs in this subsection used the first-cut control stage and driver, with C = 15 pF and C_A = 25 fF. They are kept for comparison with the seeded runs above. At tt every case without mismatch settled (largest drift 0.07%), with the worst cases at +0.33% (lock_2g4_60) and +0.89% (pdn2_2g4_60). The 15/42 preset unit gives 0.357 Ip against 0.364, which alone puts the 45% preset about 0.1% high.
 
 The seeded runs drew DELVTRAND on every FinFET of the loop with σ = sigvt/√nfin (20 mV) from seeds 1 to 8, on lock_2g4_60 and pdn2_2g4_60, each started from that case's nominal end state and run for 35 ns (two in parallel). Error in % of duty, drift in brackets where it exceeds 0.1%.
 
@@ -241,7 +241,7 @@ A 25 ns case at tt took 24000 to 34000 Newton iterations at the 4 ps step, again
 - Steering skew between the pumps. With strobe and strobeb as each pump's switch pair, the overlap of the two switches differed between P and N by one driver stage, which gave −0.67% at 55% from 60% input. Each pump now makes its own complement with a local inverter (−0.20%).
 - Weak standby holds. The 2-fin hold switches had pulled vc only to 0.41 V 20 ns after standby entry, against 15 pF. They are 8-fin LVT now.
 - ff operating point. At ff and −40 °C ngspice finds no operating point for the loop, nor for the bias cell with the VDDC or with a down preset. A gmin of 1e-15 fixed the preset case only, and nodesets on the fast-lock logic did not help the loop. The VDDC converged with some device sizes and not with others, so the failure is numerical rather than a missing DC path. The bench now retries such a case from a supply ramp (see Results). With the two-stage amplifier the bias cell and amplifier alone also fail at ff, while the same devices written flat converge in 370 iterations, and `rshunt` at 1e12 Ω made both the amplifier and the VDDC subsets converge but not the whole loop. The supply-ramp path found its first point and ran 3 ns of lock_3g2_50 at ff and a 4 ps largest step in a scratch run, so the bench reaches ff through it.
-- Seeded runs too short. The first seeded runs lasted 15 ns from the nominal end state. The amplifier's and the control stage's own offsets move vctl at the start by up to 0.1 V, and the overdamped loop's slow pole (about 10 ns) had not settled, so the seeds read −12% to +6% with drifts up to 1.5%. They run 35 ns now.
+- Seeded runs too short. The first seeded runs lasted 15 ns from the nominal end state. The amplifier's and the control stage's own offsets move vctl at the start by up to 0.1 V, and the overdamped loop's slow pole (about 10 ns) had not settled, so the seeds read −12% to +6% with drifts up to 1.5%. They ran 35 ns after that, and 30 ns with the two-stage amplifier.
 - ss limit cycle. With the first-cut control stage the loop limit-cycles at ss and 3.2 GHz (see Results). It needs the new control stage.
 - Mismatch spread four times the budget. The seeded runs at tt gave σ = 0.77% (lock_2g4_60) and 1.69% (pdn2_2g4_60) against the 0.38% that the sizes were chosen for. The cause is not isolated yet (see Results).
 - Control stage bias at the operating point. The new stage's ramp current is servoed to a switched capacitor, which has no DC value, so the operating point leaves pg near vdd and the ramps without current. The stage then gave no strobe edge for about 7 ns, the pumps integrated the full error, and the first two tt runs ended at 45.0% and 40.4% and still drifting. The bench now runs the stage alone for 14 ns at each clock frequency and starts pg, fb, nq and nb by `.ic` from the mean of the last nanosecond of that run.
