@@ -2,7 +2,6 @@
 import csv
 import math
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,6 +15,11 @@ PERIOD = 312.5e-12        # every code is measured at 3.2 GHz
 SLOT = 3                  # input periods a code
 EDGE = 20e-12
 TOP_CODE = 127
+# Supply ramp at the start of every deck. With every source at 0 V the operating point is
+# trivial, whatever the mismatch draw or the number of sections.
+RAMP_START = 10e-12
+RAMP_END = 60e-12
+SOLVER = ".options method=trap klu"
 # Stand-in for what hangs on a tap buffer (a detector input is 4/4 fins); it sits behind
 # the buffer, so it does not reach the measured section output.
 TAP_LOAD = ("Nl{name}n {name}_b {name} 0 0 nmos_rvt nfin=4\n"
@@ -97,7 +101,7 @@ def code_bus(codes, period):
         points = ["0 0"]
         level = "0"
         for index, code in enumerate(codes):
-            start = index * SLOT * period
+            start = index * SLOT * period if index else RAMP_END
             new = "{vdd}" if (code >> bit) & 1 else "0"
             points.append(f"{start * 1e12 + 1:.3f}p {level}")
             points.append(f"{(start + EDGE) * 1e12 + 1:.3f}p {new}")
@@ -118,9 +122,13 @@ def code_bus(codes, period):
 SLAVE_LINE = "xline in out tap c0 c1 c2 c3 c4 c5 c6 ld vdd 0 slave"
 
 
-def deck_body(codes, period=PERIOD, instance=SLAVE_LINE, nodeset=""):
+def supply():
+    return f"vdd vdd 0 pwl(0 0 {RAMP_START * 1e12:.0f}p 0 {RAMP_END * 1e12:.0f}p {{vdd}})"
+
+
+def deck_body(codes, period=PERIOD, instance=SLAVE_LINE):
     """Slave from a buffered 50 ohm source, one code a slot, the slot's last rising edge measured."""
-    lines = ["vdd vdd 0 {vdd}"]
+    lines = [supply()]
 
     # Input: 50 ohm source with 20 ps edges, then a buffer like the receiver's output
     lines.append(f"vsrc src 0 pulse(0 {{vdd}} {period / 2 * 1e12:.3f}p 20p 20p {(period / 2 - EDGE) * 1e12:.3f}p {period * 1e12:.3f}p)")
@@ -140,93 +148,16 @@ def deck_body(codes, period=PERIOD, instance=SLAVE_LINE, nodeset=""):
                      f"targ v(out) val='vdd/2' rise=1 td={start * 1e12:.3f}p")
         lines.append(f".meas tran t{index} when v(in)='vdd/2' rise=1 td={start * 1e12:.3f}p")
     stop = (len(codes) * SLOT + 1) * period
-    lines.append(nodeset)
     lines.append(f".tran 1p {stop * 1e12:.1f}p")
-    lines.append(".options method=trap")
+    lines.append(SOLVER)
     return "\n".join(lines)
 
 
-# OPERATING POINT START
-
-def read_node_voltages(path):
-    """{node: volts} from an ngspice wrnodev file; internal device nodes are left out."""
-    voltages = {}
-    for text in Path(path).read_text().splitlines():
-        match = re.match(r"^\.ic\s+v\(([^)]+)\)\s*=\s*([-+0-9.eE]+)\s*$", text.strip())
-        if match and "#" not in match.group(1):
-            voltages[match.group(1).lower()] = float(match.group(2))
-    if not voltages:
-        raise ValueError(f"{path}: no node voltages")
-    return voltages
-
-
-def part_voltages(name, instance):
-    """Node voltages of one part alone (instance is xpart ...), in low, bus and ld at 0."""
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    result = folder / f"{name}.nodes"
-    lines = ["vdd vdd 0 {vdd}", "vin in 0 0", instance]
-    lines += [f"rb{bit} c{bit} 0 1k" for bit in range(7)] + ["rbld ld 0 1k"]
-    lines += [".options method=trap", ".control", "op", f"wrnodev {result}", ".endc"]
-    spicerun.run(name, f"* line bench {name}", "\n".join(lines), levels=("section",))
-    voltages = read_node_voltages(result)
-    return {node[len("xpart."):]: value for node, value in voltages.items() if node.startswith("xpart.")}
-
-
-def solved_parts():
-    """Node voltages of a section and of a copy, each solved alone."""
-    section = part_voltages("op_section", "xpart in out c0 c1 c2 c3 c4 c5 c6 ld vdd 0 section")
-    copy = part_voltages("op_copy", "xpart in tap vdd 0 section_copy\nctap tap 0 {cwire}")
-    return section, copy
-
-
-def line_nodeset(instances, parts=None):
-    """.nodeset for a section and its copy under each instance name given.
-
-    At the start the input is low and every section sits in the same state, so a section
-    and a copy solved alone give a starting point for any number of them. Without it the
-    operating point of a section with its copy failed at -40 C."""
-    section, copy = parts if parts is not None else solved_parts()
-    supply = float(os.environ["SIGNOFF_VDD"])
-    # the deck's own nodes with the input low: buffer, line output, tap and its load
-    nodes = [f"v({node})={value:.5g}" for node, value in
-             (("drive", 0.0), ("mid", supply), ("in", 0.0), ("out", 0.0), ("tap", 0.0), ("tap_b", supply), ("ld", 0.0))]
-    for instance in instances:
-        nodes += [f"v({instance}.xsection.{node})={value:.5g}" for node, value in sorted(section.items())]
-        nodes += [f"v({instance}.xnext.{node})={value:.5g}" for node, value in sorted(copy.items())]
-    return "\n".join(f".nodeset {' '.join(nodes[i:i + 8])}" for i in range(0, len(nodes), 8))
-
-
-def nan_start(name):
-    """True when the log of run name shows NaN nodes at the first iteration, before any stepping."""
-    log = Path(os.environ["SIGNOFF_DIR"]) / f"{name}.log"
-    if not log.exists():
-        return False
-    text = log.read_text()
-    return ("Transient solution failed" in text and "stepping" not in text
-            and re.search(r"^\S+\s+-?nan\s", text, re.MULTILINE) is not None)
-
-
-def run_deck(name, title, body, levels, expect):
-    """spicerun.run, once more when the first solution came out as NaN.
-
-    Decks with several sections sometimes return NaN on every node at the first iteration of
-    the operating point, and the same deck run again goes on to converge."""
-    try:
-        return spicerun.run(name, title, body, levels=levels, expect=expect)
-    except spicerun.SpiceError:
-        if not nan_start(name):
-            raise
-    print(f"# {name}: the first operating point iteration gave NaN, run again", flush=True)
-    return spicerun.run(f"{name}_again", title, body, levels=levels, expect=expect)
-
-
-def measure(name, codes, period=PERIOD, instance=SLAVE_LINE, levels=("section", "slave"), nodeset=None):
-    """Slave delay in ps for every code, from nodeset (made here when None)."""
-    if nodeset is None:
-        nodeset = line_nodeset(["xline"])
-    body = deck_body(codes, period, instance, nodeset)
+def measure(name, codes, period=PERIOD, instance=SLAVE_LINE, levels=("section", "slave")):
+    """Slave delay in ps for every code."""
+    body = deck_body(codes, period, instance)
     expect = [f"d{i}" for i in range(len(codes))] + [f"t{i}" for i in range(len(codes))]
-    values = run_deck(name, f"* line bench {name}", body, levels, expect)
+    values = spicerun.run(name, f"* line bench {name}", body, levels=levels, expect=expect)
     table = {}
     for index, code in enumerate(codes):
         start = (index * SLOT + SLOT - 1) * period + period / 2
@@ -246,9 +177,67 @@ def slave_against_master(slave_delay, master_delay):
     return slave_delay - master_delay / 4
 
 
+CASCADE_PERIOD = 1 / 2.4e9
+CASCADE_WARM_UP = 4       # periods before the first measured edge
+SETTLED_PS = 0.5          # largest change between the two measured edges
+CASCADE = ("xmaster in mout mtap c0 c1 c2 c3 c4 c5 c6 ld vdd 0 master\n"
+           "xline in out tap c0 c1 c2 c3 c4 c5 c6 ld vdd 0 slave\n"
+           "xref in rtap vdd 0 section_copy")
+
+
+def cascade_body(code, period=CASCADE_PERIOD):
+    """Master, slave and a reference copy on one buffered input, all at one code.
+
+    ld is high from the start and the bus holds the code, so every section loads it after
+    its own first output edge. Sections power up on any code, and a long one in each of the
+    four master sections delays the last load by up to about three periods at ss."""
+    lines = [supply(),
+             f"vsrc src 0 pulse(0 {{vdd}} {period / 2 * 1e12:.3f}p 20p 20p {(period / 2 - EDGE) * 1e12:.3f}p {period * 1e12:.3f}p)",
+             "rsrc src drive 50",
+             "Nbuf1n mid drive 0 0 nmos_slvt nfin=2\nNbuf1p mid drive vdd vdd pmos_slvt nfin=2",
+             "Nbuf2n in mid 0 0 nmos_slvt nfin=8\nNbuf2p in mid vdd vdd pmos_slvt nfin=8",
+             "cmid mid 0 {cwire}\ncin in 0 {cwire}",
+             CASCADE]
+    lines += [TAP_LOAD.format(name=name) for name in ("mtap", "tap", "rtap")]
+    ramp = f"0 0 {RAMP_START * 1e12:.0f}p 0 {RAMP_END * 1e12:.0f}p"
+    for bit in range(7):
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        lines += [f"vb{bit} b{bit} 0 pwl({ramp} {level})", f"rb{bit} b{bit} c{bit} 1k"]
+    lines += [f"vbld bld 0 pwl({ramp} {{vdd}})", "rbld bld ld 1k"]
+
+    # The master output edge of a period comes about one period after its input edge, so
+    # its search starts half a period after the input edge.
+    for index in range(2):
+        edge = (CASCADE_WARM_UP + index + 0.5) * period
+        trig = f"trig v(in) val='vdd/2' rise=1 td={(edge - period / 4) * 1e12:.3f}p"
+        lines += [f".meas tran s{index} {trig} targ v(out) val='vdd/2' rise=1 td={(edge - period / 4) * 1e12:.3f}p",
+                  f".meas tran m{index} {trig} targ v(mout) val='vdd/2' rise=1 td={(edge + period / 2) * 1e12:.3f}p"]
+    stop = (CASCADE_WARM_UP + 2.75) * period
+    lines += [f".tran 1p {stop * 1e12:.1f}p", SOLVER]
+    return "\n".join(lines)
+
+
+def settled_pair(name, first, second, low, high):
+    """The second of two consecutive delays (ps), which must agree and lie in (low, high)."""
+    if abs(second - first) > SETTLED_PS:
+        raise spicerun.SpiceError(f"{name}: {first:.2f} and {second:.2f} ps, not settled")
+    if not low < second < high:
+        raise spicerun.SpiceError(f"{name}: {second:.2f} ps is outside {low:.0f} to {high:.0f} ps")
+    return second
+
+
+def cascade(name, code, period=CASCADE_PERIOD):
+    """Master and slave delays in ps at one code, from one deck with the whole line."""
+    values = spicerun.run(name, f"* line bench {name}", cascade_body(code, period),
+                          levels=("section", "master", "slave"), expect=["s0", "s1", "m0", "m1"])
+    period_ps = period * 1e12
+    master = settled_pair(f"{name} master", values["m0"] * 1e12, values["m1"] * 1e12, period_ps / 2, 1.5 * period_ps)
+    slave = settled_pair(f"{name} slave", values["s0"] * 1e12, values["s1"] * 1e12, 0, 0.75 * period_ps)
+    return master, slave
+
+
 def run_parallel(jobs):
-    nodeset = line_nodeset(["xline"])
-    jobs = [(name, codes, PERIOD, SLAVE_LINE, ("section", "slave"), nodeset) for name, codes in jobs]
+    jobs = [(name, codes, PERIOD, SLAVE_LINE, ("section", "slave")) for name, codes in jobs]
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda job: measure(*job), jobs))
     table = {}

@@ -31,16 +31,16 @@ class SearchError(RuntimeError):
 
 # SECTION DECK
 
-def section_deck(codes, instance, period=PERIOD, nodeset=""):
+def section_deck(codes, instance, period=PERIOD):
     """One section with its next-section copy, a new code every input period.
 
     ld is held high, so each code latch follows the bus while the section output is low.
     The bus moves as the input falls, the latch opens when the output follows, and the
     next rising edge then runs on the new code. That holds while both section edges leave
     the latch and decoder time to settle within half a period, and the bench checks it. The
-    first two periods hold the first code, because the latches start from the state of the
-    nodeset, whose long code can still be loading one period in."""
-    lines = ["vdd vdd 0 {vdd}",
+    first two periods hold the first code, because the latches power up in any state, and
+    a long code can still be loading one period in."""
+    lines = [line.supply(),
              f"vsrc src 0 pulse(0 {{vdd}} {period / 2 * 1e12:.3f}p 20p 20p {(period / 2 - line.EDGE) * 1e12:.3f}p {period * 1e12:.3f}p)",
              "rsrc src drive 50",
              "Nbuf1n mid drive 0 0 nmos_slvt nfin=2\nNbuf1p mid drive vdd vdd pmos_slvt nfin=2",
@@ -49,24 +49,23 @@ def section_deck(codes, instance, period=PERIOD, nodeset=""):
              instance,
              line.TAP_LOAD.format(name="tap")]
 
-    # Code bus through 1 kohm, ld high after the start
+    # Code bus through 1 kohm, up with the supply, and ld high from the start
+    ramp = f"0 0 {line.RAMP_START * 1e12:.0f}p 0"
     sequence = [codes[0]] * WARM_UP + list(codes)
     for bit in range(7):
-        points = []
+        points = [ramp]
         level = None
         for index, code in enumerate(sequence):
             new = "{vdd}" if (code >> bit) & 1 else "0"
             moment = index * period * 1e12
             if level is None:
-                points.append(f"0 {new}")
+                points.append(f"{line.RAMP_END * 1e12:.0f}p {new}")
             elif new != level:
                 points += [f"{moment + 1:.3f}p {level}", f"{moment + 21:.3f}p {new}"]
             level = new
         lines += [f"vb{bit} b{bit} 0 pwl({' '.join(points)} {len(sequence) * period * 1e12 + 100:.3f}p {level})",
                   f"rb{bit} b{bit} c{bit} 1k"]
-    # ld starts low, because with ld high at the operating point some mismatch draws gave
-    # no operating point
-    lines += ["vbld bld 0 pwl(0 0 1p 0 21p {vdd})", "rbld bld ld 1k"]
+    lines += [f"vbld bld 0 pwl({ramp} {line.RAMP_END * 1e12:.0f}p {{vdd}})", "rbld bld ld 1k"]
 
     for index in range(len(codes)):
         start = (index + WARM_UP) * period + period / 2
@@ -74,15 +73,15 @@ def section_deck(codes, instance, period=PERIOD, nodeset=""):
                   f"targ v(out) val='vdd/2' rise=1 td={start * 1e12:.3f}p",
                   f".meas tran f{index} trig v(in) val='vdd/2' fall=1 td={start * 1e12:.3f}p "
                   f"targ v(out) val='vdd/2' fall=1 td={start * 1e12:.3f}p"]
-    lines += [nodeset, f".tran 1p {(len(sequence) + 0.5) * period * 1e12:.1f}p", ".options method=trap"]
+    lines += [f".tran 1p {(len(sequence) + 0.5) * period * 1e12:.1f}p", line.SOLVER]
     return "\n".join(lines)
 
 
-def section_delays(name, codes, instance, period=PERIOD, nodeset=""):
+def section_delays(name, codes, instance, period=PERIOD):
     """Rising delay in ps for every code; an edge that leaves the code no time to load fails."""
     expect = [f"d{i}" for i in range(len(codes))] + [f"f{i}" for i in range(len(codes))]
-    values = line.run_deck(name, f"* line mismatch {name}", section_deck(codes, instance, period, nodeset),
-                           ("section", "slave"), expect)
+    values = spicerun.run(name, f"* line mismatch {name}", section_deck(codes, instance, period),
+                          levels=("section", "slave"), expect=expect)
     table = {}
     for index, code in enumerate(codes):
         rise, fall = values[f"d{index}"], values[f"f{index}"]
@@ -135,22 +134,20 @@ def next_code(measured, target):
 
 
 def lock_codes(run, start, target=PERIOD_PS, most=MOST_RUNS):
-    """Dither codes (low, high), master delays and slave delays, both as {code: ps}.
+    """Dither codes (low, high) and the master delays as {code: ps}.
 
-    run takes a window of codes and returns the master and slave delays at each."""
-    master, slave = {}, {}
+    run takes a window of codes and returns the master delay at each."""
+    master = {}
     code = start
     for _ in range(most):
         window = [c for c in range(code - 1, code + 2) if 0 <= c <= line.TOP_CODE and c not in master]
         if not window:
             raise SearchError(f"no code left to run near {code}")
-        found_master, found_slave = run(window)
-        master.update(found_master)
-        slave.update(found_slave)
+        master.update(run(window))
         code = next_code(master, target)
         if code is None:
             below = max(key for key, value in master.items() if value <= target)
-            return (below, below + 1), master, slave
+            return (below, below + 1), master
     raise SearchError(f"no lock code bracketed in {most} windows")
 
 
@@ -190,9 +187,6 @@ def main():
     start = max(0, min(line.TOP_CODE - 1, int(line.crossing_code(guess, PERIOD_PS / 4))))
     print(f"# nominal slave crosses a quarter period near code {line.crossing_code(guess, PERIOD_PS / 4):.2f}")
 
-    parts = line.solved_parts()
-    nodesets = {name: line.line_nodeset([f"x{name}"], parts) for name in SECTION_NAMES}
-
     # SEEDS
     # The master is run section by section, each into its own next-section copy and from the
     # same buffer as the slave; the four delays add up to the master delay.
@@ -200,16 +194,18 @@ def main():
         copies, top, devices = mismatch.draw(sources, TOP, seed, sigvt)
         path = folder / f"line_seed{seed}.spice"
         path.write_text(copies)
-        instances = top.splitlines()
+        instances = dict(zip(SECTION_NAMES, top.splitlines()))
+
+        def delays(name, codes):
+            return section_delays(f"lm_seed{seed}_{name}_{codes[0]}", codes, f'.include "{path}"\n{instances[name]}')
 
         def window(codes):
-            tables = [section_delays(f"lm_seed{seed}_{name}_{codes[0]}", codes, f'.include "{path}"\n{instance}',
-                                     nodeset=nodesets[name])
-                      for name, instance in zip(SECTION_NAMES, instances)]
-            master = {code: sum(table[code] for table in tables[:4]) for code in codes}
-            return master, tables[4]
+            tables = [delays(name, codes) for name in SECTION_NAMES[:4]]
+            return {code: sum(table[code] for table in tables) for code in codes}
 
-        codes, masters, slave = lock_codes(window, start)
+        # the slave runs at the two dither codes alone
+        codes, masters = lock_codes(window, start)
+        slave = delays("slave", list(codes))
         return seed, len(devices), codes, masters, slave
 
     spread = []

@@ -125,6 +125,32 @@ def test_slave_deck_searches_from_the_input_edge():
     assert " slave" in body
 
 
+def sources_at_time_zero(body):
+    """{source: volts at t = 0} for every independent source of a deck body."""
+    values = {}
+    for text in body.splitlines():
+        words = text.split()
+        if not words or words[0][0] not in "vV":
+            continue
+        shape = text[text.index("(") + 1:text.index(")")].split()
+        values[words[0]] = shape[1] if text.split()[3].startswith("pwl") else shape[0]
+    return values
+
+
+def test_slave_deck_starts_with_every_source_at_zero():
+    body = line.deck_body([40, 127], 400e-12)
+    values = sources_at_time_zero(body)
+    assert set(values) >= {"vdd", "vsrc", "vbld"} | {f"vb{bit}" for bit in range(7)}
+    assert set(values.values()) == {"0"}
+    assert "vdd vdd 0 pwl(0 0 10p 0 60p {vdd})" in body
+    assert ".nodeset" not in body and ".ic" not in body and "uic" not in body
+
+
+def test_slave_deck_loads_its_first_code_after_the_ramp():
+    bus = {text.split()[0]: text for text in line.deck_body([127], 400e-12).splitlines() if text.startswith("vb")}
+    assert bus["vb6"] == "vb6 b6 0 pwl(0 0 61.000p 0 81.000p {vdd})"
+
+
 # PLANTED FAULT
 
 def test_planted_fault_swaps_c3_and_c6_in_a_copy(tmp_path):
@@ -139,33 +165,39 @@ def test_planted_fault_swaps_c3_and_c6_in_a_copy(tmp_path):
     assert "c0 c1 c2 c3 c4 c5 c6 ld vdd vss section" in (root / "spice" / "slave.spice").read_text()
 
 
-# NAN AT THE START
+# CASCADE
 
-NAN_LOG = """Transient solution failed -
-
-Node                                   Last Voltage        Previous Iter
-vdd                                             nan                  nan
-src                                               0                    0
-"""
-
-
-def test_nan_start_is_recognised(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "deck.log").write_text(NAN_LOG)
-    assert line.nan_start("deck")
+def test_cascade_deck_holds_one_code_from_the_ramp():
+    body = line.cascade_body(71, 400e-12)
+    bus = {text.split()[0]: text for text in body.splitlines() if text.startswith("vb")}
+    # 71 = 1000111
+    assert bus["vb0"] == "vb0 b0 0 pwl(0 0 10p 0 60p {vdd})"
+    assert bus["vb3"] == "vb3 b3 0 pwl(0 0 10p 0 60p 0)"
+    assert bus["vb6"] == "vb6 b6 0 pwl(0 0 10p 0 60p {vdd})"
+    assert bus["vbld"] == "vbld bld 0 pwl(0 0 10p 0 60p {vdd})"
+    assert set(sources_at_time_zero(body).values()) == {"0"}
+    assert " master" in body and " slave" in body and " section_copy" in body
 
 
-def test_nan_below_a_good_supply_is_a_nan_start(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "deck.log").write_text(NAN_LOG.replace("vdd                                             nan                  nan",
-                                                       "vdd 0.7 0.7\ndrive nan nan"))
-    assert line.nan_start("deck")
+def test_cascade_master_search_starts_half_a_period_late():
+    measures = {text.split()[2]: text for text in line.cascade_body(71, 400e-12).splitlines()
+                if text.startswith(".meas")}
+    # first measured input edge at 4.5 periods = 1800 ps
+    assert "trig v(in) val='vdd/2' rise=1 td=1700.000p" in measures["m0"]
+    assert "targ v(mout) val='vdd/2' rise=1 td=2000.000p" in measures["m0"]
+    assert "targ v(out) val='vdd/2' rise=1 td=1700.000p" in measures["s0"]
+    assert "targ v(mout) val='vdd/2' rise=1 td=2400.000p" in measures["m1"]
 
 
-def test_other_failures_are_not_nan_starts(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "deck.log").write_text(NAN_LOG.replace("nan", "0.7", 2))
-    assert not line.nan_start("deck")
-    (tmp_path / "gmin.log").write_text("Note: Starting source stepping\nTransient solution failed -\ndrive nan nan\n")
-    assert not line.nan_start("gmin")
-    assert not line.nan_start("missing")
+def test_settled_pair_takes_the_second_value():
+    assert line.settled_pair("x", 416.2, 416.5, 200, 600) == pytest.approx(416.5)
+    assert line.settled_pair("x", 416.5, 416.2, 200, 600) == pytest.approx(416.2)
+
+
+def test_settled_pair_rejects_a_moving_or_stray_delay():
+    with pytest.raises(line.spicerun.SpiceError):
+        line.settled_pair("x", 410.0, 416.5, 200, 600)
+    with pytest.raises(line.spicerun.SpiceError):
+        line.settled_pair("x", 416.5, 410.0, 200, 600)
+    with pytest.raises(line.spicerun.SpiceError):
+        line.settled_pair("x", 150.0, 150.2, 200, 600)

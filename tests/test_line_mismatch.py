@@ -16,8 +16,7 @@ def linear_master(code, insertion=120.0, step=4.0):
 def fake_run(calls, insertion=120.0, step=4.0):
     def run(codes):
         calls.append(list(codes))
-        master = {code: linear_master(code, insertion, step) for code in codes}
-        return master, {code: value / 4 + 0.5 for code, value in master.items()}
+        return {code: linear_master(code, insertion, step) for code in codes}
     return run
 
 
@@ -25,28 +24,28 @@ def fake_run(calls, insertion=120.0, step=4.0):
 
 def test_bracket_found_from_below():
     calls = []
-    codes, master, slave = line_mismatch.lock_codes(fake_run(calls), 70, most=3)
+    codes, master = line_mismatch.lock_codes(fake_run(calls), 70, most=3)
     # 120 + 4 * code crosses 416.667 at code 74.17
     assert codes == (74, 75)
     assert master[74] <= TARGET < master[75]
-    assert slave[74] == pytest.approx(master[74] / 4 + 0.5)
+    assert master[74] == pytest.approx(416.0)
 
 
 def test_bracket_found_from_above():
     calls = []
-    codes, _, _ = line_mismatch.lock_codes(fake_run(calls), 78)
+    codes, _ = line_mismatch.lock_codes(fake_run(calls), 78)
     assert codes == (74, 75)
 
 
 def test_bracket_at_the_start_takes_one_run():
     calls = []
-    codes, _, _ = line_mismatch.lock_codes(fake_run(calls), 74)
+    codes, _ = line_mismatch.lock_codes(fake_run(calls), 74)
     assert codes == (74, 75)
     assert calls == [[73, 74, 75]]
 
 
 def test_slow_master_moves_the_lock_code_down():
-    codes, _, _ = line_mismatch.lock_codes(fake_run([], insertion=128.0), 74)
+    codes, _ = line_mismatch.lock_codes(fake_run([], insertion=128.0), 74)
     assert codes == (72, 73)
 
 
@@ -110,8 +109,19 @@ def test_section_deck_moves_the_bus_as_the_input_falls():
     bus = {text.split()[0]: text for text in body.splitlines() if text.startswith("vb")}
     # 72 = 1001000 and 73 = 1001001: only c0 moves, at the start of the fourth period
     assert "1200.000p" not in bus["vb3"] and "1201.000p 0 1221.000p {vdd}" in bus["vb0"]
-    assert bus["vbld"] == "vbld bld 0 pwl(0 0 1p 0 21p {vdd})"
+    assert bus["vbld"] == "vbld bld 0 pwl(0 0 10p 0 60p {vdd})"
+    assert bus["vb6"].startswith("vb6 b6 0 pwl(0 0 10p 0 60p {vdd}")
     measures = [text for text in body.splitlines() if text.startswith(".meas tran d")]
     assert "td=1000.000p" in measures[0] and "td=1400.000p" in measures[1]
     # the last falling edge (input at 1600 ps) must be inside the run
     assert ".tran 1p 1800.0p" in body
+
+
+def test_section_deck_starts_from_zero_volts():
+    body = line_mismatch.section_deck([72, 73], "xline in out tap c0 c1 c2 c3 c4 c5 c6 ld vdd 0 slave", 400e-12)
+    sources = [text for text in body.splitlines() if text.startswith("v")]
+    assert len(sources) == 10
+    for text in sources:
+        shape = text[text.index("(") + 1:].split()
+        assert shape[1 if "pwl(" in text else 0] == "0", text
+    assert ".nodeset" not in body and "uic" not in body
