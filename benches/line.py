@@ -126,6 +126,15 @@ def supply():
     return f"vdd vdd 0 pwl(0 0 {RAMP_START * 1e12:.0f}p 0 {RAMP_END * 1e12:.0f}p {{vdd}})"
 
 
+def measured_edge(index, period):
+    """Source time of the measured rising edge of code index, after the warm-up slot.
+
+    The first slot repeats the first code unmeasured. The chain settles for about 250 ps
+    after the supply ramp with its output high, so the first slot's early edges can miss
+    the ld window and leave the power-up code in the latches."""
+    return ((index + 1) * SLOT + SLOT - 1) * period + period / 2
+
+
 def deck_body(codes, period=PERIOD, instance=SLAVE_LINE):
     """Slave from a buffered 50 ohm source, one code a slot, the slot's last rising edge measured."""
     lines = [supply()]
@@ -140,14 +149,14 @@ def deck_body(codes, period=PERIOD, instance=SLAVE_LINE):
     # Line with its next-section copy, and what hangs on the tap buffer
     lines.append(instance)
     lines.append(TAP_LOAD.format(name="tap"))
-    lines += code_bus(codes, period)
+    lines += code_bus([codes[0]] + list(codes), period)
 
     for index in range(len(codes)):
-        start = (index * SLOT + SLOT - 1) * period + period / 2
+        start = measured_edge(index, period)
         lines.append(f".meas tran d{index} trig v(in) val='vdd/2' rise=1 td={start * 1e12:.3f}p "
                      f"targ v(out) val='vdd/2' rise=1 td={start * 1e12:.3f}p")
         lines.append(f".meas tran t{index} when v(in)='vdd/2' rise=1 td={start * 1e12:.3f}p")
-    stop = (len(codes) * SLOT + 1) * period
+    stop = ((len(codes) + 1) * SLOT + 1) * period
     lines.append(f".tran 1p {stop * 1e12:.1f}p")
     lines.append(SOLVER)
     return "\n".join(lines)
@@ -160,7 +169,7 @@ def measure(name, codes, period=PERIOD, instance=SLAVE_LINE, levels=("section", 
     values = spicerun.run(name, f"* line bench {name}", body, levels=levels, expect=expect)
     table = {}
     for index, code in enumerate(codes):
-        start = (index * SLOT + SLOT - 1) * period + period / 2
+        start = measured_edge(index, period)
         delay = values[f"d{index}"]
         launch = values[f"t{index}"] - start
         # a delay near a period would be read against the wrong edge
@@ -180,13 +189,19 @@ def slave_against_master(slave_delay, master_delay):
 CASCADE_PERIOD = 1 / 2.4e9
 CASCADE_WARM_UP = 4       # periods before the first measured edge
 SETTLED_PS = 0.5          # largest change between the two measured edges
-CASCADE = ("xmaster in mout mtap c0 c1 c2 c3 c4 c5 c6 ld vdd 0 master\n"
-           "xline in out tap c0 c1 c2 c3 c4 c5 c6 ld vdd 0 slave\n"
-           "xref in rtap vdd 0 section_copy")
+CASCADE = ("xmaster ckm mout mtap c0 c1 c2 c3 c4 c5 c6 ld vdd 0 master\n"
+           "xline cks out tap c0 c1 c2 c3 c4 c5 c6 ld vdd 0 slave\n"
+           "xref ckr rtap vdd 0 section_copy")
+# Stand-in for the receiver's output stage: one gate node and a 12/12-fin RVT driver for each
+# of the master, the slave and the reference copy, as in the receiver cell
+RECEIVER = "\n".join(["Ngaten gate drive 0 0 nmos_rvt nfin=12\nNgatep gate drive vdd vdd pmos_rvt nfin=12",
+                      "cgate gate 0 {cwire}"]
+                     + [f"N{name}n {name} gate 0 0 nmos_rvt nfin=12\nN{name}p {name} gate vdd vdd pmos_rvt nfin=12\n"
+                        f"c{name} {name} 0 {{cwire}}" for name in ("ckm", "cks", "ckr")])
 
 
 def cascade_body(code, period=CASCADE_PERIOD):
-    """Master, slave and a reference copy on one buffered input, all at one code.
+    """Master, slave and a reference copy at one code, each on its own receiver output.
 
     ld is high from the start and the bus holds the code, so every section loads it after
     its own first output edge. Sections power up on any code, and a long one in each of the
@@ -194,9 +209,7 @@ def cascade_body(code, period=CASCADE_PERIOD):
     lines = [supply(),
              f"vsrc src 0 pulse(0 {{vdd}} {period / 2 * 1e12:.3f}p 20p 20p {(period / 2 - EDGE) * 1e12:.3f}p {period * 1e12:.3f}p)",
              "rsrc src drive 50",
-             "Nbuf1n mid drive 0 0 nmos_slvt nfin=2\nNbuf1p mid drive vdd vdd pmos_slvt nfin=2",
-             "Nbuf2n in mid 0 0 nmos_slvt nfin=8\nNbuf2p in mid vdd vdd pmos_slvt nfin=8",
-             "cmid mid 0 {cwire}\ncin in 0 {cwire}",
+             RECEIVER,
              CASCADE]
     lines += [TAP_LOAD.format(name=name) for name in ("mtap", "tap", "rtap")]
     ramp = f"0 0 {RAMP_START * 1e12:.0f}p 0 {RAMP_END * 1e12:.0f}p"
@@ -209,9 +222,11 @@ def cascade_body(code, period=CASCADE_PERIOD):
     # its search starts half a period after the input edge.
     for index in range(2):
         edge = (CASCADE_WARM_UP + index + 0.5) * period
-        trig = f"trig v(in) val='vdd/2' rise=1 td={(edge - period / 4) * 1e12:.3f}p"
-        lines += [f".meas tran s{index} {trig} targ v(out) val='vdd/2' rise=1 td={(edge - period / 4) * 1e12:.3f}p",
-                  f".meas tran m{index} {trig} targ v(mout) val='vdd/2' rise=1 td={(edge + period / 2) * 1e12:.3f}p"]
+        start = (edge - period / 4) * 1e12
+        lines += [f".meas tran s{index} trig v(cks) val='vdd/2' rise=1 td={start:.3f}p "
+                  f"targ v(out) val='vdd/2' rise=1 td={start:.3f}p",
+                  f".meas tran m{index} trig v(ckm) val='vdd/2' rise=1 td={start:.3f}p "
+                  f"targ v(mout) val='vdd/2' rise=1 td={(edge + period / 2) * 1e12:.3f}p"]
     stop = (CASCADE_WARM_UP + 2.75) * period
     lines += [f".tran 1p {stop * 1e12:.1f}p", SOLVER]
     return "\n".join(lines)

@@ -208,8 +208,12 @@ def main():
         slave = delays("slave", list(codes))
         return seed, len(devices), codes, masters, slave
 
+    # NOMINAL CASCADE
+    # The whole line in one deck, each part on its own receiver output, gives what running the
+    # sections apart leaves out: the receiver's edge at the first section and at the slave.
     spread = []
     with ThreadPoolExecutor(max_workers=2) as pool:
+        cascade = pool.submit(line.cascade, "lm_cascade", start)
         for seed, count, codes, masters, slave in pool.map(one_seed, range(1, seeds + 1)):
             print(f"# seed {seed}, sigvt {sigvt * 1e3:.1f} mV a fin, {count} devices drawn")
             for code, error in zip(codes, slave_errors(slave, codes)):
@@ -217,9 +221,13 @@ def main():
                 print(f"slave_error_ps = {error:.3f}", flush=True)
             spread.append(line.slave_against_master(slave[codes[0]], masters[codes[0]]))
 
+        master, slave = cascade.result()
+
     spread = np.array(spread)
     print(f"slave_minus_quarter_master_sigma_ps = {np.std(spread, ddof=1):.3f}")
     print(f"slave_minus_quarter_master_worst_ps = {spread[np.argmax(np.abs(spread))]:.3f}")
+    print(f"# nominal cascade at code {start}: master {master:.3f} ps, slave {slave:.3f} ps")
+    print(f"cascade_slave_minus_quarter_master_ps = {line.slave_against_master(slave, master):.3f}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"cpu_s = {cpu:.0f}")
 

@@ -119,9 +119,9 @@ def test_slave_against_master_sign():
 def test_slave_deck_searches_from_the_input_edge():
     body = line.deck_body([40], 400e-12)
     measure = [text for text in body.splitlines() if text.startswith(".meas tran d0")][0]
-    # third period of the slot rises at 1000 ps
-    assert "trig v(in) val='vdd/2' rise=1 td=1000.000p" in measure
-    assert "targ v(out) val='vdd/2' rise=1 td=1000.000p" in measure
+    # third period of the slot after the warm-up slot rises at 2200 ps
+    assert "trig v(in) val='vdd/2' rise=1 td=2200.000p" in measure
+    assert "targ v(out) val='vdd/2' rise=1 td=2200.000p" in measure
     assert " slave" in body
 
 
@@ -146,9 +146,14 @@ def test_slave_deck_starts_with_every_source_at_zero():
     assert ".nodeset" not in body and ".ic" not in body and "uic" not in body
 
 
-def test_slave_deck_loads_its_first_code_after_the_ramp():
-    bus = {text.split()[0]: text for text in line.deck_body([127], 400e-12).splitlines() if text.startswith("vb")}
-    assert bus["vb6"] == "vb6 b6 0 pwl(0 0 61.000p 0 81.000p {vdd})"
+def test_slave_deck_loads_its_first_code_after_the_ramp_and_repeats_it():
+    body = line.deck_body([127, 0], 400e-12)
+    bus = {text.split()[0]: text for text in body.splitlines() if text.startswith("vb")}
+    # warm-up slot and first slot on 127, the next slot from 2400 ps on 0
+    assert bus["vb6"] == "vb6 b6 0 pwl(0 0 61.000p 0 81.000p {vdd} 1201.000p {vdd} 1221.000p {vdd} 2401.000p {vdd} 2421.000p 0)"
+    measures = [text for text in body.splitlines() if text.startswith(".meas tran d")]
+    assert "td=2200.000p" in measures[0] and "td=3400.000p" in measures[1]
+    assert ".tran 1p 4000.0p" in body
 
 
 # PLANTED FAULT
@@ -176,14 +181,15 @@ def test_cascade_deck_holds_one_code_from_the_ramp():
     assert bus["vb6"] == "vb6 b6 0 pwl(0 0 10p 0 60p {vdd})"
     assert bus["vbld"] == "vbld bld 0 pwl(0 0 10p 0 60p {vdd})"
     assert set(sources_at_time_zero(body).values()) == {"0"}
-    assert " master" in body and " slave" in body and " section_copy" in body
+    assert "xmaster ckm " in body and "xline cks " in body and "xref ckr " in body
 
 
 def test_cascade_master_search_starts_half_a_period_late():
     measures = {text.split()[2]: text for text in line.cascade_body(71, 400e-12).splitlines()
                 if text.startswith(".meas")}
     # first measured input edge at 4.5 periods = 1800 ps
-    assert "trig v(in) val='vdd/2' rise=1 td=1700.000p" in measures["m0"]
+    assert "trig v(ckm) val='vdd/2' rise=1 td=1700.000p" in measures["m0"]
+    assert "trig v(cks) val='vdd/2' rise=1 td=1700.000p" in measures["s0"]
     assert "targ v(mout) val='vdd/2' rise=1 td=2000.000p" in measures["m0"]
     assert "targ v(out) val='vdd/2' rise=1 td=1700.000p" in measures["s0"]
     assert "targ v(mout) val='vdd/2' rise=1 td=2400.000p" in measures["m1"]

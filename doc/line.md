@@ -75,7 +75,7 @@ Only the chain, entry and interpolator devices are SLVT. The decoder and capture
 
 ## Line bench
 
-The bench drives the slave (a section and its copy) from a 50 Ω source with 20 ps edges through an SLVT buffer of 2 and 8 fins. It steps the code with the load protocol compressed to three input periods a code at 3.2 GHz: the bus changes at the start of a slot, ld is high from 0.25 to 1.75 periods, and the rising edge of the third period is measured. The coarse codes at fine 0 and code 127 are measured first, then every fine code of the coarse step that holds 78.1 ps and of the one that holds 104.2 ps. The code bus is driven from sources through 1 kΩ. The delay table is written to `line_delay.csv` in the run folder. Every deck starts from a `.nodeset` made from a section and a copy solved alone, and a deck whose first solution comes out as NaN is run once more (see the failures below).
+The bench drives the slave (a section and its copy) from a 50 Ω source with 20 ps edges through an SLVT buffer of 2 and 8 fins. It steps the code with the load protocol compressed to three input periods a code at 3.2 GHz: the bus changes at the start of a slot, ld is high from 0.25 to 1.75 periods, and the rising edge of the third period is measured. The coarse codes at fine 0 and code 127 are measured first, then every fine code of the coarse step that holds 78.1 ps and of the one that holds 104.2 ps. The code bus is driven from sources through 1 kΩ. The delay table is written to `line_delay.csv` in the run folder.
 
 | Figure | Meaning |
 |---|---|
@@ -89,19 +89,30 @@ The bench drives the slave (a section and its copy) from a 50 Ω source with 20 
 
 The slave's tap buffer drives a 4/4-fin RVT inverter, which stands for the control stage input. It sits behind the buffer and does not reach the measured output.
 
+### Start and solver
+
+Every deck of both benches starts with the supply, the input, the code bus and ld at 0 V. The operating point is then all nodes at 0 V, which the first Newton iteration finds for any mismatch draw and any number of sections, and no deck has needed gmin or source stepping since. The supply ramps to vdd between 10 and 60 ps while the input is still low, and the bus and ld rise with it. The latches and the ld flop power up in whatever state the ramp leaves, so the code is loaded by the clock as in operation. No `.nodeset`, `.ic` or uic is used. Any ngspice error, including an operating point or a time step that fails, still fails the bench.
+
+The chain needs about 250 ps at tt after the ramp to settle, and during that time the section output sits high. An input edge in that window gives no output edge and loads nothing, which is why the first input edge of a deck never counts as a load (see the failures below).
+
+Both benches solve with KLU instead of the default sparse solver. On a mismatch deck at tt it took 29 CPU seconds against 40, with every measured delay equal to 10⁻¹⁶ s.
+
 ## Mismatch bench
 
 `benches/line_mismatch.py` judges the slave at the master's own lock code at 2.4 GHz with mismatch. Each FinFET of the four master sections, the slave and their copies gets its own DELVTRAND, drawn with σ = sigvt/√nfin from fixed seeds 1 to 8 by the shared mismatch helper. The bench first measures the nominal slave at codes 48 and 88 with the line bench deck to guess the lock code. For every seed it then runs each of the five sections on its own, into its own drawn copy of a section input and from the same buffer as the line bench, at a window of three codes around the guess. The master delay at a code is the sum of its four sections, and the lock code is the highest code whose master delay is at most one period (416.7 ps). Because the loop dithers between that code and the next, the slave is judged at both, and each seed prints two values of `slave_error_ps` (slave delay minus 104.17 ps). A seed whose window does not bracket one period gets a new window, up to three.
 
-The sections are run apart because the cascade of sections found no dependable operating point in ngspice when the bench was written (see the failures below), and it has not been tried again with the nodeset start. Running them apart leaves out the difference between the receiver's edge at the first section and a section's edge at the next, which is the same for every seed, and the small change of a copy's gate load with its own mismatch.
+The sections are run apart because a cascade deck costs about four section decks for every code, and each seed needs three codes or more. Running them apart leaves out the difference between the receiver's edge at the first section and at the slave and a section's edge at the next, which is the same for every seed, and the small change of a copy's gate load with its own mismatch.
 
-In these runs ld rises just after the start and stays high. The bus moves as the input falls, each code latch opens when the section output follows, and the next rising edge runs on the new code, so one code takes one period instead of three. This holds while the code has time to pass the latch and the decoder between the falling output and the next rising input, so the bench fails any code whose rising or falling delay is within 40 ps of half a period. A first try at 3.2 GHz left 16 ps for that and gave a 17 ps step at a coarse boundary, so the runs are at 2.4 GHz, where the falling delay near the lock codes (about 122 ps at tt) leaves 86 ps. The first two periods hold the first code, because the latches start from the nodeset's state, which may hold a long code.
+The bench therefore also runs the whole line once without mismatch, at the nominal guess of the lock code: the master (four sections and a copy), the slave and a reference copy in one deck. Each of the three is driven from its own 12/12-fin RVT inverter on a shared gate node, as the receiver drives ck_m, ck_s and ck_r, and the figure is the slave delay (from ck_s) minus a quarter of the master delay (from ck_m). ld is high from the start and the bus holds the code, so each section loads it after its own first output edges. Two consecutive periods are measured after four periods of warm-up, and the bench fails unless they agree within 0.5 ps.
+
+In these runs ld rises with the supply and stays high. The bus moves as the input falls, each code latch opens when the section output follows, and the next rising edge runs on the new code, so one code takes one period instead of three. This holds while the code has time to pass the latch and the decoder between the falling output and the next rising input, so the bench fails any code whose rising or falling delay is within 40 ps of half a period. A first try at 3.2 GHz left 16 ps for that and gave a 17 ps step at a coarse boundary, so the runs are at 2.4 GHz, where the falling delay near the lock codes (about 122 ps at tt) leaves 86 ps. The first two periods hold the first code. The first input edge comes while the chain is still settling from the supply ramp and loads nothing, and the second loads the code, so the third is the first that runs on it. The four master sections run a window of three codes, and the slave runs afterwards at the two dither codes alone.
 
 | Figure | Meaning |
 |---|---|
 | slave_error_ps | Slave delay minus a quarter period at each of the two dither codes, every seed (row slave_delay_line_mismatch, ±6 ps) |
 | slave_minus_quarter_master_sigma_ps | σ over the seeds of slave delay minus a quarter of the master delay, at the lower dither code |
 | slave_minus_quarter_master_worst_ps | The largest of those differences |
+| cascade_slave_minus_quarter_master_ps | Slave minus a quarter of the master in the nominal cascade deck |
 | cpu_s | CPU seconds of all the ngspice runs |
 
 `make line-mismatch-32 CORNER=tt` runs 32 seeds (LINE_MISMATCH_SEEDS=32) through `signoff sim`.
