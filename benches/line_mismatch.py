@@ -17,6 +17,7 @@ PERIOD = 1 / 2.4e9
 PERIOD_PS = PERIOD * 1e12
 LOAD_MARGIN = 40e-12        # latch and decoder settling after the output falls
 WARM_UP = 2                 # periods on the first code before the first measured edge
+LOAD_HIGH = 100e-12         # input high time of the period that loads the first code
 SEEDS = 8
 GUESS_CODES = [48, 88]
 MOST_RUNS = 3                # code windows a seed may take to bracket its lock code
@@ -37,11 +38,21 @@ def section_deck(codes, instance, period=PERIOD):
     ld is held high, so each code latch follows the bus while the section output is low.
     The bus moves as the input falls, the latch opens when the output follows, and the
     next rising edge then runs on the new code. That holds while both section edges leave
-    the latch and decoder time to settle within half a period, and the bench checks it. The
-    first two periods hold the first code, because the latches power up in any state, and
-    a long code can still be loading one period in."""
-    lines = [line.supply(),
-             f"vsrc src 0 pulse(0 {{vdd}} {period / 2 * 1e12:.3f}p 20p 20p {(period / 2 - line.EDGE) * 1e12:.3f}p {period * 1e12:.3f}p)",
+    the latch and decoder time to settle within half a period, and the bench checks it."""
+    sequence = [codes[0]] * WARM_UP + list(codes)
+    lines = [line.supply()]
+
+    # Input clock. The first edge comes while the chain still settles from the supply ramp
+    # and loads nothing. The second loads the first code over whatever code the latches
+    # powered up with, and its high time is cut to LOAD_HIGH so that even the longest code
+    # lets the latches settle before the first measured edge.
+    points = ["0 0"]
+    for index in range(len(sequence)):
+        rise = (index + 0.5) * period
+        fall = rise + (LOAD_HIGH if index == WARM_UP - 1 else period / 2)
+        points += [f"{rise * 1e12:.3f}p 0", f"{(rise + line.EDGE) * 1e12:.3f}p {{vdd}}",
+                   f"{fall * 1e12:.3f}p {{vdd}}", f"{(fall + line.EDGE) * 1e12:.3f}p 0"]
+    lines += [f"vsrc src 0 pwl({' '.join(points)})",
              "rsrc src drive 50",
              "Nbuf1n mid drive 0 0 nmos_slvt nfin=2\nNbuf1p mid drive vdd vdd pmos_slvt nfin=2",
              "Nbuf2n in mid 0 0 nmos_slvt nfin=8\nNbuf2p in mid vdd vdd pmos_slvt nfin=8",
@@ -51,7 +62,6 @@ def section_deck(codes, instance, period=PERIOD):
 
     # Code bus through 1 kohm, up with the supply, and ld high from the start
     ramp = f"0 0 {line.RAMP_START * 1e12:.0f}p 0"
-    sequence = [codes[0]] * WARM_UP + list(codes)
     for bit in range(7):
         points = [ramp]
         level = None
@@ -67,6 +77,10 @@ def section_deck(codes, instance, period=PERIOD):
                   f"rb{bit} b{bit} c{bit} 1k"]
     lines += [f"vbld bld 0 pwl({ramp} {line.RAMP_END * 1e12:.0f}p {{vdd}})", "rbld bld ld 1k"]
 
+    # output pulse of the loading edge
+    load = (WARM_UP - 0.5) * period * 1e12
+    lines += [f".meas tran load_rise when v(out)='vdd/2' rise=1 td={load:.3f}p",
+              f".meas tran load_fall when v(out)='vdd/2' fall=1 td={load:.3f}p"]
     for index in range(len(codes)):
         start = (index + WARM_UP) * period + period / 2
         lines += [f".meas tran d{index} trig v(in) val='vdd/2' rise=1 td={start * 1e12:.3f}p "
@@ -81,7 +95,8 @@ def section_delays(name, codes, instance, period=PERIOD):
     """Rising delay in ps for every code; an edge that leaves the code no time to load fails."""
     expect = [f"d{i}" for i in range(len(codes))] + [f"f{i}" for i in range(len(codes))]
     values = spicerun.run(name, f"* line mismatch {name}", section_deck(codes, instance, period),
-                          levels=("section", "slave"), expect=expect)
+                          levels=("section", "slave"), expect=expect + ["load_rise", "load_fall"])
+    check_load(name, values["load_rise"], values["load_fall"], period)
     table = {}
     for index, code in enumerate(codes):
         rise, fall = values[f"d{index}"], values[f"f{index}"]
@@ -90,6 +105,18 @@ def section_delays(name, codes, instance, period=PERIOD):
                                       f"{fall * 1e12:.1f} ps leave no time for the code to load")
         table[code] = rise * 1e12
     return table
+
+
+def check_load(name, rise, fall, period=PERIOD):
+    """The loading edge must give an output pulse that ends in time for the first measured edge.
+
+    An output still high from the supply ramp at the loading edge shows as a fall before the
+    rise, and then the first code was never loaded."""
+    load = (WARM_UP - 0.5) * period
+    first = (WARM_UP + 0.5) * period
+    if not load < rise < fall < first - LOAD_MARGIN:
+        raise spicerun.SpiceError(f"{name}: the loading edge gave an output from {rise * 1e12:.1f} to "
+                                  f"{fall * 1e12:.1f} ps, which does not load the first code in time")
 
 
 # LOCK CODE SEARCH

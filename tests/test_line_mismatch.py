@@ -125,3 +125,36 @@ def test_section_deck_starts_from_zero_volts():
         shape = text[text.index("(") + 1:].split()
         assert shape[1 if "pwl(" in text else 0] == "0", text
     assert ".nodeset" not in body and "uic" not in body
+
+
+def test_section_deck_narrows_the_loading_pulse_alone():
+    body = line_mismatch.section_deck([72], "xline", 400e-12)
+    source = next(text for text in body.splitlines() if text.startswith("vsrc"))
+    assert source == ("vsrc src 0 pwl(0 0 200.000p 0 220.000p {vdd} 400.000p {vdd} 420.000p 0 "
+                      "600.000p 0 620.000p {vdd} 700.000p {vdd} 720.000p 0 "
+                      "1000.000p 0 1020.000p {vdd} 1200.000p {vdd} 1220.000p 0)")
+
+
+# LOAD CHECK
+
+def test_load_check_passes_a_pulse_that_ends_in_time():
+    # loading edge at 1.5 periods (625 ps), first measured edge at 2.5 periods (1041.7 ps)
+    line_mismatch.check_load("x", 700e-12, 900e-12)
+
+
+def test_load_check_fails_an_output_still_high_from_the_ramp():
+    with pytest.raises(line_mismatch.spicerun.SpiceError):
+        line_mismatch.check_load("x", 1100e-12, 700e-12)
+
+
+def test_load_check_fails_a_late_or_early_pulse():
+    with pytest.raises(line_mismatch.spicerun.SpiceError):
+        line_mismatch.check_load("x", 700e-12, 1010e-12)
+    with pytest.raises(line_mismatch.spicerun.SpiceError):
+        line_mismatch.check_load("x", 600e-12, 900e-12)
+
+
+def test_section_deck_measures_the_loading_pulse():
+    body = line_mismatch.section_deck([72], "xline", 400e-12)
+    assert ".meas tran load_rise when v(out)='vdd/2' rise=1 td=600.000p" in body
+    assert ".meas tran load_fall when v(out)='vdd/2' fall=1 td=600.000p" in body
