@@ -160,6 +160,14 @@ def next_code(measured, target):
     return code
 
 
+def window_centre(crossing):
+    """Centre of the first code window for a guessed crossing code.
+
+    The window runs one code either side, so rounding brackets a lock code on either side
+    of the guess, where the floor would miss one above it."""
+    return max(1, min(line.TOP_CODE - 1, round(crossing)))
+
+
 def lock_codes(run, start, target=PERIOD_PS, most=MOST_RUNS):
     """Dither codes (low, high) and the master delays as {code: ps}.
 
@@ -211,8 +219,9 @@ def main():
 
     # FIRST GUESS FROM THE NOMINAL SLAVE
     guess = line.measure("lm_guess", GUESS_CODES, PERIOD)
-    start = max(0, min(line.TOP_CODE - 1, int(line.crossing_code(guess, PERIOD_PS / 4))))
-    print(f"# nominal slave crosses a quarter period near code {line.crossing_code(guess, PERIOD_PS / 4):.2f}")
+    crossing = line.crossing_code(guess, PERIOD_PS / 4)
+    start = window_centre(crossing)
+    print(f"# nominal slave crosses a quarter period near code {crossing:.2f}")
 
     # SEEDS
     # The master is run section by section, each into its own next-section copy and from the

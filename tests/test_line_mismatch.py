@@ -158,3 +158,10 @@ def test_section_deck_measures_the_loading_pulse():
     body = line_mismatch.section_deck([72], "xline", 400e-12)
     assert ".meas tran load_rise when v(out)='vdd/2' rise=1 td=600.000p" in body
     assert ".meas tran load_fall when v(out)='vdd/2' fall=1 td=600.000p" in body
+
+
+def test_window_centre_rounds_and_stays_inside_the_codes():
+    assert line_mismatch.window_centre(45.9) == 46
+    assert line_mismatch.window_centre(71.04) == 71
+    assert line_mismatch.window_centre(-3.0) == 1
+    assert line_mismatch.window_centre(140.0) == 126

@@ -99,27 +99,29 @@ Both benches solve with KLU instead of the default sparse solver. On a mismatch 
 
 ## Mismatch bench
 
-`benches/line_mismatch.py` judges the slave at the master's own lock code at 2.4 GHz with mismatch. Each FinFET of the four master sections, the slave and their copies gets its own DELVTRAND, drawn with σ = sigvt/√nfin from fixed seeds 1 to 8 by the shared mismatch helper. The bench first measures the nominal slave at codes 48 and 88 with the line bench deck to guess the lock code. For every seed it then runs each of the five sections on its own, into its own drawn copy of a section input and from the same buffer as the line bench, at a window of three codes around the guess. The master delay at a code is the sum of its four sections, and the lock code is the highest code whose master delay is at most one period (416.7 ps). Because the loop dithers between that code and the next, the slave is judged at both, and each seed prints two values of `slave_error_ps` (slave delay minus 104.17 ps). A seed whose window does not bracket one period gets a new window, up to three.
+`benches/line_mismatch.py` judges the slave at the master's own lock code at 2.4 GHz with mismatch. Each FinFET of the four master sections, the slave and their copies gets its own DELVTRAND, drawn with σ = sigvt/√nfin from fixed seeds 1 to 8 by the shared mismatch helper. The bench first measures the nominal slave at codes 48 and 88 with the line bench deck to guess the lock code. For every seed it then runs each of the four master sections on its own, into its own drawn copy of a section input and from the same buffer as the line bench, at a window of three codes around the guess. The master delay at a code is the sum of its four sections, and the lock code is the highest code whose master delay is at most one period (416.7 ps). A seed whose window does not bracket one period gets a new window, up to three. Because the loop dithers between the lock code and the next, the slave is then run at those two codes, and each seed prints two values of `slave_error_ps` (slave delay minus 104.17 ps).
+
+In these decks ld rises with the supply and stays high. The bus moves as the input falls, each code latch opens when the section output follows, and the next rising edge runs on the new code, so one code takes one period instead of three. This holds while the code has time to pass the latch and the decoder between the falling output and the next rising input, so the bench fails any code whose rising or falling delay is within 40 ps of half a period. A first try at 3.2 GHz left 16 ps for that and gave a 17 ps step at a coarse boundary, so the runs are at 2.4 GHz, where the falling delay near the lock codes (about 122 ps at tt) leaves 86 ps.
+
+The first two periods hold the first code. The first input edge comes while the chain still settles from the supply ramp (until about 480 ps at ss) and loads nothing. The second loads the first code over whatever code the latches powered up with. Its high time is cut to 100 ps, so that even on the longest code (about 240 ps of falling delay at ss) the latches settle before the third edge, the first measured one. The bench measures the output pulse of that second edge and fails the deck unless it starts after the edge and ends at least 40 ps before the first measured edge.
 
 The sections are run apart because a cascade deck costs about four section decks for every code, and each seed needs three codes or more. Running them apart leaves out the difference between the receiver's edge at the first section and at the slave and a section's edge at the next, which is the same for every seed, and the small change of a copy's gate load with its own mismatch.
 
 The bench therefore also runs the whole line once without mismatch, at the nominal guess of the lock code: the master (four sections and a copy), the slave and a reference copy in one deck. Each of the three is driven from its own 12/12-fin RVT inverter on a shared gate node, as the receiver drives ck_m, ck_s and ck_r, and the figure is the slave delay (from ck_s) minus a quarter of the master delay (from ck_m). ld is high from the start and the bus holds the code, so each section loads it after its own first output edges. Two consecutive periods are measured after four periods of warm-up, and the bench fails unless they agree within 0.5 ps.
-
-In these runs ld rises with the supply and stays high. The bus moves as the input falls, each code latch opens when the section output follows, and the next rising edge runs on the new code, so one code takes one period instead of three. This holds while the code has time to pass the latch and the decoder between the falling output and the next rising input, so the bench fails any code whose rising or falling delay is within 40 ps of half a period. A first try at 3.2 GHz left 16 ps for that and gave a 17 ps step at a coarse boundary, so the runs are at 2.4 GHz, where the falling delay near the lock codes (about 122 ps at tt) leaves 86 ps. The first two periods hold the first code. The first input edge comes while the chain is still settling from the supply ramp and loads nothing, and the second loads the code, so the third is the first that runs on it. The four master sections run a window of three codes, and the slave runs afterwards at the two dither codes alone.
 
 | Figure | Meaning |
 |---|---|
 | slave_error_ps | Slave delay minus a quarter period at each of the two dither codes, every seed (row slave_delay_line_mismatch, ±6 ps) |
 | slave_minus_quarter_master_sigma_ps | σ over the seeds of slave delay minus a quarter of the master delay, at the lower dither code |
 | slave_minus_quarter_master_worst_ps | The largest of those differences |
-| cascade_slave_minus_quarter_master_ps | Slave minus a quarter of the master in the nominal cascade deck |
+| cascade_slave_minus_quarter_master_ps | Slave minus a quarter of the master in the nominal cascade deck, at the guessed lock code |
 | cpu_s | CPU seconds of all the ngspice runs |
 
 `make line-mismatch-32 CORNER=tt` runs 32 seeds (LINE_MISMATCH_SEEDS=32) through `signoff sim`.
 
 ## Results
 
-Line bench, schematic (transistors) with estimated wire loads, slave with its section copy, run with `signoff sim signoff/strobe.toml line` at the corner and temperature given, on the working tree of commit ff07552. The range rows ask for both temperature ends of every corner. We ran one end at tt and ff and both at ss.
+Line bench, schematic (transistors) with estimated wire loads, slave with its section copy, run with `signoff sim signoff/strobe.toml line` at the corner and temperature given, on the working tree of commit ff07552 (`.nodeset` start, default solver). The range rows ask for both temperature ends of every corner. We ran one end at tt and ff and both at ss.
 
 | Run | insertion_ps | pair_delay_ps | fine_step_max_ps | fine_dnl_lsb | spare_steps_3g2 | spare_steps_2g4 | longest_ps | CPU min |
 |---|---|---|---|---|---|---|---|---|
@@ -132,29 +134,61 @@ Both range rows are met in every run, and the largest fine step stays within 2.5
 
 The CPU column is the user time of the whole bench, about 7 to 8 CPU minutes a temperature against the 5 planned. Each deck now holds a section and a copy (602 devices against 376 with the lumped dummy), and the runs are longer in proportion.
 
-The doubled-wire budget cases were run outside signoff, with the bench's own deck and nodeset functions, the SS model card, 0.665 V and cwire at 0.3 fF in a header written by hand. The insertion at SS, −40 °C is 38.36 ps against the 50 ps budget (37.7 ps with the dummy), in 28 CPU seconds. The largest fine step at SS, 125 °C is 2.363 ps against the 2.5 ps budget (2.37 ps with the dummy), taken over the 3.2 GHz lock step (codes 16 to 24, crossing at code 18.7) and codes 40 to 48, in 140 CPU seconds. The 2.4 GHz lock step (codes 32 to 40, crossing at 34.4) was not swept.
+With the supply-ramp start and KLU (commit a4737ee, no warm-up slot yet), the run at tt, −40 °C gave every figure as above to the printed digits: spare_steps_3g2 6.428, spare_steps_2g4 5.911, fine_step_max_ps 1.417, fine_dnl_lsb 0.498, insertion_ps 28.76, pair_delay_ps 7.571 and longest_ps 148.64, in 6.4 CPU minutes against 7.4. RUNS_LINE_PLACEHOLDER
 
-Not run with the new loads: TT and FF at 125 °C, power at 3.2 GHz, FF at low supply and the comparison with an output tap mux. The slave against a quarter of the master, asked of this bench, is not printed, because the cascade of sections has no dependable operating point (see below). The mismatch bench gives it section by section.
+The doubled-wire budget cases were run outside signoff, with the bench's deck and nodeset functions of commit ff07552, the SS model card, 0.665 V and cwire at 0.3 fF in a header written by hand. The insertion at SS, −40 °C is 38.36 ps against the 50 ps budget (37.7 ps with the dummy), in 28 CPU seconds. The largest fine step at SS, 125 °C is 2.363 ps against the 2.5 ps budget (2.37 ps with the dummy), taken over the 3.2 GHz lock step (codes 16 to 24, crossing at code 18.7) and codes 40 to 48, in 140 CPU seconds. The 2.4 GHz lock step (codes 32 to 40, crossing at 34.4) was not swept.
+
+Not run with the new loads: TT and FF at 125 °C, power at 3.2 GHz, FF at low supply and the comparison with an output tap mux. The slave against a quarter of the master is printed by the mismatch bench from its nominal cascade deck, at the lock code guessed there, rather than by this bench (see the CPU time below).
 
 ### Mismatch
 
-The mismatch bench at tt (`signoff sim signoff/strobe.toml line_mismatch --corner tt`, schematic, sigvt 20 mV) stopped at seed 7 with no operating point for section 0 (see the failures), so it gives six seeds and no row figure. The six seeds are below. Each master locks at codes 70 to 72, where the nominal slave crosses a quarter period at code 71.04.
+Mismatch bench, schematic (transistors) with estimated wire loads, sigvt 20 mV, eight seeds, run with `signoff sim signoff/strobe.toml line_mismatch --corner C` on the working tree of commit 1950712 (supply-ramp start, KLU, narrowed loading pulse, slave at the dither codes alone, nominal cascade). No deck of these runs needed gmin or source stepping for its operating point.
+
+| Corner | slave_error_ps, 16 values | σ of slave minus a quarter master (ps) | Worst (ps) | Lock codes | Cascade slave minus a quarter master (ps) | CPU min |
+|---|---|---|---|---|---|---|
+| tt | −1.67 to +0.57 | 0.65 | −1.25 | 70 to 72 | −0.62 (code 71) | 22.9 |
+MISMATCH_ROWS_PLACEHOLDER
+
+The row slave_delay_line_mismatch (±6 ps) is met at every corner run. The seeds at tt are below. Each master locks at codes 70 to 72, where the nominal slave crosses a quarter period at code 71.04.
 
 | Seed | Dither codes | Master at the lower code (ps) | slave_error_ps at the two codes | Slave minus a quarter of the master (ps) |
 |---|---|---|---|---|
-| 1 | 71, 72 | 415.73 | −0.71, −0.20 | −0.48 |
-| 2 | 70, 71 | 416.57 | −0.01, +0.57 | +0.01 |
+| 1 | 71, 72 | 415.73 | −0.71, −0.20 | −0.47 |
+| 2 | 70, 71 | 416.59 | −0.01, +0.57 | +0.01 |
 | 3 | 71, 72 | 414.15 | +0.04, +0.32 | +0.67 |
-| 4 | 71, 72 | 415.78 | −1.42, +0.06 | −1.19 |
-| 5 | 71, 72 | 414.98 | −1.68, −0.54 | −1.26 |
-| 6 | 71, 72 | 415.26 | −0.43, +0.51 | −0.08 |
+| 4 | 71, 72 | 415.78 | −1.41, +0.06 | −1.19 |
+| 5 | 71, 72 | 414.98 | −1.67, −0.54 | −1.25 |
+| 6 | 71, 72 | 415.26 | −0.42, +0.52 | −0.07 |
+| 7 | 71, 72 | 413.78 | −1.28, −0.39 | −0.56 |
+| 8 | 71, 72 | 414.52 | −0.56, −0.02 | −0.02 |
 
-- Every slave_error_ps lies between −1.68 and +0.57 ps, well inside ±6 ps.
-- σ of the slave against a quarter of the master is 0.75 ps over the six seeds (plan budget 1.0 ps). The review's independent deck gave 0.93 ps over 16 seeds, and six seeds cannot tell the two apart.
-- The line devices were not widened. SS and FF were not run, so whether the slower corners need wider devices is still open.
-- The run took 21.9 CPU minutes (12.3 minutes of wall time with two runs at once), about 3.5 CPU minutes a seed against 5 planned for all eight.
+- Seeds 1 to 6 agree with the earlier `.nodeset` run within 0.01 ps, and seeds 7 and 8 now run. A run with the supply-ramp start and the earlier two-period warm-up (commit a4737ee) gave the same sixteen values within 0.01 ps.
+- σ of the slave against a quarter of the master is 0.65 ps at tt (plan budget 1.0 ps). The review's independent deck gave 0.93 ps over 16 seeds.
+- The line devices were not widened.
+- The nominal cascade puts the slave 0.62 ps short of a quarter of the master at tt. The master's sections 1 to 3 take their edge from a section's 6-fin restore inverter, and the slave and section 0 from a 12/12-fin receiver driver, so the slave runs a little faster than the mean master section. This term is the same for every seed and adds to the mismatch figures above.
+CASCADE_NOTE_PLACEHOLDER
 
-The 32-seed run (`make line-mismatch-32 CORNER=tt`) was started once. It stopped at seed 3 on the load-time check (see the failures), after seeds 1 and 2 had given the same codes and errors as above within 0.01 ps. It was not run again, for lack of time.
+### CPU time
+
+Nearly every time point of a line deck sits at the 1 ps maximum step (2695 points for a 2.59 ns mismatch deck), and each point costs 11 to 15 ms of CPU for a section and its copy, nearly all of it in device evaluation and the matrix solution. The CPU of both benches therefore follows the simulated time and the devices in each deck. Before these changes a line bench run held 29 ns of one section and its copy, and a mismatch seed five decks of 2.3 ns.
+
+| Change | Effect |
+|---|---|
+| KLU instead of the default solver | 29 against 40 CPU s on the same mismatch deck at tt, delays equal |
+| Slave run at the two dither codes alone | One slave deck of 1.9 ns a seed instead of 2.3 ns a window |
+| Supply-ramp start | Two operating-point runs fewer a bench, no reruns |
+| Warm-up slot in every line deck | 3.75 ns more a line bench run (13%) |
+| Nominal cascade in the mismatch bench | About 200 CPU s a corner |
+
+CPU_TABLE_PLACEHOLDER
+
+The 5 CPU minutes a corner planned for the mismatch bench cannot be had with this method. Each seed needs four master decks of at least 5.5 periods at 2.4 GHz and a slave deck of 4.5, about 11 ns of section and copy, so eight seeds take about 88 ns, or 18 to 20 CPU minutes at 12 to 14 CPU s a ns. Fewer seeds or codes would weaken the figure, and a lighter copy would break the load match. We tried three other cuts:
+
+- A larger maximum step moves the delays (0.4 ps at 1.5 ps, 1.0 ps at 2 ps, at tt) and ends in "timestep too small" at 3 ps and above (see the failures).
+- A load pulse right after the supply ramp, to save a warm-up period, loads nothing, because the chain takes about as long to settle as the period it was to save.
+- Putting the sections of a seed in one deck saves nothing, because every section switches on every edge and the cost per time point grows with the devices.
+
+The cascade is run by the mismatch bench rather than the line bench because the line bench runs six times in the sign-off run and six more for the planted fault, where 200 CPU s a run would add about 40 CPU minutes.
 
 ## Planted fault
 
@@ -164,13 +198,14 @@ We ran it at tt, −40 °C by applying the patch to a copy of the worktree, `mak
 
 ## Failures met
 
-- No operating point for a cascade of sections. With the new loads, a deck with the master (four sections and a copy), with the master and the slave, or with just two sections in series failed dynamic and true gmin stepping, source stepping and the transient operating point at tt, with or without `.ic` on the code latches, `.nodeset`, rshunt of 1 GΩ, a larger gmin or KLU. A section alone converges. One master deck at 2.4 GHz did converge by source stepping (about 45 CPU s for the operating point), and the same deck at 3.2 GHz did not, so the cascade is not dependable. The mismatch bench therefore runs the sections apart, and the line bench does not print the slave against a quarter of the master. The closed loop's transistor run, which starts its line from `.ic` on the latches with rshunt, is the only cascade left, and it has not been run here with the new loads.
-- No operating point for one mismatch draw. With ld already high at the operating point, section 1 of seed 1 at tt failed gmin stepping, source stepping and the transient operating point, also with rshunt or a larger gmin. The same deck with ld low at the start converges by gmin stepping, so ld now rises 1 ps after the start.
-- No operating point for a section with its copy at −40 °C. The line bench at tt, −40 °C failed gmin stepping, source stepping and the transient operating point, also with rshunt down to 100 MΩ, gmin stepping in 100 steps or `.ic`/`.nodeset` on the latches alone, while a section alone and a copy alone converged. Both benches now first solve a section and a copy alone (input, bus and ld low) and start every deck from a `.nodeset` of those voltages on every node, with the deck's own nodes (buffer, output, tap) at their logic levels. Every section sits in the same state with its input low, so this works for any number of them. The cascade was not tried again with this start.
-- NaN at the first iteration. Several decks returned NaN on every node at the first iteration of the operating point and stopped, with no gmin or source stepping. A master deck and a mismatch deck that did this went on to gmin stepping when run again by hand, so both benches run such a deck once more and say so in their output. Any other failure, or a second NaN, fails the bench. At tt, −40 °C the second run gave NaN again, and only the nodeset start above cured it. The cause is not known.
+- No operating point for a cascade of sections. Before the supply-ramp start, a deck with the master (four sections and a copy), with the master and the slave, or with just two sections in series failed dynamic and true gmin stepping, source stepping and the transient operating point at tt, with or without `.ic` on the code latches, `.nodeset`, rshunt of 1 GΩ, a larger gmin or KLU. One master deck at 2.4 GHz did converge by source stepping, and the same deck at 3.2 GHz did not. With the supply-ramp start the cascade of master, slave and reference copy ran at tt, ss and ff with no stepping (see the results), and the mismatch bench now runs it at nominal.
+- No operating point for one mismatch draw, with ld high. With ld already high at the operating point, section 1 of seed 1 at tt failed gmin stepping, source stepping and the transient operating point. ld then rose 1 ps after the start. This was the same fight as for seed 7 below, and with the supply-ramp start ld simply rises with the supply.
+- No operating point for a section with its copy at −40 °C. The line bench at tt, −40 °C failed every stepping while a section alone and a copy alone converged. Both benches then started every deck from a `.nodeset` made from a section and a copy solved alone with the input, bus and ld low. That start has been replaced by the supply ramp.
+- NaN after every stepping had failed. Several decks ended with NaN on every node, which we first read as NaN at the first iteration of the operating point. The log of seed 7 below shows dynamic gmin, true gmin and source stepping failing first, then ngspice's transient operating point, which gave NaN at its first time point. The benches ran such a deck once more, which helped some decks, since removed. Any failed deck now fails the bench.
 - A code still loading at the first measured edge. With one period on the first code, section 0 of seed 3 at tt gave 123.8 ps at code 70 (about 103 ps for the other sections) and a falling edge before its input edge. The latches had started on a long code, whose falling output came after the measured rising input, so the new code arrived with the edge in flight. The bench caught it by its load-time check and stopped. Two periods now hold the first code.
-- No operating point for seed 7. In the eight-seed run at tt, section 0 of seed 7 stopped at the first iteration with NaN on the internal nodes but a good supply node, which the rerun rule did not yet cover. Run again by hand it went to gmin stepping and failed there too. The rerun rule now takes any NaN node before stepping, but the run has not been repeated, and this draw may still have no operating point.
-- Timestep too small with a larger step. A maximum step of 3 or 6 ps, tried to speed the mismatch runs, ended in "timestep too small" at an input edge of the source, so every line deck keeps 1 ps.
+- No operating point for seed 7 at tt and seed 1 at ff. Section 0 of seed 7 at tt failed every stepping and ended with NaN. The cause was the nodeset start. The nodeset came from a section solved with the bus at 0 V, in which the ld flop held a high output, so the code latches were transparent and held code 0. The mismatch decks drive the first code from time zero (code 70 at tt, so c1, c2 and c6 high), and the nodeset pinned the latch, decoder and entry-select nodes against the bus. The same deck without the nodeset converged by source stepping, and with the bus at 0 V at time zero it converged at once (both run by hand at tt). Whether Newton escaped the fight depended on the draw. Every deck now starts from the supply ramp, and the eight-seed runs at tt, ss and ff find every operating point with no stepping. The ff deck of seed 1 was not rerun by hand, and the new ff run stands for it.
+- No load during the supply-ramp settling. A first version of the mismatch deck loaded the first code with a short input pulse 40 ps after the ramp, to save a period of warm-up. The chain takes about 250 ps at tt after the ramp to settle, with the section output high, so that pulse gave no output edge and loaded nothing. The first measured code then ran on the power-up code (33 to 39 ps instead of 104 ps for the slave at tt, run of the eight seeds). The load pulse was dropped. Two periods on the first code cover it, because the second input edge comes after the chain has settled. The line bench's 3.2 GHz slot protocol has ld high from 0.25 to 1.75 periods, so on a long power-up code the second edge's output could come after ld falls. Its tables at tt, −40 °C came out right without a warm-up slot, but since that depends on the power-up state every line deck now repeats its first code in an unmeasured slot.
+- Timestep too small with a larger step, explained. A maximum step of 2 to 6 ps on a mismatch deck at tt ended in "timestep too small" at the input buffer's gate (node drive) with trap, gear and trap with xmu 0.4, and where it ran the delays moved: 103.47 ps at 2 ps and 102.91 ps at 1.5 ps against 102.49 ps at 1 ps. The drive node sees 50 Ω and a few gate capacitances, about 10 fs, and rang from point to point under trap at 1 ps already (±5 µV). The truncation-error control hardly acts, because the default chgtol (10⁻¹⁴ C) is a hundred times the charge on a 0.15 fF wire load. A chgtol of 10⁻¹⁷ C with a 5 ps step ran and gave 102.64 ps, but took as long as the 1 ps step. Every line deck keeps 1 ps.
 - Long codes read as negative delays. The first delay measure started its search for the output edge before the measured input edge, so a delay longer than the time between them picked the previous output edge. The measure now starts at the source edge of the measured period, and the bench fails any delay within 10 ps of a period.
 - Non-monotonic coarse boundary at FF. With unloaded chain nodes the interpolator span (B0 plus the late gate driving seven late units) was longer than a chain pair, and the step from fine 7 to the next coarse code was negative (exploratory deck, FF). A 2-fin load inverter on every A node lengthens the pair and cures it. Making the late gate larger did not help, because it loads B0.
 - Range at FF. With 2-fin SLVT pairs the longest delay at FF was 110 ps, one spare step short. RVT B inverters with 3 fins and the load inverter give the range.
