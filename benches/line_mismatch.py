@@ -168,6 +168,16 @@ def window_centre(crossing):
     return max(1, min(line.TOP_CODE - 1, round(crossing)))
 
 
+def seed_centre(locks, start):
+    """Window centre for the next seed: the median lower dither code of the seeds done so far.
+
+    The nominal guess extrapolates the slave's delay between two codes and can miss by two
+    codes (ff), and every miss costs four more section decks."""
+    if not locks:
+        return start
+    return window_centre(float(np.median(locks)))
+
+
 def lock_codes(run, start, target=PERIOD_PS, most=MOST_RUNS):
     """Dither codes (low, high) and the master delays as {code: ps}.
 
@@ -226,6 +236,8 @@ def main():
     # SEEDS
     # The master is run section by section, each into its own next-section copy and from the
     # same buffer as the slave; the four delays add up to the master delay.
+    locks = []
+
     def one_seed(seed):
         copies, top, devices = mismatch.draw(sources, TOP, seed, sigvt)
         path = folder / f"line_seed{seed}.spice"
@@ -240,7 +252,8 @@ def main():
             return {code: sum(table[code] for table in tables) for code in codes}
 
         # the slave runs at the two dither codes alone
-        codes, masters = lock_codes(window, start)
+        codes, masters = lock_codes(window, seed_centre(locks, start))
+        locks.append(codes[0])
         slave = delays("slave", list(codes))
         return seed, len(devices), codes, masters, slave
 

@@ -165,3 +165,9 @@ def test_window_centre_rounds_and_stays_inside_the_codes():
     assert line_mismatch.window_centre(71.04) == 71
     assert line_mismatch.window_centre(-3.0) == 1
     assert line_mismatch.window_centre(140.0) == 126
+
+
+def test_seed_centre_follows_the_seeds_done():
+    assert line_mismatch.seed_centre([], 99) == 99
+    assert line_mismatch.seed_centre([96, 97, 96], 99) == 96
+    assert line_mismatch.seed_centre([71, 70], 71) == 70
