@@ -93,7 +93,7 @@ The slave's tap buffer drives a 4/4-fin RVT inverter, which stands for the contr
 
 Every deck of both benches starts with the supply, the input, the code bus and ld at 0 V. The operating point is then all nodes at 0 V, which the first Newton iteration finds for any mismatch draw and any number of sections, and no deck has needed gmin or source stepping since. The supply ramps to vdd between 10 and 60 ps while the input is still low, and the bus and ld rise with it. The latches and the ld flop power up in whatever state the ramp leaves, so the code is loaded by the clock as in operation. No `.nodeset`, `.ic` or uic is used. Any ngspice error, including an operating point or a time step that fails, still fails the bench.
 
-The chain needs about 250 ps at tt after the ramp to settle, and during that time the section output sits high. An input edge in that window gives no output edge and loads nothing, which is why the first input edge of a deck never counts as a load (see the failures below).
+The chain needs about 250 ps at tt and 420 ps at ss after the ramp to settle, and during that time the section output sits high. An input edge in that window gives no output edge and loads nothing. Every line bench deck therefore begins with an unmeasured slot on its first code, and the mismatch decks load their first code on the second input edge (see below and the failures).
 
 Both benches solve with KLU instead of the default sparse solver. On a mismatch deck at tt it took 29 CPU seconds against 40, with every measured delay equal to 10⁻¹⁶ s.
 
@@ -142,14 +142,15 @@ Not run with the new loads: TT and FF at 125 °C, power at 3.2 GHz, FF at low su
 
 ### Mismatch
 
-Mismatch bench, schematic (transistors) with estimated wire loads, sigvt 20 mV, eight seeds, run with `signoff sim signoff/strobe.toml line_mismatch --corner C` on the working tree of commit 1950712 (supply-ramp start, KLU, narrowed loading pulse, slave at the dither codes alone, nominal cascade). No deck of these runs needed gmin or source stepping for its operating point.
+Mismatch bench, schematic (transistors) with estimated wire loads, sigvt 20 mV, eight seeds, run with `signoff sim signoff/strobe.toml line_mismatch --corner C`, tt and ss on the working tree of commit 1950712 (supply-ramp start, KLU, narrowed loading pulse, slave at the dither codes alone, nominal cascade) and ff on commit 0641411, whose first window is centred on the rounded guess and then on the median lock code of the seeds done. That change moves only which codes are run, not a figure at a given code. No deck of these runs needed gmin or source stepping for its operating point.
 
 | Corner | slave_error_ps, 16 values | σ of slave minus a quarter master (ps) | Worst (ps) | Lock codes | Cascade slave minus a quarter master (ps) | CPU min |
 |---|---|---|---|---|---|---|
 | tt | −1.67 to +0.57 | 0.65 | −1.25 | 70 to 72 | −0.62 (code 71) | 22.9 |
-MISMATCH_ROWS_PLACEHOLDER
+| ss | −1.54 to +1.77 | 0.71 | +1.06 | 44 to 47 | −0.86 (code 45) | 30.4 |
+| ff | −1.94 to +1.48 | 0.69 | −1.10 | 97 and 98 | −0.52 (code 99) | 41.3 |
 
-The row slave_delay_line_mismatch (±6 ps) is met at every corner run. The seeds at tt are below. Each master locks at codes 70 to 72, where the nominal slave crosses a quarter period at code 71.04.
+The row slave_delay_line_mismatch (±6 ps) is met at tt, ss and ff, and every seed now runs at every corner. The seeds at tt are below. Each master locks at codes 70 to 72, where the nominal slave crosses a quarter period at code 71.04.
 
 | Seed | Dither codes | Master at the lower code (ps) | slave_error_ps at the two codes | Slave minus a quarter of the master (ps) |
 |---|---|---|---|---|
@@ -164,9 +165,9 @@ The row slave_delay_line_mismatch (±6 ps) is met at every corner run. The seeds
 
 - Seeds 1 to 6 agree with the earlier `.nodeset` run within 0.01 ps, and seeds 7 and 8 now run. A run with the supply-ramp start and the earlier two-period warm-up (commit a4737ee) gave the same sixteen values within 0.01 ps.
 - σ of the slave against a quarter of the master is 0.65 ps at tt (plan budget 1.0 ps). The review's independent deck gave 0.93 ps over 16 seeds.
-- The line devices were not widened.
+- σ is 0.71 ps at ss and 0.69 ps at ff, so the slower corners need no wider line devices, and the devices were not widened.
 - The nominal cascade puts the slave 0.62 ps short of a quarter of the master at tt. The master's sections 1 to 3 take their edge from a section's 6-fin restore inverter, and the slave and section 0 from a 12/12-fin receiver driver, so the slave runs a little faster than the mean master section. This term is the same for every seed and adds to the mismatch figures above.
-CASCADE_NOTE_PLACEHOLDER
+- A first cascade deck drove the master, the slave and the reference copy from one 8-fin buffer, whose slow edge lengthened the slave and section 0 alike. It gave +1.41 ps at tt and +2.16 ps at ss (runs outside signoff, codes 71 and 46), so the figure depends on the receiver's edge against a section's own. The bench now copies the receiver's 12/12-fin output drivers. Run outside signoff with those drivers, the cascade gave −0.86 ps at ss (code 46) and −0.54 ps at ff (code 98). Every cascade deck found its operating point with no stepping and took 160 to 215 CPU s.
 
 ### CPU time
 
@@ -180,7 +181,17 @@ Nearly every time point of a line deck sits at the 1 ps maximum step (2695 point
 | Warm-up slot in every line deck | 3.75 ns more a line bench run (13%) |
 | Nominal cascade in the mismatch bench | About 200 CPU s a corner |
 
-CPU_TABLE_PLACEHOLDER
+Measured CPU (user time of the bench's ngspice runs, from `cpu_s` or the shell). The machine ran nine to ten ngspice processes on its eight cores during the runs after the change, and the same deck took 18 to 50 CPU s from run to run, so these figures carry about ±20%.
+
+| Bench, corner | Before (CPU min) | After (CPU min) | Note |
+|---|---|---|---|
+| line, tt, −40 °C | 7.4 | 6.4 | Supply-ramp start and KLU, before the warm-up slot |
+| line, ss, 125 °C | 8.3 | LINE_SS_CPU | Final bench |
+| line_mismatch, tt | 21.9 for six seeds (stopped at seed 7) | 22.9 | Guess 0.9, cascade 3.3, eight seeds 18.9; no seed needed a second window |
+| line_mismatch, ss | 36 | 30.4 | Guess 1.2, cascade 3.4; three seeds needed a second window |
+| line_mismatch, ff | Stopped at seed 1 | 41.3 | Guess 1.2, cascade 4.2; seven seeds needed a second window |
+
+A seed whose first window misses its lock code costs about 60% more. At ff the guess from the nominal slave (code 98.70, a secant from codes 48 and 88 extrapolated) lay above the lock codes 97 and 98, and the seeds done so far had all locked at 97 when later seeds started, so a window centred on 97 missed the seeds that lock at 98. Centring later windows one code above the seeds' median would have bracketed both. This has not been run.
 
 The 5 CPU minutes a corner planned for the mismatch bench cannot be had with this method. Each seed needs four master decks of at least 5.5 periods at 2.4 GHz and a slave deck of 4.5, about 11 ns of section and copy, so eight seeds take about 88 ns, or 18 to 20 CPU minutes at 12 to 14 CPU s a ns. Fewer seeds or codes would weaken the figure, and a lighter copy would break the load match. We tried three other cuts:
 
