@@ -91,11 +91,11 @@ The slave's tap buffer drives a 4/4-fin RVT inverter, which stands for the contr
 
 ### Start and solver
 
-Every deck of both benches starts with the supply, the input, the code bus and ld at 0 V. The operating point is then all nodes at 0 V, which the first Newton iteration finds for any mismatch draw and any number of sections, and no deck has needed gmin or source stepping since. The supply ramps to vdd between 10 and 60 ps while the input is still low, and the bus and ld rise with it. The latches and the ld flop power up in whatever state the ramp leaves, so the code is loaded by the clock as in operation. No `.nodeset`, `.ic` or uic is used. Any ngspice error, including an operating point or a time step that fails, still fails the bench.
+Every deck of both benches starts with the supply, the input, the code bus and ld at 0 V. The operating point is then all nodes at 0 V, which Newton finds at once for any mismatch draw and any number of sections, and no deck has needed gmin or source stepping since. The supply ramps to vdd between 10 and 60 ps while the input is still low. In the mismatch decks the bus and ld rise with it, and the line bench moves its bus to the first code just after the ramp. The latches and the ld flop power up in whatever state the ramp leaves, so the code is loaded by the clock as in operation. No `.nodeset`, `.ic` or uic is used. Any ngspice error, including an operating point or a time step that fails, still fails the bench.
 
 The chain needs about 250 ps at tt and 420 ps at ss after the ramp to settle, and during that time the section output sits high. An input edge in that window gives no output edge and loads nothing. Every line bench deck therefore begins with an unmeasured slot on its first code, and the mismatch decks load their first code on the second input edge (see below and the failures).
 
-Both benches solve with KLU instead of the default sparse solver. On a mismatch deck at tt it took 29 CPU seconds against 40, with every measured delay equal to 10⁻¹⁶ s.
+Both benches solve with KLU instead of the default sparse solver. On a mismatch deck at tt it took 29 CPU seconds against 40, with every measured delay equal within 10⁻¹⁶ s.
 
 ## Mismatch bench
 
@@ -134,7 +134,7 @@ Both range rows are met in every run, and the largest fine step stays within 2.5
 
 The CPU column is the user time of the whole bench, about 7 to 8 CPU minutes a temperature against the 5 planned. Each deck now holds a section and a copy (602 devices against 376 with the lumped dummy), and the runs are longer in proportion.
 
-With the supply-ramp start and KLU (commit a4737ee, no warm-up slot yet), the run at tt, −40 °C gave every figure as above to the printed digits: spare_steps_3g2 6.428, spare_steps_2g4 5.911, fine_step_max_ps 1.417, fine_dnl_lsb 0.498, insertion_ps 28.76, pair_delay_ps 7.571 and longest_ps 148.64, in 6.4 CPU minutes against 7.4. RUNS_LINE_PLACEHOLDER
+With the supply-ramp start and KLU (commit a4737ee, no warm-up slot yet), the run at tt, −40 °C gave every figure as above to the printed digits: spare_steps_3g2 6.428, spare_steps_2g4 5.911, fine_step_max_ps 1.417, fine_dnl_lsb 0.498, insertion_ps 28.76, pair_delay_ps 7.571 and longest_ps 148.64, in 6.4 CPU minutes against 7.4. The final bench (commit 0641411, with the warm-up slot) at ss, 125 °C gave every figure as above: spare_steps_3g2 3.312, spare_steps_2g4 10.176, fine_step_max_ps 1.918, fine_dnl_lsb 0.396, insertion_ps 40.956, pair_delay_ps 11.00 and longest_ps 215.26, in 6.6 CPU minutes against 8.3. Both range rows are met in both runs.
 
 The doubled-wire budget cases were run outside signoff, with the bench's deck and nodeset functions of commit ff07552, the SS model card, 0.665 V and cwire at 0.3 fF in a header written by hand. The insertion at SS, −40 °C is 38.36 ps against the 50 ps budget (37.7 ps with the dummy), in 28 CPU seconds. The largest fine step at SS, 125 °C is 2.363 ps against the 2.5 ps budget (2.37 ps with the dummy), taken over the 3.2 GHz lock step (codes 16 to 24, crossing at code 18.7) and codes 40 to 48, in 140 CPU seconds. The 2.4 GHz lock step (codes 32 to 40, crossing at 34.4) was not swept.
 
@@ -186,7 +186,7 @@ Measured CPU (user time of the bench's ngspice runs, from `cpu_s` or the shell).
 | Bench, corner | Before (CPU min) | After (CPU min) | Note |
 |---|---|---|---|
 | line, tt, −40 °C | 7.4 | 6.4 | Supply-ramp start and KLU, before the warm-up slot |
-| line, ss, 125 °C | 8.3 | LINE_SS_CPU | Final bench |
+| line, ss, 125 °C | 8.3 | 6.6 | Final bench, with the warm-up slot |
 | line_mismatch, tt | 21.9 for six seeds (stopped at seed 7) | 22.9 | Guess 0.9, cascade 3.3, eight seeds 18.9; no seed needed a second window |
 | line_mismatch, ss | 36 | 30.4 | Guess 1.2, cascade 3.4; three seeds needed a second window |
 | line_mismatch, ff | Stopped at seed 1 | 41.3 | Guess 1.2, cascade 4.2; seven seeds needed a second window |
