@@ -99,7 +99,7 @@ Both benches solve with KLU instead of the default sparse solver. On a mismatch 
 
 ## Mismatch bench
 
-`benches/line_mismatch.py` judges the slave at the master's own lock code at 2.4 GHz with mismatch. Each FinFET of the four master sections, the slave and their copies gets its own DELVTRAND, drawn with σ = sigvt/√nfin from fixed seeds 1 to 8 by the shared mismatch helper. The bench first measures the nominal slave at codes 48 and 88 with the line bench deck to guess the lock code. For every seed it then runs each of the four master sections on its own, into its own drawn copy of a section input and from the same buffer as the line bench, at a window of three codes around the guess. The master delay at a code is the sum of its four sections, and the lock code is the highest code whose master delay is at most one period (416.7 ps). A seed whose window does not bracket one period gets a new window, up to three. Because the loop dithers between the lock code and the next, the slave is then run at those two codes, and each seed prints two values of `slave_error_ps` (slave delay minus 104.17 ps).
+`benches/line_mismatch.py` judges the slave at the master's own lock code at 2.4 GHz with mismatch. Each FinFET of the four master sections, the slave and their copies gets its own DELVTRAND, drawn with σ = sigvt/√nfin from fixed seeds 1 to 8 by the shared mismatch helper. The bench first measures the nominal slave at codes 48 and 88 with the line bench deck to guess the lock code. For every seed it then runs each of the four master sections on its own, into its own drawn copy of a section input and from the same buffer as the line bench, at a window of three codes around the guess, or, once some seeds are done, around their median lock code. The master delay at a code is the sum of its four sections, and the lock code is the highest code whose master delay is at most one period (416.7 ps). A seed whose window does not bracket one period gets a new window, up to three. Because the loop dithers between the lock code and the next, the slave is then run at those two codes, and each seed prints two values of `slave_error_ps` (slave delay minus 104.17 ps).
 
 In these decks ld rises with the supply and stays high. The bus moves as the input falls, each code latch opens when the section output follows, and the next rising edge runs on the new code, so one code takes one period instead of three. This holds while the code has time to pass the latch and the decoder between the falling output and the next rising input, so the bench fails any code whose rising or falling delay is within 40 ps of half a period. A first try at 3.2 GHz left 16 ps for that and gave a 17 ps step at a coarse boundary, so the runs are at 2.4 GHz, where the falling delay near the lock codes (about 122 ps at tt) leaves 86 ps.
 
@@ -167,7 +167,7 @@ The row slave_delay_line_mismatch (±6 ps) is met at tt, ss and ff, and every se
 - σ of the slave against a quarter of the master is 0.65 ps at tt (plan budget 1.0 ps). The review's independent deck gave 0.93 ps over 16 seeds.
 - σ is 0.71 ps at ss and 0.69 ps at ff, so the slower corners need no wider line devices, and the devices were not widened.
 - The nominal cascade puts the slave 0.62 ps short of a quarter of the master at tt. The master's sections 1 to 3 take their edge from a section's 6-fin restore inverter, and the slave and section 0 from a 12/12-fin receiver driver, so the slave runs a little faster than the mean master section. This term is the same for every seed and adds to the mismatch figures above.
-- A first cascade deck drove the master, the slave and the reference copy from one 8-fin buffer, whose slow edge lengthened the slave and section 0 alike. It gave +1.41 ps at tt and +2.16 ps at ss (runs outside signoff, codes 71 and 46), so the figure depends on the receiver's edge against a section's own. The bench now copies the receiver's 12/12-fin output drivers. Run outside signoff with those drivers, the cascade gave −0.86 ps at ss (code 46) and −0.54 ps at ff (code 98). Every cascade deck found its operating point with no stepping and took 160 to 215 CPU s.
+- A first cascade deck drove the master, the slave and the reference copy from one 8-fin buffer, whose slow edge lengthened the slave and section 0 alike. It gave +1.41 ps at tt and +2.16 ps at ss (runs outside signoff, codes 71 and 46), so the figure depends on the receiver's edge against a section's own. The bench now copies the receiver's 12/12-fin output drivers. Run outside signoff with those drivers, the cascade gave −0.86 ps at ss (code 46) and −0.54 ps at ff (code 98). Every cascade deck found its operating point with no stepping and took 160 to 250 CPU s. At the guessed code the cascade's master was 0.7 to 4.4 ps over a period, so the figure is taken at the upper dither code or one above it. It hardly moves with the code: at ss it was −0.86 ps at both code 45 and code 46.
 
 ### CPU time
 
@@ -193,11 +193,11 @@ Measured CPU (user time of the bench's ngspice runs, from `cpu_s` or the shell).
 
 A seed whose first window misses its lock code costs about 60% more. At ff the guess from the nominal slave (code 98.70, a secant from codes 48 and 88 extrapolated) lay above the lock codes 97 and 98, and the seeds done so far had all locked at 97 when later seeds started, so a window centred on 97 missed the seeds that lock at 98. Centring later windows one code above the seeds' median would have bracketed both. This has not been run.
 
-The 5 CPU minutes a corner planned for the mismatch bench cannot be had with this method. Each seed needs four master decks of at least 5.5 periods at 2.4 GHz and a slave deck of 4.5, about 11 ns of section and copy, so eight seeds take about 88 ns, or 18 to 20 CPU minutes at 12 to 14 CPU s a ns. Fewer seeds or codes would weaken the figure, and a lighter copy would break the load match. We tried three other cuts:
+The 5 CPU minutes a corner planned for the mismatch bench cannot be had with this method. Each seed needs four master decks of at least 5.5 periods at 2.4 GHz and a slave deck of 4.5, about 11 ns of section and copy, so eight seeds take about 88 ns, or 18 to 20 CPU minutes at 12 to 14 CPU s a ns. Fewer seeds or codes would weaken the figure, and a lighter copy would break the load match. Two other cuts were tried and a third was only reckoned:
 
 - A larger maximum step moves the delays (0.4 ps at 1.5 ps, 1.0 ps at 2 ps, at tt) and ends in "timestep too small" at 3 ps and above (see the failures).
 - A load pulse right after the supply ramp, to save a warm-up period, loads nothing, because the chain takes about as long to settle as the period it was to save.
-- Putting the sections of a seed in one deck saves nothing, because every section switches on every edge and the cost per time point grows with the devices.
+- Putting the sections of a seed in one deck would save nothing, because every section switches on every edge and the cost per time point grows with the devices. This was not run.
 
 The cascade is run by the mismatch bench rather than the line bench because the line bench runs six times in the sign-off run and six more for the planted fault, where 200 CPU s a run would add about 40 CPU minutes.
 
