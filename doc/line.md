@@ -167,7 +167,7 @@ The row slave_delay_line_mismatch (±6 ps) is met at tt, ss and ff, and every se
 - σ of the slave against a quarter of the master is 0.65 ps at tt (plan budget 1.0 ps). The review's independent deck gave 0.93 ps over 16 seeds.
 - σ is 0.71 ps at ss and 0.69 ps at ff, so the slower corners need no wider line devices, and the devices were not widened.
 - The nominal cascade puts the slave 0.62 ps short of a quarter of the master at tt. The master's sections 1 to 3 take their edge from a section's 6-fin restore inverter, and the slave and section 0 from a 12/12-fin receiver driver, so the slave runs a little faster than the mean master section. This term is the same for every seed and adds to the mismatch figures above.
-- A first cascade deck drove the master, the slave and the reference copy from one 8-fin buffer, whose slow edge lengthened the slave and section 0 alike. It gave +1.41 ps at tt and +2.16 ps at ss (runs outside signoff, codes 71 and 46), so the figure depends on the receiver's edge against a section's own. The bench now copies the receiver's 12/12-fin output drivers. Run outside signoff with those drivers, the cascade gave −0.86 ps at ss (code 46) and −0.54 ps at ff (code 98). Every cascade deck found its operating point with no stepping and took 160 to 250 CPU s. At the guessed code the cascade's master was 0.7 to 4.4 ps over a period, so the figure is taken at the upper dither code or one above it. It hardly moves with the code: at ss it was −0.86 ps at both code 45 and code 46.
+- A first cascade deck drove the master, the slave and the reference copy from one 8-fin buffer, whose slow edge lengthened the slave and section 0 alike. It gave +1.41 ps at tt and +2.16 ps at ss (runs outside signoff, codes 71 and 46), so the figure depends on the receiver's edge against a section's own. The bench now copies the receiver's 12/12-fin output drivers. Run outside signoff with those drivers, the cascade gave −0.86 ps at ss (code 46) and −0.54 ps at ff (code 98). Every cascade deck found its operating point with no stepping and took 160 to 250 CPU s. At the guessed code the cascade's master was 0.7 to 4.4 ps over a period, so the figure is taken at or above the cascade's own upper dither code. It hardly moves with the code: at ss it was −0.86 ps at both code 45 and code 46.
 
 ### CPU time
 
