@@ -17,6 +17,7 @@ PERIOD = 1 / 2.4e9
 PERIOD_PS = PERIOD * 1e12
 LOAD_MARGIN = 40e-12        # latch and decoder settling after the output falls
 WARM_UP = 2                 # periods on the first code before the first measured edge
+LOAD_HIGH = 100e-12         # input high time of the period that loads the first code
 SEEDS = 8
 GUESS_CODES = [48, 88]
 MOST_RUNS = 3                # code windows a seed may take to bracket its lock code
@@ -31,17 +32,27 @@ class SearchError(RuntimeError):
 
 # SECTION DECK
 
-def section_deck(codes, instance, period=PERIOD, nodeset=""):
+def section_deck(codes, instance, period=PERIOD):
     """One section with its next-section copy, a new code every input period.
 
     ld is held high, so each code latch follows the bus while the section output is low.
     The bus moves as the input falls, the latch opens when the output follows, and the
     next rising edge then runs on the new code. That holds while both section edges leave
-    the latch and decoder time to settle within half a period, and the bench checks it. The
-    first two periods hold the first code, because the latches start from the state of the
-    nodeset, whose long code can still be loading one period in."""
-    lines = ["vdd vdd 0 {vdd}",
-             f"vsrc src 0 pulse(0 {{vdd}} {period / 2 * 1e12:.3f}p 20p 20p {(period / 2 - line.EDGE) * 1e12:.3f}p {period * 1e12:.3f}p)",
+    the latch and decoder time to settle within half a period, and the bench checks it."""
+    sequence = [codes[0]] * WARM_UP + list(codes)
+    lines = [line.supply()]
+
+    # Input clock. The first edge comes while the chain still settles from the supply ramp
+    # and loads nothing. The second loads the first code over whatever code the latches
+    # powered up with, and its high time is cut to LOAD_HIGH so that even the longest code
+    # lets the latches settle before the first measured edge.
+    points = ["0 0"]
+    for index in range(len(sequence)):
+        rise = (index + 0.5) * period
+        fall = rise + (LOAD_HIGH if index == WARM_UP - 1 else period / 2)
+        points += [f"{rise * 1e12:.3f}p 0", f"{(rise + line.EDGE) * 1e12:.3f}p {{vdd}}",
+                   f"{fall * 1e12:.3f}p {{vdd}}", f"{(fall + line.EDGE) * 1e12:.3f}p 0"]
+    lines += [f"vsrc src 0 pwl({' '.join(points)})",
              "rsrc src drive 50",
              "Nbuf1n mid drive 0 0 nmos_slvt nfin=2\nNbuf1p mid drive vdd vdd pmos_slvt nfin=2",
              "Nbuf2n in mid 0 0 nmos_slvt nfin=8\nNbuf2p in mid vdd vdd pmos_slvt nfin=8",
@@ -49,40 +60,43 @@ def section_deck(codes, instance, period=PERIOD, nodeset=""):
              instance,
              line.TAP_LOAD.format(name="tap")]
 
-    # Code bus through 1 kohm, ld high after the start
-    sequence = [codes[0]] * WARM_UP + list(codes)
+    # Code bus through 1 kohm, up with the supply, and ld high from the start
+    ramp = f"0 0 {line.RAMP_START * 1e12:.0f}p 0"
     for bit in range(7):
-        points = []
+        points = [ramp]
         level = None
         for index, code in enumerate(sequence):
             new = "{vdd}" if (code >> bit) & 1 else "0"
             moment = index * period * 1e12
             if level is None:
-                points.append(f"0 {new}")
+                points.append(f"{line.RAMP_END * 1e12:.0f}p {new}")
             elif new != level:
                 points += [f"{moment + 1:.3f}p {level}", f"{moment + 21:.3f}p {new}"]
             level = new
         lines += [f"vb{bit} b{bit} 0 pwl({' '.join(points)} {len(sequence) * period * 1e12 + 100:.3f}p {level})",
                   f"rb{bit} b{bit} c{bit} 1k"]
-    # ld starts low, because with ld high at the operating point some mismatch draws gave
-    # no operating point
-    lines += ["vbld bld 0 pwl(0 0 1p 0 21p {vdd})", "rbld bld ld 1k"]
+    lines += [f"vbld bld 0 pwl({ramp} {line.RAMP_END * 1e12:.0f}p {{vdd}})", "rbld bld ld 1k"]
 
+    # output pulse of the loading edge
+    load = (WARM_UP - 0.5) * period * 1e12
+    lines += [f".meas tran load_rise when v(out)='vdd/2' rise=1 td={load:.3f}p",
+              f".meas tran load_fall when v(out)='vdd/2' fall=1 td={load:.3f}p"]
     for index in range(len(codes)):
         start = (index + WARM_UP) * period + period / 2
         lines += [f".meas tran d{index} trig v(in) val='vdd/2' rise=1 td={start * 1e12:.3f}p "
                   f"targ v(out) val='vdd/2' rise=1 td={start * 1e12:.3f}p",
                   f".meas tran f{index} trig v(in) val='vdd/2' fall=1 td={start * 1e12:.3f}p "
                   f"targ v(out) val='vdd/2' fall=1 td={start * 1e12:.3f}p"]
-    lines += [nodeset, f".tran 1p {(len(sequence) + 0.5) * period * 1e12:.1f}p", ".options method=trap"]
+    lines += [f".tran 1p {(len(sequence) + 0.5) * period * 1e12:.1f}p", line.SOLVER]
     return "\n".join(lines)
 
 
-def section_delays(name, codes, instance, period=PERIOD, nodeset=""):
+def section_delays(name, codes, instance, period=PERIOD):
     """Rising delay in ps for every code; an edge that leaves the code no time to load fails."""
     expect = [f"d{i}" for i in range(len(codes))] + [f"f{i}" for i in range(len(codes))]
-    values = line.run_deck(name, f"* line mismatch {name}", section_deck(codes, instance, period, nodeset),
-                           ("section", "slave"), expect)
+    values = spicerun.run(name, f"* line mismatch {name}", section_deck(codes, instance, period),
+                          levels=("section", "slave"), expect=expect + ["load_rise", "load_fall"])
+    check_load(name, values["load_rise"], values["load_fall"], period)
     table = {}
     for index, code in enumerate(codes):
         rise, fall = values[f"d{index}"], values[f"f{index}"]
@@ -91,6 +105,18 @@ def section_delays(name, codes, instance, period=PERIOD, nodeset=""):
                                       f"{fall * 1e12:.1f} ps leave no time for the code to load")
         table[code] = rise * 1e12
     return table
+
+
+def check_load(name, rise, fall, period=PERIOD):
+    """The loading edge must give an output pulse that ends in time for the first measured edge.
+
+    An output still high from the supply ramp at the loading edge shows as a fall before the
+    rise, and then the first code was never loaded."""
+    load = (WARM_UP - 0.5) * period
+    first = (WARM_UP + 0.5) * period
+    if not load < rise < fall < first - LOAD_MARGIN:
+        raise spicerun.SpiceError(f"{name}: the loading edge gave an output from {rise * 1e12:.1f} to "
+                                  f"{fall * 1e12:.1f} ps, which does not load the first code in time")
 
 
 # LOCK CODE SEARCH
@@ -134,23 +160,39 @@ def next_code(measured, target):
     return code
 
 
-def lock_codes(run, start, target=PERIOD_PS, most=MOST_RUNS):
-    """Dither codes (low, high), master delays and slave delays, both as {code: ps}.
+def window_centre(crossing):
+    """Centre of the first code window for a guessed crossing code.
 
-    run takes a window of codes and returns the master and slave delays at each."""
-    master, slave = {}, {}
+    The window runs one code either side, so rounding brackets a lock code on either side
+    of the guess, where the floor would miss one above it."""
+    return max(1, min(line.TOP_CODE - 1, round(crossing)))
+
+
+def seed_centre(locks, start):
+    """Window centre for the next seed: the median lower dither code of the seeds done so far.
+
+    The nominal guess extrapolates the slave's delay between two codes and can miss by two
+    codes (ff), and every miss costs four more section decks."""
+    if not locks:
+        return start
+    return window_centre(float(np.median(locks)))
+
+
+def lock_codes(run, start, target=PERIOD_PS, most=MOST_RUNS):
+    """Dither codes (low, high) and the master delays as {code: ps}.
+
+    run takes a window of codes and returns the master delay at each."""
+    master = {}
     code = start
     for _ in range(most):
         window = [c for c in range(code - 1, code + 2) if 0 <= c <= line.TOP_CODE and c not in master]
         if not window:
             raise SearchError(f"no code left to run near {code}")
-        found_master, found_slave = run(window)
-        master.update(found_master)
-        slave.update(found_slave)
+        master.update(run(window))
         code = next_code(master, target)
         if code is None:
             below = max(key for key, value in master.items() if value <= target)
-            return (below, below + 1), master, slave
+            return (below, below + 1), master
     raise SearchError(f"no lock code bracketed in {most} windows")
 
 
@@ -187,33 +229,40 @@ def main():
 
     # FIRST GUESS FROM THE NOMINAL SLAVE
     guess = line.measure("lm_guess", GUESS_CODES, PERIOD)
-    start = max(0, min(line.TOP_CODE - 1, int(line.crossing_code(guess, PERIOD_PS / 4))))
-    print(f"# nominal slave crosses a quarter period near code {line.crossing_code(guess, PERIOD_PS / 4):.2f}")
-
-    parts = line.solved_parts()
-    nodesets = {name: line.line_nodeset([f"x{name}"], parts) for name in SECTION_NAMES}
+    crossing = line.crossing_code(guess, PERIOD_PS / 4)
+    start = window_centre(crossing)
+    print(f"# nominal slave crosses a quarter period near code {crossing:.2f}")
 
     # SEEDS
     # The master is run section by section, each into its own next-section copy and from the
     # same buffer as the slave; the four delays add up to the master delay.
+    locks = []
+
     def one_seed(seed):
         copies, top, devices = mismatch.draw(sources, TOP, seed, sigvt)
         path = folder / f"line_seed{seed}.spice"
         path.write_text(copies)
-        instances = top.splitlines()
+        instances = dict(zip(SECTION_NAMES, top.splitlines()))
+
+        def delays(name, codes):
+            return section_delays(f"lm_seed{seed}_{name}_{codes[0]}", codes, f'.include "{path}"\n{instances[name]}')
 
         def window(codes):
-            tables = [section_delays(f"lm_seed{seed}_{name}_{codes[0]}", codes, f'.include "{path}"\n{instance}',
-                                     nodeset=nodesets[name])
-                      for name, instance in zip(SECTION_NAMES, instances)]
-            master = {code: sum(table[code] for table in tables[:4]) for code in codes}
-            return master, tables[4]
+            tables = [delays(name, codes) for name in SECTION_NAMES[:4]]
+            return {code: sum(table[code] for table in tables) for code in codes}
 
-        codes, masters, slave = lock_codes(window, start)
+        # the slave runs at the two dither codes alone
+        codes, masters = lock_codes(window, seed_centre(locks, start))
+        locks.append(codes[0])
+        slave = delays("slave", list(codes))
         return seed, len(devices), codes, masters, slave
 
+    # NOMINAL CASCADE
+    # The whole line in one deck, each part on its own receiver output, gives what running the
+    # sections apart leaves out: the receiver's edge at the first section and at the slave.
     spread = []
     with ThreadPoolExecutor(max_workers=2) as pool:
+        cascade = pool.submit(line.cascade, "lm_cascade", start)
         for seed, count, codes, masters, slave in pool.map(one_seed, range(1, seeds + 1)):
             print(f"# seed {seed}, sigvt {sigvt * 1e3:.1f} mV a fin, {count} devices drawn")
             for code, error in zip(codes, slave_errors(slave, codes)):
@@ -221,9 +270,13 @@ def main():
                 print(f"slave_error_ps = {error:.3f}", flush=True)
             spread.append(line.slave_against_master(slave[codes[0]], masters[codes[0]]))
 
+        master, slave = cascade.result()
+
     spread = np.array(spread)
     print(f"slave_minus_quarter_master_sigma_ps = {np.std(spread, ddof=1):.3f}")
     print(f"slave_minus_quarter_master_worst_ps = {spread[np.argmax(np.abs(spread))]:.3f}")
+    print(f"# nominal cascade at code {start}: master {master:.3f} ps, slave {slave:.3f} ps")
+    print(f"cascade_slave_minus_quarter_master_ps = {line.slave_against_master(slave, master):.3f}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"cpu_s = {cpu:.0f}")
 
