@@ -4,7 +4,9 @@
 module ctrl_start #(
   parameter logic [6:0] INIT_CODE = 7'd64,
   parameter int DROP_LEFT = 2,    // samples still dropped after the start
-  parameter int SHORT_VOTES = 2   // short samples among the three already voted
+  parameter int SHORT_VOTES = 2,  // short samples among the three already voted
+  parameter int LOAD_PS = 0,      // ld held high from time zero until then, 0 for none
+  parameter int RELEASE_PS = 1    // start state held until then
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -25,9 +27,12 @@ module ctrl_start #(
   ctrl #(.INIT_CODE(INIT_CODE)) controller (.*);
 
   // START STATE
-  // Every flop is deposited at time zero with force and release, which leaves it holding
-  // the value until its next clock edge, so rst_n stays high and no reset edge is needed.
+  // Every flop is forced from time zero to RELEASE_PS and then released, which leaves it
+  // holding the value until its next clock edge, so rst_n stays high and no reset edge is
+  // needed. Clock edges while the supply ramps are ignored. ld is forced high until LOAD_PS
+  // so that the code latches take the start code after the ramp.
   initial begin
+    if (RELEASE_PS <= LOAD_PS || RELEASE_PS < 1) $fatal(1, "RELEASE_PS must follow LOAD_PS");
     force controller.reset_sync = 2'b11;
     force controller.dec_sample = 1'b0;
     force controller.win_sync = 2'b11;
@@ -37,7 +42,7 @@ module ctrl_start #(
     force controller.high_count = SHORT_VOTES;
     force controller.code_m = INIT_CODE;
     force controller.load_pending = 1'b0;
-    force controller.ld = 1'b0;
+    force controller.ld = LOAD_PS > 0;
     force controller.last_up = 1'b0;
     force controller.moved_before = 1'b0;
     force controller.update_count = 4'd8;
@@ -45,7 +50,11 @@ module ctrl_start #(
     force controller.lock = 1'b1;
     force controller.duty_preset = 3'd2;
     force controller.fast_lock = 1'b1;
-    #1;
+    if (LOAD_PS > 0) begin
+      #(LOAD_PS);
+      force controller.ld = 1'b0;
+    end
+    #(RELEASE_PS - LOAD_PS);
     release controller.reset_sync;
     release controller.dec_sample;
     release controller.win_sync;

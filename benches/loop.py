@@ -1,4 +1,4 @@
-"""Closed loop at 3.2 GHz: a settling run with the line fitted to the line bench, then ten reference cycles on transistors."""
+"""Closed loop at 3.2 GHz: a settling run with the line fitted to the line bench, beside ten reference cycles on transistors."""
 import csv
 import math
 import os
@@ -31,16 +31,22 @@ SETTLE_STOP = 240e-9
 # each edge up to one step late, about 0.5 ps on average against 0.2 ps at 1 ps.
 SETTLE_STEP = 2e-12
 TEN_CYCLES = 10 * PERIOD
+# Every deck starts with the supply at 0 V and ramps it, so the operating point is the
+# trivial one and no latch state comes from .ic (doc/loop.md). A section takes the code
+# only after a rising edge at its output while ld is high, so the bench's controller
+# wrapper holds ld high over the first three input periods, and its own start state until
+# just after that.
+RAMP = 50e-12
+LOAD_END = PERIOD / 2 + 3 * PERIOD
+RELEASE = LOAD_END + 10e-12
+# The first logic edge after RELEASE can come up to four input periods later, and the
+# ten cycles are counted from the input cycle that holds it.
+TEN_CYCLE_STOP = RELEASE + 4 * PERIOD + TEN_CYCLES + PERIOD / 2
 # Fitted line: input bridge, co-simulation delay, half the output ramp and, at the 2 ps
 # step, the input bridge's late detection; measured as slave delay against the table.
 BRIDGE_LATENCY = 3.2e-12
-# The whole transistor deck finds no operating point at ff and -40 C by gmin or source
-# stepping, so a failed Newton start goes straight to ngspice's transient operating point,
-# with the sources at DC, in 0.5 ps steps over 1 ns.
-TRANSIENT_OP = "optran 1 0 0 0.5p 1n 0"
-# The ten-cycle decks find no operating point at tt either (doc/loop.md), and a failed run
-# would take the settling run's figures with it, so they run only with LOOP_TEN_CYCLES=1.
-TEN_CYCLE_RUNS = os.environ.get("LOOP_TEN_CYCLES") == "1"
+# ngspice processes at once; the settling run is submitted first
+JOBS = int(os.environ.get("LOOP_JOBS", "3"))
 LEVELS_SETTLE = ("pwcl", "section") + cosim.LEVELS
 LEVELS_TRANSISTOR = LEVELS_SETTLE + ("master", "slave")
 SECTIONS = ("xmaster.xsection0", "xmaster.xsection1", "xmaster.xsection2", "xmaster.xsection3", "xslave.xsection")
@@ -53,6 +59,7 @@ START_CYCLES = slice(2, 6)
 
 WAVES = ("ck_s", "sout", "strobe", "lock", "dec", "ck_logic", "ld") + cosim.CODE_M
 INNER = tuple(f"xpwcl.{node}" for node in DUTY_NODES)
+LATCHES = tuple(f"{section}.k{bit}" for section in SECTIONS for bit in range(7))
 
 
 class LoopError(RuntimeError):
@@ -111,39 +118,18 @@ def compile_fitted_loop(folder, table, init_code):
 
 # TRANSISTOR LINE
 
-def transistor_line(code):
-    """Master and slave sections, with their code latches started at code and no load pending."""
-    initial = []
-    for section in SECTIONS:
-        for bit in range(7):
-            high = (code >> bit) & 1
-            initial.append(f"v({section}.k{bit})={'{vdd}' if high else 0}")
-            initial.append(f"v({section}.kb{bit})={0 if high else '{vdd}'}")
-        initial.append(f"v({section}.xcapture.lds)=0")
+def transistor_line():
     return "\n".join([
         "* LINE",
         f"xmaster ck_m mout fb {' '.join(cosim.CODE_M)} ld vdd 0 master",
         f"xslave ck_s sout stap {' '.join(cosim.CODE_S)} ld vdd 0 slave",
-        ".ic " + " ".join(initial),
     ])
-
-
-def divider_start():
-    """Johnson counter one state before its output rises, so the first logic edge comes on the
-    first receiver edge. Only the slave latches, which hold while the clock is low, are set."""
-    return ".ic v(xdiv.qa)={vdd} v(xdiv.qab)=0 v(xdiv.qbb)={vdd} v(ck_logic)=0"
-
-
-def detector_start(short):
-    """Sense-amplifier latch and retiming flop holding a decision, short or long."""
-    held = {"xbbpd.q": short, "xbbpd.qb": not short, "xbbpd.tq": not short, "dec": short}
-    return ".ic " + " ".join(f"v({node})={'{vdd}' if high else 0}" for node, high in held.items())
 
 
 # DECKS
 
 def front_end(stop, largest_step):
-    return f"""vdd vdd 0 {{vdd}}
+    return f"""vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})
 vsrc src 0 pulse(0 {{vdd}} {PERIOD / 2:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})
 rsrc src clk_in 50
 vstby stby 0 0
@@ -183,25 +169,21 @@ def settle_body(table, init, stop=SETTLE_STOP, step=SETTLE_STEP, image="loop_fit
     ])
 
 
-def ten_cycle_body(image, code, short, duty_volts, stop=TEN_CYCLES + PERIOD / 2):
+def ten_cycle_body(image, duty_volts, stop=TEN_CYCLE_STOP):
     return "\n".join([
         front_end(stop, 1e-12),
-        transistor_line(code),
-        divider_start(),
-        # start the detector on the opposite decision, so only its own sampling can make the step
-        detector_start(not short),
+        transistor_line(),
         "vctl_rst_n rst_n 0 {vdd}",
         cosim.controller_lines(image=image, clk="ck_logic"),
         duty_start(duty_volts),
     ])
 
 
-def waves(name, operating_point=""):
-    vectors = " ".join(f"v({wave})" for wave in WAVES + INNER)
+def waves(name, extra=()):
+    vectors = " ".join(f"v({wave})" for wave in WAVES + INNER + tuple(extra))
     # Only the measured vectors are kept, to bound the memory of the long runs.
     return f""".control
 save {vectors}
-{operating_point}
 run
 set wr_singlescale
 set wr_vecnames
@@ -210,12 +192,12 @@ rusage all
 .endc"""
 
 
-def simulate(name, body, levels, operating_point=""):
+def simulate(name, body, levels, extra=()):
     """Run one deck in the run folder; returns its waves and the CPU seconds of its ngspice."""
     env = spicerun.environment()
     folder = Path(env["SIGNOFF_DIR"])
     deck = folder / f"{name}.sp"
-    deck.write_text(spicerun.deck_text(f"* closed loop, {name}", body + "\n" + waves(name, operating_point), levels))
+    deck.write_text(spicerun.deck_text(f"* closed loop, {name}", body + "\n" + waves(name, extra), levels))
     with open(folder / f"{name}.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
@@ -223,7 +205,7 @@ def simulate(name, body, levels, operating_point=""):
     if process.returncode != 0:
         raise spicerun.SpiceError(f"ngspice exit {process.returncode} on {deck}")
     spicerun.check_log((folder / f"{name}.log").read_text())
-    time_axis, values = measure.read_wrdata(folder / f"{name}.dat", [f"v({wave})" for wave in WAVES + INNER])
+    time_axis, values = measure.read_wrdata(folder / f"{name}.dat", [f"v({wave})" for wave in WAVES + INNER + tuple(extra)])
     return time_axis, values, usage.ru_utime + usage.ru_stime
 
 
@@ -331,22 +313,54 @@ def write_trace(folder, traces, time_axis, values, supply):
             writer.writerow(["lock_rise", f"{when * 1e9:.4f}", "1"])
 
 
-def ten_cycle_figures(time_axis, values, supply, start_code):
-    """Divider count, the decision at the voting edge, the code step and the worst slave error."""
+def ten_cycle_window(time_axis, values, supply, release=RELEASE):
+    """The ten input cycles from the one that holds the first logic edge after release.
+
+    Returns (start, stop, logic edges after release); the window starts at the slave
+    input's rising edge at or before that logic edge."""
     logic_rises = measure.crossings(time_axis, values["v(ck_logic)"], supply / 2, "rise")
-    code = code_trace(values, supply)
-    if code[0] != start_code:
-        raise measure.MeasureError(f"run starts at code {code[0]}, not {start_code}")
+    logic_rises = logic_rises[logic_rises > release]
     if logic_rises.size < 2:
-        raise measure.MeasureError("fewer than two logic-clock edges")
-    # the bench's start state votes on the sample taken at the second edge
+        raise measure.MeasureError("fewer than two logic-clock edges after the start state is released")
+    inputs = measure.crossings(time_axis, values["v(ck_s)"], supply / 2, "rise")
+    inputs = inputs[inputs <= logic_rises[0]]
+    if inputs.size == 0:
+        raise measure.MeasureError("no input edge before the first logic edge")
+    start = float(inputs[-1])
+    stop = start + TEN_CYCLES
+    if stop > time_axis[-1]:
+        raise measure.MeasureError(f"run ends at {time_axis[-1]:g} s, before the ten cycles end at {stop:g} s")
+    return start, stop, logic_rises
+
+
+def latched_codes(time_axis, values, supply, when):
+    """Code held by each section's latches at time when, as {section: code}."""
+    index = np.searchsorted(time_axis, when)
+    codes = {}
+    for section in SECTIONS:
+        bits = [values[f"v({section}.k{bit})"][index] > supply / 2 for bit in range(7)]
+        codes[section] = sum(int(high) << bit for bit, high in enumerate(bits))
+    return codes
+
+
+def ten_cycle_figures(time_axis, values, supply, start_code, release=RELEASE):
+    """Divider count, the decision at the voting edge, the code step and the worst slave error."""
+    start, stop, logic_rises = ten_cycle_window(time_axis, values, supply, release)
+    latched = latched_codes(time_axis, values, supply, start)
+    wrong = {section: code for section, code in latched.items() if code != start_code}
+    if wrong:
+        raise measure.MeasureError(f"sections do not hold code {start_code} at the start: {wrong}")
+    code = code_trace(values, supply)
+    if code[np.searchsorted(time_axis, start)] != start_code:
+        raise measure.MeasureError(f"code bus is not at {start_code} at the start")
+    # the start state votes on the sample taken at the second logic edge
     sampled = np.interp(logic_rises[1], time_axis, values["v(dec)"])
     launch, error = slave_error(time_axis, values, supply)
     return {
-        "ten_cycle_logic_edges": len(logic_rises),
+        "ten_cycle_logic_edges": int(np.count_nonzero((logic_rises >= start) & (logic_rises < stop))),
         "ten_cycle_dec_short": int(sampled > supply / 2),
-        "ten_cycle_step": int(code[-1]) - start_code,
-        "slave_error_ps": measure.worst(launch, error, launch[0], launch[-1]) * 1e12,
+        "ten_cycle_step": int(code[np.searchsorted(time_axis, stop) - 1]) - start_code,
+        "slave_error_ps": measure.worst(launch, error, start, stop) * 1e12,
     }
 
 
@@ -355,13 +369,20 @@ def right_sign(lower_step, upper_step):
     return int(lower_step == 1 and upper_step == -1)
 
 
-def ten_cycle_codes(figures):
-    """The two codes of the dither held at the end of the settling run."""
-    lower = int(figures["held_code_min"])
-    upper = int(figures["held_code_max"])
-    if upper - lower > 1:
-        raise LoopError(f"held codes {lower} and {upper} are not one dither")
-    return lower, max(upper, lower + 1)
+def bracket_codes(table, target=QUARTER):
+    """The two adjacent codes whose fitted section delays lie either side of target."""
+    below = [code for code in table if table[code] <= target]
+    if not below or max(below) == 127:
+        raise LoopError(f"no code pair brackets {target * 1e12:.2f} ps in the fitted table")
+    lower = max(below)
+    if sorted(below) != list(range(lower + 1)):
+        raise LoopError(f"fitted table crosses {target * 1e12:.2f} ps more than once")
+    return lower, lower + 1
+
+
+def held_codes(figures):
+    """The lowest and highest code held at the end of the settling run."""
+    return int(figures["held_code_min"]), int(figures["held_code_max"])
 
 
 def print_figures(figures):
@@ -374,50 +395,58 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
 
-    # SETTLING RUN, LINE FITTED
+    # FITTED TABLE AND IMAGES
     table = fitted_table()
     init = start_code(table)
-    image = compile_fitted_loop(folder, table, init)
-    time_axis, values, cpu_settle = simulate("loop_settle", settle_body(table, init, image=image), LEVELS_SETTLE)
+    codes = dict(zip(("lower", "upper"), bracket_codes(table)))
+    jobs = {"settle": ("loop_settle", settle_body(table, init, image=compile_fitted_loop(folder, table, init)),
+                       LEVELS_SETTLE)}
+    # One run at each code either side of a quarter period. The controller is one sample
+    # short of a vote that steps toward the other code, with the samples taken before the
+    # detector has judged a whole line transit still to drop, so only the transistor
+    # detector can make the step.
+    votes = {"lower": 2, "upper": 1}
+    for name, code in codes.items():
+        image = cosim.compile_controller(folder, code, image=f"ctrl_ten_{name}.vvp", top="ctrl_start",
+                                         sources=[ROOT / "benches" / "ctrl_start.sv"],
+                                         parameters={"DROP_LEFT": 2, "SHORT_VOTES": votes[name],
+                                                     "LOAD_PS": round(LOAD_END * 1e12),
+                                                     "RELEASE_PS": round(RELEASE * 1e12)})
+        jobs[name] = (f"loop_ten_{name}", ten_cycle_body(image.name, DUTY_WIDE), LEVELS_TRANSISTOR, LATCHES)
+
+    # SETTLING RUN AND TEN CYCLES, SIDE BY SIDE
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = {name: pool.submit(simulate, *job) for name, job in jobs.items()}
+        results = {name: future.result() for name, future in futures.items()}
+
+    time_axis, values, cpu_settle = results["settle"]
     figures, traces = settle_figures(time_axis, values, supply)
     write_trace(folder, traces, time_axis, values, supply)
     print(f"start_code = {init}")
     print(f"start_slave_error_ps = {(table[init] - QUARTER) * 1e12:.3f}")
     print(f"settle_cpu_s = {cpu_settle:.0f}")
     print_figures(figures)
-    if not figures["locked"]:
-        # slave_error_ps and the ten-cycle figures then stay unmeasured, so their rows fail with this reason
-        print("the settling run did not lock, so the transistor runs have no lock point to start from", file=sys.stderr)
-        return
 
-    if not TEN_CYCLE_RUNS:
-        print("ten transistor cycles not run: set LOOP_TEN_CYCLES=1", file=sys.stderr)
-        return
-
-    # TEN REFERENCE CYCLES, TRANSISTORS
-    # One run at each code of the dither. The controller drops the samples taken before the
-    # detector has seen a whole line transit and is one sample short of a vote that steps
-    # toward the other code, so the step comes only from the transistor detector.
-    last = {node: float(values[f"v(xpwcl.{node})"][-1]) for node in DUTY_NODES}
-    lower, upper = ten_cycle_codes(figures)
-    runs = {"lower": (lower, True, 2), "upper": (upper, False, 1)}
-    jobs = {}
-    for name, (code, short, votes) in runs.items():
-        image = cosim.compile_controller(folder, code, image=f"ctrl_ten_{name}.vvp", top="ctrl_start",
-                                         sources=[ROOT / "benches" / "ctrl_start.sv"],
-                                         parameters={"DROP_LEFT": 2, "SHORT_VOTES": votes})
-        jobs[name] = (f"loop_ten_{name}", ten_cycle_body(image.name, code, short, last), LEVELS_TRANSISTOR, TRANSIENT_OP)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = {name: pool.submit(simulate, *job) for name, job in jobs.items()}
-        results = {name: future.result() for name, future in results.items()}
     steps = {}
-    for name, (time_axis, values, cpu) in results.items():
-        code = runs[name][0]
-        ten = ten_cycle_figures(time_axis, values, supply, code)
-        steps[name] = ten["ten_cycle_step"]
+    ten = {}
+    for name, code in codes.items():
+        time_axis, values, cpu = results[name]
+        ten[name] = ten_cycle_figures(time_axis, values, supply, code)
+        ten[name]["ten_cycle_cpu_s"] = cpu
+        steps[name] = ten[name]["ten_cycle_step"]
+        print(f"# {name} code {code}: " + ", ".join(f"{key} {value:.4g}" for key, value in ten[name].items()))
+
+    # The ten-cycle figures stand for the closed loop only when it locked on the same two codes.
+    if not figures["locked"]:
+        print("the settling run did not lock, so the ten-cycle figures are not reported", file=sys.stderr)
+        return
+    if held_codes(figures) != (codes["lower"], codes["upper"]):
+        print(f"the settling run held codes {held_codes(figures)}, not {codes['lower']} and {codes['upper']}, "
+              "so the ten-cycle figures are not reported", file=sys.stderr)
+        return
+    for name, code in codes.items():
         print(f"ten_cycle_start_code = {code}")
-        print_figures(ten)
-        print(f"ten_cycle_cpu_s = {cpu:.0f}")
+        print_figures(ten[name])
     print(f"ten_cycle_right_sign = {right_sign(steps['lower'], steps['upper'])}")
 
 

@@ -104,19 +104,27 @@ def test_flat_slave_output_fails():
         loop.slave_error(time_axis, values, SUPPLY)
 
 
-def ten_cycle_waves(short, step, edges=3):
-    time_axis = np.arange(0, 10.5 * PERIOD, 0.5e-12)
-    first = 0.7 * PERIOD if edges == 3 else 2.6 * PERIOD
+def ten_cycle_waves(short, step, divide=4, after=0.3 * PERIOD, latched=40, cycles=18):
+    """Ten-cycle run: a spurious logic edge while the supply ramps, then the divider from
+    after seconds past the release of the start state."""
+    time_axis = np.arange(0, cycles * PERIOD, 0.5e-12)
+    first = loop.RELEASE + after
+    logic = square(time_axis, divide * PERIOD, divide * PERIOD / 2, delay=first)
+    logic = np.where(time_axis < first - PERIOD / 2, np.where((time_axis > 40e-12) & (time_axis < 80e-12), SUPPLY, 0.0), logic)
     values = {
         "v(ck_s)": square(time_axis, PERIOD, PERIOD / 2, delay=20e-12),
         "v(sout)": square(time_axis, PERIOD, PERIOD / 2, delay=20e-12 + PERIOD / 4 - 1e-12),
-        "v(ck_logic)": square(time_axis, 4 * PERIOD, 2 * PERIOD, delay=first),
-        # the detector starts on the opposite decision and settles after three cycles
-        "v(dec)": np.where((time_axis > 3 * PERIOD) == short, SUPPLY, 0.0),
+        "v(ck_logic)": logic,
+        # the detector settles on its decision before the release
+        "v(dec)": np.where((time_axis > loop.RELEASE - PERIOD) == short, SUPPLY, 0.0),
     }
-    code = np.where(time_axis > 9 * PERIOD, 40 + step, 40)
+    third = first + 2 * divide * PERIOD
+    code = np.where(time_axis > third + 5e-12, 40 + step, 40)
     for bit in range(7):
         values[f"v(code_m{bit})"] = np.where((code >> bit) & 1, SUPPLY, 0.0)
+    for section in loop.SECTIONS:
+        for bit in range(7):
+            values[f"v({section}.k{bit})"] = np.full(time_axis.shape, SUPPLY if (latched >> bit) & 1 else 0.0)
     return time_axis, values
 
 
@@ -134,9 +142,28 @@ def test_ten_cycles_opposite_sign():
     assert figures["ten_cycle_step"] == -1
 
 
-def test_ten_cycles_two_edges():
-    figures = loop.ten_cycle_figures(*ten_cycle_waves(short=True, step=1, edges=2), SUPPLY, 40)
-    assert figures["ten_cycle_logic_edges"] == 2
+def test_ten_cycles_window_follows_the_first_logic_edge():
+    # the divider's first edge three input cycles late moves the window, not the count
+    figures = loop.ten_cycle_figures(*ten_cycle_waves(short=True, step=1, after=3.3 * PERIOD), SUPPLY, 40)
+    assert figures["ten_cycle_logic_edges"] == 3
+    assert figures["ten_cycle_step"] == 1
+    start, _, rises = loop.ten_cycle_window(*ten_cycle_waves(short=True, step=1, after=3.3 * PERIOD), SUPPLY)
+    first = loop.RELEASE + 3.3 * PERIOD
+    assert rises[0] == pytest.approx(first + 5e-12, abs=1e-12)
+    assert start == pytest.approx((first - 20e-12) // PERIOD * PERIOD + 25e-12, abs=1e-12)
+
+
+def test_ten_cycles_ignore_edges_before_release():
+    time_axis, values = ten_cycle_waves(short=True, step=1)
+    assert measure.crossings(time_axis, values["v(ck_logic)"], SUPPLY / 2, "rise")[0] < loop.RELEASE
+    _, _, rises = loop.ten_cycle_window(time_axis, values, SUPPLY)
+    assert rises[0] > loop.RELEASE
+
+
+@pytest.mark.parametrize("divide, edges", [(2, 5), (5, 2), (8, 2)])
+def test_ten_cycles_count_a_wrong_divider(divide, edges):
+    figures = loop.ten_cycle_figures(*ten_cycle_waves(short=True, step=0, divide=divide, cycles=24), SUPPLY, 40)
+    assert figures["ten_cycle_logic_edges"] == edges
 
 
 def test_ten_cycles_wrong_start_code_fails():
@@ -144,10 +171,34 @@ def test_ten_cycles_wrong_start_code_fails():
         loop.ten_cycle_figures(*ten_cycle_waves(short=True, step=1), SUPPLY, 41)
 
 
+def test_ten_cycles_latches_off_the_start_code_fail():
+    with pytest.raises(measure.MeasureError, match="do not hold"):
+        loop.ten_cycle_figures(*ten_cycle_waves(short=True, step=1, latched=39), SUPPLY, 40)
+
+
+def test_ten_cycles_one_section_off_fails():
+    time_axis, values = ten_cycle_waves(short=True, step=1)
+    values["v(xmaster.xsection2.k0)"] = np.full(time_axis.shape, SUPPLY)
+    with pytest.raises(measure.MeasureError, match="xsection2"):
+        loop.ten_cycle_figures(time_axis, values, SUPPLY, 40)
+
+
 def test_ten_cycles_without_logic_clock_fails():
     time_axis, values = ten_cycle_waves(short=True, step=1)
     values["v(ck_logic)"] = np.zeros_like(time_axis)
     with pytest.raises(measure.MeasureError):
+        loop.ten_cycle_figures(time_axis, values, SUPPLY, 40)
+
+
+def test_ten_cycles_run_too_short_fails():
+    with pytest.raises(measure.MeasureError, match="before the ten cycles end"):
+        loop.ten_cycle_figures(*ten_cycle_waves(short=True, step=1, cycles=13), SUPPLY, 40)
+
+
+def test_ten_cycles_missing_latch_wave_fails():
+    time_axis, values = ten_cycle_waves(short=True, step=1)
+    del values["v(xslave.xsection.k3)"]
+    with pytest.raises(KeyError):
         loop.ten_cycle_figures(time_axis, values, SUPPLY, 40)
 
 
@@ -159,11 +210,30 @@ def test_right_sign_needs_both_runs():
     assert loop.right_sign(2, -1) == 0
 
 
-def test_ten_cycle_codes_from_the_dither():
-    assert loop.ten_cycle_codes({"held_code_min": 47, "held_code_max": 48}) == (47, 48)
-    assert loop.ten_cycle_codes({"held_code_min": 47, "held_code_max": 47}) == (47, 48)
+def test_bracket_codes_either_side_of_a_quarter():
+    table = {code: 30e-12 + code * 1e-12 for code in range(128)}
+    assert loop.bracket_codes(table) == (48, 49)
+    assert loop.bracket_codes(table, target=40.5e-12) == (10, 11)
+
+
+def test_bracket_codes_outside_the_table_fail():
+    table = {code: 100e-12 + code * 1e-12 for code in range(128)}
     with pytest.raises(loop.LoopError):
-        loop.ten_cycle_codes({"held_code_min": 46, "held_code_max": 48})
+        loop.bracket_codes(table)
+    with pytest.raises(loop.LoopError):
+        loop.bracket_codes(table, target=300e-12)
+
+
+def test_bracket_codes_not_monotonic_fail():
+    table = {code: 30e-12 + code * 1e-12 for code in range(128)}
+    table[60] = 70e-12
+    with pytest.raises(loop.LoopError):
+        loop.bracket_codes(table)
+
+
+def test_held_codes():
+    assert loop.held_codes({"held_code_min": 47, "held_code_max": 48}) == (47, 48)
+    assert loop.held_codes({"held_code_min": 48, "held_code_max": 48}) == (48, 48)
 
 
 # DECISION TIMING
