@@ -78,15 +78,17 @@ Traps met with d_cosim:
 
 ## Bench start state
 
-The product RTL has no bench switch. A bench that starts in lock wraps `ctrl` in `benches/ctrl_start.sv`, which is compiled with rtl/*.sv for that bench only. At time zero the wrapper deposits every flop of the controller with force and release, so rst_n stays high and no reset edge is needed. It sets the code, lock, the update count and the resume flop as after a long lock, and a vote that still has DROP_LEFT samples to drop and three samples cast, SHORT_VOTES of them short.
+The product RTL has no bench switch. A bench that starts in lock wraps `ctrl` in `benches/ctrl_start.sv`, which is compiled with rtl/*.sv for that bench only. The wrapper forces every flop of the controller from time zero to RELEASE_PS and then releases it, so rst_n stays high, no reset edge is needed and clock edges while the supply ramps change nothing. It sets the code, lock, the update count and the resume flop as after a long lock, and a vote that still has DROP_LEFT samples to drop and three samples cast, SHORT_VOTES of them short. ld is forced high until LOAD_PS and low after it, so that the sections of a transistor line take the start code after the supply ramp.
 
 | Parameter | Default | Meaning |
 |---|---|---|
 | INIT_CODE | 64 | Code held at the start |
 | DROP_LEFT | 2 | Samples still dropped at the start |
 | SHORT_VOTES | 2 | Short samples among the three already cast |
+| LOAD_PS | 0 | ld held high from time zero until then (0 for none) |
+| RELEASE_PS | 1 | Start state held until then; must be later than LOAD_PS |
 
-With SHORT_VOTES = 2 only a short fourth sample steps the code up, and with 1 only a long one steps it down. Any other fourth sample gives a tie and no move. The loop bench uses this to make the step in its ten transistor cycles depend on the transistor detector alone (see `doc/loop.md`).
+With SHORT_VOTES = 2 only a short fourth sample steps the code up, and with 1 only a long one steps it down. Any other fourth sample gives a tie and no move. The loop bench uses this to make the step in its ten transistor cycles depend on the transistor detector alone, with ld held over the first three input periods and the release 10 ps after ld falls (see `doc/loop.md`).
 
 ## Bring-up loop
 
@@ -103,7 +105,7 @@ The code walked one step every 9 logic cycles, then dithered between two values,
 
 ## Tests
 
-tests/test_ctrl.py runs the controller in Icarus with a stub line and detector that answer three input periods after the load, as the transistor blocks will. It checks that the code reaches the target from below and above and through a fine carry, that it holds two adjacent values after lock, that lock waits for win, that standby clears lock without a clock and keeps the code, and that no output is unknown after reset. With the retiming flop, DROP = 0 leaves only two stale samples of four with this stub, which the vote absorbs, so the stale-sample case now adds eight input periods of detector delay: DROP = 0 then walks past the lock point, and DROP = 3 still locks with four periods added. The bench wrapper is tested on its own: the code steps only on the sample taken at the second edge, up from SHORT_VOTES = 2 and down from 1.
+tests/test_ctrl.py runs the controller in Icarus with a stub line and detector that answer three input periods after the load, as the transistor blocks will. It checks that the code reaches the target from below and above and through a fine carry, that it holds two adjacent values after lock, that lock waits for win, that standby clears lock without a clock and keeps the code, and that no output is unknown after reset. With the retiming flop, DROP = 0 leaves only two stale samples of four with this stub, which the vote absorbs, so the stale-sample case now adds eight input periods of detector delay: DROP = 0 then walks past the lock point, and DROP = 3 still locks with four periods added. The bench wrapper is tested on its own: the code steps only on the sample taken at the second edge, up from SHORT_VOTES = 2 and down from 1. tests/test_loop_start.py checks the held start as the loop bench uses it: ld high until LOAD_PS and low after it, no change on clock edges before the release, then the same step on the second sample, and a release before LOAD_PS refused.
 
 tests/test_measure.py covers benches/measure.py, the waveform measurements used by the loop benches.
 

@@ -5,9 +5,11 @@
 The closed loop is judged by the `loop` bench (`benches/loop.py`) at 3.2 GHz, with the input clock from 50 Ω with 20 ps edges at 50% duty and the strobe into 20 fF. A whole settling run with every block as transistors costs far more than 30 CPU minutes a corner (see below), so the bench uses the two runs that the specification allows in its place. Every figure it prints belongs to one of them.
 
 - **Settling run.** The receiver, detector, divider, duty loop and kit buffers are transistors, and the controller runs in Icarus through d_cosim. The master and slave line is a delay per code (`model/line_fit.sv`) fitted at the same corner. The bench measures the section delay of the transistor line at every coarse code and at every fine code around the start and lock points (the line bench's decks), interpolates linearly between them, and writes one entry per code. The controller starts from the code whose slave delay lies nearest a quarter period less 10 ps, and the duty loop starts wide of its lock point (`.ic` on vc, vr, vctl and the control stage's held start level vq, about 5% at tt). The run lasts 240 ns. Lock must then hold for four updates (28 logic cycles, 35 ns) before the last 32 input cycles are judged. The run prints `locked`, the lock time, the worst slave and duty errors over those 32 cycles, the codes held there, and the controller's retiming margin and decision latency (see `doc/controller.md`).
-- **Ten reference cycles on transistors.** Everything is transistors: the four master sections, the slave, the receiver, detector, divider, duty loop and kit buffers, with the controller in d_cosim. Two runs are made, one at each code of the dither held at the end of the settling run. Each starts with the code latches of every section at that code, the duty loop's integrating nodes at the settled state and the divider one state before its output rises, so the first logic-clock edge falls in the first reference cycle. The detector's latch and retiming flop start on the opposite decision. The controller is started in lock by the bench wrapper `benches/ctrl_start.sv`, with two samples still to drop and one sample short of a vote. The sample taken at the second logic edge, after the detector has judged at least one whole line transit, therefore decides alone whether the third edge steps the code: up from the lower code, down from the upper, or not at all. Each run prints `ten_cycle_logic_edges`, the decision sampled (`ten_cycle_dec_short`), the code step and `slave_error_ps`, the worst slave error over its ten cycles. `ten_cycle_right_sign` is 1 only when the lower run stepped up by one and the upper run down by one.
+- **Ten reference cycles on transistors.** Everything is transistors: the four master sections, the slave, the receiver, detector, divider, duty loop and kit buffers, with the controller in d_cosim. Two runs are made, started together with the settling run, one at each of the two codes whose fitted section delays lie either side of a quarter period. The bench wrapper `benches/ctrl_start.sv` holds ld high over the first three input periods, so that every section's latches take the start code from the controller, and holds the controller in lock until just after ld falls, with two samples still to drop and one sample short of a vote. The ten cycles are counted from the input cycle that holds the first logic-clock edge after that release, so this edge falls in the first reference cycle whatever state the divider came up in. The sample taken at the second logic edge, at least four input periods after every section holds the code, therefore decides alone whether the third edge steps the code: up from the lower code, down from the upper, or not at all. Each run prints `ten_cycle_logic_edges` (logic-clock edges in the ten cycles), the decision sampled (`ten_cycle_dec_short`), the code step and `slave_error_ps`, the worst slave error over its ten cycles. `ten_cycle_right_sign` is 1 only when the lower run stepped up by one and the upper run down by one.
 
-The ten-cycle runs are off by default and run only with `LOOP_TEN_CYCLES=1` in the environment, because at tt their decks found no operating point on this branch (see below). A failed run makes the bench exit non-zero, and signoff then drops the settling run's figures as well. Until the decks start, `slave_error_ps`, `ten_cycle_logic_edges` and `ten_cycle_right_sign` are not printed, so their rows fail as not measured.
+The ten-cycle figures are printed only when the settling run locked and held exactly the two codes the runs started from. Otherwise the bench says why on its error output, and the rows of the ten cycles fail as not measured while the settling run's figures stand. A run whose sections do not all hold the start code when the ten cycles begin, a failed operating point or any other simulation failure makes the bench exit non-zero, and signoff then drops every figure of the corner.
+
+The bench runs at most three ngspice processes at once: the line table two at a time, then the settling run and the two ten-cycle runs side by side. `LOOP_JOBS=2` in the environment lowers this for the second stage, with the settling run started first.
 
 A row's figure names its run: `locked` comes from the settling run, and `slave_error_ps`, `ten_cycle_logic_edges` and `ten_cycle_right_sign` from the ten transistor cycles.
 
@@ -66,9 +68,24 @@ The hold margin of 14 ps is the time from a logic-clock edge to the earliest dec
 
 The plot is drawn by `tools/plot_lock.py` from the settling run's `lock_trace.csv` of the same run. The dashed line marks lock.
 
-## Operating point of the all-transistor deck
+## Start of every run
 
-The ten-cycle decks hold the code latches of every section (k, kb and the load latch lds), the divider's slave latches (qa, qab, qbb and its output) and the detector's latch and retiming flop (q, qb, tq, dec) with `.ic`, and the duty loop's integrating nodes at the settled state. No run uses `uic`. We tried these starts on 30 ps cuts of the lower-code deck.
+Every deck ramps the supply from 0 V to its corner value over the first 50 ps. The operating point is then solved with every supply and input at 0 V, which Newton finds at once, and no latch state is set by `.ic`. The circuit writes every state that a run needs after the ramp.
+
+- The code latches of the transistor line take the start code from ld, which the wrapper holds high over the first three input periods. A section takes the code only after a rising edge at its own output while ld is high, so ld must span the first transit of every section, whatever code the ramp left in it.
+- The divider and the detector come up in whatever state the ramp leaves and are then clocked. At tt every section held the start code about 1 ns after the start, and the sample that decides the vote is taken at least 1.25 ns after ld falls.
+- The duty loop's integrating nodes keep their `.ic` (vc, vr, vctl and vq). ngspice holds them at these values for the operating point, which is still found at once with the supply at 0 V, and lets them go at time zero. Over the ramp and the first 130 ps they moved by up to 5 mV in the ten-cycle decks at tt, ss and ff. The settling run measures its start duty error after the ramp in any case.
+- The settling run's controller is held in reset until 2 ns, so the ramp changes nothing there.
+
+The ramp makes spurious edges of its own (the divider's output rose at 36 ps at tt). They fall while the wrapper holds the controller's start state, and the ten cycles are counted only after the release, so they reach no figure. A failed operating point still stops the run, and the bench fails on ngspice's error in the log.
+
+The same start is used at every corner. We chose it over the two other ways tried because of what the short cuts showed.
+
+- **Duty loop at ff.** At ff and −40 °C the settling deck found no operating point with or without the section copies on the receiver outputs (30 ps cuts). The first-cut duty loop alone failed in the same way, with and without its `.ic`: gmin stepping, source stepping and the transient operating point failed with NaN on every node. Taking out any one of six of its nine subcircuits let the same deck converge, and a `.nodeset` of its own state solved with the supply ramped did not help. The Newton start from 0 V with the full supply is not dependable for this loop at −40 °C, so no single subcircuit was chased. With the ramp, the settling deck's operating point is found by dynamic gmin stepping at tt, ss and ff.
+- **Second operating point with the co-simulation.** The d_cosim outputs start at 0 and take the controller's values in the co-simulation's time-zero events, after which ngspice solves the operating point a second time from the first solution. With the full supply that second solve failed in the all-transistor decks at tt (see the table below). With the supply at 0 V both solves are trivial.
+- **Nodesets from solved parts.** The line bench starts its decks from a section and a copy solved alone. For the duty loop this did not help (above), so it was not carried further.
+
+The earlier starts of the ten-cycle decks held the latches with `.ic` and were tried on 30 ps cuts of the lower-code deck, without `uic`:
 
 | Corner | Start | Result |
 |---|---|---|
@@ -82,8 +99,11 @@ The ten-cycle decks hold the code latches of every section (k, kb and the load l
 | tt | default solver, Newton then transient operating point, fewer or no divider and detector `.ic`, line latches by `.nodeset` or k alone, bridges' unknown level at 0 V | failed |
 | tt | reset pulse after time zero and the start state deposited when rst_n rises, as in the first cut, every `.ic`, default solver | failed |
 | tt | controller replaced by DC sources at its start values through the same kit buffers, transient operating point only | found (104 s with the first 30 ps) |
+| tt, ss, ff | supply ramp, no latch `.ic`, ld from the wrapper (this start) | found by dynamic gmin stepping; 4.66 ns runs of 393, 348 and 411 CPU s |
 
-In the bench's own runs at tt the transient operating point succeeded once, and ngspice then failed on a second operating point, which it solves after the co-simulation's time-zero events. With the controller's bridges replaced by sources the same deck starts, so the fault lies in how the d_cosim outputs arrive at time zero. It is not fixed yet. The first cut's ten-cycle deck, which had no `.ic` on the divider and detector and a reset pulse after time zero, found its operating point at tt and not at ff.
+## Duty loop in the ten cycles
+
+The ten-cycle runs start the duty loop from the same `.ic` as the settling run, about 5% wide of its lock point, and not from the settled state of the settling run, so that the three runs can start together. Their figures are taken at the slave's input and output, at the detector and at the divider. The duty loop sees the slave only through the tap buffer of the slave's next-section copy, whose edges it does not feed back into, and the supply is an ideal source. Its state therefore moves none of the ten-cycle figures. In the 4.66 ns test runs vq rose from 0.197 V to 0.24 to 0.27 V and vctl from 0.46 V to 0.47 to 0.50 V, so the loop is still slewing when the ten cycles end, as expected from a start 5% wide.
 
 ## Other corners
 
