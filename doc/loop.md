@@ -4,7 +4,7 @@
 
 The closed loop is judged by the `loop` bench (`benches/loop.py`) at 3.2 GHz, with the input clock from 50 Ω with 20 ps edges at 50% duty and the strobe into 20 fF. A whole settling run with every block as transistors costs far more than 30 CPU minutes a corner (see below), so the bench uses the two runs that the specification allows in its place. Every figure it prints belongs to one of them.
 
-- **Settling run.** The receiver, detector, divider, duty loop and kit buffers are transistors, and the controller runs in Icarus through d_cosim. The master and slave line is a delay per code (`model/line_fit.sv`) fitted at the same corner. The bench measures the section delay of the transistor line at every coarse code and at every fine code around the start and lock points (the line bench's decks), interpolates linearly between them, and writes one entry per code. The controller starts from the code whose slave delay lies nearest a quarter period less 10 ps, and the duty loop starts wide of its lock point (`.ic` on vc, vr, vctl and the control stage's held start level vq, about 5% at tt). The run lasts 240 ns. Lock must then hold for four updates (28 logic cycles, 35 ns) before the last 32 input cycles are judged. The run prints `locked`, the lock time, the worst slave and duty errors over those 32 cycles, the codes held there, and the controller's retiming margin and decision latency (see `doc/controller.md`).
+- **Settling run.** The receiver, detector, divider, duty loop and kit buffers are transistors, and the controller runs in Icarus through d_cosim. The master and slave line is a delay per code (`model/line_fit.sv`) fitted at the same corner. The bench measures the section delay of the transistor line at every coarse code and at every fine code around the start and lock points (the line bench's decks), interpolates linearly between them, and writes one entry per code. The controller starts from the code whose slave delay lies nearest a quarter period less 10 ps, and the duty loop starts wide of its lock point (`.ic` on vc, vr, vctl and the control stage's held start level vq). These values gave about 5% at tt with the earlier start and do not with the supply ramp (see Results at tt). The run lasts 240 ns. Lock must then hold for four updates (28 logic cycles, 35 ns) before the last 32 input cycles are judged. The run prints `locked`, the lock time, the worst slave and duty errors over those 32 cycles, the codes held there, and the controller's retiming margin and decision latency (see `doc/controller.md`).
 - **Ten reference cycles on transistors.** Everything is transistors: the four master sections, the slave, the receiver, detector, divider, duty loop and kit buffers, with the controller in d_cosim. Two runs are made, started together with the settling run, one at each of the two codes whose fitted section delays lie either side of a quarter period. The bench wrapper `benches/ctrl_start.sv` holds ld high over the first three input periods, so that every section's latches take the start code from the controller, and holds the controller in lock until just after ld falls, with two samples still to drop and one sample short of a vote. The ten cycles are counted from the input cycle that holds the first logic-clock edge after that release, so this edge falls in the first reference cycle whatever state the divider came up in. The sample taken at the second logic edge, at least four input periods after every section holds the code, therefore decides alone whether the third edge steps the code: up from the lower code, down from the upper, or not at all. Each run prints `ten_cycle_logic_edges` (logic-clock edges in the ten cycles), the decision sampled (`ten_cycle_dec_short`), the code step and `slave_error_ps`, the worst slave error over its ten cycles. `ten_cycle_right_sign` is 1 only when the lower run stepped up by one and the upper run down by one.
 
 The ten-cycle figures are printed only when the settling run locked and held exactly the two codes the runs started from. Otherwise the bench says why on its error output, and the rows of the ten cycles fail as not measured while the settling run's figures stand. A run whose sections do not all hold the start code when the ten cycles begin, a failed operating point or any other simulation failure makes the bench exit non-zero, and signoff then drops every figure of the corner.
@@ -37,36 +37,46 @@ The cuts made without weakening a figure:
 | Run at tt | CPU time | Simulated |
 |---|---|---|
 | Line table (four decks of the line bench, two at a time), compile and measurement | about 210 s | 17 codes and 14 fine codes, 3 periods each |
-| Settling run, code and ld buffers left out | 1090 and 1096 s in two runs (ngspice analysis 1119 s) | 240 ns at a 2 ps largest step |
-| Whole bench without the ten-cycle runs, code and ld buffers left out | 1298 s user time of `signoff sim` | |
-| Ten reference cycles on transistors, each | not measured: 132 and 137 s until the operating point failed | 3.28 ns at a 1 ps largest step |
+| Settling run, before the section loads, code and ld buffers left out | 1090 and 1096 s in two runs (ngspice analysis 1119 s) | 240 ns at a 2 ps largest step |
+| Settling run with the section loads and the supply ramp | 4500 s | 240 ns at a 2 ps largest step |
+| Ten reference cycles on transistors, each | 502 and 504 s | 5.64 ns at a 1 ps largest step |
+| Whole bench with the section loads and the ten-cycle runs | 5952 s user time of `signoff sim`, 87 minutes of wall time | |
 
-The settling run at tt came down from 1631 s in the sign-off run of the first cut to 1090 s, most of it from the shorter update. With the buffers back it should take about 5% more. The bench takes about 22 CPU minutes a corner without the ten-cycle runs, against a target of about 20. The first cut's ten-cycle run took 422 s, so the two runs would add about 14 minutes if their operating points were found as quickly.
+The run with the section loads was made while nine to ten ngspice processes shared the 8 cores, and CPU seconds grow under such load (see above), so 4500 s is an upper figure. It is still about four times the settling run before the section loads, in line with the 58 minutes of the clean-clone run. The settling run is the bench's critical path, and the ten-cycle runs, started beside it, add no wall time. A ten-cycle run lasts up to 5.64 ns instead of 3.28 ns, because ld spans the first three input periods and the divider's first edge after the release can come up to four periods later.
 
 ## Results at tt
 
-The figures come from `signoff sim signoff/strobe.toml loop --corner tt` on this branch, with the code and ld buffers left out of the settling run (see Failures met). Two runs gave the same figures.
+The figures come from `signoff sim signoff/strobe.toml loop --corner tt` on this branch with the supply ramp start (commit b78aaa3), the section copies on the receiver outputs and the tap buffers on the fitted outputs. The settling run is schematic (transistors with wire loads) except for the fitted line, and the ten cycles are all schematic.
 
 | Figure | Value | Run |
 |---|---|---|
 | locked | 1 | settling run |
 | Lock flag up | 181.1 ns | settling run |
-| Start slave error | −9.6 ps (code 36) | fitted table at tt |
-| Start duty error (third to sixth cycle) | +4.54% | settling run |
-| Worst slave error over the last 32 cycles | +2.65 ps | settling run |
-| Worst duty error over the last 32 cycles | +0.42% | settling run |
-| Codes held | 47, 48 | settling run |
-| Decision latency, largest | 1.76 logic cycles | settling run |
+| Start slave error | −10.3 ps (code 35) | fitted table at tt |
+| Start duty error (third to sixth cycle) | +0.86% | settling run |
+| Worst slave error over the last 32 cycles | +1.49 ps | settling run |
+| Worst duty error over the last 32 cycles | +0.40% | settling run |
+| Codes held | 46, 47 | settling run |
+| Decision latency, largest | 1.77 logic cycles | settling run |
 | DROP spare | 1 sample | settling run |
-| Retiming setup and hold margin, folded to one input period | 294 ps, 14.0 ps | settling run (detector and divider transistors) |
+| Retiming setup and hold margin, folded to one input period | 289 ps, 19.2 ps | settling run (detector and divider transistors) |
+| Codes either side of a quarter period in the fitted table | 45 (78.02 ps), 46 (78.66 ps) | fitted table at tt |
+| Logic edges in the ten cycles | 3 and 3 | ten cycles at 45 and 46 |
+| Decision sampled | long and long | ten cycles at 45 and 46 |
+| Code step | 0 from 45, −1 from 46 | ten cycles at 45 and 46 |
+| Worst slave error over the ten cycles | −0.17 ps at 45, +0.53 ps at 46 | ten cycles at 45 and 46 |
 
-The slave error sits between +1.4 and +2.7 ps while the code dithers, so the lock point lies about 2 ps long of a quarter period, as in the first cut. The detector's offset (−0.1 ps in the clocking bench) does not explain it. The sum of the reference skew, the slave's dummy load against a real next section and the detector's aperture with the line's own edges has not been broken down yet.
+The settling run held codes 46 and 47, not the 45 and 46 that the ten-cycle runs started from, so the bench printed no ten-cycle figure and the rows of the ten cycles and `slave_error_ps` fail as not measured at tt. The ten-cycle figures above are from the bench's own summary lines of the same run. The transistor detector judged the line long at code 45, where the transistor slave is 0.17 ps short of a quarter period, so the all-transistor loop would dither at 44 and 45. The settling run's fitted loop locks about two codes (1.5 ps of slave delay) longer. The same offset, about 2 ps long, was seen before the section loads, and it is not broken down yet. It lies in the fitted line's bridge latency, the reference skew through the receiver or the detector's aperture with the bridges' edges. Until it is, the ten-cycle runs cannot be placed on the settling run's dither codes by the fitted table alone.
 
-The hold margin of 14 ps is the time from a logic-clock edge to the earliest dec edge that the detector can give one or more whole input periods later. In this run every dec edge came three periods and 14 to 18 ps after a logic-clock edge. A flop on the logic clock that is clocked more than about 10 ps later than the controller's clock pin, or has a larger hold time, would take dec while it changes. The synthesised flop and its clock tree have not been checked against this yet.
+With the supply ramp the duty loop no longer starts 5% wide. The strobe starts near 70% in the first cycles, falls through 50% in the third to sixth cycles (hence the small start figure) and undershoots to about 47% before it settles by 20 ns. The `.ic` values of the duty loop's integrating nodes were tuned for the old start and must be set again for the ramp, so that the start duty error is about 5% as the plan asks. The slave starts 10.3 ps short as intended.
+
+The hold margin of 19 ps is the time from a logic-clock edge to the earliest dec edge that the detector can give one or more whole input periods later. A flop on the logic clock that is clocked more than about 15 ps later than the controller's clock pin, or has a larger hold time, would take dec while it changes. The synthesised flop and its clock tree have not been checked against this yet.
 
 ![Lock transient at tt](lock_transient.png)
 
 The plot is drawn by `tools/plot_lock.py` from the settling run's `lock_trace.csv` of the same run. The dashed line marks lock.
+
+The earlier figures at tt, before the section loads and with the `.ic` start, were: lock at 181.1 ns, −9.6 ps start slave error (code 36), +4.54% start duty error, +2.65 ps and +0.42% worst held errors, codes 47 and 48, a retiming margin of 294 and 14.0 ps.
 
 ## Start of every run
 
@@ -99,11 +109,11 @@ The earlier starts of the ten-cycle decks held the latches with `.ic` and were t
 | tt | default solver, Newton then transient operating point, fewer or no divider and detector `.ic`, line latches by `.nodeset` or k alone, bridges' unknown level at 0 V | failed |
 | tt | reset pulse after time zero and the start state deposited when rst_n rises, as in the first cut, every `.ic`, default solver | failed |
 | tt | controller replaced by DC sources at its start values through the same kit buffers, transient operating point only | found (104 s with the first 30 ps) |
-| tt, ss, ff | supply ramp, no latch `.ic`, ld from the wrapper (this start) | found by dynamic gmin stepping; 4.66 ns runs of 393, 348 and 411 CPU s |
+| tt, ss, ff | supply ramp, no latch `.ic`, ld from the wrapper (this start) | found by dynamic gmin stepping; 4.66 ns runs of 393, 348 and 411 CPU s with ld still before the first input edge, then the bench's own runs |
 
 ## Duty loop in the ten cycles
 
-The ten-cycle runs start the duty loop from the same `.ic` as the settling run, about 5% wide of its lock point, and not from the settled state of the settling run, so that the three runs can start together. Their figures are taken at the slave's input and output, at the detector and at the divider. The duty loop sees the slave only through the tap buffer of the slave's next-section copy, whose edges it does not feed back into, and the supply is an ideal source. Its state therefore moves none of the ten-cycle figures. In the 4.66 ns test runs vq rose from 0.197 V to 0.24 to 0.27 V and vctl from 0.46 V to 0.47 to 0.50 V, so the loop is still slewing when the ten cycles end, as expected from a start 5% wide.
+The ten-cycle runs start the duty loop from the same `.ic` as the settling run, and not from the settled state of the settling run, so that the three runs can start together. Their figures are taken at the slave's input and output, at the detector and at the divider. The duty loop sees the slave only through the tap buffer of the slave's next-section copy, whose edges it does not feed back into, and the supply is an ideal source. Its state therefore moves none of the ten-cycle figures. In the 4.66 ns test runs vq rose from 0.197 V to 0.24 to 0.27 V and vctl from 0.46 V to 0.47 to 0.50 V, so the loop is still slewing when the ten cycles end.
 
 ## Other corners
 
@@ -134,5 +144,10 @@ The section loads reached the loop bench after the figures above. The settling r
 - **Duty start.** The integrating nodes set from the open-loop sweep (vctl of 0.449 V) started the strobe near 60%, not 55%, because the ramp's held start level vq also needs setting and the first cycles still move. vctl of 0.460 V with vq of 0.197 V gives 55.5% over the third to sixth cycles at tt, which the bench prints as `start_duty_error_pct`.
 - **Time reversal in the co-simulation.** ngspice rejects a step after a digital event now and then, and the Icarus shim, which cannot roll back, reports a time reversal of tens of femtoseconds as an error. The bench tolerates reversals of 1 ps or less and fails on any larger one.
 - **Step of the settling run.** At a 2 ps largest step the fitted line's input bridge places each edge up to one step late, so the slave error it shows moves by about 0.5 ps against a 1 ps step. The settling run uses 2 ps and the ten transistor cycles 1 ps.
-- **Operating point of the ten-cycle decks.** See above. The fix tried last, the transient operating point, found one at ff and −40 °C but not at tt, so the ten-cycle runs are off by default.
+- **Operating point of the ten-cycle decks.** With `.ic` on every latch the transient operating point found one at ff and −40 °C but not at tt, where the second solve after the co-simulation's time-zero events failed. The supply ramp start fixed it at tt, ss and ff (see Start of every run), and the ten-cycle runs are on by default.
 - **The preloaded vote made the step.** The first ten-cycle run started with the synchroniser and vote preloaded with a short decision, so the code moved at the first logic edge whatever the transistor detector said. With the two-flop synchroniser a decision needs three logic edges after the detector's first whole line transit, which ten reference cycles cannot hold. The synchroniser is replaced by one retiming flop, and the wrapper leaves the vote one sample short.
+- **Settling run at ff without an operating point.** With the section copies in place, the settling deck at ff and −40 °C failed gmin stepping, source stepping and the transient operating point with NaN on every node. The cause was the first-cut duty loop, whose Newton start with the full supply is not dependable at −40 °C (see Start of every run). The fix is the supply ramp start.
+- **ld before the first input edge loaded nothing.** The first ramp start held ld high for 120 ps, before the first input edge, and every section kept the code 0 that the ramp left. The capture flop samples ld on a rising edge of the section's own output, so ld now spans the first three input periods, and the bench checks every section's latches at the start of the ten cycles.
+- **Edges made by the ramp.** The divider's output rose at 36 ps while the supply ramped, which the controller would have taken as a logic edge. The wrapper holds the controller's start state until after ld falls, and the ten cycles are counted from the first logic edge after that.
+- **Ten-cycle codes off the settling run's dither.** At tt the ten-cycle runs started at 45 and 46, either side of a quarter period in the fitted table, while the settling run held 46 and 47. The bench withheld the ten-cycle figures (see Results at tt). Not fixed yet.
+- **Duty start after the ramp.** The duty loop's `.ic` values gave 55.5% over the third to sixth cycles with the old start, and about 70% falling through 50% with the ramp. Not retuned yet.
