@@ -26,7 +26,9 @@ UPDATE = (DROP + 4) * LOGIC_PERIOD
 HELD_CYCLES = 32
 LOCK_SETTLE = 4 * UPDATE   # lock holds four updates before the held window
 RESET_RELEASE = 2e-9
-SETTLE_STOP = 240e-9
+# At ff the start lies 13 codes from the lock point, and lock rose at 198.6 ns in a 240 ns run,
+# too late to hold four updates before the held cycles.
+SETTLE_STOP = 250e-9
 # A 2 ps step halves the settling run's CPU time; the fitted line's bridges then place
 # each edge up to one step late, about 0.5 ps on average against 0.2 ps at 1 ps.
 SETTLE_STEP = 2e-12

@@ -4,7 +4,7 @@
 
 The closed loop is judged by the `loop` bench (`benches/loop.py`) at 3.2 GHz, with the input clock from 50 Ω with 20 ps edges at 50% duty and the strobe into 20 fF. A whole settling run with every block as transistors costs far more than 30 CPU minutes a corner (see below), so the bench uses the two runs that the specification allows in its place. Every figure it prints belongs to one of them.
 
-- **Settling run.** The receiver, detector, divider, duty loop and kit buffers are transistors, and the controller runs in Icarus through d_cosim. The master and slave line is a delay per code (`model/line_fit.sv`) fitted at the same corner. The bench measures the section delay of the transistor line at every coarse code and at every fine code around the start and lock points (the line bench's decks), interpolates linearly between them, and writes one entry per code. The controller starts from the code whose slave delay lies nearest a quarter period less 10 ps, and the duty loop starts wide of its lock point (`.ic` on vc, vr, vctl and the control stage's held start level vq). These values gave about 5% at tt with the earlier start and do not with the supply ramp (see Results at tt). The run lasts 240 ns. Lock must then hold for four updates (28 logic cycles, 35 ns) before the last 32 input cycles are judged. The run prints `locked`, the lock time, the worst slave and duty errors over those 32 cycles, the codes held there, and the controller's retiming margin and decision latency (see `doc/controller.md`).
+- **Settling run.** The receiver, detector, divider, duty loop and kit buffers are transistors, and the controller runs in Icarus through d_cosim. The master and slave line is a delay per code (`model/line_fit.sv`) fitted at the same corner. The bench measures the section delay of the transistor line at every coarse code and at every fine code around the start and lock points (the line bench's decks), interpolates linearly between them, and writes one entry per code. The controller starts from the code whose slave delay lies nearest a quarter period less 10 ps, and the duty loop starts wide of its lock point (`.ic` on vc, vr, vctl and the control stage's held start level vq). These values gave about 5% at tt with the earlier start and do not with the supply ramp (see Results at tt). The run lasts 250 ns (240 ns in the runs recorded below). Lock must then hold for four updates (28 logic cycles, 35 ns) before the last 32 input cycles are judged. The run prints `locked`, the lock time, the worst slave and duty errors over those 32 cycles, the codes held there, and the controller's retiming margin and decision latency (see `doc/controller.md`).
 - **Ten reference cycles on transistors.** Everything is transistors: the four master sections, the slave, the receiver, detector, divider, duty loop and kit buffers, with the controller in d_cosim. Two runs are made, started together with the settling run, one at each of the two codes whose fitted section delays lie either side of a quarter period. The bench wrapper `benches/ctrl_start.sv` holds ld high over the first three input periods, so that every section's latches take the start code from the controller, and holds the controller in lock until just after ld falls, with two samples still to drop and one sample short of a vote. The ten cycles are counted from the input cycle that holds the first logic-clock edge after that release, so this edge falls in the first reference cycle whatever state the divider came up in. The sample taken at the second logic edge, at least four input periods after every section holds the code, therefore decides alone whether the third edge steps the code: up from the lower code, down from the upper, or not at all. Each run prints `ten_cycle_logic_edges` (logic-clock edges in the ten cycles), the decision sampled (`ten_cycle_dec_short`), the code step and `slave_error_ps`, the worst slave error over its ten cycles. `ten_cycle_right_sign` is 1 only when the lower run stepped up by one and the upper run down by one.
 
 The ten-cycle figures are printed only when the settling run locked and held exactly the two codes the runs started from. Otherwise the bench says why on its error output, and the rows of the ten cycles fail as not measured while the settling run's figures stand. A run whose sections do not all hold the start code when the ten cycles begin, a failed operating point or any other simulation failure makes the bench exit non-zero, and signoff then drops every figure of the corner.
@@ -117,16 +117,33 @@ The ten-cycle runs start the duty loop from the same `.ic` as the settling run, 
 
 ## Other corners
 
-The settling run at ff (−40 °C, `signoff sim signoff/strobe.toml loop --corner ff`, code and ld buffers in place) gave `locked` 0. The lock flag rose at 189.9 ns and the slave stayed within +0.98 ps over the held cycles (codes 66 and 67), but the worst duty error there was −1.54%, just outside ±1.5%. The first cut's sign-off run had 1.36% at ff. The duty loop is being redesigned, so we have not looked further. The settling run took 1121 CPU s and the whole bench 1276 s user time.
+The run at ff (−40 °C, `signoff sim signoff/strobe.toml loop --corner ff`, same commit as the tt run, with `LOOP_JOBS=2` because the tt run still held a process) found every operating point and gave `locked` 0. The loop reached the dither of codes 66 and 67 at about 136 ns and held the slave within +1.10 ps and the duty within 0.50% from 150 ns to the end, but the lock flag rose only at 198.6 ns. Lock must hold for four updates (35 ns) before the last 32 cycles, which began at 229.7 ns, so the 240 ns run was too short. At ff the start lies 13 codes below the dither against 11 at tt, and the earlier ff run (start code 54) locked at 189.9 ns. The settling run is now 250 ns long, which leaves about 6 ns of margin at ff. That length has not been run yet at any corner.
 
-| Figure at ff | Value |
+| Figure at ff | Value | Run |
+|---|---|---|
+| locked | 0 (lock flag too late for the held cycles) | settling run |
+| Lock flag up | 198.6 ns | settling run |
+| Start slave error | −10.1 ps (code 53) | fitted table at ff |
+| Start duty error | +1.08% | settling run |
+| Codes dithered from 136 ns | 66, 67 | settling run |
+| Worst slave and duty error, 200 to 239 ns | +1.10 ps, +0.38% | settling run, taken from its waves, not a bench figure |
+| Decision latency, largest | 1.76 logic cycles | settling run |
+| Retiming setup and hold margin, folded | 295 ps, 14.7 ps | settling run |
+| Codes either side of a quarter period in the fitted table | 65 (77.44 ps), 66 (78.59 ps) | fitted table at ff |
+| Logic edges in the ten cycles | 3 and 3 | ten cycles at 65 and 66 |
+| Decision sampled | short at 65, long at 66 | ten cycles at 65 and 66 |
+| Code step | +1 from 65, −1 from 66 | ten cycles at 65 and 66 |
+| Worst slave error over the ten cycles | −0.83 ps at 65, +0.39 ps at 66 | ten cycles at 65 and 66 |
+
+The bench printed no ten-cycle figure at ff because the settling run did not lock. The ten cycles themselves gave the right sign on transistors, and the all-transistor lock point lies between codes 65 and 66. The settling run's fitted loop dithered one code longer, so the held-code check would have withheld the ten-cycle figures here too (see Results at tt).
+
+| Run at ff | CPU time |
 |---|---|
-| Start slave error | −10.0 ps (code 54) |
-| Start duty error | +3.50% |
-| Decision latency, largest | 1.76 logic cycles |
-| Retiming setup and hold margin, folded | 300 ps, 10.2 ps |
+| Settling run | 4451 s |
+| Ten reference cycles, each | 593 and 637 s |
+| Whole bench | 6138 s user time of `signoff sim`, 84 minutes of wall time |
 
-The settling run was not run at ss on this branch. In the first cut's sign-off run it locked its phase but not the duty at ss (36% off). The ten-cycle runs were not run at ff or ss, since they are off.
+At ss the bench was not run. One ten-cycle deck at ss was run outside signoff, built by the bench's own functions with the corner's header written by hand (code 28, 5.64 ns, 566 CPU s). Its operating point was found by dynamic gmin stepping, every section held code 28 from 1 ns, the ten cycles held 3 logic edges, and the detector judged the line long (slave +2.52 ps). In the first cut's sign-off run the settling run locked its phase but not the duty at ss (36% off).
 
 ## Sign-off run with the section loads
 
