@@ -4,10 +4,12 @@
 
 The closed loop is judged by the `loop` bench (`benches/loop.py`) at 3.2 GHz, with the input clock from 50 Ω with 20 ps edges at 50% duty and the strobe into 20 fF. A whole settling run with every block as transistors costs far more than 30 CPU minutes a corner (see below), so the bench uses the two runs that the specification allows in its place. Every figure it prints belongs to one of them.
 
-- **Settling run.** The receiver, detector, divider, duty loop and kit buffers are transistors, and the controller runs in Icarus through d_cosim. The master and slave line is a delay per code (`model/line_fit.sv`) fitted at the same corner. The bench measures the section delay of the transistor line at every coarse code and at every fine code around the start and lock points (the line bench's decks), interpolates linearly between them, and writes one entry per code. The controller starts from the code whose slave delay lies nearest a quarter period less 10 ps, and the duty loop starts wide of its lock point (`.ic` on vc, vr, vctl and the control stage's held start level vq, about 5% at tt). The run lasts 240 ns. Lock must then hold for four updates (28 logic cycles, 35 ns) before the last 32 input cycles are judged. The run prints `locked`, the lock time, the worst slave and duty errors over those 32 cycles, the codes held there, and the controller's retiming margin and decision latency (see `doc/controller.md`).
-- **Ten reference cycles on transistors.** Everything is transistors: the four master sections, the slave, the receiver, detector, divider, duty loop and kit buffers, with the controller in d_cosim. Two runs are made, one at each code of the dither held at the end of the settling run. Each starts with the code latches of every section at that code, the duty loop's integrating nodes at the settled state and the divider one state before its output rises, so the first logic-clock edge falls in the first reference cycle. The detector's latch and retiming flop start on the opposite decision. The controller is started in lock by the bench wrapper `benches/ctrl_start.sv`, with two samples still to drop and one sample short of a vote. The sample taken at the second logic edge, after the detector has judged at least one whole line transit, therefore decides alone whether the third edge steps the code: up from the lower code, down from the upper, or not at all. Each run prints `ten_cycle_logic_edges`, the decision sampled (`ten_cycle_dec_short`), the code step and `slave_error_ps`, the worst slave error over its ten cycles. `ten_cycle_right_sign` is 1 only when the lower run stepped up by one and the upper run down by one.
+- **Settling run.** The receiver, detector, divider, duty loop and kit buffers are transistors, and the controller runs in Icarus through d_cosim. The master and slave line is a delay per code (`model/line_fit.sv`) fitted at the same corner. The bench measures the section delay of the transistor line at every coarse code and at every fine code around the start and lock points (the line bench's decks), interpolates linearly between them, and writes one entry per code. The controller starts from the code whose slave delay lies nearest a quarter period less 10 ps, and the duty loop starts wide of its lock point (`.ic` on vc, vr, vctl and the control stage's held start level vq). These values gave about 5% at tt with the earlier start and do not with the supply ramp (see Results at tt). The run lasts 250 ns (240 ns in the runs recorded below). Lock must then hold for four updates (28 logic cycles, 35 ns) before the last 32 input cycles are judged. The run prints `locked`, the lock time, the worst slave and duty errors over those 32 cycles, the codes held there, and the controller's retiming margin and decision latency (see `doc/controller.md`).
+- **Ten reference cycles on transistors.** Everything is transistors: the four master sections, the slave, the receiver, detector, divider, duty loop and kit buffers, with the controller in d_cosim. Two runs are made, started together with the settling run, one at each of the two codes whose fitted section delays lie either side of a quarter period. The bench wrapper `benches/ctrl_start.sv` holds ld high over the first three input periods, so that every section's latches take the start code from the controller, and holds the controller in lock until just after ld falls, with two samples still to drop and one sample short of a vote. The ten cycles are counted from the input cycle that holds the first logic-clock edge after that release, so this edge falls in the first reference cycle whatever state the divider came up in. The sample taken at the second logic edge, at least four input periods after every section holds the code, therefore decides alone whether the third edge steps the code: up from the lower code, down from the upper, or not at all. Each run prints `ten_cycle_logic_edges` (logic-clock edges in the ten cycles), the decision sampled (`ten_cycle_dec_short`), the code step and `slave_error_ps`, the worst slave error over its ten cycles. `ten_cycle_right_sign` is 1 only when the lower run stepped up by one and the upper run down by one.
 
-The ten-cycle runs are off by default and run only with `LOOP_TEN_CYCLES=1` in the environment, because at tt their decks found no operating point on this branch (see below). A failed run makes the bench exit non-zero, and signoff then drops the settling run's figures as well. Until the decks start, `slave_error_ps`, `ten_cycle_logic_edges` and `ten_cycle_right_sign` are not printed, so their rows fail as not measured.
+The ten-cycle figures are printed only when the settling run locked and held exactly the two codes the runs started from. Otherwise the bench says why on its error output, and the rows of the ten cycles fail as not measured while the settling run's figures stand. A run whose sections do not all hold the start code when the ten cycles begin, a failed operating point or any other simulation failure makes the bench exit non-zero, and signoff then drops every figure of the corner.
+
+The bench runs at most three ngspice processes at once: the line table two at a time, then the settling run and the two ten-cycle runs side by side. `LOOP_JOBS=2` in the environment lowers this for the second stage, with the settling run started first.
 
 A row's figure names its run: `locked` comes from the settling run, and `slave_error_ps`, `ten_cycle_logic_edges` and `ten_cycle_right_sign` from the ten transistor cycles.
 
@@ -35,40 +37,65 @@ The cuts made without weakening a figure:
 | Run at tt | CPU time | Simulated |
 |---|---|---|
 | Line table (four decks of the line bench, two at a time), compile and measurement | about 210 s | 17 codes and 14 fine codes, 3 periods each |
-| Settling run, code and ld buffers left out | 1090 and 1096 s in two runs (ngspice analysis 1119 s) | 240 ns at a 2 ps largest step |
-| Whole bench without the ten-cycle runs, code and ld buffers left out | 1298 s user time of `signoff sim` | |
-| Ten reference cycles on transistors, each | not measured: 132 and 137 s until the operating point failed | 3.28 ns at a 1 ps largest step |
+| Settling run, before the section loads, code and ld buffers left out | 1090 and 1096 s in two runs (ngspice analysis 1119 s) | 240 ns at a 2 ps largest step |
+| Settling run with the section loads and the supply ramp | 4500 s | 240 ns at a 2 ps largest step |
+| Ten reference cycles on transistors, each | 502 and 504 s | 5.64 ns at a 1 ps largest step |
+| Whole bench with the section loads and the ten-cycle runs | 5952 s user time of `signoff sim`, 87 minutes of wall time | |
 
-The settling run at tt came down from 1631 s in the sign-off run of the first cut to 1090 s, most of it from the shorter update. With the buffers back it should take about 5% more. The bench takes about 22 CPU minutes a corner without the ten-cycle runs, against a target of about 20. The first cut's ten-cycle run took 422 s, so the two runs would add about 14 minutes if their operating points were found as quickly.
+The run with the section loads was made while nine to ten ngspice processes shared the 8 cores, and CPU seconds grow under such load (see above), so 4500 s is an upper figure. It is still about four times the settling run before the section loads, in line with the 58 minutes of the clean-clone run. The settling run is the bench's critical path, and the ten-cycle runs, started beside it, add no wall time. A ten-cycle run lasts up to 5.64 ns instead of 3.28 ns, because ld spans the first three input periods and the divider's first edge after the release can come up to four periods later.
 
 ## Results at tt
 
-The figures come from `signoff sim signoff/strobe.toml loop --corner tt` on this branch, with the code and ld buffers left out of the settling run (see Failures met). Two runs gave the same figures.
+The figures come from `signoff sim signoff/strobe.toml loop --corner tt` on this branch with the supply ramp start (commit b78aaa3), the section copies on the receiver outputs and the tap buffers on the fitted outputs. The settling run is schematic (transistors with wire loads) except for the fitted line, and the ten cycles are all schematic.
 
 | Figure | Value | Run |
 |---|---|---|
 | locked | 1 | settling run |
 | Lock flag up | 181.1 ns | settling run |
-| Start slave error | −9.6 ps (code 36) | fitted table at tt |
-| Start duty error (third to sixth cycle) | +4.54% | settling run |
-| Worst slave error over the last 32 cycles | +2.65 ps | settling run |
-| Worst duty error over the last 32 cycles | +0.42% | settling run |
-| Codes held | 47, 48 | settling run |
-| Decision latency, largest | 1.76 logic cycles | settling run |
+| Start slave error | −10.3 ps (code 35) | fitted table at tt |
+| Start duty error (third to sixth cycle) | +0.86% | settling run |
+| Worst slave error over the last 32 cycles | +1.49 ps | settling run |
+| Worst duty error over the last 32 cycles | +0.40% | settling run |
+| Codes held | 46, 47 | settling run |
+| Decision latency, largest | 1.77 logic cycles | settling run |
 | DROP spare | 1 sample | settling run |
-| Retiming setup and hold margin, folded to one input period | 294 ps, 14.0 ps | settling run (detector and divider transistors) |
+| Retiming setup and hold margin, folded to one input period | 289 ps, 19.2 ps | settling run (detector and divider transistors) |
+| Codes either side of a quarter period in the fitted table | 45 (78.02 ps), 46 (78.66 ps) | fitted table at tt |
+| Logic edges in the ten cycles | 3 and 3 | ten cycles at 45 and 46 |
+| Decision sampled | long and long | ten cycles at 45 and 46 |
+| Code step | 0 from 45, −1 from 46 | ten cycles at 45 and 46 |
+| Worst slave error over the ten cycles | −0.17 ps at 45, +0.53 ps at 46 | ten cycles at 45 and 46 |
 
-The slave error sits between +1.4 and +2.7 ps while the code dithers, so the lock point lies about 2 ps long of a quarter period, as in the first cut. The detector's offset (−0.1 ps in the clocking bench) does not explain it. The sum of the reference skew, the slave's dummy load against a real next section and the detector's aperture with the line's own edges has not been broken down yet.
+The settling run held codes 46 and 47, not the 45 and 46 that the ten-cycle runs started from, so the bench printed no ten-cycle figure and the rows of the ten cycles and `slave_error_ps` fail as not measured at tt. The ten-cycle figures above are from the bench's own summary lines of the same run. The transistor detector judged the line long at code 45, where the transistor slave is 0.17 ps short of a quarter period, so the all-transistor loop would dither at 44 and 45. The settling run's fitted loop locks about two codes (1.5 ps of slave delay) longer. The same offset, about 2 ps long, was seen before the section loads, and it is not broken down yet. It lies in the fitted line's bridge latency, the reference skew through the receiver or the detector's aperture with the bridges' edges. Until it is, the ten-cycle runs cannot be placed on the settling run's dither codes by the fitted table alone.
 
-The hold margin of 14 ps is the time from a logic-clock edge to the earliest dec edge that the detector can give one or more whole input periods later. In this run every dec edge came three periods and 14 to 18 ps after a logic-clock edge. A flop on the logic clock that is clocked more than about 10 ps later than the controller's clock pin, or has a larger hold time, would take dec while it changes. The synthesised flop and its clock tree have not been checked against this yet.
+With the supply ramp the duty loop no longer starts 5% wide. The strobe starts near 70% in the first cycles, falls through 50% in the third to sixth cycles (hence the small start figure) and undershoots to about 47% before it settles by 20 ns. The `.ic` values of the duty loop's integrating nodes were tuned for the old start and must be set again for the ramp, so that the start duty error is about 5% as the plan asks. The slave starts 10.3 ps short as intended.
+
+The hold margin of 19 ps is the time from a logic-clock edge to the earliest dec edge that the detector can give one or more whole input periods later. A flop on the logic clock that is clocked more than about 15 ps later than the controller's clock pin, or has a larger hold time, would take dec while it changes. The synthesised flop and its clock tree have not been checked against this yet.
 
 ![Lock transient at tt](lock_transient.png)
 
 The plot is drawn by `tools/plot_lock.py` from the settling run's `lock_trace.csv` of the same run. The dashed line marks lock.
 
-## Operating point of the all-transistor deck
+The earlier figures at tt, before the section loads and with the `.ic` start, were: lock at 181.1 ns, −9.6 ps start slave error (code 36), +4.54% start duty error, +2.65 ps and +0.42% worst held errors, codes 47 and 48, a retiming margin of 294 and 14.0 ps.
 
-The ten-cycle decks hold the code latches of every section (k, kb and the load latch lds), the divider's slave latches (qa, qab, qbb and its output) and the detector's latch and retiming flop (q, qb, tq, dec) with `.ic`, and the duty loop's integrating nodes at the settled state. No run uses `uic`. We tried these starts on 30 ps cuts of the lower-code deck.
+## Start of every run
+
+Every deck ramps the supply from 0 V to its corner value over the first 50 ps. The operating point is then solved with every supply and input at 0 V, which Newton finds at once, and no latch state is set by `.ic`. The circuit writes every state that a run needs after the ramp.
+
+- The code latches of the transistor line take the start code from ld, which the wrapper holds high over the first three input periods. A section takes the code only after a rising edge at its own output while ld is high, so ld must span the first transit of every section, whatever code the ramp left in it.
+- The divider and the detector come up in whatever state the ramp leaves and are then clocked. At tt every section held the start code about 1 ns after the start, and the sample that decides the vote is taken at least 1.25 ns after ld falls.
+- The duty loop's integrating nodes keep their `.ic` (vc, vr, vctl and vq). ngspice holds them at these values for the operating point, which is still found at once with the supply at 0 V, and lets them go at time zero. Over the ramp and the first 130 ps they moved by up to 5 mV in the ten-cycle decks at tt, ss and ff. The settling run measures its start duty error after the ramp in any case.
+- The settling run's controller is held in reset until 2 ns, so the ramp changes nothing there.
+
+The ramp makes spurious edges of its own (the divider's output rose at 36 ps at tt). They fall while the wrapper holds the controller's start state, and the ten cycles are counted only after the release, so they reach no figure. A failed operating point still stops the run, and the bench fails on ngspice's error in the log.
+
+The same start is used at every corner. We chose it over the two other ways tried because of what the short cuts showed.
+
+- **Duty loop at ff.** At ff and −40 °C the settling deck found no operating point with or without the section copies on the receiver outputs (30 ps cuts). The first-cut duty loop alone failed in the same way, with and without its `.ic`: gmin stepping, source stepping and the transient operating point failed with NaN on every node. Taking out any one of six of its nine subcircuits let the same deck converge, and a `.nodeset` of its own state solved with the supply ramped did not help. The Newton start from 0 V with the full supply is not dependable for this loop at −40 °C, so no single subcircuit was chased. With the ramp, the settling deck's operating point is found by dynamic gmin stepping at tt, ss and ff.
+- **Second operating point with the co-simulation.** The d_cosim outputs start at 0 and take the controller's values in the co-simulation's time-zero events, after which ngspice solves the operating point a second time from the first solution. With the full supply that second solve failed in the all-transistor decks at tt (see the table below). With the supply at 0 V both solves are trivial.
+- **Nodesets from solved parts.** The line bench starts its decks from a section and a copy solved alone. For the duty loop this did not help (above), so it was not carried further.
+
+The earlier starts of the ten-cycle decks held the latches with `.ic` and were tried on 30 ps cuts of the lower-code deck, without `uic`:
 
 | Corner | Start | Result |
 |---|---|---|
@@ -82,21 +109,41 @@ The ten-cycle decks hold the code latches of every section (k, kb and the load l
 | tt | default solver, Newton then transient operating point, fewer or no divider and detector `.ic`, line latches by `.nodeset` or k alone, bridges' unknown level at 0 V | failed |
 | tt | reset pulse after time zero and the start state deposited when rst_n rises, as in the first cut, every `.ic`, default solver | failed |
 | tt | controller replaced by DC sources at its start values through the same kit buffers, transient operating point only | found (104 s with the first 30 ps) |
+| tt, ss, ff | supply ramp, no latch `.ic`, ld from the wrapper (this start) | found by dynamic gmin stepping; 4.66 ns runs of 393, 348 and 411 CPU s with ld still before the first input edge, then the bench's own runs |
 
-In the bench's own runs at tt the transient operating point succeeded once, and ngspice then failed on a second operating point, which it solves after the co-simulation's time-zero events. With the controller's bridges replaced by sources the same deck starts, so the fault lies in how the d_cosim outputs arrive at time zero. It is not fixed yet. The first cut's ten-cycle deck, which had no `.ic` on the divider and detector and a reset pulse after time zero, found its operating point at tt and not at ff.
+## Duty loop in the ten cycles
+
+The ten-cycle runs start the duty loop from the same `.ic` as the settling run, and not from the settled state of the settling run, so that the three runs can start together. Their figures are taken at the slave's input and output, at the detector and at the divider. The duty loop sees the slave only through the tap buffer of the slave's next-section copy, whose edges it does not feed back into, and the supply is an ideal source. Its state therefore moves none of the ten-cycle figures. In the 4.66 ns test runs vq rose from 0.197 V to 0.24 to 0.27 V and vctl from 0.46 V to 0.47 to 0.50 V, so the loop is still slewing when the ten cycles end.
 
 ## Other corners
 
-The settling run at ff (−40 °C, `signoff sim signoff/strobe.toml loop --corner ff`, code and ld buffers in place) gave `locked` 0. The lock flag rose at 189.9 ns and the slave stayed within +0.98 ps over the held cycles (codes 66 and 67), but the worst duty error there was −1.54%, just outside ±1.5%. The first cut's sign-off run had 1.36% at ff. The duty loop is being redesigned, so we have not looked further. The settling run took 1121 CPU s and the whole bench 1276 s user time.
+The run at ff (−40 °C, `signoff sim signoff/strobe.toml loop --corner ff`, same commit as the tt run, with `LOOP_JOBS=2` because the tt run still held a process) found every operating point and gave `locked` 0. The loop reached the dither of codes 66 and 67 at about 136 ns and held the slave within +1.10 ps and the duty within 0.50% from 150 ns to the end, but the lock flag rose only at 198.6 ns. Lock must hold for four updates (35 ns) before the last 32 cycles, which began at 229.7 ns, so the 240 ns run was too short. At ff the start lies 13 codes below the dither against 11 at tt, and the earlier ff run (start code 54) locked at 189.9 ns. The settling run is now 250 ns long, which leaves about 6 ns of margin at ff. That length has not been run yet at any corner.
 
-| Figure at ff | Value |
+| Figure at ff | Value | Run |
+|---|---|---|
+| locked | 0 (lock flag too late for the held cycles) | settling run |
+| Lock flag up | 198.6 ns | settling run |
+| Start slave error | −10.1 ps (code 53) | fitted table at ff |
+| Start duty error | +1.08% | settling run |
+| Codes dithered from 136 ns | 66, 67 | settling run |
+| Worst slave and duty error, 200 to 239 ns | +1.10 ps, +0.38% | settling run, taken from its waves, not a bench figure |
+| Decision latency, largest | 1.76 logic cycles | settling run |
+| Retiming setup and hold margin, folded | 295 ps, 14.7 ps | settling run |
+| Codes either side of a quarter period in the fitted table | 65 (77.44 ps), 66 (78.59 ps) | fitted table at ff |
+| Logic edges in the ten cycles | 3 and 3 | ten cycles at 65 and 66 |
+| Decision sampled | short at 65, long at 66 | ten cycles at 65 and 66 |
+| Code step | +1 from 65, −1 from 66 | ten cycles at 65 and 66 |
+| Worst slave error over the ten cycles | −0.83 ps at 65, +0.39 ps at 66 | ten cycles at 65 and 66 |
+
+The bench printed no ten-cycle figure at ff because the settling run did not lock. The ten cycles themselves gave the right sign on transistors, and the all-transistor lock point lies between codes 65 and 66. The settling run's fitted loop dithered one code longer, so the held-code check would have withheld the ten-cycle figures here too (see Results at tt).
+
+| Run at ff | CPU time |
 |---|---|
-| Start slave error | −10.0 ps (code 54) |
-| Start duty error | +3.50% |
-| Decision latency, largest | 1.76 logic cycles |
-| Retiming setup and hold margin, folded | 300 ps, 10.2 ps |
+| Settling run | 4451 s |
+| Ten reference cycles, each | 593 and 637 s |
+| Whole bench | 6138 s user time of `signoff sim`, 84 minutes of wall time |
 
-The settling run was not run at ss on this branch. In the first cut's sign-off run it locked its phase but not the duty at ss (36% off). The ten-cycle runs were not run at ff or ss, since they are off.
+At ss the bench was not run. One ten-cycle deck at ss was run outside signoff, built by the bench's own functions with the corner's header written by hand (code 28, 5.64 ns, 566 CPU s). Its operating point was found by dynamic gmin stepping, every section held code 28 from 1 ns, the ten cycles held 3 logic edges, and the detector judged the line long (slave +2.52 ps). In the first cut's sign-off run the settling run locked its phase but not the duty at ss (36% off).
 
 ## Sign-off run with the section loads
 
@@ -114,5 +161,10 @@ The section loads reached the loop bench after the figures above. The settling r
 - **Duty start.** The integrating nodes set from the open-loop sweep (vctl of 0.449 V) started the strobe near 60%, not 55%, because the ramp's held start level vq also needs setting and the first cycles still move. vctl of 0.460 V with vq of 0.197 V gives 55.5% over the third to sixth cycles at tt, which the bench prints as `start_duty_error_pct`.
 - **Time reversal in the co-simulation.** ngspice rejects a step after a digital event now and then, and the Icarus shim, which cannot roll back, reports a time reversal of tens of femtoseconds as an error. The bench tolerates reversals of 1 ps or less and fails on any larger one.
 - **Step of the settling run.** At a 2 ps largest step the fitted line's input bridge places each edge up to one step late, so the slave error it shows moves by about 0.5 ps against a 1 ps step. The settling run uses 2 ps and the ten transistor cycles 1 ps.
-- **Operating point of the ten-cycle decks.** See above. The fix tried last, the transient operating point, found one at ff and −40 °C but not at tt, so the ten-cycle runs are off by default.
+- **Operating point of the ten-cycle decks.** With `.ic` on every latch the transient operating point found one at ff and −40 °C but not at tt, where the second solve after the co-simulation's time-zero events failed. The supply ramp start fixed it at tt, ss and ff (see Start of every run), and the ten-cycle runs are on by default.
 - **The preloaded vote made the step.** The first ten-cycle run started with the synchroniser and vote preloaded with a short decision, so the code moved at the first logic edge whatever the transistor detector said. With the two-flop synchroniser a decision needs three logic edges after the detector's first whole line transit, which ten reference cycles cannot hold. The synchroniser is replaced by one retiming flop, and the wrapper leaves the vote one sample short.
+- **Settling run at ff without an operating point.** With the section copies in place, the settling deck at ff and −40 °C failed gmin stepping, source stepping and the transient operating point with NaN on every node. The cause was the first-cut duty loop, whose Newton start with the full supply is not dependable at −40 °C (see Start of every run). The fix is the supply ramp start.
+- **ld before the first input edge loaded nothing.** The first ramp start held ld high for 120 ps, before the first input edge, and every section kept the code 0 that the ramp left. The capture flop samples ld on a rising edge of the section's own output, so ld now spans the first three input periods, and the bench checks every section's latches at the start of the ten cycles.
+- **Edges made by the ramp.** The divider's output rose at 36 ps while the supply ramped, which the controller would have taken as a logic edge. The wrapper holds the controller's start state until after ld falls, and the ten cycles are counted from the first logic edge after that.
+- **Ten-cycle codes off the settling run's dither.** At tt the ten-cycle runs started at 45 and 46, either side of a quarter period in the fitted table, while the settling run held 46 and 47. The bench withheld the ten-cycle figures (see Results at tt). Not fixed yet.
+- **Duty start after the ramp.** The duty loop's `.ic` values gave 55.5% over the third to sixth cycles with the old start, and about 70% falling through 50% with the ramp. Not retuned yet.
