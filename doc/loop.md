@@ -38,9 +38,9 @@ The cuts made without weakening a figure:
 |---|---|---|
 | Line table (four decks of the line bench, two at a time), compile and measurement | about 210 s | 17 codes and 14 fine codes, 3 periods each |
 | Settling run, before the section loads, code and ld buffers left out | 1090 and 1096 s in two runs (ngspice analysis 1119 s) | 240 ns at a 2 ps largest step |
-| Settling run with the section loads and the supply ramp | 4500 s | 240 ns at a 2 ps largest step |
+| Settling run with the section copies and the supply ramp | 4500 s | 240 ns at a 2 ps largest step |
 | Ten reference cycles on transistors, each | 502 and 504 s | 5.64 ns at a 1 ps largest step |
-| Whole bench with the section loads and the ten-cycle runs | 5952 s user time of `signoff sim`, 87 minutes of wall time | |
+| Whole bench with the section copies and the ten-cycle runs | 5952 s user time of `signoff sim`, 87 minutes of wall time | |
 
 The run with the section loads was made while nine to ten ngspice processes shared the 8 cores, and CPU seconds grow under such load (see above), so 4500 s is an upper figure. It is still about four times the settling run before the section loads, in line with the 58 minutes of the clean-clone run. The settling run is the bench's critical path, and the ten-cycle runs, started beside it, add no wall time. A ten-cycle run lasts up to 5.64 ns instead of 3.28 ns, because ld spans the first three input periods and the divider's first edge after the release can come up to four periods later.
 
@@ -145,9 +145,23 @@ The bench printed no ten-cycle figure at ff because the settling run did not loc
 
 At ss the bench was not run. One ten-cycle deck at ss was run outside signoff, built by the bench's own functions with the corner's header written by hand (code 28, 5.64 ns, 566 CPU s). Its operating point was found by dynamic gmin stepping, every section held code 28 from 1 ns, the ten cycles held 3 logic edges, and the detector judged the line long (slave +2.52 ps). In the first cut's sign-off run the settling run locked its phase but not the duty at ss (36% off).
 
-## Sign-off run with the section loads
+## Section loads and their cost
 
-The section loads reached the loop bench after the figures above. The settling run now puts a section copy on ck_m and ck_s, feeds the detector's ref through a copy on ck_r, and takes fb and the duty loop's input from the tap buffers of copies on the fitted outputs, as the transistor line does. In the clean-clone sign-off run of commit 1ae8d80 (`.ci/run`, 8 cores) the settling run at tt and ss took over 58 CPU minutes each, against about 18 before, because every copy's 16 entry gates switch on every edge. At ff the settling run found no operating point (gmin stepping, source stepping and the transient operating point failed), so the bench printed nothing there. The fitted outputs are driven by bridges as ideal edges, so the copies on them now shrink to their tap buffer (`line_buf`) alone, which changes no edge and removes a third of the run's devices. That change was made after the clean-clone run and has not been run through the loop bench here. The loop bench's time-out is 150 minutes, and its CPU time stands on the pending list.
+The receiver's outputs carry section inputs. In the clean-clone sign-off run of commit 1ae8d80 (`.ci/run`, 8 cores) the settling run at tt and ss took over 58 CPU minutes each, against about 18 before the loads, because each of the five section copies then in the deck held 228 devices. The CPU of these decks follows their device count, since nearly every time point sits at the largest step and device evaluation takes about 90% of the time.
+
+Two cuts followed, neither of which moves an edge:
+
+- The fitted outputs are driven by bridges as ideal edges, so their copies shrink to the tap buffer (`line_buf`) that leads to the detector's fb and the duty loop.
+- The receiver's three loads are `section_input` (in `spice/section.spice`). It keeps a section's tap buffer and the selected tap whole, with its chain input high as in a section, and the other fifteen taps as their entry gates alone (`line_entry`, the entry gate of `line_tap` device for device), because nothing behind a deselected entry gate switches. That is 108 devices against 228. `tests/test_section_input.py` keeps the entry gates and the selects equal to the copy's. The master's last section and the slave end on the same cell.
+
+We checked `section_input` against `section_copy` at tt in two ways. In a deck with two receivers driving one load each, the receiver outputs and the tap outputs moved by 0.001 to 0.005 ps. In a 10 ns cut of the settling deck run both ways, no edge of ck_s, sout, strobe, dec or ck_logic moved by more than 0.015 ps, with the same 5822 time points, and the run took 71 CPU s against 114 s. The line bench at tt gave the same figures to the printed digits at both temperatures.
+
+| Settling run at tt (first-cut duty loop, 240 ns) | CPU time | Run |
+|---|---|---|
+| Three section copies on the receiver outputs | stopped at 61 CPU minutes, unfinished | `signoff sim ... loop --corner tt` at commit 30ec4b9, load of 8 to 10 processes |
+| Three section inputs | 2418 s (40 minutes) | same, at commit f51ae61, same load |
+
+The run with the section inputs locked with the same figures as before to within the dither: lock at 181.15 ns, held slave error +1.49 ps, held duty error +0.40%, codes 46 and 47, retiming margins 289 and 19.2 ps.
 
 ## Failures met
 
