@@ -20,9 +20,9 @@ A master line of four identical sections is locked to one period by a bang-bang 
 
 ## Status
 
-The line, the receiver and the detector now carry their real loads: every section output drives a real section input or an exact copy of one, and the detector's two inputs and the duty loop's input each come through a copy's tap buffer. The controller retimes the detector's decision in one flop and drops three samples after a move. The duty loop has been redesigned for corners and matching (`cells/duty_*.sch`, `spice/duty_loop.spice`) with a new control stage whose ramps follow a switched-capacitor bias, but it is not in the closed loop yet. A settling run with it costs about two CPU hours a corner, so the closed loop still carries the first-cut duty loop (`cells/pwcl_*.sch`, `spice/pwcl.spice`). Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints.
+The line, the receiver and the detector carry their real loads: every section output drives a real section input or an exact copy of one, and the detector's two inputs and the duty loop's input each come through a section input's tap buffer. The receiver outputs and the ends of the master and slave drive `section_input`, a section input whose deselected taps are cut to their entry gates, which moves no edge by more than 0.015 ps and halves the loads' devices. The controller retimes the detector's decision in one flop and drops three samples after a move. The duty loop has been redesigned for corners and matching (`cells/duty_*.sch`, `spice/duty_loop.spice`) with a switched-capacitor bias for the control stage and a two-stage error amplifier, but it is not in the closed loop yet, so the closed loop still carries the first-cut duty loop (`cells/pwcl_*.sch`, `spice/pwcl.spice`), which does not settle at ss. Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints.
 
-The closed loop is judged by two runs, as the specification allows where a whole transistor settling run would take over 30 minutes a corner. The settling run has the line fitted to the line bench at the same corner and every other block as transistors. Ten reference cycles then run twice with every block as transistors, started in lock at the two codes of the dither, so that the transistor detector makes the step. Those two runs find no operating point at tt yet and are off in CI (`LOOP_TEN_CYCLES=1` starts them), so the rows that need them stand on the pending list.
+The closed loop is judged by two runs, as the specification allows where a whole transistor settling run would take over 30 minutes a corner. The settling run has the line fitted to the line bench at the same corner and every other block as transistors. Two runs of ten reference cycles with every block as transistors start beside it, at the two codes on either side of a quarter period in the fitted table, so that the transistor detector makes the step. Every deck starts from a supply ramp, so its operating point is found at every corner. The ten-cycle figures are printed only when the settling run held those same two codes. So far it holds one to two codes longer, so those rows stand on the pending list with the figures of the runs.
 
 ### Results
 
