@@ -169,6 +169,8 @@ The row slave_delay_line_mismatch (±6 ps) is met at tt, ss and ff, and every se
 - The nominal cascade puts the slave 0.62 ps short of a quarter of the master at tt. The master's sections 1 to 3 take their edge from a section's 6-fin restore inverter, and the slave and section 0 from a 12/12-fin receiver driver, so the slave runs a little faster than the mean master section. This term is the same for every seed and adds to the mismatch figures above.
 - A first cascade deck drove the master, the slave and the reference copy from one 8-fin buffer, whose slow edge lengthened the slave and section 0 alike. It gave +1.41 ps at tt and +2.16 ps at ss (runs outside signoff, codes 71 and 46), so the figure depends on the receiver's edge against a section's own. The bench now copies the receiver's 12/12-fin output drivers. Run outside signoff with those drivers, the cascade gave −0.86 ps at ss (code 46) and −0.54 ps at ff (code 98). Every cascade deck found its operating point with no stepping and took 160 to 250 CPU s. At the guessed code the cascade's master was 0.7 to 4.4 ps over a period, so the figure is taken at or above the cascade's own upper dither code. It hardly moves with the code: at ss it was −0.86 ps at both code 45 and code 46.
 
+The 32-seed run (`make line-mismatch-32 CORNER=tt`, commit 0641411) was started once and stopped by hand after 21 seeds, for lack of time. Over those 21 seeds every slave_error_ps lies between −1.67 and +1.71 ps, σ of the slave against a quarter of the master is 0.83 ps (plan budget 1.0 ps) and the worst difference is +2.23 ps. Every lower dither code is 70 or 71, no deck needed stepping, and the finished ngspice runs took 57.7 CPU minutes. Seeds 22 to 32 were not run, so the run printed no row figure.
+
 ### CPU time
 
 Nearly every time point of a line deck sits at the 1 ps maximum step (2695 points for a 2.59 ns mismatch deck), and each point costs 11 to 15 ms of CPU for a section and its copy, nearly all of it in device evaluation and the matrix solution. The CPU of both benches therefore follows the simulated time and the devices in each deck. Before these changes a line bench run held 29 ns of one section and its copy, and a mismatch seed five decks of 2.3 ns.
