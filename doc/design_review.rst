@@ -200,10 +200,11 @@ Review of the first cut
      - critical
      - Only the pump outputs, matched common-mode injectors and gates touch vc and vr. The duty
        sigma budget is split 0.3% pumps, 0.2% other static current, 0.15% preset units.
-     - Duty loop redesigned (doc/duty_loop.md). Its seeded runs at tt gave a duty sigma of 0.77 and
-       1.69% against 0.38% planned, with the first control stage. The duty bench runs
-       outside the sign-off run for its CPU time, and the duty rows stand in
-       signoff/pending.
+     - Duty loop redesigned (doc/duty_loop.md). With the new control stage and the two-stage
+       amplifier its seeded runs at tt gave a duty sigma of 0.33% (lock_3g2_60) and 0.43%
+       (pdn2_2g4_60) over the settled seeds against 0.38% planned, and three of the sixteen
+       runs did not settle. The duty bench runs outside the sign-off run for its CPU time,
+       and the duty rows stand in signoff/pending.
    * - D3
      - The control stage's range followed a resistor and ideal capacitors and moved 0.64 to
        1.44 times over the corners: the 45% preset from 60% input at 2.4 GHz was out of reach
@@ -222,19 +223,23 @@ Review of the first cut
      - major
      - Higher amplifier gain, comparators sized for offset, and the branches latched off at the
        first window entry until standby exit or reset.
-     - Amplifier gain 6.9 at tt and a branch latch cleared at the first window entry. The lock
-       points at tt span -15 to +20 mV against the window, so the item stands in
-       signoff/pending.
+     - A two-stage amplifier with a gain of 7.0 at tt that stays above 4.3 over the vctl range
+       the lock points need, and a branch latch cleared at the first window entry. The lock
+       points at tt span -15.6 to +24.7 mV against a window of about -15 to +30 mV, so the
+       item stands in signoff/pending.
    * - D5
      - The preloaded vote moved the code in the ten transistor cycles whatever the detector
        said, and the held window was shorter than one update.
      - major
      - Two ten-cycle runs at the two codes of the dither with the pipeline one sample short;
        the settling run holds lock for four updates.
-     - Two ten-cycle runs at the dither codes, with a bench wrapper (benches/ctrl_start.sv) that
-       starts the controller one sample short, and a settling run that holds lock for four
-       updates. The ten-cycle decks find no operating point at tt, so the runs are off and
-       rows loop_ten_cycle_count and loop_ten_cycle_sign stand in signoff/pending.
+     - Two ten-cycle runs with a bench wrapper (benches/ctrl_start.sv) that starts the
+       controller one sample short, and a settling run that holds lock for four updates. Every
+       deck starts from a supply ramp and finds its operating point at tt, ss and ff. The
+       ten-cycle runs start beside the settling run at the fitted table's two codes around a
+       quarter period, and the fitted loop held one to two codes longer at tt and ff, so the
+       bench withholds their figures and rows loop_ten_cycle_count and loop_ten_cycle_sign
+       stand in signoff/pending (doc/loop.md).
    * - D6
      - After standby exit the lock flag waited for eight fresh updates, about 93 ns at 3.2 GHz,
        and the dropped sample count exceeded the measured latency.
@@ -251,9 +256,10 @@ Review of the first cut
      - Every duty-loop current path off in standby, and an operating point that converges at
        every corner.
      - Every duty-loop current path is off in standby: 4.1 uA for the whole loop at tt in a
-       transient (doc/duty_loop.md) and 45 nA for the control stage. The duty deck at ff and
-       the all-transistor ten-cycle decks still find no operating point; both and the power
-       bench stand in signoff/pending.
+       transient before the amplifier's second stage (doc/duty_loop.md) and 45 nA for the
+       control stage. The loop bench's decks now start from a supply ramp and find their
+       operating points at every corner. The duty bench's control-stage bias run at ff still
+       finds none; it and the power bench stand in signoff/pending.
    * - D8
      - The README's commands failed on a fresh machine because only the CI script installed
        the Python packages.
@@ -289,9 +295,11 @@ Review of the revised plan
      - major
      - Budgets from measured rates, seeded runs started at their nominal lock state, CI under
        60 minutes.
-     - Measured: the loop bench takes about 45 CPU minutes a corner with the redesigned duty loop
-       and the duty bench about 115 at tt, so the duty bench runs outside the sign-off run.
-       Each bench's CPU time is in doc/loop.md; the overruns stand in signoff/pending.
+     - Measured: the settling run took 2418 CPU s at tt with the section inputs and the first-cut
+       duty loop, the ten-cycle runs 500 to 640 s each beside it, the duty bench 88.7 CPU
+       minutes at tt, and line_mismatch 23 to 41 CPU minutes a corner. The duty bench runs
+       outside the sign-off run. Each bench's CPU time is in doc/loop.md, doc/line.md and
+       doc/duty_loop.md; the overruns stand in signoff/pending.
    * - E2
      - A ladder current centred on vr put a current on vr again, 0.42% of duty sigma on its
        own.
@@ -308,8 +316,9 @@ Review of the revised plan
        pulse at ss, −40 °C and 0.665 V.
      - Partly: from 50% input the control stage reaches about -20 to +23% of the period at 2.4 GHz
        and -20 to +15% at 3.2 GHz at tt, short of the 8% margin; the narrow pulse is full
-       swing at ss, -40 C and 0.665 V; the amplifier's output floor limits the 40%-input
-       lock points at 3.2 GHz. All three stand in signoff/pending.
+       swing at ss, -40 C and 0.665 V. The two-stage amplifier removed the output floor that
+       slowed the 40%-input lock points at 3.2 GHz. The range margin and the ss cases, which
+       had not settled in 25 ns, stand in signoff/pending.
    * - E4
      - The ten-cycle runs could not see the transistor decision, because sample, synchroniser
        and vote need three logic edges and ten reference cycles hold two or three.
@@ -318,9 +327,9 @@ Review of the revised plan
        vote is preloaded one sample short, or the synchroniser is dropped for a retiming on a
        fixed phase.
      - The second option: the two-flop synchroniser is dropped and the decision is retimed in one
-       flop on the logic clock. The loop bench prints the margin, 294 ps setup and 14.0 ps
-       hold at tt and 300 and 10.2 ps at ff. The thin hold side and ss stand in
-       signoff/pending.
+       flop on the logic clock. The loop bench prints the margin, 289 ps setup and 19.2 ps
+       hold at tt and 295 and 14.7 ps at ff with the supply ramp start. The thin hold side
+       and ss stand in signoff/pending.
    * - E5
      - A duty-locked flag that follows the branch latch is wrong with fast lock off, where the
        branches never switch.
