@@ -25,8 +25,11 @@ Every section input also carries a tap buffer (`line_buf`), 1/1 then 4/4 SLVT fi
 |---|---|---|
 | `section` | in out c0..c6 ld vdd vss | 16 taps, interpolator, capture, decoder and a tap buffer on in |
 | `section_copy` | in tap vdd vss | 16 taps with fixed selects and the tap buffer, whose output is tap |
-| `master` | in out tap c0..c6 ld vdd vss | Four sections and a copy on out, whose tap drives the detector's fb |
-| `slave` | in out tap c0..c6 ld vdd vss | One section and a copy on out, whose tap drives the duty loop |
+| `section_input` | in tap vdd vss | The copy with its fifteen deselected taps cut to their entry gates (`line_entry`) |
+| `master` | in out tap c0..c6 ld vdd vss | Four sections and a section input on out, whose tap drives the detector's fb |
+| `slave` | in out tap c0..c6 ld vdd vss | One section and a section input on out, whose tap drives the duty loop |
+
+Nothing behind a deselected entry gate switches, so `section_input` keeps of those taps only the entry gate, which `line_entry` repeats device for device from `line_tap`, and keeps the selected tap whole with its chain input high, as in a section. It has 108 devices against the copy's 228. Against the copy at tt it moved the driving receiver's edges by 0.001 to 0.005 ps, and the line bench gave the same figures to the printed digits at both temperatures. The master, the slave, the receiver loads of the settling run and the cascade's reference use it. The copy stays for the clocking bench.
 
 The slave delay is taken from in to out at half the supply, as before. The tap buffer adds its delay to the strobe path and to fb and ref alike, and the later deskew trim absorbs it on the strobe. out is a port of master and slave, so the build adds no wire load there, and each adds its own {cwire} on out to match s1 to s3.
 
@@ -168,6 +171,16 @@ The row slave_delay_line_mismatch (±6 ps) is met at tt, ss and ff, and every se
 - σ is 0.71 ps at ss and 0.69 ps at ff, so the slower corners need no wider line devices, and the devices were not widened.
 - The nominal cascade puts the slave 0.62 ps short of a quarter of the master at tt. The master's sections 1 to 3 take their edge from a section's 6-fin restore inverter, and the slave and section 0 from a 12/12-fin receiver driver, so the slave runs a little faster than the mean master section. This term is the same for every seed and adds to the mismatch figures above.
 - A first cascade deck drove the master, the slave and the reference copy from one 8-fin buffer, whose slow edge lengthened the slave and section 0 alike. It gave +1.41 ps at tt and +2.16 ps at ss (runs outside signoff, codes 71 and 46), so the figure depends on the receiver's edge against a section's own. The bench now copies the receiver's 12/12-fin output drivers. Run outside signoff with those drivers, the cascade gave −0.86 ps at ss (code 46) and −0.54 ps at ff (code 98). Every cascade deck found its operating point with no stepping and took 160 to 250 CPU s. At the guessed code the cascade's master was 0.7 to 4.4 ps over a period, so the figure is taken at or above the cascade's own upper dither code. It hardly moves with the code: at ss it was −0.86 ps at both code 45 and code 46.
+
+The runs above still ended the master and the slave on `section_copy`. With `section_input` the netlist holds fewer devices, so the same seed draws a different set of offsets. The clean-clone sign-off run of commit 20179cc, with `section_input`, gave these figures:
+
+| Corner | slave_error_ps, 16 values | σ of slave minus a quarter master (ps) | Worst (ps) | Cascade (ps) | CPU min |
+|---|---|---|---|---|---|
+| tt | −1.32 to +2.53 | 0.90 | +1.69 | −0.62 | 23.5 |
+| ss | −1.22 to +2.07 | 0.78 | +1.81 | −0.86 | 22.2 |
+| ff | −0.88 to +1.31 | 0.23 | +0.75 | −0.52 | 27.4 |
+
+The row is met at every corner in that run too, and the nominal cascade, which draws nothing, is unchanged.
 
 The 32-seed run (`make line-mismatch-32 CORNER=tt`, commit 0641411) was started once and stopped by hand after 21 seeds, for lack of time. Over those 21 seeds every slave_error_ps lies between −1.67 and +1.71 ps, σ of the slave against a quarter of the master is 0.83 ps (plan budget 1.0 ps) and the worst difference is +2.23 ps. Every lower dither code is 70 or 71, no deck needed stepping, and the finished ngspice runs took 57.7 CPU minutes. Seeds 22 to 32 were not run, so the run printed no row figure.
 
