@@ -251,3 +251,30 @@ A 25 ns case at tt took 24000 to 34000 Newton iterations at the 4 ps step, again
 - Amplifier output floor. The lock points at 40% input and 3.2 GHz need vctl from 0.21 to 0.26 V, where the single-stage amplifier's gain had fallen from 7.8 to 2.5 or less, so those cases settled two to three times slower than the rest and the wide presets there had not settled in 25 ns (−1.43% and −2.64%). Moving its balanced output to vdd/2, a smaller mirror or a larger tail did not help, and a PMOS input pair moved the compression to the narrow presets. A second stage fixed it: the amplifier keeps a gain of 4.3 or more from 0.14 to 0.57 V at tt, and the same cases gave −0.07% and −0.45% after 25 ns with drifts under 0.03% (see Amplifier range and Results).
 - Step collapse at larger time steps. With a largest step of 6 ps or more, every duty deck and the control stage alone stopped within the first nanosecond with a time step of about 1e-23 s, at the stage's edges. Once a time point is rejected no smaller step converges, so the bench cannot let truncation error choose the step. It runs at 4 ps and repeats a run at 2 ps when the step collapses. In the tt run every case without mismatch ran through at 4 ps, and six of the 16 seeded runs collapsed and ran again at 2 ps.
 - Amplifier mirror offset. With a 2-fin mirror load the mirror's own mismatch added about 20 mV of input offset, four times the window margin. The mirror is 32 fins now.
+
+## Closed loop with the redesigned duty loop
+
+The loop bench still carries the first cut. We ran its settling deck with the redesigned loop in place of the first cut at tt and ss, as scratch decks outside the bench. Every figure in this section comes from the schematic (transistors with wire loads) for the receiver, detector, divider, duty loop and kit buffers, with the line fitted per code as in the bench (loop notes, Runs).
+
+### Decks
+
+The settling decks were written by `signoff sim signoff/strobe.toml loop --corner tt` and `--corner ss` on this branch (commit bf025fd), each with its fitted line table and Icarus image for that corner. The bench's own settling runs were stopped once the decks existed. Each copy differs from the bench's deck only as follows:
+
+- `xpwcl` instantiates `duty_loop` in place of `pwcl`, and the built netlists of `duty_loop` and the `duty_*` leaves are included directly, because the loop stanza lists only the first cut's leaves.
+- The first cut's start (`.ic` on vc, vr, vctl and xctrl.vq) is replaced by the start below, with the duty bench's nodesets on the control stage's latches (q, mr, mf) and on the branch latch (cleared).
+- The saved vectors carry the control stage's bias nodes (pg, fb, nq, nb) in place of vq, which the redesigned stage does not have.
+
+The input, the 240 ns run, the 2 ps largest step, the section loads, the controller and `rshunt` are unchanged.
+
+The duty loop starts about 5% wide of its lock point, as the first cut does in the bench. vc, vr and vctl come from the duty bench's lock-point estimate for a 55% strobe from a 50% input, with the tt values of Kc and of the amplifier at both corners. The control stage's bias nodes come from a run of the stage and driver alone at 3.2 GHz (the duty bench's bias deck), averaged over its last nanosecond. That deck was run for 30 ns instead of 14 ns, because at 14 ns nq and nb were still rising by about 4 mV a nanosecond at tt, and they settled within 1 mV by 24 ns. A supply ramp was not used, because it would also restart the receiver, divider and controller of the deck.
+
+| Start node | tt | ss |
+|---|---|---|
+| vc, vr | 0.34918, 0.35082 V | 0.34918, 0.35082 V |
+| vctl | 0.30652 V | 0.30652 V |
+| xctrl.pg, fb | 0.40707, 0.17184 V | 0.39372, 0.15733 V |
+| xctrl.nq, nb | 0.54238, 0.54235 V | 0.57042, 0.56967 V |
+
+### Short cuts
+
+A 4 ns cut of each deck found its operating point and the strobe toggled from the first cycle (first rise at 0.50 ns at tt and 0.59 ns at ss). At tt the first cycles gave 57.6% and 54.3% and then 55.5% to 55.8%. At ss the first cycles rang between 86% and 48% and were within 54% to 55.8% from the seventh cycle on. The cuts took 70.6 s (tt) and 85.4 s (ss) of ngspice user time, operating point included.
