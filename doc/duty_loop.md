@@ -278,3 +278,44 @@ The duty loop starts about 5% wide of its lock point, as the first cut does in t
 ### Short cuts
 
 A 4 ns cut of each deck found its operating point and the strobe toggled from the first cycle (first rise at 0.50 ns at tt and 0.59 ns at ss). At tt the first cycles gave 57.6% and 54.3% and then 55.5% to 55.8%. At ss the first cycles rang between 86% and 48% and were within 54% to 55.8% from the seventh cycle on. The cuts took 70.6 s (tt) and 85.4 s (ss) of ngspice user time, operating point included.
+
+### Runs
+
+Each run's CPU time is the user time of its ngspice. The shared machine was loaded well beyond its eight cores during the runs (load average up to 17), so these times count only the CPU that ngspice received.
+
+| Run | Corner and deck | Result | Simulated | CPU |
+|---|---|---|---|---|
+| tt 1 | tt, as above, 2 ps largest step | stopped with "timestep too small" (2.5e-24 s) at 92.34 ns, a breakpoint of the input source | 92.3 ns | 1658 s |
+| ss 1 | ss, as above, waves written every 40 ns | stopped by us at 80 ns, after the fitted line lost pulses (see below) | 80 ns | 1512 s |
+| ss 2 | ss, ss 1 with win, fb, mfit, stap, ck_m and fl_en saved, waves written at 60, 76, 78 and 90 ns | the same waves as ss 1 (vc equal to five digits at 20, 40 and 59 ns), stopped by us after 90 ns | 90 ns | 1638 s |
+| tt 2 | tt 1 with a 2.5 ps largest step and waves written from 100 ns on | see below | | |
+
+The waves written before the end come from ngspice's `stop when` and `resume`, which add a time point at each stop. In a 4 ns cut at ss this moved the duty of one ringing start-up cycle by 0.35% and the others by less than 0.1%.
+
+### Figures so far
+
+The figures come from the loop bench's own functions (`settle_figures` and `measure.duty`) on the waves of each run. No run reached 240 ns, so `locked`, the held errors and the held codes were not measured. The duty error is the strobe duty at vdd/2 minus 50%, and the slave error is the slave delay minus a quarter period.
+
+| Figure | tt 1 | ss 2 |
+|---|---|---|
+| Start code | 35 | 19 |
+| Start duty error (third to sixth cycle) | +5.63% | +5.65% (61.4, 50.9, 57.3 and 53.1%, still ringing) |
+| Duty error, 20 to 40 ns | −0.02 to +0.49% | +0.66 to +2.21% |
+| Duty error, 40 to 60 ns | −0.12 to +0.42% | −0.46 to +0.91% |
+| Duty error, 60 to 77 ns | −0.46 to +0.88% | −1.17 to +0.87% |
+| Duty error, 77 to 92 ns | −0.32 to +0.59% | fitted line fault |
+| Slave error, first 20 ns | −10.3 to −8.8 ps | −10.9 to −9.2 ps |
+| Slave error, 75 to 77 ns | −3.7 to −1.4 ps | −0.6 to +2.0 ps |
+| Codes | 35 to 44, one step an update | 19 to 27 at 76 ns |
+| vc − vr and vctl, mean from 40 ns to the end or the fault | 4.0 mV, 0.347 V | 6.4 mV, 0.352 V |
+| Window flag win | not saved | below 8 mV over all 90 ns |
+| Lock flag | low up to 92 ns | low up to 90 ns |
+
+The duty loop at tt pulled the strobe from 55.6% to within ±0.5% of 50% in about 20 ns and held it there while the code stepped, with a spread of about ±0.5% from cycle to cycle. At ss it took about 40 ns and held −1.2% to +0.9%. The phase loop moved one code an update at both corners. The first cut's settling run locked at 181 ns at tt (loop notes), so lock was not expected before 92 ns. The detector's decision did not change sign up to 92 ns at tt, so the retiming margin and decision latency were not measured there.
+
+### Failures met in the closed loop
+
+- **Window flag low at ss.** win stayed below 8 mV for the whole ss run, from the operating point on, while vc − vr lay between −4 and +7 mV. The controller raises lock only while win is high, so the closed loop cannot lock at ss with this duty loop, whatever the phase and duty errors. In a 0.3 ns cut of each deck the window comparators' outputs sat near mid-supply when not tripped: hi1 at 0.29 V and lo1 at 0.32 V at tt (win 0.645 V), and hi1 at 0.358 V and lo1 at 0.538 V at ss (win 1 mV), although vc lay 2.3 mV above lo1's tap l1 (0.3469 V). The ladder buffer's output vrb was 17.3 mV above vr at ss, as in the duty loop's own figures. The comparators therefore give no logic levels, and the NOR that makes win decides with little margin at tt and none at ss. It is not fixed.
+- **Fitted line lost pulses at ss.** From 77.07 ns the fitted line's outputs sout and mfit lost every other pulse (4 of 8 in each 2.5 ns from 77.5 to 85 ns) and were whole again by 87.5 ns, while their inputs ck_s and ck_m kept every pulse. The strobe duty then swung from −27% to +47%. The fitted line delays every input edge (transport delays), so the pulses were lost between the bridges and Icarus. Both ss runs did the same, and no time reversal was reported in either. The cause is not found. Any figure of the ss run after 77 ns is void.
+- **Step collapse at tt.** Run tt 1 stopped at 92.34 ns when its step fell to 2.5e-24 s at a breakpoint of the input source, after 52 rejected time points in 55009. This is the trap seen in the duty decks, now at the loop bench's 2 ps largest step. Run tt 2 uses 2.5 ps, which also shortens the run, and places the fitted line's edges up to 2.5 ps late.
+- **Bench fault in `settle_figures`.** When no dec edge falls between two logic-clock edges, the `except` clause that catches the margin failure rebinds the name `error`, which holds the slave errors, and Python removes it at the end of the clause. The function then fails with an UnboundLocalError instead of leaving the margins unmeasured, and the bench exits non-zero. It bit the partial reads here, which took the margins in the scratch script instead. The bench is not changed in this revision.
