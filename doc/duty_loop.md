@@ -288,14 +288,14 @@ Each run's CPU time is the user time of its ngspice. The shared machine was load
 | tt 1 | tt, as above, 2 ps largest step | stopped with "timestep too small" (2.5e-24 s) at 92.34 ns, a breakpoint of the input source | 92.3 ns | 1658 s |
 | ss 1 | ss, as above, waves written every 40 ns | stopped by us at 80 ns, after the fitted line lost pulses (see below) | 80 ns | 1512 s |
 | ss 2 | ss, ss 1 with win, fb, mfit, stap, ck_m and fl_en saved, waves written at 60, 76, 78 and 90 ns | the same waves as ss 1 (vc equal to five digits at 20, 40 and 59 ns), stopped by us after 90 ns | 90 ns | 1638 s |
-| tt 2 | tt 1 with a 2.5 ps largest step, waves written at 100, 140, 170, 190, 210 and 225 ns | still running at the last commit of these notes, figures from its waves at 225 ns | 225 ns | more than 3700 s by then |
+| tt 2 | tt 1 with a 2.5 ps largest step, waves written at 100, 140, 170, 190, 210 and 225 ns | ran through, `locked` 0 (lock never rose) | 240 ns | 3732 s |
 | ss first cut | the bench's ss deck with the first cut, stopped at 88 ns, waves written at 60 and 78 ns | a check of the fitted line's pulse losses (see below) | 88 ns | 929 s |
 
 The waves written before the end come from ngspice's `stop when` and `resume`, which add a time point at each stop. In a 4 ns cut at ss this moved the duty of one ringing start-up cycle by 0.35% and the others by less than 0.1%.
 
 ### Figures so far
 
-The figures come from the loop bench's own functions (`settle_figures` and `measure.duty`) on the waves of each run. No run reached 240 ns, so `locked`, the held errors and the held codes were not measured. The duty error is the strobe duty at vdd/2 minus 50%, and the slave error is the slave delay minus a quarter period.
+The figures come from the loop bench's own functions (`settle_figures` and `measure.duty`) on the waves of each run. Only run tt 2 reached 240 ns (next subsection), and no run had a held window, so the held errors and codes were not measured. The duty error is the strobe duty at vdd/2 minus 50%, and the slave error is the slave delay minus a quarter period.
 
 | Figure | tt 1 | ss 2 |
 |---|---|---|
@@ -316,20 +316,20 @@ The duty loop at tt pulled the strobe from 55.6% to within ±0.5% of 50% in abou
 
 ### Run tt 2
 
-Run tt 2 gave the figures below from its waves at 225 ns, written while it ran. The lock flag never rose. The controller needs eight updates without two moves the same way, and from 118 ns on the code wandered over 45, 46 and 47 with two moves the same way at 127.4, 162.4 and 179.9 ns, each of which restarted the count. Lock would have had to rise by 194.7 ns to hold four updates before the last 32 cycles of a 240 ns run, so `locked` is 0 at tt in this deck. win was not saved in this run, so we cannot tell whether the window flag would also have held lock back. The first cut's settling run dithered between two codes and locked at 181.1 ns (loop notes, with a 2 ps step and before the section loads).
+Run tt 2 ran the whole 240 ns and gave `locked` 0, because the lock flag never rose. The controller needs eight updates without two moves the same way, and from 118 ns on the code wandered over 45, 46 and 47 with two moves the same way at 127.4, 162.4 and 179.9 ns, each of which restarted the count. Lock would have had to rise by 194.7 ns to hold four updates before the last 32 cycles. win was not saved in this run, so we cannot tell whether the window flag would also have held lock back. The first cut's settling run dithered between two codes and locked at 181.1 ns (loop notes, with a 2 ps step and before the section loads).
 
 | Figure (tt 2) | Value |
 |---|---|
 | Start code | 35 |
 | Start duty error (third to sixth cycle) | +5.43% |
-| Codes from 118 ns | 45, 46 and 47 |
+| Codes from 118 ns, and at the end | 45, 46 and 47, and 47 from 232.4 ns |
 | Slave error from 120 ns, lost pulses left out | −0.80 to +2.23 ps |
 | Duty error from 120 ns, lost pulses left out | −0.17 to +1.42% |
-| Worst slave and duty error over the last 32 cycles before 225 ns | +1.60 ps, +0.72% (not a held window, since lock never rose) |
+| Worst slave and duty error over the last 32 cycles | +2.23 ps, +0.29% (not a held window, since lock never rose) |
 | vc − vr and vctl from 180 ns | 3.7 mV, 0.345 V |
 | Decision latency, largest | 2.02 logic cycles, so no DROP sample spare (1.76 cycles with the first cut) |
 | Retiming setup and hold margin, folded | 289 ps, 19.1 ps |
-| Lock flag | low over all 225 ns |
+| Lock flag | low over all 240 ns |
 
 At a 2.5 ps step the fitted line places each edge up to 2.5 ps late, and the slave errors of tt 2 lie about 0.7 ps above those of tt 1 over the same codes, so the slave figures here are not comparable with the bench's 2 ps runs.
 
