@@ -251,3 +251,91 @@ A 25 ns case at tt took 24000 to 34000 Newton iterations at the 4 ps step, again
 - Amplifier output floor. The lock points at 40% input and 3.2 GHz need vctl from 0.21 to 0.26 V, where the single-stage amplifier's gain had fallen from 7.8 to 2.5 or less, so those cases settled two to three times slower than the rest and the wide presets there had not settled in 25 ns (−1.43% and −2.64%). Moving its balanced output to vdd/2, a smaller mirror or a larger tail did not help, and a PMOS input pair moved the compression to the narrow presets. A second stage fixed it: the amplifier keeps a gain of 4.3 or more from 0.14 to 0.57 V at tt, and the same cases gave −0.07% and −0.45% after 25 ns with drifts under 0.03% (see Amplifier range and Results).
 - Step collapse at larger time steps. With a largest step of 6 ps or more, every duty deck and the control stage alone stopped within the first nanosecond with a time step of about 1e-23 s, at the stage's edges. Once a time point is rejected no smaller step converges, so the bench cannot let truncation error choose the step. It runs at 4 ps and repeats a run at 2 ps when the step collapses. In the tt run every case without mismatch ran through at 4 ps, and six of the 16 seeded runs collapsed and ran again at 2 ps.
 - Amplifier mirror offset. With a 2-fin mirror load the mirror's own mismatch added about 20 mV of input offset, four times the window margin. The mirror is 32 fins now.
+
+## Closed loop with the redesigned duty loop
+
+The loop bench still carries the first cut. We ran its settling deck with the redesigned loop in place of the first cut at tt and ss, as scratch decks outside the bench. Every figure in this section comes from the schematic (transistors with wire loads) for the receiver, detector, divider, duty loop and kit buffers, with the line fitted per code as in the bench (loop notes, Runs).
+
+### Decks
+
+The settling decks were written by `signoff sim signoff/strobe.toml loop --corner tt` and `--corner ss` on this branch (commit bf025fd), each with its fitted line table and Icarus image for that corner. The bench's own settling runs were stopped once the decks existed. Each copy differs from the bench's deck only as follows:
+
+- `xpwcl` instantiates `duty_loop` in place of `pwcl`, and the built netlists of `duty_loop` and the `duty_*` leaves are included directly, because the loop stanza lists only the first cut's leaves.
+- The first cut's start (`.ic` on vc, vr, vctl and xctrl.vq) is replaced by the start below, with the duty bench's nodesets on the control stage's latches (q, mr, mf) and on the branch latch (cleared).
+- The saved vectors carry the control stage's bias nodes (pg, fb, nq, nb) in place of vq, which the redesigned stage does not have.
+
+The input, the 240 ns run, the 2 ps largest step, the section loads, the controller and `rshunt` are unchanged.
+
+The duty loop starts about 5% wide of its lock point, as the first cut does in the bench. vc, vr and vctl come from the duty bench's lock-point estimate for a 55% strobe from a 50% input, with the tt values of Kc and of the amplifier at both corners. The control stage's bias nodes come from a run of the stage and driver alone at 3.2 GHz (the duty bench's bias deck), averaged over its last nanosecond. That deck was run for 30 ns instead of 14 ns, because at 14 ns nq and nb were still rising by about 4 mV a nanosecond at tt, and they settled within 1 mV by 24 ns. A supply ramp was not used, because it would also restart the receiver, divider and controller of the deck.
+
+| Start node | tt | ss |
+|---|---|---|
+| vc, vr | 0.34918, 0.35082 V | 0.34918, 0.35082 V |
+| vctl | 0.30652 V | 0.30652 V |
+| xctrl.pg, fb | 0.40707, 0.17184 V | 0.39372, 0.15733 V |
+| xctrl.nq, nb | 0.54238, 0.54235 V | 0.57042, 0.56967 V |
+
+### Short cuts
+
+A 4 ns cut of each deck found its operating point and the strobe toggled from the first cycle (first rise at 0.50 ns at tt and 0.59 ns at ss). At tt the first cycles gave 57.6% and 54.3% and then 55.5% to 55.8%. At ss the first cycles rang between 86% and 48% and were within 54% to 55.8% from the seventh cycle on. The cuts took 70.6 s (tt) and 85.4 s (ss) of ngspice user time, operating point included.
+
+### Runs
+
+Each run's CPU time is the user time of its ngspice. The shared machine was loaded well beyond its eight cores during the runs (load average up to 17), so these times count only the CPU that ngspice received.
+
+| Run | Corner and deck | Result | Simulated | CPU |
+|---|---|---|---|---|
+| tt 1 | tt, as above, 2 ps largest step | stopped with "timestep too small" (2.5e-24 s) at 92.34 ns, a breakpoint of the input source | 92.3 ns | 1658 s |
+| ss 1 | ss, as above, waves written every 40 ns | stopped by us at 80 ns, after the fitted line lost pulses (see below) | 80 ns | 1512 s |
+| ss 2 | ss, ss 1 with win, fb, mfit, stap, ck_m and fl_en saved, waves written at 60, 76, 78 and 90 ns | the same waves as ss 1 (vc equal to five digits at 20, 40 and 59 ns), stopped by us after 90 ns | 90 ns | 1638 s |
+| tt 2 | tt 1 with a 2.5 ps largest step, waves written at 100, 140, 170, 190, 210 and 225 ns | ran through, `locked` 0 (lock never rose) | 240 ns | 3732 s |
+| ss first cut | the bench's ss deck with the first cut, stopped at 88 ns, waves written at 60 and 78 ns | a check of the fitted line's pulse losses (see below) | 88 ns | 929 s |
+
+The waves written before the end come from ngspice's `stop when` and `resume`, which add a time point at each stop. In a 4 ns cut at ss this moved the duty of one ringing start-up cycle by 0.35% and the others by less than 0.1%.
+
+### Figures so far
+
+The figures come from the loop bench's own functions (`settle_figures` and `measure.duty`) on the waves of each run. Only run tt 2 reached 240 ns (next subsection), and no run had a held window, so the held errors and codes were not measured. The duty error is the strobe duty at vdd/2 minus 50%, and the slave error is the slave delay minus a quarter period.
+
+| Figure | tt 1 | ss 2 |
+|---|---|---|
+| Start code | 35 | 19 |
+| Start duty error (third to sixth cycle) | +5.63% | +5.65% (61.4, 50.9, 57.3 and 53.1%, still ringing) |
+| Duty error, 20 to 40 ns | −0.02 to +0.49% | +0.66 to +2.21% |
+| Duty error, 40 to 60 ns | −0.12 to +0.42% | −0.46 to +0.91% |
+| Duty error, 60 to 77 ns | −0.46 to +0.88% | −1.17 to +0.87% |
+| Duty error, 77 to 92 ns | −0.32 to +0.59% | fitted line fault |
+| Slave error, first 20 ns | −10.3 to −8.8 ps | −10.9 to −9.2 ps |
+| Slave error, 75 to 77 ns | −3.7 to −1.4 ps | −0.6 to +2.0 ps |
+| Codes | 35 to 44, one step an update | 19 to 27 at 76 ns |
+| vc − vr and vctl, mean from 40 ns to the end or the fault | 4.0 mV, 0.347 V | 6.4 mV, 0.352 V |
+| Window flag win | not saved | below 8 mV over all 90 ns |
+| Lock flag | low up to 92 ns | low up to 90 ns |
+
+The duty loop at tt pulled the strobe from 55.6% to within ±0.5% of 50% in about 20 ns and held it there while the code stepped, with a spread of about ±0.5% from cycle to cycle. At ss it took about 40 ns and held −1.2% to +0.9%. The phase loop moved one code an update at both corners. The first cut's settling run locked at 181 ns at tt (loop notes), so lock was not expected before 92 ns. The detector's decision did not change sign up to 92 ns at tt, so the retiming margin and decision latency were not measured there.
+
+### Run tt 2
+
+Run tt 2 ran the whole 240 ns and gave `locked` 0, because the lock flag never rose. The controller needs eight updates without two moves the same way, and from 118 ns on the code wandered over 45, 46 and 47 with two moves the same way at 127.4, 162.4 and 179.9 ns, each of which restarted the count. Lock would have had to rise by 194.7 ns to hold four updates before the last 32 cycles. win was not saved in this run, so we cannot tell whether the window flag would also have held lock back. The first cut's settling run dithered between two codes and locked at 181.1 ns (loop notes, with a 2 ps step and before the section loads).
+
+| Figure (tt 2) | Value |
+|---|---|
+| Start code | 35 |
+| Start duty error (third to sixth cycle) | +5.43% |
+| Codes from 118 ns, and at the end | 45, 46 and 47, and 47 from 232.4 ns |
+| Slave error from 120 ns, lost pulses left out | −0.80 to +2.23 ps |
+| Duty error from 120 ns, lost pulses left out | −0.17 to +1.42% |
+| Worst slave and duty error over the last 32 cycles | +2.23 ps, +0.29% (not a held window, since lock never rose) |
+| vc − vr and vctl from 180 ns | 3.7 mV, 0.345 V |
+| Decision latency, largest | 2.02 logic cycles, so no DROP sample spare (1.76 cycles with the first cut) |
+| Retiming setup and hold margin, folded | 289 ps, 19.1 ps |
+| Lock flag | low over all 240 ns |
+
+At a 2.5 ps step the fitted line places each edge up to 2.5 ps late, and the slave errors of tt 2 lie about 0.7 ps above those of tt 1 over the same codes, so the slave figures here are not comparable with the bench's 2 ps runs.
+
+### Failures met in the closed loop
+
+- **Window flag low at ss.** win stayed below 8 mV for the whole ss run, from the operating point on, while vc − vr lay between −4.4 and +6.6 mV up to the fault at 77 ns. The controller raises lock only while win is high, so the closed loop cannot lock at ss with this duty loop, whatever the phase and duty errors. In a 0.3 ns cut of each deck the window comparators' outputs sat near mid-supply when not tripped: hi1 at 0.29 V and lo1 at 0.32 V at tt (win 0.645 V), and hi1 at 0.358 V and lo1 at 0.538 V at ss (win 1 mV), although vc lay 2.3 mV above lo1's tap l1 (0.3469 V). The ladder buffer's output vrb was 17.3 mV above vr at ss, as in the duty loop's own figures. The comparators therefore give no logic levels, and the NOR that makes win decides with little margin at tt and none at ss. It is not fixed.
+- **Fitted line lost pulses.** At ss, from 77.07 ns, the fitted line's outputs sout and mfit lost every other pulse (4 of 8 in each 2.5 ns from 77.5 to 85 ns) and were whole again by 87.5 ns, while their inputs ck_s and ck_m kept every pulse. The strobe duty then swung from −27% to +47%. Both ss runs did the same, and no time reversal was reported in either. Run tt 2 lost single sout pulses at 111.75 and 164.25 ns, each 0.6 ns after ld rose, and the ss losses began 0.9 ns after ld rose at 76.17 ns. The fitted line delays every input edge (transport delays), so the pulses were lost between the bridges and Icarus, near the code loads. The bench's own ss deck with the first cut, run to 88 ns (929 s), lost pulses in the same way from 76.76 to 85.2 ns, after ld rose at 75.85 ns, so the fault lies in the fitted line's co-simulation and not in the duty loop. The cause is not found. The figures of the ss run after 77 ns are void, and a lost pulse shows as a cycle of about 25% duty and a slave error of one period.
+- **Step collapse at tt.** Run tt 1 stopped at 92.34 ns when its step fell to 2.5e-24 s at a breakpoint of the input source, after 52 rejected time points in 55009. This is the trap seen in the duty decks, now at the loop bench's 2 ps largest step. Run tt 2 uses 2.5 ps, which also shortens the run, and places the fitted line's edges up to 2.5 ps late.
+- **Bench fault in `settle_figures`.** When no dec edge falls between two logic-clock edges, the `except` clause that catches the margin failure rebinds the name `error`, which holds the slave errors, and Python removes it at the end of the clause. The function then fails with an UnboundLocalError instead of leaving the margins unmeasured, and the bench exits non-zero. It bit the partial reads here, which took the margins in the scratch script instead. The bench is not changed in this revision.
