@@ -278,8 +278,8 @@ def settle_figures(time_axis, values, supply):
         setup, hold = decision_margins(time_axis, values, supply, RESET_RELEASE)
         figures["dec_setup_margin_ps"] = setup * 1e12
         figures["dec_hold_margin_ps"] = hold * 1e12
-    except measure.MeasureError as error:
-        print(f"retiming margin not measured: {error}", file=sys.stderr)
+    except measure.MeasureError as problem:
+        print(f"retiming margin not measured: {problem}", file=sys.stderr)
     latency = decision_latency(time_axis, values, supply)
     if latency is not None:
         figures["dec_latency_cycles"] = latency / LOGIC_PERIOD

@@ -90,6 +90,15 @@ def test_lock_too_late_for_the_held_cycles_is_not_locked():
     assert loop.settle_figures(time_axis, values, SUPPLY)[0]["locked"] == 0
 
 
+def test_flat_decision_leaves_the_margins_out():
+    time_axis, values = waves(slave_delay=PERIOD / 4 + 2e-12, duty=50, lock_at=5e-9)
+    values["v(dec)"] = np.zeros_like(time_axis)
+    figures, _ = loop.settle_figures(time_axis, values, SUPPLY)
+    assert "dec_hold_margin_ps" not in figures
+    assert figures["locked"] == 1
+    assert figures["held_slave_error_ps"] == pytest.approx(2.0, abs=0.05)
+
+
 def test_missing_wave_fails():
     time_axis, values = waves(slave_delay=PERIOD / 4, duty=50, lock_at=5e-9)
     del values["v(strobe)"]
