@@ -26,26 +26,28 @@ The closed loop is judged by two runs, as the specification allows where a whole
 
 ### Results
 
-Every figure below comes from the schematic (transistors, with 0.15 fF on every internal net) and has no mismatch unless it says so. The run column names the bench in `benches/` and the corner. `loop`, `line` and `line_mismatch` are in `signoff/strobe.toml`. The duty and control-stage benches run from `benches/blocks.toml` (`make duty`, `make control-stage`) and are not in the sign-off run, because the duty bench takes about 115 CPU minutes a corner.
+Every figure below comes from the schematic (transistors, with 0.15 fF on every internal net) and has no mismatch unless it says so. The run column names the bench in `benches/` and the corner. `loop`, `line` and `line_mismatch` are in `signoff/strobe.toml`. The duty and control-stage benches run from `benches/blocks.toml` (`make duty`, `make control-stage`) and are not in the sign-off run, because the duty bench takes about 89 CPU minutes at tt.
 
 | Figure | Value | Limit or budget | Run |
 |---|---|---|---|
-| Closed loop locked, settling run | 1 | 1 | `loop`, tt, settling run before the section loads were added (line fitted to the line bench, first-cut duty loop, see `doc/loop.md`) |
-| Lock flag up after reset release | 181.1 ns | | same run |
-| Worst slave and duty error over the held cycles | +2.65 ps, +0.42% (codes 47 and 48) | ±6 ps, ±1.5% | same run |
-| Closed loop at ff | settling run held −1.54% of duty before the section loads; with them it finds no operating point | | `loop`, ff |
-| Decision retiming margin, setup and hold | 294 and 14.0 ps (tt), 300 and 10.2 ps (ff) | | `loop`, settling runs before the section loads |
-| Coarse steps spare at 3.2 GHz | 6.43 and 4.89 (tt), 4.71 and 3.31 (ss), 8.20 and 6.31 (ff), at −40 and 125 °C | ≥ 1 | `line`, clean-clone sign-off run of commit 1ae8d80 |
+| Closed loop locked, settling run | 1 (tt), 0 (ss), 1 (ff) | 1 | `loop`, clean-clone sign-off run of commit 20179cc (line fitted to the line bench, first-cut duty loop, see `doc/loop.md`) |
+| Lock flag up after reset release | 181.1 ns (tt), 198.6 ns (ff) | | same run |
+| Worst slave and duty error over the held cycles | +1.49 ps, +0.57% (tt, codes 46 and 47); +1.09 ps, +0.46% (ff, codes 66 and 67); at ss the duty sat 37% off | ±6 ps, ±1.5% | same run |
+| Ten transistor cycles, logic edges and slave error | 3 edges in every run; −0.17 and +0.53 ps (tt), −0.69 and +0.86 ps (ss), −0.83 and +0.39 ps (ff); not judged, because the settling run held other codes or did not lock | 2 to 3 edges, ±6 ps | `loop`, same run |
+| Decision retiming margin, setup and hold | 289 and 19.2 ps (tt), 280 and 26.1 ps (ss), 295 and 14.7 ps (ff) | | `loop`, same run |
+| Coarse steps spare at 3.2 GHz | 6.43 and 4.89 (tt), 4.71 and 3.31 (ss), 8.20 and 6.31 (ff), at −40 and 125 °C | ≥ 1 | `line`, clean-clone sign-off run of commit 20179cc |
 | Coarse steps spare at 2.4 GHz | 5.91 and 8.08 (tt), 8.43 and 10.18 (ss), 3.61 and 5.97 (ff), at −40 and 125 °C | ≥ 1 | same run |
 | Largest fine step | 1.41 (tt), 1.92 (ss, 125 °C), 2.36 (ss, 125 °C, doubled wires) | ≤ 2.5 ps | `line` |
 | Section insertion delay | 28.8 (tt), 38.4 (ss, −40 °C, doubled wires) | ≤ 50 ps at ss, −40 °C, doubled wires | `line` |
-| Slave minus a quarter period at the lock code, 2.4 GHz, mismatch | −1.53 to +1.77 ps over 8 seeds (ss); −1.68 to +0.57 ps over seeds 1 to 6 (tt, seed 7 found no operating point); ff stopped at seed 1 | ±6 ps | `line_mismatch`, clean-clone sign-off run of commit 1ae8d80 (tt: an earlier run) |
-| σ of slave minus a quarter of the master, mismatch | 0.68 ps over 8 seeds (ss), 0.75 ps over 6 seeds (tt) | 1.0 ps planned | `line_mismatch` |
+| Slave minus a quarter period at the lock code, 2.4 GHz, mismatch | −1.32 to +2.53 ps (tt), −1.22 to +2.07 ps (ss), −0.88 to +1.31 ps (ff) | ±6 ps | `line_mismatch`, 8 seeds, clean-clone sign-off run of commit 20179cc |
+| σ of slave minus a quarter of the master, mismatch | 0.90 ps (tt), 0.78 ps (ss), 0.23 ps (ff) over 8 seeds; 0.83 ps over 21 seeds (tt, before the section inputs) | 1.0 ps planned | `line_mismatch`, same run |
+| Slave minus a quarter of the master, nominal cascade | −0.62 (tt), −0.86 (ss), −0.52 ps (ff) | | `line_mismatch`, same run |
 | Detector offset with the section loads | +0.05 ps | ≤ 2 ps | `clocking`, tt |
-| Redesigned duty loop, duty error, 40 to 60% input, 2.4 and 3.2 GHz | −0.54 to +0.16% | ±1.5% | `duty`, tt, 18 of 22 cases run |
-| Redesigned duty loop, preset error | −2.64 to +0.37%; one case failed to start | ±1.5% | `duty`, tt |
-| Redesigned duty loop, duty σ over 8 seeds | 0.77% (50%), 1.69% (45% preset), with the first-cut control stage | 0.38% planned | `duty`, tt |
-| Redesigned duty loop, ζ and ωn/2π | 0.90, 39.2 MHz (tt); 1.01, 22.2 MHz (ss); 0.85, 74.3 MHz (ff) | 0.7 to 1, 20 to 45 MHz | block simulations in `doc/duty_loop.md` |
+| Redesigned duty loop, duty error, 40 to 60% input, 2.4 and 3.2 GHz | −0.11 to +0.36% | ±1.5% | `duty`, tt, 22 cases |
+| Redesigned duty loop, preset error | −0.55 to +0.88% | ±1.5% | `duty`, tt |
+| Redesigned duty loop, 8 seeds | +0.15 to +0.95% (50%, σ 0.33%), +0.42 to +1.55% (45% preset, σ 0.43%) over the settled seeds; three runs did not settle | ±1.5%; σ 0.38% planned | `duty`, tt |
+| Redesigned duty loop at ss | 12 of 22 cases not settled in 25 ns | | `duty`, ss |
+| Redesigned duty loop, ζ and ωn/2π | 0.90, 39.9 MHz (tt); 1.15, 22.1 MHz (ss); 0.74, 76.0 MHz (ff) | 0.7 to 1, 20 to 45 MHz | block simulations in `doc/duty_loop.md` |
 | Control stage duty per volt | 1.07 to 1.21 per volt at tt, ss and ff, 2.4 and 3.2 GHz (ss at 3.2 GHz only near vdd/2) | the same at every corner | `control_stage` |
 | Control stage and driver random jitter, estimate from .noise sensitivities | 0.77 ps (2.4 GHz), 0.58 ps (3.2 GHz) an edge | 0.3 ps planned | hand estimate in `doc/control_stage.md`, tt |
 
