@@ -163,6 +163,29 @@ We checked `section_input` against `section_copy` at tt in two ways. In a deck w
 
 The run with the section inputs locked with the same figures as before to within the dither: lock at 181.15 ns, held slave error +1.49 ps, held duty error +0.40%, codes 46 and 47, retiming margins 289 and 19.2 ps.
 
+## Clean-clone sign-off run
+
+`.ci/run` on a clean clone of commit 20179cc (empty HOME, 8 cores) ran the bench at every corner with the section inputs, the supply ramp start, the first-cut duty loop and the 250 ns settling run. Schematic figures, line fitted in the settling run.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| locked | 1 | 0 | 1 |
+| Lock flag up | 181.1 ns | 154.9 ns | 198.6 ns |
+| Start code, start slave error | 35, −10.3 ps | 19, −10.3 ps | 53, −10.1 ps |
+| Start duty error | +0.86% | +8.33% | +1.08% |
+| Worst held slave and duty error | +1.49 ps, +0.57% | not a lock point: 314 ps and −37% | +1.09 ps, +0.46% |
+| Codes held | 46, 47 | 27, 28 | 66, 67 |
+| Decision latency, DROP spare | 1.77 cycles, 1 | 2.03 cycles, 0 | 1.76 cycles, 1 |
+| Retiming setup and hold margin | 289, 19.2 ps | 280, 26.1 ps | 295, 14.7 ps |
+| Ten-cycle codes from the table | 45, 46 | 26, 27 | 65, 66 |
+| Ten cycles: logic edges, step, slave error | 3 and 3; 0 and −1; −0.17 and +0.53 ps | 3 and 3; 0 and −1; −0.69 and +0.86 ps | 3 and 3; +1 and −1; −0.83 and +0.39 ps |
+| Settling run CPU | 2752 s | 2601 s | 2836 s |
+| Ten-cycle runs CPU | 474, 482 s | 419, 414 s | 517, 513 s |
+
+At tt and ff the settling run locked and held one code longer than the table's two codes around a quarter period, so the bench printed no ten-cycle figure there, and at ss it did not lock. At ss the first-cut duty loop did not settle, and the held slave error of a whole period shows that the fitted line lost pulses after code loads, as a scratch run with the redesigned duty loop also found (duty loop notes). The ten-cycle runs themselves behaved at every corner: each held three logic edges, and at ff the lower code stepped up and the upper code down. At tt and ss the transistor detector judged the lower table code long as well, so the transistor lock point lies about one code below the fitted loop's.
+
+The whole `.ci/run` took 4542 s, of which the spec check took 4269 s with up to 19 ngspice processes on the 8 cores and the planted line fault 238 s. That is over the 60 minutes CI must stay under, and it stands on the pending list with the loop bench's CPU time.
+
 ## Failures met
 
 - **Code buffers left out of the settling run.** The code bus and ld drive no transistor in the settling run, because the fitted line takes the code inside Icarus, so we left their fifteen kit buffers out (5% of the CPU time). The deck then found no operating point at ff and −40 °C (gmin, source stepping and the transient operating point all failed), while the same deck with the buffers found it in 5 s. The buffers are back. The tt figures below were measured with them left out. They do not drive the fitted line, so only the CPU time should differ, but the tt run has not been repeated with them.
