@@ -237,9 +237,10 @@ Review of the first cut
        controller one sample short, and a settling run that holds lock for four updates. Every
        deck starts from a supply ramp and finds its operating point at tt, ss and ff. The
        ten-cycle runs start beside the settling run at the fitted table's two codes around a
-       quarter period, and the fitted loop held one to two codes longer at tt and ff, so the
-       bench withholds their figures and rows loop_ten_cycle_count and loop_ten_cycle_sign
-       stand in signoff/pending (doc/loop.md).
+       quarter period. In the clean-clone sign-off run every ten-cycle run held three logic
+       edges and at ff both stepped the right way, but the fitted loop held one code longer at
+       tt and ff and did not lock at ss, so the bench withheld their figures and rows
+       loop_ten_cycle_count and loop_ten_cycle_sign stand in signoff/pending (doc/loop.md).
    * - D6
      - After standby exit the lock flag waited for eight fresh updates, about 93 ns at 3.2 GHz,
        and the dropped sample count exceeded the measured latency.
@@ -297,7 +298,8 @@ Review of the revised plan
        60 minutes.
      - Measured: the settling run took 2418 CPU s at tt with the section inputs and the first-cut
        duty loop, the ten-cycle runs 500 to 640 s each beside it, the duty bench 88.7 CPU
-       minutes at tt, and line_mismatch 23 to 41 CPU minutes a corner. The duty bench runs
+       minutes at tt, and line_mismatch 22 to 27 CPU minutes a corner. The clean-clone
+       sign-off run of commit 20179cc took 76 minutes, over the 60 allowed. The duty bench runs
        outside the sign-off run. Each bench's CPU time is in doc/loop.md, doc/line.md and
        doc/duty_loop.md; the overruns stand in signoff/pending.
    * - E2
