@@ -1,12 +1,10 @@
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import icarus
+
 ROOT = Path(__file__).resolve().parent.parent
-RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
 
 # The stub line takes the code on a falling input edge while ld is high, and the
 # detector answers three input periods later (line transit, sample, retime), as the
@@ -96,21 +94,10 @@ endmodule
 
 
 def simulate(tmp_path, **parameters):
-    if not shutil.which("iverilog") or not shutil.which("vvp"):
-        pytest.fail("iverilog or vvp not found")
-    bench = tmp_path / "tb.sv"
-    bench.write_text(TESTBENCH)
-    image = tmp_path / "tb.vvp"
-    overrides = [f"-Ptb.{name}={value}" for name, value in parameters.items()]
-    build = subprocess.run(["iverilog", "-g2012", "-s", "tb", *overrides, "-o", str(image), str(bench), *RTL],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        pytest.fail(f"iverilog failed:\n{build.stderr}")
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60, check=True)
-    results = dict(re.findall(r"^RESULT (\w+)=(-?\d+)$", run.stdout, re.MULTILINE))
-    if "failures" not in results:
+    run, results = icarus.run_bench(tmp_path, TESTBENCH, **parameters)
+    if run.returncode != 0 or "failures" not in results:
         pytest.fail(f"bench did not finish:\n{run.stdout}\n{run.stderr}")
-    return {name: int(value) for name, value in results.items()}, run.stdout
+    return results, run.stdout
 
 
 @pytest.mark.parametrize("start, target", [(40, 52), (90, 70), (7, 9)])
@@ -201,20 +188,10 @@ endmodule
 
 
 def simulate_start(tmp_path, **parameters):
-    bench = tmp_path / "start.sv"
-    bench.write_text(START_BENCH)
-    image = tmp_path / "start.vvp"
-    overrides = [f"-Ptb.{name}={value}" for name, value in parameters.items()]
-    sources = [str(bench), *RTL, str(ROOT / "benches" / "ctrl_start.sv")]
-    build = subprocess.run(["iverilog", "-g2012", "-s", "tb", *overrides, "-o", str(image), *sources],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        pytest.fail(f"iverilog failed:\n{build.stderr}")
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60, check=True)
-    results = dict(re.findall(r"^RESULT (\w+)=(-?\d+)$", run.stdout, re.MULTILINE))
-    if "failures" not in results:
+    run, results = icarus.run_bench(tmp_path, START_BENCH, [ROOT / "benches" / "ctrl_start.sv"], **parameters)
+    if run.returncode != 0 or "failures" not in results:
         pytest.fail(f"bench did not finish:\n{run.stdout}\n{run.stderr}")
-    return {name: int(value) for name, value in results.items()}
+    return results
 
 
 @pytest.mark.parametrize("second, votes, code", [(1, 2, 41), (0, 2, 40), (0, 1, 39), (1, 1, 40)])

@@ -1,12 +1,10 @@
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import icarus
+
 ROOT = Path(__file__).resolve().parent.parent
-RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
 
 # Clock edges while the start state is held must change nothing; after the release the
 # sample taken at the second edge decides the third, as without a hold.
@@ -53,20 +51,7 @@ endmodule
 
 
 def simulate(tmp_path, **parameters):
-    if shutil.which("iverilog") is None:
-        pytest.fail("iverilog not found")
-    bench = tmp_path / "start.sv"
-    bench.write_text(BENCH)
-    image = tmp_path / "start.vvp"
-    overrides = [f"-Ptb.{name}={value}" for name, value in parameters.items()]
-    sources = [str(bench), *RTL, str(ROOT / "benches" / "ctrl_start.sv")]
-    build = subprocess.run(["iverilog", "-g2012", "-s", "tb", *overrides, "-o", str(image), *sources],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        pytest.fail(f"iverilog failed:\n{build.stderr}")
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60)
-    results = {name: int(value) for name, value in re.findall(r"^RESULT (\w+)=(-?\d+)$", run.stdout, re.MULTILINE)}
-    return run, results
+    return icarus.run_bench(tmp_path, BENCH, [ROOT / "benches" / "ctrl_start.sv"], **parameters)
 
 
 @pytest.mark.parametrize("second, votes, code", [(1, 2, 41), (0, 2, 40), (0, 1, 39), (1, 1, 40)])
