@@ -44,9 +44,14 @@ RELEASE = LOAD_END + 10e-12
 # The first logic edge after RELEASE can come up to four input periods later, and the
 # ten cycles are counted from the input cycle that holds it.
 TEN_CYCLE_STOP = RELEASE + 4 * PERIOD + TEN_CYCLES + PERIOD / 2
-# Fitted line: input bridge, co-simulation delay, half the output ramp and, at the 2 ps
-# step, the input bridge's late detection; measured as slave delay against the table.
-BRIDGE_LATENCY = 3.2e-12
+# Output delay of the settling run's co-simulation. d_cosim drops the input edges queued behind an
+# output event that cuts its analog step short, and the fitted master's edges come a few ps before
+# the next input edge at lock, so whole pulses were lost. With this delay taken off the fitted
+# paths, every output event of the fitted line lies about 35 ps or more from an input edge.
+COSIM_DELAY = 40e-12
+# Fitted line: input bridge, half the output ramp and, at the 2 ps step, the input bridge's late
+# detection. The bench corrects it per path against the transistor line at the corner.
+BRIDGE_LATENCY = 2.2e-12
 # ngspice processes at once; the settling run is submitted first
 JOBS = int(os.environ.get("LOOP_JOBS", "3"))
 LEVELS_SETTLE = ("pwcl", "section") + cosim.LEVELS
@@ -54,9 +59,11 @@ LEVELS_TRANSISTOR = LEVELS_SETTLE + ("master", "slave")
 SECTIONS = ("xmaster.xsection0", "xmaster.xsection1", "xmaster.xsection2", "xmaster.xsection3", "xslave.xsection")
 DUTY_NODES = ("vc", "vr", "vctl", "xctrl.vq")
 
-# Duty loop start about 5% wide of its lock point at 3.2 GHz, tt: measured 55.5% over the
-# third to sixth cycles, after the first two cycles of start-up
-DUTY_WIDE = {"vc": 0.3490, "vr": 0.3510, "vctl": 0.460, "xctrl.vq": 0.197}
+# Duty loop start about 5% wide of its lock point over the third to sixth cycles, after the first
+# two cycles of start-up. With the supply ramp, 4 ns cuts of the settling deck at tt gave 56.4%
+# from (0.3465, 0.3535, 0.440, 0.190 V) and 52.9% from (0.3475, 0.3525, 0.450, 0.200 V); these
+# values lie between them at 55%. The ramp itself moves vc and vr by about 5 mV.
+DUTY_WIDE = {"vc": 0.3469, "vr": 0.3531, "vctl": 0.444, "xctrl.vq": 0.194}
 START_CYCLES = slice(2, 6)
 
 WAVES = ("ck_s", "sout", "strobe", "lock", "dec", "ck_logic", "ld") + cosim.CODE_M
@@ -101,16 +108,20 @@ def start_code(table, error=START_ERROR):
     return min(table, key=lambda code: abs(table[code] - target))
 
 
-def compile_fitted_loop(folder, table, init_code):
-    """One Icarus image with the controller and the fitted line; returns its file name."""
+def compile_fitted_loop(folder, table, init_code, latency=(BRIDGE_LATENCY, BRIDGE_LATENCY), image="loop_fit.vvp"):
+    """One Icarus image with the controller and the fitted line; returns its file name.
+
+    latency holds the master's and the slave's bridge latency, each taken off its path once
+    together with the co-simulation's output delay."""
     with open(folder / "line_fit.hex", "w") as handle:
         for code in range(128):
             handle.write(f"{round(table[code] * 1e15):08x}\n")
-    image = folder / "loop_fit.vvp"
+    image = folder / image
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     sources += [str(ROOT / "model" / "line_fit.sv"), str(ROOT / "model" / "loop_fit_top.sv")]
+    master, slave = (round((COSIM_DELAY + part) * 1e15) for part in latency)
     command = ["iverilog", "-g2012", "-s", "loop_fit_top", f"-Ploop_fit_top.INIT_CODE={init_code}",
-               f"-Ploop_fit_top.LATENCY_FS={round(BRIDGE_LATENCY * 1e15)}",
+               f"-Ploop_fit_top.MASTER_LATENCY_FS={master}", f"-Ploop_fit_top.SLAVE_LATENCY_FS={slave}",
                "-o", str(image), *sources]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
@@ -152,9 +163,11 @@ def duty_start(volts):
     return ".ic " + " ".join(f"v(xpwcl.{node})={volts[node]:.6f}" for node in DUTY_NODES)
 
 
-def settle_body(table, init, stop=SETTLE_STOP, step=SETTLE_STEP, image="loop_fit.vvp"):
+def settle_body(table, init, stop=SETTLE_STOP, step=SETTLE_STEP, image="loop_fit.vvp", release=RESET_RELEASE,
+                sampling=""):
     return "\n".join([
         front_end(stop, step),
+        sampling,
         # The receiver's outputs carry a section's input. The fitted outputs reach the detector and
         # the duty loop through the tap buffer of a section input, as in the transistor line; the
         # bridges drive them as ideal edges, so the entry gates would change no edge and are left out.
@@ -162,10 +175,11 @@ def settle_body(table, init, stop=SETTLE_STOP, step=SETTLE_STEP, image="loop_fit
         "xload_s ck_s tap_s vdd 0 section_input",
         "xbuf_m mfit fb vdd 0 line_buf",
         "xbuf_s sout stap vdd 0 line_buf",
-        cosim.reset_source("rst_n", RESET_RELEASE),
+        cosim.reset_source("rst_n", release),
         # The code and ld buffers drive no transistor here, but without them the deck found no
         # operating point at ff and -40 C, so the whole ctrl_io level stays.
-        cosim.controller_lines(image=image, clk="ck_logic", extra_in=("ck_m", "ck_s"), extra_out=("mfit", "sout")),
+        cosim.controller_lines(image=image, clk="ck_logic", extra_in=("ck_m", "ck_s"), extra_out=("mfit", "sout"),
+                               delay=COSIM_DELAY),
         duty_start(DUTY_WIDE),
     ])
 
@@ -208,6 +222,143 @@ def simulate(name, body, levels, extra=()):
     spicerun.check_log((folder / f"{name}.log").read_text())
     time_axis, values = measure.read_wrdata(folder / f"{name}.dat", [f"v({wave})" for wave in WAVES + INNER + tuple(extra)])
     return time_axis, values, usage.ru_utime + usage.ru_stime
+
+
+# CALIBRATION AGAINST THE TRANSISTOR LINE
+# The table gives the slave section from the line bench's own input buffer. In the loop the bridges
+# add their latency, the tap buffers behind the bridges see ideal edges, and the master's sections
+# drive each other, so both paths are set against the transistor line: the master on fb against ref,
+# which the detector compares, and the slave on sout against ck_s, which the slave error measures.
+# The transistor decks run at two adjacent codes, and the detector's own verdicts there place the
+# ten-cycle runs.
+
+CALIBRATION_CYCLES = 4
+CALIBRATION_STOP = LOAD_END + (CALIBRATION_CYCLES + 2) * PERIOD
+CALIBRATION_WAVES = ("ref", "fb", "ck_m")
+LATENCY_LIMIT = 10e-12     # a larger correction points at a broken deck, not at the bridges
+# The input bridges see an edge at the first time point after it crosses mid-supply, so at the
+# 2 ps step the fitted edges moved by up to 1.4 ps from cycle to cycle. A source that drives only
+# its own resistor puts breakpoints SAMPLE_LAG and SAMPLE_LAG + SAMPLE_GAP after each crossing of
+# the receiver outputs, taken from the transistor decks, so every edge is seen alike.
+SAMPLE_LAG = 0.1e-12
+SAMPLE_GAP = 0.2e-12
+PHASE_SPREAD = 0.1e-12     # largest spread of the receiver crossings over the calibration cycles
+
+
+def hold_image(folder, code):
+    """Controller image that holds code, with ld over the first three input periods, for the whole
+    calibration run."""
+    return cosim.compile_controller(folder, code, image=f"ctrl_hold_{code}.vvp", top="ctrl_start",
+                                    sources=[ROOT / "benches" / "ctrl_start.sv"],
+                                    parameters={"DROP_LEFT": 2, "SHORT_VOTES": 2,
+                                                "LOAD_PS": round(LOAD_END * 1e12),
+                                                "RELEASE_PS": round((CALIBRATION_STOP + PERIOD) * 1e12)})
+
+
+def transistor_calibration(folder, code):
+    return (f"loop_calibrate_transistor_{code}",
+            ten_cycle_body(hold_image(folder, code).name, DUTY_WIDE, stop=CALIBRATION_STOP),
+            LEVELS_TRANSISTOR, CALIBRATION_WAVES)
+
+
+def fitted_calibration(folder, table, code, sampling):
+    image = compile_fitted_loop(folder, table, code, image=f"loop_fit_hold_{code}.vvp")
+    body = settle_body(table, code, stop=CALIBRATION_STOP, image=image, release=CALIBRATION_STOP + PERIOD,
+                       sampling=sampling)
+    return (f"loop_calibrate_fitted_{code}", body, LEVELS_SETTLE, CALIBRATION_WAVES)
+
+
+def crossing_phases(time_axis, values, supply):
+    """Phase within a period of ck_m's rising and falling crossings over the calibration cycles."""
+    phases = []
+    for edge in ("rise", "fall"):
+        times = measure.crossings(time_axis, values["v(ck_m)"], supply / 2, edge)
+        times = times[(times > LOAD_END) & (times <= LOAD_END + CALIBRATION_CYCLES * PERIOD)]
+        if times.size < CALIBRATION_CYCLES - 1:
+            raise measure.MeasureError(f"calibration run holds {times.size} {edge} crossings of ck_m")
+        # unwrap around the first crossing's phase
+        phase = np.mod(times - times[0], PERIOD)
+        phase = np.where(phase > PERIOD / 2, phase - PERIOD, phase) + np.mod(times[0], PERIOD)
+        if np.ptp(phase) > PHASE_SPREAD:
+            raise measure.MeasureError(f"ck_m {edge} crossings spread over {np.ptp(phase) * 1e12:.3f} ps")
+        phases.append(float(np.mod(np.mean(phase), PERIOD)))
+    return tuple(phases)
+
+
+def sampling_source(rise, fall):
+    """Breakpoints just after every rising and falling crossing of the receiver outputs."""
+    first = rise + SAMPLE_LAG
+    width = np.mod(fall - rise, PERIOD) - SAMPLE_GAP
+    if first <= RAMP:
+        first += PERIOD
+    return (f"vsample sample 0 pulse(0 {{vdd}} {first:.6g} {SAMPLE_GAP:g} {SAMPLE_GAP:g} {width:.6g} {PERIOD:g})\n"
+            "rsample sample 0 1k")
+
+
+def nearest_offsets(starts, ends):
+    """For every start, the nearest end minus the start."""
+    ends = np.asarray(ends)
+    if ends.size == 0:
+        raise measure.MeasureError("no edge to pair with")
+    return np.array([ends[np.argmin(np.abs(ends - start))] - start for start in starts])
+
+
+def path_offsets(time_axis, values, supply):
+    """Mean fb minus ref and mean sout minus ck_s over the calibration cycles in seconds, and the
+    detector's verdict at the end (1 for short).
+
+    Only edges launched after every section holds the code are used: the slave's from LOAD_END,
+    the master's a period later, since its edges are a period in flight."""
+    refs = measure.crossings(time_axis, values["v(ref)"], supply / 2, "rise")
+    refs = refs[(refs > LOAD_END + PERIOD) & (refs <= LOAD_END + (CALIBRATION_CYCLES + 1) * PERIOD)]
+    inputs = measure.crossings(time_axis, values["v(ck_s)"], supply / 2, "rise")
+    inputs = inputs[(inputs > LOAD_END) & (inputs <= LOAD_END + CALIBRATION_CYCLES * PERIOD)]
+    if refs.size < CALIBRATION_CYCLES - 1 or inputs.size < CALIBRATION_CYCLES - 1:
+        raise measure.MeasureError(f"calibration run holds {refs.size} reference and {inputs.size} slave edges")
+    master = nearest_offsets(refs, measure.crossings(time_axis, values["v(fb)"], supply / 2, "rise"))
+    _, delay = measure.delays(inputs, measure.crossings(time_axis, values["v(sout)"], supply / 2, "rise"))
+    if len(delay) < CALIBRATION_CYCLES - 1 or np.ptp(master) > PERIOD / 4:
+        raise measure.MeasureError("calibration edges do not pair up")
+    return {"master": float(np.mean(master)), "slave": float(np.mean(delay)),
+            "short": int(values["v(dec)"][-1] > supply / 2)}
+
+
+def calibrated_latency(transistor, fitted, latency=(BRIDGE_LATENCY, BRIDGE_LATENCY)):
+    """Bridge latencies of the master and slave that move the fitted edges onto the transistor ones.
+
+    transistor and fitted map each calibration code to its path_offsets; the corrections are
+    averaged over the codes."""
+    if not transistor or sorted(transistor) != sorted(fitted):
+        raise LoopError("calibration needs the same codes in both decks")
+    corrections = []
+    for path in ("master", "slave"):
+        correction = float(np.mean([fitted[code][path] - transistor[code][path] for code in transistor]))
+        if abs(correction) > LATENCY_LIMIT:
+            raise LoopError(f"fitted {path} is {correction * 1e12:.2f} ps off the transistor line")
+        corrections.append(correction)
+    return tuple(part + correction for part, correction in zip(latency, corrections))
+
+
+def dither_codes(table, transistor):
+    """The two adjacent codes that the transistor detector judges short and long.
+
+    transistor maps two adjacent codes to their path_offsets. When the detector calls them short
+    and long, they are the pair. Otherwise the pair follows from the phase error (fb minus ref)
+    at the code nearer the balance point and the table's slope, on the side the verdicts give."""
+    low, high = sorted(transistor)
+    if high != low + 1:
+        raise LoopError(f"calibration codes {low} and {high} are not adjacent")
+    if transistor[low]["short"] and not transistor[high]["short"]:
+        return low, high
+    if not transistor[low]["short"] and transistor[high]["short"]:
+        raise LoopError(f"the detector calls code {low} long and code {high} short")
+    code = high if transistor[high]["short"] else low
+    lower, upper = bracket_codes(table, table[code] - transistor[code]["master"] / 4)
+    if transistor[high]["short"]:
+        lower = max(lower, high)
+    else:
+        lower = min(lower, low - 1)
+    return lower, lower + 1
 
 
 # FIGURES
@@ -396,12 +547,35 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
 
-    # FITTED TABLE AND IMAGES
+    # FITTED TABLE AND CALIBRATION
     table = fitted_table()
     init = start_code(table)
-    codes = dict(zip(("lower", "upper"), bracket_codes(table)))
-    jobs = {"settle": ("loop_settle", settle_body(table, init, image=compile_fitted_loop(folder, table, init)),
-                       LEVELS_SETTLE)}
+    # The fitted loop has locked long of the transistor line at every corner, so the
+    # transistor decks take the table's lower code and the one below it.
+    reference = bracket_codes(table)[0]
+    calibration = (reference - 1, reference)
+    transistor, fitted, phases = {}, {}, []
+    with ThreadPoolExecutor(max_workers=min(JOBS, 2)) as pool:
+        futures = {code: pool.submit(simulate, *transistor_calibration(folder, code)) for code in calibration}
+        for code, future in futures.items():
+            time_axis, values, cpu = future.result()
+            transistor[code] = path_offsets(time_axis, values, supply)
+            phases.append(crossing_phases(time_axis, values, supply))
+            print(f"# transistor line at code {code}: fb - ref {transistor[code]['master'] * 1e12:.3f} ps, "
+                  f"slave {transistor[code]['slave'] * 1e12:.3f} ps, judged {'short' if transistor[code]['short'] else 'long'}, "
+                  f"{cpu:.0f} CPU s")
+        sampling = sampling_source(*np.mean(phases, axis=0))
+        futures = {code: pool.submit(simulate, *fitted_calibration(folder, table, code, sampling)) for code in calibration}
+        for code, future in futures.items():
+            time_axis, values, cpu = future.result()
+            fitted[code] = path_offsets(time_axis, values, supply)
+            print(f"# fitted line at code {code}: fb - ref {fitted[code]['master'] * 1e12:.3f} ps, "
+                  f"slave {fitted[code]['slave'] * 1e12:.3f} ps, {cpu:.0f} CPU s")
+    latency = calibrated_latency(transistor, fitted)
+    print(f"# bridge latency master {latency[0] * 1e12:.3f} ps, slave {latency[1] * 1e12:.3f} ps")
+    codes = dict(zip(("lower", "upper"), dither_codes(table, transistor)))
+    image = compile_fitted_loop(folder, table, init, latency)
+    jobs = {"settle": ("loop_settle", settle_body(table, init, image=image, sampling=sampling), LEVELS_SETTLE)}
     # One run at each code either side of a quarter period. The controller is one sample
     # short of a vote that steps toward the other code, with the samples taken before the
     # detector has judged a whole line transit still to drop, so only the transistor

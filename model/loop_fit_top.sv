@@ -3,7 +3,8 @@
 
 module loop_fit_top #(
   parameter logic [6:0] INIT_CODE = 7'd64,
-  parameter int LATENCY_FS = 0
+  parameter int MASTER_LATENCY_FS = 0,
+  parameter int SLAVE_LATENCY_FS = 0
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -27,6 +28,7 @@ module loop_fit_top #(
 
   ctrl #(.INIT_CODE(INIT_CODE)) controller (.*);
 
-  line_fit #(.INIT_CODE(INIT_CODE), .LATENCY_FS(LATENCY_FS)) line (.*);
+  line_fit #(.INIT_CODE(INIT_CODE), .MASTER_LATENCY_FS(MASTER_LATENCY_FS), .SLAVE_LATENCY_FS(SLAVE_LATENCY_FS))
+    line (.*);
 
 endmodule

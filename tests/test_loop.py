@@ -306,3 +306,133 @@ def test_decision_latency_is_the_largest():
 def test_decision_latency_ignores_moves_without_a_flip():
     time_axis, values = decision_waves([], [CLOCK[1] + 5e-12])
     assert loop.decision_latency(time_axis, values, SUPPLY) is None
+
+
+# CALIBRATION
+
+def calibration_waves(master_offset, slave_delay, short, period=PERIOD):
+    time_axis = np.arange(0, loop.CALIBRATION_STOP + period, 0.25e-12)
+    values = {
+        "v(ck_s)": square(time_axis, period, period / 2, delay=20e-12),
+        "v(ck_m)": square(time_axis, period, period / 2, delay=20e-12),
+        "v(sout)": square(time_axis, period, period / 2, delay=20e-12 + slave_delay),
+        "v(ref)": square(time_axis, period, period / 2, delay=30e-12),
+        "v(fb)": square(time_axis, period, period / 2, delay=30e-12 + master_offset),
+        "v(dec)": np.full(time_axis.shape, SUPPLY if short else 0.0),
+    }
+    return time_axis, values
+
+
+@pytest.mark.parametrize("master, slave", [(2.5e-12, 78e-12), (-2.5e-12, 75e-12)])
+def test_path_offsets_known_answer(master, slave):
+    offsets = loop.path_offsets(*calibration_waves(master, slave, short=True), SUPPLY)
+    assert offsets["master"] == pytest.approx(master, abs=0.02e-12)
+    assert offsets["slave"] == pytest.approx(slave, abs=0.02e-12)
+    assert offsets["short"] == 1
+    assert loop.path_offsets(*calibration_waves(master, slave, short=False), SUPPLY)["short"] == 0
+
+
+def test_path_offsets_without_feedback_fail():
+    time_axis, values = calibration_waves(1e-12, 78e-12, short=True)
+    values["v(fb)"] = np.zeros_like(time_axis)
+    with pytest.raises(measure.MeasureError):
+        loop.path_offsets(time_axis, values, SUPPLY)
+
+
+def test_path_offsets_short_run_fails():
+    time_axis, values = calibration_waves(1e-12, 78e-12, short=True)
+    keep = time_axis < loop.LOAD_END + 2 * PERIOD
+    with pytest.raises(measure.MeasureError):
+        loop.path_offsets(time_axis[keep], {name: wave[keep] for name, wave in values.items()}, SUPPLY)
+
+
+def test_crossing_phases_known_answer():
+    time_axis, values = calibration_waves(0, 78e-12, short=True)
+    rise, fall = loop.crossing_phases(time_axis, values, SUPPLY)
+    # 10 ps trapezoid edges from 20 ps: mid-supply at 25 ps, falling at 20 + 156.25 + 5 ps
+    assert rise == pytest.approx(25e-12, abs=0.02e-12)
+    assert fall == pytest.approx(181.25e-12, abs=0.02e-12)
+
+
+def test_crossing_phases_wandering_input_fails():
+    time_axis = np.arange(0, loop.CALIBRATION_STOP + PERIOD, 0.25e-12)
+    _, values = calibration_waves(0, 78e-12, short=True)
+    values = {"v(ck_m)": square(time_axis, PERIOD + 1e-12, PERIOD / 2, delay=20e-12)}
+    with pytest.raises(measure.MeasureError):
+        loop.crossing_phases(time_axis, values, SUPPLY)
+
+
+def test_sampling_source_corners_follow_crossings():
+    line = loop.sampling_source(188.2e-12, 30.5e-12).splitlines()[0]
+    words = line.split("(")[1].rstrip(")").split()
+    first, rise_time, width, period = float(words[2]), float(words[3]), float(words[5]), float(words[6])
+    assert first == pytest.approx(188.3e-12)
+    assert period == pytest.approx(PERIOD)
+    # the third corner sits SAMPLE_LAG after the falling crossing of the next period
+    assert first + rise_time + width == pytest.approx(30.5e-12 + PERIOD + loop.SAMPLE_LAG)
+
+
+def offsets(master, slave, short=1):
+    return {"master": master, "slave": slave, "short": short}
+
+
+def test_calibrated_latency_moves_fitted_onto_transistor():
+    transistor = {44: offsets(-0.1e-12, 78.0e-12), 45: offsets(2.5e-12, 78.6e-12)}
+    fitted = {44: offsets(-5.8e-12, 77.4e-12), 45: offsets(-3.2e-12, 78.0e-12)}
+    master, slave = loop.calibrated_latency(transistor, fitted, latency=(2e-12, 3e-12))
+    # fitted edges early by 5.7 ps and 0.6 ps: less latency taken off
+    assert master == pytest.approx(2e-12 - 5.7e-12)
+    assert slave == pytest.approx(3e-12 - 0.6e-12)
+    master, slave = loop.calibrated_latency(fitted, transistor, latency=(2e-12, 3e-12))
+    assert master == pytest.approx(2e-12 + 5.7e-12)
+    assert slave == pytest.approx(3e-12 + 0.6e-12)
+
+
+def test_calibrated_latency_refuses_a_broken_deck():
+    with pytest.raises(loop.LoopError):
+        loop.calibrated_latency({45: offsets(0, 78e-12)}, {45: offsets(-12e-12, 78e-12)})
+    with pytest.raises(loop.LoopError):
+        loop.calibrated_latency({45: offsets(0, 78e-12)}, {44: offsets(0, 78e-12)})
+    with pytest.raises(loop.LoopError):
+        loop.calibrated_latency({}, {})
+
+
+def linear_table(step=0.64e-12):
+    return {code: 50e-12 + code * step for code in range(128)}
+
+
+def test_dither_codes_from_the_verdicts():
+    table = linear_table()
+    assert loop.dither_codes(table, {44: offsets(-0.1e-12, 0, 1), 45: offsets(2.5e-12, 0, 0)}) == (44, 45)
+
+
+def test_dither_codes_both_long_go_down():
+    table = linear_table()
+    # fb 4 ps late at 45 and 1.44 ps at 44: the balance lies between 43 and 44
+    codes = loop.dither_codes(table, {44: offsets(1.44e-12, 0, 0), 45: offsets(4e-12, 0, 0)})
+    assert codes == (43, 44)
+
+
+def test_dither_codes_both_short_go_up():
+    table = linear_table()
+    codes = loop.dither_codes(table, {44: offsets(-4e-12, 0, 1), 45: offsets(-1.4e-12, 0, 1)})
+    assert codes == (45, 46)
+
+
+def test_dither_codes_keep_the_verdicts_side():
+    table = linear_table()
+    # both long, yet fb - ref at 44 reads short by a hair: the pair still lies below 44
+    assert loop.dither_codes(table, {44: offsets(-0.05e-12, 0, 0), 45: offsets(2.5e-12, 0, 0)}) == (43, 44)
+
+
+def test_dither_codes_reversed_verdicts_fail():
+    with pytest.raises(loop.LoopError):
+        loop.dither_codes(linear_table(), {44: offsets(1e-12, 0, 0), 45: offsets(-1e-12, 0, 1)})
+    with pytest.raises(loop.LoopError):
+        loop.dither_codes(linear_table(), {44: offsets(1e-12, 0, 0), 46: offsets(-1e-12, 0, 1)})
+
+
+def test_nearest_offsets_pairs_each_start():
+    assert np.allclose(loop.nearest_offsets([1.0, 2.0], [0.9, 2.3, 5.0]), [-0.1, 0.3])
+    with pytest.raises(measure.MeasureError):
+        loop.nearest_offsets([1.0], [])
