@@ -59,11 +59,18 @@ LEVELS_TRANSISTOR = LEVELS_SETTLE + ("master", "slave")
 SECTIONS = ("xmaster.xsection0", "xmaster.xsection1", "xmaster.xsection2", "xmaster.xsection3", "xslave.xsection")
 DUTY_NODES = ("vc", "vr", "vctl", "xctrl.vq")
 
-# Duty loop start about 5% wide of its lock point over the third to sixth cycles, after the first
-# two cycles of start-up. With the supply ramp, 4 ns cuts of the settling deck at tt gave 56.4%
-# from (0.3465, 0.3535, 0.440, 0.190 V) and 52.9% from (0.3475, 0.3525, 0.450, 0.200 V); these
-# values lie between them at 55%. The ramp itself moves vc and vr by about 5 mV.
-DUTY_WIDE = {"vc": 0.3469, "vr": 0.3531, "vctl": 0.444, "xctrl.vq": 0.194}
+# Duty loop start about 5% wide of its lock point over the third to sixth cycles (START_CYCLES),
+# after the first two cycles of start-up, one set a corner because the first cut's control stage
+# differs much between them. Found with 4 ns cuts of the settling deck after the supply ramp, which
+# itself moves vc and vr by about 5 mV: at tt 56.4% from (0.3465, 0.3535, 0.440, 0.190 V) and 52.9%
+# from (0.3475, 0.3525, 0.450, 0.200 V), and the values between them gave 54.9%; at ff 55.4%, still
+# falling by about 0.4% a cycle; at ss 57.2% with the duty falling through 50% in the sixth cycle,
+# as the first cut does from every start tried there.
+DUTY_WIDE = {
+    "tt": {"vc": 0.3469, "vr": 0.3531, "vctl": 0.444, "xctrl.vq": 0.194},
+    "ss": {"vc": 0.3530, "vr": 0.3470, "vctl": 0.500, "xctrl.vq": 0.260},
+    "ff": {"vc": 0.3440, "vr": 0.3560, "vctl": 0.400, "xctrl.vq": 0.165},
+}
 START_CYCLES = slice(2, 6)
 
 WAVES = ("ck_s", "sout", "strobe", "lock", "dec", "ck_logic", "ld") + cosim.CODE_M
@@ -159,6 +166,14 @@ cload strobe 0 20f
 .tran 1p {stop:g} 0 {largest_step:g}"""
 
 
+def duty_wide():
+    """The corner's start of the duty loop."""
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in DUTY_WIDE:
+        raise LoopError(f"no duty loop start for corner {corner!r}")
+    return DUTY_WIDE[corner]
+
+
 def duty_start(volts):
     return ".ic " + " ".join(f"v(xpwcl.{node})={volts[node]:.6f}" for node in DUTY_NODES)
 
@@ -180,7 +195,7 @@ def settle_body(table, init, stop=SETTLE_STOP, step=SETTLE_STEP, image="loop_fit
         # operating point at ff and -40 C, so the whole ctrl_io level stays.
         cosim.controller_lines(image=image, clk="ck_logic", extra_in=("ck_m", "ck_s"), extra_out=("mfit", "sout"),
                                delay=COSIM_DELAY),
-        duty_start(DUTY_WIDE),
+        duty_start(duty_wide()),
     ])
 
 
@@ -257,7 +272,7 @@ def hold_image(folder, code):
 
 def transistor_calibration(folder, code):
     return (f"loop_calibrate_transistor_{code}",
-            ten_cycle_body(hold_image(folder, code).name, DUTY_WIDE, stop=CALIBRATION_STOP),
+            ten_cycle_body(hold_image(folder, code).name, duty_wide(), stop=CALIBRATION_STOP),
             LEVELS_TRANSISTOR, CALIBRATION_WAVES)
 
 
@@ -587,7 +602,7 @@ def main():
                                          parameters={"DROP_LEFT": 2, "SHORT_VOTES": votes[name],
                                                      "LOAD_PS": round(LOAD_END * 1e12),
                                                      "RELEASE_PS": round(RELEASE * 1e12)})
-        jobs[name] = (f"loop_ten_{name}", ten_cycle_body(image.name, DUTY_WIDE), LEVELS_TRANSISTOR, LATCHES)
+        jobs[name] = (f"loop_ten_{name}", ten_cycle_body(image.name, duty_wide()), LEVELS_TRANSISTOR, LATCHES)
 
     # SETTLING RUN AND TEN CYCLES, SIDE BY SIDE
     with ThreadPoolExecutor(max_workers=JOBS) as pool:

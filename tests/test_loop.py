@@ -436,3 +436,15 @@ def test_nearest_offsets_pairs_each_start():
     assert np.allclose(loop.nearest_offsets([1.0, 2.0], [0.9, 2.3, 5.0]), [-0.1, 0.3])
     with pytest.raises(measure.MeasureError):
         loop.nearest_offsets([1.0], [])
+
+
+def test_duty_start_per_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    assert loop.duty_wide() is loop.DUTY_WIDE["ss"]
+    assert "v(xpwcl.xctrl.vq)=0.260000" in loop.duty_start(loop.duty_wide())
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
+    with pytest.raises(loop.LoopError):
+        loop.duty_wide()
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(loop.LoopError):
+        loop.duty_wide()
