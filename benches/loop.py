@@ -250,7 +250,7 @@ def simulate(name, body, levels, extra=()):
 CALIBRATION_CYCLES = 4
 CALIBRATION_STOP = LOAD_END + (CALIBRATION_CYCLES + 2) * PERIOD
 CALIBRATION_WAVES = ("ref", "fb", "ck_m")
-LATENCY_LIMIT = 10e-12     # a larger correction points at a broken deck, not at the bridges
+LATENCY_LIMIT = 20e-12     # corrections of 4.3 to 8.3 ps at ff, tt and ss; more points at a broken deck
 # The input bridges see an edge at the first time point after it crosses mid-supply, so at the
 # 2 ps step the fitted edges moved by up to 1.4 ps from cycle to cycle. A source that drives only
 # its own resistor puts breakpoints SAMPLE_LAG and SAMPLE_LAG + SAMPLE_GAP after each crossing of

@@ -76,8 +76,9 @@ def nominal_latency_fs():
     return round((loop.COSIM_DELAY + loop.BRIDGE_LATENCY) * 1e15)
 
 
-def test_output_events_keep_clear_of_input_edges(tmp_path):
-    latency = nominal_latency_fs()
+@pytest.mark.parametrize("correction", [-1, 0, 1])
+def test_output_events_keep_clear_of_input_edges(tmp_path, correction):
+    latency = nominal_latency_fs() + correction * round(loop.LATENCY_LIMIT * 1e15)
     gap_table(tmp_path)
     run, results = icarus.run_bench(tmp_path, GAP_BENCH, MODEL, MASTER_LATENCY=latency, SLAVE_LATENCY=latency)
     assert run.returncode == 0, run.stdout + run.stderr

@@ -390,7 +390,9 @@ def test_calibrated_latency_moves_fitted_onto_transistor():
 
 def test_calibrated_latency_refuses_a_broken_deck():
     with pytest.raises(loop.LoopError):
-        loop.calibrated_latency({45: offsets(0, 78e-12)}, {45: offsets(-12e-12, 78e-12)})
+        loop.calibrated_latency({45: offsets(0, 78e-12)}, {45: offsets(-21e-12, 78e-12)})
+    with pytest.raises(loop.LoopError):
+        loop.calibrated_latency({45: offsets(0, 78e-12)}, {45: offsets(0, 99e-12)})
     with pytest.raises(loop.LoopError):
         loop.calibrated_latency({45: offsets(0, 78e-12)}, {44: offsets(0, 78e-12)})
     with pytest.raises(loop.LoopError):

@@ -4,16 +4,55 @@
 
 The closed loop is judged by the `loop` bench (`benches/loop.py`) at 3.2 GHz, with the input clock from 50 Ω with 20 ps edges at 50% duty and the strobe into 20 fF. A whole settling run with every block as transistors costs far more than 30 CPU minutes a corner (see below), so the bench uses the two runs that the specification allows in its place. Every figure it prints belongs to one of them.
 
-- **Settling run.** The receiver, detector, divider, duty loop and kit buffers are transistors, and the controller runs in Icarus through d_cosim. The master and slave line is a delay per code (`model/line_fit.sv`) fitted at the same corner. The bench measures the section delay of the transistor line at every coarse code and at every fine code around the start and lock points (the line bench's decks), interpolates linearly between them, and writes one entry per code. The controller starts from the code whose slave delay lies nearest a quarter period less 10 ps, and the duty loop starts wide of its lock point (`.ic` on vc, vr, vctl and the control stage's held start level vq). These values gave about 5% at tt with the earlier start and do not with the supply ramp (see Results at tt). The run lasts 250 ns (240 ns in the runs recorded below). Lock must then hold for four updates (28 logic cycles, 35 ns) before the last 32 input cycles are judged. The run prints `locked`, the lock time, the worst slave and duty errors over those 32 cycles, the codes held there, and the controller's retiming margin and decision latency (see `doc/controller.md`).
-- **Ten reference cycles on transistors.** Everything is transistors: the four master sections, the slave, the receiver, detector, divider, duty loop and kit buffers, with the controller in d_cosim. Two runs are made, started together with the settling run, one at each of the two codes whose fitted section delays lie either side of a quarter period. The bench wrapper `benches/ctrl_start.sv` holds ld high over the first three input periods, so that every section's latches take the start code from the controller, and holds the controller in lock until just after ld falls, with two samples still to drop and one sample short of a vote. The ten cycles are counted from the input cycle that holds the first logic-clock edge after that release, so this edge falls in the first reference cycle whatever state the divider came up in. The sample taken at the second logic edge, at least four input periods after every section holds the code, therefore decides alone whether the third edge steps the code: up from the lower code, down from the upper, or not at all. Each run prints `ten_cycle_logic_edges` (logic-clock edges in the ten cycles), the decision sampled (`ten_cycle_dec_short`), the code step and `slave_error_ps`, the worst slave error over its ten cycles. `ten_cycle_right_sign` is 1 only when the lower run stepped up by one and the upper run down by one.
+- **Settling run.** The receiver, detector, divider, duty loop and kit buffers are transistors, and the controller runs in Icarus through d_cosim. The master and slave line is a delay per code (`model/line_fit.sv`) fitted at the same corner. The bench measures the section delay of the transistor line at every coarse code and at every fine code around the start and lock points (the line bench's decks), interpolates linearly between them, and writes one entry per code. Short decks then set the fitted line against the transistor line at the corner (see Fitted line against the transistor line). The controller starts from the code whose slave delay lies nearest a quarter period less 10 ps, and the duty loop starts about 5% wide of its lock point (`.ic` on vc, vr, vctl and the control stage's held start level vq, one set a corner, see Start of every run). The run lasts 250 ns. Lock must then hold for four updates (28 logic cycles, 35 ns) before the last 32 input cycles are judged. The run prints `locked`, the lock time, the worst slave and duty errors over those 32 cycles, the codes held there, and the controller's retiming margin and decision latency (see `doc/controller.md`).
+- **Ten reference cycles on transistors.** Everything is transistors: the four master sections, the slave, the receiver, detector, divider, duty loop and kit buffers, with the controller in d_cosim. Two runs are made, started together with the settling run, one at each of the two adjacent codes that the transistor detector judges short and long in the calibration decks (see Fitted line against the transistor line). The bench wrapper `benches/ctrl_start.sv` holds ld high over the first three input periods, so that every section's latches take the start code from the controller, and holds the controller in lock until just after ld falls, with two samples still to drop and one sample short of a vote. The ten cycles are counted from the input cycle that holds the first logic-clock edge after that release, so this edge falls in the first reference cycle whatever state the divider came up in. The sample taken at the second logic edge, at least four input periods after every section holds the code, therefore decides alone whether the third edge steps the code: up from the lower code, down from the upper, or not at all. Each run prints `ten_cycle_logic_edges` (logic-clock edges in the ten cycles), the decision sampled (`ten_cycle_dec_short`), the code step and `slave_error_ps`, the worst slave error over its ten cycles. `ten_cycle_right_sign` is 1 only when the lower run stepped up by one and the upper run down by one.
 
-The ten-cycle figures are printed only when the settling run locked and held exactly the two codes the runs started from. Otherwise the bench says why on its error output, and the rows of the ten cycles fail as not measured while the settling run's figures stand. A run whose sections do not all hold the start code when the ten cycles begin, a failed operating point or any other simulation failure makes the bench exit non-zero, and signoff then drops every figure of the corner.
+The ten-cycle figures are printed only when the settling run locked and held exactly the two codes the runs started from. Otherwise the bench says why on its error output, and the rows of the ten cycles fail as not measured while the settling run's figures stand. The codes are chosen from the transistor decks alone, before the settling run starts, so this check still tells whether the fitted loop dithers where the transistor detector balances. A run whose sections do not all hold the start code when the ten cycles begin, a failed operating point or any other simulation failure makes the bench exit non-zero, and signoff then drops every figure of the corner.
 
-The bench runs at most three ngspice processes at once: the line table two at a time, then the settling run and the two ten-cycle runs side by side. `LOOP_JOBS=2` in the environment lowers this for the second stage, with the settling run started first.
+The bench runs at most three ngspice processes at once: the line table two at a time, the calibration decks two at a time, then the settling run and the two ten-cycle runs side by side. `LOOP_JOBS=2` in the environment lowers this for the second stage, with the settling run started first.
 
 A row's figure names its run: `locked` comes from the settling run, and `slave_error_ps`, `ten_cycle_logic_edges` and `ten_cycle_right_sign` from the ten transistor cycles.
 
 Both runs write their waveforms into the run folder. The settling run also writes `lock_trace.csv`, from which `tools/plot_lock.py` draws the lock transient.
+
+## Fitted line against the transistor line
+
+The fitted loop locked one to two codes long of the transistor loop at every corner. We broke this down with 3 ns decks built by the bench's own functions at tt, one with the transistor line and one with the fitted line, both at code 45 with the controller held there and the same receiver, detector, duty loop and loads. The receiver outputs crossed within 0.003 ps of each other in the two decks. Rising edges, mean over five cycles after every section held the code, in ps:
+
+| Interval | Transistor line | Fitted line | Difference |
+|---|---|---|---|
+| Master output after ck_m, less a period | 1.645 | −1.025 | 2.670 |
+| fb after the master output (tap buffer) | 11.448 | 8.521 | 2.927 |
+| ref after ck_r (section input's tap buffer) | 10.593 | 10.742 | −0.149 |
+| fb against ref, as the detector sees it | +2.468 | −3.246 | 5.714 |
+| sout after ck_s (slave) | 78.017 | 77.421 | 0.596 |
+| stap after sout (tap buffer) | 11.709 | 8.933 | 2.776 |
+
+The fitted figures are from the deck with the sampling points below and the bridge latency of 2.2 ps on both paths. The fitted fb came 5.7 ps early, which is about two master code steps (3.0 to 3.1 ps from 44 to 45 at tt), and most of it has two causes:
+
+- The tap buffers behind the fitted outputs are driven by 1 ps bridge ramps, while a real section output has its own edge and load. The buffer is then 2.8 to 2.9 ps faster, on fb and on stap alike.
+- The master's sections are driven by sections and the first by the receiver, while the table comes from the line bench's slave behind its own input buffer. Four master sections are 2.1 ps longer than four table entries, after the slave's own 0.6 ps latency error is taken out.
+
+The reference path through the same section input differs by 0.15 ps between the two decks, from their steps (1 ps in the transistor deck, 2 ps in the fitted one). We did not separate the detector's own offset and aperture further, because the transistor detector's verdicts are used directly (below).
+
+At the 2 ps step the input bridges also see an edge only at the first time point after its crossing, so without sampling points the fitted fb moved by 1.4 ps and sout by 1.4 ps from cycle to cycle in the same deck.
+
+The bench now sets the fitted line against the transistor line at the corner, before the settling run:
+
+1. Two transistor decks, at the table's code just below a quarter period and the code under it, run side by side for 2.97 ns with the controller held at the code. Each gives fb against ref, sout after ck_s, and the detector's verdict at the end.
+2. The receiver's crossings in those decks set a source that drives nothing but its own resistor and puts breakpoints 0.1 and 0.3 ps after every rising and falling crossing of ck_m and ck_s. Every input edge of the fitted line is then seen 0.1 ps late, in the calibration decks and in the settling run alike. With these breakpoints the fitted edges moved by less than 0.005 ps from cycle to cycle. The 3 ns cut took 25 CPU s with them and 22 s without, on the shared machine.
+3. Two fitted decks at the same codes, with those breakpoints, give the same two intervals. The mean differences set the master's and the slave's bridge latency, each taken off its path once. The master is set on fb against ref, so the detector sees the transistor line's phase, and the slave on sout after ck_s, which the slave error measures.
+4. The ten-cycle codes are the two calibration codes when the detector judged the lower one short and the upper one long. Otherwise the pair is found from the phase error at the code nearer the balance and the table's slope, on the side the verdicts give.
+
+The fitted stap then stays about 2.8 ps early against the transistor stap, because the slave is set on sout, so stap does not match the transistor line to a fraction of a code step. The duty loop takes both strobe edges from stap, so this moves no duty figure, but the strobe's own phase in the settling run is early by as much. Slower bridge ramps on the fitted outputs would give the tap buffers a closer edge. In 3 ns cuts at tt the tap buffer took 9.54 ps behind an 8 ps ramp and 10.50 ps behind a 14 ps ramp, against 11.45 ps in the transistor line, but the cuts took 40 to 42 CPU s against 25 s, so we did not carry this into the settling run.
+
+A correction larger than 20 ps, or codes whose verdicts are reversed, stops the bench. The calibration costs about 420 CPU s in the transistor decks and 55 s in the fitted ones, and about 4 minutes of wall time on the bench's critical path. Running the ten-cycle runs after the settling run instead, from the codes it held, would add their own 8 minutes of wall time (two runs of about 480 CPU s side by side) and would still need the latency set against the transistor line.
+
+### Lost pulses
+
+The co-simulated outputs sout and mfit lost pulses near the lock point (every other pulse from 77 to 86 ns at ss). d_cosim lets its co-simulator run up to the end of an analog step, and when an output event falls more than its output delay before that end, it cuts the step short at the event and drops every input edge queued behind it in the same step. The fitted master's output edges come a few ps before the next input edge at lock, because the master delay is about one period, so the edge of ck_m and ck_s in that step was dropped. The line then scheduled no output for that input cycle, and the next cycle, whose output came clear of its input edge, was whole.
+
+A deck of the bench's bridges and co-simulation with ideal sources reproduced it: with the master at one period and 2.95 ps in the table, 16 of 32 mfit and sout pulses were lost in 10 ns with the 1 ps output delay. The settling run now gives d_cosim an output delay of 40 ps and takes it off both fitted paths, so every output event of the fitted line falls about 30 ps or more from an input edge. The controller's outputs come 40 ps later too, which only moves the code bus and ld that drive the idle kit buffers, and the lock flag. `tests/test_line_fit.py` checks both: the Icarus model's output events keep two steps from every input edge over a span of master delays around a period (the old 3.2 ps latency fails it), and the co-simulation deck keeps every pulse at five master delays (with the old 1 ps delay the same deck loses half of them at 2.95 ps).
 
 ## CPU time
 
@@ -46,29 +85,35 @@ The run with the section loads was made while nine to ten ngspice processes shar
 
 ## Results at tt
 
-The figures come from `signoff sim signoff/strobe.toml loop --corner tt` on this branch with the supply ramp start (commit b78aaa3), the section copies on the receiver outputs and the tap buffers on the fitted outputs. The settling run is schematic (transistors with wire loads) except for the fitted line, and the ten cycles are all schematic.
+The figures come from `LOOP_JOBS=2 signoff sim signoff/strobe.toml loop --corner tt` on this branch at commit 23f4934, with the calibrated fitted line, the sampling points, the 40 ps co-simulation delay and the per-corner duty start. The settling run and the calibration decks of the fitted line are schematic (transistors with wire loads) except for the fitted line, and the transistor calibration decks and the ten cycles are all schematic.
 
 | Figure | Value | Run |
 |---|---|---|
+| Codes either side of a quarter period in the fitted table | 45, 46 | fitted table at tt |
+| fb against ref, transistor line | −0.657 ps at 44 (judged short), +2.460 ps at 45 (judged long) | transistor calibration decks |
+| fb against ref, fitted line at the 2.2 ps latency | −6.197 ps at 44, −3.233 ps at 45 | fitted calibration decks |
+| Slave, transistor and fitted | 77.233 and 76.655 ps at 44, 78.002 and 77.422 ps at 45 | calibration decks |
+| Bridge latency set | −3.417 ps master, 1.621 ps slave | calibration decks |
+| Ten-cycle codes | 44, 45 | from the transistor detector's verdicts |
 | locked | 1 | settling run |
-| Lock flag up | 181.1 ns | settling run |
+| Lock flag up | 163.7 ns | settling run |
 | Start slave error | −10.3 ps (code 35) | fitted table at tt |
-| Start duty error (third to sixth cycle) | +0.86% | settling run |
-| Worst slave error over the last 32 cycles | +1.49 ps | settling run |
-| Worst duty error over the last 32 cycles | +0.40% | settling run |
-| Codes held | 46, 47 | settling run |
+| Start duty error (third to sixth cycle) | +5.38% | settling run |
+| Worst slave error over the last 32 cycles | −0.90 ps | settling run |
+| Worst duty error over the last 32 cycles | +0.60% | settling run |
+| Codes held | 44, 45 | settling run |
 | Decision latency, largest | 1.77 logic cycles | settling run |
 | DROP spare | 1 sample | settling run |
-| Retiming setup and hold margin, folded to one input period | 289 ps, 19.2 ps | settling run (detector and divider transistors) |
-| Codes either side of a quarter period in the fitted table | 45 (78.02 ps), 46 (78.66 ps) | fitted table at tt |
-| Logic edges in the ten cycles | 3 and 3 | ten cycles at 45 and 46 |
-| Decision sampled | long and long | ten cycles at 45 and 46 |
-| Code step | 0 from 45, −1 from 46 | ten cycles at 45 and 46 |
-| Worst slave error over the ten cycles | −0.17 ps at 45, +0.53 ps at 46 | ten cycles at 45 and 46 |
+| Retiming setup and hold margin, folded to one input period | 289 ps, 19.1 ps | settling run (detector and divider transistors) |
+| Logic edges in the ten cycles | 3 and 3 | ten cycles at 44 and 45 |
+| Decision sampled | short at 44, long at 45 | ten cycles at 44 and 45 |
+| Code step | +1 from 44, −1 from 45 | ten cycles at 44 and 45 |
+| Worst slave error over the ten cycles (`slave_error_ps`) | −0.94 ps at 44, −0.17 ps at 45 | ten cycles at 44 and 45 |
+| `ten_cycle_right_sign` | 1 | ten cycles at 44 and 45 |
 
-The settling run held codes 46 and 47, not the 45 and 46 that the ten-cycle runs started from, so the bench printed no ten-cycle figure and the rows of the ten cycles and `slave_error_ps` fail as not measured at tt. The ten-cycle figures above are from the bench's own summary lines of the same run. The transistor detector judged the line long at code 45, where the transistor slave is 0.17 ps short of a quarter period, so the all-transistor loop would dither at 44 and 45. The settling run's fitted loop locks about two codes (1.5 ps of slave delay) longer. The same offset, about 2 ps long, was seen before the section loads, and it is not broken down yet. It lies in the fitted line's bridge latency, the reference skew through the receiver or the detector's aperture with the bridges' edges. Until it is, the ten-cycle runs cannot be placed on the settling run's dither codes by the fitted table alone.
+The settling run held exactly the two codes that the transistor decks had given, so the bench printed the ten-cycle figures, and `loop_ten_cycle_count`, `loop_ten_cycle_sign`, `slave_delay_closed_loop` and `lock_typical` were met at tt. The fitted slave dithered between −0.90 and −0.13 ps from 100 ns on, against −0.94 and −0.17 ps for the transistor slave at the same codes in the ten cycles, so the calibrated settling run stands within 0.04 ps of the transistor line. Every ck_s edge of the 250 ns run gave a sout edge (800 of 800), and ngspice reported no time reversal. The master corrections at the two codes differ by 0.15 ps, which is where the table's slope departs from the transistor line's between them. The first calibration cycle of each transistor deck reads about 0.17 ps off the others, which moves the mean by 0.04 ps.
 
-With the supply ramp the duty loop no longer starts 5% wide. The strobe starts near 70% in the first cycles, falls through 50% in the third to sixth cycles (hence the small start figure) and undershoots to about 47% before it settles by 20 ns. The `.ic` values of the duty loop's integrating nodes were tuned for the old start and must be set again for the ramp, so that the start duty error is about 5% as the plan asks. The slave starts 10.3 ps short as intended.
+The strobe started at 82.5% in the first cycle, was 55.4% on average over the third to sixth cycles, undershot to 47.8% near 8 ns and settled by about 20 ns. The slave started 10.3 ps short as intended, and the controller stepped it up by one code every update until the dither.
 
 The hold margin of 19 ps is the time from a logic-clock edge to the earliest dec edge that the detector can give one or more whole input periods later. A flop on the logic clock that is clocked more than about 15 ps later than the controller's clock pin, or has a larger hold time, would take dec while it changes. The synthesised flop and its clock tree have not been checked against this yet.
 
@@ -76,7 +121,14 @@ The hold margin of 19 ps is the time from a logic-clock edge to the earliest dec
 
 The plot is drawn by `tools/plot_lock.py` from the settling run's `lock_trace.csv` of the same run. The dashed line marks lock.
 
-The earlier figures at tt, before the section loads and with the `.ic` start, were: lock at 181.1 ns, −9.6 ps start slave error (code 36), +4.54% start duty error, +2.65 ps and +0.42% worst held errors, codes 47 and 48, a retiming margin of 294 and 14.0 ps.
+| Run at tt | CPU time |
+|---|---|
+| Line table and calibration decks | about 250 s for the table; 211 and 209 s for the transistor decks, 27 and 28 s for the fitted ones |
+| Settling run | 3155 s |
+| Ten reference cycles | 443 and 484 s |
+| Whole bench | 4810 s user time of `signoff sim`, 59 minutes of wall time, with other designers' runs on the machine |
+
+The earlier figures at tt, before the calibration (commit b78aaa3), were: lock at 181.1 ns, +0.86% start duty error, +1.49 ps and +0.40% worst held errors and codes 46 and 47, while the transistor detector balanced between 44 and 45.
 
 ## Start of every run
 
@@ -89,7 +141,7 @@ Every deck ramps the supply from 0 V to its corner value over the first 50 ps. T
 
 The ramp makes spurious edges of its own (the divider's output rose at 36 ps at tt). They fall while the wrapper holds the controller's start state, and the ten cycles are counted only after the release, so they reach no figure. A failed operating point still stops the run, and the bench fails on ngspice's error in the log.
 
-The same start is used at every corner. We chose it over the two other ways tried because of what the short cuts showed.
+The same supply ramp start is used at every corner. We chose it over the two other ways tried because of what the short cuts showed.
 
 - **Duty loop at ff.** At ff and −40 °C the settling deck found no operating point with or without the section copies on the receiver outputs (30 ps cuts). The first-cut duty loop alone failed in the same way, with and without its `.ic`: gmin stepping, source stepping and the transient operating point failed with NaN on every node. Taking out any one of six of its nine subcircuits let the same deck converge, and a `.nodeset` of its own state solved with the supply ramped did not help. The Newton start from 0 V with the full supply is not dependable for this loop at −40 °C, so no single subcircuit was chased. With the ramp, the settling deck's operating point is found by dynamic gmin stepping at tt, ss and ff.
 - **Second operating point with the co-simulation.** The d_cosim outputs start at 0 and take the controller's values in the co-simulation's time-zero events, after which ngspice solves the operating point a second time from the first solution. With the full supply that second solve failed in the all-transistor decks at tt (see the table below). With the supply at 0 V both solves are trivial.
@@ -111,13 +163,43 @@ The earlier starts of the ten-cycle decks held the latches with `.ic` and were t
 | tt | controller replaced by DC sources at its start values through the same kit buffers, transient operating point only | found (104 s with the first 30 ps) |
 | tt, ss, ff | supply ramp, no latch `.ic`, ld from the wrapper (this start) | found by dynamic gmin stepping; 4.66 ns runs of 393, 348 and 411 CPU s with ld still before the first input edge, then the bench's own runs |
 
+### Duty loop start
+
+The start values sit in `DUTY_WIDE` in `benches/loop.py`, one set a corner, because the first cut's control stage gives quite different duties from the same vctl and vq at the three corners. The start duty is the mean strobe duty over the third to sixth input cycles (`START_CYCLES`), after the first two cycles of start-up. The values were found with 4 ns cuts of the settling deck (fitted line from the tt table, controller in reset, tt, ss and ff headers), by trying starts and interpolating at tt. To find them again for another duty loop, run such cuts with the loop's integrating nodes set by `.ic`, read the duty of each cycle after the ramp, and move vctl and vq together (vq follows vctl about 0.25 V lower) until the window gives about 55%.
+
+| Corner | vc, vr, vctl, vq (V) | Duty over cycles 3 to 6 | Duty of cycles 1 to 8 |
+|---|---|---|---|
+| tt | 0.3469, 0.3531, 0.444, 0.194 | 54.9% (55.4% in the bench's tt run) | 82.3, 59.9, 57.5, 55.4, 53.9, 52.7, 51.8, 51.1 |
+| ss | 0.353, 0.347, 0.500, 0.260 | 57.2% | 89.5, 71.4, 65.1, 59.3, 54.2, 50.2, 46.9, 44.2 |
+| ff | 0.344, 0.356, 0.400, 0.165 | 55.4% | 58.9, 56.2, 56.0, 55.6, 55.1, 54.7, 54.3, 53.9 |
+
+The ramp moves vc up and vr down by about 5 mV before the first cycle, and the amplifier then raises vctl, so the tt start falls by about 1.5% a cycle and passes 50% near the tenth cycle. At ff the duty falls by about 0.4% a cycle. At ss the first cut falls through 50% in the sixth cycle and goes on to about 35% by the fifteenth from every start we tried (four sets from vctl of 0.444 to 0.500 V), which is its known undershoot there, so the window average at ss is not a start held 5% wide. The old values (0.349, 0.351, 0.460, 0.197 V) gave 50.9% at tt and 51.1% at ff. At ss they gave 74.7 to 48.7% in the second to sixth cycles, after which vctl passed 0.5 V and the strobe gave no further pulse in the 6 ns cut.
+
 ## Duty loop in the ten cycles
 
-The ten-cycle runs start the duty loop from the same `.ic` as the settling run, and not from the settled state of the settling run, so that the three runs can start together. Their figures are taken at the slave's input and output, at the detector and at the divider. The duty loop sees the slave only through the tap buffer of the slave's next-section copy, whose edges it does not feed back into, and the supply is an ideal source. Its state therefore moves none of the ten-cycle figures. In the 4.66 ns test runs vq rose from 0.197 V to 0.24 to 0.27 V and vctl from 0.46 V to 0.47 to 0.50 V, so the loop is still slewing when the ten cycles end.
+The ten-cycle runs and the calibration decks start the duty loop from the same `.ic` as the settling run, and not from the settled state of the settling run, so that the three runs can start together. Their figures are taken at the slave's input and output, at the detector and at the divider. The duty loop sees the slave only through the tap buffer of the slave's next-section copy, whose edges it does not feed back into, and the supply is an ideal source. Its state therefore moves none of the ten-cycle figures. In the 4.66 ns test runs vq rose from 0.197 V to 0.24 to 0.27 V and vctl from 0.46 V to 0.47 to 0.50 V, so the loop is still slewing when the ten cycles end.
 
 ## Other corners
 
-The run at ff (−40 °C, `signoff sim signoff/strobe.toml loop --corner ff`, same commit as the tt run, with `LOOP_JOBS=2` because the tt run still held a process) found every operating point and gave `locked` 0. The loop reached the dither of codes 66 and 67 at about 136 ns and held the slave within +1.10 ps and the duty within 0.50% from 150 ns to the end, but the lock flag rose only at 198.6 ns. Lock must hold for four updates (35 ns) before the last 32 cycles, which began at 229.7 ns, so the 240 ns run was too short. At ff the start lies 13 codes below the dither against 11 at tt, and the earlier ff run (start code 54) locked at 189.9 ns. The settling run is now 250 ns long, which leaves about 6 ns of margin at ff. That length has not been run yet at any corner.
+The calibration of the fitted line was run at ss and ff with the bench's own functions (line table, transistor and fitted calibration decks, one ngspice process at a time), not the whole bench. Schematic except the fitted line.
+
+| Figure | ss | ff |
+|---|---|---|
+| Codes either side of a quarter period in the fitted table | 26, 27 | 65, 66 |
+| Transistor calibration codes, fb against ref | 25: −6.125 ps, 26: +1.413 ps | 64: −3.873 ps, 65: −0.555 ps |
+| Transistor detector's verdicts | 25 short, 26 long | 64 short, 65 short |
+| Fitted fb against ref at the 2.2 ps latency | 25: −14.552 ps, 26: −6.846 ps | 64: −8.314 ps, 65: −4.700 ps |
+| Slave, transistor and fitted | 25: 75.564 and 74.882 ps, 26: 77.483 and 76.804 ps | 64: 76.479 and 75.967 ps, 65: 77.338 and 76.843 ps |
+| Bridge latency set, master and slave | −6.143 ps, 1.520 ps | −2.093 ps, 1.696 ps |
+| Ten-cycle codes | 25, 26 | 65, 66 |
+| CPU, transistor decks and fitted decks | 231 and 258 s, 24 and 22 s | 264 and 319 s, 53 and 53 s |
+
+At ss the detector's verdicts give the pair directly. At ff both codes were judged short, and the phase error at 65 with the table's slope gives 65 and 66, the pair whose ten-cycle runs stepped the right way in the clean-clone run. The master's correction is largest at ss (8.3 ps), where the tap buffer's input edge is slowest. A whole run at ff or ss needs the same stages as at tt, about 60 minutes of wall time with `LOOP_JOBS=2` (settling run about 2800 to 3200 CPU s, ten-cycle runs about 500 CPU s each, table and calibration about 700 CPU s). At ss the first-cut duty loop does not settle, so the settling run cannot lock there with it.
+
+The earlier runs below predate the calibration.
+
+
+The run at ff (−40 °C, `signoff sim signoff/strobe.toml loop --corner ff` at commit b78aaa3, with `LOOP_JOBS=2` because a tt run still held a process) found every operating point and gave `locked` 0. The loop reached the dither of codes 66 and 67 at about 136 ns and held the slave within +1.10 ps and the duty within 0.50% from 150 ns to the end, but the lock flag rose only at 198.6 ns. Lock must hold for four updates (35 ns) before the last 32 cycles, which began at 229.7 ns, so the 240 ns run was too short. At ff the start lies 13 codes below the dither against 11 at tt, and the earlier ff run (start code 54) locked at 189.9 ns. The settling run is now 250 ns long, which leaves about 6 ns of margin at ff (run at tt and in the clean-clone run since).
 
 | Figure at ff | Value | Run |
 |---|---|---|
@@ -135,7 +217,7 @@ The run at ff (−40 °C, `signoff sim signoff/strobe.toml loop --corner ff`, sa
 | Code step | +1 from 65, −1 from 66 | ten cycles at 65 and 66 |
 | Worst slave error over the ten cycles | −0.83 ps at 65, +0.39 ps at 66 | ten cycles at 65 and 66 |
 
-The bench printed no ten-cycle figure at ff because the settling run did not lock. The ten cycles themselves gave the right sign on transistors, and the all-transistor lock point lies between codes 65 and 66. The settling run's fitted loop dithered one code longer, so the held-code check would have withheld the ten-cycle figures here too (see Results at tt).
+The bench printed no ten-cycle figure at ff because the settling run did not lock. The ten cycles themselves gave the right sign on transistors, and the all-transistor lock point lies between codes 65 and 66. The settling run's fitted loop dithered one code longer, before the calibration.
 
 | Run at ff | CPU time |
 |---|---|
@@ -197,11 +279,13 @@ The whole `.ci/run` took 4542 s, of which the spec check took 4269 s with up to 
 - **Bridge latency counted per section.** The fitted line first took the bridge latency off each section's table entry, so the master (four entries) lost it four times and the slave once. It is taken off each path once.
 - **Duty start.** The integrating nodes set from the open-loop sweep (vctl of 0.449 V) started the strobe near 60%, not 55%, because the ramp's held start level vq also needs setting and the first cycles still move. vctl of 0.460 V with vq of 0.197 V gives 55.5% over the third to sixth cycles at tt, which the bench prints as `start_duty_error_pct`.
 - **Time reversal in the co-simulation.** ngspice rejects a step after a digital event now and then, and the Icarus shim, which cannot roll back, reports a time reversal of tens of femtoseconds as an error. The bench tolerates reversals of 1 ps or less and fails on any larger one.
-- **Step of the settling run.** At a 2 ps largest step the fitted line's input bridge places each edge up to one step late, so the slave error it shows moves by about 0.5 ps against a 1 ps step. The settling run uses 2 ps and the ten transistor cycles 1 ps.
+- **Step of the settling run.** At a 2 ps largest step the fitted line's input bridge placed each edge up to one step late, so the slave error it showed moved by about 0.5 ps against a 1 ps step. The settling run uses 2 ps and the ten transistor cycles 1 ps, and the sampling points below now place every fitted input edge alike.
 - **Operating point of the ten-cycle decks.** With `.ic` on every latch the transient operating point found one at ff and −40 °C but not at tt, where the second solve after the co-simulation's time-zero events failed. The supply ramp start fixed it at tt, ss and ff (see Start of every run), and the ten-cycle runs are on by default.
 - **The preloaded vote made the step.** The first ten-cycle run started with the synchroniser and vote preloaded with a short decision, so the code moved at the first logic edge whatever the transistor detector said. With the two-flop synchroniser a decision needs three logic edges after the detector's first whole line transit, which ten reference cycles cannot hold. The synchroniser is replaced by one retiming flop, and the wrapper leaves the vote one sample short.
 - **Settling run at ff without an operating point.** With the section copies in place, the settling deck at ff and −40 °C failed gmin stepping, source stepping and the transient operating point with NaN on every node. The cause was the first-cut duty loop, whose Newton start with the full supply is not dependable at −40 °C (see Start of every run). The fix is the supply ramp start.
 - **ld before the first input edge loaded nothing.** The first ramp start held ld high for 120 ps, before the first input edge, and every section kept the code 0 that the ramp left. The capture flop samples ld on a rising edge of the section's own output, so ld now spans the first three input periods, and the bench checks every section's latches at the start of the ten cycles.
 - **Edges made by the ramp.** The divider's output rose at 36 ps while the supply ramped, which the controller would have taken as a logic edge. The wrapper holds the controller's start state until after ld falls, and the ten cycles are counted from the first logic edge after that.
-- **Ten-cycle codes off the settling run's dither.** At tt the ten-cycle runs started at 45 and 46, either side of a quarter period in the fitted table, while the settling run held 46 and 47. The bench withheld the ten-cycle figures (see Results at tt). Not fixed yet.
-- **Duty start after the ramp.** The duty loop's `.ic` values gave 55.5% over the third to sixth cycles with the old start, and about 70% falling through 50% with the ramp. Not retuned yet.
+- **Fitted loop long of the transistor loop.** The fitted loop held codes one to two above those where the transistor detector balanced (46 and 47 against 44 and 45 at tt). The fitted fb came 5.7 ps early at the same code, because the tap buffers behind the bridges see ideal edges (2.9 ps) and the master's sections in a chain are longer than four entries of the slave's table (2.1 ps). The bench now sets each path's latency against two short transistor decks at the corner and takes the ten-cycle codes from the transistor detector's verdicts there (see Fitted line against the transistor line).
+- **Fitted edges moved from cycle to cycle.** At the 2 ps step the input bridges see each edge at the first time point after its crossing, so the fitted fb and sout moved by 1.4 ps from cycle to cycle, more than a slave code step. A source that drives only its own resistor now puts breakpoints just after the receiver's crossings, taken from the transistor decks, and the fitted edges move by less than 0.005 ps.
+- **Lost pulses of the fitted line.** d_cosim drops the input edges queued behind an output event that cuts its analog step short, and the fitted master's output edges come a few ps before the next input edge at lock. At ss every other pulse of sout and mfit was lost for 9 ns. The co-simulation's output delay is now 40 ps and is taken off the fitted paths, so no output event comes near an input edge (see Lost pulses).
+- **Duty start after the ramp.** The duty loop's `.ic` values gave 55.5% over the third to sixth cycles with the old start, and 50.9% at tt with the ramp, falling from 80.9% in the first cycle. With the ramp the same values made no strobe pulse at ss after the sixth cycle. The start is now set per corner (see Duty loop start).
