@@ -40,7 +40,7 @@ At the 2 ps step the input bridges also see an edge only at the first time point
 The bench now sets the fitted line against the transistor line at the corner, before the settling run:
 
 1. Two transistor decks, at the table's code just below a quarter period and the code under it, run side by side for 2.97 ns with the controller held at the code. Each gives fb against ref, sout after ck_s, and the detector's verdict at the end.
-2. The receiver's crossings in those decks set a source that drives nothing but its own resistor and puts breakpoints 0.1 and 0.3 ps after every rising and falling crossing of ck_m and ck_s. Every input edge of the fitted line is then seen 0.1 ps late, in the calibration decks and in the settling run alike. With these breakpoints the fitted edges moved by less than 0.005 ps from cycle to cycle. The 3 ns cut took 25 CPU s with them and 22 s without, on the shared machine.
+2. The receiver's crossings in those decks set a source that drives nothing but its own resistor and puts breakpoints 0.1 and 0.3 ps after every rising and falling crossing of ck_m and ck_s. Every input edge of the fitted line is then seen 0.1 ps late, in the calibration decks and in the settling run alike. With these breakpoints the fitted edges moved by less than 0.005 ps from cycle to cycle. In a 10 ns cut of the tt settling deck from the run below, the slave error at code 35 held still with and without them (spread 0.002 ps), but without them it read 0.93 ps later, so the late sampling is a bias that follows the deck's time steps as much as a jitter. The breakpoints added 10% time points (6368 against 5766) and 8% Newton iterations in that cut, and the two cuts, run side by side, took 127 and 112 CPU s. A pulse with its width set to zero, which would place only the first breakpoint of each pair, left the time points and the edges as without a source, so it was not used.
 3. Two fitted decks at the same codes, with those breakpoints, give the same two intervals. The mean differences set the master's and the slave's bridge latency, each taken off its path once. The master is set on fb against ref, so the detector sees the transistor line's phase, and the slave on sout after ck_s, which the slave error measures.
 4. The ten-cycle codes are the two calibration codes when the detector judged the lower one short and the upper one long. Otherwise the pair is found from the phase error at the code nearer the balance and the table's slope, on the side the verdicts give.
 
@@ -286,6 +286,6 @@ The whole `.ci/run` took 4542 s, of which the spec check took 4269 s with up to 
 - **ld before the first input edge loaded nothing.** The first ramp start held ld high for 120 ps, before the first input edge, and every section kept the code 0 that the ramp left. The capture flop samples ld on a rising edge of the section's own output, so ld now spans the first three input periods, and the bench checks every section's latches at the start of the ten cycles.
 - **Edges made by the ramp.** The divider's output rose at 36 ps while the supply ramped, which the controller would have taken as a logic edge. The wrapper holds the controller's start state until after ld falls, and the ten cycles are counted from the first logic edge after that.
 - **Fitted loop long of the transistor loop.** The fitted loop held codes one to two above those where the transistor detector balanced (46 and 47 against 44 and 45 at tt). The fitted fb came 5.7 ps early at the same code, because the tap buffers behind the bridges see ideal edges (2.9 ps) and the master's sections in a chain are longer than four entries of the slave's table (2.1 ps). The bench now sets each path's latency against two short transistor decks at the corner and takes the ten-cycle codes from the transistor detector's verdicts there (see Fitted line against the transistor line).
-- **Fitted edges moved from cycle to cycle.** At the 2 ps step the input bridges see each edge at the first time point after its crossing, so the fitted fb and sout moved by 1.4 ps from cycle to cycle, more than a slave code step. A source that drives only its own resistor now puts breakpoints just after the receiver's crossings, taken from the transistor decks, and the fitted edges move by less than 0.005 ps.
+- **Fitted edges moved from cycle to cycle.** At the 2 ps step the input bridges see each edge at the first time point after its crossing, so the fitted fb and sout moved by 1.4 ps from cycle to cycle in the first nanoseconds, more than a slave code step, and later sat up to a step late by an amount that followed the deck's time steps. A source that drives only its own resistor now puts breakpoints just after the receiver's crossings, taken from the transistor decks, and the fitted edges move by less than 0.005 ps.
 - **Lost pulses of the fitted line.** d_cosim drops the input edges queued behind an output event that cuts its analog step short, and the fitted master's output edges come a few ps before the next input edge at lock. At ss every other pulse of sout and mfit was lost for 9 ns. The co-simulation's output delay is now 40 ps and is taken off the fitted paths, so no output event comes near an input edge (see Lost pulses).
 - **Duty start after the ramp.** The duty loop's `.ic` values gave 55.5% over the third to sixth cycles with the old start, and 50.9% at tt with the ramp, falling from 80.9% in the first cycle. With the ramp the same values made no strobe pulse at ss after the sixth cycle. The start is now set per corner (see Duty loop start).
