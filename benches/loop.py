@@ -47,7 +47,7 @@ TEN_CYCLE_STOP = RELEASE + 4 * PERIOD + TEN_CYCLES + PERIOD / 2
 # Output delay of the settling run's co-simulation. d_cosim drops the input edges queued behind an
 # output event that cuts its analog step short, and the fitted master's edges come a few ps before
 # the next input edge at lock, so whole pulses were lost. With this delay taken off the fitted
-# paths, every output event of the fitted line lies about 35 ps or more from an input edge.
+# paths, every output event of the fitted line lies about 30 ps or more from an input edge.
 COSIM_DELAY = 40e-12
 # Fitted line: input bridge, half the output ramp and, at the 2 ps step, the input bridge's late
 # detection. The bench corrects it per path against the transistor line at the corner.
