@@ -33,6 +33,9 @@ SETTLE_STOP = 250e-9
 # each edge up to one step late, about 0.5 ps on average against 0.2 ps at 1 ps.
 SETTLE_STEP = 2e-12
 TEN_CYCLES = 10 * PERIOD
+# The settling run ends this long after lock rises, if lock stays up: four updates, the held
+# cycles and the period after them, and one logic cycle to spare. SETTLE_STOP stays the cap.
+HELD_RUN = LOCK_SETTLE + (HELD_CYCLES + 1) * PERIOD + LOGIC_PERIOD
 # Every deck starts with the supply at 0 V and ramps it, so the operating point is the
 # trivial one and no latch state comes from .ic (doc/loop.md). A section takes the code
 # only after a rising edge at its output while ld is high, so the bench's controller
@@ -47,12 +50,14 @@ TEN_CYCLE_STOP = RELEASE + 4 * PERIOD + TEN_CYCLES + PERIOD / 2
 # Fitted line: input bridge, co-simulation delay, half the output ramp and, at the 2 ps
 # step, the input bridge's late detection; measured as slave delay against the table.
 BRIDGE_LATENCY = 3.2e-12
-# ngspice processes at once; the settling run is submitted first
-JOBS = int(os.environ.get("LOOP_JOBS", "3"))
+# ngspice processes at once; the settling run is submitted first, and the ten-cycle runs follow
+# one another beside it
+JOBS = int(os.environ.get("LOOP_JOBS", "2"))
 LEVELS_SETTLE = ("pwcl", "section") + cosim.LEVELS
 LEVELS_TRANSISTOR = LEVELS_SETTLE + ("master", "slave")
 SECTIONS = ("xmaster.xsection0", "xmaster.xsection1", "xmaster.xsection2", "xmaster.xsection3", "xslave.xsection")
 DUTY_NODES = ("vc", "vr", "vctl", "xctrl.vq")
+DUTY_CONTROLS = ("fl_en", "pdn1", "pdn2", "pup1", "pup2")
 
 # Duty loop start about 5% wide of its lock point at 3.2 GHz, tt: measured 55.5% over the
 # third to sixth cycles, after the first two cycles of start-up
@@ -163,11 +168,28 @@ def settle_body(table, init, stop=SETTLE_STOP, step=SETTLE_STEP, image="loop_fit
         "xbuf_m mfit fb vdd 0 line_buf",
         "xbuf_s sout stap vdd 0 line_buf",
         cosim.reset_source("rst_n", RESET_RELEASE),
-        # The code and ld buffers drive no transistor here, but without them the deck found no
-        # operating point at ff and -40 C, so the whole ctrl_io level stays.
-        cosim.controller_lines(image=image, clk="ck_logic", extra_in=("ck_m", "ck_s"), extra_out=("mfit", "sout")),
+        duty_controls(cosim.controller_lines(image=image, clk="ck_logic", extra_in=("ck_m", "ck_s"),
+                                             extra_out=("mfit", "sout"), buffers=False)),
         duty_start(DUTY_WIDE),
     ])
+
+
+def duty_controls(lines):
+    """Controller lines with kit buffers on the duty loop's controls only.
+
+    The fitted line takes the code inside Icarus, so the code bus and ld drive nothing here and
+    stay on the bridges, where the bench reads the code."""
+    bridged = [line for line in lines.splitlines() if line.startswith("actl_out ")]
+    if len(bridged) != 1:
+        raise LoopError("controller lines hold no single actl_out bridge")
+    driven = bridged[0]
+    buffers = ["* DUTY LOOP CONTROL BUFFERS"]
+    for node in DUTY_CONTROLS:
+        if f" {node} " not in driven and f" {node}]" not in driven:
+            raise LoopError(f"the controller's bridge does not drive {node}")
+        driven = driven.replace(f" {node} ", f" ctl_{node}_d ").replace(f" {node}]", f" ctl_{node}_d]")
+        buffers.append(f"xbuf_{node} ctl_{node}_d vdd 0 {node} BUFx2_ASAP7_75t_R")
+    return lines.replace(bridged[0], driven) + "\n" + "\n".join(buffers)
 
 
 def ten_cycle_body(image, duty_volts, stop=TEN_CYCLE_STOP):
@@ -180,12 +202,13 @@ def ten_cycle_body(image, duty_volts, stop=TEN_CYCLE_STOP):
     ])
 
 
-def waves(name, extra=()):
+def waves(name, extra=(), end_after_lock=None):
     vectors = " ".join(f"v({wave})" for wave in WAVES + INNER + tuple(extra))
+    run = "run" if end_after_lock is None else held_stop(*end_after_lock)
     # Only the measured vectors are kept, to bound the memory of the long runs.
     return f""".control
 save {vectors}
-run
+{run}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.dat {vectors}
@@ -193,12 +216,47 @@ rusage all
 .endc"""
 
 
-def simulate(name, body, levels, extra=()):
-    """Run one deck in the run folder; returns its waves and the CPU seconds of its ngspice."""
+def held_stop(stop, threshold):
+    """Control lines that run to stop, or end the run once lock has stayed up for HELD_RUN.
+
+    A lock flag that falls again rearms the wait for the next rise."""
+    return f"""let armed = 0
+stop when v(lock) > {threshold:g}
+run
+let now = time[length(time) - 1]
+while now < {stop * (1 - 1e-9):.9g}
+  let level = v(lock)[length(time) - 1]
+  if armed = 1
+    if level > {threshold:g}
+      break
+    end
+    delete all
+    stop when v(lock) > {threshold:g}
+    let armed = 0
+  else
+    if level < {threshold:g}
+      break
+    end
+    delete all
+    let until = now + {HELD_RUN:.6g}
+    stop when time > $&until
+    stop when v(lock) < {threshold:g}
+    let armed = 1
+  end
+  resume
+  let now = time[length(time) - 1]
+end"""
+
+
+def simulate(name, body, levels, extra=(), end_after_lock=False):
+    """Run one deck in the run folder; returns its waves and the CPU seconds of its ngspice.
+
+    end_after_lock ends a settling run early once lock has held long enough for the judged window."""
     env = spicerun.environment()
     folder = Path(env["SIGNOFF_DIR"])
     deck = folder / f"{name}.sp"
-    deck.write_text(spicerun.deck_text(f"* closed loop, {name}", body + "\n" + waves(name, extra), levels))
+    ending = (SETTLE_STOP, float(os.environ["SIGNOFF_VDD"]) / 2) if end_after_lock else None
+    deck.write_text(spicerun.deck_text(f"* closed loop, {name}", body + "\n" + waves(name, extra, ending), levels))
     with open(folder / f"{name}.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
@@ -401,7 +459,7 @@ def main():
     init = start_code(table)
     codes = dict(zip(("lower", "upper"), bracket_codes(table)))
     jobs = {"settle": ("loop_settle", settle_body(table, init, image=compile_fitted_loop(folder, table, init)),
-                       LEVELS_SETTLE)}
+                       LEVELS_SETTLE, (), True)}
     # One run at each code either side of a quarter period. The controller is one sample
     # short of a vote that steps toward the other code, with the samples taken before the
     # detector has judged a whole line transit still to drop, so only the transistor

@@ -55,25 +55,20 @@ xtap0 in vss vss x1 a0 x0 vdd vss line_tap
 
 * A section input as a load, for the receiver outputs and the fitted line of the settling run.
 * The deselected taps are their entry gates alone, since nothing behind a deselected entry gate
-* switches. The selected tap is whole, with its chain input high as in a section, and its chain
-* output drives nothing.
+* switches, and the gates that share their selects are merged into one leaf at the summed fins.
+* The selected tap is whole, with its chain input high as in a section, and its chain output
+* drives nothing.
 .subckt section_input in tap vdd vss
 xtapoff in tap vdd vss line_buf
 
-xentry15 in vss vss vdd vss line_entry
-xentry14 in vss vss vdd vss line_entry
-xentry13 in vdd vss vdd vss line_entry
-xentry12 in vss vss vdd vss line_entry
-xentry11 in vss vss vdd vss line_entry
-xentry10 in vss vss vdd vss line_entry
-xentry9 in vdd vss vdd vss line_entry
-xentry8 in vss vss vdd vss line_entry
-xentry7 in vss vdd vdd vss line_entry
-xentry6 in vss vdd vdd vss line_entry
+* DESELECTED ENTRY GATES
+* taps 0, 2, 3, 8, 10, 11, 12, 14 and 15
+xentry_idle in vss vss vdd vss line_entry9
+* taps 1, 9 and 13
+xentry_p in vdd vss vdd vss line_entry3
+* taps 4, 6 and 7
+xentry_q in vss vdd vdd vss line_entry3
+
+* SELECTED TAP
 xtap5 in vdd vdd vdd a5 x5 vdd vss line_tap
-xentry4 in vss vdd vdd vss line_entry
-xentry3 in vss vss vdd vss line_entry
-xentry2 in vss vss vdd vss line_entry
-xentry1 in vdd vss vdd vss line_entry
-xentry0 in vss vss vdd vss line_entry
 .ends
