@@ -20,6 +20,8 @@ TOP_CODE = 127
 RAMP_START = 10e-12
 RAMP_END = 60e-12
 SOLVER = ".options method=trap klu"
+# ngspice processes of one run; signoff runs the line bench beside the loop and mismatch benches
+WORKERS = 1
 # Stand-in for what hangs on a tap buffer (a detector input is 4/4 fins); it sits behind
 # the buffer, so it does not reach the measured section output.
 TAP_LOAD = ("Nl{name}n {name}_b {name} 0 0 nmos_rvt nfin=4\n"
@@ -251,9 +253,9 @@ def cascade(name, code, period=CASCADE_PERIOD):
     return master, slave
 
 
-def run_parallel(jobs):
+def run_parallel(jobs, workers=2):
     jobs = [(name, codes, PERIOD, SLAVE_LINE, ("section", "slave")) for name, codes in jobs]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(lambda job: measure(*job), jobs))
     table = {}
     for part in results:
@@ -264,12 +266,12 @@ def run_parallel(jobs):
 def main():
     # COARSE TABLE
     coarse = [8 * c for c in range(16)] + [TOP_CODE]
-    table = run_parallel([("line_coarse_a", coarse[:8]), ("line_coarse_b", coarse[8:])])
+    table = run_parallel([("line_coarse_a", coarse[:8]), ("line_coarse_b", coarse[8:])], WORKERS)
 
     # FINE SWEEPS AT THE TWO LOCK POINTS
     sweeps = sorted({sweep_coarse(table, QUARTER_3G2_PS), sweep_coarse(table, QUARTER_2G4_PS)})
     jobs = [(f"line_fine_{c}", [8 * c + f for f in range(1, 8)]) for c in sweeps]
-    table.update(run_parallel(jobs))
+    table.update(run_parallel(jobs, WORKERS))
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     with open(folder / "line_delay.csv", "w", newline="") as handle:

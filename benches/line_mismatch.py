@@ -21,6 +21,7 @@ LOAD_HIGH = 100e-12         # input high time of the period that loads the first
 SEEDS = 8
 GUESS_CODES = [48, 88]
 MOST_RUNS = 3                # code windows a seed may take to bracket its lock code
+WORKERS = 1                  # ngspice processes of one corner, beside the loop and line benches
 SECTION_NAMES = ("section0", "section1", "section2", "section3", "slave")
 # Each master section and the slave with its own copy of a next-section input
 TOP = "\n".join(f"x{name} in out tap c0 c1 c2 c3 c4 c5 c6 ld vdd 0 slave" for name in SECTION_NAMES)
@@ -261,7 +262,7 @@ def main():
     # The whole line in one deck, each part on its own receiver output, gives what running the
     # sections apart leaves out: the receiver's edge at the first section and at the slave.
     spread = []
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         cascade = pool.submit(line.cascade, "lm_cascade", start)
         for seed, count, codes, masters, slave in pool.map(one_seed, range(1, seeds + 1)):
             print(f"# seed {seed}, sigvt {sigvt * 1e3:.1f} mV a fin, {count} devices drawn")
