@@ -17,7 +17,7 @@ Both runs write their waveforms into the run folder. The settling run also write
 
 ## CPU time
 
-We measured what the settling run's time goes to with 10 ns cuts of its deck at tt (fitted line from a linear table, ngspice's `rusage all`), each pair of cases run side by side so that both saw the same machine load. CPU seconds for one process moved by up to a third between otherwise equal runs on the shared machine, so only differences between cases run together are used.
+We measured what the settling run's time goes to with 10 ns cuts of its deck (fitted line from the corner's table, ngspice's `rusage all`), each pair of cases run side by side so that both saw the same machine load. CPU seconds for one process moved by up to a third between otherwise equal runs on the shared machine, so only differences between cases run together are used, together with ngspice's time points and Newton iterations, which do not depend on the load. Note that the "Total analysis time" of `rusage` is elapsed time. The CPU seconds below come from the bench's `settle_cpu_s` (the ngspice process's user and system time) or from `/usr/bin/time`.
 
 | Part | Finding |
 |---|---|
@@ -28,21 +28,98 @@ We measured what the settling run's time goes to with 10 ns cuts of its deck at 
 | Operating point | 6 to 7 s, nearly all of it the duty loop |
 | Output writing | below the noise: 51.7 and 51.0 s with `save` of the measured vectors, 50.2 and 40.9 s without |
 | Largest step | 6008 time points in 10 ns at 2 ps, 10756 at 1 ps |
+| Newton iterations | 3.4 to 3.6 a time point at every corner, and nearly every point at the largest step |
 
-The cuts made without weakening a figure:
+The settling run's CPU follows the device count, so the cuts take out devices that change no edge, and time after the judged window.
 
-- The controller retimes dec in one flop in place of the two-flop synchroniser, and DROP falls from 5 to 3 on the measured latency (`doc/controller.md`). An update takes 7 logic cycles instead of 9, so lock comes at 181 ns instead of 230 ns and the run is 240 ns long instead of 280.
-- Only the measured vectors are saved.
+- **Merged entry gates.** The three section inputs on the receiver outputs hold their fifteen deselected entry gates as three merged leaves (see Section loads and their cost), 36 devices a section input against 108.
+- **Code and ld buffers left out.** The fitted line takes the code inside Icarus, so the fifteen kit buffers on the code bus and ld drive nothing in the settling run. The deck keeps the five buffers that drive the duty loop (fl_en, pdn1, pdn2, pup1, pup2). The bridges drive code_m0 to code_m6 and ld directly, and the bench reads the code there. With the supply-ramp start the deck found its operating point without them at every corner, as with them: by dynamic gmin stepping at tt and at ff and −40 °C, and by Newton at once at ss (300 ps runs at ss and ff, the 10 ns cuts and the whole run at tt). The earlier failure at ff without them (see Failures met) was with the full-supply start.
+- **Run ended once lock has held.** The run stops 46.56 ns after the lock flag rises (four updates of 8.75 ns, the 32 judged input cycles and the period after them, and one logic cycle to spare) if the flag stays up, with 250 ns as the cap. The control block does this with ngspice's `stop when`. A flag that falls again rearms the wait for the next rise, and a run that ends without a rise runs to the cap, so `locked` and the held window are judged as before. It saves time at tt and ss only, since at ff lock rose at 198.6 ns.
+- **Largest step and tolerances.** The 2 ps step stays (see Failures met, Step of the settling run), and reltol and the other tolerances stay at their defaults.
+- **KLU not taken.** KLU gave 41.9 against 42.8 CPU s in a 10 ns cut at tt (same edges, time points and iterations). Factor and solve are only 5% of the time, so the gain is within the noise.
+
+The four decks of each pair below differ only in these cuts. "Before" is the settling deck of the clean-clone sign-off run (fifteen separate entry gates in each section input, the whole ctrl_io level), "after" the deck of this branch, both schematic (transistors with wire loads) with the fitted line. Edges are the crossings at half the supply of ck_s, sout, strobe, dec and ck_logic.
+
+| 10 ns cut | CPU before | CPU after | Cut | Time points | Newton iterations | Largest edge move |
+|---|---|---|---|---|---|---|
+| tt | 119.9 s | 56.9 s | 53% | 5825, 5825 | 20653, 20653 | 0.0005 ps (ck_s, dec) |
+| tt, second pair | 96.8 s | 55.3 s | 43% | 5825, 5825 | 20653, 20653 | 0.0005 ps |
+| ss | 90.3 s | 57.8 s | 36% | 5840, 5840 | 19797, 19799 | 0.0043 ps (ck_s) |
+| ff | 132.8 s | 66.6 s | 50% | 5766, 5766 | 20847, 20843 | 0.0006 ps |
+
+The second pair at tt is timed by ngspice's elapsed time. The merged gates alone, in a pair at tt with the buffers still in, took 54.3 s against 83.6 s (elapsed) and moved no edge by more than 0.0005 ps. Taking out the buffers then moved no edge at all (0.0000 ps). A pause and resume of the run, as the early stop makes one at the lock rise, moved strobe by 0.011 ps in a 5 ns cut.
+
+The whole bench was run at tt on this branch (commit 5715100, `LOOP_JOBS=2 signoff sim signoff/strobe.toml loop --corner tt`, two ngspice processes of the bench beside three to five of other work). Schematic figures, fitted line in the settling run.
+
+| Figure | Clean-clone sign-off run | This branch |
+|---|---|---|
+| Lock flag up | 181.147 ns | 181.147 ns |
+| Start duty error | 0.862717% | 0.862721% |
+| Retiming setup and hold margin | 289.279, 19.1811 ps | 289.279, 19.1803 ps |
+| Decision latency | 1.76858 cycles | 1.76858 cycles |
+| Worst held slave error | +1.49025 ps | +1.49075 ps |
+| Worst held duty error | +0.566085% | +0.566657% |
+| Codes held | 46, 47 | 46, 47 |
+| Ten cycles, worst slave error | −0.1667, +0.5305 ps | −0.1672, +0.5300 ps |
+| Settling run end | 250 ns | 227.71 ns |
+| Settling run time points, Newton iterations | 148483, 518734 | 135278, 472348 |
+| Settling run CPU | 2752 s | 1088 s |
+| Ten-cycle runs CPU | 474, 482 s | 323, 336 s |
+| Whole bench | | 1945 s user time of `signoff sim`, 1203 s of wall time |
+
+The held window now spans 217.4 to 227.4 ns instead of 239.7 to 249.7 ns, and the held errors moved by 0.0005 ps and 0.0006%, well inside the dither. The ten-cycle figures did not change beyond the cuts' own 0.0005 ps. The clean-clone CPU figures were taken with up to 19 processes on the 8 cores, so the ratio of the two settling runs (0.40) overstates the cut. The pairs above give 0.47 to 0.64 a time point, and the early end 0.91 of the time points at tt.
+
+The ss and ff corners of the whole bench were not run on this branch, only the 10 ns pairs and the operating points above.
+
+### Parallelism in CI
+
+`.ci/run` runs `signoff run` with 8 cores, and signoff then runs at most 8 bench runs at once: the loop bench at three corners, line_mismatch at three and the line bench at two of its six points, the rest as runs end. The processes of each run are now:
+
+| Bench | ngspice processes of one run | Setting |
+|---|---|---|
+| loop | 2 for the line table, then the settling run beside the two ten-cycle runs one after the other | `LOOP_JOBS`, default 2 |
+| line_mismatch | 1 (cascade, then the seeds) | `WORKERS` in `benches/line_mismatch.py` |
+| line | 1 (the loop bench's own line table keeps 2) | `WORKERS` in `benches/line.py` |
+
+That gives 11 processes while the ten-cycle runs last, about 15 to 20 minutes, and 8 or fewer after that, against 19 before. With `LOOP_JOBS=2` the two ten-cycle runs of a corner take about 900 CPU s one after the other, less than the settling run beside them, so they add no wall time. One process for line_mismatch still ends every corner (about 1150 to 1400 CPU s) before the settling runs.
+
+We estimated the wall time of the spec check from the CPU of every run, with every running ngspice process taking an equal share of the 8 cores (a short processor-sharing calculation, not a CI run). The CPU of each run is the clean-clone figure scaled by what was measured here.
+
+| Run | Clean-clone CPU | Scale | Estimate |
+|---|---|---|---|
+| Settling run, tt | 2752 s | 0.57 a point × 0.911 of the points | 1429 s |
+| Settling run, ss | 2601 s | 0.64 × 0.806 (lock at 154.9 ns, end at 201.5 ns) | 1342 s |
+| Settling run, ff | 2836 s | 0.50 × 0.98 (lock at 198.6 ns, end at 245.2 ns) | 1390 s |
+| Ten-cycle run, each (tt, ss, ff) | 478, 417, 515 s | 0.92 (2355 devices against 2571) | 440, 384, 474 s |
+| Loop bench's line table, a corner | 210 s | 0.86 (line deck pair at tt, 107.2 and 92.3 CPU s) | 179 s |
+| Line bench, a point | about 400 s | 0.86 | 344 s |
+| line_mismatch, tt, ss, ff | 1410, 1332, 1645 s | 0.86 | 1213, 1146, 1415 s |
+
+These add up to 13130 CPU s, or 1641 s on 8 busy cores. The same calculation with the clean-clone CPU and the old processes (3, 2 and 2 a run) gives 3685 s against the 4269 s that the spec check took, so CPU seconds grow by about 1.16 under that load, and the estimates are scaled by it.
+
+| Processes a run (loop, line_mismatch, line) | Most at once | Spec check | Scaled by 1.16 |
+|---|---|---|---|
+| 3, 2, 2 (before) | 19 | 2178 s | 2523 s |
+| 2, 2, 2 | 16 | 2057 s | 2382 s |
+| 2, 1, 2 | 13 | 1884 s | 2182 s |
+| 2, 1, 1 (chosen) | 11 | 1876 s | 2173 s |
+| 1, 1, 1 | 11 | 2460 s | 2850 s |
+
+With `make test` (under a minute) and the planted line fault (238 s in the clean-clone run), CI's wall time comes to about 2450 s, or 41 minutes. The loop bench ends last (tt at about 1876 s in the calculation), just after line_mismatch at ff.
+
+The redesigned duty loop (508 devices against 171) would make the settling deck 770 devices against 433. If its CPU follows the devices, the settling runs grow to about 2400 to 2550 s, the spec check to about 3490 s scaled, and CI to about 63 minutes, which is over the limit. The early end and the cuts above then need a further cut before that duty loop goes into the bench.
 
 | Run at tt | CPU time | Simulated |
 |---|---|---|
 | Line table (four decks of the line bench, two at a time), compile and measurement | about 210 s | 17 codes and 14 fine codes, 3 periods each |
 | Settling run, before the section loads, code and ld buffers left out | 1090 and 1096 s in two runs (ngspice analysis 1119 s) | 240 ns at a 2 ps largest step |
 | Settling run with the section copies and the supply ramp | 4500 s | 240 ns at a 2 ps largest step |
-| Ten reference cycles on transistors, each | 502 and 504 s | 5.64 ns at a 1 ps largest step |
-| Whole bench with the section copies and the ten-cycle runs | 5952 s user time of `signoff sim`, 87 minutes of wall time | |
+| Settling run with the merged gates, no code buffers and the early end (this branch) | 1088 s | 227.7 ns at a 2 ps largest step |
+| Ten reference cycles on transistors, each | 323 and 336 s (this branch) | 5.64 ns at a 1 ps largest step |
 
-The run with the section loads was made while nine to ten ngspice processes shared the 8 cores, and CPU seconds grow under such load (see above), so 4500 s is an upper figure. It is still about four times the settling run before the section loads, in line with the 58 minutes of the clean-clone run. The settling run is the bench's critical path, and the ten-cycle runs, started beside it, add no wall time. A ten-cycle run lasts up to 5.64 ns instead of 3.28 ns, because ld spans the first three input periods and the divider's first edge after the release can come up to four periods later.
+The run with the section copies was made while nine to ten ngspice processes shared the 8 cores, and CPU seconds grow under such load (see above), so 4500 s is an upper figure. A ten-cycle run lasts up to 5.64 ns instead of 3.28 ns, because ld spans the first three input periods and the divider's first edge after the release can come up to four periods later.
+
+Earlier cuts, still in place: the controller retimes dec in one flop in place of the two-flop synchroniser, so DROP falls from 5 to 3 and lock comes at 181 ns instead of 230 ns (`doc/controller.md`), and only the measured vectors are saved.
 
 ## Results at tt
 
@@ -149,10 +226,11 @@ At ss the bench was not run. One ten-cycle deck at ss was run outside signoff, b
 
 The receiver's outputs carry section inputs. In the clean-clone sign-off run of commit 1ae8d80 (`.ci/run`, 8 cores) the settling run at tt and ss took over 58 CPU minutes each, against about 18 before the loads, because each of the five section copies then in the deck held 228 devices. The CPU of these decks follows their device count, since nearly every time point sits at the largest step and device evaluation takes about 90% of the time.
 
-Two cuts followed, neither of which moves an edge:
+Three cuts followed, none of which moves an edge:
 
 - The fitted outputs are driven by bridges as ideal edges, so their copies shrink to the tap buffer (`line_buf`) that leads to the detector's fb and the duty loop.
-- The receiver's three loads are `section_input` (in `spice/section.spice`). It keeps a section's tap buffer and the selected tap whole, with its chain input high as in a section, and the other fifteen taps as their entry gates alone (`line_entry`, the entry gate of `line_tap` device for device), because nothing behind a deselected entry gate switches. That is 108 devices against 228. `tests/test_section_input.py` keeps the entry gates and the selects equal to the copy's. The master's last section and the slave end on the same cell.
+- The receiver's three loads are `section_input` (in `spice/section.spice`). It keeps a section's tap buffer and the selected tap whole, with its chain input high as in a section, and the other fifteen taps as their entry gates alone, because nothing behind a deselected entry gate switches. That took it from 228 devices to 108. The master's last section and the slave end on the same cell.
+- The fifteen entry gates sit in three states: nine with p and q low, three with p high and three with q high. Gates in the same state share every input, so they are exact parallel copies. `section_input` holds each group as one leaf at the summed fins, `line_entry9` once and `line_entry3` twice, which is 36 devices against 108. Each merged leaf carries the wire load of the gates it stands for, one cwire a gate on e, e_1 and e_2, of which the build adds one and the schematic the rest. `tests/test_section_input.py` checks from the built netlists that the merged leaves' fins and wire loads are the sum of the `line_entry` gates, and that the selects, counted by gate, equal the copy's.
 
 We checked `section_input` against `section_copy` at tt in two ways. In a deck with two receivers driving one load each, the receiver outputs and the tap outputs moved by 0.001 to 0.005 ps. In a 10 ns cut of the settling deck run both ways, no edge of ck_s, sout, strobe, dec or ck_logic moved by more than 0.015 ps, with the same 5822 time points, and the run took 71 CPU s against 114 s. The line bench at tt gave the same figures to the printed digits at both temperatures.
 
@@ -162,6 +240,10 @@ We checked `section_input` against `section_copy` at tt in two ways. In a deck w
 | Three section inputs | 2418 s (40 minutes) | same, at commit f51ae61, same load |
 
 The run with the section inputs locked with the same figures as before to within the dither: lock at 181.15 ns, held slave error +1.49 ps, held duty error +0.40%, codes 46 and 47, retiming margins 289 and 19.2 ps.
+
+We checked the merged gates against the fifteen separate ones in the same two ways, at tt. In the two-receiver deck (3 ns at a 1 ps step, one receiver on each form of `section_input` on ck_m, ck_s and ck_r) the receiver outputs and the tap outputs moved by at most 0.001 ps, which is the resolution of the measurement. In the 10 ns cuts of the settling deck (see CPU time) no edge moved by more than 0.0005 ps at tt, 0.0043 ps at ss and 0.0006 ps at ff, with the same time points, and one line bench deck at tt and −40 °C (eight coarse codes) gave every section delay equal within 0.0003 ps in 92.3 against 107.2 CPU s. The whole line bench at tt (`signoff sim signoff/strobe.toml line --corner tt`, commit ec7eea1) gave every figure of the clean-clone sign-off run to the printed digits at both temperatures, except insertion_ps at −40 °C, 28.757 against 28.756 ps, in 584 s of user time for both points. BSIM-CMG takes nfin as the fin count of one device, and no `m=` is used.
+
+Because the master and slave end on `section_input`, the line benches carry the merged gates too. The mismatch bench draws an offset for each device in a fixed order, so with fewer devices in each next-section input the same seed now draws other offsets for every device after the first section's own. Its figures change by that redraw, not by the load.
 
 ## Clean-clone sign-off run
 
