@@ -38,7 +38,7 @@ The settling run's CPU follows the device count, so the cuts take out devices th
 - **Largest step and tolerances.** The 2 ps step stays (see Failures met, Step of the settling run), and reltol and the other tolerances stay at their defaults.
 - **KLU not taken.** KLU gave 41.9 against 42.8 CPU s in a 10 ns cut at tt (same edges, time points and iterations). Factor and solve are only 5% of the time, so the gain is within the noise.
 
-The four decks of each pair below differ only in these cuts. "Before" is the settling deck of the clean-clone sign-off run (fifteen separate entry gates in each section input, the whole ctrl_io level), "after" the deck of this branch, both schematic (transistors with wire loads) with the fitted line. Edges are the crossings at half the supply of ck_s, sout, strobe, dec and ck_logic.
+The two decks of each pair below differ only in these cuts. "Before" is the settling deck of the clean-clone sign-off run (fifteen separate entry gates in each section input, the whole ctrl_io level), "after" the deck of this branch, both schematic (transistors with wire loads) with the fitted line. Edges are the crossings at half the supply of ck_s, sout, strobe, dec and ck_logic.
 
 | 10 ns cut | CPU before | CPU after | Cut | Time points | Newton iterations | Largest edge move |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,25 @@ The whole bench was run at tt on this branch (commit 5715100, `LOOP_JOBS=2 signo
 
 The held window now spans 217.4 to 227.4 ns instead of 239.7 to 249.7 ns, and the held errors moved by 0.0005 ps and 0.0006%, well inside the dither. The ten-cycle figures did not change beyond the cuts' own 0.0005 ps. The clean-clone CPU figures were taken with up to 19 processes on the 8 cores, so the ratio of the two settling runs (0.40) overstates the cut. The pairs above give 0.47 to 0.64 a time point, and the early end 0.91 of the time points at tt.
 
-The ss and ff corners of the whole bench were not run on this branch, only the 10 ns pairs and the operating points above.
+The whole bench at ff (commit d5f1687, same command with `--corner ff`, beside six to eight processes of other work) also gave the clean-clone figures to within the dither.
+
+| Figure at ff | Clean-clone sign-off run | This branch |
+|---|---|---|
+| Lock flag up | 198.639 ns | 198.639 ns |
+| Start duty error | 1.08449% | 1.08449% |
+| Retiming setup and hold margin | 294.928, 14.6929 ps | 294.929, 14.6922 ps |
+| Decision latency | 1.76402 cycles | 1.76402 cycles |
+| Worst held slave error | +1.0926 ps | +1.09354 ps |
+| Worst held duty error | +0.461405% | +0.461403% |
+| Codes held | 66, 67 | 66, 67 |
+| Ten cycles, worst slave error | −0.8285, +0.3863 ps | −0.8289, +0.3857 ps |
+| Settling run end | 250 ns | 245.20 ns |
+| Settling run time points, Newton iterations | 149748, 532443 | 146933, 522136 |
+| Settling run CPU | 2836 s | 1768 s |
+| Ten-cycle runs CPU | 517, 513 s | 529, 539 s |
+| Whole bench | | 3194 s user time of `signoff sim`, 1988 s of wall time |
+
+The machine was nearly full during the ff run (load average about 8), which shows in the ten-cycle runs, whose decks changed least and still took more CPU than in the clean-clone run. The settling run's CPU a time point (12.0 ms) is therefore a loaded figure, against 8.0 ms at tt. At ss the whole bench was not run on this branch, only the 10 ns pair and the operating point above.
 
 ### Parallelism in CI
 
