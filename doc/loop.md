@@ -261,7 +261,7 @@ The run with the section inputs locked with the same figures as before to within
 
 We checked the merged gates against the fifteen separate ones in the same two ways, at tt. In the two-receiver deck (3 ns at a 1 ps step, one receiver on each form of `section_input` on ck_m, ck_s and ck_r) the receiver outputs and the tap outputs moved by at most 0.001 ps, which is the resolution of the measurement. In the 10 ns cuts of the settling deck (see CPU time) no edge moved by more than 0.0005 ps at tt, 0.0043 ps at ss and 0.0006 ps at ff, with the same time points, and one line bench deck at tt and −40 °C (eight coarse codes) gave every section delay equal within 0.0003 ps in 92.3 against 107.2 CPU s. The whole line bench at tt (`signoff sim signoff/strobe.toml line --corner tt`, commit ec7eea1) gave every figure of the clean-clone sign-off run to the printed digits at both temperatures, except insertion_ps at −40 °C, 28.757 against 28.756 ps, in 584 s of user time for both points. BSIM-CMG takes nfin as the fin count of one device, and no `m=` is used.
 
-Because the master and slave end on `section_input`, the line benches carry the merged gates too. The mismatch bench draws an offset for each device in a fixed order, so with fewer devices in each next-section input the same seed now draws other offsets for every device after the first section's own. Its figures change by that redraw, not by the load.
+Because the master and slave end on `section_input`, the line benches carry the merged gates too. The mismatch bench draws an offset for each device in a fixed order, so with fewer devices in each next-section input the same seed now draws other offsets for every device after the first section's own. Its figures change by that redraw, not by the load. At tt (`signoff sim signoff/strobe.toml line_mismatch --corner tt`, commit 3d69c68, one process) the sixteen slave errors span −1.286 to +1.828 ps against −1.324 to +2.532 ps in the clean-clone run, σ of the slave against a quarter of the master is 0.615 ps against 0.895 ps, and the worst is +0.805 against +1.690 ps. The nominal cascade, which draws nothing, gave −0.622 ps in both. The run took 1132 CPU s against 1410 s. Eight seeds are too few to tell the two draws apart, and ss and ff were not rerun.
 
 ## Clean-clone sign-off run
 
