@@ -87,7 +87,11 @@ The whole bench at ff (commit d5f1687, same command with `--corner ff`, beside s
 | Ten-cycle runs CPU | 517, 513 s | 529, 539 s |
 | Whole bench | | 3194 s user time of `signoff sim`, 1988 s of wall time |
 
-The machine was nearly full during the ff run (load average about 8), which shows in the ten-cycle runs, whose decks changed least and still took more CPU than in the clean-clone run. The settling run's CPU a time point (12.0 ms) is therefore a loaded figure, against 8.0 ms at tt. At ss the whole bench was not run on this branch, only the 10 ns pair and the operating point above.
+The machine was nearly full during the ff run (load average about 8), which shows in the ten-cycle runs, whose decks changed least and still took more CPU than in the clean-clone run. The settling run's CPU a time point (12.0 ms) is therefore a loaded figure, against 8.0 ms at tt.
+
+At ss (commit 3d69c68, same command with `--corner ss`) the settling run again did not lock, and the lock flag rose at 154.908 ns as before, so the run ended at 201.47 ns with 117460 time points and 391136 Newton iterations against 145587 and 484376, in 1168 CPU s against 2601 s. The start figures, retiming margins (280.139 and 26.1113 ps), decision latency (2.02585 cycles) and codes held (27, 28) are those of the clean-clone run. The held errors are not: +312.67 ps and +49.77% over 191.2 to 201.2 ns, against +314.33 ps and −37.05% over 239.7 to 249.7 ns. Neither window is a lock point (see Clean-clone sign-off run), `locked` is 0 in both, and no limit judges these two figures. The ten cycles gave −0.694 and +0.8567 ps (383 and 359 CPU s), and the whole bench took 2250 s of user time and 1358 s of wall time.
+
+Note that the early end judges the first window the rule allows, four updates after the lock flag rises. A loop whose duty settles later than that, with the flag up, is now judged not locked, where the 250 ns run could still have judged it locked at its end. None of the three corners is such a case with the first-cut duty loop.
 
 ### Parallelism in CI
 
