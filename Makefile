@@ -71,6 +71,15 @@ signoff: all
 line-mismatch-32: all
 	LINE_MISMATCH_SEEDS=32 signoff sim signoff/strobe.toml line_mismatch --corner $(CORNER)
 
+# Seeds FIRST_SEED to LAST_SEED of that run alone, one ngspice run at a time.
+# Seed n draws the same offsets here as in the whole run.
+.PHONY: line-mismatch-seeds
+FIRST_SEED ?= 22
+LAST_SEED ?= 32
+line-mismatch-seeds: all
+	LINE_MISMATCH_SEEDS=$(FIRST_SEED)-$(LAST_SEED) LINE_MISMATCH_JOBS=1 signoff sim signoff/strobe.toml line_mismatch \
+	  --corner $(CORNER) -j 1 --out build/signoff/line-mismatch-$(FIRST_SEED)-$(LAST_SEED)
+
 # Duty loop and control stage at one corner; these benches are not in the sign-off run yet
 .PHONY: duty control-stage
 duty: all
@@ -78,6 +87,32 @@ duty: all
 
 control-stage: all
 	signoff sim benches/blocks.toml control_stage --corner $(CORNER)
+
+# Receiver, detector and divider with the section loads
+.PHONY: clocking
+clocking: all
+	signoff sim benches/blocks.toml clocking --corner $(CORNER)
+
+# CROSSINGS
+# Corners the specification's ranges allow beyond the sign-off three, one at a time:
+# make crossing-duty CROSSING=ss-cold. The duty bench runs its single case lock_3g2_50.
+CROSSING ?= ss-cold
+AT_ss-cold := --corner ss --at temp=-40
+AT_ff-hot := --corner ff --at temp=125 --at vdd=0.665
+AT_ss-passives := --corner ss --at rfac=0.8 --at cfac=0.8
+AT_ff-passives := --corner ff --at rfac=1.2 --at cfac=1.2
+CROSSING_AT = $(or $(AT_$(CROSSING)),$(error CROSSING is one of ss-cold ff-hot ss-passives ff-passives))
+CROSSING_OUT = build/signoff/$@-$(CROSSING)
+
+.PHONY: crossing-clocking crossing-control-stage crossing-duty
+crossing-clocking: all
+	signoff sim benches/blocks.toml clocking $(CROSSING_AT) -j 1 --out $(CROSSING_OUT)
+
+crossing-control-stage: all
+	signoff sim benches/blocks.toml control_stage $(CROSSING_AT) -j 1 --out $(CROSSING_OUT)
+
+crossing-duty: all
+	DUTY_CASES=lock_3g2_50 DUTY_SEEDS=0 DUTY_JOBS=1 signoff sim benches/blocks.toml duty $(CROSSING_AT) -j 1 --out $(CROSSING_OUT)
 
 clean:
 	rm -rf build

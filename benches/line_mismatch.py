@@ -19,6 +19,7 @@ LOAD_MARGIN = 40e-12        # latch and decoder settling after the output falls
 WARM_UP = 2                 # periods on the first code before the first measured edge
 LOAD_HIGH = 100e-12         # input high time of the period that loads the first code
 SEEDS = 8
+JOBS = 2
 GUESS_CODES = [48, 88]
 MOST_RUNS = 3                # code windows a seed may take to bracket its lock code
 SECTION_NAMES = ("section0", "section1", "section2", "section3", "slave")
@@ -201,6 +202,29 @@ def slave_errors(slave, codes, period_ps=PERIOD_PS):
     return [slave[code] - period_ps / 4 for code in codes]
 
 
+# SEEDS
+
+def seed_numbers(text):
+    """Seeds to run from LINE_MISMATCH_SEEDS: a count N gives seeds 1 to N, and a range
+    such as 22-32 gives those seeds alone, each drawn exactly as in a whole run."""
+    text = (text or str(SEEDS)).strip()
+    match = re.fullmatch(r"(\d+)(?:\s*-\s*(\d+))?", text)
+    if not match:
+        raise SearchError(f"seeds {text!r}: give a count or a range such as 22-32")
+    first, last = (1, int(match.group(1))) if match.group(2) is None else map(int, match.groups())
+    if first < 1 or last < first + 1:
+        raise SearchError(f"seeds {text!r}: two seeds or more, numbered from 1, are needed for a sigma")
+    return list(range(first, last + 1))
+
+
+def worker_count(text):
+    """Parallel ngspice runs from LINE_MISMATCH_JOBS, 2 by default."""
+    text = (text or str(JOBS)).strip()
+    if not text.isdigit() or int(text) < 1:
+        raise SearchError(f"jobs {text!r}: give a whole number of 1 or more")
+    return int(text)
+
+
 # NETLIST
 
 def cell_sources(netlist):
@@ -219,13 +243,13 @@ def main():
     sigvt = float(os.environ.get("SIGNOFF_SIGVT", "nan"))
     if not sigvt > 0:
         raise SearchError("SIGNOFF_SIGVT is not set")
-    seeds = int(os.environ.get("LINE_MISMATCH_SEEDS", SEEDS))
-    if seeds < 2:
-        raise SearchError("two seeds or more are needed for a sigma")
+    seeds = seed_numbers(os.environ.get("LINE_MISMATCH_SEEDS"))
+    jobs = worker_count(os.environ.get("LINE_MISMATCH_JOBS"))
     levels = [spicerun.level(name) for name in ("section", "master", "slave")]
     sources = cell_sources(env["SIGNOFF_NETLIST"]) + levels
     print(f"sigvt_mv = {sigvt * 1e3:.1f}")
-    print(f"seeds = {seeds}")
+    print(f"seeds = {len(seeds)}")
+    print(f"# seeds {seeds[0]} to {seeds[-1]}, {jobs} parallel run(s)")
 
     # FIRST GUESS FROM THE NOMINAL SLAVE
     guess = line.measure("lm_guess", GUESS_CODES, PERIOD)
@@ -261,9 +285,9 @@ def main():
     # The whole line in one deck, each part on its own receiver output, gives what running the
     # sections apart leaves out: the receiver's edge at the first section and at the slave.
     spread = []
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         cascade = pool.submit(line.cascade, "lm_cascade", start)
-        for seed, count, codes, masters, slave in pool.map(one_seed, range(1, seeds + 1)):
+        for seed, count, codes, masters, slave in pool.map(one_seed, seeds):
             print(f"# seed {seed}, sigvt {sigvt * 1e3:.1f} mV a fin, {count} devices drawn")
             for code, error in zip(codes, slave_errors(slave, codes)):
                 print(f"#   code {code}: master {masters[code]:.3f} ps, slave {slave[code]:.3f} ps")

@@ -171,3 +171,42 @@ def test_seed_centre_follows_the_seeds_done():
     assert line_mismatch.seed_centre([], 99) == 99
     assert line_mismatch.seed_centre([96, 97, 96], 99) == 96
     assert line_mismatch.seed_centre([71, 70], 71) == 70
+
+
+# SEEDS
+
+def test_seed_count_runs_from_one():
+    assert line_mismatch.seed_numbers("32") == list(range(1, 33))
+    assert line_mismatch.seed_numbers(None) == list(range(1, line_mismatch.SEEDS + 1))
+
+
+def test_seed_range_runs_those_seeds_alone():
+    seeds = line_mismatch.seed_numbers("22-32")
+    assert seeds[0] == 22 and seeds[-1] == 32 and len(seeds) == 11
+    assert line_mismatch.seed_numbers(" 9 - 10 ") == [9, 10]
+
+
+def test_seed_range_draws_as_the_whole_run():
+    library = Path(__file__).resolve().parent / "cases" / "mismatch_library.spice"
+    top = "xa in out vdd 0 pair"
+    whole = line_mismatch.seed_numbers("32")
+    part = line_mismatch.seed_numbers("22-32")
+    assert whole[21:] == part
+    alone = line_mismatch.mismatch.draw([library], top, part[0], 0.02)
+    inside = line_mismatch.mismatch.draw([library], top, whole[21], 0.02)
+    first = line_mismatch.mismatch.draw([library], top, whole[0], 0.02)
+    assert alone == inside and alone[2] != first[2]
+
+
+@pytest.mark.parametrize("text", ["1", "0", "32-22", "22-22", "0-5", "22-", "-5", "x", "2.5", "22 32"])
+def test_bad_seed_lists_fail(text):
+    with pytest.raises(line_mismatch.SearchError):
+        line_mismatch.seed_numbers(text)
+
+
+def test_worker_count():
+    assert line_mismatch.worker_count("1") == 1
+    assert line_mismatch.worker_count(None) == 2
+    for text in ("0", "-1", "two", "1.5"):
+        with pytest.raises(line_mismatch.SearchError):
+            line_mismatch.worker_count(text)
