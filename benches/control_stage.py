@@ -23,6 +23,11 @@ VCTL_LOAD_F = 60e-15
 # The strobe latch and the two run latches are bistable; without a hint the standby operating
 # point was once found by source stepping with a latch at mid-supply.
 LATCH_NODESET = ".nodeset v(xctrl.q)=0 v(xctrl.mr)=0 v(xctrl.mf)=0"
+# At ss and -40 C the stby sweep fails near full standby, where the cut nodes leak too little
+# to be solved. The standby point is then found with a shunt on every node, at two shunt
+# values, and the current is extrapolated to no shunt.
+STANDBY_SHUNTS_OHMS = (1e10, 2e10)
+OP_FAILED = "could not be simulated"
 
 # Input buffer from the 50 ohm source, and the stage and driver into the strobe load
 INPUT_BUFFER = """rsrc src a0 50
@@ -117,6 +122,26 @@ def insertion_delay(time, line_in, strobe, level, start, stop):
     if found.size != chosen.size:
         raise BenchError("a rising edge of in has no strobe edge after it")
     return float(np.median(delays))
+
+
+def shunt_free_current(points):
+    """Supply current with the node shunts taken out, from (shunt ohms, current) at two shunts.
+
+    Every shunt carries its node voltage over R, so the current is I0 + S/R and two values
+    of R give I0."""
+    if len(points) != 2:
+        raise BenchError("need the current at exactly two shunt values")
+    (first_ohms, first_amps), (second_ohms, second_amps) = points
+    values = np.array([first_ohms, first_amps, second_ohms, second_amps], dtype=float)
+    if not np.all(np.isfinite(values)) or first_ohms <= 0 or second_ohms <= 0:
+        raise BenchError(f"shunt points are not finite and positive: {points}")
+    if first_ohms == second_ohms:
+        raise BenchError("the two shunt values are equal")
+    current = (first_ohms * first_amps - second_ohms * second_amps) / (first_ohms - second_ohms)
+    shunted = (first_amps - current) * first_ohms
+    if current < 0 or shunted <= 0:
+        raise BenchError(f"the current does not fall with the shunt conductance: {points}")
+    return current
 
 
 def pulse_swing(time, strobe, start, stop):
@@ -237,6 +262,51 @@ print standby_a standby_strobe
 """
 
 
+def shunted_standby_deck(shunt_ohms):
+    return f"""
+vstage vstage 0 {{vdd}}
+vbench vbench 0 {{vdd}}
+vin src 0 0
+{INPUT_BUFFER}
+vctl vsrc 0 {{vdd/2}}
+rctl vsrc vctl {VCTL_SOURCE_OHMS:g}
+cctl vctl 0 {VCTL_LOAD_F:g}
+vstby stby 0 {{vdd}}
+{STAGE}
+{LATCH_NODESET}
+.option rshunt={shunt_ohms:g}
+.control
+op
+let standby_a = i(vstage)
+let standby_strobe = v(strobe)
+print standby_a standby_strobe
+.endc
+"""
+
+
+def standby_point(supply):
+    """Supply current drawn in standby (A) and the strobe level (V)."""
+    try:
+        values = spicerun.run("standby", "* control stage in standby", standby_deck(supply),
+                              expect=["standby_a", "standby_strobe"])
+        return -values["standby_a"], values["standby_strobe"]
+    except spicerun.SpiceError:
+        log = Path(spicerun.environment()["SIGNOFF_DIR"]) / "standby.log"
+        if not log.exists() or OP_FAILED not in log.read_text():
+            raise
+    points, strobe = [], []
+    for index, shunt in enumerate(STANDBY_SHUNTS_OHMS):
+        values = spicerun.run(f"standby_shunt{index + 1}", f"* control stage in standby, rshunt {shunt:g}",
+                              shunted_standby_deck(shunt), expect=["standby_a", "standby_strobe"])
+        points.append((shunt, -values["standby_a"]))
+        strobe.append(values["standby_strobe"])
+    current = shunt_free_current(points)
+    print("# standby point found only with node shunts: "
+          + ", ".join(f"{amps * 1e9:.3f} nA at {ohms:g} ohm" for ohms, amps in points)
+          + f", {current * 1e9:.3f} nA without")
+    return current, max(strobe)
+
+
 def run_sweep(tag, supply):
     folder = Path(spicerun.environment()["SIGNOFF_DIR"])
     body, steps = sweep_deck(FREQUENCIES[tag], supply, f"sweep_{tag}")
@@ -286,17 +356,16 @@ def main():
     with ThreadPoolExecutor(2) as pool:
         runs = {tag: pool.submit(run_sweep, tag, supply) for tag in FREQUENCIES}
         results = {tag: future.result() for tag, future in runs.items()}
-    standby = spicerun.run("standby", "* control stage in standby", standby_deck(supply),
-                           expect=["standby_a", "standby_strobe"])
+    standby_amps, standby_strobe = standby_point(supply)
 
     margins = []
     for tag in FREQUENCIES:
         margin, _ = report(tag, supply, *results[tag])
         margins.append(margin)
     print(f"range_margin_pct = {min(margins):.2f}")
-    print(f"standby_na = {-standby['standby_a'] * 1e9:.3f}")
-    if standby["standby_strobe"] > 0.1 * supply:
-        print(f"FAIL strobe at {standby['standby_strobe']:.3f} V in standby")
+    print(f"standby_na = {standby_amps * 1e9:.3f}")
+    if standby_strobe > 0.1 * supply:
+        print(f"FAIL strobe at {standby_strobe:.3f} V in standby")
         return 1
     return 0
 

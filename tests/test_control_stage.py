@@ -124,6 +124,44 @@ def test_range_margin_empty_fails():
         stage.range_margin({})
 
 
+# STANDBY CURRENT WITH NODE SHUNTS
+
+def test_shunt_free_current_known_answer():
+    # 1.2 nA of leakage and 116 V of node voltage summed over the shunts
+    points = [(1e10, 1.2e-9 + 116 / 1e10), (2e10, 1.2e-9 + 116 / 2e10)]
+    assert stage.shunt_free_current(points) == pytest.approx(1.2e-9, rel=1e-6)
+
+
+def test_shunt_free_current_in_both_orders():
+    points = [(1e10, 12.86e-9), (2e10, 7.05e-9)]
+    assert stage.shunt_free_current(points) == pytest.approx(1.24e-9, rel=1e-3)
+    assert stage.shunt_free_current(points[::-1]) == pytest.approx(1.24e-9, rel=1e-3)
+
+
+def test_shunt_free_current_swapped_labels_fail():
+    # the larger current at the larger shunt is not a shunt current
+    with pytest.raises(stage.BenchError):
+        stage.shunt_free_current([(1e10, 7.05e-9), (2e10, 12.86e-9)])
+
+
+@pytest.mark.parametrize("points", [
+    [(1e10, 12.86e-9)],
+    [(1e10, 12.86e-9), (1e10, 7.05e-9)],
+    [(1e10, float("nan")), (2e10, 7.05e-9)],
+    [(0.0, 12.86e-9), (2e10, 7.05e-9)],
+])
+def test_shunt_free_current_garbled_points_fail(points):
+    with pytest.raises(stage.BenchError):
+        stage.shunt_free_current(points)
+
+
+def test_shunted_standby_deck_holds_standby_with_the_shunt():
+    deck = stage.shunted_standby_deck(2e10)
+    assert "vstby stby 0 {vdd}" in deck
+    assert ".option rshunt=2e+10" in deck
+    assert "\nop\n" in deck and "uic" not in deck
+
+
 # INSERTION DELAY
 
 def test_insertion_delay_known_answer():
