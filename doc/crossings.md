@@ -106,4 +106,4 @@ Duty bench (`benches/duty.py`, stanza `duty` in `benches/blocks.toml`) with the 
 
 ## Failures met
 
-- **Control stage standby point at slow and cold.** The bench's standby point comes from a sweep of stby from 0 to vdd. At SS and −40 °C every point from about 0.65 V up failed Newton, gmin stepping, source stepping and the transient operating point, with singular-matrix warnings at nodes of the run latches. We tried the deck by hand (the bench's own deck function and the corner header that `signoff sim` wrote, 3 to 93 CPU s a run): a sweep in steps of vdd/100 failed at 0.658 V, `itl2` at 500 and KLU failed at the last point, gmin at 1e-15 failed at 0.33 V, a 1 TΩ node shunt failed at 0.60 V, and a direct operating point with a 100 GΩ shunt failed. A transient that raises stby from the active point ran, but after 50 ns the stage still drew 7.7 µA at this crossing and 9.0 µA at tt (against 45 nA from the DC point at tt), because the divider and bias nodes recharge through large resistors, so a transient cannot give the standby current in a short run. A direct operating point with a shunt of 10 or 20 GΩ on every node converges (12.86 and 7.05 nA). Each shunt carries its node voltage over R, so the current is I0 + S/R, and the two values give I0 = 1.24 nA. The bench now does exactly this when the sweep finds no point, prints both shunted currents, and checks the strobe in both shunted runs. Wherever the sweep converges (tt, ss, ff and the other crossings) nothing changes.
+- **Control stage standby point at slow and cold.** The bench's standby point comes from a sweep of stby from 0 to vdd. At SS and −40 °C every point from about 0.65 V up failed Newton, gmin stepping, source stepping and the transient operating point, with singular-matrix warnings at nodes of the run latches. We tried the deck by hand (the bench's own deck function and the corner header that `signoff sim` wrote, 3 to 93 CPU s a run): a sweep in steps of vdd/100 failed at 0.658 V, `itl2` at 500 and KLU failed at the last point, gmin at 1e-15 failed at 0.33 V, a 1 TΩ node shunt failed at 0.60 V, and a direct operating point with a 100 GΩ shunt failed. A transient that raises stby from the active point ran, but after 50 ns the stage still drew 7.7 µA at this crossing and 9.0 µA at tt (against 45 nA from the DC point at tt), and nodes such as the bias line pg were still moving (0.59 V at 20 ns, 0.62 V at 50 ns at this crossing), so a short transient does not give the standby current. A direct operating point with a shunt of 10 or 20 GΩ on every node converges (12.86 and 7.05 nA). Each shunt carries its node voltage over R, so the current is I0 + S/R, and the two values give I0 = 1.24 nA. The bench now does exactly this when the sweep finds no point, prints both shunted currents, and checks the strobe in both shunted runs. Wherever the sweep converges (tt, ss, ff and the other crossings) nothing changes.
