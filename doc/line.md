@@ -120,7 +120,7 @@ The bench therefore also runs the whole line once without mismatch, at the nomin
 | cascade_slave_minus_quarter_master_ps | Slave minus a quarter of the master in the nominal cascade deck, at the guessed lock code |
 | cpu_s | CPU seconds of all the ngspice runs |
 
-`make line-mismatch-32 CORNER=tt` runs 32 seeds (LINE_MISMATCH_SEEDS=32) through `signoff sim`.
+`make line-mismatch-32 CORNER=tt` runs 32 seeds (LINE_MISMATCH_SEEDS=32) through `signoff sim`. `make line-mismatch-seeds FIRST_SEED=22 LAST_SEED=32 CORNER=tt` runs those seeds alone (LINE_MISMATCH_SEEDS=22-32) with one ngspice run at a time (LINE_MISMATCH_JOBS=1, 2 by default). Seed n draws the same offsets in either run, but its first code window starts from the nominal guess rather than from the seeds before it, which changes only which codes are run.
 
 ## Results
 
@@ -182,7 +182,27 @@ The runs above still ended the master and the slave on `section_copy`. With `sec
 
 The row is met at every corner in that run too, and the nominal cascade, which draws nothing, is unchanged.
 
-The 32-seed run (`make line-mismatch-32 CORNER=tt`, commit 0641411) was started once and stopped by hand after 21 seeds, for lack of time. Over those 21 seeds every slave_error_ps lies between −1.67 and +1.71 ps, σ of the slave against a quarter of the master is 0.83 ps (plan budget 1.0 ps) and the worst difference is +2.23 ps. Every lower dither code is 70 or 71, no deck needed stepping, and the finished ngspice runs took 57.7 CPU minutes. Seeds 22 to 32 were not run, so the run printed no row figure.
+The 32-seed run (`make line-mismatch-32 CORNER=tt`, commit 0641411) was started once and stopped by hand after 21 seeds, for lack of time. Over those 21 seeds every slave_error_ps lies between −1.67 and +1.71 ps, σ of the slave against a quarter of the master is 0.83 ps (plan budget 1.0 ps) and the worst difference is +2.23 ps. Every lower dither code is 70 or 71, no deck needed stepping, and the finished ngspice runs took 57.7 CPU minutes.
+
+Seeds 22 to 32 ran later on their own (`make line-mismatch-seeds FIRST_SEED=22 LAST_SEED=32 CORNER=tt`, commit e2f5952, one ngspice run at a time), schematic with estimated wire loads and `section_input` at the ends of the master and the slave. Note that the 21-seed run still ended them on `section_copy`, so the two runs draw their offsets over different netlists, and seed n of one is not seed n of the other.
+
+| Seed | Dither codes | Master at the lower code (ps) | slave_error_ps at the two codes | Slave minus a quarter of the master (ps) |
+|---|---|---|---|---|
+| 22 | 70, 71 | 414.36 | −0.73, −0.12 | −0.15 |
+| 23 | 71, 72 | 414.74 | −1.48, −0.59 | −0.99 |
+| 24 | 71, 72 | 414.42 | +0.67, +0.95 | +1.23 |
+| 25 | 71, 72 | 416.53 | −0.39, +1.12 | −0.36 |
+| 26 | 71, 72 | 416.49 | −0.21, +0.91 | −0.16 |
+| 27 | 71, 72 | 416.23 | −0.55, +1.21 | −0.44 |
+| 28 | 70, 71 | 414.32 | −0.87, −0.19 | −0.28 |
+| 29 | 71, 72 | 415.77 | +0.72, +2.03 | +0.94 |
+| 30 | 69, 70 | 413.97 | −1.97, −1.39 | −1.29 |
+| 31 | 71, 72 | 413.33 | −0.42, +1.35 | +0.41 |
+| 32 | 70, 71 | 414.88 | −1.26, −0.60 | −0.81 |
+
+Over these 11 seeds slave_error_ps lies between −1.97 and +2.03 ps, so the row slave_delay_line_mismatch (±6 ps) holds, σ of the slave against a quarter of the master is 0.77 ps and the worst difference is −1.29 ps. The nominal cascade gave −0.62 ps, as before. No deck needed stepping, and the run took 28.3 CPU minutes (cascade and guess included).
+
+Taken together, the 32 seeds give slave_error_ps from −1.97 to +2.03 ps and a worst difference of +2.23 ps, and every seed meets the row. The σ of the 21-seed run (0.83 ps) and of seeds 22 to 32 (0.77 ps) cannot be pooled exactly, because the first run's mean was not recorded and its netlist differs. On the present netlist, seeds 1 to 8 of the clean-clone run of commit 20179cc and seeds 22 to 32 together give σ = 0.91 ps over 19 seeds (mean +0.18 ps, worst +1.69 ps), inside the 1.0 ps of the plan. Seeds 9 to 21 have not been run on the present netlist.
 
 ### CPU time
 
