@@ -9,7 +9,7 @@ The crossings are the corners that the specification's ranges allow beyond the t
 | Slow with low passives | SS | 125 °C | 0.665 V | 0.8 | `CROSSING=ss-passives` |
 | Fast with high passives | FF | −40 °C | 0.735 V | 1.2 | `CROSSING=ff-passives` |
 
-Every wire load stays at 0.15 fF. `make crossing-clocking`, `make crossing-control-stage` and `make crossing-duty` run one block at one crossing through `signoff sim` with `--at` settings on the sign-off corner and `-j 1`, for example `make crossing-duty CROSSING=ff-hot`. The duty target runs the single case lock_3g2_50 with no seeds and one ngspice run at a time. The crossings below were run that way unless a section says otherwise. The passive crossings only reach blocks with resistors or capacitors of their own, which the delay line, receiver, detector and divider do not have.
+Every wire load stays at 0.15 fF. `make crossing-clocking`, `make crossing-control-stage` and `make crossing-duty` run one block at one crossing through `signoff sim` with `--at` settings on the sign-off corner and `-j 1`, for example `make crossing-duty CROSSING=ff-hot`. The duty target runs the single case lock_3g2_50 with no seeds and one ngspice run at a time. The crossings below were run with the same `signoff sim` command lines, each into its own output folder, unless a section says otherwise. The passive crossings only reach blocks with resistors or capacitors of their own, which the delay line, receiver, detector and divider do not have.
 
 ## Delay line
 
@@ -98,11 +98,12 @@ Duty bench (`benches/duty.py`, stanza `duty` in `benches/blocks.toml`) with the 
 
 ## Open at the crossings
 
-- Control stage at slow and cold: not monotonic outside about vdd/2 ± 0.05 V at either frequency, and the 3.2 GHz report stops on a step with no rising strobe edge. Not mended.
-- Control stage at fast and hot with 0.665 V: the narrow end with 60% input is 47.6% at 2.4 GHz and 46.0% at 3.2 GHz, so the 45% preset from a 60% input cannot be reached within the swept vctl. Not mended.
-- Duty loop at slow and cold: no operating point with `.ic` on vc and vr, and no strobe edge in 25 ns from a supply ramp. No figure.
+- At slow and cold the control stage is not monotonic outside about vdd/2 ± 0.05 V at either frequency, and its 3.2 GHz report stops on a step with no rising strobe edge. Not mended.
+- At fast and hot with 0.665 V the control stage's narrow end with 60% input is 47.6% at 2.4 GHz and 46.0% at 3.2 GHz, so the 45% preset from a 60% input cannot be reached within the swept vctl. Not mended.
+- At slow and cold the duty loop has no operating point with `.ic` on vc and vr and gives no strobe edge in 25 ns from a supply ramp, so it has no figure there.
 - The duty loop ran one case a crossing. Its presets, the other input duties, 2.4 GHz and the seeded runs were not run at any crossing.
-- The receiver, detector and divider were not run at the passive crossings, which do not reach them, and the clocking bench has still not run at the SS and FF sign-off corners with the section loads.
+- The receiver, detector and divider were not run at the passive crossings, which do not reach them. The clocking bench has still not run at the SS and FF sign-off corners with the section loads.
+- No block was run at a crossing with doubled wire loads.
 
 ## Failures met
 
