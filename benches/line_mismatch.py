@@ -19,7 +19,7 @@ LOAD_MARGIN = 40e-12        # latch and decoder settling after the output falls
 WARM_UP = 2                 # periods on the first code before the first measured edge
 LOAD_HIGH = 100e-12         # input high time of the period that loads the first code
 SEEDS = 8
-JOBS = 2
+JOBS = 1                     # ngspice processes of one corner
 GUESS_CODES = [48, 88]
 MOST_RUNS = 3                # code windows a seed may take to bracket its lock code
 SECTION_NAMES = ("section0", "section1", "section2", "section3", "slave")
@@ -218,7 +218,7 @@ def seed_numbers(text):
 
 
 def worker_count(text):
-    """Parallel ngspice runs from LINE_MISMATCH_JOBS, 2 by default."""
+    """Parallel ngspice runs from LINE_MISMATCH_JOBS, one by default."""
     text = (text or str(JOBS)).strip()
     if not text.isdigit() or int(text) < 1:
         raise SearchError(f"jobs {text!r}: give a whole number of 1 or more")

@@ -206,7 +206,8 @@ def test_bad_seed_lists_fail(text):
 
 def test_worker_count():
     assert line_mismatch.worker_count("1") == 1
-    assert line_mismatch.worker_count(None) == 2
+    assert line_mismatch.worker_count(None) == 1
+    assert line_mismatch.worker_count("3") == 3
     for text in ("0", "-1", "two", "1.5"):
         with pytest.raises(line_mismatch.SearchError):
             line_mismatch.worker_count(text)

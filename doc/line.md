@@ -120,7 +120,7 @@ The bench therefore also runs the whole line once without mismatch, at the nomin
 | cascade_slave_minus_quarter_master_ps | Slave minus a quarter of the master in the nominal cascade deck, at the guessed lock code |
 | cpu_s | CPU seconds of all the ngspice runs |
 
-`make line-mismatch-32 CORNER=tt` runs 32 seeds (LINE_MISMATCH_SEEDS=32) through `signoff sim`. `make line-mismatch-seeds FIRST_SEED=22 LAST_SEED=32 CORNER=tt` runs those seeds alone (LINE_MISMATCH_SEEDS=22-32) with one ngspice run at a time (LINE_MISMATCH_JOBS=1, 2 by default). Seed n draws the same offsets in either run, but its first code window starts from the nominal guess rather than from the seeds before it, which changes only which codes are run.
+`make line-mismatch-32 CORNER=tt` runs 32 seeds (LINE_MISMATCH_SEEDS=32) through `signoff sim`. `make line-mismatch-seeds FIRST_SEED=22 LAST_SEED=32 CORNER=tt` runs those seeds alone (LINE_MISMATCH_SEEDS=22-32) with one ngspice run at a time (LINE_MISMATCH_JOBS=1). Seed n draws the same offsets in either run, but its first code window starts from the nominal guess rather than from the seeds before it, which changes only which codes are run.
 
 ## Results
 
