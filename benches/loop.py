@@ -49,18 +49,34 @@ TEN_CYCLE_STOP = RELEASE + 4 * PERIOD + TEN_CYCLES + PERIOD / 2
 BRIDGE_LATENCY = 3.2e-12
 # ngspice processes at once; the settling run is submitted first
 JOBS = int(os.environ.get("LOOP_JOBS", "3"))
-LEVELS_SETTLE = ("pwcl", "section") + cosim.LEVELS
+LEVELS_SETTLE = ("duty_loop", "section") + cosim.LEVELS
 LEVELS_TRANSISTOR = LEVELS_SETTLE + ("master", "slave")
 SECTIONS = ("xmaster.xsection0", "xmaster.xsection1", "xmaster.xsection2", "xmaster.xsection3", "xslave.xsection")
-DUTY_NODES = ("vc", "vr", "vctl", "xctrl.vq")
+DUTY_NODES = ("vc", "vr", "vctl", "xctrl.pg", "xctrl.fb", "xctrl.nq", "xctrl.nb", "xctrl.vref", "xctrl.vmr")
 
-# Duty loop start about 5% wide of its lock point at 3.2 GHz, tt: measured 55.5% over the
-# third to sixth cycles, after the first two cycles of start-up
-DUTY_WIDE = {"vc": 0.3490, "vr": 0.3510, "vctl": 0.460, "xctrl.vq": 0.197}
+# DUTY LOOP START
+# The strobe starts about 5% wide of 50%: vc - vr is set below the amplifier's input for 50%,
+# by the amount that gave 55% over the third to sixth cycles in short cuts of this deck. The
+# control stage's servo runs on a switched capacitor and has no DC value, and its reference
+# divider settles in tens of nanoseconds, so those nodes take the mean of the last nanosecond
+# of a 30 ns run of the stage and driver alone at 3.2 GHz (the duty bench's bias deck, full
+# supply from the start).
+DUTY_WIDE = {"vctl": 0.30652}
+STAGE_BIAS = {
+    "tt": {"vc": 0.34450, "vr": 0.35550,
+           "xctrl.pg": 0.40706, "xctrl.fb": 0.17186, "xctrl.nq": 0.54242, "xctrl.nb": 0.54239,
+           "xctrl.vref": 0.18190, "xctrl.vmr": 0.33042},
+    "ss": {"vc": 0.34200, "vr": 0.35800,
+           "xctrl.pg": 0.39368, "xctrl.fb": 0.15729, "xctrl.nq": 0.57045, "xctrl.nb": 0.56971,
+           "xctrl.vref": 0.17394, "xctrl.vmr": 0.31472},
+}
+# The .ic values hold at time zero, with the supply still at 0 V. pg sits on capacitance
+# to vdd, so the ramp lifts it by the supply, and its start value is taken that much lower.
+SUPPLY_REFERRED = ("xctrl.pg",)
 START_CYCLES = slice(2, 6)
 
 WAVES = ("ck_s", "sout", "strobe", "lock", "dec", "ck_logic", "ld") + cosim.CODE_M
-INNER = tuple(f"xpwcl.{node}" for node in DUTY_NODES)
+INNER = tuple(f"xpwcl.{node}" for node in DUTY_NODES) + ("win", "xpwcl.xvddc.armed")
 LATCHES = tuple(f"{section}.k{bit}" for section in SECTIONS for bit in range(7))
 
 
@@ -140,7 +156,7 @@ xrx clk_in stby ck_m ck_s ck_r ck_d vdd 0 rx
 xcr ck_r ref vdd 0 section_input
 xbbpd ref fb dec vdd 0 bbpd
 xdiv ck_d ck_logic vdd 0 div4
-xpwcl stap strobe stby fl_en pdn1 pdn2 pup1 pup2 win vdd 0 pwcl
+xpwcl stap strobe stby fl_en pdn1 pdn2 pup1 pup2 win vdd 0 duty_loop
 cload strobe 0 20f
 * The bistable nodes of the detector, divider and capture latches need a path to ground for the
 * operating point; 1e10 was not enough at -40 C.
@@ -148,7 +164,13 @@ cload strobe 0 20f
 .tran 1p {stop:g} 0 {largest_step:g}"""
 
 
-def duty_start(volts):
+def duty_start(volts, corner=None, supply=None):
+    corner = corner or os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in STAGE_BIAS:
+        raise LoopError(f"no control-stage bias start for corner {corner!r}")
+    supply = float(os.environ["SIGNOFF_VDD"]) if supply is None else supply
+    volts = {**STAGE_BIAS[corner], **volts}
+    volts = {node: value - (supply if node in SUPPLY_REFERRED else 0.0) for node, value in volts.items()}
     return ".ic " + " ".join(f"v(xpwcl.{node})={volts[node]:.6f}" for node in DUTY_NODES)
 
 

@@ -20,23 +20,23 @@ C {iopin.sym} 0 390 0 0 {name=p17 lab=vss}
 C {nfet.sym} 200 100 0 0 {name=N1 model=nmos_slvt nfin=128}
 C {lab_pin.sym} 220 70 0 0 {name=l1 lab=ba}
 C {lab_pin.sym} 180 100 0 0 {name=l2 lab=vr}
-C {lab_pin.sym} 220 130 0 0 {name=l3 lab=bt}
+C {lab_pin.sym} 220 130 0 0 {name=l3 lab=bs1}
 C {lab_pin.sym} 220 100 0 0 {name=l4 lab=vss}
-T {unity-gain copy of vr that carries the ladder, 128 fins for offset} 160 145 0 0 0.2 0.2 {}
+T {unity-gain copy of vr that carries the ladder, 128 fins for offset, stacked on N101} 160 145 0 0 0.2 0.2 {}
 C {nfet.sym} 460 100 0 0 {name=N2 model=nmos_slvt nfin=128}
 C {lab_pin.sym} 480 70 0 0 {name=l5 lab=vrb}
 C {lab_pin.sym} 440 100 0 0 {name=l6 lab=vrb}
-C {lab_pin.sym} 480 130 0 0 {name=l7 lab=bt}
+C {lab_pin.sym} 480 130 0 0 {name=l7 lab=bs2}
 C {lab_pin.sym} 480 100 0 0 {name=l8 lab=vss}
 C {pfet.sym} 720 100 0 0 {name=N3 model=pmos_lvt nfin=32}
 C {lab_pin.sym} 740 70 0 0 {name=l9 lab=ba}
 C {lab_pin.sym} 700 100 0 0 {name=l10 lab=ba}
-C {lab_pin.sym} 740 130 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 740 130 0 0 {name=l11 lab=bp3}
 C {lab_pin.sym} 740 100 0 0 {name=l12 lab=vdd}
 C {pfet.sym} 980 100 0 0 {name=N4 model=pmos_lvt nfin=32}
 C {lab_pin.sym} 1000 70 0 0 {name=l13 lab=vrb}
 C {lab_pin.sym} 960 100 0 0 {name=l14 lab=ba}
-C {lab_pin.sym} 1000 130 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} 1000 130 0 0 {name=l15 lab=bp4}
 C {lab_pin.sym} 1000 100 0 0 {name=l16 lab=vdd}
 C {nfet.sym} 1240 100 0 0 {name=N5 model=nmos_rvt nfin=2}
 C {lab_pin.sym} 1260 70 0 0 {name=l17 lab=bt}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 480 530 0 0 {name=l55 lab=hi1_t}
 C {lab_pin.sym} 480 500 0 0 {name=l56 lab=vss}
 T {window comparator, 128 fins for 2.5 mV offset sigma, high when outside} 420 545 0 0 0.2 0.2 {}
 C {nfet.sym} 720 500 0 0 {name=N11 model=nmos_slvt nfin=128}
-C {lab_pin.sym} 740 470 0 0 {name=l57 lab=hi1}
+C {lab_pin.sym} 740 470 0 0 {name=l57 lab=hi1_o}
 C {lab_pin.sym} 700 500 0 0 {name=l58 lab=h1}
 C {lab_pin.sym} 740 530 0 0 {name=l59 lab=hi1_t}
 C {lab_pin.sym} 740 500 0 0 {name=l60 lab=vss}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 960 500 0 0 {name=l62 lab=hi1_a}
 C {lab_pin.sym} 1000 530 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 1000 500 0 0 {name=l64 lab=vdd}
 C {pfet.sym} 1240 500 0 0 {name=N13 model=pmos_lvt nfin=32}
-C {lab_pin.sym} 1260 470 0 0 {name=l65 lab=hi1}
+C {lab_pin.sym} 1260 470 0 0 {name=l65 lab=hi1_o}
 C {lab_pin.sym} 1220 500 0 0 {name=l66 lab=hi1_a}
 C {lab_pin.sym} 1260 530 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 1260 500 0 0 {name=l68 lab=vdd}
@@ -124,7 +124,7 @@ C {lab_pin.sym} 1740 500 0 0 {name=l74 lab=l1}
 C {lab_pin.sym} 1780 530 0 0 {name=l75 lab=lo1_t}
 C {lab_pin.sym} 1780 500 0 0 {name=l76 lab=vss}
 C {nfet.sym} 2020 500 0 0 {name=N16 model=nmos_slvt nfin=128}
-C {lab_pin.sym} 2040 470 0 0 {name=l77 lab=lo1}
+C {lab_pin.sym} 2040 470 0 0 {name=l77 lab=lo1_o}
 C {lab_pin.sym} 2000 500 0 0 {name=l78 lab=vc}
 C {lab_pin.sym} 2040 530 0 0 {name=l79 lab=lo1_t}
 C {lab_pin.sym} 2040 500 0 0 {name=l80 lab=vss}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 180 700 0 0 {name=l82 lab=lo1_a}
 C {lab_pin.sym} 220 730 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 220 700 0 0 {name=l84 lab=vdd}
 C {pfet.sym} 460 700 0 0 {name=N18 model=pmos_lvt nfin=32}
-C {lab_pin.sym} 480 670 0 0 {name=l85 lab=lo1}
+C {lab_pin.sym} 480 670 0 0 {name=l85 lab=lo1_o}
 C {lab_pin.sym} 440 700 0 0 {name=l86 lab=lo1_a}
 C {lab_pin.sym} 480 730 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 480 700 0 0 {name=l88 lab=vdd}
@@ -296,13 +296,13 @@ C {lab_pin.sym} 180 1500 0 0 {name=l210 lab=nbias}
 C {lab_pin.sym} 220 1530 0 0 {name=l211 lab=vss}
 C {lab_pin.sym} 220 1500 0 0 {name=l212 lab=vss}
 C {pfet.sym} 460 1500 0 0 {name=N50 model=pmos_lvt nfin=1}
-C {lab_pin.sym} 480 1470 0 0 {name=l213 lab=hi1}
+C {lab_pin.sym} 480 1470 0 0 {name=l213 lab=hi1_o}
 C {lab_pin.sym} 440 1500 0 0 {name=l214 lab=stbyb}
 C {lab_pin.sym} 480 1530 0 0 {name=l215 lab=vdd}
 C {lab_pin.sym} 480 1500 0 0 {name=l216 lab=vdd}
-T {window outputs defined in standby} 420 1545 0 0 0.2 0.2 {}
+T {first stages off in standby} 420 1545 0 0 0.2 0.2 {}
 C {pfet.sym} 720 1500 0 0 {name=N51 model=pmos_lvt nfin=1}
-C {lab_pin.sym} 740 1470 0 0 {name=l217 lab=lo1}
+C {lab_pin.sym} 740 1470 0 0 {name=l217 lab=lo1_o}
 C {lab_pin.sym} 700 1500 0 0 {name=l218 lab=stbyb}
 C {lab_pin.sym} 740 1530 0 0 {name=l219 lab=vdd}
 C {lab_pin.sym} 740 1500 0 0 {name=l220 lab=vdd}
@@ -322,7 +322,7 @@ C {lab_pin.sym} 1520 1470 0 0 {name=l229 lab=win}
 C {lab_pin.sym} 1480 1500 0 0 {name=l230 lab=hi1}
 C {lab_pin.sym} 1520 1530 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 1520 1500 0 0 {name=l232 lab=vss}
-T {rvt, because a comparator low sits near 0.15 V} 1460 1545 0 0 0.2 0.2 {}
+T {1 fin, logic} 1460 1545 0 0 0.2 0.2 {}
 C {nfet.sym} 1760 1500 0 0 {name=N55 model=nmos_rvt nfin=1}
 C {lab_pin.sym} 1780 1470 0 0 {name=l233 lab=win}
 C {lab_pin.sym} 1740 1500 0 0 {name=l234 lab=lo1}
@@ -563,3 +563,79 @@ C {lab_pin.sym} 1220 2700 0 0 {name=l414 lab=nbias}
 C {lab_pin.sym} 1260 2730 0 0 {name=l415 lab=vss}
 C {lab_pin.sym} 1260 2700 0 0 {name=l416 lab=vss}
 T {60 uA tail, the park current is up to about 10 uA} 1200 2745 0 0 0.2 0.2 {}
+C {nfet.sym} 200 2900 0 0 {name=N101 model=nmos_slvt nfin=128}
+C {lab_pin.sym} 220 2870 0 0 {name=l417 lab=bs1}
+C {lab_pin.sym} 180 2900 0 0 {name=l418 lab=vr}
+C {lab_pin.sym} 220 2930 0 0 {name=l419 lab=bt}
+C {lab_pin.sym} 220 2900 0 0 {name=l420 lab=vss}
+T {stacks halve the buffer's offset at ss, the ladder imbalance sets the rest} 160 2945 0 0 0.2 0.2 {}
+C {nfet.sym} 460 2900 0 0 {name=N102 model=nmos_slvt nfin=128}
+C {lab_pin.sym} 480 2870 0 0 {name=l421 lab=bs2}
+C {lab_pin.sym} 440 2900 0 0 {name=l422 lab=vrb}
+C {lab_pin.sym} 480 2930 0 0 {name=l423 lab=bt}
+C {lab_pin.sym} 480 2900 0 0 {name=l424 lab=vss}
+C {pfet.sym} 720 2900 0 0 {name=N103 model=pmos_lvt nfin=32}
+C {lab_pin.sym} 740 2870 0 0 {name=l425 lab=bp3}
+C {lab_pin.sym} 700 2900 0 0 {name=l426 lab=ba}
+C {lab_pin.sym} 740 2930 0 0 {name=l427 lab=vdd}
+C {lab_pin.sym} 740 2900 0 0 {name=l428 lab=vdd}
+C {pfet.sym} 980 2900 0 0 {name=N104 model=pmos_lvt nfin=32}
+C {lab_pin.sym} 1000 2870 0 0 {name=l429 lab=bp4}
+C {lab_pin.sym} 960 2900 0 0 {name=l430 lab=ba}
+C {lab_pin.sym} 1000 2930 0 0 {name=l431 lab=vdd}
+C {lab_pin.sym} 1000 2900 0 0 {name=l432 lab=vdd}
+C {pfet.sym} 1240 2900 0 0 {name=N105 model=pmos_lvt nfin=64}
+C {lab_pin.sym} 1260 2870 0 0 {name=l433 lab=hi1_n}
+C {lab_pin.sym} 1220 2900 0 0 {name=l434 lab=hi1_o}
+C {lab_pin.sym} 1260 2930 0 0 {name=l435 lab=vdd}
+C {lab_pin.sym} 1260 2900 0 0 {name=l436 lab=vdd}
+T {second stage, twice the mirror at twice its current, so it balances at the mirror's level} 1200 2945 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 2900 0 0 {name=N106 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1520 2870 0 0 {name=l437 lab=hi1_n}
+C {lab_pin.sym} 1480 2900 0 0 {name=l438 lab=nbias}
+C {lab_pin.sym} 1520 2930 0 0 {name=l439 lab=vss}
+C {lab_pin.sym} 1520 2900 0 0 {name=l440 lab=vss}
+T {5 uA} 1460 2945 0 0 0.2 0.2 {}
+C {nfet.sym} 1760 2900 0 0 {name=N107 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1780 2870 0 0 {name=l441 lab=hi1_n}
+C {lab_pin.sym} 1740 2900 0 0 {name=l442 lab=stby}
+C {lab_pin.sym} 1780 2930 0 0 {name=l443 lab=vss}
+C {lab_pin.sym} 1780 2900 0 0 {name=l444 lab=vss}
+T {standby reads as tripped} 1720 2945 0 0 0.2 0.2 {}
+C {pfet.sym} 2020 2900 0 0 {name=N108 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 2040 2870 0 0 {name=l445 lab=hi1}
+C {lab_pin.sym} 2000 2900 0 0 {name=l446 lab=hi1_n}
+C {lab_pin.sym} 2040 2930 0 0 {name=l447 lab=vdd}
+C {lab_pin.sym} 2040 2900 0 0 {name=l448 lab=vdd}
+T {hi1 high when outside} 1980 2945 0 0 0.2 0.2 {}
+C {nfet.sym} 200 3100 0 0 {name=N109 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 220 3070 0 0 {name=l449 lab=hi1}
+C {lab_pin.sym} 180 3100 0 0 {name=l450 lab=hi1_n}
+C {lab_pin.sym} 220 3130 0 0 {name=l451 lab=vss}
+C {lab_pin.sym} 220 3100 0 0 {name=l452 lab=vss}
+C {pfet.sym} 460 3100 0 0 {name=N110 model=pmos_lvt nfin=64}
+C {lab_pin.sym} 480 3070 0 0 {name=l453 lab=lo1_n}
+C {lab_pin.sym} 440 3100 0 0 {name=l454 lab=lo1_o}
+C {lab_pin.sym} 480 3130 0 0 {name=l455 lab=vdd}
+C {lab_pin.sym} 480 3100 0 0 {name=l456 lab=vdd}
+T {second stage as for hi1} 420 3145 0 0 0.2 0.2 {}
+C {nfet.sym} 720 3100 0 0 {name=N111 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 740 3070 0 0 {name=l457 lab=lo1_n}
+C {lab_pin.sym} 700 3100 0 0 {name=l458 lab=nbias}
+C {lab_pin.sym} 740 3130 0 0 {name=l459 lab=vss}
+C {lab_pin.sym} 740 3100 0 0 {name=l460 lab=vss}
+C {nfet.sym} 980 3100 0 0 {name=N112 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1000 3070 0 0 {name=l461 lab=lo1_n}
+C {lab_pin.sym} 960 3100 0 0 {name=l462 lab=stby}
+C {lab_pin.sym} 1000 3130 0 0 {name=l463 lab=vss}
+C {lab_pin.sym} 1000 3100 0 0 {name=l464 lab=vss}
+C {pfet.sym} 1240 3100 0 0 {name=N113 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1260 3070 0 0 {name=l465 lab=lo1}
+C {lab_pin.sym} 1220 3100 0 0 {name=l466 lab=lo1_n}
+C {lab_pin.sym} 1260 3130 0 0 {name=l467 lab=vdd}
+C {lab_pin.sym} 1260 3100 0 0 {name=l468 lab=vdd}
+C {nfet.sym} 1500 3100 0 0 {name=N114 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1520 3070 0 0 {name=l469 lab=lo1}
+C {lab_pin.sym} 1480 3100 0 0 {name=l470 lab=lo1_n}
+C {lab_pin.sym} 1520 3130 0 0 {name=l471 lab=vss}
+C {lab_pin.sym} 1520 3100 0 0 {name=l472 lab=vss}
