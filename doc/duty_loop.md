@@ -15,7 +15,7 @@ Fast lock follows Section III of the paper. Eight comparators sit on a resistor 
 
 Every block is a flat xschem leaf (`cells/duty_*.sch`). The level `spice/duty_loop.spice` joins them and holds the integrating capacitors and the park capacitor.
 
-This redesigned loop is characterised by its own benches (`make duty`, `make control-stage`) and is not yet in the closed loop. The closed loop still carries the first cut (`cells/pwcl_*.sch`, `spice/pwcl.spice`). An integration run at tt with an earlier state of the redesigned loop ran at about 30 CPU s a simulated ns against 4.6 with the first cut, but most of that difference came from the section copies that entered the settling deck in the same integration. In a 3 ns cut of the current settling deck the redesigned loop costs about 37% more than the first cut (see CPU). The first cut's design and figures are in the previous revision of these notes in the project history. Its known misses (no pulse at the narrow end at 3.2 GHz, a range that follows a resistor, 8-fin pump sources, about 13 µW in standby) stay on the pending list.
+This redesigned loop is characterised by its own benches (`make duty`, `make control-stage`) and is the duty loop of the closed loop (`loop` bench). The first cut (`cells/pwcl_*.sch`, `spice/pwcl.spice`) is no longer used by any sign-off bench. An integration run at tt with an earlier state of the redesigned loop ran at about 30 CPU s a simulated ns against 4.6 with the first cut, but most of that difference came from the section copies that entered the settling deck in the same integration. In a 3 ns cut of the current settling deck the redesigned loop costs about 37% more than the first cut (see CPU). The first cut's design and figures are in the previous revision of these notes in the project history. Its known misses (no pulse at the narrow end at 3.2 GHz, a range that follows a resistor, 8-fin pump sources, about 13 µW in standby) stay on the pending list.
 
 | Port | Dir | Meaning |
 |---|---|---|
@@ -32,7 +32,7 @@ Internal nets of note are vc and vr (integrating nodes), vctl (amplifier output)
 
 ## Blocks and sizes
 
-The whole loop has 508 FinFETs. Currents are at tt, 25 °C, from DC operating points of the schematic.
+The whole loop has 522 FinFETs. Currents are at tt, 25 °C, from DC operating points of the schematic.
 
 | Leaf | Contents and sizing |
 |---|---|
@@ -41,7 +41,7 @@ The whole loop has 508 FinFETs. Currents are at tt, 25 °C, from DC operating po
 | `duty_preset` | Units of 8 and 7 fins in stacks of 8, copied from the pump lines, so s/Ip is a fin ratio: 8/42 = 0.190 (47.5% and 52.5%) and 15/42 = 0.357 (45% and 55%, against 0.364 ideal) |
 | `duty_amp` | Two stages. NMOS SLVT pair of 64 fins, PMOS mirror of 32 fins and 10 µA tail, then a 12-fin PMOS common-source stage with a 20 µA load. Rf = 50 kΩ·rfac and Cf = 45 fF·cfac from vctl to the first stage's output (see Amplifier range) |
 | `duty_cmfb` | Sense pairs against vmid (1 MΩ divider, cut in standby), a 12 × 8 fin PMOS diode, and 12 × 16 fin PMOS injectors and NMOS sinks of about 10 µA on each of vc and vr. Standby holds vc at vdd and vr at vss (8-fin LVT) |
-| `duty_vddc` | Ladder buffer (128-fin pair), ladder of 2.5 µA from the bias, eight comparators (128-fin pairs and 32-fin loads on the two window comparators), window NOR, branch latch, branch DAC and the park buffer (16-fin pair, 60 µA tail) |
+| `duty_vddc` | Ladder buffer (128-fin pair and 32-fin mirror, each device stacked two high), ladder of 2.5 µA from the bias, eight comparators (128-fin pairs and 32-fin loads on the two window comparators, which also have a second stage and an inverter), window NOR, branch latch, branch DAC and the park buffer (16-fin pair, 60 µA tail) |
 
 The integrating capacitors are C = 8.5 pF·cfac on each of vc and vr, and park has 1 pF·cfac. They are ideal because the kit has no capacitor. The pump current is set by matching, so C and the amplifier's Rf and Cf are the parts that set the loop's speed and damping (see Loop numbers).
 
@@ -51,7 +51,9 @@ A source that is switched off collapses: its drain runs to the rail and its inte
 
 ### Fast lock
 
-The ladder current comes from pbias and nbias, so the tap spacing is a current ratio times a resistor ratio and follows Iref, not the resistor spread. The window taps are vrb ± 25 mV (10 kΩ·rfac), and then every 20 mV (8 kΩ·rfac) out to ± 85 mV. A DC operating point at tt gives 2.2 µA of ladder current, so the window edges sit 22 mV from vrb (21 mV at ss). The ladder buffer has a systematic offset of +7.5 mV at tt and +17 mV at ss, because its two input devices sit at different drain voltages, so the window is centred above vr. Each comparator is a five-transistor OTA whose output is high when vc lies beyond its tap. Every tripped comparator adds a 2 Ip unit (80 µA from nbias) into the branch DAC, whose current flows through the enable switch into the pbx diode and its nbx mirror. Each pump's branch devices copy it 1:1.
+The ladder current comes from pbias and nbias, so the tap spacing is a current ratio times a resistor ratio and follows Iref, not the resistor spread. The window taps are vrb ± 25 mV (10 kΩ·rfac), and then every 20 mV (8 kΩ·rfac) out to ± 85 mV. A DC operating point at tt gives 2.2 µA of ladder current, so the window edges sit 22 mV from vrb (21 mV at ss). The region comparators are five-transistor OTAs whose output is high when vc lies beyond their tap. The two window comparators have the same first stage (128-fin pair, 32-fin mirror, 5 µA tail), followed by a 64-fin PMOS common-source stage on a 5 µA load and an inverter, so hi1 and lo1 swing rail to rail with the same sense. The common-source device is twice the mirror at twice its current, so it balances at the mirror's own level and adds no systematic offset.
+
+The ladder buffer's output sits above vr by +3.2 mV at tt and +9.4 mV at ss (+7.5 and +17 mV before its devices were stacked). Part of this is the drain-voltage difference of its input devices, which the stacks reduce, and the rest is the mismatch between the 1-fin ladder source and sink, whose difference flows into the buffer's output (a fourfold tail current halved the offset at ss, a stack alone did about as much). The window is therefore centred slightly above vr. Every tripped comparator adds a 2 Ip unit (80 µA from nbias) into the branch DAC, whose current flows through the enable switch into the pbx diode and its nbx mirror. Each pump's branch devices copy it 1:1.
 
 The branch latch is a NOR latch. Standby sets it (armed high). The first time both window comparators say "inside" with standby low, it clears, and it stays clear until the next standby. The DAC's enable switch and the pulls on the branch lines follow fl_en AND armed AND NOT stby, so with the latch clear no branch current can flow even when a region comparator trips.
 
@@ -61,7 +63,7 @@ A preset lowers one current of pump P by s = 2 Ip (1 − 2D)/(1 − D) for D bel
 
 ### Standby
 
-With stby high the bias cell cuts its reference and pulls pbias, pbp and nbias, nbp to their rails. That turns off the pumps, amplifier, common-mode loop, ladder, buffers, comparators, DAC and the control stage's currents. The vmid divider is cut, the injector gate is pulled to vdd, and the window comparator outputs are pulled high so the window logic has defined inputs. A PMOS holds vc at vdd and an NMOS holds vr at vss, and the driver's NOR holds strobe low. At exit vc − vr is the full supply, far outside the window, so fast lock acts from the first cycle.
+With stby high the bias cell cuts its reference and pulls pbias, pbp and nbias, nbp to their rails. That turns off the pumps, amplifier, common-mode loop, ladder, buffers, comparators, DAC and the control stage's currents. The vmid divider is cut, the injector gate is pulled to vdd, and the window comparators' first stages are pulled high and their second stages low, so hi1 and lo1 read tripped and the window logic has defined inputs. A PMOS holds vc at vdd and an NMOS holds vr at vss, and the driver's NOR holds strobe low. At exit vc − vr is the full supply, far outside the window, so fast lock acts from the first cycle.
 
 The DC operating point with stby high does not converge (every node of the loop then hangs between off devices). The standby figure below is taken from a transient that starts from the active operating point and raises stby.
 
@@ -335,7 +337,85 @@ At a 2.5 ps step the fitted line places each edge up to 2.5 ps late, and the sla
 
 ### Failures met in the closed loop
 
-- **Window flag low at ss.** win stayed below 8 mV for the whole ss run, from the operating point on, while vc − vr lay between −4.4 and +6.6 mV up to the fault at 77 ns. The controller raises lock only while win is high, so the closed loop cannot lock at ss with this duty loop, whatever the phase and duty errors. In a 0.3 ns cut of each deck the window comparators' outputs sat near mid-supply when not tripped: hi1 at 0.29 V and lo1 at 0.32 V at tt (win 0.645 V), and hi1 at 0.358 V and lo1 at 0.538 V at ss (win 1 mV), although vc lay 2.3 mV above lo1's tap l1 (0.3469 V). The ladder buffer's output vrb was 17.3 mV above vr at ss, as in the duty loop's own figures. The comparators therefore give no logic levels, and the NOR that makes win decides with little margin at tt and none at ss. It is not fixed.
+- **Window flag low at ss.** win stayed below 8 mV for the whole ss run, from the operating point on, while vc − vr lay between −4.4 and +6.6 mV up to the fault at 77 ns. The controller raises lock only while win is high, so the closed loop cannot lock at ss with this duty loop, whatever the phase and duty errors. In a 0.3 ns cut of each deck the window comparators' outputs sat near mid-supply when not tripped: hi1 at 0.29 V and lo1 at 0.32 V at tt (win 0.645 V), and hi1 at 0.358 V and lo1 at 0.538 V at ss (win 1 mV), although vc lay 2.3 mV above lo1's tap l1 (0.3469 V). The ladder buffer's output vrb was 17.3 mV above vr at ss, as in the duty loop's own figures. The comparators therefore gave no logic levels, and the NOR that makes win decided with little margin at tt and none at ss. Each window comparator now has a second stage and an inverter, and the ladder buffer's devices are stacked (see Window flag below).
 - **Fitted line lost pulses.** At ss, from 77.07 ns, the fitted line's outputs sout and mfit lost every other pulse (4 of 8 in each 2.5 ns from 77.5 to 85 ns) and were whole again by 87.5 ns, while their inputs ck_s and ck_m kept every pulse. The strobe duty then swung from −27% to +47%. Both ss runs did the same, and no time reversal was reported in either. Run tt 2 lost single sout pulses at 111.75 and 164.25 ns, each 0.6 ns after ld rose, and the ss losses began 0.9 ns after ld rose at 76.17 ns. The fitted line delays every input edge (transport delays), so the pulses were lost between the bridges and Icarus, near the code loads. The bench's own ss deck with the first cut, run to 88 ns (929 s), lost pulses in the same way from 76.76 to 85.2 ns, after ld rose at 75.85 ns, so the fault lies in the fitted line's co-simulation and not in the duty loop. The cause is not found. The figures of the ss run after 77 ns are void, and a lost pulse shows as a cycle of about 25% duty and a slave error of one period.
-- **Step collapse at tt.** Run tt 1 stopped at 92.34 ns when its step fell to 2.5e-24 s at a breakpoint of the input source, after 52 rejected time points in 55009. This is the trap seen in the duty decks, now at the loop bench's 2 ps largest step. Run tt 2 uses 2.5 ps, which also shortens the run, and places the fitted line's edges up to 2.5 ps late.
+- **Step collapse at tt.** Run tt 1 stopped at 92.34 ns when its step fell to 2.5e-24 s at a breakpoint of the input source, after 52 rejected time points in 55009. This is the trap seen in the duty decks, now at the loop bench's 2 ps largest step. Run tt 2 uses 2.5 ps, which also shortens the run, and places the fitted line's edges up to 2.5 ps late. The cause is not removed (see Step collapse below).
 - **Bench fault in `settle_figures`.** When no dec edge falls between two logic-clock edges, the `except` clause that catches the margin failure rebinds the name `error`, which holds the slave errors, and Python removes it at the end of the clause. The function then fails with an UnboundLocalError instead of leaving the margins unmeasured, and the bench exits non-zero. It bit the partial reads here, which took the margins in the scratch script instead. The exception now has its own name, and `tests/test_loop.py` covers a run with a flat dec.
+
+### Window flag
+
+The window comparators' first stage is a five-transistor OTA at an input common mode of vdd/2. When it is not tripped, its output can fall only to about its tail node, so it sat at 0.27 to 0.32 V at tt, and its gain near the tap is only about 17. Each window comparator now drives a 64-fin PMOS common-source stage with a 5 µA load and an inverter, so hi1 and lo1 keep their sense and reach the rails. The ladder buffer's input pair and mirror are stacked two high, which halves its offset. The region comparators are unchanged, since they only switch branch units.
+
+DC operating points of the bias cell and `duty_vddc` alone, with vc − vr swept at a common mode of vdd/2 (schematic, hand deck). A trip point lies between the two sweep points named.
+
+| Figure | tt | ss |
+|---|---|---|
+| vrb − vr | +3.2 mV (+7.5 before) | +9.4 mV (+17 before) |
+| Lower tap l1 − vr, lo1 trips between | −18.8 mV; −20 and −15 mV | −11.7 mV; −13 and −12 mV |
+| Upper tap h1 − vr, hi1 trips between | +25.5 mV; +24 and +26 mV | +30.9 mV; +30 and +32 mV |
+| hi1, lo1 | within 2 µV of a rail | within 15 mV of a rail at 0.5 mV from a trip point, else within 0.4 mV |
+| win inside the window | 0.700 V | 0.665 V |
+
+So the flag switches at the taps to within the sweep's steps, with no offset of its own beyond about 1 mV. Several sweep points found no operating point at tt, and none at ff (the loop's known DC fragility).
+
+The flag is slow near its edges. Duty decks of `lock_3g2_50` started outside the window with the branch latch set (4 ns, 2 ps largest step, win saved) gave:
+
+| Deck | vc − vr | vc crosses the edge | win rises |
+|---|---|---|---|
+| tt, start +29 mV | falls at about 2.6 mV/ns | 1.38 ns (+25.2 mV) | 2.97 ns (+21.4 mV) |
+| tt, start −23 mV | rises at about 3 mV/ns | 0.65 ns (−18.8 mV) | 2.40 ns (−14.6 mV) |
+| ss, start +35 mV | reaches the edge at the end | 3.65 ns | low throughout, as it should |
+| ss, start −15.5 mV | stays 0.5 to 2.6 mV below l1 | never | low throughout, lo1 at the rail |
+| ff, −40 °C, start +45 mV, supply ramp and rshunt = 1e9 | falls at about 14 mV/ns, branches on | 2.65 ns (+23.3 mV) | 3.41 ns (+12.1 mV) |
+| tt and ss, start +45 mV, 6 ns | stays outside | never | low throughout |
+
+win sat within 50 mV of a rail at 96% to 100% of the time points after 0.2 ns. The window comparator resolves a small overdrive in about 0.8 to 1.8 ns, because its first stage charges the 64-fin gate of the second stage with a few microamps. The settling deck at ss showed the same: vc lay 2.5 to 3 mV below l1 (1.5 to 2 mV beyond the trip point) for 2 ns and win stayed high. The lag delays the branch latch's clearing and the flag by under 2 ns, short against the controller's qualification of eight updates (70 ns), so it was left. A larger first-stage current would shorten it.
+
+At ff the duty deck without rshunt found no operating point even with the supply at 0 V (gmin and source stepping failed, singular nodes in `duty_vddc`), and the transient operating point then lost the `.ic` on vc and vr. With `.options rshunt=1e9`, as in the loop bench, the operating point was found by dynamic gmin stepping and the `.ic` held.
+
+The settling deck's own start (3 ns cuts, below) gave win at the supply from about 0.2 ns, hi1 and lo1 within 0.1 mV of ground, and window taps of −19.2 and +25.0 mV at tt (vrb − vr +2.9 mV) and −13.0 and +29.3 mV at ss (vrb − vr +8.2 mV).
+
+The window edge and the lock points against the plan's rule (window edge inside the amplifier's linear input range, lock points with 3σ offsets well inside the window):
+
+- The amplifier keeps a gain of 4.3 or more for vctl from 0.14 to 0.57 V at tt, which is vc − vr from about −26 to +36 mV. Both edges at tt (−19, +25 mV) lie inside it. At ss the gain stays above 3.7 for vctl from 0.19 to 0.46 V, about −27 to +29 mV, and the upper edge (+31 mV) lies at its end.
+- The lock points at tt span −15.6 to +24.7 mV (duty bench cases). With 3σ of offsets (16 mV) they would need −32 to +41 mV. The 50% cases at every input duty and the 47.5% and 52.5% presets from 50% lie well inside, but the 45% and 55% presets from 40% and 60% input do not, so the window rule of the plan is met only for the cases near 50% (see Matching budget). Widening the window would put its edge outside the amplifier's linear range, so the remedy is a higher amplifier gain.
+
+### Code wander at tt (run tt 2)
+
+We read the controller's samples of dec at every logic edge from the waves of run tt 2. From 100 ns on, the stays at each code were:
+
+| Code | Samples long, short | Meaning |
+|---|---|---|
+| 45 | 5, 31 | short after the first two stale samples, so the code goes up |
+| 46 | 29, 27 | one decision for a whole stay, but it differs from stay to stay |
+| 47 | 17, 3 | long after the first stale sample, so the code goes down |
+
+Within each stay at 46 every fresh sample agreed. Arriving from 45, a stay at 46 went on to 47 three times and back to 45 three times, and arriving from 47 it went on to 45 both times. The lock point therefore lies within a fraction of a code of 46, and a stay at 46 repeats whatever the detector decided at its first fresh sample. Each return to 46 that goes on in the same direction is two moves the same way, which restarts the lock count, so the code wanders over three codes.
+
+- DROP. The first two samples after a move read the old decision and the third the new one, which agrees with the measured latency of 2.02 logic cycles. DROP = 3 drops exactly the stale samples, so no vote used a stale sample, and DROP stays 3 (controller notes).
+- Supply and ground. In the settling deck every block hangs on the ideal supply source and node 0, and the duty loop's only input is the slave's tap buffer. No supply, ground or signal path couples the duty loop into the detector or receiver.
+- Step. The fitted line's input and output bridges place each edge on the time grid, up to one largest step late. The grid moves with every other edge in the deck, including the duty loop's, so a decision whose margin is below a step (2.5 ps in tt 2, against 0.64 ps a code) is set by where the grid happens to fall at that stay. With a 2 ps step the error is smaller but still about three codes wide, so the same wander can appear in the bench's runs. The first cut's run locked on two codes because its lock point fell between them.
+
+The wander is therefore a property of the fitted settling run near a lock point that sits on a code, and not of the duty loop. It is not fixed here.
+
+### Step collapse
+
+Run tt 1 stopped at 92.34 ns, at a rising-edge breakpoint of the input source, with "trouble with node vstby#branch". We reproduced the same collapse in a few CPU seconds in the duty bench's bias deck (control stage and driver alone) at ff with a 4 ps largest step, which stops between 7 and 16 ns with "trouble with node a0", the input node behind the source's 50 Ω. The last accepted time points show the stage's delay chains (rd2, fd2, fd3, p1b, sb) switching together, with overshoots to 20 mV above the supply and 20 mV below ground. The following changes did not remove it: tighter or looser abstol, chgtol, vntol and reltol, trtol = 1, itl4 = 100, xmu = 0.3, gear integration, rshunt = 1e9, 5 to 100 fF on the input node, and 1 kΩ in series with stby. Every variant still collapsed, at a different time, and the failing node was always a node tied by a small resistance or none to an ideal source. Our reading is that once one time point is rejected at a fast edge, every smaller step fails because the capacitive currents at those nodes grow as the step shrinks. The first rejection itself has not been traced to a device, so the cause is not removed, and the bench's runs keep the 2 ps step.
+
+### Start in the loop bench
+
+The loop bench now carries this loop (`xpwcl ... duty_loop`), and signoff's loop stanza lists the `duty_*` leaves in place of the first cut's. Every deck of the bench ramps the supply from 0 V over 50 ps, and the operating point is solved with the supply at 0 V, so the `.ic` values hold at time zero with the supply still off. The start is set by `.ic` on these nodes (`DUTY_NODES`, values in `DUTY_WIDE` and, per corner, `STAGE_BIAS` in `benches/loop.py`):
+
+| Node | tt | ss | How it was found |
+|---|---|---|---|
+| vc, vr | 0.34450, 0.35550 V | 0.34200, 0.35800 V | 3 ns cuts of the settling deck, widened until the strobe ran 55% to 57% from the sixth cycle |
+| vctl | 0.30652 V | 0.30652 V | duty bench's lock-point estimate for 55% from a 50% input |
+| xctrl.pg | 0.40706 V less the supply | 0.39368 V less the supply | mean of the last nanosecond of a 30 ns run of the control stage and driver alone at 3.2 GHz, full supply |
+| xctrl.fb, nq, nb | 0.17186, 0.54242, 0.54239 V | 0.15729, 0.57045, 0.56971 V | same run |
+| xctrl.vref, vmr | 0.18190, 0.33042 V | 0.17394, 0.31472 V | same run |
+
+pg sits on 150 fF and the gates of the ramp sources, all to vdd, so the supply ramp lifts it by the supply. In the first cut of the settling deck it started at 0.407 V and rose to 1.08 V, the ramps carried no current, and the strobe gave no edge in 4 ns at tt or ss. Its `.ic` is therefore the operating value less the supply. The reference divider (vref, vmr) settles in tens of nanoseconds through 500 fF capacitors, so it is started at its operating value too.
+
+The third to sixth cycles still carry the amplifier's own start (vctl rises by about 20 mV in the first nanosecond and then falls), so the bench's start figure reads less than the strobe's later width. In 3 ns cuts with the older fitted tables of runs tt 1 and ss 1, the strobe ran 24.3, 51.8, 52.1, 53.6, 54.6, 55.5, 56.1, 56.8 and 57.2% at tt (start figure +3.9%) and 32.3, 58.5, 48.8, 53.6, 52.4, 54.0, 54.1 and 55.0% at ss (+2.2%). Smaller vc − vr gave +2.6% and +1.3% (−6.2 and −9 mV), and +3.5% and +1.8% (−9.5 and −13 mV). Starting the amplifier's o1 at vctl as well (less the supply, like pg) made it worse: the strobe fell to 23% to 42% at tt.
+
+At ff there is no bias start yet: the stage's bias run with the supply ramp had not settled in 30 ns (vref and vmr still rising by 3 to 4 mV a nanosecond), so the bench stops at ff with "no control-stage bias start for corner 'ff'". The ff settling run also needs a 3 ns cut to set vc and vr.
