@@ -69,6 +69,9 @@ STAGE_BIAS = {
     "ss": {"vc": 0.34200, "vr": 0.35800,
            "xctrl.pg": 0.39368, "xctrl.fb": 0.15729, "xctrl.nq": 0.57045, "xctrl.nb": 0.56971,
            "xctrl.vref": 0.17394, "xctrl.vmr": 0.31472},
+    "ff": {"vc": 0.34675, "vr": 0.35325,
+           "xctrl.pg": 0.43220, "xctrl.fb": 0.19220, "xctrl.nq": 0.48819, "xctrl.nb": 0.48817,
+           "xctrl.vref": 0.19057, "xctrl.vmr": 0.34662},
 }
 # The .ic values hold at time zero, with the supply still at 0 V. pg sits on capacitance
 # to vdd, so the ramp lifts it by the supply, and its start value is taken that much lower.

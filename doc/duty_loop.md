@@ -406,16 +406,16 @@ Run tt 1 stopped at 92.34 ns, at a rising-edge breakpoint of the input source, w
 
 The loop bench now carries this loop (`xpwcl ... duty_loop`), and signoff's loop stanza lists the `duty_*` leaves in place of the first cut's. Every deck of the bench ramps the supply from 0 V over 50 ps, and the operating point is solved with the supply at 0 V, so the `.ic` values hold at time zero with the supply still off. The start is set by `.ic` on these nodes (`DUTY_NODES`, values in `DUTY_WIDE` and, per corner, `STAGE_BIAS` in `benches/loop.py`):
 
-| Node | tt | ss | How it was found |
-|---|---|---|---|
-| vc, vr | 0.34450, 0.35550 V | 0.34200, 0.35800 V | 3 ns cuts of the settling deck, widened until the strobe ran 55% to 57% from the sixth cycle |
-| vctl | 0.30652 V | 0.30652 V | duty bench's lock-point estimate for 55% from a 50% input |
-| xctrl.pg | 0.40706 V less the supply | 0.39368 V less the supply | mean of the last nanosecond of a 30 ns run of the control stage and driver alone at 3.2 GHz, full supply |
-| xctrl.fb, nq, nb | 0.17186, 0.54242, 0.54239 V | 0.15729, 0.57045, 0.56971 V | same run |
-| xctrl.vref, vmr | 0.18190, 0.33042 V | 0.17394, 0.31472 V | same run |
+| Node | tt | ss | ff | How it was found |
+|---|---|---|---|---|
+| vc, vr | 0.34450, 0.35550 V | 0.34200, 0.35800 V | 0.34675, 0.35325 V | 3 ns cuts of the settling deck, widened until the strobe ran 55% to 58% from the sixth cycle |
+| vctl | 0.30652 V | 0.30652 V | 0.30652 V | duty bench's lock-point estimate for 55% from a 50% input |
+| xctrl.pg | 0.40706 V less the supply | 0.39368 V less the supply | 0.43220 V less the supply | mean of the last nanosecond of a 30 ns run of the control stage and driver alone at 3.2 GHz, full supply |
+| xctrl.fb, nq, nb | 0.17186, 0.54242, 0.54239 V | 0.15729, 0.57045, 0.56971 V | 0.19220, 0.48819, 0.48817 V | same run |
+| xctrl.vref, vmr | 0.18190, 0.33042 V | 0.17394, 0.31472 V | 0.19057, 0.34662 V | same run |
 
 pg sits on 150 fF and the gates of the ramp sources, all to vdd, so the supply ramp lifts it by the supply. In the first cut of the settling deck it started at 0.407 V and rose to 1.08 V, the ramps carried no current, and the strobe gave no edge in 4 ns at tt or ss. Its `.ic` is therefore the operating value less the supply. The reference divider (vref, vmr) settles in tens of nanoseconds through 500 fF capacitors, so it is started at its operating value too.
 
-The third to sixth cycles still carry the amplifier's own start (vctl rises by about 20 mV in the first nanosecond and then falls), so the bench's start figure reads less than the strobe's later width. In 3 ns cuts with the older fitted tables of runs tt 1 and ss 1, the strobe ran 24.3, 51.8, 52.1, 53.6, 54.6, 55.5, 56.1, 56.8 and 57.2% at tt (start figure +3.9%) and 32.3, 58.5, 48.8, 53.6, 52.4, 54.0, 54.1 and 55.0% at ss (+2.2%). Smaller vc − vr gave +2.6% and +1.3% (−6.2 and −9 mV), and +3.5% and +1.8% (−9.5 and −13 mV). Starting the amplifier's o1 at vctl as well (less the supply, like pg) made it worse: the strobe fell to 23% to 42% at tt.
+The third to sixth cycles still carry the amplifier's own start (vctl rises by about 20 mV in the first nanosecond and then falls), so the bench's start figure reads less than the strobe's later width. In 3 ns cuts with the older fitted tables of runs tt 1 and ss 1, the strobe ran 24.3, 51.8, 52.1, 53.6, 54.6, 55.5, 56.1, 56.8 and 57.2% at tt (start figure +3.9%) and 32.3, 58.5, 48.8, 53.6, 52.4, 54.0, 54.1 and 55.0% at ss (+2.2%). At ff, with the fitted table of the clean-clone sign-off run, it ran 18.2, 51.5, 53.4, 55.1, 56.3, 57.2, 57.8, 58.0 and 58.0% (+5.5%), and −11 mV of vc − vr gave +8.1% and 61.5% by the eighth cycle. Smaller vc − vr gave +2.6% and +1.3% (−6.2 and −9 mV), and +3.5% and +1.8% (−9.5 and −13 mV). Starting the amplifier's o1 at vctl as well (less the supply, like pg) made it worse: the strobe fell to 23% to 42% at tt.
 
-At ff there is no bias start yet: the stage's bias run with the supply ramp had not settled in 30 ns (vref and vmr still rising by 3 to 4 mV a nanosecond), so the bench stops at ff with "no control-stage bias start for corner 'ff'". The ff settling run also needs a 3 ns cut to set vc and vr.
+At ff the stage's bias run finds its operating point at full supply only with `.options rshunt=1e9` (as in the loop bench). A run from a supply ramp had not settled in 30 ns (vref and vmr still rising by 3 to 4 mV a nanosecond), so the ff values come from the run with rshunt. A corner without a bias start stops the bench with an error.
