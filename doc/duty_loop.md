@@ -400,7 +400,7 @@ The wander is therefore a property of the fitted settling run near a lock point 
 
 ### Step collapse
 
-Run tt 1 stopped at 92.34 ns, at a rising-edge breakpoint of the input source, with "trouble with node vstby#branch". We reproduced the same collapse in a few CPU seconds in the duty bench's bias deck (control stage and driver alone) at ff with a 4 ps largest step, which stops between 7 and 16 ns with "trouble with node a0", the input node behind the source's 50 Ω. The last accepted time points show the stage's delay chains (rd2, fd2, fd3, p1b, sb) switching together, with overshoots to 20 mV above the supply and 20 mV below ground. The following changes did not remove it: tighter or looser abstol, chgtol, vntol and reltol, trtol = 1, itl4 = 100, xmu = 0.3, gear integration, rshunt = 1e9, 5 to 100 fF on the input node, and 1 kΩ in series with stby. Every variant still collapsed, at a different time, and the failing node was always a node tied by a small resistance or none to an ideal source. Our reading is that once one time point is rejected at a fast edge, every smaller step fails because the capacitive currents at those nodes grow as the step shrinks. The first rejection itself has not been traced to a device, so the cause is not removed, and the bench's runs keep the 2 ps step.
+Run tt 1 stopped at 92.34 ns, at a rising-edge breakpoint of the input source, with "trouble with node vstby#branch". We reproduced the same collapse in a few CPU seconds in the duty bench's bias deck (control stage and driver alone) at ff with a 4 ps largest step, which stops between 7 and 16 ns with "trouble with node a0", the input node behind the source's 50 Ω. The last accepted time points show the stage's delay chains (rd2, fd2, fd3, p1b, sb) switching together, with overshoots to 20 mV above the supply and 20 mV below ground. The following changes did not remove it: tighter or looser abstol, chgtol, vntol and reltol, trtol = 1, itl4 = 100, xmu = 0.3, gear integration, rshunt = 1e9, 5 to 100 fF on the input node, and 1 kΩ in series with stby. Every variant still collapsed, at a different time, and the failing node was always a node tied by a small resistance or none to an ideal source. Weakening the control stage's cross-coupled comparator loads from 4 fins to 1, or cutting its 22 fF kick capacitors to 0.1 fF, did not remove it either (diagnostic copies only). Every run reported exactly 14 rejected time points, which are the first rejection and its 13 retries at an eighth of the step each, down to 5e-24 s. No time point was ever rejected and then recovered, so the first rejection is fatal whatever the step. The node named is only the first node in the deck's order that fails the convergence test: with the stage's instance moved to the top of the deck the same collapse named `xctrl.en`, the stage's first node. Newton therefore fails on every node once the step is small, which points at the capacitance matrix of the devices at that instant (a net negative transcapacitance would do it) rather than at a tolerance or at one node without capacitance. The first rejection has not been traced to a device, so the cause is not removed, and the bench's runs keep the 2 ps step.
 
 ### Start in the loop bench
 
