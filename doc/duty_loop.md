@@ -88,7 +88,7 @@ The pump stacks sit just above the plan's 1.2% per device at tt. A stack of eigh
 
 The device at the output end of each stack carries about a quarter of the weight, and the rail end the least. Spread evenly, the same sums would give 1.00% and 1.32%, so the uneven weights cost only about 10%. The four stacks then give σD = 0.32%, close to the budget. The stacks therefore do not explain the seeded spread of the first-cut runs (0.77% and 1.69%), and that spread is not yet split by device.
 
-The window must contain every lock point with the offsets at 3σ. Input-referred offsets are σ ≈ 3.5 mV for the amplifier's first stage (64-fin pair, 32-fin mirror), 2.5 mV for the ladder buffer and 2.5 mV for each window comparator, plus about 2.5 mV of tap error from the 1-fin ladder sources, about 5.5 mV in all, so 3σ is about 16 mV. With the two-stage amplifier the lock points of vc − vr at tt span −15.6 mV (pup2_3g2_40) to +24.7 mV (pdn2_2g4_60), because its balanced output (0.318 V) lies near the middle of the vctl range the lock points need. With the window at 22 mV and its +7.5 mV centre shift, the window runs from −15 mV to +30 mV, so every lock point but pup2_3g2_40 (0.6 mV below) lies inside it, without the offsets. With the offsets at 3σ (16 mV) the 55% and 52.5% presets from 40% input and the 45% and 47.5% presets from 60% input can lie outside. The latch still covers a lock point below the window, because the standby exit approaches from above and crosses the window, but the duty-locked flag needs the lock point inside. Removing the ladder buffer's offset would centre the window on the lock points. The second stage adds about 1.5 mV of input-referred offset (estimate from its fin counts, not simulated).
+The window must contain every lock point with the offsets at 3σ. Input-referred offsets are σ ≈ 3.5 mV for the amplifier's first stage (64-fin pair, 32-fin mirror), 2.5 mV for the ladder buffer and 2.5 mV for each window comparator, plus about 2.5 mV of tap error from the 1-fin ladder sources, about 5.5 mV in all, so 3σ is about 16 mV. With the two-stage amplifier the lock points of vc − vr at tt span −15.6 mV (pup2_3g2_40) to +24.7 mV (pdn2_2g4_60), because its balanced output (0.318 V) lies near the middle of the vctl range the lock points need. With the stacked ladder buffer the window runs from −18.8 to +25.5 mV at tt (DC, Window flag below), so every lock point lies inside it without the offsets, pdn2_2g4_60 with 0.8 mV to spare. With the offsets at 3σ (16 mV) the 55% and 52.5% presets from 40% input and the 45% and 47.5% presets from 60% input can lie outside. The latch still covers a lock point outside the window, because the standby exit approaches from above and crosses the window, but the duty-locked flag needs the lock point inside. The second stage adds about 1.5 mV of input-referred offset (estimate from its fin counts, not simulated).
 
 ## Loop numbers
 
