@@ -48,7 +48,7 @@ DROP is the number of samples after a move that may still show the old code. We 
 
 Note that the line in the settling run is the fitted model, which takes the code on the first falling input edge while ld is high, as the sections do. The bridges add about 3 ps.
 
-A count that takes the capture as late as possible gives the bound we use. ld rises at edge 1 and falls at edge 2, so every section holds the new code by edge 2. The first rising edge launched after that leaves the master one period later, is sampled at that reference edge and retimed at the next, so dec is fresh about three input periods after edge 2, one period ahead of edge 3. The flop takes it at edge 3, which makes DROP = 3, and the architecture's count of three samples agrees once the synchroniser is replaced by the retiming flop. The measured latency at tt is shorter (1.76 logic cycles, because the sections take the code early in the ld window), so DROP = 3 leaves one sample spare there and at ff. We keep 3 until the latency has been measured at ss.
+A count that takes the capture as late as possible gives the bound we use. ld rises at edge 1 and falls at edge 2, so every section holds the new code by edge 2. The first rising edge launched after that leaves the master one period later, is sampled at that reference edge and retimed at the next, so dec is fresh about three input periods after edge 2, one period ahead of edge 3. The flop takes it at edge 3, which makes DROP = 3, and the architecture's count of three samples agrees once the synchroniser is replaced by the retiming flop. The measured latency at tt is shorter (1.76 logic cycles, because the sections take the code early in the ld window), so DROP = 3 leaves one sample spare there and at ff. At ss the settling run measured 2.03 cycles with the first-cut duty loop and 2.53 cycles with the redesigned one, so DROP = 3 drops exactly the stale samples there and leaves none spare. The code wander of a scratch run at tt with the redesigned loop was not caused by DROP: its first two samples after each move were stale and the third fresh, as DROP = 3 assumes (duty loop notes, Code wander). DROP therefore stays 3.
 
 ## Code load
 

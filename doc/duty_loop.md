@@ -253,6 +253,9 @@ A 25 ns case at tt took 24000 to 34000 Newton iterations at the 4 ps step, again
 - Amplifier output floor. The lock points at 40% input and 3.2 GHz need vctl from 0.21 to 0.26 V, where the single-stage amplifier's gain had fallen from 7.8 to 2.5 or less, so those cases settled two to three times slower than the rest and the wide presets there had not settled in 25 ns (−1.43% and −2.64%). Moving its balanced output to vdd/2, a smaller mirror or a larger tail did not help, and a PMOS input pair moved the compression to the narrow presets. A second stage fixed it: the amplifier keeps a gain of 4.3 or more from 0.14 to 0.57 V at tt, and the same cases gave −0.07% and −0.45% after 25 ns with drifts under 0.03% (see Amplifier range and Results).
 - Step collapse at larger time steps. With a largest step of 6 ps or more, every duty deck and the control stage alone stopped within the first nanosecond with a time step of about 1e-23 s, at the stage's edges. Once a time point is rejected no smaller step converges, so the bench cannot let truncation error choose the step. It runs at 4 ps and repeats a run at 2 ps when the step collapses. In the tt run every case without mismatch ran through at 4 ps, and six of the 16 seeded runs collapsed and ran again at 2 ps.
 - Amplifier mirror offset. With a 2-fin mirror load the mirror's own mismatch added about 20 mV of input offset, four times the window margin. The mirror is 32 fins now.
+- Window comparators without logic levels. The five-transistor window comparators could pull their outputs down only to their tail node, so untripped outputs sat at 0.27 to 0.54 V and win was 1 mV at ss in the closed loop. Each now has a common-source second stage and an inverter. The ladder buffer's offset (+17 mV at ss) came partly from its drain voltages and partly from the ladder's 1-fin source and sink, whose difference flows into its output. Stacking its devices brought it to +9.4 mV at ss. A tail four times larger halved it as well but left the loop's operating point harder to find, so it was not kept.
+- Start lost with the supply ramp. The loop bench's decks ramp the supply from 0 V, and the control stage's pg, which sits on capacitance to vdd, rose from its `.ic` of 0.407 V to 1.08 V with the ramp. The stage's ramps then carried no current, and the strobe gave no edge in a 4 ns cut at tt or ss. pg now starts at its operating value less the supply, and the reference divider is started at its operating value.
+- Amplifier start. Starting the amplifier's first-stage output o1 at vctl less the supply, like pg, made the start worse (strobe at 23% to 42% for the first 3 ns at tt, against 52% to 57%), so o1 is left to the operating point.
 
 ## Closed loop with the redesigned duty loop
 
@@ -419,3 +422,35 @@ pg sits on 150 fF and the gates of the ramp sources, all to vdd, so the supply r
 The third to sixth cycles still carry the amplifier's own start (vctl rises by about 20 mV in the first nanosecond and then falls), so the bench's start figure reads less than the strobe's later width. In 3 ns cuts with the older fitted tables of runs tt 1 and ss 1, the strobe ran 24.3, 51.8, 52.1, 53.6, 54.6, 55.5, 56.1, 56.8 and 57.2% at tt (start figure +3.9%) and 32.3, 58.5, 48.8, 53.6, 52.4, 54.0, 54.1 and 55.0% at ss (+2.2%). At ff, with the fitted table of the clean-clone sign-off run, it ran 18.2, 51.5, 53.4, 55.1, 56.3, 57.2, 57.8, 58.0 and 58.0% (+5.5%), and −11 mV of vc − vr gave +8.1% and 61.5% by the eighth cycle. Smaller vc − vr gave +2.6% and +1.3% (−6.2 and −9 mV), and +3.5% and +1.8% (−9.5 and −13 mV). Starting the amplifier's o1 at vctl as well (less the supply, like pg) made it worse: the strobe fell to 23% to 42% at tt.
 
 At ff the stage's bias run finds its operating point at full supply only with `.options rshunt=1e9` (as in the loop bench). A run from a supply ramp had not settled in 30 ns (vref and vmr still rising by 3 to 4 mV a nanosecond), so the ff values come from the run with rshunt. A corner without a bias start stops the bench with an error.
+
+### Sign-off runs of the loop bench
+
+With the changes above, the loop bench itself ran at tt and ss: `LOOP_JOBS=1 signoff sim signoff/strobe.toml loop --corner tt` and `--corner ss` (ss with `--out build/signoff/loop_ss`), on commit 69b6135, side by side on the shared machine. Figures are schematic (transistors with wire loads) for the receiver, detector, divider, duty loop and kit buffers, with the line fitted per code in the settling run, and all schematic in the ten-cycle runs. The settling run lasts 250 ns at a 2 ps largest step.
+
+| Run | Corner and deck | Result | Simulated | CPU (ngspice analysis) |
+|---|---|---|---|---|
+| tt 3 | bench settling deck, redesigned loop with the window fix, start above | ran through, `locked` 1 | 250 ns | 5068 s |
+| ss 3 | same at ss | ran through, `locked` 0: the fitted line lost pulses near every second code load | 250 ns | 4772 s |
+
+| Figure (settling run) | tt 3 | ss 3 |
+|---|---|---|
+| locked | 1 | 0 |
+| Lock flag up | 181.15 ns | 151.16 ns, and held to the end |
+| Start code | 35 | 19 |
+| Start duty error (third to sixth cycle) | +3.93% | +2.20% |
+| Worst held slave error (last 32 cycles) | +1.49 ps | 314.3 ps (a lost pulse) |
+| Worst held duty error | +0.29% | +16.3% (lost pulses) |
+| Codes held | 46, 47 | 27, 28 |
+| Decision latency, largest | 1.77 logic cycles | 2.53 logic cycles |
+| DROP spare | 1 sample | 0 samples |
+| Retiming setup and hold margin, folded | 289.3, 19.2 ps | 280.1, 26.1 ps |
+| Duty error from 40 ns, cycles at least 10 ns after a lost pulse | −0.46 to +0.88% | −0.88 to +1.62% |
+| Duty error from 120 ns | +0.04 to +0.29% | void, see below |
+| vc − vr from 40 ns | 3.0 to 4.8 mV, mean 3.8 mV | −31 to +6.5 mV, mean −14 mV |
+| win from 40 ns | high throughout | fell at 86.3, 100.3, 116.8, 133.8 and 151.0 ns |
+
+At tt the settling run locked with the same lock time (181.15 ns), codes and held slave error as the first cut's run, and a held duty error of +0.29% against +0.40%. The code moved one step an update from 35 to 47 and then dithered on 46 and 47 without two moves the same way, so the wander of run tt 2 did not appear at the 2 ps step. No step collapse occurred (73 rejected time points in 148631).
+
+At ss the fitted line's outputs lost pulses after every second code load from 77 ns on: ten bursts of 14 or 15 cycles, each starting 0.6 to 1.2 ns after ld rose, 142 of 801 cycles in all. Each burst pulls vc − vr out of the lock window (win fell five times), and the last one covers the held cycles, so the held figures are void and `locked` is 0. Away from the bursts the duty loop held −0.88% to +1.62%. The fault lies in the fitted line's co-simulation (Fitted line lost pulses, above), and this run shows that it recurs near code loads with the redesigned loop too.
+
+The decision latency at ss (2.53 logic cycles) still leaves DROP = 3 exactly enough, and the retiming margins agree with the clean-clone sign-off run to the printed digits.
