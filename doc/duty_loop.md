@@ -253,7 +253,7 @@ A 25 ns case at tt took 24000 to 34000 Newton iterations at the 4 ps step, again
 - Amplifier output floor. The lock points at 40% input and 3.2 GHz need vctl from 0.21 to 0.26 V, where the single-stage amplifier's gain had fallen from 7.8 to 2.5 or less, so those cases settled two to three times slower than the rest and the wide presets there had not settled in 25 ns (−1.43% and −2.64%). Moving its balanced output to vdd/2, a smaller mirror or a larger tail did not help, and a PMOS input pair moved the compression to the narrow presets. A second stage fixed it: the amplifier keeps a gain of 4.3 or more from 0.14 to 0.57 V at tt, and the same cases gave −0.07% and −0.45% after 25 ns with drifts under 0.03% (see Amplifier range and Results).
 - Step collapse at larger time steps. With a largest step of 6 ps or more, every duty deck and the control stage alone stopped within the first nanosecond with a time step of about 1e-23 s, at the stage's edges. Once a time point is rejected no smaller step converges, so the bench cannot let truncation error choose the step. It runs at 4 ps and repeats a run at 2 ps when the step collapses. In the tt run every case without mismatch ran through at 4 ps, and six of the 16 seeded runs collapsed and ran again at 2 ps.
 - Amplifier mirror offset. With a 2-fin mirror load the mirror's own mismatch added about 20 mV of input offset, four times the window margin. The mirror is 32 fins now.
-- Window comparators without logic levels. The five-transistor window comparators could pull their outputs down only to their tail node, so untripped outputs sat at 0.27 to 0.54 V and win was 1 mV at ss in the closed loop. Each now has a common-source second stage and an inverter. The ladder buffer's offset (+17 mV at ss) came partly from its drain voltages and partly from the ladder's 1-fin source and sink, whose difference flows into its output. Stacking its devices brought it to +9.4 mV at ss. A tail four times larger halved it as well but left the loop's operating point harder to find, so it was not kept.
+- Window comparators without logic levels. The five-transistor window comparators could pull their outputs down only to their tail node, so untripped outputs sat at 0.25 to 0.54 V and win was 1 mV at ss in the closed loop. Each now has a common-source second stage and an inverter. The ladder buffer's offset (+17 mV at ss) came partly from its drain voltages and partly from the ladder's 1-fin source and sink, whose difference flows into its output. Stacking its devices brought it to +9.4 mV at ss. A tail four times larger alone also halved it at ss, but with the stacks as well the DC sweep found no operating point, so it was not kept.
 - Start lost with the supply ramp. The loop bench's decks ramp the supply from 0 V, and the control stage's pg, which sits on capacitance to vdd, rose from its `.ic` of 0.407 V to 1.08 V with the ramp. The stage's ramps then carried no current, and the strobe gave no edge in a 4 ns cut at tt or ss. pg now starts at its operating value less the supply, and the reference divider is started at its operating value.
 - Amplifier start. Starting the amplifier's first-stage output o1 at vctl less the supply, like pg, made the start worse (strobe at 23% to 42% for the first 3 ns at tt, against 52% to 57%), so o1 is left to the operating point.
 
