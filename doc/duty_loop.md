@@ -259,7 +259,7 @@ A 25 ns case at tt took 24000 to 34000 Newton iterations at the 4 ps step, again
 
 ## Closed loop with the redesigned duty loop
 
-The loop bench still carries the first cut. We ran its settling deck with the redesigned loop in place of the first cut at tt and ss, as scratch decks outside the bench. Every figure in this section comes from the schematic (transistors with wire loads) for the receiver, detector, divider, duty loop and kit buffers, with the line fitted per code as in the bench (loop notes, Runs).
+The first runs of this section (tt 1, tt 2, ss 1, ss 2) were scratch copies of the loop bench's settling deck with the redesigned loop in place of the first cut. After the fixes in the later subsections the bench itself carries the redesigned loop, and runs tt 3 and ss 3 are its own runs (Sign-off runs of the loop bench). Every figure in this section comes from the schematic (transistors with wire loads) for the receiver, detector, divider, duty loop and kit buffers, with the line fitted per code as in the bench (loop notes, Runs).
 
 ### Decks
 
