@@ -378,6 +378,8 @@ At ff the duty deck without rshunt found no operating point even with the supply
 
 The settling deck's own start (3 ns cuts, below) gave win at the supply from about 0.2 ns, hi1 and lo1 within 0.1 mV of ground, and window taps of −19.2 and +25.0 mV at tt (vrb − vr +2.9 mV) and −13.0 and +29.3 mV at ss (vrb − vr +8.2 mV).
 
+The duty bench's own case `lock_3g2_50` at tt with the changed `duty_vddc` (`DUTY_CASES=lock_3g2_50 DUTY_SEEDS=0`, signoff sim of `benches/blocks.toml`) gave +0.173% with a drift of +0.021%, against +0.17% before, in 3.3 CPU minutes. It ended with vc − vr at +5.1 mV, inside the window. The other duty bench cases were not rerun.
+
 The window edge and the lock points against the plan's rule (window edge inside the amplifier's linear input range, lock points with 3σ offsets well inside the window):
 
 - The amplifier keeps a gain of 4.3 or more for vctl from 0.14 to 0.57 V at tt, which is vc − vr from about −26 to +36 mV. Both edges at tt (−19, +25 mV) lie inside it. At ss the gain stays above 3.7 for vctl from 0.19 to 0.46 V, about −27 to +29 mV, and the upper edge (+31 mV) lies at its end.
