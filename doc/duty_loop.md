@@ -456,3 +456,24 @@ At tt the settling run locked with the same lock time (181.15 ns), codes and hel
 At ss the fitted line's outputs lost pulses after every second code load from 77 ns on: ten bursts of 14 or 15 cycles, each starting 0.6 to 1.2 ns after ld rose, 142 of 801 cycles in all. Each burst pulls vc − vr out of the lock window (win fell five times), and the last one covers the held cycles, so the held figures are void and `locked` is 0. Away from the bursts the duty loop held −0.88% to +1.62%. The fault lies in the fitted line's co-simulation (Fitted line lost pulses, above), and this run shows that it recurs near code loads with the redesigned loop too.
 
 The decision latency at ss (2.53 logic cycles) still leaves DROP = 3 exactly enough, and the retiming margins agree with the clean-clone sign-off run to the printed digits.
+
+The ten-cycle runs (all transistors, 1 ps largest step) gave:
+
+| Figure | tt 3 | ss 3 |
+|---|---|---|
+| Codes either side of a quarter period in the fitted table | 45, 46 | 26, 27 |
+| Logic edges in the ten cycles | 3 and 3 | 3 and 3 |
+| Decision sampled | long and long | long and long |
+| Code step | 0 from 45, −1 from 46 | 0 from 26, −1 from 27 |
+| Worst slave error over the ten cycles | −0.17 ps at 45, +0.53 ps at 46 | −0.69 ps at 26, +0.86 ps at 27 |
+
+The bench printed none of them as figures: at tt the settling run held 46 and 47, not the table's 45 and 46, and at ss it did not lock. These are the same figures as the clean-clone sign-off run, since the duty loop does not reach them. `slave_delay_closed_loop`, `loop_ten_cycle_count` and `loop_ten_cycle_sign` therefore stay unmeasured at both corners, and `lock_typical` and `lock_every_corner` are met at tt and missed at ss.
+
+| CPU | tt | ss |
+|---|---|---|
+| Line table (four decks, two at a time), ngspice analysis | 373 s | 409 s |
+| Settling run (bench's `settle_cpu_s`, user and system time of its ngspice) | 5035 s | 4733 s |
+| Ten-cycle runs, each | 548, 579 s | 448, 506 s |
+| Whole bench (user time of `signoff sim`) | 6534 s, 1 h 47 min of wall time | 6092 s, 1 h 39 min of wall time |
+
+The settling run costs about 1.8 times the clean-clone run's 2752 s (tt) and 2601 s (ss) with the first cut, while the two runs shared the machine with up to eight other ngspice processes. Part of that is load, since CPU seconds grow on the loaded machine (loop notes, CPU time), and part is the redesigned loop's 522 devices against 171 (37% more in a 3 ns cut, CPU above). The loop bench's 150 minutes still cover it. At ff the bench was not run: its settling run would need about 80 CPU minutes and the two ten-cycle runs about 10 each, more than this allowance of three ngspice processes left beside tt and ss.
