@@ -442,8 +442,9 @@ def test_nearest_offsets_pairs_each_start():
 
 def test_duty_start_per_corner(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
-    assert loop.duty_wide() is loop.DUTY_WIDE["ss"]
-    assert "v(xpwcl.xctrl.vq)=0.260000" in loop.duty_start(loop.duty_wide())
+    monkeypatch.setenv("SIGNOFF_VDD", "0.665")
+    assert loop.duty_wide() is loop.DUTY_WIDE
+    assert f"v(xpwcl.xctrl.nq)={loop.STAGE_BIAS['ss']['xctrl.nq']:.6f}" in loop.duty_start(loop.duty_wide())
     monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
     with pytest.raises(loop.LoopError):
         loop.duty_wide()

@@ -40,6 +40,7 @@ def test_duty_controls_on_buffered_lines_fail():
 
 def test_settle_body_has_no_code_buffers(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
     body = loop.settle_body(None, None)
     assert "ctrl_io" not in body
     assert body.count("BUFx2_ASAP7_75t_R") == len(loop.DUTY_CONTROLS)
