@@ -20,9 +20,9 @@ A master line of four identical sections is locked to one period by a bang-bang 
 
 ## Status
 
-The line, the receiver and the detector carry their real loads: every section output drives a real section input or an exact copy of one, and the detector's two inputs and the duty loop's input each come through a section input's tap buffer. The receiver outputs and the ends of the master and slave drive `section_input`, a section input whose deselected taps are cut to their entry gates, which moves no edge by more than 0.015 ps and halves the loads' devices. The controller retimes the detector's decision in one flop and drops three samples after a move. The duty loop has been redesigned for corners and matching (`cells/duty_*.sch`, `spice/duty_loop.spice`) with a switched-capacitor bias for the control stage and a two-stage error amplifier, but it is not in the closed loop yet, so the closed loop still carries the first-cut duty loop (`cells/pwcl_*.sch`, `spice/pwcl.spice`), which does not settle at ss. Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints.
+The line, the receiver and the detector carry their real loads: every section output drives a real section input or an exact copy of one, and the detector's two inputs and the duty loop's input each come through a section input's tap buffer. The receiver outputs and the ends of the master and slave drive `section_input`, a section input whose deselected entry gates are merged by select state into two leaves at the summed fins, which moves no edge by more than 0.001 ps. The controller retimes the detector's decision in one flop and drops three samples after a move. The duty loop has been redesigned for corners and matching (`cells/duty_*.sch`, `spice/duty_loop.spice`) with a switched-capacitor bias for the control stage, a two-stage error amplifier and window comparators that give logic levels, and the closed loop carries it. Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints.
 
-The closed loop is judged by two runs, as the specification allows where a whole transistor settling run would take over 30 minutes a corner. The settling run has the line fitted to the line bench at the same corner and every other block as transistors. Two runs of ten reference cycles with every block as transistors start beside it, at the two codes on either side of a quarter period in the fitted table, so that the transistor detector makes the step. Every deck starts from a supply ramp, so its operating point is found at every corner. The ten-cycle figures are printed only when the settling run held those same two codes. So far it holds one to two codes longer, so those rows stand on the pending list with the figures of the runs.
+The closed loop is judged by two runs, as the specification allows where a whole transistor settling run would take over 30 minutes a corner. The settling run has the line fitted to the line bench at the same corner and every other block as transistors. Before it, short decks set the fitted line's latency against the transistor line at the corner, and the transistor detector's own verdicts in those decks choose the two codes of the dither. Two runs of ten reference cycles with every block as transistors start beside the settling run at those codes, so that the transistor detector makes the step. Every deck starts from a supply ramp, so its operating point is found at every corner. The ten-cycle figures are printed only when the settling run held those same two codes.
 
 ### Results
 

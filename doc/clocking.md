@@ -135,7 +135,7 @@ All figures are from the schematics, in the `clocking` testbench run by `signoff
 | bbpd_standby_uw | 0.0598 | 0.3949 | 0.0227 | 0.0206 | 0.8366 | 0.0758 | 0.4469 | 0.0329 |
 | div4_standby_uw | 0.0121 | 0.0206 | 0.0101 | 0.0095 | 0.0244 | 0.0227 | 0.0369 | 0.018 |
 
-- The offset stays inside ±2 ps at TT, SS and FF, at the hot FF crossing and with doubled wire loads. At the crossing of SS with −40 °C it is −2.2 ps, outside the budget. This is open. An earlier version, with a 4/4 fb input and a lighter ref load, gave −1.1 ps there, and the cause of the move has not been isolated.
+- The offset stays inside ±2 ps at TT, SS and FF, at the hot FF crossing and with doubled wire loads. At the crossing of SS with −40 °C it was −2.2 ps before the section loads, outside the budget. With the section loads the whole bench gave −0.52 ps there (crossing notes).
 - Hysteresis between the two previous decisions is at most 0.05 ps, except 0.2 ps at SS with doubled wires.
 - A 1 ps skew settles the latch in at most 93 ps at the three corners and 137 ps at SS with doubled wires, inside half a period (156 ps). `dec` settles 337 to 373 ps after the sampling ref edge, one reference period plus 25 to 60 ps.
 - Receiver duty distortion is at most 0.26% of the period, and the skew among ck_m, ck_s and ck_r is at most 0.24 ps with the testbench loads. With the dummy at 44/44 fins ck_r was 0.30 ps late, and at 40/40 fins 0.37 ps early (TT).
@@ -155,4 +155,4 @@ The mismatch run (`--seeds`) has not been run.
 - **Section load underestimated.** The first receiver drove 4/4 fins on each output, against a section input of 96 SLVT fins. The drivers are now 12/12, and the detector's ref carries a dummy of the same fin count, so ck_r matches ck_m and ck_s.
 - **No operating point at −40 °C.** Every deck with latches failed gmin and source stepping at −40 °C. `.option rshunt=1e10` is set in the testbench.
 - **Loads unlike the loop's.** The bench stood in for a section input with 16 inverters, and the 42/42 dummy on ref was trimmed against that. An independent deck of the closed loop at tt measured ck_r 1.58 ps late, against 0.03 ps in this bench. Every receiver output now drives a real section input or its exact copy, here and in the loop, so the outputs need no trim, and the dummy is gone.
-- **Offset at SS and −40 °C.** The flip point is −2.2 ps there, outside the 2 ps budget. Not yet mended.
+- **Offset at SS and −40 °C.** The flip point was −2.2 ps there before the section loads, outside the 2 ps budget. With the section loads it is −0.52 ps (crossing notes).

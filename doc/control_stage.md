@@ -119,5 +119,5 @@ Each entry gives what went wrong in a scratch or bench run during design, its ca
 - The zero shift was 5% wide at 3.2 GHz because the reset side of the strobe latch had one inverter and one NAND more than the set side. The rising-edge pulse is now taken two gates later.
 - The standby operating point was found by source stepping with the strobe latch at mid-supply (36 µA). The latch is now reset in standby.
 - The operating point failed with the comparator load switch on the NMOS side. It is on the PMOS side now.
-- At ff and −40 °C the standby operating point failed, because nodes between open switches leak too little. The standby deck adds a 1 TΩ shunt on every node.
+- At ff and −40 °C, and at ss and −40 °C, the standby operating point failed, because nodes between open switches leak too little. When the stby sweep finds no point, the bench solves standby with a 10 GΩ and a 20 GΩ shunt on every node and extrapolates the current to no shunt (crossing notes).
 - A smaller kick capacitor (12 fF) extended the narrow end but lengthened the rising-edge ramp, and the falling ramp then overran into the next cycle at the wide end. We kept 22 fF and moved the rising-edge reference 25 mV under vdd/2 instead.

@@ -341,7 +341,7 @@ At a 2.5 ps step the fitted line places each edge up to 2.5 ps late, and the sla
 ### Failures met in the closed loop
 
 - **Window flag low at ss.** win stayed below 8 mV for the whole ss run, from the operating point on, while vc − vr lay between −4.4 and +6.6 mV up to the fault at 77 ns. The controller raises lock only while win is high, so the closed loop cannot lock at ss with this duty loop, whatever the phase and duty errors. In a 0.3 ns cut of each deck the window comparators' outputs sat near mid-supply when not tripped: hi1 at 0.29 V and lo1 at 0.32 V at tt (win 0.645 V), and hi1 at 0.358 V and lo1 at 0.538 V at ss (win 1 mV), although vc lay 2.3 mV above lo1's tap l1 (0.3469 V). The ladder buffer's output vrb was 17.3 mV above vr at ss, as in the duty loop's own figures. The comparators therefore gave no logic levels, and the NOR that makes win decided with little margin at tt and none at ss. Each window comparator now has a second stage and an inverter, and the ladder buffer's devices are stacked (see Window flag below).
-- **Fitted line lost pulses.** At ss, from 77.07 ns, the fitted line's outputs sout and mfit lost every other pulse (4 of 8 in each 2.5 ns from 77.5 to 85 ns) and were whole again by 87.5 ns, while their inputs ck_s and ck_m kept every pulse. The strobe duty then swung from −27% to +47%. Both ss runs did the same, and no time reversal was reported in either. Run tt 2 lost single sout pulses at 111.75 and 164.25 ns, each 0.6 ns after ld rose, and the ss losses began 0.9 ns after ld rose at 76.17 ns. The fitted line delays every input edge (transport delays), so the pulses were lost between the bridges and Icarus, near the code loads. The bench's own ss deck with the first cut, run to 88 ns (929 s), lost pulses in the same way from 76.76 to 85.2 ns, after ld rose at 75.85 ns, so the fault lies in the fitted line's co-simulation and not in the duty loop. The cause is not found. The figures of the ss run after 77 ns are void, and a lost pulse shows as a cycle of about 25% duty and a slave error of one period.
+- **Fitted line lost pulses.** At ss, from 77.07 ns, the fitted line's outputs sout and mfit lost every other pulse (4 of 8 in each 2.5 ns from 77.5 to 85 ns) and were whole again by 87.5 ns, while their inputs ck_s and ck_m kept every pulse. The strobe duty then swung from −27% to +47%. Both ss runs did the same, and no time reversal was reported in either. Run tt 2 lost single sout pulses at 111.75 and 164.25 ns, each 0.6 ns after ld rose, and the ss losses began 0.9 ns after ld rose at 76.17 ns. The fitted line delays every input edge (transport delays), so the pulses were lost between the bridges and Icarus, near the code loads. The bench's own ss deck with the first cut, run to 88 ns (929 s), lost pulses in the same way from 76.76 to 85.2 ns, after ld rose at 75.85 ns, so the fault lies in the fitted line's co-simulation and not in the duty loop. The cause, d_cosim dropping input edges behind an output event that cuts its step short, was found and removed later (loop notes, Lost pulses). The figures of the ss run after 77 ns are void, and a lost pulse shows as a cycle of about 25% duty and a slave error of one period.
 - **Step collapse at tt.** Run tt 1 stopped at 92.34 ns when its step fell to 2.5e-24 s at a breakpoint of the input source, after 52 rejected time points in 55009. This is the trap seen in the duty decks, now at the loop bench's 2 ps largest step. Run tt 2 uses 2.5 ps, which also shortens the run, and places the fitted line's edges up to 2.5 ps late. The cause is not removed (see Step collapse below), but runs tt 3 and ss 3 of the bench ran through at 2 ps.
 - **Bench fault in `settle_figures`.** When no dec edge falls between two logic-clock edges, the `except` clause that catches the margin failure rebinds the name `error`, which holds the slave errors, and Python removes it at the end of the clause. The function then fails with an UnboundLocalError instead of leaving the margins unmeasured, and the bench exits non-zero. It bit the partial reads here, which took the margins in the scratch script instead. The exception now has its own name, and `tests/test_loop.py` covers a run with a flat dec.
 

@@ -25,11 +25,11 @@ Every section input also carries a tap buffer (`line_buf`), 1/1 then 4/4 SLVT fi
 |---|---|---|
 | `section` | in out c0..c6 ld vdd vss | 16 taps, interpolator, capture, decoder and a tap buffer on in |
 | `section_copy` | in tap vdd vss | 16 taps with fixed selects and the tap buffer, whose output is tap |
-| `section_input` | in tap vdd vss | The copy with its fifteen deselected taps cut to their entry gates (`line_entry`) |
+| `section_input` | in tap vdd vss | The copy with its fifteen deselected taps cut to their entry gates, merged by select state (`line_entry9`, `line_entry3`) |
 | `master` | in out tap c0..c6 ld vdd vss | Four sections and a section input on out, whose tap drives the detector's fb |
 | `slave` | in out tap c0..c6 ld vdd vss | One section and a section input on out, whose tap drives the duty loop |
 
-Nothing behind a deselected entry gate switches, so `section_input` keeps of those taps only the entry gate, which `line_entry` repeats device for device from `line_tap`, and keeps the selected tap whole with its chain input high, as in a section. It has 108 devices against the copy's 228. Against the copy at tt it moved the driving receiver's edges by 0.001 to 0.005 ps, and the line bench gave the same figures to the printed digits at both temperatures. The master, the slave, the receiver loads of the settling run and the cascade's reference use it. The copy stays for the clocking bench.
+Nothing behind a deselected entry gate switches, so `section_input` keeps of those taps only the entry gate, which `line_entry` repeats device for device from `line_tap`, and keeps the selected tap whole with its chain input high, as in a section. The fifteen entry gates sit in three select states (nine with both selects low, three with p high, three with q high), and the gates of one state share every node, so each state is one leaf at the summed fins (`line_entry9`, `line_entry3`) with the wire load of the gates it stands for. That leaves 36 devices against the copy's 228, and the merged gates moved no receiver or tap edge by more than 0.001 ps at tt (loop notes, Section loads and their cost). Against the copy at tt it moved the driving receiver's edges by 0.001 to 0.005 ps, and the line bench gave the same figures to the printed digits at both temperatures. The master, the slave, the receiver loads of the settling run and the cascade's reference use it. The copy stays for the clocking bench.
 
 The slave delay is taken from in to out at half the supply, as before. The tap buffer adds its delay to the strobe path and to fb and ref alike, and the later deskew trim absorbs it on the strobe. out is a port of master and slave, so the build adds no wire load there, and each adds its own {cwire} on out to match s1 to s3.
 

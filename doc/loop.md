@@ -4,12 +4,12 @@
 
 The closed loop is judged by the `loop` bench (`benches/loop.py`) at 3.2 GHz, with the input clock from 50 Ω with 20 ps edges at 50% duty and the strobe into 20 fF. A whole settling run with every block as transistors costs far more than 30 CPU minutes a corner (see below), so the bench uses the two runs that the specification allows in its place. Every figure it prints belongs to one of them.
 
-- **Settling run.** The receiver, detector, divider, duty loop and kit buffers are transistors, and the controller runs in Icarus through d_cosim. The master and slave line is a delay per code (`model/line_fit.sv`) fitted at the same corner. The bench measures the section delay of the transistor line at every coarse code and at every fine code around the start and lock points (the line bench's decks), interpolates linearly between them, and writes one entry per code. Short decks then set the fitted line against the transistor line at the corner (see Fitted line against the transistor line). The controller starts from the code whose slave delay lies nearest a quarter period less 10 ps, and the duty loop starts about 5% wide of its lock point (`.ic` on vc, vr, vctl and the control stage's held start level vq, one set a corner, see Start of every run). The run lasts 250 ns. Lock must then hold for four updates (28 logic cycles, 35 ns) before the last 32 input cycles are judged. The run prints `locked`, the lock time, the worst slave and duty errors over those 32 cycles, the codes held there, and the controller's retiming margin and decision latency (see `doc/controller.md`).
+- **Settling run.** The receiver, detector, divider, duty loop and kit buffers are transistors, and the controller runs in Icarus through d_cosim. The master and slave line is a delay per code (`model/line_fit.sv`) fitted at the same corner. The bench measures the section delay of the transistor line at every coarse code and at every fine code around the start and lock points (the line bench's decks), interpolates linearly between them, and writes one entry per code. Short decks then set the fitted line against the transistor line at the corner (see Fitted line against the transistor line). The controller starts from the code whose slave delay lies nearest a quarter period less 10 ps, and the duty loop (the redesigned loop of `spice/duty_loop.spice`) starts about 5% wide of its lock point (`.ic` on vc, vr, vctl and the control stage's bias nodes, one set a corner, see Start of every run). Lock must hold for four updates (28 logic cycles, 35 ns) before the last 32 input cycles are judged, so the run ends 46.56 ns after the lock flag rises if the flag stays up, and at 250 ns at the latest. The run prints `locked`, the lock time, the worst slave and duty errors over those 32 cycles, the codes held there, and the controller's retiming margin and decision latency (see `doc/controller.md`).
 - **Ten reference cycles on transistors.** Everything is transistors: the four master sections, the slave, the receiver, detector, divider, duty loop and kit buffers, with the controller in d_cosim. Two runs are made, started together with the settling run, one at each of the two adjacent codes that the transistor detector judges short and long in the calibration decks (see Fitted line against the transistor line). The bench wrapper `benches/ctrl_start.sv` holds ld high over the first three input periods, so that every section's latches take the start code from the controller, and holds the controller in lock until just after ld falls, with two samples still to drop and one sample short of a vote. The ten cycles are counted from the input cycle that holds the first logic-clock edge after that release, so this edge falls in the first reference cycle whatever state the divider came up in. The sample taken at the second logic edge, at least four input periods after every section holds the code, therefore decides alone whether the third edge steps the code: up from the lower code, down from the upper, or not at all. Each run prints `ten_cycle_logic_edges` (logic-clock edges in the ten cycles), the decision sampled (`ten_cycle_dec_short`), the code step and `slave_error_ps`, the worst slave error over its ten cycles. `ten_cycle_right_sign` is 1 only when the lower run stepped up by one and the upper run down by one.
 
 The ten-cycle figures are printed only when the settling run locked and held exactly the two codes the runs started from. Otherwise the bench says why on its error output, and the rows of the ten cycles fail as not measured while the settling run's figures stand. The codes are chosen from the transistor decks alone, before the settling run starts, so this check still tells whether the fitted loop dithers where the transistor detector balances. A run whose sections do not all hold the start code when the ten cycles begin, a failed operating point or any other simulation failure makes the bench exit non-zero, and signoff then drops every figure of the corner.
 
-The bench runs at most three ngspice processes at once: the line table two at a time, the calibration decks two at a time, then the settling run and the two ten-cycle runs side by side. `LOOP_JOBS=2` in the environment lowers this for the second stage, with the settling run started first.
+The bench runs two ngspice processes at once: the line table two at a time, the calibration decks two at a time, then the settling run beside the two ten-cycle runs, which follow one another. `LOOP_JOBS=3` in the environment runs the three side by side.
 
 A row's figure names its run: `locked` comes from the settling run, and `slave_error_ps`, `ten_cycle_logic_edges` and `ten_cycle_right_sign` from the ten transistor cycles.
 
@@ -235,7 +235,7 @@ Every deck ramps the supply from 0 V to its corner value over the first 50 ps. T
 
 - The code latches of the transistor line take the start code from ld, which the wrapper holds high over the first three input periods. A section takes the code only after a rising edge at its own output while ld is high, so ld must span the first transit of every section, whatever code the ramp left in it.
 - The divider and the detector come up in whatever state the ramp leaves and are then clocked. At tt every section held the start code about 1 ns after the start, and the sample that decides the vote is taken at least 1.25 ns after ld falls.
-- The duty loop's integrating nodes keep their `.ic` (vc, vr, vctl and vq). ngspice holds them at these values for the operating point, which is still found at once with the supply at 0 V, and lets them go at time zero. Over the ramp and the first 130 ps they moved by up to 5 mV in the ten-cycle decks at tt, ss and ff. The settling run measures its start duty error after the ramp in any case.
+- The duty loop's integrating nodes and the control stage's bias nodes keep their `.ic` (see Duty loop start). ngspice holds them at these values for the operating point, which is still found at once with the supply at 0 V, and lets them go at time zero. The settling run measures its start duty error after the ramp in any case.
 - The settling run's controller is held in reset until 2 ns, so the ramp changes nothing there.
 
 The ramp makes spurious edges of its own (the divider's output rose at 36 ps at tt). They fall while the wrapper holds the controller's start state, and the ten cycles are counted only after the release, so they reach no figure. A failed operating point still stops the run, and the bench fails on ngspice's error in the log.
@@ -264,19 +264,13 @@ The earlier starts of the ten-cycle decks held the latches with `.ic` and were t
 
 ### Duty loop start
 
-The start values sit in `DUTY_WIDE` in `benches/loop.py`, one set a corner, because the first cut's control stage gives quite different duties from the same vctl and vq at the three corners. The start duty is the mean strobe duty over the third to sixth input cycles (`START_CYCLES`), after the first two cycles of start-up. The values were found with 4 ns cuts of the settling deck (fitted line from the tt table, controller in reset, tt, ss and ff headers), by trying starts and interpolating at tt. To find them again for another duty loop, run such cuts with the loop's integrating nodes set by `.ic`, read the duty of each cycle after the ramp, and move vctl and vq together (vq follows vctl about 0.25 V lower) until the window gives about 55%.
+The closed loop carries the redesigned duty loop. Its start is set by `.ic` on vc, vr, vctl and the control stage's bias nodes (`DUTY_NODES`, with the values in `DUTY_WIDE` and, one set a corner, `STAGE_BIAS` in `benches/loop.py`). How each value was found, and the duty of the first cycles in short cuts at each corner, are given in the duty loop notes (Start in the loop bench). The start duty is the mean strobe duty over the third to sixth input cycles (`START_CYCLES`), after the first two cycles of start-up.
 
-| Corner | vc, vr, vctl, vq (V) | Duty over cycles 3 to 6 | Duty of cycles 1 to 8 |
-|---|---|---|---|
-| tt | 0.3469, 0.3531, 0.444, 0.194 | 54.9% (55.4% in the bench's tt run) | 82.3, 59.9, 57.5, 55.4, 53.9, 52.7, 51.8, 51.1 |
-| ss | 0.353, 0.347, 0.500, 0.260 | 57.2% | 89.5, 71.4, 65.1, 59.3, 54.2, 50.2, 46.9, 44.2 |
-| ff | 0.344, 0.356, 0.400, 0.165 | 55.4% | 58.9, 56.2, 56.0, 55.6, 55.1, 54.7, 54.3, 53.9 |
-
-The ramp moves vc up and vr down by about 5 mV before the first cycle, and the amplifier then raises vctl, so the tt start falls by about 1.5% a cycle and passes 50% near the tenth cycle. At ff the duty falls by about 0.4% a cycle. At ss the first cut falls through 50% in the sixth cycle and goes on to about 35% by the fifteenth from every start we tried (four sets from vctl of 0.444 to 0.500 V), which is its known undershoot there, so the window average at ss is not a start held 5% wide. The old values (0.349, 0.351, 0.460, 0.197 V) gave 50.9% at tt and 51.1% at ff. At ss they gave 74.7 to 48.7% in the second to sixth cycles, after which vctl passed 0.5 V and the strobe gave no further pulse in the 6 ns cut.
+The first cut's start, used until the redesigned loop came in, was one set of vc, vr, vctl and vq a corner, found with 4 ns cuts of the settling deck. It gave 54.9% at tt and 55.4% at ff over cycles 3 to 6, while at ss the first cut fell through 50% in the sixth cycle and went on to about 35% from every start tried, which is its known undershoot there.
 
 ## Duty loop in the ten cycles
 
-The ten-cycle runs and the calibration decks start the duty loop from the same `.ic` as the settling run, and not from the settled state of the settling run, so that the three runs can start together. Their figures are taken at the slave's input and output, at the detector and at the divider. The duty loop sees the slave only through the tap buffer of the slave's next-section copy, whose edges it does not feed back into, and the supply is an ideal source. Its state therefore moves none of the ten-cycle figures. In the 4.66 ns test runs vq rose from 0.197 V to 0.24 to 0.27 V and vctl from 0.46 V to 0.47 to 0.50 V, so the loop is still slewing when the ten cycles end.
+The ten-cycle runs and the calibration decks start the duty loop from the same `.ic` as the settling run, and not from the settled state of the settling run, so that the three runs can start together. Their figures are taken at the slave's input and output, at the detector and at the divider. The duty loop sees the slave only through the tap buffer of the slave's next-section copy, whose edges it does not feed back into, and the supply is an ideal source. Its state therefore moves none of the ten-cycle figures. In the 4.66 ns test runs with the first cut the loop was still slewing when the ten cycles ended, and the same holds for the redesigned loop, whose start is about 5% wide.
 
 ## Other corners
 
@@ -381,7 +375,7 @@ The whole `.ci/run` took 4542 s, of which the spec check took 4269 s with up to 
 - **Operating point of the settling run.** The deck had no operating point (gmin and source stepping failed) because of the bistable nodes of the detector and divider. `.options rshunt=1e9` gives one at every corner. It draws at most 0.7 nA a node, against the 9 µA pump current on the integrating nodes.
 - **Receiver load.** The first settling run locked with the slave 5 ps long. With only the bridges on ck_m and ck_s, the receiver's outputs were 10.6 ps ahead of ck_r, whose dummy load is trimmed against a section's input, so the master locked one skew long. The settling run puts a section's input load (`line_load`) on ck_m and ck_s, as the transistor line does.
 - **Bridge latency counted per section.** The fitted line first took the bridge latency off each section's table entry, so the master (four entries) lost it four times and the slave once. It is taken off each path once.
-- **Duty start.** The integrating nodes set from the open-loop sweep (vctl of 0.449 V) started the strobe near 60%, not 55%, because the ramp's held start level vq also needs setting and the first cycles still move. vctl of 0.460 V with vq of 0.197 V gives 55.5% over the third to sixth cycles at tt, which the bench prints as `start_duty_error_pct`.
+- **Duty start (first cut).** The integrating nodes set from the open-loop sweep (vctl of 0.449 V) started the strobe near 60%, not 55%, because the ramp's held start level vq also needs setting and the first cycles still move. vctl of 0.460 V with vq of 0.197 V gives 55.5% over the third to sixth cycles at tt, which the bench prints as `start_duty_error_pct`.
 - **Time reversal in the co-simulation.** ngspice rejects a step after a digital event now and then, and the Icarus shim, which cannot roll back, reports a time reversal of tens of femtoseconds as an error. The bench tolerates reversals of 1 ps or less and fails on any larger one.
 - **Step of the settling run.** At a 2 ps largest step the fitted line's input bridge placed each edge up to one step late, so the slave error it showed moved by about 0.5 ps against a 1 ps step. The settling run uses 2 ps and the ten transistor cycles 1 ps, and the sampling points below now place every fitted input edge alike.
 - **Operating point of the ten-cycle decks.** With `.ic` on every latch the transient operating point found one at ff and −40 °C but not at tt, where the second solve after the co-simulation's time-zero events failed. The supply ramp start fixed it at tt, ss and ff (see Start of every run), and the ten-cycle runs are on by default.
