@@ -236,11 +236,8 @@ wrdata {wave}.txt v(in) v(strobe)
     return body, steps
 
 
-def standby_deck(supply):
-    # The standby operating point is reached by sweeping stby up from the active one, because
-    # at ff and -40 C a direct operating point fails: the nodes between open switches leak
-    # too little to define them.
-    step = supply / 20
+def standby_stage(stby):
+    """Stage, input and control source with stby held at the given level."""
     return f"""
 vstage vstage 0 {{vdd}}
 vbench vbench 0 {{vdd}}
@@ -249,9 +246,17 @@ vin src 0 0
 vctl vsrc 0 {{vdd/2}}
 rctl vsrc vctl {VCTL_SOURCE_OHMS:g}
 cctl vctl 0 {VCTL_LOAD_F:g}
-vstby stby 0 0
+vstby stby 0 {stby}
 {STAGE}
-{LATCH_NODESET}
+{LATCH_NODESET}"""
+
+
+def standby_deck(supply):
+    # The standby operating point is reached by sweeping stby up from the active one, because
+    # at ff and -40 C a direct operating point fails: the nodes between open switches leak
+    # too little to define them.
+    step = supply / 20
+    return standby_stage("0") + f"""
 .control
 dc vstby 0 {supply:.4f} {step:.5f}
 let last = length(v(strobe)) - 1
@@ -263,17 +268,7 @@ print standby_a standby_strobe
 
 
 def shunted_standby_deck(shunt_ohms):
-    return f"""
-vstage vstage 0 {{vdd}}
-vbench vbench 0 {{vdd}}
-vin src 0 0
-{INPUT_BUFFER}
-vctl vsrc 0 {{vdd/2}}
-rctl vsrc vctl {VCTL_SOURCE_OHMS:g}
-cctl vctl 0 {VCTL_LOAD_F:g}
-vstby stby 0 {{vdd}}
-{STAGE}
-{LATCH_NODESET}
+    return standby_stage("{vdd}") + f"""
 .option rshunt={shunt_ohms:g}
 .control
 op
