@@ -187,13 +187,14 @@ Review of the first cut
        detector's reference are trimmed against their real loads.
      - Every section output drives a section or ``section_copy``, and ref and fb both come through
        a copy and its tap buffer; the detector was retrimmed to +0.05 ps at tt (clocking
-       bench, tt). The settling run's receiver loads are ``section_input``, the copy with its
-       deselected taps cut to their entry gates, which moved no edge by more than 0.015 ps in a
-       10 ns cut of the settling deck at tt (``tests/test_section_input.py`` keeps it equal to
-       the copy's gates). Line bench at every corner and ``line_mismatch`` in the sign-off run. The
-       slave against a quarter of the master in one cascade is not printed, because cascades
-       find no dependable operating point, and stands in signoff/pending with the closed
-       loop at ss and ff.
+       bench, tt), and gave -0.52 ps at ss, -40 C and +0.16 ps at ff, 125 C, 0.665 V
+       (crossing notes). The master, the slave and the settling run's receiver loads end on
+       ``section_input``, the copy with its deselected entry gates merged by select state into
+       two leaves at the summed fins, which moved no edge by more than 0.001 ps at tt
+       (``tests/test_section_input.py`` keeps the gates, fins and wire loads equal to the
+       copy's). Line bench at every corner and ``line_mismatch`` in the sign-off run, which also
+       prints a nominal master and slave cascade. The line bench itself does not print the
+       cascade, which stands in signoff/pending.
    * - D2
      - 1-fin ladder and common-mode sources on vc and vr gave about 2.2% of duty sigma with
        perfect pumps, and the 1-fin preset reference about 1% at 45%.
@@ -224,9 +225,11 @@ Review of the first cut
      - Higher amplifier gain, comparators sized for offset, and the branches latched off at the
        first window entry until standby exit or reset.
      - A two-stage amplifier with a gain of 7.0 at tt that stays above 4.3 over the vctl range
-       the lock points need, and a branch latch cleared at the first window entry. The lock
-       points at tt span -15.6 to +24.7 mV against a window of about -15 to +30 mV, so the
-       item stands in signoff/pending.
+       the lock points need, window comparators with a second stage that give logic levels at
+       tt and ss, and a branch latch cleared at the first window entry (doc/duty_loop.md, Window
+       flag). The lock points at tt span -15.6 to +24.7 mV against window edges at -18.8 and
+       +25.5 mV, so with 3-sigma offsets the wide presets fall outside, and the comparators lag
+       the window edge by up to 1.8 ns; both stand in signoff/pending.
    * - D5
      - The preloaded vote moved the code in the ten transistor cycles whatever the detector
        said, and the held window was shorter than one update.
@@ -235,12 +238,12 @@ Review of the first cut
        the settling run holds lock for four updates.
      - Two ten-cycle runs with a bench wrapper (benches/ctrl_start.sv) that starts the
        controller one sample short, and a settling run that holds lock for four updates. Every
-       deck starts from a supply ramp and finds its operating point at tt, ss and ff. The
-       ten-cycle runs start beside the settling run at the fitted table's two codes around a
-       quarter period. In the clean-clone sign-off run every ten-cycle run held three logic
-       edges and at ff both stepped the right way, but the fitted loop held one code longer at
-       tt and ff and did not lock at ss, so the bench withheld their figures and rows
-       loop_ten_cycle_count and loop_ten_cycle_sign stand in signoff/pending (doc/loop.md).
+       deck starts from a supply ramp and finds its operating point at tt, ss and ff. Short
+       transistor decks before the settling run set the fitted line's latency against the
+       transistor line and give the transistor detector's own verdicts, which choose the two
+       ten-cycle codes; the ten-cycle figures are printed only when the settling run held those
+       codes (doc/loop.md, Fitted line against the transistor line). The sign-off run's figures
+       are in doc/loop.md and the README.
    * - D6
      - After standby exit the lock flag waited for eight fresh updates, about 93 ns at 3.2 GHz,
        and the dropped sample count exceeded the measured latency.

@@ -345,26 +345,32 @@ Because the master and slave end on `section_input`, the line benches carry the 
 
 ## Clean-clone sign-off run
 
-`.ci/run` on a clean clone of commit 20179cc (empty HOME, 8 cores) ran the bench at every corner with the section inputs, the supply ramp start, the first-cut duty loop and the 250 ns settling run. Schematic figures, line fitted in the settling run.
+`.ci/run` on a clean clone of commit 27d2131 (empty HOME, 8 cores) ran the bench at every corner with the redesigned duty loop, the merged entry gates, the calibrated fitted line and the end after lock. Schematic figures, line fitted in the settling run, all transistors in the calibration's transistor decks and the ten cycles.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| locked | 1 | 0 | 1 |
-| Lock flag up | 181.1 ns | 154.9 ns | 198.6 ns |
+| locked | 1 | 1 | 1 |
+| Lock flag up | 163.7 ns | 137.4 ns | 189.9 ns |
 | Start code, start slave error | 35, −10.3 ps | 19, −10.3 ps | 53, −10.1 ps |
-| Start duty error | +0.86% | +8.33% | +1.08% |
-| Worst held slave and duty error | +1.49 ps, +0.57% | not a lock point: 314 ps and −37% | +1.09 ps, +0.46% |
-| Codes held | 46, 47 | 27, 28 | 66, 67 |
-| Decision latency, DROP spare | 1.77 cycles, 1 | 2.03 cycles, 0 | 1.76 cycles, 1 |
-| Retiming setup and hold margin | 289, 19.2 ps | 280, 26.1 ps | 295, 14.7 ps |
-| Ten-cycle codes from the table | 45, 46 | 26, 27 | 65, 66 |
-| Ten cycles: logic edges, step, slave error | 3 and 3; 0 and −1; −0.17 and +0.53 ps | 3 and 3; 0 and −1; −0.69 and +0.86 ps | 3 and 3; +1 and −1; −0.83 and +0.39 ps |
-| Settling run CPU | 2752 s | 2601 s | 2836 s |
-| Ten-cycle runs CPU | 474, 482 s | 419, 414 s | 517, 513 s |
+| Start duty error (cycles 3 to 6) | +4.10% | +2.00% | +5.48% |
+| Worst held slave and duty error | −0.90 ps, +0.30% | −2.57 ps, +0.65% | −0.80 ps, +0.38% |
+| Codes held | 44, 45 | 25, 26 | 65, 66 |
+| Transistor calibration codes and verdicts | 44 short, 45 long | 25 short, 26 long | 64 short, 65 short |
+| Bridge latency set, master and slave | −3.42, 1.62 ps | −6.14, 1.52 ps | −2.09, 1.70 ps |
+| Decision latency, DROP spare | 1.77 cycles, 1 | 1.78 cycles, 1 | 1.76 cycles, 1 |
+| Retiming setup and hold margin | 289, 19.1 ps | 280, 26.2 ps | 295, 14.8 ps |
+| Ten-cycle codes | 44, 45 | 25, 26 | 65, 66 |
+| Ten cycles: logic edges, step, slave error | 3 and 3; +1 and −1; −0.94 and −0.17 ps | 3 and 3; +1 and −1; −2.61 and −0.69 ps | 3 and 3; +1 and −1; −0.83 and +0.39 ps |
+| ten_cycle_right_sign | 1 | 1 | 1 |
+| Calibration CPU, transistor decks | 310, 314 s | 281, 282 s | 346, 343 s |
+| Settling run CPU | 2989 s | 2506 s | 3552 s |
+| Ten-cycle runs CPU | 535, 539 s | 492, 410 s | 570, 554 s |
 
-At tt and ff the settling run locked and held one code longer than the table's two codes around a quarter period, so the bench printed no ten-cycle figure there, and at ss it did not lock. At ss the first-cut duty loop did not settle, and the held slave error of a whole period shows that the fitted line lost pulses after code loads, as a scratch run with the redesigned duty loop also found (duty loop notes). The ten-cycle runs themselves behaved at every corner: each held three logic edges, and at ff the lower code stepped up and the upper code down. At tt and ss the transistor detector judged the lower table code long as well, so the transistor lock point lies about one code below the fitted loop's.
+Every row of the closed loop is met at every corner in this run: lock_typical, lock_every_corner, slave_delay_closed_loop, loop_ten_cycle_count and loop_ten_cycle_sign. The settling run locked on the codes that the transistor detector had judged short and long, so the ten-cycle figures stand for the closed loop's own dither. At ss a slave code step is 1.92 ps (75.56 and 77.48 ps at codes 25 and 26 in the calibration decks), and the slave at the lower dither code sits 2.56 ps short of a quarter period, so the held slave error there is set by the code step.
 
-The whole `.ci/run` took 4542 s, of which the spec check took 4269 s with up to 19 ngspice processes on the 8 cores and the planted line fault 238 s. That is over the 60 minutes CI must stay under, and it stands on the pending list with the loop bench's CPU time.
+The spec check took 4597 s, and the settling run with the redesigned duty loop set it: 2506 to 3552 CPU s against 1088 to 1768 s with the first cut after the same cuts, on 784 devices against 433, and each time point of the redesigned loop costs about three times as much. The line and mismatch benches ended after 33 minutes, and from then on the three settling runs ran alone. The whole run is over the 60 minutes CI must stay under, and it stands on the pending list.
+
+The earlier clean-clone run of commit 20179cc, with the first-cut duty loop and before the calibration, locked at tt and ff only, with the fitted loop one code long of the transistor detector's codes, so it printed no ten-cycle figure.
 
 ## Failures met
 
