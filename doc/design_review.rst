@@ -299,12 +299,14 @@ Review of the revised plan
      - major
      - Budgets from measured rates, seeded runs started at their nominal lock state, CI under
        60 minutes.
-     - Measured: the settling run took 2418 CPU s at tt with the section inputs and the first-cut
-       duty loop, the ten-cycle runs 500 to 640 s each beside it, the duty bench 88.7 CPU
-       minutes at tt, and line_mismatch 22 to 27 CPU minutes a corner. The clean-clone
-       sign-off run of commit 20179cc took 76 minutes, over the 60 allowed. The duty bench runs
-       outside the sign-off run. Each bench's CPU time is in doc/loop.md, doc/line.md and
-       doc/duty_loop.md; the overruns stand in signoff/pending.
+     - Measured in the clean-clone sign-off run of commit 27d2131: the settling run with the
+       redesigned duty loop took 2989 (tt), 2506 (ss) and 3552 (ff) CPU s after the merged
+       entry gates, the code buffers left out and the end after lock (1088 to 1768 s with the
+       first cut), the ten-cycle runs 410 to 570 s each, and line_mismatch 18 to 24 CPU minutes
+       a corner in one process. The spec check took 4597 s, over the 60 minutes CI must stay
+       under. The duty bench (88.7 CPU minutes at tt) runs outside the sign-off run. Each
+       bench's CPU time is in doc/loop.md, doc/line.md and doc/duty_loop.md; the overruns
+       stand in signoff/pending.
    * - E2
      - A ladder current centred on vr put a current on vr again, 0.42% of duty sigma on its
        own.
