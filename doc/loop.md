@@ -368,7 +368,7 @@ Because the master and slave end on `section_input`, the line benches carry the 
 
 Every row of the closed loop is met at every corner in this run: lock_typical, lock_every_corner, slave_delay_closed_loop, loop_ten_cycle_count and loop_ten_cycle_sign. The settling run locked on the codes that the transistor detector had judged short and long, so the ten-cycle figures stand for the closed loop's own dither. At ss a slave code step is 1.92 ps (75.56 and 77.48 ps at codes 25 and 26 in the calibration decks), and the slave at the lower dither code sits 2.56 ps short of a quarter period, so the held slave error there is set by the code step.
 
-The spec check took 4597 s, and the settling run with the redesigned duty loop set it: 2506 to 3552 CPU s against 1088 to 1768 s with the first cut after the same cuts, on 784 devices against 433, and each time point of the redesigned loop costs about three times as much. The line and mismatch benches ended after 33 minutes, and from then on the three settling runs ran alone. The whole run is over the 60 minutes CI must stay under, and it stands on the pending list.
+The spec check took 4597 s, and the settling run with the redesigned duty loop set it: 2506 to 3552 CPU s against 1088 to 1768 s with the first cut after the same cuts, on 784 devices against 433, and each time point of the redesigned loop costs about three times as much. The line and mismatch benches ended after 33 minutes, and from then on the three settling runs ran alone. The whole `.ci/run` took 4938 s (82 minutes), with make test, the planted line fault (310 s) and the spec check. That is over the 60 minutes CI must stay under, and it stands on the pending list. The run ended SIGNOFF FAIL for one reason only: the four pending rows of the closed loop had nothing failing under them, and they are now removed.
 
 The earlier clean-clone run of commit 20179cc, with the first-cut duty loop and before the calibration, locked at tt and ff only, with the fitted loop one code long of the transistor detector's codes, so it printed no ten-cycle figure.
 
