@@ -383,6 +383,7 @@ The earlier clean-clone run of commit 20179cc, with the first-cut duty loop and 
 - **Bridge latency counted per section.** The fitted line first took the bridge latency off each section's table entry, so the master (four entries) lost it four times and the slave once. It is taken off each path once.
 - **Duty start (first cut).** The integrating nodes set from the open-loop sweep (vctl of 0.449 V) started the strobe near 60%, not 55%, because the ramp's held start level vq also needs setting and the first cycles still move. vctl of 0.460 V with vq of 0.197 V gives 55.5% over the third to sixth cycles at tt, which the bench prints as `start_duty_error_pct`.
 - **Time reversal in the co-simulation.** ngspice rejects a step after a digital event now and then, and the Icarus shim, which cannot roll back, reports a time reversal of tens of femtoseconds as an error. The bench tolerates reversals of 1 ps or less and fails on any larger one.
+- **4 ps step with the redesigned duty loop.** A 12 ns cut of the merged settling deck at tt (commit 27d2131, fitted line with the sampling points) ran through at the 2 ps largest step (7650 time points, 200 s) and stopped with "timestep too small" at 0.66 ns at 4 ps, the same collapse the duty loop notes describe (Step collapse). The settling run keeps 2 ps, so its CPU cannot be cut by the step while that collapse is not traced.
 - **Step of the settling run.** At a 2 ps largest step the fitted line's input bridge placed each edge up to one step late, so the slave error it showed moved by about 0.5 ps against a 1 ps step. The settling run uses 2 ps and the ten transistor cycles 1 ps, and the sampling points below now place every fitted input edge alike.
 - **Operating point of the ten-cycle decks.** With `.ic` on every latch the transient operating point found one at ff and −40 °C but not at tt, where the second solve after the co-simulation's time-zero events failed. The supply ramp start fixed it at tt, ss and ff (see Start of every run), and the ten-cycle runs are on by default.
 - **The preloaded vote made the step.** The first ten-cycle run started with the synchroniser and vote preloaded with a short decision, so the code moved at the first logic edge whatever the transistor detector said. With the two-flop synchroniser a decision needs three logic edges after the detector's first whole line transit, which ten reference cycles cannot hold. The synchroniser is replaced by one retiming flop, and the wrapper leaves the vote one sample short.
