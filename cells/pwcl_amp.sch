@@ -1,48 +1,0 @@
-v {xschem version=3.4.6 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-C {ipin.sym} 0 60 0 0 {name=p1 lab=vc}
-C {ipin.sym} 0 90 0 0 {name=p2 lab=vr}
-C {ipin.sym} 0 120 0 0 {name=p3 lab=nbias}
-C {opin.sym} 0 150 0 0 {name=p4 lab=vctl}
-C {iopin.sym} 0 180 0 0 {name=p5 lab=vdd}
-C {iopin.sym} 0 210 0 0 {name=p6 lab=vss}
-C {nfet.sym} 200 100 0 0 {name=N1 model=nmos_slvt nfin=4}
-C {lab_pin.sym} 220 70 0 0 {name=l7 lab=a}
-C {lab_pin.sym} 180 100 0 0 {name=l8 lab=vc}
-C {lab_pin.sym} 220 130 0 0 {name=l9 lab=tail}
-C {lab_pin.sym} 220 100 0 0 {name=l10 lab=vss}
-T {input pair} 160 145 0 0 0.2 0.2 {}
-C {nfet.sym} 460 100 0 0 {name=N2 model=nmos_slvt nfin=4}
-C {lab_pin.sym} 480 70 0 0 {name=l11 lab=vctl}
-C {lab_pin.sym} 440 100 0 0 {name=l12 lab=vr}
-C {lab_pin.sym} 480 130 0 0 {name=l13 lab=tail}
-C {lab_pin.sym} 480 100 0 0 {name=l14 lab=vss}
-C {pfet.sym} 720 100 0 0 {name=N3 model=pmos_slvt nfin=2}
-C {lab_pin.sym} 740 70 0 0 {name=l15 lab=a}
-C {lab_pin.sym} 700 100 0 0 {name=l16 lab=a}
-C {lab_pin.sym} 740 130 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} 740 100 0 0 {name=l18 lab=vdd}
-T {mirror load, slvt puts vctl at the mean lock point} 680 145 0 0 0.2 0.2 {}
-C {pfet.sym} 980 100 0 0 {name=N4 model=pmos_slvt nfin=2}
-C {lab_pin.sym} 1000 70 0 0 {name=l19 lab=vctl}
-C {lab_pin.sym} 960 100 0 0 {name=l20 lab=a}
-C {lab_pin.sym} 1000 130 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 1000 100 0 0 {name=l22 lab=vdd}
-C {res.sym} 1240 100 0 0 {name=R1 value="\{60k*rfac\}" m=1}
-C {lab_pin.sym} 1240 70 0 0 {name=l23 lab=vctl}
-C {lab_pin.sym} 1240 130 0 0 {name=l24 lab=a}
-T {sets A0 near 3} 1200 145 0 0 0.2 0.2 {}
-C {nfet.sym} 1500 100 0 0 {name=N5 model=nmos_rvt nfin=2}
-C {lab_pin.sym} 1520 70 0 0 {name=l25 lab=tail}
-C {lab_pin.sym} 1480 100 0 0 {name=l26 lab=nbias}
-C {lab_pin.sym} 1520 130 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 1520 100 0 0 {name=l28 lab=vss}
-T {tail 10 uA} 1460 145 0 0 0.2 0.2 {}
-C {capa.sym} 1760 100 0 0 {name=C1 value="\{60f*cfac\}" m=1}
-C {lab_pin.sym} 1760 70 0 0 {name=l29 lab=vctl}
-C {lab_pin.sym} 1760 130 0 0 {name=l30 lab=vss}
-T {output pole, the loop's second pole} 1720 145 0 0 0.2 0.2 {}

@@ -15,7 +15,7 @@ Fast lock follows Section III of the paper. Eight comparators sit on a resistor 
 
 Every block is a flat xschem leaf (`cells/duty_*.sch`). The level `spice/duty_loop.spice` joins them and holds the integrating capacitors and the park capacitor.
 
-This redesigned loop is characterised by its own benches (`make duty`, `make control-stage`) and is the duty loop of the closed loop (`loop` bench). The first cut (`cells/pwcl_*.sch`, `spice/pwcl.spice`) is no longer used by any sign-off bench. An integration run at tt with an earlier state of the redesigned loop ran at about 30 CPU s a simulated ns against 4.6 with the first cut, but most of that difference came from the section copies that entered the settling deck in the same integration. In a 3 ns cut of the current settling deck the redesigned loop costs about 37% more than the first cut (see CPU). The first cut's design and figures are in the previous revision of these notes in the project history. Its known misses (no pulse at the narrow end at 3.2 GHz, a range that follows a resistor, 8-fin pump sources, about 13 µW in standby) stay on the pending list.
+This redesigned loop is characterised by its own benches (`make duty`, `make control-stage`) and is the duty loop of the closed loop (`loop` bench). The first cut's leaves and level were removed from the tree once no bench used them; the project history keeps them. An integration run at tt with an earlier state of the redesigned loop ran at about 30 CPU s a simulated ns against 4.6 with the first cut, but most of that difference came from the section copies that entered the settling deck in the same integration. In a 3 ns cut of the current settling deck the redesigned loop costs about 37% more than the first cut (see CPU). The first cut's design and figures are in the previous revision of these notes in the project history. Its known misses (no pulse at the narrow end at 3.2 GHz, a range that follows a resistor, 8-fin pump sources, about 13 µW in standby) stay on the pending list.
 
 | Port | Dir | Meaning |
 |---|---|---|
