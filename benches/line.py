@@ -20,6 +20,7 @@ TOP_CODE = 127
 RAMP_START = 10e-12
 RAMP_END = 60e-12
 SOLVER = ".options method=trap klu"
+STEP = 1e-12              # largest time step of every line deck
 # ngspice processes of one run; signoff runs the line bench beside the loop and mismatch benches
 WORKERS = 1
 # Stand-in for what hangs on a tap buffer (a detector input is 4/4 fins); it sits behind
@@ -137,7 +138,11 @@ def measured_edge(index, period):
     return ((index + 1) * SLOT + SLOT - 1) * period + period / 2
 
 
-def deck_body(codes, period=PERIOD, instance=SLAVE_LINE):
+def tran(step, stop):
+    return f".tran {step * 1e12:g}p {stop * 1e12:.1f}p"
+
+
+def deck_body(codes, period=PERIOD, instance=SLAVE_LINE, step=STEP):
     """Slave from a buffered 50 ohm source, one code a slot, the slot's last rising edge measured."""
     lines = [supply()]
 
@@ -158,15 +163,14 @@ def deck_body(codes, period=PERIOD, instance=SLAVE_LINE):
         lines.append(f".meas tran d{index} trig v(in) val='vdd/2' rise=1 td={start * 1e12:.3f}p "
                      f"targ v(out) val='vdd/2' rise=1 td={start * 1e12:.3f}p")
         lines.append(f".meas tran t{index} when v(in)='vdd/2' rise=1 td={start * 1e12:.3f}p")
-    stop = ((len(codes) + 1) * SLOT + 1) * period
-    lines.append(f".tran 1p {stop * 1e12:.1f}p")
+    lines.append(tran(step, ((len(codes) + 1) * SLOT + 1) * period))
     lines.append(SOLVER)
     return "\n".join(lines)
 
 
-def measure(name, codes, period=PERIOD, instance=SLAVE_LINE, levels=("section", "slave")):
+def measure(name, codes, period=PERIOD, instance=SLAVE_LINE, levels=("section", "slave"), step=STEP):
     """Slave delay in ps for every code."""
-    body = deck_body(codes, period, instance)
+    body = deck_body(codes, period, instance, step)
     expect = [f"d{i}" for i in range(len(codes))] + [f"t{i}" for i in range(len(codes))]
     values = spicerun.run(name, f"* line bench {name}", body, levels=levels, expect=expect)
     table = {}
@@ -202,7 +206,7 @@ RECEIVER = "\n".join(["Ngaten gate drive 0 0 nmos_rvt nfin=12\nNgatep gate drive
                         f"c{name} {name} 0 {{cwire}}" for name in ("ckm", "cks", "ckr")])
 
 
-def cascade_body(code, period=CASCADE_PERIOD):
+def cascade_body(code, period=CASCADE_PERIOD, step=STEP):
     """Master, slave and a reference copy at one code, each on its own receiver output.
 
     ld is high from the start and the bus holds the code, so every section loads it after
@@ -229,8 +233,7 @@ def cascade_body(code, period=CASCADE_PERIOD):
                   f"targ v(out) val='vdd/2' rise=1 td={start:.3f}p",
                   f".meas tran m{index} trig v(ckm) val='vdd/2' rise=1 td={start:.3f}p "
                   f"targ v(mout) val='vdd/2' rise=1 td={(edge + period / 2) * 1e12:.3f}p"]
-    stop = (CASCADE_WARM_UP + 2.75) * period
-    lines += [f".tran 1p {stop * 1e12:.1f}p", SOLVER]
+    lines += [tran(step, (CASCADE_WARM_UP + 2.75) * period), SOLVER]
     return "\n".join(lines)
 
 
@@ -243,9 +246,9 @@ def settled_pair(name, first, second, low, high):
     return second
 
 
-def cascade(name, code, period=CASCADE_PERIOD):
+def cascade(name, code, period=CASCADE_PERIOD, step=STEP):
     """Master and slave delays in ps at one code, from one deck with the whole line."""
-    values = spicerun.run(name, f"* line bench {name}", cascade_body(code, period),
+    values = spicerun.run(name, f"* line bench {name}", cascade_body(code, period, step),
                           levels=("section", "master", "slave"), expect=["s0", "s1", "m0", "m1"])
     period_ps = period * 1e12
     master = settled_pair(f"{name} master", values["m0"] * 1e12, values["m1"] * 1e12, period_ps / 2, 1.5 * period_ps)

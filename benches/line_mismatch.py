@@ -20,6 +20,7 @@ WARM_UP = 2                 # periods on the first code before the first measure
 LOAD_HIGH = 100e-12         # input high time of the period that loads the first code
 SEEDS = 8
 JOBS = 1                     # ngspice processes of one corner, beside the loop and line benches
+STEP = line.STEP             # largest time step of every deck, guess and cascade included
 GUESS_CODES = [48, 88]
 MOST_RUNS = 3                # code windows a seed may take to bracket its lock code
 SECTION_NAMES = ("section0", "section1", "section2", "section3", "slave")
@@ -33,7 +34,7 @@ class SearchError(RuntimeError):
 
 # SECTION DECK
 
-def section_deck(codes, instance, period=PERIOD):
+def section_deck(codes, instance, period=PERIOD, step=STEP):
     """One section with its next-section copy, a new code every input period.
 
     ld is held high, so each code latch follows the bus while the section output is low.
@@ -88,14 +89,14 @@ def section_deck(codes, instance, period=PERIOD):
                   f"targ v(out) val='vdd/2' rise=1 td={start * 1e12:.3f}p",
                   f".meas tran f{index} trig v(in) val='vdd/2' fall=1 td={start * 1e12:.3f}p "
                   f"targ v(out) val='vdd/2' fall=1 td={start * 1e12:.3f}p"]
-    lines += [f".tran 1p {(len(sequence) + 0.5) * period * 1e12:.1f}p", line.SOLVER]
+    lines += [line.tran(step, (len(sequence) + 0.5) * period), line.SOLVER]
     return "\n".join(lines)
 
 
-def section_delays(name, codes, instance, period=PERIOD):
+def section_delays(name, codes, instance, period=PERIOD, step=STEP):
     """Rising delay in ps for every code; an edge that leaves the code no time to load fails."""
     expect = [f"d{i}" for i in range(len(codes))] + [f"f{i}" for i in range(len(codes))]
-    values = spicerun.run(name, f"* line mismatch {name}", section_deck(codes, instance, period),
+    values = spicerun.run(name, f"* line mismatch {name}", section_deck(codes, instance, period, step),
                           levels=("section", "slave"), expect=expect + ["load_rise", "load_fall"])
     check_load(name, values["load_rise"], values["load_fall"], period)
     table = {}
@@ -225,6 +226,19 @@ def worker_count(text):
     return int(text)
 
 
+def step_size(text):
+    """Largest time step in seconds from LINE_MISMATCH_STEP_PS, in ps, 1 ps by default."""
+    if text is None or not text.strip():
+        return STEP
+    try:
+        step = float(text) * 1e-12
+    except ValueError:
+        raise SearchError(f"step {text!r}: give a number of ps") from None
+    if not 0 < step <= PERIOD / 50:
+        raise SearchError(f"step {text!r}: give a positive number of ps up to a fiftieth of the period")
+    return step
+
+
 # NETLIST
 
 def cell_sources(netlist):
@@ -245,14 +259,15 @@ def main():
         raise SearchError("SIGNOFF_SIGVT is not set")
     seeds = seed_numbers(os.environ.get("LINE_MISMATCH_SEEDS"))
     jobs = worker_count(os.environ.get("LINE_MISMATCH_JOBS"))
+    step = step_size(os.environ.get("LINE_MISMATCH_STEP_PS"))
     levels = [spicerun.level(name) for name in ("section", "master", "slave")]
     sources = cell_sources(env["SIGNOFF_NETLIST"]) + levels
     print(f"sigvt_mv = {sigvt * 1e3:.1f}")
     print(f"seeds = {len(seeds)}")
-    print(f"# seeds {seeds[0]} to {seeds[-1]}, {jobs} parallel run(s)")
+    print(f"# seeds {seeds[0]} to {seeds[-1]}, {jobs} parallel run(s), largest step {step * 1e12:g} ps")
 
     # FIRST GUESS FROM THE NOMINAL SLAVE
-    guess = line.measure("lm_guess", GUESS_CODES, PERIOD)
+    guess = line.measure("lm_guess", GUESS_CODES, PERIOD, step=step)
     crossing = line.crossing_code(guess, PERIOD_PS / 4)
     start = window_centre(crossing)
     print(f"# nominal slave crosses a quarter period near code {crossing:.2f}")
@@ -269,7 +284,8 @@ def main():
         instances = dict(zip(SECTION_NAMES, top.splitlines()))
 
         def delays(name, codes):
-            return section_delays(f"lm_seed{seed}_{name}_{codes[0]}", codes, f'.include "{path}"\n{instances[name]}')
+            return section_delays(f"lm_seed{seed}_{name}_{codes[0]}", codes, f'.include "{path}"\n{instances[name]}',
+                                  step=step)
 
         def window(codes):
             tables = [delays(name, codes) for name in SECTION_NAMES[:4]]
@@ -286,7 +302,7 @@ def main():
     # sections apart leaves out: the receiver's edge at the first section and at the slave.
     spread = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        cascade = pool.submit(line.cascade, "lm_cascade", start)
+        cascade = pool.submit(line.cascade, "lm_cascade", start, step=step)
         for seed, count, codes, masters, slave in pool.map(one_seed, seeds):
             print(f"# seed {seed}, sigvt {sigvt * 1e3:.1f} mV a fin, {count} devices drawn")
             for code, error in zip(codes, slave_errors(slave, codes)):

@@ -211,3 +211,30 @@ def test_worker_count():
     for text in ("0", "-1", "two", "1.5"):
         with pytest.raises(line_mismatch.SearchError):
             line_mismatch.worker_count(text)
+
+
+# TIME STEP
+
+def test_step_defaults_to_one_ps():
+    assert line_mismatch.step_size(None) == pytest.approx(1e-12)
+    assert line_mismatch.step_size(" ") == pytest.approx(1e-12)
+
+
+def test_step_in_ps():
+    assert line_mismatch.step_size("2") == pytest.approx(2e-12)
+    assert line_mismatch.step_size(" 1.5 ") == pytest.approx(1.5e-12)
+
+
+@pytest.mark.parametrize("text", ["0", "-1", "two", "2ps", "9", "nan", "inf"])
+def test_bad_steps_fail(text):
+    with pytest.raises(line_mismatch.SearchError):
+        line_mismatch.step_size(text)
+
+
+def test_step_reaches_every_deck_of_the_bench():
+    instance = "xline in out tap c0 c1 c2 c3 c4 c5 c6 ld vdd 0 slave"
+    assert ".tran 2p 1800.0p" in line_mismatch.section_deck([72, 73], instance, 400e-12, 2e-12)
+    assert ".tran 1p 1800.0p" in line_mismatch.section_deck([72, 73], instance, 400e-12)
+    assert ".tran 2p 4000.0p" in line_mismatch.line.deck_body([127, 0], 400e-12, step=2e-12)
+    assert ".tran 1.5p 2700.0p" in line_mismatch.line.cascade_body(71, 400e-12, 1.5e-12)
+    assert ".tran 1p 2700.0p" in line_mismatch.line.cascade_body(71, 400e-12)
