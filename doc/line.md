@@ -120,7 +120,7 @@ The bench therefore also runs the whole line once without mismatch, at the nomin
 | cascade_slave_minus_quarter_master_ps | Slave minus a quarter of the master in the nominal cascade deck, at the guessed lock code |
 | cpu_s | CPU seconds of all the ngspice runs |
 
-`make line-mismatch-32 CORNER=tt` runs 32 seeds (LINE_MISMATCH_SEEDS=32) through `signoff sim`. `make line-mismatch-seeds FIRST_SEED=22 LAST_SEED=32 CORNER=tt` runs those seeds alone (LINE_MISMATCH_SEEDS=22-32) with one ngspice run at a time (LINE_MISMATCH_JOBS=1). Seed n draws the same offsets in either run, but its first code window starts from the nominal guess rather than from the seeds before it, which changes only which codes are run.
+`make line-mismatch-32 CORNER=tt` runs 32 seeds (LINE_MISMATCH_SEEDS=32) through `signoff sim`. `make line-mismatch-seeds FIRST_SEED=22 LAST_SEED=32 CORNER=tt` runs those seeds alone (LINE_MISMATCH_SEEDS=22-32) with one ngspice run at a time (LINE_MISMATCH_JOBS=1). Seed n draws the same offsets in either run, but its first code window starts from the nominal guess rather than from the seeds before it, which changes only which codes are run. LINE_MISMATCH_STEP_PS sets the largest time step of every deck of the bench in ps (1 by default), and the line bench takes its own from `STEP` in `benches/line.py`.
 
 ## Results
 
@@ -230,11 +230,70 @@ A seed whose first window misses its lock code costs about 60% more. At ff the g
 
 The 5 CPU minutes a corner planned for the mismatch bench cannot be had with this method. Each seed needs four master decks of at least 5.5 periods at 2.4 GHz and a slave deck of 4.5, about 11 ns of section and copy, so eight seeds take about 88 ns, or 18 to 20 CPU minutes at 12 to 14 CPU s a ns. Fewer seeds or codes would weaken the figure, and a lighter copy would break the load match. Two other cuts were tried and a third was only reckoned:
 
-- A larger maximum step moves the delays (0.4 ps at 1.5 ps, 1.0 ps at 2 ps, at tt) and ends in "timestep too small" at 3 ps and above (see the failures).
+- A larger maximum step moves the delays (0.4 ps at 1.5 ps, 1.0 ps at 2 ps, at tt) and ends in "timestep too small" at 3 ps and above (see the failures). The whole bench at 2 ps is compared below.
 - A load pulse right after the supply ramp, to save a warm-up period, loads nothing, because the chain takes about as long to settle as the period it was to save.
 - Putting the sections of a seed in one deck would save nothing, because every section switches on every edge and the cost per time point grows with the devices. This was not run.
 
 The cascade is run by the mismatch bench rather than the line bench because the line bench runs six times in the sign-off run and six more for the planted fault, where 200 CPU s a run would add about 40 CPU minutes.
+
+### Largest time step
+
+The mismatch bench took 1074 to 1441 CPU s a corner in the clean-clone sign-off run of commit 27d2131, against 12 CPU minutes planned. We ran it at a largest step of 1 ps and of 2 ps at tt, ss and ff, seeds 1 to 8, one ngspice process a run and two runs at a time, with `LINE_MISMATCH_STEP_PS=1` or `2` and `LINE_MISMATCH_JOBS=1` on `signoff sim signoff/strobe.toml line_mismatch --corner C` at commit 515f95c. The step applies to the guess, every section and slave deck and the cascade. Every figure comes from the schematic (transistors with estimated wire loads). CPU is the bench's cpu_s, or the user time of the run where the bench stopped. The machine carried a load average of 6 to 9 during these runs, so the CPU seconds at 1 ps are 44 to 64% above those of the clean-clone run.
+
+| Corner | Step | Result | slave_error_ps, 16 values | σ (ps) | Worst (ps) | Cascade (ps) | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 1 ps | Eight seeds | −1.29 to +1.83 | 0.615 | +0.805 | −0.622 | 1954 |
+| tt | 2 ps | Stopped at seed 1 on "timestep too small" at node drive, in a section deck and in the cascade deck | | | | | 300 |
+| ss | 1 ps | Eight seeds | −2.14 to +1.69 | 1.033 | +1.660 | −0.860 | 1545 |
+| ss | 2 ps | Eight seeds | −1.63 to +2.19 | 1.000 | +1.669 | −0.840 | 961 |
+| ff | 1 ps | Eight seeds | −1.47 to +0.93 | 0.229 | −0.398 | −0.523 | 2339 |
+| ff | 2 ps | Stopped in the guess deck on "timestep too small" at node drive | | | | | 14 |
+
+σ and worst are the slave against a quarter of the master at the lower dither code, and the cascade figure is the slave against a quarter of the master in the nominal cascade. The row slave_delay_line_mismatch (±6 ps) is met in every run that finished. σ at ss with 1 ps is 1.03 ps, just above the plan's 1.0 ps.
+
+Seed by seed, slave_error_ps at the two dither codes, lower code first. The change is the 2 ps value less the 1 ps value at the same place, whatever the codes.
+
+| Corner | Seed | Codes, 1 ps | 1 ps (ps) | Codes, 2 ps | 2 ps (ps) | Change (ps) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 71, 72 | −1.09, +0.13 | | stopped | |
+| tt | 2 | 70, 71 | −0.89, −0.24 | 69, 70 | −0.52, +0.13 | +0.37, +0.37 |
+| tt | 3 | 71, 72 | +0.31, +0.43 | | not run | |
+| tt | 4 | 72, 73 | +0.73, +1.83 | | not run | |
+| tt | 5 | 71, 72 | −0.88, +0.89 | | not run | |
+| tt | 6 | 71, 72 | −0.60, +0.28 | | not run | |
+| tt | 7 | 71, 72 | −1.29, −0.47 | | not run | |
+| tt | 8 | 71, 72 | −0.19, +0.98 | | not run | |
+| ss | 1 | 46, 47 | +0.36, +1.29 | 45, 46 | −0.12, +0.80 | −0.48, −0.48 |
+| ss | 2 | 45, 46 | −0.84, +0.08 | 44, 45 | −1.62, −0.33 | −0.78, −0.41 |
+| ss | 3 | 46, 47 | +1.10, +1.69 | 45, 46 | +0.62, +1.30 | −0.48, −0.39 |
+| ss | 4 | 45, 46 | −1.20, −0.31 | 45, 46 | −0.69, +0.21 | +0.51, +0.52 |
+| ss | 5 | 45, 46 | −0.43, +0.40 | 44, 45 | −0.98, +0.07 | −0.55, −0.33 |
+| ss | 6 | 45, 46 | −2.14, −1.13 | 45, 46 | −1.63, −0.62 | +0.50, +0.52 |
+| ss | 7 | 46, 47 | +0.93, +1.68 | 46, 47 | +1.45, +2.19 | +0.52, +0.52 |
+| ss | 8 | 45, 46 | +0.30, +1.51 | 44, 45 | −0.35, +0.82 | −0.65, −0.69 |
+| ff | 1 to 8 | 97 to 99 | −1.47 to +0.93 | | not run | |
+
+The seed 2 values at tt with 2 ps are read from its deck logs, because the bench stopped on seed 1 before it printed them. At the same code every delay is longer with 2 ps: the 15 section and slave delays that both tt runs measured by 0.93 to 1.09 ps (the guess deck's two codes by 0.70 and 1.23 ps), and at ss the 92 section delays by 0.25 to 0.82 ps and the 11 slave delays by 0.20 to 0.52 ps. The master of four sections therefore moves more than the slave, and five of the eight seeds at ss lock one code lower. σ, the worst difference and the cascade moved by 0.03 ps or less at ss, but no seed did.
+
+We keep 1 ps. Every seed that ran at 2 ps moved its slave_error_ps by 0.33 to 0.78 ps, against the 0.1 ps allowed, and at tt and ff the bench cannot finish at 2 ps. The failure is the one described under the failures: the input buffer's gate (node drive, behind 50 Ω) has a time constant of about 10 fs, and trap does not hold it at 2 ps.
+
+A third run at 1.5 ps, seeds 1 and 2 at tt alone (`LINE_MISMATCH_SEEDS=1-2 LINE_MISMATCH_STEP_PS=1.5`, same commit and schematic), ran in 443 CPU s. Seed 1 locked at codes 70 and 71 against 71 and 72 at 1 ps, with slave_error_ps of −1.36 and −0.68 ps, so its values moved by −0.26 and −0.82 ps. Seed 2 kept codes 70 and 71, with −0.47 and +0.19 ps, a move of +0.42 and +0.43 ps. Every section and slave delay of seed 1 grew by 0.41 to 0.44 ps at the same code, and the cascade figure went from −0.622 to −0.603 ps. A 1.5 ps step fails the same test, and seeds 3 to 8, ss and ff were not run at 1.5 ps.
+
+The line bench took 1049 CPU s at tt for both temperatures (`signoff sim signoff/strobe.toml line --corner tt`, commit 515f95c, schematic with estimated wire loads), about 600 s a temperature by ngspice's own analysis time, against 4 CPU minutes planned. We ran the 125 °C half once more with `STEP` set to 2 ps in `benches/line.py` (working tree of the same commit), in 363 s of analysis time against 602 s. The −40 °C half of that run started after `STEP` was restored, so it ran at 1 ps and repeated every figure of the 1 ps run to the printed digits.
+
+| Figure, tt, 125 °C | 1 ps | 2 ps | Change |
+|---|---|---|---|
+| spare_steps_3g2 | 4.893 | 4.818 | −0.075 |
+| spare_steps_2g4 | 8.077 | 8.221 | +0.144 |
+| fine_step_max_ps | 1.531 | 1.542 | +0.011 |
+| fine_dnl_lsb | 0.383 | 0.387 | +0.004 |
+| insertion_ps | 34.846 | 34.937 | +0.091 |
+| pair_delay_ps | 8.903 | 8.993 | +0.090 |
+| longest_ps | 175.756 | 177.324 | +1.568 |
+
+Every one of the 31 measured codes is longer at 2 ps, by 0.09 ps at code 0 up to 1.57 ps at code 127, so the error grows with the number of stages. The line bench keeps 1 ps as well.
+
+A shorter window was only reckoned. Every section and slave deck runs on for a period after its last measured rising edge, half of it to measure the last falling delay, which no later code needs. Ending each deck half a period earlier would save about 9% of a seed's simulated time and should change no figure, because the time points before the end stay the same. That is far from the 40% needed to reach 12 CPU minutes. The warm-up periods cannot be cut (see the start and the failures). This was not run.
 
 ## Planted fault
 
