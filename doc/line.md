@@ -230,7 +230,7 @@ A seed whose first window misses its lock code costs about 60% more. At ff the g
 
 The 5 CPU minutes a corner planned for the mismatch bench cannot be had with this method. Each seed needs four master decks of at least 5.5 periods at 2.4 GHz and a slave deck of 4.5, about 11 ns of section and copy, so eight seeds take about 88 ns, or 18 to 20 CPU minutes at 12 to 14 CPU s a ns. Fewer seeds or codes would weaken the figure, and a lighter copy would break the load match. Two other cuts were tried and a third was only reckoned:
 
-- A larger maximum step moves the delays (0.4 ps at 1.5 ps, 1.0 ps at 2 ps, at tt) and ends in "timestep too small" at 3 ps and above (see the failures). The whole bench at 2 ps is compared below.
+- A larger maximum step moves the delays (0.4 ps at 1.5 ps, 1.0 ps at 2 ps, at tt) and ends in "timestep too small" at 3 ps and above (see the failures). The whole bench at 2 ps, compared below, ended the same way at tt and ff.
 - A load pulse right after the supply ramp, to save a warm-up period, loads nothing, because the chain takes about as long to settle as the period it was to save.
 - Putting the sections of a seed in one deck would save nothing, because every section switches on every edge and the cost per time point grows with the devices. This was not run.
 
