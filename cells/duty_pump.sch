@@ -64,7 +64,7 @@ C {lab_pin.sym} 220 300 0 0 {name=l36 lab=vdd}
 T {switched branch, 1:1 to the branch line} 160 345 0 0 0.2 0.2 {}
 C {pfet.sym} 460 300 0 0 {name=N10 model=pmos_lvt nfin=8}
 C {lab_pin.sym} 480 270 0 0 {name=l37 lab=out}
-C {lab_pin.sym} 440 300 0 0 {name=l38 lab=sw}
+C {lab_pin.sym} 440 300 0 0 {name=l38 lab=sd}
 C {lab_pin.sym} 480 330 0 0 {name=l39 lab=up}
 C {lab_pin.sym} 480 300 0 0 {name=l40 lab=vdd}
 T {steering switches keep the source and sink running, so their stacks never collapse} 420 345 0 0 0.2 0.2 {}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 740 330 0 0 {name=l43 lab=up}
 C {lab_pin.sym} 740 300 0 0 {name=l44 lab=vdd}
 C {nfet.sym} 980 300 0 0 {name=N12 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 1000 270 0 0 {name=l45 lab=out}
-C {lab_pin.sym} 960 300 0 0 {name=l46 lab=sw}
+C {lab_pin.sym} 960 300 0 0 {name=l46 lab=sd}
 C {lab_pin.sym} 1000 330 0 0 {name=l47 lab=dn}
 C {lab_pin.sym} 1000 300 0 0 {name=l48 lab=vss}
 C {nfet.sym} 1240 300 0 0 {name=N13 model=nmos_lvt nfin=8}
@@ -131,13 +131,34 @@ C {lab_pin.sym} 1520 530 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1520 500 0 0 {name=l88 lab=vss}
 T {switched branch} 1460 545 0 0 0.2 0.2 {}
 C {pfet.sym} 1760 500 0 0 {name=N23 model=pmos_lvt nfin=4}
-C {lab_pin.sym} 1780 470 0 0 {name=l89 lab=swb}
+C {lab_pin.sym} 1780 470 0 0 {name=l89 lab=sa}
 C {lab_pin.sym} 1740 500 0 0 {name=l90 lab=sw}
 C {lab_pin.sym} 1780 530 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 1780 500 0 0 {name=l92 lab=vdd}
-T {local complement, so both pumps switch with the same skew} 1720 545 0 0 0.2 0.2 {}
+T {local buffer, so both pumps' switches get the same strong edges whatever drives sw. With the weak strobeb on pump P a preset lost 0.3% in the slow commutation} 1720 545 0 0 0.2 0.2 {}
 C {nfet.sym} 2020 500 0 0 {name=N24 model=nmos_lvt nfin=4}
-C {lab_pin.sym} 2040 470 0 0 {name=l93 lab=swb}
+C {lab_pin.sym} 2040 470 0 0 {name=l93 lab=sa}
 C {lab_pin.sym} 2000 500 0 0 {name=l94 lab=sw}
 C {lab_pin.sym} 2040 530 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 2040 500 0 0 {name=l96 lab=vss}
+C {pfet.sym} 200 700 0 0 {name=N25 model=pmos_lvt nfin=4}
+C {lab_pin.sym} 220 670 0 0 {name=l97 lab=sd}
+C {lab_pin.sym} 180 700 0 0 {name=l98 lab=sa}
+C {lab_pin.sym} 220 730 0 0 {name=l99 lab=vdd}
+C {lab_pin.sym} 220 700 0 0 {name=l100 lab=vdd}
+C {nfet.sym} 460 700 0 0 {name=N26 model=nmos_lvt nfin=4}
+C {lab_pin.sym} 480 670 0 0 {name=l101 lab=sd}
+C {lab_pin.sym} 440 700 0 0 {name=l102 lab=sa}
+C {lab_pin.sym} 480 730 0 0 {name=l103 lab=vss}
+C {lab_pin.sym} 480 700 0 0 {name=l104 lab=vss}
+C {pfet.sym} 720 700 0 0 {name=N27 model=pmos_lvt nfin=4}
+C {lab_pin.sym} 740 670 0 0 {name=l105 lab=swb}
+C {lab_pin.sym} 700 700 0 0 {name=l106 lab=sd}
+C {lab_pin.sym} 740 730 0 0 {name=l107 lab=vdd}
+C {lab_pin.sym} 740 700 0 0 {name=l108 lab=vdd}
+T {park side one stage after the output side. The other order doubled the error with vc - vr} 680 745 0 0 0.2 0.2 {}
+C {nfet.sym} 980 700 0 0 {name=N28 model=nmos_lvt nfin=4}
+C {lab_pin.sym} 1000 670 0 0 {name=l109 lab=swb}
+C {lab_pin.sym} 960 700 0 0 {name=l110 lab=sd}
+C {lab_pin.sym} 1000 730 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 1000 700 0 0 {name=l112 lab=vss}

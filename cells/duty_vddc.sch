@@ -15,6 +15,7 @@ C {opin.sym} 0 270 0 0 {name=p13 lab=nbx}
 C {opin.sym} 0 300 0 0 {name=p14 lab=pbx}
 C {opin.sym} 0 330 0 0 {name=p15 lab=win}
 C {opin.sym} 0 345 0 0 {name=p18 lab=park}
+C {opin.sym} 0 350 0 0 {name=p19 lab=parkc}
 C {iopin.sym} 0 360 0 0 {name=p16 lab=vdd}
 C {iopin.sym} 0 390 0 0 {name=p17 lab=vss}
 C {nfet.sym} 200 100 0 0 {name=N1 model=nmos_slvt nfin=128}
@@ -536,23 +537,23 @@ C {lab_pin.sym} 1780 2470 0 0 {name=l393 lab=pbx}
 C {lab_pin.sym} 1740 2500 0 0 {name=l394 lab=on}
 C {lab_pin.sym} 1780 2530 0 0 {name=l395 lab=vdd}
 C {lab_pin.sym} 1780 2500 0 0 {name=l396 lab=vdd}
-C {nfet.sym} 200 2700 0 0 {name=N96 model=nmos_slvt nfin=16}
+C {nfet.sym} 200 2700 0 0 {name=N96 model=nmos_slvt nfin=64}
 C {lab_pin.sym} 220 2670 0 0 {name=l397 lab=pa}
 C {lab_pin.sym} 180 2700 0 0 {name=l398 lab=vr}
 C {lab_pin.sym} 220 2730 0 0 {name=l399 lab=pt}
 C {lab_pin.sym} 220 2700 0 0 {name=l400 lab=vss}
-T {park buffer holds the pumps park node at vr against the preset current} 160 2745 0 0 0.2 0.2 {}
-C {nfet.sym} 460 2700 0 0 {name=N97 model=nmos_slvt nfin=16}
+T {park buffer holds pump N's park node at vr. 64-fin pair and 32-fin mirror, because the two buffers' offset difference moves the lock point by 0.0065% a mV} 160 2745 0 0 0.2 0.2 {}
+C {nfet.sym} 460 2700 0 0 {name=N97 model=nmos_slvt nfin=64}
 C {lab_pin.sym} 480 2670 0 0 {name=l401 lab=park}
 C {lab_pin.sym} 440 2700 0 0 {name=l402 lab=park}
 C {lab_pin.sym} 480 2730 0 0 {name=l403 lab=pt}
 C {lab_pin.sym} 480 2700 0 0 {name=l404 lab=vss}
-C {pfet.sym} 720 2700 0 0 {name=N98 model=pmos_lvt nfin=8}
+C {pfet.sym} 720 2700 0 0 {name=N98 model=pmos_lvt nfin=32}
 C {lab_pin.sym} 740 2670 0 0 {name=l405 lab=pa}
 C {lab_pin.sym} 700 2700 0 0 {name=l406 lab=pa}
 C {lab_pin.sym} 740 2730 0 0 {name=l407 lab=vdd}
 C {lab_pin.sym} 740 2700 0 0 {name=l408 lab=vdd}
-C {pfet.sym} 980 2700 0 0 {name=N99 model=pmos_lvt nfin=8}
+C {pfet.sym} 980 2700 0 0 {name=N99 model=pmos_lvt nfin=32}
 C {lab_pin.sym} 1000 2670 0 0 {name=l409 lab=park}
 C {lab_pin.sym} 960 2700 0 0 {name=l410 lab=pa}
 C {lab_pin.sym} 1000 2730 0 0 {name=l411 lab=vdd}
@@ -639,3 +640,30 @@ C {lab_pin.sym} 1520 3070 0 0 {name=l469 lab=lo1}
 C {lab_pin.sym} 1480 3100 0 0 {name=l470 lab=lo1_n}
 C {lab_pin.sym} 1520 3130 0 0 {name=l471 lab=vss}
 C {lab_pin.sym} 1520 3100 0 0 {name=l472 lab=vss}
+C {nfet.sym} 200 3300 0 0 {name=N115 model=nmos_slvt nfin=64}
+C {lab_pin.sym} 220 3270 0 0 {name=l473 lab=qa}
+C {lab_pin.sym} 180 3300 0 0 {name=l474 lab=vc}
+C {lab_pin.sym} 220 3330 0 0 {name=l475 lab=qt}
+C {lab_pin.sym} 220 3300 0 0 {name=l476 lab=vss}
+T {park buffer for pump P, a copy of the one at vr. Parked at vc, pump P's switch nodes do not move with vc - vr} 160 3345 0 0 0.2 0.2 {}
+C {nfet.sym} 460 3300 0 0 {name=N116 model=nmos_slvt nfin=64}
+C {lab_pin.sym} 480 3270 0 0 {name=l477 lab=parkc}
+C {lab_pin.sym} 440 3300 0 0 {name=l478 lab=parkc}
+C {lab_pin.sym} 480 3330 0 0 {name=l479 lab=qt}
+C {lab_pin.sym} 480 3300 0 0 {name=l480 lab=vss}
+C {pfet.sym} 720 3300 0 0 {name=N117 model=pmos_lvt nfin=32}
+C {lab_pin.sym} 740 3270 0 0 {name=l481 lab=qa}
+C {lab_pin.sym} 700 3300 0 0 {name=l482 lab=qa}
+C {lab_pin.sym} 740 3330 0 0 {name=l483 lab=vdd}
+C {lab_pin.sym} 740 3300 0 0 {name=l484 lab=vdd}
+C {pfet.sym} 980 3300 0 0 {name=N118 model=pmos_lvt nfin=32}
+C {lab_pin.sym} 1000 3270 0 0 {name=l485 lab=parkc}
+C {lab_pin.sym} 960 3300 0 0 {name=l486 lab=qa}
+C {lab_pin.sym} 1000 3330 0 0 {name=l487 lab=vdd}
+C {lab_pin.sym} 1000 3300 0 0 {name=l488 lab=vdd}
+C {nfet.sym} 1240 3300 0 0 {name=N119 model=nmos_rvt nfin=12}
+C {lab_pin.sym} 1260 3270 0 0 {name=l489 lab=qt}
+C {lab_pin.sym} 1220 3300 0 0 {name=l490 lab=nbias}
+C {lab_pin.sym} 1260 3330 0 0 {name=l491 lab=vss}
+C {lab_pin.sym} 1260 3300 0 0 {name=l492 lab=vss}
+T {60 uA tail, the park current of pump P is up to about 10 uA} 1200 3345 0 0 0.2 0.2 {}

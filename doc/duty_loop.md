@@ -28,26 +28,28 @@ This redesigned loop is characterised by its own benches (`make duty`, `make con
 | win | out | High while both window comparators say vc is within the lock window of vr. Not valid in standby |
 | vdd, vss | supply | |
 
-Internal nets of note are vc and vr (integrating nodes), vctl (amplifier output), park (the pumps' parking node), pbp and nbp (pump bias lines), pbx and nbx (branch lines) and xvddc.armed (the branch latch).
+Internal nets of note are vc and vr (integrating nodes), vctl (amplifier output), parkc and park (the parking nodes of pumps P and N), pbp and nbp (pump bias lines), pbx and nbx (branch lines) and xvddc.armed (the branch latch).
 
 ## Blocks and sizes
 
-The whole loop has 522 FinFETs. Currents are at tt, 25 °C, from DC operating points of the schematic.
+The whole loop has 535 FinFETs. Currents are at tt, 25 °C, from DC operating points of the schematic.
 
 | Leaf | Contents and sizing |
 |---|---|
 | `duty_bias` | PMOS diode and 25 kΩ·rfac set Iref ≈ 10 µA. Two stacked diodes (8 × 20 fins PMOS, 8 × 21 fins NMOS) at 20 µA make the pump lines pbp and nbp, so every pump and preset device copies a diode of its own stack length. The PMOS diode is one fin short of half a source, which brings source and sink within 1% of each other at tt (36.5 and 36.8 µA) and 3% at ss. Every line is pulled off in standby |
-| `duty_pump` ×2 | Source and sink of Ip = 36.7 µA, each 8 devices of 42 fins in series (336 fins of gate area). Four 8-fin LVT switches steer the source and the sink either to the output or to park, so neither ever stops and their stacks never collapse. A local inverter makes the complement of the switch signal. One 32-fin LVT branch device on each side copies the branch lines |
+| `duty_pump` ×2 | Source and sink of Ip = 36.7 µA, each 8 devices of 42 fins in series (336 fins of gate area). Four 8-fin LVT switches steer the source and the sink either to the output or to the park node, so neither ever stops and their stacks never collapse. Three local 4-fin inverters drive the switches, the output pair from the second and the park pair from the third, so both pumps see the same strong edges whichever driver stage feeds them. One 32-fin LVT branch device on each side copies the branch lines |
 | `duty_preset` | Units of 8 and 7 fins in stacks of 8, copied from the pump lines, so s/Ip is a fin ratio: 8/42 = 0.190 (47.5% and 52.5%) and 15/42 = 0.357 (45% and 55%, against 0.364 ideal) |
 | `duty_amp` | Two stages. NMOS SLVT pair of 64 fins, PMOS mirror of 32 fins and 10 µA tail, then a 12-fin PMOS common-source stage with a 20 µA load. Rf = 50 kΩ·rfac and Cf = 45 fF·cfac from vctl to the first stage's output (see Amplifier range) |
 | `duty_cmfb` | Sense pairs against vmid (1 MΩ divider, cut in standby), a 12 × 8 fin PMOS diode, and 12 × 16 fin PMOS injectors and NMOS sinks of about 10 µA on each of vc and vr. Standby holds vc at vdd and vr at vss (8-fin LVT) |
-| `duty_vddc` | Ladder buffer (128-fin pair and 32-fin mirror, each device stacked two high), ladder of 2.5 µA from the bias, eight comparators (128-fin pairs and 32-fin loads on the two window comparators, which also have a second stage and an inverter), window NOR, branch latch, branch DAC and the park buffer (16-fin pair, 60 µA tail) |
+| `duty_vddc` | Ladder buffer (128-fin pair and 32-fin mirror, each device stacked two high), ladder of 2.5 µA from the bias, eight comparators (128-fin pairs and 32-fin loads on the two window comparators, which also have a second stage and an inverter), window NOR, branch latch, branch DAC and two park buffers (64-fin pair, 32-fin mirror, 60 µA tail each), one following vr and one following vc |
 
-The integrating capacitors are C = 8.5 pF·cfac on each of vc and vr, and park has 1 pF·cfac. They are ideal because the kit has no capacitor. The pump current is set by matching, so C and the amplifier's Rf and Cf are the parts that set the loop's speed and damping (see Loop numbers).
+The integrating capacitors are C = 8.5 pF·cfac on each of vc and vr, and each park node has 1 pF·cfac. They are ideal because the kit has no capacitor. The pump current is set by matching, so C and the amplifier's Rf and Cf are the parts that set the loop's speed and damping (see Loop numbers).
 
 ### Pumps and park
 
-A source that is switched off collapses: its drain runs to the rail and its internal nodes follow. With 336 fins of stacked gate area the charge that each reconnection takes from vc is a sizeable fraction of one cycle's pump charge. It is common to both pumps at 50%, but a preset makes one pump's currents unequal and the error no longer cancels. The pumps therefore steer. Each source and sink always carries its current, either into its output or into park, and park is held at vr by its own buffer. The two pumps' park currents cancel except for the preset current (D·s, up to about 6 µA), which the park buffer's 60 µA tail absorbs.
+A source that is switched off collapses: its drain runs to the rail and its internal nodes follow. With 336 fins of stacked gate area the charge that each reconnection takes from vc is a sizeable fraction of one cycle's pump charge. It is common to both pumps at 50%, but a preset makes one pump's currents unequal and the error no longer cancels. The pumps therefore steer. Each source and sink always carries its current, either into its output or into its park node.
+
+Each park node is held at its own pump's output, parkc at vc for pump P and park at vr for pump N, by a unity-gain buffer in `duty_vddc`. The switch nodes (up, dn) then sit at the same voltage in both positions, so no charge moves between output and park at a commutation. With one park node at vr for both pumps, pump P's switch nodes moved by vc − vr at every commutation, and that charge pumping acted as a conductance between vc and vr. The lock point then followed vc − vr by about 0.16% of duty per 25 mV (Preset error against vc − vr, below). Each buffer carries its pump's park current, up to about 10 µA for pump P with a preset, and its output moves by about 1.2 kΩ times that current.
 
 ### Fast lock
 
@@ -59,7 +61,7 @@ The branch latch is a NOR latch. Standby sets it (armed high). The first time bo
 
 ### Presets
 
-A preset lowers one current of pump P by s = 2 Ip (1 − 2D)/(1 − D) for D below 50%, and by the mirror value on the up current above 50%. That gives s = 0.190 Ip at 47.5% and 0.364 Ip at 45%. The down-side units are PMOS sources into pump P's dn node, so the sink passes Ip − s to the output. The up-side units are NMOS sinks on its up node. Because the pumps steer, the units see a node that never collapses. The common-mode loop injects equal currents into vc and vr, which keeps the rule exact, and it must absorb the preset's common-mode current of (1 − D)·s/2 per node (about 3.6 µA at 45%).
+A preset lowers one current of pump P by s = 2 Ip (1 − 2D)/(1 − D) for D below 50%, and by the mirror value on the up current above 50%. That gives s = 0.190 Ip at 47.5% and 0.364 Ip at 45%. The down-side units are PMOS sources into pump P's dn node, so the sink passes Ip − s to the output. The up-side units are NMOS sinks on its up node. Because the pumps steer, the units see a node that never collapses. A preset leaves pump P's source and sink unequal, so any charge lost in pump P's commutation no longer cancels. That is why pump P's switches must see edges as fast as pump N's (Failures met, slow commutation of pump P). The common-mode loop injects equal currents into vc and vr, which keeps the rule exact, and it must absorb the preset's common-mode current of (1 − D)·s/2 per node (about 3.6 µA at 45%).
 
 ### Standby
 
@@ -76,8 +78,11 @@ The DC operating point with stby high does not converge (every node of the loop 
 | Pump sources and sinks (4) | 8 × 42 fins | 36.7 µA | 11.5 /V | 1.25% | 0.31% | 0.3% |
 | Common-mode injectors and sinks (4) | 12 × 16 fins | 10 µA | 10.5 /V | 1.5% | 0.20% | 0.2% (all other static current) |
 | Preset units at 45% or 55% (2) | 8 × 8 and 8 × 7 fins | 13 µA | 11.5 /V | 2.7% | 0.07% | 0.15% |
+| Park buffers, offset between the two | 64-fin pair, 32-fin mirror each | 60 µA tail | | about 6 mV input offset each | 0.06% | |
 | Branch devices, window logic | | off in lock | | | 0 | |
-| Total | | | | | 0.38% | 0.4% |
+| Total | | | | | 0.39% | 0.4% |
+
+The park buffers enter because each pump now parks at its own output. The lock point moves by −0.0065% for each mV of parkc above vc (block deck, tt), and the difference of two buffer offsets of about 6 mV each (σVt of the pair and mirror from their fin counts, not simulated) gives about 0.06%. With the earlier 16-fin pairs it would have been about 0.11%.
 
 The pump stacks sit just above the plan's 1.2% per device at tt. A stack of eight does not share its mismatch evenly, so we measured each device's weight. In a DC operating point at tt (bias cell and one pump, out and park held at 0.35 V, schematic) each stack device in turn took a DELVTRAND of 2 mV:
 
@@ -88,25 +93,63 @@ The pump stacks sit just above the plan's 1.2% per device at tt. A stack of eigh
 
 The device at the output end of each stack carries about a quarter of the weight, and the rail end the least. Spread evenly, the same sums would give 1.00% and 1.32%, so the uneven weights cost only about 10%. The four stacks then give σD = 0.32%, close to the budget. The stacks therefore do not explain the seeded spread of the first-cut runs (0.77% and 1.69%), and that spread is not yet split by device.
 
-The window must contain every lock point with the offsets at 3σ. Input-referred offsets are σ ≈ 3.5 mV for the amplifier's first stage (64-fin pair, 32-fin mirror), 2.5 mV for the ladder buffer and 2.5 mV for each window comparator, plus about 2.5 mV of tap error from the 1-fin ladder sources, about 5.5 mV in all, so 3σ is about 16 mV. With the two-stage amplifier the lock points of vc − vr at tt span −15.6 mV (pup2_3g2_40) to +24.7 mV (pdn2_2g4_60), because its balanced output (0.318 V) lies near the middle of the vctl range the lock points need. With the stacked ladder buffer the window runs from −18.8 to +25.5 mV at tt (DC, Window flag below), so every lock point lies inside it without the offsets, pdn2_2g4_60 with 0.8 mV to spare. With the offsets at 3σ (16 mV) the 55% and 52.5% presets from 40% input and the 45% and 47.5% presets from 60% input can lie outside. The latch still covers a lock point outside the window, because the standby exit approaches from above and crosses the window, but the duty-locked flag needs the lock point inside. The second stage adds about 1.5 mV of input-referred offset (estimate from its fin counts, not simulated).
+The window must contain every lock point with the offsets at 3σ. Input-referred offsets are σ ≈ 3.5 mV for the amplifier's first stage (64-fin pair, 32-fin mirror), 2.5 mV for the ladder buffer and 2.5 mV for each window comparator, plus about 2.5 mV of tap error from the 1-fin ladder sources, about 5.5 mV in all, so 3σ is about 16 mV. With the two-stage amplifier the lock points of vc − vr at tt span −15.6 mV (pup2_3g2_40) to +24.7 mV (pdn2_2g4_60), because its balanced output (0.318 V) lies near the middle of the vctl range the lock points need. With the stacked ladder buffer the window runs from −18.8 to +25.5 mV at tt (DC, Window flag below), so every lock point lies inside it without the offsets, pdn2_2g4_60 with 0.8 mV to spare. With the offsets at 3σ (16 mV) the 55% and 52.5% presets from 40% input and the 45% and 47.5% presets from 60% input can lie outside. The latch still covers a lock point outside the window, because the standby exit approaches from above and crosses the window, but the duty-locked flag needs the lock point inside. The second stage adds about 1.5 mV of input-referred offset (estimate from its fin counts, not simulated). The room that the offsets must fit between the outermost lock point and the range end is 8%/(A0·Kc) a side, 9.9 mV at tt, 14.6 mV at ss and 7.3 mV at ff with today's amplifier and Kc = 1.15 /V (Loop numbers), against 16 mV at 3σ.
 
 ## Loop numbers
 
-The loop is second order as in the paper's Eq. 3, with ωn² = G·A0·ωa·Kc/C and 2ζωn = ωa, where G = 4·Ip. The new control stage has Kc near 1.15 /V at every corner, so the damping is set by the amplifier's pole and C alone. With C = 15 pF and a single-stage amplifier loaded by 25 fF the loop was overdamped (ζ = 1.6 at tt), and its slow real pole of about 11 ns did not settle in a 25 ns run. C is now 8.5 pF, and the two-stage amplifier's pole 1/(Rf·Cf) sits near 72 MHz at tt.
+The loop is second order as in the paper's Eq. 3. With G = 4·Ip the differential pump current per unit of duty, C the capacitance on each of vc and vr, A0 and ωa the amplifier's gain and pole, and Kc the control stage's duty per volt:
+
+- K = G·A0·Kc/C (the loop's integrator gain, 1/s),
+- ωn² = K·ωa and ζ = ωa/(2ωn) = ½·√(ωa/K),
+- room between the outermost lock point and the range end, a side: M/(A0·Kc), with M = 8% of duty,
+- A0·Kc = ωn·C/(2ζ·G), so the room is 8ζ·M·(Ip/C)/ωn, and it holds 3σ offsets of σ3 when Ip/C ≥ ωn·σ3/(8ζ·M),
+- standby exit, from vc − vr = vdd to the window edge: t = Σ C·ΔVi/(4·ΔD·Ip·(1 + ki)) over the regions, where ΔVi is a region's width, ki its branch current in units of Ip and ΔD ≈ 11% the distance from the saturated stage's range end to the lock point.
+
+Kc is kept as a parameter. The lean control stage is expected at 1.0 to 1.4 /V, and the figures below take 1.15 /V. The box is ζ from 0.7 to 1 and ωn/2π from 20 to 45 MHz at every corner, and σ3 is about 16 mV today (Matching budget).
+
+### Today
+
+Ip comes from DC operating points of the bias cell and a pump with its output held at vdd/2 (schematic, scratch deck `dcip`). A0 and ωa come from an AC analysis of the bias cell and the amplifier with 25 fF on vctl, at vc − vr = 0 and a common mode of vdd/2, on a 40-points-a-decade grid (schematic, scratch deck `amp_ac`). Neither deck is part of a bench.
 
 | Quantity | tt | ss | ff |
 |---|---|---|---|
-| Ip (source, sink) | 36.5, 36.8 µA | 27.6, 28.5 µA | 49.7, 49.8 µA |
+| Ip (source, sink) | 36.5, 36.8 µA | 27.9, 28.4 µA | 49.6, 49.9 µA |
 | C (8.5 pF·cfac) | 8.5 pF | 10.2 pF | 6.8 pF |
 | A0 | 6.99 | 4.76 | 9.57 |
-| ωa/2π | 72.1 MHz | 50.9 MHz | 112.6 MHz |
-| Kc | 1.15 /V | 1.15 /V assumed | 1.15 /V assumed |
-| ωn/2π | 39.9 MHz | 22.1 MHz | 76.0 MHz |
-| ζ | 0.90 | 1.15 | 0.74 |
+| ωa/2π | 71.3 MHz | 49.9 MHz | 111.1 MHz |
+| ωn/2π | 39.7 MHz | 21.9 MHz | 75.4 MHz |
+| ζ | 0.90 | 1.14 | 0.74 |
+| A0·Kc | 8.0 /V | 5.5 /V | 11.0 /V |
+| Room a side | 9.9 mV | 14.6 mV | 7.3 mV |
+| Standby exit, C at +20% (10.2 pF) | 51.8 ns | 64.2 ns | 40.0 ns |
 
-Ip comes from DC operating points of the bias cell and a pump with its output held at 0.35 V (at ff with only the bias cell and two pumps, because the operating point with the other leaves fails there). A0 and ωa come from an AC analysis of the bias cell and the amplifier with the control stage and driver on vctl, at vc − vr = 0 and a common mode of vdd/2, on a 40-points-a-decade grid. That deck was run by hand at each corner and is not part of the duty bench. Kc at tt agrees with the control stage's own open-loop figure and with the tt runs below. At ss and ff the same value is assumed.
+ωn and ζ use the mean of source and sink for Ip. The earlier AC run with the first control stage on vctl gave the same A0 and ωa/2π of 72.1, 50.9 and 112.6 MHz. The standby-exit times use today's taps (25, 45, 65 and 85 mV) and branches of 2, 4, 6 and 8 times Ip, and they are arithmetic from the formula above, not a transient.
 
-At tt the loop lies inside the planned box (ζ from 0.7 to 1, ωn/2π from 20 to 45 MHz). At ss ζ is 15% above the box, and at ff ωn is 70% above it. The spread of 3.4 times in ωn from ss to ff remains, because Ip follows (vdd − Vsg)/R while C follows cfac, and the amplifier's gain follows its tail current and the thermal voltage (A0 = Gm1·Rf with the input pair in weak inversion). A pump bias that follows C (a switched-capacitor reference at the clock, like the control stage's own) would remove most of it. It is not built.
+The loop misses the box at ss (ζ) and ff (ωn), the room misses 16 mV at every corner, and standby exit misses 30 ns at every corner. The spread of 3.4 times in ωn from ss to ff comes from three sources. Ip follows (vdd − Vsg)/R while C follows cfac, the amplifier's A0·ωa = Gm1/Cf follows its tail current over the thermal voltage, and its pole 1/(Rf·Cf) follows rfac·cfac. No choice of C, Rf and Cf at tt brings all three corners into the box while the bias stays as it is, because that spread alone (3.4 in ωn) exceeds the box (2.25).
+
+### Design for the box (not built)
+
+We propose that one switched-capacitor reference at the clock sets every rate of the loop:
+
+- the pump current, Ip = Cs·f·V with Cs of the integrating capacitors' type, so Ip/C is a capacitor ratio times f,
+- the amplifier's transconductances from a constant-gm bias whose resistor is the same kind of switched capacitor, so A0 becomes a ratio of transconductances,
+- the amplifier's pole as a transconductance over a capacitor (Gm-C) in place of Rf·Cf, so ωa also follows f only.
+
+With the switched capacitor in place of the bias cell's 25 kΩ·rfac, Ip/C keeps only the factor (vdd − Vsg) of today's bias, which the DC operating points above put at 0.918 (ss) and 1.086 (ff) of tt. Then K follows that factor times f, and ωa and A0 do not move. For Ip/C = 8.0 µA/pF, A0 = 3.5 and ωa/2π = 59.5 MHz at tt and 3.2 GHz (for example C = 4.6 pF·cfac at today's Ip):
+
+| Corner | ωn/2π at 3.2 GHz | ωn/2π at 2.4 GHz | ζ | A0·Kc | Room a side |
+|---|---|---|---|---|---|
+| tt | 34.9 MHz | 26.2 MHz | 0.85 | 4.0 /V | 19.9 mV |
+| ss | 33.5 MHz | 25.1 MHz | 0.89 | 4.0 /V | 19.9 mV |
+| ff | 36.4 MHz | 27.3 MHz | 0.82 | 4.0 /V | 19.9 mV |
+
+With Kc at 1.0 or 1.4 /V, tt at 3.2 GHz gives 32.6 or 38.5 MHz, ζ 0.91 or 0.77, and a room of 22.9 or 16.3 mV. These figures assume that the transconductances follow their bias exactly, and the thermal voltage and the device spread will move them. If the transconductances instead followed tail currents from the reference over the thermal voltage (weak inversion, so ωa follows 1/T), ζ would span 0.74 (ss) to 0.96 (ff) at tt's 0.85 and ωn would reach 20.8 MHz at ss and 2.4 GHz, still inside the box but with no margin.
+
+The window then has to move out with the lock points. The outermost lock point (18% of duty from the stage's centre, presets and distortion) sits at 45 mV, the window edge at 61 mV with 16 mV of offsets, and the range end at 65 mV. The amplifier's linear input range must reach past 65 mV at A0 = 3.5, which the present weak-inversion pair does not (its gain falls below 4.3 beyond about 30 mV), so the first stage needs degeneration. The ladder then needs taps at about 61, 81, 101 and 121 mV.
+
+Because Ip follows C, the standby exit no longer depends on the capacitor spread. With regions of 20 mV beyond the 61 mV edge and branches of 4, 6, 8 and 12 times Ip, the exit takes 15 to 16 ns at 3.2 GHz and 20 to 21 ns at 2.4 GHz over the three corners (today's 2, 4, 6 and 8 give 21 to 23 ns and 28.5 to 30.5 ns). If the pump bias stays as it is, the same 30 ns needs branches of about 8, 12, 16 and 24 times Ip at today's taps and C (18.7, 23.3 and 14.4 ns at tt, ss and ff with C at +20%). Branches of 12 to 24 times Ip carry 0.4 to 1.2 mA, which the 8-fin steering switches and the park buffers cannot pass, so the switches would grow with them. The branches are off in lock, so their mismatch does not reach the lock point.
+
+None of this is built, and no transient of the loop has checked it. The switched-capacitor reference also needs a start after standby within a few cycles, since a current proportional to C·f is zero while the clock is stopped.
 
 ### Amplifier range
 
@@ -142,7 +185,7 @@ Every case that ran settled, with drifts of 0.17% or less, and every figure lies
 
 pup1_2g4_60 failed. Its operating point failed, the bench ran it from a supply ramp, and the control stage then gave its first strobe edge at 12.8 ns, so only 4 cycles were measured (see Failures met, start-up stall). The bench of that run had no shifted retry yet. Run alone with it (`DUTY_CASES=pup1_2g4_60`, commit d8a3329), the case found its operating point at the first shifted start (vc and vr 0.25 mV lower) and gave +0.10% with a drift of −0.03%.
 
-The lock points of vc − vr span −15.6 mV (pup2_3g2_40) to +24.7 mV (pdn2_2g4_60), against −31 to +5 mV with the single-stage amplifier. The errors follow vc − vr: at every preset the case from 60% input, where vc − vr is about 25 mV higher, reads 0.1% to 0.45% higher than the one from 40% input. A likely cause is pump P's park node, which is held at vr, so its steered source and sink see a different voltage at every switching when vc ≠ vr. The preset errors also carry an offset of their own (+0.4% to +0.9% at 45%, −0.25% to −0.55% at 55%), of which the 15/42 unit explains about 0.1%. Neither has been split further.
+The lock points of vc − vr span −15.6 mV (pup2_3g2_40) to +24.7 mV (pdn2_2g4_60), against −31 to +5 mV with the single-stage amplifier. The errors follow vc − vr: at every preset the case from 60% input, where vc − vr is about 25 mV higher, reads 0.1% to 0.45% higher than the one from 40% input. Both the slope and the preset offset (+0.4% to +0.9% at 45%, −0.25% to −0.55% at 55%) were traced in block decks and reduced in the leaves afterwards (Preset error against vc − vr). The duty bench has not been rerun since.
 
 ### tt with mismatch
 
@@ -177,6 +220,42 @@ Run: `make duty CORNER=ss` with `DUTY_SEEDS=0` and `DUTY_JOBS=1` (125 °C, 0.665
 Twelve of the 22 cases fail the bench's drift limit, and most of the others are still moving. Every case from 60% input drifts down by about 0.4% over its last 16 cycles, and the wide presets from 40% input drift up, so none of these figures is a lock point. The loop at ss is slower (ωn/2π = 22 MHz, ζ = 1.15), and the start estimate, which uses the tt values of Kc and of the amplifier, is further from the lock points. The first nanoseconds at 3.2 GHz with 40% input also show the control stage skipping cycles (28%, 82%, 65%, 31% in lock_3g2_40), as in its own ss figures. A longer run at ss, or a start estimate per corner, is the next step. The first-cut stage's limit cycle at ss does not appear.
 
 At ff (−40 °C, 0.735 V, passives 0.8) the bench stopped at its first step: the bias run of the control stage alone at 2.4 GHz found no operating point (gmin stepping, source stepping and the transient operating point failed), also with `.ic` on its bias nodes in a scratch copy. So no ff figure exists. The control-stage bench's own decks converge at ff. In scratch decks of lock_3g2_50 at ff the whole loop converges as a plain operating point (1146 iterations, 51 with nodesets from the same deck at 25 °C) and with `.ic` on vctl and the stage's bias nodes (972 iterations), but not with `.ic` on vc and vr, whatever the nodesets or a shift of up to 2 mV. A start that holds vc and vr without `.ic` would open ff to the bench.
+
+### Preset error against vc − vr
+
+The block deck holds vc and vr with ideal sources at vdd/2 ± Δ/2 and runs the bias cell, both pumps, the preset block, the common-mode loop and `duty_vddc` (for its park buffers, fast lock off). The driver leaf makes strobe and strobeb from a pulse with 15 ps edges, with 20 fF on strobe. The supply ramps over 0.3 ns, because the operating point with vc and vr held failed at tt, and the run lasts 4 ns plus 16 cycles. Over the last 12 cycles we take the strobe duty D at vdd/2 from interpolated crossings and the mean currents Ivc and Ivr into vc and vr. The loop would lock at D − (Ivc − Ivr)/(4·Ip), with Ip = 36.65, 28.05 and 49.75 µA at tt, ss and ff, and the error is that lock point less the target. Every figure in this subsection is from the schematic with wire loads, in scratch decks that are not part of a bench.
+
+The candidates, each as duty error per 25 mV of vc − vr at tt and 3.2 GHz unless noted:
+
+| Candidate | Deck | Measured | Duty per 25 mV |
+|---|---|---|---|
+| Pump P's switch nodes moving by vc − vr, park at vr | block deck, shared park buffer against each park held at its own output by a source | 0.16% against 0.055% at 50% | 0.11% |
+| Output conductance of the pump stacks, (gs + gk)·Δ/(8·Ip) | DC, bias cell and pump, output at vdd/2 ± 20 mV | gs 4.4 µS, gk 2.3 µS at tt; 13.2 and 3.1 µS at ss; 3.6 and 2.8 µS at ff | 0.056% tt, 0.18% ss, 0.04% ff |
+| Common-mode injectors and sinks, vc against vr | DC, bias cell and `duty_cmfb` | 0.9 µS differential | 0.016% |
+| Preset unit at 45%, (1 − D)·δs | DC, pump and preset | 0.7 µS | 0.003% |
+
+The preset offset came from elsewhere. With both park nodes held by ideal sources, the 45% preset still locked 0.28% high and the 55% preset 0.23% low beyond the 0.11% that the 15/42 unit explains in DC, while 50% sat at +0.10%. Pump P's switches hung on strobeb, which the driver makes with a 2-fin inverter and which also carried the pump's 24 fins of switch and inverter gates, so pump P commuted slowly. The charge lost in a commutation is common to source and sink and cancels while they are equal, but a preset makes them unequal. With pump P wired to strobe instead (output and park swapped), the extra offset fell to +0.05% and +0.12%, which confirmed the cause.
+
+The fix has three parts:
+
+- `duty_pump` drives its switches from three local 4-fin inverters, the output pair from the second and the park pair from the third, so both pumps get strong and equal edges and sw carries only 8 fins of gate. With two inverters, the park pair leading, the slope with vc − vr was 0.13% per 25 mV against 0.04% with the output pair leading.
+- `duty_vddc` has a second park buffer that holds parkc at vc for pump P, and park stays at vr for pump N (new port parkc, wired in `spice/duty_loop.spice`).
+- Both park buffers have 64-fin pairs and 32-fin mirrors. The lock point moves by −0.0065% for each mV of parkc above vc (ideal sources, tt), so a random offset between the two buffers now reaches the duty (see Matching budget).
+
+Error in % of duty at vc − vr = −15 and +25 mV, before (shared park buffer at vr, pump on strobeb) and after (block deck with the leaves as committed):
+
+| Case | tt 3.2 GHz | tt 2.4 GHz | ss 3.2 GHz | ff 3.2 GHz |
+|---|---|---|---|---|
+| 50% before | +0.01, +0.27 | −0.01, +0.24 | −0.10, +0.44 | +0.03, +0.24 |
+| 50% after | −0.02, +0.05 | −0.02, +0.06 | −0.14, +0.16 | +0.00, +0.07 |
+| 45% before | +0.36, +0.66 | +0.28, +0.55 | +0.38, +0.96 | +0.30, +0.53 |
+| 45% after | +0.13, +0.20 | +0.11, +0.19 | +0.03, +0.34 | +0.15, +0.22 |
+| 55% before | −0.32, −0.05 | | | |
+| 55% after | −0.12, −0.05 | | | |
+
+At tt and ff the slope with vc − vr fell from 0.21 to 0.30% over the 40 mV to 0.06 to 0.08%, and the 45% preset now sits 0.13 to 0.22% high at tt and ff, of which the 15/42 unit gives 0.11%. At ss a slope of 0.30% remains, nearly all of it the PMOS source stack's output conductance. At 125 °C and 0.665 V its eight devices and switch have 0.33 V, and gs rises from 8 µS at an output of 0.30 V to 17 µS at 0.35 V (DC sweep, ss). We did not fix it. A shorter source stack, or a common mode a little below vdd/2, would give it headroom. The parkc buffer's output moves by about 1.2 kΩ times pump P's park current (+13.6 mV at the 45% preset and −8.6 mV at 55%, tt). The 55% preset was run at tt only.
+
+The duty bench's 40% and 60% input cases differ by up to 0.48% at one preset (pdn2 at 2.4 GHz), more than the block deck's slope of 0.16 to 0.19% per 25 mV before the fix would explain. That remainder was not split, and the duty bench was not rerun with the new leaves.
 
 ### Standby
 
@@ -256,6 +335,10 @@ A 25 ns case at tt took 24000 to 34000 Newton iterations at the 4 ps step, again
 - Window comparators without logic levels. The five-transistor window comparators could pull their outputs down only to their tail node, so untripped outputs sat at 0.25 to 0.54 V and win was 1 mV at ss in the closed loop. Each now has a common-source second stage and an inverter. The ladder buffer's offset (+17 mV at ss) came partly from its drain voltages and partly from the ladder's 1-fin source and sink, whose difference flows into its output. Stacking its devices brought it to +9.4 mV at ss. A tail four times larger alone also halved it at ss, but with the stacks as well the DC sweep found no operating point, so it was not kept.
 - Start lost with the supply ramp. The loop bench's decks ramp the supply from 0 V, and the control stage's pg, which sits on capacitance to vdd, rose from its `.ic` of 0.407 V to 1.08 V with the ramp. The stage's ramps then carried no current, and the strobe gave no edge in a 4 ns cut at tt or ss. pg now starts at its operating value less the supply, and the reference divider is started at its operating value.
 - Amplifier start. Starting the amplifier's first-stage output o1 at vctl less the supply, like pg, made the start worse (strobe at 23% to 42% for the first 3 ns at tt, against 52% to 57%), so o1 is left to the operating point.
+- Slow commutation of pump P. With its switches on the driver's weak strobeb, pump P commuted more slowly than pump N, and with a preset the charge lost in commutation no longer cancelled between its unequal source and sink. The 45% preset sat 0.28% and the 55% preset 0.23% beyond their DC error (block deck, tt). Each pump now buffers sw with local inverters.
+- Shared park node at vr. Pump P's switch nodes moved by vc − vr at every commutation, which acted as a conductance between vc and vr, and the lock point followed vc − vr by 0.16% per 25 mV (block deck, tt, 50%). Pump P now parks at vc on its own buffer.
+- Park pair leading. With two local inverters the park pair switched one stage before the output pair, and the slope with vc − vr rose to 0.13% per 25 mV. A third inverter puts the output pair first (0.04%).
+- Source stack without headroom at ss. At 125 °C and 0.665 V the PMOS source stack's output conductance (13 µS at vdd/2) leaves 0.30% of duty over 40 mV of vc − vr. Not fixed.
 
 ## Closed loop with the redesigned duty loop
 
@@ -383,7 +466,7 @@ The duty bench's own case `lock_3g2_50` at tt with the changed `duty_vddc` (`DUT
 The window edge and the lock points against the plan's rule (window edge inside the amplifier's linear input range, lock points with 3σ offsets well inside the window):
 
 - The amplifier keeps a gain of 4.3 or more for vctl from 0.14 to 0.57 V at tt, which is vc − vr from about −26 to +36 mV. Both edges at tt (−19, +25 mV) lie inside it. At ss the gain stays above 3.7 for vctl from 0.19 to 0.46 V, about −27 to +29 mV, and the upper edge (+31 mV) lies at its end.
-- The lock points at tt span −15.6 to +24.7 mV (duty bench cases). With 3σ of offsets (16 mV) they would need −32 to +41 mV. The 50% cases at every input duty and the 47.5% and 52.5% presets from 50% lie well inside, but the 45% and 55% presets from 40% and 60% input do not, so the window rule of the plan is met only for the cases near 50% (see Matching budget). Widening the window would put its edge outside the amplifier's linear range, so the remedy is a higher amplifier gain.
+- The lock points at tt span −15.6 to +24.7 mV (duty bench cases). With 3σ of offsets (16 mV) they would need −32 to +41 mV. The 50% cases at every input duty and the 47.5% and 52.5% presets from 50% lie well inside, but the 45% and 55% presets from 40% and 60% input do not, so the window rule of the plan is met only for the cases near 50% (see Matching budget). Widening the window would put its edge outside the amplifier's linear range. A higher amplifier gain does not help, because the lock points and the linear range both scale as 1/(A0·Kc). The room grows with the pump current per unit of integrating capacitance instead (Loop numbers).
 
 ### Code wander at tt (run tt 2)
 
