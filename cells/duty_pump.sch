@@ -156,7 +156,7 @@ C {lab_pin.sym} 740 670 0 0 {name=l105 lab=swb}
 C {lab_pin.sym} 700 700 0 0 {name=l106 lab=sd}
 C {lab_pin.sym} 740 730 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 740 700 0 0 {name=l108 lab=vdd}
-T {park side one stage after the output side. The other order doubled the error with vc - vr} 680 745 0 0 0.2 0.2 {}
+T {park side one stage after the output side. The other order tripled the slope with vc - vr} 680 745 0 0 0.2 0.2 {}
 C {nfet.sym} 980 700 0 0 {name=N28 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 1000 670 0 0 {name=l109 lab=swb}
 C {lab_pin.sym} 960 700 0 0 {name=l110 lab=sd}
