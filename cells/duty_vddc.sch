@@ -542,7 +542,7 @@ C {lab_pin.sym} 220 2670 0 0 {name=l397 lab=pa}
 C {lab_pin.sym} 180 2700 0 0 {name=l398 lab=vr}
 C {lab_pin.sym} 220 2730 0 0 {name=l399 lab=pt}
 C {lab_pin.sym} 220 2700 0 0 {name=l400 lab=vss}
-T {park buffer holds pump N's park node at vr. 64-fin pair and 32-fin mirror, because the two buffers' offset difference moves the lock point by 0.0065% a mV} 160 2745 0 0 0.2 0.2 {}
+T {park buffer holds pump N's park node at vr. 64-fin pair and 32-fin mirror, because the offset between the two buffers moves the lock point by 0.0065% a mV} 160 2745 0 0 0.2 0.2 {}
 C {nfet.sym} 460 2700 0 0 {name=N97 model=nmos_slvt nfin=64}
 C {lab_pin.sym} 480 2670 0 0 {name=l401 lab=park}
 C {lab_pin.sym} 440 2700 0 0 {name=l402 lab=park}

@@ -78,11 +78,11 @@ The DC operating point with stby high does not converge (every node of the loop 
 | Pump sources and sinks (4) | 8 × 42 fins | 36.7 µA | 11.5 /V | 1.25% | 0.31% | 0.3% |
 | Common-mode injectors and sinks (4) | 12 × 16 fins | 10 µA | 10.5 /V | 1.5% | 0.20% | 0.2% (all other static current) |
 | Preset units at 45% or 55% (2) | 8 × 8 and 8 × 7 fins | 13 µA | 11.5 /V | 2.7% | 0.07% | 0.15% |
-| Park buffers, offset between the two | 64-fin pair, 32-fin mirror each | 60 µA tail | | about 6 mV input offset each | 0.06% | |
+| Park buffers, offset between the two | 64-fin pair, 32-fin mirror each | 60 µA tail | | 4.9 mV input offset each | 0.045% | |
 | Branch devices, window logic | | off in lock | | | 0 | |
-| Total | | | | | 0.39% | 0.4% |
+| Total | | | | | 0.38% | 0.4% |
 
-The park buffers enter because each pump now parks at its own output. The lock point moves by −0.0065% for each mV of parkc above vc (block deck, tt), and the difference of two buffer offsets of about 6 mV each (σVt of the pair and mirror from their fin counts, not simulated) gives about 0.06%. With the earlier 16-fin pairs it would have been about 0.11%.
+The park buffers enter because each pump now parks at its own output. The lock point moves by −0.0065% for each mV of parkc above vc (block deck, tt), and the difference of two buffer offsets of 4.9 mV σ each gives 0.045%. The 4.9 mV comes from DC operating points of one buffer at tt with a DELVTRAND of 2 mV on each device in turn (output moves of 0.96, 0.95, 0.67, 0.71 and 0.02 mV per mV for pair, mirror and tail) and σVt = 20 mV/√nfin, and ss and ff give the same to 0.1 mV. The buffer's own systematic offset (+3.8 mV at tt, +7.0 mV at ss) is common to both buffers and cancels.
 
 The pump stacks sit just above the plan's 1.2% per device at tt. A stack of eight does not share its mismatch evenly, so we measured each device's weight. In a DC operating point at tt (bias cell and one pump, out and park held at 0.35 V, schematic) each stack device in turn took a DELVTRAND of 2 mV:
 
