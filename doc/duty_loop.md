@@ -252,8 +252,10 @@ Error in % of duty at vc − vr = −15 and +25 mV, before (shared park buffer a
 | 45% after | +0.13, +0.20 | +0.11, +0.19 | +0.03, +0.34 | +0.15, +0.22 |
 | 55% before | −0.32, −0.05 | | | |
 | 55% after | −0.12, −0.05 | | | |
+| 47.5% after | +0.02, +0.09 | | | |
+| 52.5% after | −0.03, +0.04 | | | |
 
-At tt and ff the slope with vc − vr fell from 0.21 to 0.30% over the 40 mV to 0.06 to 0.08%, and the 45% preset now sits 0.13 to 0.22% high at tt and ff, of which the 15/42 unit gives 0.11%. At ss a slope of 0.30% remains, nearly all of it the PMOS source stack's output conductance. At 125 °C and 0.665 V its eight devices and switch have 0.33 V, and gs rises from 8 µS at an output of 0.30 V to 17 µS at 0.35 V (DC sweep, ss). We did not fix it. A common mode 35 mV lower would only cut gs + gk from 16.5 to 12.8 µS (DC sweeps of source and sink, ss), so the source stack itself needs headroom, for example six devices of larger area instead of eight. The parkc buffer's output moves by about 1.2 kΩ times pump P's park current (+13.6 mV at the 45% preset and −8.6 mV at 55%, tt). The 55% preset was run at tt only.
+At tt and ff the slope with vc − vr fell from 0.21 to 0.30% over the 40 mV to 0.06 to 0.08%, and the 45% preset now sits 0.13 to 0.22% high at tt and ff, of which the 15/42 unit gives 0.11%. At ss a slope of 0.30% remains, nearly all of it the PMOS source stack's output conductance. At 125 °C and 0.665 V its eight devices and switch have 0.33 V, and gs rises from 8 µS at an output of 0.30 V to 17 µS at 0.35 V (DC sweep, ss). We did not fix it. A common mode 35 mV lower would only cut gs + gk from 16.5 to 12.8 µS (DC sweeps of source and sink, ss), so the source stack itself needs headroom, for example six devices of larger area instead of eight. The parkc buffer's output moves by about 1.2 kΩ times pump P's park current (+13.6 mV at the 45% preset and −8.6 mV at 55%, tt). The 47.5%, 52.5% and 55% presets were run at tt and 3.2 GHz only, and 47.5% and 52.5% only after the fix.
 
 The duty bench on the new leaves at tt (`DUTY_CASES=pdn2_2g4_60,pdn2_3g2_40 DUTY_SEEDS=0 DUTY_JOBS=2`, signoff sim of `benches/blocks.toml`, commit c9de8df) gave +0.085% for pdn2_3g2_40 (drift −0.006%) and +0.54% for pdn2_2g4_60 (drift −0.10%), against +0.48% and +0.88% before. pdn2_2g4_60 locks at vctl = 0.48 V, where the amplifier's gain has fallen, and 25 ns do not settle it. The same deck run for 60 ns (scratch copy) read 45.52%, 45.23%, 45.17% and 45.15% over the 16 cycles before 25, 40, 50 and 60 ns, with vc − vr at 25.6 mV, so it locks at +0.15%. The block deck gives +0.19% at +25 mV and 2.4 GHz. The other duty bench cases were not rerun.
 
