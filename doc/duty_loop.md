@@ -13,7 +13,7 @@ The lock point depends only on how well the four pump currents match. A current 
 
 Fast lock follows Section III of the paper. Eight comparators sit on a resistor ladder that hangs on a unity-gain buffered copy of vr, so no ladder current flows in vr. Outside the lock window a branch current DAC adds about 2, 4, 6 or 8 times Ip to both pumps by region. The branches are latched off at the first entry into the window and stay off until the next standby, so amplifier and comparator offsets cannot leave them on in lock. Presets follow Section IV: added sinks lower one current of pump P.
 
-Every block is a flat xschem leaf (`cells/duty_*.sch`). The level `spice/duty_loop.spice` joins them and holds the integrating capacitors and the park capacitor.
+Every block is a flat xschem leaf (`cells/duty_*.sch`). The level `spice/duty_loop.spice` joins them and holds the integrating capacitors and the park capacitors.
 
 This redesigned loop is characterised by its own benches (`make duty`, `make control-stage`) and is the duty loop of the closed loop (`loop` bench). The first cut's leaves and level were removed from the tree once no bench used them; the project history keeps them. An integration run at tt with an earlier state of the redesigned loop ran at about 30 CPU s a simulated ns against 4.6 with the first cut, but most of that difference came from the section copies that entered the settling deck in the same integration. In a 3 ns cut of the current settling deck the redesigned loop costs about 37% more than the first cut (see CPU). The first cut's design and figures are in the previous revision of these notes in the project history. Its known misses (no pulse at the narrow end at 3.2 GHz, a range that follows a resistor, 8-fin pump sources, about 13 µW in standby) stay on the pending list.
 
@@ -234,7 +234,7 @@ The candidates, each as duty error per 25 mV of vc − vr at tt and 3.2 GHz unle
 | Common-mode injectors and sinks, vc against vr | DC, bias cell and `duty_cmfb` | 0.9 µS differential | 0.016% |
 | Preset unit at 45%, (1 − D)·δs | DC, pump and preset | 0.7 µS | 0.003% |
 
-The preset offset came from elsewhere. With both park nodes held by ideal sources, the 45% preset still locked 0.28% high and the 55% preset 0.23% low beyond the 0.11% that the 15/42 unit explains in DC, while 50% sat at +0.10%. Pump P's switches hung on strobeb, which the driver makes with a 2-fin inverter and which also carried the pump's 24 fins of switch and inverter gates, so pump P commuted slowly. The charge lost in a commutation is common to source and sink and cancels while they are equal, but a preset makes them unequal. With pump P wired to strobe instead (output and park swapped), the extra offset fell to +0.05% and +0.12%, which confirmed the cause.
+The preset offset came from elsewhere. With both park nodes held by ideal sources, the 45% preset still locked 0.28% high and the 55% preset 0.23% low, beyond both the 50% case (+0.10%) and the 0.11% that the 15/42 unit explains in DC. Pump P's switches hung on strobeb, which the driver makes with a 2-fin inverter and which also carried the pump's 24 fins of switch and inverter gates, so pump P commuted slowly. The charge lost in a commutation is common to source and sink and cancels while they are equal, but a preset makes them unequal. With pump P wired to strobe instead (output and park swapped), the extra offset fell to +0.05% and +0.12%, which confirmed the cause.
 
 The fix has three parts:
 
