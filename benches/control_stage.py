@@ -10,24 +10,27 @@ import spicerun
 
 FREQUENCIES = {"2g4": 2.4e9, "3g2": 3.2e9}
 INPUT_DUTIES = (0.4, 0.5, 0.6)
-VCTL_OFFSETS = (-0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2)
-SETTLE_NS = 20.0
+VCTL_OFFSETS = (-0.25, -0.15, -0.1, -0.05, 0.0, 0.05, 0.1, 0.15, 0.25)
+SETTLE_NS = 15.0
 STEP_CYCLES = 3
 EDGE_PS = 20.0
 KC_SPAN_V = 0.1
 FULL_SWING = 0.8
+# A step counts against monotonicity when the duty rises with vctl by more than this.
+MONOTONIC_SLACK = 0.005
 # vctl is driven through the error amplifier's own load (60 fF) but a low source
 # resistance, so that each step settles within its first cycle.
 VCTL_SOURCE_OHMS = 1e3
 VCTL_LOAD_F = 60e-15
-# The strobe latch and the two run latches are bistable; without a hint the standby operating
-# point was once found by source stepping with a latch at mid-supply.
-LATCH_NODESET = ".nodeset v(xctrl.q)=0 v(xctrl.mr)=0 v(xctrl.mf)=0"
-# At ss and -40 C the stby sweep fails near full standby, where the cut nodes leak too little
-# to be solved. The standby point is then found with a shunt on every node, at two shunt
-# values, and the current is extrapolated to no shunt.
-STANDBY_SHUNTS_OHMS = (1e10, 2e10)
-OP_FAILED = "could not be simulated"
+
+# Standby run: 3.2 GHz, 40% input, vctl at mid-supply
+STANDBY_FREQUENCY = 3.2e9
+STANDBY_DUTY = 0.4
+STANDBY_NS = 10.0
+AFTER_EXIT_NS = 10.0
+READY_BAND = 0.02
+SETTLED_CYCLES = 6
+REFERENCE_FINS = 4
 
 # Input buffer from the 50 ohm source, and the stage and driver into the strobe load
 INPUT_BUFFER = """rsrc src a0 50
@@ -37,7 +40,9 @@ Nb3 in b0 vbench vbench pmos_lvt nfin=8
 Nb4 in b0 0 0 nmos_lvt nfin=8"""
 STAGE = """xctrl in vctl stby edge vstage 0 duty_ctrl
 xdrv edge stby strobe strobeb vstage 0 duty_drv
-cload strobe 0 20f"""
+cload strobe 0 20f
+cloadb strobeb 0 1f"""
+
 
 class BenchError(RuntimeError):
     pass
@@ -94,18 +99,14 @@ def control_gain(vctl, duties, centre, span):
     return -float(slope)
 
 
-def range_margin(ends, low=45.0, high=55.0):
-    """Smallest distance in percent from the range ends to the lock points low..high.
-
-    ends maps each input duty to (wide end, narrow end) in percent."""
-    if not ends:
-        raise BenchError("no range ends")
-    margins = []
-    for wide, narrow in ends.values():
-        if not wide > narrow:
-            raise BenchError(f"wide end {wide:.2f}% is not above narrow end {narrow:.2f}%")
-        margins.append(min(wide - high, low - narrow))
-    return min(margins)
+def rising_steps(vctl, duties, slack=MONOTONIC_SLACK):
+    """Number of adjacent sweep points where the duty rises with vctl by more than slack."""
+    vctl = np.asarray(vctl, dtype=float)
+    duties = np.asarray(duties, dtype=float)
+    if vctl.shape != duties.shape or vctl.size < 2:
+        raise BenchError("need at least two sweep points of equal length")
+    order = np.argsort(vctl)
+    return int(np.count_nonzero(np.diff(duties[order]) > slack))
 
 
 def insertion_delay(time, line_in, strobe, level, start, stop):
@@ -124,28 +125,8 @@ def insertion_delay(time, line_in, strobe, level, start, stop):
     return float(np.median(delays))
 
 
-def shunt_free_current(points):
-    """Supply current with the node shunts taken out, from (shunt ohms, current) at two shunts.
-
-    Every shunt carries its node voltage over R, so the current is I0 + S/R and two values
-    of R give I0."""
-    if len(points) != 2:
-        raise BenchError("need the current at exactly two shunt values")
-    (first_ohms, first_amps), (second_ohms, second_amps) = points
-    values = np.array([first_ohms, first_amps, second_ohms, second_amps], dtype=float)
-    if not np.all(np.isfinite(values)) or first_ohms <= 0 or second_ohms <= 0:
-        raise BenchError(f"shunt points are not finite and positive: {points}")
-    if first_ohms == second_ohms:
-        raise BenchError("the two shunt values are equal")
-    current = (first_ohms * first_amps - second_ohms * second_amps) / (first_ohms - second_ohms)
-    shunted = (first_amps - current) * first_ohms
-    if current < 0 or shunted <= 0:
-        raise BenchError(f"the current does not fall with the shunt conductance: {points}")
-    return current
-
-
 def pulse_swing(time, strobe, start, stop):
-    """Lowest peak of the strobe over the periods that start inside start..stop, one peak a period."""
+    """Highest strobe level inside start..stop."""
     time = np.asarray(time, dtype=float)
     strobe = np.asarray(strobe, dtype=float)
     if stop <= start:
@@ -156,6 +137,75 @@ def pulse_swing(time, strobe, start, stop):
     return float(np.max(strobe[inside]))
 
 
+def diode_current(volts, table_volts, table_amps):
+    """Current of the reference diode at each gate voltage, from a swept table."""
+    table_volts = np.asarray(table_volts, dtype=float)
+    table_amps = np.asarray(table_amps, dtype=float)
+    if table_volts.size < 2 or table_volts.shape != table_amps.shape:
+        raise BenchError("diode table is empty or garbled")
+    if np.any(np.diff(table_volts) <= 0) or np.any(np.diff(table_amps) < 0):
+        raise BenchError("diode table is not rising")
+    volts = np.asarray(volts, dtype=float)
+    if np.any(volts < table_volts[0]) or np.any(volts > table_volts[-1]):
+        raise BenchError("gate voltage outside the diode table")
+    return np.interp(volts, table_volts, table_amps)
+
+
+def ready_time(times, values, settled, band, start):
+    """Time after start from which every sample stays within band (relative) of settled.
+
+    Samples before start are ignored; a last sample outside the band raises."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape:
+        raise BenchError("ready samples differ in length")
+    if settled == 0:
+        raise BenchError("settled value is zero")
+    after = times >= start
+    if np.count_nonzero(after) < 2:
+        raise BenchError("fewer than two samples after the start")
+    times, values = times[after], values[after]
+    outside = np.abs(values - settled) > band * abs(settled)
+    if outside[-1]:
+        raise BenchError("not settled by the end of the run")
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    return float(times[last + 1] - start)
+
+
+def edge_ready_time(in_rises, strobe_rises, strobe_falls, period, band, start, settled_cycles):
+    """Time after start from which both strobe edges, timed from each rising edge of in,
+    stay within band * period of their settled timing (mean of the last settled_cycles)."""
+    in_rises = np.asarray(in_rises, dtype=float)
+    in_rises = in_rises[in_rises >= start]
+    if in_rises.size < settled_cycles + 2:
+        raise BenchError("too few input cycles after the start")
+    rise_delays, fall_delays = [], []
+    for edge in in_rises[:-1]:
+        rises = strobe_rises[(strobe_rises > edge) & (strobe_rises < edge + period)]
+        if rises.size == 0:
+            rise_delays.append(np.inf)
+            fall_delays.append(np.inf)
+            continue
+        falls = strobe_falls[strobe_falls > rises[0]]
+        rise_delays.append(rises[0] - edge)
+        fall_delays.append(falls[0] - edge if falls.size else np.inf)
+    cycles = in_rises[:-1]
+    worst = 0.0
+    for delays in (np.array(rise_delays), np.array(fall_delays)):
+        tail = delays[-settled_cycles:]
+        if not np.all(np.isfinite(tail)):
+            raise BenchError("the strobe has no settled edges")
+        settled = float(np.mean(tail))
+        outside = ~(np.abs(delays - settled) <= band * period)
+        if outside[-1]:
+            raise BenchError("strobe edges not settled by the end of the run")
+        if np.any(outside):
+            worst = max(worst, float(cycles[np.nonzero(outside)[0][-1] + 1] - start))
+    return worst
+
+
 # DECKS
 
 def schedule(frequency):
@@ -164,8 +214,11 @@ def schedule(frequency):
     first = round(SETTLE_NS * 1e-9 * frequency)
     steps = []
     cycle = first
-    for duty_in in INPUT_DUTIES:
-        for offset in VCTL_OFFSETS:
+    for block, duty_in in enumerate(INPUT_DUTIES):
+        # Every other block sweeps vctl down, so vctl never jumps across the whole span: kv
+        # follows a falling vctl only as fast as its sink discharges it (about 1.6 ns for 0.45 V).
+        offsets = VCTL_OFFSETS if block % 2 == 0 else VCTL_OFFSETS[::-1]
+        for offset in offsets:
             steps.append((duty_in, offset, cycle * period))
             cycle += STEP_CYCLES
     return steps, (cycle + 1) * period
@@ -203,28 +256,26 @@ def vctl_wave(frequency, steps, mid):
     return points
 
 
+def pwl(points, scale=1.0):
+    return " ".join(f"{t:.6e} {v * scale:.4f}" for t, v in points)
+
+
 def sweep_deck(frequency, supply, wave):
     steps, stop = schedule(frequency)
-    clock = input_wave(frequency, steps, stop)
-    control = vctl_wave(frequency, steps, supply / 2)
     period = 1.0 / frequency
     power_step = next(step for step in steps if step[0] == 0.5 and step[1] == 0.0)
     power_from = power_step[2] + period
     power_to = power_step[2] + STEP_CYCLES * period
-    clock_text = " ".join(f"{t:.6e} {v * supply:.4f}" for t, v in clock)
-    control_text = " ".join(f"{t:.6e} {v:.4f}" for t, v in control)
     body = f"""
 vstage vstage 0 {{vdd}}
 vbench vbench 0 {{vdd}}
-vin src 0 pwl({clock_text})
+vin src 0 pwl({pwl(input_wave(frequency, steps, stop), supply)})
 {INPUT_BUFFER}
-vctl vsrc 0 pwl({control_text})
+vctl vsrc 0 pwl({pwl(vctl_wave(frequency, steps, supply / 2))})
 rctl vsrc vctl {VCTL_SOURCE_OHMS:g}
 cctl vctl 0 {VCTL_LOAD_F:g}
 vstby stby 0 0
 {STAGE}
-cloadb strobeb 0 1f
-{LATCH_NODESET}
 .tran 2p {stop * 1e9:.4f}n
 .meas tran stage_a avg i(vstage) from={power_from:.6e} to={power_to:.6e}
 .control
@@ -236,70 +287,58 @@ wrdata {wave}.txt v(in) v(strobe)
     return body, steps
 
 
-def standby_stage(stby):
-    """Stage, input and control source with stby held at the given level."""
-    return f"""
-vstage vstage 0 {{vdd}}
-vbench vbench 0 {{vdd}}
-vin src 0 0
-{INPUT_BUFFER}
-vctl vsrc 0 {{vdd/2}}
-rctl vsrc vctl {VCTL_SOURCE_OHMS:g}
-cctl vctl 0 {VCTL_LOAD_F:g}
-vstby stby 0 {stby}
-{STAGE}
-{LATCH_NODESET}"""
+def standby_schedule():
+    """Moments of the standby run: standby entry, exit and the end, in seconds."""
+    period = 1.0 / STANDBY_FREQUENCY
+    entry = (round(SETTLE_NS * 1e-9 * STANDBY_FREQUENCY) + 1) * period
+    exit_ = entry + round(STANDBY_NS * 1e-9 * STANDBY_FREQUENCY) * period
+    stop = exit_ + round(AFTER_EXIT_NS * 1e-9 * STANDBY_FREQUENCY) * period
+    return entry, exit_, stop
+
+
+def standby_input(entry, exit_, stop):
+    """Input clock of the standby run: gated low from the cycle that would start at entry, and
+    restarted half a period after exit on a rising edge, so that it leaves standby on a low phase."""
+    period = 1.0 / STANDBY_FREQUENCY
+    edge = EDGE_PS * 1e-12
+    high = STANDBY_DUTY * period
+    starts = list(np.arange(0.0, entry - period / 2, period))
+    starts += list(np.arange(exit_ + period / 2, stop - period, period))
+    points = [(0.0, 0.0)]
+    for start in starts:
+        points += [(start + 1e-13, 0.0), (start + edge, 1.0),
+                   (start + high, 1.0), (start + high + edge, 0.0)]
+    return points
 
 
 def standby_deck(supply):
-    # The standby operating point is reached by sweeping stby up from the active one, because
-    # at ff and -40 C a direct operating point fails: the nodes between open switches leak
-    # too little to define them.
-    step = supply / 20
-    return standby_stage("0") + f"""
+    entry, exit_, stop = standby_schedule()
+    period = 1.0 / STANDBY_FREQUENCY
+    standby_from = exit_ - 2e-9
+    stby = [(0.0, 0.0), (entry, 0.0), (entry + EDGE_PS * 1e-12, 1.0),
+            (exit_, 1.0), (exit_ + EDGE_PS * 1e-12, 0.0)]
+    body = f"""
+vstage vstage 0 {{vdd}}
+vbench vbench 0 {{vdd}}
+vin src 0 pwl({pwl(standby_input(entry, exit_, stop), supply)})
+{INPUT_BUFFER}
+vctl vctl 0 {{vdd/2}}
+vstby stby 0 pwl({pwl(stby, supply)})
+{STAGE}
+vdiode ndiode 0 0
+Ndiode ndiode ndiode 0 0 nmos_slvt nfin={REFERENCE_FINS}
+.tran 2p {stop * 1e9:.4f}n
+.meas tran standby_a avg i(vstage) from={standby_from:.6e} to={exit_:.6e}
+.meas tran standby_strobe max v(strobe) from={entry + period:.6e} to={exit_:.6e}
 .control
-dc vstby 0 {supply:.4f} {step:.5f}
-let last = length(v(strobe)) - 1
-let standby_a = i(vstage)[last]
-let standby_strobe = v(strobe)[last]
-print standby_a standby_strobe
+set wr_singlescale
+run
+wrdata standby_wave.txt v(in) v(strobe) v(xctrl.nb) v(stby)
+dc vdiode 0 {supply:.4f} 0.001
+wrdata standby_diode.txt i(vdiode)
 .endc
 """
-
-
-def shunted_standby_deck(shunt_ohms):
-    return standby_stage("{vdd}") + f"""
-.option rshunt={shunt_ohms:g}
-.control
-op
-let standby_a = i(vstage)
-let standby_strobe = v(strobe)
-print standby_a standby_strobe
-.endc
-"""
-
-
-def standby_point(supply):
-    """Supply current drawn in standby (A) and the strobe level (V)."""
-    try:
-        values = spicerun.run("standby", "* control stage in standby", standby_deck(supply),
-                              expect=["standby_a", "standby_strobe"])
-        return -values["standby_a"], values["standby_strobe"]
-    except spicerun.SpiceError:
-        log = Path(spicerun.environment()["SIGNOFF_DIR"]) / "standby.log"
-        if not log.exists() or OP_FAILED not in log.read_text():
-            raise
-    points, strobe = [], []
-    for index, shunt in enumerate(STANDBY_SHUNTS_OHMS):
-        values = spicerun.run(f"standby_shunt{index + 1}", f"* control stage in standby, rshunt {shunt:g}",
-                              shunted_standby_deck(shunt), expect=["standby_a", "standby_strobe"])
-        points.append((shunt, -values["standby_a"]))
-        strobe.append(values["standby_strobe"])
-    current = shunt_free_current(points)
-    print("# standby point found only with node shunts: "
-          + ", ".join(f"{amps * 1e9:.3f} nA at {ohms:g} ohm" for ohms, amps in points)
-          + f", {current * 1e9:.3f} nA without")
-    return current, max(strobe)
+    return body, (entry, exit_, stop)
 
 
 def run_sweep(tag, supply):
@@ -310,55 +349,94 @@ def run_sweep(tag, supply):
     return values, steps, time, traces
 
 
+def run_standby(supply):
+    folder = Path(spicerun.environment()["SIGNOFF_DIR"])
+    body, moments = standby_deck(supply)
+    values = spicerun.run("standby", "* control stage standby entry and exit", body,
+                          expect=["standby_a", "standby_strobe"])
+    time, traces = measure.read_wrdata(folder / "standby_wave.txt", ["in", "strobe", "nb", "stby"])
+    volts, diode = measure.read_wrdata(folder / "standby_diode.txt", ["diode"])
+    return values, moments, time, traces, volts, -diode["diode"]
+
+
 # MAIN
 
-def report(tag, supply, values, steps, time, traces):
+def report_sweep(tag, supply, values, steps, time, traces):
     frequency = FREQUENCIES[tag]
     period = 1.0 / frequency
-    level = supply / 2
+    mid = supply / 2
     windows = [(start + period, start + STEP_CYCLES * period) for _, _, start in steps]
-    duties = step_duties(time, traces["strobe"], level, period, windows)
+    duties = step_duties(time, traces["strobe"], mid, period, windows)
 
     for index, (duty_in, offset, _) in enumerate(steps):
-        print(f"# {tag} input {duty_in:.0%} vctl {level + offset:.3f} V: strobe duty {100 * duties[index]:.2f}%")
+        print(f"# {tag} input {duty_in:.0%} vctl {mid + offset:.3f} V: strobe duty {100 * duties[index]:.2f}%")
 
-    ends = {}
+    rising = 0
     for duty_in in INPUT_DUTIES:
-        rows = [index for index, step in enumerate(steps) if step[0] == duty_in]
-        vctl = [level + steps[index][1] for index in rows]
-        gain = control_gain(vctl, duties[rows], level, KC_SPAN_V)
-        name = f"kc_{tag}" if duty_in == 0.5 else f"kc_{tag}_{round(duty_in * 100)}"
-        print(f"{name} = {gain:.4f}")
-        ends[duty_in] = (100 * duties[rows[0]], 100 * duties[rows[-1]])
-        print(f"wide_end_pct_{tag}_{round(duty_in * 100)} = {ends[duty_in][0]:.2f}")
-        print(f"narrow_end_pct_{tag}_{round(duty_in * 100)} = {ends[duty_in][1]:.2f}")
+        rows = sorted((index for index, step in enumerate(steps) if step[0] == duty_in),
+                      key=lambda index: steps[index][1])
+        vctl = [mid + steps[index][1] for index in rows]
+        percent = round(duty_in * 100)
+        print(f"kc_{tag}_{percent}_per_v = {control_gain(vctl, duties[rows], mid, KC_SPAN_V):.4f}")
+        print(f"range_wide_{tag}_{percent}_pct = {100 * duties[rows[0]]:.2f}")
+        print(f"range_narrow_{tag}_{percent}_pct = {100 * duties[rows[-1]]:.2f}")
+        rising += rising_steps(vctl, duties[rows])
 
-    centre = next(step for step in steps if step[0] == 0.5 and step[1] == 0.0)
-    delay = insertion_delay(time, traces["in"], traces["strobe"], level,
-                            centre[2] + period, centre[2] + STEP_CYCLES * period)
-    print(f"insertion_ps_{tag} = {delay * 1e12:.2f}")
-    print(f"stage_power_mw_{tag} = {-values['stage_a'] * supply * 1e3:.4f}")
+    insertions = [insertion_delay(time, traces["in"], traces["strobe"], mid, start + period,
+                                  start + STEP_CYCLES * period) for _, _, start in steps]
+    centre = next(index for index, step in enumerate(steps) if step[0] == 0.5 and step[1] == 0.0)
+    print(f"insertion_{tag}_ps = {insertions[centre] * 1e12:.2f}")
+    print(f"insertion_worst_{tag}_ps = {max(insertions) * 1e12:.2f}")
+    print(f"insertion_worst_{tag}_pct = {100 * max(insertions) / period:.2f}")
+    print(f"power_{tag}_mw = {-values['stage_a'] * supply * 1e3:.4f}")
 
     narrow = next(step for step in steps if step[0] == min(INPUT_DUTIES) and step[1] == max(VCTL_OFFSETS))
     swing = pulse_swing(time, traces["strobe"], narrow[2] + period, narrow[2] + STEP_CYCLES * period)
-    print(f"narrow_swing_frac_{tag} = {swing / supply:.4f}")
-    return range_margin(ends), swing / supply
+    return rising, swing / supply
+
+
+def report_standby(supply, values, moments, time, traces, volts, diode):
+    entry, exit_, stop = moments
+    period = 1.0 / STANDBY_FREQUENCY
+    mid = supply / 2
+    print(f"standby_na = {-values['standby_a'] * 1e9:.3f}")
+
+    in_rises = measure.crossings(time, traces["in"], mid, "rise")
+    samples = in_rises[in_rises > exit_]
+    reference = diode_current(np.interp(samples, time, traces["nb"]), volts, diode)
+    settled = float(np.mean(reference[-SETTLED_CYCLES:]))
+    reference_ready = ready_time(samples, reference, settled, READY_BAND, exit_)
+    print(f"# reference current {settled * 1e6:.3f} uA settled, within 2% {reference_ready * 1e9:.3f} ns after exit")
+
+    strobe_rises = measure.crossings(time, traces["strobe"], mid, "rise")
+    strobe_falls = measure.crossings(time, traces["strobe"], mid, "fall")
+    edges_ready = edge_ready_time(in_rises, strobe_rises, strobe_falls, period, READY_BAND,
+                                  exit_, SETTLED_CYCLES)
+    print(f"# strobe edges within 2% of T {edges_ready * 1e9:.3f} ns after exit")
+    print(f"ready_ns = {max(reference_ready, edges_ready) * 1e9:.3f}")
+
+    early = strobe_rises[(strobe_rises > exit_) & (strobe_rises < samples[0])]
+    print(f"exit_early_pulses = {early.size}")
+    return values["standby_strobe"]
 
 
 def main():
     env = spicerun.environment()
     supply = spicerun.supply_volts(Path(env["SIGNOFF_HEADER"]).read_text())
-    with ThreadPoolExecutor(2) as pool:
-        runs = {tag: pool.submit(run_sweep, tag, supply) for tag in FREQUENCIES}
-        results = {tag: future.result() for tag, future in runs.items()}
-    standby_amps, standby_strobe = standby_point(supply)
+    with ThreadPoolExecutor(3) as pool:
+        sweeps = {tag: pool.submit(run_sweep, tag, supply) for tag in FREQUENCIES}
+        standby = pool.submit(run_standby, supply)
+        results = {tag: future.result() for tag, future in sweeps.items()}
+        standby_result = standby.result()
 
-    margins = []
+    rising, swings = 0, []
     for tag in FREQUENCIES:
-        margin, _ = report(tag, supply, *results[tag])
-        margins.append(margin)
-    print(f"range_margin_pct = {min(margins):.2f}")
-    print(f"standby_na = {standby_amps * 1e9:.3f}")
+        count, swing = report_sweep(tag, supply, *results[tag])
+        rising += count
+        swings.append(swing)
+    print(f"nonmonotonic_steps = {rising}")
+    print(f"narrow_peak_frac = {min(swings):.4f}")
+    standby_strobe = report_standby(supply, *standby_result)
     if standby_strobe > 0.1 * supply:
         print(f"FAIL strobe at {standby_strobe:.3f} V in standby")
         return 1

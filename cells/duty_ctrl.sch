@@ -43,17 +43,6 @@ C {lab_pin.sym} 1520 70 0 0 {name=lNi4d lab=ni}
 C {lab_pin.sym} 1480 100 0 0 {name=lNi4g lab=en}
 C {lab_pin.sym} 1520 130 0 0 {name=lNi4s lab=vss}
 C {lab_pin.sym} 1520 100 0 0 {name=lNi4b lab=vss}
-C {pfet.sym} 1760 100 0 0 {name=Ni5 model=pmos_lvt nfin=8}
-C {lab_pin.sym} 1780 70 0 0 {name=lNi5d lab=ina}
-C {lab_pin.sym} 1740 100 0 0 {name=lNi5g lab=inb}
-C {lab_pin.sym} 1780 130 0 0 {name=lNi5s lab=vdd}
-C {lab_pin.sym} 1780 100 0 0 {name=lNi5b lab=vdd}
-T {ina drives the 16-fin precharge and the 32-fin switch of the rising ramp} 1720 145 0 0 0.2 0.2 {}
-C {nfet.sym} 2020 100 0 0 {name=Ni6 model=nmos_lvt nfin=6}
-C {lab_pin.sym} 2040 70 0 0 {name=lNi6d lab=ina}
-C {lab_pin.sym} 2000 100 0 0 {name=lNi6g lab=inb}
-C {lab_pin.sym} 2040 130 0 0 {name=lNi6s lab=vss}
-C {lab_pin.sym} 2040 100 0 0 {name=lNi6b lab=vss}
 T {REFERENCE} 160 220 0 0 0.3 0.3 {}
 C {pfet.sym} 200 300 0 0 {name=Ns1 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 220 270 0 0 {name=lNs1d lab=cs}
@@ -77,12 +66,12 @@ C {lab_pin.sym} 960 300 0 0 {name=lNd1g lab=nb}
 C {lab_pin.sym} 1000 330 0 0 {name=lNd1s lab=nd}
 C {lab_pin.sym} 1000 300 0 0 {name=lNd1b lab=vss}
 T {SLVT diode, so vdd - V(nb) is large and moves little over the corners} 940 345 0 0 0.2 0.2 {}
-C {nfet.sym} 1240 300 0 0 {name=Nd2 model=nmos_lvt nfin=4}
+C {nfet.sym} 1240 300 0 0 {name=Nd2 model=nmos_lvt nfin=16}
 C {lab_pin.sym} 1260 270 0 0 {name=lNd2d lab=nd}
 C {lab_pin.sym} 1220 300 0 0 {name=lNd2g lab=en}
 C {lab_pin.sym} 1260 330 0 0 {name=lNd2s lab=vss}
 C {lab_pin.sym} 1260 300 0 0 {name=lNd2b lab=vss}
-T {cut in standby, so nb holds its charge} 1200 345 0 0 0.2 0.2 {}
+T {cut in standby, so nb holds its charge; 16 fins keep nd near 0 V, as under the mirrors} 1200 345 0 0 0.2 0.2 {}
 C {capa.sym} 1500 300 0 0 {name=Cbias value="\{500f*cfac\}" m=1}
 C {lab_pin.sym} 1500 270 0 0 {name=lCbias1 lab=nb}
 C {lab_pin.sym} 1500 330 0 0 {name=lCbias2 lab=vss}
@@ -90,10 +79,10 @@ T {holds nb; each dump moves it by about 7 mV} 1460 345 0 0 0.2 0.2 {}
 T {RISING RAMP} 160 420 0 0 0.3 0.3 {}
 C {pfet.sym} 200 500 0 0 {name=Nr1 model=pmos_lvt nfin=16}
 C {lab_pin.sym} 220 470 0 0 {name=lNr1d lab=r}
-C {lab_pin.sym} 180 500 0 0 {name=lNr1g lab=ina}
+C {lab_pin.sym} 180 500 0 0 {name=lNr1g lab=z}
 C {lab_pin.sym} 220 530 0 0 {name=lNr1s lab=vdd}
 C {lab_pin.sym} 220 500 0 0 {name=lNr1b lab=vdd}
-T {precharge from 0 V within the low phase} 160 545 0 0 0.2 0.2 {}
+T {precharge from 0 V after the crossing} 160 545 0 0 0.2 0.2 {}
 C {nfet.sym} 460 500 0 0 {name=Nr2 model=nmos_slvt nfin=32}
 C {lab_pin.sym} 480 470 0 0 {name=lNr2d lab=r}
 C {lab_pin.sym} 440 500 0 0 {name=lNr2g lab=nb}
@@ -102,11 +91,11 @@ C {lab_pin.sym} 480 500 0 0 {name=lNr2b lab=vss}
 T {8 x Iref, about 5 V/ns} 420 545 0 0 0.2 0.2 {}
 C {nfet.sym} 720 500 0 0 {name=Nr3 model=nmos_lvt nfin=32}
 C {lab_pin.sym} 740 470 0 0 {name=lNr3d lab=rs}
-C {lab_pin.sym} 700 500 0 0 {name=lNr3g lab=ina}
+C {lab_pin.sym} 700 500 0 0 {name=lNr3g lab=z}
 C {lab_pin.sym} 740 530 0 0 {name=lNr3s lab=vss}
 C {lab_pin.sym} 740 500 0 0 {name=lNr3b lab=vss}
 T {switch below the sink, 1:1 with it} 680 545 0 0 0.2 0.2 {}
-C {capa.sym} 980 500 0 0 {name=Cr value="\{24f*cfac\}" m=1}
+C {capa.sym} 980 500 0 0 {name=Cr value="\{20f*cfac\}" m=1}
 C {lab_pin.sym} 980 470 0 0 {name=lCr1 lab=r}
 C {lab_pin.sym} 980 530 0 0 {name=lCr2 lab=vss}
 T {sets the rising-edge delay, 0.28 T to the latch threshold} 940 545 0 0 0.2 0.2 {}
@@ -117,13 +106,13 @@ C {lab_pin.sym} 180 700 0 0 {name=lNf1g lab=x}
 C {lab_pin.sym} 220 730 0 0 {name=lNf1s lab=vdd}
 C {lab_pin.sym} 220 700 0 0 {name=lNf1b lab=vdd}
 T {fast precharge, so k is raised only after f is up} 160 745 0 0 0.2 0.2 {}
-C {nfet.sym} 460 700 0 0 {name=Nf2 model=nmos_slvt nfin=17}
+C {nfet.sym} 460 700 0 0 {name=Nf2 model=nmos_slvt nfin=21}
 C {lab_pin.sym} 480 670 0 0 {name=lNf2d lab=f}
 C {lab_pin.sym} 440 700 0 0 {name=lNf2g lab=nb}
 C {lab_pin.sym} 480 730 0 0 {name=lNf2s lab=fs}
 C {lab_pin.sym} 480 700 0 0 {name=lNf2b lab=vss}
-T {4.25 x Iref; sets Kc = Ck f / If} 420 745 0 0 0.2 0.2 {}
-C {nfet.sym} 720 700 0 0 {name=Nf3 model=nmos_lvt nfin=17}
+T {5.25 x Iref; sets Kc with Ck, and the longest ramp} 420 745 0 0 0.2 0.2 {}
+C {nfet.sym} 720 700 0 0 {name=Nf3 model=nmos_lvt nfin=21}
 C {lab_pin.sym} 740 670 0 0 {name=lNf3d lab=fs}
 C {lab_pin.sym} 700 700 0 0 {name=lNf3g lab=x}
 C {lab_pin.sym} 740 730 0 0 {name=lNf3s lab=vss}
@@ -146,12 +135,12 @@ C {lab_pin.sym} 180 900 0 0 {name=lNv1g lab=vctl}
 C {lab_pin.sym} 220 930 0 0 {name=lNv1s lab=kv}
 C {lab_pin.sym} 220 900 0 0 {name=lNv1b lab=vss}
 T {follower, kv = vctl - 0.17 V; 64 fins for a low Vgs; the only load on vctl} 160 945 0 0 0.2 0.2 {}
-C {nfet.sym} 460 900 0 0 {name=Nv2 model=nmos_slvt nfin=2}
+C {nfet.sym} 460 900 0 0 {name=Nv2 model=nmos_slvt nfin=4}
 C {lab_pin.sym} 480 870 0 0 {name=lNv2d lab=kv}
 C {lab_pin.sym} 440 900 0 0 {name=lNv2g lab=nb}
 C {lab_pin.sym} 480 930 0 0 {name=lNv2s lab=nd}
 C {lab_pin.sym} 480 900 0 0 {name=lNv2b lab=vss}
-T {sink, Iref / 2, carries off what f still couples into k} 420 945 0 0 0.2 0.2 {}
+T {sink, about Iref, carries off what f still couples into k} 420 945 0 0 0.2 0.2 {}
 C {capa.sym} 720 900 0 0 {name=Ckv value="\{50f*cfac\}" m=1}
 C {lab_pin.sym} 720 870 0 0 {name=lCkv1 lab=kv}
 C {lab_pin.sym} 720 930 0 0 {name=lCkv2 lab=vss}
@@ -174,7 +163,7 @@ C {lab_pin.sym} 1520 930 0 0 {name=lNk4s lab=vss}
 C {lab_pin.sym} 1520 900 0 0 {name=lNk4b lab=vss}
 T {holds k against f rising through Ck (about 0.5 mA)} 1460 945 0 0 0.2 0.2 {}
 T {KICK RELEASE} 160 1020 0 0 0.3 0.3 {}
-C {pfet.sym} 200 1100 0 0 {name=Nl1 model=pmos_slvt nfin=4}
+C {pfet.sym} 200 1100 0 0 {name=Nl1 model=pmos_slvt nfin=8}
 C {lab_pin.sym} 220 1070 0 0 {name=lNl1d lab=fl1}
 C {lab_pin.sym} 180 1100 0 0 {name=lNl1g lab=f}
 C {lab_pin.sym} 220 1130 0 0 {name=lNl1s lab=vdd}
@@ -277,18 +266,18 @@ C {lab_pin.sym} 220 1470 0 0 {name=lNy1d lab=y}
 C {lab_pin.sym} 180 1500 0 0 {name=lNy1g lab=a}
 C {lab_pin.sym} 220 1530 0 0 {name=lNy1s lab=vdd}
 C {lab_pin.sym} 220 1500 0 0 {name=lNy1b lab=vdd}
-T {y low while the strobe is high and the next rising ramp still runs} 160 1545 0 0 0.2 0.2 {}
-C {pfet.sym} 460 1500 0 0 {name=Ny2 model=pmos_lvt nfin=2}
+T {y low while the strobe is high and the next rising ramp still runs; weak PMOS on r, so y rises only after r has set the latch} 160 1545 0 0 0.2 0.2 {}
+C {pfet.sym} 460 1500 0 0 {name=Ny2 model=pmos_lvt nfin=1}
 C {lab_pin.sym} 480 1470 0 0 {name=lNy2d lab=y}
 C {lab_pin.sym} 440 1500 0 0 {name=lNy2g lab=r}
 C {lab_pin.sym} 480 1530 0 0 {name=lNy2s lab=vdd}
 C {lab_pin.sym} 480 1500 0 0 {name=lNy2b lab=vdd}
-C {nfet.sym} 720 1500 0 0 {name=Ny3 model=nmos_lvt nfin=2}
+C {nfet.sym} 720 1500 0 0 {name=Ny3 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 740 1470 0 0 {name=lNy3d lab=y}
 C {lab_pin.sym} 700 1500 0 0 {name=lNy3g lab=a}
 C {lab_pin.sym} 740 1530 0 0 {name=lNy3s lab=ny}
 C {lab_pin.sym} 740 1500 0 0 {name=lNy3b lab=vss}
-C {nfet.sym} 980 1500 0 0 {name=Ny4 model=nmos_lvt nfin=2}
+C {nfet.sym} 980 1500 0 0 {name=Ny4 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 1000 1470 0 0 {name=lNy4d lab=ny}
 C {lab_pin.sym} 960 1500 0 0 {name=lNy4g lab=r}
 C {lab_pin.sym} 1000 1530 0 0 {name=lNy4s lab=vss}
@@ -324,3 +313,46 @@ C {lab_pin.sym} 2560 1470 0 0 {name=lNx6d lab=nx2}
 C {lab_pin.sym} 2520 1500 0 0 {name=lNx6g lab=en}
 C {lab_pin.sym} 2560 1530 0 0 {name=lNx6s lab=vss}
 C {lab_pin.sym} 2560 1500 0 0 {name=lNx6b lab=vss}
+T {RISING RAMP RUN} 160 1620 0 0 0.3 0.3 {}
+C {pfet.sym} 200 1700 0 0 {name=Nq1 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 220 1670 0 0 {name=lNq1d lab=q}
+C {lab_pin.sym} 180 1700 0 0 {name=lNq1g lab=r}
+C {lab_pin.sym} 220 1730 0 0 {name=lNq1s lab=vdd}
+C {lab_pin.sym} 220 1700 0 0 {name=lNq1b lab=vdd}
+T {q = NAND(z, r); weak PMOS, so r must fall near 0.2 V, well past the latch threshold} 160 1745 0 0 0.2 0.2 {}
+C {pfet.sym} 460 1700 0 0 {name=Nq2 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 480 1670 0 0 {name=lNq2d lab=q}
+C {lab_pin.sym} 440 1700 0 0 {name=lNq2g lab=z}
+C {lab_pin.sym} 480 1730 0 0 {name=lNq2s lab=vdd}
+C {lab_pin.sym} 480 1700 0 0 {name=lNq2b lab=vdd}
+C {nfet.sym} 720 1700 0 0 {name=Nq3 model=nmos_lvt nfin=4}
+C {lab_pin.sym} 740 1670 0 0 {name=lNq3d lab=q}
+C {lab_pin.sym} 700 1700 0 0 {name=lNq3g lab=r}
+C {lab_pin.sym} 740 1730 0 0 {name=lNq3s lab=nq}
+C {lab_pin.sym} 740 1700 0 0 {name=lNq3b lab=vss}
+C {nfet.sym} 980 1700 0 0 {name=Nq4 model=nmos_lvt nfin=4}
+C {lab_pin.sym} 1000 1670 0 0 {name=lNq4d lab=nq}
+C {lab_pin.sym} 960 1700 0 0 {name=lNq4g lab=z}
+C {lab_pin.sym} 1000 1730 0 0 {name=lNq4s lab=vss}
+C {lab_pin.sym} 1000 1700 0 0 {name=lNq4b lab=vss}
+C {pfet.sym} 1240 1700 0 0 {name=Nz1 model=pmos_lvt nfin=6}
+C {lab_pin.sym} 1260 1670 0 0 {name=lNz1d lab=z}
+C {lab_pin.sym} 1220 1700 0 0 {name=lNz1g lab=inb}
+C {lab_pin.sym} 1260 1730 0 0 {name=lNz1s lab=vdd}
+C {lab_pin.sym} 1260 1700 0 0 {name=lNz1b lab=vdd}
+T {z = in OR (z AND r): the ramp runs on past the fall of in until it has crossed, as at ss, -40 C with 40% input} 1200 1745 0 0 0.2 0.2 {}
+C {pfet.sym} 1500 1700 0 0 {name=Nz2 model=pmos_lvt nfin=6}
+C {lab_pin.sym} 1520 1670 0 0 {name=lNz2d lab=z}
+C {lab_pin.sym} 1480 1700 0 0 {name=lNz2g lab=q}
+C {lab_pin.sym} 1520 1730 0 0 {name=lNz2s lab=vdd}
+C {lab_pin.sym} 1520 1700 0 0 {name=lNz2b lab=vdd}
+C {nfet.sym} 1760 1700 0 0 {name=Nz3 model=nmos_lvt nfin=8}
+C {lab_pin.sym} 1780 1670 0 0 {name=lNz3d lab=z}
+C {lab_pin.sym} 1740 1700 0 0 {name=lNz3g lab=inb}
+C {lab_pin.sym} 1780 1730 0 0 {name=lNz3s lab=nz}
+C {lab_pin.sym} 1780 1700 0 0 {name=lNz3b lab=vss}
+C {nfet.sym} 2020 1700 0 0 {name=Nz4 model=nmos_lvt nfin=8}
+C {lab_pin.sym} 2040 1670 0 0 {name=lNz4d lab=nz}
+C {lab_pin.sym} 2000 1700 0 0 {name=lNz4g lab=q}
+C {lab_pin.sym} 2040 1730 0 0 {name=lNz4s lab=vss}
+C {lab_pin.sym} 2040 1700 0 0 {name=lNz4b lab=vss}

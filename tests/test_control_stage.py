@@ -101,67 +101,6 @@ def test_control_gain_unequal_lists_fail():
         stage.control_gain([0.3, 0.35, 0.4], [0.5, 0.5], 0.35, 0.1)
 
 
-# RANGE MARGIN
-
-def test_range_margin_known_answer():
-    assert stage.range_margin({0.4: (66.0, 20.0)}) == pytest.approx(11.0)
-
-
-def test_range_margin_worst_in_both_orders():
-    first = {0.4: (66.0, 20.0), 0.6: (80.0, 40.0)}
-    second = {0.6: (80.0, 40.0), 0.4: (66.0, 20.0)}
-    assert stage.range_margin(first) == pytest.approx(5.0)
-    assert stage.range_margin(second) == pytest.approx(5.0)
-
-
-def test_range_margin_swapped_ends_fail():
-    with pytest.raises(stage.BenchError):
-        stage.range_margin({0.5: (20.0, 66.0)})
-
-
-def test_range_margin_empty_fails():
-    with pytest.raises(stage.BenchError):
-        stage.range_margin({})
-
-
-# STANDBY CURRENT WITH NODE SHUNTS
-
-def test_shunt_free_current_known_answer():
-    # 1.2 nA of leakage and 116 V of node voltage summed over the shunts
-    points = [(1e10, 1.2e-9 + 116 / 1e10), (2e10, 1.2e-9 + 116 / 2e10)]
-    assert stage.shunt_free_current(points) == pytest.approx(1.2e-9, rel=1e-6)
-
-
-def test_shunt_free_current_in_both_orders():
-    points = [(1e10, 12.86e-9), (2e10, 7.05e-9)]
-    assert stage.shunt_free_current(points) == pytest.approx(1.24e-9, rel=1e-3)
-    assert stage.shunt_free_current(points[::-1]) == pytest.approx(1.24e-9, rel=1e-3)
-
-
-def test_shunt_free_current_swapped_labels_fail():
-    # the larger current at the larger shunt is not a shunt current
-    with pytest.raises(stage.BenchError):
-        stage.shunt_free_current([(1e10, 7.05e-9), (2e10, 12.86e-9)])
-
-
-@pytest.mark.parametrize("points", [
-    [(1e10, 12.86e-9)],
-    [(1e10, 12.86e-9), (1e10, 7.05e-9)],
-    [(1e10, float("nan")), (2e10, 7.05e-9)],
-    [(0.0, 12.86e-9), (2e10, 7.05e-9)],
-])
-def test_shunt_free_current_garbled_points_fail(points):
-    with pytest.raises(stage.BenchError):
-        stage.shunt_free_current(points)
-
-
-def test_shunted_standby_deck_holds_standby_with_the_shunt():
-    deck = stage.shunted_standby_deck(2e10)
-    assert "vstby stby 0 {vdd}" in deck
-    assert ".option rshunt=2e+10" in deck
-    assert "\nop\n" in deck and "uic" not in deck
-
-
 # INSERTION DELAY
 
 def test_insertion_delay_known_answer():
@@ -189,7 +128,7 @@ def test_insertion_delay_without_strobe_fails():
 
 # SWING
 
-def test_pulse_swing_lowest_window_peak():
+def test_pulse_swing_window_peak():
     time = np.linspace(0.0, 1e-9, 1001)
     strobe = 0.6 * np.exp(-((time - 0.5e-9) / 30e-12) ** 2)
     assert stage.pulse_swing(time, strobe, 0.2e-9, 0.8e-9) == pytest.approx(0.6, abs=1e-3)
@@ -206,6 +145,8 @@ def test_pulse_swing_empty_window_fails():
 def test_schedule_covers_every_step_once():
     steps, stop = stage.schedule(3.2e9)
     assert len(steps) == len(stage.INPUT_DUTIES) * len(stage.VCTL_OFFSETS)
+    assert sorted((duty, offset) for duty, offset, _ in steps) == sorted(
+        (duty, offset) for duty in stage.INPUT_DUTIES for offset in stage.VCTL_OFFSETS)
     starts = [start for _, _, start in steps]
     assert np.all(np.diff(starts) > 0)
     assert stop == pytest.approx(starts[-1] + (stage.STEP_CYCLES + 1) / 3.2e9)
@@ -224,3 +165,135 @@ def test_input_wave_has_each_step_duty():
         rise = rises[np.argmin(np.abs(rises - start))]
         fall = falls[falls > rise][0]
         assert (fall - rise) / period == pytest.approx(duty_in, abs=0.005)
+
+
+# MONOTONICITY
+
+def test_rising_steps_none_on_a_falling_sweep():
+    vctl = 0.35 + np.array(stage.VCTL_OFFSETS)
+    assert stage.rising_steps(vctl, 0.5 - 1.2 * (vctl - 0.35)) == 0
+
+
+def test_rising_steps_counts_a_bump_in_either_order():
+    vctl = np.array([0.1, 0.2, 0.3, 0.4, 0.5])
+    duties = np.array([0.7, 0.6, 0.65, 0.4, 0.3])
+    assert stage.rising_steps(vctl, duties) == 1
+    assert stage.rising_steps(vctl[::-1], duties[::-1]) == 1
+
+
+def test_rising_steps_sees_a_swapped_sign():
+    vctl = np.array([0.1, 0.2, 0.3, 0.4])
+    assert stage.rising_steps(vctl, 0.3 + (vctl - 0.1)) == 3
+
+
+def test_rising_steps_ignores_steps_inside_the_slack():
+    vctl = np.array([0.1, 0.2, 0.3])
+    assert stage.rising_steps(vctl, np.array([0.6, 0.603, 0.5])) == 0
+
+
+def test_rising_steps_garbled_fails():
+    with pytest.raises(stage.BenchError):
+        stage.rising_steps([0.1, 0.2], [0.5])
+
+
+# REFERENCE CURRENT AND READINESS
+
+def test_diode_current_interpolates():
+    volts = np.linspace(0.0, 0.5, 51)
+    amps = 1e-6 * volts ** 2
+    assert stage.diode_current([0.25], volts, amps)[0] == pytest.approx(1e-6 * 0.0625, rel=1e-2)
+
+
+def test_diode_current_outside_table_fails():
+    volts = np.linspace(0.1, 0.5, 41)
+    with pytest.raises(stage.BenchError):
+        stage.diode_current([0.05], volts, volts)
+
+
+def test_diode_current_falling_table_fails():
+    volts = np.linspace(0.1, 0.5, 41)
+    with pytest.raises(stage.BenchError):
+        stage.diode_current([0.2], volts, -volts)
+
+
+def test_ready_time_known_answer():
+    times = np.arange(20) * 1e-9
+    values = np.where(times < 4.5e-9, 0.9, 1.0)
+    assert stage.ready_time(times, values, 1.0, 0.02, 0.0) == pytest.approx(5e-9)
+
+
+def test_ready_time_counts_from_start_and_skips_earlier_samples():
+    times = np.arange(20) * 1e-9
+    values = np.where(times < 4.5e-9, 0.9, 1.0)
+    assert stage.ready_time(times, values, 1.0, 0.02, 2e-9) == pytest.approx(3e-9)
+    assert stage.ready_time(times, values, 1.0, 0.02, 6e-9) == 0.0
+
+
+def test_ready_time_late_excursion_counts():
+    times = np.arange(20) * 1e-9
+    values = np.ones(20)
+    values[[1, 12]] = 1.05
+    assert stage.ready_time(times, values, 1.0, 0.02, 0.0) == pytest.approx(13e-9)
+
+
+def test_ready_time_unsettled_fails():
+    times = np.arange(10) * 1e-9
+    with pytest.raises(stage.BenchError):
+        stage.ready_time(times, np.linspace(0.5, 0.9, 10), 1.0, 0.02, 0.0)
+
+
+def edges(period, cycles, rise_delay, fall_delay, late_cycles=0, late=0.0):
+    in_rises = np.arange(cycles) * period
+    shift = np.where(np.arange(cycles) < late_cycles, late, 0.0)
+    return in_rises, in_rises + rise_delay + shift, in_rises + fall_delay
+
+
+def test_edge_ready_time_known_answer():
+    period = 312.5e-12
+    in_rises, rises, falls = edges(period, 30, 130e-12, 200e-12, late_cycles=3, late=30e-12)
+    ready = stage.edge_ready_time(in_rises, rises, falls, period, 0.02, 0.0, 6)
+    assert ready == pytest.approx(3 * period)
+
+
+def test_edge_ready_time_sees_the_falling_edge():
+    period = 312.5e-12
+    in_rises, rises, falls = edges(period, 30, 130e-12, 200e-12)
+    falls = falls + np.where(np.arange(30) < 5, 20e-12, 0.0)
+    ready = stage.edge_ready_time(in_rises, rises, falls, period, 0.02, 0.0, 6)
+    assert ready == pytest.approx(5 * period)
+
+
+def test_edge_ready_time_missing_pulses_count():
+    period = 312.5e-12
+    in_rises, rises, falls = edges(period, 30, 130e-12, 200e-12)
+    keep = np.arange(30) >= 2
+    ready = stage.edge_ready_time(in_rises, rises[keep], falls[keep], period, 0.02, 0.0, 6)
+    assert ready == pytest.approx(2 * period)
+
+
+def test_edge_ready_time_too_few_cycles_fails():
+    period = 312.5e-12
+    in_rises, rises, falls = edges(period, 5, 130e-12, 200e-12)
+    with pytest.raises(stage.BenchError):
+        stage.edge_ready_time(in_rises, rises, falls, period, 0.02, 0.0, 6)
+
+
+# STANDBY RUN
+
+def test_standby_input_is_low_through_standby_and_restarts_on_a_low_phase():
+    entry, exit_, stop = stage.standby_schedule()
+    points = np.array(stage.standby_input(entry, exit_, stop))
+    time = np.arange(0.0, stop, 1e-12)
+    wave = np.interp(time, points[:, 0], points[:, 1])
+    rises = stage.measure.crossings(time, wave, 0.5, "rise")
+    period = 1.0 / stage.STANDBY_FREQUENCY
+    assert not np.any((rises > entry - period / 2) & (rises < exit_))
+    assert rises[rises > exit_][0] - exit_ == pytest.approx(period / 2 + stage.EDGE_PS * 0.5e-12, abs=1e-12)
+    assert np.diff(rises[rises > exit_]) == pytest.approx(period, abs=1e-12)
+    assert np.all(wave[(time > entry) & (time < exit_)] < 0.5)
+
+
+def test_schedule_never_jumps_across_the_span():
+    steps, _ = stage.schedule(2.4e9)
+    offsets = np.array([offset for _, offset, _ in steps])
+    assert np.max(np.abs(np.diff(offsets))) <= max(np.diff(sorted(stage.VCTL_OFFSETS))) + 1e-12
