@@ -2,31 +2,26 @@
 
 ## Design
 
-The control stage (`duty_ctrl`) moves only the falling edge of the slave's strobe path. Each edge of `in` starts its own linear ramp, and each ramp ends at a comparator:
+The control stage (`duty_ctrl`) moves only the falling edge of the slave's strobe path. Each edge of `in` releases its own ramp capacitor, and each ramp ends at the threshold of a gate of the strobe latch, with no comparator:
 
-- The rise of `in` releases `rampr`, which falls from vdd at a fixed slope. Its comparator fires when it passes vmr, a divider tap at 0.465·vdd, and that sets the strobe latch. This is the rising edge of the strobe, and it does not depend on vctl.
-- The fall of `in` releases `rampf`, a copy of the same ramp. Its comparator fires when it passes vctl and resets the strobe latch. A higher vctl ends the ramp sooner and gives a narrower strobe.
+- The rise of `in` releases `r`, precharged to vdd, which a mirrored current discharges. When `r` passes the threshold of NAND `a` (about 0.3 V) it sets the strobe latch. This is the rising edge of the strobe, and vctl does not touch it.
+- The fall of `in` releases `f`, also precharged to vdd. At the same moment the bottom plate `k` of the kick capacitor Ck falls from `kv` to 0 V, so `f` starts lower by kv·Ck/C(f). A mirrored current then discharges `f`, and when it passes the threshold of NAND `edge` (about 0.36 V) the latch resets. `kv` is vctl less the gate-source voltage of an NMOS source follower, so a higher vctl gives a larger kick, an earlier crossing and a narrower strobe.
 
-The edge shift is therefore (vmr − vctl)/s, where s is the ramp slope, and it is zero near vctl = vdd/2. The two paths from `in` to the strobe latch pass the same number of gates, so their fixed delays cancel and the zero point stays near vdd/2 at both frequencies.
+The edge shift is Ck·Δkv/If, and both ramp currents are copies of one switched-capacitor reference. Cs (10 fF) is charged to vdd while `in` is high and dumped into an SLVT diode with 500 fF on its gate while `in` is low, so the reference is f·Cs·(vdd − V(nb)), about 14 µA at 3.2 GHz at tt. The falling ramp runs on 4.5 times that current, so the shift as a fraction of T is Ck·Δkv/(4.5·Cs·(vdd − V(nb))), a ratio of capacitors of the same kind times a ratio of voltages, and nearly the same at both frequencies. There is no servo amplifier. The rising ramp runs on 8 times the reference and spans about 0.25 T down to the latch threshold.
 
-The ramp current comes from a switched-capacitor reference on the same capacitor type as the ramps. Cs (48 fF) is charged from node fb and emptied to vss once a cycle, with non-overlapping phases taken from `in`, so it draws f·Cs·V(fb). An OTA drives the PMOS source into fb until fb averages vref = vdd/4. The servoed current Ib = f·Cs·vdd/4 (about 20 µA at 2.4 GHz) is copied twice into a diode, filtered (5 kΩ, 300 fF) and mirrored 8:1 into each ramp sink. The ramp slope is then s = 16·f·Cs·vdd/(4·C), with C the ramp node's capacitance, and the duty per volt is
+The two ramps have their own capacitors, switches and resets:
 
-Kc = C / (4·Cs·vdd) ≈ 137 fF / (4 · 48 fF · 0.7 V) ≈ 1.0 /V.
+- `r` runs while `z` is high, with z = in OR (z AND r). The ramp therefore runs on past the fall of `in` until it has fallen near 0.2 V, well past the latch threshold, and is precharged only then (at ss, −40 °C and 40% input the rising ramp ends after `in` has fallen).
+- `f` runs while `x` is high, with x = NAND3(in, en, y) and y = NAND(a, r). It is released one gate after the fall of `in`, and precharged while `in` is high unless the strobe is still high and the next rising ramp has not yet crossed. The falling ramp may therefore run past the next rise of `in`, which the wide end with 60% input needs.
+- `kv` is an NMOS follower (gate vctl, the only device on vctl) with 50 fF and a small sink. The follower can only source current, so `k` is held at 0 V while `f` is precharged and joins `kv` through an NMOS pass gate only after `f` is up (kp = NOR(x, fl), with fl the inverted and delayed level of `f`). Otherwise the rise of `f` pumps charge through Ck into `kv`, which the first try did (see below).
+- The latch is a NAND pair, a = NAND(r, edge) and edge = NAND(f, a). `edge` is low while the strobe is high.
 
-The bench measures 1.1 to 1.2 /V, because the servo leaves the ramp current about 10% under its design value (291 µA against 323 µA at 2.4 GHz). Kc is a ratio of capacitors and does not depend on the resistor spread, the frequency or the devices, only on vdd.
-
-Three details carry the timing:
-
-- Each ramp runs from its edge pulse until its own comparator fires (run latches `mr`, `mf`), not for a fixed half-period. A ramp may therefore overrun the phase of `in` that started it, which the 40% and 60% inputs need at the ends of the range.
-- The ramps start from vdd, held by a 24-fin PMOS while idle. A 22 fF kick capacitor, driven by the inverse of the run signal, drops the ramp about 0.1 V at release, which shortens the rising-edge ramp.
-- The comparators see vctl anywhere from 0.15 to 0.55 V, so each of their two stages has an NMOS and a PMOS pair in parallel. Diode loads keep the internal nodes near mid-supply whichever pair conducts, and half-width cross-coupled loads add gain without hysteresis. No ramp drives a logic threshold directly.
-
-The driver (`duty_drv`) is unchanged from the first cut except for its input name: a NOR with stby, then strobeb (2 fins) and strobe (14/12 fins into 20 fF). `edge` is low while the strobe is high.
+The driver (`duty_drv`) keeps its circuit: a NOR with stby, then strobeb and strobe. Its inverters were enlarged (strobeb 8/6 fins, strobe 28/24 fins), because the driver delay adds to both edges and so to the insertion delay, and because the falling path's own minimum sets how far the rising path must be delayed.
 
 | Port | Cell | Dir | Meaning |
 |---|---|---|---|
 | in | duty_ctrl | in | Slave's strobe path |
-| vctl | duty_ctrl | in | Control voltage, gate load only (two 8-fin SLVT gates) |
+| vctl | duty_ctrl | in | Control voltage, gate load only (one 64-fin SLVT gate) |
 | stby | both | in | Standby: every current path off, strobe low |
 | edge | duty_ctrl, duty_drv | out, in | Low while the strobe is high |
 | strobe, strobeb | duty_drv | out | Strobe into 20 fF and its complement |
@@ -34,90 +29,122 @@ The driver (`duty_drv`) is unchanged from the first cut except for its input nam
 
 | Element | Value | Reason |
 |---|---|---|
-| Ramp capacitor, kick capacitor | 115 fF, 22 fF (·cfac) | about 320 µA for a 2 V/ns ramp at 2.4 GHz |
-| Cs, Cx | 48 fF, 100 fF (·cfac) | Ib about 20 µA at 2.4 GHz; second servo pole near 180 MHz |
-| Ramp sink, diode | 32 and 4 RVT fins | 8:1 mirror at 10 µA a fin |
-| Comparator tails | 80 µA NMOS and 80 µA PMOS in the first stage | |
-| Divider | 100 k, 7 k, 43 k, 50 k (·rfac) | vmr = 0.465·vdd and vref = vdd/4 by ratio |
+| Cs, Cbias | 10 fF, 500 fF (·cfac) | reference of about 14 µA at 3.2 GHz; the ripple of nb is 7 to 10 mV a cycle and it settles in about 2 ns |
+| Reference diode, cut switch | 4 SLVT fins, 16 LVT fins | SLVT so that vdd − V(nb) is large and moves little with the corner; the cut switch keeps nd near 0 V, as under the mirrors |
+| Rising ramp: Cr, mirror, switch, precharge | 20 fF, 32 SLVT, 32 LVT, 16 LVT fins | 8 times the reference, about 5 V/ns, crossing near 0.25 T |
+| Falling ramp: Ck, Cfall, mirror, switch, precharge | 40 fF, 3 fF, 18 SLVT, 18 LVT, 16 LVT fins | Ck is most of the node, so the kick spans the range; 4.5 times the reference |
+| Follower, sink, kv capacitor | 64 SLVT fins, 4 SLVT fins, 50 fF | low gate-source voltage, so kv follows vctl down to about 0.15 V |
+| Kick pull-downs | 24 + 24 LVT fins | the kick within about 8 ps, and k held against f's precharge (about 0.5 mA through Ck) |
+| Latch NAND `edge` | 10-fin PMOS on f | puts the f threshold near 0.36 V, just under the start of f at the largest kick |
+| Bleed on f | 1 GΩ (·rfac) | defines f at DC with the clock stopped |
 
-`duty_ctrl` has 206 FinFETs and 16 passives. `duty_drv` has 8 FinFETs.
+`duty_ctrl` has 57 FinFETs, six capacitors and one resistor. `duty_drv` has 8 FinFETs.
 
 ## Results
 
-Every figure comes from the schematic (transistors with 0.15 fF on every internal net, no mismatch) in the open-loop bench `benches/control_stage.py`, run through `signoff sim signoff/strobe.toml control_stage` at the corner named. The bench drives `in` from a 50 Ω source with 20 ps edges through two inverters, settles the bias for 20 ns, and then steps the input duty (40, 50, 60%) and vctl (vdd/2 − 0.2 V to vdd/2 + 0.2 V) every three cycles. It averages the last two cycles of each step. A strobe that stays high over a step, or a pulse that outlasts a period, is recorded as 100%. Kc is the negated slope of duty against vctl over vdd/2 ± 0.1 V.
+Every figure comes from the schematic (transistors with 0.15 fF on every internal net, no mismatch) in the open-loop bench `benches/control_stage.py` at commit 502dc73, run as `signoff sim benches/blocks.toml control_stage` at the corner named (runs cs-tt-final, cs-ss and cs-ff under build/signoff, the crossings through `make crossing-control-stage`). The bench drives `in` from a 50 Ω source with 20 ps edges through two inverters and loads the strobe with 20 fF. Each run starts from a DC operating point without .ic or .nodeset, settles for 15 ns at 50% input and vctl = vdd/2, and then steps the input duty (40, 50, 60%) and vctl (vdd/2 − 0.25 V to vdd/2 + 0.25 V, nine points, up and down in turn) every three cycles, averaging the last two. Kc is the negated slope of duty against vctl over vdd/2 ± 0.1 V. The insertion delay is from the rise of `in` to the rise of the strobe, at 50% input and vctl = vdd/2, and its worst over all steps.
 
-| Figure | tt | ss (125 °C) | ff (−40 °C) |
-|---|---|---|---|
-| Kc at 2.4 GHz, 40 / 50 / 60% input (/V) | 1.21 / 1.19 / 1.14 | 1.14 / 1.14 / 1.12 | 1.15 / 1.12 / 1.07 |
-| Kc at 3.2 GHz, 40 / 50 / 60% input (/V) | 1.18 / 1.16 / 1.10 | 0.17 / 0.90 / 1.08 | 1.18 / 1.16 / 1.10 |
-| Duty at vctl = vdd/2, 50% input, 2.4 / 3.2 GHz (%) | 49.4 / 50.2 | 50.9 / 52.5 | 49.0 / 49.4 |
-| Insertion delay, in to strobe, 2.4 / 3.2 GHz (ps) | 261 / 229 | 300 / 263 | 233 / 201 |
-| Power of stage and driver with 20 fF, 2.4 / 3.2 GHz (mW) | 0.60 / 0.71 | 0.52 / 0.59 | 0.68 / 0.82 |
-| Standby current (nA) | 45 | 1453 | 2.7 |
-| Lowest peak of the narrowest pulse, 40% input (fraction of vdd) | 1.00 (2.4 GHz), 0.99 (3.2 GHz) | 0.98, 0.99 | 1.01, 1.01 |
+| Figure | tt | ss (125 °C) | ff (−40 °C) | Requirement |
+|---|---|---|---|---|
+| Kc at 2.4 GHz, 40 / 50 / 60% input (/V) | 1.06 / 1.21 / 1.35 | 0.70 / 1.02 / 1.37 | 1.14 / 1.20 / 1.27 | about 1.0 to 1.4 |
+| Kc at 3.2 GHz, 40 / 50 / 60% input (/V) | 0.93 / 1.16 / 1.38 | 0.46 / 0.99 / none | 1.11 / 1.22 / 1.34 | about 1.0 to 1.4 |
+| Insertion delay, 2.4 / 3.2 GHz (ps) | 163 / 143 | 191 / 180 | 145 / 124 | |
+| Worst insertion over the sweep, 2.4 / 3.2 GHz (% of T) | 40.0 / 54.4 | 47.8 / 61.3 | 35.5 / 46.3 | at most 50 |
+| Non-monotonic steps (both frequencies) | 1 | 1 | 1 | 0 |
+| Power of stage and driver, 2.4 / 3.2 GHz (mW) | 0.128 / 0.163 | 0.121 / 0.147 | 0.137 / 0.178 | at most 0.2 at 3.2 GHz, tt |
+| Lowest peak of the narrowest pulse (fraction of vdd) | 1.01 | 1.01 | 1.01 | full swing |
+| Standby current (nA) | 174 | 812 | 98 | nA |
+| Ready after standby exit (ns) | 2.99 | 3.30 | 2.67 | at most 5 |
 
-The sweep runs vctl from vdd/2 − 0.2 V to vdd/2 + 0.2 V, which is 0.15 to 0.55 V at tt. Range ends as strobe duty in percent (wide end at the lowest vctl, narrow end at the highest):
+Range ends as strobe duty in percent, wide end at the lowest vctl and narrow end at the highest (vdd/2 ± 0.25 V):
 
 | Input duty | tt 2.4 GHz | tt 3.2 GHz | ss 2.4 GHz | ss 3.2 GHz | ff 2.4 GHz | ff 3.2 GHz |
 |---|---|---|---|---|---|---|
-| 40% | 63.3 / 19.8 | 55.3 / 22.8 | 100 / 24.2 | 100 / 32.6 | 67.1 / 22.1 | 64.6 / 21.2 |
-| 50% | 69.7 / 30.4 | 60.1 / 29.5 | 81.4 / 28.8 | 85.9 / 32.6 | 74.9 / 32.6 | 72.0 / 31.8 |
-| 60% | 80.1 / 40.9 | 82.1 / 39.9 | 87.7 / 38.9 | 100 / 32.6 | 82.3 / 43.2 | 80.7 / 42.3 |
+| 40% | 60.1 / 17.0 | 60.3 / 24.4 | 53.4 / 27.1 | 51.2 / 37.5 | 62.3 / 15.6 | 63.3 / 17.0 |
+| 50% | 72.6 / 23.8 | 72.7 / 25.9 | 66.3 / 26.2 | 63.1 / 33.2 | 74.6 / 24.8 | 75.6 / 24.4 |
+| 60% | 83.4 / 33.1 | 69.0 / 31.9 | 76.8 / 30.3 | 69.3 / 72.8 | 85.7 / 35.2 | 79.4 / 33.9 |
 
-The lock points need 37% or less at the narrow end and 63% or more at the wide end for every input duty. The Kc of 0.17 at ss, 3.2 GHz and 40% input is not a gain: the strobe skips cycles at the wide side of that sweep (33% at vdd/2 − 0.1 V, 44% at vdd/2 − 0.05 V), and the fit spans that step. At tt the characteristic is monotonic and linear within ±0.1 V of vdd/2 at both frequencies and every input duty, with Kc within 10% of 1.15 /V, and the zero shift lies within 1% of vdd/2.
+The requirement is 26 points either side of the input duty (66 / 14, 76 / 24 and 86 / 34). At tt and ff the range reaches 20 to 26 points on the wide side and 16 to 27 on the narrow side, so it is short by up to 10 points, and most at 40% input at 3.2 GHz. The one non-monotonic step at tt and ff is the lowest vctl with 60% input at 3.2 GHz: there the falling ramp ends after the next rising ramp has crossed, the strobe stays high over a cycle and the rising edge moves late (69.0% at vctl = 0.1 V against 79.6% at 0.2 V at tt, and the worst insertion of 54% of T comes from that step). The same step at 2.4 GHz is at 83.4% and monotonic.
 
-At ss with −40 °C and 0.665 V (`--corner ss --at temp=-40`) the bench stopped with an error at its standby operating point, which ngspice did not find even from a sweep of stby. The two sweeps had completed, and their waveforms were read with the bench's own functions. The narrowest pulse (40% input, vctl = vdd/2 + 0.2 V) reaches 0.99 of the supply at both frequencies, with 19% duty at 2.4 GHz and 26% at 3.2 GHz, so it is full swing into 20 fF. The rest of that sweep is not monotonic at either frequency outside vdd/2 ± 0.05 V (for example 18.5% at vdd/2 − 0.1 V with 40% input at 2.4 GHz), for the overrun described under Not done yet.
+At ss the stage does not work at 3.2 GHz. With 60% input the strobe stays at 72.8% whatever vctl is: it rises with the fall of `in`, 190 ps after its rise, and falls 229 ps later. With 40% input Kc is 0.46 /V and the narrow end stops at 37.5%. The fixed delays (the gates from `in` to the ramps, the latch and the driver) grow to about 0.3 T at 125 °C and 0.665 V, so the rising path is 0.58 T, past the fall of `in`. At 2.4 GHz ss is monotonic, with a range of 53 to 27% at 40% input.
 
-The bench takes about 7 CPU minutes at tt, 6 at ff and 5 at ss (two ngspice runs in parallel, 4 minutes of wall time at most).
+The crossings ran at the same commit (`make crossing-control-stage`, runs crossing-control-stage-ss-cold and crossing-control-stage-ff-hot):
+
+| Figure | ss, −40 °C, 0.665 V | ff, 125 °C, 0.665 V |
+|---|---|---|
+| Kc at 2.4 GHz, 40 / 50 / 60% input (/V) | 1.17 / 1.34 / not monotonic | 1.01 / 1.11 / 1.14 |
+| Kc at 3.2 GHz, 40 / 50 / 60% input (/V) | not monotonic / 1.30 / 1.93 | 0.86 / 1.08 / 1.20 |
+| Range ends at 3.2 GHz, 40 / 50 / 60% input (%) | 44.3 / 60.2, 90.6 / 57.3, 100 / 41.6 | 53.7 / 18.1, 65.3 / 23.8, 76.2 / 32.9 |
+| Range ends at 2.4 GHz, 40 / 50 / 60% input (%) | 66.7 / 26.2, 77.6 / 27.9, 65.3 / 29.2 | 53.2 / 15.7, 64.4 / 24.8, 75.5 / 34.8 |
+| Insertion delay, 2.4 / 3.2 GHz (ps) | 201 / 198 | 149 / 131 |
+| Worst insertion over the sweep, 2.4 / 3.2 GHz (% of T) | 60.7 / 119 | 36.3 / 42.4 |
+| Non-monotonic steps | 5 | 0 |
+| Power, 3.2 GHz (mW) | 0.130 | 0.155 |
+| Standby current (nA) | 142 | 1298 |
+| Ready after standby exit (ns) | 3.61 | 2.68 |
+| Lowest peak of the narrowest pulse (fraction of vdd) | 1.01 | 1.01 |
+
+At ss and −40 °C the stage fails at 3.2 GHz with every input duty and at 2.4 GHz with 60% input: the insertion delay is 0.63 T, the rising path ends after the fall of `in`, and the strobe merges or skips cycles in parts of the sweep. The fast-and-hot crossing is monotonic at both frequencies, with the range about 12 points short on the wide side.
+
+The bench takes 8 to 9 CPU minutes at tt and ss and 6 at ff (three ngspice runs in parallel, about 3.3 minutes of wall time).
 
 ## Jitter estimate
 
-This is an estimate from simulated sensitivities and device noise, not a simulation of jitter, because ngspice devices are silent in transient. Each source is taken at its bias point at tt, 2.4 GHz, 50% input and vctl = vdd/2, from `.noise` of the leaf's devices around that point, and converted to time with the ramp slope of a transient of the same case (2.31 V/ns, rampr passing 0.55 and 0.40 V). Each strobe edge passes one ramp and one comparator, so the rising and falling edges carry about the same jitter near the lock points.
+This is an estimate from device noise at the bias points and the simulated ramp slopes, not a simulation of jitter, because ngspice devices are silent in transient. The .noise figures come from a scratch deck during design (tt, each device or gate alone at the bias point of 3.2 GHz, 50% input, vctl = vdd/2: nb = 0.267 V, the two crossing gates at the input level that puts their output at vdd/2). The slopes and ramp times come from a scratch transient of the same case: f passes its threshold (0.399 V) at 1.54 V/ns after about 90 ps, r passes its threshold (0.333 V) at 4.64 V/ns after about 80 ps, and edge rises at up to 37 V/ns and falls at up to 60 V/ns.
 
-| Source | .noise figure used | Conversion | rms per edge |
-|---|---|---|---|
-| Ramp sink and its switch, white current noise over the ramp | 5.33 pA/√Hz at 1 GHz, 291 µA, gm/I = 6.4 /V | σ² = S·t/(2I²), t = 120 ps | 0.14 ps |
-| Comparator, both stages, referred to the ramp input | 9.8 nV/√Hz flat, −3 dB at 18.4 GHz, gain 6.0, 1.6 mV rms over its band | ÷ slope | 0.72 ps |
-| nb line (diode, its source and the 5 kΩ filter), with pg noiseless | 152 µV rms at nb, 1 MHz to 10 GHz | × gm/I × 120 ps | 0.12 ps |
-| Bias OTA, referred to fb | 52.7 nV/√Hz at 10 MHz, over an assumed 30 MHz servo noise bandwidth: 0.29 mV | ÷ vdd/4 × 120 ps | 0.19 ps |
-| Reset of the ramp capacitor (kT/C, 126 fF) | | ÷ slope | 0.08 ps |
-| Total | | root sum of squares | 0.77 ps |
+| Source | .noise figure used | Conversion | Falling edge | Rising edge |
+|---|---|---|---|---|
+| Falling-ramp mirror, 21 SLVT fins at 91 µA | 4.0 pA/√Hz, white from 0.1 to 1 GHz | σt = √(S·t/2)/I, t = 90 ps | 0.30 ps | |
+| Rising-ramp mirror, 32 SLVT fins at 139 µA | 4.9 pA/√Hz | t = 80 ps | | 0.22 ps |
+| nb (diode and 500 fF, fed by an ideal 17 µA) | 80 µV rms, 1 kHz to 100 GHz | × 14 /V (gm/I of the mirrors) × t | 0.10 ps | 0.09 ps |
+| kv (follower, sink and 50 fF) | 0.25 mV rms, 1 MHz to 1 THz | × Ck/If = 40 fF / 91 µA | 0.11 ps | |
+| Reset of the ramp node (kT/C) | 53 fF and 26 fF: 0.28 and 0.40 mV | ÷ ramp slope | 0.18 ps | 0.09 ps |
+| Crossing gate (NAND on f, NAND on r) | 6.3 and 7.3 mV rms at the output, 1 MHz to 1 THz; gain 30 and 28 at the threshold | ÷ output slope (37 V/ns; 60 V/ns of the next node for the NAND on r) | 0.17 ps | 0.12 ps |
+| Total | | root sum of squares | 0.42 ps | 0.28 ps |
 
-At 3.2 GHz the slope is 4/3 as steep and the ramp shorter, and the total scales to about 0.58 ps. Both figures miss the 0.3 ps budget, and the comparators dominate. The servo noise bandwidth is not simulated. The gates of the latches and the driver are not included.
-
-The ramps themselves meet their share, because they run at about 300 µA. The comparators need a narrower noise bandwidth and a lower noise density together: for example a first stage at four times the current and a load capacitor that holds the band near 5 GHz would bring them near 0.2 ps, at the cost of some 10 to 20 ps more fixed delay, which the range then has to absorb. No impulse-sensitivity run was made.
+The driver and the second latch gate are not included, and the switched-capacitor noise of the reference is not either (nb is fed by an ideal current in the deck). At 2.4 GHz the ramps last 4/3 as long on 3/4 of the current and the slopes are 3/4 as steep, so the ramp terms grow by 1.54 and the others by 1.33, to about 0.60 ps falling and 0.41 ps rising. The falling edge misses the 0.3 ps budget at both frequencies, the rising edge meets it only at 3.2 GHz, and the falling ramp's own current noise dominates. Meeting the budget needs a few hundred µA in the falling ramp, which the 0.2 mW budget does not leave with this swing, or a larger overdrive in its mirror. No impulse-sensitivity run was made.
 
 ## Standby and start-up
 
-In standby the run latches, the strobe latch and the driver are held low, the divider and every tail, mirror and load are cut by series switches, and pg is pulled to vdd and nb to vss, so each node has a DC path. The standby current is given in the results above.
+In standby `en` is low. The reference diode's source is cut, so nb keeps its charge on Cbias and the mirrors' gates, and the bias is held through standby rather than re-measured. `inb` is forced high as if `in` were low, so Cs stays connected to nb and no switch moves. `x` is forced high, so `f` is discharged to 0 V through its mirror and then carries no current, `edge` is high and the driver's NOR holds the strobe low. `r` is held at vdd by its precharge, since `z` is low. The kv sink shares the cut switch, so the follower carries no current either. What remains is leakage (the standby figure below).
 
-The bias servo is not held through standby. At standby exit the OTA pulls pg down from vdd and the servo settles in about 15 to 20 ns at tt (transient of the scratch deck during design, 2.4 GHz). Until then the ramps are slow and the strobe is wide. The duty loop's relock budget has to include this time.
+At exit the clock restarts on a low phase. The first rise of `in` releases `r` from vdd and starts the precharge of `f` from 0 V, so the first strobe pulse comes from a normal ramp pair. nb has drooped by the diode current over the last low phase before entry and the half period after exit, about one cycle of ripple, and the reference returns to within 2% in about 3 ns. No pulse appears between exit and the first rise of `in` (the bench counts them).
 
-## Not done yet
+With the clock stopped at DC, nb sits near 0 V and the mirrors carry no current. A 1 GΩ bleed defines `f` there, and the bench starts every run from this operating point, without .ic or .nodeset. The reference then rises by about 10 mV a cycle and settles within about 12 ns at 3.2 GHz (15 ns of settling precede the first measured step).
 
-- The range misses the 8% margin. At tt the narrow end with 60% input stops near 39 to 40% (37% needed), and at 3.2 GHz the wide end with 40% input overruns (see below). The narrow end is set by the falling-edge comparator at vctl near 0.55 V, where only its NMOS pair conducts and it is 10 ps slower than the rising-edge comparator.
-- At the wide end the falling ramp can outlast a period: with vctl at vdd/2 − 0.2 V and 40% input at 3.2 GHz it still runs when the next fall of `in` arrives, and the strobe then stays high for a cycle (recorded as 100%). The duty loop then sees a wide strobe and raises vctl, so the error has the right sign, but the characteristic is not monotonic there. A shorter fixed delay in the run latches and comparators, or a steeper ramp with a larger Kc, is the next step.
-- At ss, and at ss with −40 °C, the characteristic at 3.2 GHz is only usable near vdd/2. The fixed delays (edge pulse, run latch, comparator, strobe latch) grow to about a third of the period, and the same overrun appears at both ends. At 2.4 GHz ss is monotonic over the whole sweep except the last step at the wide end.
-- No mismatch run, no impulse-sensitivity run, no closed-loop run. The stage is part of the redesigned duty loop (`spice/duty_loop.spice`), which is not yet in the closed loop.
-- The fast-and-hot and passives-against-transistors crossings were not run. Wire loads were not doubled.
-- The bias servo is not held through standby (see above).
-- The start-up stall seen in the duty bench (no strobe edge for 12.8 ns in pdn2_2g4_60 and pup1_2g4_60) is this stage's start-up from a supply ramp, which the bench used when an operating point failed. pg rises with vdd through its capacitor to vdd and the servo's 20 µA OTA tail needs about 13 ns to pull it back, while vref and vmr charge through the divider. A start-up aid for pg (for example a pull-down released by the first ramp crossing) would shorten both this and the standby exit. It is not built.
-- The stage and driver are 214 of the duty loop's 508 FinFETs and about 57% of its device evaluation time in the duty bench (duty loop notes, CPU).
+## Comparison with the first redesign
+
+| Figure | First redesign | This stage |
+|---|---|---|
+| Insertion delay, in to strobe | 201 to 310 ps (56% to 84% of T) over the corners and crossings | 124 to 198 ps at 3.2 GHz, 40% (ff) to 63% (ss, −40 °C) of T |
+| Added random jitter, each edge (estimate) | 0.58 to 0.77 ps | 0.42 falling and 0.28 rising at 3.2 GHz, 0.60 and 0.41 at 2.4 GHz (tt) |
+| Power of stage and driver, 3.2 GHz, tt | 0.71 mW | 0.163 mW |
+| FinFETs in the stage | 206 | 57 |
+| Kc | 1.07 to 1.21 /V (0.17 at ss, 3.2 GHz, 40% input) | 0.93 to 1.38 /V at tt, 1.11 to 1.34 at ff; ss fails at 3.2 GHz |
+| Ready after standby exit | 15 to 20 ns (servo restarts) | 2.7 to 3.6 ns (bias held) |
+
+## Not met and not done
+
+- Range: short of ±26% at every corner, by up to 10 points at tt and ff and more at ss. The kick level kv follows vctl only above about 0.15 V, and the longest falling ramp is bounded so that it ends before the next rising ramp crosses.
+- Monotonicity: one step at tt and ff (60% input, 3.2 GHz, lowest vctl), and the ss and ss, −40 °C runs at 3.2 GHz.
+- Insertion delay: 54% of T at tt in that one step, 61% at ss and 63% to 119% at ss, −40 °C at 3.2 GHz. The fixed gate delays (release, kick, latch, driver) reach about 0.3 T at the slow corners.
+- Jitter: the estimate misses 0.3 ps on the falling edge at both frequencies and on the rising edge at 2.4 GHz.
+- Standby current is 0.8 µA at ss and 1.3 µA at ff, 125 °C, 0.665 V, all leakage.
+- Kc lies under 1.0 /V with 40% input at tt and at ff, 125 °C, and is 1.93 /V at ss, −40 °C with 60% input.
+- Not run: the passives crossings where not listed above, doubled wire loads, mismatch, an impulse-sensitivity run, and the closed duty loop. The duty and loop benches still name nodes of the first redesign (its bias nodes and latch nodesets) and need the new stage's nodes instead: xctrl.nb (about 0.26 V at tt, 3.2 GHz) settles in about 12 ns from DC and is the only slow node, and no latch needs a nodeset.
 
 ## Failures met
 
 Each entry gives what went wrong in a scratch or bench run during design, its cause and the fix.
 
-- The bias settled 25% low. The first OTA (degenerated pair, gain near 6) ran out of gain, and its PMOS pair left saturation with pg near 0.35 V. We widened the PMOS source to 16 fins so that pg sits higher, stacked the pair and the mirror, and removed the degeneration.
-- The bias followed the switch resistance. With 2-fin switches Cs did not settle within a phase. The switches are now 16 fins.
-- The ramp current was a third of its design value. The switch sat above the sink, with its source near 0.38 V, and limited the current. It now sits below the sink, with a matching switch under the diode.
-- The mirror ratios were off because a 4-fin standby switch fed a 16-fin source. Every series switch now scales 1:1 with its source.
-- At 3.2 GHz with 40% input the rising-edge ramp could not finish within the 125 ps high phase when it was gated by `in`. Each ramp now runs from an edge pulse until its own comparator fires.
-- In the next version the falling ramp waited for the strobe to rise, which held the narrowest pulse to the loop delay (about 110 ps, 35% at 3.2 GHz). The two ramps are now independent.
-- A two-gate edge pulse reached only 0.26 V and did not set its latch. The pulses are now five gates wide.
-- With one complementary stage, at vctl = 0.5 V only the NMOS pair conducted and pulled both comparator outputs to 0.17 V, under the output inverter's threshold. The comparator then switched near 0.34 V whatever vctl was, and the narrow end stopped at 45%. Stronger diode loads and a second complementary stage fixed it.
-- The zero shift was 5% wide at 3.2 GHz because the reset side of the strobe latch had one inverter and one NAND more than the set side. The rising-edge pulse is now taken two gates later.
-- The standby operating point was found by source stepping with the strobe latch at mid-supply (36 µA). The latch is now reset in standby.
-- The operating point failed with the comparator load switch on the NMOS side. It is on the PMOS side now.
-- At ff and −40 °C, and at ss and −40 °C, the standby operating point failed, because nodes between open switches leak too little. When the stby sweep finds no point, the bench solves standby with a 10 GΩ and a 20 GΩ shunt on every node and extrapolates the current to no shunt (crossing notes).
-- A smaller kick capacitor (12 fF) extended the narrow end but lengthened the rising-edge ramp, and the falling ramp then overran into the next cycle at the wide end. We kept 22 fF and moved the rising-edge reference 25 mV under vdd/2 instead.
+- The first kick level came from a PMOS follower (kv = vctl + |Vgs|) with a pull-up keeper. kv stopped near 0.5 V from vctl = 0.35 V upward, because the keeper ran out of headroom, so half of the vctl span did nothing. kv now comes from an NMOS follower, whose dead zone (vctl under about 0.15 V) lies at the wide end.
+- With the NMOS follower, the rise of `f` during its precharge coupled through Ck into `k` and `kv`. The follower can only source current, so kv was pumped to 0.36 to 0.5 V whatever vctl was, and the duty hardly moved. `k` is now held at 0 V until `f` is up (kp = NOR(x, fl), fl delayed by three gates), and a small sink on kv carries off the rest.
+- A PMOS pass from kv to `k` did not pass levels under about 0.3 V, and a 2-fin pull-down could not hold `k` against the precharge of `f` (about 0.5 mA through Ck). The pass is an NMOS, and the pull-downs are 24 fins.
+- With 4-fin precharge devices, `r` reached only 0.54 V before the next rise of `in`, and `f` did not return to vdd. Both are 16 fins.
+- A 6-fin kick pull-down took about 60 ps, which added to the falling path's minimum and so to the insertion delay. It is 24 fins, driven by a larger NAND3.
+- The operating point failed at ss, −40 °C in two ways. With the clock stopped, nb is near 0 V, the mirror is off and `f` floated, so a 1 GΩ bleed defines it. The middle node of a two-device RVT stack in the inverter on `f` was not solved either, so that inverter has a single RVT device.
+- With 2-fin switches, Cs did not empty within the 125 ps low phase at 60% input. The reference was 3% lower than at 40% input and the insertion delay followed the input duty. The switches are 4 fins.
+- The kv sink shared the reference's cut switch, whose 4 fins raised nd by the sink current, so the reference and the insertion delay moved with vctl. The cut switch is 16 fins, which also made the mirror ratios exact (they had been about 20% high).
+- At ss, −40 °C with 40% input the rising ramp was still above the latch threshold when `in` fell, and its precharge then started, so no strobe came out at all. `z` now keeps the ramp running past the fall of `in` until it has fallen near 0.2 V.
+- In the bench, vctl jumping from the top of one input-duty block to the bottom of the next left kv high for about five cycles, because kv falls only as fast as its sink discharges it, and the first wide point read 4 to 8 points low. The sweep now runs up and down in turn.
+- When the falling ramp ended after the next rising ramp had crossed, `y` precharged `f` before it crossed, the strobe stayed high over a cycle, and the pattern held at higher vctl in the next steps (60% input at 3.2 GHz, up to vctl = 0.3 V in one tt run). A lower falling-ramp current (to raise Kc and the range) made this worse, and a fixed kick taken from `kp` or from `in` broke the kick level or the 60% sweep, so both were dropped. The falling-ramp current was kept at 5.25 times the reference, which leaves the range short (see Results).
