@@ -144,12 +144,12 @@ T {sink, about Iref, carries off what f still couples into k} 420 945 0 0 0.2 0.
 C {capa.sym} 720 900 0 0 {name=Ckv value="\{50f*cfac\}" m=1}
 C {lab_pin.sym} 720 870 0 0 {name=lCkv1 lab=kv}
 C {lab_pin.sym} 720 930 0 0 {name=lCkv2 lab=vss}
-C {nfet.sym} 980 900 0 0 {name=Nk7 model=nmos_slvt nfin=12}
+C {nfet.sym} 980 900 0 0 {name=Nk7 model=nmos_slvt nfin=32}
 C {lab_pin.sym} 1000 870 0 0 {name=lNk7d lab=k}
 C {lab_pin.sym} 960 900 0 0 {name=lNk7g lab=kp}
 C {lab_pin.sym} 1000 930 0 0 {name=lNk7s lab=kv}
 C {lab_pin.sym} 1000 900 0 0 {name=lNk7b lab=vss}
-T {NMOS pass, since kv can be near 0 V} 940 945 0 0 0.2 0.2 {}
+T {NMOS pass, since kv can be near 0 V; 32 fins so k reaches kv within the 125 ps high phase at 40% input} 940 945 0 0 0.2 0.2 {}
 C {nfet.sym} 1240 900 0 0 {name=Nk3 model=nmos_lvt nfin=24}
 C {lab_pin.sym} 1260 870 0 0 {name=lNk3d lab=k}
 C {lab_pin.sym} 1220 900 0 0 {name=lNk3g lab=x}
@@ -175,12 +175,12 @@ C {lab_pin.sym} 440 1100 0 0 {name=lNl2g lab=f}
 C {lab_pin.sym} 480 1130 0 0 {name=lNl2s lab=vss}
 C {lab_pin.sym} 480 1100 0 0 {name=lNl2b lab=vss}
 T {single device: a stack left its middle node unsolved at ss, -40 C} 420 1145 0 0 0.2 0.2 {}
-C {pfet.sym} 720 1100 0 0 {name=Nl3 model=pmos_lvt nfin=1}
+C {pfet.sym} 720 1100 0 0 {name=Nl3 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 740 1070 0 0 {name=lNl3d lab=fl2}
 C {lab_pin.sym} 700 1100 0 0 {name=lNl3g lab=fl1}
 C {lab_pin.sym} 740 1130 0 0 {name=lNl3s lab=vdd}
 C {lab_pin.sym} 740 1100 0 0 {name=lNl3b lab=vdd}
-C {nfet.sym} 980 1100 0 0 {name=Nl4 model=nmos_lvt nfin=1}
+C {nfet.sym} 980 1100 0 0 {name=Nl4 model=nmos_lvt nfin=2}
 C {lab_pin.sym} 1000 1070 0 0 {name=lNl4d lab=fl2}
 C {lab_pin.sym} 960 1100 0 0 {name=lNl4g lab=fl1}
 C {lab_pin.sym} 1000 1130 0 0 {name=lNl4s lab=vss}
@@ -207,12 +207,12 @@ C {lab_pin.sym} 2040 1070 0 0 {name=lNk2d lab=kp}
 C {lab_pin.sym} 2000 1100 0 0 {name=lNk2g lab=fl}
 C {lab_pin.sym} 2040 1130 0 0 {name=lNk2s lab=vss}
 C {lab_pin.sym} 2040 1100 0 0 {name=lNk2b lab=vss}
-C {pfet.sym} 2280 1100 0 0 {name=Nk5 model=pmos_lvt nfin=2}
+C {pfet.sym} 2280 1100 0 0 {name=Nk5 model=pmos_lvt nfin=6}
 C {lab_pin.sym} 2300 1070 0 0 {name=lNk5d lab=kp}
 C {lab_pin.sym} 2260 1100 0 0 {name=lNk5g lab=x}
 C {lab_pin.sym} 2300 1130 0 0 {name=lNk5s lab=nk}
 C {lab_pin.sym} 2300 1100 0 0 {name=lNk5b lab=vdd}
-C {pfet.sym} 2540 1100 0 0 {name=Nk6 model=pmos_lvt nfin=2}
+C {pfet.sym} 2540 1100 0 0 {name=Nk6 model=pmos_lvt nfin=6}
 C {lab_pin.sym} 2560 1070 0 0 {name=lNk6d lab=nk}
 C {lab_pin.sym} 2520 1100 0 0 {name=lNk6g lab=fl}
 C {lab_pin.sym} 2560 1130 0 0 {name=lNk6s lab=vdd}
