@@ -59,7 +59,7 @@ T {dumped into nb while in is low; 2 fins left the dump 8% short at 60% input} 4
 C {capa.sym} 720 300 0 0 {name=Cs value="\{10f*cfac\}" m=1}
 C {lab_pin.sym} 720 270 0 0 {name=lCs1 lab=cs}
 C {lab_pin.sym} 720 330 0 0 {name=lCs2 lab=vss}
-T {Iref = f Cs (vdd - V(nb)), 14 uA at 3.2 GHz} 680 345 0 0 0.2 0.2 {}
+T {Iref = f Cs (vdd - V(nb)), 17 uA at 3.2 GHz at tt} 680 345 0 0 0.2 0.2 {}
 C {nfet.sym} 980 300 0 0 {name=Nd1 model=nmos_slvt nfin=4}
 C {lab_pin.sym} 1000 270 0 0 {name=lNd1d lab=nb}
 C {lab_pin.sym} 960 300 0 0 {name=lNd1g lab=nb}

@@ -7,7 +7,7 @@ The control stage (`duty_ctrl`) moves only the falling edge of the slave's strob
 - The rise of `in` releases `r`, precharged to vdd, which a mirrored current discharges. When `r` passes the threshold of NAND `a` (about 0.3 V) it sets the strobe latch. This is the rising edge of the strobe, and vctl does not touch it.
 - The fall of `in` releases `f`, also precharged to vdd. At the same moment the bottom plate `k` of the kick capacitor Ck falls from `kv` to 0 V, so `f` starts lower by kv·Ck/C(f). A mirrored current then discharges `f`, and when it passes the threshold of NAND `edge` (about 0.36 V) the latch resets. `kv` is vctl less the gate-source voltage of an NMOS source follower, so a higher vctl gives a larger kick, an earlier crossing and a narrower strobe.
 
-The edge shift is Ck·Δkv/If, and both ramp currents are copies of one switched-capacitor reference. Cs (10 fF) is charged to vdd while `in` is high and dumped into an SLVT diode with 500 fF on its gate while `in` is low, so the reference is f·Cs·(vdd − V(nb)), about 14 µA at 3.2 GHz at tt. The falling ramp runs on 4.5 times that current, so the shift as a fraction of T is Ck·Δkv/(4.5·Cs·(vdd − V(nb))), a ratio of capacitors of the same kind times a ratio of voltages, and nearly the same at both frequencies. There is no servo amplifier. The rising ramp runs on 8 times the reference and spans about 0.25 T down to the latch threshold.
+The edge shift is Ck·Δkv/If, and both ramp currents are copies of one switched-capacitor reference. Cs (10 fF) is charged to vdd while `in` is high and dumped into an SLVT diode with 500 fF on its gate while `in` is low, so the reference is f·Cs·(vdd − V(nb)), about 17 µA at 3.2 GHz at tt. The falling ramp runs on 5.25 times that current, so the shift as a fraction of T is Ck·Δkv/(5.25·Cs·(vdd − V(nb))), a ratio of capacitors of the same kind times a ratio of voltages, and nearly the same at both frequencies. There is no servo amplifier. The rising ramp runs on 8 times the reference and spans about 0.25 T down to the latch threshold.
 
 The two ramps have their own capacitors, switches and resets:
 
@@ -29,12 +29,13 @@ The driver (`duty_drv`) keeps its circuit: a NOR with stby, then strobeb and str
 
 | Element | Value | Reason |
 |---|---|---|
-| Cs, Cbias | 10 fF, 500 fF (·cfac) | reference of about 14 µA at 3.2 GHz; the ripple of nb is 7 to 10 mV a cycle and it settles in about 2 ns |
+| Cs, Cbias | 10 fF, 500 fF (·cfac) | reference of about 17 µA at 3.2 GHz; the ripple of nb is 7 to 10 mV a cycle and it settles in about 2 ns |
 | Reference diode, cut switch | 4 SLVT fins, 16 LVT fins | SLVT so that vdd − V(nb) is large and moves little with the corner; the cut switch keeps nd near 0 V, as under the mirrors |
 | Rising ramp: Cr, mirror, switch, precharge | 20 fF, 32 SLVT, 32 LVT, 16 LVT fins | 8 times the reference, about 5 V/ns, crossing near 0.25 T |
-| Falling ramp: Ck, Cfall, mirror, switch, precharge | 40 fF, 3 fF, 18 SLVT, 18 LVT, 16 LVT fins | Ck is most of the node, so the kick spans the range; 4.5 times the reference |
+| Falling ramp: Ck, Cfall, mirror, switch, precharge | 40 fF, 3 fF, 21 SLVT, 21 LVT, 16 LVT fins | Ck is most of the node, so the kick spans the range; 5.25 times the reference, which bounds the longest ramp |
 | Follower, sink, kv capacitor | 64 SLVT fins, 4 SLVT fins, 50 fF | low gate-source voltage, so kv follows vctl down to about 0.15 V |
 | Kick pull-downs | 24 + 24 LVT fins | the kick within about 8 ps, and k held against f's precharge (about 0.5 mA through Ck) |
+| Kick pass gate, release NOR | 32 SLVT fins; 6-fin PMOS stack | k reaches kv within the 125 ps high phase at 40% input, 3.2 GHz |
 | Latch NAND `edge` | 10-fin PMOS on f | puts the f threshold near 0.36 V, just under the start of f at the largest kick |
 | Bleed on f | 1 GΩ (·rfac) | defines f at DC with the clock stopped |
 
@@ -42,51 +43,55 @@ The driver (`duty_drv`) keeps its circuit: a NOR with stby, then strobeb and str
 
 ## Results
 
-Every figure comes from the schematic (transistors with 0.15 fF on every internal net, no mismatch) in the open-loop bench `benches/control_stage.py` at commit 502dc73, run as `signoff sim benches/blocks.toml control_stage` at the corner named (runs cs-tt-final, cs-ss and cs-ff under build/signoff, the crossings through `make crossing-control-stage`). The bench drives `in` from a 50 Ω source with 20 ps edges through two inverters and loads the strobe with 20 fF. Each run starts from a DC operating point without .ic or .nodeset, settles for 15 ns at 50% input and vctl = vdd/2, and then steps the input duty (40, 50, 60%) and vctl (vdd/2 − 0.25 V to vdd/2 + 0.25 V, nine points, up and down in turn) every three cycles, averaging the last two. Kc is the negated slope of duty against vctl over vdd/2 ± 0.1 V. The insertion delay is from the rise of `in` to the rise of the strobe, at 50% input and vctl = vdd/2, and its worst over all steps.
+Every figure comes from the schematic (transistors with 0.15 fF on every internal net, no mismatch) in the open-loop bench `benches/control_stage.py` at commit c13eee7, run as `signoff sim benches/blocks.toml control_stage` at the corner named (runs k-tt, k-ss and k-ff under build/signoff; the crossings through `make crossing-control-stage`). The bench drives `in` from a 50 Ω source with 20 ps edges through two inverters and loads the strobe with 20 fF. Each run starts from a DC operating point without .ic or .nodeset, settles for 15 ns at 50% input and vctl = vdd/2, and then steps the input duty (40, 50, 60%) and vctl (vdd/2 − 0.25 V to vdd/2 + 0.25 V, nine points, up and down in turn) every three cycles, averaging the last two. Kc is the negated slope of duty against vctl over vdd/2 ± 0.1 V. The insertion delay is from the rise of `in` to the rise of the strobe at 50% input and vctl = vdd/2, and its worst over all steps.
 
 | Figure | tt | ss (125 °C) | ff (−40 °C) | Requirement |
 |---|---|---|---|---|
-| Kc at 2.4 GHz, 40 / 50 / 60% input (/V) | 1.06 / 1.21 / 1.35 | 0.70 / 1.02 / 1.37 | 1.14 / 1.20 / 1.27 | about 1.0 to 1.4 |
-| Kc at 3.2 GHz, 40 / 50 / 60% input (/V) | 0.93 / 1.16 / 1.38 | 0.46 / 0.99 / none | 1.11 / 1.22 / 1.34 | about 1.0 to 1.4 |
-| Insertion delay, 2.4 / 3.2 GHz (ps) | 163 / 143 | 191 / 180 | 145 / 124 | |
-| Worst insertion over the sweep, 2.4 / 3.2 GHz (% of T) | 40.0 / 54.4 | 47.8 / 61.3 | 35.5 / 46.3 | at most 50 |
-| Non-monotonic steps (both frequencies) | 1 | 1 | 1 | 0 |
-| Power of stage and driver, 2.4 / 3.2 GHz (mW) | 0.128 / 0.163 | 0.121 / 0.147 | 0.137 / 0.178 | at most 0.2 at 3.2 GHz, tt |
-| Lowest peak of the narrowest pulse (fraction of vdd) | 1.01 | 1.01 | 1.01 | full swing |
-| Standby current (nA) | 174 | 812 | 98 | nA |
+| Kc at 2.4 GHz, 40 / 50 / 60% input (/V) | 1.15 / 1.27 / 1.39 | 0.93 / 1.20 / 1.46 | 1.15 / 1.20 / 1.27 | about 1.0 to 1.4 |
+| Kc at 3.2 GHz, 40 / 50 / 60% input (/V) | 1.07 / 1.26 / 1.44 | 0.71 / 1.21 / 1.76 | 1.15 / 1.24 / 1.33 | about 1.0 to 1.4 |
+| Insertion delay, 2.4 / 3.2 GHz (ps) | 163 / 143 | 191 / 180 | 145 / 124 | at most T/2 (208 / 156) |
+| Worst insertion over the sweep, 2.4 / 3.2 GHz (% of T) | 40.2 / 54.6 | 47.8 / 109.2 | 35.6 / 45.0 | at most 50 |
+| Non-monotonic steps (both frequencies) | 1 | 0 | 0 | 0 |
+| Power of stage and driver, 2.4 / 3.2 GHz (mW) | 0.136 / 0.175 | 0.129 / 0.157 | 0.147 / 0.192 | at most 0.2 at 3.2 GHz, tt |
+| Lowest peak of the narrowest pulse (fraction of vdd) | 1.01 | 1.01 | 1.02 | full swing |
+| Standby current (nA) | 185 | 963 | 100 | nA |
 | Ready after standby exit (ns) | 2.99 | 3.30 | 2.67 | at most 5 |
 
 Range ends as strobe duty in percent, wide end at the lowest vctl and narrow end at the highest (vdd/2 ± 0.25 V):
 
 | Input duty | tt 2.4 GHz | tt 3.2 GHz | ss 2.4 GHz | ss 3.2 GHz | ff 2.4 GHz | ff 3.2 GHz |
 |---|---|---|---|---|---|---|
-| 40% | 60.1 / 17.0 | 60.3 / 24.4 | 53.4 / 27.1 | 51.2 / 37.5 | 62.3 / 15.6 | 63.3 / 17.0 |
-| 50% | 72.6 / 23.8 | 72.7 / 25.9 | 66.3 / 26.2 | 63.1 / 33.2 | 74.6 / 24.8 | 75.6 / 24.4 |
-| 60% | 83.4 / 33.1 | 69.0 / 31.9 | 76.8 / 30.3 | 69.3 / 72.8 | 85.7 / 35.2 | 79.4 / 33.9 |
+| 40% | 61.2 / 14.9 | 61.6 / 16.9 | 55.7 / 18.2 | 53.0 / 28.0 | 62.2 / 15.7 | 63.3 / 15.4 |
+| 50% | 72.6 / 23.7 | 73.1 / 23.2 | 67.1 / 23.0 | 63.8 / 23.9 | 73.8 / 25.4 | 74.9 / 24.4 |
+| 60% | 83.2 / 33.6 | 68.3 / 31.4 | 77.5 / 29.9 | 81.7 / 24.5 | 84.9 / 35.9 | 80.5 / 34.5 |
 
-The requirement is 26 points either side of the input duty (66 / 14, 76 / 24 and 86 / 34). At tt and ff the range reaches 20 to 26 points on the wide side and 16 to 27 on the narrow side, so it is short by up to 10 points, and most at 40% input at 3.2 GHz. The one non-monotonic step at tt and ff is the lowest vctl with 60% input at 3.2 GHz: there the falling ramp ends after the next rising ramp has crossed, the strobe stays high over a cycle and the rising edge moves late (69.0% at vctl = 0.1 V against 79.6% at 0.2 V at tt, and the worst insertion of 54% of T comes from that step). The same step at 2.4 GHz is at 83.4% and monotonic.
+The requirement is 26 points either side of the input duty (66 / 14, 76 / 24 and 86 / 34). The narrow side is met or nearly met at tt and ff (within 3 points) and at ss with 50% and 60% input, and missed at ss with 40% input (28.0% at 3.2 GHz). The wide side is short everywhere, by 1 to 13 points. The one non-monotonic step at tt is the lowest vctl with 60% input at 3.2 GHz: there the falling ramp ends after the next rising ramp has crossed, the strobe stays high over a cycle and the rising edge moves late (68.3% at vctl = 0.1 V against 79.0% at 0.2 V, and the worst insertion of 55% of T comes from that step). At ff the same two points give 80.5% and 80.7%, inside the bench's 0.5-point slack. The same step at 2.4 GHz is monotonic.
 
-At ss the stage does not work at 3.2 GHz. With 60% input the strobe stays at 72.8% whatever vctl is: it rises with the fall of `in`, 190 ps after its rise, and falls 229 ps later. With 40% input Kc is 0.46 /V and the narrow end stops at 37.5%. The fixed delays (the gates from `in` to the ramps, the latch and the driver) grow to about 0.3 T at 125 °C and 0.665 V, so the rising path is 0.58 T, past the fall of `in`. At 2.4 GHz ss is monotonic, with a range of 53 to 27% at 40% input.
+At ss the characteristic is monotonic at both frequencies, but the insertion delay at 3.2 GHz is 180 ps (58% of T) at the centre and a whole period in one step of the 60% sweep, where the rising edge moved to the next cycle. The fixed delays (the gates from `in` to the ramps, the latch and the driver) grow to about 0.3 T at 125 °C and 0.665 V.
 
-The crossings ran at the same commit (`make crossing-control-stage`, runs crossing-control-stage-ss-cold and crossing-control-stage-ff-hot):
+The bench takes about 5 CPU minutes a corner (three ngspice runs in parallel of 1.3 to 1.9 minutes each; 8 to 9 CPU minutes when the machine was busy).
 
-| Figure | ss, −40 °C, 0.665 V | ff, 125 °C, 0.665 V |
-|---|---|---|
-| Kc at 2.4 GHz, 40 / 50 / 60% input (/V) | 1.17 / 1.34 / not monotonic | 1.01 / 1.11 / 1.14 |
-| Kc at 3.2 GHz, 40 / 50 / 60% input (/V) | not monotonic / 1.30 / 1.93 | 0.86 / 1.08 / 1.20 |
-| Range ends at 3.2 GHz, 40 / 50 / 60% input (%) | 44.3 / 60.2, 90.6 / 57.3, 100 / 41.6 | 53.7 / 18.1, 65.3 / 23.8, 76.2 / 32.9 |
-| Range ends at 2.4 GHz, 40 / 50 / 60% input (%) | 66.7 / 26.2, 77.6 / 27.9, 65.3 / 29.2 | 53.2 / 15.7, 64.4 / 24.8, 75.5 / 34.8 |
-| Insertion delay, 2.4 / 3.2 GHz (ps) | 201 / 198 | 149 / 131 |
-| Worst insertion over the sweep, 2.4 / 3.2 GHz (% of T) | 60.7 / 119 | 36.3 / 42.4 |
-| Non-monotonic steps | 5 | 0 |
-| Power, 3.2 GHz (mW) | 0.130 | 0.155 |
-| Standby current (nA) | 142 | 1298 |
-| Ready after standby exit (ns) | 3.61 | 2.68 |
-| Lowest peak of the narrowest pulse (fraction of vdd) | 1.01 | 1.01 |
+The crossings ran at the same commit through `make crossing-control-stage` (runs k-ss-cold, k-ff-hot, k-ss-passives and k-ff-passives):
 
-At ss and −40 °C the stage fails at 3.2 GHz with every input duty and at 2.4 GHz with 60% input: the insertion delay is 0.63 T, the rising path ends after the fall of `in`, and the strobe merges or skips cycles in parts of the sweep. The fast-and-hot crossing is monotonic at both frequencies, with the range about 12 points short on the wide side.
+| Figure | ss, −40 °C, 0.665 V | ff, 125 °C, 0.665 V | ss, passives at 0.8 | ff, passives at 1.2 |
+|---|---|---|---|---|
+| Kc at 2.4 GHz, 40 / 50 / 60% input (/V) | 1.30 / 1.45 / -0.47 | 1.03 / 1.07 / 1.09 | 1.01 / 1.19 / 1.31 | 1.15 / 1.23 / 1.32 |
+| Kc at 3.2 GHz, 40 / 50 / 60% input (/V) | -1.10 / 0.40 / 1.69 | 0.99 / 1.10 / 1.17 | 0.78 / 1.12 / 1.44 | 1.13 / 1.25 / 1.35 |
+| Insertion delay, 2.4 / 3.2 GHz (ps) | 201 / 198 | 149 / 131 | 180 / 161 | 149 / 128 |
+| Worst insertion over the sweep, 2.4 / 3.2 GHz (% of T) | 60.7 / 119.2 | 36.4 / 42.5 | 44.1 / 53.2 | 36.8 / 47.3 |
+| Non-monotonic steps (both frequencies) | 7 | 0 | 0 | 1 |
+| Power of stage and driver, 2.4 / 3.2 GHz (mW) | 0.114 / 0.133 | 0.128 / 0.167 | 0.112 / 0.143 | 0.171 / 0.220 |
+| Lowest peak of the narrowest pulse (fraction of vdd) | 1.01 | 1.01 | 1.01 | 1.01 |
+| Standby current (nA) | 143 | 1744 | 905 | 145 |
+| Ready after standby exit (ns) | 1.74 | 2.68 | 2.99 | 2.99 |
 
-The bench takes 8 to 9 CPU minutes at tt and ss and 6 at ff (three ngspice runs in parallel, about 3.3 minutes of wall time).
+| Input duty | ss, −40 °C, 2.4 / 3.2 GHz | ff, 125 °C, 2.4 / 3.2 GHz | ss, passives 0.8, 2.4 / 3.2 GHz | ff, passives 1.2, 2.4 / 3.2 GHz |
+|---|---|---|---|---|
+| 40% | 68.3 / 18.1, 66.5 / 60.1 | 53.0 / 15.8, 53.5 / 15.6 | 55.7 / 16.0, 55.5 / 22.8 | 62.3 / 15.3, 63.0 / 15.8 |
+| 50% | 78.7 / 22.6, 91.8 / 21.9 | 63.9 / 25.3, 64.7 / 23.9 | 66.8 / 23.6, 66.9 / 24.1 | 74.1 / 24.6, 74.8 / 23.9 |
+| 60% | 64.5 / 26.3, 100.0 / 19.0 | 74.9 / 35.4, 75.5 / 33.5 | 77.4 / 32.9, 76.1 / 30.4 | 84.9 / 34.9, 78.5 / 33.4 |
+
+At ss and −40 °C the stage fails at 3.2 GHz with every input duty and at 2.4 GHz with 60% input: the insertion delay is 0.63 T at 3.2 GHz, the rising path ends well after the fall of `in`, and the strobe merges or skips cycles in parts of the sweep (negative Kc figures are fits across such steps). The fast-and-hot crossing and the ss passives crossing are monotonic, with the wide side 11 to 13 points short. The ff passives crossing has one non-monotonic step like tt, and its power at 3.2 GHz (0.220 mW) is above 0.2 mW, which the requirement sets at tt only.
 
 ## Jitter estimate
 
@@ -118,20 +123,20 @@ With the clock stopped at DC, nb sits near 0 V and the mirrors carry no current.
 |---|---|---|
 | Insertion delay, in to strobe | 201 to 310 ps (56% to 84% of T) over the corners and crossings | 124 to 198 ps at 3.2 GHz, 40% (ff) to 63% (ss, −40 °C) of T |
 | Added random jitter, each edge (estimate) | 0.58 to 0.77 ps | 0.42 falling and 0.28 rising at 3.2 GHz, 0.60 and 0.41 at 2.4 GHz (tt) |
-| Power of stage and driver, 3.2 GHz, tt | 0.71 mW | 0.163 mW |
+| Power of stage and driver, 3.2 GHz, tt | 0.71 mW | 0.175 mW |
 | FinFETs in the stage | 206 | 57 |
-| Kc | 1.07 to 1.21 /V (0.17 at ss, 3.2 GHz, 40% input) | 0.93 to 1.38 /V at tt, 1.11 to 1.34 at ff; ss fails at 3.2 GHz |
-| Ready after standby exit | 15 to 20 ns (servo restarts) | 2.7 to 3.6 ns (bias held) |
+| Kc | 1.07 to 1.21 /V (0.17 at ss, 3.2 GHz, 40% input) | 1.07 to 1.44 /V at tt, 1.15 to 1.33 at ff, 0.71 to 1.76 at ss |
+| Ready after standby exit | 15 to 20 ns (servo restarts) | 1.7 to 3.3 ns (bias held) |
 
 ## Not met and not done
 
-- Range: short of ±26% at every corner, by up to 10 points at tt and ff and more at ss. The kick level kv follows vctl only above about 0.15 V, and the longest falling ramp is bounded so that it ends before the next rising ramp crosses.
-- Monotonicity: one step at tt and ff (60% input, 3.2 GHz, lowest vctl), and the ss and ss, −40 °C runs at 3.2 GHz.
-- Insertion delay: 54% of T at tt in that one step, 61% at ss and 63% to 119% at ss, −40 °C at 3.2 GHz. The fixed gate delays (release, kick, latch, driver) reach about 0.3 T at the slow corners.
+- Range: the wide side is short of 26 points at every corner, by up to 13 points, and the narrow side at ss with 40% input. kv follows vctl only above about 0.15 V, and the longest falling ramp is bounded so that it ends before the next rising ramp crosses.
+- Monotonicity: one step at tt (60% input, 3.2 GHz, lowest vctl), and the ss, −40 °C crossing (see the crossings).
+- Insertion delay: 55% of T at tt in that one step, 58% at ss at the centre and 63% at ss, −40 °C at 3.2 GHz. The fixed gate delays (release, kick, latch, driver) reach about 0.3 T at the slow corners.
 - Jitter: the estimate misses 0.3 ps on the falling edge at both frequencies and on the rising edge at 2.4 GHz.
-- Standby current is 0.8 µA at ss and 1.3 µA at ff, 125 °C, 0.665 V, all leakage.
-- Kc lies under 1.0 /V with 40% input at tt and at ff, 125 °C, and is 1.93 /V at ss, −40 °C with 60% input.
-- Not run: the passives crossings where not listed above, doubled wire loads, mismatch, an impulse-sensitivity run, and the closed duty loop. The duty and loop benches still name nodes of the first redesign (its bias nodes and latch nodesets) and need the new stage's nodes instead: xctrl.nb (about 0.26 V at tt, 3.2 GHz) settles in about 12 ns from DC and is the only slow node, and no latch needs a nodeset.
+- Standby current is about 1 µA at ss and at ff, 125 °C, 0.665 V, all leakage.
+- Kc: 1.44 /V with 60% input at tt, 0.71 and 1.76 /V at ss, outside the aim of 1.0 to 1.4.
+- Not run: doubled wire loads, mismatch, an impulse-sensitivity run and the closed duty loop. The duty and loop benches still name nodes of the first redesign (its bias nodes and latch nodesets) and need the new stage's instead: xctrl.nb (about 0.26 V at tt, 3.2 GHz) settles in about 12 ns from DC and is the only slow node, and no latch needs a nodeset.
 
 ## Failures met
 
@@ -148,3 +153,4 @@ Each entry gives what went wrong in a scratch or bench run during design, its ca
 - At ss, −40 °C with 40% input the rising ramp was still above the latch threshold when `in` fell, and its precharge then started, so no strobe came out at all. `z` now keeps the ramp running past the fall of `in` until it has fallen near 0.2 V.
 - In the bench, vctl jumping from the top of one input-duty block to the bottom of the next left kv high for about five cycles, because kv falls only as fast as its sink discharges it, and the first wide point read 4 to 8 points low. The sweep now runs up and down in turn.
 - When the falling ramp ended after the next rising ramp had crossed, `y` precharged `f` before it crossed, the strobe stayed high over a cycle, and the pattern held at higher vctl in the next steps (60% input at 3.2 GHz, up to vctl = 0.3 V in one tt run). A lower falling-ramp current (to raise Kc and the range) made this worse, and a fixed kick taken from `kp` or from `in` broke the kick level or the 60% sweep, so both were dropped. The falling-ramp current was kept at 5.25 times the reference, which leaves the range short (see Results).
+- At 40% input and 3.2 GHz the narrow end stopped at 24% at tt and 37.5% at ss (commit 502dc73). The high phase of 125 ps holds the precharge of `f`, the delay of `fl` and the charging of `k` to kv, and a 12-fin pass gate driven by a 2-fin NOR left `k` short of kv, so the kick was smaller than vctl asked for. The pass gate is 32 fins and the NOR's PMOS 6 fins. In scratch sweeps of 40% input at 3.2 GHz the narrow end moved to 16% at tt and 21% at ss.
