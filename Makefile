@@ -80,10 +80,15 @@ line-mismatch-seeds: all
 	LINE_MISMATCH_SEEDS=$(FIRST_SEED)-$(LAST_SEED) LINE_MISMATCH_JOBS=1 signoff sim signoff/strobe.toml line_mismatch \
 	  --corner $(CORNER) -j 1 --out build/signoff/line-mismatch-$(FIRST_SEED)-$(LAST_SEED)
 
-# Duty loop and control stage at one corner; these benches are not in the sign-off run yet
-.PHONY: duty control-stage
+# Duty loop and control stage at one corner
+.PHONY: duty control-stage duty-fast-lock-off
 duty: all
 	signoff sim benches/blocks.toml duty --corner $(CORNER)
+
+# The duty bench at tt with fl_en low, for the comparison of relock with fast lock on.
+# Its lock segment is longer and it runs no seeds.
+duty-fast-lock-off: all
+	DUTY_FAST_LOCK=0 DUTY_SEEDS=0 signoff sim benches/blocks.toml duty --corner tt --out build/signoff/$@
 
 control-stage: all
 	signoff sim benches/blocks.toml control_stage --corner $(CORNER)
@@ -95,7 +100,7 @@ clocking: all
 
 # CROSSINGS
 # Corners the specification's ranges allow beyond the sign-off three, one at a time:
-# make crossing-duty CROSSING=ss-cold. The duty bench runs its single case lock_3g2_50.
+# make crossing-duty CROSSING=ss-cold. The duty bench runs only the lock of its run 3g2_40.
 CROSSING ?= ss-cold
 AT_ss-cold := --corner ss --at temp=-40
 AT_ff-hot := --corner ff --at temp=125 --at vdd=0.665
@@ -112,7 +117,7 @@ crossing-control-stage: all
 	signoff sim benches/blocks.toml control_stage $(CROSSING_AT) -j 1 --out $(CROSSING_OUT)
 
 crossing-duty: all
-	DUTY_CASES=lock_3g2_50 DUTY_SEEDS=0 DUTY_JOBS=1 signoff sim benches/blocks.toml duty $(CROSSING_AT) -j 1 --out $(CROSSING_OUT)
+	DUTY_RUNS=3g2_40 DUTY_PRESETS=none DUTY_SEEDS=0 DUTY_JOBS=1 signoff sim benches/blocks.toml duty $(CROSSING_AT) -j 1 --out $(CROSSING_OUT)
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 import argparse
+import math
 import os
-import re
-import resource
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,53 +12,54 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
 import spicerun
 
-PRESETS = {"pdn2": 45.0, "pdn1": 47.5, "pup1": 52.5, "pup2": 55.0}
+# Presets in the order they are written, after the lock at 50%
+PRESETS = (("pdn1", 47.5), ("pdn2", 45.0), ("pup1", 52.5), ("pup2", 55.0))
+CONTROLS = ("pdn1", "pdn2", "pup1", "pup2")
 FREQUENCIES = {"3g2": 3.2e9, "2g4": 2.4e9}
-LOCKED_NS = 25.0
-SEEDED_NS = 30.0
+INPUT_DUTIES = (0.4, 0.6)
+TARGET_PCT = 50.0
+
+# SCHEDULE
+# stby falls at EXIT_NS and the clock restarts on a low phase CLOCK_DELAY_NS later.
+# The lock case gets the duty's share of relock, and each preset the settling of a 2.5%
+# step at a 20 MHz loop bandwidth, both followed by the cycles of the figure.
+EXIT_NS = 1.0
+CLOCK_DELAY_NS = 0.25
+LOCK_NS = 40.0
+SETTLE_NS = 35.0
 AVERAGE_CYCLES = 16
 DRIFT_LIMIT_PCT = 0.25
+RELOCK_BAND_PCT = 1.5
+# Fast lock off leaves the full rail-to-rail error to the base pump current alone.
+SLOW_LOCK_NS = 300.0
 SEEDS = range(1, 9)
 JOBS = 3
+
+EDGE_NS = 0.02
 STEP = "2p"
-# The time points of these decks are set by the largest step, not by truncation error.
-# A rejected point never recovers here (the step falls to 1e-23 s), and above 5 ps the
-# control stage's edges cause one, so a run whose step collapses at 4 ps is run again at 2 ps.
+# A rejected time point never recovers in these decks (the step falls to 1e-23 s), and the
+# present control stage's edges cause one at 4 ps now and then, so such a run is repeated at 2 ps.
 LARGEST_STEPS = ("4p", "2p")
-BIAS_NS = 14.0
-
-# Slow nodes of the loop, set by .ic at the start of a run and read back at its end
-START_NODES = ("vc", "vr", "vctl")
-
-# The control stage's ramp bias is servoed to a switched capacitor, which has no DC
-# value. These nodes start from a short run of the stage alone at the same clock.
-BIAS_NODES = ("pg", "fb", "nq", "nb")
-
-LOCKED_NODESET = {"xpwcl.xctrl.q": 0, "xpwcl.xctrl.mr": 0, "xpwcl.xctrl.mf": 0,
-                  "xpwcl.xvddc.armed": 0, "xpwcl.xvddc.qb": 0.7, "win": 0.7, "xpwcl.xvddc.winb": 0,
-                  "xpwcl.xvddc.clr": 0.7,
-                  **{f"xpwcl.xvddc.{side}{tap}": 0 for side in ("hi", "lo") for tap in range(1, 5)}}
-
-# LOCK-POINT ESTIMATE
-# The control stage shifts nothing at vctl = vdd/2 and gives about 1.15 of duty per volt.
-# The estimate only shortens the acquisition of the cases without mismatch.
-VCTL_AT_50 = {2.4e9: 0.35, 3.2e9: 0.35}
-KC_PER_V = {2.4e9: 1.15, 3.2e9: 1.15}
-AMP_BALANCED_V = 0.318
-AMP_GAIN = 7.0
-COMMON_MODE_V = 0.35
-
-RAMP_NS = 1.0
-# The operating point with vc and vr held by .ic fails in some cases at tt for no reason
-# that we found; a start a fraction of a millivolt away in common mode usually converges.
-START_SHIFTS_V = (-0.25e-3, 1e-3)
-OP_FAILED = "operating point could not be simulated"
 STEP_COLLAPSED = "timestep too small"
-CPU_LINE = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
+# With stby high every node of the loop hangs between off devices, and the operating point is
+# found only with a path to ground on each node. 1 GOhm puts 0.35 nA on vc and vr against the
+# pumps' 37 uA.
+SHUNT = ".options rshunt=1e9"
+
+SAVED = ("strobe", "win", "xpwcl.vc", "xpwcl.vr", "xpwcl.vctl")
 
 
 class BenchError(RuntimeError):
     pass
+
+
+class RunFailed(spicerun.SpiceError):
+    """A failed ngspice run, with the CPU it took and its log."""
+
+    def __init__(self, message, cpu, log):
+        super().__init__(message)
+        self.cpu = cpu
+        self.log = log
 
 
 # MEASUREMENTS
@@ -70,125 +71,115 @@ def final_duty(starts, duties, cycles):
         raise BenchError("need at least two cycles to average")
     if len(duties) < cycles or len(starts) != len(duties):
         raise BenchError(f"only {len(duties)} cycles measured, {cycles} needed")
-    tail = list(duties[-cycles:])
+    tail = np.asarray(duties[-cycles:], dtype=float)
+    if not np.all(np.isfinite(tail)):
+        raise BenchError("a duty is not a number")
     half = cycles // 2
-    mean = sum(tail) / cycles
-    drift = sum(tail[half:]) / (cycles - half) - sum(tail[:half]) / half
-    return mean, drift
+    return float(tail.mean()), float(tail[half:].mean() - tail[:half].mean())
 
 
-def tail_means(time, traces, window):
-    """Mean of every trace over the last window of a run, weighted by time step.
-    The control stage's bias nodes carry the clock's ripple, so an end value would not do."""
-    time = np.asarray(time, dtype=float)
-    if time.size < 2 or time[-1] - time[0] < window:
-        raise BenchError("run shorter than the averaging window")
-    inside = time >= time[-1] - window
-    means = {}
-    for node, trace in traces.items():
-        trace = np.asarray(trace, dtype=float)
-        if trace.shape != time.shape or not np.all(np.isfinite(trace[inside])):
-            raise BenchError(f"trace {node} does not match the time axis")
-        means[node] = float(np.trapezoid(trace[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-    return means
+def segment_cycles(starts, duties, start, stop):
+    """The cycles that begin at or after start and end by stop, for a nominal period of
+    the cycles themselves."""
+    starts = np.asarray(starts, dtype=float)
+    duties = np.asarray(duties, dtype=float)
+    if starts.shape != duties.shape:
+        raise BenchError("cycle starts and duties differ in length")
+    if not stop > start:
+        raise BenchError("empty segment")
+    ends = np.append(starts[1:], np.inf)
+    kept = (starts >= start) & (ends <= stop)
+    return starts[kept], duties[kept]
 
 
-def worst_case(errors):
-    """Name of the case whose error has the largest magnitude."""
+def relock_time(starts, duties, target, band, exit_time, stop):
+    """Time from exit_time to the start of the first cycle after which every cycle up to stop
+    lies within target +/- band. A segment that ends outside the band raises."""
+    starts, duties = segment_cycles(starts, duties, exit_time, stop)
+    if starts.size == 0:
+        raise BenchError("no strobe cycle after standby exit")
+    outside = np.nonzero(np.abs(duties - target) > band)[0]
+    if outside.size and outside[-1] == starts.size - 1:
+        raise BenchError(f"duty still outside {target:g} +/- {band:g}% at the end of the segment")
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    return float(starts[first] - exit_time)
+
+
+def worst_preset(errors):
+    """(run, preset) of the preset case whose error has the largest magnitude."""
     if not errors:
-        raise BenchError("no case to choose the worst from")
-    return max(errors, key=lambda name: abs(errors[name]))
+        raise BenchError("no preset case to choose the worst from")
+    return max(errors, key=lambda key: abs(errors[key]))
 
 
-def cpu_seconds(log):
-    """Analysis time that ngspice's rusage reported in a log. On a loaded machine it runs
-    ahead of the process's CPU time, because it follows the clock."""
-    found = CPU_LINE.findall(log)
-    if not found:
-        raise BenchError("no CPU time in the ngspice log")
-    return float(found[-1])
+def high_fraction(time, values, level, start, stop):
+    """Fraction of the time from start to stop that values spend above level."""
+    time, values = measure.window(time, values, start, stop)
+    if time.size < 2:
+        raise BenchError("fewer than two samples in the window")
+    above = (values[:-1] > level).astype(float)
+    return float(np.sum(above * np.diff(time)) / (time[-1] - time[0]))
 
 
-def retry_for(log):
-    """What a failed run is repeated with: another start, a smaller step, or nothing."""
-    text = log.lower()
-    if OP_FAILED in text:
-        return "start"
-    if STEP_COLLAPSED in text:
-        return "step"
-    return None
+# SCHEDULE
+
+def period_ns(frequency):
+    return 1e9 / frequency
 
 
-def run_with_retries(label, title, make_body, levels=(), starts=True):
-    """Run a deck made by make_body(shift, ramp, largest). A failed operating point is tried
-    again with vc and vr shifted in common mode and then from a supply ramp; a collapsed
-    step, at a smaller largest step. Returns the CPU seconds of every attempt and the
-    retries made."""
-    folder = Path(spicerun.environment()["SIGNOFF_DIR"])
-    shifts = [0.0] + (list(START_SHIFTS_V) if starts else [])
-    ramp, steps, cpu, retries = False, list(LARGEST_STEPS), 0.0, []
-    while True:
-        try:
-            spicerun.run(label, title, make_body(shifts[0], ramp, steps[0]), levels=levels)
-        except spicerun.SpiceError:
-            log_path = folder / f"{label}.log"
-            log = log_path.read_text() if log_path.exists() else ""
-            if CPU_LINE.search(log):
-                cpu += cpu_seconds(log)
-            reason = retry_for(log)
-            if reason == "start" and len(shifts) > 1:
-                shifts.pop(0)
-                retries.append("shift")
-            elif reason == "start" and starts and not ramp:
-                shifts, ramp = [0.0], True
-                retries.append("ramp")
-            elif reason == "step" and len(steps) > 1:
-                steps.pop(0)
-                retries.append("step")
-            else:
-                raise
-            continue
-        return cpu + cpu_seconds((folder / f"{label}.log").read_text()), retries
+def schedule(frequency, presets, lock_ns=LOCK_NS):
+    """Segments of one run as (preset or None, target %, start ns, stop ns)."""
+    figure_ns = AVERAGE_CYCLES * period_ns(frequency)
+    stop = EXIT_NS + lock_ns + figure_ns
+    segments = [(None, TARGET_PCT, EXIT_NS, stop)]
+    targets = dict(PRESETS)
+    for preset in presets:
+        if preset not in targets:
+            raise BenchError(f"no preset {preset}")
+        start, stop = stop, stop + SETTLE_NS + figure_ns
+        segments.append((preset, targets[preset], start, stop))
+    return segments
 
 
-# CASES
-
-def case_name(frequency_tag, duty_in, preset):
-    return f"{preset or 'lock'}_{frequency_tag}_{round(duty_in * 100)}"
+def run_name(frequency_tag, duty_in):
+    return f"{frequency_tag}_{round(duty_in * 100)}"
 
 
-def cases():
-    """Every case without mismatch: (name, frequency, input duty, preset)."""
-    rows = []
-    for tag, frequency in FREQUENCIES.items():
-        for duty_in in (0.4, 0.5, 0.6):
-            rows.append((case_name(tag, duty_in, None), frequency, duty_in, None))
-        for preset in PRESETS:
-            for duty_in in (0.4, 0.6):
-                rows.append((case_name(tag, duty_in, preset), frequency, duty_in, preset))
-    return rows
-
-
-def target_pct(preset):
-    return PRESETS[preset] if preset else 50.0
+def runs():
+    return [(run_name(tag, duty_in), frequency, duty_in)
+            for tag, frequency in FREQUENCIES.items() for duty_in in INPUT_DUTIES]
 
 
 # DECKS
 
-def start_state(frequency, duty_in, target):
-    """Slow node voltages near the lock point of a case."""
-    shift = (target - 100.0 * duty_in) / 100.0
-    vctl = VCTL_AT_50[frequency] - shift / KC_PER_V[frequency]
-    vctl = min(max(vctl, 0.15), 0.55)
-    half = (vctl - AMP_BALANCED_V) / AMP_GAIN / 2
-    return {"vc": COMMON_MODE_V + half, "vr": COMMON_MODE_V - half, "vctl": vctl}
+def pwl(events, initial):
+    """PWL text of a logic level that starts at initial (True high) and takes each
+    (ns, level) of events with EDGE_NS edges."""
+    points = [f"0 {'{vdd}' if initial else '0'}"]
+    level = initial
+    for time_ns, high in sorted(events):
+        if high == level:
+            continue
+        points.append(f"{time_ns:.4f}n {'{vdd}' if level else '0'}")
+        points.append(f"{time_ns + EDGE_NS:.4f}n {'{vdd}' if high else '0'}")
+        level = high
+    return f"pwl({' '.join(points)})"
 
 
-def source_lines(frequency, duty_in, supply):
+def gate_lines(name, events, initial):
+    """A control driven by a PWL source through two bench inverters."""
+    return f"""v{name} {name}_src 0 {pwl(events, initial)}
+N{name}1 {name}_b {name}_src vbench vbench pmos_lvt nfin=2
+N{name}2 {name}_b {name}_src 0 0 nmos_lvt nfin=2
+N{name}3 {name} {name}_b vbench vbench pmos_lvt nfin=4
+N{name}4 {name} {name}_b 0 0 nmos_lvt nfin=4"""
+
+
+def clock_lines(frequency, duty_in):
     period = 1.0 / frequency
     high = duty_in * period - 20e-12
-    return f"""vbench vbench 0 {supply}
-vin src 0 pulse(0 {{vdd}} 0 20p 20p {high:.6e} {period:.6e})
+    delay = (EXIT_NS + CLOCK_DELAY_NS) * 1e-9
+    return f"""vin src 0 pulse(0 {{vdd}} {delay:.6e} 20p 20p {high:.6e} {period:.6e})
 rsrc src a0 50
 Nb1 b0 a0 vbench vbench pmos_lvt nfin=4
 Nb2 b0 a0 0 0 nmos_lvt nfin=4
@@ -196,20 +187,32 @@ Nb3 in b0 vbench vbench pmos_lvt nfin=8
 Nb4 in b0 0 0 nmos_lvt nfin=8"""
 
 
-def bias_deck(frequency, wave, largest=LARGEST_STEPS[0]):
-    probes = " ".join(f"v(xctrl.{node})" for node in BIAS_NODES)
+def instance_line():
+    return "xpwcl in strobe stby fl_en pdn1 pdn2 pup1 pup2 win vdd 0 duty_loop"
+
+
+def deck(frequency, duty_in, segments, wave, top=None, fast_lock=True, largest=LARGEST_STEPS[0]):
+    """Deck of one run: operating point in standby, standby exit, then the segments."""
+    stop_ns = segments[-1][3]
+    controls = [gate_lines("stby", [(EXIT_NS, False)], True),
+                gate_lines("fl_en", [], fast_lock)]
+    for control in CONTROLS:
+        events = []
+        for preset, _, start, stop in segments:
+            if preset == control:
+                events += [(start, True), (stop, False)]
+        controls.append(gate_lines(control, events, False))
+    probes = " ".join(f"v({node})" for node in SAVED)
+    joined = "\n".join(controls)
     return f"""
 vdd vdd 0 {{vdd}}
-{source_lines(frequency, 0.5, "{vdd}")}
-vctl vsrc 0 {{vdd/2}}
-rctl vsrc vctl 150k
-cctl vctl 0 25f
-vstby stby 0 0
-xctrl in vctl stby edge vdd 0 duty_ctrl
-xdrv edge stby strobe strobeb vdd 0 duty_drv
+vbench vbench 0 {{vdd}}
+{clock_lines(frequency, duty_in)}
+{joined}
+{top or instance_line()}
 cload strobe 0 20f
-.nodeset v(xctrl.q)=0 v(xctrl.mr)=0 v(xctrl.mf)=0
-.tran {STEP} {BIAS_NS}n 0 {largest}
+{SHUNT}
+.tran {STEP} {stop_ns:.4f}n 0 {largest}
 .control
 set wr_singlescale
 run
@@ -217,60 +220,6 @@ wrdata {wave}.txt {probes}
 rusage all
 .endc
 """
-
-
-def stage_bias(frequency):
-    """End voltages of the control stage's bias nodes after a run of the stage alone."""
-    folder = Path(spicerun.environment()["SIGNOFF_DIR"])
-    label = f"bias_{round(frequency / 1e8)}"
-    cpu, _ = run_with_retries(label, f"* control stage bias at {label}",
-                              lambda shift, ramp, largest: bias_deck(frequency, label, largest),
-                              starts=False)
-    time, traces = measure.read_wrdata(folder / f"{label}.txt", list(BIAS_NODES))
-    values = tail_means(time, traces, 1e-9)
-    return values, cpu
-
-
-def deck(frequency, duty_in, preset, start, stop_ns, wave, top=None, ramp=False, bias=None,
-         largest=LARGEST_STEPS[0], shift=0.0):
-    supply = f"pwl(0 0 {RAMP_NS}n {{vdd}})" if ramp else "{vdd}"
-    pins = {name: (supply if name == preset else "0") for name in PRESETS}
-    top = top or instance_line()
-    start = {node: volts + (shift if node in ("vc", "vr") else 0.0) for node, volts in start.items()}
-    initial = " ".join(f"v(xpwcl.{node})={volts:.5f}" for node, volts in start.items())
-    if bias:
-        initial += " " + " ".join(f"v(xpwcl.xctrl.{node})={volts:.5f}" for node, volts in bias.items())
-    probes = " ".join(f"v(xpwcl.{node})" for node in START_NODES)
-    # The branch latch and the control stage's run and strobe latches are bistable.
-    # A locked case starts with the branch latch cleared, as it is after the first
-    # entry into the window, and with the stage's latches reset. A stage latch found
-    # set gave no strobe edge for 12 ns.
-    nodeset = " ".join(f"v({node})={volts}" for node, volts in LOCKED_NODESET.items())
-    return f"""
-vdd vdd 0 {supply}
-{source_lines(frequency, duty_in, supply)}
-vstby stby 0 0
-vfl fl_en 0 {supply}
-vpdn1 pdn1 0 {pins["pdn1"]}
-vpdn2 pdn2 0 {pins["pdn2"]}
-vpup1 pup1 0 {pins["pup1"]}
-vpup2 pup2 0 {pins["pup2"]}
-{top}
-cload strobe 0 20f
-.ic {initial}
-.nodeset {nodeset}
-.tran {STEP} {stop_ns}n 0 {largest}
-.control
-set wr_singlescale
-run
-wrdata {wave}.txt v(strobe) {probes}
-rusage all
-.endc
-"""
-
-
-def instance_line():
-    return "xpwcl in strobe stby fl_en pdn1 pdn2 pup1 pup2 win vdd 0 duty_loop"
 
 
 def netlist_sources(path):
@@ -307,132 +256,200 @@ def mismatch_copy(folder, seed, sigvt):
 
 # RUNS
 
+def run_deck(label, title, body):
+    """Run one deck; returns the CPU seconds (user and system) of its ngspice."""
+    folder = Path(spicerun.environment()["SIGNOFF_DIR"])
+    path = folder / f"{label}.sp"
+    path.write_text(spicerun.deck_text(title, body, ["duty_loop"]))
+    with open(folder / f"{label}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    cpu = usage.ru_utime + usage.ru_stime
+    text = (folder / f"{label}.log").read_text()
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise RunFailed(f"ngspice exit {code} on {path}", cpu, text)
+    try:
+        spicerun.check_log(text)
+    except spicerun.SpiceError as error:
+        raise RunFailed(str(error), cpu, text) from None
+    return cpu
+
+
+def run_with_step_retry(label, title, make_body):
+    """Run make_body(largest) at each largest step in turn until one runs clean; only a
+    collapsed step is retried. Returns the CPU seconds of every attempt and the step used."""
+    cpu = 0.0
+    for index, largest in enumerate(LARGEST_STEPS):
+        try:
+            return cpu + run_deck(label, title, make_body(largest)), largest
+        except RunFailed as error:
+            cpu += error.cpu
+            if STEP_COLLAPSED not in error.log.lower() or index == len(LARGEST_STEPS) - 1:
+                raise RunFailed(f"{error} after {cpu:.0f} CPU s", cpu, error.log) from None
+    raise BenchError("no largest step to run at")
+
+
+def measure_segments(time, traces, segments, supply, relock=True):
+    """Figures of each segment of one run, and the relock from standby exit."""
+    starts, duties = measure.duty(time, traces["strobe"], supply / 2)
+    cases = []
+    for preset, target, start, stop in segments:
+        case = {"preset": preset, "target": target}
+        try:
+            kept_starts, kept = segment_cycles(starts, duties, start * 1e-9, stop * 1e-9)
+            case["mean"], case["drift"] = final_duty(kept_starts, kept, AVERAGE_CYCLES)
+            case["win"] = high_fraction(time, traces["win"], supply / 2, kept_starts[-AVERAGE_CYCLES], stop * 1e-9)
+            case["error"] = None
+        except (BenchError, measure.MeasureError) as error:
+            case["error"] = str(error)
+        cases.append(case)
+    result = {"cases": cases, "relock": None, "relock_error": None}
+    if relock:
+        _, _, start, stop = segments[0]
+        try:
+            result["relock"] = relock_time(starts, duties, TARGET_PCT, RELOCK_BAND_PCT, start * 1e-9, stop * 1e-9)
+        except BenchError as error:
+            result["relock_error"] = str(error)
+    return result
+
+
 def simulate(job):
-    """Run one case. Returns a result dict; an error is kept in it, never raised."""
-    name, frequency, duty_in, preset, start, stop_ns, seed, sigvt, bias = job
+    """One run. Returns a result dict; an error is kept in it, never raised."""
+    name, frequency, duty_in, segments, seed, sigvt, fast_lock, supply = job
     folder = Path(spicerun.environment()["SIGNOFF_DIR"])
     label = name if seed is None else f"{name}_seed{seed}"
-    result = {"label": label, "name": name, "preset": preset, "seed": seed, "error": None}
+    result = {"label": label, "name": name, "seed": seed, "error": None, "cpu": 0.0,
+              "simulated_ns": segments[-1][3], "segments": segments}
     try:
         top = None
         if seed is not None:
             top, result["devices"] = mismatch_copy(folder, seed, sigvt)
-        # At ff and -40 C the operating point fails in gmin and source stepping whatever the
-        # start. Such a case is run again from a supply ramp, whose first point is all zero;
-        # the .ic values are then lost, and the control stage's bias takes about 13 ns to come up.
-        result["cpu"], retries = run_with_retries(
-            label, f"* duty loop case {label}",
-            lambda shift, ramp, largest: deck(frequency, duty_in, preset, start, stop_ns, label, top,
-                                              ramp=ramp, bias=bias, largest=largest, shift=shift),
-            levels=["duty_loop"])
-        result["ramp"] = "ramp" in retries
-        result["shifts"] = retries.count("shift")
-        result["small_step"] = "step" in retries
-        names = ["strobe"] + list(START_NODES)
-        time, traces = measure.read_wrdata(folder / f"{label}.txt", names)
-        result["end"] = {node: float(traces[node][-1]) for node in START_NODES}
-        starts, duties = measure.duty(time, traces["strobe"], SUPPLY / 2)
-        result["mean"], result["drift"] = final_duty(starts, duties, AVERAGE_CYCLES)
+        result["cpu"], result["largest"] = run_with_step_retry(
+            label, f"* duty loop from standby exit, {label}",
+            lambda largest: deck(frequency, duty_in, segments, label, top, fast_lock, largest))
+        time, traces = measure.read_wrdata(folder / f"{label}.txt", list(SAVED))
+        result.update(measure_segments(time, traces, segments, supply, relock=seed is None))
+        result["end"] = {node: float(traces[node][-1]) for node in SAVED[2:]}
     except (spicerun.SpiceError, measure.MeasureError, BenchError, ImportError, OSError,
             ValueError) as error:
         result["error"] = str(error)
+        if isinstance(error, RunFailed):
+            result["cpu"] = error.cpu
     return result
 
 
+# REPORT
+
+def case_label(result, case):
+    return f"{result['label']} {case['preset'] or 'lock'}"
+
+
 def report(result, failures):
+    """Print the figures of one run; returns {preset or None: error} of its good cases."""
+    print(f"# {result['label']}: CPU {result['cpu']:.0f} s for {result['simulated_ns']:.1f} ns simulated"
+          + (f", largest step {result['largest']}" if result.get("largest") else ""))
     if result["error"]:
-        note = ", started from a supply ramp" if result.get("ramp") else ""
-        failures.append(f"{result['label']}: {result['error']}{note}")
-        return None
-    error = result["mean"] - target_pct(result["preset"])
-    seed = "" if result["seed"] is None else f", seed {result['seed']}, sigma {SIGVT * 1e3:.1f} mV/sqrt(nfin)"
-    end = " ".join(f"{node} {volts:.4f}" for node, volts in result["end"].items())
-    if result.get("ramp"):
-        end += ", started from a supply ramp"
-    elif result.get("shifts"):
-        end += f", start shifted {result['shifts']} time(s) for the operating point"
-    if result.get("small_step"):
-        end += f", run again at a {LARGEST_STEPS[-1]} largest step"
-    print(f"# {result['label']}: duty {result['mean']:.3f}%, drift {result['drift']:+.3f}%, "
-          f"analysis {result['cpu']:.1f} s{seed}, end {end}")
-    figure = "preset_error_pct" if result["preset"] else "duty_error_pct"
-    print(f"{figure} = {error:.3f}")
-    if abs(result["drift"]) > DRIFT_LIMIT_PCT:
-        failures.append(f"{result['label']}: duty drifts {result['drift']:.2f}% over the last {AVERAGE_CYCLES} cycles")
-    return error
+        failures.append(f"{result['label']}: {result['error']}")
+        return {}
+    errors = {}
+    seed = "" if result["seed"] is None else f", seed {result['seed']}"
+    for case in result["cases"]:
+        label = case_label(result, case)
+        if case["error"]:
+            failures.append(f"{label}: {case['error']}")
+            continue
+        print(f"# {label}{seed}: duty {case['mean']:.3f}% against {case['target']:g}%, "
+              f"drift {case['drift']:+.3f}%, win high {100 * case['win']:.0f}% of the figure's cycles")
+        if abs(case["drift"]) > DRIFT_LIMIT_PCT:
+            failures.append(f"{label}: duty drifts {case['drift']:+.3f}% over its last {AVERAGE_CYCLES} cycles")
+            continue
+        error = case["mean"] - case["target"]
+        figure = "preset_error_pct" if case["preset"] else "duty_error_pct"
+        print(f"{figure} = {error:.3f}")
+        errors[case["preset"]] = error
+    if result["seed"] is None:
+        if result["relock"] is None:
+            failures.append(f"{result['label']} relock: {result['relock_error']}")
+        else:
+            print(f"duty_relock_ns = {result['relock'] * 1e9:.2f}")
+    end = ", ".join(f"{node.split('.')[-1]} {volts:.4f} V" for node, volts in result["end"].items())
+    print(f"# {result['label']}: end {end}")
+    return errors
 
 
 # MAIN
 
-SUPPLY = None
-SIGVT = None
-
-
 def main(argv):
-    global SUPPLY, SIGVT
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("DUTY_JOBS", JOBS)))
     parser.add_argument("--seeds", type=int, default=int(os.environ.get("DUTY_SEEDS", len(SEEDS))))
-    parser.add_argument("cases", nargs="*")
+    parser.add_argument("--runs", default=os.environ.get("DUTY_RUNS", ""))
+    parser.add_argument("--presets", default=os.environ.get("DUTY_PRESETS", ""))
+    parser.add_argument("--fast-lock", type=int, default=int(os.environ.get("DUTY_FAST_LOCK", "1")))
+    parser.add_argument("--lock-ns", type=float, default=float(os.environ.get("DUTY_LOCK_NS", "nan")))
     options = parser.parse_args(argv)
-    if not options.cases and os.environ.get("DUTY_CASES"):
-        options.cases = os.environ["DUTY_CASES"].split(",")
 
     env = spicerun.environment()
-    SUPPLY = spicerun.supply_volts(Path(env["SIGNOFF_HEADER"]).read_text())
-    SIGVT = float(os.environ.get("SIGNOFF_SIGVT", "nan"))
-    chosen = [case for case in cases() if not options.cases or case[0] in options.cases]
+    supply = spicerun.supply_volts(Path(env["SIGNOFF_HEADER"]).read_text())
+    sigvt = float(os.environ.get("SIGNOFF_SIGVT", "nan"))
+    fast_lock = bool(options.fast_lock)
+    lock_ns = options.lock_ns if options.lock_ns > 0 else LOCK_NS if fast_lock else SLOW_LOCK_NS
+    presets = [name for name, _ in PRESETS]
+    if options.presets == "none":
+        presets = []
+    elif options.presets:
+        presets = [name for name in presets if name in options.presets.split(",")]
+        if not presets:
+            raise BenchError(f"no preset named {options.presets}")
+    chosen = [run for run in runs() if not options.runs or run[0] in options.runs.split(",")]
     if not chosen:
-        raise BenchError(f"no case named {' '.join(options.cases)}")
+        raise BenchError(f"no run named {options.runs}")
+    print(f"# fast lock {'on' if fast_lock else 'off (fl_en low)'}, lock case {lock_ns:g} ns and "
+          f"{AVERAGE_CYCLES} cycles from standby exit, presets {' '.join(presets) or 'none'}")
 
     failures = []
-    cpu = 0.0
-    frequencies = sorted({case[1] for case in chosen})
-    with ThreadPoolExecutor(options.jobs) as pool:
-        calibrations = list(pool.map(stage_bias, frequencies))
-    biases = {}
-    for frequency, (values, seconds) in zip(frequencies, calibrations):
-        biases[frequency] = values
-        cpu += seconds
-        settled = " ".join(f"{node} {volts:.4f}" for node, volts in values.items())
-        print(f"# control stage bias at {frequency / 1e9:.1f} GHz: {settled}, analysis {seconds:.1f} s")
-
-    jobs = [(name, frequency, duty_in, preset, start_state(frequency, duty_in, target_pct(preset)),
-             LOCKED_NS, None, None, biases[frequency]) for name, frequency, duty_in, preset in chosen]
+    jobs = [(name, frequency, duty_in, schedule(frequency, presets, lock_ns), None, None, fast_lock, supply)
+            for name, frequency, duty_in in chosen]
     with ThreadPoolExecutor(options.jobs) as pool:
         nominal = list(pool.map(simulate, jobs))
-    errors = {"duty": {}, "preset": {}}
+    preset_errors = {}
     for result in nominal:
-        error = report(result, failures)
-        cpu += result.get("cpu", 0.0)
-        if error is not None:
-            errors["preset" if result["preset"] else "duty"][result["name"]] = error
+        for preset, error in report(result, failures).items():
+            if preset:
+                preset_errors[(result["name"], preset)] = error
 
-    # Mismatch moves the lock point by about the same amount in every case, so the
-    # seeds run only on the worst case of each kind, started from its nominal lock state.
-    # The amplifier's offset still kicks vctl at the start, so these runs are longer.
-    if options.seeds:
-        if not SIGVT > 0:
+    # Mismatch moves the lock point by about the same amount in every case, so the seeds take
+    # the worst settled preset case of the nominal runs: its run's clock and input duty, and
+    # that preset. Without a settled preset case the seeds are not run and the bench fails.
+    if options.seeds and not preset_errors:
+        failures.append("seeds not run: no nominal preset case settled")
+    elif options.seeds:
+        if not sigvt > 0:
             raise BenchError("SIGNOFF_SIGVT is not set")
-        by_name = {result["name"]: result for result in nominal}
-        seeded = []
-        for kind in ("duty", "preset"):
-            if not errors[kind]:
-                continue
-            name = worst_case(errors[kind])
-            print(f"# worst {kind} case without mismatch: {name}")
-            _, frequency, duty_in, preset = next(case for case in chosen if case[0] == name)
-            start = by_name[name]["end"]
-            seeded += [(name, frequency, duty_in, preset, start, SEEDED_NS, seed, SIGVT, biases[frequency])
-                       for seed in list(SEEDS)[:options.seeds]]
+        name, preset = worst_preset(preset_errors)
+        _, frequency, duty_in = next(run for run in chosen if run[0] == name)
+        print(f"# seeds on the worst preset case of the nominal runs: {name} {preset}, "
+              f"sigma {sigvt * 1e3:.1f} mV/sqrt(nfin) per FinFET")
+        segments = schedule(frequency, [preset], lock_ns)
+        seeded = [(name, frequency, duty_in, segments, seed, sigvt, fast_lock, supply)
+                  for seed in list(SEEDS)[:options.seeds]]
         with ThreadPoolExecutor(options.jobs) as pool:
-            for result in pool.map(simulate, seeded):
-                report(result, failures)
-                cpu += result.get("cpu", 0.0)
+            results = list(pool.map(simulate, seeded))
+        spread = {None: [], preset: []}
+        for result in results:
+            for key, error in report(result, failures).items():
+                spread[key].append(error)
+        for key, errors in spread.items():
+            if len(errors) > 1:
+                print(f"# seeds, {key or 'lock'}: mean {np.mean(errors):+.3f}%, "
+                      f"sigma {np.std(errors, ddof=1):.3f}% over {len(errors)} seeds")
+        nominal += results
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# ngspice analysis time {cpu / 60:.1f} min, "
-          f"CPU time of the ngspice runs {(children.ru_utime + children.ru_stime) / 60:.1f} min")
+    cpu = sum(result["cpu"] for result in nominal)
+    simulated = sum(result["simulated_ns"] for result in nominal)
+    print(f"# CPU of the ngspice runs {cpu / 60:.1f} min for {simulated:.0f} ns simulated, "
+          f"{cpu / simulated:.2f} s a ns" if simulated else "# nothing simulated")
     for failure in failures:
         print(f"FAIL {failure}")
     return 1 if failures else 0

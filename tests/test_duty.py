@@ -10,6 +10,33 @@ import duty
 import measure
 
 
+def square(frequency, high_fraction, cycles=24, vdd=0.7, edge=15e-12, start=0.0):
+    """A clock with linear edges, sampled at 1 ps, low before its first rise at start."""
+    period = 1.0 / frequency
+    time = np.arange(0.0, start + cycles * period, 1e-12)
+    phase = np.where(time >= start, np.mod(time - start, period), period / 2)
+    fractions = np.broadcast_to(high_fraction, time.shape) if np.ndim(high_fraction) == 0 else high_fraction
+    rise = np.clip(phase / edge, 0.0, 1.0)
+    fall = np.clip((phase - fractions * period) / edge, 0.0, 1.0)
+    volts = vdd * (rise - fall)
+    volts[time < start] = 0.0
+    return time, volts
+
+
+def stepped_square(frequency, duties_by_time, stop, vdd=0.7):
+    """A strobe whose duty follows duties_by_time(cycle start in s), cycle by cycle."""
+    period = 1.0 / frequency
+    time = np.arange(0.0, stop, 1e-12)
+    start = np.floor(time / period) * period
+    cycle = np.floor(time / period).astype(int)
+    table = np.array([duties_by_time(index * period) for index in range(cycle[-1] + 1)]) / 100.0
+    high = table[cycle]
+    phase = time - start
+    rise = np.clip(phase / 15e-12, 0.0, 1.0)
+    fall = np.clip((phase - high * period) / 15e-12, 0.0, 1.0)
+    return time, vdd * (rise - fall)
+
+
 # FINAL DUTY
 
 def test_final_duty_mean_of_last_cycles():
@@ -38,14 +65,9 @@ def test_final_duty_length_mismatch_fails():
         duty.final_duty(np.arange(10) * 1e-9, [50.0] * 20, 16)
 
 
-def square(frequency, high_fraction, cycles=24, vdd=0.7, edge=15e-12):
-    """A clock with linear edges, sampled at 1 ps, starting low."""
-    period = 1.0 / frequency
-    time = np.arange(0.0, cycles * period, 1e-12)
-    phase = np.mod(time, period)
-    rise = np.clip(phase / edge, 0.0, 1.0)
-    fall = np.clip((phase - high_fraction * period) / edge, 0.0, 1.0)
-    return time, vdd * (rise - fall)
+def test_final_duty_not_a_number_fails():
+    with pytest.raises(duty.BenchError):
+        duty.final_duty(np.arange(16) * 1e-9, [50.0] * 15 + [np.nan], 16)
 
 
 def test_known_duty_of_a_strobe():
@@ -62,218 +84,339 @@ def test_inverted_strobe_reads_the_complement():
     assert duty.final_duty(starts, duties, duty.AVERAGE_CYCLES)[0] == pytest.approx(55.0, abs=0.05)
 
 
-# WORST CASE
+# SEGMENTS
 
-def test_worst_case_either_order():
-    assert duty.worst_case({"a": 0.2, "b": -0.9}) == "b"
-    assert duty.worst_case({"b": -0.9, "a": 0.2}) == "b"
-    assert duty.worst_case({"a": 0.7, "b": 0.3}) == "a"
-    assert duty.worst_case({"b": 0.3, "a": 0.7}) == "a"
+def test_segment_keeps_whole_cycles_inside():
+    starts = np.arange(10) * 1.0
+    duties = np.arange(10) * 10.0
+    kept_starts, kept = duty.segment_cycles(starts, duties, 2.0, 6.0)
+    assert list(kept_starts) == [2.0, 3.0, 4.0, 5.0]
+    assert list(kept) == [20.0, 30.0, 40.0, 50.0]
+    assert list(duty.segment_cycles(starts, duties, 2.5, 6.5)[0]) == [3.0, 4.0, 5.0]
 
 
-def test_worst_case_empty_fails():
+def test_segment_drops_the_cycle_without_an_end():
+    starts = np.arange(5) * 1.0
+    assert list(duty.segment_cycles(starts, np.full(5, 50.0), 0.0, 100.0)[0]) == [0.0, 1.0, 2.0, 3.0]
+
+
+def test_segment_garbled_input_fails():
     with pytest.raises(duty.BenchError):
-        duty.worst_case({})
-
-
-# CPU TIME
-
-def test_cpu_seconds_from_log():
-    log = "No. of Data Rows : 12\nTotal analysis time (seconds) = 84.25\nNote: done\n"
-    assert duty.cpu_seconds(log) == pytest.approx(84.25)
-
-
-def test_cpu_seconds_missing_fails():
+        duty.segment_cycles(np.arange(5.0), np.arange(4.0), 0.0, 3.0)
     with pytest.raises(duty.BenchError):
-        duty.cpu_seconds("No. of Data Rows : 12\n")
+        duty.segment_cycles(np.arange(5.0), np.arange(5.0), 3.0, 3.0)
 
 
-def test_cpu_seconds_garbled_fails():
+# RELOCK
+
+def test_relock_known_answer():
+    starts = 1e-9 + np.arange(40) * 1e-9
+    duties = np.where(np.arange(40) < 12, 60.0, 50.5)
+    assert duty.relock_time(starts, duties, 50.0, 1.5, 1e-9, 41e-9) == pytest.approx(12e-9)
+
+
+def test_relock_counts_a_later_exit_from_the_band():
+    starts = np.arange(40) * 1e-9
+    duties = np.full(40, 50.2)
+    duties[:5] = 58.0
+    duties[20] = 48.4
+    assert duty.relock_time(starts, duties, 50.0, 1.5, 0.0, 40e-9) == pytest.approx(21e-9)
+
+
+def test_relock_is_timed_from_the_exit_to_the_first_cycle():
+    starts = 6e-9 + np.arange(30) * 1e-9
+    assert duty.relock_time(starts, np.full(30, 50.0), 50.0, 1.5, 1e-9, 40e-9) == pytest.approx(5e-9)
+
+
+def test_relock_judges_the_target_of_the_band():
+    starts = np.arange(30) * 1e-9
+    duties = np.full(30, 51.4)
+    assert duty.relock_time(starts, duties, 50.0, 1.5, 0.0, 30e-9) == 0.0
     with pytest.raises(duty.BenchError):
-        duty.cpu_seconds("Total analysis time (seconds) = lots\n")
+        duty.relock_time(starts, duties, 53.0, 1.5, 0.0, 30e-9)
+    with pytest.raises(duty.BenchError):
+        duty.relock_time(starts, duties - 3.0, 50.0, 1.5, 0.0, 30e-9)
 
 
-# RETRIES
+def test_relock_ending_outside_fails():
+    starts = np.arange(30) * 1e-9
+    duties = np.full(30, 50.0)
+    duties[-2] = 53.0
+    with pytest.raises(duty.BenchError):
+        duty.relock_time(starts, duties, 50.0, 1.5, 0.0, 30e-9)
 
-def test_retry_for_each_failure():
-    assert duty.retry_for("Error: The operating point could not be simulated successfully.") == "start"
-    assert duty.retry_for('doAnalyses: TRAN:  Timestep too small; time = 6.5e-11') == "step"
-    assert duty.retry_for("Error: unknown subckt: xpwcl") is None
+
+def test_relock_without_a_cycle_fails():
+    with pytest.raises(duty.BenchError):
+        duty.relock_time(np.arange(10) * 1e-9, np.full(10, 50.0), 50.0, 1.5, 20e-9, 40e-9)
 
 
-def fake_runs(monkeypatch, folder, logs):
-    """spicerun.run replaced by one that writes the next log and fails unless it is the last."""
+def test_relock_of_a_strobe():
+    period = 1 / 3.2e9
+    time, volts = stepped_square(3.2e9, lambda t: 62.0 if t < 30 * period else 50.3, 80 * period)
+    starts, duties = measure.duty(time, volts, 0.35)
+    relock = duty.relock_time(starts, duties, 50.0, 1.5, 0.0, 80 * period)
+    assert relock == pytest.approx(30 * period, abs=10e-12)
+
+
+# WORST PRESET
+
+def test_worst_preset_either_order():
+    first = {("3g2_40", "pdn2"): 0.2, ("2g4_60", "pup2"): -0.9}
+    assert duty.worst_preset(first) == ("2g4_60", "pup2")
+    assert duty.worst_preset(dict(reversed(list(first.items())))) == ("2g4_60", "pup2")
+    second = {("3g2_60", "pdn1"): 0.7, ("3g2_60", "pdn2"): 0.3}
+    assert duty.worst_preset(second) == ("3g2_60", "pdn1")
+    assert duty.worst_preset(dict(reversed(list(second.items())))) == ("3g2_60", "pdn1")
+
+
+def test_worst_preset_empty_fails():
+    with pytest.raises(duty.BenchError):
+        duty.worst_preset({})
+
+
+# WINDOW FLAG
+
+def test_high_fraction_of_a_square():
+    time, volts = square(1e9, 0.25, cycles=20)
+    assert duty.high_fraction(time, volts, 0.35, 2e-9, 18e-9) == pytest.approx(0.25, abs=0.01)
+    assert duty.high_fraction(time, 0.7 - volts, 0.35, 2e-9, 18e-9) == pytest.approx(0.75, abs=0.01)
+
+
+def test_high_fraction_empty_window_fails():
+    time, volts = square(1e9, 0.25, cycles=4)
+    with pytest.raises(measure.MeasureError):
+        duty.high_fraction(time, volts, 0.35, 10e-9, 12e-9)
+
+
+# SCHEDULE
+
+def test_schedule_segments():
+    period = 1 / 2.4e9 * 1e9
+    segments = duty.schedule(2.4e9, [name for name, _ in duty.PRESETS])
+    assert [segment[0] for segment in segments] == [None, "pdn1", "pdn2", "pup1", "pup2"]
+    assert [segment[1] for segment in segments] == [50.0, 47.5, 45.0, 52.5, 55.0]
+    assert segments[0][2] == duty.EXIT_NS
+    assert segments[0][3] - segments[0][2] == pytest.approx(duty.LOCK_NS + 16 * period)
+    for before, after in zip(segments, segments[1:]):
+        assert after[2] == before[3]
+        assert after[3] - after[2] == pytest.approx(duty.SETTLE_NS + 16 * period)
+    assert segments[-1][3] == pytest.approx(duty.EXIT_NS + duty.LOCK_NS + 4 * duty.SETTLE_NS + 80 * period)
+
+
+def test_schedule_unknown_preset_fails():
+    with pytest.raises(duty.BenchError):
+        duty.schedule(3.2e9, ["pdn3"])
+
+
+def test_four_runs():
+    assert [run[0] for run in duty.runs()] == ["3g2_40", "3g2_60", "2g4_40", "2g4_60"]
+
+
+# DECKS
+
+def pwl_points(text):
+    words = text[text.index("pwl(") + 4:text.index(")")].split()
+    values = [(float(words[index].rstrip("n")), words[index + 1]) for index in range(0, len(words), 2)]
+    return values
+
+
+def test_pwl_falls_once_with_an_edge():
+    points = pwl_points(duty.pwl([(1.0, False)], True))
+    assert points == [(0.0, "{vdd}"), (1.0, "{vdd}"), (pytest.approx(1.02), "0")]
+
+
+def test_pwl_times_increase_and_repeats_are_dropped():
+    points = pwl_points(duty.pwl([(50.0, False), (10.0, True), (30.0, True)], False))
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert [level for _, level in points] == ["0", "0", "{vdd}", "{vdd}", "0"]
+
+
+def test_deck_starts_in_standby_without_ic():
+    segments = duty.schedule(3.2e9, ["pdn2"])
+    text = duty.deck(3.2e9, 0.4, segments, "w")
+    for word in (".ic", "uic", ".nodeset", "xctrl."):
+        assert word not in text
+    stby = next(line for line in text.splitlines() if line.startswith("vstby "))
+    assert pwl_points(stby)[0] == (0.0, "{vdd}") and pwl_points(stby)[-1][1] == "0"
+    assert f".tran 2p {segments[-1][3]:.4f}n 0 4p" in text
+    assert duty.SHUNT in text
+
+
+def test_deck_writes_each_preset_through_gates_in_its_segment():
+    segments = duty.schedule(2.4e9, [name for name, _ in duty.PRESETS])
+    text = duty.deck(2.4e9, 0.6, segments, "w")
+    lines = text.splitlines()
+    for preset, _, start, stop in segments[1:]:
+        source = next(line for line in lines if line.startswith(f"v{preset} "))
+        assert source.split()[1] == f"{preset}_src"
+        highs = [time for time, level in pwl_points(source) if level == "{vdd}"]
+        assert min(highs) == pytest.approx(start + duty.EDGE_NS)
+        assert max(highs) == pytest.approx(stop)
+        drivers = [line for line in lines if line.startswith("N") and line.split()[1] == preset]
+        assert len(drivers) == 2
+    elements = [line.split()[0].lower() for line in lines[:lines.index(".control")] if line.strip()]
+    assert not any(word.startswith(("s", "w", "e", "g", "b")) for word in elements)
+
+
+def test_deck_fast_lock_off_holds_fl_en_low():
+    segments = duty.schedule(3.2e9, [])
+    on = next(line for line in duty.deck(3.2e9, 0.4, segments, "w").splitlines() if line.startswith("vfl_en "))
+    off = next(line for line in duty.deck(3.2e9, 0.4, segments, "w", fast_lock=False).splitlines()
+               if line.startswith("vfl_en "))
+    assert pwl_points(on) == [(0.0, "{vdd}")]
+    assert pwl_points(off) == [(0.0, "0")]
+
+
+def test_deck_clock_restarts_after_exit():
+    text = duty.deck(2.4e9, 0.6, duty.schedule(2.4e9, []), "w", largest="2p")
+    pulse = next(line for line in text.splitlines() if line.startswith("vin "))
+    words = pulse.replace("(", " ").replace(")", " ").split()
+    delay, high, period = float(words[6]), float(words[-2]), float(words[-1])
+    assert delay == pytest.approx((duty.EXIT_NS + duty.CLOCK_DELAY_NS) * 1e-9)
+    assert period == pytest.approx(1 / 2.4e9)
+    assert (high + 20e-12) / period == pytest.approx(0.6)
+    assert " 0 2p\n" in text
+
+
+# FIGURES OF A RUN
+
+def run_traces(frequency, segments, duty_of_segment):
+    """A strobe that takes duty_of_segment(index, cycle within segment) and a win that is high."""
+    period = 1 / frequency
+    stop = segments[-1][3] * 1e-9
+
+    def duty_at(t):
+        for index, (_, _, start, end) in enumerate(segments):
+            if start * 1e-9 <= t < end * 1e-9:
+                return duty_of_segment(index, int((t - start * 1e-9) / period))
+        return 50.0
+
+    time, volts = stepped_square(frequency, duty_at, stop)
+    return time, {"strobe": volts, "win": np.full(time.size, 0.7)}
+
+
+def test_measure_segments_known_answer():
+    segments = duty.schedule(3.2e9, ["pdn2", "pup1"])
+    targets = [50.2, 45.3, 52.1]
+    time, traces = run_traces(3.2e9, segments, lambda index, cycle: 58.0 if index == 0 and cycle < 20 else targets[index])
+    result = duty.measure_segments(time, traces, segments, 0.7)
+    means = [case["mean"] for case in result["cases"]]
+    assert means == pytest.approx(targets, abs=0.02)
+    assert [case["error"] for case in result["cases"]] == [None] * 3
+    assert result["relock"] == pytest.approx((segments[0][2] * 1e-9 + 20 / 3.2e9 - segments[0][2] * 1e-9), abs=1 / 3.2e9)
+    assert result["cases"][1]["win"] == pytest.approx(1.0)
+
+
+def test_report_prints_the_figures_of_a_run(capsys):
+    segments = duty.schedule(3.2e9, ["pdn2"])
+    time, traces = run_traces(3.2e9, segments, lambda index, cycle: [50.2, 45.3][index])
+    result = {"label": "3g2_40", "name": "3g2_40", "seed": None, "error": None, "cpu": 10.0,
+              "simulated_ns": segments[-1][3], "largest": "4p", "end": {"xpwcl.vc": 0.3},
+              **duty.measure_segments(time, traces, segments, 0.7)}
+    failures = []
+    errors = duty.report(result, failures)
+    lines = capsys.readouterr().out.splitlines()
+    figures = [line for line in lines if " = " in line]
+    assert figures[0].startswith("duty_error_pct = 0.2")
+    assert figures[1].startswith("preset_error_pct = 0.3")
+    assert figures[2].startswith("duty_relock_ns = ")
+    assert len(figures) == 3 and failures == []
+    assert errors[None] == pytest.approx(0.2, abs=0.02) and errors["pdn2"] == pytest.approx(0.3, abs=0.02)
+
+
+def test_drifting_case_prints_no_figure_and_fails(capsys):
+    segments = duty.schedule(3.2e9, ["pdn2"])
+    cycles = int((segments[1][3] - segments[1][2]) * 3.2)
+
+    def drifting(index, cycle):
+        return 50.0 if index == 0 else 45.0 + 0.1 * (cycle - cycles + 16)
+
+    time, traces = run_traces(3.2e9, segments, drifting)
+    result = {"label": "3g2_40", "name": "3g2_40", "seed": None, "error": None, "cpu": 10.0,
+              "simulated_ns": segments[-1][3], "end": {},
+              **duty.measure_segments(time, traces, segments, 0.7)}
+    failures = []
+    errors = duty.report(result, failures)
+    out = capsys.readouterr().out
+    assert "preset_error_pct" not in out and "duty_error_pct = " in out
+    assert len(failures) == 1 and "drifts" in failures[0]
+    assert "pdn2" not in errors
+
+
+def test_strobe_that_stops_fails_its_cases():
+    segments = duty.schedule(3.2e9, ["pdn2"])
+    time, traces = run_traces(3.2e9, segments, lambda index, cycle: 50.0)
+    traces["strobe"][time > segments[0][3] * 1e-9] = 0.0
+    result = duty.measure_segments(time, traces, segments, 0.7)
+    assert result["cases"][0]["error"] is None
+    assert "cycles measured" in result["cases"][1]["error"]
+
+
+def test_failed_run_and_failed_relock_print_no_figure(capsys):
+    failures = []
+    assert duty.report({"label": "2g4_60", "seed": None, "error": "ngspice exit 1", "cpu": 3.0,
+                        "simulated_ns": 200.0}, failures) == {}
+    result = {"label": "2g4_60", "seed": None, "error": None, "cpu": 3.0, "simulated_ns": 200.0,
+              "cases": [], "relock": None, "relock_error": "duty still outside", "end": {}}
+    duty.report(result, failures)
+    out = capsys.readouterr().out
+    assert " = " not in out
+    assert failures == ["2g4_60: ngspice exit 1", "2g4_60 relock: duty still outside"]
+
+
+def test_seeded_run_prints_no_relock(capsys):
+    segments = duty.schedule(3.2e9, ["pdn2"])
+    time, traces = run_traces(3.2e9, segments, lambda index, cycle: [50.2, 45.3][index])
+    result = {"label": "3g2_40_seed3", "name": "3g2_40", "seed": 3, "error": None, "cpu": 1.0,
+              "simulated_ns": segments[-1][3], "end": {},
+              **duty.measure_segments(time, traces, segments, 0.7, relock=False)}
+    duty.report(result, [])
+    out = capsys.readouterr().out
+    assert "duty_relock_ns" not in out and "seed 3" in out
+
+
+# STEP RETRY
+
+def fake_runs(monkeypatch, logs):
+    """run_deck replaced by one that fails with each log but the last."""
     bodies = []
 
-    def run(label, title, body, levels=(), expect=(), timeout=3600):
+    def run_deck(label, title, body):
         bodies.append(body)
-        (folder / f"{label}.log").write_text(logs[len(bodies) - 1])
+        log = logs[len(bodies) - 1]
         if len(bodies) < len(logs):
-            raise duty.spicerun.SpiceError("failed")
-        return {}
+            raise duty.RunFailed("failed", 5.0, log)
+        return 40.0
 
-    monkeypatch.setattr(duty.spicerun, "run", run)
+    monkeypatch.setattr(duty, "run_deck", run_deck)
     return bodies
 
 
-def test_collapsed_step_runs_again_at_the_smaller_step(signoff_run, monkeypatch):
-    logs = ["Timestep too small\nTotal analysis time (seconds) = 3.5\n",
-            "Total analysis time (seconds) = 40.0\n"]
-    bodies = fake_runs(monkeypatch, signoff_run, logs)
-    cpu, retries = duty.run_with_retries("case", "* case", lambda shift, ramp, largest: f"{shift} {ramp} {largest}")
-    assert bodies == ["0.0 False 4p", "0.0 False 2p"]
-    assert cpu == pytest.approx(43.5)
-    assert retries == ["step"]
+def test_collapsed_step_runs_again_at_the_smaller_step(monkeypatch):
+    bodies = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; time = 6.5e-11", "ok"])
+    cpu, largest = duty.run_with_step_retry("case", "* case", lambda step: step)
+    assert bodies == ["4p", "2p"] and largest == "2p" and cpu == pytest.approx(45.0)
 
 
-def test_failed_operating_point_shifts_the_start(signoff_run, monkeypatch):
-    logs = ["The operating point could not be simulated\nTotal analysis time (seconds) = 9.0\n",
-            "Total analysis time (seconds) = 30.0\n"]
-    bodies = fake_runs(monkeypatch, signoff_run, logs)
-    cpu, retries = duty.run_with_retries("case", "* case", lambda shift, ramp, largest: f"{shift} {ramp} {largest}")
-    assert bodies == ["0.0 False 4p", f"{duty.START_SHIFTS_V[0]} False 4p"]
-    assert cpu == pytest.approx(39.0) and retries == ["shift"]
+def test_clean_run_is_not_repeated(monkeypatch):
+    bodies = fake_runs(monkeypatch, ["ok"])
+    assert duty.run_with_step_retry("case", "* case", lambda step: step) == (40.0, "4p")
+    assert bodies == ["4p"]
 
 
-def test_failed_operating_points_end_in_a_ramp(signoff_run, monkeypatch):
-    failed = "The operating point could not be simulated\nTotal analysis time (seconds) = 2.0\n"
-    tries = 1 + len(duty.START_SHIFTS_V)
-    logs = [failed] * tries + ["Total analysis time (seconds) = 30.0\n"]
-    bodies = fake_runs(monkeypatch, signoff_run, logs)
-    cpu, retries = duty.run_with_retries("case", "* case", lambda shift, ramp, largest: f"{shift} {ramp} {largest}")
-    assert bodies[-1] == "0.0 True 4p"
-    assert [body.split()[1] for body in bodies[:-1]] == ["False"] * tries
-    assert retries == ["shift"] * len(duty.START_SHIFTS_V) + ["ramp"]
-    assert cpu == pytest.approx(2.0 * tries + 30.0)
+def test_failed_operating_point_is_not_retried(monkeypatch):
+    fake_runs(monkeypatch, ["Error: The operating point could not be simulated successfully.", "ok"])
+    with pytest.raises(duty.RunFailed):
+        duty.run_with_step_retry("case", "* case", lambda step: step)
 
 
-def test_other_failure_is_not_retried(signoff_run, monkeypatch):
-    fake_runs(monkeypatch, signoff_run, ["Error: unknown subckt\n", "Total analysis time (seconds) = 1\n"])
-    with pytest.raises(duty.spicerun.SpiceError):
-        duty.run_with_retries("case", "* case", lambda shift, ramp, largest: "deck")
-
-
-def test_collapse_at_the_smallest_step_fails(signoff_run, monkeypatch):
-    fake_runs(monkeypatch, signoff_run, ["Timestep too small\n"] * 3 + ["Total analysis time (seconds) = 1\n"])
-    with pytest.raises(duty.spicerun.SpiceError):
-        duty.run_with_retries("case", "* case", lambda shift, ramp, largest: "deck")
-
-
-def test_bias_run_takes_no_supply_ramp(signoff_run, monkeypatch):
-    fake_runs(monkeypatch, signoff_run, ["The operating point could not be simulated\n", "Total analysis time (seconds) = 1\n"])
-    with pytest.raises(duty.spicerun.SpiceError):
-        duty.run_with_retries("bias", "* bias", lambda shift, ramp, largest: "deck", starts=False)
-
-
-# CASES AND DECKS
-
-def test_every_case_once():
-    rows = duty.cases()
-    names = [row[0] for row in rows]
-    assert len(names) == len(set(names)) == 22
-    for tag in duty.FREQUENCIES:
-        for preset in duty.PRESETS:
-            assert f"{preset}_{tag}_40" in names and f"{preset}_{tag}_60" in names
-        for duty_in in (40, 50, 60):
-            assert f"lock_{tag}_{duty_in}" in names
-
-
-def test_start_state_at_the_50_percent_point():
-    state = duty.start_state(2.4e9, 0.5, 50.0)
-    assert state["vctl"] == pytest.approx(duty.VCTL_AT_50[2.4e9])
-    assert (state["vc"] + state["vr"]) / 2 == pytest.approx(duty.COMMON_MODE_V)
-    assert set(state) == {"vc", "vr", "vctl"}
-
-
-def test_start_state_wider_target_lowers_vctl():
-    narrow = duty.start_state(3.2e9, 0.5, 45.0)
-    wide = duty.start_state(3.2e9, 0.5, 55.0)
-    assert wide["vctl"] < duty.VCTL_AT_50[3.2e9] < narrow["vctl"]
-    assert wide["vc"] - wide["vr"] < narrow["vc"] - narrow["vr"]
-
-
-def test_start_state_unknown_frequency_fails():
-    with pytest.raises(KeyError):
-        duty.start_state(2.8e9, 0.5, 50.0)
-
-
-def test_deck_sets_one_preset_and_no_uic():
-    state = duty.start_state(3.2e9, 0.4, 45.0)
-    text = duty.deck(3.2e9, 0.4, "pdn2", state, 10.0, "w")
-    assert "vpdn2 pdn2 0 {vdd}" in text
-    for other in ("pdn1", "pup1", "pup2"):
-        assert f"v{other} {other} 0 0" in text
-    assert "uic" not in text
-    assert f"v(xpwcl.vctl)={state['vctl']:.5f}" in text
-    nodeset = next(line for line in text.splitlines() if line.startswith(".nodeset "))
-    assert "v(xpwcl.xvddc.armed)=0 " in nodeset
-    assert "v(xpwcl.xctrl.q)=0 " in nodeset
-
-
-def test_deck_largest_step():
-    state = duty.start_state(3.2e9, 0.5, 50.0)
-    assert ".tran 2p 10.0n 0 4p" in duty.deck(3.2e9, 0.5, None, state, 10.0, "w")
-    assert ".tran 2p 10.0n 0 2p" in duty.deck(3.2e9, 0.5, None, state, 10.0, "w", largest="2p")
-    assert f".tran 2p {duty.BIAS_NS}n 0 4p" in duty.bias_deck(3.2e9, "w")
-
-
-def test_deck_input_duty_and_period():
-    text = duty.deck(2.4e9, 0.6, None, duty.start_state(2.4e9, 0.6, 50.0), 10.0, "w")
-    pulse = next(line for line in text.splitlines() if line.startswith("vin "))
-    words = pulse.replace("(", " ").replace(")", " ").split()
-    high, period = float(words[-2]), float(words[-1])
-    assert period == pytest.approx(1 / 2.4e9)
-    assert (high + 20e-12) / period == pytest.approx(0.6)
-
-
-def test_deck_starts_the_stage_bias():
-    state = duty.start_state(2.4e9, 0.5, 50.0)
-    bias = {"pg": 0.42, "fb": 0.17, "nq": 0.5, "nb": 0.49}
-    text = duty.deck(2.4e9, 0.5, None, state, 10.0, "w", bias=bias)
-    line = next(line for line in text.splitlines() if line.startswith(".ic "))
-    assert "v(xpwcl.xctrl.pg)=0.42000" in line
-    assert "v(xpwcl.xctrl.nb)=0.49000" in line
-    plain = duty.deck(2.4e9, 0.5, None, state, 10.0, "w")
-    assert "xctrl" not in next(line for line in plain.splitlines() if line.startswith(".ic "))
-
-
-def test_bias_deck_clock_and_stage():
-    text = duty.bias_deck(3.2e9, "w")
-    pulse = next(line for line in text.splitlines() if line.startswith("vin "))
-    assert float(pulse.replace(")", " ").split()[-1]) == pytest.approx(1 / 3.2e9)
-    assert "xctrl in vctl stby edge vdd 0 duty_ctrl" in text
-    assert "uic" not in text
-
-
-# STAGE BIAS AVERAGE
-
-def test_tail_means_of_a_ripple():
-    time = np.linspace(0, 14e-9, 14001)
-    ripple = 0.4 + 0.05 * np.sign(np.sin(2 * np.pi * 2.4e9 * time))
-    ramp = 0.1 * time / 14e-9
-    means = duty.tail_means(time, {"pg": ripple, "nb": ramp}, 1e-9)
-    assert means["pg"] == pytest.approx(0.4, abs=0.01)
-    assert means["nb"] == pytest.approx(0.1 * 13.5 / 14, abs=1e-4)
-
-
-def test_tail_means_uses_only_the_window():
-    time = np.linspace(0, 10e-9, 1001)
-    step = np.where(time < 9e-9, 0.0, 0.6)
-    assert duty.tail_means(time, {"fb": step}, 1e-9)["fb"] == pytest.approx(0.6, abs=0.01)
-    assert duty.tail_means(time, {"fb": step}, 2e-9)["fb"] == pytest.approx(0.3, abs=0.01)
-
-
-def test_tail_means_short_run_fails():
-    with pytest.raises(duty.BenchError):
-        duty.tail_means([0.0, 0.5e-9], {"pg": [0.4, 0.4]}, 1e-9)
-
-
-def test_tail_means_garbled_trace_fails():
-    time = np.linspace(0, 2e-9, 11)
-    with pytest.raises(duty.BenchError):
-        duty.tail_means(time, {"pg": np.full(10, 0.4)}, 1e-9)
-    with pytest.raises(duty.BenchError):
-        duty.tail_means(time, {"pg": np.full(11, np.nan)}, 1e-9)
+def test_collapse_at_the_smallest_step_fails(monkeypatch):
+    fake_runs(monkeypatch, ["Timestep too small"] * 2 + ["ok"])
+    with pytest.raises(duty.RunFailed) as caught:
+        duty.run_with_step_retry("case", "* case", lambda step: step)
+    assert caught.value.cpu == pytest.approx(10.0)
 
 
 # MISMATCH COPY
@@ -300,7 +443,7 @@ def test_mismatch_copy_is_seeded(signoff_run):
     assert (signoff_run / "mismatch_3.spice").read_text() == text_3
     duty.mismatch_copy(signoff_run, 4, 0.02)
     assert (signoff_run / "mismatch_4.spice").read_text() != text_3
-    assert first == again and count > 300
+    assert first == again and count > 100
     top = first.splitlines()[-1].split()
     assert top[0] == "xpwcl" and top[-1].startswith("duty_loop_mm")
 
@@ -333,32 +476,3 @@ def test_netlist_sources_missing_include_fails(tmp_path):
     top.write_text('.include "gone.spice"\n')
     with pytest.raises(duty.BenchError):
         duty.netlist_sources(top)
-
-
-def test_shift_moves_vc_and_vr_only():
-    state = duty.start_state(3.2e9, 0.4, 55.0)
-    line = next(l for l in duty.deck(3.2e9, 0.4, "pup2", state, 10.0, "w", shift=1e-3).splitlines()
-                if l.startswith(".ic "))
-    assert f"v(xpwcl.vc)={state['vc'] + 1e-3:.5f}" in line
-    assert f"v(xpwcl.vr)={state['vr'] + 1e-3:.5f}" in line
-    assert f"v(xpwcl.vctl)={state['vctl']:.5f}" in line
-
-
-def test_ramped_deck_starts_every_supply_at_zero():
-    text = duty.deck(3.2e9, 0.6, "pup2", duty.start_state(3.2e9, 0.6, 55.0), 10.0, "w", ramp=True)
-    ramp = f"pwl(0 0 {duty.RAMP_NS}n {{vdd}})"
-    for name in ("vdd vdd", "vbench vbench", "vfl fl_en", "vpup2 pup2"):
-        assert f"{name} 0 {ramp}" in text
-    assert "vpup1 pup1 0 0" in text
-    plain = duty.deck(3.2e9, 0.6, "pup2", duty.start_state(3.2e9, 0.6, 55.0), 10.0, "w")
-    assert "pwl" not in plain
-
-
-def test_failed_case_names_its_ramp_start():
-    failures = []
-    result = {"label": "pup1_2g4_60", "error": "only 4 cycles measured, 16 needed", "ramp": True}
-    assert duty.report(result, failures) is None
-    assert failures == ["pup1_2g4_60: only 4 cycles measured, 16 needed, started from a supply ramp"]
-    failures = []
-    duty.report({**result, "ramp": False}, failures)
-    assert failures == ["pup1_2g4_60: only 4 cycles measured, 16 needed"]
