@@ -15,7 +15,7 @@ Fast lock follows Section III of the paper. Eight comparators sit on a resistor 
 
 Every block is a flat xschem leaf (`cells/duty_*.sch`). The level `spice/duty_loop.spice` joins them and holds the integrating capacitors and the park capacitor.
 
-This redesigned loop is characterised by its own benches (`make duty`, `make control-stage`) and is the duty loop of the closed loop (`loop` bench). The first cut's leaves and level were removed from the tree once no bench used them; the project history keeps them. An integration run at tt with an earlier state of the redesigned loop ran at about 30 CPU s a simulated ns against 4.6 with the first cut, but most of that difference came from the section copies that entered the settling deck in the same integration. In a 3 ns cut of the current settling deck the redesigned loop costs about 37% more than the first cut (see CPU). The first cut's design and figures are in the previous revision of these notes in the project history. Its known misses (no pulse at the narrow end at 3.2 GHz, a range that follows a resistor, 8-fin pump sources, about 13 µW in standby) stay on the pending list.
+This redesigned loop is judged by the duty bench in the sign-off run (also `make duty`), characterised by the control-stage bench (`make control-stage`), and is the duty loop of the closed loop (`loop` bench). The first cut's leaves and level were removed from the tree once no bench used them; the project history keeps them. An integration run at tt with an earlier state of the redesigned loop ran at about 30 CPU s a simulated ns against 4.6 with the first cut, but most of that difference came from the section copies that entered the settling deck in the same integration. In a 3 ns cut of the current settling deck the redesigned loop costs about 37% more than the first cut (see CPU). The first cut's design and figures are in the previous revision of these notes in the project history. Its known misses (no pulse at the narrow end at 3.2 GHz, a range that follows a resistor, 8-fin pump sources, about 13 µW in standby) stay on the pending list.
 
 | Port | Dir | Meaning |
 |---|---|---|
@@ -65,7 +65,7 @@ A preset lowers one current of pump P by s = 2 Ip (1 − 2D)/(1 − D) for D bel
 
 With stby high the bias cell cuts its reference and pulls pbias, pbp and nbias, nbp to their rails. That turns off the pumps, amplifier, common-mode loop, ladder, buffers, comparators, DAC and the control stage's currents. The vmid divider is cut, the injector gate is pulled to vdd, and the window comparators' first stages are pulled high and their second stages low, so hi1 and lo1 read tripped and the window logic has defined inputs. A PMOS holds vc at vdd and an NMOS holds vr at vss, and the driver's NOR holds strobe low. At exit vc − vr is the full supply, far outside the window, so fast lock acts from the first cycle.
 
-The DC operating point with stby high does not converge (every node of the loop then hangs between off devices). The standby figure below is taken from a transient that starts from the active operating point and raises stby.
+With stby high every node of the loop hangs between off devices, and the DC operating point converges only with a shunt on every node. At tt gmin and source stepping failed after 224 s without one, and with `rshunt` = 1 GΩ the point was found by source stepping in 2337 iterations (13.6 s). The duty bench starts from that point. The standby figure below is older and comes from a transient that starts from the active operating point and raises stby.
 
 ## Matching budget
 
@@ -124,9 +124,85 @@ At ss the gain stays above 3.7 from 0.19 to 0.46 V, and at ff above 4.4 from 0.0
 
 ## Results
 
-Every figure below comes from the schematic (transistors with 0.15 fF on every internal net). The duty bench (`benches/duty.py`, stanza `duty` in `benches/blocks.toml`, `make duty CORNER=...`) first runs the control stage and driver alone for 14 ns at each clock frequency, with vctl at vdd/2 through 150 kΩ, and takes the mean of the stage's bias nodes (pg, fb, nq, nb) over the last nanosecond. Each case then starts near its lock point by `.ic` on vc, vr and vctl and on those bias nodes (no `uic`), with the control stage's latches and the branch latch set by nodesets. The start estimate assumes zero shift at vctl = vdd/2, Kc = 1.15 /V, and the amplifier's balanced output (0.318 V) and gain (7.0) at tt. A case runs 25 ns at a 4 ps largest step, and the strobe duty at vdd/2 is averaged over the last 16 cycles. A case whose duty still drifts by more than 0.25% across those cycles fails. Eight seeded runs of 30 ns then start from the end state of the worst duty case and eight from the worst preset case. The environment variables DUTY_CASES (case names with commas between them), DUTY_SEEDS (number of seeds, 0 for none) and DUTY_JOBS (parallel ngspice runs, 3 by default) select a shorter run.
+Every figure below comes from the schematic (transistors with 0.15 fF on every internal net).
 
-### tt without mismatch
+### Duty bench
+
+The duty bench (`benches/duty.py`, bench `duty` of the sign-off configuration, also `make duty CORNER=...` through `benches/blocks.toml`) starts every run from standby exit, as the product does. The operating point is found with stby high, so the loop's own standby circuit holds vc at vdd and vr at vss, and nothing is set by `.ic` or nodesets. stby falls at 1 ns, and the clock (50 Ω source, 20 ps edges, two bench inverters) starts 0.25 ns later on a low phase. Every digital control (stby, fl_en, pdn1, pdn2, pup1, pup2) comes from a PWL source with 20 ps edges through two bench inverters. Every deck carries `.options rshunt=1e9` for the standby operating point (see Standby).
+
+There are four runs, at 2.4 and 3.2 GHz with 40% and 60% input. Each first locks at 50% and then takes the four presets in turn by writing them, in the order below, so that no step exceeds 7.5% of duty.
+
+| Case | Control high | Held | Figure |
+|---|---|---|---|
+| lock | none | from standby exit, 40 ns and 16 cycles | duty_error_pct, duty_relock_ns |
+| pdn1 | pdn1 | 35 ns and 16 cycles | preset_error_pct |
+| pdn2 | pdn2 | 35 ns and 16 cycles | preset_error_pct |
+| pup1 | pup1 | 35 ns and 16 cycles | preset_error_pct |
+| pup2 | pup2 | 35 ns and 16 cycles | preset_error_pct |
+
+A run lasts 206 ns at 3.2 GHz and 214 ns at 2.4 GHz. The 40 ns of the lock case is the duty's share of the relock budget, and 35 ns lets a 2.5% step settle within 0.1% at a loop bandwidth of 20 MHz and ζ = 0.7. The figure of a case is the mean strobe duty at vdd/2 over its last 16 whole cycles, minus its target (50% or the preset). A case whose mean over the second 8 of those cycles differs from the first 8 by more than 0.25% prints no figure and fails the bench. duty_relock_ns is the time from standby exit to the start of the first cycle after which every cycle of the lock case lies within 50 ± 1.5%. A lock case that ends outside that band prints no relock and fails the bench. Each case also prints the share of its figure's cycles for which win was high.
+
+Eight seeded runs follow. Each draws DELVTRAND on every FinFET of the loop with σ = sigvt/√nfin (20 mV) from its seed (1 to 8), starts from standby exit, locks at 50% and then takes one preset, with the same case lengths (about 88 ns). Their clock, input duty and preset are those of the preset case with the largest |error| among the settled cases of the four runs just made, because mismatch moves the lock point by about the same amount in every case. Each seed prints its duty_error_pct and preset_error_pct with its seed named, and the bench prints the sigma of the draw and the spread over the seeds. Without a settled preset case the seeds are not run and the bench fails.
+
+Every run uses a 4 ps largest step. Once a time point is rejected in these decks no smaller step recovers (Failures met, step collapse), so a run whose step collapses runs once more at 2 ps, and the bench reports the step used. No other failure is retried. Each run's CPU time (user and system time of its ngspice) and simulated time are printed.
+
+The environment variables DUTY_RUNS (run names such as 3g2_40, with commas between them), DUTY_PRESETS (preset names, or none), DUTY_SEEDS (number of seeds, 0 for none), DUTY_JOBS (parallel ngspice runs, 3 by default), DUTY_LOCK_NS (length of the lock case before its 16 cycles) and DUTY_FAST_LOCK (0 holds fl_en low) select a shorter or a diagnostic run. `make duty-fast-lock-off` runs the bench at tt with fl_en low, a lock case of 300 ns and no seeds, for the comparison of relock with fast lock on.
+
+### Standby exit at tt
+
+The runs below were made with the bench of commit ee2c4de at tt, with the first redesign's control stage (the one committed on this branch) unless a run names another. The two short runs took the plan's lock case of 40 ns and one preset each. The long runs set DUTY_LOCK_NS=250 and DUTY_SEEDS=0, so that the loop could lock before the presets were written. Each ran alone through `signoff sim benches/blocks.toml duty --corner tt`, up to three side by side.
+
+| Run | Lock case | Result |
+|---|---|---|
+| 3g2_60, pdn2 only | 40 ns | no figure: the lock case ended at 37.1% and drifting (−5.5%), pdn2 at 24.9%, win low throughout |
+| 2g4_40, pup2 only | 40 ns | no figure: the lock case ended at 23.2% (drift −1.8%), pup2 at 24.5%, win low throughout |
+| 3g2_40, every preset | 250 ns | every case settled (drift 0.01% or less), win high over every figure |
+| 3g2_60, every preset | 250 ns | every case settled (drift 0.005% or less), win high over every figure |
+| 2g4_60, every preset | 250 ns | stopped by us after 1162 CPU s to free a process for the new control stage |
+
+Figures of the long runs, error in % of duty:
+
+| Case | 3g2_40 | 3g2_60 |
+|---|---|---|
+| 50% (duty_error_pct) | +0.094 | +0.266 |
+| 47.5%, pdn1 (preset_error_pct) | +0.263 | +0.431 |
+| 45%, pdn2 | +0.471 | +0.679 |
+| 52.5%, pup1 | −0.162 | +0.070 |
+| 55%, pup2 | −0.443 | −0.215 |
+| duty_relock_ns | 173.0 | 175.8 |
+
+Every figure lies within ±0.7%, and the pattern of the earlier bench remains: the case from 60% input reads 0.17% to 0.23% higher than the one from 40% input, the 45% preset sits high and the 55% preset low. The relock is more than four times the 40 ns that the plan gives the duty. It has two parts (Failures met). The first control stage gives no falling strobe edge for 32 to 38 ns after exit, and the fast-lock branches give no current while vr sits near vss, so vc − vr leaves the rails at about 6 mV/ns. With the plan's lock case, therefore, no case settles and no figure is printed, and the bench fails at tt.
+
+With the new control stage of commit af52d32 (brought into the worktree for the run, not committed here), the long run 3g2_60 found its standby operating point, and its strobe started 2.4 ns after the clock and widened over the first cycles from 21 ps (7% of the period) while vctl sat at the stage's narrow end. Its step collapsed at 7.7 ns at the 4 ps largest step, and the bench ran it again at 2 ps. That run had not ended when these notes were written (53 CPU minutes at 2 ps), so no figure of the new stage exists yet.
+
+The standby operating point with `rshunt` was also found at ss and ff in scratch copies of the standby deck with the new control stage of commit af52d32 (dynamic gmin stepping, 3.3 s at ss and 2.1 s at ff), where the earlier bench found none at ff. No transient ran at ss or ff.
+
+`make duty-fast-lock-off` was not run.
+
+### CPU
+
+Each figure is the user and system time of one ngspice process, as the bench prints it, on the shared machine with up to eight other ngspice processes.
+
+| Run | Control stage | Simulated | CPU | CPU a ns |
+|---|---|---|---|---|
+| 3g2_60, pdn2 only, 4 ps | first redesign | 86.0 ns | 660 s | 7.7 s |
+| 2g4_40, pup2 only, 4 ps | first redesign | 89.3 ns | 612 s | 6.9 s |
+| 3g2_40, long, 4 ps | first redesign | 416.0 ns | 3195 s | 7.7 s |
+| 3g2_60, long, 4 ps | first redesign | 416.0 ns | 3135 s | 7.5 s |
+| 3g2_60, long, 4 ps then 2 ps | new, commit af52d32 | 7.7 ns at 4 ps, then 416.0 ns not finished | over 3180 s at 2 ps | |
+
+The whole bench with the plan's lengths simulates 4 × 206 to 214 ns and 8 × about 88 ns, about 1.5 µs a corner. At 7.5 CPU s a ns that is about 190 CPU minutes, or about 90 minutes of wall time in three parallel runs, against the 45 CPU minutes planned for a stage at 2 CPU s a ns. The time-out of the bench in the sign-off configuration is 120 minutes for that reason.
+
+
+### Standby
+
+A transient at tt starts from the active operating point with the input held low, raises stby at 0.5 ns and runs 100 ns (10 ps steps). This run uses the merged new control stage and driver. Over the last 5 ns the whole PWCL draws 4.1 µA from vdd (2.9 µW), against 5 µW for all analog blocks in standby. vc sits at 0.6997 V and vr at 31 µV, the branch latch is set, win is low and strobe is low. We have not split the 4.1 µA by block. An earlier run of the same kind with the first-cut control stage and the first pumps (before steering) drew 0.62 µA, and at that time the 2-fin hold switches had left vc at 0.41 V after 20 ns. This run had C = 15 pF and C_A = 25 fF.
+
+### Earlier bench
+
+The subsections below come from the earlier duty bench, which started each case near its lock point by `.ic` on vc, vr and vctl and on the control stage's bias nodes (taken from a 14 ns run of the stage and driver alone), with nodesets on the stage's latches and the branch latch. A case ran 25 ns at a 4 ps largest step and was averaged over its last 16 cycles with the same 0.25% drift limit. Eight seeded runs of 30 ns started from the end state of the worst duty case and eight from the worst preset case. A failed operating point was tried again with vc and vr shifted in common mode and then from a supply ramp. The figures are kept for comparison.
+
+#### tt without mismatch
 
 Run: `make duty CORNER=tt` with `DUTY_JOBS=2`, on the two-stage amplifier and the 4 ps largest step (commit 479aca9). Error in % of duty, drift over the last 16 cycles in brackets where it exceeds 0.1%.
 
@@ -144,7 +220,7 @@ pup1_2g4_60 failed. Its operating point failed, the bench ran it from a supply r
 
 The lock points of vc − vr span −15.6 mV (pup2_3g2_40) to +24.7 mV (pdn2_2g4_60), against −31 to +5 mV with the single-stage amplifier. The errors follow vc − vr: at every preset the case from 60% input, where vc − vr is about 25 mV higher, reads 0.1% to 0.45% higher than the one from 40% input. A likely cause is pump P's park node, which is held at vr, so its steered source and sink see a different voltage at every switching when vc ≠ vr. The preset errors also carry an offset of their own (+0.4% to +0.9% at 45%, −0.25% to −0.55% at 55%), of which the 15/42 unit explains about 0.1%. Neither has been split further.
 
-### tt with mismatch
+#### tt with mismatch
 
 The same run drew DELVTRAND on every FinFET of the loop with σ = sigvt/√nfin (20 mV) from seeds 1 to 8, on the worst cases lock_3g2_60 and pdn2_2g4_60, each started from that case's nominal end state and run for 30 ns. Error in % of duty, drift in brackets where it exceeds 0.1%.
 
@@ -162,7 +238,7 @@ The same run drew DELVTRAND on every FinFET of the loop with σ = sigvt/√nfin 
 
 "2 ps" marks a run whose step collapsed at 4 ps and that ran again at 2 ps. The spread is now close to the budget's 0.38%, against 0.77% and 1.69% with the first-cut control stage and single-stage amplifier, which had not settled in several seeds. pdn2_2g4_60 seed 5 lies outside +1.5%, because the nominal case already sits at +0.88%. Three runs failed: their operating point failed with the drawn offsets, they ran from a supply ramp, and the control stage's start-up then left too little of the run (see Failures met). A second run with the shifted retry (commit f387cd2, `DUTY_CASES=lock_3g2_60,pdn2_2g4_60`, three parallel runs) gave the same figures for every seed, and the three operating points failed at both shifted starts as well. A start for the seeded runs that does not hold vc and vr by `.ic` is the next step here too.
 
-### ss and ff
+#### ss and ff
 
 Run: `make duty CORNER=ss` with `DUTY_SEEDS=0` and `DUTY_JOBS=1` (125 °C, 0.665 V, passives 1.2), same commit as the tt run. Error in % of duty, drift in brackets where it exceeds 0.1%.
 
@@ -178,11 +254,7 @@ Twelve of the 22 cases fail the bench's drift limit, and most of the others are 
 
 At ff (−40 °C, 0.735 V, passives 0.8) the bench stopped at its first step: the bias run of the control stage alone at 2.4 GHz found no operating point (gmin stepping, source stepping and the transient operating point failed), also with `.ic` on its bias nodes in a scratch copy. So no ff figure exists. The control-stage bench's own decks converge at ff. In scratch decks of lock_3g2_50 at ff the whole loop converges as a plain operating point (1146 iterations, 51 with nodesets from the same deck at 25 °C) and with `.ic` on vctl and the stage's bias nodes (972 iterations), but not with `.ic` on vc and vr, whatever the nodesets or a shift of up to 2 mV. A start that holds vc and vr without `.ic` would open ff to the bench.
 
-### Standby
-
-A transient at tt starts from the active operating point with the input held low, raises stby at 0.5 ns and runs 100 ns (10 ps steps). This run uses the merged new control stage and driver. Over the last 5 ns the whole PWCL draws 4.1 µA from vdd (2.9 µW), against 5 µW for all analog blocks in standby. vc sits at 0.6997 V and vr at 31 µV, the branch latch is set, win is low and strobe is low. We have not split the 4.1 µA by block. An earlier run of the same kind with the first-cut control stage and the first pumps (before steering) drew 0.62 µA, and at that time the 2-fin hold switches had left vc at 0.41 V after 20 ns. This run had C = 15 pF and C_A = 25 fF.
-
-### First-cut control stage
+#### First-cut control stage
 
 The runs in this subsection used the first-cut control stage and driver, with C = 15 pF and C_A = 25 fF. They are kept for comparison with the seeded runs above. At tt every case without mismatch settled (largest drift 0.07%), with the worst cases at +0.33% (lock_2g4_60) and +0.89% (pdn2_2g4_60). The 15/42 preset unit gives 0.357 Ip against 0.364, which alone puts the 45% preset about 0.1% high.
 
@@ -206,7 +278,7 @@ Four seeded runs started from the supply ramp, because their operating point fai
 
 At ss with the first-cut stage the loop limit-cycled between about 8% and 97% duty at 3.2 GHz with 40% or 50% input, because that stage's slope near the 50% point rose to about 19 /V there. More integrating capacitance (30 pF) did not cure it.
 
-### CPU
+#### CPU of the earlier bench
 
 Each run's CPU time is ngspice's analysis time from `rusage all`, printed by the bench, which also counts the failed attempts of a retried run. On the shared machine the CPU seconds of one process move by up to a factor of 1.8 between equal runs (the same kind of 25 ns case took 74 to 131 s in one run), so the comparisons below rest on ngspice's iteration counts and on runs made side by side.
 
@@ -223,7 +295,7 @@ We took lock_3g2_50 at tt apart with short cuts of its deck (4 ns unless noted, 
 | Largest step 5 ps over 25 ns | 25583 transient iterations, 47% fewer |
 | Largest step 6, 8 or 10 ps | the step collapses to about 1e-23 s within the first nanosecond, at the control stage's edges (the stage alone does the same) |
 
-So the duty decks cost what their device count costs at the largest step. The bench wrote `.tran 2p`, which makes 2 ps the largest step, and no node needs less. Larger steps hit a numerical trap instead: once ngspice rejects a time point in these decks, every smaller step fails too, down to 1e-23 s. We did not find a block that avoids it, so the bench now runs at a 4 ps largest step and repeats a run at 2 ps when its step collapses. The same case ended at 50.099% with 2 ps, 50.033% with 4 ps and 50.063% with 5 ps (lock_3g2_50, tt, scratch runs of the bench's deck), and lock_3g2_40 at −0.54% and −0.42% with the single-stage amplifier. The other reductions were the seeded runs at 30 ns instead of 35 and three parallel runs as the bench's default.
+So the duty decks cost what their device count costs at the largest step. The bench wrote `.tran 2p`, which makes 2 ps the largest step, and no node needs less. Larger steps hit a numerical trap instead: once ngspice rejects a time point in these decks, every smaller step fails too, down to 1e-23 s. We did not find a block that avoids it, so the bench runs at a 4 ps largest step and repeats a run at 2 ps when its step collapses. The same case ended at 50.099% with 2 ps, 50.033% with 4 ps and 50.063% with 5 ps (lock_3g2_50, tt, scratch runs of the bench's deck), and lock_3g2_40 at −0.54% and −0.42% with the single-stage amplifier. The other reductions were the seeded runs at 30 ns instead of 35 and three parallel runs as the bench's default.
 
 The settling run of the closed loop with the redesigned loop (about 30 CPU s a simulated ns against 4.6) was not slowed mainly by the duty loop. We cut the current settling deck of the loop bench to 3 ns at tt (fitted line, section copies on the receiver outputs) and ran it with the first cut and with the redesigned loop side by side. Both took 1734 time points, with 6258 and 6647 transient iterations, and 45.4 and 62.0 s of transient time, so the redesigned loop costs about 37% more there. The 4.6 s a ns came from the settling run before the section copies were added, and those copies alone took that run from about 18 to over 58 CPU minutes (loop notes, CPU time).
 
@@ -238,17 +310,22 @@ A 25 ns case at tt took 24000 to 34000 Newton iterations at the 4 ps step, again
 
 ## Failures met
 
+- Standby operating point. With stby high and no shunt, gmin and source stepping failed at tt after 224 s. With `.options rshunt=1e9` source stepping found the point in 2337 iterations (13.6 s), and the bench's decks found it by dynamic gmin stepping with both control stages. The shunt puts about 0.35 nA on each of vc and vr, against pump currents of 37 µA.
+- PWL times as expressions. The first decks wrote each control edge as `1.0000n+20p`, which ngspice read as non-increasing PWL time points (a warning, not an error). The times are now plain numbers, and a test checks that they increase.
+- Strobe held high after standby exit (first control stage). The strobe rose 4.1 ns after stby fell and then had no falling edge until 32.4 ns (2g4_40) and 37.5 ns (3g2_60) after exit, because the stage's ramp servo restarts from the rail. While the strobe is high, both pumps push vc and vr into the rails they already sit on, so the loop gains nothing in that time. The strobe then ran near 20% (vctl at 0.66 V, the stage's narrow end).
+- Fast lock from the rails. In a 40 ns diagnostic copy of the 2g4_40 deck (first control stage, tt), the branch lines pbx and nbx stayed at their rails (0.700 V and 0 V) from standby exit to 35 ns, and were at 0.694 V and 2 mV at 39.9 ns, so no branch current flowed while vr sat within 25 mV of vss. From 40 to 85 ns vc − vr fell at 5.7 mV/ns (3g2_60) and 6.2 mV/ns (2g4_40), against about 17 mV/ns for the plan's 0.7 V in 40 ns. No lock case of 40 ns reached the window. The cause inside `duty_vddc` was not traced here.
+
 - Preset error with switched pumps. With the pumps switched on and off, 45% from 40% input at 3.2 GHz locked at 44.0% (−1.0%, 60 ns run at tt). The stacked sources and sinks collapse while their switch is open and take charge from vc at every reconnection, and with a preset the two pumps no longer do it alike. We changed to steering pumps with a park node, which gave +0.46%.
 - Park node on the ladder buffer. The ladder buffer could not hold the preset's park current, so park and the ladder rose by 80 mV, the region comparators tripped and the DAC's 80 µA units overpowered the 2-fin pulls on the branch lines, although the latch was clear. Park now has its own buffer, and the DAC's enable switch follows the latch and not fl_en alone.
 - Steering skew between the pumps. With strobe and strobeb as each pump's switch pair, the overlap of the two switches differed between P and N by one driver stage, which gave −0.67% at 55% from 60% input. Each pump now makes its own complement with a local inverter (−0.20%).
 - Weak standby holds. The 2-fin hold switches had pulled vc only to 0.41 V 20 ns after standby entry, against 15 pF. They are 8-fin LVT now.
-- ff operating point. At ff and −40 °C ngspice finds no operating point for the loop, nor for the bias cell with the VDDC or with a down preset. A gmin of 1e-15 fixed the preset case only, and nodesets on the fast-lock logic did not help the loop. The VDDC converged with some device sizes and not with others, so the failure is numerical rather than a missing DC path. The bench now retries such a case from a supply ramp (see Results). With the two-stage amplifier the bias cell and amplifier alone also fail at ff, while the same devices written flat converge in 370 iterations, and `rshunt` at 1e12 Ω made both the amplifier and the VDDC subsets converge but not the whole loop. The supply-ramp path found its first point and ran 3 ns of lock_3g2_50 at ff and a 4 ps largest step in a scratch run, so the bench reaches ff through it.
+- ff operating point. At ff and −40 °C ngspice finds no operating point for the loop, nor for the bias cell with the VDDC or with a down preset. A gmin of 1e-15 fixed the preset case only, and nodesets on the fast-lock logic did not help the loop. The VDDC converged with some device sizes and not with others, so the failure is numerical rather than a missing DC path. The earlier bench retried such a case from a supply ramp. With the two-stage amplifier the bias cell and amplifier alone also fail at ff, while the same devices written flat converge in 370 iterations, and `rshunt` at 1e12 Ω made both the amplifier and the VDDC subsets converge but not the whole loop. The supply-ramp path found its first point and ran 3 ns of lock_3g2_50 at ff and a 4 ps largest step in a scratch run. The present bench starts from the standby operating point with `rshunt` instead.
 - Seeded runs too short. The first seeded runs lasted 15 ns from the nominal end state. The amplifier's and the control stage's own offsets move vctl at the start by up to 0.1 V, and the overdamped loop's slow pole (about 10 ns) had not settled, so the seeds read −12% to +6% with drifts up to 1.5%. They ran 35 ns after that, and 30 ns with the two-stage amplifier.
 - ss limit cycle. With the first-cut control stage the loop limit-cycles at ss and 3.2 GHz (see Results). It needs the new control stage.
 - Mismatch spread four times the budget. The seeded runs at tt gave σ = 0.77% (lock_2g4_60) and 1.69% (pdn2_2g4_60) against the 0.38% that the sizes were chosen for. The cause is not isolated yet (see Results).
-- Control stage bias at the operating point. The new stage's ramp current is servoed to a switched capacitor, which has no DC value, so the operating point leaves pg near vdd and the ramps without current. The stage then gave no strobe edge for about 7 ns, the pumps integrated the full error, and the first two tt runs ended at 45.0% and 40.4% and still drifting. The bench now runs the stage alone for 14 ns at each clock frequency and starts pg, fb, nq and nb by `.ic` from the mean of the last nanosecond of that run.
-- Control stage latches at the operating point. One tt case (47.5% from 60% input at 3.2 GHz) started with a run latch of the stage set and gave no strobe edge for 12 ns, after which it sat near 20%. The duty deck now nodesets the stage's strobe and run latches (q, mr, mf) low, as the stage's own bench does. That cured this case, but pdn2_2g4_60 (vctl = 0.480 V) still stalled for 12.8 ns with the nodesets in place and failed. The cause inside the stage is not found.
-- Start-up stall (pdn2_2g4_60 and pup1_2g4_60). The stall is not held by a latch. Both cases had their operating point fail at tt, and the bench then ran them from a supply ramp, which it reported only for cases that passed. From a supply ramp ngspice does not keep the `.ic` values, so the control stage starts from zero. pg rises with vdd through its 150 fF capacitor to vdd (to 0.89 V at 1 ns), the servo's 20 µA OTA tail pulls it back, and vref and vmr charge through the divider (500 fF each). The ramps carry no current until then, so the first strobe edge came at 12.8 ns in both runs (pup1_2g4_60 in the tt run of this revision, internal nodes from a 1.5 ns scratch run of its deck). The operating point itself fails at random: the same deck converged with the bias nodes rounded to four digits, and with vc and vr 0.25 mV lower, but not 0.25 mV higher. The bench now tries the operating point again with vc and vr shifted in common mode by −0.25 mV and then +1 mV before it falls back to a supply ramp, and it prints the retries of every case. The stage's own start-up of about 13 ns after a supply ramp (and 15 to 20 ns after standby exit, control stage notes) stays, and no circuit change for it is made.
+- Control stage bias at the operating point. The new stage's ramp current is servoed to a switched capacitor, which has no DC value, so the operating point leaves pg near vdd and the ramps without current. The stage then gave no strobe edge for about 7 ns, the pumps integrated the full error, and the first two tt runs ended at 45.0% and 40.4% and still drifting. The earlier bench therefore ran the stage alone for 14 ns at each clock frequency and started pg, fb, nq and nb by `.ic` from the mean of the last nanosecond of that run. The present bench starts from standby exit and sets none of the stage's nodes.
+- Control stage latches at the operating point. One tt case (47.5% from 60% input at 3.2 GHz) started with a run latch of the stage set and gave no strobe edge for 12 ns, after which it sat near 20%. The earlier duty deck therefore set the stage's strobe and run latches (q, mr, mf) low by nodesets, as the stage's own bench does. That cured this case, but pdn2_2g4_60 (vctl = 0.480 V) still stalled for 12.8 ns with the nodesets in place and failed. The cause inside the stage is not found.
+- Start-up stall (pdn2_2g4_60 and pup1_2g4_60). The stall is not held by a latch. Both cases had their operating point fail at tt, and the bench then ran them from a supply ramp, which it reported only for cases that passed. From a supply ramp ngspice does not keep the `.ic` values, so the control stage starts from zero. pg rises with vdd through its 150 fF capacitor to vdd (to 0.89 V at 1 ns), the servo's 20 µA OTA tail pulls it back, and vref and vmr charge through the divider (500 fF each). The ramps carry no current until then, so the first strobe edge came at 12.8 ns in both runs (pup1_2g4_60 in the tt run of this revision, internal nodes from a 1.5 ns scratch run of its deck). The operating point itself fails at random: the same deck converged with the bias nodes rounded to four digits, and with vc and vr 0.25 mV lower, but not 0.25 mV higher. The earlier bench tried the operating point again with vc and vr shifted in common mode by −0.25 mV and then +1 mV before it fell back to a supply ramp. The present bench has neither retry, because its operating point is the standby one. The stage's own start-up of about 13 ns after a supply ramp (and 15 to 20 ns after standby exit, control stage notes) stays, and no circuit change for it is made.
 - Overdamped loop too slow for the run. With C = 15 pF and C_A = 25 fF the slow real pole was about 11 ns at tt, and the cases at 40% input were still 1% to 2.5% short of their target after 25 ns, with a drift small enough to pass the bench's 0.25% limit. C was lowered to 8.5 pF and C_A raised to 50 fF (ζ = 0.90 at tt), and the two-stage amplifier keeps that damping.
 - Amplifier output floor. The lock points at 40% input and 3.2 GHz need vctl from 0.21 to 0.26 V, where the single-stage amplifier's gain had fallen from 7.8 to 2.5 or less, so those cases settled two to three times slower than the rest and the wide presets there had not settled in 25 ns (−1.43% and −2.64%). Moving its balanced output to vdd/2, a smaller mirror or a larger tail did not help, and a PMOS input pair moved the compression to the narrow presets. A second stage fixed it: the amplifier keeps a gain of 4.3 or more from 0.14 to 0.57 V at tt, and the same cases gave −0.07% and −0.45% after 25 ns with drifts under 0.03% (see Amplifier range and Results).
 - Step collapse at larger time steps. With a largest step of 6 ps or more, every duty deck and the control stage alone stopped within the first nanosecond with a time step of about 1e-23 s, at the stage's edges. Once a time point is rejected no smaller step converges, so the bench cannot let truncation error choose the step. It runs at 4 ps and repeats a run at 2 ps when the step collapses. In the tt run every case without mismatch ran through at 4 ps, and six of the 16 seeded runs collapsed and ran again at 2 ps.
