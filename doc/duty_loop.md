@@ -173,7 +173,7 @@ Figures of the long runs, error in % of duty:
 
 Every figure lies within ±0.7%, and the pattern of the earlier bench remains: the case from 60% input reads 0.17% to 0.23% higher than the one from 40% input, the 45% preset sits high and the 55% preset low. The relock is more than four times the 40 ns that the plan gives the duty. It has two parts (Failures met). The first control stage gives no falling strobe edge for 32 to 38 ns after exit, and the fast-lock branches give no current while vr sits near vss, so vc − vr leaves the rails at about 6 mV/ns. With the plan's lock case, therefore, no case settles and no figure is printed, and the bench fails at tt.
 
-With the new control stage of commit af52d32 (brought into the worktree for the run, not committed here), the long run 3g2_60 found its standby operating point, and its strobe started 2.4 ns after the clock and widened over the first cycles from 21 ps (7% of the period) while vctl sat at the stage's narrow end. Its step collapsed at 7.7 ns at the 4 ps largest step, and the bench ran it again at 2 ps. That run had not ended when these notes were written (53 CPU minutes at 2 ps), so no figure of the new stage exists yet.
+With the new control stage of commit af52d32 (brought into the worktree for the run, not committed here), the long run 3g2_60 found its standby operating point, and its strobe started 2.4 ns after the clock and widened over the first cycles from 21 ps (7% of the period) while vctl sat at the stage's narrow end. Its step collapsed at 7.7 ns at the 4 ps largest step, and the bench ran it again at 2 ps. Every case settled (drift 0.002% or less) with win high over every figure, and it gave duty_error_pct +0.010, preset_error_pct +0.137 (pdn1), +0.353 (pdn2), −0.106 (pup1) and −0.311 (pup2), and duty_relock_ns 164.2. The strobe ran at 31% (the stage's narrow end) from 10 ns to about 150 ns after the start, vc − vr fell at 5.4 mV/ns from 10 to 40 ns and 4.2 mV/ns from 40 to 85 ns, and win first rose at 157.5 ns. The new stage therefore removes the 32 to 38 ns without a falling edge, but the relock is still set by the slow approach from the rails, about four times the plan's 40 ns.
 
 The standby operating point with `rshunt` was also found at ss and ff in scratch copies of the standby deck with the new control stage of commit af52d32 (dynamic gmin stepping, 3.3 s at ss and 2.1 s at ff), where the earlier bench found none at ff. No transient ran at ss or ff.
 
@@ -189,7 +189,7 @@ Each figure is the user and system time of one ngspice process, as the bench pri
 | 2g4_40, pup2 only, 4 ps | first redesign | 89.3 ns | 612 s | 6.9 s |
 | 3g2_40, long, 4 ps | first redesign | 416.0 ns | 3195 s | 7.7 s |
 | 3g2_60, long, 4 ps | first redesign | 416.0 ns | 3135 s | 7.5 s |
-| 3g2_60, long, 4 ps then 2 ps | new, commit af52d32 | 7.7 ns at 4 ps, then 416.0 ns not finished | over 3180 s at 2 ps | |
+| 3g2_60, long, 4 ps then 2 ps | new, commit af52d32 | 7.7 ns at 4 ps, then 416.0 ns at 2 ps | 3592 s for both attempts | 8.6 s |
 
 The whole bench with the plan's lengths simulates 4 × 206 to 214 ns and 8 × about 88 ns, about 1.5 µs a corner. At 7.5 CPU s a ns that is about 190 CPU minutes, or about 90 minutes of wall time in three parallel runs, against the 45 CPU minutes planned for a stage at 2 CPU s a ns. The time-out of the bench in the sign-off configuration is 120 minutes for that reason.
 
