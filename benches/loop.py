@@ -31,7 +31,7 @@ RESET_RELEASE = 2e-9
 SETTLE_STOP = 250e-9
 # A 2 ps step halves the settling run's CPU time; the fitted line's bridges then place
 # each edge up to one step late, about 0.5 ps on average against 0.2 ps at 1 ps.
-SETTLE_STEP = 2e-12
+SETTLE_STEP = float(os.environ.get("LOOP_SETTLE_STEP_PS", "2")) * 1e-12
 TEN_CYCLES = 10 * PERIOD
 # The settling run ends this long after lock rises, if lock stays up: four updates, the held
 # cycles and the period after them, and one logic cycle to spare. SETTLE_STOP stays the cap.
@@ -61,31 +61,19 @@ JOBS = int(os.environ.get("LOOP_JOBS", "2"))
 LEVELS_SETTLE = ("duty_loop", "section") + cosim.LEVELS
 LEVELS_TRANSISTOR = LEVELS_SETTLE + ("master", "slave")
 SECTIONS = ("xmaster.xsection0", "xmaster.xsection1", "xmaster.xsection2", "xmaster.xsection3", "xslave.xsection")
-DUTY_NODES = ("vc", "vr", "vctl", "xctrl.pg", "xctrl.fb", "xctrl.nq", "xctrl.nb", "xctrl.vref", "xctrl.vmr")
+DUTY_NODES = ("vc", "vr", "vctl", "xctrl.nb")
 DUTY_CONTROLS = ("fl_en", "pdn1", "pdn2", "pup1", "pup2")
 
 # DUTY LOOP START
-# The strobe starts about 5% wide of 50%: vc - vr is set below the amplifier's input for 50%,
-# by the amount that gave 55% over the third to sixth cycles in short cuts of this deck. The
-# control stage's servo runs on a switched capacitor and has no DC value, and its reference
-# divider settles in tens of nanoseconds, so those nodes take the mean of the last nanosecond
-# of a 30 ns run of the stage and driver alone at 3.2 GHz (the duty bench's bias deck, full
-# supply from the start).
-DUTY_WIDE = {"vctl": 0.30652}
-STAGE_BIAS = {
-    "tt": {"vc": 0.34450, "vr": 0.35550,
-           "xctrl.pg": 0.40706, "xctrl.fb": 0.17186, "xctrl.nq": 0.54242, "xctrl.nb": 0.54239,
-           "xctrl.vref": 0.18190, "xctrl.vmr": 0.33042},
-    "ss": {"vc": 0.34200, "vr": 0.35800,
-           "xctrl.pg": 0.39368, "xctrl.fb": 0.15729, "xctrl.nq": 0.57045, "xctrl.nb": 0.56971,
-           "xctrl.vref": 0.17394, "xctrl.vmr": 0.31472},
-    "ff": {"vc": 0.34675, "vr": 0.35325,
-           "xctrl.pg": 0.43220, "xctrl.fb": 0.19220, "xctrl.nq": 0.48819, "xctrl.nb": 0.48817,
-           "xctrl.vref": 0.19057, "xctrl.vmr": 0.34662},
+# The strobe starts about 5% wide of 50%: vctl is set where the control stage alone gave 55% at
+# 3.2 GHz with 50% input, and vc - vr where the amplifier holds that vctl. The stage's reference
+# node nb charges from a switched capacitor with a time constant of about 5 ns, so it starts at
+# its settled value from the same open-loop runs.
+DUTY_START = {
+    "tt": {"vc": 0.35029, "vr": 0.34971, "vctl": 0.322, "xctrl.nb": 0.2685},
+    "ss": {"vc": 0.34443, "vr": 0.35557, "vctl": 0.269, "xctrl.nb": 0.2626},
+    "ff": {"vc": 0.35162, "vr": 0.34838, "vctl": 0.354, "xctrl.nb": 0.2574},
 }
-# The .ic values hold at time zero, with the supply still at 0 V. pg sits on capacitance
-# to vdd, so the ramp lifts it by the supply, and its start value is taken that much lower.
-SUPPLY_REFERRED = ("xctrl.pg",)
 START_CYCLES = slice(2, 6)
 
 WAVES = ("ck_s", "sout", "strobe", "lock", "dec", "ck_logic", "ld") + cosim.CODE_M
@@ -182,20 +170,17 @@ cload strobe 0 20f
 
 
 def duty_wide():
-    """The duty loop's start values common to every corner; duty_start adds the corner's own."""
+    """The duty loop's start values at the corner of the run."""
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in STAGE_BIAS:
+    if corner not in DUTY_START:
         raise LoopError(f"no duty loop start for corner {corner!r}")
-    return DUTY_WIDE
+    return DUTY_START[corner]
 
 
-def duty_start(volts, corner=None, supply=None):
-    corner = corner or os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in STAGE_BIAS:
-        raise LoopError(f"no control-stage bias start for corner {corner!r}")
-    supply = float(os.environ["SIGNOFF_VDD"]) if supply is None else supply
-    volts = {**STAGE_BIAS[corner], **volts}
-    volts = {node: value - (supply if node in SUPPLY_REFERRED else 0.0) for node, value in volts.items()}
+def duty_start(volts):
+    missing = [node for node in DUTY_NODES if node not in volts]
+    if missing:
+        raise LoopError(f"no start value for {', '.join(missing)}")
     return ".ic " + " ".join(f"v(xpwcl.{node})={volts[node]:.6f}" for node in DUTY_NODES)
 
 

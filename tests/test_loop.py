@@ -438,16 +438,3 @@ def test_nearest_offsets_pairs_each_start():
     assert np.allclose(loop.nearest_offsets([1.0, 2.0], [0.9, 2.3, 5.0]), [-0.1, 0.3])
     with pytest.raises(measure.MeasureError):
         loop.nearest_offsets([1.0], [])
-
-
-def test_duty_start_per_corner(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
-    monkeypatch.setenv("SIGNOFF_VDD", "0.665")
-    assert loop.duty_wide() is loop.DUTY_WIDE
-    assert f"v(xpwcl.xctrl.nq)={loop.STAGE_BIAS['ss']['xctrl.nq']:.6f}" in loop.duty_start(loop.duty_wide())
-    monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
-    with pytest.raises(loop.LoopError):
-        loop.duty_wide()
-    monkeypatch.delenv("SIGNOFF_CORNER")
-    with pytest.raises(loop.LoopError):
-        loop.duty_wide()

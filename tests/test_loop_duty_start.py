@@ -7,6 +7,10 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
 
+# Amplifier output with vc = vr and its gain at tt (duty loop notes, Amplifier range)
+AMP_BALANCED_TT = 0.318
+AMP_GAIN_TT = 7.0
+
 
 def start_values(line):
     assert line.startswith(".ic ")
@@ -14,35 +18,43 @@ def start_values(line):
 
 
 def test_every_start_node_is_set():
-    values = start_values(loop.duty_start(loop.DUTY_WIDE, corner="tt", supply=0.7))
-    assert set(values) == set(loop.DUTY_NODES)
+    for corner in ("tt", "ss", "ff"):
+        values = start_values(loop.duty_start(loop.DUTY_START[corner]))
+        assert set(values) == set(loop.DUTY_NODES)
 
 
-def test_strobe_starts_wide():
-    # vc below vr drives vctl down, which widens the strobe
-    for corner in loop.STAGE_BIAS:
-        values = start_values(loop.duty_start(loop.DUTY_WIDE, corner=corner, supply=0.7))
-        assert -0.02 < values["vc"] - values["vr"] < -0.005
+def test_amplifier_holds_the_start_vctl_at_tt():
+    values = loop.DUTY_START["tt"]
+    held = AMP_BALANCED_TT + AMP_GAIN_TT * (values["vc"] - values["vr"])
+    assert held == pytest.approx(values["vctl"], abs=0.005)
 
 
-def test_supply_referred_node_is_lowered_by_the_supply():
-    values = start_values(loop.duty_start(loop.DUTY_WIDE, corner="ss", supply=0.665))
-    assert values["xctrl.pg"] == pytest.approx(loop.STAGE_BIAS["ss"]["xctrl.pg"] - 0.665, abs=1e-6)
-    assert values["xctrl.nq"] == pytest.approx(loop.STAGE_BIAS["ss"]["xctrl.nq"], abs=1e-6)
+def test_strobe_starts_wide_of_its_lock_point():
+    # a lower vctl gives a wider strobe; 50% lies near 0.362 V at tt, 0.304 V at ss and 0.394 V at ff
+    lock = {"tt": 0.362, "ss": 0.304, "ff": 0.394}
+    for corner, vctl in lock.items():
+        assert 0.02 < vctl - loop.DUTY_START[corner]["vctl"] < 0.06
 
 
-def test_corner_bias_differs():
-    tt = start_values(loop.duty_start(loop.DUTY_WIDE, corner="tt", supply=0.7))
-    ss = start_values(loop.duty_start(loop.DUTY_WIDE, corner="ss", supply=0.7))
-    assert tt["xctrl.nq"] != ss["xctrl.nq"]
-
-
-def test_corner_without_a_stage_bias_fails():
+def test_missing_start_node_fails():
+    values = dict(loop.DUTY_START["tt"])
+    del values["xctrl.nb"]
     with pytest.raises(loop.LoopError):
-        loop.duty_start(loop.DUTY_WIDE, corner="nocorner", supply=0.7)
+        loop.duty_start(values)
 
 
-def test_missing_corner_fails(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+def test_corner_without_a_start_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
     with pytest.raises(loop.LoopError):
-        loop.duty_start(loop.DUTY_WIDE, supply=0.7)
+        loop.duty_wide()
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(loop.LoopError):
+        loop.duty_wide()
+
+
+def test_start_follows_the_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    line = loop.duty_start(loop.duty_wide())
+    assert f"v(xpwcl.vctl)={loop.DUTY_START['ss']['vctl']:.6f}" in line
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    assert loop.duty_start(loop.duty_wide()) != line
