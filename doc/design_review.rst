@@ -367,3 +367,87 @@ Jitter of the first control stage
      - Partly: ramps at about 300 uA with their bias filtered. A hand estimate from .noise gives
        0.58 to 0.77 ps an edge at tt, mostly comparator noise, against 0.3 ps
        (doc/control_stage.md); it and the jitter bench stand in signoff/pending.
+
+Review of the first redesign
+----------------------------
+
+The first redesign of the duty loop's control stage (two ramps from a servoed switched-capacitor
+bias, each ended by a two-stage comparator) was measured at every corner and crossing before
+this review. Its findings and the lean stage that replaced it follow. Figures named here are
+from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The stage's fixed delays reach a third of the period at ss, so at 3.2 GHz with 40% input
+       its ramps overran into the next cycle (Kc 0.17 /V), 12 of 22 duty cases did not settle at
+       ss, and ss −40 °C gave no figure. Insertion 201 to 310 ps, 0.58 to 0.77 ps of jitter,
+       0.71 mW, a servo restart of 15 to 20 ns after standby, 57% of the duty loop's device
+       evaluation and a step collapse at 4 ps.
+     - critical
+     - A lean stage of 57 FinFETs replaces it: a switched-capacitor reference with no servo, held
+       through standby, and two ramps with their own capacitors and resets that end at gate
+       thresholds, the falling one started lower by a kick that follows vctl.
+     - Partly. The control-stage bench at tt, ss, ff and the four crossings (control stage notes):
+       0.175 mW, ready 1.7 to 3.6 ns after standby exit, an operating point without .ic
+       everywhere. Still missed: insertion 180 ps (58% of T) at ss and 3.2 GHz, the stage fails
+       at ss −40 °C and 3.2 GHz, one non-monotonic step at tt, a 4 ps step still collapses the
+       settling deck. These stand in signoff/pending.
+   * - G2
+     - The CPU budgets did not follow the rates, and CI needed over 540 CPU minutes.
+     - high
+     - Each bench budgeted from simulated ns and measured CPU s a ns, the duty bench at 45 CPU
+       minutes a corner with a lean stage.
+     - Not met. The duty bench from standby exit runs at 7.5 to 8.6 CPU s a ns with the lean
+       stage (about 190 CPU minutes a corner) and stays outside the sign-off run; the settling
+       run did not get faster in proportion (loop notes). CPU per bench and the CI time are in
+       the loop notes and signoff/pending.
+   * - G3
+     - A current proportional to C·f is zero in standby, and a re-measured bias narrows the
+       strobe at exit below about 0.75 of its settled value.
+     - high
+     - The lean stage holds its reference on its filter capacitor through standby, by cutting
+       the diode's source.
+     - Control-stage bench readiness after standby exit (1.7 to 3.6 ns to within 2%, every
+       corner and crossing). The glitch bench that would judge the pulse at exit is not built.
+   * - G4
+     - The ±23% range did not add up; ±26% is needed, and the narrowest pulse at 40% input is
+       14% of T.
+     - high
+     - Range ±26% of T, with the 14% pulse full swing into 20 fF at ss −40 °C 0.665 V.
+     - Partly. The narrowest pulse is full swing at every corner and crossing (control-stage
+       bench). The wide side of the range is short by 1 to 13 points, and the narrow side at ss
+       with 40% input stops at 28%; listed in signoff/pending.
+   * - G5
+     - After standby exit the loop approaches the window too slowly for the duty's share of
+       relock.
+     - high
+     - Outer-region branch currents sized for the window within 30 ns at 60% input, 45%
+       preset, C at +20%, every corner.
+     - Not met. The duty bench from standby exit at tt relocks in 164 to 176 ns, because the
+       branch lines stay at their rails for about 35 ns after exit; the branch sizes worked out
+       in the duty loop notes (Loop numbers) are not built.
+   * - G6
+     - A higher amplifier gain cannot bring the lock points inside the window; the room between
+       the outermost lock point and the range end is about 4 mV against 3σ offsets.
+     - medium
+     - Room widened by more pump current per unit of integrating capacitance, offsets sized to
+       it.
+     - Not met. The room is 9.9, 14.6 and 7.3 mV a side at tt, ss and ff against about 16 mV of
+       3σ offsets (duty loop notes, Loop numbers); the bias that would give about 20 mV is
+       designed but not built. The duty bench's seeds, which would print the window state at
+       lock, have not been run.
+   * - G7
+     - An insertion of at most 40% of T cannot hold a falling-edge-only stage at ss −40 °C, and
+       at 60% input the wide-end falling ramp runs past the next rising edge.
+     - medium
+     - Insertion at most 50% of T, separate ramps, capacitors and resets for the two edges.
+     - Partly. The lean stage has separate ramps and resets, and meets 50% of T at tt and ff at
+       the centre. At ss (58% of T) and ss −40 °C (63% of T) it does not (control-stage bench).

@@ -1,11 +1,13 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import plot_line  # noqa: E402
 import plot_lock  # noqa: E402
+import plot_duty  # noqa: E402
 
 
 def test_lock_trace_reads_and_plots(tmp_path):
@@ -40,3 +42,24 @@ def test_bad_line_table_fails(tmp_path, text):
     table.write_text(text)
     with pytest.raises(ValueError):
         plot_line.read_table(table)
+
+
+def test_duty_run_reads_and_plots(tmp_path):
+    time = np.arange(0, 4000) * 1e-12
+    strobe = np.where((time % 400e-12) < 100e-12, 0.7, 0.0)
+    columns = [time, strobe, np.zeros_like(time), np.full_like(time, 0.36), np.full_like(time, 0.34), np.full_like(time, 0.3)]
+    waves = tmp_path / "run.txt"
+    np.savetxt(waves, np.column_stack(columns))
+    run = plot_duty.read_run(waves, 0.7)
+    assert np.allclose(run["duty_pct"], 25.0, atol=0.5)
+    assert np.allclose(run["vc_vr_mv"], 20.0)
+    plot_duty.plot(run, "test", tmp_path / "duty.png")
+    assert (tmp_path / "duty.png").stat().st_size > 1000
+
+
+def test_duty_run_without_edges_fails(tmp_path):
+    time = np.arange(0, 100) * 1e-12
+    waves = tmp_path / "run.txt"
+    np.savetxt(waves, np.column_stack([time] + [np.zeros_like(time)] * 5))
+    with pytest.raises(plot_duty.measure.MeasureError):
+        plot_duty.read_run(waves, 0.7)
