@@ -20,13 +20,13 @@ A master line of four identical sections is locked to one period by a bang-bang 
 
 ## Status
 
-The line, the receiver and the detector carry their real loads: every section output drives a real section input or an exact copy of one, and the detector's two inputs and the duty loop's input each come through a section input's tap buffer. The receiver outputs and the ends of the master and slave drive `section_input`, a section input whose deselected entry gates are merged by select state into two leaves at the summed fins, which moves no edge by more than 0.001 ps. The controller retimes the detector's decision in one flop and drops three samples after a move. The duty loop has been redesigned for corners and matching (`cells/duty_*.sch`, `spice/duty_loop.spice`) with a switched-capacitor bias for the control stage, a two-stage error amplifier and window comparators that give logic levels, and the closed loop carries it. Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints.
+The line, the receiver and the detector carry their real loads: every section output drives a real section input or an exact copy of one, and the detector's two inputs and the duty loop's input each come through a section input's tap buffer. The receiver outputs and the ends of the master and slave drive `section_input`, a section input whose deselected entry gates are merged by select state into two leaves at the summed fins, which moves no edge by more than 0.001 ps. The controller retimes the detector's decision in one flop and drops three samples after a move. The duty loop has been redesigned for corners and matching (`cells/duty_*.sch`, `spice/duty_loop.spice`), with a two-stage error amplifier, window comparators that give logic levels, steered pumps that park at their own integrating node, and a lean control stage of 57 FinFETs whose switched-capacitor reference is held through standby. The closed loop carries it. Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints.
 
 The closed loop is judged by two runs, as the specification allows where a whole transistor settling run would take over 30 minutes a corner. The settling run has the line fitted to the line bench at the same corner and every other block as transistors. Before it, short decks set the fitted line's latency against the transistor line at the corner, and the transistor detector's own verdicts in those decks choose the two codes of the dither. Two runs of ten reference cycles with every block as transistors start beside the settling run at those codes, so that the transistor detector makes the step. Every deck starts from a supply ramp, so its operating point is found at every corner. The ten-cycle figures are printed only when the settling run held those same two codes. In the clean-clone sign-off run of commit 27d2131 the closed loop locked at tt, ss and ff, and at every corner both ten-cycle runs stepped the right way.
 
 ### Results
 
-Every figure below comes from the schematic (transistors, with 0.15 fF on every internal net) and has no mismatch unless it says so. The run column names the bench in `benches/` and the corner. `loop`, `line` and `line_mismatch` are in `signoff/strobe.toml`. The duty and control-stage benches run from `benches/blocks.toml` (`make duty`, `make control-stage`) and are not in the sign-off run, because the duty bench takes about 89 CPU minutes at tt.
+Every figure below comes from the schematic (transistors, with 0.15 fF on every internal net) and has no mismatch unless it says so. The run column names the bench in `benches/` and the corner. `loop`, `line` and `line_mismatch` are in `signoff/strobe.toml`. The duty and control-stage benches run from `benches/blocks.toml` (`make duty`, `make control-stage`) and are not in the sign-off run, because the duty bench from standby exit runs at about 8 CPU s a simulated ns (about 190 CPU minutes a corner at the plan's lengths).
 
 | Figure | Value | Limit or budget | Run |
 |---|---|---|---|
@@ -43,17 +43,23 @@ Every figure below comes from the schematic (transistors, with 0.15 fF on every 
 | σ of slave minus a quarter of the master, mismatch | 0.62 ps (tt), 1.03 ps (ss), 0.23 ps (ff) over 8 seeds | 1.0 ps planned | `line_mismatch`, same run |
 | Slave minus a quarter of the master, nominal cascade | −0.62 (tt), −0.86 (ss), −0.52 ps (ff) | | `line_mismatch`, same run |
 | Detector offset with the section loads | +0.05 ps (tt), −0.52 ps (ss, −40 °C), +0.16 ps (ff, 125 °C, 0.665 V) | ≤ 2 ps | `clocking` (`make clocking` and the crossing targets) |
-| Redesigned duty loop, duty error, 40 to 60% input, 2.4 and 3.2 GHz | −0.11 to +0.36% | ±1.5% | `duty`, tt, 22 cases |
-| Redesigned duty loop, preset error | −0.55 to +0.88% | ±1.5% | `duty`, tt |
-| Redesigned duty loop, 8 seeds | +0.15 to +0.95% (50%, σ 0.33%), +0.42 to +1.55% (45% preset, σ 0.43%) over the settled seeds; three runs did not settle | ±1.5%; σ 0.38% planned | `duty`, tt |
-| Redesigned duty loop at ss | 12 of 22 cases not settled in 25 ns | | `duty`, ss |
-| Redesigned duty loop, ζ and ωn/2π | 0.90, 39.9 MHz (tt); 1.15, 22.1 MHz (ss); 0.74, 76.0 MHz (ff) | 0.7 to 1, 20 to 45 MHz | block simulations in `doc/duty_loop.md` |
-| Control stage duty per volt | 1.07 to 1.21 per volt at tt, ss and ff, 2.4 and 3.2 GHz (ss at 3.2 GHz only near vdd/2) | the same at every corner | `control_stage` |
-| Control stage and driver random jitter, estimate from .noise sensitivities | 0.77 ps (2.4 GHz), 0.58 ps (3.2 GHz) an edge | 0.3 ps planned | hand estimate in `doc/control_stage.md`, tt |
+| Duty error at 50% from standby exit | +0.01% (lean stage, 3.2 GHz, 60% input); +0.09% and +0.27% (first-redesign stage, 3.2 GHz, 40% and 60% input) | ±1.5% | `duty`, tt, 250 ns lock segment, no seeds, before the pump and park change |
+| Preset error from standby exit | −0.31 to +0.35% (lean stage, 3.2 GHz, 60% input); −0.44 to +0.68% (first-redesign stage) | ±1.5% | same runs |
+| Duty relock from standby exit, within ±1.5% | 164.2 ns (lean stage); 173.0 and 175.8 ns (first-redesign stage) | 40 ns share of relock planned | same runs |
+| 45% preset error, pumps with their own park buffers | +0.13 to +0.22% (tt, ff), +0.03 to +0.34% (ss) over vc − vr of −15 to +25 mV | | block decks in `doc/duty_loop.md`, 3.2 GHz |
+| Duty loop ζ and ωn/2π | 0.90, 39.7 MHz (tt); 1.14, 21.9 MHz (ss); 0.74, 75.4 MHz (ff), with Kc 1.15 /V | 0.7 to 1, 20 to 45 MHz | block simulations in `doc/duty_loop.md` |
+| Strobe insertion delay, slave output to strobe, 2.4 and 3.2 GHz | 163 and 143 ps (tt), 191 and 180 ps (ss), 145 and 124 ps (ff); 201 and 198 ps (ss, −40 °C), 149 and 131 ps (ff, 125 °C, 0.665 V) | datasheet figure, at most T/2 (208 and 156 ps) planned | `control_stage`, 50% input, vctl = vdd/2 |
+| Control stage duty per volt, 40 to 60% input, 2.4 and 3.2 GHz | 1.07 to 1.44 (tt), 0.71 to 1.76 (ss), 1.15 to 1.33 (ff) per volt | | `control_stage` |
+| Control stage range at 3.2 GHz, 50% input | 73.1 to 23.2% (tt), 63.8 to 23.9% (ss), 74.9 to 24.4% (ff) | 76 to 24% | `control_stage`, vctl = vdd/2 ± 0.25 V |
+| Control stage and driver power at 3.2 GHz | 0.175 mW (tt), 0.157 mW (ss), 0.192 mW (ff) | 0.2 mW at tt planned | `control_stage` |
+| Control stage ready after standby exit, within 2% | 2.99 ns (tt), 3.30 ns (ss), 2.67 ns (ff) | 5 ns | `control_stage` |
+| Control stage and driver random jitter, estimate from .noise sensitivities | 0.42 ps falling and 0.28 ps rising (3.2 GHz), 0.60 and 0.41 ps (2.4 GHz) an edge | 0.3 ps planned | hand estimate in `doc/control_stage.md`, tt |
 
 The line figures are described in `doc/line.md`, the receiver and detector in `doc/clocking.md`, the crossings run so far in `doc/crossings.md`, the redesigned duty loop in `doc/duty_loop.md` and its control stage in `doc/control_stage.md`, the closed loop and its CPU time in `doc/loop.md`, and the controller in `doc/controller.md`. `doc/design_review.rst` lists the faults found in the plan and the first cut, and what covers each.
 
 ![Lock transient at tt](doc/lock_transient.png)
+
+![Duty loop from standby exit at tt](doc/duty_transient.png)
 
 ## Ports and registers
 
@@ -87,8 +93,10 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | Tests (what CI calls) | `make test` |
 | Whole sign-off | `make signoff` |
 | Line over 32 mismatch seeds | `make line-mismatch-32 CORNER=tt` |
-| Redesigned duty loop, every case and 8 seeds | `make duty CORNER=tt` |
+| Duty loop from standby exit, four runs with the presets and 8 seeds | `make duty CORNER=tt` |
+| The same at tt with fast lock off | `make duty-fast-lock-off` |
 | Control stage, open-loop sweep | `make control-stage CORNER=tt` |
+| Duty transient plot from a duty bench run | `build/venv/bin/python tools/plot_duty.py WAVES.txt SUPPLY TITLE OUT.png` |
 
 `make all` builds the Python environment in `build/venv` from the pinned `requirements.txt`, netlists the xschem leaves into `build/cells`, copies the hand-written levels into `build/spice`, takes the kit's BUFx2_ASAP7_75t_R from the kit's CDL into `build/kit`, adds 0.15 fF ({cwire}) on every internal net of all three, and compiles the controller. Python packages are taken from PyPI as named in `requirements.txt`.
 

@@ -136,7 +136,7 @@ With the clock stopped at DC, nb sits near 0 V and the mirrors carry no current.
 - Jitter: the estimate misses 0.3 ps on the falling edge at both frequencies and on the rising edge at 2.4 GHz.
 - Standby current is about 1 µA at ss and at ff, 125 °C, 0.665 V, all leakage.
 - Kc: 1.44 /V with 60% input at tt, 0.71 and 1.76 /V at ss, outside the aim of 1.0 to 1.4.
-- Not run: doubled wire loads, mismatch, an impulse-sensitivity run and the closed duty loop. The duty and loop benches still name nodes of the first redesign (its bias nodes and latch nodesets) and need the new stage's instead: xctrl.nb (about 0.26 V at tt, 3.2 GHz) settles in about 12 ns from DC and is the only slow node, and no latch needs a nodeset.
+- Not run: doubled wire loads, mismatch and an impulse-sensitivity run. The duty bench and the loop bench start from the stage as it is. The loop bench sets only xctrl.nb by .ic, because it settles in about 12 ns from DC, and no latch needs a nodeset.
 
 ## Failures met
 

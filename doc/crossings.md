@@ -50,6 +50,8 @@ Runs: `signoff sim benches/blocks.toml clocking --corner ss --at temp=-40` and `
 
 ## Control stage and strobe driver
 
+The figures in this section are those of the first redesign's control stage, which has since been replaced by a lean stage. The lean stage's crossings (same four, commit c13eee7) are in the control stage notes: it fails at ss and −40 °C at 3.2 GHz, is monotonic at the other three, and its wide end is short of the range there.
+
 Control-stage bench (`benches/control_stage.py`, stanza `control_stage` in `benches/blocks.toml`), schematic with estimated wire loads, no mismatch. The stage's resistors and capacitors scale with rfac and cfac, so all four crossings reach it. The bench's two sweeps normally run side by side. To keep one ngspice run at a time, these runs went through a copy of the stanza whose command imports the bench and runs the two sweeps one after the other, with no other change, as `signoff sim` with the crossing's `--at` settings and `-j 1`. The fast-and-hot and both passive runs used the bench of commit 50ea98c, which is the main line's, and the slow-and-cold run that of commit e2f5952, whose standby deck is described below and under Failures met.
 
 | Figure | SS, −40 °C | FF, 125 °C, 0.665 V | SS, passives 0.8 | FF, passives 1.2 |
@@ -81,6 +83,8 @@ Range ends as strobe duty in percent, wide end at vdd/2 − 0.2 V and narrow end
 - The standby current follows leakage: 2.5 µA at fast and hot, 1.45 µA at SS and 125 °C, 2.7 nA at FF and −40 °C.
 
 ## Duty loop
+
+The runs in this section used the first redesign's control stage and the earlier duty bench, which started near the lock point by `.ic`. The duty bench from standby exit has not been run at any crossing.
 
 Duty bench (`benches/duty.py`, stanza `duty` in `benches/blocks.toml`) with the redesigned duty loop as it stands on the main line (`cells/duty_*.sch`, `spice/duty_loop.spice`), schematic with estimated wire loads. The window comparators of that loop are being changed on another branch at the same time, and these runs do not include that change. Each crossing ran the single case lock_3g2_50 (3.2 GHz, 50% input, no preset, no seeds): `DUTY_CASES=lock_3g2_50 DUTY_SEEDS=0 DUTY_JOBS=1` with the crossing's `--at` settings and `-j 1`, which is what `make crossing-duty` runs. The bench first runs the control stage alone for 14 ns to start its bias nodes, then the loop for 25 ns from near its lock point, and averages the last 16 cycles. `signoff sim` exits 1 on every such run, because the preset row then has no value, so each run's own line decides.
 

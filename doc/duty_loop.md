@@ -32,7 +32,7 @@ Internal nets of note are vc and vr (integrating nodes), vctl (amplifier output)
 
 ## Blocks and sizes
 
-The whole loop has 535 FinFETs. Currents are at tt, 25 °C, from DC operating points of the schematic.
+The whole loop has 386 FinFETs, 65 of them in the control stage and driver (see the control stage notes). Currents are at tt, 25 °C, from DC operating points of the schematic.
 
 | Leaf | Contents and sizing |
 |---|---|
@@ -193,7 +193,7 @@ The environment variables DUTY_RUNS (run names such as 3g2_40, with commas betwe
 
 ### Standby exit at tt
 
-The runs below were made with the bench of commit ee2c4de at tt, with the first redesign's control stage (the one committed on this branch) unless a run names another. The two short runs took the plan's lock case of 40 ns and one preset each. The long runs set DUTY_LOCK_NS=250 and DUTY_SEEDS=0, so that the loop could lock before the presets were written. Each ran alone through `signoff sim benches/blocks.toml duty --corner tt`, up to three side by side.
+The runs below were made with the bench of commit ee2c4de at tt, with the first redesign's control stage unless a run names another. The two short runs took the plan's lock case of 40 ns and one preset each. The long runs set DUTY_LOCK_NS=250 and DUTY_SEEDS=0, so that the loop could lock before the presets were written. Each ran alone through `signoff sim benches/blocks.toml duty --corner tt`, up to three side by side.
 
 | Run | Lock case | Result |
 |---|---|---|
@@ -216,7 +216,7 @@ Figures of the long runs, error in % of duty:
 
 Every figure lies within ±0.7%, and the pattern of the earlier bench remains: the case from 60% input reads 0.17% to 0.23% higher than the one from 40% input, the 45% preset sits high and the 55% preset low. The relock is more than four times the 40 ns that the plan gives the duty. It has two parts (Failures met). The first control stage gives no falling strobe edge for 32 to 38 ns after exit, and the fast-lock branches give no current while vr sits near vss, so vc − vr leaves the rails at about 6 mV/ns. With the plan's lock case, therefore, no case settles and no figure is printed, and the bench fails at tt.
 
-With the new control stage of commit af52d32 (brought into the worktree for the run, not committed here), the long run 3g2_60 found its standby operating point, and its strobe started 2.4 ns after the clock and widened over the first cycles from 21 ps (7% of the period) while vctl sat at the stage's narrow end. Its step collapsed at 7.7 ns at the 4 ps largest step, and the bench ran it again at 2 ps. Every case settled (drift 0.002% or less) with win high over every figure, and it gave duty_error_pct +0.010, preset_error_pct +0.137 (pdn1), +0.353 (pdn2), −0.106 (pup1) and −0.311 (pup2), and duty_relock_ns 164.2. The strobe ran at 31% (the stage's narrow end) from 10 ns to about 150 ns after the start, vc − vr fell at 5.4 mV/ns from 10 to 40 ns and 4.2 mV/ns from 40 to 85 ns, and win first rose at 157.5 ns. The new stage therefore removes the 32 to 38 ns without a falling edge, but the relock is still set by the slow approach from the rails, about four times the plan's 40 ns.
+With the lean control stage at commit af52d32 (an early state of the one now in `cells/duty_ctrl.sch`), the long run 3g2_60 found its standby operating point, and its strobe started 2.4 ns after the clock and widened over the first cycles from 21 ps (7% of the period) while vctl sat at the stage's narrow end. Its step collapsed at 7.7 ns at the 4 ps largest step, and the bench ran it again at 2 ps. Every case settled (drift 0.002% or less) with win high over every figure, and it gave duty_error_pct +0.010, preset_error_pct +0.137 (pdn1), +0.353 (pdn2), −0.106 (pup1) and −0.311 (pup2), and duty_relock_ns 164.2. The strobe ran at 31% (the stage's narrow end) from 10 ns to about 150 ns after the start, vc − vr fell at 5.4 mV/ns from 10 to 40 ns and 4.2 mV/ns from 40 to 85 ns, and win first rose at 157.5 ns. The new stage therefore removes the 32 to 38 ns without a falling edge, but the relock is still set by the slow approach from the rails, about four times the plan's 40 ns.
 
 The standby operating point with `rshunt` was also found at ss and ff in scratch copies of the standby deck with the new control stage of commit af52d32 (dynamic gmin stepping, 3.3 s at ss and 2.1 s at ff), where the earlier bench found none at ff. No transient ran at ss or ff.
 

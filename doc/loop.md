@@ -4,7 +4,7 @@
 
 The closed loop is judged by the `loop` bench (`benches/loop.py`) at 3.2 GHz, with the input clock from 50 Ω with 20 ps edges at 50% duty and the strobe into 20 fF. A whole settling run with every block as transistors costs far more than 30 CPU minutes a corner (see below), so the bench uses the two runs that the specification allows in its place. Every figure it prints belongs to one of them.
 
-- **Settling run.** The receiver, detector, divider, duty loop and kit buffers are transistors, and the controller runs in Icarus through d_cosim. The master and slave line is a delay per code (`model/line_fit.sv`) fitted at the same corner. The bench measures the section delay of the transistor line at every coarse code and at every fine code around the start and lock points (the line bench's decks), interpolates linearly between them, and writes one entry per code. Short decks then set the fitted line against the transistor line at the corner (see Fitted line against the transistor line). The controller starts from the code whose slave delay lies nearest a quarter period less 10 ps, and the duty loop (the redesigned loop of `spice/duty_loop.spice`) starts about 5% wide of its lock point (`.ic` on vc, vr, vctl and the control stage's bias nodes, one set a corner, see Start of every run). Lock must hold for four updates (28 logic cycles, 35 ns) before the last 32 input cycles are judged, so the run ends 46.56 ns after the lock flag rises if the flag stays up, and at 250 ns at the latest. The run prints `locked`, the lock time, the worst slave and duty errors over those 32 cycles, the codes held there, and the controller's retiming margin and decision latency (see `doc/controller.md`).
+- **Settling run.** The receiver, detector, divider, duty loop and kit buffers are transistors, and the controller runs in Icarus through d_cosim. The master and slave line is a delay per code (`model/line_fit.sv`) fitted at the same corner. The bench measures the section delay of the transistor line at every coarse code and at every fine code around the start and lock points (the line bench's decks), interpolates linearly between them, and writes one entry per code. Short decks then set the fitted line against the transistor line at the corner (see Fitted line against the transistor line). The controller starts from the code whose slave delay lies nearest a quarter period less 10 ps, and the duty loop (the redesigned loop of `spice/duty_loop.spice`) starts about 5% wide of its lock point (`.ic` on vc, vr, vctl and the control stage's reference node, one set a corner, see Start of every run). Lock must hold for four updates (28 logic cycles, 35 ns) before the last 32 input cycles are judged, so the run ends 46.56 ns after the lock flag rises if the flag stays up, and at 250 ns at the latest. The run prints `locked`, the lock time, the worst slave and duty errors over those 32 cycles, the codes held there, and the controller's retiming margin and decision latency (see `doc/controller.md`).
 - **Ten reference cycles on transistors.** Everything is transistors: the four master sections, the slave, the receiver, detector, divider, duty loop and kit buffers, with the controller in d_cosim. Two runs are made, started together with the settling run, one at each of the two adjacent codes that the transistor detector judges short and long in the calibration decks (see Fitted line against the transistor line). The bench wrapper `benches/ctrl_start.sv` holds ld high over the first three input periods, so that every section's latches take the start code from the controller, and holds the controller in lock until just after ld falls, with two samples still to drop and one sample short of a vote. The ten cycles are counted from the input cycle that holds the first logic-clock edge after that release, so this edge falls in the first reference cycle whatever state the divider came up in. The sample taken at the second logic edge, at least four input periods after every section holds the code, therefore decides alone whether the third edge steps the code: up from the lower code, down from the upper, or not at all. Each run prints `ten_cycle_logic_edges` (logic-clock edges in the ten cycles), the decision sampled (`ten_cycle_dec_short`), the code step and `slave_error_ps`, the worst slave error over its ten cycles. `ten_cycle_right_sign` is 1 only when the lower run stepped up by one and the upper run down by one.
 
 The ten-cycle figures are printed only when the settling run locked and held exactly the two codes the runs started from. Otherwise the bench says why on its error output, and the rows of the ten cycles fail as not measured while the settling run's figures stand. The codes are chosen from the transistor decks alone, before the settling run starts, so this check still tells whether the fitted loop dithers where the transistor detector balances. A run whose sections do not all hold the start code when the ten cycles begin, a failed operating point or any other simulation failure makes the bench exit non-zero, and signoff then drops every figure of the corner.
@@ -235,7 +235,7 @@ Every deck ramps the supply from 0 V to its corner value over the first 50 ps. T
 
 - The code latches of the transistor line take the start code from ld, which the wrapper holds high over the first three input periods. A section takes the code only after a rising edge at its own output while ld is high, so ld must span the first transit of every section, whatever code the ramp left in it.
 - The divider and the detector come up in whatever state the ramp leaves and are then clocked. At tt every section held the start code about 1 ns after the start, and the sample that decides the vote is taken at least 1.25 ns after ld falls.
-- The duty loop's integrating nodes and the control stage's bias nodes keep their `.ic` (see Duty loop start). ngspice holds them at these values for the operating point, which is still found at once with the supply at 0 V, and lets them go at time zero. The settling run measures its start duty error after the ramp in any case.
+- The duty loop's integrating nodes and the control stage's reference node keep their `.ic` (see Duty loop start). ngspice holds them at these values for the operating point, which is still found at once with the supply at 0 V, and lets them go at time zero. The settling run measures its start duty error after the ramp in any case.
 - The settling run's controller is held in reset until 2 ns, so the ramp changes nothing there.
 
 The ramp makes spurious edges of its own (the divider's output rose at 36 ps at tt). They fall while the wrapper holds the controller's start state, and the ten cycles are counted only after the release, so they reach no figure. A failed operating point still stops the run, and the bench fails on ngspice's error in the log.
@@ -264,7 +264,7 @@ The earlier starts of the ten-cycle decks held the latches with `.ic` and were t
 
 ### Duty loop start
 
-The closed loop carries the redesigned duty loop. Its start is set by `.ic` on vc, vr, vctl and the control stage's bias nodes (`DUTY_NODES`, with the values in `DUTY_WIDE` and, one set a corner, `STAGE_BIAS` in `benches/loop.py`). How each value was found, and the duty of the first cycles in short cuts at each corner, are given in the duty loop notes (Start in the loop bench). The start duty is the mean strobe duty over the third to sixth input cycles (`START_CYCLES`), after the first two cycles of start-up.
+The closed loop carries the redesigned duty loop with the lean control stage. Its start is set by `.ic` on vc, vr, vctl and the stage's reference node nb (`DUTY_NODES`, with one set a corner in `DUTY_START` in `benches/loop.py`), found as described under Lean control stage in the loop. The first redesign's start values and how they were found are given in the duty loop notes (Start in the loop bench). The start duty is the mean strobe duty over the third to sixth input cycles (`START_CYCLES`), after the first two cycles of start-up.
 
 The first cut's start, used until the redesigned loop came in, was one set of vc, vr, vctl and vq a corner, found with 4 ns cuts of the settling deck. It gave 54.9% at tt and 55.4% at ff over cycles 3 to 6, while at ss the first cut fell through 50% in the sixth cycle and went on to about 35% from every start tried, which is its known undershoot there.
 
@@ -342,6 +342,37 @@ The run with the section inputs locked with the same figures as before to within
 We checked the merged gates against the fifteen separate ones in the same two ways, at tt. In the two-receiver deck (3 ns at a 1 ps step, one receiver on each form of `section_input` on ck_m, ck_s and ck_r) the receiver outputs and the tap outputs moved by at most 0.001 ps, which is the resolution of the measurement. In the 10 ns cuts of the settling deck (see CPU time) no edge moved by more than 0.0005 ps at tt, 0.0043 ps at ss and 0.0006 ps at ff, with the same time points, and one line bench deck at tt and −40 °C (eight coarse codes) gave every section delay equal within 0.0003 ps in 92.3 against 107.2 CPU s. The whole line bench at tt (`signoff sim signoff/strobe.toml line --corner tt`, commit ec7eea1) gave every figure of the clean-clone sign-off run to the printed digits at both temperatures, except insertion_ps at −40 °C, 28.757 against 28.756 ps, in 584 s of user time for both points. BSIM-CMG takes nfin as the fin count of one device, and no `m=` is used.
 
 Because the master and slave end on `section_input`, the line benches carry the merged gates too. The mismatch bench draws an offset for each device in a fixed order, so with fewer devices in each next-section input the same seed now draws other offsets for every device after the first section's own. Its figures change by that redraw, not by the load. At tt (`signoff sim signoff/strobe.toml line_mismatch --corner tt`, commit 3d69c68, one process) the sixteen slave errors span −1.286 to +1.828 ps against −1.324 to +2.532 ps in the clean-clone run, σ of the slave against a quarter of the master is 0.615 ps against 0.895 ps, and the worst is +0.805 against +1.690 ps. The nominal cascade, which draws nothing, gave −0.622 ps in both. The run took 1132 CPU s against 1410 s. Eight seeds are too few to tell the two draws apart, and ss and ff were not rerun.
+
+## Lean control stage in the loop
+
+The settling run and the ten-cycle runs carry the duty loop with the lean control stage (`cells/duty_ctrl.sch`). Its only slow node is the reference node nb, which charges from its switched capacitor with a time constant of about 5 ns, so the bench starts nb at its settled value by `.ic` together with vc, vr and vctl, and no other node of the stage. vctl starts where the stage alone gave 55% at 3.2 GHz with 50% input, and vc − vr where the amplifier holds that vctl (balanced output 0.318, 0.322 and 0.323 V and gain 7.0, 4.8 and 9.6 at tt, ss and ff). Those open-loop points come from short sweeps of the stage and driver at commit c13eee7 (schematic, scratch decks): 50% at vctl = 0.362, 0.304 and 0.394 V and 55% at 0.322, 0.269 and 0.354 V at tt, ss and ff, with nb settling at 0.2685, 0.2626 and 0.2574 V.
+
+A whole run of the bench at tt with an early state of the lean stage (commit af52d32, before the pump and park change of the duty loop, `LOOP_JOBS=2`, beside nine to twelve other ngspice processes) locked with the figures of the clean-clone run below within the dither. Schematic, fitted line in the settling run.
+
+| Figure at tt | Lean stage (af52d32) | First redesign (clean-clone run) |
+|---|---|---|
+| Lock flag up | 163.69 ns | 163.7 ns |
+| Start duty error (cycles 3 to 6) | +3.18% | +4.10% |
+| Worst held slave and duty error | −0.90 ps, −0.08% | −0.90 ps, +0.30% |
+| Codes held | 44, 45 | 44, 45 |
+| Ten cycles: logic edges, right sign, slave error | 3 and 3, 1, −0.94 and −0.17 ps | 3 and 3, 1, −0.94 and −0.17 ps |
+| Settling run CPU | 3352 s (loaded) | 2989 s |
+| Ten-cycle runs CPU | 704, 721 s (loaded) | 535, 539 s |
+
+The lean stage takes 57 FinFETs of the settling deck's devices in place of 206, but the settling run did not get faster in proportion. In a 25 ns cut of the tt settling deck (the stage of commit c13eee7 with the pump and park change, trap, 2 ps largest step, run beside eight other processes) the deck took 16343 time points and 59649 Newton iterations in 418 CPU s. The points are no longer nearly all at the largest step (1.5 ps on average), and an iteration cost 6.3 ms on the loaded machine.
+
+### Largest step of the settling run
+
+The same 25 ns cut was run with a larger largest step, side by side, and its edges compared with the 2 ps run cycle by cycle (slave delay from ck_s to sout, strobe rise):
+
+| Method and largest step | Result | Time points | CPU | Slave delay against 2 ps | Strobe rise against 2 ps |
+|---|---|---|---|---|---|
+| trap, 2 ps | ran through | 16343 | 418 s | | |
+| trap, 4 ps | timestep too small at 0.35 ns | | 15 s | | |
+| trap, 3 ps | ran through | 12403 | 341 s | −0.005 ps mean, 0.024 ps at most | 0.37 ps at most |
+| gear, 4 ps | ran through | 11892 | 333 s | +0.12 ps mean, 0.16 ps at most | 1.87 ps at most |
+
+A tenth of a code step at tt is about 0.14 ps, so gear at 4 ps misses it and trap at 4 ps does not run. Trap at 3 ps holds the slave within 0.024 ps and would cut the settling run's CPU by about 18%, but it has not been run whole or at ss and ff, so the settling run keeps 2 ps. `LOOP_SETTLE_STEP_PS` sets the step for such runs.
 
 ## Clean-clone sign-off run
 
