@@ -43,9 +43,9 @@ Every figure below comes from the schematic (transistors, with 0.15 fF on every 
 | σ of slave minus a quarter of the master, mismatch | 0.62 ps (tt), 1.03 ps (ss), 0.23 ps (ff) over 8 seeds | 1.0 ps planned | `line_mismatch`, same run |
 | Slave minus a quarter of the master, nominal cascade | −0.62 (tt), −0.86 (ss), −0.52 ps (ff) | | `line_mismatch`, same run |
 | Detector offset with the section loads | +0.05 ps (tt), −0.52 ps (ss, −40 °C), +0.16 ps (ff, 125 °C, 0.665 V) | ≤ 2 ps | `clocking` (`make clocking` and the crossing targets) |
-| Duty error at 50% from standby exit | +0.01% (lean stage, 3.2 GHz, 60% input); +0.09% and +0.27% (first-redesign stage, 3.2 GHz, 40% and 60% input) | ±1.5% | `duty`, tt, 250 ns lock segment, no seeds, before the pump and park change |
-| Preset error from standby exit | −0.31 to +0.35% (lean stage, 3.2 GHz, 60% input); −0.44 to +0.68% (first-redesign stage) | ±1.5% | same runs |
-| Duty relock from standby exit, within ±1.5% | 164.2 ns (lean stage); 173.0 and 175.8 ns (first-redesign stage) | 40 ns share of relock planned | same runs |
+| Duty error at 50% from standby exit | −0.055% (tt), −0.148% (ss), +0.270% (ff) | ±1.5% | `duty`, 3.2 GHz, 60% input, 250 ns lock segment, no mismatch, commit ce5a8b9 (40% input, 2.4 GHz and seeds not run) |
+| Preset error from standby exit | −0.227 to +0.149% (tt), −0.397 to −0.018% (ss), −0.112 to +0.443% (ff) | ±1.5% | same runs |
+| Duty relock from standby exit, within ±1.5% | 174.5 ns (tt), 209.8 ns (ss), 118.8 ns (ff) | 40 ns share of relock planned | same runs |
 | 45% preset error, pumps with their own park buffers | +0.13 to +0.22% (tt, ff), +0.03 to +0.34% (ss) over vc − vr of −15 to +25 mV | | block decks in `doc/duty_loop.md`, 3.2 GHz |
 | Duty loop ζ and ωn/2π | 0.90, 39.7 MHz (tt); 1.14, 21.9 MHz (ss); 0.74, 75.4 MHz (ff), with Kc 1.15 /V | 0.7 to 1, 20 to 45 MHz | block simulations in `doc/duty_loop.md` |
 | Strobe insertion delay, slave output to strobe, 2.4 and 3.2 GHz | 163 and 143 ps (tt), 191 and 180 ps (ss), 145 and 124 ps (ff); 201 and 198 ps (ss, −40 °C), 149 and 131 ps (ff, 125 °C, 0.665 V) | datasheet figure, at most T/2 (208 and 156 ps) planned | `control_stage`, 50% input, vctl = vdd/2 |

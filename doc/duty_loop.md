@@ -191,6 +191,22 @@ Every run uses a 4 ps largest step. Once a time point is rejected in these decks
 
 The environment variables DUTY_RUNS (run names such as 3g2_40, with commas between them), DUTY_PRESETS (preset names, or none), DUTY_SEEDS (number of seeds, 0 for none), DUTY_JOBS (parallel ngspice runs, 3 by default), DUTY_LOCK_NS (length of the lock case before its 16 cycles) and DUTY_FAST_LOCK (0 holds fl_en low) select a shorter or a diagnostic run. `make duty-fast-lock-off` runs the bench at tt with fl_en low, a lock case of 300 ns and no seeds, for the comparison of relock with fast lock on.
 
+### Runs of the merged loop
+
+The loop as merged (lean control stage, steered pumps parking at their own node, commit ce5a8b9) was run once a corner in the duty bench's long form (`DUTY_LOCK_NS=250 DUTY_SEEDS=0 DUTY_RUNS=3g2_60 DUTY_JOBS=1`, `signoff sim benches/blocks.toml duty`, three corners side by side beside three other ngspice processes). Schematic, no mismatch, 3.2 GHz and 60% input. Every case settled (drift at most 0.022%) with the window flag high over the whole figure, and the 4 ps step ran through at every corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Duty at 50% (duty_error_pct) | −0.055% | −0.148% | +0.270% |
+| 47.5%, pdn1 | −0.008% | −0.112% | +0.358% |
+| 45%, pdn2 | +0.149% | −0.018% | +0.443% |
+| 52.5%, pup1 | −0.118% | −0.205% | +0.120% |
+| 55%, pup2 | −0.227% | −0.397% | −0.112% |
+| Relock from standby exit to within ±1.5% (duty_relock_ns) | 174.5 ns | 209.8 ns | 118.8 ns |
+| CPU for 416 ns | 1807 s (4.34 s a ns) | 1768 s (4.25 s a ns) | 1881 s (4.52 s a ns) |
+
+Against the first redesign's stage in the same case at tt (+0.27% at 50%, −0.22 to +0.68% for the presets, first pump) the 45% preset moved from +0.68% to +0.15%, as the block decks predicted. The relock is still four to five times the 40 ns that the plan gives the duty, so these runs use a 250 ns lock segment, and the bench at the plan's lengths would print no figure. The other three runs (40% input, 2.4 GHz) and the seeds were not run with this loop.
+
 ### Standby exit at tt
 
 The runs below were made with the bench of commit ee2c4de at tt, with the first redesign's control stage unless a run names another. The two short runs took the plan's lock case of 40 ns and one preset each. The long runs set DUTY_LOCK_NS=250 and DUTY_SEEDS=0, so that the loop could lock before the presets were written. Each ran alone through `signoff sim benches/blocks.toml duty --corner tt`, up to three side by side.
