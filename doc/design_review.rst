@@ -405,10 +405,10 @@ from the schematic.
      - high
      - Each bench budgeted from simulated ns and measured CPU s a ns, the duty bench at 45 CPU
        minutes a corner with a lean stage.
-     - Not met. The duty bench from standby exit runs at 7.5 to 8.6 CPU s a ns with the lean
-       stage (about 190 CPU minutes a corner) and stays outside the sign-off run; the settling
-       run did not get faster in proportion (loop notes). CPU per bench and the CI time are in
-       the loop notes and signoff/pending.
+     - Not met. The duty bench from standby exit runs at 4.3 to 4.5 CPU s a ns at a 4 ps step
+       with the lean stage (about 100 CPU minutes a corner) and stays outside the sign-off run;
+       the settling run did not get faster (2824 to 3875 CPU s), and the clean-clone CI took 94
+       minutes. CPU per bench is in the loop notes and signoff/pending.
    * - G3
      - A current proportional to C·f is zero in standby, and a re-measured bias narrows the
        strobe at exit below about 0.75 of its settled value.
@@ -431,9 +431,10 @@ from the schematic.
      - high
      - Outer-region branch currents sized for the window within 30 ns at 60% input, 45%
        preset, C at +20%, every corner.
-     - Not met. The duty bench from standby exit at tt relocks in 164 to 176 ns, because the
-       branch lines stay at their rails for about 35 ns after exit; the branch sizes worked out
-       in the duty loop notes (Loop numbers) are not built.
+     - Not met. The duty bench from standby exit relocks in 175 ns (tt), 210 ns (ss) and 119 ns
+       (ff) at 3.2 GHz with 60% input, and at tt the branch lines stay at their rails for about
+       35 ns after exit; the branch sizes worked out in the duty loop notes (Loop numbers) are
+       not built.
    * - G6
      - A higher amplifier gain cannot bring the lock points inside the window; the room between
        the outermost lock point and the range end is about 4 mV against 3σ offsets.

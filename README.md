@@ -22,24 +22,24 @@ A master line of four identical sections is locked to one period by a bang-bang 
 
 The line, the receiver and the detector carry their real loads: every section output drives a real section input or an exact copy of one, and the detector's two inputs and the duty loop's input each come through a section input's tap buffer. The receiver outputs and the ends of the master and slave drive `section_input`, a section input whose deselected entry gates are merged by select state into two leaves at the summed fins, which moves no edge by more than 0.001 ps. The controller retimes the detector's decision in one flop and drops three samples after a move. The duty loop has been redesigned for corners and matching (`cells/duty_*.sch`, `spice/duty_loop.spice`), with a two-stage error amplifier, window comparators that give logic levels, steered pumps that park at their own integrating node, and a lean control stage of 57 FinFETs whose switched-capacitor reference is held through standby. The closed loop carries it. Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints.
 
-The closed loop is judged by two runs, as the specification allows where a whole transistor settling run would take over 30 minutes a corner. The settling run has the line fitted to the line bench at the same corner and every other block as transistors. Before it, short decks set the fitted line's latency against the transistor line at the corner, and the transistor detector's own verdicts in those decks choose the two codes of the dither. Two runs of ten reference cycles with every block as transistors start beside the settling run at those codes, so that the transistor detector makes the step. Every deck starts from a supply ramp, so its operating point is found at every corner. The ten-cycle figures are printed only when the settling run held those same two codes. In the clean-clone sign-off run of commit 27d2131 the closed loop locked at tt, ss and ff, and at every corner both ten-cycle runs stepped the right way.
+The closed loop is judged by two runs, as the specification allows where a whole transistor settling run would take over 30 minutes a corner. The settling run has the line fitted to the line bench at the same corner and every other block as transistors. Before it, short decks set the fitted line's latency against the transistor line at the corner, and the transistor detector's own verdicts in those decks choose the two codes of the dither. Two runs of ten reference cycles with every block as transistors start beside the settling run at those codes, so that the transistor detector makes the step. Every deck starts from a supply ramp, so its operating point is found at every corner. The ten-cycle figures are printed only when the settling run held those same two codes. In the clean-clone sign-off run of commit d1479db, with the lean control stage, the closed loop locked at tt, ss and ff, and at every corner both ten-cycle runs stepped the right way.
 
 ### Results
 
-Every figure below comes from the schematic (transistors, with 0.15 fF on every internal net) and has no mismatch unless it says so. The run column names the bench in `benches/` and the corner. `loop`, `line` and `line_mismatch` are in `signoff/strobe.toml`. The duty and control-stage benches run from `benches/blocks.toml` (`make duty`, `make control-stage`) and are not in the sign-off run, because the duty bench from standby exit runs at about 8 CPU s a simulated ns (about 190 CPU minutes a corner at the plan's lengths).
+Every figure below comes from the schematic (transistors, with 0.15 fF on every internal net) and has no mismatch unless it says so. The run column names the bench in `benches/` and the corner. `loop`, `line` and `line_mismatch` are in `signoff/strobe.toml`. The duty and control-stage benches run from `benches/blocks.toml` (`make duty`, `make control-stage`) and are not in the sign-off run, because the duty bench from standby exit runs at about 4.4 CPU s a simulated ns at a 4 ps step (about 100 CPU minutes a corner at the plan's lengths), and the duty relocks in 119 to 210 ns, much longer than the lock segment those lengths allow.
 
 | Figure | Value | Limit or budget | Run |
 |---|---|---|---|
-| Closed loop locked, settling run | 1 (tt), 1 (ss), 1 (ff) | 1 | `loop`, clean-clone sign-off run of commit 27d2131 (line fitted to the line bench and set against the transistor line, redesigned duty loop, see `doc/loop.md`) |
+| Closed loop locked, settling run | 1 (tt), 1 (ss), 1 (ff) | 1 | `loop`, clean-clone sign-off run of commit d1479db (line fitted to the line bench and set against the transistor line, lean control stage, see `doc/loop.md`) |
 | Lock flag up after reset release | 163.7 ns (tt), 137.4 ns (ss), 189.9 ns (ff) | | same run |
-| Worst slave and duty error over the held cycles | −0.90 ps, +0.30% (tt, codes 44 and 45); −2.57 ps, +0.65% (ss, codes 25 and 26); −0.80 ps, +0.38% (ff, codes 65 and 66) | ±6 ps, ±1.5% | same run |
+| Worst slave and duty error over the held cycles | −0.90 ps, −0.12% (tt, codes 44 and 45); −2.57 ps, −0.24% (ss, codes 25 and 26); −0.80 ps, +0.14% (ff, codes 65 and 66) | ±6 ps, ±1.5% | same run |
 | Ten transistor cycles: logic edges, right sign, worst slave error | 3 and 3, 1, −0.94 and −0.17 ps (tt); 3 and 3, 1, −2.61 and −0.69 ps (ss); 3 and 3, 1, −0.83 and +0.39 ps (ff) | 2 to 3 edges, 1, ±6 ps | `loop`, same run |
 | Decision retiming margin, setup and hold | 289 and 19.1 ps (tt), 280 and 26.2 ps (ss), 295 and 14.8 ps (ff) | | `loop`, same run |
-| Coarse steps spare at 3.2 GHz | 6.43 and 4.89 (tt), 4.71 and 3.31 (ss), 8.20 and 6.31 (ff), at −40 and 125 °C | ≥ 1 | `line`, clean-clone sign-off runs of commits 20179cc and 27d2131 (same figures) |
+| Coarse steps spare at 3.2 GHz | 6.43 and 4.89 (tt), 4.71 and 3.31 (ss), 8.20 and 6.31 (ff), at −40 and 125 °C | ≥ 1 | `line`, clean-clone sign-off runs of commits 20179cc, 27d2131 and d1479db (same figures) |
 | Coarse steps spare at 2.4 GHz | 5.91 and 8.08 (tt), 8.43 and 10.18 (ss), 3.61 and 5.97 (ff), at −40 and 125 °C | ≥ 1 | same run |
 | Largest fine step | 1.41 (tt), 1.92 (ss, 125 °C), 2.36 (ss, 125 °C, doubled wires) | ≤ 2.5 ps | `line` |
 | Section insertion delay | 28.8 (tt), 38.4 (ss, −40 °C, doubled wires) | ≤ 50 ps at ss, −40 °C, doubled wires | `line` |
-| Slave minus a quarter period at the lock code, 2.4 GHz, mismatch | −1.29 to +1.83 ps (tt), −2.14 to +1.69 ps (ss), −1.47 to +0.93 ps (ff) | ±6 ps | `line_mismatch`, 8 seeds, clean-clone sign-off run of commit 27d2131 |
+| Slave minus a quarter period at the lock code, 2.4 GHz, mismatch | −1.29 to +1.83 ps (tt), −2.14 to +1.69 ps (ss), −1.47 to +0.93 ps (ff) | ±6 ps | `line_mismatch`, 8 seeds, clean-clone sign-off runs of commits 27d2131 and d1479db (same figures) |
 | σ of slave minus a quarter of the master, mismatch | 0.62 ps (tt), 1.03 ps (ss), 0.23 ps (ff) over 8 seeds | 1.0 ps planned | `line_mismatch`, same run |
 | Slave minus a quarter of the master, nominal cascade | −0.62 (tt), −0.86 (ss), −0.52 ps (ff) | | `line_mismatch`, same run |
 | Detector offset with the section loads | +0.05 ps (tt), −0.52 ps (ss, −40 °C), +0.16 ps (ff, 125 °C, 0.665 V) | ≤ 2 ps | `clocking` (`make clocking` and the crossing targets) |

@@ -374,7 +374,32 @@ The same 25 ns cut was run with a larger largest step, side by side, and its edg
 
 A tenth of a code step at tt is about 0.14 ps, so gear at 4 ps misses it and trap at 4 ps does not run. Trap at 3 ps holds the slave within 0.024 ps and would cut the settling run's CPU by about 18%, but it has not been run whole or at ss and ff, so the settling run keeps 2 ps. `LOOP_SETTLE_STEP_PS` sets the step for such runs.
 
-## Clean-clone sign-off run
+## Clean-clone sign-off run with the lean control stage
+
+`.ci/run` on a clean clone of commit d1479db (empty HOME, CI=true, 8 cores, shared/ beside it) ran the bench at every corner with the lean control stage and the steered pumps. Three duty bench runs of another worktree shared the machine for about 35 minutes of it. Schematic figures, line fitted in the settling run, all transistors in the calibration's transistor decks and the ten cycles.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| locked | 1 | 1 | 1 |
+| Lock flag up | 163.69 ns | 137.45 ns | 189.93 ns |
+| Start code, start slave error | 35, −10.3 ps | 19, −10.3 ps | 53, −10.1 ps |
+| Start duty error (cycles 3 to 6) | +2.64% | −5.32% | +4.62% |
+| Worst held slave and duty error | −0.90 ps, −0.12% | −2.57 ps, −0.24% | −0.80 ps, +0.14% |
+| Codes held | 44, 45 | 25, 26 | 65, 66 |
+| Transistor calibration codes and verdicts | 44 short, 45 long | 25 short, 26 long | 64 short, 65 short |
+| Decision latency, DROP spare | 1.77 cycles, 1 | 1.78 cycles, 1 | 1.76 cycles, 1 |
+| Retiming setup and hold margin | 289, 19.1 ps | 280, 26.2 ps | 295, 14.8 ps |
+| Ten cycles: logic edges, step, slave error | 3 and 3; +1 and −1; −0.94 and −0.17 ps | 3 and 3; +1 and −1; −2.61 and −0.69 ps | 3 and 3; +1 and −1; −0.83 and +0.39 ps |
+| ten_cycle_right_sign | 1 | 1 | 1 |
+| Calibration CPU, transistor decks | 308, 311 s | 284, 274 s | 342, 336 s |
+| Settling run CPU | 3389 s | 2824 s | 3875 s |
+| Ten-cycle runs CPU | 607, 668 s | 540, 590 s | 680, 737 s |
+
+Every row of the closed loop is met at every corner again: lock_typical, lock_every_corner, slave_delay_closed_loop, loop_ten_cycle_count and loop_ten_cycle_sign. The phase figures are those of the first redesign's run to the printed digits, because the line, detector and controller did not change. The held duty errors are smaller (−0.24 to +0.14% against +0.30 to +0.65%). At ss the duty started 5.3% narrow instead of wide, because the start values come from the stage alone and the amplifier at ss moves vctl in the first cycles; the loop settled from there.
+
+The settling runs took 2824 to 3875 CPU s, no less than with the first redesign (2506 to 3552 s), so the lean stage did not shorten the critical path. line_mismatch took 1478, 1273 and 1789 CPU s. The spec check took 5026 s, the planted line fault 551 s, and the whole `.ci/run` 5614 s (94 minutes), over the 55 minutes CI must stay under. It ended SIGNOFF OPEN, exit 0.
+
+## Clean-clone sign-off run with the first redesign
 
 `.ci/run` on a clean clone of commit 27d2131 (empty HOME, 8 cores) ran the bench at every corner with the redesigned duty loop, the merged entry gates, the calibrated fitted line and the end after lock. Schematic figures, line fitted in the settling run, all transistors in the calibration's transistor decks and the ten cycles.
 
