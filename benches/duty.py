@@ -1,7 +1,6 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -261,12 +260,7 @@ def run_deck(label, title, body):
     folder = Path(spicerun.environment()["SIGNOFF_DIR"])
     path = folder / f"{label}.sp"
     path.write_text(spicerun.deck_text(title, body, ["duty_loop"]))
-    with open(folder / f"{label}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    cpu = usage.ru_utime + usage.ru_stime
-    text = (folder / f"{label}.log").read_text()
-    code = os.waitstatus_to_exitcode(status)
+    code, cpu, text = spicerun.run_batch(path, folder)
     if code != 0:
         raise RunFailed(f"ngspice exit {code} on {path}", cpu, text)
     try:

@@ -286,15 +286,12 @@ def simulate(name, body, levels, extra=(), end_after_lock=False):
     deck = folder / f"{name}.sp"
     ending = (SETTLE_STOP, float(os.environ["SIGNOFF_VDD"]) / 2) if end_after_lock else None
     deck.write_text(spicerun.deck_text(f"* closed loop, {name}", body + "\n" + waves(name, extra, ending), levels))
-    with open(folder / f"{name}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    if process.returncode != 0:
-        raise spicerun.SpiceError(f"ngspice exit {process.returncode} on {deck}")
-    spicerun.check_log((folder / f"{name}.log").read_text())
+    code, cpu, log = spicerun.run_batch(deck, folder)
+    if code != 0:
+        raise spicerun.SpiceError(f"ngspice exit {code} on {deck}")
+    spicerun.check_log(log)
     time_axis, values = measure.read_wrdata(folder / f"{name}.dat", [f"v({wave})" for wave in WAVES + INNER + tuple(extra)])
-    return time_axis, values, usage.ru_utime + usage.ru_stime
+    return time_axis, values, cpu
 
 
 # CALIBRATION AGAINST THE TRANSISTOR LINE

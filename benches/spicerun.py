@@ -89,6 +89,18 @@ def parse_measures(log):
     return values
 
 
+def run_batch(deck, folder):
+    """Run ngspice in batch on deck inside folder, its output into a log beside the deck.
+
+    Returns the exit code, the CPU seconds (user and system) of the ngspice process and the log."""
+    deck = Path(deck)
+    log_path = deck.with_suffix(".log")
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime, log_path.read_text()
+
+
 def run(name, title, body, levels=(), expect=(), timeout=3600):
     """Write DIR/name.sp, run ngspice in batch, check the log, and return its measures.
 

@@ -58,3 +58,23 @@ def test_supply_missing_fails():
 def test_supply_garbled_fails(header):
     with pytest.raises(spicerun.SpiceError):
         spicerun.supply_volts(header)
+
+
+def test_batch_run_writes_its_log_beside_the_deck(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n")
+    code, cpu, log = spicerun.run_batch(deck, tmp_path)
+    assert code == 0
+    assert cpu >= 0
+    assert "7.5" in log
+    assert (tmp_path / "divider.log").read_text() == log
+
+
+def test_batch_run_of_a_broken_deck_is_caught(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("* broken\nx1 a b nosuchcell\n.op\n.end\n")
+    code, _, log = spicerun.run_batch(deck, tmp_path)
+    with pytest.raises(spicerun.SpiceError):
+        if code != 0:
+            raise spicerun.SpiceError(f"exit {code}")
+        spicerun.check_log(log)

@@ -9,31 +9,29 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import duty  # noqa: E402
 import measure  # noqa: E402
-
-# the duty bench writes these vectors, in this order
-VECTORS = ("strobe", "win", "xpwcl.vc", "xpwcl.vr", "xpwcl.vctl")
 
 
 def read_run(path, supply):
-    time, traces = measure.read_wrdata(path, VECTORS)
+    time, traces = measure.read_wrdata(path, duty.SAVED)
     starts, duties = measure.duty(time, traces["strobe"], supply / 2)
     difference = traces["xpwcl.vc"] - traces["xpwcl.vr"]
     return {"cycle_ns": starts * 1e9, "duty_pct": duties, "time_ns": time * 1e9, "vc_vr_mv": difference * 1e3}
 
 
 def plot(run, title, output):
-    figure, (duty, error) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5), dpi=100)
-    duty.plot(run["cycle_ns"], run["duty_pct"], lw=0.8, color="tab:orange")
-    for target in (45.0, 47.5, 50.0, 52.5, 55.0):
-        duty.axhline(target, color="k", lw=0.4, ls=":")
-    duty.set_ylim(20, 80)
-    duty.set_ylabel("strobe duty (%)")
+    figure, (duty_axis, error) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5), dpi=100)
+    duty_axis.plot(run["cycle_ns"], run["duty_pct"], lw=0.8, color="tab:orange")
+    for target in (duty.TARGET_PCT,) + tuple(pct for _, pct in duty.PRESETS):
+        duty_axis.axhline(target, color="k", lw=0.4, ls=":")
+    duty_axis.set_ylim(20, 80)
+    duty_axis.set_ylabel("strobe duty (%)")
     error.plot(run["time_ns"], run["vc_vr_mv"], lw=0.8)
     error.set_ylim(-50, 750)
     error.set_ylabel("vc - vr (mV)")
     error.set_xlabel("time (ns)")
-    duty.set_title(title, fontsize=10)
+    duty_axis.set_title(title, fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 
