@@ -414,9 +414,10 @@ C {lab_pin.sym} 1780 1930 0 0 {name=l299 lab=vdd}
 C {lab_pin.sym} 1780 1900 0 0 {name=l300 lab=vdd}
 C {pfet.sym} 2020 1900 0 0 {name=N72 model=pmos_lvt nfin=1}
 C {lab_pin.sym} 2040 1870 0 0 {name=l301 lab=off}
-C {lab_pin.sym} 2000 1900 0 0 {name=l302 lab=stby}
+C {lab_pin.sym} 2000 1900 0 0 {name=l302 lab=stbyb}
 C {lab_pin.sym} 2040 1930 0 0 {name=l303 lab=vdd}
 C {lab_pin.sym} 2040 1900 0 0 {name=l304 lab=vdd}
+T {on stbyb like its pull-down. On stby it fought the stack after exit and held the branches off} 1980 1945 0 0 0.2 0.2 {}
 C {nfet.sym} 200 2100 0 0 {name=N73 model=nmos_lvt nfin=1}
 C {lab_pin.sym} 220 2070 0 0 {name=l305 lab=off}
 C {lab_pin.sym} 180 2100 0 0 {name=l306 lab=fl_en}
@@ -489,39 +490,41 @@ C {lab_pin.sym} 1520 2270 0 0 {name=l357 lab=sum}
 C {lab_pin.sym} 1480 2300 0 0 {name=l358 lab=lo3}
 C {lab_pin.sym} 1520 2330 0 0 {name=l359 lab=s3}
 C {lab_pin.sym} 1520 2300 0 0 {name=l360 lab=vss}
-C {nfet.sym} 1760 2300 0 0 {name=N87 model=nmos_rvt nfin=16}
+C {nfet.sym} 1760 2300 0 0 {name=N87 model=nmos_rvt nfin=80}
 C {lab_pin.sym} 1780 2270 0 0 {name=l361 lab=s4}
 C {lab_pin.sym} 1740 2300 0 0 {name=l362 lab=nbias}
 C {lab_pin.sym} 1780 2330 0 0 {name=l363 lab=vss}
 C {lab_pin.sym} 1780 2300 0 0 {name=l364 lab=vss}
-C {nfet.sym} 2020 2300 0 0 {name=N88 model=nmos_lvt nfin=8}
+T {outer unit, 400 uA = 10 Ip, so the outer region runs at 16 Ip and reaches the window in 30 ns at ss} 1720 2345 0 0 0.2 0.2 {}
+C {nfet.sym} 2020 2300 0 0 {name=N88 model=nmos_lvt nfin=32}
 C {lab_pin.sym} 2040 2270 0 0 {name=l365 lab=sum}
 C {lab_pin.sym} 2000 2300 0 0 {name=l366 lab=hi4}
 C {lab_pin.sym} 2040 2330 0 0 {name=l367 lab=s4}
 C {lab_pin.sym} 2040 2300 0 0 {name=l368 lab=vss}
-C {nfet.sym} 200 2500 0 0 {name=N89 model=nmos_lvt nfin=8}
+T {32 fins pass the outer unit} 1980 2345 0 0 0.2 0.2 {}
+C {nfet.sym} 200 2500 0 0 {name=N89 model=nmos_lvt nfin=32}
 C {lab_pin.sym} 220 2470 0 0 {name=l369 lab=sum}
 C {lab_pin.sym} 180 2500 0 0 {name=l370 lab=lo4}
 C {lab_pin.sym} 220 2530 0 0 {name=l371 lab=s4}
 C {lab_pin.sym} 220 2500 0 0 {name=l372 lab=vss}
-C {nfet.sym} 460 2500 0 0 {name=N90 model=nmos_lvt nfin=16}
+C {nfet.sym} 460 2500 0 0 {name=N90 model=nmos_lvt nfin=48}
 C {lab_pin.sym} 480 2470 0 0 {name=l373 lab=pbx}
 C {lab_pin.sym} 440 2500 0 0 {name=l374 lab=on}
 C {lab_pin.sym} 480 2530 0 0 {name=l375 lab=sum}
 C {lab_pin.sym} 480 2500 0 0 {name=l376 lab=vss}
-T {branch enable when fast lock is on, the latch set and stby low} 420 2545 0 0 0.2 0.2 {}
-C {pfet.sym} 720 2500 0 0 {name=N91 model=pmos_lvt nfin=32}
+T {branch enable when fast lock is on, the latch set and stby low. 48 fins for 16 Ip} 420 2545 0 0 0.2 0.2 {}
+C {pfet.sym} 720 2500 0 0 {name=N91 model=pmos_lvt nfin=64}
 C {lab_pin.sym} 740 2470 0 0 {name=l377 lab=pbx}
 C {lab_pin.sym} 700 2500 0 0 {name=l378 lab=pbx}
 C {lab_pin.sym} 740 2530 0 0 {name=l379 lab=vdd}
 C {lab_pin.sym} 740 2500 0 0 {name=l380 lab=vdd}
-T {branch line, 1:1 to each pump} 680 2545 0 0 0.2 0.2 {}
-C {pfet.sym} 980 2500 0 0 {name=N92 model=pmos_lvt nfin=32}
+T {branch line, 1:1 to each pump's 64-fin branch} 680 2545 0 0 0.2 0.2 {}
+C {pfet.sym} 980 2500 0 0 {name=N92 model=pmos_lvt nfin=64}
 C {lab_pin.sym} 1000 2470 0 0 {name=l381 lab=nbx}
 C {lab_pin.sym} 960 2500 0 0 {name=l382 lab=pbx}
 C {lab_pin.sym} 1000 2530 0 0 {name=l383 lab=vdd}
 C {lab_pin.sym} 1000 2500 0 0 {name=l384 lab=vdd}
-C {nfet.sym} 1240 2500 0 0 {name=N93 model=nmos_lvt nfin=32}
+C {nfet.sym} 1240 2500 0 0 {name=N93 model=nmos_lvt nfin=64}
 C {lab_pin.sym} 1260 2470 0 0 {name=l385 lab=nbx}
 C {lab_pin.sym} 1220 2500 0 0 {name=l386 lab=nbx}
 C {lab_pin.sym} 1260 2530 0 0 {name=l387 lab=vss}
