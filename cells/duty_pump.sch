@@ -56,12 +56,12 @@ C {lab_pin.sym} 2040 70 0 0 {name=l29 lab=up}
 C {lab_pin.sym} 2000 100 0 0 {name=l30 lab=pb}
 C {lab_pin.sym} 2040 130 0 0 {name=l31 lab=us7}
 C {lab_pin.sym} 2040 100 0 0 {name=l32 lab=vdd}
-C {pfet.sym} 200 300 0 0 {name=N9 model=pmos_lvt nfin=64}
+C {pfet.sym} 200 300 0 0 {name=N9 model=pmos_lvt nfin=96}
 C {lab_pin.sym} 220 270 0 0 {name=l33 lab=ux}
 C {lab_pin.sym} 180 300 0 0 {name=l34 lab=pbx}
 C {lab_pin.sym} 220 330 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 220 300 0 0 {name=l36 lab=vdd}
-T {branch, 1:1 to the branch line. 64 fins keep it saturated at 16 Ip with its own switch below} 160 345 0 0 0.2 0.2 {}
+T {branch, 1:1 to the branch line. 96 fins keep it saturated at 24 Ip with its own switch below} 160 345 0 0 0.2 0.2 {}
 C {pfet.sym} 460 300 0 0 {name=N10 model=pmos_lvt nfin=8}
 C {lab_pin.sym} 480 270 0 0 {name=l37 lab=out}
 C {lab_pin.sym} 440 300 0 0 {name=l38 lab=sd}
@@ -124,7 +124,7 @@ C {lab_pin.sym} 1260 470 0 0 {name=l81 lab=ds7}
 C {lab_pin.sym} 1220 500 0 0 {name=l82 lab=nb}
 C {lab_pin.sym} 1260 530 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 1260 500 0 0 {name=l84 lab=vss}
-C {nfet.sym} 1500 500 0 0 {name=N22 model=nmos_lvt nfin=64}
+C {nfet.sym} 1500 500 0 0 {name=N22 model=nmos_lvt nfin=96}
 C {lab_pin.sym} 1520 470 0 0 {name=l85 lab=dx}
 C {lab_pin.sym} 1480 500 0 0 {name=l86 lab=nbx}
 C {lab_pin.sym} 1520 530 0 0 {name=l87 lab=vss}
@@ -162,13 +162,13 @@ C {lab_pin.sym} 1000 670 0 0 {name=l109 lab=swb}
 C {lab_pin.sym} 960 700 0 0 {name=l110 lab=sd}
 C {lab_pin.sym} 1000 730 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 1000 700 0 0 {name=l112 lab=vss}
-C {pfet.sym} 200 900 0 0 {name=N29 model=pmos_lvt nfin=24}
+C {pfet.sym} 200 900 0 0 {name=N29 model=pmos_lvt nfin=32}
 C {lab_pin.sym} 220 870 0 0 {name=l113 lab=out}
 C {lab_pin.sym} 180 900 0 0 {name=l114 lab=sdx}
 C {lab_pin.sym} 220 930 0 0 {name=l115 lab=ux}
 C {lab_pin.sym} 220 900 0 0 {name=l116 lab=vdd}
-T {branch switches of their own, 24 fins for 16 Ip. Through the 8-fin steering switches and the park buffers the branches gave barely 6 Ip} 160 945 0 0 0.2 0.2 {}
-C {nfet.sym} 460 900 0 0 {name=N30 model=nmos_lvt nfin=24}
+T {branch switches of their own, 32 fins for 24 Ip. Through the 8-fin steering switches and the park buffers the branches gave barely 6 Ip} 160 945 0 0 0.2 0.2 {}
+C {nfet.sym} 460 900 0 0 {name=N30 model=nmos_lvt nfin=32}
 C {lab_pin.sym} 480 870 0 0 {name=l117 lab=out}
 C {lab_pin.sym} 440 900 0 0 {name=l118 lab=sdx}
 C {lab_pin.sym} 480 930 0 0 {name=l119 lab=dx}

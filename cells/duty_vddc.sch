@@ -443,88 +443,88 @@ C {lab_pin.sym} 1260 2070 0 0 {name=l321 lab=on}
 C {lab_pin.sym} 1220 2100 0 0 {name=l322 lab=off}
 C {lab_pin.sym} 1260 2130 0 0 {name=l323 lab=vss}
 C {lab_pin.sym} 1260 2100 0 0 {name=l324 lab=vss}
-C {nfet.sym} 1500 2100 0 0 {name=N78 model=nmos_rvt nfin=16}
+C {nfet.sym} 1500 2100 0 0 {name=N78 model=nmos_rvt nfin=32}
 C {lab_pin.sym} 1520 2070 0 0 {name=l325 lab=s1}
 C {lab_pin.sym} 1480 2100 0 0 {name=l326 lab=nbias}
 C {lab_pin.sym} 1520 2130 0 0 {name=l327 lab=vss}
 C {lab_pin.sym} 1520 2100 0 0 {name=l328 lab=vss}
-T {branch unit, 80 uA = 2 Ip} 1460 2145 0 0 0.2 0.2 {}
-C {nfet.sym} 1760 2100 0 0 {name=N79 model=nmos_lvt nfin=8}
+T {inner unit, 160 uA = 4 Ip. At 2 Ip the approach from 85 mV took 4.5 ns at ss} 1460 2145 0 0 0.2 0.2 {}
+C {nfet.sym} 1760 2100 0 0 {name=N79 model=nmos_lvt nfin=16}
 C {lab_pin.sym} 1780 2070 0 0 {name=l329 lab=sum}
 C {lab_pin.sym} 1740 2100 0 0 {name=l330 lab=hi1}
 C {lab_pin.sym} 1780 2130 0 0 {name=l331 lab=s1}
 C {lab_pin.sym} 1780 2100 0 0 {name=l332 lab=vss}
-T {NMOS pass near ground} 1720 2145 0 0 0.2 0.2 {}
-C {nfet.sym} 2020 2100 0 0 {name=N80 model=nmos_lvt nfin=8}
+T {NMOS pass near ground, 16 fins for 4 Ip} 1720 2145 0 0 0.2 0.2 {}
+C {nfet.sym} 2020 2100 0 0 {name=N80 model=nmos_lvt nfin=16}
 C {lab_pin.sym} 2040 2070 0 0 {name=l333 lab=sum}
 C {lab_pin.sym} 2000 2100 0 0 {name=l334 lab=lo1}
 C {lab_pin.sym} 2040 2130 0 0 {name=l335 lab=s1}
 C {lab_pin.sym} 2040 2100 0 0 {name=l336 lab=vss}
-C {nfet.sym} 200 2300 0 0 {name=N81 model=nmos_rvt nfin=16}
+C {nfet.sym} 200 2300 0 0 {name=N81 model=nmos_rvt nfin=32}
 C {lab_pin.sym} 220 2270 0 0 {name=l337 lab=s2}
 C {lab_pin.sym} 180 2300 0 0 {name=l338 lab=nbias}
 C {lab_pin.sym} 220 2330 0 0 {name=l339 lab=vss}
 C {lab_pin.sym} 220 2300 0 0 {name=l340 lab=vss}
-C {nfet.sym} 460 2300 0 0 {name=N82 model=nmos_lvt nfin=8}
+C {nfet.sym} 460 2300 0 0 {name=N82 model=nmos_lvt nfin=16}
 C {lab_pin.sym} 480 2270 0 0 {name=l341 lab=sum}
 C {lab_pin.sym} 440 2300 0 0 {name=l342 lab=hi2}
 C {lab_pin.sym} 480 2330 0 0 {name=l343 lab=s2}
 C {lab_pin.sym} 480 2300 0 0 {name=l344 lab=vss}
-C {nfet.sym} 720 2300 0 0 {name=N83 model=nmos_lvt nfin=8}
+C {nfet.sym} 720 2300 0 0 {name=N83 model=nmos_lvt nfin=16}
 C {lab_pin.sym} 740 2270 0 0 {name=l345 lab=sum}
 C {lab_pin.sym} 700 2300 0 0 {name=l346 lab=lo2}
 C {lab_pin.sym} 740 2330 0 0 {name=l347 lab=s2}
 C {lab_pin.sym} 740 2300 0 0 {name=l348 lab=vss}
-C {nfet.sym} 980 2300 0 0 {name=N84 model=nmos_rvt nfin=16}
+C {nfet.sym} 980 2300 0 0 {name=N84 model=nmos_rvt nfin=32}
 C {lab_pin.sym} 1000 2270 0 0 {name=l349 lab=s3}
 C {lab_pin.sym} 960 2300 0 0 {name=l350 lab=nbias}
 C {lab_pin.sym} 1000 2330 0 0 {name=l351 lab=vss}
 C {lab_pin.sym} 1000 2300 0 0 {name=l352 lab=vss}
-C {nfet.sym} 1240 2300 0 0 {name=N85 model=nmos_lvt nfin=8}
+C {nfet.sym} 1240 2300 0 0 {name=N85 model=nmos_lvt nfin=16}
 C {lab_pin.sym} 1260 2270 0 0 {name=l353 lab=sum}
 C {lab_pin.sym} 1220 2300 0 0 {name=l354 lab=hi3}
 C {lab_pin.sym} 1260 2330 0 0 {name=l355 lab=s3}
 C {lab_pin.sym} 1260 2300 0 0 {name=l356 lab=vss}
-C {nfet.sym} 1500 2300 0 0 {name=N86 model=nmos_lvt nfin=8}
+C {nfet.sym} 1500 2300 0 0 {name=N86 model=nmos_lvt nfin=16}
 C {lab_pin.sym} 1520 2270 0 0 {name=l357 lab=sum}
 C {lab_pin.sym} 1480 2300 0 0 {name=l358 lab=lo3}
 C {lab_pin.sym} 1520 2330 0 0 {name=l359 lab=s3}
 C {lab_pin.sym} 1520 2300 0 0 {name=l360 lab=vss}
-C {nfet.sym} 1760 2300 0 0 {name=N87 model=nmos_rvt nfin=80}
+C {nfet.sym} 1760 2300 0 0 {name=N87 model=nmos_rvt nfin=96}
 C {lab_pin.sym} 1780 2270 0 0 {name=l361 lab=s4}
 C {lab_pin.sym} 1740 2300 0 0 {name=l362 lab=nbias}
 C {lab_pin.sym} 1780 2330 0 0 {name=l363 lab=vss}
 C {lab_pin.sym} 1780 2300 0 0 {name=l364 lab=vss}
-T {outer unit, 400 uA = 10 Ip, so the outer region runs at 16 Ip and reaches the window in 30 ns at ss} 1720 2345 0 0 0.2 0.2 {}
-C {nfet.sym} 2020 2300 0 0 {name=N88 model=nmos_lvt nfin=32}
+T {outer unit, 480 uA = 12 Ip, so the outer region runs at 24 Ip. At 16 Ip the lock case at ss relocked in 42 ns} 1720 2345 0 0 0.2 0.2 {}
+C {nfet.sym} 2020 2300 0 0 {name=N88 model=nmos_lvt nfin=48}
 C {lab_pin.sym} 2040 2270 0 0 {name=l365 lab=sum}
 C {lab_pin.sym} 2000 2300 0 0 {name=l366 lab=hi4}
 C {lab_pin.sym} 2040 2330 0 0 {name=l367 lab=s4}
 C {lab_pin.sym} 2040 2300 0 0 {name=l368 lab=vss}
-T {32 fins pass the outer unit} 1980 2345 0 0 0.2 0.2 {}
-C {nfet.sym} 200 2500 0 0 {name=N89 model=nmos_lvt nfin=32}
+T {48 fins pass the outer unit} 1980 2345 0 0 0.2 0.2 {}
+C {nfet.sym} 200 2500 0 0 {name=N89 model=nmos_lvt nfin=48}
 C {lab_pin.sym} 220 2470 0 0 {name=l369 lab=sum}
 C {lab_pin.sym} 180 2500 0 0 {name=l370 lab=lo4}
 C {lab_pin.sym} 220 2530 0 0 {name=l371 lab=s4}
 C {lab_pin.sym} 220 2500 0 0 {name=l372 lab=vss}
-C {nfet.sym} 460 2500 0 0 {name=N90 model=nmos_lvt nfin=48}
+C {nfet.sym} 460 2500 0 0 {name=N90 model=nmos_lvt nfin=64}
 C {lab_pin.sym} 480 2470 0 0 {name=l373 lab=pbx}
 C {lab_pin.sym} 440 2500 0 0 {name=l374 lab=on}
 C {lab_pin.sym} 480 2530 0 0 {name=l375 lab=sum}
 C {lab_pin.sym} 480 2500 0 0 {name=l376 lab=vss}
-T {branch enable when fast lock is on, the latch set and stby low. 48 fins for 16 Ip} 420 2545 0 0 0.2 0.2 {}
-C {pfet.sym} 720 2500 0 0 {name=N91 model=pmos_lvt nfin=64}
+T {branch enable when fast lock is on, the latch set and stby low. 64 fins for 24 Ip} 420 2545 0 0 0.2 0.2 {}
+C {pfet.sym} 720 2500 0 0 {name=N91 model=pmos_lvt nfin=96}
 C {lab_pin.sym} 740 2470 0 0 {name=l377 lab=pbx}
 C {lab_pin.sym} 700 2500 0 0 {name=l378 lab=pbx}
 C {lab_pin.sym} 740 2530 0 0 {name=l379 lab=vdd}
 C {lab_pin.sym} 740 2500 0 0 {name=l380 lab=vdd}
-T {branch line, 1:1 to each pump's 64-fin branch} 680 2545 0 0 0.2 0.2 {}
-C {pfet.sym} 980 2500 0 0 {name=N92 model=pmos_lvt nfin=64}
+T {branch line, 1:1 to each pump's 96-fin branch} 680 2545 0 0 0.2 0.2 {}
+C {pfet.sym} 980 2500 0 0 {name=N92 model=pmos_lvt nfin=96}
 C {lab_pin.sym} 1000 2470 0 0 {name=l381 lab=nbx}
 C {lab_pin.sym} 960 2500 0 0 {name=l382 lab=pbx}
 C {lab_pin.sym} 1000 2530 0 0 {name=l383 lab=vdd}
 C {lab_pin.sym} 1000 2500 0 0 {name=l384 lab=vdd}
-C {nfet.sym} 1240 2500 0 0 {name=N93 model=nmos_lvt nfin=64}
+C {nfet.sym} 1240 2500 0 0 {name=N93 model=nmos_lvt nfin=96}
 C {lab_pin.sym} 1260 2470 0 0 {name=l385 lab=nbx}
 C {lab_pin.sym} 1220 2500 0 0 {name=l386 lab=nbx}
 C {lab_pin.sym} 1260 2530 0 0 {name=l387 lab=vss}
