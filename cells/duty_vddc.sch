@@ -443,12 +443,12 @@ C {lab_pin.sym} 1260 2070 0 0 {name=l321 lab=on}
 C {lab_pin.sym} 1220 2100 0 0 {name=l322 lab=off}
 C {lab_pin.sym} 1260 2130 0 0 {name=l323 lab=vss}
 C {lab_pin.sym} 1260 2100 0 0 {name=l324 lab=vss}
-C {nfet.sym} 1500 2100 0 0 {name=N78 model=nmos_rvt nfin=32}
+C {nfet.sym} 1500 2100 0 0 {name=N78 model=nmos_rvt nfin=16}
 C {lab_pin.sym} 1520 2070 0 0 {name=l325 lab=s1}
 C {lab_pin.sym} 1480 2100 0 0 {name=l326 lab=nbias}
 C {lab_pin.sym} 1520 2130 0 0 {name=l327 lab=vss}
 C {lab_pin.sym} 1520 2100 0 0 {name=l328 lab=vss}
-T {inner unit, 160 uA = 4 Ip. At 2 Ip the approach from 85 mV took 4.5 ns at ss} 1460 2145 0 0 0.2 0.2 {}
+T {window-side unit, 80 uA = 2 Ip. It alone runs while hi1 lags the window entry, and at 4 Ip the loop overshot at ss} 1460 2145 0 0 0.2 0.2 {}
 C {nfet.sym} 1760 2100 0 0 {name=N79 model=nmos_lvt nfin=16}
 C {lab_pin.sym} 1780 2070 0 0 {name=l329 lab=sum}
 C {lab_pin.sym} 1740 2100 0 0 {name=l330 lab=hi1}
@@ -465,6 +465,7 @@ C {lab_pin.sym} 220 2270 0 0 {name=l337 lab=s2}
 C {lab_pin.sym} 180 2300 0 0 {name=l338 lab=nbias}
 C {lab_pin.sym} 220 2330 0 0 {name=l339 lab=vss}
 C {lab_pin.sym} 220 2300 0 0 {name=l340 lab=vss}
+T {inner unit, 160 uA = 4 Ip. At 2 Ip the approach from 85 mV took 4.5 ns at ss} 160 2345 0 0 0.2 0.2 {}
 C {nfet.sym} 460 2300 0 0 {name=N82 model=nmos_lvt nfin=16}
 C {lab_pin.sym} 480 2270 0 0 {name=l341 lab=sum}
 C {lab_pin.sym} 440 2300 0 0 {name=l342 lab=hi2}
