@@ -454,7 +454,7 @@ C {lab_pin.sym} 1780 2070 0 0 {name=l329 lab=sum}
 C {lab_pin.sym} 1740 2100 0 0 {name=l330 lab=hi1}
 C {lab_pin.sym} 1780 2130 0 0 {name=l331 lab=s1}
 C {lab_pin.sym} 1780 2100 0 0 {name=l332 lab=vss}
-T {NMOS pass near ground, 16 fins for 4 Ip} 1720 2145 0 0 0.2 0.2 {}
+T {NMOS pass near ground, 16 fins as for the 4 Ip units} 1720 2145 0 0 0.2 0.2 {}
 C {nfet.sym} 2020 2100 0 0 {name=N80 model=nmos_lvt nfin=16}
 C {lab_pin.sym} 2040 2070 0 0 {name=l333 lab=sum}
 C {lab_pin.sym} 2000 2100 0 0 {name=l334 lab=lo1}

@@ -32,16 +32,16 @@ Internal nets of note are vc and vr (integrating nodes), vctl (amplifier output)
 
 ## Blocks and sizes
 
-The whole loop has 386 FinFETs, 65 of them in the control stage and driver (see the control stage notes). Currents are at tt, 25 °C, from DC operating points of the schematic.
+The whole loop has 394 FinFETs, 65 of them in the control stage and driver (see the control stage notes). Currents are at tt, 25 °C, from DC operating points of the schematic.
 
 | Leaf | Contents and sizing |
 |---|---|
 | `duty_bias` | PMOS diode and 25 kΩ·rfac set Iref ≈ 10 µA. Two stacked diodes (8 × 20 fins PMOS, 8 × 21 fins NMOS) at 20 µA make the pump lines pbp and nbp, so every pump and preset device copies a diode of its own stack length. The PMOS diode is one fin short of half a source, which brings source and sink within 1% of each other at tt (36.5 and 36.8 µA) and 3% at ss. Every line is pulled off in standby |
-| `duty_pump` ×2 | Source and sink of Ip = 36.7 µA, each 8 devices of 42 fins in series (336 fins of gate area). Four 8-fin LVT switches steer the source and the sink either to the output or to the park node, so neither ever stops and their stacks never collapse. Three local 4-fin inverters drive the switches, the output pair from the second and the park pair from the third, so both pumps see the same strong edges whichever driver stage feeds them. One 32-fin LVT branch device on each side copies the branch lines |
+| `duty_pump` ×2 | Source and sink of Ip = 36.7 µA, each 8 devices of 42 fins in series (336 fins of gate area). Four 8-fin LVT switches steer the source and the sink either to the output or to the park node, so neither ever stops and their stacks never collapse. Three local 4-fin inverters drive the switches, the output pair from the second and the park pair from the third, so both pumps see the same strong edges whichever driver stage feeds them. One 96-fin LVT branch device on each side copies the branch lines and reaches the output through a 32-fin LVT switch of its own, which a fourth 4-fin inverter drives from swb |
 | `duty_preset` | Units of 8 and 7 fins in stacks of 8, copied from the pump lines, so s/Ip is a fin ratio: 8/42 = 0.190 (47.5% and 52.5%) and 15/42 = 0.357 (45% and 55%, against 0.364 ideal) |
 | `duty_amp` | Two stages. NMOS SLVT pair of 64 fins, PMOS mirror of 32 fins and 10 µA tail, then a 12-fin PMOS common-source stage with a 20 µA load. Rf = 50 kΩ·rfac and Cf = 45 fF·cfac from vctl to the first stage's output (see Amplifier range) |
 | `duty_cmfb` | Sense pairs against vmid (1 MΩ divider, cut in standby), a 12 × 8 fin PMOS diode, and 12 × 16 fin PMOS injectors and NMOS sinks of about 10 µA on each of vc and vr. Standby holds vc at vdd and vr at vss (8-fin LVT) |
-| `duty_vddc` | Ladder buffer (128-fin pair and 32-fin mirror, each device stacked two high), ladder of 2.5 µA from the bias, eight comparators (128-fin pairs and 32-fin loads on the two window comparators, which also have a second stage and an inverter), window NOR, branch latch, branch DAC and two park buffers (64-fin pair, 32-fin mirror, 60 µA tail each), one following vr and one following vc |
+| `duty_vddc` | Ladder buffer (128-fin pair and 32-fin mirror, each device stacked two high), ladder of 2.5 µA from the bias, eight comparators (128-fin pairs and 32-fin loads on the two window comparators, which also have a second stage and an inverter), window NOR, branch latch, branch DAC (three 4 Ip units and one 12 Ip unit, 64-fin enable, 96-fin branch diodes) and two park buffers (64-fin pair, 32-fin mirror, 60 µA tail each), one following vr and one following vc |
 
 The integrating capacitors are C = 8.5 pF·cfac on each of vc and vr, and each park node has 1 pF·cfac. They are ideal because the kit has no capacitor. The pump current is set by matching, so C and the amplifier's Rf and Cf are the parts that set the loop's speed and damping (see Loop numbers).
 
@@ -55,7 +55,17 @@ Each park node is held at its own pump's output, parkc at vc for pump P and park
 
 The ladder current comes from pbias and nbias, so the tap spacing is a current ratio times a resistor ratio and follows Iref, not the resistor spread. The window taps are vrb ± 25 mV (10 kΩ·rfac), and then every 20 mV (8 kΩ·rfac) out to ± 85 mV. A DC operating point at tt gives 2.2 µA of ladder current, so the window edges sit 22 mV from vrb (21 mV at ss). The region comparators are five-transistor OTAs whose output is high when vc lies beyond their tap. The two window comparators have the same first stage (128-fin pair, 32-fin mirror, 5 µA tail), followed by a 64-fin PMOS common-source stage on a 5 µA load and an inverter, so hi1 and lo1 swing rail to rail with the same sense. The common-source device is twice the mirror at twice its current, so it balances at the mirror's own level and adds no systematic offset.
 
-The ladder buffer's output sits above vr by +3.2 mV at tt and +9.4 mV at ss (+7.5 and +17 mV before its devices were stacked). Part of this is the drain-voltage difference of its input devices, which the stacks reduce, and the rest is the mismatch between the 1-fin ladder source and sink, whose difference flows into the buffer's output (a fourfold tail current halved the offset at ss, a stack alone did about as much). The window is therefore centred slightly above vr. Every tripped comparator adds a 2 Ip unit (80 µA from nbias) into the branch DAC, whose current flows through the enable switch into the pbx diode and its nbx mirror. Each pump's branch devices copy it 1:1.
+The ladder buffer's output sits above vr by +3.2 mV at tt and +9.4 mV at ss (+7.5 and +17 mV before its devices were stacked). Part of this is the drain-voltage difference of its input devices, which the stacks reduce, and the rest is the mismatch between the 1-fin ladder source and sink, whose difference flows into the buffer's output (a fourfold tail current halved the offset at ss, a stack alone did about as much). The window is therefore centred slightly above vr. Each tripped region comparator adds a unit of current into the branch DAC. The window-side pair hi1 and lo1 shares a unit of 2 Ip (80 µA, 16 fins from nbias), hi2, lo2 and hi3, lo3 units of 4 Ip (160 µA, 32 fins), and the outer pair hi4, lo4 a unit of 12 Ip (480 µA, 96 fins), so the regions beyond 25, 45, 65 and 85 mV carry 2, 6, 10 and 22 Ip. The window-side unit is the only one still on while hi1 lags the window entry, so it sets how far vc − vr moves on before the latch clears (Failures met, window comparator lag). The outer unit may be large because the latch turns every branch off in lock, so its mismatch never reaches the lock point. The sum flows through the 64-fin enable switch into the 96-fin pbx diode and its nbx mirror, and each pump's 96-fin branch devices copy it 1:1. Each branch device reaches its pump's output through a 32-fin switch of its own, driven in phase with the output pair from swb by a fourth local inverter. The steering switches, the park nodes and the park buffers therefore carry only Ip, as in lock. With the branch off the branch switch only moves its own internal node, so it adds no charge to vc or vr over a cycle.
+
+The outer region covers about 0.6 V of the 0.7 V from the rails, so its unit sets the standby exit. In scratch decks of the duty loop alone from standby exit (3.2 GHz, 60% input, 45% preset held from exit, C at +20%, schematic), the window was reached at the times below after stby fell.
+
+| Branches (regions, Ip) | tt | ss | ff |
+|---|---|---|---|
+| none, enable held off (before the fix below) | beyond 35 ns, vc − vr at 0.556 V | beyond 35 ns, vc − vr at 0.541 V | not run |
+| 2, 4, 6, 16 (commit aab1c69) | 17.6 ns | 22.1 ns | 7.9 ns |
+| 4, 8, 12, 24 (commit a387d44) | A2TT | A2SS | A2FF |
+
+The relock inside the window is set by the loop itself. The strobe is still at the control stage's narrow end when vc − vr reaches the window edge, because at ss the edge lies 30 mV above vr (buffer offset and tap) and beyond the amplifier's linear range. From there vc − vr moves at the base pump current only, and at ss the duty took about 20 ns from the window entry to come within 1.5% of 50% in both sizings (Results).
 
 The branch latch is a NOR latch. Standby sets it (armed high). The first time both window comparators say "inside" with standby low, it clears, and it stays clear until the next standby. The DAC's enable switch and the pulls on the branch lines follow fl_en AND armed AND NOT stby, so with the latch clear no branch current can flow even when a region comparator trips.
 
@@ -121,11 +131,12 @@ Ip comes from DC operating points of the bias cell and a pump with its output he
 | ζ | 0.90 | 1.14 | 0.74 |
 | A0·Kc | 8.0 /V | 5.5 /V | 11.0 /V |
 | Room a side | 9.9 mV | 14.6 mV | 7.3 mV |
-| Standby exit, C at +20% (10.2 pF) | 51.8 ns | 64.2 ns | 40.0 ns |
+| Standby exit to the window, C at +20%, branches 2 to 8 Ip (arithmetic) | 51.8 ns | 64.2 ns | 40.0 ns |
+| Standby exit to the window, C at +20%, branches 4 to 24 Ip (scratch transient, 45% preset) | A2TT | A2SS | A2FF |
 
-ωn and ζ use the mean of source and sink for Ip. The earlier AC run with the first control stage on vctl gave the same A0 and ωa/2π of 72.1, 50.9 and 112.6 MHz. The standby-exit times use today's taps (25, 45, 65 and 85 mV) and branches of 2, 4, 6 and 8 times Ip, and they are arithmetic from the formula above, not a transient.
+ωn and ζ use the mean of source and sink for Ip. The earlier AC run with the first control stage on vctl gave the same A0 and ωa/2π of 72.1, 50.9 and 112.6 MHz. The arithmetic standby-exit times use the taps (25, 45, 65 and 85 mV) and branches of 2, 4, 6 and 8 times Ip from the formula above. The transient times come from the scratch decks of Fast lock, with branches of 4, 8, 12 and 24 times Ip.
 
-The loop misses the box at ss (ζ) and ff (ωn), the room misses 16 mV at every corner, and standby exit misses 30 ns at every corner. The spread of 3.4 times in ωn from ss to ff comes from three sources. Ip follows (vdd − Vsg)/R while C follows cfac, the amplifier's A0·ωa = Gm1/Cf follows its tail current over the thermal voltage, and its pole 1/(Rf·Cf) follows rfac·cfac. No choice of C, Rf and Cf at tt brings all three corners into the box while the bias stays as it is, because that spread alone (3.4 in ωn) exceeds the box (2.25).
+The loop misses the box at ss (ζ) and ff (ωn), and the room misses 16 mV at every corner. Standby exit reaches the window within 30 ns at every corner with the present branches. The spread of 3.4 times in ωn from ss to ff comes from three sources. Ip follows (vdd − Vsg)/R while C follows cfac, the amplifier's A0·ωa = Gm1/Cf follows its tail current over the thermal voltage, and its pole 1/(Rf·Cf) follows rfac·cfac. No choice of C, Rf and Cf at tt brings all three corners into the box while the bias stays as it is, because that spread alone (3.4 in ωn) exceeds the box (2.25).
 
 ### Design for the box (not built)
 
@@ -147,7 +158,7 @@ With Kc at 1.0 or 1.4 /V, tt at 3.2 GHz gives 32.6 or 38.5 MHz, ζ 0.91 or 0.77,
 
 The window then has to move out with the lock points. The outermost lock point (18% of duty from the stage's centre, presets and distortion) sits at 45 mV, the window edge at 61 mV with 16 mV of offsets, and the range end at 65 mV. The amplifier's linear input range must reach past 65 mV at A0 = 3.5, which the present weak-inversion pair does not (its gain falls below 4.3 beyond about 30 mV), so the first stage needs degeneration. The ladder then needs taps at about 61, 81, 101 and 121 mV.
 
-Because Ip follows C, the standby exit no longer depends on the capacitor spread. With regions of 20 mV beyond the 61 mV edge and branches of 4, 6, 8 and 12 times Ip, the exit takes 15 to 16 ns at 3.2 GHz and 20 to 21 ns at 2.4 GHz over the three corners (today's 2, 4, 6 and 8 give 21 to 23 ns and 28.5 to 30.5 ns). If the pump bias stays as it is, the same 30 ns needs branches of about 8, 12, 16 and 24 times Ip at today's taps and C (18.7, 23.3 and 14.4 ns at tt, ss and ff with C at +20%). Branches of 12 to 24 times Ip carry 0.4 to 1.2 mA, which the 8-fin steering switches and the park buffers cannot pass, so the switches would grow with them. The branches are off in lock, so their mismatch does not reach the lock point.
+Because Ip follows C, the standby exit no longer depends on the capacitor spread. With regions of 20 mV beyond the 61 mV edge and branches of 4, 6, 8 and 12 times Ip, the exit takes 15 to 16 ns at 3.2 GHz and 20 to 21 ns at 2.4 GHz over the three corners (today's 2, 4, 6 and 8 give 21 to 23 ns and 28.5 to 30.5 ns). If the pump bias stays as it is, the same 30 ns needs branches of about 8, 12, 16 and 24 times Ip at today's taps and C (18.7, 23.3 and 14.4 ns at tt, ss and ff with C at +20%). Branches of 12 to 24 times Ip carry 0.4 to 1.2 mA, which the 8-fin steering switches and the park buffers cannot pass. The built loop therefore gives the branches switches of their own (Fast lock). The branches are off in lock, so their mismatch does not reach the lock point.
 
 None of this is built, and no transient of the loop has checked it. The switched-capacitor reference also needs a start after standby within a few cycles, since a current proportional to C·f is zero while the clock is stopped.
 
@@ -410,7 +421,9 @@ A 25 ns case at tt took 24000 to 34000 Newton iterations at the 4 ps step, again
 - Standby operating point. With stby high and no shunt, gmin and source stepping failed at tt after 224 s. With `.options rshunt=1e9` source stepping found the point in 2337 iterations (13.6 s), and the bench's decks found it by dynamic gmin stepping with both control stages. The shunt puts about 0.35 nA on each of vc and vr, against pump currents of 37 µA.
 - PWL times as expressions. The first decks wrote each control edge as `1.0000n+20p`, which ngspice read as non-increasing PWL time points (a warning, not an error). The times are now plain numbers, and a test checks that they increase.
 - Strobe held high after standby exit (first control stage). The strobe rose 4.1 ns after stby fell and then had no falling edge until 32.4 ns (2g4_40) and 37.5 ns (3g2_60) after exit, because the stage's ramp servo restarts from the rail. While the strobe is high, both pumps push vc and vr into the rails they already sit on, so the loop gains nothing in that time. The strobe then ran near 20% (vctl at 0.66 V, the stage's narrow end).
-- Fast lock from the rails. In a 40 ns diagnostic copy of the 2g4_40 deck (first control stage, tt), the branch lines pbx and nbx stayed at their rails (0.700 V and 0 V) from standby exit to 35 ns, and were at 0.694 V and 2 mV at 39.9 ns, so no branch current flowed while vr sat within 25 mV of vss. From 40 to 85 ns vc − vr fell at 5.7 mV/ns (3g2_60) and 6.2 mV/ns (2g4_40), against about 17 mV/ns for the plan's 0.7 V in 40 ns. No lock case of 40 ns reached the window. The cause inside `duty_vddc` was not traced here.
+- Fast lock from the rails. After standby exit the branch lines pbx and nbx stayed at their rails (0.700 V and 0 V) for 35 ns and more, so vc − vr left the rails at 5 to 6 mV/ns and the relock took 118.8 to 209.8 ns (Runs of the merged loop). The region comparators were right: in a scratch deck at tt (3g2_60, 45% preset, C at +20%) hi1 to hi4 sat at the supply and lo1 to lo4 low from 1.5 ns after exit, armed stayed high and nbias reached its operating value within 0.5 ns. The fault was the NAND that makes off from fl_en, armed and stbyb: the gate of its third pull-up was tied to stby instead of stbyb. After exit that 1-fin PMOS fought the three-high pull-down, off stayed high and on low, so the enable switch never closed (on and sum at 0 V throughout). In standby the same NAND left off floating. The pull-up now takes stbyb. The ladder buffer was not the cause, although it cannot follow vr to the rail: a DC sweep at tt put vrb at 94, 123 and 208 mV for vr at 0, 0.1 and 0.2 V, and the taps move with it, yet every comparator still read vc correctly, because vc lies far above the taps while vr is near vss.
+- Branch current through the steering switches. With the enable fixed and 8 Ip in the branches, the branch devices fed the pumps' up and dn nodes, so the current passed the 8-fin steering switches and, half of each cycle, the park buffers (60 µA tails). vc − vr then fell at about 23 mV/ns at tt, about 6 Ip delivered, and 35 ns after exit it was still 21 mV with win low (scratch deck as above). The branch devices now have 32-fin switches of their own straight to the output, driven from swb, so the steering switches and park buffers see only Ip.
+- Window comparator lag at high slew. At ss with 24 Ip in the outer region, hi1 fell 1.1 ns after vc crossed h1, and vc − vr moved on from 30 to 17 mV before the latch cleared. The overshoot then took about as long to recover as the slow crawl from the window edge with 16 Ip, so the relock at ss improved only through the earlier entry. The comparator's speed was not changed.
 
 - Preset error with switched pumps. With the pumps switched on and off, 45% from 40% input at 3.2 GHz locked at 44.0% (−1.0%, 60 ns run at tt). The stacked sources and sinks collapse while their switch is open and take charge from vc at every reconnection, and with a preset the two pumps no longer do it alike. We changed to steering pumps with a park node, which gave +0.46%.
 - Park node on the ladder buffer. The ladder buffer could not hold the preset's park current, so park and the ladder rose by 80 mV, the region comparators tripped and the DAC's 80 µA units overpowered the 2-fin pulls on the branch lines, although the latch was clear. Park now has its own buffer, and the DAC's enable switch follows the latch and not fl_en alone.
