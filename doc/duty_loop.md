@@ -216,11 +216,30 @@ The loop as merged (lean control stage, steered pumps parking at their own node,
 | Relock from standby exit to within ±1.5% (duty_relock_ns) | 174.5 ns | 209.8 ns | 118.8 ns |
 | CPU for 416 ns | 1807 s (4.34 s a ns) | 1768 s (4.25 s a ns) | 1881 s (4.52 s a ns) |
 
-Against the first redesign's stage in the same case at tt (+0.27% at 50%, −0.22 to +0.68% for the presets, first pump) the 45% preset moved from +0.68% to +0.15%, as the block decks predicted. The relock is still four to five times the 40 ns that the plan gives the duty, so these runs use a 250 ns lock segment, and the bench at the plan's lengths would print no figure. The other three runs (40% input, 2.4 GHz) and the seeds were not run with this loop.
+Against the first redesign's stage in the same case at tt (+0.27% at 50%, −0.22 to +0.68% for the presets, first pump) the 45% preset moved from +0.68% to +0.15%, as the block decks predicted. The relock was then four to five times the 40 ns that the plan gives the duty, so these runs used a 250 ns lock segment. The branch enable was held off in them (Failures met, fast lock from the rails), and their relock figures are superseded by Fast lock from standby exit below. Their lock and preset errors are also superseded by the runs at the plan's lengths below, which reach the same presets from a lock at 50%. The other three runs (40% input, 2.4 GHz) and the seeds were not run with this loop.
+
+### Fast lock from standby exit
+
+These runs followed the fast-lock fix (Failures met, fast lock from the rails) at the plan's lengths: `DUTY_RUNS=3g2_60 DUTY_SEEDS=0 DUTY_JOBS=1`, `signoff sim benches/blocks.toml duty --corner CORNER`, three corners side by side on the shared machine beside four other ngspice processes. Schematic, no mismatch, each corner with its own cfac. Each run took the lock case and the four presets in turn. CPU is that of the run's ngspice.
+
+| Commit, branches (Ip) | Corner | Run | duty_relock_ns | duty_error_pct | preset_error_pct | Step | CPU |
+|---|---|---|---|---|---|---|---|
+| aab1c69, 2, 4, 6, 16 | tt | 3g2_60 | 28.85 | −0.168 | −0.341 to +0.104 | 4 ps | 1133 s |
+| aab1c69, 2, 4, 6, 16 | ss | 3g2_60 | 42.34 | +1.450 (drift −0.167) | −0.441 to +0.027 | 4 ps | 1081 s |
+| aab1c69, 2, 4, 6, 16 | ff | 3g2_60 | 12.89 | +0.237 | −0.140 to +0.389 | 4 ps | 1190 s |
+| a387d44, 4, 8, 12, 24 | tt | 3g2_60 | 24.79 | −0.117 | −0.341 to +0.104 | 4 ps | 1034 s |
+| a387d44, 4, 8, 12, 24 | ss | 3g2_60 | 39.52 | none (drift −0.584) | −0.439 to +0.036 | 4 ps | 998 s |
+| b0e45c0, 2, 6, 10, 22 | tt | 3g2_60 | 25.10 | −0.123 | −0.341 to +0.104 | 4 ps | 1071 s |
+| b0e45c0, 2, 6, 10, 22 | ss | 3g2_60 | 39.21 | none (drift −0.464) | −0.441 to +0.035 | 4 ps | 1049 s |
+| b0e45c0, 2, 6, 10, 22 | ff | 3g2_60 | 16.33 | +0.236 | −0.140 to +0.389 | 4 ps | 1079 s |
+
+The presets start from the locked state, with the branches off, so their figures are the same in every sizing at tt. Every preset case settled (drift 0.022% or less) with win high over its whole figure, and every lock case had win high over its figure too. At ss the lock case of the two later sizings relocked within 40 ns but was still falling through the figure's cycles, so the bench printed no duty_error_pct and failed (Failures met, slow settling at ss). The first sizing misses the 40 ns at ss. At tt and ff every case settled within the plan's lengths, and the relock is 25 ns or less. The present sizing is that of commit b0e45c0.
+
+NOT_RUN
 
 ### Standby exit at tt
 
-The runs below were made with the bench of commit ee2c4de at tt, with the first redesign's control stage unless a run names another. The two short runs took the plan's lock case of 40 ns and one preset each. The long runs set DUTY_LOCK_NS=250 and DUTY_SEEDS=0, so that the loop could lock before the presets were written. Each ran alone through `signoff sim benches/blocks.toml duty --corner tt`, up to three side by side.
+These runs predate the fast-lock fix, so their branches gave no current. The runs below were made with the bench of commit ee2c4de at tt, with the first redesign's control stage unless a run names another. The two short runs took the plan's lock case of 40 ns and one preset each. The long runs set DUTY_LOCK_NS=250 and DUTY_SEEDS=0, so that the loop could lock before the presets were written. Each ran alone through `signoff sim benches/blocks.toml duty --corner tt`, up to three side by side.
 
 | Run | Lock case | Result |
 |---|---|---|
@@ -423,7 +442,7 @@ A 25 ns case at tt took 24000 to 34000 Newton iterations at the 4 ps step, again
 - Strobe held high after standby exit (first control stage). The strobe rose 4.1 ns after stby fell and then had no falling edge until 32.4 ns (2g4_40) and 37.5 ns (3g2_60) after exit, because the stage's ramp servo restarts from the rail. While the strobe is high, both pumps push vc and vr into the rails they already sit on, so the loop gains nothing in that time. The strobe then ran near 20% (vctl at 0.66 V, the stage's narrow end).
 - Fast lock from the rails. After standby exit the branch lines pbx and nbx stayed at their rails (0.700 V and 0 V) for 35 ns and more, so vc − vr left the rails at 5 to 6 mV/ns and the relock took 118.8 to 209.8 ns (Runs of the merged loop). The region comparators were right: in a scratch deck at tt (3g2_60, 45% preset, C at +20%) hi1 to hi4 sat at the supply and lo1 to lo4 low from 1.5 ns after exit, armed stayed high and nbias reached its operating value within 0.5 ns. The fault was the NAND that makes off from fl_en, armed and stbyb: the gate of its third pull-up was tied to stby instead of stbyb. After exit that 1-fin PMOS fought the three-high pull-down, off stayed high and on low, so the enable switch never closed (on and sum at 0 V throughout). In standby the same NAND left off floating. The pull-up now takes stbyb. The ladder buffer was not the cause, although it cannot follow vr to the rail: a DC sweep at tt put vrb at 94, 123 and 208 mV for vr at 0, 0.1 and 0.2 V, and the taps move with it, yet every comparator still read vc correctly, because vc lies far above the taps while vr is near vss.
 - Branch current through the steering switches. With the enable fixed and 8 Ip in the branches, the branch devices fed the pumps' up and dn nodes, so the current passed the 8-fin steering switches and, half of each cycle, the park buffers (60 µA tails). vc − vr then fell at about 23 mV/ns at tt, about 6 Ip delivered, and 35 ns after exit it was still 21 mV with win low (scratch deck as above). The branch devices now have 32-fin switches of their own straight to the output, driven from swb, so the steering switches and park buffers see only Ip.
-- Window comparator lag at high slew. At ss with 24 Ip in the outer region, hi1 fell 1.1 ns after vc crossed h1, and vc − vr moved on from 30 to 17 mV before the latch cleared. The overshoot then took about as long to recover as the slow crawl from the window edge with 16 Ip, so the relock at ss improved only through the earlier entry. The comparator's speed was not changed.
+- Slow settling at ss after the window entry. At ss the strobe is still at the control stage's narrow end (24% to 27%) when vc − vr reaches the window edge, 30 mV above vr, and from there only the base pump current moves vc − vr. With 16 Ip in the outer region and 2 Ip next to the window (commit aab1c69) the window was reached 21.7 ns after exit, the duty entered the ±1.5% band only at 42.3 ns, and it had overshot to +1.45% and was falling at the end of the 40 ns (drift −0.17%). With 24 Ip and 4 Ip (commit a387d44) hi1 fell 1.1 ns after vc crossed h1, vc − vr moved on from 30 to 17 mV before the latch cleared, and the duty overshot to 53.4% and recovered with the loop's slow pole (about 12 ns at ss). The window-side unit back at 2 Ip (commit b0e45c0) still left an overshoot to 51.9%. In both later sizings the lock case relocked in 39.2 to 39.5 ns but drifted by −0.46% to −0.58% over its figure, so the bench printed no duty_error_pct at ss. Not fixed. It needs either a faster loop at ss (ζ = 1.14 and ωn/2π = 21.9 MHz there, Loop numbers) or a window edge inside the amplifier's linear range at ss.
 
 - Preset error with switched pumps. With the pumps switched on and off, 45% from 40% input at 3.2 GHz locked at 44.0% (−1.0%, 60 ns run at tt). The stacked sources and sinks collapse while their switch is open and take charge from vc at every reconnection, and with a preset the two pumps no longer do it alike. We changed to steering pumps with a park node, which gave +0.46%.
 - Park node on the ladder buffer. The ladder buffer could not hold the preset's park current, so park and the ladder rose by 80 mV, the region comparators tripped and the DAC's 80 µA units overpowered the 2-fin pulls on the branch lines, although the latch was clear. Park now has its own buffer, and the DAC's enable switch follows the latch and not fl_en alone.
