@@ -55,17 +55,17 @@ Each park node is held at its own pump's output, parkc at vc for pump P and park
 
 The ladder current comes from pbias and nbias, so the tap spacing is a current ratio times a resistor ratio and follows Iref, not the resistor spread. The window taps are vrb ± 25 mV (10 kΩ·rfac), and then every 20 mV (8 kΩ·rfac) out to ± 85 mV. A DC operating point at tt gives 2.2 µA of ladder current, so the window edges sit 22 mV from vrb (21 mV at ss). The region comparators are five-transistor OTAs whose output is high when vc lies beyond their tap. The two window comparators have the same first stage (128-fin pair, 32-fin mirror, 5 µA tail), followed by a 64-fin PMOS common-source stage on a 5 µA load and an inverter, so hi1 and lo1 swing rail to rail with the same sense. The common-source device is twice the mirror at twice its current, so it balances at the mirror's own level and adds no systematic offset.
 
-The ladder buffer's output sits above vr by +3.2 mV at tt and +9.4 mV at ss (+7.5 and +17 mV before its devices were stacked). Part of this is the drain-voltage difference of its input devices, which the stacks reduce, and the rest is the mismatch between the 1-fin ladder source and sink, whose difference flows into the buffer's output (a fourfold tail current halved the offset at ss, a stack alone did about as much). The window is therefore centred slightly above vr. Each tripped region comparator adds a unit of current into the branch DAC. The window-side pair hi1 and lo1 shares a unit of 2 Ip (80 µA, 16 fins from nbias), hi2, lo2 and hi3, lo3 units of 4 Ip (160 µA, 32 fins), and the outer pair hi4, lo4 a unit of 12 Ip (480 µA, 96 fins), so the regions beyond 25, 45, 65 and 85 mV carry 2, 6, 10 and 22 Ip. The window-side unit is the only one still on while hi1 lags the window entry, so it sets how far vc − vr moves on before the latch clears (Failures met, window comparator lag). The outer unit may be large because the latch turns every branch off in lock, so its mismatch never reaches the lock point. The sum flows through the 64-fin enable switch into the 96-fin pbx diode and its nbx mirror, and each pump's 96-fin branch devices copy it 1:1. Each branch device reaches its pump's output through a 32-fin switch of its own, driven in phase with the output pair from swb by a fourth local inverter. The steering switches, the park nodes and the park buffers therefore carry only Ip, as in lock. With the branch off the branch switch only moves its own internal node, so it adds no charge to vc or vr over a cycle.
+The ladder buffer's output sits above vr by +3.2 mV at tt and +9.4 mV at ss (+7.5 and +17 mV before its devices were stacked). Part of this is the drain-voltage difference of its input devices, which the stacks reduce, and the rest is the mismatch between the 1-fin ladder source and sink, whose difference flows into the buffer's output (a fourfold tail current halved the offset at ss, a stack alone did about as much). The window is therefore centred slightly above vr. Each tripped region comparator adds a unit of current into the branch DAC. The window-side pair hi1 and lo1 shares a unit of 2 Ip (80 µA, 16 fins from nbias), hi2, lo2 and hi3, lo3 units of 4 Ip (160 µA, 32 fins), and the outer pair hi4, lo4 a unit of 12 Ip (480 µA, 96 fins), so the regions beyond 25, 45, 65 and 85 mV carry 2, 6, 10 and 22 Ip. The window-side unit is the only one still on while hi1 lags the window entry, so it sets how far vc − vr moves on before the latch clears (Failures met, slow settling at ss). The outer unit may be large because the latch turns every branch off in lock, so its mismatch never reaches the lock point. The sum flows through the 64-fin enable switch into the 96-fin pbx diode and its nbx mirror, and each pump's 96-fin branch devices copy it 1:1. Each branch device reaches its pump's output through a 32-fin switch of its own, driven in phase with the output pair from swb by a fourth local inverter. The steering switches, the park nodes and the park buffers therefore carry only Ip, as in lock. With the branch off, the branch switch moves only its own internal node at each commutation. Whether it moves the lock point was not isolated: at tt the lock and preset errors differ by −0.03% to −0.11% from the long runs of the merged loop, which also had a longer lock case.
 
 The outer region covers about 0.6 V of the 0.7 V from the rails, so its unit sets the standby exit. In scratch decks of the duty loop alone from standby exit (3.2 GHz, 60% input, 45% preset held from exit, C at +20%, schematic), the window was reached at the times below after stby fell.
 
 | Branches (regions, Ip) | tt | ss | ff |
 |---|---|---|---|
 | none, enable held off (before the fix below) | beyond 35 ns, vc − vr at 0.556 V | beyond 35 ns, vc − vr at 0.541 V | not run |
-| 2, 4, 6, 16 (commit aab1c69) | 17.6 ns | 22.1 ns | 7.9 ns |
-| 4, 8, 12, 24 (commit a387d44) | A2TT | A2SS | A2FF |
+| 2, 4, 6, 16 (commit aab1c69) | 17.6 ns | 22.1 ns | 7.9 ns (2 ps step) |
+| 2, 6, 10, 22 (commit b0e45c0) | 13.1 ns | 17.1 ns | 5.3 ns (2 ps step) |
 
-The relock inside the window is set by the loop itself. The strobe is still at the control stage's narrow end when vc − vr reaches the window edge, because at ss the edge lies 30 mV above vr (buffer offset and tap) and beyond the amplifier's linear range. From there vc − vr moves at the base pump current only, and at ss the duty took about 20 ns from the window entry to come within 1.5% of 50% in both sizings (Results).
+The relock inside the window is set by the loop itself. The strobe is still at the control stage's narrow end when vc − vr reaches the window edge, because at ss the edge lies 30 mV above vr (buffer offset and tap) and beyond the amplifier's linear range. From there vc − vr moves at the base pump current only, and at ss the duty took 20 to 23 ns from the window entry to come within 1.5% of 50% in every sizing (Fast lock from standby exit).
 
 The branch latch is a NOR latch. Standby sets it (armed high). The first time both window comparators say "inside" with standby low, it clears, and it stays clear until the next standby. The DAC's enable switch and the pulls on the branch lines follow fl_en AND armed AND NOT stby, so with the latch clear no branch current can flow even when a region comparator trips.
 
@@ -132,9 +132,9 @@ Ip comes from DC operating points of the bias cell and a pump with its output he
 | A0·Kc | 8.0 /V | 5.5 /V | 11.0 /V |
 | Room a side | 9.9 mV | 14.6 mV | 7.3 mV |
 | Standby exit to the window, C at +20%, branches 2 to 8 Ip (arithmetic) | 51.8 ns | 64.2 ns | 40.0 ns |
-| Standby exit to the window, C at +20%, branches 4 to 24 Ip (scratch transient, 45% preset) | A2TT | A2SS | A2FF |
+| Standby exit to the window, C at +20%, branches 2 to 22 Ip (scratch transient, 45% preset) | 13.1 ns | 17.1 ns | 5.3 ns |
 
-ωn and ζ use the mean of source and sink for Ip. The earlier AC run with the first control stage on vctl gave the same A0 and ωa/2π of 72.1, 50.9 and 112.6 MHz. The arithmetic standby-exit times use the taps (25, 45, 65 and 85 mV) and branches of 2, 4, 6 and 8 times Ip from the formula above. The transient times come from the scratch decks of Fast lock, with branches of 4, 8, 12 and 24 times Ip.
+ωn and ζ use the mean of source and sink for Ip. The earlier AC run with the first control stage on vctl gave the same A0 and ωa/2π of 72.1, 50.9 and 112.6 MHz. The arithmetic standby-exit times use the taps (25, 45, 65 and 85 mV) and branches of 2, 4, 6 and 8 times Ip from the formula above. The transient times come from the scratch decks of Fast lock, with branches of 2, 6, 10 and 22 times Ip.
 
 The loop misses the box at ss (ζ) and ff (ωn), and the room misses 16 mV at every corner. Standby exit reaches the window within 30 ns at every corner with the present branches. The spread of 3.4 times in ωn from ss to ff comes from three sources. Ip follows (vdd − Vsg)/R while C follows cfac, the amplifier's A0·ωa = Gm1/Cf follows its tail current over the thermal voltage, and its pole 1/(Rf·Cf) follows rfac·cfac. No choice of C, Rf and Cf at tt brings all three corners into the box while the bias stays as it is, because that spread alone (3.4 in ωn) exceeds the box (2.25).
 
