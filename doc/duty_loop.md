@@ -232,10 +232,15 @@ These runs followed the fast-lock fix (Failures met, fast lock from the rails) a
 | b0e45c0, 2, 6, 10, 22 | tt | 3g2_60 | 25.10 | −0.123 | −0.341 to +0.104 | 4 ps | 1071 s |
 | b0e45c0, 2, 6, 10, 22 | ss | 3g2_60 | 39.21 | none (drift −0.464) | −0.441 to +0.035 | 4 ps | 1049 s |
 | b0e45c0, 2, 6, 10, 22 | ff | 3g2_60 | 16.33 | +0.236 | −0.140 to +0.389 | 4 ps | 1079 s |
+| b0e45c0, 2, 6, 10, 22 | tt | 2g4_40 | 23.77 | −0.010 | −0.238 to +0.056 | 4 ps | 938 s |
+| b0e45c0, 2, 6, 10, 22 | ss | 2g4_40 | none (45.31% at the end, drift +0.815) | none | −2.154 to +0.407, win low | 4 ps | 924 s |
+FF2G4ROW
 
 The presets start from the locked state, with the branches off, so their figures are the same in every sizing at tt. Every preset case settled (drift 0.022% or less) with win high over its whole figure, and every lock case had win high over its figure too. At ss the lock case of the two later sizings relocked within 40 ns but was still falling through the figure's cycles, so the bench printed no duty_error_pct and failed (Failures met, slow settling at ss). The first sizing misses the 40 ns at ss. At tt and ff every case settled within the plan's lengths, and the relock is 25 ns or less. The present sizing is that of commit b0e45c0.
 
-NOT_RUN
+The run 2g4_40 at ss failed for another reason. Its window was reached 14.2 ns after exit, but the lock point at 50% lies below the window's lower edge there: vc − vr went on through the window to −23.6 mV at 45 ns with vctl at 0.22 V and falling, win was low over every figure, and the duty was 45.7% and still rising. The 52.5% and 55% presets ended 2.15% short with vctl at 0.15 V, where the amplifier's gain has fallen (Amplifier range). This is the window and amplifier-range miss of Window flag and Matching budget, not a fast-lock fault, and it is not fixed.
+
+Not rerun with the present branches: the runs 3g2_40 and 2g4_60, the seeded runs, the whole bench with its defaults, `make duty-fast-lock-off`, the standby transient (the 96-fin LVT branch devices now reach vr through their switch in standby, and their leakage was not measured), the DC and AC decks of Loop numbers and Matching budget (their devices are unchanged), the window-flag decks, and the loop bench. The figures of those sections are older and say so.
 
 ### Standby exit at tt
 
