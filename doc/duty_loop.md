@@ -220,7 +220,7 @@ Against the first redesign's stage in the same case at tt (+0.27% at 50%, −0.2
 
 ### Fast lock from standby exit
 
-These runs followed the fast-lock fix (Failures met, fast lock from the rails) at the plan's lengths: `DUTY_RUNS=3g2_60 DUTY_SEEDS=0 DUTY_JOBS=1`, `signoff sim benches/blocks.toml duty --corner CORNER`, three corners side by side on the shared machine beside four other ngspice processes. Schematic, no mismatch, each corner with its own cfac. Each run took the lock case and the four presets in turn. CPU is that of the run's ngspice.
+These runs followed the fast-lock fix (Failures met, fast lock from the rails) at the plan's lengths: `DUTY_RUNS=3g2_60` or `2g4_40` with `DUTY_SEEDS=0 DUTY_JOBS=1`, `signoff sim benches/blocks.toml duty --corner CORNER`, up to three side by side on the shared machine beside four other ngspice processes. Schematic, no mismatch, each corner with its own cfac. Each run took the lock case and the four presets in turn. CPU is that of the run's ngspice.
 
 | Commit, branches (Ip) | Corner | Run | duty_relock_ns | duty_error_pct | preset_error_pct | Step | CPU |
 |---|---|---|---|---|---|---|---|
@@ -236,7 +236,7 @@ These runs followed the fast-lock fix (Failures met, fast lock from the rails) a
 | b0e45c0, 2, 6, 10, 22 | ss | 2g4_40 | none (45.31% at the end, drift +0.815) | none | −2.154 to +0.407, win low | 4 ps | 924 s |
 FF2G4ROW
 
-The presets start from the locked state, with the branches off, so their figures are the same in every sizing at tt. Every preset case settled (drift 0.022% or less) with win high over its whole figure, and every lock case had win high over its figure too. At ss the lock case of the two later sizings relocked within 40 ns but was still falling through the figure's cycles, so the bench printed no duty_error_pct and failed (Failures met, slow settling at ss). The first sizing misses the 40 ns at ss. At tt and ff every case settled within the plan's lengths, and the relock is 25 ns or less. The present sizing is that of commit b0e45c0.
+The presets start from the locked state, with the branches off, so their figures are the same in every sizing at tt. In every run but 2g4_40 at ss, every preset case settled (drift 0.022% or less) and win was high over every figure, lock cases included. At ss the lock case of the two later sizings relocked within 40 ns but was still falling through the figure's cycles, so the bench printed no duty_error_pct and failed (Failures met, slow settling at ss). The first sizing misses the 40 ns at ss. At tt and ff every case settled within the plan's lengths, and the relock is 25 ns or less. The present sizing is that of commit b0e45c0.
 
 The run 2g4_40 at ss failed for another reason. Its window was reached 14.2 ns after exit, but the lock point at 50% lies below the window's lower edge there: vc − vr went on through the window to −23.6 mV at 45 ns with vctl at 0.22 V and falling, win was low over every figure, and the duty was 45.7% and still rising. The 52.5% and 55% presets ended 2.15% short with vctl at 0.15 V, where the amplifier's gain has fallen (Amplifier range). This is the window and amplifier-range miss of Window flag and Matching budget, not a fast-lock fault, and it is not fixed.
 
