@@ -61,7 +61,7 @@ C {lab_pin.sym} 220 270 0 0 {name=l33 lab=ux}
 C {lab_pin.sym} 180 300 0 0 {name=l34 lab=pbx}
 C {lab_pin.sym} 220 330 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 220 300 0 0 {name=l36 lab=vdd}
-T {branch, 1:1 to the branch line. 96 fins keep it saturated at 24 Ip with its own switch below} 160 345 0 0 0.2 0.2 {}
+T {branch, 1:1 to the branch line. 96 fins keep it saturated at 22 Ip with its own switch below} 160 345 0 0 0.2 0.2 {}
 C {pfet.sym} 460 300 0 0 {name=N10 model=pmos_lvt nfin=8}
 C {lab_pin.sym} 480 270 0 0 {name=l37 lab=out}
 C {lab_pin.sym} 440 300 0 0 {name=l38 lab=sd}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 220 870 0 0 {name=l113 lab=out}
 C {lab_pin.sym} 180 900 0 0 {name=l114 lab=sdx}
 C {lab_pin.sym} 220 930 0 0 {name=l115 lab=ux}
 C {lab_pin.sym} 220 900 0 0 {name=l116 lab=vdd}
-T {branch switches of their own, 32 fins for 24 Ip. Through the 8-fin steering switches and the park buffers the branches gave barely 6 Ip} 160 945 0 0 0.2 0.2 {}
+T {branch switches of their own, 32 fins for 22 Ip. Through the 8-fin steering switches and the park buffers the branches gave barely 6 Ip} 160 945 0 0 0.2 0.2 {}
 C {nfet.sym} 460 900 0 0 {name=N30 model=nmos_lvt nfin=32}
 C {lab_pin.sym} 480 870 0 0 {name=l117 lab=out}
 C {lab_pin.sym} 440 900 0 0 {name=l118 lab=sdx}

@@ -496,7 +496,7 @@ C {lab_pin.sym} 1780 2270 0 0 {name=l361 lab=s4}
 C {lab_pin.sym} 1740 2300 0 0 {name=l362 lab=nbias}
 C {lab_pin.sym} 1780 2330 0 0 {name=l363 lab=vss}
 C {lab_pin.sym} 1780 2300 0 0 {name=l364 lab=vss}
-T {outer unit, 480 uA = 12 Ip, so the outer region runs at 24 Ip. At 16 Ip the lock case at ss relocked in 42 ns} 1720 2345 0 0 0.2 0.2 {}
+T {outer unit, 480 uA = 12 Ip, so the outer region runs at 22 Ip. At 16 Ip the lock case at ss relocked in 42 ns} 1720 2345 0 0 0.2 0.2 {}
 C {nfet.sym} 2020 2300 0 0 {name=N88 model=nmos_lvt nfin=48}
 C {lab_pin.sym} 2040 2270 0 0 {name=l365 lab=sum}
 C {lab_pin.sym} 2000 2300 0 0 {name=l366 lab=hi4}
@@ -513,7 +513,7 @@ C {lab_pin.sym} 480 2470 0 0 {name=l373 lab=pbx}
 C {lab_pin.sym} 440 2500 0 0 {name=l374 lab=on}
 C {lab_pin.sym} 480 2530 0 0 {name=l375 lab=sum}
 C {lab_pin.sym} 480 2500 0 0 {name=l376 lab=vss}
-T {branch enable when fast lock is on, the latch set and stby low. 64 fins for 24 Ip} 420 2545 0 0 0.2 0.2 {}
+T {branch enable when fast lock is on, the latch set and stby low. 64 fins for 22 Ip} 420 2545 0 0 0.2 0.2 {}
 C {pfet.sym} 720 2500 0 0 {name=N91 model=pmos_lvt nfin=96}
 C {lab_pin.sym} 740 2470 0 0 {name=l377 lab=pbx}
 C {lab_pin.sym} 700 2500 0 0 {name=l378 lab=pbx}
