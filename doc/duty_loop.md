@@ -234,7 +234,7 @@ These runs followed the fast-lock fix (Failures met, fast lock from the rails) a
 | b0e45c0, 2, 6, 10, 22 | ff | 3g2_60 | 16.33 | +0.236 | −0.140 to +0.389 | 4 ps | 1079 s |
 | b0e45c0, 2, 6, 10, 22 | tt | 2g4_40 | 23.77 | −0.010 | −0.238 to +0.056 | 4 ps | 938 s |
 | b0e45c0, 2, 6, 10, 22 | ss | 2g4_40 | none (45.31% at the end, drift +0.815) | none | −2.154 to +0.407, win low | 4 ps | 924 s |
-FF2G4ROW
+| b0e45c0, 2, 6, 10, 22 | ff | 2g4_40 | not finished: the step collapsed at 4 ps and the 2 ps run was stopped after 4 minutes for lack of time | | | | |
 
 The presets start from the locked state, with the branches off, so their figures are the same in every sizing at tt. In every run but 2g4_40 at ss, every preset case settled (drift 0.022% or less) and win was high over every figure, lock cases included. At ss the lock case of the two later sizings relocked within 40 ns but was still falling through the figure's cycles, so the bench printed no duty_error_pct and failed (Failures met, slow settling at ss). The first sizing misses the 40 ns at ss. At tt and ff every case settled within the plan's lengths, and the relock is 25 ns or less. The present sizing is that of commit b0e45c0.
 
