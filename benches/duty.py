@@ -33,6 +33,9 @@ RELOCK_BAND_PCT = 1.5
 SLOW_LOCK_NS = 300.0
 SEEDS = range(1, 9)
 JOBS = 3
+# In the sign-off run these runs take the cores that the loop bench's settling runs leave,
+# because those runs set the length of the whole check.
+NICENESS = 10
 
 EDGE_NS = 0.02
 STEP = "2p"
@@ -260,7 +263,7 @@ def run_deck(label, title, body):
     folder = Path(spicerun.environment()["SIGNOFF_DIR"])
     path = folder / f"{label}.sp"
     path.write_text(spicerun.deck_text(title, body, ["duty_loop"]))
-    code, cpu, text = spicerun.run_batch(path, folder)
+    code, cpu, text = spicerun.run_batch(path, folder, NICENESS)
     if code != 0:
         raise RunFailed(f"ngspice exit {code} on {path}", cpu, text)
     try:
@@ -382,6 +385,8 @@ def main(argv):
     parser.add_argument("--presets", default=os.environ.get("DUTY_PRESETS", ""))
     parser.add_argument("--fast-lock", type=int, default=int(os.environ.get("DUTY_FAST_LOCK", "1")))
     parser.add_argument("--lock-ns", type=float, default=float(os.environ.get("DUTY_LOCK_NS", "nan")))
+    parser.add_argument("--seed-corners", default=os.environ.get("DUTY_SEED_CORNERS", ""),
+                        help="corners that run the seeds, with commas between them; every corner if empty")
     options = parser.parse_args(argv)
 
     env = spicerun.environment()
@@ -401,6 +406,13 @@ def main(argv):
         raise BenchError(f"no run named {options.runs}")
     print(f"# fast lock {'on' if fast_lock else 'off (fl_en low)'}, lock case {lock_ns:g} ns and "
           f"{AVERAGE_CYCLES} cycles from standby exit, presets {' '.join(presets) or 'none'}")
+
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    seed_corners = [name for name in options.seed_corners.split(",") if name]
+    if options.seeds and seed_corners and corner not in seed_corners:
+        print(f"# seeds not run at corner {corner or 'unnamed'}: this configuration runs them at "
+              f"{', '.join(seed_corners)} only")
+        options.seeds = 0
 
     failures = []
     jobs = [(name, frequency, duty_in, schedule(frequency, presets, lock_ns), None, None, fast_lock, supply)

@@ -89,14 +89,17 @@ def parse_measures(log):
     return values
 
 
-def run_batch(deck, folder):
+def run_batch(deck, folder, niceness=0):
     """Run ngspice in batch on deck inside folder, its output into a log beside the deck.
 
-    Returns the exit code, the CPU seconds (user and system) of the ngspice process and the log."""
+    A positive niceness lowers the process's scheduling priority by that much. Returns the exit
+    code, the CPU seconds (user and system) of the ngspice process and the log."""
     deck = Path(deck)
     log_path = deck.with_suffix(".log")
+    lower = (lambda: os.nice(niceness)) if niceness > 0 else None
     with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   preexec_fn=lower)
         _, status, usage = os.wait4(process.pid, 0)
     return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime, log_path.read_text()
 

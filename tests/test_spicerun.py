@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -78,3 +79,20 @@ def test_batch_run_of_a_broken_deck_is_caught(tmp_path):
         if code != 0:
             raise spicerun.SpiceError(f"exit {code}")
         spicerun.check_log(log)
+
+
+def test_batch_run_at_lower_priority(tmp_path, monkeypatch):
+    # a stand-in ngspice that records its own niceness
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\nnice > niceness.txt\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    deck = tmp_path / "any.sp"
+    deck.write_text("* any\n.end\n")
+    base = os.nice(0)
+    code, _, _ = spicerun.run_batch(deck, tmp_path, niceness=7)
+    assert code == 0
+    assert int((tmp_path / "niceness.txt").read_text()) == min(base + 7, 19)
+    code, _, _ = spicerun.run_batch(deck, tmp_path)
+    assert int((tmp_path / "niceness.txt").read_text()) == base

@@ -250,6 +250,16 @@ Each figure is the user and system time of one ngspice process, as the bench pri
 | 3g2_60, long, 4 ps | first redesign | 416.0 ns | 3135 s | 7.5 s |
 | 3g2_60, long, 4 ps then 2 ps | new, commit af52d32 | 7.7 ns at 4 ps, then 416.0 ns at 2 ps | 3592 s for both attempts | 8.6 s |
 
+A larger largest step does not pay. The long run 3g2_60 at tt (commit 4c608e6, `DUTY_LOCK_NS=250 DUTY_SEEDS=0`, one ngspice run a step, side by side beside four other processes) gave:
+
+| Largest step | Result | CPU for 416 ns | Lock and presets against the 4 ps run |
+|---|---|---|---|
+| 4 ps | ran through; every figure equal to the run of commit ce5a8b9 to the printed digits | 2203 s (5.30 s a ns) | |
+| 6 ps | ran through | 1788 s (4.29 s a ns) | −0.19% (50%), −0.29 to −0.45% (presets) |
+| 8 ps | timestep too small in the first nanoseconds, then rerun by the bench at 4 ps | | |
+
+The 6 ps run moves every figure down by 0.2 to 0.45% of duty, about the whole matching budget, for a fifth of the CPU, so the bench keeps 4 ps.
+
 The whole bench with the plan's lengths simulates 4 × 206 to 214 ns and 8 × about 88 ns, about 1.5 µs a corner. At 7.5 CPU s a ns that is about 190 CPU minutes, or about 90 minutes of wall time in three parallel runs, against the 45 CPU minutes planned for a stage at 2 CPU s a ns. The time-out of the bench in the sign-off configuration is 120 minutes for that reason.
 
 

@@ -372,7 +372,11 @@ The same 25 ns cut was run with a larger largest step, side by side, and its edg
 | trap, 3 ps | ran through | 12403 | 341 s | −0.005 ps mean, 0.024 ps at most | 0.37 ps at most |
 | gear, 4 ps | ran through | 11892 | 333 s | +0.12 ps mean, 0.16 ps at most | 1.87 ps at most |
 
-A tenth of a code step at tt is about 0.14 ps, so gear at 4 ps misses it and trap at 4 ps does not run. Trap at 3 ps holds the slave within 0.024 ps and would cut the settling run's CPU by about 18%, but it has not been run whole or at ss and ff, so the settling run keeps 2 ps. `LOOP_SETTLE_STEP_PS` sets the step for such runs.
+A tenth of a code step at tt is about 0.14 ps, so gear at 4 ps misses it and trap at 4 ps does not run. Trap at 3 ps holds the slave within 0.024 ps and would cut the settling run's CPU by about 18%. `LOOP_SETTLE_STEP_PS` sets the step for such runs.
+
+We then ran the whole bench at tt and ff with trap at 3 ps, and with reltol = 2e-3, vntol = 1e-5 and abstol = 1e-10 on the fitted decks (`signoff sim signoff/strobe.toml loop`, commit 4c608e6 with those two changes, side by side beside five other ngspice processes). At ff the calibration's fitted deck at code 64 stopped with "timestep too small" at 0.514 ns after 14 rejected time points, so the bench failed there. The same deck, run alone, stopped at the same instant with the default tolerances, with `set xtrtol=7` (the deck's XSPICE bridges otherwise force trtol to 1), and with itl4 = 30 and 100. At 2 ps it ran through with no rejected time point. The tt bench passed its calibration at 3 ps and was stopped in its settling run, since the ff result rules the step out. The settling run therefore keeps trap at 2 ps and the default tolerances.
+
+In 10 ns cuts of the tt settling deck of the clean-clone run (the four variants side by side) the tolerances took 4.6% of the Newton iterations off at 3 ps (18163 against 19032, with the same 4798 time points), and `set xtrtol=7` changed neither the time points nor the iterations, at 2 ps or at 3 ps. No time point was rejected in any of these cuts, so the step is set by the largest step and the breakpoints, not by the truncation error. At 3 ps, 57% of the points sat at the largest step. The rest cluster after the breakpoints of the input source (about 16 points a period) and of the sampling source (about 22), and a cut without the sampling source had 14% fewer points and 10% fewer iterations.
 
 ## Clean-clone sign-off run with the lean control stage
 
