@@ -240,7 +240,21 @@ The presets start from the locked state, with the branches off, so their figures
 
 The run 2g4_40 at ss failed for another reason. Its window was reached 14.2 ns after exit, but the lock point at 50% lies below the window's lower edge there: vc − vr went on through the window to −23.6 mV at 45 ns with vctl at 0.22 V and falling, win was low over every figure, and the duty was 45.7% and still rising. The 52.5% and 55% presets ended 2.15% short with vctl at 0.15 V, where the amplifier's gain has fallen (Amplifier range). This is the window and amplifier-range miss of Window flag and Matching budget, not a fast-lock fault, and it is not fixed.
 
-Not rerun with the present branches: the runs 3g2_40 and 2g4_60, the seeded runs, the whole bench with its defaults, `make duty-fast-lock-off`, the standby transient (the 96-fin LVT branch devices now reach vr through their switch in standby, and their leakage was not measured), the DC and AC decks of Loop numbers and Matching budget (their devices are unchanged), the window-flag decks, and the loop bench. The figures of those sections are older and say so.
+Not rerun with the present branches: the runs 3g2_40 and 2g4_60, the seeded runs, the whole bench with its defaults, `make duty-fast-lock-off` (run on the loop before the fix, see Fast lock off), the standby transient (the 96-fin LVT branch devices now reach vr through their switch in standby, and their leakage was not measured), the DC and AC decks of Loop numbers and Matching budget (their devices are unchanged), the window-flag decks, and the loop bench. The figures of those sections are older and say so.
+
+### Fast lock off
+
+`make duty-fast-lock-off` (the duty bench at tt with fl_en held low, a 300 ns lock case and no seeds) was run with `DUTY_RUNS=3g2_60,2g4_40 DUTY_JOBS=2`, on commit 4c608e6, before the fast-lock fix. With fl_en low the branch lines are held off in that loop and in the fixed one alike, but the run was not repeated on the fixed loop.
+
+| Figure | 3g2_60 | 2g4_40 |
+|---|---|---|
+| duty_relock_ns, fast lock off | 174.48 | 116.68 |
+| duty_relock_ns, fast lock on, present branches (table above) | 25.10 | 23.77 |
+| duty_error_pct | −0.054 | −0.067 |
+| preset_error_pct | −0.227 to +0.154 | −0.193 to +0.033 |
+| CPU | 2317 s for 466 ns | 2098 s for 474 ns |
+
+The fast-lock-off relock of 3g2_60 equals the 174.48 ns that the same run gave with fl_en high before the fix, to the printed digits, because the branches then never turned on. With the fix, fast lock cuts the relock about sevenfold at 3.2 GHz and fivefold at 2.4 GHz. The locked figures of 3g2_60 are within 0.01% of the fast-lock-on run of the same commit (CPU, the 4 ps run), as they should be with the branches off in lock.
 
 ### Standby exit at tt
 
@@ -270,8 +284,6 @@ Every figure lies within ±0.7%, and the pattern of the earlier bench remains: t
 With the lean control stage at commit af52d32 (an early state of the one now in `cells/duty_ctrl.sch`), the long run 3g2_60 found its standby operating point, and its strobe started 2.4 ns after the clock and widened over the first cycles from 21 ps (7% of the period) while vctl sat at the stage's narrow end. Its step collapsed at 7.7 ns at the 4 ps largest step, and the bench ran it again at 2 ps. Every case settled (drift 0.002% or less) with win high over every figure, and it gave duty_error_pct +0.010, preset_error_pct +0.137 (pdn1), +0.353 (pdn2), −0.106 (pup1) and −0.311 (pup2), and duty_relock_ns 164.2. The strobe ran at 31% (the stage's narrow end) from 10 ns to about 150 ns after the start, vc − vr fell at 5.4 mV/ns from 10 to 40 ns and 4.2 mV/ns from 40 to 85 ns, and win first rose at 157.5 ns. The new stage therefore removes the 32 to 38 ns without a falling edge, but the relock is still set by the slow approach from the rails, about four times the plan's 40 ns.
 
 The standby operating point with `rshunt` was also found at ss and ff in scratch copies of the standby deck with the new control stage of commit af52d32 (dynamic gmin stepping, 3.3 s at ss and 2.1 s at ff), where the earlier bench found none at ff. No transient ran at ss or ff.
-
-`make duty-fast-lock-off` was not run.
 
 ### CPU
 
