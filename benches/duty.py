@@ -385,8 +385,6 @@ def main(argv):
     parser.add_argument("--presets", default=os.environ.get("DUTY_PRESETS", ""))
     parser.add_argument("--fast-lock", type=int, default=int(os.environ.get("DUTY_FAST_LOCK", "1")))
     parser.add_argument("--lock-ns", type=float, default=float(os.environ.get("DUTY_LOCK_NS", "nan")))
-    parser.add_argument("--seed-corners", default=os.environ.get("DUTY_SEED_CORNERS", ""),
-                        help="corners that run the seeds, with commas between them; every corner if empty")
     options = parser.parse_args(argv)
 
     env = spicerun.environment()
@@ -405,14 +403,8 @@ def main(argv):
     if not chosen:
         raise BenchError(f"no run named {options.runs}")
     print(f"# fast lock {'on' if fast_lock else 'off (fl_en low)'}, lock case {lock_ns:g} ns and "
-          f"{AVERAGE_CYCLES} cycles from standby exit, presets {' '.join(presets) or 'none'}")
-
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    seed_corners = [name for name in options.seed_corners.split(",") if name]
-    if options.seeds and seed_corners and corner not in seed_corners:
-        print(f"# seeds not run at corner {corner or 'unnamed'}: this configuration runs them at "
-              f"{', '.join(seed_corners)} only")
-        options.seeds = 0
+          f"{AVERAGE_CYCLES} cycles from standby exit, presets {' '.join(presets) or 'none'}, "
+          f"{options.seeds} seeds")
 
     failures = []
     jobs = [(name, frequency, duty_in, schedule(frequency, presets, lock_ns), None, None, fast_lock, supply)

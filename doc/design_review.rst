@@ -431,10 +431,14 @@ from the schematic.
      - high
      - Outer-region branch currents sized for the window within 30 ns at 60% input, 45%
        preset, C at +20%, every corner.
-     - Not met. The duty bench from standby exit relocks in 175 ns (tt), 210 ns (ss) and 119 ns
-       (ff) at 3.2 GHz with 60% input, and at tt the branch lines stay at their rails for about
-       35 ns after exit; the branch sizes worked out in the duty loop notes (Loop numbers) are
-       not built.
+     - Partly. The branch enable was held off by a pull-up gated on the wrong standby phase, so
+       fast lock never acted; with it fixed and branches of 2, 6, 10 and 22 Ip on their own
+       pump switches, the window is reached 13.1, 17.1 and 5.3 ns after exit at tt, ss and ff
+       (45% preset, 60% input, C at +20%, scratch decks), and the duty bench relocks in 25.1,
+       39.2 and 16.3 ns at 3.2 GHz with 60% input. At ss the lock case still drifts through its
+       16 cycles after the 40 ns, and 2.4 GHz with 40% input at ss misses the window (G6). The
+       duty bench runs in the sign-off configuration at every corner; listed in
+       signoff/pending.
    * - G6
      - A higher amplifier gain cannot bring the lock points inside the window; the room between
        the outermost lock point and the range end is about 4 mV against 3σ offsets.

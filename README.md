@@ -26,7 +26,7 @@ The closed loop is judged by two runs, as the specification allows where a whole
 
 ### Results
 
-Every figure below comes from the schematic (transistors, with 0.15 fF on every internal net) and has no mismatch unless it says so. The run column names the bench in `benches/` and the corner. `loop`, `line` and `line_mismatch` are in `signoff/strobe.toml`. The duty and control-stage benches run from `benches/blocks.toml` (`make duty`, `make control-stage`) and are not in the sign-off run, because the duty bench from standby exit runs at about 4.4 CPU s a simulated ns at a 4 ps step (about 100 CPU minutes a corner at the plan's lengths), and the duty relocks in 119 to 210 ns, much longer than the lock segment those lengths allow.
+Every figure below comes from the schematic (transistors, with 0.15 fF on every internal net) and has no mismatch unless it says so. The run column names the bench in `benches/` and the corner. `loop`, `line`, `line_mismatch` and `duty` are in `signoff/strobe.toml`. The duty bench runs there at every corner from standby exit at the plan's lengths without its 8 seeds, because a corner's four runs already take about 70 CPU minutes. The control-stage bench runs from `benches/blocks.toml` (`make control-stage`), and so does the duty bench with its seeds (`make duty`).
 
 | Figure | Value | Limit or budget | Run |
 |---|---|---|---|

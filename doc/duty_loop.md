@@ -200,7 +200,7 @@ Eight seeded runs follow. Each draws DELVTRAND on every FinFET of the loop with 
 
 Every run uses a 4 ps largest step. Once a time point is rejected in these decks no smaller step recovers (Failures met, step collapse), so a run whose step collapses runs once more at 2 ps, and the bench reports the step used. No other failure is retried. Each run's CPU time (user and system time of its ngspice) and simulated time are printed.
 
-The environment variables DUTY_RUNS (run names such as 3g2_40, with commas between them), DUTY_PRESETS (preset names, or none), DUTY_SEEDS (number of seeds, 0 for none), DUTY_JOBS (parallel ngspice runs, 3 by default), DUTY_LOCK_NS (length of the lock case before its 16 cycles) and DUTY_FAST_LOCK (0 holds fl_en low) select a shorter or a diagnostic run. `make duty-fast-lock-off` runs the bench at tt with fl_en low, a lock case of 300 ns and no seeds, for the comparison of relock with fast lock on.
+The environment variables DUTY_RUNS (run names such as 3g2_40, with commas between them), DUTY_PRESETS (preset names, or none), DUTY_SEEDS (number of seeds, 0 for none), DUTY_JOBS (parallel ngspice runs, 3 by default), DUTY_LOCK_NS (length of the lock case before its 16 cycles) and DUTY_FAST_LOCK (0 holds fl_en low) select a shorter or a diagnostic run. The sign-off configuration runs the bench with `--seeds 0`, so the seeds run only through `make duty`, because a corner's four runs alone take about 70 CPU minutes. Every ngspice run of the bench starts at a niceness of 10, so that in the sign-off run it takes the cores that the loop bench's settling runs, which set the run's length, leave free. `make duty-fast-lock-off` runs the bench at tt with fl_en low, a lock case of 300 ns and no seeds, for the comparison of relock with fast lock on.
 
 ### Runs of the merged loop
 

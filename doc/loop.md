@@ -378,6 +378,20 @@ We then ran the whole bench at tt and ff with trap at 3 ps, and with reltol = 2e
 
 In 10 ns cuts of the tt settling deck of the clean-clone run (the four variants side by side) the tolerances took 4.6% of the Newton iterations off at 3 ps (18163 against 19032, with the same 4798 time points), and `set xtrtol=7` changed neither the time points nor the iterations, at 2 ps or at 3 ps. No time point was rejected in any of these cuts, so the step is set by the largest step and the breakpoints, not by the truncation error. At 3 ps, 57% of the points sat at the largest step. The rest cluster after the breakpoints of the input source (about 16 points a period) and of the sampling source (about 22), and a cut without the sampling source had 14% fewer points and 10% fewer iterations.
 
+## Duty loop with working fast lock
+
+The fast-lock fix of the duty loop (duty loop notes, Failures met) changes the branch enable, the branch DAC and each pump's branch devices, which are off in lock. The settling run starts inside the window, and the branch latch came up clear at every corner. We ran the first 25 ns of the settling decks of the clean-clone run below (commit d1479db) with the fixed leaves of commit b0e45c0 in place of the old ones, one deck a corner side by side, and compared them with the same span of that run:
+
+| Figure, first 25 ns | tt | ss | ff |
+|---|---|---|---|
+| Duty over cycles 3 to 6, old and fixed leaves | 52.64%, 52.50% | 44.68%, 44.05% | 54.62%, 54.55% |
+| Duty over the last 8 cycles | 49.85%, 49.87% | 51.78%, 51.88% | 49.94%, 49.92% |
+| vc − vr at 24 ns | 6.7, 6.7 mV | −3.6, −3.7 mV | 7.9, 8.0 mV |
+| vctl at 24 ns | 0.3619, 0.3618 V | 0.2984, 0.2978 V | 0.3893, 0.3894 V |
+| CPU of the fixed deck | 424 s | 417 s | 465 s |
+
+The duty transient moved by 0.6% at most in one early cycle average at ss and by 0.1% elsewhere, and the branch latch and the window flag stayed as before, so the settling run with the fixed duty loop starts as the runs below did. The whole bench with the fixed duty loop ran in the clean-clone sign-off run that follows the duty bench's entry into the sign-off configuration.
+
 ## Clean-clone sign-off run with the lean control stage
 
 `.ci/run` on a clean clone of commit d1479db (empty HOME, CI=true, 8 cores, shared/ beside it) ran the bench at every corner with the lean control stage and the steered pumps. Three duty bench runs of another worktree shared the machine for about 35 minutes of it. Schematic figures, line fitted in the settling run, all transistors in the calibration's transistor decks and the ten cycles.
