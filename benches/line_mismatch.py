@@ -322,6 +322,9 @@ def main():
 
 
 if __name__ == "__main__":
+    # In the sign-off run these runs have slack, so they leave the cores to the loop bench's
+    # line table, calibration and settling run, which set the length of the check.
+    spicerun.NICENESS = 10
     try:
         main()
     except (spicerun.SpiceError, mismatch.MismatchError, SearchError, ValueError) as error:

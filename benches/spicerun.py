@@ -26,8 +26,18 @@ REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus
 REVERSAL_LIMIT = 1e-12
 
 
+# Niceness of the runs started by run(); a bench that is off the sign-off run's critical path
+# raises it at its entry point.
+NICENESS = 0
+
+
 class SpiceError(RuntimeError):
     pass
+
+
+def lowered(niceness):
+    """A preexec_fn that lowers a child's scheduling priority by niceness, or None."""
+    return (lambda: os.nice(niceness)) if niceness > 0 else None
 
 
 def environment():
@@ -96,10 +106,9 @@ def run_batch(deck, folder, niceness=0):
     code, the CPU seconds (user and system) of the ngspice process and the log."""
     deck = Path(deck)
     log_path = deck.with_suffix(".log")
-    lower = (lambda: os.nice(niceness)) if niceness > 0 else None
     with open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                   preexec_fn=lower)
+                                   preexec_fn=lowered(niceness))
         _, status, usage = os.wait4(process.pid, 0)
     return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime, log_path.read_text()
 
@@ -113,7 +122,7 @@ def run(name, title, body, levels=(), expect=(), timeout=3600):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text(title, body, levels))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                            text=True, timeout=timeout)
+                            text=True, timeout=timeout, preexec_fn=lowered(NICENESS))
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:

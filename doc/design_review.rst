@@ -435,9 +435,10 @@ from the schematic.
        fast lock never acted; with it fixed and branches of 2, 6, 10 and 22 Ip on their own
        pump switches, the window is reached 13.1, 17.1 and 5.3 ns after exit at tt, ss and ff
        (45% preset, 60% input, C at +20%, scratch decks), and the duty bench relocks in 25.1,
-       39.2 and 16.3 ns at 3.2 GHz with 60% input. At ss the lock case still drifts through its
-       16 cycles after the 40 ns, and 2.4 GHz with 40% input at ss misses the window (G6). The
-       duty bench runs in the sign-off configuration at every corner; listed in
+       39.2 and 16.3 ns at 3.2 GHz with 60% input. In the sign-off run every case settles
+       within the plan's lengths at tt and ff (relock 16 to 26 ns). At ss every lock case still
+       drifts through its 16 cycles after the 40 ns, and the runs from 40% input miss the window
+       (G6). The duty bench covers this in the sign-off configuration at every corner; listed in
        signoff/pending.
    * - G6
      - A higher amplifier gain cannot bring the lock points inside the window; the room between

@@ -96,3 +96,23 @@ def test_batch_run_at_lower_priority(tmp_path, monkeypatch):
     assert int((tmp_path / "niceness.txt").read_text()) == min(base + 7, 19)
     code, _, _ = spicerun.run_batch(deck, tmp_path)
     assert int((tmp_path / "niceness.txt").read_text()) == base
+
+
+def test_run_at_the_module_niceness(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\nnice > niceness.txt\necho 'x = 1'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(header))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    base = os.nice(0)
+    monkeypatch.setattr(spicerun, "NICENESS", 5)
+    assert spicerun.run("any", "* any", "", expect=("x",)) == {"x": 1.0}
+    assert int((tmp_path / "niceness.txt").read_text()) == min(base + 5, 19)
+    monkeypatch.setattr(spicerun, "NICENESS", 0)
+    spicerun.run("any", "* any", "")
+    assert int((tmp_path / "niceness.txt").read_text()) == base

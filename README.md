@@ -22,7 +22,7 @@ A master line of four identical sections is locked to one period by a bang-bang 
 
 The line, the receiver and the detector carry their real loads: every section output drives a real section input or an exact copy of one, and the detector's two inputs and the duty loop's input each come through a section input's tap buffer. The receiver outputs and the ends of the master and slave drive `section_input`, a section input whose deselected entry gates are merged by select state into two leaves at the summed fins, which moves no edge by more than 0.001 ps. The controller retimes the detector's decision in one flop and drops three samples after a move. The duty loop has been redesigned for corners and matching (`cells/duty_*.sch`, `spice/duty_loop.spice`), with a two-stage error amplifier, window comparators that give logic levels, steered pumps that park at their own integrating node, and a lean control stage of 57 FinFETs whose switched-capacitor reference is held through standby. The closed loop carries it. Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints.
 
-The closed loop is judged by two runs, as the specification allows where a whole transistor settling run would take over 30 minutes a corner. The settling run has the line fitted to the line bench at the same corner and every other block as transistors. Before it, short decks set the fitted line's latency against the transistor line at the corner, and the transistor detector's own verdicts in those decks choose the two codes of the dither. Two runs of ten reference cycles with every block as transistors start beside the settling run at those codes, so that the transistor detector makes the step. Every deck starts from a supply ramp, so its operating point is found at every corner. The ten-cycle figures are printed only when the settling run held those same two codes. In the clean-clone sign-off run of commit d1479db, with the lean control stage, the closed loop locked at tt, ss and ff, and at every corner both ten-cycle runs stepped the right way.
+The closed loop is judged by two runs, as the specification allows where a whole transistor settling run would take over 30 minutes a corner. The settling run has the line fitted to the line bench at the same corner and every other block as transistors. Before it, short decks set the fitted line's latency against the transistor line at the corner, and the transistor detector's own verdicts in those decks choose the two codes of the dither. Two runs of ten reference cycles with every block as transistors start beside the settling run at those codes, so that the transistor detector makes the step. Every deck starts from a supply ramp, so its operating point is found at every corner. The ten-cycle figures are printed only when the settling run held those same two codes. In the clean-clone sign-off run of commit 3355ab0, with the lean control stage and working fast lock, the closed loop locked at tt, ss and ff, and at every corner both ten-cycle runs stepped the right way.
 
 ### Results
 
@@ -30,9 +30,9 @@ Every figure below comes from the schematic (transistors, with 0.15 fF on every 
 
 | Figure | Value | Limit or budget | Run |
 |---|---|---|---|
-| Closed loop locked, settling run | 1 (tt), 1 (ss), 1 (ff) | 1 | `loop`, clean-clone sign-off run of commit d1479db (line fitted to the line bench and set against the transistor line, lean control stage, see `doc/loop.md`) |
+| Closed loop locked, settling run | 1 (tt), 1 (ss), 1 (ff) | 1 | `loop`, clean-clone sign-off run of commit 3355ab0 (line fitted to the line bench and set against the transistor line, see `doc/loop.md`) |
 | Lock flag up after reset release | 163.7 ns (tt), 137.4 ns (ss), 189.9 ns (ff) | | same run |
-| Worst slave and duty error over the held cycles | −0.90 ps, −0.12% (tt, codes 44 and 45); −2.57 ps, −0.24% (ss, codes 25 and 26); −0.80 ps, +0.14% (ff, codes 65 and 66) | ±6 ps, ±1.5% | same run |
+| Worst slave and duty error over the held cycles | −0.90 ps, −0.07% (tt, codes 44 and 45); −2.57 ps, −0.24% (ss, codes 25 and 26); −0.80 ps, +0.18% (ff, codes 65 and 66) | ±6 ps, ±1.5% | same run |
 | Ten transistor cycles: logic edges, right sign, worst slave error | 3 and 3, 1, −0.94 and −0.17 ps (tt); 3 and 3, 1, −2.61 and −0.69 ps (ss); 3 and 3, 1, −0.83 and +0.39 ps (ff) | 2 to 3 edges, 1, ±6 ps | `loop`, same run |
 | Decision retiming margin, setup and hold | 289 and 19.1 ps (tt), 280 and 26.2 ps (ss), 295 and 14.8 ps (ff) | | `loop`, same run |
 | Coarse steps spare at 3.2 GHz | 6.43 and 4.89 (tt), 4.71 and 3.31 (ss), 8.20 and 6.31 (ff), at −40 and 125 °C | ≥ 1 | `line`, clean-clone sign-off runs of commits 20179cc, 27d2131 and d1479db (same figures) |
@@ -43,9 +43,10 @@ Every figure below comes from the schematic (transistors, with 0.15 fF on every 
 | σ of slave minus a quarter of the master, mismatch | 0.62 ps (tt), 1.03 ps (ss), 0.23 ps (ff) over 8 seeds | 1.0 ps planned | `line_mismatch`, same run |
 | Slave minus a quarter of the master, nominal cascade | −0.62 (tt), −0.86 (ss), −0.52 ps (ff) | | `line_mismatch`, same run |
 | Detector offset with the section loads | +0.05 ps (tt), −0.52 ps (ss, −40 °C), +0.16 ps (ff, 125 °C, 0.665 V) | ≤ 2 ps | `clocking` (`make clocking` and the crossing targets) |
-| Duty error at 50% from standby exit | −0.055% (tt), −0.148% (ss), +0.270% (ff) | ±1.5% | `duty`, 3.2 GHz, 60% input, 250 ns lock segment, no mismatch, commit ce5a8b9 (40% input, 2.4 GHz and seeds not run) |
-| Preset error from standby exit | −0.227 to +0.149% (tt), −0.397 to −0.018% (ss), −0.112 to +0.443% (ff) | ±1.5% | same runs |
-| Duty relock from standby exit, within ±1.5% | 174.5 ns (tt), 209.8 ns (ss), 118.8 ns (ff) | 40 ns share of relock planned | same runs |
+| Duty error at 50% from standby exit | −0.123 to +0.021% (tt), −0.055 to +0.236% (ff); no figure at ss, where every lock case still drifts by 0.46 to 0.82% after its 40 ns | ±1.5% | `duty`, clean-clone sign-off run of commit 3355ab0, 2.4 and 3.2 GHz with 40 and 60% input, no mismatch (seeds not run) |
+| Preset error from standby exit | −0.354 to +0.201% (tt), −0.226 to +0.389% (ff); −3.15 to +0.43% at ss, where the runs from 40% input stay outside the window | ±1.5% | same run |
+| Duty relock from standby exit, within ±1.5% | 22.0 to 26.3 ns (tt), 16.3 to 20.8 ns (ff), 39.2 and 39.6 ns (ss, 60% input; none from 40% input) | 40 ns share of relock planned | same run |
+| Duty relock with fast lock off | 174.5 ns (3.2 GHz, 60% input), 116.7 ns (2.4 GHz, 40% input) | | `make duty-fast-lock-off`, tt, on the loop before the fast-lock fix (commit 4c608e6) |
 | 45% preset error, pumps with their own park buffers | +0.13 to +0.22% (tt, ff), +0.03 to +0.34% (ss) over vc − vr of −15 to +25 mV | | block decks in `doc/duty_loop.md`, 3.2 GHz |
 | Duty loop ζ and ωn/2π | 0.90, 39.7 MHz (tt); 1.14, 21.9 MHz (ss); 0.74, 75.4 MHz (ff), with Kc 1.15 /V | 0.7 to 1, 20 to 45 MHz | block simulations in `doc/duty_loop.md` |
 | Strobe insertion delay, slave output to strobe, 2.4 and 3.2 GHz | 163 and 143 ps (tt), 191 and 180 ps (ss), 145 and 124 ps (ff); 201 and 198 ps (ss, −40 °C), 149 and 131 ps (ff, 125 °C, 0.665 V) | datasheet figure, at most T/2 (208 and 156 ps) planned | `control_stage`, 50% input, vctl = vdd/2 |

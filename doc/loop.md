@@ -390,7 +390,25 @@ The fast-lock fix of the duty loop (duty loop notes, Failures met) changes the b
 | vctl at 24 ns | 0.3619, 0.3618 V | 0.2984, 0.2978 V | 0.3893, 0.3894 V |
 | CPU of the fixed deck | 424 s | 417 s | 465 s |
 
-The duty transient moved by 0.6% at most in one early cycle average at ss and by 0.1% elsewhere, and the branch latch and the window flag stayed as before, so the settling run with the fixed duty loop starts as the runs below did. The whole bench with the fixed duty loop ran in the clean-clone sign-off run that follows the duty bench's entry into the sign-off configuration.
+The duty transient moved by 0.6% at most in one early cycle average at ss and by 0.1% elsewhere, and the branch latch and the window flag stayed as before, so the settling run with the fixed duty loop starts as the runs below did.
+
+## Clean-clone sign-off run with the duty bench
+
+`.ci/run` on a clean clone of commit 3355ab0 (empty HOME, CI=true, 8 cores, shared/ beside it, nothing else running) ran the bench at every corner with the fixed duty loop, beside the duty bench, which entered the sign-off configuration in that commit. Schematic figures as in the runs below.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| locked, lock flag up | 1, 163.69 ns | 1, 137.45 ns | 1, 189.93 ns |
+| Start duty error (cycles 3 to 6) | +2.50% | −5.96% | +4.55% |
+| Worst held slave and duty error | −0.90 ps, −0.07% | −2.57 ps, −0.24% | −0.80 ps, +0.18% |
+| Codes held, ten cycles | 44 and 45, right sign | 25 and 26, right sign | 65 and 66, right sign |
+| Calibration CPU, transistor decks | 381, 374 s | 341, 330 s | 411, 411 s |
+| Settling run CPU | 3543 s | 3014 s | 4054 s |
+| Ten-cycle runs CPU | 686, 711 s | 620, 618 s | 731, 767 s |
+| line_mismatch CPU | 1768 s | 1546 s | 2165 s |
+| Duty bench CPU, four runs | 4031 s | 3930 s | 5123 s |
+
+Every row of the closed loop is met at every corner, with the phase figures of the earlier runs to the printed digits. The spec check took 5675 s, the planted line fault 493 s, and the whole `.ci/run` 6230 s (104 minutes), against the 55 minutes it must stay under. It ended SIGNOFF OPEN, exit 0, with duty_error and duty_preset_error met at tt and ff and failing at ss. The loop bench at ff set the length: its line table and calibration took 18 minutes beside eleven other ngspice processes, and its settling run then took 68 minutes. The duty bench's runs, at a niceness of 10, ended four minutes before it. The line and line_mismatch benches ended 45 to 60 minutes before the end, so they now run at a niceness of 10 too, which leaves the cores to the loop bench's table and calibration. That change came after this run.
 
 ## Clean-clone sign-off run with the lean control stage
 
