@@ -81,29 +81,31 @@ def test_batch_run_of_a_broken_deck_is_caught(tmp_path):
         spicerun.check_log(log)
 
 
-def test_batch_run_at_lower_priority(tmp_path, monkeypatch):
-    # a stand-in ngspice that records its own niceness
-    fake = tmp_path / "bin" / "ngspice"
-    fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\nnice > niceness.txt\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
-    deck = tmp_path / "any.sp"
-    deck.write_text("* any\n.end\n")
-    base = os.nice(0)
-    code, _, _ = spicerun.run_batch(deck, tmp_path, niceness=7)
-    assert code == 0
-    assert int((tmp_path / "niceness.txt").read_text()) == min(base + 7, 19)
-    code, _, _ = spicerun.run_batch(deck, tmp_path)
-    assert int((tmp_path / "niceness.txt").read_text()) == base
+@pytest.fixture
+def niceness_probe(tmp_path, monkeypatch):
+    """A stand-in ngspice on the PATH that records its own niceness and prints x = 1.
 
-
-def test_run_at_the_module_niceness(tmp_path, monkeypatch):
+    Returns a function that reads the niceness of its last run."""
     fake = tmp_path / "bin" / "ngspice"
     fake.parent.mkdir()
     fake.write_text("#!/bin/sh\nnice > niceness.txt\necho 'x = 1'\n")
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    return lambda: int((tmp_path / "niceness.txt").read_text())
+
+
+def test_batch_run_at_lower_priority(tmp_path, niceness_probe):
+    deck = tmp_path / "any.sp"
+    deck.write_text("* any\n.end\n")
+    base = os.nice(0)
+    code, _, _ = spicerun.run_batch(deck, tmp_path, niceness=7)
+    assert code == 0
+    assert niceness_probe() == min(base + 7, 19)
+    code, _, _ = spicerun.run_batch(deck, tmp_path)
+    assert niceness_probe() == base
+
+
+def test_run_at_the_module_niceness(tmp_path, monkeypatch, niceness_probe):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=0.7\n")
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
@@ -112,7 +114,7 @@ def test_run_at_the_module_niceness(tmp_path, monkeypatch):
     base = os.nice(0)
     monkeypatch.setattr(spicerun, "NICENESS", 5)
     assert spicerun.run("any", "* any", "", expect=("x",)) == {"x": 1.0}
-    assert int((tmp_path / "niceness.txt").read_text()) == min(base + 5, 19)
+    assert niceness_probe() == min(base + 5, 19)
     monkeypatch.setattr(spicerun, "NICENESS", 0)
     spicerun.run("any", "* any", "")
-    assert int((tmp_path / "niceness.txt").read_text()) == base
+    assert niceness_probe() == base
