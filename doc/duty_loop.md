@@ -242,6 +242,18 @@ The run 2g4_40 at ss failed for another reason. Its window was reached 14.2 ns a
 
 Not rerun with the present branches: the runs 3g2_40 and 2g4_60, the seeded runs, the whole bench with its defaults, `make duty-fast-lock-off` (run on the loop before the fix, see Fast lock off), the standby transient (the 96-fin LVT branch devices now reach vr through their switch in standby, and their leakage was not measured), the DC and AC decks of Loop numbers and Matching budget (their devices are unchanged), the window-flag decks, and the loop bench. The figures of those sections are older and say so.
 
+### Seeds at tt
+
+After the clean-clone sign-off run of commit 3355ab0, whose worst preset case at tt was the 55% preset from 40% input at 3.2 GHz (−0.354%), the seeds ran at tt with that case alone (`DUTY_RUNS=3g2_40 DUTY_PRESETS=pup2 DUTY_SEEDS=8 DUTY_JOBS=4`, `signoff sim benches/blocks.toml duty --corner tt`, commit 561a6a3). Schematic with a DELVTRAND draw on every FinFET (20 mV/√nfin). The nominal run gave +0.021% at 50% and −0.368% at 55%.
+
+| Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| duty_error_pct | +0.540 | +0.111 | +0.060 | −0.177 | +0.040 | −0.498 | −0.145 | −0.324 |
+| preset_error_pct (55%) | +0.012 | +0.180 | −0.937 | −2.765 | +0.391 | −0.896 | −0.623 | +0.077 |
+| win high over the preset's figure | 0% | 100% | 0% | 0% | 100% | 100% | 100% | 100% |
+
+Every case settled. The lock cases spread by σ = 0.32%, close to the matching budget's 0.38%, and all lie within ±1.5%. The 55% preset spreads by σ = 1.02%, and seed 4 misses the limit by 1.27%. In seeds 1, 3 and 4 the preset's lock point lies outside the window, so the window room is too small for the offsets (Matching budget). Seeds 3 and 4 also lock at 50% with win low. Each seed took 293 to 418 CPU s for 86 ns. The seeds were not run at ss or ff.
+
 ### Fast lock off
 
 `make duty-fast-lock-off` (the duty bench at tt with fl_en held low, a 300 ns lock case and no seeds) was run with `DUTY_RUNS=3g2_60,2g4_40 DUTY_JOBS=2`, on commit 4c608e6, before the fast-lock fix. With fl_en low the branch lines are held off in that loop and in the fixed one alike, but the run was not repeated on the fixed loop.
