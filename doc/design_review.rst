@@ -448,8 +448,9 @@ from the schematic.
        it.
      - Not met. The room is 9.9, 14.6 and 7.3 mV a side at tt, ss and ff against about 16 mV of
        3σ offsets (duty loop notes, Loop numbers); the bias that would give about 20 mV is
-       designed but not built. The duty bench's seeds, which would print the window state at
-       lock, have not been run.
+       designed but not built. The duty bench's seeds at tt put the 55% preset outside the
+       window in three of eight seeds, and one of them 2.77% short (duty loop notes, Seeds at
+       tt).
    * - G7
      - An insertion of at most 40% of T cannot hold a falling-edge-only stage at ss −40 °C, and
        at 60% input the wide-end falling ramp runs past the next rising edge.
