@@ -33,9 +33,6 @@ RELOCK_BAND_PCT = 1.5
 SLOW_LOCK_NS = 300.0
 SEEDS = range(1, 9)
 JOBS = 3
-# In the sign-off run these runs take the cores that the loop bench's settling runs leave,
-# because those runs set the length of the whole check.
-NICENESS = 10
 
 EDGE_NS = 0.02
 STEP = "2p"
@@ -263,7 +260,7 @@ def run_deck(label, title, body):
     folder = Path(spicerun.environment()["SIGNOFF_DIR"])
     path = folder / f"{label}.sp"
     path.write_text(spicerun.deck_text(title, body, ["duty_loop"]))
-    code, cpu, text = spicerun.run_batch(path, folder, NICENESS)
+    code, cpu, text = spicerun.run_batch(path, folder)
     if code != 0:
         raise RunFailed(f"ngspice exit {code} on {path}", cpu, text)
     try:
@@ -454,4 +451,7 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    # In the sign-off run these runs take the cores that the loop bench's settling runs leave,
+    # because those runs set the length of the whole check.
+    spicerun.NICENESS = 10
     sys.exit(main(sys.argv[1:]))

@@ -26,8 +26,8 @@ REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus
 REVERSAL_LIMIT = 1e-12
 
 
-# Niceness of the runs started by run(); a bench that is off the sign-off run's critical path
-# raises it at its entry point.
+# Niceness of every ngspice run started here; a bench that is off the sign-off run's critical
+# path raises it at its entry point.
 NICENESS = 0
 
 
@@ -99,16 +99,15 @@ def parse_measures(log):
     return values
 
 
-def run_batch(deck, folder, niceness=0):
+def run_batch(deck, folder):
     """Run ngspice in batch on deck inside folder, its output into a log beside the deck.
 
-    A positive niceness lowers the process's scheduling priority by that much. Returns the exit
-    code, the CPU seconds (user and system) of the ngspice process and the log."""
+    Returns the exit code, the CPU seconds (user and system) of the ngspice process and the log."""
     deck = Path(deck)
     log_path = deck.with_suffix(".log")
     with open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                   preexec_fn=lowered(niceness))
+                                   preexec_fn=lowered(NICENESS))
         _, status, usage = os.wait4(process.pid, 0)
     return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime, log_path.read_text()
 

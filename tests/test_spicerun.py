@@ -94,13 +94,15 @@ def niceness_probe(tmp_path, monkeypatch):
     return lambda: int((tmp_path / "niceness.txt").read_text())
 
 
-def test_batch_run_at_lower_priority(tmp_path, niceness_probe):
+def test_batch_run_at_lower_priority(tmp_path, monkeypatch, niceness_probe):
     deck = tmp_path / "any.sp"
     deck.write_text("* any\n.end\n")
     base = os.nice(0)
-    code, _, _ = spicerun.run_batch(deck, tmp_path, niceness=7)
+    monkeypatch.setattr(spicerun, "NICENESS", 7)
+    code, _, _ = spicerun.run_batch(deck, tmp_path)
     assert code == 0
     assert niceness_probe() == min(base + 7, 19)
+    monkeypatch.setattr(spicerun, "NICENESS", 0)
     code, _, _ = spicerun.run_batch(deck, tmp_path)
     assert niceness_probe() == base
 
