@@ -21,8 +21,9 @@ RAMP_START = 10e-12
 RAMP_END = 60e-12
 SOLVER = ".options method=trap klu"
 STEP = 1e-12              # largest time step of every line deck
-# ngspice processes of one run; signoff runs the line bench beside the loop and mismatch benches
-WORKERS = 1
+# ngspice processes of one run. Two halve the planted fault's wall time, which follows the
+# sign-off check alone; in that check the runs are niced behind the loop bench.
+WORKERS = 2
 # Stand-in for what hangs on a tap buffer (a detector input is 4/4 fins); it sits behind
 # the buffer, so it does not reach the measured section output.
 TAP_LOAD = ("Nl{name}n {name}_b {name} 0 0 nmos_rvt nfin=4\n"

@@ -405,10 +405,15 @@ from the schematic.
      - high
      - Each bench budgeted from simulated ns and measured CPU s a ns, the duty bench at 45 CPU
        minutes a corner with a lean stage.
-     - Not met. The duty bench from standby exit runs at 4.3 to 4.5 CPU s a ns at a 4 ps step
-       with the lean stage (about 100 CPU minutes a corner) and stays outside the sign-off run;
-       the settling run did not get faster (2824 to 3875 CPU s), and the clean-clone CI took 94
-       minutes. CPU per bench is in the loop notes and signoff/pending.
+     - Not met. The duty bench runs in the sign-off configuration at every corner without its
+       seeds, at 4.2 to 6.1 CPU s a ns at a 4 ps step (65 to 85 CPU minutes a corner), and the
+       settling run takes 3014 to 4054 CPU s at 2 ps. The clean-clone CI of commit 3355ab0 took
+       104 minutes and the landing run of commit c47ba1b 98 minutes. Its ngspice time sums to
+       about 44700 s, 93 minutes on 8 cores with perfect packing, so the 55 minutes need about
+       half of it: a duty loop of about 200 devices, or a settling run at 4 ps, whose collapse
+       comes from an invalid floating-point operation in the model's evaluation (loop notes, CI
+       time against the budget and Step collapse traced to the model). Listed in
+       signoff/pending.
    * - G3
      - A current proportional to C·f is zero in standby, and a re-measured bias narrows the
        strobe at exit below about 0.75 of its settled value.

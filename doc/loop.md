@@ -140,7 +140,7 @@ Note that the early end judges the first window the rule allows, four updates af
 |---|---|---|
 | loop | 2 for the line table, then the settling run beside the two ten-cycle runs one after the other | `LOOP_JOBS`, default 2 |
 | line_mismatch | 1 (cascade, then the seeds) | `WORKERS` in `benches/line_mismatch.py` |
-| line | 1 (the loop bench's own line table keeps 2) | `WORKERS` in `benches/line.py` |
+| line | 2, since the planted fault's rerun of the line bench runs alone after the spec check (493 s with 1 in the run of commit 3355ab0) | `WORKERS` in `benches/line.py` |
 
 That gives 11 processes while the ten-cycle runs last, about 15 to 20 minutes, and 8 or fewer after that, against 19 before. With `LOOP_JOBS=2` the two ten-cycle runs of a corner take about 900 CPU s one after the other, less than the settling run beside them, so they add no wall time. One process for line_mismatch still ends every corner (about 1150 to 1400 CPU s) before the settling runs.
 
@@ -378,6 +378,25 @@ We then ran the whole bench at tt and ff with trap at 3 ps, and with reltol = 2e
 
 In 10 ns cuts of the tt settling deck of the clean-clone run (the four variants side by side) the tolerances took 4.6% of the Newton iterations off at 3 ps (18163 against 19032, with the same 4798 time points), and `set xtrtol=7` changed neither the time points nor the iterations, at 2 ps or at 3 ps. No time point was rejected in any of these cuts, so the step is set by the largest step and the breakpoints, not by the truncation error. At 3 ps, 57% of the points sat at the largest step. The rest cluster after the breakpoints of the input source (about 16 points a period) and of the sampling source (about 22), and a cut without the sampling source had 14% fewer points and 10% fewer iterations.
 
+### Step collapse traced to the model
+
+The collapse reproduces in a deck of the receiver and the divider alone at ff (the loop bench's input source through 50 Ω, trap, 4 ps largest step, 1 ns). It stops at 0.3353 ns after 14 rejected time points, at the same instant with reltol = 1e-4, gmin = 1e-10, no rshunt, KLU, pivrel = 1e-2 and a 4 ps print step. The receiver with its section loads alone runs through. We ran that deck under gdb with floating-point invalid-operation traps enabled (a preloaded library calling `feenableexcept(FE_INVALID)`). The first invalid operation comes inside the BSIM-CMG model's evaluation routine (`eval_0` of the kit's `bsimcmg.osdi`) at the collapse. The same deck stopped at 0.3352 ns raises none, and at a 2 ps step the whole nanosecond raises none. So the first Newton attempt of that time point reaches a bias at which the model computes a NaN, and ngspice cuts the step by eight and starts each retry from that iterate, so every retry carries the NaN. That is why no rejected time point ever recovers, why the node named is only the first node in the deck's order, and why no tolerance, integration method or solver option moves the instant. The kit's model has no voltage limiting, and a step small enough that Newton's first iterate stays close avoids the fault, so whether a deck collapses at a given step depends on where its time points fall. A local OpenVAF build of the kit's own Verilog-A ran no faster than the kit's binary (9.49 against 8.52 CPU s for a 3 ns duty deck), so the kit's binary stays.
+
+Trapezoidal integration with slight damping (`.options xmu`, 0.5 is plain trap) let some decks through that collapsed without it. 25 ns cuts of the tt settling deck of the clean-clone run of commit 3355ab0 (fitted line, sampling source, run side by side in two groups of four, CPU on a loaded machine) gave these edge moves against trap at 2 ps, as means over the cut's cycles:
+
+| xmu, largest step | Result | Time points | CPU | sout rise | ck_s rise | strobe rise | Duty, last 16 cycles |
+|---|---|---|---|---|---|---|---|
+| 0.5, 2 ps (reference) | ran through | 16350 | 392 s | | | | 49.900% |
+| 0.4, 2 ps | ran through | 16350 | 390 s | 0.000 ps | −0.203 ps | −0.806 ps | −0.010% |
+| 0.4, 3 ps | ran through | 12391 | 325 s | 0.000 ps | −0.295 ps | −0.860 ps | +0.007% |
+| 0.4, 4 ps | ran through | 10692 | 289 s | +0.029 ps | −0.380 ps | −0.843 ps | −0.017% |
+| 0.49, 2 ps | ran through | 16350 | 388 s | 0.000 ps | −0.020 ps | −0.078 ps | −0.003% |
+| 0.49, 4 ps | ran through | 10642 | 298 s | +0.027 ps | −0.028 ps | +0.627 ps | +0.072% |
+| 0.495, 4 ps | timestep too small at 16.91 ns | | 227 s | | | | |
+| 0.49, 6 ps | timestep too small at 0.20 ns | | 15 s | | | | |
+
+The slave error is sout less ck_s, so xmu = 0.49 at 4 ps moves it by +0.055 ps, inside a tenth of a code step (0.14 ps at tt), while xmu = 0.4 moves it by +0.4 ps and is ruled out. The whole settling decks of the same run at 4 ps and xmu = 0.49 then collapsed at 43.16 ns at tt and at 0.197 ns at ff. At ff the 1.5 ns start of the settling deck collapsed at 4 ps with xmu = 0.3, 0.4 and 0.45 too (0.193 to 0.197 ns), and the calibration's fitted decks collapsed at 4 ps (0.197 ns) and at 3 ps (0.514 and 0.520 ns) with xmu = 0.49, while those of tt and ss ran through at both steps. Damping therefore moves the fault but does not remove it, and the bench keeps trap at 2 ps.
+
 ## Duty loop with working fast lock
 
 The fast-lock fix of the duty loop (duty loop notes, Failures met) changes the branch enable, the branch DAC and each pump's branch devices, which are off in lock. The settling run starts inside the window, and the branch latch came up clear at every corner. We ran the first 25 ns of the settling decks of the clean-clone run below (commit d1479db) with the fixed leaves of commit b0e45c0 in place of the old ones, one deck a corner side by side, and compared them with the same span of that run:
@@ -409,6 +428,32 @@ The duty transient moved by 0.6% at most in one early cycle average at ss and by
 | Duty bench CPU, four runs | 4031 s | 3930 s | 5123 s |
 
 Every row of the closed loop is met at every corner, with the phase figures of the earlier runs to the printed digits. The spec check took 5675 s, the planted line fault 493 s, and the whole `.ci/run` 6230 s (104 minutes), against the 55 minutes it must stay under. It ended SIGNOFF OPEN, exit 0, with duty_error and duty_preset_error met at tt and ff and failing at ss. The loop bench at ff set the length: its line table and calibration took 18 minutes beside eleven other ngspice processes, and its settling run then took 68 minutes. The duty bench's runs, at a niceness of 10, ended four minutes before it. The line and line_mismatch benches ended 45 to 60 minutes before the end, so they now run at a niceness of 10 too, which leaves the cores to the loop bench's table and calibration. That change came after this run.
+
+## CI time against the budget
+
+The clean-clone run of commit 3355ab0 took 104 minutes, and the landing run of commit c47ba1b (the same benches, with the line benches at a niceness of 10) 5879 s, or 98 minutes, against the 55 minutes CI must stay under. The ngspice time of every run of the 3355ab0 run is below. The loop bench and the duty bench print the CPU of their ngspice processes. For the line table, the line bench and the planted fault only ngspice's elapsed analysis time is in the logs, which exceeds the CPU when more processes than cores run.
+
+| Run | tt | ss | ff | Sum |
+|---|---|---|---|---|
+| Loop bench, line table, four decks (elapsed) | 716 s | 682 s | 716 s | 2114 s |
+| Loop bench, calibration, transistor decks | 755 s | 671 s | 822 s | 2248 s |
+| Loop bench, calibration, fitted decks | 117 s | 113 s | 124 s | 354 s |
+| Loop bench, settling run | 3543 s | 3014 s | 4054 s | 10611 s |
+| Loop bench, ten-cycle runs | 1397 s | 1238 s | 1498 s | 4133 s |
+| Duty bench, four runs | 4031 s | 3930 s | 5123 s | 13084 s |
+| line_mismatch | 1768 s | 1546 s | 2165 s | 5479 s |
+| Line bench, two temperatures a corner (elapsed) | | | | 4119 s |
+| Planted line fault, the line bench again (elapsed) | | | | 2549 s |
+| All | | | | 44691 s |
+
+That is 93 minutes on 8 cores with perfect packing, so no schedule brings this set of runs under 55 minutes. The loop bench at ff alone took 86 minutes of wall time (18 minutes of table and calibration, then the settling run). To reach 55 minutes, the runs must come to about 24000 s, a little over half, and the critical path (a corner's table, calibration and settling run) to about 45 minutes. The plan's budget sums to about 22800 s, and it rests on two rates that the built design does not reach:
+
+| Rate | Plan | Measured | Why |
+|---|---|---|---|
+| Duty loop alone, CPU s a simulated ns | about 2 | 4.2 to 6.1 at 4 ps (4.5 on a quiet machine) | 394 FinFETs in the loop, and BSIM-CMG's evaluation takes 90% of the time whatever the fin count; 140 of them are the series stacks of the matched current sources (pumps, presets, bias, common-mode injectors), which the matching budget needs |
+| Settling run, CPU s a simulated ns | about 4.8 at 4 ps | 13 to 17 at 2 ps | 656 devices, and a 4 ps or 3 ps step collapses (Step collapse traced to the model) |
+
+The settling run at a 4 ps step would take about 26% off its CPU, as measured in the cuts above, but it collapses. The lean control stage took 149 FinFETs out of the loop and did not shorten the settling run (2824 to 3875 CPU s against 2506 to 3552 s with the first redesign in the runs below), because its edges add time points (1.5 ps a point on average in a 25 ns cut, against nearly every point at the 2 ps step before). The niceness of the benches off the critical path took six minutes off. Reaching 55 minutes needs both a settling run at about half its present CPU and a duty bench at about half, which means a duty loop of about 200 devices with the same matching, or a simulator in which the step does not collapse. Neither is in hand, so CI time stays on the pending list. Adding the model, glitch, power, jitter, logic and flow benches will take the run further up, towards the 120 minutes after which a submission does not land, so each of them must come with a cut elsewhere or a measured cost.
 
 ## Clean-clone sign-off run with the lean control stage
 
