@@ -56,7 +56,7 @@ C {res.sym} 720 300 0 0 {name=R1 value="\{50k*rfac\}" m=1}
 C {lab_pin.sym} 720 270 0 0 {name=l31 lab=vctl}
 C {lab_pin.sym} 720 330 0 0 {name=l32 lab=o1}
 T {shunt feedback: A0 = Gm1 Rf, about 7} 680 345 0 0 0.2 0.2 {}
-C {capa.sym} 980 300 0 0 {name=C1 value="\{45f*cfac\}" m=1}
+C {capa.sym} 980 300 0 0 {name=C1 value="\{22f*cfac\}" m=1}
 C {lab_pin.sym} 980 270 0 0 {name=l33 lab=vctl}
 C {lab_pin.sym} 980 330 0 0 {name=l34 lab=o1}
-T {output pole 1/(Rf Cf) near 70 MHz: sets the damping to about 0.9 at tt} 940 345 0 0 0.2 0.2 {}
+T {pole 1/(Rf Cf) near 145 MHz at tt; with 45 fF the loop still rang at ss at the end of the lock case} 940 345 0 0 0.2 0.2 {}

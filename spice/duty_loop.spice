@@ -8,8 +8,9 @@ xdrv edge stby strobe strobeb vdd vss duty_drv
 xpump_p strobeb pbp nbp pbx nbx vc parkc up_p dn_p vdd vss duty_pump
 xpump_n strobe pbp nbp pbx nbx vr park up_n dn_n vdd vss duty_pump
 xpreset pdn1 pdn2 pup1 pup2 pbp nbp up_p dn_p vdd vss duty_preset
-cvc vc vss {8.5p*cfac}
-cvr vr vss {8.5p*cfac}
+* 6.5 pF raises the integrator gain 1.31 times, with the amplifier pole doubled, so ss settles within the lock case
+cvc vc vss {6.5p*cfac}
+cvr vr vss {6.5p*cfac}
 cpark park vss {1p*cfac}
 cparkc parkc vss {1p*cfac}
 
