@@ -39,11 +39,11 @@ The whole loop has 394 FinFETs, 65 of them in the control stage and driver (see 
 | `duty_bias` | PMOS diode and 25 kΩ·rfac set Iref ≈ 10 µA. Two stacked diodes (8 × 20 fins PMOS, 8 × 21 fins NMOS) at 20 µA make the pump lines pbp and nbp, so every pump and preset device copies a diode of its own stack length. The PMOS diode is one fin short of half a source, which brings source and sink within 1% of each other at tt (36.5 and 36.8 µA) and 3% at ss. Every line is pulled off in standby |
 | `duty_pump` ×2 | Source and sink of Ip = 36.7 µA, each 8 devices of 42 fins in series (336 fins of gate area). Four 8-fin LVT switches steer the source and the sink either to the output or to the park node, so neither ever stops and their stacks never collapse. Three local 4-fin inverters drive the switches, the output pair from the second and the park pair from the third, so both pumps see the same strong edges whichever driver stage feeds them. One 96-fin LVT branch device on each side copies the branch lines and reaches the output through a 32-fin LVT switch of its own, which a fourth 4-fin inverter drives from swb |
 | `duty_preset` | Units of 8 and 7 fins in stacks of 8, copied from the pump lines, so s/Ip is a fin ratio: 8/42 = 0.190 (47.5% and 52.5%) and 15/42 = 0.357 (45% and 55%, against 0.364 ideal) |
-| `duty_amp` | Two stages. NMOS SLVT pair of 64 fins, PMOS mirror of 32 fins and 10 µA tail, then a 12-fin PMOS common-source stage with a 20 µA load. Rf = 50 kΩ·rfac and Cf = 45 fF·cfac from vctl to the first stage's output (see Amplifier range) |
+| `duty_amp` | Two stages. NMOS SLVT pair of 64 fins, PMOS mirror of 32 fins and 10 µA tail, then a 12-fin PMOS common-source stage with a 20 µA load. Rf = 50 kΩ·rfac and Cf = 22 fF·cfac from vctl to the first stage's output (see Amplifier range and Attempts at ss) |
 | `duty_cmfb` | Sense pairs against vmid (1 MΩ divider, cut in standby), a 12 × 8 fin PMOS diode, and 12 × 16 fin PMOS injectors and NMOS sinks of about 10 µA on each of vc and vr. Standby holds vc at vdd and vr at vss (8-fin LVT) |
 | `duty_vddc` | Ladder buffer (128-fin pair and 32-fin mirror, each device stacked two high), ladder of 2.5 µA from the bias, eight comparators (128-fin pairs and 32-fin loads on the two window comparators, which also have a second stage and an inverter), window NOR, branch latch, branch DAC (three 4 Ip units and one 12 Ip unit, 64-fin enable, 96-fin branch diodes) and two park buffers (64-fin pair, 32-fin mirror, 60 µA tail each), one following vr and one following vc |
 
-The integrating capacitors are C = 8.5 pF·cfac on each of vc and vr, and each park node has 1 pF·cfac. They are ideal because the kit has no capacitor. The pump current is set by matching, so C and the amplifier's Rf and Cf are the parts that set the loop's speed and damping (see Loop numbers).
+The integrating capacitors are C = 6.5 pF·cfac on each of vc and vr (8.5 pF·cfac before Attempts at ss), and each park node has 1 pF·cfac. They are ideal because the kit has no capacitor. The pump current is set by matching, so C and the amplifier's Rf and Cf are the parts that set the loop's speed and damping (see Loop numbers).
 
 ### Pumps and park
 
@@ -119,6 +119,8 @@ Kc is kept as a parameter. The lean control stage is expected at 1.0 to 1.4 /V, 
 
 ### Today
 
+These figures are for C = 8.5 pF·cfac and Cf = 45 fF·cfac, as before Attempts at ss. The same figures for the present values are given there.
+
 Ip comes from DC operating points of the bias cell and a pump with its output held at vdd/2 (schematic, scratch deck `dcip`). A0 and ωa come from an AC analysis of the bias cell and the amplifier with 25 fF on vctl, at vc − vr = 0 and a common mode of vdd/2, on a 40-points-a-decade grid (schematic, scratch deck `amp_ac`). Neither deck is part of a bench.
 
 | Quantity | tt | ss | ff |
@@ -166,7 +168,7 @@ None of this is built, and no transient of the loop has checked it. The switched
 
 The lock points need vctl from about 0.21 V (55% from 40% input at 3.2 GHz, where the control stage is near its wide end) to 0.48 V (45% from 60% input). The first amplifier was one five-transistor stage with a resistor from its output to the mirror node. Its output compressed below about 0.3 V, because the input pair steers most of its tail current within ±30 mV and the output device comes close to the tail node (0.23 V) at a 0.35 V common mode. Its balanced output was 0.437 V (0.444 V in the hand sweep). At 0.27 V its gain had fallen from 7.8 to 2.5, so the cases at 40% input and 3.2 GHz settled two to three times slower than the rest, and the wide presets there had not settled after 25 ns.
 
-The amplifier now has a second stage. The first stage keeps the 64-fin SLVT pair, the 32-fin mirror and the 10 µA tail, with vr on the diode side. Its output o1 drives a 12-fin PMOS common-source stage with a 20 µA NMOS load (4 fins from nbias). Rf = 50 kΩ·rfac from vctl back to o1 holds o1 nearly still, so the pair's output current flows through Rf and A0 = Gm1·Rf. Cf = 45 fF·cfac across Rf sets the pole. The balanced output is vdd − Vsg of the common-source device at 20 µA, 0.318 V at tt, 0.322 V at ss and 0.323 V at ff. A PMOS input pair was tried first. It moves the compression to the top of the range (gain 2.7 at 0.48 V), which the narrow presets need.
+The amplifier now has a second stage. The first stage keeps the 64-fin SLVT pair, the 32-fin mirror and the 10 µA tail, with vr on the diode side. Its output o1 drives a 12-fin PMOS common-source stage with a 20 µA NMOS load (4 fins from nbias). Rf = 50 kΩ·rfac from vctl back to o1 holds o1 nearly still, so the pair's output current flows through Rf and A0 = Gm1·Rf. Cf across Rf sets the pole (45 fF·cfac when these sweeps ran, 22 fF·cfac now). The balanced output is vdd − Vsg of the common-source device at 20 µA, 0.318 V at tt, 0.322 V at ss and 0.323 V at ff. A PMOS input pair was tried first. It moves the compression to the top of the range (gain 2.7 at 0.48 V), which the narrow presets need.
 
 DC sweep of vc − vr at a common mode of vdd/2, bias cell, amplifier, control stage and driver (hand deck, schematic):
 
@@ -474,6 +476,48 @@ The settling run of the closed loop with the redesigned loop (about 30 CPU s a s
 
 A 25 ns case at tt took 24000 to 34000 Newton iterations at the 4 ps step, against about 51000 at 2 ps, and 74 to 205 s of analysis time (3.0 to 8.2 s a simulated ns, operating point included) depending on the machine's load. The first cut took 2.8 to 5.2 s a ns. The whole bench at tt still misses the 50 CPU minutes, mostly through the seeded runs: six of them had their step collapse at 4 ps and ran a second time at 2 ps, and three spent their run on a supply ramp. The bench's summary line now also gives the CPU time of its ngspice runs, because ngspice's analysis time follows the clock and runs ahead of the CPU time on a loaded machine.
 
+## Attempts at ss
+
+The clean-clone sign-off run at ss failed the duty bench on two counts. Every lock case still drifted by 0.46% to 0.82% over its last 16 cycles, and from 40% input the 50% lock point lay outside the window while the 52.5% and 55% presets ended 2.1% to 3.1% short with vctl near 0.15 V. Each attempt below is one commit. Every figure comes from the schematic (transistors with wire loads, no mismatch) in the duty bench, `signoff sim benches/blocks.toml duty --corner CORNER` with the variables named, unless it names a scratch deck. CPU is that of the run's ngspice on the shared machine.
+
+### Attempt 1: a faster loop at ss
+
+Loop numbers put ss at ζ = 1.14 and ωn/2π = 21.9 MHz. Lowering C raises K = G·A0·Kc/C and leaves the room in millivolts, M/(A0·Kc), unchanged. A factor x on K gives ζ/√x and ωn·√x, so x = 1.3 (C = 6.5 pF·cfac) brings ss to ζ = 1.00 and 25.0 MHz, tt to 0.79 and 45.4 MHz, and ff to 0.65 and 86.2 MHz with the table's Kc of 1.15 /V. A larger x takes tt beyond 45 MHz.
+
+The lock case of 3g2_60 at ss (`DUTY_RUNS=3g2_60 DUTY_PRESETS=none DUTY_SEEDS=0 DUTY_JOBS=1`) still rang with C alone. The duty crossed 50% about 10 ns after the window entry, overshot to 54.5% and was still falling through the figure. In a scratch copy with 5.6 pF it overshot to 56.2% and undershot to 48.9%, about ζ = 0.5 from the ratio of the two swings. So the loop at ss is underdamped, although the table gives ζ = 1.14. The bench's case at 3.2 GHz and 60% input has Kc = 1.76 /V at ss (control-stage bench), not 1.15, and the amplifier has a second pole (phase −169° at 1 GHz at ss in the AC deck below). While the loop is underdamped its swings decay at ζωn = ωa/2, which C does not change, so the amplifier's pole was raised as well by a smaller Cf. Runs at ss, 3g2_60, lock case only:
+
+| C, Cf (·cfac) | Tree | duty_error_pct | Drift | duty_relock_ns | Peak after the window entry | CPU |
+|---|---|---|---|---|---|---|
+| 8.5 pF, 45 fF | commit b0e45c0 (Fast lock from standby exit) | none | −0.464% | 39.21 | 51.9% | 1049 s with the presets |
+| 6.5 pF, 45 fF | C alone, amended into the commit below before its Cf change | none (49.565%) | −0.332% | 35.46 | 54.5% | 210 s |
+| 5.6 pF, 45 fF | scratch copy | −1.006 | +0.176% | 32.96 | 56.2% | 191 s |
+| 6.5 pF, 30 fF | scratch copy | −0.216 | −0.010% | 27.96 | 51.6% | 169 s |
+| 5.0 pF, 30 fF | scratch copy | −0.141 | +0.065% | 26.40 | 54.7%, then 49.4% | 168 s |
+| 6.5 pF, 22 fF | commit 7cf5bdf | −0.154 | −0.003% | 22.34 | 50.2% | 161 s |
+
+With Cf at 22 fF the duty rose from the narrow end (26%) to 49.9% within 12.5 ns of the window entry, peaked at 50.16% and lay within 0.02% of its end value from 35 ns. The same commit at tt and ff, same case:
+
+| Corner | duty_error_pct | Drift | duty_relock_ns | CPU | Before (commit b0e45c0) |
+|---|---|---|---|---|---|
+| tt | −0.085 | −0.000% | 16.04 | 152 s | −0.123, 25.10 ns |
+| ss | −0.154 | −0.003% | 22.34 | 161 s | none, drift −0.464% |
+| ff | +0.236 | +0.000% | 9.46 | 162 s | +0.236, 16.33 ns |
+
+win was high over every figure. At tt the run with C alone gave −0.050 (drift −0.014%) and 21.04 ns in 203 s.
+
+An AC deck of the bias cell and the amplifier with Cf = 22 fF (25 fF on vctl, vc − vr = 0 at a common mode of vdd/2, as for Loop numbers) gave A0 = 6.99, 4.76 and 9.57 and ωa/2π = 142.4, 99.1 and 221.5 MHz at tt, ss and ff. With C = 6.5 pF·cfac, the Ip of Loop numbers and Kc = 1.15 /V:
+
+| Quantity | tt | ss | ff |
+|---|---|---|---|
+| K/2π | 28.9 MHz | 12.6 MHz | 67.0 MHz |
+| ωn/2π | 64.1 MHz | 35.3 MHz | 121.8 MHz |
+| ζ | 1.11 | 1.40 | 0.91 |
+| Room a side | 9.9 mV | 14.6 mV | 7.3 mV |
+
+By these formulas the loop now misses the box on ωn at tt and ff and on ζ at tt and ss. The formulas also gave ζ = 1.14 for the loop that rang, so they do not describe the settling at these speeds, and the transients are the evidence here. The code loop updates at up to 200 MHz, so ωn/2π of 64 MHz at tt is no longer half the slowest update rate, and the loop bench was not run. The standby-exit times of Fast lock scale with C and were not rerun in their scratch decks. The duty bench's 3.2 GHz and 60% input case is the only one run in this attempt.
+
+Verdict: the slow settling at ss is removed for 3g2_60 at every corner, and the relock from standby exit falls to 9.5 to 22.3 ns. The loop box of Loop numbers is missed by the formula at every corner.
+
 ## Failures met
 
 - Standby operating point. With stby high and no shunt, gmin and source stepping failed at tt after 224 s. With `.options rshunt=1e9` source stepping found the point in 2337 iterations (13.6 s), and the bench's decks found it by dynamic gmin stepping with both control stages. The shunt puts about 0.35 nA on each of vc and vr, against pump currents of 37 µA.
@@ -481,7 +525,7 @@ A 25 ns case at tt took 24000 to 34000 Newton iterations at the 4 ps step, again
 - Strobe held high after standby exit (first control stage). The strobe rose 4.1 ns after stby fell and then had no falling edge until 32.4 ns (2g4_40) and 37.5 ns (3g2_60) after exit, because the stage's ramp servo restarts from the rail. While the strobe is high, both pumps push vc and vr into the rails they already sit on, so the loop gains nothing in that time. The strobe then ran near 20% (vctl at 0.66 V, the stage's narrow end).
 - Fast lock from the rails. After standby exit the branch lines pbx and nbx stayed at their rails (0.700 V and 0 V) for 35 ns and more, so vc − vr left the rails at 5 to 6 mV/ns and the relock took 118.8 to 209.8 ns (Runs of the merged loop). The region comparators were right: in a scratch deck at tt (3g2_60, 45% preset, C at +20%) hi1 to hi4 sat at the supply and lo1 to lo4 low from 1.5 ns after exit, armed stayed high and nbias reached its operating value within 0.5 ns. The fault was the NAND that makes off from fl_en, armed and stbyb: the gate of its third pull-up was tied to stby instead of stbyb. After exit that 1-fin PMOS fought the three-high pull-down, off stayed high and on low, so the enable switch never closed (on and sum at 0 V throughout). In standby the same NAND left off floating. The pull-up now takes stbyb. The ladder buffer was not the cause, although it cannot follow vr to the rail: a DC sweep at tt put vrb at 94, 123 and 208 mV for vr at 0, 0.1 and 0.2 V, and the taps move with it, yet every comparator still read vc correctly, because vc lies far above the taps while vr is near vss.
 - Branch current through the steering switches. With the enable fixed and 8 Ip in the branches, the branch devices fed the pumps' up and dn nodes, so the current passed the 8-fin steering switches and, half of each cycle, the park buffers (60 µA tails). vc − vr then fell at about 23 mV/ns at tt, about 6 Ip delivered, and 35 ns after exit it was still 21 mV with win low (scratch deck as above). The branch devices now have 32-fin switches of their own straight to the output, driven from swb, so the steering switches and park buffers see only Ip.
-- Slow settling at ss after the window entry. At ss the strobe is still at the control stage's narrow end (24% to 27%) when vc − vr reaches the window edge, 30 mV above vr, and from there only the base pump current moves vc − vr. With 16 Ip in the outer region and 2 Ip next to the window (commit aab1c69) the window was reached 21.7 ns after exit, the duty entered the ±1.5% band only at 42.3 ns, and it had overshot to +1.45% and was falling at the end of the 40 ns (drift −0.17%). With 24 Ip and 4 Ip (commit a387d44) hi1 fell 1.1 ns after vc crossed h1, vc − vr moved on from 30 to 17 mV before the latch cleared, and the duty overshot to 53.4% and recovered with the loop's slow pole (about 12 ns at ss). The window-side unit back at 2 Ip (commit b0e45c0) still left an overshoot to 51.9%. In both later sizings the lock case relocked in 39.2 to 39.5 ns but drifted by −0.46% to −0.58% over its figure, so the bench printed no duty_error_pct at ss. Not fixed. It needs either a faster loop at ss (ζ = 1.14 and ωn/2π = 21.9 MHz there, Loop numbers) or a window edge inside the amplifier's linear range at ss.
+- Slow settling at ss after the window entry. At ss the strobe is still at the control stage's narrow end (24% to 27%) when vc − vr reaches the window edge, 30 mV above vr, and from there only the base pump current moves vc − vr. With 16 Ip in the outer region and 2 Ip next to the window (commit aab1c69) the window was reached 21.7 ns after exit, the duty entered the ±1.5% band only at 42.3 ns, and it had overshot to +1.45% and was falling at the end of the 40 ns (drift −0.17%). With 24 Ip and 4 Ip (commit a387d44) hi1 fell 1.1 ns after vc crossed h1, vc − vr moved on from 30 to 17 mV before the latch cleared, and the duty overshot to 53.4% and recovered with the loop's slow pole (about 12 ns at ss). The window-side unit back at 2 Ip (commit b0e45c0) still left an overshoot to 51.9%. In both later sizings the lock case relocked in 39.2 to 39.5 ns but drifted by −0.46% to −0.58% over its figure, so the bench printed no duty_error_pct at ss. The loop at ss was in fact underdamped in this case (Kc = 1.76 /V and a second amplifier pole), and its swings decayed at ωa/2. C = 6.5 pF·cfac and Cf = 22 fF·cfac (Attempts at ss) let the lock case settle within 0.003% at ss.
 
 - Preset error with switched pumps. With the pumps switched on and off, 45% from 40% input at 3.2 GHz locked at 44.0% (−1.0%, 60 ns run at tt). The stacked sources and sinks collapse while their switch is open and take charge from vc at every reconnection, and with a preset the two pumps no longer do it alike. We changed to steering pumps with a park node, which gave +0.46%.
 - Park node on the ladder buffer. The ladder buffer could not hold the preset's park current, so park and the ladder rose by 80 mV, the region comparators tripped and the DAC's 80 µA units overpowered the 2-fin pulls on the branch lines, although the latch was clear. Park now has its own buffer, and the DAC's enable switch follows the latch and not fl_en alone.
