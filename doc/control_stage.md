@@ -32,18 +32,18 @@ The driver (`duty_drv`) keeps its circuit: a NOR with stby, then strobeb and str
 | Cs, Cbias | 10 fF, 500 fF (·cfac) | reference of about 17 µA at 3.2 GHz; the ripple of nb is 7 to 10 mV a cycle and it settles in about 2 ns |
 | Reference diode, cut switch | 4 SLVT fins, 16 LVT fins | SLVT so that vdd − V(nb) is large and moves little with the corner; the cut switch keeps nd near 0 V, as under the mirrors |
 | Rising ramp: Cr, mirror, switch, precharge | 20 fF, 32 SLVT, 32 LVT, 16 LVT fins | 8 times the reference, about 5 V/ns, crossing near 0.25 T |
-| Falling ramp: Ck, Cfall, mirror, switch, precharge | 40 fF, 3 fF, 21 SLVT, 21 LVT, 16 LVT fins | Ck is most of the node, so the kick spans the range; 5.25 times the reference, which bounds the longest ramp |
+| Falling ramp: Ck, Cfall, mirror, switch, precharge | 40 fF, 3 fF, 21 SLVT, 21 LVT, 32 LVT fins | Ck is most of the node, so the kick spans the range; 5.25 times the reference, which bounds the longest ramp |
 | Follower, sink, kv capacitor | 64 SLVT fins, 4 SLVT fins, 50 fF | low gate-source voltage, so kv follows vctl down to about 0.15 V |
 | Kick pull-downs | 24 + 24 LVT fins | the kick within about 8 ps, and k held against f's precharge (about 0.5 mA through Ck) |
 | Kick pass gate, release NOR | 32 SLVT fins; 6-fin PMOS stack | k reaches kv within the 125 ps high phase at 40% input, 3.2 GHz |
 | Latch NAND `edge` | 10-fin PMOS on f | puts the f threshold near 0.36 V, just under the start of f at the largest kick |
 | Bleed on f | 1 GΩ (·rfac) | defines f at DC with the clock stopped |
 
-`duty_ctrl` has 57 FinFETs, six capacitors and one resistor. `duty_drv` has 8 FinFETs.
+`duty_ctrl` has 57 FinFETs, six capacitors and one resistor. The pull-up of `y` on `r` has 4 fins and the other gates of `y` and `x` keep their sizes (Attempts at ss). `duty_drv` has 8 FinFETs.
 
 ## Results
 
-Every figure comes from the schematic (transistors with 0.15 fF on every internal net, no mismatch) in the open-loop bench `benches/control_stage.py` at commit c13eee7, run as `signoff sim benches/blocks.toml control_stage` at the corner named (runs k-tt, k-ss and k-ff under build/signoff; the crossings through `make crossing-control-stage`). The bench drives `in` from a 50 Ω source with 20 ps edges through two inverters and loads the strobe with 20 fF. Each run starts from a DC operating point without .ic or .nodeset, settles for 15 ns at 50% input and vctl = vdd/2, and then steps the input duty (40, 50, 60%) and vctl (vdd/2 − 0.25 V to vdd/2 + 0.25 V, nine points, up and down in turn) every three cycles, averaging the last two. Kc is the negated slope of duty against vctl over vdd/2 ± 0.1 V. The insertion delay is from the rise of `in` to the rise of the strobe at 50% input and vctl = vdd/2, and its worst over all steps.
+The figures of this section are those of commit c13eee7, before the wider wide end of Attempts at ss (below), which supersedes them where the two differ. Every figure comes from the schematic (transistors with 0.15 fF on every internal net, no mismatch) in the open-loop bench `benches/control_stage.py` at commit c13eee7, run as `signoff sim benches/blocks.toml control_stage` at the corner named (runs k-tt, k-ss and k-ff under build/signoff; the crossings through `make crossing-control-stage`). The bench drives `in` from a 50 Ω source with 20 ps edges through two inverters and loads the strobe with 20 fF. Each run starts from a DC operating point without .ic or .nodeset, settles for 15 ns at 50% input and vctl = vdd/2, and then steps the input duty (40, 50, 60%) and vctl (vdd/2 − 0.25 V to vdd/2 + 0.25 V, nine points, up and down in turn) every three cycles, averaging the last two. Kc is the negated slope of duty against vctl over vdd/2 ± 0.1 V. The insertion delay is from the rise of `in` to the rise of the strobe at 50% input and vctl = vdd/2, and its worst over all steps.
 
 | Figure | tt | ss (125 °C) | ff (−40 °C) | Requirement |
 |---|---|---|---|---|
@@ -93,6 +93,58 @@ The crossings ran at the same commit through `make crossing-control-stage` (runs
 
 At ss and −40 °C the stage fails at 3.2 GHz with every input duty and at 2.4 GHz with 60% input: the insertion delay is 0.63 T at 3.2 GHz, the rising path ends well after the fall of `in`, and the strobe merges or skips cycles in parts of the sweep (negative Kc figures are fits across such steps). The fast-and-hot crossing and the ss passives crossing are monotonic, with the wide side 11 to 13 points short. The ff passives crossing has one non-monotonic step like tt, and its power at 3.2 GHz (0.220 mW) is above 0.2 mW, which the requirement sets at tt only.
 
+## Attempts at ss
+
+### Attempt 2: a wider wide end
+
+In the duty bench at ss the 52.5% and 55% presets from 40% input ended 2.1% to 3.1% short with vctl near 0.15 V, because the wide end at ss with 40% input (55.7% at 2.4 GHz and 53.0% at 3.2 GHz) lies below 55%. The loop needs at least 63% there (55% and the 8% end margin), so we looked for the missing time first.
+
+A scratch deck of the stage and driver alone (the bench's input buffer, 20 fF load and vctl source, 3.2 GHz, steps of four cycles, schematic) gave these delays at the lowest vctl with 40% input:
+
+| Path | tt (vctl 0.100 V) | ss (vctl 0.083 V) |
+|---|---|---|
+| Rise of `in` to the strobe's rise | 144 ps (`r` at 0.3 V after 100 ps) | 183 ps (120 ps) |
+| Fall of `in` to `x`, `x` to `edge`, `edge` to the strobe's fall | 6.7, 176.0, 29.7 ps | 8.5, 170.8, 40.5 ps |
+| `f` when it is released | 0.706 V | 0.635 V of 0.665 V |
+
+At ss the rising path is 39 ps slower, while the falling ramp is even shorter than at tt, because the 16-fin precharge left `f` 30 mV short of the supply in the 125 ps high phase. The kick does not enter here, since kv sits at 20 mV. The falling ramp's current was the other candidate. The variants below were run in the same scratch deck, at ss unless named. Every one has the 32-fin precharge except the first.
+
+| Variant | 40% input, lowest vctl | 60% input, lowest vctl | Verdict |
+|---|---|---|---|
+| as committed before (16-fin precharge, ramp at 5.25 Iref) | 53.0% | 72.6% | wide end short |
+| 32-fin precharge | 59.0% | 43.1%, a strobe pulse lost | sign reversed at the wide end |
+| and the ramp at 4.5 Iref (18 fins) | 63.2% | 46.4% from vctl 0.233 V down, pulses lost | dropped |
+| and the ramp at 4 Iref (16 fins) | pulses lost from 0.133 V up | pulses lost | dropped |
+| and a 6-fin pull-up of `y` on `a` | 58.7% | 42.4%, a pulse lost | dropped |
+| and a 4-fin pull-up of `y` on `r` (committed) | 58.7% (65.6% at tt) | 77.7% (81.1% at tt) | kept |
+
+The lost pulse at 60% input comes from the latch. When the falling ramp crosses while the next rising ramp `r` is already near the NAND threshold, `a` falls only weakly, `y` rises late through its 1-fin pull-up on `r`, the precharge of `f` misses the crossing of `r`, and the next set of the latch is lost. The strobe is then low for a cycle and reads narrow, so the loop would be pushed further to the wide end. With 4 fins on `r`, `y` rises as soon as `r` has crossed, `f` is precharged and the latch sets late instead, so the strobe stays wide. The lower ramp currents also make Kc and the range larger, but they lose pulses at 60% input in the same way and were dropped.
+
+The committed change (commit 1ca56f8) makes Nf1 32 fins and Ny2 4 fins. The FinFET count is unchanged. The control-stage bench ran at each corner (`signoff sim benches/blocks.toml control_stage --corner CORNER`, runs k2-ss, k2-tt and k2-ff under build/signoff, one corner at a time). Figures are from the schematic, and "before" is the Results table (commit c13eee7).
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| Kc at 2.4 GHz, 40 / 50 / 60% input (/V) | 1.15 / 1.27 / 1.39 | 1.29 / 1.37 / 1.47 | 0.93 / 1.20 / 1.46 | 1.28 / 1.41 / 1.61 | 1.15 / 1.20 / 1.27 | 1.22 / 1.25 / 1.31 |
+| Kc at 3.2 GHz, 40 / 50 / 60% input (/V) | 1.07 / 1.26 / 1.44 | 1.29 / 1.41 / 1.57 | 0.71 / 1.21 / 1.76 | 1.31 / 1.57 / 2.01 | 1.15 / 1.24 / 1.33 | 1.25 / 1.31 / 1.40 |
+| Insertion delay, 2.4 / 3.2 GHz (ps) | 163 / 143 | 163.9 / 143.4 | 191 / 180 | 191.9 / 180.8 | 145 / 124 | 145.5 / 124.8 |
+| Worst insertion, 2.4 / 3.2 GHz (% of T) | 40.2 / 54.6 | 40.3 / 52.4 | 47.8 / 109.2 | 47.9 / 62.5 | 35.6 / 45.0 | 35.8 / 45.0 |
+| Non-monotonic steps | 1 | 0 | 0 | 1 | 0 | 0 |
+| Power, 2.4 / 3.2 GHz (mW) | 0.136 / 0.175 | 0.139 / 0.178 | 0.129 / 0.157 | 0.130 / 0.160 | 0.147 / 0.192 | 0.150 / 0.196 |
+| Lowest peak of the narrowest pulse (fraction of vdd) | 1.01 | 1.01 | 1.01 | 0.91 | 1.02 | 1.02 |
+| Standby current (nA) | 185 | 188 | 963 | 1054 | 100 | 100 |
+| Ready after standby exit (ns) | 2.99 | 2.99 | 3.30 | 3.30 | 2.67 | 2.67 |
+| CPU of the three ngspice runs (s) | | 197 | | 168 | | 215 |
+
+Range ends after the change, wide / narrow in percent (before in brackets):
+
+| Input duty | tt 2.4 GHz | tt 3.2 GHz | ss 2.4 GHz | ss 3.2 GHz | ff 2.4 GHz | ff 3.2 GHz |
+|---|---|---|---|---|---|---|
+| 40% | 64.2 / 14.2 (61.2 / 14.9) | 65.0 / 13.8 (61.6 / 16.9) | 59.0 / 12.7 (55.7 / 18.2) | 58.8 / 10.9 (53.0 / 28.0) | 65.0 / 15.8 (62.2 / 15.7) | 66.4 / 15.1 (63.3 / 15.4) |
+| 50% | 75.3 / 23.6 (72.6 / 23.7) | 76.5 / 22.4 (73.1 / 23.2) | 70.1 / 21.4 (67.1 / 23.0) | 69.7 / 18.1 (63.8 / 23.9) | 76.5 / 25.7 (73.8 / 25.4) | 77.8 / 24.6 (74.9 / 24.4) |
+| 60% | 86.2 / 33.7 (83.2 / 33.6) | 80.9 / 31.3 (68.3 / 31.4) | 81.1 / 29.3 (77.5 / 29.9) | 72.1 / 22.4 (81.7 / 24.5) | 88.1 / 36.2 (84.9 / 35.9) | 84.0 / 34.9 (80.5 / 34.5) |
+
+The wide end moved out by 3 to 6 points at every corner with 40% input, and the plan's 66% is reached at ff, 3.2 GHz only. At ss with 40% input 55% now lies at vctl of about 0.18 V (3.2 GHz) and 0.15 V (2.4 GHz) in the bench's sweep (54.5% and 52.9% at 0.183 V), which is where the amplifier's gain at ss has fallen (Amplifier range in the duty loop notes), so the margin is small. The narrow end at ss went from 28.0% to 10.9% with 40% input at 3.2 GHz, because the full precharge makes the kick act over the whole vctl span, and Kc at ss, 40% input rose from 0.71 to 1.31 /V. The tt step at 60% input and 3.2 GHz is monotonic now (80.9% at the lowest vctl). At ss the same step is not: 72.1% at vctl 0.083 V against 77.7% at 0.183 V, a late set of the latch rather than a lost pulse, so the duty stays wide. The narrowest pulse at ss, 3.2 GHz (10.9%, 34 ps) reaches only 0.91 of the supply, so the narrow end at ss now lies below the full-swing pulse. The glitch bench, which judges the narrowest strobe pulse after standby exit, was not run. The insertion delay is unchanged, and at ss, 3.2 GHz it is still 58% of T at the centre. Power stays within 0.2 mW at tt. The crossings were not run.
+
 ## Jitter estimate
 
 This is an estimate from device noise at the bias points and the simulated ramp slopes, not a simulation of jitter, because ngspice devices are silent in transient. The .noise figures come from a scratch deck during design (tt, each device or gate alone at the bias point of 3.2 GHz, 50% input, vctl = vdd/2: nb = 0.267 V, the two crossing gates at the input level that puts their output at vdd/2). The slopes and ramp times come from a scratch transient of the same case: f passes its threshold (0.399 V) at 1.54 V/ns after about 90 ps, r passes its threshold (0.333 V) at 4.64 V/ns after about 80 ps, and edge rises at up to 37 V/ns and falls at up to 60 V/ns.
@@ -130,12 +182,13 @@ With the clock stopped at DC, nb sits near 0 V and the mirrors carry no current.
 
 ## Not met and not done
 
-- Range: the wide side is short of 26 points at every corner, by up to 13 points, and the narrow side at ss with 40% input. kv follows vctl only above about 0.15 V, and the longest falling ramp is bounded so that it ends before the next rising ramp crosses.
-- Monotonicity: one step at tt (60% input, 3.2 GHz, lowest vctl), and the ss, −40 °C crossing (see the crossings).
-- Insertion delay: 55% of T at tt in that one step, 58% at ss at the centre and 63% at ss, −40 °C at 3.2 GHz. The fixed gate delays (release, kick, latch, driver) reach about 0.3 T at the slow corners.
+- Range: the wide side still misses 26 points in most cases, by up to 7 points with 40% input and up to 14 points with 60% input at ss, 3.2 GHz (Attempts at ss). kv follows vctl only above about 0.15 V, and the longest falling ramp is bounded so that it ends before the next rising ramp crosses.
+- Monotonicity: one step at ss with 60% input at 3.2 GHz and the lowest vctl after Attempts at ss (one at tt before), and the ss, −40 °C crossing (see the crossings, before the attempt).
+- Narrow end at ss: the narrowest pulse (10.9% at 3.2 GHz with 40% input) reaches 0.91 of the supply after Attempts at ss. The glitch bench was not run.
+- Insertion delay: at most 50% of T is missed at tt, 3.2 GHz in the worst step (52.4%), at ss, 3.2 GHz at the centre (58%, 62.5% in the worst step) and at ss, −40 °C (63% before Attempts at ss). The fixed gate delays (release, kick, latch, driver) reach about 0.3 T at the slow corners.
 - Jitter: the estimate misses 0.3 ps on the falling edge at both frequencies and on the rising edge at 2.4 GHz.
 - Standby current is about 1 µA at ss and at ff, 125 °C, 0.665 V, all leakage.
-- Kc: 1.44 /V with 60% input at tt, 0.71 and 1.76 /V at ss, outside the aim of 1.0 to 1.4.
+- Kc: 1.22 to 1.57 /V at tt and ff and 1.28 to 2.01 /V at ss after Attempts at ss, above the aim of 1.0 to 1.4 with 60% input at tt and with 50% and 60% input at ss.
 - Not run: doubled wire loads, mismatch and an impulse-sensitivity run. The duty bench and the loop bench start from the stage as it is. The loop bench sets only xctrl.nb by .ic, because it settles in about 12 ns from DC, and no latch needs a nodeset.
 
 ## Failures met
@@ -154,3 +207,4 @@ Each entry gives what went wrong in a scratch or bench run during design, its ca
 - In the bench, vctl jumping from the top of one input-duty block to the bottom of the next left kv high for about five cycles, because kv falls only as fast as its sink discharges it, and the first wide point read 4 to 8 points low. The sweep now runs up and down in turn.
 - When the falling ramp ended after the next rising ramp had crossed, `y` precharged `f` before it crossed, the strobe stayed high over a cycle, and the pattern held at higher vctl in the next steps (60% input at 3.2 GHz, up to vctl = 0.3 V in one tt run). A lower falling-ramp current (to raise Kc and the range) made this worse, and a fixed kick taken from `kp` or from `in` broke the kick level or the 60% sweep, so both were dropped. The falling-ramp current was kept at 5.25 times the reference, which leaves the range short (see Results).
 - At 40% input and 3.2 GHz the narrow end stopped at 24% at tt and 37.5% at ss (commit 502dc73). The high phase of 125 ps holds the precharge of `f`, the delay of `fl` and the charging of `k` to kv, and a 12-fin pass gate driven by a 2-fin NOR left `k` short of kv, so the kick was smaller than vctl asked for. The pass gate is 32 fins and the NOR's PMOS 6 fins. In scratch sweeps of 40% input at 3.2 GHz the narrow end moved to 16% at tt and 21% at ss.
+- With the falling ramp's precharge raised to 32 fins, a falling crossing late in the next rising ramp lost the following strobe pulse at ss with 60% input and the lowest vctl (43% against 72.6% before, scratch deck). That reading is narrow, so it would push the loop further to the wide end. `a` fell only weakly with `r` near the NAND threshold, and the 1-fin pull-up of `y` on `r` let the precharge of `f` miss the crossing of `r`. The pull-up is 4 fins, so the latch sets late and the strobe stays wide (77.7%).
