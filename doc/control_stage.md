@@ -143,7 +143,7 @@ Range ends after the change, wide / narrow in percent (before in brackets):
 | 50% | 75.3 / 23.6 (72.6 / 23.7) | 76.5 / 22.4 (73.1 / 23.2) | 70.1 / 21.4 (67.1 / 23.0) | 69.7 / 18.1 (63.8 / 23.9) | 76.5 / 25.7 (73.8 / 25.4) | 77.8 / 24.6 (74.9 / 24.4) |
 | 60% | 86.2 / 33.7 (83.2 / 33.6) | 80.9 / 31.3 (68.3 / 31.4) | 81.1 / 29.3 (77.5 / 29.9) | 72.1 / 22.4 (81.7 / 24.5) | 88.1 / 36.2 (84.9 / 35.9) | 84.0 / 34.9 (80.5 / 34.5) |
 
-The wide end moved out by 3 to 6 points at every corner with 40% input, and the plan's 66% is reached at ff, 3.2 GHz only. At ss with 40% input 55% now lies at vctl of about 0.18 V (3.2 GHz) and 0.15 V (2.4 GHz) in the bench's sweep (54.5% and 52.9% at 0.183 V), which is where the amplifier's gain at ss has fallen (Amplifier range in the duty loop notes), so the margin is small. The narrow end at ss went from 28.0% to 10.9% with 40% input at 3.2 GHz, because the full precharge makes the kick act over the whole vctl span, and Kc at ss, 40% input rose from 0.71 to 1.31 /V. The tt step at 60% input and 3.2 GHz is monotonic now (80.9% at the lowest vctl). At ss the same step is not: 72.1% at vctl 0.083 V against 77.7% at 0.183 V, a late set of the latch rather than a lost pulse, so the duty stays wide. The narrowest pulse at ss, 3.2 GHz (10.9%, 34 ps) reaches only 0.91 of the supply, so the narrow end at ss now lies below the full-swing pulse. The glitch bench, which judges the narrowest strobe pulse after standby exit, was not run. The insertion delay is unchanged, and at ss, 3.2 GHz it is still 58% of T at the centre. Power stays within 0.2 mW at tt. The crossings were not run.
+The wide end moved out by 3 to 6 points at every corner with 40% input, and the plan's 66% is reached at ff, 3.2 GHz only. At ss with 40% input 55% now lies at vctl of about 0.18 V (3.2 GHz) and 0.15 V (2.4 GHz) in the bench's sweep (54.5% and 52.9% at 0.183 V), which is where the amplifier's gain at ss has fallen (Amplifier range in the duty loop notes), so the margin is small. The narrow end at ss went from 28.0% to 10.9% with 40% input at 3.2 GHz, because the full precharge makes the kick act over the whole vctl span, and Kc at ss, 40% input rose from 0.71 to 1.31 /V. The tt step at 60% input and 3.2 GHz is monotonic now (80.9% at the lowest vctl). At ss the same step is not: 72.1% at vctl 0.083 V against 77.7% at 0.183 V, a late set of the latch rather than a lost pulse, so the duty stays wide. The narrowest pulse at ss, 3.2 GHz (10.9%, 34 ps) reaches only 0.91 of the supply, so the narrow end at ss now lies below the full-swing pulse. The glitch bench, which is to judge the narrowest strobe pulse after standby exit, is not built yet. The insertion delay is unchanged, and at ss, 3.2 GHz it is still 58% of T at the centre. Power stays within 0.2 mW at tt. The crossings were not run.
 
 ## Jitter estimate
 
@@ -184,7 +184,7 @@ With the clock stopped at DC, nb sits near 0 V and the mirrors carry no current.
 
 - Range: the wide side still misses 26 points in most cases, by up to 7 points with 40% input and up to 14 points with 60% input at ss, 3.2 GHz (Attempts at ss). kv follows vctl only above about 0.15 V, and the longest falling ramp is bounded so that it ends before the next rising ramp crosses.
 - Monotonicity: one step at ss with 60% input at 3.2 GHz and the lowest vctl after Attempts at ss (one at tt before), and the ss, −40 °C crossing (see the crossings, before the attempt).
-- Narrow end at ss: the narrowest pulse (10.9% at 3.2 GHz with 40% input) reaches 0.91 of the supply after Attempts at ss. The glitch bench was not run.
+- Narrow end at ss: the narrowest pulse (10.9% at 3.2 GHz with 40% input) reaches 0.91 of the supply after Attempts at ss. The glitch bench that would judge it is not built yet.
 - Insertion delay: at most 50% of T is missed at tt, 3.2 GHz in the worst step (52.4%), at ss, 3.2 GHz at the centre (58%, 62.5% in the worst step) and at ss, −40 °C (63% before Attempts at ss). The fixed gate delays (release, kick, latch, driver) reach about 0.3 T at the slow corners.
 - Jitter: the estimate misses 0.3 ps on the falling edge at both frequencies and on the rising edge at 2.4 GHz.
 - Standby current is about 1 µA at ss and at ff, 125 °C, 0.665 V, all leakage.

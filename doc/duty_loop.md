@@ -514,7 +514,7 @@ An AC deck of the bias cell and the amplifier with Cf = 22 fF (25 fF on vctl, vc
 | ζ | 1.11 | 1.40 | 0.91 |
 | Room a side | 9.9 mV | 14.6 mV | 7.3 mV |
 
-By these formulas the loop now misses the box on ωn at tt and ff and on ζ at tt and ss. The formulas also gave ζ = 1.14 for the loop that rang, so they do not describe the settling at these speeds, and the transients are the evidence here. The code loop updates at up to 200 MHz, so ωn/2π of 64 MHz at tt is no longer half the slowest update rate, and the loop bench was not run. The standby-exit times of Fast lock scale with C and were not rerun in their scratch decks. The duty bench's 3.2 GHz and 60% input case is the only one run in this attempt.
+By these formulas the loop now misses the box on ωn at tt and ff and on ζ at tt and ss. The same formulas give ζ of 0.93 to 1.00 at ss for the loops with Cf = 45 fF that rang, so they do not describe the settling at these speeds, and the transients are the evidence here. With ωn/2π at 64 MHz at tt the duty loop is no longer slow against the code updates (at most one every four logic cycles), and the loop bench, which would show an interaction, was not run. The standby-exit times of Fast lock scale with C and were not rerun in their scratch decks. The duty bench's 3.2 GHz and 60% input case is the only one run in this attempt.
 
 Verdict: the slow settling at ss is removed for 3g2_60 at every corner, and the relock from standby exit falls to 9.5 to 22.3 ns. The loop box of Loop numbers is missed by the formula at every corner.
 
@@ -541,6 +541,27 @@ Before, with attempt 1 absent (commit b0e45c0, Fast lock from standby exit), 2g4
 Both follow from where the lock points sit. With 40% input at ss the 50% lock point needs vctl of about 0.22 V, which at the amplifier's gain of 4.76 puts vc − vr at −24 mV (2g4_40 at 45 ns), beyond the window's lower edge (−12 mV at ss, Window flag), so win stays low. There the loop is overdamped and its slow pole is about K, 1/K ≈ 13 ns at ss, which matches the duty's approach from 44.5% to 48.7% over the last 20 ns of the lock case. The 55% preset needs vctl 0.17 to 0.19 V, where the amplifier's gain has fallen, and the stage's wide end (59%) leaves only about 4 points. At tt the 50% lock point with 40% input lies near vctl 0.30 V, so the ss characteristic sits 0.07 to 0.09 V lower in vctl, which is the stage's rising path running 39 ps slower at ss (control stage notes).
 
 Verdict: the presets from 40% input at ss now meet ±1.5%, and the lock case at ss and 2.4 GHz with 40% input still fails. The window and lock-point placement at ss with 40% input is not solved by the stage's wide end alone.
+
+### Both attempts at every corner
+
+Commit 1ca56f8 (both attempts) ran the remaining run at ss and the 3.2 GHz runs at tt and ff with every preset (`DUTY_RUNS=2g4_60` at ss, `DUTY_RUNS=3g2_40,3g2_60 DUTY_JOBS=2` at tt and at ff, `DUTY_SEEDS=0`, runs a3-ss-2g4_60, a3-tt and a3-ff). With the ss runs of attempt 2 this makes the four runs at ss. Error in % of duty, and drift where it exceeds 0.01%:
+
+| Case | ss 3g2_40 | ss 2g4_40 | ss 3g2_60 | ss 2g4_60 | tt 3g2_40 | tt 3g2_60 | ff 3g2_40 | ff 3g2_60 |
+|---|---|---|---|---|---|---|---|---|
+| 50% (duty_error_pct) | −1.094 (+0.167) | none (−1.517, +0.309) | −0.155 | −0.239 (+0.101) | −0.016 | −0.068 | +0.002 | +0.155 |
+| 47.5% | −0.172 (−0.019) | −0.142 (−0.031) | −0.099 | −0.010 | +0.024 | −0.067 | −0.051 | +0.212 |
+| 45% | +0.038 (−0.024) | +0.064 (−0.039) | +0.096 | +0.150 | +0.171 | +0.097 | −0.001 | +0.286 |
+| 52.5% | −0.885 (+0.070) | −1.082 (+0.122) | −0.290 | −0.280 (+0.013) | −0.121 | −0.107 | −0.053 | +0.039 |
+| 55% | −1.121 (+0.045) | −1.202 (+0.074) | −0.449 | −0.397 | −0.298 | −0.251 | −0.197 | −0.220 |
+| duty_relock_ns | 37.64 | 42.96 | 20.46 | 30.47 | 16.98 | 16.04 | 14.77 | 10.40 |
+| win high over the figures | 0% | 0% | 100% | 100% | 100% | 100% | 100% | 100% |
+| CPU | 810 s | 786 s | 826 s | 813 s | 812 s | 857 s | 775 s | 778 s |
+
+Every case at tt and ff settled within 0.005% with win high, every figure lies within ±0.3%, and the relock is 10.4 to 17.0 ns. At tt the 3g2_60 run of commit b0e45c0 gave −0.123% and −0.341% to +0.104%, with a relock of 25.10 ns. At ss the runs from 60% input pass with the relock within 31 ns, and those from 40% input meet the preset row but leave the lock case of 2g4_40 drifting, with win low, as in attempt 2.
+
+A scratch copy of commit 1ca56f8 with C = 5.0 pF·cfac ran the lock case of 2g4_40 at ss alone (`DUTY_PRESETS=none`): −0.639% with a drift of +0.102%, relock 30.05 ns, win low, in 194 s. The duty still crept from 48.6% to 49.4% over the last 15 ns with vc − vr near −25 mV, where the amplifier is compressed, so a smaller C alone moves this case only a little. It was not committed.
+
+Not run: the seeds, 2g4_40 and 2g4_60 at tt and ff, the fast-lock-off comparison, the standby-exit scratch decks of Fast lock, the loop bench, and the crossings.
 
 ## Failures met
 
