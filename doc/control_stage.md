@@ -114,7 +114,7 @@ At ss the rising path is 39 ps slower, while the falling ramp is even shorter th
 | as committed before (16-fin precharge, ramp at 5.25 Iref) | 53.0% | 72.6% | wide end short |
 | 32-fin precharge | 59.0% | 43.1%, a strobe pulse lost | sign reversed at the wide end |
 | and the ramp at 4.5 Iref (18 fins) | 63.2% | 46.4% from vctl 0.233 V down, pulses lost | dropped |
-| and the ramp at 4 Iref (16 fins) | pulses lost from 0.133 V up | pulses lost | dropped |
+| and the ramp at 4 Iref (16 fins) | pulses lost at 0.083 and 0.133 V, and 68.5% whatever vctl above 0.183 V | pulses lost | dropped |
 | and a 6-fin pull-up of `y` on `a` | 58.7% | 42.4%, a pulse lost | dropped |
 | and a 4-fin pull-up of `y` on `r` (committed) | 58.7% (65.6% at tt) | 77.7% (81.1% at tt) | kept |
 
@@ -144,6 +144,19 @@ Range ends after the change, wide / narrow in percent (before in brackets):
 | 60% | 86.2 / 33.7 (83.2 / 33.6) | 80.9 / 31.3 (68.3 / 31.4) | 81.1 / 29.3 (77.5 / 29.9) | 72.1 / 22.4 (81.7 / 24.5) | 88.1 / 36.2 (84.9 / 35.9) | 84.0 / 34.9 (80.5 / 34.5) |
 
 The wide end moved out by 3 to 6 points at every corner with 40% input, and the plan's 66% is reached at ff, 3.2 GHz only. At ss with 40% input 55% now lies at vctl of about 0.18 V (3.2 GHz) and 0.15 V (2.4 GHz) in the bench's sweep (54.5% and 52.9% at 0.183 V), which is where the amplifier's gain at ss has fallen (Amplifier range in the duty loop notes), so the margin is small. The narrow end at ss went from 28.0% to 10.9% with 40% input at 3.2 GHz, because the full precharge makes the kick act over the whole vctl span, and Kc at ss, 40% input rose from 0.71 to 1.31 /V. The tt step at 60% input and 3.2 GHz is monotonic now (80.9% at the lowest vctl). At ss the same step is not: 72.1% at vctl 0.083 V against 77.7% at 0.183 V, a late set of the latch rather than a lost pulse, so the duty stays wide. The narrowest pulse at ss, 3.2 GHz (10.9%, 34 ps) reaches only 0.91 of the supply, so the narrow end at ss now lies below the full-swing pulse. The glitch bench, which is to judge the narrowest strobe pulse after standby exit, is not built yet. The insertion delay is unchanged, and at ss, 3.2 GHz it is still 58% of T at the centre. Power stays within 0.2 mW at tt. The crossings were not run.
+
+The four crossings ran on the same commit, one at a time (`signoff sim benches/blocks.toml control_stage` with the corner and `--at` values of `make crossing-control-stage`, runs k2-ss-cold, k2-ff-hot, k2-ss-passives and k2-ff-passives, before in brackets from the crossings table above):
+
+| Figure | ss, −40 °C, 0.665 V | ff, 125 °C, 0.665 V | ss, passives at 0.8 | ff, passives at 1.2 |
+|---|---|---|---|---|
+| Wide / narrow end, 40% input, 2.4 / 3.2 GHz (%) | 72.3 / 13.2, 70.7 / 0.0 (68.3 / 18.1, 66.5 / 60.1) | 55.3 / 15.8, 56.2 / 14.6 (53.0 / 15.8, 53.5 / 15.6) | 58.7 / 14.0, 59.4 / 13.9 (55.7 / 16.0, 55.5 / 22.8) | 65.1 / 15.1, 66.2 / 14.5 (62.3 / 15.3, 63.0 / 15.8) |
+| Non-monotonic steps | 4 (7) | 0 (0) | 0 (0) | 0 (1) |
+| Worst insertion, 2.4 / 3.2 GHz (% of T) | 57.3 / 210.7 (60.7 / 119.2) | 36.5 / 42.6 (36.4 / 42.5) | 44.3 / 56.0 (44.1 / 53.2) | 36.9 / 46.6 (36.8 / 47.3) |
+| Power, 3.2 GHz (mW) | 0.132 (0.133) | 0.170 (0.167) | 0.146 (0.143) | 0.223 (0.220) |
+| Lowest peak of the narrowest pulse | 0.00 (1.01) | 1.01 (1.01) | 0.97 (1.01) | 1.01 (1.01) |
+| Ready after standby exit (ns) | none: the strobe edges had not settled by the end of the run (1.74) | 2.68 (2.68) | 2.99 (2.99) | 2.99 (2.99) |
+
+At ss, −40 °C the stage still fails at 3.2 GHz, as before: it merges or skips cycles over much of the sweep, the narrowest pulse at 40% input vanishes, and the bench now also fails its standby-exit check there. The other three crossings are monotonic, and the wide end moved out by 3 points.
 
 ## Jitter estimate
 
