@@ -32,18 +32,18 @@ The driver (`duty_drv`) keeps its circuit: a NOR with stby, then strobeb and str
 | Cs, Cbias | 10 fF, 500 fF (·cfac) | reference of about 17 µA at 3.2 GHz; the ripple of nb is 7 to 10 mV a cycle and it settles in about 2 ns |
 | Reference diode, cut switch | 4 SLVT fins, 16 LVT fins | SLVT so that vdd − V(nb) is large and moves little with the corner; the cut switch keeps nd near 0 V, as under the mirrors |
 | Rising ramp: Cr, mirror, switch, precharge | 20 fF, 32 SLVT, 32 LVT, 16 LVT fins | 8 times the reference, about 5 V/ns, crossing near 0.25 T |
-| Falling ramp: Ck, Cfall, mirror, switch, precharge | 40 fF, 3 fF, 21 SLVT, 21 LVT, 32 LVT fins | Ck is most of the node, so the kick spans the range; 5.25 times the reference, which bounds the longest ramp |
+| Falling ramp: Ck, Cfall, mirror, switch, precharge | 40 fF, 3 fF, 21 SLVT, 21 LVT, 16 LVT fins | Ck is most of the node, so the kick spans the range; 5.25 times the reference, which bounds the longest ramp |
 | Follower, sink, kv capacitor | 64 SLVT fins, 4 SLVT fins, 50 fF | low gate-source voltage, so kv follows vctl down to about 0.15 V |
 | Kick pull-downs | 24 + 24 LVT fins | the kick within about 8 ps, and k held against f's precharge (about 0.5 mA through Ck) |
 | Kick pass gate, release NOR | 32 SLVT fins; 6-fin PMOS stack | k reaches kv within the 125 ps high phase at 40% input, 3.2 GHz |
 | Latch NAND `edge` | 10-fin PMOS on f | puts the f threshold near 0.36 V, just under the start of f at the largest kick |
 | Bleed on f | 1 GΩ (·rfac) | defines f at DC with the clock stopped |
 
-`duty_ctrl` has 57 FinFETs, six capacitors and one resistor. The pull-up of `y` on `r` has 4 fins and the other gates of `y` and `x` keep their sizes (Attempts at ss). `duty_drv` has 8 FinFETs.
+`duty_ctrl` has 57 FinFETs, six capacitors and one resistor. `duty_drv` has 8 FinFETs.
 
 ## Results
 
-The figures of this section are those of commit c13eee7, before the wider wide end of Attempts at ss (below), which supersedes them where the two differ. Every figure comes from the schematic (transistors with 0.15 fF on every internal net, no mismatch) in the open-loop bench `benches/control_stage.py` at commit c13eee7, run as `signoff sim benches/blocks.toml control_stage` at the corner named (runs k-tt, k-ss and k-ff under build/signoff; the crossings through `make crossing-control-stage`). The bench drives `in` from a 50 Ω source with 20 ps edges through two inverters and loads the strobe with 20 fF. Each run starts from a DC operating point without .ic or .nodeset, settles for 15 ns at 50% input and vctl = vdd/2, and then steps the input duty (40, 50, 60%) and vctl (vdd/2 − 0.25 V to vdd/2 + 0.25 V, nine points, up and down in turn) every three cycles, averaging the last two. Kc is the negated slope of duty against vctl over vdd/2 ± 0.1 V. The insertion delay is from the rise of `in` to the rise of the strobe at 50% input and vctl = vdd/2, and its worst over all steps.
+The figures of this section are those of the stage as built (commit c13eee7). Attempts at ss (below) records a wider wide end that is not in the built stage. Every figure comes from the schematic (transistors with 0.15 fF on every internal net, no mismatch) in the open-loop bench `benches/control_stage.py` at commit c13eee7, run as `signoff sim benches/blocks.toml control_stage` at the corner named (runs k-tt, k-ss and k-ff under build/signoff; the crossings through `make crossing-control-stage`). The bench drives `in` from a 50 Ω source with 20 ps edges through two inverters and loads the strobe with 20 fF. Each run starts from a DC operating point without .ic or .nodeset, settles for 15 ns at 50% input and vctl = vdd/2, and then steps the input duty (40, 50, 60%) and vctl (vdd/2 − 0.25 V to vdd/2 + 0.25 V, nine points, up and down in turn) every three cycles, averaging the last two. Kc is the negated slope of duty against vctl over vdd/2 ± 0.1 V. The insertion delay is from the rise of `in` to the rise of the strobe at 50% input and vctl = vdd/2, and its worst over all steps.
 
 | Figure | tt | ss (125 °C) | ff (−40 °C) | Requirement |
 |---|---|---|---|---|
@@ -116,11 +116,11 @@ At ss the rising path is 39 ps slower, while the falling ramp is even shorter th
 | and the ramp at 4.5 Iref (18 fins) | 63.2% | 46.4% from vctl 0.233 V down, pulses lost | dropped |
 | and the ramp at 4 Iref (16 fins) | pulses lost at 0.083 and 0.133 V, and 68.5% whatever vctl above 0.183 V | pulses lost | dropped |
 | and a 6-fin pull-up of `y` on `a` | 58.7% | 42.4%, a pulse lost | dropped |
-| and a 4-fin pull-up of `y` on `r` (committed) | 58.7% (65.6% at tt) | 77.7% (81.1% at tt) | kept |
+| and a 4-fin pull-up of `y` on `r` (taken to the benches) | 58.7% (65.6% at tt) | 77.7% (81.1% at tt) | kept |
 
 The lost pulse at 60% input comes from the latch. When the falling ramp crosses while the next rising ramp `r` is already near the NAND threshold, `a` falls only weakly, `y` rises late through its 1-fin pull-up on `r`, the precharge of `f` misses the crossing of `r`, and the next set of the latch is lost. The strobe is then low for a cycle and reads narrow, so the loop would be pushed further to the wide end. With 4 fins on `r`, `y` rises as soon as `r` has crossed, `f` is precharged and the latch sets late instead, so the strobe stays wide. The lower ramp currents also make Kc and the range larger, but they lose pulses at 60% input in the same way and were dropped.
 
-The committed change (commit 1ca56f8) makes Nf1 32 fins and Ny2 4 fins. The FinFET count is unchanged. The control-stage bench ran at each corner (`signoff sim benches/blocks.toml control_stage --corner CORNER`, runs k2-ss, k2-tt and k2-ff under build/signoff, one corner at a time). Figures are from the schematic, and "before" is the Results table (commit c13eee7).
+The change tried (commit 1ca56f8, not merged) makes Nf1 32 fins and Ny2 4 fins. The FinFET count is unchanged. The control-stage bench ran at each corner (`signoff sim benches/blocks.toml control_stage --corner CORNER`, runs k2-ss, k2-tt and k2-ff under build/signoff, one corner at a time). Figures are from the schematic, and "before" is the Results table (commit c13eee7).
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
@@ -195,29 +195,10 @@ With the clock stopped at DC, nb sits near 0 V and the mirrors carry no current.
 
 ## Not met and not done
 
-- Range: the wide side still misses 26 points in most cases, by up to 7 points with 40% input and up to 14 points with 60% input at ss, 3.2 GHz (Attempts at ss). kv follows vctl only above about 0.15 V, and the longest falling ramp is bounded so that it ends before the next rising ramp crosses.
-- Monotonicity: one step at ss with 60% input at 3.2 GHz and the lowest vctl after Attempts at ss (one at tt before), and the ss, −40 °C crossing (see the crossings, before the attempt).
-- Narrow end at ss: the narrowest pulse (10.9% at 3.2 GHz with 40% input) reaches 0.91 of the supply after Attempts at ss. The glitch bench that would judge it is not built yet.
-- Insertion delay: at most 50% of T is missed at tt, 3.2 GHz in the worst step (52.4%), at ss, 3.2 GHz at the centre (58%, 62.5% in the worst step) and at ss, −40 °C (63% before Attempts at ss). The fixed gate delays (release, kick, latch, driver) reach about 0.3 T at the slow corners.
+- Range: the wide side is short of 26 points at every corner, by up to 13 points, and the narrow side at ss with 40% input. kv follows vctl only above about 0.15 V, and the longest falling ramp is bounded so that it ends before the next rising ramp crosses.
+- Monotonicity: one step at tt (60% input, 3.2 GHz, lowest vctl), and the ss, −40 °C crossing (see the crossings).
+- Insertion delay: 55% of T at tt in that one step, 58% at ss at the centre and 63% at ss, −40 °C at 3.2 GHz. The fixed gate delays (release, kick, latch, driver) reach about 0.3 T at the slow corners.
 - Jitter: the estimate misses 0.3 ps on the falling edge at both frequencies and on the rising edge at 2.4 GHz.
 - Standby current is about 1 µA at ss and at ff, 125 °C, 0.665 V, all leakage.
-- Kc: 1.22 to 1.57 /V at tt and ff and 1.28 to 2.01 /V at ss after Attempts at ss, above the aim of 1.0 to 1.4 with 60% input at tt and with 50% and 60% input at ss.
-- Not run: doubled wire loads, mismatch and an impulse-sensitivity run. The duty bench and the loop bench start from the stage as it is. The loop bench sets only xctrl.nb by .ic, because it settles in about 12 ns from DC, and no latch needs a nodeset.
-
-## Failures met
-
-Each entry gives what went wrong in a scratch or bench run during design, its cause and the fix.
-
-- The first kick level came from a PMOS follower (kv = vctl + |Vgs|) with a pull-up keeper. kv stopped near 0.5 V from vctl = 0.35 V upward, because the keeper ran out of headroom, so half of the vctl span did nothing. kv now comes from an NMOS follower, whose dead zone (vctl under about 0.15 V) lies at the wide end.
-- With the NMOS follower, the rise of `f` during its precharge coupled through Ck into `k` and `kv`. The follower can only source current, so kv was pumped to 0.36 to 0.5 V whatever vctl was, and the duty hardly moved. `k` is now held at 0 V until `f` is up (kp = NOR(x, fl), fl delayed by three gates), and a small sink on kv carries off the rest.
-- A PMOS pass from kv to `k` did not pass levels under about 0.3 V, and a 2-fin pull-down could not hold `k` against the precharge of `f` (about 0.5 mA through Ck). The pass is an NMOS, and the pull-downs are 24 fins.
-- With 4-fin precharge devices, `r` reached only 0.54 V before the next rise of `in`, and `f` did not return to vdd. Both are 16 fins.
-- A 6-fin kick pull-down took about 60 ps, which added to the falling path's minimum and so to the insertion delay. It is 24 fins, driven by a larger NAND3.
-- The operating point failed at ss, −40 °C in two ways. With the clock stopped, nb is near 0 V, the mirror is off and `f` floated, so a 1 GΩ bleed defines it. The middle node of a two-device RVT stack in the inverter on `f` was not solved either, so that inverter has a single RVT device.
-- With 2-fin switches, Cs did not empty within the 125 ps low phase at 60% input. The reference was 3% lower than at 40% input and the insertion delay followed the input duty. The switches are 4 fins.
-- The kv sink shared the reference's cut switch, whose 4 fins raised nd by the sink current, so the reference and the insertion delay moved with vctl. The cut switch is 16 fins, which also made the mirror ratios exact (they had been about 20% high).
-- At ss, −40 °C with 40% input the rising ramp was still above the latch threshold when `in` fell, and its precharge then started, so no strobe came out at all. `z` now keeps the ramp running past the fall of `in` until it has fallen near 0.2 V.
-- In the bench, vctl jumping from the top of one input-duty block to the bottom of the next left kv high for about five cycles, because kv falls only as fast as its sink discharges it, and the first wide point read 4 to 8 points low. The sweep now runs up and down in turn.
-- When the falling ramp ended after the next rising ramp had crossed, `y` precharged `f` before it crossed, the strobe stayed high over a cycle, and the pattern held at higher vctl in the next steps (60% input at 3.2 GHz, up to vctl = 0.3 V in one tt run). A lower falling-ramp current (to raise Kc and the range) made this worse, and a fixed kick taken from `kp` or from `in` broke the kick level or the 60% sweep, so both were dropped. The falling-ramp current was kept at 5.25 times the reference, which leaves the range short (see Results).
-- At 40% input and 3.2 GHz the narrow end stopped at 24% at tt and 37.5% at ss (commit 502dc73). The high phase of 125 ps holds the precharge of `f`, the delay of `fl` and the charging of `k` to kv, and a 12-fin pass gate driven by a 2-fin NOR left `k` short of kv, so the kick was smaller than vctl asked for. The pass gate is 32 fins and the NOR's PMOS 6 fins. In scratch sweeps of 40% input at 3.2 GHz the narrow end moved to 16% at tt and 21% at ss.
-- With the falling ramp's precharge raised to 32 fins, a falling crossing late in the next rising ramp lost the following strobe pulse at ss with 60% input and the lowest vctl (43% against 72.6% before, scratch deck). That reading is narrow, so it would push the loop further to the wide end. `a` fell only weakly with `r` near the NAND threshold, and the 1-fin pull-up of `y` on `r` let the precharge of `f` miss the crossing of `r`. The pull-up is 4 fins, so the latch sets late and the strobe stays wide (77.7%).
+- Kc: 1.44 /V with 60% input at tt, 0.71 and 1.76 /V at ss, outside the aim of 1.0 to 1.4.
+- Attempts at ss tried a 32-fin precharge of `f` and a 4-fin pull-up of `y` on `r`, which move the wide end out by 3 to 6 points with 40% input and let the presets from 40% input at ss meet ±1.5% in the duty bench. It is not in the built stage, because the loop bench and the duty bench's 2.4 GHz runs at tt and ff were not run with it, and the narrowest pulse at ss then reaches only 0.91 of the supply (0.00 at ss, −40 °C). A falling crossing late in the next rising ramp lost a strobe pulse with the precharge alone, and the larger pull-up of `y` cured that.

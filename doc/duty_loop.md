@@ -478,7 +478,7 @@ A 25 ns case at tt took 24000 to 34000 Newton iterations at the 4 ps step, again
 
 ## Attempts at ss
 
-The clean-clone sign-off run at ss failed the duty bench on two counts. Every lock case still drifted by 0.46% to 0.82% over its last 16 cycles, and from 40% input the 50% lock point lay outside the window while the 52.5% and 55% presets ended 2.1% to 3.1% short with vctl near 0.15 V. Each attempt below is one commit. Every figure comes from the schematic (transistors with wire loads, no mismatch) in the duty bench, `signoff sim benches/blocks.toml duty --corner CORNER` with the variables named, unless it names a scratch deck. CPU is that of the run's ngspice on the shared machine.
+The clean-clone sign-off run at ss failed the duty bench on two counts. Every lock case still drifted by 0.46% to 0.82% over its last 16 cycles, and from 40% input the 50% lock point lay outside the window while the 52.5% and 55% presets ended 2.1% to 3.1% short with vctl near 0.15 V. Each attempt below is one commit. Attempt 1 is in the design. Attempt 2 is recorded here and is not in the built stage (control stage notes, Not met and not done). Every figure comes from the schematic (transistors with wire loads, no mismatch) in the duty bench, `signoff sim benches/blocks.toml duty --corner CORNER` with the variables named, unless it names a scratch deck. CPU is that of the run's ngspice on the shared machine.
 
 ### Attempt 1: a faster loop at ss
 
@@ -520,7 +520,7 @@ Verdict: the slow settling at ss is removed for 3g2_60 at every corner, and the 
 
 ### Attempt 2: the control stage's wide end
 
-From 40% input at ss the loop saturated at the control stage's wide end, 55.7% at 2.4 GHz and 53.0% at 3.2 GHz in the control-stage bench, with vctl near 0.15 V. The stage's falling ramp now gets a 32-fin precharge, because with 16 fins `f` started 30 mV below the supply at ss after the 125 ps high phase, and `y` a 4-fin pull-up on `r`, which keeps a late falling crossing from losing the next pulse at 60% input (control stage notes, Attempts at ss). The wide end with 40% input at ss moved to 59.0% and 58.8%, and Kc rose at every corner, at ss with 40% input from 0.71 to 1.31 /V at 3.2 GHz. The loop capacitors and amplifier stay as in attempt 1 (commit 1ca56f8 on top of 7cf5bdf).
+From 40% input at ss the loop saturated at the control stage's wide end, 55.7% at 2.4 GHz and 53.0% at 3.2 GHz in the control-stage bench, with vctl near 0.15 V. The stage's falling ramp got a 32-fin precharge in this attempt, because with 16 fins `f` started 30 mV below the supply at ss after the 125 ps high phase, and `y` a 4-fin pull-up on `r`, which keeps a late falling crossing from losing the next pulse at 60% input (control stage notes, Attempts at ss). The wide end with 40% input at ss moved to 59.0% and 58.8%, and Kc rose at every corner, at ss with 40% input from 0.71 to 1.31 /V at 3.2 GHz. The loop capacitors and amplifier stay as in attempt 1 (commit 1ca56f8 on top of 7cf5bdf).
 
 Runs at ss with every preset (`DUTY_RUNS=3g2_40,2g4_40 DUTY_SEEDS=0 DUTY_JOBS=2`, run a2-ss, and `DUTY_RUNS=3g2_60 DUTY_SEEDS=0 DUTY_JOBS=1` beside it):
 
@@ -563,6 +563,19 @@ A scratch copy of commit 1ca56f8 with C = 5.0 pF·cfac ran the lock case of 2g4_
 
 Not run: the seeds, 2g4_40 and 2g4_60 at tt and ff, the fast-lock-off comparison, the standby-exit scratch decks of Fast lock, the loop bench, and the crossings.
 
+### Attempt 1 in the sign-off configuration
+
+The duty bench of the sign-off configuration ran attempt 1 alone (commit 7cf5bdf on top of the loop notes of this revision) at every corner with its four runs and presets, `DUTY_JOBS=2 signoff sim signoff/strobe.toml duty --corner CORNER`, the three corners side by side beside other runs. Schematic, no mismatch, seeds not run.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| duty_error_pct | −0.085 to +0.033 | −0.456 and −0.154 (60% input); none from 40% input (45.77% and 47.08%, drift +0.600% and +0.528%, win low) | −0.062 to +0.236 |
+| preset_error_pct | −0.342 to +0.200 | −0.454 to +0.190 (60% input); −2.834 to +0.307 from 40% input | −0.223 to +0.390 |
+| duty_relock_ns | 15.10 to 16.04 | 22.34 and 33.80 (60% input) | 9.15 to 15.00 |
+| CPU of the four runs | 3391 s | 3323 s | 4326 s (2g4_40 collapsed at 4 ps and ran again at 2 ps) |
+
+Every case at tt and ff settled with win high. At ss the runs from 60% input now pass, and those from 40% input fail as before, on the lock point outside the window and the stage's wide end, which attempt 2 addresses in part. The loop bench at ss with attempt 1 (`signoff sim signoff/strobe.toml loop --corner ss`) locked at 137.45 ns with the earlier phase figures to the printed digits (held slave error −2.57 ps, codes 25 and 26, both ten-cycle runs stepping the right way) and a held duty error of −0.23%, in a settling run of 2386 CPU s.
+
 ## Failures met
 
 - Standby operating point. With stby high and no shunt, gmin and source stepping failed at tt after 224 s. With `.options rshunt=1e9` source stepping found the point in 2337 iterations (13.6 s), and the bench's decks found it by dynamic gmin stepping with both control stages. The shunt puts about 0.35 nA on each of vc and vr, against pump currents of 37 µA.
@@ -571,7 +584,7 @@ Not run: the seeds, 2g4_40 and 2g4_60 at tt and ff, the fast-lock-off comparison
 - Fast lock from the rails. After standby exit the branch lines pbx and nbx stayed at their rails (0.700 V and 0 V) for 35 ns and more, so vc − vr left the rails at 5 to 6 mV/ns and the relock took 118.8 to 209.8 ns (Runs of the merged loop). The region comparators were right: in a scratch deck at tt (3g2_60, 45% preset, C at +20%) hi1 to hi4 sat at the supply and lo1 to lo4 low from 1.5 ns after exit, armed stayed high and nbias reached its operating value within 0.5 ns. The fault was the NAND that makes off from fl_en, armed and stbyb: the gate of its third pull-up was tied to stby instead of stbyb. After exit that 1-fin PMOS fought the three-high pull-down, off stayed high and on low, so the enable switch never closed (on and sum at 0 V throughout). In standby the same NAND left off floating. The pull-up now takes stbyb. The ladder buffer was not the cause, although it cannot follow vr to the rail: a DC sweep at tt put vrb at 94, 123 and 208 mV for vr at 0, 0.1 and 0.2 V, and the taps move with it, yet every comparator still read vc correctly, because vc lies far above the taps while vr is near vss.
 - Branch current through the steering switches. With the enable fixed and 8 Ip in the branches, the branch devices fed the pumps' up and dn nodes, so the current passed the 8-fin steering switches and, half of each cycle, the park buffers (60 µA tails). vc − vr then fell at about 23 mV/ns at tt, about 6 Ip delivered, and 35 ns after exit it was still 21 mV with win low (scratch deck as above). The branch devices now have 32-fin switches of their own straight to the output, driven from swb, so the steering switches and park buffers see only Ip.
 - Slow settling at ss after the window entry. At ss the strobe is still at the control stage's narrow end (24% to 27%) when vc − vr reaches the window edge, 30 mV above vr, and from there only the base pump current moves vc − vr. With 16 Ip in the outer region and 2 Ip next to the window (commit aab1c69) the window was reached 21.7 ns after exit, the duty entered the ±1.5% band only at 42.3 ns, and it had overshot to +1.45% and was falling at the end of the 40 ns (drift −0.17%). With 24 Ip and 4 Ip (commit a387d44) hi1 fell 1.1 ns after vc crossed h1, vc − vr moved on from 30 to 17 mV before the latch cleared, and the duty overshot to 53.4% and recovered with the loop's slow pole (about 12 ns at ss). The window-side unit back at 2 Ip (commit b0e45c0) still left an overshoot to 51.9%. In both later sizings the lock case relocked in 39.2 to 39.5 ns but drifted by −0.46% to −0.58% over its figure, so the bench printed no duty_error_pct at ss. The loop at ss was in fact underdamped in this case (Kc = 1.76 /V and a second amplifier pole), and its swings decayed at ωa/2. C = 6.5 pF·cfac and Cf = 22 fF·cfac (Attempts at ss) let the lock case settle within 0.003% at ss.
-- Wide end short at ss. From 40% input at ss the 52.5% and 55% presets ended 2.1% to 3.1% short with vctl near 0.15 V, because the control stage's wide end there was only 53.0% (3.2 GHz) and 55.7% (2.4 GHz). Its falling ramp started 30 mV below the supply after the short high phase. A 32-fin precharge (control stage notes, Attempts at ss) moved the wide end to 58.8% and 59.0% and put those presets within 1.2%. The 50% lock point from 40% input at ss still lies outside the window and where the amplifier's gain has fallen, so its lock case settles slowly and win stays low. Not fixed.
+- Wide end short at ss. From 40% input at ss the 52.5% and 55% presets ended 2.1% to 3.1% short with vctl near 0.15 V, because the control stage's wide end there was only 53.0% (3.2 GHz) and 55.7% (2.4 GHz). Its falling ramp started 30 mV below the supply after the short high phase. A 32-fin precharge (control stage notes, Attempts at ss) moved the wide end to 58.8% and 59.0% and put those presets within 1.2%, but it is not in the built stage, because the loop bench and the 2.4 GHz runs at tt and ff were not run with it and it leaves the narrowest pulse at ss at 0.91 of the supply. The 50% lock point from 40% input at ss still lies outside the window and where the amplifier's gain has fallen, so its lock case settles slowly and win stays low. Not fixed.
 
 - Preset error with switched pumps. With the pumps switched on and off, 45% from 40% input at 3.2 GHz locked at 44.0% (−1.0%, 60 ns run at tt). The stacked sources and sinks collapse while their switch is open and take charge from vc at every reconnection, and with a preset the two pumps no longer do it alike. We changed to steering pumps with a park node, which gave +0.46%.
 - Park node on the ladder buffer. The ladder buffer could not hold the preset's park current, so park and the ladder rose by 80 mV, the region comparators tripped and the DAC's 80 µA units overpowered the 2-fin pulls on the branch lines, although the latch was clear. Park now has its own buffer, and the DAC's enable switch follows the latch and not fl_en alone.

@@ -395,7 +395,7 @@ Trapezoidal integration with slight damping (`.options xmu`, 0.5 is plain trap) 
 | 0.495, 4 ps | timestep too small at 16.91 ns | | 227 s | | | | |
 | 0.49, 6 ps | timestep too small at 0.20 ns | | 15 s | | | | |
 
-The slave error is sout less ck_s, so xmu = 0.49 at 4 ps moves it by +0.055 ps, inside a tenth of a code step (0.14 ps at tt), while xmu = 0.4 moves it by +0.4 ps and is ruled out. The whole settling decks of the same run at 4 ps and xmu = 0.49 then collapsed at 43.16 ns at tt and at 0.197 ns at ff. At ff the 1.5 ns start of the settling deck collapsed at 4 ps with xmu = 0.3, 0.4 and 0.45 too (0.193 to 0.197 ns), and the calibration's fitted decks collapsed at 4 ps (0.197 ns) and at 3 ps (0.514 and 0.520 ns) with xmu = 0.49, while those of tt and ss ran through at both steps. Damping therefore moves the fault but does not remove it, and the bench keeps trap at 2 ps.
+The slave error is sout less ck_s, so xmu = 0.49 at 4 ps moves it by +0.055 ps, inside a tenth of a code step (0.14 ps at tt), while xmu = 0.4 moves it by +0.4 ps and is ruled out. The whole settling decks of the same run at 4 ps and xmu = 0.49 then collapsed at 43.16 ns at tt and at 0.197 ns at ff. At ff the 1.5 ns start of the settling deck collapsed at 4 ps with xmu = 0.3, 0.4 and 0.45 too (0.193 to 0.197 ns), and the calibration's fitted decks collapsed at 4 ps (0.197 ns) and at 3 ps (0.514 and 0.520 ns) with xmu = 0.49, while those of tt and ss ran through at both steps. The duty bench's run 2g4_40 at ff, whose 4 ps step collapses in the sign-off run, collapsed at 89.36 ns with and without xmu = 0.49, after 24921 time points both times. Whole settling decks at 3 ps and xmu = 0.49 were started at the three corners and stopped unfinished after 16 CPU minutes each, to free the machine, since the ff calibration already rules that step out. Damping therefore moves the fault but does not remove it, and the bench keeps trap at 2 ps.
 
 ## Duty loop with working fast lock
 
