@@ -48,7 +48,7 @@ Every figure below comes from the schematic (transistors, with 0.15 fF on every 
 | Duty relock from standby exit, within ±1.5% | 22.0 to 26.3 ns (tt), 16.3 to 20.8 ns (ff), 39.2 and 39.6 ns (ss, 60% input; none from 40% input) | 40 ns share of relock planned | same run |
 | Duty relock with fast lock off | 174.5 ns (3.2 GHz, 60% input), 116.7 ns (2.4 GHz, 40% input) | | `make duty-fast-lock-off`, tt, on the loop before the fast-lock fix (commit 4c608e6) |
 | 45% preset error, pumps with their own park buffers | +0.13 to +0.22% (tt, ff), +0.03 to +0.34% (ss) over vc − vr of −15 to +25 mV | | block decks in `doc/duty_loop.md`, 3.2 GHz |
-| Duty loop ζ and ωn/2π | 0.90, 39.7 MHz (tt); 1.14, 21.9 MHz (ss); 0.74, 75.4 MHz (ff), with Kc 1.15 /V | 0.7 to 1, 20 to 45 MHz | block simulations in `doc/duty_loop.md` |
+| Duty loop ζ and ωn/2π, from the loop equations | 1.11, 64.1 MHz (tt); 1.40, 35.3 MHz (ss); 0.91, 121.8 MHz (ff), with C = 6.5 pF, Cf = 22 fF and Kc 1.15 /V (0.90 and 39.7 MHz at tt with 8.5 pF and 45 fF before) | 0.7 to 1, 20 to 45 MHz | block AC and DC decks in `doc/duty_loop.md` (Attempts at ss), schematic |
 | Strobe insertion delay, slave output to strobe, 2.4 and 3.2 GHz | 163 and 143 ps (tt), 191 and 180 ps (ss), 145 and 124 ps (ff); 201 and 198 ps (ss, −40 °C), 149 and 131 ps (ff, 125 °C, 0.665 V) | datasheet figure, at most T/2 (208 and 156 ps) planned | `control_stage`, 50% input, vctl = vdd/2 |
 | Control stage duty per volt, 40 to 60% input, 2.4 and 3.2 GHz | 1.07 to 1.44 (tt), 0.71 to 1.76 (ss), 1.15 to 1.33 (ff) per volt | | `control_stage` |
 | Control stage range at 3.2 GHz, 50% input | 73.1 to 23.2% (tt), 63.8 to 23.9% (ss), 74.9 to 24.4% (ff) | 76 to 24% | `control_stage`, vctl = vdd/2 ± 0.25 V |
