@@ -1,10 +1,9 @@
 Design review
 =============
 
-The table below keeps the faults found in the plan before design, each shown by a concrete
-case at the worst corner, and five more cases from a second reading of the plan on code
-transfer, the duty loop's range, the frequency monitor and the register port. Every fix is
-in the design or in the description of a part not built yet. Where the covering test or run
+The tables below keep the faults found by each review of the plan and of the design, each
+shown by a concrete case at the worst corner. Every fix is in the design or in the
+description of a part not built yet. Where the covering test or run
 does not exist yet, the table says so and the item stands in signoff/pending.
 
 First review
@@ -440,10 +439,13 @@ from the schematic.
        fast lock never acted; with it fixed and branches of 2, 6, 10 and 22 Ip on their own
        pump switches, the window is reached 13.1, 17.1 and 5.3 ns after exit at tt, ss and ff
        (45% preset, 60% input, C at +20%, scratch decks), and the duty bench relocks in 25.1,
-       39.2 and 16.3 ns at 3.2 GHz with 60% input. In the sign-off run every case settles
-       within the plan's lengths at tt and ff (relock 16 to 26 ns). At ss every lock case still
-       drifts through its 16 cycles after the 40 ns, and the runs from 40% input miss the window
-       (G6). The duty bench covers this in the sign-off configuration at every corner; listed in
+       39.2 and 16.3 ns at 3.2 GHz with 60% input. In the clean-clone sign-off run of commit
+       3355ab0 every case settled within the plan's lengths at tt and ff (relock 16 to 26 ns),
+       and every lock case at ss still drifted after its 40 ns. With C = 6.5 pF·cfac and
+       Cf = 22 fF·cfac (commit 7cf5bdf) the duty bench of the sign-off configuration relocks in
+       15.10 to 16.04 ns at tt, 9.15 to 15.00 ns at ff and 22.34 and 33.80 ns at ss from 60%
+       input, while the runs from 40% input at ss still miss the window (G6, H2). The duty
+       bench covers this in the sign-off configuration at every corner. Listed in
        signoff/pending.
    * - G6
      - A higher amplifier gain cannot bring the lock points inside the window; the room between
@@ -463,3 +465,99 @@ from the schematic.
      - Insertion at most 50% of T, separate ramps, capacitors and resets for the two edges.
      - Partly. The lean stage has separate ramps and resets, and meets 50% of T at tt and ff at
        the centre. At ss (58% of T) and ss −40 °C (63% of T) it does not (control-stage bench).
+
+Review of the lean control stage and the verification budget
+-------------------------------------------------------------
+
+The lean control stage came into the duty loop together with the duty bench in the sign-off
+run at every corner. The duty rows were then met at tt and ff without mismatch and missed at
+ss from 40% input, and the clean-clone CI runs took 94 to 104 minutes. H5 to H7 came from
+reading those results and the pending list, and H1 to H4 from one reviewer with no part in
+the plan who worked cases through the revised verification and duty-loop sections. Figures
+named here are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - A settling run that starts 10 ps off at the detector instead of at the strobe moves only
+       one or two codes at ss, where a master code is about 7.7 ps, so "locked" passes a loop
+       that barely travelled. The phase agreement is then mostly dither, and a correct model
+       one update out of phase over 105 ns of dither reads about 75% against the 20% row.
+     - high
+     - The start stays 10 ps off at the strobe (40 ps at the detector, six to twelve codes).
+       Phase agreement is judged over the travel to the first reversal, the dither is compared
+       on its own, and the 32 judged cycles lie inside the four-update hold.
+     - The loop bench's settling run, started 10 ps off at the strobe and ended four updates
+       after the lock flag, with the 32 judged cycles the last of that hold. For the agreement
+       part, model_phase_agreement, which is pending until the model is built.
+   * - H2
+     - A skew of the stage's centre puts every lock point the skew over A0·Kc away from the
+       window's centre, so trading A0 against Kc cannot remove it. At ss the rising path runs
+       39 ps slow (12.5% of T at 3.2 GHz), and the 50% lock point from 40% input sat at
+       −24 mV, outside the −12 mV window edge, so the case never settled. The skew also moves
+       both range ends and counts twice against the 8% end margin.
+     - high
+     - Centre skew at most 2% of T at every corner and crossing, from rising and falling paths
+       that track, or from a Vbal set by a replica of the stage's 50% point with its delays.
+     - The duty bench at ss from 40% input, which fails and stands in signoff/pending, and
+       the control-stage bench's range ends. The centre-skew figure is not built yet and is
+       pending with the duty loop's redesign.
+   * - H3
+     - CI does not fit. The clean-clone runs took 94 to 104 minutes (about 745 CPU minutes of
+       ngspice), and the benches still to come with their faults would take today's rates to
+       about 130 minutes, past the 120 after which nothing lands. The first revised budget had
+       also mis-added the loop row and left the model bench too little time for its block
+       decks.
+     - critical
+     - The budget is re-summed from measured rates: about 39,600 CPU s and 83 minutes with
+       every bench and fault, within 75 minutes for the benches built now and 85 with all. It
+       needs the bench cuts and a duty loop of about 200 devices. A larger settling step is
+       ruled out, because at ff the calibration's fitted deck collapsed at 3 and 4 ps.
+     - The timed clean-clone CI run, with each bench's CPU in the loop notes (CI time against
+       the budget): 104 minutes for commit 3355ab0 and 98 minutes for commit c47ba1b. The
+       smaller duty loop is not built, and ci-time stands in signoff/pending.
+   * - H4
+     - The ten-cycle runs could vote on a sample taken before any edge had left the master
+       line, so both runs would see the same decision and one would step the wrong way.
+     - low
+     - No change to the bench, which loads the start code over three input periods with the
+       controller held and counts the ten cycles from the first logic edge after release. The
+       plan now says so.
+     - Rows loop_ten_cycle_count and loop_ten_cycle_sign. In the clean-clone sign-off run of
+       commit 3355ab0 both runs stepped the right way at every corner.
+   * - H5
+     - The sign-off run judges the duty rows without mismatch, since the seeds were left out for
+       CI time, so "met at tt and ff" is not the row as specified. The one seeded run at tt
+       (3.2 GHz, 40% input, 55% preset) put seed 4 at −2.77%, and in seeds 1, 3 and 4 the
+       preset locked outside the window.
+     - high
+     - Seeds back in the sign-off run, 8 a corner from standby exit, four locking at 50% and
+       four with the end preset written, and 32 seeds as a make target with recorded results.
+     - The duty bench with 8 seeds at every corner in the sign-off run, and 32 seeds as
+       ``make duty-presets``. The seeded figures recorded so far are the 8 seeds at tt of
+       commit 561a6a3 (duty loop notes, Seeds at tt).
+   * - H6
+     - After standby exit the strobe is released before the stage's reference is back within
+       2% (about 3 ns), so the first pulses run on a low reference current and can be narrow.
+       By G3's arithmetic they become runts below 0.75 of the settled current.
+     - medium
+     - The strobe is held low for the readiness time, at most 5 ns, counted in relock.
+     - The glitch bench's standby exit at 3.2 GHz with 40% input. Not built, pending as
+       ctrl-exit-hold.
+   * - H7
+     - At ss, −40 °C and 0.665 V, a legal operating point, the control stage fails at 3.2 GHz
+       with every input duty (insertion 0.63 T, strobe cycles merged or skipped, seven
+       non-monotonic steps), because its fixed gate delays take a large part of the period.
+     - high
+     - The tracking stage of H2, with fixed delays at most 50% of T at every crossing. The
+       crossing stays listed until then.
+     - The control-stage bench at the crossings, which fails at ss −40 °C (pending as
+       ctrl-cold-range). The duty bench at ss −40 °C is the make target ``crossing-duty`` and
+       has not been run with the lean stage (duty-cold-start).
