@@ -96,8 +96,8 @@ Duty bench (`benches/duty.py`, stanza `duty` in `benches/blocks.toml`) with the 
 | FF, passives 1.2 | +0.221 | −0.028% | 0.3525, 0.3496, 0.3591 | `.ic` start shifted twice, then run again at a 2 ps largest step | 5.1 |
 
 - At fast and hot the case locks within 0.12% of 50% and has stopped moving.
-- At FF with the passives at 1.2 the case locks at +0.22%. Its operating point failed at the first two `.ic` starts and was found at the third, and the step collapsed at 4 ps, so it ran again at 2 ps. At the FF corner itself (passives at 0.8) the bench still stops at the control stage's bias run at 2.4 GHz (duty loop notes). This crossing ran only the 3.2 GHz bias run, which converged.
-- At SS with the passives at 0.8 the case reads +0.71% and still drifts down by 0.14% over its last 16 cycles, inside the bench's 0.25% limit, so the figure stands but is not a settled lock point. For comparison, the SS corner with the passives at 1.2 gave +1.03% with −0.18% of drift (duty loop notes).
+- At FF with the passives at 1.2 the case locks at +0.22%. Its operating point failed at the first two `.ic` starts and was found at the third, and the step collapsed at 4 ps, so it ran again at 2 ps. At the FF corner itself (passives at 0.8) the bench still stops at the control stage's bias run at 2.4 GHz (duty loop notes as of commit 632b8b9, Earlier bench; the notes now keep only the present bench). This crossing ran only the 3.2 GHz bias run, which converged.
+- At SS with the passives at 0.8 the case reads +0.71% and still drifts down by 0.14% over its last 16 cycles, inside the bench's 0.25% limit, so the figure stands but is not a settled lock point. For comparison, the SS corner with the passives at 1.2 gave +1.03% with −0.18% of drift (duty loop notes as of commit 632b8b9, Earlier bench).
 - At slow and cold the loop's operating point failed with `.ic` on vc and vr at the bench's start and at both shifted starts, as it does at FF and −40 °C. The supply-ramp start then gave no strobe edge in 25 ns. vc and vr rose only to 0.016 and 0.073 V by 25 ns, and the control stage's bias run alone had not settled after 14 ns either (fb 0.054 V against vdd/4 = 0.166 V, nq and nb still rising). So the duty loop gives no figure at this crossing. The start is listed with the duty bench's other start faults.
 
 ## Open at the crossings
