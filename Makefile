@@ -80,6 +80,12 @@ line-mismatch-seeds: all
 	LINE_MISMATCH_SEEDS=$(FIRST_SEED)-$(LAST_SEED) LINE_MISMATCH_JOBS=1 signoff sim signoff/strobe.toml line_mismatch \
 	  --corner $(CORNER) -j 1 --out build/signoff/line-mismatch-$(FIRST_SEED)-$(LAST_SEED)
 
+# Line bench with the fine sweeps at both lock points, DNL and the largest fine step,
+# at both temperature ends of one corner, one end at a time
+.PHONY: line-fine
+line-fine: all
+	LINE_FINE=1 signoff sim signoff/strobe.toml line --corner $(CORNER) -j 1 --out build/signoff/line-fine-$(CORNER)
+
 # Duty loop and control stage at one corner
 .PHONY: duty control-stage duty-fast-lock-off
 duty: all

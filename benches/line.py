@@ -1,4 +1,4 @@
-"""Line bench: section delay per code, range, fine step and insertion at one corner."""
+"""Line bench: section delay per coarse code and the range at one corner; fine sweeps on request."""
 import csv
 import math
 import os
@@ -267,36 +267,71 @@ def run_parallel(jobs, workers=2):
     return table
 
 
-def main():
-    # COARSE TABLE
-    coarse = [8 * c for c in range(16)] + [TOP_CODE]
-    table = run_parallel([("line_coarse_a", coarse[:8]), ("line_coarse_b", coarse[8:])], WORKERS)
+# FIGURES
 
-    # FINE SWEEPS AT THE TWO LOCK POINTS
-    sweeps = sorted({sweep_coarse(table, QUARTER_3G2_PS), sweep_coarse(table, QUARTER_2G4_PS)})
-    jobs = [(f"line_fine_{c}", [8 * c + f for f in range(1, 8)]) for c in sweeps]
-    table.update(run_parallel(jobs, WORKERS))
+def coarse_codes():
+    """Fine 0 of every coarse step, and the top code."""
+    return [8 * coarse for coarse in range(16)] + [TOP_CODE]
 
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    with open(folder / "line_delay.csv", "w", newline="") as handle:
+
+def coarse_figures(table):
+    """Range, insertion, pair delay and longest delay, read from the coarse codes alone."""
+    missing = [code for code in coarse_codes() if code not in table]
+    if missing:
+        raise ValueError(f"coarse table lacks codes {missing}")
+    coarse = {code: table[code] for code in coarse_codes()}
+    below, above = spare_steps(coarse)
+    return {"spare_steps_3g2": below,
+            "spare_steps_2g4": above,
+            "insertion_ps": coarse[0],
+            "pair_delay_ps": (coarse[120] - coarse[0]) / 15,
+            "longest_ps": coarse[TOP_CODE]}
+
+
+def fine_option(environ):
+    """LINE_FINE=1 adds the fine sweeps; unset or 0 leaves them out."""
+    value = environ.get("LINE_FINE", "0")
+    if value not in ("0", "1"):
+        raise ValueError(f"LINE_FINE is {value!r}, not 0 or 1")
+    return value == "1"
+
+
+def write_table(table, path):
+    with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["code", "section_delay_ps"])
         for code in sorted(table):
             writer.writerow([code, f"{table[code]:.3f}"])
 
-    below, above = spare_steps(table)
-    largest, dnl = fine_figures(table, sweeps)
-    pair = (table[120] - table[0]) / 15
-    print(f"spare_steps_3g2 = {below:.3f}")
-    print(f"spare_steps_2g4 = {above:.3f}")
-    print(f"fine_step_max_ps = {largest:.3f}")
-    print(f"fine_dnl_lsb = {dnl:.3f}")
-    print(f"insertion_ps = {table[0]:.3f}")
-    print(f"pair_delay_ps = {pair:.3f}")
-    print(f"longest_ps = {table[TOP_CODE]:.3f}")
+
+def main():
+    folder = Path(spicerun.environment()["SIGNOFF_DIR"])
+    fine = fine_option(os.environ)
+
+    # COARSE TABLE
+    codes = coarse_codes()
+    table = run_parallel([("line_coarse_a", codes[:8]), ("line_coarse_b", codes[8:])], WORKERS)
+    figures = coarse_figures(table)
+
+    # FINE SWEEPS AT THE TWO LOCK POINTS
+    # The range rows keep the coarse reading in this mode too, and the crossings read between
+    # fine codes are printed apart for comparison.
+    if fine:
+        sweeps = sorted({sweep_coarse(table, QUARTER_3G2_PS), sweep_coarse(table, QUARTER_2G4_PS)})
+        jobs = [(f"line_fine_{c}", [8 * c + f for f in range(1, 8)]) for c in sweeps]
+        table.update(run_parallel(jobs, WORKERS))
+        largest, dnl = fine_figures(table, sweeps)
+        below, above = spare_steps(table)
+        figures.update({"fine_step_max_ps": largest,
+                        "fine_dnl_lsb": dnl,
+                        "fine_spare_steps_3g2": below,
+                        "fine_spare_steps_2g4": above})
+
+    write_table(table, folder / "line_delay.csv")
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
     for code in sorted(table):
         print(f"# code {code:3d}  {table[code]:8.3f} ps")
-
 
 if __name__ == "__main__":
     # In the sign-off run these runs have slack, so they leave the cores to the loop bench's

@@ -109,6 +109,111 @@ def test_sweep_coarse_is_clamped():
     assert line.sweep_coarse(linear_table(10.0, 0.5), 104.167) == 14
 
 
+# COARSE FIGURES
+
+def test_coarse_figures_known_answer():
+    figures = line.coarse_figures(linear_table(40.0, 1.0))
+    assert figures["spare_steps_3g2"] == pytest.approx(38.125 / 8)
+    assert figures["spare_steps_2g4"] == pytest.approx((127 - 64.167) / 8, abs=1e-3)
+    assert figures["insertion_ps"] == pytest.approx(40.0)
+    assert figures["pair_delay_ps"] == pytest.approx(8.0)
+    assert figures["longest_ps"] == pytest.approx(167.0)
+
+
+def test_coarse_figures_ignore_fine_codes():
+    # a fine code beside the crossing would move it if it were read
+    table = linear_table(40.0, 1.0, range(0, 128, 8))
+    table[127] = 167.0
+    coarse_only = line.coarse_figures(table)
+    table[38] = 60.0
+    assert line.coarse_figures(table) == coarse_only
+
+
+def test_coarse_figures_without_a_coarse_code_fail():
+    for code in (0, 120, 127):
+        table = linear_table(40.0, 1.0)
+        del table[code]
+        with pytest.raises(ValueError):
+            line.coarse_figures(table)
+
+
+# BENCH RUN
+
+def stepped_delay(code):
+    """1 ps a code at fine 0, fine steps of 3, 1, 1, 1, 1, 1, 0 and 0 ps inside each coarse step."""
+    return 40.0 + 8 * (code // 8) + [0, 3, 4, 5, 6, 7, 8, 8][code % 8]
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / name))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("LINE_FINE", raising=False)
+    jobs = []
+
+    def fake_run(batch, workers=2):
+        jobs.extend(batch)
+        return {code: stepped_delay(code) for _, codes in batch for code in codes}
+
+    monkeypatch.setattr(line, "run_parallel", fake_run)
+    return jobs
+
+
+def printed(capsys):
+    figures = {}
+    for text in capsys.readouterr().out.splitlines():
+        if not text.startswith("#"):
+            name, value = text.split(" = ")
+            figures[name] = float(value)
+    return figures
+
+
+def test_bench_runs_only_the_coarse_codes(bench, capsys, tmp_path):
+    line.main()
+    assert [name for name, _ in bench] == ["line_coarse_a", "line_coarse_b"]
+    assert sorted(code for _, codes in bench for code in codes) == list(range(0, 121, 8)) + [127]
+    figures = printed(capsys)
+    assert set(figures) == {"spare_steps_3g2", "spare_steps_2g4", "insertion_ps", "pair_delay_ps", "longest_ps"}
+    assert figures["spare_steps_3g2"] == pytest.approx(38.125 / 8, abs=1e-3)
+    assert figures["spare_steps_2g4"] == pytest.approx((127 - 64.167) / 8, abs=1e-3)
+    assert figures["insertion_ps"] == pytest.approx(40.0)
+    assert figures["pair_delay_ps"] == pytest.approx(8.0)
+    assert figures["longest_ps"] == pytest.approx(168.0)
+    rows = (tmp_path / "line_delay.csv").read_text().splitlines()
+    assert rows[0] == "code,section_delay_ps" and len(rows) == 18
+
+
+def test_fine_option_adds_the_sweeps_at_both_lock_points(bench, capsys, monkeypatch, tmp_path):
+    monkeypatch.setenv("LINE_FINE", "1")
+    line.main()
+    assert [name for name, _ in bench] == ["line_coarse_a", "line_coarse_b", "line_fine_4", "line_fine_8"]
+    assert dict(bench)["line_fine_4"] == list(range(33, 40))
+    figures = printed(capsys)
+    assert figures["fine_step_max_ps"] == pytest.approx(3.0)
+    assert figures["fine_dnl_lsb"] == pytest.approx(2.0)
+    # the range rows keep the coarse reading; the fine reading crosses at codes 36.125 and 64.056
+    assert figures["spare_steps_3g2"] == pytest.approx(38.125 / 8, abs=1e-3)
+    assert figures["fine_spare_steps_3g2"] == pytest.approx(36.125 / 8, abs=1e-3)
+    assert figures["fine_spare_steps_2g4"] == pytest.approx((127 - 64.0557) / 8, abs=1e-3)
+    assert len((tmp_path / "line_delay.csv").read_text().splitlines()) == 18 + 14
+
+
+def test_fine_option_must_be_zero_or_one(bench, monkeypatch):
+    for value in ("yes", "", "2"):
+        monkeypatch.setenv("LINE_FINE", value)
+        with pytest.raises(ValueError):
+            line.main()
+    assert bench == []
+
+
+def test_bench_outside_signoff_fails_before_any_run(bench, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR")
+    with pytest.raises(line.spicerun.SpiceError):
+        line.main()
+    assert bench == []
+
+
 # MASTER AGAINST SLAVE
 
 def test_slave_against_master_sign():
