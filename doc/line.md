@@ -78,17 +78,22 @@ Only the chain, entry and interpolator devices are SLVT. The decoder and capture
 
 ## Line bench
 
-The bench drives the slave (a section and its copy) from a 50 Ω source with 20 ps edges through an SLVT buffer of 2 and 8 fins. It steps the code with the load protocol compressed to three input periods a code at 3.2 GHz: the bus changes at the start of a slot, ld is high from 0.25 to 1.75 periods, and the rising edge of the third period is measured. The coarse codes at fine 0 and code 127 are measured first, then every fine code of the coarse step that holds 78.1 ps and of the one that holds 104.2 ps. The code bus is driven from sources through 1 kΩ. The delay table is written to `line_delay.csv` in the run folder.
+The bench drives the slave (a section and its copy) from a 50 Ω source with 20 ps edges through an SLVT buffer of 2 and 8 fins. It steps the code with the load protocol compressed to three input periods a code at 3.2 GHz: the bus changes at the start of a slot, ld is high from 0.25 to 1.75 periods, and the rising edge of the third period is measured. The code bus is driven from sources through 1 kΩ. The delay table is written to `line_delay.csv` in the run folder.
 
-| Figure | Meaning |
-|---|---|
-| spare_steps_3g2 | Coarse steps (eight codes each) below the code that gives 78.1 ps |
-| spare_steps_2g4 | Coarse steps above the code that gives 104.2 ps, up to code 127 |
-| fine_step_max_ps | Largest step over the two fine sweeps, the coarse boundary included |
-| fine_dnl_lsb | Largest deviation of a step from its sweep's mean step |
-| insertion_ps | Delay at code 0 |
-| pair_delay_ps | Mean coarse step from code 0 to code 120 |
-| longest_ps | Delay at code 127 |
+In the sign-off run the bench measures the coarse codes alone, fine 0 of every coarse step and code 127, in two decks run side by side. Every figure it prints is read from those 17 codes, and the crossings at 78.1 ps and 104.2 ps are interpolated linearly between coarse codes.
+
+With `LINE_FINE=1` the bench then also sweeps every fine code of the coarse step that holds 78.1 ps and of the one that holds 104.2 ps, in two more decks, and prints the fine figures. `make line-fine CORNER=ss` runs it this way at both temperature ends of the corner, one end after the other (`signoff sim signoff/strobe.toml line --corner ss -j 1` into `build/signoff/line-fine-ss`). LINE_FINE unset or 0 gives the sign-off run, and any other value fails the bench. The range rows still take the coarse reading in that run, so the spare steps agree with the sign-off run's.
+
+| Figure | Run | Meaning |
+|---|---|---|
+| spare_steps_3g2 | both | Coarse steps (eight codes each) below the code that gives 78.1 ps, read between coarse codes |
+| spare_steps_2g4 | both | Coarse steps above the code that gives 104.2 ps, up to code 127, read between coarse codes |
+| insertion_ps | both | Delay at code 0 |
+| pair_delay_ps | both | Mean coarse step from code 0 to code 120 |
+| longest_ps | both | Delay at code 127 |
+| fine_step_max_ps | line-fine | Largest step over the two fine sweeps, the coarse boundary included |
+| fine_dnl_lsb | line-fine | Largest deviation of a step from its sweep's mean step |
+| fine_spare_steps_3g2, fine_spare_steps_2g4 | line-fine | The spare steps with the crossing read between fine codes, as the bench gave them before the fine sweeps left it |
 
 The slave's tap buffer drives a 4/4-fin RVT inverter, which stands for the control stage input. It sits behind the buffer and does not reach the measured output.
 
@@ -295,11 +300,55 @@ Every one of the 31 measured codes is longer at 2 ps, by 0.09 ps at code 0 up to
 
 A shorter window was only reckoned. Every section and slave deck runs on for a period after its last measured rising edge, half of it to measure the last falling delay, which no later code needs. Ending each deck half a period earlier would save about 9% of a seed's simulated time and should change no figure, because the time points before the end stay the same. That is far from the 40% needed to reach 12 CPU minutes. The warm-up periods cannot be cut (see the start and the failures). This was not run.
 
+### Coarse codes in the sign-off run
+
+The sign-off run's line bench now measures the 17 coarse codes alone, and the fine sweeps run through `make line-fine` (commit 73ded7a). Every figure below comes from the schematic (transistors with estimated wire loads) and the slave with its section input, run on a machine with 10 to 12 ngspice processes on its 8 cores, so CPU seconds are only comparable between runs close in time.
+
+| Run | Command, commit | Decks a temperature end | CPU s, both ends | Wall time | Load average, start and end |
+|---|---|---|---|---|---|
+| Bench before the change | `signoff sim signoff/strobe.toml line --corner tt -j 1`, 632b8b9 | coarse 2, fine 2 | 675.6 | 6 min 10 s | 2.2, 9.7 |
+| Bench after the change | same command, 73ded7a | coarse 2 | 424.9 | 3 min 59 s | 9.7, 10.3 |
+| `make line-fine CORNER=tt` | 73ded7a | coarse 2, fine 2 | 684.0 | 6 min 14 s | 10.3, 10.0 |
+
+CPU is the user and system time of the whole `signoff sim` process tree. The limit of two ngspice processes at a time kept the runs from going side by side, so the split inside each run is the better measure. By ngspice's own analysis time, the fine decks took 358 of 693 s in the run before the change (209 of 384 s at −40 °C, 149 of 309 s at 125 °C) and 328 of 700 s in the line-fine run at tt, which ran the same decks right after the new bench. The bench now takes 225 s at −40 °C and 203 s at 125 °C of analysis time at tt, and the coarse decks of the line-fine runs took 224 to 280 s a temperature end at ss and ff. That is within the 400 CPU s planned for each end. The speed of this machine against the slower one of the plan was not measured, because the ten-cycle reference run was not run here.
+
+The coarse delays of the new bench at tt equal those of the bench before the change at every code to the printed digits, and so do insertion_ps, pair_delay_ps and longest_ps. The spare steps do not. The bench used to interpolate each crossing between the fine codes of its sweep, and it now interpolates between the coarse codes on either side. The two readings differ by up to 0.093 steps (0.75 code) over the six runs below, in either direction, because the delay within a coarse step is not a straight line (DNL up to 0.53 LSB). `make line-fine` prints the fine reading as fine_spare_steps_3g2 and fine_spare_steps_2g4. Its decks are those of the bench before the change, and at tt, where both ran, it repeats that bench's figures exactly.
+
+| Point | spare_steps_3g2, before | spare_steps_3g2, after | spare_steps_2g4, before | spare_steps_2g4, after |
+|---|---|---|---|---|
+| tt, −40 °C | 6.428 | 6.511 | 5.911 | 5.922 |
+| tt, 125 °C | 4.893 | 4.854 | 8.077 | 8.095 |
+
+`make line-fine` at tt, ss and ff, commit 73ded7a, both temperature ends of each corner. Sweeps name the two coarse steps swept, at 3.2 and 2.4 GHz. Both range rows are met at all six points, the largest fine step stays within 2.5 ps, and no deck failed.
+
+| Corner, temperature | Sweeps | insertion_ps | pair_delay_ps | longest_ps | fine_step_max_ps | fine_dnl_lsb | spare_steps_3g2 | spare_steps_2g4 | fine_spare_steps_3g2 | fine_spare_steps_2g4 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, −40 °C | 6, 9 | 28.757 | 7.571 | 148.64 | 1.414 | 0.496 | 6.511 | 5.922 | 6.428 | 5.911 |
+| tt, 125 °C | 4, 7 | 34.846 | 8.903 | 175.76 | 1.531 | 0.383 | 4.854 | 8.095 | 4.893 | 8.077 |
+| ss, −40 °C | 4, 7 | 33.643 | 9.34 | 181.69 | 1.763 | 0.511 | 4.747 | 8.337 | 4.709 | 8.430 |
+| ss, 125 °C | 3, 5 | 40.954 | 11.00 | 215.26 | 1.918 | 0.396 | 3.365 | 10.141 | 3.312 | 10.176 |
+| ff, −40 °C | 8, 12 | 25.525 | 6.376 | 126.40 | 1.163 | 0.457 | 8.243 | 3.544 | 8.199 | 3.613 |
+| ff, 125 °C | 6, 9 | 30.665 | 7.458 | 148.55 | 1.426 | 0.530 | 6.362 | 6.021 | 6.309 | 5.970 |
+
+The runs took 684.0, 771.8 and 862.9 CPU s at tt, ss and ff (6 min 14 s, 7 min 47 s and 8 min 51 s of wall time), with load averages of 10 to 12. At tt, −40 °C, at ss and at ff, −40 °C the figures agree with the earlier results above to the digits given there, and within 0.003 ps where more digits were given. At tt, 125 °C they repeat the 1 ps run under the largest time step to every printed digit. ff at 125 °C has no earlier figures in these notes.
+
 ## Planted fault
 
 `tests/cases/line_coarse_bits_swapped.patch` wires the slave's section with c3 and c6 swapped, a slip on one instance line. The `[[fault]]` entry line_coarse_bits_swapped in `signoff/strobe.toml` applies it to a copy, rebuilds the netlists and expects range_spare_3g2 to fail. With the bits swapped, coarse code 1 enters at tap 8, so the delay jumps by eight pairs after code 0 and the 3.2 GHz crossing falls inside the first coarse step.
 
-We ran it at tt, −40 °C by applying the patch to a copy of the worktree, `make netlists` there, and `signoff sim signoff/strobe.toml line --corner tt --at temp=-40`. The row failed with spare_steps_3g2 = 0.974 (at least 1 needed), against 6.43 without the fault. The margin is thin at that end. Estimated from the insertion and pair delay of the clean runs (tt, 125 °C from the earlier run with the lumped dummy), the same slip gives about 0.6 steps at tt, 125 °C and below 0.5 at SS, while at FF, −40 °C it gives about 1.03 and passes. The fault should therefore be caught at four of the six corner and temperature runs. Only the tt, −40 °C case was simulated. `signoff run` with its fault checks was not run.
+With the coarse reading the crossing falls between codes 0 and 8. The earlier reading took the fine codes of tap 0 up to code 7 and crossed between codes 7 and 8, which gave 0.974 steps at tt, −40 °C against 6.43 without the fault (patch applied by hand to a copy, `signoff sim signoff/strobe.toml line --corner tt --at temp=-40`).
+
+We ran the fault with `signoff run signoff/strobe.toml --only faults -j 1 --out build/signoff/fault` on commit 73ded7a. signoff applied the patch to a copy, ran `make netlists` there and ran the line bench at every corner and both temperature ends, in 12 min of wall time and 1,353 s of ngspice analysis time. range_spare_3g2 failed at five of the six points, as below, with the values without the fault from the runs above (schematic with estimated wire loads).
+
+| Corner | −40 °C, fault | 125 °C, fault | −40 °C, no fault | 125 °C, no fault |
+|---|---|---|---|---|
+| tt | 0.814 | 0.607 | 6.511 | 4.854 |
+| ss | 0.594 | 0.422 | 4.747 | 3.365 |
+| ff | 2.781 | 0.795 | 8.243 | 6.362 |
+
+At ff, −40 °C the swapped code 8 enters at tap 8 and gives less than 78.1 ps, code 16 drops back to tap 2 and code 24 enters at tap 10, so the crossing is read between codes 16 and 24 and the row passes there.
+
+After the faulted run, signoff started a second copy with `--only =spec` and an empty item list, to run the clean case. The faulted run, limited to the one row, had also listed every pending row of the specification as failing ("nothing fails under the pending row"), and the clean run began on the loop bench. We stopped it after about three minutes, since every bench at every corner does not fit the time or the two ngspice processes we had. The faults check therefore ended in an error and gave no verdict. The failing figures above are those of signoff's faulted run, and the clean ones those of the bench's own runs.
 
 ## Failures met
 
@@ -321,4 +370,4 @@ We ran it at tt, −40 °C by applying the patch to a copy of the worktree, `mak
 
 ![Section delay per code](delay_per_code.png)
 
-The plot shows the section delay per code from the line bench's tables (schematic with the section copy, `signoff sim signoff/strobe.toml line` at tt and −40 °C, ss and 125 °C, ff and −40 °C), drawn by `tools/plot_line.py` from the `line_delay.csv` of each run. Every coarse code and the fine codes around the two lock points are measured; the bench interpolates nothing.
+The plot shows the section delay per code from the line bench's tables (schematic with the section copy, `signoff sim signoff/strobe.toml line` at tt and −40 °C, ss and 125 °C, ff and −40 °C), drawn by `tools/plot_line.py` from the `line_delay.csv` of each run. Those runs measured every coarse code and the fine codes around the two lock points, and the plot interpolates nothing. The sign-off run's table now holds the coarse codes alone, and `make line-fine` gives the whole table again.
