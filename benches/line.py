@@ -333,6 +333,7 @@ def main():
     for code in sorted(table):
         print(f"# code {code:3d}  {table[code]:8.3f} ps")
 
+
 if __name__ == "__main__":
     # In the sign-off run these runs have slack, so they leave the cores to the loop bench's
     # line table, calibration and settling run, which set the length of the check.
