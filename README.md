@@ -37,7 +37,7 @@ Every figure below comes from the schematic (transistors, with 0.15 fF on every 
 | Decision retiming margin, setup and hold | 289 and 19.1 ps (tt), 280 and 26.2 ps (ss), 295 and 14.8 ps (ff) | | `loop`, same run |
 | Coarse steps spare at 3.2 GHz | 6.43 and 4.89 (tt), 4.71 and 3.31 (ss), 8.20 and 6.31 (ff), at −40 and 125 °C | ≥ 1 | `line`, clean-clone sign-off runs of commits 20179cc, 27d2131 and d1479db (same figures) |
 | Coarse steps spare at 2.4 GHz | 5.91 and 8.08 (tt), 8.43 and 10.18 (ss), 3.61 and 5.97 (ff), at −40 and 125 °C | ≥ 1 | same run |
-| Largest fine step | 1.41 (tt), 1.92 (ss, 125 °C), 2.36 (ss, 125 °C, doubled wires) | ≤ 2.5 ps | `line` |
+| Largest fine step | 1.41 and 1.53 (tt), 1.76 and 1.92 (ss), 1.16 and 1.43 (ff), at −40 and 125 °C; 2.36 (ss, 125 °C, doubled wires) | ≤ 2.5 ps | `make line-fine` at each corner, commit 73ded7a; the doubled-wire figure from the line bench before the fine sweeps left it |
 | Section insertion delay | 28.8 (tt), 38.4 (ss, −40 °C, doubled wires) | ≤ 50 ps at ss, −40 °C, doubled wires | `line` |
 | Slave minus a quarter period at the lock code, 2.4 GHz, mismatch | −1.29 to +1.83 ps (tt), −2.14 to +1.69 ps (ss), −1.47 to +0.93 ps (ff) | ±6 ps | `line_mismatch`, 8 seeds, clean-clone sign-off runs of commits 27d2131 and d1479db (same figures) |
 | σ of slave minus a quarter of the master, mismatch | 0.62 ps (tt), 1.03 ps (ss), 0.23 ps (ff) over 8 seeds | 1.0 ps planned | `line_mismatch`, same run |
@@ -94,6 +94,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | Tests (what CI calls) | `make test` |
 | Whole sign-off | `make signoff` |
 | Line over 32 mismatch seeds | `make line-mismatch-32 CORNER=tt` |
+| Fine sweeps, DNL and largest fine step at both temperature ends | `make line-fine CORNER=tt` |
 | Duty loop from standby exit, four runs with the presets and 8 seeds | `make duty CORNER=tt` |
 | The same at tt with fast lock off | `make duty-fast-lock-off` |
 | Control stage, open-loop sweep | `make control-stage CORNER=tt` |
