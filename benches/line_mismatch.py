@@ -1,4 +1,5 @@
 """Master and slave at the master's own lock code at 2.4 GHz, over fixed mismatch seeds."""
+import math
 import os
 import re
 import resource
@@ -18,6 +19,8 @@ PERIOD_PS = PERIOD * 1e12
 LOAD_MARGIN = 40e-12        # latch and decoder settling after the output falls
 WARM_UP = 2                 # periods on the first code before the first measured edge
 LOAD_HIGH = 100e-12         # input high time of the period that loads the first code
+SETTLE_MARGIN = 1.25        # loading edge of a master deck against the slowest settling seen
+SETTLE_GAP = 25e-12
 SEEDS = 8
 JOBS = 1                     # ngspice processes of one corner, beside the loop and line benches
 STEP = line.STEP             # largest time step of every deck, guess and cascade included
@@ -34,24 +37,30 @@ class SearchError(RuntimeError):
 
 # SECTION DECK
 
-def section_deck(codes, instance, period=PERIOD, step=STEP):
+def section_deck(codes, instance, period=PERIOD, step=STEP, lead=None):
     """One section with its next-section copy, a new code every input period.
 
     ld is held high, so each code latch follows the bus while the section output is low.
     The bus moves as the input falls, the latch opens when the output follows, and the
     next rising edge then runs on the new code. That holds while both section edges leave
-    the latch and decoder time to settle within half a period, and the bench checks it."""
-    sequence = [codes[0]] * WARM_UP + list(codes)
+    the latch and decoder time to settle within half a period, and the bench checks it.
+    lead is the time of the loading edge; without it the deck runs WARM_UP periods."""
     lines = [line.supply()]
 
-    # Input clock. The first edge comes while the chain still settles from the supply ramp
-    # and loads nothing. The second loads the first code over whatever code the latches
-    # powered up with, and its high time is cut to LOAD_HIGH so that even the longest code
-    # lets the latches settle before the first measured edge.
+    # Input clock. Without lead the first edge comes while the chain still settles from the
+    # supply ramp and loads nothing. The loading edge loads the first code over whatever code
+    # the latches powered up with, and its high time is cut to LOAD_HIGH so that even the
+    # longest code lets the latches settle before the first measured edge.
+    if lead is None:
+        load = (WARM_UP - 0.5) * period
+        rises = [(index + 0.5) * period for index in range(WARM_UP + len(codes))]
+    else:
+        load = lead
+        rises = [lead + index * period for index in range(len(codes) + 1)]
+    measured = rises[-len(codes):]
     points = ["0 0"]
-    for index in range(len(sequence)):
-        rise = (index + 0.5) * period
-        fall = rise + (LOAD_HIGH if index == WARM_UP - 1 else period / 2)
+    for rise in rises:
+        fall = rise + (LOAD_HIGH if rise == load else period / 2)
         points += [f"{rise * 1e12:.3f}p 0", f"{(rise + line.EDGE) * 1e12:.3f}p {{vdd}}",
                    f"{fall * 1e12:.3f}p {{vdd}}", f"{(fall + line.EDGE) * 1e12:.3f}p 0"]
     lines += [f"vsrc src 0 pwl({' '.join(points)})",
@@ -64,41 +73,46 @@ def section_deck(codes, instance, period=PERIOD, step=STEP):
 
     # Code bus through 1 kohm, up with the supply, and ld high from the start
     ramp = f"0 0 {line.RAMP_START * 1e12:.0f}p 0"
+    end = (measured[-1] + period / 2) * 1e12 + 100
     for bit in range(7):
         points = [ramp]
         level = None
-        for index, code in enumerate(sequence):
+        for rise, code in zip(measured, codes):
             new = "{vdd}" if (code >> bit) & 1 else "0"
-            moment = index * period * 1e12
+            moment = (rise - period / 2) * 1e12
             if level is None:
                 points.append(f"{line.RAMP_END * 1e12:.0f}p {new}")
             elif new != level:
                 points += [f"{moment + 1:.3f}p {level}", f"{moment + 21:.3f}p {new}"]
             level = new
-        lines += [f"vb{bit} b{bit} 0 pwl({' '.join(points)} {len(sequence) * period * 1e12 + 100:.3f}p {level})",
+        lines += [f"vb{bit} b{bit} 0 pwl({' '.join(points)} {end:.3f}p {level})",
                   f"rb{bit} b{bit} c{bit} 1k"]
     lines += [f"vbld bld 0 pwl({ramp} {line.RAMP_END * 1e12:.0f}p {{vdd}})", "rbld bld ld 1k"]
 
-    # output pulse of the loading edge
-    load = (WARM_UP - 0.5) * period * 1e12
-    lines += [f".meas tran load_rise when v(out)='vdd/2' rise=1 td={load:.3f}p",
-              f".meas tran load_fall when v(out)='vdd/2' fall=1 td={load:.3f}p"]
-    for index in range(len(codes)):
-        start = (index + WARM_UP) * period + period / 2
-        lines += [f".meas tran d{index} trig v(in) val='vdd/2' rise=1 td={start * 1e12:.3f}p "
-                  f"targ v(out) val='vdd/2' rise=1 td={start * 1e12:.3f}p",
-                  f".meas tran f{index} trig v(in) val='vdd/2' fall=1 td={start * 1e12:.3f}p "
-                  f"targ v(out) val='vdd/2' fall=1 td={start * 1e12:.3f}p"]
-    lines += [line.tran(step, (len(sequence) + 0.5) * period), line.SOLVER]
+    # output pulse of the loading edge, and the end of the settling from the ramp
+    lines += [f".meas tran load_rise when v(out)='vdd/2' rise=1 td={load * 1e12:.3f}p",
+              f".meas tran load_fall when v(out)='vdd/2' fall=1 td={load * 1e12:.3f}p",
+              ".meas tran settle when v(out)='vdd/2' fall=1"]
+    for index, rise in enumerate(measured):
+        start = rise * 1e12
+        lines += [f".meas tran d{index} trig v(in) val='vdd/2' rise=1 td={start:.3f}p "
+                  f"targ v(out) val='vdd/2' rise=1 td={start:.3f}p",
+                  f".meas tran f{index} trig v(in) val='vdd/2' fall=1 td={start:.3f}p "
+                  f"targ v(out) val='vdd/2' fall=1 td={start:.3f}p"]
+    lines += [line.tran(step, measured[-1] + period), line.SOLVER]
     return "\n".join(lines)
 
 
-def section_delays(name, codes, instance, period=PERIOD, step=STEP):
-    """Rising delay in ps for every code; an edge that leaves the code no time to load fails."""
+def section_delays(name, codes, instance, period=PERIOD, step=STEP, lead=None, settles=None):
+    """Rising delay in ps for every code; an edge that leaves the code no time to load fails.
+
+    The end of the settling from the ramp, in s, is appended to settles when given."""
     expect = [f"d{i}" for i in range(len(codes))] + [f"f{i}" for i in range(len(codes))]
-    values = spicerun.run(name, f"* line mismatch {name}", section_deck(codes, instance, period, step),
-                          levels=("section", "slave"), expect=expect + ["load_rise", "load_fall"])
-    check_load(name, values["load_rise"], values["load_fall"], period)
+    values = spicerun.run(name, f"* line mismatch {name}", section_deck(codes, instance, period, step, lead),
+                          levels=("section", "slave"), expect=expect + ["load_rise", "load_fall", "settle"])
+    check_load(name, values["load_rise"], values["load_fall"], period, lead)
+    if settles is not None:
+        settles.append(values["settle"])
     table = {}
     for index, code in enumerate(codes):
         rise, fall = values[f"d{index}"], values[f"f{index}"]
@@ -109,16 +123,28 @@ def section_delays(name, codes, instance, period=PERIOD, step=STEP):
     return table
 
 
-def check_load(name, rise, fall, period=PERIOD):
+def check_load(name, rise, fall, period=PERIOD, lead=None):
     """The loading edge must give an output pulse that ends in time for the first measured edge.
 
     An output still high from the supply ramp at the loading edge shows as a fall before the
     rise, and then the first code was never loaded."""
-    load = (WARM_UP - 0.5) * period
-    first = (WARM_UP + 0.5) * period
-    if not load < rise < fall < first - LOAD_MARGIN:
+    load = (WARM_UP - 0.5) * period if lead is None else lead
+    if not load < rise < fall < load + period - LOAD_MARGIN:
         raise spicerun.SpiceError(f"{name}: the loading edge gave an output from {rise * 1e12:.1f} to "
                                   f"{fall * 1e12:.1f} ps, which does not load the first code in time")
+
+
+def master_lead(settles, period=PERIOD):
+    """Loading edge for the master decks from the settling times seen so far, or None.
+
+    The chain settles from the top tap down whatever the code, so mismatch moves it little.
+    The edge comes SETTLE_MARGIN later than the slowest settling seen, and never later than
+    in the full warm-up."""
+    if not settles:
+        return None
+    if not all(0 < settle < period * WARM_UP for settle in settles):
+        raise SearchError(f"settling times {settles} lie outside the warm-up")
+    return min((WARM_UP - 0.5) * period, SETTLE_MARGIN * max(settles) + SETTLE_GAP)
 
 
 # LOCK CODE SEARCH
@@ -141,14 +167,7 @@ def next_code(measured, target):
             return None
         share = (target - measured[below]) / (measured[above] - measured[below])
         return min(above - 1, max(below + 1, below + round(share * (above - below))))
-    known = sorted(measured)
-    if len(known) >= 2:
-        slope = (measured[known[-1]] - measured[known[0]]) / (known[-1] - known[0])
-    else:
-        # about 70% of the delay grows with the code
-        slope = 0.7 * measured[known[0]] / max(known[0], 1)
-    if slope <= 0:
-        raise SearchError("master delay does not grow with code")
+    slope = master_slope(measured)
     if below is not None:
         jump = max(1, round((target - measured[below]) / slope))
         code = below + jump
@@ -162,6 +181,26 @@ def next_code(measured, target):
     return code
 
 
+def master_slope(measured):
+    """Mean master delay a code over the codes measured, in ps."""
+    known = sorted(measured)
+    if len(known) >= 2:
+        slope = (measured[known[-1]] - measured[known[0]]) / (known[-1] - known[0])
+    else:
+        # about 70% of the delay grows with the code
+        slope = 0.7 * measured[known[0]] / max(known[0], 1)
+    if slope <= 0:
+        raise SearchError("master delay does not grow with code")
+    return slope
+
+
+def upward_limit(measured, target):
+    """Highest code worth running above every code measured: the first one past the
+    crossing extrapolated from the top code."""
+    top = max(measured)
+    return top + math.floor((target - measured[top]) / master_slope(measured)) + 1
+
+
 def window_centre(crossing):
     """Centre of the first code window for a guessed crossing code.
 
@@ -170,24 +209,36 @@ def window_centre(crossing):
     return max(1, min(line.TOP_CODE - 1, round(crossing)))
 
 
-def seed_centre(locks, start):
-    """Window centre for the next seed: the median lower dither code of the seeds done so far.
+def master_crossing(master, codes, target=PERIOD_PS):
+    """Code, interpolated between the two dither codes, at which the master delay reaches target."""
+    low, high = codes
+    rise = master[high] - master[low]
+    if not (high == low + 1 and rise > 0 and master[low] <= target < master[high]):
+        raise SearchError(f"codes {low} and {high} do not bracket {target:.1f} ps")
+    return low + (target - master[low]) / rise
 
-    The nominal guess extrapolates the slave's delay between two codes and can miss by two
-    codes (ff), and every miss costs four more section decks."""
-    if not locks:
-        return start
-    return window_centre(float(np.median(locks)))
+
+def seed_centre(crossings, guess):
+    """Window centre for the next seed: the rounded mean of the nominal guess and the
+    crossings of the seeds done.
+
+    The crossings keep the fraction that lock codes lose. A median of lock codes 70 and 71
+    centred the next window on 70 at tt, and that seed locked at 71."""
+    return window_centre(float(np.mean([guess] + list(crossings))))
 
 
 def lock_codes(run, start, target=PERIOD_PS, most=MOST_RUNS):
     """Dither codes (low, high) and the master delays as {code: ps}.
 
-    run takes a window of codes and returns the master delay at each."""
+    run takes a window of codes and returns the master delay at each. A window above every
+    code measured ends at the first code past the extrapolated crossing. The codes it keeps
+    are measured just as in the full window, and most seeds that miss upwards need one."""
     master = {}
     code = start
     for _ in range(most):
         window = [c for c in range(code - 1, code + 2) if 0 <= c <= line.TOP_CODE and c not in master]
+        if master and code > max(master):
+            window = [c for c in window if c <= upward_limit(master, target)]
         if not window:
             raise SearchError(f"no code left to run near {code}")
         master.update(run(window))
@@ -275,7 +326,12 @@ def main():
     # SEEDS
     # The master is run section by section, each into its own next-section copy and from the
     # same buffer as the slave; the four delays add up to the master delay.
-    locks = []
+    # The slave keeps the full warm-up, which runs its lower dither code after a period on
+    # that code at tt. The master decks load their first code as soon as the chain has
+    # settled, so their first code follows a period on the power-up code instead, which
+    # moved it by 0.13 ps in a section at tt; the codes after it moved by 0.001 ps.
+    crossings = []
+    settles = []
 
     def one_seed(seed):
         copies, top, devices = mismatch.draw(sources, TOP, seed, sigvt)
@@ -283,17 +339,17 @@ def main():
         path.write_text(copies)
         instances = dict(zip(SECTION_NAMES, top.splitlines()))
 
-        def delays(name, codes):
+        def delays(name, codes, lead=None):
             return section_delays(f"lm_seed{seed}_{name}_{codes[0]}", codes, f'.include "{path}"\n{instances[name]}',
-                                  step=step)
+                                  step=step, lead=lead, settles=settles)
 
         def window(codes):
-            tables = [delays(name, codes) for name in SECTION_NAMES[:4]]
+            tables = [delays(name, codes, master_lead(settles)) for name in SECTION_NAMES[:4]]
             return {code: sum(table[code] for table in tables) for code in codes}
 
         # the slave runs at the two dither codes alone
-        codes, masters = lock_codes(window, seed_centre(locks, start))
-        locks.append(codes[0])
+        codes, masters = lock_codes(window, seed_centre(crossings, crossing))
+        crossings.append(master_crossing(masters, codes))
         slave = delays("slave", list(codes))
         return seed, len(devices), codes, masters, slave
 
@@ -315,6 +371,8 @@ def main():
     spread = np.array(spread)
     print(f"slave_minus_quarter_master_sigma_ps = {np.std(spread, ddof=1):.3f}")
     print(f"slave_minus_quarter_master_worst_ps = {spread[np.argmax(np.abs(spread))]:.3f}")
+    lead = master_lead(settles)
+    print(f"# chain settled by {max(settles) * 1e12:.1f} ps, master decks loaded at {lead * 1e12:.1f} ps")
     print(f"# nominal cascade at code {start}: master {master:.3f} ps, slave {slave:.3f} ps")
     print(f"cascade_slave_minus_quarter_master_ps = {line.slave_against_master(slave, master):.3f}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
