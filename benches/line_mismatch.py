@@ -138,8 +138,8 @@ def master_lead(settles, period=PERIOD):
     """Loading edge for the master decks from the settling times seen so far, or None.
 
     The chain settles from the top tap down whatever the code, so mismatch moves it little.
-    The edge comes SETTLE_MARGIN later than the slowest settling seen, and never later than
-    in the full warm-up."""
+    The edge comes at SETTLE_MARGIN times the slowest settling seen plus SETTLE_GAP, and
+    never later than in the full warm-up."""
     if not settles:
         return None
     if not all(0 < settle < period * WARM_UP for settle in settles):
