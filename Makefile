@@ -80,10 +80,14 @@ line-mismatch-seeds: all
 	LINE_MISMATCH_SEEDS=$(FIRST_SEED)-$(LAST_SEED) LINE_MISMATCH_JOBS=1 signoff sim signoff/strobe.toml line_mismatch \
 	  --corner $(CORNER) -j 1 --out build/signoff/line-mismatch-$(FIRST_SEED)-$(LAST_SEED)
 
-# Duty loop and control stage at one corner
-.PHONY: duty control-stage duty-fast-lock-off
+# Duty loop and control stage at one corner. make duty runs the sign-off set with its 8 seeds.
+.PHONY: duty control-stage duty-fast-lock-off duty-presets
 duty: all
 	signoff sim benches/blocks.toml duty --corner $(CORNER)
+
+# Middle presets at 3.2 GHz, every preset at 2.4 GHz and 32 seeds, for the duty loop notes
+duty-presets: all
+	DUTY_SET=presets signoff sim benches/blocks.toml duty --corner $(CORNER) --out build/signoff/$@-$(CORNER)
 
 # The duty bench at tt with fl_en low, for the comparison of relock with fast lock on.
 # Its lock segment is longer and it runs no seeds.

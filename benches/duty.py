@@ -2,6 +2,7 @@ import argparse
 import math
 import os
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,6 +19,13 @@ FREQUENCIES = {"3g2": 3.2e9, "2g4": 2.4e9}
 INPUT_DUTIES = (0.4, 0.6)
 TARGET_PCT = 50.0
 
+# RUN SETS
+# The end preset on the far side of each input duty sits nearest the stage's range end.
+END_PRESET = {0.4: "pup2", 0.6: "pdn2"}
+SEED_FREQUENCY = "3g2"
+SETS = ("ci", "presets")
+SEED_COUNTS = {"ci": 8, "presets": 32}
+
 # SCHEDULE
 # stby falls at EXIT_NS and the clock restarts on a low phase CLOCK_DELAY_NS later.
 # The lock case gets the duty's share of relock, and each preset the settling of a 2.5%
@@ -26,12 +34,14 @@ EXIT_NS = 1.0
 CLOCK_DELAY_NS = 0.25
 LOCK_NS = 40.0
 SETTLE_NS = 35.0
+# The slowest relock from standby exit measured so far is 42 ns (ss, 3g2_60), and that lock
+# case was still drifting at 40 ns, so a seed settles for 50 ns before its 16 cycles.
+SEED_LOCK_NS = 50.0
 AVERAGE_CYCLES = 16
 DRIFT_LIMIT_PCT = 0.25
 RELOCK_BAND_PCT = 1.5
 # Fast lock off leaves the full rail-to-rail error to the base pump current alone.
 SLOW_LOCK_NS = 300.0
-SEEDS = range(1, 9)
 JOBS = 3
 
 EDGE_NS = 0.02
@@ -104,11 +114,17 @@ def relock_time(starts, duties, target, band, exit_time, stop):
     return float(starts[first] - exit_time)
 
 
-def worst_preset(errors):
-    """(run, preset) of the preset case whose error has the largest magnitude."""
-    if not errors:
-        raise BenchError("no preset case to choose the worst from")
-    return max(errors, key=lambda key: abs(errors[key]))
+def nearest_limit(cases, errors):
+    """The case of cases nearest the limit: a case that failed or is missing from errors,
+    else the one with the largest |error|. Ties go to the first case in sorted order."""
+    if not cases:
+        raise BenchError("no case to choose from")
+
+    def distance(case):
+        error = errors.get(case)
+        return (1, 0.0) if error is None else (0, abs(error))
+
+    return max(sorted(cases, key=str), key=distance)
 
 
 def high_fraction(time, values, level, start, stop):
@@ -140,6 +156,16 @@ def schedule(frequency, presets, lock_ns=LOCK_NS):
     return segments
 
 
+def seed_schedule(frequency, preset, lock_ns=SEED_LOCK_NS):
+    """The one segment of a seed: from standby exit to its target, with preset (or None for
+    50%) already written in standby."""
+    targets = dict(PRESETS)
+    if preset is not None and preset not in targets:
+        raise BenchError(f"no preset {preset}")
+    target = TARGET_PCT if preset is None else targets[preset]
+    return [(preset, target, EXIT_NS, EXIT_NS + lock_ns + AVERAGE_CYCLES * period_ns(frequency))]
+
+
 def run_name(frequency_tag, duty_in):
     return f"{frequency_tag}_{round(duty_in * 100)}"
 
@@ -147,6 +173,40 @@ def run_name(frequency_tag, duty_in):
 def runs():
     return [(run_name(tag, duty_in), frequency, duty_in)
             for tag, frequency in FREQUENCIES.items() for duty_in in INPUT_DUTIES]
+
+
+def run_presets(run_set, frequency_tag, duty_in):
+    """Presets written in turn after the lock at 50%, by set, clock and input duty.
+    The 3.2 GHz runs of the presets set take the end preset first, as in the ci set, and then
+    the middle presets from the nearer one, so that no step exceeds 5%."""
+    if run_set not in SETS:
+        raise BenchError(f"no run set {run_set}")
+    if duty_in not in END_PRESET:
+        raise BenchError(f"no end preset for {duty_in:g} input")
+    if frequency_tag != SEED_FREQUENCY:
+        return [] if run_set == "ci" else [name for name, _ in PRESETS]
+    end = END_PRESET[duty_in]
+    if run_set == "ci":
+        return [end]
+    middle = ["pup1", "pdn1"] if end == "pup2" else ["pdn1", "pup1"]
+    return [end] + middle
+
+
+def seed_cases(name_of_duty):
+    """The nominal cases each seed group chooses from: the 3.2 GHz lock cases, and the
+    3.2 GHz end-preset cases, as (run, preset or None)."""
+    lock = [(name_of_duty[duty_in], None) for duty_in in INPUT_DUTIES]
+    preset = [(name_of_duty[duty_in], END_PRESET[duty_in]) for duty_in in INPUT_DUTIES]
+    return lock, preset
+
+
+def seed_numbers(count):
+    """Seed numbers of the lock group and the preset group: the first half of 1 to count
+    locks at 50%, the rest takes the preset."""
+    if count < 0:
+        raise BenchError("negative seed count")
+    half = (count + 1) // 2
+    return list(range(1, half + 1)), list(range(half + 1, count + 1))
 
 
 # DECKS
@@ -200,7 +260,8 @@ def deck(frequency, duty_in, segments, wave, top=None, fast_lock=True, largest=L
         for preset, _, start, stop in segments:
             if preset == control:
                 events += [(start, True), (stop, False)]
-        controls.append(gate_lines(control, events, False))
+        written = any(preset == control and start <= EXIT_NS for preset, _, start, _ in segments)
+        controls.append(gate_lines(control, events, written))
     probes = " ".join(f"v({node})" for node in SAVED)
     joined = "\n".join(controls)
     return f"""
@@ -315,6 +376,7 @@ def simulate(job):
     label = name if seed is None else f"{name}_seed{seed}"
     result = {"label": label, "name": name, "seed": seed, "error": None, "cpu": 0.0,
               "simulated_ns": segments[-1][3], "segments": segments}
+    started = time.monotonic()
     try:
         top = None
         if seed is not None:
@@ -330,10 +392,21 @@ def simulate(job):
         result["error"] = str(error)
         if isinstance(error, RunFailed):
             result["cpu"] = error.cpu
+    result["wall"] = time.monotonic() - started
     return result
 
 
 # REPORT
+
+def spread(errors):
+    """Mean and sample sigma of the figures of a seed group."""
+    values = np.asarray(errors, dtype=float)
+    if values.size < 2:
+        raise BenchError(f"{values.size} figures, two or more needed for a sigma")
+    if not np.all(np.isfinite(values)):
+        raise BenchError("a figure is not a number")
+    return float(values.mean()), float(values.std(ddof=1))
+
 
 def case_label(result, case):
     return f"{result['label']} {case['preset'] or 'lock'}"
@@ -342,6 +415,7 @@ def case_label(result, case):
 def report(result, failures):
     """Print the figures of one run; returns {preset or None: error} of its good cases."""
     print(f"# {result['label']}: CPU {result['cpu']:.0f} s for {result['simulated_ns']:.1f} ns simulated"
+          + (f", wall {result['wall']:.0f} s" if "wall" in result else "")
           + (f", largest step {result['largest']}" if result.get("largest") else ""))
     if result["error"]:
         failures.append(f"{result['label']}: {result['error']}")
@@ -374,77 +448,129 @@ def report(result, failures):
 
 # MAIN
 
+def chosen_presets(option, planned):
+    """The run's planned presets, or those that --presets names."""
+    if not option:
+        return planned
+    if option == "none":
+        return []
+    names = [name for name, _ in PRESETS if name in option.split(",")]
+    if not names:
+        raise BenchError(f"no preset named {option}")
+    return names
+
+
 def main(argv):
     parser = argparse.ArgumentParser()
+    parser.add_argument("--set", default=os.environ.get("DUTY_SET", "ci"), choices=SETS)
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("DUTY_JOBS", JOBS)))
-    parser.add_argument("--seeds", type=int, default=int(os.environ.get("DUTY_SEEDS", len(SEEDS))))
+    parser.add_argument("--seeds", type=int, default=int(os.environ.get("DUTY_SEEDS", "-1")))
     parser.add_argument("--runs", default=os.environ.get("DUTY_RUNS", ""))
     parser.add_argument("--presets", default=os.environ.get("DUTY_PRESETS", ""))
     parser.add_argument("--fast-lock", type=int, default=int(os.environ.get("DUTY_FAST_LOCK", "1")))
     parser.add_argument("--lock-ns", type=float, default=float(os.environ.get("DUTY_LOCK_NS", "nan")))
     options = parser.parse_args(argv)
+    started = time.monotonic()
 
     env = spicerun.environment()
     supply = spicerun.supply_volts(Path(env["SIGNOFF_HEADER"]).read_text())
     sigvt = float(os.environ.get("SIGNOFF_SIGVT", "nan"))
     fast_lock = bool(options.fast_lock)
-    lock_ns = options.lock_ns if options.lock_ns > 0 else LOCK_NS if fast_lock else SLOW_LOCK_NS
-    presets = [name for name, _ in PRESETS]
-    if options.presets == "none":
-        presets = []
-    elif options.presets:
-        presets = [name for name in presets if name in options.presets.split(",")]
-        if not presets:
-            raise BenchError(f"no preset named {options.presets}")
+    given = options.lock_ns > 0
+    lock_ns = options.lock_ns if given else LOCK_NS if fast_lock else SLOW_LOCK_NS
+    seed_lock_ns = options.lock_ns if given else SEED_LOCK_NS if fast_lock else SLOW_LOCK_NS
+    seeds = options.seeds if options.seeds >= 0 else SEED_COUNTS[options.set]
+    lock_seeds, preset_seeds = seed_numbers(seeds)
+
     chosen = [run for run in runs() if not options.runs or run[0] in options.runs.split(",")]
     if not chosen:
         raise BenchError(f"no run named {options.runs}")
-    print(f"# fast lock {'on' if fast_lock else 'off (fl_en low)'}, lock case {lock_ns:g} ns and "
-          f"{AVERAGE_CYCLES} cycles from standby exit, presets {' '.join(presets) or 'none'}, "
-          f"{options.seeds} seeds")
+    plans = []
+    for name, frequency, duty_in in chosen:
+        planned = run_presets(options.set, name.split("_")[0], duty_in)
+        plans.append((name, frequency, duty_in, schedule(frequency, chosen_presets(options.presets, planned), lock_ns)))
+    print(f"# set {options.set}, fast lock {'on' if fast_lock else 'off (fl_en low)'}, lock case {lock_ns:g} ns "
+          f"and {AVERAGE_CYCLES} cycles from standby exit, {seeds} seeds of {seed_lock_ns:g} ns and "
+          f"{AVERAGE_CYCLES} cycles", flush=True)
+    for name, _, _, segments in plans:
+        print(f"# {name}: " + ", ".join(f"{preset or 'lock'} {start:.2f} to {stop:.2f} ns"
+                                       for preset, _, start, stop in segments), flush=True)
 
-    failures = []
-    jobs = [(name, frequency, duty_in, schedule(frequency, presets, lock_ns), None, None, fast_lock, supply)
-            for name, frequency, duty_in in chosen]
-    with ThreadPoolExecutor(options.jobs) as pool:
-        nominal = list(pool.map(simulate, jobs))
-    preset_errors = {}
-    for result in nominal:
-        for preset, error in report(result, failures).items():
-            if preset:
-                preset_errors[(result["name"], preset)] = error
-
-    # Mismatch moves the lock point by about the same amount in every case, so the seeds take
-    # the worst settled preset case of the nominal runs: its run's clock and input duty, and
-    # that preset. Without a settled preset case the seeds are not run and the bench fails.
-    if options.seeds and not preset_errors:
-        failures.append("seeds not run: no nominal preset case settled")
-    elif options.seeds:
+    # Seeds take the 3.2 GHz cases of this run, so both must be scheduled before any is run.
+    name_of_duty = {duty_in: name for name, _, duty_in, _ in plans if name.startswith(SEED_FREQUENCY)}
+    if seeds:
         if not sigvt > 0:
             raise BenchError("SIGNOFF_SIGVT is not set")
-        name, preset = worst_preset(preset_errors)
-        _, frequency, duty_in = next(run for run in chosen if run[0] == name)
-        print(f"# seeds on the worst preset case of the nominal runs: {name} {preset}, "
-              f"sigma {sigvt * 1e3:.1f} mV/sqrt(nfin) per FinFET")
-        segments = schedule(frequency, [preset], lock_ns)
-        seeded = [(name, frequency, duty_in, segments, seed, sigvt, fast_lock, supply)
-                  for seed in list(SEEDS)[:options.seeds]]
-        with ThreadPoolExecutor(options.jobs) as pool:
-            results = list(pool.map(simulate, seeded))
-        spread = {None: [], preset: []}
-        for result in results:
-            for key, error in report(result, failures).items():
-                spread[key].append(error)
-        for key, errors in spread.items():
-            if len(errors) > 1:
-                print(f"# seeds, {key or 'lock'}: mean {np.mean(errors):+.3f}%, "
-                      f"sigma {np.std(errors, ddof=1):.3f}% over {len(errors)} seeds")
-        nominal += results
+        if set(name_of_duty) != set(INPUT_DUTIES):
+            raise BenchError("seeds need both 3.2 GHz runs")
+        lock_cases, preset_cases = seed_cases(name_of_duty)
+        scheduled = {(name, segment[0]) for name, _, _, segments in plans for segment in segments}
+        needed = (lock_cases if lock_seeds else []) + (preset_cases if preset_seeds else [])
+        missing = [case for case in needed if case not in scheduled]
+        if missing:
+            raise BenchError(f"seeds need the nominal cases {missing}")
 
-    cpu = sum(result["cpu"] for result in nominal)
-    simulated = sum(result["simulated_ns"] for result in nominal)
-    print(f"# CPU of the ngspice runs {cpu / 60:.1f} min for {simulated:.0f} ns simulated, "
+    failures = []
+    errors = {}
+    results = []
+    with ThreadPoolExecutor(options.jobs) as pool:
+        futures = [(plan, pool.submit(simulate, (*plan, None, None, fast_lock, supply))) for plan in plans]
+
+        def collect(wanted):
+            for plan, future in futures:
+                if wanted(plan[0]):
+                    result = future.result()
+                    results.append(result)
+                    for preset, error in report(result, failures).items():
+                        errors[(result["name"], preset)] = error
+                    sys.stdout.flush()
+
+        seeded = []
+        seed_futures = []
+        collect(lambda name: name in name_of_duty.values())
+        if seeds:
+            groups = [(lock_seeds, lock_cases, "lock"), (preset_seeds, preset_cases, "end preset")]
+            for numbers, cases, kind in groups:
+                if not numbers:
+                    continue
+                case = nearest_limit(cases, errors)
+                name, preset = case
+                frequency, duty_in = next((plan[1], plan[2]) for plan in plans if plan[0] == name)
+                considered = ", ".join(f"{run} {written or 'lock'} "
+                                       + ("failed" if errors.get((run, written)) is None else f"{errors[(run, written)]:+.3f}%")
+                                       for run, written in cases)
+                print(f"# seeds {numbers[0]} to {numbers[-1]} ({kind}) take {name} {preset or 'lock'}, "
+                      f"nearest the limit of {considered}; sigma {sigvt * 1e3:.1f} mV/sqrt(nfin) per FinFET", flush=True)
+                segments = seed_schedule(frequency, preset, seed_lock_ns)
+                seeded.append((case, numbers))
+                seed_futures += [pool.submit(simulate, (name, frequency, duty_in, segments, seed, sigvt, fast_lock, supply))
+                                 for seed in numbers]
+        collect(lambda name: name not in name_of_duty.values())
+
+        by_seed = {}
+        for future in seed_futures:
+            result = future.result()
+            results.append(result)
+            by_seed[result["seed"]] = report(result, failures)
+            sys.stdout.flush()
+
+    for (name, preset), numbers in seeded:
+        figures = [by_seed[seed][preset] for seed in numbers if preset in by_seed.get(seed, {})]
+        listed = " ".join(f"{seed}:{by_seed[seed][preset]:+.3f}" if preset in by_seed.get(seed, {}) else f"{seed}:none"
+                          for seed in numbers)
+        print(f"# seeds on {name} {preset or 'lock'}, error by seed {listed}")
+        try:
+            mean, sigma = spread(figures)
+            print(f"# seeds on {name} {preset or 'lock'}: mean {mean:+.3f}%, sigma {sigma:.3f}% "
+                  f"over {len(figures)} of {len(numbers)} seeds")
+        except BenchError as error:
+            print(f"# seeds on {name} {preset or 'lock'}: no spread, {error}")
+
+    cpu = sum(result["cpu"] for result in results)
+    simulated = sum(result["simulated_ns"] for result in results)
+    print(f"# CPU of the ngspice runs {cpu:.0f} s for {simulated:.0f} ns simulated, "
           f"{cpu / simulated:.2f} s a ns" if simulated else "# nothing simulated")
+    print(f"# wall time {time.monotonic() - started:.0f} s with {options.jobs} parallel runs")
     for failure in failures:
         print(f"FAIL {failure}")
     return 1 if failures else 0

@@ -159,20 +159,72 @@ def test_relock_of_a_strobe():
     assert relock == pytest.approx(30 * period, abs=10e-12)
 
 
-# WORST PRESET
+# SEED CASE
 
-def test_worst_preset_either_order():
-    first = {("3g2_40", "pdn2"): 0.2, ("2g4_60", "pup2"): -0.9}
-    assert duty.worst_preset(first) == ("2g4_60", "pup2")
-    assert duty.worst_preset(dict(reversed(list(first.items())))) == ("2g4_60", "pup2")
-    second = {("3g2_60", "pdn1"): 0.7, ("3g2_60", "pdn2"): 0.3}
-    assert duty.worst_preset(second) == ("3g2_60", "pdn1")
-    assert duty.worst_preset(dict(reversed(list(second.items())))) == ("3g2_60", "pdn1")
+def test_nearest_limit_either_order():
+    cases = [("3g2_40", "pup2"), ("3g2_60", "pdn2")]
+    first = {cases[0]: 0.2, cases[1]: -0.9}
+    second = {cases[0]: -0.9, cases[1]: 0.2}
+    assert duty.nearest_limit(cases, first) == cases[1]
+    assert duty.nearest_limit(list(reversed(cases)), first) == cases[1]
+    assert duty.nearest_limit(cases, second) == cases[0]
+    assert duty.nearest_limit(list(reversed(cases)), second) == cases[0]
 
 
-def test_worst_preset_empty_fails():
+def test_nearest_limit_judges_magnitude_not_sign():
+    cases = [("3g2_40", None), ("3g2_60", None)]
+    assert duty.nearest_limit(cases, {cases[0]: -0.31, cases[1]: 0.30}) == cases[0]
+    assert duty.nearest_limit(cases, {cases[0]: 0.30, cases[1]: -0.31}) == cases[1]
+
+
+def test_failed_case_counts_as_nearest_the_limit():
+    cases = [("3g2_40", None), ("3g2_60", None)]
+    assert duty.nearest_limit(cases, {cases[0]: None, cases[1]: 3.0}) == cases[0]
+    assert duty.nearest_limit(cases, {cases[0]: 3.0, cases[1]: None}) == cases[1]
+
+
+def test_missing_case_counts_as_nearest_the_limit():
+    cases = [("3g2_40", "pup2"), ("3g2_60", "pdn2")]
+    assert duty.nearest_limit(cases, {cases[0]: 1.2}) == cases[1]
+    assert duty.nearest_limit(cases, {cases[1]: 1.2}) == cases[0]
+
+
+def test_two_failed_cases_choose_the_same_in_either_order():
+    cases = [("3g2_60", "pdn2"), ("3g2_40", "pup2")]
+    assert duty.nearest_limit(cases, {}) == ("3g2_40", "pup2")
+    assert duty.nearest_limit(list(reversed(cases)), {}) == ("3g2_40", "pup2")
+
+
+def test_nearest_limit_without_cases_fails():
     with pytest.raises(duty.BenchError):
-        duty.worst_preset({})
+        duty.nearest_limit([], {("3g2_40", None): 0.1})
+
+
+def test_seed_cases_are_the_3g2_lock_and_end_presets():
+    lock, preset = duty.seed_cases({0.4: "3g2_40", 0.6: "3g2_60"})
+    assert lock == [("3g2_40", None), ("3g2_60", None)]
+    assert preset == [("3g2_40", "pup2"), ("3g2_60", "pdn2")]
+
+
+def test_seed_numbers_split_in_halves():
+    assert duty.seed_numbers(8) == ([1, 2, 3, 4], [5, 6, 7, 8])
+    assert duty.seed_numbers(32) == (list(range(1, 17)), list(range(17, 33)))
+    assert duty.seed_numbers(0) == ([], [])
+    with pytest.raises(duty.BenchError):
+        duty.seed_numbers(-1)
+
+
+def test_spread_known_answer():
+    mean, sigma = duty.spread([1.0, -1.0, 3.0, -3.0])
+    assert mean == pytest.approx(0.0)
+    assert sigma == pytest.approx(np.sqrt(20.0 / 3.0))
+
+
+def test_spread_of_one_figure_or_garbage_fails():
+    with pytest.raises(duty.BenchError):
+        duty.spread([0.4])
+    with pytest.raises(duty.BenchError):
+        duty.spread([0.4, np.nan])
 
 
 # WINDOW FLAG
@@ -211,6 +263,56 @@ def test_schedule_unknown_preset_fails():
 
 def test_four_runs():
     assert [run[0] for run in duty.runs()] == ["3g2_40", "3g2_60", "2g4_40", "2g4_60"]
+
+
+def test_ci_set_takes_the_far_end_preset_at_3g2_only():
+    assert duty.run_presets("ci", "3g2", 0.4) == ["pup2"]
+    assert duty.run_presets("ci", "3g2", 0.6) == ["pdn2"]
+    assert duty.run_presets("ci", "2g4", 0.4) == []
+    assert duty.run_presets("ci", "2g4", 0.6) == []
+
+
+def test_presets_set_takes_the_middle_presets_at_3g2_and_every_preset_at_2g4():
+    every = [name for name, _ in duty.PRESETS]
+    assert duty.run_presets("presets", "3g2", 0.4) == ["pup2", "pup1", "pdn1"]
+    assert duty.run_presets("presets", "3g2", 0.6) == ["pdn2", "pdn1", "pup1"]
+    assert duty.run_presets("presets", "2g4", 0.4) == every
+    assert duty.run_presets("presets", "2g4", 0.6) == every
+    targets = dict(duty.PRESETS)
+    for duty_in in duty.INPUT_DUTIES:
+        path = [50.0] + [targets[name] for name in duty.run_presets("presets", "3g2", duty_in)]
+        assert max(abs(after - before) for before, after in zip(path, path[1:])) <= 5.0
+
+
+def test_run_presets_unknown_set_or_duty_fails():
+    with pytest.raises(duty.BenchError):
+        duty.run_presets("nightly", "3g2", 0.4)
+    with pytest.raises(duty.BenchError):
+        duty.run_presets("ci", "3g2", 0.5)
+
+
+def test_ci_schedule_of_the_3g2_runs():
+    period = 1 / 3.2
+    segments = duty.schedule(3.2e9, duty.run_presets("ci", "3g2", 0.4))
+    assert [(segment[0], segment[1]) for segment in segments] == [(None, 50.0), ("pup2", 55.0)]
+    assert segments[0][2] == duty.EXIT_NS == 1.0
+    assert segments[0][3] == pytest.approx(1.0 + 40.0 + 16 * period)
+    assert segments[1][2] == segments[0][3]
+    assert segments[1][3] == pytest.approx(1.0 + 40.0 + 35.0 + 32 * period)
+
+
+def test_ci_schedule_of_the_2g4_runs_is_the_lock_alone():
+    segments = duty.schedule(2.4e9, duty.run_presets("ci", "2g4", 0.6))
+    assert segments == [(None, 50.0, 1.0, pytest.approx(1.0 + 40.0 + 16 / 2.4))]
+
+
+def test_seed_schedule_lock_and_preset():
+    period = 1 / 3.2
+    assert duty.seed_schedule(3.2e9, None) == [(None, 50.0, 1.0, pytest.approx(51.0 + 16 * period))]
+    assert duty.seed_schedule(3.2e9, "pdn2") == [("pdn2", 45.0, 1.0, pytest.approx(51.0 + 16 * period))]
+    assert duty.seed_schedule(3.2e9, "pup2", 20.0)[0][3] == pytest.approx(21.0 + 16 * period)
+    with pytest.raises(duty.BenchError):
+        duty.seed_schedule(3.2e9, "pdn3")
 
 
 # DECKS
@@ -258,6 +360,25 @@ def test_deck_writes_each_preset_through_gates_in_its_segment():
         assert len(drivers) == 2
     elements = [line.split()[0].lower() for line in lines[:lines.index(".control")] if line.strip()]
     assert not any(word.startswith(("s", "w", "e", "g", "b")) for word in elements)
+
+
+def test_seed_deck_writes_its_preset_in_standby():
+    segments = duty.seed_schedule(3.2e9, "pup2")
+    lines = duty.deck(3.2e9, 0.4, segments, "w").splitlines()
+    pup2 = pwl_points(next(line for line in lines if line.startswith("vpup2 ")))
+    assert pup2[0] == (0.0, "{vdd}")
+    assert all(level == "{vdd}" for time, level in pup2 if time <= segments[0][3])
+    for other in ("pdn1", "pdn2", "pup1"):
+        assert pwl_points(next(line for line in lines if line.startswith(f"v{other} "))) == [(0.0, "0")]
+    stby = pwl_points(next(line for line in lines if line.startswith("vstby ")))
+    assert stby[-1] == (pytest.approx(duty.EXIT_NS + duty.EDGE_NS), "0")
+    assert f".tran 2p {segments[0][3]:.4f}n 0 4p" in "\n".join(lines)
+
+
+def test_seed_deck_at_50_writes_no_preset():
+    lines = duty.deck(3.2e9, 0.6, duty.seed_schedule(3.2e9, None), "w").splitlines()
+    for control in duty.CONTROLS:
+        assert pwl_points(next(line for line in lines if line.startswith(f"v{control} "))) == [(0.0, "0")]
 
 
 def test_deck_fast_lock_off_holds_fl_en_low():
@@ -476,3 +597,141 @@ def test_netlist_sources_missing_include_fails(tmp_path):
     top.write_text('.include "gone.spice"\n')
     with pytest.raises(duty.BenchError):
         duty.netlist_sources(top)
+
+
+# WHOLE BENCH, WITH FAKE RUNS
+
+def fake_bench(monkeypatch, tmp_path, errors, drifting=()):
+    """main() with simulate replaced: each case reads errors[(run, preset or None)] and each seed
+    errors[("seed", seed)]; returns the jobs in the order they were given."""
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", tmp_path / "netlist.spice"),
+                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_SIGVT", 0.02)):
+        monkeypatch.setenv(name, str(value))
+    for name in ("DUTY_SET", "DUTY_SEEDS", "DUTY_RUNS", "DUTY_PRESETS", "DUTY_LOCK_NS", "DUTY_FAST_LOCK"):
+        monkeypatch.delenv(name, raising=False)
+    jobs = []
+
+    def simulate(job):
+        name, frequency, duty_in, segments, seed, sigvt, fast_lock, supply = job
+        jobs.append(job)
+        cases = []
+        for preset, target, start, stop in segments:
+            key = (name, preset) if seed is None else ("seed", seed)
+            if key not in errors:
+                cases.append({"preset": preset, "target": target, "error": "no cycles"})
+                continue
+            drift = 0.5 if key in drifting else 0.0
+            cases.append({"preset": preset, "target": target, "mean": target + errors[key], "drift": drift,
+                          "win": 1.0, "error": None})
+        return {"label": name if seed is None else f"{name}_seed{seed}", "name": name, "seed": seed,
+                "error": None, "cpu": 2.0 * segments[-1][3], "simulated_ns": segments[-1][3],
+                "segments": segments, "cases": cases, "relock": 20e-9, "relock_error": None, "end": {}}
+
+    monkeypatch.setattr(duty, "simulate", simulate)
+    return jobs
+
+
+NOMINAL = {("3g2_40", None): 0.10, ("3g2_60", None): -0.30, ("3g2_40", "pup2"): -0.50,
+           ("3g2_60", "pdn2"): 0.20, ("2g4_40", None): 0.05, ("2g4_60", None): -0.05}
+SEEDED = {("seed", seed): 0.1 * seed for seed in range(1, 33)}
+
+
+def seed_jobs(jobs):
+    return {job[4]: job for job in jobs if job[4] is not None}
+
+
+def test_ci_set_runs_and_seed_cases(monkeypatch, tmp_path, capsys):
+    jobs = fake_bench(monkeypatch, tmp_path, {**NOMINAL, **SEEDED})
+    assert duty.main(["--jobs", "1"]) == 0
+    nominal = [job for job in jobs if job[4] is None]
+    assert [job[0] for job in nominal] == ["3g2_40", "3g2_60", "2g4_40", "2g4_60"]
+    assert [[segment[0] for segment in job[3]] for job in nominal] == [[None, "pup2"], [None, "pdn2"], [None], [None]]
+    seeds = seed_jobs(jobs)
+    assert sorted(seeds) == list(range(1, 9))
+    for seed in range(1, 5):
+        assert seeds[seed][:3] == ("3g2_60", 3.2e9, 0.6)
+        assert seeds[seed][3] == duty.seed_schedule(3.2e9, None)
+    for seed in range(5, 9):
+        assert seeds[seed][:3] == ("3g2_40", 3.2e9, 0.4)
+        assert seeds[seed][3] == duty.seed_schedule(3.2e9, "pup2")
+    out = capsys.readouterr().out
+    figures = [line for line in out.splitlines() if " = " in line]
+    assert sum(line.startswith("duty_error_pct") for line in figures) == 4 + 4
+    assert sum(line.startswith("preset_error_pct") for line in figures) == 2 + 4
+    assert "seeds on 3g2_60 lock: mean +0.250%, sigma 0.129% over 4 of 4 seeds" in out
+    assert "seeds on 3g2_40 pup2: mean +0.650%, sigma 0.129% over 4 of 4 seeds" in out
+    assert "seed 7" in out
+
+
+def test_ci_set_seed_cases_follow_the_values_swapped(monkeypatch, tmp_path):
+    swapped = {**NOMINAL, ("3g2_40", None): -0.30, ("3g2_60", None): 0.10,
+               ("3g2_40", "pup2"): 0.20, ("3g2_60", "pdn2"): -0.50}
+    jobs = fake_bench(monkeypatch, tmp_path, {**swapped, **SEEDED})
+    assert duty.main([]) == 0
+    seeds = seed_jobs(jobs)
+    assert seeds[1][0] == "3g2_40" and seeds[1][3][0][0] is None
+    assert seeds[8][0] == "3g2_60" and seeds[8][3][0][0] == "pdn2"
+
+
+def test_failed_nominal_case_takes_the_seeds_and_fails_the_bench(monkeypatch, tmp_path, capsys):
+    jobs = fake_bench(monkeypatch, tmp_path, {**NOMINAL, **SEEDED}, drifting=[("3g2_40", None), ("3g2_60", "pdn2")])
+    assert duty.main([]) == 1
+    seeds = seed_jobs(jobs)
+    assert seeds[1][0] == "3g2_40" and seeds[5][0] == "3g2_60" and seeds[5][3][0][0] == "pdn2"
+    out = capsys.readouterr().out
+    assert "FAIL 3g2_40 lock: duty drifts" in out
+    assert "3g2_60 pdn2 failed" in out
+
+
+def test_missing_nominal_case_takes_the_seeds(monkeypatch, tmp_path, capsys):
+    nominal = dict(NOMINAL)
+    del nominal[("3g2_40", "pup2")]
+    jobs = fake_bench(monkeypatch, tmp_path, {**nominal, **SEEDED})
+    assert duty.main([]) == 1
+    assert seed_jobs(jobs)[5][:2] == ("3g2_40", 3.2e9)
+    assert "FAIL 3g2_40 pup2: no cycles" in capsys.readouterr().out
+
+
+def test_failed_seed_counts_in_no_spread_and_fails(monkeypatch, tmp_path, capsys):
+    seeded = dict(SEEDED)
+    del seeded[("seed", 2)]
+    fake_bench(monkeypatch, tmp_path, {**NOMINAL, **seeded})
+    assert duty.main([]) == 1
+    out = capsys.readouterr().out
+    assert "error by seed 1:+0.100 2:none 3:+0.300 4:+0.400" in out
+    assert "over 3 of 4 seeds" in out and "FAIL 3g2_60_seed2 lock: no cycles" in out
+
+
+def test_presets_set_runs(monkeypatch, tmp_path):
+    errors = {**NOMINAL, **SEEDED}
+    for name in ("3g2_40", "3g2_60", "2g4_40", "2g4_60"):
+        for preset, _ in duty.PRESETS:
+            errors.setdefault((name, preset), 0.1)
+    jobs = fake_bench(monkeypatch, tmp_path, errors)
+    monkeypatch.setenv("DUTY_SET", "presets")
+    assert duty.main([]) == 0
+    nominal = {job[0]: [segment[0] for segment in job[3]] for job in jobs if job[4] is None}
+    assert nominal == {"3g2_40": [None, "pup2", "pup1", "pdn1"], "3g2_60": [None, "pdn2", "pdn1", "pup1"],
+                       "2g4_40": [None, "pdn1", "pdn2", "pup1", "pup2"], "2g4_60": [None, "pdn1", "pdn2", "pup1", "pup2"]}
+    seeds = seed_jobs(jobs)
+    assert sorted(seeds) == list(range(1, 33))
+    assert all(seeds[seed][0] == "3g2_60" and seeds[seed][3][0][0] is None for seed in range(1, 17))
+    assert all(seeds[seed][0] == "3g2_40" and seeds[seed][3][0][0] == "pup2" for seed in range(17, 33))
+
+
+def test_seeds_without_the_3g2_runs_fail(monkeypatch, tmp_path):
+    fake_bench(monkeypatch, tmp_path, {**NOMINAL, **SEEDED})
+    with pytest.raises(duty.BenchError):
+        duty.main(["--runs", "2g4_40"])
+    with pytest.raises(duty.BenchError):
+        duty.main(["--presets", "none"])
+    assert duty.main(["--presets", "none", "--seeds", "0"]) == 0
+
+
+def test_seeds_without_sigma_fail(monkeypatch, tmp_path):
+    fake_bench(monkeypatch, tmp_path, {**NOMINAL, **SEEDED})
+    monkeypatch.delenv("SIGNOFF_SIGVT")
+    with pytest.raises(duty.BenchError):
+        duty.main([])
