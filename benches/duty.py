@@ -384,8 +384,8 @@ def simulate(job):
         result["cpu"], result["largest"] = run_with_step_retry(
             label, f"* duty loop from standby exit, {label}",
             lambda largest: deck(frequency, duty_in, segments, label, top, fast_lock, largest))
-        time, traces = measure.read_wrdata(folder / f"{label}.txt", list(SAVED))
-        result.update(measure_segments(time, traces, segments, supply, relock=seed is None))
+        times, traces = measure.read_wrdata(folder / f"{label}.txt", list(SAVED))
+        result.update(measure_segments(times, traces, segments, supply, relock=seed is None))
         result["end"] = {node: float(traces[node][-1]) for node in SAVED[2:]}
     except (spicerun.SpiceError, measure.MeasureError, BenchError, ImportError, OSError,
             ValueError) as error:

@@ -540,6 +540,15 @@ def test_collapse_at_the_smallest_step_fails(monkeypatch):
     assert caught.value.cpu == pytest.approx(10.0)
 
 
+def test_failed_run_keeps_its_cpu_and_wall_time(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    fake_runs(monkeypatch, ["Error: The operating point could not be simulated successfully.", "ok"])
+    result = duty.simulate(("3g2_40", 3.2e9, 0.4, duty.schedule(3.2e9, []), None, None, True, 0.7))
+    assert "failed" in result["error"] and result["cpu"] == pytest.approx(5.0)
+    assert 0.0 <= result["wall"] < 60.0
+
+
 # MISMATCH COPY
 
 @pytest.fixture
