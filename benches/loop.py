@@ -4,6 +4,7 @@ import math
 import os
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -23,19 +24,20 @@ START_ERROR = -10e-12      # slave starts this far from its lock point
 LOGIC_PERIOD = 4 * PERIOD
 DROP = 3                   # the controller's default, from the measured decision latency
 UPDATE = (DROP + 4) * LOGIC_PERIOD
-HELD_CYCLES = 32
-LOCK_SETTLE = 4 * UPDATE   # lock holds four updates before the held window
+HELD_CYCLES = 32           # judged input cycles, the last of the hold
+LOCK_SETTLE = 4 * UPDATE   # lock holds four updates
 RESET_RELEASE = 2e-9
-# At ff the start lies 13 codes from the lock point, and lock rose at 198.6 ns in a 240 ns run,
-# too late to hold four updates before the held cycles.
+# At ff the start lies 13 codes from the lock point and lock rose at 198.6 ns, so the cap leaves
+# room for a later lock.
 SETTLE_STOP = 250e-9
 # A 2 ps step halves the settling run's CPU time; the fitted line's bridges then place
 # each edge up to one step late, about 0.5 ps on average against 0.2 ps at 1 ps.
 SETTLE_STEP = float(os.environ.get("LOOP_SETTLE_STEP_PS", "2")) * 1e-12
 TEN_CYCLES = 10 * PERIOD
-# The settling run ends this long after lock rises, if lock stays up: four updates, the held
-# cycles and the period after them, and one logic cycle to spare. SETTLE_STOP stays the cap.
-HELD_RUN = LOCK_SETTLE + (HELD_CYCLES + 1) * PERIOD + LOGIC_PERIOD
+# The settling run ends this long after lock rises, if lock stays up, with SETTLE_STOP as the cap.
+# The two periods past the hold let the last judged strobe cycle, which ends up to a period after
+# the hold, complete with a period to spare for the late detection of the rise.
+HELD_RUN = LOCK_SETTLE + 2 * PERIOD
 # Every deck starts with the supply at 0 V and ramps it, so the operating point is the
 # trivial one and no latch state comes from .ic (doc/loop.md). A section takes the code
 # only after a rising edge at its output while ld is high, so the bench's controller
@@ -58,6 +60,11 @@ BRIDGE_LATENCY = 2.2e-12
 # ngspice processes at once; the settling run is submitted first, and the ten-cycle runs follow
 # one another beside it
 JOBS = int(os.environ.get("LOOP_JOBS", "2"))
+# ngspice processes at once before the settling run: the line table's decks and the calibration's
+START_JOBS = int(os.environ.get("LOOP_START_JOBS", "4"))
+# Transistor calibration codes of the sign-off runs so far, started before the table has picked
+# them. A stale guess costs only CPU time.
+CALIBRATION_GUESS = {"tt": (44, 45), "ss": (25, 26), "ff": (64, 65)}
 LEVELS_SETTLE = ("duty_loop", "section") + cosim.LEVELS
 LEVELS_TRANSISTOR = LEVELS_SETTLE + ("master", "slave")
 SECTIONS = ("xmaster.xsection0", "xmaster.xsection1", "xmaster.xsection2", "xmaster.xsection3", "xslave.xsection")
@@ -87,16 +94,21 @@ class LoopError(RuntimeError):
 
 # FITTED LINE
 
-def fitted_table():
-    """Section delay in seconds for every code: coarse codes and fine codes near the start and lock points measured, linear between."""
+# The table holds the coarse codes and the fine codes near the start and lock points, each
+# measured as in the line bench, and is linear between them.
+
+def coarse_jobs():
     coarse = [8 * step for step in range(16)] + [line.TOP_CODE]
-    table = line.run_parallel([("loop_line_coarse_a", coarse[:8]), ("loop_line_coarse_b", coarse[8:])])
-    lock = line.crossing_code(table, QUARTER * 1e12)
-    start = line.crossing_code(table, (QUARTER + START_ERROR) * 1e12)
+    return [("loop_line_coarse_a", coarse[:8]), ("loop_line_coarse_b", coarse[8:])]
+
+
+def fine_jobs(coarse_table):
+    """Line decks of the fine codes around the start and lock points, from the coarse table in ps."""
+    lock = line.crossing_code(coarse_table, QUARTER * 1e12)
+    start = line.crossing_code(coarse_table, (QUARTER + START_ERROR) * 1e12)
     steps = sorted({int(start) // 8, int(lock) // 8})
     fine = [8 * step + offset for step in steps for offset in range(1, 8)]
-    table.update(line.run_parallel([(f"loop_line_fine_{index}", fine[index::2]) for index in range(2)]))
-    return interpolate(table)
+    return [(f"loop_line_fine_{index}", fine[index::2]) for index in range(2)]
 
 
 def interpolate(table):
@@ -445,13 +457,23 @@ def code_trace(values, supply):
 
 
 def held_window(time_axis, values, supply):
-    """Last HELD_CYCLES cycles, provided lock rose at least LOCK_SETTLE before them."""
-    stop = time_axis[-1] - PERIOD
-    start = stop - HELD_CYCLES * PERIOD
+    """The last HELD_CYCLES input cycles of the first hold of the lock flag, as held_stop ends the run.
+
+    A hold is LOCK_SETTLE with the flag up from a rise, and counts only when the run goes on a
+    period past it. Returns ((start, stop), rise), or (None, the last rise) with no such hold,
+    and None for the rise when the flag never rose."""
+    if "v(lock)" not in values:
+        raise measure.MeasureError("no lock trace")
     rises = measure.crossings(time_axis, values["v(lock)"], supply / 2, "rise")
-    if len(rises) == 0 or rises[-1] + LOCK_SETTLE > start:
-        return None, rises
-    return (start, stop), rises
+    falls = measure.crossings(time_axis, values["v(lock)"], supply / 2, "fall")
+    for rise in rises:
+        stop = rise + LOCK_SETTLE
+        if np.any((falls > rise) & (falls <= stop)):
+            continue
+        if stop + PERIOD > time_axis[-1]:
+            break
+        return (stop - HELD_CYCLES * PERIOD, stop), float(rise)
+    return None, (float(rises[-1]) if len(rises) else None)
 
 
 def decision_margins(time_axis, values, supply, start):
@@ -492,8 +514,8 @@ def decision_latency(time_axis, values, supply):
 def settle_figures(time_axis, values, supply):
     launch, error = slave_error(time_axis, values, supply)
     cycles, duty = measure.duty(time_axis, values["v(strobe)"], supply / 2)
-    span, rises = held_window(time_axis, values, supply)
-    figures = {"lock_ns": rises[-1] * 1e9 if len(rises) else float("nan"),
+    span, rise = held_window(time_axis, values, supply)
+    figures = {"lock_ns": rise * 1e9 if rise is not None else float("nan"),
                "start_duty_error_pct": float(np.mean(duty[START_CYCLES]) - 50.0)}
     try:
         setup, hold = decision_margins(time_axis, values, supply, RESET_RELEASE)
@@ -612,23 +634,53 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}")
 
 
-def main():
-    env = spicerun.environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    supply = float(os.environ["SIGNOFF_VDD"])
+def calibration_codes(table):
+    """The codes of the transistor calibration decks.
 
-    # FITTED TABLE AND CALIBRATION
-    table = fitted_table()
-    init = start_code(table)
-    # The fitted loop has locked long of the transistor line at every corner, so the
-    # transistor decks take the table's lower code and the one below it.
+    The fitted loop has locked long of the transistor line at every corner, so the decks take
+    the table's lower code and the one below it."""
     reference = bracket_codes(table)[0]
-    calibration = (reference - 1, reference)
-    transistor, fitted, phases = {}, {}, []
-    with ThreadPoolExecutor(max_workers=min(JOBS, 2)) as pool:
-        futures = {code: pool.submit(simulate, *transistor_calibration(folder, code)) for code in calibration}
-        for code, future in futures.items():
-            time_axis, values, cpu = future.result()
+    return reference - 1, reference
+
+
+def table_and_calibration(folder, supply):
+    """Fitted table, transistor and fitted path_offsets at the calibration codes, and the sampling source.
+
+    The transistor decks take longest, so they start beside the line decks on the codes of
+    CALIBRATION_GUESS and of the coarse table. Only the finished table picks the codes, and a
+    code it picks with no deck yet gets one then, so every figure is that of decks run one
+    stage after another."""
+    with ThreadPoolExecutor(max_workers=START_JOBS) as pool:
+        decks = {}
+
+        def calibrate(codes):
+            for code in codes:
+                if code not in decks:
+                    decks[code] = pool.submit(simulate, *transistor_calibration(folder, code))
+
+        coarse = [pool.submit(line.measure, *job) for job in coarse_jobs()]
+        guess = CALIBRATION_GUESS.get(os.environ.get("SIGNOFF_CORNER", ""), ())
+        calibrate(guess)
+        measured = {}
+        for future in coarse:
+            measured.update(future.result())
+        calibrate(calibration_codes(interpolate(measured)))
+        fine = [pool.submit(line.measure, *job) for job in fine_jobs(measured)]
+        for future in fine:
+            measured.update(future.result())
+        table = interpolate(measured)
+        calibration = calibration_codes(table)
+        if tuple(guess) != calibration:
+            print(f"# calibration codes {calibration[0]} and {calibration[1]}, guessed "
+                  f"{' and '.join(str(code) for code in guess) or 'none'}")
+        calibrate(calibration)
+        for code, future in decks.items():
+            if code not in calibration:
+                future.cancel()
+
+        transistor, fitted, phases = {}, {}, []
+        for code in calibration:
+            time_axis, values, cpu = decks[code].result()
             transistor[code] = path_offsets(time_axis, values, supply)
             phases.append(crossing_phases(time_axis, values, supply))
             print(f"# transistor line at code {code}: fb - ref {transistor[code]['master'] * 1e12:.3f} ps, "
@@ -641,11 +693,24 @@ def main():
             fitted[code] = path_offsets(time_axis, values, supply)
             print(f"# fitted line at code {code}: fb - ref {fitted[code]['master'] * 1e12:.3f} ps, "
                   f"slave {fitted[code]['slave'] * 1e12:.3f} ps, {cpu:.0f} CPU s")
+    return table, transistor, fitted, sampling
+
+
+def main():
+    began = time.monotonic()
+    env = spicerun.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+
+    # FITTED TABLE AND CALIBRATION
+    table, transistor, fitted, sampling = table_and_calibration(folder, supply)
+    init = start_code(table)
     latency = calibrated_latency(transistor, fitted)
     print(f"# bridge latency master {latency[0] * 1e12:.3f} ps, slave {latency[1] * 1e12:.3f} ps")
     codes = dict(zip(("lower", "upper"), dither_codes(table, transistor)))
     image = compile_fitted_loop(folder, table, init, latency)
-    jobs = {"settle": ("loop_settle", settle_body(table, init, image=image, sampling=sampling), LEVELS_SETTLE, (), True)}
+    settle = ("loop_settle", settle_body(table, init, image=image, sampling=sampling), LEVELS_SETTLE, (), True)
+    jobs = {}
     # One run at each code either side of a quarter period. The controller is one sample
     # short of a vote that steps toward the other code, with the samples taken before the
     # detector has judged a whole line transit still to drop, so only the transistor
@@ -661,7 +726,9 @@ def main():
 
     # SETTLING RUN AND TEN CYCLES, SIDE BY SIDE
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        futures = {name: pool.submit(simulate, *job) for name, job in jobs.items()}
+        futures = {"settle": pool.submit(simulate, *settle)}
+        print(f"# settling run starts after {time.monotonic() - began:.0f} s", flush=True)
+        futures.update({name: pool.submit(simulate, *job) for name, job in jobs.items()})
         results = {name: future.result() for name, future in futures.items()}
 
     time_axis, values, cpu_settle = results["settle"]

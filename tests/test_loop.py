@@ -1,4 +1,5 @@
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -81,13 +82,128 @@ def test_settle_figures_fail_on_phase_or_duty():
 
 
 def test_lock_too_late_for_the_held_cycles_is_not_locked():
-    # lock must hold four updates (112 input cycles) before the last 32 cycles of 200
-    time_axis, values = waves(slave_delay=PERIOD / 4, duty=50, lock_at=60 * PERIOD)
+    # four updates are 112 input cycles, and the run must go on a period past them
+    time_axis, values = waves(slave_delay=PERIOD / 4, duty=50, lock_at=88 * PERIOD)
     assert loop.settle_figures(time_axis, values, SUPPLY)[0]["locked"] == 0
-    time_axis, values = waves(slave_delay=PERIOD / 4, duty=50, lock_at=50 * PERIOD)
+    time_axis, values = waves(slave_delay=PERIOD / 4, duty=50, lock_at=86 * PERIOD)
     assert loop.settle_figures(time_axis, values, SUPPLY)[0]["locked"] == 1
     time_axis, values = waves(slave_delay=PERIOD / 4, duty=50, lock_at=1.0)
     assert loop.settle_figures(time_axis, values, SUPPLY)[0]["locked"] == 0
+
+
+# HELD WINDOW
+
+def flag(time_axis, *edges):
+    """Lock flag toggling at edges, low at the start."""
+    return SUPPLY * (np.searchsorted(np.asarray(edges), time_axis, side="right") % 2)
+
+
+def test_held_window_is_the_end_of_the_hold():
+    time_axis, values = waves(slave_delay=PERIOD / 4, duty=50, lock_at=10 * PERIOD)
+    span, rise = loop.held_window(time_axis, values, SUPPLY)
+    assert rise == pytest.approx(10 * PERIOD, abs=1e-12)
+    assert span[1] == pytest.approx(10 * PERIOD + 35e-9, abs=1e-12)
+    assert span[0] == pytest.approx(span[1] - 10e-9, abs=1e-15)
+
+
+def test_held_window_needs_a_period_after_the_hold():
+    end = 200 * PERIOD
+    time_axis, values = waves(slave_delay=PERIOD / 4, duty=50, lock_at=end - loop.LOCK_SETTLE - 1.5 * PERIOD)
+    assert loop.held_window(time_axis, values, SUPPLY)[0] is not None
+    time_axis, values = waves(slave_delay=PERIOD / 4, duty=50, lock_at=end - loop.LOCK_SETTLE - 0.5 * PERIOD)
+    span, rise = loop.held_window(time_axis, values, SUPPLY)
+    assert span is None
+    assert rise == pytest.approx(end - loop.LOCK_SETTLE - 0.5 * PERIOD, abs=1e-12)
+
+
+def test_lock_that_falls_in_the_hold_rearms():
+    time_axis, values = waves(slave_delay=PERIOD / 4, duty=50, lock_at=0)
+    values["v(lock)"] = flag(time_axis, 10 * PERIOD, 50 * PERIOD, 60 * PERIOD)
+    span, rise = loop.held_window(time_axis, values, SUPPLY)
+    assert rise == pytest.approx(60 * PERIOD, abs=1e-12)
+    assert span[1] == pytest.approx(60 * PERIOD + loop.LOCK_SETTLE, abs=1e-12)
+    figures, _ = loop.settle_figures(time_axis, values, SUPPLY)
+    assert figures["lock_ns"] == pytest.approx(60 * PERIOD * 1e9, abs=1e-3)
+    assert figures["locked"] == 1
+
+
+def test_lock_that_falls_after_the_hold_keeps_the_first_window():
+    # the run ends at the first hold, so a later fall is never simulated
+    time_axis, values = waves(slave_delay=PERIOD / 4, duty=50, lock_at=0)
+    values["v(lock)"] = flag(time_axis, 10 * PERIOD, 130 * PERIOD)
+    span, rise = loop.held_window(time_axis, values, SUPPLY)
+    assert rise == pytest.approx(10 * PERIOD, abs=1e-12)
+    assert span[1] == pytest.approx(122 * PERIOD, abs=1e-12)
+
+
+def test_lock_that_falls_for_good_is_not_held():
+    time_axis, values = waves(slave_delay=PERIOD / 4, duty=50, lock_at=0)
+    values["v(lock)"] = flag(time_axis, 10 * PERIOD, 50 * PERIOD)
+    span, rise = loop.held_window(time_axis, values, SUPPLY)
+    assert span is None
+    assert rise == pytest.approx(10 * PERIOD, abs=1e-12)
+    assert loop.settle_figures(time_axis, values, SUPPLY)[0]["locked"] == 0
+
+
+def test_lock_that_never_rises_has_no_rise():
+    time_axis, values = waves(slave_delay=PERIOD / 4, duty=50, lock_at=1.0)
+    assert loop.held_window(time_axis, values, SUPPLY) == (None, None)
+    assert np.isnan(loop.settle_figures(time_axis, values, SUPPLY)[0]["lock_ns"])
+
+
+def test_missing_lock_trace_fails():
+    time_axis, values = waves(slave_delay=PERIOD / 4, duty=50, lock_at=5e-9)
+    del values["v(lock)"]
+    with pytest.raises(measure.MeasureError):
+        loop.held_window(time_axis, values, SUPPLY)
+    with pytest.raises(measure.MeasureError):
+        loop.settle_figures(time_axis, values, SUPPLY)
+
+
+def pulses(time_axis, delay, highs, shifts, edge=10e-12):
+    """One trapezoid pulse a period, rising at delay + k*period + shifts[k], high for highs[k]."""
+    wave = np.zeros_like(time_axis)
+    for cycle, (high, shift) in enumerate(zip(highs, shifts)):
+        rise = delay + cycle * PERIOD + shift
+        wave += np.clip((time_axis - rise) / edge, 0, 1) - np.clip((time_axis - rise - high) / edge, 0, 1)
+    return SUPPLY * wave
+
+
+def windowed_waves(first, second, before, after):
+    """Lock at 16 periods, so the judged cycles are 96 to 127: their first half takes first,
+    the second half second, cycle 95 before and cycle 128 after, each as (slave error, duty)."""
+    cycles = 200
+    error = np.zeros(cycles)
+    duty = np.full(cycles, 50.0)
+    for span, (value, percent) in ((slice(96, 112), first), (slice(112, 128), second),
+                                   (slice(95, 96), before), (slice(128, 129), after)):
+        error[span] = value
+        duty[span] = percent
+    time_axis, values = waves(slave_delay=PERIOD / 4, duty=50, lock_at=16 * PERIOD, cycles=cycles)
+    values["v(sout)"] = pulses(time_axis, 20e-12 + PERIOD / 4, np.full(cycles, PERIOD / 2), error)
+    values["v(strobe)"] = pulses(time_axis, 50e-12, duty / 100 * PERIOD, np.zeros(cycles))
+    return time_axis, values
+
+
+@pytest.mark.parametrize("first, second", [((2e-12, 51.0), (-3e-12, 48.8)), ((-3e-12, 48.8), (2e-12, 51.0))])
+def test_held_worsts_in_either_order_and_only_inside_the_window(first, second):
+    time_axis, values = windowed_waves(first, second, before=(5.5e-12, 45.0), after=(-5.8e-12, 55.0))
+    figures, _ = loop.settle_figures(time_axis, values, SUPPLY)
+    assert figures["locked"] == 1
+    assert figures["held_slave_error_ps"] == pytest.approx(-3.0, abs=0.05)
+    assert figures["held_duty_error_pct"] == pytest.approx(-1.2, abs=0.05)
+
+
+def test_held_worsts_take_the_window_ends():
+    time_axis, values = windowed_waves((0.0, 50.0), (0.0, 50.0), before=(0.0, 50.0), after=(0.0, 50.0))
+    values["v(sout)"] = pulses(time_axis, 20e-12 + PERIOD / 4, np.full(200, PERIOD / 2),
+                               np.where(np.arange(200) == 96, 4e-12, np.where(np.arange(200) == 127, -4.5e-12, 0.0)))
+    figures, _ = loop.settle_figures(time_axis, values, SUPPLY)
+    assert figures["held_slave_error_ps"] == pytest.approx(-4.5, abs=0.05)
+    values["v(sout)"] = pulses(time_axis, 20e-12 + PERIOD / 4, np.full(200, PERIOD / 2),
+                               np.where(np.arange(200) == 96, -4.5e-12, np.where(np.arange(200) == 127, 4e-12, 0.0)))
+    figures, _ = loop.settle_figures(time_axis, values, SUPPLY)
+    assert figures["held_slave_error_ps"] == pytest.approx(-4.5, abs=0.05)
 
 
 def test_flat_decision_leaves_the_margins_out():
@@ -438,3 +554,130 @@ def test_nearest_offsets_pairs_each_start():
     assert np.allclose(loop.nearest_offsets([1.0, 2.0], [0.9, 2.3, 5.0]), [-0.1, 0.3])
     with pytest.raises(measure.MeasureError):
         loop.nearest_offsets([1.0], [])
+
+
+# LINE TABLE AND CALIBRATION BEFORE THE SETTLING RUN
+
+def coarse_delay(code):
+    return 30.0 + 0.8 * code          # ps; a quarter period lies at code 60.16
+
+
+class StartDecks:
+    """Stand-ins for the line decks and the calibration decks, with fine codes bent by bend ps."""
+
+    def __init__(self, monkeypatch, bend, waiting="fine"):
+        self.bend = bend
+        self.waiting = waiting
+        self.line_decks = []
+        self.transistor = []
+        self.fitted = []
+        self.transistor_started = threading.Event()
+        self.waited = []
+        monkeypatch.setattr(loop.line, "measure", self.measure)
+        monkeypatch.setattr(loop, "transistor_calibration", lambda folder, code: ("transistor", code))
+        monkeypatch.setattr(loop, "fitted_calibration", lambda folder, table, code, sampling: ("fitted", code))
+        monkeypatch.setattr(loop, "simulate", self.simulate)
+        monkeypatch.setattr(loop, "path_offsets", lambda time_axis, values, supply: values)
+        monkeypatch.setattr(loop, "crossing_phases", lambda time_axis, values, supply: (100e-12, 250e-12))
+
+    def measure(self, name, codes):
+        self.line_decks.append((name, list(codes)))
+        if self.waiting in name:
+            # these line decks return only once a transistor deck has started beside them
+            self.waited.append(self.transistor_started.wait(timeout=10))
+        if "fine" in name:
+            return {code: coarse_delay(code) + self.bend for code in codes}
+        return {code: coarse_delay(code) for code in codes}
+
+    def simulate(self, kind, code):
+        if kind == "transistor":
+            self.transistor.append(code)
+            self.transistor_started.set()
+        else:
+            self.fitted.append(code)
+        offsets = {"master": 1e-12 * code, "slave": 2e-12 * code, "short": 1}
+        return None, offsets, 1.0
+
+
+def expected_codes(bend):
+    measured = {code: coarse_delay(code) for code in [8 * step for step in range(16)] + [127]}
+    for _, codes in loop.fine_jobs(measured):
+        measured.update({code: coarse_delay(code) + bend for code in codes})
+    return loop.calibration_codes(loop.interpolate(measured)), loop.interpolate(measured)
+
+
+def test_line_decks_are_those_of_the_line_bench():
+    assert loop.coarse_jobs() == [("loop_line_coarse_a", [0, 8, 16, 24, 32, 40, 48, 56]),
+                                  ("loop_line_coarse_b", [64, 72, 80, 88, 96, 104, 112, 120, 127])]
+    coarse = {code: coarse_delay(code) for code in [8 * step for step in range(16)] + [127]}
+    # start point at 68.1 ps (code 47.7), lock point at 78.1 ps (code 60.2)
+    assert loop.fine_jobs(coarse) == [("loop_line_fine_0", [41, 43, 45, 47, 58, 60, 62]),
+                                      ("loop_line_fine_1", [42, 44, 46, 57, 59, 61, 63])]
+
+
+def test_calibration_codes_sit_below_a_quarter_period():
+    table = {code: (30 + 0.8 * code) * 1e-12 for code in range(128)}
+    assert loop.calibration_codes(table) == (59, 60)
+
+
+def test_confirmed_guess_runs_each_deck_once(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    decks = StartDecks(monkeypatch, bend=0.0)
+    table, transistor, fitted, _ = loop.table_and_calibration(tmp_path, SUPPLY)
+    codes, full = expected_codes(0.0)
+    assert codes == (59, 60)
+    assert sorted(decks.transistor) == [59, 60]
+    assert sorted(decks.fitted) == [59, 60]
+    assert sorted(transistor) == sorted(fitted) == [59, 60]
+    assert table == full
+    assert decks.waited == [True, True]
+    assert sorted(name for name, _ in decks.line_decks[:2]) == ["loop_line_coarse_a", "loop_line_coarse_b"]
+
+
+@pytest.mark.parametrize("bend, codes, extra", [(0.3, (58, 59), [58]), (-0.8, (60, 61), [61]), (1.0, (57, 58), [57, 58])])
+def test_unconfirmed_guess_reruns_only_the_missing_codes(monkeypatch, tmp_path, bend, codes, extra):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    decks = StartDecks(monkeypatch, bend=bend)
+    table, transistor, fitted, _ = loop.table_and_calibration(tmp_path, SUPPLY)
+    assert expected_codes(bend)[0] == codes
+    assert sorted(decks.transistor) == sorted([59, 60] + extra)
+    assert sorted(transistor) == sorted(fitted) == sorted(decks.fitted) == list(codes)
+    assert transistor[codes[0]]["master"] == pytest.approx(1e-12 * codes[0])
+    assert table == expected_codes(bend)[1]
+
+
+def test_failed_line_deck_fails_the_start(monkeypatch, tmp_path):
+    decks = StartDecks(monkeypatch, bend=0.0)
+
+    def broken(name, codes):
+        if name == "loop_line_coarse_b":
+            raise loop.spicerun.SpiceError("ngspice exit 1")
+        return decks.measure(name, codes)
+
+    monkeypatch.setattr(loop.line, "measure", broken)
+    with pytest.raises(loop.spicerun.SpiceError):
+        loop.table_and_calibration(tmp_path, SUPPLY)
+    assert decks.transistor == []
+
+
+@pytest.mark.parametrize("guess, bend, codes", [((59, 60), 0.0, (59, 60)), ((58, 59), 0.3, (58, 59)),
+                                                ((50, 51), 0.0, (59, 60)), ((59, 60), -0.8, (60, 61))])
+def test_corner_guess_starts_beside_the_coarse_decks(monkeypatch, tmp_path, guess, bend, codes):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(loop, "CALIBRATION_GUESS", {"tt": guess, "ss": (1, 2)})
+    decks = StartDecks(monkeypatch, bend=bend, waiting="coarse")
+    table, transistor, fitted, _ = loop.table_and_calibration(tmp_path, SUPPLY)
+    assert decks.waited == [True, True]
+    assert sorted(decks.transistor[:2]) == list(guess)
+    assert sorted(transistor) == sorted(fitted) == sorted(decks.fitted) == list(codes)
+    assert table == expected_codes(bend)[1]
+    assert len(decks.transistor) == len(set(decks.transistor))
+
+
+def test_start_runs_only_the_coarse_decks_at_an_unknown_corner(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
+    decks = StartDecks(monkeypatch, bend=0.0, waiting="coarse")
+    monkeypatch.setattr(decks.transistor_started, "wait", lambda timeout: False)
+    loop.table_and_calibration(tmp_path, SUPPLY)
+    assert decks.waited == [False, False]
+    assert sorted(decks.transistor) == [59, 60]
