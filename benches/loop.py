@@ -727,7 +727,8 @@ def main():
     # SETTLING RUN AND TEN CYCLES, SIDE BY SIDE
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         futures = {"settle": pool.submit(simulate, *settle)}
-        print(f"# settling run starts after {time.monotonic() - began:.0f} s", flush=True)
+        settle_start = time.monotonic() - began
+        print(f"# settling run starts after {settle_start:.0f} s", flush=True)
         futures.update({name: pool.submit(simulate, *job) for name, job in jobs.items()})
         results = {name: future.result() for name, future in futures.items()}
 
@@ -737,6 +738,8 @@ def main():
     print(f"start_code = {init}")
     print(f"start_slave_error_ps = {(table[init] - QUARTER) * 1e12:.3f}")
     print(f"settle_cpu_s = {cpu_settle:.0f}")
+    # repeated as a figure, since signoff's summary shows only named figures
+    print(f"settle_start_s = {settle_start:.0f}")
     print_figures(figures)
 
     steps = {}
