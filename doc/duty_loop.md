@@ -168,16 +168,18 @@ At ss the gain stays above 3.7 from 0.19 to 0.46 V (vc − vr of about −27 to 
 
 The duty bench (`benches/duty.py`, bench `duty` of the sign-off configuration, also `make duty CORNER=...` through `benches/blocks.toml`) starts every run from standby exit, as the product does. The operating point is found with stby high, so the loop's own standby circuit holds vc at vdd and vr at vss, and nothing is set by `.ic` or nodesets. stby falls at 1 ns, and the clock (50 Ω source, 20 ps edges, two bench inverters) starts 0.25 ns later on a low phase. Every digital control comes from a PWL source with 20 ps edges through two bench inverters, and every deck carries `.options rshunt=1e9`.
 
-There are four runs, at 2.4 and 3.2 GHz with 40% and 60% input. Each locks at 50% for 40 ns and 16 cycles (duty_error_pct, duty_relock_ns) and then takes pdn1, pdn2, pup1 and pup2 in turn for 35 ns and 16 cycles each (preset_error_pct), so that no step exceeds 7.5% of duty. A run lasts 206 ns at 3.2 GHz and 214 ns at 2.4 GHz. The 40 ns is the duty's share of the relock budget.
+The sign-off set has four runs, at 2.4 and 3.2 GHz with 40% and 60% input. Each locks at 50% for 40 ns and 16 cycles (duty_error_pct, duty_relock_ns). The two 3.2 GHz runs then take the end preset on their far side by writing it, 55% (pup2) from 40% input and 45% (pdn2) from 60% input, for 35 ns and 16 cycles (preset_error_pct), because those sit nearest the stage's range ends. A 3.2 GHz run lasts 86 ns and a 2.4 GHz run 47.7 ns. The 40 ns is the duty's share of the relock budget.
 
 - The figure of a case is the mean strobe duty at vdd/2 over its last 16 whole cycles, minus its target.
 - A case whose mean over the second 8 of those cycles differs from the first 8 by more than 0.25% prints no figure and fails the bench.
 - duty_relock_ns runs from standby exit to the start of the first cycle after which every cycle of the lock case lies within 50 ± 1.5%. A lock case that ends outside that band prints no relock and fails the bench.
 - Each case also prints the share of its figure's cycles for which win was high.
 
-Eight seeded runs follow, each drawing DELVTRAND on every FinFET of the loop with σ = sigvt/√nfin from its seed. Each locks at 50% and takes one preset, at the clock, input duty and preset of the settled preset case with the largest |error| in the four runs, with the same lengths (about 88 ns). The sign-off configuration runs the bench with `--seeds 0`, so the seeds run only through `make duty`.
+Eight seeded runs follow at 3.2 GHz, each drawing DELVTRAND on every FinFET of the loop with σ = sigvt/√nfin from its seed and each one segment of 50 ns and 16 cycles from standby exit. Seeds 1 to 4 lock at 50% from the input duty of the 3.2 GHz lock case with the larger |error|. Seeds 5 to 8 have the end preset written before standby exit, at the 3.2 GHz end-preset case with the larger |error|. A nominal case that failed counts as nearest the limit (`nearest_limit` in the bench). The 50 ns covers the slowest relock measured so far, 42 ns at ss. Every seed prints its figure under the row's name, so duty_error and duty_preset_error take the worst over the nominal cases and the seeds, and each group prints its mean and σ.
 
-Every run uses a 4 ps largest step. Once a time point is rejected in these decks no smaller step recovers (Failures met, step collapse), so a run whose step collapses runs once more at 2 ps, and the bench reports the step used. Every ngspice run of the bench starts at a niceness of 10, so that in the sign-off run it leaves the cores to the loop bench's settling runs. DUTY_RUNS, DUTY_PRESETS, DUTY_SEEDS, DUTY_JOBS (3 by default), DUTY_LOCK_NS and DUTY_FAST_LOCK select a shorter or a diagnostic run. `make duty-fast-lock-off` runs the bench at tt with fl_en low, a 300 ns lock case and no seeds.
+`make duty-presets CORNER=...` runs the rest: the 3.2 GHz runs with their end preset and then the middle presets (47.5% and 52.5%, ordered so that no step exceeds 5%), the 2.4 GHz runs with every preset, and 32 seeds under the same rule (1 to 16 at 50%, 17 to 32 with the end preset written).
+
+Every run uses a 4 ps largest step. Once a time point is rejected in these decks no smaller step recovers (Failures met, step collapse), so a run whose step collapses runs once more at 2 ps, and the bench reports the step used. Every ngspice run of the bench starts at a niceness of 10, so that in the sign-off run it leaves the cores to the loop bench's settling runs. DUTY_SET, DUTY_RUNS, DUTY_PRESETS, DUTY_SEEDS, DUTY_JOBS (3 by default), DUTY_LOCK_NS and DUTY_FAST_LOCK select the preset set, a shorter or a diagnostic run. `make duty-fast-lock-off` runs the bench at tt with fl_en low, a 300 ns lock case and no seeds.
 
 ### CPU
 
@@ -189,8 +191,10 @@ Each figure is the user and system time of one ngspice process, as the bench pri
 | Four runs at a corner, attempt 1, commit 7cf5bdf | 4 × 206 to 214 ns | 3391 s (tt), 3323 s (ss), 4326 s (ff, 2g4_40 again at 2 ps) |
 | One run with every preset, commit 1ca56f8 | 206 or 214 ns | 775 to 857 s |
 | One seed, commit 561a6a3, tt | 86 ns | 293 to 418 s |
+| Sign-off set with 8 seeds, commit 734f256, tt, one process at a time beside 4 to 8 others | 715 ns (2 × 86, 2 × 47.7, 8 × 56) | 3040 s (4.25 s a ns): runs 181 to 333 s, seeds 221 to 267 s |
+| `make duty-presets`, commit 734f256, tt, three processes | 2553 ns | 10764 s (4.22 s a ns) |
 
-That is 4.7 to 6.1 CPU s a simulated ns at the 4 ps step in the 3355ab0 run, against about 2 in the plan. In 4 ns cuts of an earlier duty deck at tt device evaluation took 89% of the transient time and nearly every time point sat at the largest step, and every FinFET costs time whatever its fin count. A larger step does not pay. In the long run 3g2_60 at tt (commit 4c608e6) 6 ps took a fifth off the CPU (1788 against 2203 s for 416 ns) but moved every figure by −0.19% to −0.45%, about the whole matching budget, and 8 ps collapsed in the first nanoseconds.
+That is 4.2 to 6.1 CPU s a simulated ns at the 4 ps step, against about 2.7 in the plan, so the sign-off set takes about 3040 CPU s a corner against the 2200 budgeted (the set itself is 715 ns against the 770 ns planned). In 4 ns cuts of an earlier duty deck at tt device evaluation took 89% of the transient time and nearly every time point sat at the largest step, and every FinFET costs time whatever its fin count. A larger step does not pay. In the long run 3g2_60 at tt (commit 4c608e6) 6 ps took a fifth off the CPU (1788 against 2203 s for 416 ns) but moved every figure by −0.19% to −0.45%, about the whole matching budget, and 8 ps collapsed in the first nanoseconds.
 
 ## Failures met
 
@@ -240,17 +244,41 @@ That is 4.7 to 6.1 CPU s a simulated ns at the 4 ps step in the 3355ab0 run, aga
 | preset_error_pct | −0.227 to +0.154 | −0.193 to +0.033 |
 | CPU | 2317 s for 466 ns | 2098 s for 474 ns |
 
-### Seeds at tt
+### Sign-off set with seeds at tt
 
-The worst preset case of the 3355ab0 run at tt (55% from 40% input at 3.2 GHz, −0.354%) ran with 8 seeds: `DUTY_RUNS=3g2_40 DUTY_PRESETS=pup2 DUTY_SEEDS=8 DUTY_JOBS=4 signoff sim benches/blocks.toml duty --corner tt`, commit 561a6a3, DELVTRAND on every FinFET (20 mV/√nfin). The nominal run gave +0.021% at 50% and −0.368% at 55%.
+`DUTY_JOBS=1 signoff sim signoff/strobe.toml duty --corner tt`, commit 734f256, schematic, every run at 4 ps, beside four to eight other ngspice processes. The bench passed.
 
-| Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
-|---|---|---|---|---|---|---|---|---|
-| duty_error_pct | +0.540 | +0.111 | +0.060 | −0.177 | +0.040 | −0.498 | −0.145 | −0.324 |
-| preset_error_pct (55%) | +0.012 | +0.180 | −0.937 | −2.765 | +0.391 | −0.896 | −0.623 | +0.077 |
-| win high over the preset's figure | 0% | 100% | 0% | 0% | 100% | 100% | 100% | 100% |
+| Case | Error | duty_relock_ns |
+|---|---|---|
+| 3g2_40, 50% and 55% | +0.001%, −0.350% | 15.10 |
+| 3g2_60, 50% and 45% | −0.085%, +0.102% | 16.04 |
+| 2g4_40, 50% | −0.060% | 15.44 |
+| 2g4_60, 50% | +0.033% | 15.85 |
+| Seeds 1 to 4, 3g2_60 at 50% | +0.369, +0.227, +0.540, +0.208% (σ 0.154%) | |
+| Seeds 5 to 8, 3g2_40 at 55% written | +0.446, −0.873, −0.609, +0.075% (σ 0.607%) | |
 
-Every case settled. The lock cases spread by σ = 0.32%, close to the matching budget's 0.38%. The 55% preset spreads by σ = 1.02%, and seed 4 misses the limit by 1.27%. In seeds 1, 3 and 4 the preset's lock point lies outside the window, so the window room is too small for the offsets. The seeds were not run at ss or ff.
+Every case drifted by 0.048% or less with win high over its figure. duty_error_pct spans −0.085 to +0.540% and preset_error_pct −0.873 to +0.446%, both inside ±1.5%.
+
+### make duty-presets at tt
+
+`DUTY_JOBS=3 make duty-presets CORNER=tt`, commit 734f256, schematic. Every nominal case settled with win high, and the 3.2 GHz cases repeat the sign-off set within 0.001%.
+
+| Case | 3g2_40 | 3g2_60 | 2g4_40 | 2g4_60 |
+|---|---|---|---|---|
+| 50% | +0.001% | −0.085% | −0.061% | +0.033% |
+| 47.5% | +0.062% | −0.041% | +0.034% | −0.021% |
+| 45% | | +0.102% | +0.057% | +0.188% |
+| 52.5% | −0.058% | −0.178% | −0.080% | −0.044% |
+| 55% | −0.349% | | −0.233% | −0.149% |
+
+The 32 seeds took 3g2_60 at 50% (seeds 1 to 16) and 3g2_40 with 55% written (seeds 17 to 32).
+
+| Group | Mean | σ | Worst | win low over the figure |
+|---|---|---|---|---|
+| 50%, seeds 1 to 16 | +0.157% | 0.380% | +0.790% (seed 12) | seeds 7 and 12 |
+| 55% written, seeds 17 to 32 | −0.438% | 0.699% | −1.453% (seed 30) | 8 of 16 |
+
+Every seed met ±1.5% and settled within the drift rule, but seed 30 is only 0.047% inside the limit and seeds 21, 22 and 27 lie beyond −1.1%. The lock spread matches the matching budget's 0.38%. The 55% preset spreads nearly twice as far, and half of its seeds lock outside the window, so the window room is still too small for the offsets (pending duty-window-3sigma). An earlier 8-seed run of the older bench at tt (commit 561a6a3) had put seed 4 at −2.765% at 55%, with the same loop and other draws.
 
 ### Attempts at ss
 

@@ -107,11 +107,13 @@ Both benches solve with KLU instead of the default sparse solver. On a mismatch 
 
 ## Mismatch bench
 
-`benches/line_mismatch.py` judges the slave at the master's own lock code at 2.4 GHz with mismatch. Each FinFET of the four master sections, the slave and their copies gets its own DELVTRAND, drawn with σ = sigvt/√nfin from fixed seeds 1 to 8 by the shared mismatch helper. The bench first measures the nominal slave at codes 48 and 88 with the line bench deck to guess the lock code. For every seed it then runs each of the four master sections on its own, into its own drawn copy of a section input and from the same buffer as the line bench, at a window of three codes around the guess, or, once some seeds are done, around their median lock code. The master delay at a code is the sum of its four sections, and the lock code is the highest code whose master delay is at most one period (416.7 ps). A seed whose window does not bracket one period gets a new window, up to three. Because the loop dithers between the lock code and the next, the slave is then run at those two codes, and each seed prints two values of `slave_error_ps` (slave delay minus 104.17 ps).
+`benches/line_mismatch.py` judges the slave at the master's own lock code at 2.4 GHz with mismatch. Each FinFET of the four master sections, the slave and their copies gets its own DELVTRAND, drawn with σ = sigvt/√nfin from fixed seeds 1 to 8 by the shared mismatch helper. The bench first measures the nominal slave at codes 48 and 88 with the line bench deck to guess the lock code. For every seed it then runs each of the four master sections on its own, into its own drawn copy of a section input and from the same buffer as the line bench, at a window of three codes centred on the rounded mean of the guess and the crossings of the seeds done (the code, interpolated between its two dither codes, at which a seed's master reaches one period). A window above every code measured ends at the first code past the crossing extrapolated from its top code. The master delay at a code is the sum of its four sections, and the lock code is the highest code whose master delay is at most one period (416.7 ps). A seed whose window does not bracket one period gets a new window, up to three. Because the loop dithers between the lock code and the next, the slave is then run at those two codes, and each seed prints two values of `slave_error_ps` (slave delay minus 104.17 ps).
 
 In these decks ld rises with the supply and stays high. The bus moves as the input falls, each code latch opens when the section output follows, and the next rising edge runs on the new code, so one code takes one period instead of three. This holds while the code has time to pass the latch and the decoder between the falling output and the next rising input, so the bench fails any code whose rising or falling delay is within 40 ps of half a period. A first try at 3.2 GHz left 16 ps for that and gave a 17 ps step at a coarse boundary, so the runs are at 2.4 GHz, where the falling delay near the lock codes (about 122 ps at tt) leaves 86 ps.
 
 The first two periods hold the first code. The first input edge comes while the chain still settles from the supply ramp (until about 480 ps at ss) and loads nothing. The second loads the first code over whatever code the latches powered up with. Its high time is cut to 100 ps, so that even on the longest code (about 240 ps of falling delay at ss) the latches settle before the third edge, the first measured one. The bench measures the output pulse of that second edge and fails the deck unless it starts after the edge and ends at least 40 ps before the first measured edge.
+
+The slave decks keep that warm-up. A master deck after the first loads its first code as soon as the chain has settled from the supply ramp: every deck records when the section output first falls, and later master decks put their loading edge at 1.25 times the slowest settling seen plus 25 ps (about 310 ps at tt and 261 ps at ff, against 625 ps). The delay of a code depends on the code of the period before it (0.04 ps after the code one below against after itself, about 2 ps for the whole master across a coarse boundary), and a first code loaded over the power-up code comes out 0.13 ps longer at tt, so the slave decks, whose lower dither code sets the figure, keep the full warm-up.
 
 The sections are run apart because a cascade deck costs about four section decks for every code, and each seed needs three codes or more. Running them apart leaves out the difference between the receiver's edge at the first section and at the slave and a section's edge at the next, which is the same for every seed, and the small change of a copy's gate load with its own mismatch.
 
@@ -231,7 +233,7 @@ Measured CPU (user time of the bench's ngspice runs, from `cpu_s` or the shell).
 | line_mismatch, ss | 36 | 30.4 | Guess 1.2, cascade 3.4; three seeds needed a second window |
 | line_mismatch, ff | Stopped at seed 1 | 41.3 | Guess 1.2, cascade 4.2; seven seeds needed a second window |
 
-A seed whose first window misses its lock code costs about 60% more. At ff the guess from the nominal slave (code 98.70, a secant from codes 48 and 88 extrapolated) lay above the lock codes 97 and 98, and the seeds done so far had all locked at 97 when later seeds started, so a window centred on 97 missed the seeds that lock at 98. Centring later windows one code above the seeds' median would have bracketed both. This has not been run.
+A seed whose first window misses its lock code costs about 60% more. At ff the guess from the nominal slave (code 98.70, a secant from codes 48 and 88 extrapolated) lay above the lock codes 97 and 98, and the seeds done so far had all locked at 97 when later seeds started, so a window centred on 97 missed the seeds that lock at 98. Centring later windows on the mean crossing of the seeds done now brackets them (Mismatch bench against its budget).
 
 The 5 CPU minutes a corner planned for the mismatch bench cannot be had with this method. Each seed needs four master decks of at least 5.5 periods at 2.4 GHz and a slave deck of 4.5, about 11 ns of section and copy, so eight seeds take about 88 ns, or 18 to 20 CPU minutes at 12 to 14 CPU s a ns. Fewer seeds or codes would weaken the figure, and a lighter copy would break the load match. Two other cuts were tried and a third was only reckoned:
 
@@ -240,6 +242,29 @@ The 5 CPU minutes a corner planned for the mismatch bench cannot be had with thi
 - Putting the sections of a seed in one deck would save nothing, because every section switches on every edge and the cost per time point grows with the devices. This was not run.
 
 The cascade is run by the mismatch bench rather than the line bench because the line bench runs six times in the sign-off run and six more for the planted fault, where 200 CPU s a run would add about 40 CPU minutes.
+
+### Mismatch bench against its budget
+
+The mismatch bench was cut by the early master loading and the window centring above (commit 3ca166d), against the bench of commit 632b8b9. Both ran `signoff sim signoff/strobe.toml line_mismatch --corner C` with one ngspice process, seeds 1 to 8, schematic, on a machine at a load average of 9 to 12, so CPU compares only where the runs overlapped.
+
+| Figure | tt before | tt after | ff before | ff after |
+|---|---|---|---|---|
+| slave_error_ps, 16 values | −1.286 to +1.828 | the same to the printed digit | −1.466 to +0.927 | the same to the printed digit |
+| Dither codes of every seed | | unchanged | | unchanged |
+| σ of slave minus a quarter master | 0.615 ps | 0.622 ps | 0.229 ps | 0.236 ps |
+| Seeds needing a second window | 2 | 0 | 5 | 1 |
+| Section decks, codes | 48, 130 | 44, 118 | 60, 152 | 44, 120 |
+| Section simulation, guess and cascade apart | 103.3 ns | 83.1 ns | 125.8 ns | 83.0 ns |
+| cpu_s | 1200 | 1212 (heavier load) | 1781 and 1730 | 1243 (overlapping the second before run) |
+
+σ moved because the master at the lower dither code of seeds 2 (tt) and 5 (ff) is now the first code of an early-loading deck. Scaled by the simulated section time, the clean-clone figures of commit 3355ab0 (1768 s at tt, 2165 s at ff) become about 1470 and 1510 CPU s, still about 60% over the 900 CPU s budgeted. The bench is not within its budget, and the 25 ns of section simulation planned for eight seeds (about 3 ns a seed, less than one deck of every section) is out of reach with this method. What was weighed:
+
+- The slave's warm-up cannot go, because it moves the lower dither code by about 0.13 ps at tt.
+- Two-code master windows would have bracketed 6 of the 8 tt seeds, but seed 2 at tt (416.711 ps at code 71) and seed 5 at ff (416.713 ps at code 98) sit within 0.05 ps of a period at the code above their lock code, which would then be the first code of its deck.
+- Two warm-up periods in the cascade instead of four moved its figure by 0.0001 ps at tt, code 71, and would save about 3% of the bench. It was not run at ss, where the slow power-up codes needed the four, so it is not made.
+- reltol of 2·10⁻³ and 5·10⁻³, vntol of 10⁻⁵ and 10⁻⁴ V, abstol of 10⁻⁹ A and chgtol of 10⁻¹² C cut the Newton iterations by at most 6%, and xmu = 0.4 moved the delays by 0.65 ps.
+
+The new bench was not run at ss, with more than one process, or with 32 seeds.
 
 ### Largest time step
 
