@@ -4,12 +4,12 @@
 
 The closed loop is judged by the `loop` bench (`benches/loop.py`) at 3.2 GHz, with the input clock from 50 Ω with 20 ps edges at 50% duty and the strobe into 20 fF. A whole settling run with every block as transistors costs far more than 30 CPU minutes a corner, so the bench uses the two runs that the specification allows in its place. Every figure it prints belongs to one of them.
 
-- **Settling run.** The receiver, detector, divider, duty loop and kit buffers are transistors, and the controller runs in Icarus through d_cosim. The master and slave line is a delay per code (`model/line_fit.sv`) fitted at the same corner to the line bench's decks (every coarse code and the fine codes around the start and lock points, interpolated between them) and set against the transistor line by short decks (Fitted line against the transistor line). The controller starts from the code whose slave delay lies nearest a quarter period less 10 ps, and the duty loop starts about 5% wide of its lock point (Start of every run). The run ends 46.56 ns after the lock flag rises if the flag stays up (four updates of 8.75 ns, the 32 judged input cycles and the period after them, and one logic cycle to spare), with 250 ns as the cap. It prints `locked`, the lock time, the worst slave and duty errors over the 32 judged cycles, the codes held there, and the controller's retiming margin and decision latency (controller notes).
+- **Settling run.** The receiver, detector, divider, duty loop and kit buffers are transistors, and the controller runs in Icarus through d_cosim. The master and slave line is a delay per code (`model/line_fit.sv`) fitted at the same corner to the line bench's decks (every coarse code and the fine codes around the start and lock points, interpolated between them) and set against the transistor line by short decks (Fitted line against the transistor line). The controller starts from the code whose slave delay lies nearest a quarter period less 10 ps, and the duty loop starts about 5% wide of its lock point (Start of every run). The run ends 35.625 ns after the lock flag rises if the flag stays up (four updates of 8.75 ns and two input periods), with 250 ns as the cap, and the 32 judged input cycles are the last of that four-update hold, from 25 to 35 ns after the rise. The two periods let the last judged strobe cycle end, since a duty cycle ends at the next rising edge, with one period to spare for a rise seen a step late. A flag that falls inside the hold rearms the wait for the next rise. It prints `locked`, the lock time (the rise that starts the judged hold), the worst slave and duty errors over the 32 judged cycles, the codes held there, and the controller's retiming margin and decision latency (controller notes).
 - **Ten reference cycles on transistors.** Everything is transistors, with the controller in d_cosim. Two runs start together with the settling run, one at each of the two adjacent codes that the transistor detector judges short and long in the calibration decks. The bench wrapper `benches/ctrl_start.sv` holds ld high over the first three input periods, so that every section's latches take the start code, and holds the controller in lock until just after ld falls, one sample short of a vote. The ten cycles are counted from the input cycle that holds the first logic-clock edge after that release, so the sample taken at the second logic edge decides alone whether the third edge steps the code (up from the lower code, down from the upper). Each run prints `ten_cycle_logic_edges`, the decision sampled, the code step and `slave_error_ps`, and `ten_cycle_right_sign` is 1 only when the lower run stepped up by one and the upper run down by one.
 
 The ten-cycle figures are printed only when the settling run locked and held exactly the two codes the runs started from. Otherwise the bench says why, and the rows of the ten cycles fail as not measured while the settling run's figures stand. A section that does not hold the start code when the ten cycles begin, a failed operating point or any other simulation failure makes the bench exit non-zero.
 
-The bench runs two ngspice processes at once (`LOOP_JOBS`, default 2): the line table and the calibration decks two at a time, then the settling run beside the two ten-cycle runs, which follow one another. The settling run writes `lock_trace.csv`, from which `tools/plot_lock.py` draws the lock transient. The plot below was last redrawn in commit ec38185 from the clean-clone sign-off run of the first redesign, and the dashed line marks lock.
+Before the settling run the bench runs up to four ngspice processes (`LOOP_START_JOBS`, default 4). The two transistor calibration decks, the longest decks before the settling run, start at the bench's start on the calibration codes of the sign-off runs so far (44 and 45 at tt, 25 and 26 at ss, 64 and 65 at ff), beside the line table's two coarse decks and then its two fine decks. The finished table picks the calibration codes exactly as before, a picked code with no deck yet gets one then, and only the decks at the picked codes are used, so a stale guess costs CPU and changes no figure. Then the two fitted calibration decks run, and the settling run beside the two ten-cycle runs, which follow one another (`LOOP_JOBS`, default 2). The bench prints `settle_start_s`, the wall time from its start to the settling run's start. The settling run writes `lock_trace.csv`, from which `tools/plot_lock.py` draws the lock transient. The plot below was last redrawn in commit ec38185 from the clean-clone sign-off run of the first redesign, and the dashed line marks lock.
 
 ![Lock transient at tt](lock_transient.png)
 
@@ -81,7 +81,7 @@ Checked at tt, the merged gates moved the receiver and tap outputs by at most 0.
 The settling run's CPU therefore follows its device count. Besides the section loads, these cuts are in place:
 
 - The fifteen kit buffers on the code bus and ld drive nothing in the settling run, so only the five that drive the duty loop stay.
-- The run ends 46.56 ns after the lock flag rises (Runs).
+- The run ends 35.625 ns after the lock flag rises (Runs), about 11 ns earlier than the 46.56 ns before the judged cycles were moved inside the hold.
 - The controller retimes dec in one flop in place of the two-flop synchroniser, so DROP falls from 5 to 3 and lock at tt came at 181 ns instead of 230 ns with the first cut (controller notes).
 - Only the measured vectors are saved. KLU gave 41.9 against 42.8 CPU s in a 10 ns cut at tt and was not taken.
 
@@ -93,10 +93,10 @@ In 10 ns cut pairs at tt, ss and ff the merged gates and the buffers left out to
 
 | Bench | ngspice processes of one run | Setting |
 |---|---|---|
-| loop | 2 for the line table, then the settling run beside the two ten-cycle runs one after the other | `LOOP_JOBS`, default 2 |
+| loop | 4 before the settling run (line table beside the two transistor calibration decks), then the settling run beside the two ten-cycle runs one after the other | `LOOP_START_JOBS`, default 4, and `LOOP_JOBS`, default 2 |
 | line_mismatch | 1 (cascade, then the seeds) | `WORKERS` in `benches/line_mismatch.py` |
-| line | 2 | `WORKERS` in `benches/line.py` |
-| duty | 3 | `DUTY_JOBS` |
+| line | 2 (the coarse codes only) | `WORKERS` in `benches/line.py` |
+| duty | 3 (four runs, then 8 seeds) | `DUTY_JOBS` |
 
 Every ngspice run of the line, line_mismatch and duty benches starts at a niceness of 10, which leaves the cores to the loop bench, whose settling runs set the length of the sign-off run.
 
