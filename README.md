@@ -26,7 +26,7 @@ The closed loop is judged by two runs, as the specification allows where a whole
 
 ### Results
 
-Every figure below comes from the schematic (transistors, with 0.15 fF on every internal net) and has no mismatch unless it says so. The run column names the bench in `benches/` and the corner. `loop`, `line`, `line_mismatch` and `duty` are in `signoff/strobe.toml`. The duty bench runs there at every corner from standby exit at the plan's lengths without its 8 seeds, because a corner's four runs already take about 70 CPU minutes. The control-stage bench runs from `benches/blocks.toml` (`make control-stage`), and so does the duty bench with its seeds (`make duty`).
+Every figure below comes from the schematic (transistors, with 0.15 fF on every internal net) and has no mismatch unless it says so. The run column names the bench in `benches/` and the corner. `loop`, `line`, `line_mismatch` and `duty` are in `signoff/strobe.toml`. The duty bench runs there at every corner from standby exit: four runs that lock at 50%, the end presets at 3.2 GHz, and 8 mismatch seeds on the 3.2 GHz cases nearest the limit. The control-stage bench runs from `benches/blocks.toml` (`make control-stage`), and so do the middle presets, every preset at 2.4 GHz and 32 seeds (`make duty-presets`).
 
 | Figure | Value | Limit or budget | Run |
 |---|---|---|---|
@@ -95,7 +95,8 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | Whole sign-off | `make signoff` |
 | Line over 32 mismatch seeds | `make line-mismatch-32 CORNER=tt` |
 | Fine sweeps, DNL and largest fine step at both temperature ends | `make line-fine CORNER=tt` |
-| Duty loop from standby exit, four runs with the presets and 8 seeds | `make duty CORNER=tt` |
+| Duty loop from standby exit, the sign-off set with its 8 seeds | `make duty CORNER=tt` |
+| The middle presets, every preset at 2.4 GHz and 32 seeds | `make duty-presets CORNER=tt` |
 | The same at tt with fast lock off | `make duty-fast-lock-off` |
 | Control stage, open-loop sweep | `make control-stage CORNER=tt` |
 | Duty transient plot from a duty bench run | `build/venv/bin/python tools/plot_duty.py WAVES.txt SUPPLY TITLE OUT.png` |
