@@ -208,3 +208,27 @@ The hold margin is the time from a logic-clock edge to the earliest dec edge tha
 The first 25 ns of the settling decks of the clean-clone run of commit d1479db, rerun with the fixed duty leaves of commit b0e45c0 (one deck a corner, side by side), moved the duty by at most 0.6% in one early cycle average at ss and 0.1% elsewhere, and the branch latch and window flag stayed as before. Duty over the last 8 of those cycles was 49.87% (tt), 51.88% (ss) and 49.92% (ff), in 424, 417 and 465 CPU s.
 
 The loop bench at ss on the tree of attempt 1 of the duty loop (C = 6.5 pF·cfac, Cf = 22 fF·cfac, commit 7cf5bdf, `signoff sim signoff/strobe.toml loop --corner ss`) locked at 137.45 ns with the phase figures above to the printed digits (held slave error −2.57 ps, codes 25 and 26, both ten-cycle runs stepping the right way) and a held duty error of −0.23%, in a settling run of 2386 CPU s. No loop bench run with attempt 1 at tt or ff is recorded.
+
+### New end and start of the loop bench at tt and ff
+
+The bench of commit 342d175 (judged cycles inside the four-update hold, transistor calibration decks beside the line table) ran whole at tt and ff with `signoff sim signoff/strobe.toml loop --corner C`, schematic, line fitted in the settling run, on a machine at a load average of 5 to 17. Both exited 1 only because the model agreement rows have no value yet. The ff run used `LOOP_START_JOBS=2`.
+
+| Figure | tt, 3355ab0 | tt, 342d175 | ff, 3355ab0 | ff, 342d175 |
+|---|---|---|---|---|
+| locked, lock flag rise | 1, 163.7 ns | 1, 163.685 ns | 1, 189.9 ns | 1, 189.93 ns |
+| Worst held slave and duty error | −0.90 ps, −0.07% | −0.901 ps, −0.078% | −0.80 ps, +0.18% | −0.800 ps, +0.181% |
+| Codes held | 44, 45 | 44, 45 | 65, 66 | 65, 66 |
+| Ten cycles: edges, sign, worst slave error | 3 and 3, 1, −0.94 and −0.17 ps | 3 and 3, 1, −0.936 and −0.168 ps | 3 and 3, 1, −0.83 and +0.39 ps | 3 and 3, 1, −0.829 and +0.386 ps |
+| Settling run end | 210.2 ns | 199.31 ns | 236.5 ns | 225.56 ns |
+| Settling run CPU, loaded | 3543 s | 2929 s | 4054 s | 3243 s |
+
+The time from the bench's start to the settling run's start was measured at ff, each run stopped once its settling deck was written. Under the same load (load average 10 to 12) the start fell from 718 s to 452 s. The decks before the settling run are the same text before and after, and the table, calibration figures and bridge latencies (−2.093 ps master, +1.697 ps slave) came out identical.
+
+| Run at ff | Coarse | Fine | Transistor decks | Fitted decks | Settling run starts after |
+|---|---|---|---|---|---|
+| Commit 632b8b9, load 0.1 rising to 9.5 | 87 s | 72 s | 292 s | 58 s | 510 s |
+| Commit 632b8b9, load 10 to 12 | 136 s | 130 s | 393 s | 59 s | 718 s |
+| Commit 342d175, load 8 to 12 | 164 s | 133 s | 398 s from the start | 53 s | 452 s |
+| Commit 342d175, `LOOP_START_JOBS=2` | | | | | 707 s |
+
+Splitting the coarse table into four decks would have taken about 40% off that stage, but it moved the delays of some codes by up to 0.0017 ps at ff, which changes the fitted table at its 1 fs resolution, so the table keeps its two coarse decks.
