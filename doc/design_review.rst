@@ -304,9 +304,10 @@ Review of the revised plan
        entry gates, the code buffers left out and the end after lock (1088 to 1768 s with the
        first cut), the ten-cycle runs 410 to 570 s each, and line_mismatch 18 to 24 CPU minutes
        a corner in one process. The spec check took 4597 s, over the 60 minutes CI must stay
-       under. The duty bench (88.7 CPU minutes at tt) runs outside the sign-off run. Each
-       bench's CPU time is in doc/loop.md, doc/line.md and doc/duty_loop.md; the overruns
-       stand in signoff/pending.
+       under. Budgets were later re-summed from measured rates (H3): the clean-clone run of
+       commit 9a32ea4, with the duty bench and its seeds, took 76.8 minutes. Each bench's CPU
+       time is in doc/loop.md, doc/line.md and doc/duty_loop.md; the overruns stand in
+       signoff/pending.
    * - E2
      - A ladder current centred on vr put a current on vr again, 0.42% of duty sigma on its
        own.

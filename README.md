@@ -22,7 +22,7 @@ A master line of four identical sections is locked to one period by a bang-bang 
 
 The line, the receiver and the detector carry their real loads: every section output drives a real section input or an exact copy of one, and the detector's two inputs and the duty loop's input each come through a section input's tap buffer. The receiver outputs and the ends of the master and slave drive `section_input`, a section input whose deselected entry gates are merged by select state into two leaves at the summed fins, which moves no edge by more than 0.001 ps. The controller retimes the detector's decision in one flop and drops three samples after a move. The duty loop has been redesigned for corners and matching (`cells/duty_*.sch`, `spice/duty_loop.spice`), with a two-stage error amplifier, window comparators that give logic levels, steered pumps that park at their own integrating node, and a lean control stage of 57 FinFETs whose switched-capacitor reference is held through standby. The closed loop carries it. Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints.
 
-The closed loop is judged by two runs, as the specification allows where a whole transistor settling run would take over 30 minutes a corner. The settling run has the line fitted to the line bench at the same corner and every other block as transistors. Before it, short decks set the fitted line's latency against the transistor line at the corner, and the transistor detector's own verdicts in those decks choose the two codes of the dither. Two runs of ten reference cycles with every block as transistors start beside the settling run at those codes, so that the transistor detector makes the step. Every deck starts from a supply ramp, so its operating point is found at every corner. The ten-cycle figures are printed only when the settling run held those same two codes. In the clean-clone sign-off run of commit 3355ab0, with the lean control stage and working fast lock, the closed loop locked at tt, ss and ff, and at every corner both ten-cycle runs stepped the right way.
+The closed loop is judged by two runs, as the specification allows where a whole transistor settling run would take over 30 minutes a corner. The settling run has the line fitted to the line bench at the same corner and every other block as transistors. Before it, short decks set the fitted line's latency against the transistor line at the corner, and the transistor detector's own verdicts in those decks choose the two codes of the dither. Two runs of ten reference cycles with every block as transistors start beside the settling run at those codes, so that the transistor detector makes the step. Every deck starts from a supply ramp, so its operating point is found at every corner. The ten-cycle figures are printed only when the settling run held those same two codes. In the clean-clone sign-off run of commit 9a32ea4, with the lean control stage and working fast lock, the closed loop locked at tt, ss and ff, and at every corner both ten-cycle runs stepped the right way.
 
 ### Results
 
@@ -30,7 +30,7 @@ Every figure below comes from the schematic (transistors, with 0.15 fF on every 
 
 | Figure | Value | Limit or budget | Run |
 |---|---|---|---|
-| Closed loop locked, settling run | 1 (tt), 1 (ss), 1 (ff) | 1 | `loop`, clean-clone sign-off run of commit 3355ab0 (line fitted to the line bench and set against the transistor line, see `doc/loop.md`) |
+| Closed loop locked, settling run | 1 (tt), 1 (ss), 1 (ff) | 1 | `loop`, clean-clone sign-off run of commit 9a32ea4 (the same figures as the run of commit 3355ab0) (line fitted to the line bench and set against the transistor line, see `doc/loop.md`) |
 | Lock flag up after reset release | 163.7 ns (tt), 137.4 ns (ss), 189.9 ns (ff) | | same run |
 | Worst slave and duty error over the held cycles | −0.90 ps, −0.07% (tt, codes 44 and 45); −2.57 ps, −0.24% (ss, codes 25 and 26); −0.80 ps, +0.18% (ff, codes 65 and 66) | ±6 ps, ±1.5% | same run |
 | Ten transistor cycles: logic edges, right sign, worst slave error | 3 and 3, 1, −0.94 and −0.17 ps (tt); 3 and 3, 1, −2.61 and −0.69 ps (ss); 3 and 3, 1, −0.83 and +0.39 ps (ff) | 2 to 3 edges, 1, ±6 ps | `loop`, same run |
@@ -39,13 +39,13 @@ Every figure below comes from the schematic (transistors, with 0.15 fF on every 
 | Coarse steps spare at 2.4 GHz | 5.91 and 8.08 (tt), 8.43 and 10.18 (ss), 3.61 and 5.97 (ff), at −40 and 125 °C | ≥ 1 | same run |
 | Largest fine step | 1.41 and 1.53 (tt), 1.76 and 1.92 (ss), 1.16 and 1.43 (ff), at −40 and 125 °C; 2.36 (ss, 125 °C, doubled wires) | ≤ 2.5 ps | `make line-fine` at each corner, commit 73ded7a; the doubled-wire figure from the line bench before the fine sweeps left it |
 | Section insertion delay | 28.8 (tt), 38.4 (ss, −40 °C, doubled wires) | ≤ 50 ps at ss, −40 °C, doubled wires | `line` |
-| Slave minus a quarter period at the lock code, 2.4 GHz, mismatch | −1.29 to +1.83 ps (tt), −2.14 to +1.69 ps (ss), −1.47 to +0.93 ps (ff) | ±6 ps | `line_mismatch`, 8 seeds, clean-clone sign-off runs of commits 27d2131 and d1479db (same figures) |
+| Slave minus a quarter period at the lock code, 2.4 GHz, mismatch | −1.29 to +1.83 ps (tt), −2.14 to +1.69 ps (ss), −1.47 to +0.93 ps (ff) | ±6 ps | `line_mismatch`, 8 seeds, clean-clone sign-off runs of commits 27d2131, d1479db and 9a32ea4 (same figures) |
 | σ of slave minus a quarter of the master, mismatch | 0.62 ps (tt), 1.03 ps (ss), 0.23 ps (ff) over 8 seeds | 1.0 ps planned | `line_mismatch`, same run |
 | Slave minus a quarter of the master, nominal cascade | −0.62 (tt), −0.86 (ss), −0.52 ps (ff) | | `line_mismatch`, same run |
 | Detector offset with the section loads | +0.05 ps (tt), −0.52 ps (ss, −40 °C), +0.16 ps (ff, 125 °C, 0.665 V) | ≤ 2 ps | `clocking` (`make clocking` and the crossing targets) |
-| Duty error at 50% from standby exit | −0.123 to +0.021% (tt), −0.055 to +0.236% (ff); no figure at ss, where every lock case still drifts by 0.46 to 0.82% after its 40 ns | ±1.5% | `duty`, clean-clone sign-off run of commit 3355ab0, 2.4 and 3.2 GHz with 40 and 60% input, no mismatch (seeds not run) |
-| Preset error from standby exit | −0.354 to +0.201% (tt), −0.226 to +0.389% (ff); −3.15 to +0.43% at ss, where the runs from 40% input stay outside the window | ±1.5% | same run |
-| Duty relock from standby exit, within ±1.5% | 22.0 to 26.3 ns (tt), 16.3 to 20.8 ns (ff), 39.2 and 39.6 ns (ss, 60% input; none from 40% input) | 40 ns share of relock planned | same run |
+| Duty error at 50% from standby exit, nominal and 4 seeds | −0.085 to +0.540% (tt), +0.010 to +0.556% (ff); at ss −0.154 and −0.481% from 60% input and none from 40% input, where the lock cases and seeds still drift by 0.25 to 0.60% | ±1.5% | `duty`, clean-clone sign-off run of commit 9a32ea4, 2.4 and 3.2 GHz with 40 and 60% input, seeds on the 3.2 GHz case nearest the limit |
+| End preset error from standby exit, nominal and 4 seeds | −0.873 to +0.446% (tt), −0.507 to +0.856% (ff); −3.824 to +0.053% at ss, where 55% from 40% input ends short; seed 4's draw with 55% written gives −1.589% at tt (run after the sign-off run, not in the sign-off set) | ±1.5% | same run |
+| Duty relock from standby exit, within ±1.5% | 15.10 to 16.04 ns (tt), 9.15 to 20.00 ns (ff), 22.34 and 33.80 ns (ss, 60% input; none from 40% input) | 40 ns share of relock planned | same run |
 | Duty relock with fast lock off | 174.5 ns (3.2 GHz, 60% input), 116.7 ns (2.4 GHz, 40% input) | | `make duty-fast-lock-off`, tt, on the loop before the fast-lock fix (commit 4c608e6) |
 | 45% preset error, pumps with their own park buffers | +0.13 to +0.22% (tt, ff), +0.03 to +0.34% (ss) over vc − vr of −15 to +25 mV | | block decks in `doc/duty_loop.md`, 3.2 GHz |
 | Duty loop ζ and ωn/2π, from the loop equations | 1.11, 64.1 MHz (tt); 1.40, 35.3 MHz (ss); 0.91, 121.8 MHz (ff), with C = 6.5 pF, Cf = 22 fF and Kc 1.15 /V (0.90 and 39.7 MHz at tt with 8.5 pF and 45 fF before) | 0.7 to 1, 20 to 45 MHz | block AC and DC decks in `doc/duty_loop.md` (Attempts at ss), schematic |
@@ -57,6 +57,10 @@ Every figure below comes from the schematic (transistors, with 0.15 fF on every 
 | Control stage and driver random jitter, estimate from .noise sensitivities | 0.42 ps falling and 0.28 ps rising (3.2 GHz), 0.60 and 0.41 ps (2.4 GHz) an edge | 0.3 ps planned | hand estimate in `doc/control_stage.md`, tt |
 
 The line figures are described in `doc/line.md`, the receiver and detector in `doc/clocking.md`, the crossings run so far in `doc/crossings.md`, the redesigned duty loop in `doc/duty_loop.md` and its control stage in `doc/control_stage.md`, the closed loop and its CPU time in `doc/loop.md`, and the controller in `doc/controller.md`. `doc/design_review.rst` lists the faults found in the plan and the first cut, and what covers each.
+
+### Sign-off time
+
+The clean-clone `.ci/run` of commit 9a32ea4 took 76.8 minutes on 8 cores, about 84 minutes scaled to the slower of the machines it has run on. The specification's aim of 30 minutes is not reached: the closed loop is judged by three transistor settling runs of 2,500 to 3,300 CPU seconds each, at a 2 ps step that the kit model needs (a larger step collapses on an invalid operation inside the model's evaluation), and the duty bench with its seeds takes about 3,000 to 3,900 CPU seconds a corner. The CPU of each bench is in `doc/loop.md` (CI time against the budget).
 
 ![Lock transient at tt](doc/lock_transient.png)
 

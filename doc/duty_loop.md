@@ -326,3 +326,20 @@ The duty bench of the sign-off configuration ran attempt 1 alone (commit 7cf5bdf
 | CPU of the four runs | 3391 s | 3323 s | 4326 s (2g4_40 collapsed at 4 ps and ran again at 2 ps) |
 
 Every case at tt and ff settled with win high. At ss the runs from 60% input now pass, and those from 40% input fail as before, on the lock point outside the window and the stage's wide end. The loop bench at ss on the same tree (`signoff sim signoff/strobe.toml loop --corner ss`) locked at 137.45 ns with the earlier phase figures to the printed digits (held slave error −2.57 ps, codes 25 and 26, both ten-cycle runs stepping the right way) and a held duty error of −0.23%, in a settling run of 2386 CPU s.
+
+### Clean-clone sign-off run of commit 9a32ea4
+
+`.ci/run` on a clean clone of commit 9a32ea4 ran the sign-off set with its 8 seeds at every corner. Schematic, every run at the 4 ps step.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| duty_error_pct, nominal | −0.085 to +0.033% | −0.154% (3g2_60), −0.481% (2g4_60); none from 40% input, drift +0.600% (3g2_40) and +0.546% (2g4_40) | +0.010 to +0.236% |
+| preset_error_pct, nominal | −0.350% (55%), +0.102% (45%) | −3.393% (55%), +0.053% (45%) | −0.224% (55%), +0.389% (45%) |
+| Seeds at 50% | 3g2_60: +0.369, +0.227, +0.540, +0.208% | 3g2_40: none, every seed drifts by 0.25 to 0.42% | 3g2_60: +0.159 to +0.556% (σ 0.194%) |
+| Seeds with the end preset written | 3g2_40 at 55%: +0.446, −0.873, −0.609, +0.075% | 3g2_40 at 55%: −2.139, −3.824, −1.668, −1.893% (σ 0.981%) | 3g2_60 at 45%: −0.507 to +0.856% (σ 0.619%) |
+| duty_relock_ns | 15.10 to 16.04 | 22.34 and 33.80 (60% input) | 9.15 to 20.00 |
+| CPU | 3196 s | 3110 s | 3869 s |
+
+Both rows are met at tt and ff with their seeds and missed at ss from 40% input, as in the runs before. The plot `doc/duty_transient.png` is run 3g2_40 at tt of this run, drawn by `tools/plot_duty.py`.
+
+After the run, the draws of seeds 1, 3 and 4 ran at tt with the 55% preset written from 40% input at 3.2 GHz (the bench's own seed deck through a scratch configuration, commit 9a32ea4's duty loop). Seed 4 gave −1.589%, outside the limit, with win low, and seeds 1 and 3 gave +0.183% and −0.370%. The sign-off set draws seeds 5 to 8 for its preset runs, so seed 4's draw at 55% is not in CI, and the preset row at tt stands as a listed miss on that draw (pending duty_preset_error).

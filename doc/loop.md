@@ -151,29 +151,24 @@ xmu = 0.49 at 4 ps moves the slave error by +0.055 ps, inside a tenth of a code 
 
 ## CI time against the budget
 
-The clean-clone runs took 94 minutes (commit d1479db, lean control stage, duty bench outside the sign-off run) and 104 minutes (commit 3355ab0, duty bench in), and the landing run of commit c47ba1b, with the line benches at a niceness of 10, took 5879 s or 98 minutes, against the 55 minutes CI must stay under. The ngspice time of the 3355ab0 run is below. The line table, the line bench and the planted fault log only ngspice's elapsed analysis time, which exceeds the CPU when more processes than cores run.
+The clean-clone `.ci/run` of commit 9a32ea4 (empty HOME, CI=true, 8 cores, shared/ beside it, nothing else running) exited 0 in 4609 s, or 76.8 minutes, with SIGNOFF OPEN: `make test` 437 passed, the spec check 4412 s, the planted line fault 153 s. Its ten-cycle run at the lower code at tt took 633 CPU s against about 690 s on the slower machine, so the run scales to about 84 minutes there, inside the 85 minutes allowed with every bench and over the 75 minutes for today's benches. The specification's 30-minute aim is not reached, because three corners of transistor settling runs at the 2 ps step take about 50 to 55 minutes of one core each.
 
-| Run | tt | ss | ff | Sum |
+The cuts behind it: the line bench reads the coarse codes only, line_mismatch loads its master decks early, the duty bench's sign-off set has two presets and short seeds in place of four presets in every run, the settling run ends about 11 ns earlier, the transistor calibration decks start beside the line table, and `signoff run -j 15` starts every bench run at once. The last matters because signoff takes the runs in the order of the specification's rows, which puts the duty bench last. In a run of commit 2b8bfbb with 8 slots, stopped after 50 minutes, the duty bench at tt and ss started 37 minutes in and its ff corner was still waiting, so it would have trailed the settling runs by about 30 minutes.
+
+CPU of each run in the 9a32ea4 run (the bench's own figure where it prints one, ngspice's elapsed analysis time for the line decks):
+
+| Run | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| Loop bench, line table, four decks (elapsed) | 716 s | 682 s | 716 s | 2114 s |
-| Loop bench, calibration, transistor decks | 755 s | 671 s | 822 s | 2248 s |
-| Loop bench, calibration, fitted decks | 117 s | 113 s | 124 s | 354 s |
-| Loop bench, settling run | 3543 s | 3014 s | 4054 s | 10611 s |
-| Loop bench, ten-cycle runs | 1397 s | 1238 s | 1498 s | 4133 s |
-| Duty bench, four runs | 4031 s | 3930 s | 5123 s | 13084 s |
-| line_mismatch | 1768 s | 1546 s | 2165 s | 5479 s |
-| Line bench, two temperatures a corner (elapsed) | | | | 4119 s |
-| Planted line fault, the line bench again (elapsed) | | | | 2549 s |
-| All | | | | 44691 s |
+| Loop, settling run starts after (wall) | 699 s | 640 s | 758 s | |
+| Loop, calibration transistor decks | 391, 397 s | 337, 358 s | 447, 418 s | 750 |
+| Loop, calibration fitted decks | 53, 51 s | 49, 51 s | 62, 52 s | |
+| Loop, settling run | 2944 s | 2564 s | 3322 s | 2800 |
+| Loop, ten-cycle runs | 633, 601 s | 564, 544 s | 708, 620 s | 1250 |
+| Duty, sign-off set with 8 seeds (715 ns) | 3196 s | 3110 s | 3869 s | 2200 |
+| line_mismatch | 1197 s | 1172 s | 1225 s | 900 |
+| Line, a temperature point (two coarse decks, elapsed) | about 1400 s each under the full load | | | 400 |
 
-That is 93 minutes on 8 cores with perfect packing, so no schedule brings these runs under 55 minutes. The loop bench at ff alone took 86 minutes of wall time, 18 minutes of table and calibration beside eleven other ngspice processes and then the settling run. Reaching 55 minutes needs about 24000 s of runs and a critical path of about 45 minutes. Two measured rates stand in the way:
-
-| Rate | Plan | Measured | Why |
-|---|---|---|---|
-| Duty loop alone, CPU s a simulated ns | about 2 | 4.2 to 6.1 at 4 ps (4.5 on a quiet machine) | 394 FinFETs, and BSIM-CMG's evaluation takes 90% of the time whatever the fin count. 140 of them are the series stacks of the matched current sources |
-| Settling run, CPU s a simulated ns | about 4.8 at 4 ps | 13 to 17 at 2 ps | 656 devices, and a 4 ps or 3 ps step collapses |
-
-A 4 ps settling step would take about 26% off its CPU, but it collapses. The niceness of the benches off the critical path took six minutes off. Both the settling run and the duty bench must come to about half their CPU, which means a duty loop of about 200 devices with the same matching. The model, glitch, power, jitter, logic and flow benches will each add time, so each must come with a cut elsewhere or a measured cost.
+The loop's line table is not timed by the bench. The settling runs, the duty bench and line_mismatch are over their budgets, and the pending list carries each. The settling run at ff set the length: it started after 758 s and ended at about 67 minutes.
 
 ## Results
 
