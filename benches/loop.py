@@ -98,7 +98,7 @@ class LoopError(RuntimeError):
 # measured as in the line bench, and is linear between them.
 
 def coarse_jobs():
-    coarse = [8 * step for step in range(16)] + [line.TOP_CODE]
+    coarse = line.coarse_codes()
     return [("loop_line_coarse_a", coarse[:8]), ("loop_line_coarse_b", coarse[8:])]
 
 
