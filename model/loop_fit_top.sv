@@ -26,7 +26,28 @@ module loop_fit_top #(
   output logic       sout
 );
 
-  ctrl #(.INIT_CODE(INIT_CODE)) controller (.*);
+  // The settling run drives no register port, so the reg_clk domain stays in reset after the
+  // bench's reset pulse: 50% preset, fast lock on, oor low.
+  logic [7:0] reg_rdata;
+  logic       lol;
+  logic       oor;
+
+  ctrl controller (.*, .reg_clk(1'b0), .reg_we(1'b0), .reg_re(1'b0), .reg_addr(3'd0), .reg_wdata(8'd0));
+
+  // START STATE
+  // The settling run starts in fine tracking at INIT_CODE, not in the coarse search that
+  // follows a reset. The sequencer is held there through the bench's reset pulse and let go
+  // just after the internal reset releases, so the first edge after reset resumes tracking
+  // with the drop count, the update count and lock cleared by the reset.
+  initial begin
+    force controller.track.state = 2'd3;
+    force controller.track.code = INIT_CODE;
+    wait (rst_n === 1'b0);
+    wait (controller.reset_n === 1'b1);
+    #1;
+    release controller.track.state;
+    release controller.track.code;
+  end
 
   line_fit #(.INIT_CODE(INIT_CODE), .MASTER_LATENCY_FS(MASTER_LATENCY_FS), .SLAVE_LATENCY_FS(SLAVE_LATENCY_FS))
     line (.*);

@@ -1,20 +1,24 @@
-// Delay-code controller of the strobe DLL: voted fine tracking, code load and lock.
+// Controller of the strobe DLL: delay code, flags, duty presets and the register port.
 `timescale 1ps / 1ps
 
-module ctrl #(
-  parameter logic [6:0] INIT_CODE = 7'd64,  // preset master and slave code
-  parameter int DROP = 3,                    // stale samples dropped after a move
-  parameter int QUALIFY = 8                  // updates before lock
-) (
+module ctrl (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       dec,
   input  logic       win,
   input  logic       stby,
+  input  logic       reg_clk,
+  input  logic       reg_we,
+  input  logic       reg_re,
+  input  logic [2:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  output logic [7:0] reg_rdata,
   output logic [6:0] code_m,
   output logic [6:0] code_s,
   output logic       ld,
   output logic       lock,
+  output logic       lol,
+  output logic       oor,
   output logic       fl_en,
   output logic       pdn1,
   output logic       pdn2,
@@ -23,159 +27,52 @@ module ctrl #(
 );
 
   // RESET RELEASE
-  logic [1:0] reset_sync;
-  logic       reset_n;
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) reset_sync <= 2'b00;
-    else        reset_sync <= {reset_sync[0], 1'b1};
-
-  assign reset_n = reset_sync[1];
-
-  // DECISION RETIMING
-  // dec comes from the detector's retiming flop on the reference clock, which is locked to
-  // clk, so one flop on clk takes it at a fixed phase. The loop bench measures that phase
-  // margin at every corner; win comes from the duty loop's comparators and is synchronised.
-  logic       dec_sample;
-  logic [1:0] win_sync;
-  logic       short_line;
-  logic       duty_in_window;
-
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      dec_sample <= 1'b0;
-      win_sync   <= 2'b00;
-    end else begin
-      dec_sample <= dec;
-      win_sync   <= {win_sync[0], win};
-    end
-
-  assign short_line = dec_sample;
-  assign duty_in_window = win_sync[1];
-
-  // STANDBY RESUME
-  // running is cleared without a clock, because the logic clock is already stopped while
-  // stby is high, so the first edge after standby or reset sees resume high.
+  logic reset_n;
+  logic reg_reset_n;
   logic clear_n;
-  logic running;
-  logic resume;
+
+  ctrl_sync reset_sync (.clk, .rst_n, .d(1'b1), .q(reset_n));
+  ctrl_sync reg_reset_sync (.clk(reg_clk), .rst_n, .d(1'b1), .q(reg_reset_n));
 
   assign clear_n = reset_n && !stby;
 
-  always_ff @(posedge clk or negedge clear_n)
-    if (!clear_n) running <= 1'b0;
-    else          running <= 1'b1;
+  // DELAY AND DUTY LOCK
+  logic [1:0] state;
+  logic       phase_locked;
+  logic       duty_locked;
+  logic       lol_toggle;
+  logic       preset_toggle;
 
-  assign resume = !running;
-
-  // VOTE
-  localparam int DROP_WIDTH = $clog2(DROP + 2);
-
-  logic [DROP_WIDTH-1:0] drop_count;
-  logic [1:0]            sample_count;
-  logic [2:0]            high_count;
-  logic [2:0]            high_next;
-  logic                  vote_done;
-  logic                  move_up;
-  logic                  move_down;
-
-  assign high_next = high_count + {2'b00, short_line};
-  assign vote_done = (drop_count == '0) && (sample_count == 2'd3);
-  assign move_up   = vote_done && (high_next >= 3'd3) && (code_m != 7'd127);
-  assign move_down = vote_done && (high_next <= 3'd1) && (code_m != 7'd0);
-
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      drop_count   <= DROP_WIDTH'(DROP);
-      sample_count <= 2'd0;
-      high_count   <= 3'd0;
-    end else if (resume || move_up || move_down) begin
-      drop_count   <= DROP_WIDTH'(DROP);
-      sample_count <= 2'd0;
-      high_count   <= 3'd0;
-    end else if (drop_count != '0) begin
-      drop_count <= drop_count - 1'b1;
-    end else begin
-      sample_count <= sample_count + 2'd1;
-      high_count   <= vote_done ? 3'd0 : high_next;
-    end
-
-  // CODE AND LOAD STROBE
-  // ld rises one cycle after the code moves and stays high one cycle, so the bus
-  // is steady from a cycle before ld to a cycle after it (the next move is at
-  // least DROP + 4 cycles away).
-  logic load_pending;
-
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      code_m       <= INIT_CODE;
-      load_pending <= 1'b0;
-      ld           <= 1'b0;
-    end else begin
-      if (move_up)   code_m <= code_m + 7'd1;
-      if (move_down) code_m <= code_m - 7'd1;
-      load_pending <= move_up || move_down;
-      ld           <= load_pending;
-    end
+  ctrl_track track (
+    .clk, .rst_n(reset_n), .stby, .dec, .win, .oor, .preset_toggle,
+    .code(code_m), .ld, .phase_locked, .duty_locked, .state, .lol_toggle
+  );
 
   assign code_s = code_m;
+  assign lock   = phase_locked && duty_locked && !oor;
 
-  // LOCK
-  logic       last_up;
-  logic       moved_before;
-  logic [3:0] update_count;
-  logic [1:0] run_count;
-  logic       same_way;
-  logic       qualified;
+  // CLOCK MONITOR
+  logic [7:0] freq_min;
+  logic [7:0] freq_max;
 
-  assign same_way  = moved_before && (move_up == last_up);
-  assign qualified = (update_count >= 4'(QUALIFY)) && duty_in_window && !resume;
+  ctrl_monitor monitor (
+    .clk, .clear_n, .reg_clk, .reg_rst_n(reg_reset_n), .stby, .freq_min, .freq_max, .oor
+  );
 
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      last_up      <= 1'b0;
-      moved_before <= 1'b0;
-      update_count <= 4'd0;
-      run_count    <= 2'd0;
-    end else if (resume) begin
-      moved_before <= 1'b0;
-      update_count <= 4'd0;
-      run_count    <= 2'd0;
-    end else if (vote_done) begin
-      if (move_up || move_down) begin
-        last_up      <= move_up;
-        moved_before <= 1'b1;
-        run_count    <= same_way ? ((run_count == 2'd3) ? 2'd3 : run_count + 2'd1) : 2'd0;
-      end
-      if ((move_up || move_down) && same_way) update_count <= 4'd0;
-      else if (update_count != 4'hf)          update_count <= update_count + 4'd1;
-    end
-
-  // Four moves in a row one way drop lock, and stby drops it without a clock.
-  always_ff @(posedge clk or negedge clear_n)
-    if (!clear_n)                                        lock <= 1'b0;
-    else if (vote_done && same_way && run_count == 2'd2 &&
-             (move_up || move_down))                     lock <= 1'b0;
-    else if (qualified)                                  lock <= 1'b1;
-
-  // DUTY PRESET AND FAST LOCK
-  // Reset values only until the register port writes them.
-  logic [2:0] duty_preset;  // 0..4: 45, 47.5, 50, 52.5, 55 %
+  // REGISTERS AND PRESETS
+  logic [2:0] preset;
   logic       fast_lock;
 
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      duty_preset <= 3'd2;
-      fast_lock   <= 1'b1;
-    end else begin
-      duty_preset <= duty_preset;
-      fast_lock   <= fast_lock;
-    end
+  ctrl_regs regs (
+    .reg_clk, .reg_rst_n(reg_reset_n), .reg_we, .reg_re, .reg_addr, .reg_wdata, .reg_rdata,
+    .clk, .rst_n(reset_n), .code(code_m), .state, .phase_locked, .duty_locked, .lol_toggle, .oor,
+    .preset, .fast_lock, .preset_toggle, .freq_min, .freq_max, .lol
+  );
 
   assign fl_en = fast_lock;
-  assign pdn2  = (duty_preset == 3'd0);
-  assign pdn1  = (duty_preset == 3'd1);
-  assign pup1  = (duty_preset == 3'd3);
-  assign pup2  = (duty_preset == 3'd4);
+  assign pdn2  = preset == 3'd0;
+  assign pdn1  = preset == 3'd1;
+  assign pup1  = preset == 3'd3;
+  assign pup2  = preset == 3'd4;
 
 endmodule
