@@ -26,8 +26,9 @@ module loop_fit_top #(
   output logic       sout
 );
 
-  // The settling run drives no register port, so the reg_clk domain stays in reset after the
-  // bench's reset pulse: 50% preset, fast lock on, oor low.
+  // The settling run drives no register port and no reg_clk, so the reg_clk domain is held in
+  // reset by force: 50% preset, fast lock on, oor low. Without a reg_clk its reset release
+  // never runs, and without a falling edge of rst_n Icarus would leave it unknown.
   logic [7:0] reg_rdata;
   logic       lol;
   logic       oor;
@@ -40,6 +41,7 @@ module loop_fit_top #(
   // just after the internal reset releases, so the first edge after reset resumes tracking
   // with the drop count, the update count and lock cleared by the reset.
   initial begin
+    force controller.reg_reset_n = 1'b0;
     force controller.track.state = 2'd3;
     force controller.track.code = INIT_CODE;
     wait (rst_n === 1'b0);
