@@ -13,6 +13,8 @@ HOLD_NS = 50.0
 class Settling:
     settle_ns: float | None  # from the start to the first period after which every error stays inside
     window_entry_ns: float | None  # first period with win high
+    final_error: float  # mean duty error over the last 16 periods
+    final_win: int
 
 
 def settled_index(errors, tolerance, hold_periods):
@@ -40,7 +42,8 @@ def _settling(errors, wins, frequency_hz, tolerance):
     first = settled_index(errors, tolerance, int(np.ceil(HOLD_NS / period_ns)))
     entries = np.flatnonzero(wins)
     return Settling(settle_ns=None if first is None else first * period_ns,
-                    window_entry_ns=float(entries[0] * period_ns) if entries.size else None)
+                    window_entry_ns=float(entries[0] * period_ns) if entries.size else None,
+                    final_error=float(np.mean(errors[-16:])), final_win=int(wins[-1]))
 
 
 def settle_from_standby(corner: Corner, frequency_hz, input_duty, preset, fl_en,
@@ -83,7 +86,9 @@ def figures(corners, frequencies=(2.4e9, 3.2e9), input_duties=(0.4, 0.6), preset
                         rows.append(dict(corner=corner.name, frequency_ghz=frequency / 1e9,
                                          input_duty=input_duty, preset=PRESET_DUTIES[preset],
                                          fl_en=fl_en, exit_ns=exit_run.settle_ns,
-                                         entry_ns=exit_run.window_entry_ns, edge_ns=edge))
+                                         entry_ns=exit_run.window_entry_ns, edge_ns=edge,
+                                         final_error=exit_run.final_error,
+                                         final_win=exit_run.final_win))
     return rows
 
 
@@ -99,11 +104,13 @@ def main():
     def show(value):
         return "none" if value is None else f"{value:.1f}"
 
-    print("corner  GHz  input  preset  fl_en  exit_ns  window_entry_ns  window_edge_ns")
+    print("corner  GHz  input  preset  fl_en  exit_ns  window_entry_ns  window_edge_ns  "
+          "final_error_pct  final_win")
     for row in figures(corners):
         print(f"{row['corner']:6}  {row['frequency_ghz']:.1f}  {row['input_duty']:.2f}   "
               f"{row['preset']:.3f}   {row['fl_en']}     {show(row['exit_ns']):>7}  "
-              f"{show(row['entry_ns']):>15}  {show(row['edge_ns']):>14}")
+              f"{show(row['entry_ns']):>15}  {show(row['edge_ns']):>14}  "
+              f"{100 * row['final_error']:>15.3f}  {row['final_win']:>9}")
 
 
 if __name__ == "__main__":
