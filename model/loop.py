@@ -130,7 +130,8 @@ class DutyLoop:
         state = self.propagate(self.state, high, duty * period_s)
         state = self.propagate(state, low, (1.0 - duty) * period_s)
 
-        # The amplifier's output ends about where the stage does, so its states stop there.
+        # vc and vr stop at the rails, and the amplifier's output ends about where the stage does.
+        state[0] = np.clip(state[0], -self.corner.vdd_v, self.corner.vdd_v)
         state[1:] = np.clip(state[1:], self.drive_low, self.drive_high)
         self.state = state
         return duty, int(win), branches, vd
