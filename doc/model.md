@@ -1,0 +1,164 @@
+# Loop model
+
+The loop model is the analog plant around the controller's RTL. It holds the receiver, the master and slave lines as a delay per code, the bang-bang detector with its offset and pipeline, and the duty loop: pumps P and N on the integrating capacitors, the error amplifier with two poles, the control stage with its centre skew and range ends, the VDDC window and branch currents with their latch, the preset sinks and standby. It steps once per input period, so a run of a few microseconds takes well under a second. The package is `model/` (`params.py`, `loop.py`, `settle.py`) and uses numpy and scipy only.
+
+A corner is one record of figures (`Corner`), read from TOML by `model.load` or built by `model.from_dict`. The records of tt, ss and ff are `tests/cases/model_tt.toml`, `model_ss.toml` and `model_ff.toml`. Each is typed in from the project notes, with its sources and estimates in its comments.
+
+## Calling the plant
+
+`Plant(corner, frequency_hz, input_duty)` starts with both codes at 0, the detector pipeline full of the level at code 0, and the duty loop as at standby exit (vc − vr = vdd, amplifier at balance, branch latch armed), which is the product's own start. `set_input(frequency_hz, input_duty)` jumps the input clock. `cycle(...)` is called once per input period at the reference rising edge, with the controller outputs as they stood over the period that ends at that edge, and returns a `Sample`.
+
+| Argument | Meaning |
+|---|---|
+| code_m, code_s | Master and slave code, 0 to 127 |
+| ld | Code load. High loads both codes in the period that ends at this edge |
+| fl_en | Fast-lock enable. Low keeps the branches off |
+| preset | 0 to 4 for 45, 47.5, 50, 52.5 and 55% |
+| stby | Standby |
+
+| Sample field | Meaning |
+|---|---|
+| dec | Detector's retiming flop after this edge, 1 when the line is short |
+| win | Both window comparators inside. 0 in standby |
+| master_error_ps | 4·d(code_m) + offset − T |
+| phase_error_ps | d(code_s) − T/4 |
+| duty | Strobe duty of the period that starts at this edge. 0 in standby |
+| duty_error | duty minus the preset's target |
+| vd_v | vc − vr at this edge |
+| branches_on | Branch currents on in the period that starts at this edge |
+
+## Lines and detector
+
+The section delay d(code) is the record's table, interpolated linearly between its codes. The master delay is 4·d(code_m) and the slave delay d(code_s). A call with ld high loads both codes, which then apply to every edge launched from that edge on. In standby nothing loads, because the receiver gates the clock.
+
+The sense amplifier samples the master output at the reference edge, so the sampled level is
+
+s = 1 when ((−(4·d(code_m) + offset)) mod T) < d_in·T,
+
+with d_in the input duty. The level is high for a line slightly short of T, low for a line slightly long, and low again for a line about half a period short, which is why the controller searches upwards from the minimum code.
+
+With a latency of L periods, dec at call n is the level of the code held at call n − L + 1. A code loaded at call n shows on dec from call n + L − 1 on, L periods after the start of the period that loaded it. With L = 3, a move at a logic edge (ld high one logic cycle later) reaches dec seven input periods after the move, which is the 1.76 to 1.78 logic cycles that the loop bench measures. In silicon the latency depends on the delay, since a line slightly long is sampled on the edge launched one period earlier. The model keeps L fixed at the value measured at the dither. In standby dec and the pipeline hold.
+
+## Duty loop
+
+The state is x = (vd, a1, a2), with vd = vc − vr and a1, a2 the amplifier's two poles. Only vd enters the loop, because the common-mode loop holds vc + vr.
+
+### Pumps and presets
+
+Pump P charges vc while the strobe is high and discharges it while low, and pump N does the same on vr with the complement. With a branch multiple k in effect:
+
+- C·dvd/dt = I_up,P + I_dn,N while the strobe is high,
+- C·dvd/dt = −(I_dn,P + I_up,N) while it is low,
+- I_up,N = I_dn,N = (1 + k)·Ip,
+- I_dn,P = (1 + k)·Ip − s·Ip for presets 0 and 1, I_up,P = (1 + k)·Ip − s·Ip for presets 3 and 4, where s is the record's preset sink.
+
+With the branches off the pumps balance at D* = (2 − s_dn)/(4 − s_dn − s_up), with s_dn and s_up the sinks on pump P's down and up currents. The fin ratios 15/42 and 8/42 give 45.098% and 47.500%, and the mirror values above 50%.
+
+### Amplifier and control stage
+
+- a1' = ω1·(−A0·vd − a1), a2' = ω2·(a1 − a2),
+- D = d_in + ΔDc + clip(Kc·a2, range_low, range_high), limited to 0 to 1.
+
+The amplifier is inverting in the model, so that a larger vd gives a narrower strobe and the loop is negative feedback with Kc positive. In the circuit vctl rises with vc − vr and a higher vctl narrows the strobe (Kc is the negated slope in the control stage notes), so the circuit's sign sits in the stage. At the end of every period vd is clipped to ±vdd, where vc and vr reach the rails, and a1 and a2 are clipped to range_low/Kc and range_high/Kc, because the amplifier's output swing ends about where the stage's range does (0.136 to 0.566 V at tt, against a balance of 0.318 V). Without that the amplifier would wind up to −A0·vdd at standby exit and hold the stage at its end for several ns after vd has come back.
+
+The duty of a period is set by a2 at its starting edge. The period then integrates in two phases of constant pump current, D·T and (1 − D)·T long, each solved exactly: x(t) = e^(At)·x0 + ∫ e^(Aτ) dτ·b·r, with r the phase's dvd/dt. A is lower triangular with eigenvalues 0, −ω1 and −ω2, so the solution goes through its eigenvectors, and through scipy's expm when the two poles are equal.
+
+The lock point in vd, with the stage inside its range, is vd* = (d_in + ΔDc − D*)/(A0·Kc). vd carries the pump ripple, a triangle of about 2·Ip·D·T/C peak to peak (1.8 mV at tt, 3.2 GHz), which the amplifier averages.
+
+### Window, branches and standby
+
+- win = 1 when |vd| ≤ window_v.
+- Beyond the window the branch multiple is branch_multiples[i], where i counts the region edges below |vd|.
+- The branches are on when fl_en is high, the latch is armed and win is low.
+- The latch clears at the first period with win high and stays clear until the next standby or a new plant.
+
+In standby vd is held at vdd (vc at vdd, vr at vss), the amplifier's states at 0, the latch armed, and the strobe low. The first period after exit starts from vd = vdd, outside the window, so fast lock acts from the first cycle.
+
+## Loop numbers of the records
+
+The integrator gain is K = 4·Ip·A0·Kc/C, and the closed loop's poles are the roots of s·(1 + s/ω1)·(1 + s/ω2) + K. The table compares the duty loop notes' one-pole formulas (ωn² = K·ω1, ζ = ½·√(ω1/K)) with the model's three poles.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| K/2π | 28.9 MHz | 12.6 MHz | 67.0 MHz |
+| One-pole ωn/2π, ζ | 64.1 MHz, 1.11 | 35.3 MHz, 1.40 | 121.9 MHz, 0.91 |
+| Closed-loop poles | −44.7, −91.2, −766.5 MHz | −15.3, −80.9, −532.9 MHz | −103.3 ± j63.2, −1204.9 MHz |
+| Two-pole ωn/2π, ζ | 63.8 MHz, 1.06 | 35.2 MHz, 1.37 | 121.1 MHz, 0.85 |
+| Lock vd, 50% from 40% input | −9.7 mV | −27.2 mV | −4.4 mV |
+| Lock vd, 55% from 40% input | −15.8 mV | −36.2 mV, past the wide end | −8.8 mV |
+| Lock vd, 45% from 60% input | +21.3 mV | +18.3 mV | +18.3 mV |
+
+At the estimated second poles ζ falls by 0.03 to 0.06. The ringing of the loop with Cf = 45 fF and C = 8.5 pF at ss (duty loop notes, Attempts at ss) is not explained by that: the same estimate gives ζ = 0.87 there, against 0.91 by the one-pole formula with Kc = 1.76 /V. The second pole is therefore an open figure for the block simulations to measure.
+
+At ss the 50% lock point from 40% input lies outside the 21 mV window, as in the duty bench, and the 55% preset from 40% input needs 19.8% of shift against a wide end of 18.7%, so the stage stops at 53.8%.
+
+## Parameter record
+
+Every field is required, and a missing, extra, wrong-typed, NaN or out-of-range field raises `ParamError` naming it. The delay table must hold codes 0 and 127 and rise with the code. The figures are from the schematic (transistors with wire loads), typed in from the notes named.
+
+| Field | Unit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| name | | tt | ss | ff | |
+| vdd_v | V | 0.7 | 0.665 | 0.735 | corners of the specification |
+| section_delay_ps | ps | 34.846 to 175.756 | 40.954 to 215.262 | 25.525 to 126.402 | line bench coarse codes (every eighth code and 127), clean-clone sign-off run of commit 9a32ea4, at 125 °C (tt, ss) and −40 °C (ff) |
+| detector_offset_ps | ps | 0.05 | 0.06 | 0.5 | clocking notes, Results: tt with the section loads, ss and ff before them |
+| detector_latency_cycles | input periods | 3 | 3 | 3 | loop notes, clean-clone run of commit 3355ab0, decision latency 1.76 to 1.78 logic cycles |
+| pump_current_a | A | 36.65e-6 | 28.15e-6 | 49.75e-6 | duty loop notes, Loop numbers, mean of source and sink |
+| cap_f | F | 6.5e-12 | 7.8e-12 | 5.2e-12 | duty loop notes, 6.5 pF·cfac |
+| amp_gain | | 6.99 | 4.76 | 9.57 | duty loop notes, Loop numbers |
+| amp_pole1_hz | Hz | 142.4e6 | 99.1e6 | 221.5e6 | duty loop notes, Loop numbers |
+| amp_pole2_hz | Hz | 760e6 | 530e6 | 1190e6 | estimate, below |
+| kc_per_v | 1/V | 1.15 | 1.15 | 1.15 | duty loop notes, Loop numbers |
+| centre_skew | | +0.022 | −0.049 | +0.052 | estimate, below |
+| range_low, range_high | | −0.290, +0.209 | −0.212, +0.187 | −0.308, +0.197 | estimate, below |
+| window_v | V | 0.022 | 0.021 | 0.022 | duty loop notes, Fast lock; ff not measured, tt's figure |
+| region_edges_v | V | 0.0396, 0.0572, 0.0748 | 0.0378, 0.0546, 0.0714 | as tt | the window's ladder current on the 8 kΩ taps |
+| branch_multiples | Ip | 2, 6, 10, 22 | 2, 6, 10, 22 | 2, 6, 10, 22 | duty loop notes, Fast lock |
+| preset_sinks | Ip | 0.35714, 0.19048, 0, 0.19048, 0.35714 | as tt | as tt | duty loop notes, fin ratios 15/42 and 8/42 |
+
+The estimates:
+
+- **Second pole.** The notes give the amplifier's pole as 99.1 MHz at ss and its phase as −169° at 1 GHz. Rf·Cf alone (60 kΩ and 26.4 fF at ss) gives 100.5 MHz, so an output pole near 843 MHz brings the −3 dB point to 99.1 MHz, and the rest of the phase at 1 GHz is the right-half-plane zero of Cf, near 1.43 GHz. The model lumps the two into one pole with the same lag at the loop's frequencies, 1/(1/843 + 1/1430) = 530 MHz. tt and ff keep the same ratio to the first pole, since both poles follow the passives and the second stage alike.
+- **Centre skew and range ends.** The control stage notes give the range ends at 3.2 GHz from 50% input at vctl = vdd/2 ∓ 0.25 V, and the duty loop notes the balanced output Vbal. The centre is taken as the mid-point of the two ends, moved from vdd/2 to Vbal with the stage's Kc at 50% input, and the ends are then read against that centre. At ss this puts the 50% lock point from 40% input at −27 mV, near the −24 mV of the duty bench.
+- **Window and regions at ff.** `duty_vddc` has no DC operating point alone at ff, so ff takes tt's window and taps, which follow the bias current times resistors of the same spread.
+
+## Settling of the duty loop
+
+`model/settle.py` runs the duty loop alone. `settle_from_standby` starts at standby exit and gives the time to the start of the first period after which every period's duty lies within ±1.5% of the preset's target, for at least 50 ns to the end of a 1000 ns run, and the time of the first window entry. `settle_from_window_edge` starts at vd = +window_v and −window_v with the amplifier settled on vd and the latch clear, and gives the slower of the two. The latch is clear there, so fl_en does not change that figure. A case that does not settle gives no figure.
+
+Model figures from the typed-in records (`build/venv/bin/python -m model.settle tests/cases/model_tt.toml tests/cases/model_ss.toml tests/cases/model_ff.toml`, commit 46a4a3e, 16 CPU s), each cell standby exit with fast lock on / with fast lock off / from the window edge, in ns:
+
+| Case | tt | ss | ff |
+|---|---|---|---|
+| 2.4 GHz, 40% input, 45% | 15.8 / 116.2 / 12.9 | 37.9 / 190.0 / 32.5 | 7.9 / 72.1 / 5.4 |
+| 2.4 GHz, 40% input, 55% | 17.9 / 93.8 / 15.0 | 42.9 / 157.9 / 38.3, ends at −1.20% with win low | 9.2 / 56.2 / 5.4 |
+| 2.4 GHz, 60% input, 45% | 17.1 / 282.9 / 15.0 | 19.2 / 451.2 / 33.8 | 8.8 / 194.6 / 5.4 |
+| 2.4 GHz, 60% input, 55% | 17.1 / 162.9 / 12.9 | 39.6 / 261.2 / 27.1 | 9.2 / 104.6 / 5.0 |
+| 3.2 GHz, 40% input, 45% | 15.0 / 116.2 / 13.1 | 37.5 / 190.0 / 32.8 | 6.2 / 71.9 / 5.3 |
+| 3.2 GHz, 40% input, 55% | 17.2 / 94.1 / 15.0 | 44.1 / 157.8 / 38.4, ends at −1.20% with win low | 8.1 / 56.2 / 5.6 |
+| 3.2 GHz, 60% input, 45% | 11.9 / 282.8 / 15.3 | 19.4 / 450.9 / 33.8 | 10.6 / 194.4 / 5.6 |
+| 3.2 GHz, 60% input, 55% | 18.1 / 162.8 / 13.1 | 40.0 / 260.9 / 26.9 | 9.4 / 104.4 / 5.3 |
+
+Every other case ends within 0.1% of its target (45.098% and 54.902%, the sinks' lock points) with win high. The ss case of 55% from 40% input counts as settled only because the wide end, 1.2% short, lies inside the ±1.5% band. Its lock point is outside the window, so "duty locked" would never rise there.
+
+The slowest settling from the window edge is 15.3 ns at tt, 38.4 ns at ss and 5.6 ns at ff. In the standby-exit runs the time from the first window entry to settled reaches 14.4, 37.9 and 6.3 ns, so the duty-locked wait must cover about 39 ns at ss. Fast lock off lengthens every standby exit by 3.6 to 23.8 times, most at 60% input with the 45% preset, where the stage's narrow end leaves the least net pump current.
+
+## Not in the model
+
+- the receiver's duty distortion (−0.2 to −0.5% of the period in the clocking notes) and its gating beyond holding every state,
+- the window's offset from vr (vrb − vr of +3.2 mV at tt and +9.4 mV at ss), so the model's window is centred,
+- the amplifier's falling gain away from balance and the stage's Kc that changes with input duty (0.71 to 1.76 /V at ss),
+- the stage's ready time after standby exit (up to 5 ns of strobe held low),
+- mismatch and noise.
+
+## Tests
+
+`tests/test_model.py` (about 5 s) checks the model against answers known by hand:
+
+- a duty step of the linear loop against the closed form of the integrator and two poles within 3% of the step, and that moving the second pole by half or dropping it moves the response by more than 8%,
+- each phase's integration against scipy's expm, also with equal poles, and the loop's sign,
+- a bang-bang loop closed by a small controller (drop three, vote four, one step) on a linear table, which dithers between codes 50 and 51 every 28 periods with ±2.5 ps of master error, and a swapped decision sign that does not,
+- the sampled level just short, just long and half a period short at 40% input, with offsets of both signs, and the pipeline at latencies 3 and 5,
+- standby (duty 0, win low, codes and dec held, vd = vdd at exit, branches on at exit only with fl_en high) and a standby exit at least three times slower with fast lock off,
+- every preset within 0.1% of its target from 40% and 60% input, and equal to the sinks' lock point,
+- a missing field, an extra field, a NaN, a wrong type, a bad range, a table without code 127 and a garbled or missing file, each a `ParamError` naming what is wrong.
