@@ -6,7 +6,7 @@ module ctrl_track #(
   parameter int SEARCH_DROP = 4,   // a search step every eight logic cycles
   parameter int QUALIFY = 8,       // updates before lock from cold
   parameter int REQUALIFY = 2,     // updates before lock after standby exit on a trusted code
-  parameter int DUTY_SETTLE = 24   // logic cycles of win before the duty counts as locked
+  parameter int DUTY_SETTLE = 32   // logic cycles of win before the duty counts as locked
 ) (
   input  logic       clk,
   input  logic       rst_n,          // released synchronously by the caller

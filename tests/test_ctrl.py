@@ -215,8 +215,8 @@ def test_standby_keeps_code_and_requalifies_quickly(tmp_path):
     assert results["lock_in_standby"] == 0
     assert results["code_in_standby"] == results["code_before"]
     assert results["lock"] == 1
-    # two updates and the duty wait of 24 cycles after its synchroniser, against about 80 from cold
-    assert 0 < results["lock_cycle"] - 800 < 40
+    # two updates and the duty wait of 32 cycles after its synchroniser, against about 80 from cold
+    assert 0 < results["lock_cycle"] - 800 < 48
 
 
 def test_period_jump_drops_lock_sets_lol_and_relocks(tmp_path):

@@ -1,35 +1,92 @@
 # Controller
 
-The controller (module `ctrl`, rtl/ctrl.sv) owns the delay code of the master and slave lines, the code-load strobe and the lock flag. It runs on the logic clock from the divide-by-four. This is the first cut: fine tracking from a preset code, without the coarse search, loss-of-lock flag, frequency monitor or register port.
+The controller (module `ctrl`, rtl/ctrl.sv) owns the delay code of the master and slave lines, the code-load strobe, the lock, loss-of-lock and out-of-range flags, the duty presets and the register port. Its tracking loop runs on the logic clock from the divide-by-four, and its register port and clock monitor run on the host's reg_clk. It is written as five modules, one a file:
+
+| Module | Clock | Contents |
+|---|---|---|
+| `ctrl` | both | Reset release in each domain, the lock output, preset decoding |
+| `ctrl_track` | logic clock | Coarse search, voted fine tracking, code load, lock qualification, loss of lock, duty locked |
+| `ctrl_monitor` | both | Logic-clock count over 64 reg_clk cycles, stopped-clock watchdog, oor |
+| `ctrl_regs` | both | Register port, code and state handshake, lol |
+| `ctrl_sync` | any | Two-flop synchroniser |
+
+Yosys (read_slang, generic synthesis) counts 153 flops against the 250 allowed. Every flop has one asynchronous reset and a plain if-else, as the logic flow's front end needs.
 
 ## Ports
 
 | Port | Dir | Meaning |
 |---|---|---|
 | clk | in | Logic clock (div4 output) |
-| rst_n | in | Asynchronous reset, released on the second clock edge |
+| rst_n | in | Asynchronous reset, released on the second edge of each clock |
 | dec | in | Detector decision, high when the line is short |
-| win | in | Duty loop error inside its lock window |
-| stby | in | Standby, clears lock without a clock |
+| win | in | Both window comparators of the duty loop say inside |
+| stby | in | Standby; clears lock without a clock and keeps the code |
+| reg_clk | in | Host register clock, 50 to 200 MHz |
+| reg_we, reg_re | in | Write and read enables, taken on the rising edge of reg_clk |
+| reg_addr[2:0], reg_wdata[7:0] | in | Register address and write data |
+| reg_rdata[7:0] | out | Read data, loaded on the edge that takes reg_re |
 | code_m[6:0], code_s[6:0] | out | Master and slave code, coarse [6:3], fine [2:0] |
 | ld | out | Code-load strobe |
-| lock | out | Delay and duty loops locked |
-| fl_en | out | Fast-lock enable (reset 1) |
-| pdn1, pdn2, pup1, pup2 | out | Duty presets 47.5, 45, 52.5 and 55% (reset all low, 50%) |
+| lock | out | Delay and duty loops locked, and the input clock in range |
+| lol | out | Loss of lock, held until a STATUS read with reg_re |
+| oor | out | Input clock out of range or stopped |
+| fl_en | out | Fast-lock enable |
+| pdn2, pdn1, pup1, pup2 | out | Duty presets 45, 47.5, 52.5 and 55% (all low for 50%) |
 
-| Parameter | Default | Meaning |
-|---|---|---|
-| INIT_CODE | 64 | Code after reset |
-| DROP | 3 | Samples dropped after every move |
-| QUALIFY | 8 | Updates before lock |
+## Registers
+
+| Address | Name | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0 | CTRL | [2:0] duty preset, 0 to 4 for 45 to 55% in 2.5% steps; [3] fast-lock enable | 2, 1 | read, write; a preset above 4 leaves the preset as it was |
+| 1 | CODE | [6:0] master code | 0 | read only, copied through a handshake |
+| 2 | STATUS | [0] lock, [1] lol, [2] oor, [3] duty locked, [6:4] controller state | 0 | read only; a read with reg_re clears lol |
+| 3 | FREQ_MIN | [7:0] lowest scaled count in range | 0 | read, write |
+| 4 | FREQ_MAX | [7:0] highest scaled count in range | 255 | read, write |
+| 5 | TRIM | reserved for the deskew trim | 0 | reads 0, writes ignored |
+
+The scaled count is the number of logic-clock cycles in 64 reg_clk cycles, divided by 8, which is 2·f_in/f_reg. The host sets FREQ_MIN and FREQ_MAX for its own reg_clk. Logic-clock cycles in a window of 64 reg_clk cycles:
+
+| reg_clk | 2.4 GHz | 3.2 GHz | 2.0 GHz | 3.6 GHz |
+|---|---|---|---|---|
+| 50 MHz | 768 | 1024 | 640 | 1152 |
+| 100 MHz | 384 | 512 | 320 | 576 |
+| 200 MHz | 192 | 256 | 160 | 288 |
+
+The register values are these counts divided by 8 (96 and 128 at 50 MHz, 24 and 32 at 200 MHz for 2.4 and 3.2 GHz). At 200 MHz one step of the scaled count is 3.1% of 3.2 GHz, which is fine enough to tell 3.2 from 3.6 GHz. The reset values leave the range open, so only a stopped clock sets oor until the host writes the limits.
+
+The controller state is 0 while reset releases, 1 in the first phase of the search, 2 in the second and 3 in fine tracking.
+
+## Sequences
+
+| Event | What the controller does |
+|---|---|
+| Reset release | Code 0 loaded with ld, coarse search phase one |
+| Search phase one | Coarse step (+8) every 8 logic cycles until the vote reads short |
+| Search phase two | Coarse step every 8 logic cycles until the vote reads long, then one coarse step back and fine tracking |
+| Fine tracking | One fine step per vote of three or four samples out of four; a tie holds |
+| Lock | After 8 updates without two moves the same way (2 after standby exit on a code that held lock), duty locked and oor low |
+| Loss of lock | Four moves in a row one way while locked: lol set, search restarts from code 0 |
+| Code end | A coarse step past coarse 15, or a fine step past 127 or below 0: search restarts from code 0 |
+| oor changes | Either way: search restarts from code 0; lock stays low while oor is high |
+| Standby | Lock clears at once, the code and state are kept, the monitor is held in reset |
+| Standby exit | Fresh vote on the held code, short requalification, duty-locked wait restarts |
+| CTRL write | Preset and fast-lock enable change at once, the duty-locked wait restarts |
+
+## Coarse search
+
+The search starts from the minimum code because the sampled level is ambiguous over a period. The detector reads the master output at the reference edge, so it reads high only while the line is short of one period by less than the input's high time. A line far shorter than a period reads low, as a long one does, and a binary search could lock at two periods. Phase one therefore raises the coarse code until the line reads short, and phase two raises it until it reads long. Fine tracking starts one coarse step back, below the period.
+
+Each step is followed by 4 dropped samples and a vote on the next 4, so the search steps every 8 logic cycles and reads only samples taken three or more cycles after its step. A step is one section pair in each of four sections, so the master's coarse step is four pair delays. It must stay below the shortest high time at the detector (40% of the period, 125 ps at 3.2 GHz). The largest coarse step of a section is 11.1 ps at ss and 125 °C (line bench, clean-clone sign-off run of commit 9a32ea4, schematic), 44 ps for the master, so phase one cannot step over the high window. A vote of four samples in phase one reads short on three or more, and a tie steps on. In phase two a vote reads long on three or more long samples, and a tie steps on too.
+
+The search takes at most 16 steps (128 logic cycles, 213 ns at 2.4 GHz). If the code reaches the end of the coarse range without a long reading, the range misses the period and the search starts again from code 0, so lock is never claimed.
 
 ## Fine tracking
 
 dec is taken by one flop on the logic clock (`dec_sample`). The detector's retiming flop runs on the reference clock and the divider on the same receiver output, so dec always changes at the same phase of the logic clock and a synchroniser is not needed. That phase margin is measured by the loop bench at every corner it runs (see below). win comes from the duty loop's comparators, which have no fixed phase, and keeps its two-flop synchroniser.
 
-After every code move the next DROP samples are dropped. The next four samples are then counted. When three or more say short, the code goes up by one, and when three or more say long, it goes down by one. A tie of two against two is an update without a move, and the next four samples are voted at once, since the code did not change. The code is a plain 7-bit number, so a fine carry goes into the coarse field. It saturates at 0 and 127. The slave code equals the master code in this cut.
+After every code move the next DROP samples are dropped. The next four samples are then counted. When three or more say short, the code goes up by one, and when three or more say long, it goes down by one. A tie of two against two is an update without a move, and the next four samples are voted at once, since the code did not change. The code is a plain 7-bit number, so a fine carry goes into the coarse field. The slave code equals the master code. The master code is not split between sections (n in some, n + 1 in others), because the slave error is met with whole codes (line notes).
 
-An update therefore takes DROP + 4 = 7 logic cycles after a move (8.75 ns at 3.2 GHz, 11.7 ns at 2.4 GHz) and 4 cycles while the vote ties. With the two-flop synchroniser of the first cut it took 9.
+An update therefore takes DROP + 4 = 7 logic cycles after a move (8.75 ns at 3.2 GHz, 11.7 ns at 2.4 GHz) and 4 cycles while the vote ties.
 
 ## Retiming margin
 
@@ -52,13 +109,35 @@ A count that takes the capture as late as possible gives the bound we use. ld ri
 
 ## Code load
 
-The code changes on a logic-clock edge, ld rises one cycle later and falls one cycle after that. The next move comes at least DROP + 4 cycles after the last, so the code bus is steady from a cycle before ld rises to well after it falls.
+The code changes on a logic-clock edge, ld rises one cycle later and falls one cycle after that. The next move comes at least DROP + 4 cycles after the last, so the code bus is steady from a cycle before ld rises to well after it falls. The minimum code after reset is loaded the same way, because the sections hold whatever they took before.
 
-## Lock
+## Lock and duty locked
 
-An update counter counts votes since reset, standby exit or the last time two successive moves went the same way. Lock is asserted when it reaches QUALIFY (8) with win high after its synchroniser. Four moves in a row in one direction drop lock. stby clears lock asynchronously, because the logic clock is already stopped in standby. It also clears the `running` flop without a clock, so the first edge after standby (or reset) sees `resume` high and restarts the drop count and the qualification from zero. The codes are not touched by standby.
+An update counter counts votes since the search ended, standby exit or the last time two successive moves went the same way. The delay loop qualifies when it reaches QUALIFY (8), or REQUALIFY (2) after a standby exit on a code that had qualified before. The code is then trusted, because standby keeps it and the lock point moves only by temperature and supply while the clock is stopped.
 
-Every flop has one asynchronous reset and a plain if-else, as the logic flow's front end needs. The first cut's resume flop had an asynchronous set as well, and the duty preset flops had a reset branch without an else.
+Duty locked is not the window flag itself. Inside the lock window the duty can still be several percent off (design review, R11), and with fast lock off the branches never switch, so the branch latch cannot serve either (E5). The controller counts logic cycles with win high after its synchroniser and calls the duty locked after DUTY_SETTLE (32) in a row, 40 ns at 3.2 GHz and 53 ns at 2.4 GHz. That must be longer than the duty loop's slowest settling from the window edge to ±1.5%, which the loop model puts at 15.3 ns at tt, 38.4 ns at ss and 5.6 ns at ff with the typed-in parameter records (model notes). The ss figure rests on an estimated second amplifier pole, and the model bench will replace it with block figures. The count restarts when win falls, on a CTRL write, when oor changes, on a restart of the search and at standby exit, and standby clears it without a clock.
+
+`lock` is the AND of the qualified delay loop, duty locked and oor low. A preset write therefore drops lock until the duty has settled at the new preset. The relock rows are timed from the model's errors, never from this flag.
+
+## Loss of lock and restarts
+
+Four moves in a row in one direction while qualified are a loss of lock. The controller toggles a flag into the reg_clk domain, which sets lol, and restarts the search from code 0. The same restart follows a step past either end of the code and any change of oor. A jump of the input from 2.4 to 3.6 GHz, for example, makes the locked line 1.5 periods long. Depending on the input duty the vote then walks the code towards two periods or back to one, and either way four moves in a row end the lock well before a second lock point. oor rises after the next monitor window, restarts the search and holds lock low. When oor falls, the code found at the wrong frequency is not trusted either, so the search runs again.
+
+stby clears lock and duty locked asynchronously, because the logic clock is already stopped in standby. It also clears the `running` flop without a clock, so the first edge after standby (or reset) sees `resume` high and restarts the drop count and the qualification from zero. The codes and the controller state are not touched by standby.
+
+## Clock monitor
+
+The monitor counts logic-clock cycles in the logic-clock domain, since a count in the reg_clk domain could not see cycles four times faster than itself. The reg_clk side opens a window by raising `gate` for 64 reg_clk cycles. The logic-clock side sees gate through a synchroniser, counts while it is high, and at its fall copies the count divided by 8 into a holding register and raises `ack`. The reg_clk side waits for ack through its own synchroniser and compares the held count with FREQ_MIN and FREQ_MAX. One window outside the limits sets oor, and one inside clears it. Both ends of the window pass the same two synchroniser stages, so the count is exact to about one logic cycle.
+
+A clock that does not answer within 32 reg_clk cycles after a window is a stopped clock, and oor is set. The count normally arrives a few cycles after the window. `started` records that ack fell during the window, so an ack left high by a clock that stopped earlier is never taken as fresh.
+
+The logic-clock side is held in reset through standby (its reset is rst_n AND NOT stby), and its gate synchroniser resets high. A window already open when standby ends is therefore never counted, and its count is reported as not whole and not judged. The reg_clk side sees stby through a synchroniser and closes its window while stby is high, so a clock stopped by standby never sets oor. A standby pulse too short for that synchroniser still resets the logic-clock side and so spoils only the window it falls in. oor keeps its value through standby and is judged again in the first whole window after exit.
+
+## Register port and clock crossings
+
+Writes and reads take effect on the rising edge of reg_clk. The CTRL fields drive fl_en and the preset outputs directly from reg_clk flops, since the duty loop's switches have no clock. A CTRL write also toggles a flag that the logic clock synchronises to restart the duty-locked wait.
+
+CODE and the controller state are copied by a toggle handshake. The reg_clk side toggles a request, the logic-clock side copies code and state when it sees the new request and answers with the same toggle, and the reg_clk side takes the copy when the answer arrives and asks again. The copy does not change between the answer and the next request, so CODE never tears. lock, duty locked and the loss-of-lock toggle reach STATUS through two-flop synchronisers. lol is set by a loss of lock or by oor rising while the synchronised lock was high, because a stopped clock freezes the logic that would see the loss. A STATUS read with reg_re clears lol, and a new event in the same cycle wins.
 
 ## Co-simulation in ngspice
 
@@ -78,7 +157,9 @@ Traps met with d_cosim:
 
 ## Bench start state
 
-The product RTL has no bench switch. A bench that starts in lock wraps `ctrl` in `benches/ctrl_start.sv`, which is compiled with rtl/*.sv for that bench only. The wrapper forces every flop of the controller from time zero to RELEASE_PS and then releases it, so rst_n stays high, no reset edge is needed and clock edges while the supply ramps change nothing. It sets the code, lock, the update count and the resume flop as after a long lock, and a vote that still has DROP_LEFT samples to drop and three samples cast, SHORT_VOTES of them short. ld is forced high until LOAD_PS and low after it, so that the sections of a transistor line take the start code after the supply ramp.
+The product RTL has no bench switch, and after reset it always searches from code 0. The loop bench needs two other starts, and each comes from a wrapper compiled with rtl/*.sv for that bench only. Neither bench drives the register port, so both wrappers hold the reg_clk domain in reset by force: 50% preset, fast lock on, oor low. Without a reg_clk that domain's reset would never release, and in Icarus a reset that is low from time zero without a falling edge leaves its flops unknown.
+
+The ten-cycle runs and the transistor calibration start in lock and wrap `ctrl` in `benches/ctrl_start.sv`. The wrapper forces every flop of the tracking loop from time zero to RELEASE_PS and then releases it, so rst_n stays high, no reset edge is needed and clock edges while the supply ramps change nothing. It sets the code, lock, duty locked, the update count and the resume flop as after a long lock, and a vote that still has DROP_LEFT samples to drop and three samples cast, SHORT_VOTES of them short. ld is forced high until LOAD_PS and low after it, so that the sections of a transistor line take the start code after the supply ramp.
 
 | Parameter | Default | Meaning |
 |---|---|---|
@@ -89,6 +170,8 @@ The product RTL has no bench switch. A bench that starts in lock wraps `ctrl` in
 | RELEASE_PS | 1 | Start state held until then; must be later than LOAD_PS |
 
 With SHORT_VOTES = 2 only a short fourth sample steps the code up, and with 1 only a long one steps it down. Any other fourth sample gives a tie and no move. The loop bench uses this to make the step in its ten transistor cycles depend on the transistor detector alone, with ld held over the first three input periods and the release 10 ps after ld falls (see `doc/loop.md`).
+
+The settling run starts in fine tracking, not locked, at the code 10 ps off a quarter period. Its image (`model/loop_fit_top.sv`, the controller with the fitted line) forces the tracking state and INIT_CODE through the bench's reset pulse and releases them just after the internal reset releases. The first edge then resumes tracking with the drop count, the update count, lock and duty locked cleared by the reset, as the first cut did with its INIT_CODE parameter, and no code 0 is loaded.
 
 ## Bring-up loop
 
@@ -105,20 +188,35 @@ The code walked one step every 9 logic cycles, then dithered between two values,
 
 ## Tests
 
-tests/test_ctrl.py runs the controller in Icarus with a stub line and detector that answer three input periods after the load, as the transistor blocks will. It checks that the code reaches the target from below and above and through a fine carry, that it holds two adjacent values after lock, that lock waits for win, that standby clears lock without a clock and keeps the code, and that no output is unknown after reset. With the retiming flop, DROP = 0 leaves only two stale samples of four with this stub, which the vote absorbs, so the stale-sample case now adds eight input periods of detector delay: DROP = 0 then walks past the lock point, and DROP = 3 still locks with four periods added. The bench wrapper is tested on its own: the code steps only on the sample taken at the second edge, up from SHORT_VOTES = 2 and down from 1. tests/test_loop_start.py checks the held start as the loop bench uses it: ld high until LOAD_PS and low after it, no change on clock edges before the release, then the same step on the second sample, and a release before LOAD_PS refused.
+tests/test_ctrl.py runs the controller in Icarus with a stub line and detector. The stub line delays the input by four sections of a linear delay per code, takes the code on a falling input edge while ld is high, and its detector samples the delayed input at the reference edge and answers three input periods after the load, as the transistor blocks do. reg_clk runs at 100 MHz. The tests check:
 
-tests/test_measure.py covers benches/measure.py, the waveform measurements used by the loop benches.
+- cold lock from reset through the search at 3.2 GHz with 40% and 60% input and at 2.4 GHz, at one period and on the two codes around it, within the search, acquisition and qualification budget;
+- every output known right after rst_n falls and on every edge after it, with fl_en high and no preset after reset;
+- no lock while win is low;
+- a range that misses the period: no lock, and the search restarts at the end of the code;
+- standby: lock low at once, the code kept, and lock back within 40 logic cycles of exit;
+- a period jump from 2.4 to 3.2 GHz: lol set, held through a STATUS read without reg_re, cleared by one with reg_re, and lock again at the new code;
+- a stopped clock: oor and lol set, lock low;
+- a count outside FREQ_MIN to FREQ_MAX sets oor and holds lock low, and one inside does not;
+- DROP = 0 with eight periods more of detector delay walks past the lock point, and DROP = 3 locks with four periods more;
+- the loop bench's two images: the lock wrapper steps only on the sample taken at the second edge (up from SHORT_VOTES = 2, down from 1), and the settling image tracks up from INIT_CODE after its reset pulse with no search and no load of code 0.
+
+tests/test_loop_start.py checks the held start as the loop bench uses it: ld high until LOAD_PS and low after it, no change on clock edges before the release, then the same step on the second sample, and a release before LOAD_PS refused. tests/test_measure.py covers benches/measure.py, the waveform measurements used by the loop benches.
+
+The self-checking logic bench (`rtl`) closes both loops around the loop model and runs the sequences above against the line bench's slow and fast delay tables (model notes).
 
 ## Not done
 
-- Coarse search, loss of lock, out-of-range flag, frequency monitor and the register port are not in this cut.
 - The capture flop's clock arrival and hold time have not been checked against the retiming hold margin (10 ps at ff), because the flow has not been run on this controller.
 - DROP and the retiming margin have been measured at tt and ff, not at ss.
+- The controller does not drive the standby sequence of the analog blocks; stby reaches them from the pin.
 
 ## Failures met
 
 | Failure | Cause | Fix |
 |---|---|---|
+| Settling image: code unknown after the first move | The reg_clk domain never saw a reset edge without a reg_clk, so oor and the restart it drives were unknown | The bench images hold the reg_clk domain in reset by force |
+| Reset test: outputs unknown while rst_n was low | rst_n was 0 from time zero, so the asynchronous resets saw no edge until the first clock | The test drives rst_n from unknown to 0, as a pin does |
 | Lock reasserted on the first edge after standby | The qualification test used the update count before the resume flag cleared it | Qualification also needs the resume flag low |
 | Ten transistor cycles could not show the detector's decision | A decision needed three logic edges after the detector's first whole line transit, and ten reference cycles hold two or three | The two-flop synchroniser on dec is replaced by one retiming flop, and DROP goes from 5 to 3 |
 | `$isunknown` on a concatenation reported unknown outputs that were all 0 or 1 (Icarus 13) | Simulator behaviour after a stopped clock | The X check uses `^{...} === 1'bx` and was proved by forcing an output to X |
