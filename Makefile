@@ -66,6 +66,11 @@ loop: all
 signoff: all
 	signoff run signoff/strobe.toml
 
+# Logic bench: the controller's RTL around the loop model, every case printed
+.PHONY: logic
+logic: all
+	signoff sim signoff/strobe.toml rtl --corner tt
+
 # The line over 32 mismatch seeds at one corner, figures printed
 .PHONY: line-mismatch-32
 line-mismatch-32: all

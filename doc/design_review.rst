@@ -25,9 +25,10 @@ First review
      - critical
      - After each move the controller drops the stale samples (now counted with the code-load
        latency too) and votes on four fresh ones, three of four to move.
-     - Icarus test of the controller with a stubbed detector (tests/test_ctrl.py); closed loop
-       at tt (``loop``, settling run), where the code dithers between two values and lock
-       asserts. The logic bench around the model and the closed loop at ss and ff are pending.
+     - Icarus test of the controller with a stubbed detector (tests/test_ctrl.py), where DROP = 0
+       with a longer detector walks past the lock point; logic bench case with the model's
+       real pipeline (``rtl``, two code values after the first reversal, lock within 12
+       updates); closed loop at every corner (``loop``, settling run).
    * - R2
      - The coarse search reads stale samples. At ss, 3.2 GHz and 40% duty the coarse step is
        88 ps against a 125 ps high window, so the search steps over the period and locks at
@@ -35,8 +36,9 @@ First review
      - critical
      - Linear search from the minimum code, one step every eight logic cycles, judging only
        samples taken three or more cycles after the step.
-     - Not built yet: the search is not in the first controller. Logic bench case at 3.2 GHz,
-       40% duty, slow delay table, and model cold lock at every corner, both pending.
+     - Logic bench case at 3.2 GHz, 40% input, on the line bench's slow delay table (``rtl``,
+       lock at one period), and the cold-lock cases at 2.4, 2.8 and 3.2 GHz on the slow and
+       fast tables. Model cold lock at every corner is pending with the model bench.
    * - R3
      - The slave budget of 6 ps does not close at ss. Steps of 2.75 ps, interpolator steps up to
        1.6 times nominal and narrow devices give 7.4 to 9 ps in all.
@@ -80,8 +82,9 @@ First review
      - major
      - A frequency monitor in the reg_clk domain sets oor and lol; stby clears lock at once; loss
        of lock restarts the search.
-     - stby clearing lock is in the first controller and its test. The monitor, the restart and
-       their logic bench cases are pending.
+     - Logic bench cases (``rtl``): stopped clock, 2.0 and 3.6 GHz, a jump from 2.4 to 3.6 GHz
+       while locked, standby entry and exit; Icarus tests of the stopped clock and the period
+       jump (tests/test_ctrl.py).
    * - R9
      - Random pump mismatch does not cancel. The lock point moves by sigma(I)/4, about 2.7% with
        8-fin sources.
@@ -104,8 +107,9 @@ First review
      - minor
      - Duty locked is reported only after the switched branches have stayed off longer than the
        slowest duty settling.
-     - Not built yet: the first controller uses the window flag directly. Pending with the
-       standby sequencing.
+     - Duty locked after the window flag has stayed high for 32 logic cycles, over the loop
+       model's slowest settling from the window edge (38.4 ns at ss); logic bench case of
+       standby exit with a 15% duty step (``rtl``).
    * - R12
      - The power table summed to 3.10 mW.
      - minor
@@ -150,7 +154,7 @@ Second review
      - major
      - The monitor is held in reset during standby, and after reset or standby only windows
        that ran wholly with the clock enabled are judged.
-     - Not built yet: the monitor and its logic bench case are pending.
+     - Logic bench case of standby exit in the middle of a monitor window (``rtl``, no oor).
    * - S4
      - The frequency limits do not fit eight-bit registers, and counting toggles in the reg_clk
        domain sees at most 64.
@@ -158,13 +162,14 @@ Second review
      - reg_clk is specified from 50 to 200 MHz. The count runs in the logic-clock domain and
        crosses to reg_clk through a handshake. The window and the limit registers are scaled
        so that both ends of the clock range fit at both ends of the reg_clk range.
-     - Not built yet: pending with the register port.
+     - Logic bench cases with reg_clk at 50 and 200 MHz and limits scaled for each (``rtl``).
    * - S5
      - The register port has no read strobe, so a host that leaves the address on STATUS
        clears lol unseen.
      - major
      - A reg_re input is added. lol clears only on a STATUS read with reg_re asserted.
-     - Not built yet: pending with the register port.
+     - Logic bench register case (``rtl``, lol held through a read without reg_re) and the
+       Icarus period-jump test (tests/test_ctrl.py).
 
 Review of the first cut
 -----------------------
@@ -251,8 +256,8 @@ Review of the first cut
      - A short requalification after standby exit, and the dropped count from the measured
        latency.
      - DROP = 3 from the measured decision latency with the retiming flop (doc/controller.md,
-       settling runs at tt and ff). The short requalification after standby exit is not
-       built yet and stands in signoff/pending.
+       settling runs at tt and ff). Two updates after standby exit on a code that held
+       lock: logic bench standby case (``rtl``) and the Icarus standby test.
    * - D7
      - The duty loop drew about 13 µW in standby, and the whole deck had no operating point
        without uic or rshunt.
@@ -344,8 +349,9 @@ Review of the revised plan
      - major
      - Duty locked from the window comparators staying inside for the settling time, restarted
        on preset writes, out of range, loss of lock and standby exit.
-     - Not built yet: the controller's duty-locked qualification and its logic bench cases
-       stand in signoff/pending.
+     - Logic bench cases (``rtl``): fast lock off, a preset write while locked. The model's
+       relock with fast lock on and off and the planted polarity fault are pending with the
+       model bench.
 
 Jitter of the first control stage
 ---------------------------------

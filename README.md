@@ -83,10 +83,10 @@ The clean-clone `.ci/run` of commit 9a32ea4 took 76.8 minutes on 8 cores, about 
 | 0 | CTRL | duty preset [2:0] (0 to 4 give 45, 47.5, 50, 52.5, 55%, reset 2), fast-lock enable [3] (reset 1) |
 | 1 | CODE | master code, read only, captured by a handshake |
 | 2 | STATUS | lock, lol, oor, duty locked, controller state [2:0]; a read with reg_re high clears lol |
-| 3, 4 | FREQ_MIN, FREQ_MAX | bounds of the logic-clock count, scaled so that 2.4 and 3.2 GHz fit at both ends of the reg_clk range |
+| 3, 4 | FREQ_MIN, FREQ_MAX | bounds of the logic-clock count over 64 reg_clk cycles divided by 8 (reset 0 and 255), so that 2.4 and 3.2 GHz fit at both ends of the reg_clk range |
 | 5 | TRIM | reserved for the per-byte deskew trim |
 
-The first controller has fine tracking, the code-load strobe and the lock flag only. The register port, the frequency monitor, loss of lock and the coarse search are not built yet and stand in `signoff/pending`. The rules they must follow are set here: lol clears only on a STATUS read with reg_re asserted, the frequency count runs in the logic-clock domain and crosses to reg_clk by a handshake, and the monitor is held in reset through standby and judges only windows that ran wholly with the clock enabled.
+The controller (`rtl/`, controller notes) searches the coarse code upwards from the minimum after reset, tracks with a vote of four fresh samples, asserts lock after eight updates with the duty locked, and after standby exit after two. It sets lol after four moves in a row one way and restarts the search, and a frequency monitor in the logic-clock domain, read through a handshake on reg_clk, sets oor for a count outside FREQ_MIN to FREQ_MAX or a stopped clock. The loop model (`model/`, model notes) is the analog plant around it, stepped once per input period, and the logic bench `rtl` closes both loops around it with cocotb driving the RTL under Icarus.
 
 ## Commands
 
@@ -95,6 +95,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | Job | Command |
 |---|---|
 | Closed loop at tt, printing its figures | `make loop CORNER=tt` |
+| Logic bench around the loop model | `make logic` |
 | Tests (what CI calls) | `make test` |
 | Whole sign-off | `make signoff` |
 | Line over 32 mismatch seeds | `make line-mismatch-32 CORNER=tt` |
@@ -116,8 +117,8 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | `spice/` | hand-written levels above the leaves |
 | `benches/` | signoff command benches, their measurement code, the controller's bench wrapper and the development configuration `blocks.toml` |
 | `rtl/` | the controller in SystemVerilog |
-| `model/` | behavioural models fitted to the benches |
-| `tests/` | pytest tests of the measurement code, build steps, controller and plot readers |
+| `model/` | the loop model in Python, and the fitted line and its image for the settling run |
+| `tests/` | pytest tests of the measurement code, build steps, controller, loop model, logic bench judges and plot readers; test inputs and planted faults in `tests/cases/` |
 | `doc/` | design notes, the review table and the plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tools/` | build steps (wire loads, the kit buffer from the kit's CDL) and plot scripts |
