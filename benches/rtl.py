@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+import json
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+CPU_BUDGET_S = 200
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def read_verdict(path):
+    """Checks of one case from its JSON file; a missing or garbled file raises ValueError."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ValueError(f"{path}: {error}") from error
+    checks = data.get("checks") if isinstance(data, dict) else None
+    if not checks or not all(isinstance(check, dict) and isinstance(check.get("pass"), bool) and "check" in check
+                             for check in checks):
+        raise ValueError(f"{path}: no checks")
+    return data
+
+
+def case_line(data):
+    failed = [check for check in data["checks"] if not check["pass"]]
+    figures = "  ".join(f"{name} {value}" for name, value in data.get("figures", {}).items())
+    verdict = "FAIL" if failed else "pass"
+    line = f"case {data['case']}: {verdict}  {figures}".rstrip()
+    for check in failed:
+        line += f"\n    failed: {check['check']} ({check['detail']})"
+    return line.replace("=", ":")
+
+
+def main():
+    from cocotb_tools.runner import get_runner
+
+    import rtl_cases
+
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "rtl_bench").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    start = time.time()
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        print("no RTL under rtl/", file=sys.stderr)
+        return 1
+
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=sources, hdl_toplevel="ctrl", build_args=["-g2012"], timescale=("1ps", "1ps"),
+                     build_dir=folder / "sim", always=True, log_file=folder / "build.log")
+    except (Exception, SystemExit) as error:  # the runner exits on a failed compile
+        print(f"build failed: {error}", file=sys.stderr)
+        return 1
+
+    python_path = os.pathsep.join([str(ROOT), str(ROOT / "benches"), os.environ.get("PYTHONPATH", "")])
+    failures = 0
+    lost = []
+    names = list(rtl_cases.CASES)
+    only = os.environ.get("RTL_CASES")
+    if only:
+        names = [name for name in names if name in only.split(",")]
+    for name in names:
+        result = folder / f"{name}.json"
+        result.unlink(missing_ok=True)
+        try:
+            runner.test(test_module="rtl_cases", hdl_toplevel="ctrl", testcase="run_case",
+                        build_dir=folder / "sim", test_dir=folder, results_xml=f"{name}.xml",
+                        log_file=folder / f"{name}.log",
+                        extra_env={"RTL_CASE": name, "RTL_CASE_DIR": str(folder), "PYTHONPATH": python_path})
+            data = read_verdict(result)
+        except (Exception, SystemExit) as error:  # a crash, a failed cocotb test or a missing result
+            lost.append(name)
+            print(f"case {name}: could not run ({str(error).splitlines()[0] if str(error) else type(error).__name__})")
+            continue
+        failures += not all(check["pass"] for check in data["checks"])
+        print(case_line(data), flush=True)
+
+    cpu = cpu_seconds()
+    print(f"wall_s = {time.time() - start:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
+    if cpu > CPU_BUDGET_S:
+        print(f"CPU {cpu:.0f} s is over the bench's {CPU_BUDGET_S} s", file=sys.stderr)
+    print(f"failures = {failures}")
+    print(f"cases = {len(names) - len(lost)}")
+    if lost:
+        print(f"cases that could not run: {', '.join(lost)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
