@@ -86,7 +86,7 @@ def main():
         print(case_line(data), flush=True)
 
     cpu = cpu_seconds()
-    print(f"wall_s = {time.time() - start:.1f}")
+    print(f"wall time {time.time() - start:.1f} s")
     print(f"cpu_s = {cpu:.1f}")
     if cpu > CPU_BUDGET_S:
         print(f"CPU {cpu:.0f} s is over the bench's {CPU_BUDGET_S} s", file=sys.stderr)

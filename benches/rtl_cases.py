@@ -319,6 +319,29 @@ def judge_search(bench, verdict, start_ps):
     return moves[back][0]
 
 
+def judge_qualification(bench, verdict, search_end, locked_ps, most=None):
+    """Lock after eight updates without two moves the same way, and at most a given count after the search."""
+    lock_period = bench.index_at(locked_ps)
+    rows = bench.rows(bench.trace[search_end][1], locked_ps)
+    moves = judges.code_moves([row[0] for row in rows], [row[2]["code_m"] for row in rows])
+    fine = [move for move in moves if move[0] > search_end]
+    pair = judges.last_same_way_pair(fine)
+    start = search_end if pair is None else pair
+    try:
+        quiet = judges.updates_between([(index - search_end) / 4 for index, _ in fine], (start - search_end) / 4,
+                                       (lock_period - search_end) / 4 - 1)
+        total = judges.updates_between([(index - search_end) / 4 for index, _ in fine], 0,
+                                       (lock_period - search_end) / 4 - 1)
+    except judges.JudgeError as error:
+        verdict.check("updates counted", False, str(error))
+        return
+    verdict.figure("updates_to_lock", total)
+    verdict.check("lock after eight updates without two moves the same way", quiet >= 8,
+                  f"{quiet} updates since the last pair")
+    if most is not None:
+        verdict.check(f"lock within {most} updates of the search end", total <= most, f"{total} updates")
+
+
 # CASES
 
 async def case_reset(dut, verdict):
@@ -354,7 +377,9 @@ async def case_cold(dut, verdict, table, frequency_hz, input_duty):
     locked = await cold_lock(bench, verdict)
     if locked is not None:
         judge_locked(bench, verdict, locked, bench.now_ps())
-    judge_search(bench, verdict, bench.reset_released_ps)
+    end = judge_search(bench, verdict, bench.reset_released_ps)
+    if locked is not None and end is not None:
+        judge_qualification(bench, verdict, end, locked)
     verdict.invariants(bench)
 
 
@@ -391,10 +416,7 @@ async def case_pipeline(dut, verdict):
         verdict.check("code visits at most two values after lock",
                       judges.at_most_two_adjacent(bench.series("code_m", locked)), f"codes {visited}")
         if end is not None:
-            cycles = (bench.index_at(locked) - end) / 4
-            verdict.figure("lock_after_search_cycles", cycles)
-            verdict.check("lock within 12 updates of the search end", 0 < cycles <= 12 * 7 + 1,
-                          f"{cycles:g} logic cycles against 12 updates of 7 and the flag's own")
+            judge_qualification(bench, verdict, end, locked, most=12)
     verdict.invariants(bench)
 
 
@@ -450,8 +472,16 @@ async def case_standby(dut, verdict):
         verdict.check("lock waits for the duty within 1.5 %", settled is not None and settled <= relocked,
                       "duty not settled at lock" if settled is None else
                       f"duty settled {(settled - exit_ps) / 1000:.1f} ns, lock {relock_ns:.1f} ns")
-        verdict.check("lock after two updates at least", relocked - exit_ps >= 8 * 4 * bench.period_ps,
-                      f"{relock_ns:.1f} ns")
+        rows = bench.rows(exit_ps, relocked)
+        first = next(row[0] for row in rows if not row[4])
+        moves = judges.code_moves([row[0] for row in rows], [row[2]["code_m"] for row in rows])
+        try:
+            updates = judges.updates_between([(index - first) / 4 for index, _ in moves], 0,
+                                             (bench.index_at(relocked) - first) / 4 - 1)
+            verdict.figure("updates_to_relock", updates)
+            verdict.check("lock after two updates at least", updates >= 2, f"{updates} updates")
+        except judges.JudgeError as error:
+            verdict.check("lock after two updates at least", False, str(error))
         await bench.wait_ns(100)
         judge_locked(bench, verdict, relocked, bench.now_ps())
     verdict.invariants(bench)

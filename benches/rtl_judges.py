@@ -172,3 +172,27 @@ def wrong_period_locks(locks, errors, periods, allowed):
             run = 0
         previous = lock
     return found
+
+
+# UPDATES
+
+def updates_between(move_cycles, start_cycle, end_cycle, drop=3, votes=4):
+    """Votes completed from a code change at start_cycle to end_cycle, in logic cycles.
+
+    The first vote after a change ends drop + votes cycles later, and each vote without a
+    move ends votes cycles after the one before, so a gap between changes holds
+    1 + (gap - drop - votes) // votes updates.
+    """
+    if end_cycle < start_cycle:
+        raise JudgeError("end before start")
+    marks = [start_cycle] + [cycle for cycle in move_cycles if start_cycle < cycle <= end_cycle]
+    count = 0
+    for earlier, later in zip(marks, marks[1:]):
+        gap = later - earlier
+        if gap < drop + votes:
+            raise JudgeError(f"changes {gap} cycles apart, shorter than one update")
+        count += 1 + int((gap - drop - votes) // votes)
+    rest = end_cycle - marks[-1]
+    if rest >= drop + votes:
+        count += 1 + int((rest - drop - votes) // votes)
+    return count

@@ -170,3 +170,27 @@ def test_read_verdict_garbled(tmp_path, text):
 def test_read_verdict_missing(tmp_path):
     with pytest.raises(ValueError):
         rtl.read_verdict(tmp_path / "none.json")
+
+
+# UPDATES
+
+def test_updates_between_moves_every_update():
+    moves = [61, 68, 75, 82, 89, 96, 103, 110, 117, 124, 131, 138]
+    assert judges.updates_between(moves, 54, 138) == 12
+    assert judges.updates_between(moves, 82, 138) == 8
+    assert judges.updates_between(moves, 82, 137) == 7
+
+
+def test_updates_between_holding_votes():
+    # a move at 7, a vote without a move at 14, a move at 18, then votes at 25 and 29
+    assert judges.updates_between([7, 18], 0, 18) == 3
+    assert judges.updates_between([7, 18], 0, 29) == 5
+    assert judges.updates_between([7], 0, 14) == 2
+    assert judges.updates_between([], 0, 6) == 0
+
+
+def test_updates_between_garbled():
+    with pytest.raises(judges.JudgeError):
+        judges.updates_between([3], 0, 10)
+    with pytest.raises(judges.JudgeError):
+        judges.updates_between([], 10, 0)
