@@ -531,6 +531,8 @@ async def case_preset_write(dut, verdict):
         verdict.invariants(bench)
         return
     await bench.write(CTRL, 0x08 | 0)
+    # Judged from half a reg_clk period after the write edge, which covers the preset's way
+    # through the synchroniser into the logic clock.
     written = bench.now_ps()
     # STATUS follows duty locked through two synchronisers each way, so it is read a few times.
     reads = [await bench.read(STATUS) for _ in range(4)]
@@ -702,12 +704,14 @@ async def case_standby_mid_window(dut, verdict):
     window_ns = 64 / bench.reg_hz * 1e9
     await bench.wait_ns(1.5 * window_ns)
     start = bench.now_ps()
+    # Standby starts in the middle of a window and outlasts a window and the watchdog's wait, so a
+    # monitor that ran on through standby would see the stopped clock.
     await bench.enter_standby()
-    await bench.wait_ns(0.3 * window_ns)
+    await bench.wait_ns(1.6 * window_ns)
     await bench.leave_standby()
     await bench.wait_ns(3 * window_ns)
     oor = bench.series("oor", start)
-    verdict.check("no oor around standby", oor.count(1) == 0, f"{oor.count(1)} periods with oor")
+    verdict.check("no oor through and after standby", oor.count(1) == 0, f"{oor.count(1)} periods with oor")
     verdict.check("lock after standby", level(dut.lock) == 1, "")
     verdict.invariants(bench)
 
