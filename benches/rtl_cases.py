@@ -8,6 +8,7 @@ from pathlib import Path
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
@@ -56,6 +57,7 @@ class Bench:
         self.release_edges = 0
         self.stopped = False
         self.reset_released_ps = None
+        self.checking = False
         self.edge_time = 0.0
         self.index = 0
         BENCHES.append(self)
@@ -66,27 +68,28 @@ class Bench:
         for name in ("clk", "rst_n", "dec", "win", "stby", "reg_we", "reg_re", "reg_addr", "reg_wdata"):
             getattr(dut, name).value = 0
         await Timer(1000, unit="ps")
+        self.checking = True
         cocotb.start_soon(Clock(dut.reg_clk, round(1e12 / self.reg_hz), unit="ps").start())
-        self.edge_time = float(cocotb.utils.get_sim_time("ps")) + 500.0
+        self.edge_time = float(get_sim_time("ps")) + 500.0
         cocotb.start_soon(self.run_input())
 
     async def reset(self, hold_ns=5):
         self.dut.rst_n.value = 0
         await Timer(hold_ns * 1000, unit="ps")
         self.dut.rst_n.value = 1
-        self.reset_released_ps = cocotb.utils.get_sim_time("ps")
+        self.reset_released_ps = get_sim_time("ps")
 
         # The register side leaves reset two reg_clk cycles later, so the host waits before its first access.
         for _ in range(4):
             await RisingEdge(self.dut.reg_clk)
 
     def now_ps(self):
-        return cocotb.utils.get_sim_time("ps")
+        return get_sim_time("ps")
 
     def read_outputs(self):
         values = {name: level(handle) for name, handle in self.handles.items()}
-        missing = [name for name, value in values.items() if value is None and name != "reg_rdata"]
-        if missing and self.reset_released_ps is not None and self.now_ps() > self.reset_released_ps + 20 * 4 * self.period_ps:
+        missing = [name for name, value in values.items() if value is None]
+        if missing and self.checking:
             self.unknown.append((self.now_ps(), missing))
         return values
 
@@ -235,7 +238,7 @@ class Verdict:
 
     def invariants(self, bench):
         """Checks every case carries: no unknown output, no lock with oor or at two periods."""
-        self.check("no unknown output after reset", not bench.unknown,
+        self.check("no unknown output from reset on", not bench.unknown,
                    f"first at {bench.unknown[0][0] / 1000:.1f} ns: {bench.unknown[0][1]}" if bench.unknown else "")
         self.check("presets one at a time", bench.preset_conflicts == 0, f"{bench.preset_conflicts} conflicts")
         overlap = [row[1] for row in bench.trace if row[2]["lock"] == 1 and row[2]["oor"] == 1]
@@ -306,10 +309,10 @@ def judge_search(bench, verdict, start_ps):
     verdict.check("search ends one coarse step back", moves[back][1] == -8, f"step {moves[back][1]}")
     verdict.check("coarse steps of 8 codes", all(step == 8 for _, step in coarse),
                   f"steps {[step for _, step in coarse]}")
-    gap = judges.shortest_gap(coarse + [moves[back]])
-    verdict.figure("coarse_gap_cycles", None if gap is None else gap / 4)
-    verdict.check("coarse steps 8 logic cycles apart", gap is None or gap >= 32,
-                  "one step" if gap is None else f"shortest {gap / 4:g} cycles")
+    steps = coarse + [moves[back]]
+    gaps = sorted({(later[0] - earlier[0]) / 4 for earlier, later in zip(steps, steps[1:])})
+    verdict.figure("coarse_gap_cycles", gaps)
+    verdict.check("coarse steps every 8 logic cycles", gaps in ([], [8.0]), f"gaps {gaps} cycles")
     fine = moves[back + 1:]
     verdict.check("fine moves of one code", all(abs(step) == 1 for _, step in fine),
                   f"steps {sorted(set(step for _, step in fine))}")
@@ -764,5 +767,8 @@ CASES.update({
 async def run_case(dut):
     name = os.environ["RTL_CASE"]
     verdict = Verdict(name)
-    await CASES[name](dut, verdict)
+    try:
+        await CASES[name](dut, verdict)
+    except judges.JudgeError as error:
+        verdict.check("judged", False, f"undecided: {error}")
     verdict.write(os.environ["RTL_CASE_DIR"], BENCHES[-1] if BENCHES else None)
