@@ -626,18 +626,18 @@ async def case_registers(dut, verdict):
     resets = {CTRL: 0x0A, FREQ_MIN: 0, FREQ_MAX: 255, TRIM: 0}
     for address, expected in resets.items():
         value = await bench.read(address)
-        verdict.check(f"register {address} reset value", value is not None and value & 0x0F == expected & 0x0F
-                      if address == CTRL else value == expected, f"read {value} expected {expected}")
+        verdict.check(f"register {address} reset value", value == expected, f"read {value} expected {expected}")
     for address, data in ((CTRL, 0x03), (FREQ_MIN, 0x5A), (FREQ_MAX, 0xA5), (TRIM, 0xFF)):
         await bench.write(address, data)
         value = await bench.read(address)
         expected = 0 if address == TRIM else data
-        verdict.check(f"register {address} write and read", value is not None and
-                      (value & 0x0F) == expected if address == CTRL else value == expected,
-                      f"wrote {data:#x} read {value}")
+        verdict.check(f"register {address} write and read", value == expected, f"wrote {data:#x} read {value}")
     preset = [level(dut.pdn2), level(dut.pdn1), level(dut.pup1), level(dut.pup2)]
     verdict.check("preset 3 drives pup1 alone", preset == [0, 0, 1, 0] and level(dut.fl_en) == 0,
                   f"pdn2 pdn1 pup1 pup2 {preset}, fl_en {level(dut.fl_en)}")
+    await bench.write(CTRL, 0x0F)
+    value = await bench.read(CTRL)
+    verdict.check("preset above 4 ignored", value == 0x0B, f"wrote 0xf read {value}")
     await bench.write(CTRL, 0x0A)
     await bench.write(FREQ_MIN, 0)
     await bench.write(FREQ_MAX, 255)
