@@ -11,6 +11,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 CPU_BUDGET_S = 200
 
+# One BLAS thread a process: the plant's 3 x 3 matrices gain nothing from more, and idle
+# threads spinning in every simulation doubled the bench's CPU.
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ[variable] = "1"
+
 
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -66,8 +71,13 @@ def main():
     failures = 0
     lost = []
     names = list(rtl_cases.CASES)
+    # RTL_CASES picks some cases by name while working on one of them.
     only = os.environ.get("RTL_CASES")
     if only:
+        unknown = sorted(set(only.split(",")) - set(names))
+        if unknown:
+            print(f"unknown cases: {', '.join(unknown)}", file=sys.stderr)
+            return 1
         names = [name for name in names if name in only.split(",")]
     for name in names:
         result = folder / f"{name}.json"
