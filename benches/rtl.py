@@ -82,6 +82,7 @@ def main():
     for name in names:
         result = folder / f"{name}.json"
         result.unlink(missing_ok=True)
+        (folder / f"{name}.trace.csv").unlink(missing_ok=True)
         try:
             runner.test(test_module="rtl_cases", hdl_toplevel="ctrl", testcase="run_case",
                         build_dir=folder / "sim", test_dir=folder, results_xml=f"{name}.xml",
