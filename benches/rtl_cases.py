@@ -269,7 +269,14 @@ async def cold_lock(bench, verdict, timeout_ns=1500, hold_ns=150):
     await bench.reset()
     locked = await bench.wait_for("lock", 1, timeout_ns)
     if locked is None:
-        verdict.check("lock asserted", False, f"no lock within {timeout_ns} ns")
+        recent = bench.now_ps() - 100e3
+        wins = bench.samples("win", recent)
+        codes = judges.distinct_codes(bench.series("code_m", recent))
+        verdict.check("lock asserted", False,
+                      f"no lock within {timeout_ns} ns; over the last 100 ns codes {codes}, "
+                      f"win high in {sum(wins)} of {len(wins)} periods, vc - vr "
+                      f"{1000 * bench.samples('vd_v', recent)[-1]:+.1f} mV against a window of "
+                      f"{1000 * bench.corner.window_v:.1f} mV")
         return None
     lock_ns = (locked - bench.reset_released_ps) / 1000
     verdict.figure("lock_ns", round(lock_ns, 2))
