@@ -575,8 +575,11 @@ async def case_out_of_range(dut, verdict, frequency_hz):
     await bench.write(FREQ_MIN, low)
     await bench.write(FREQ_MAX, high)
     window_ns = 64 / bench.reg_hz * 1e9
+    written = bench.now_ps()
     oor = await bench.wait_for("oor", 1, 4 * window_ns)
     verdict.figure("count_expected", round(judges.scaled_count(frequency_hz, bench.reg_hz), 1))
+    if oor is not None:
+        verdict.figure("oor_ns", round((oor - written) / 1000, 1))
     verdict.check("oor set", oor is not None, f"limits {low} to {high}")
     await bench.wait_ns(2 * window_ns)
     verdict.check("oor held", bench.series("oor", bench.now_ps() - 2 * window_ns * 1000).count(0) == 0, "")
@@ -602,7 +605,12 @@ async def case_jump(dut, verdict):
     oor = await bench.wait_for("oor", 1, 4 * window_ns)
     verdict.check("oor after the jump", oor is not None,
                   "never" if oor is None else f"{(oor - jump) / 1000:.0f} ns")
+    if oor is not None:
+        verdict.figure("oor_ns", round((oor - jump) / 1000, 1))
     await bench.wait_ns(window_ns)
+    drop = next((row[1] for row in bench.rows(jump) if row[2]["lock"] == 0), None)
+    if drop is not None:
+        verdict.figure("lock_low_ns", round((drop - jump) / 1000, 1))
     values = bench.read_outputs()
     verdict.check("lol set", values["lol"] == 1, f"lol {values['lol']}")
     verdict.check("lock dropped", values["lock"] == 0, f"lock {values['lock']}")
@@ -621,8 +629,10 @@ async def case_calibration_fails(dut, verdict):
     top = next((position for position, code in enumerate(codes) if code >= 120), None)
     verdict.check("never a lock", all(value == 0 for value in bench.series("lock")), "")
     verdict.check("search reaches the last coarse step", top is not None, f"highest {max(codes)}")
-    restart = top is not None and any(code < 8 for code in codes[top:])
-    verdict.check("search restarts at the code end", restart, "")
+    restarts = sum(1 for earlier, later in zip(codes, codes[1:]) if earlier >= 120 and later < 8)
+    verdict.figure("highest_code", max(codes))
+    verdict.figure("restarts", restarts)
+    verdict.check("search restarts at the code end", restarts > 0, f"{restarts} restarts in 3 us")
     verdict.invariants(bench)
 
 
