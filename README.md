@@ -26,7 +26,7 @@ The closed loop is judged by two runs, as the specification allows where a whole
 
 ### Results
 
-Every figure below comes from the schematic (transistors, with 0.15 fF on every internal net) and has no mismatch unless it says so. The run column names the bench in `benches/` and the corner. `loop`, `line`, `line_mismatch` and `duty` are in `signoff/strobe.toml`. The duty bench runs there at every corner from standby exit: four runs that lock at 50%, the end presets at 3.2 GHz, and 8 mismatch seeds on the 3.2 GHz cases nearest the limit. The control-stage bench runs from `benches/blocks.toml` (`make control-stage`), and so do the middle presets, every preset at 2.4 GHz and 32 seeds (`make duty-presets`).
+Every figure below comes from the schematic (transistors, with 0.15 fF on every internal net) and has no mismatch unless it says so, except the logic bench, whose figures come from the RTL around the loop model. The run column names the bench in `benches/` and the corner. `loop`, `line`, `line_mismatch` and `duty` are in `signoff/strobe.toml`. The duty bench runs there at every corner from standby exit: four runs that lock at 50%, the end presets at 3.2 GHz, and 8 mismatch seeds on the 3.2 GHz cases nearest the limit. The logic bench `rtl` is in `signoff/strobe.toml` too, with no corners. The control-stage bench runs from `benches/blocks.toml` (`make control-stage`), and so do the middle presets, every preset at 2.4 GHz and 32 seeds (`make duty-presets`).
 
 | Figure | Value | Limit or budget | Run |
 |---|---|---|---|
@@ -54,6 +54,8 @@ Every figure below comes from the schematic (transistors, with 0.15 fF on every 
 | Control stage range at 3.2 GHz, 50% input | 73.1 to 23.2% (tt), 63.8 to 23.9% (ss), 74.9 to 24.4% (ff) | 76 to 24% | `control_stage`, vctl = vdd/2 ± 0.25 V |
 | Control stage and driver power at 3.2 GHz | 0.175 mW (tt), 0.157 mW (ss), 0.192 mW (ff) | 0.2 mW at tt planned | `control_stage` |
 | Control stage ready after standby exit, within 2% | 2.99 ns (tt), 3.30 ns (ss), 2.67 ns (ff) | 5 ns | `control_stage` |
+| Logic bench: failed checks, cases | 3 failed cases, 28 cases: cold lock on the ss table from 40% input never asserts lock, because the ss record's duty loop locks outside the window (the duty loop's ss miss); the controller failed no check | 0, at least 8 | `rtl`, commit f5bea54, RTL around the loop model with typed-in records (model, not transistors) |
+| Controller flops | 153 | ≤ 250 | Yosys generic synthesis of `rtl/` |
 | Control stage and driver random jitter, estimate from .noise sensitivities | 0.42 ps falling and 0.28 ps rising (3.2 GHz), 0.60 and 0.41 ps (2.4 GHz) an edge | 0.3 ps planned | hand estimate in `doc/control_stage.md`, tt |
 
 The line figures are described in `doc/line.md`, the receiver and detector in `doc/clocking.md`, the crossings run so far in `doc/crossings.md`, the redesigned duty loop in `doc/duty_loop.md` and its control stage in `doc/control_stage.md`, the closed loop and its CPU time in `doc/loop.md`, and the controller in `doc/controller.md`. `doc/design_review.rst` lists the faults found in the plan and the first cut, and what covers each.

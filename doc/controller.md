@@ -203,7 +203,37 @@ tests/test_ctrl.py runs the controller in Icarus with a stub line and detector. 
 
 tests/test_loop_start.py checks the held start as the loop bench uses it: ld high until LOAD_PS and low after it, no change on clock edges before the release, then the same step on the second sample, and a release before LOAD_PS refused. tests/test_measure.py covers benches/measure.py, the waveform measurements used by the loop benches.
 
-The self-checking logic bench (`rtl`) closes both loops around the loop model and runs the sequences above against the line bench's slow and fast delay tables (model notes).
+## Logic bench
+
+The logic bench `rtl` (benches/rtl.py, benches/rtl_cases.py) is a command bench with no corners. cocotb builds rtl/*.sv under Icarus and drives the controller with both loops closed around the loop model (model notes): every input period the bench calls the model's plant with the controller's outputs, applies dec and win a quarter period after the reference edge, and toggles clk as the divide-by-four. reg_clk runs from its own clock (100 MHz unless a case says otherwise), and stby stops the input clock on a low phase. The slow and fast delay tables are the corner records `tests/cases/model_ss.toml` and `model_ff.toml`, whose tables are the line bench's coarse codes at ss and 125 °C and at ff and −40 °C (clean-clone sign-off run of commit 9a32ea4). Each case writes its checks and figures, and the bench prints one line a case, then `failures` and `cases`. A case that cannot run, a missing result or a failed build makes the bench exit non-zero. The judges (benches/rtl_judges.py) have their own tests in tests/test_rtl_bench.py.
+
+Results of `signoff sim signoff/strobe.toml rtl` at commit f5bea54 (RTL around the model with the typed-in records, not transistors), 89.4 CPU s:
+
+| Case | Result | Figures |
+|---|---|---|
+| reset | pass | no unknown output in reset with the clocks stopped or 8 cycles after release, codes 0, flags low, fl_en high |
+| cold lock, ss table, 60% input, 2.4, 2.8 and 3.2 GHz | pass | lock at 262.6, 194.4 and 150.8 ns, slave error −1.20, +1.32 and −1.26 ps, duty error 0.0%, coarse steps 8 cycles apart |
+| cold lock, ss table, 40% input, 2.4, 2.8 and 3.2 GHz | fail | no lock in 1500 ns; the delay loop holds codes 45/46, 35/36 and 26/27, but the ss record's duty loop locks at vc − vr = −27.8 to −28.0 mV against a window of ±21 mV, so win stays low and duty locked never rises |
+| cold lock, ff table, 40% and 60% input, 2.4, 2.8 and 3.2 GHz | pass (6) | lock at 320.9, 291.6 and 192.1 ns, slave error −0.51, −0.77 and −0.75 ps |
+| two-period trap, ss table, 3.2 GHz, 40% input | pass | highest search code 32 against 26.9 for one period, codes held at 26/27 (lock low for the duty reason above) |
+| real detector pipeline, ss table, 2.8 GHz | pass | codes 35/36 only after lock, lock 12 updates after the search ends |
+| stopped clock | pass | oor 245.6 ns after the stop (reg_clk 200 MHz), lol set, lock low |
+| standby with the input duty stepped from 60 to 45% | pass | lock low at once, code held, lock back 50.1 ns after exit and 5 updates, only once the duty is within 1.5% |
+| fast lock off | pass | lock back 58.8 ns after standby exit with fast lock on and 322.7 ns with it off |
+| preset write while locked (50 to 45%) | pass | duty locked and lock drop, lock back after 38.3 ns, never while the duty is more than 1.5% off |
+| 2.0 and 3.6 GHz | pass | oor about 625 ns after the limits are written, no lock while oor is high |
+| jump from 2.4 to 3.6 GHz while locked | pass | lock low 24.5 ns after the jump, oor at 1062.6 ns, lol set, no lock at another period |
+| calibration that cannot succeed (ff table × 0.75) | pass | no lock in 3 µs, highest code 120, 14 restarts of the search |
+| registers | pass | every register and reset value, TRIM reads 0, CODE equals code_m, lol held through a read without reg_re and cleared by a STATUS read with it |
+| loss of lock | pass | a restart from code 0 on the fourth move one way, lol set, lock again |
+| standby exit in the middle of a monitor window | pass | no oor |
+| reg_clk at 50 and 200 MHz | pass | limits 90 to 136 and 22 to 34, no oor at 2.8 GHz, oor at 3.6 GHz |
+
+logic_bench_cases is met (28 against at least 8). logic_bench_failures is 3 against 0 and stands in signoff/pending. The three failures are the duty loop's miss at ss from 40% input (design review H2, duty loop notes), seen here through the model, and the controller behaves as it should in them: it does not claim lock while the duty is outside the window. They stay in the bench as listed misses.
+
+Lock comes 8 + n updates after the search ends, where n is the number of fine moves from one coarse step back to the lock point (up to 8). The pipeline case judges at most 12, which its lock point meets exactly, and cold lock on the ff table at 2.8 GHz took 16.
+
+The planted fault `tests/cases/ctrl_drop_short.patch` drops one sample after a move in place of three, as a count from ld instead of from the move would. The bench gave 15 failures with it (fine moves 5 logic cycles apart instead of 7), in a scratch copy with the patch applied.
 
 ## Not done
 

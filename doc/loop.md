@@ -174,6 +174,10 @@ The loop's line table is not timed by the bench. The settling runs, the duty ben
 
 Every figure below is schematic (transistors with wire loads), with the line fitted in the settling run and all transistors in the calibration's transistor decks and the ten cycles.
 
+### The whole controller at tt
+
+The controller with the coarse search, the duty-locked wait, the monitor and the register port (commit 75c4fcb) starts the settling run in tracking through its image's forced start state and the ten-cycle runs through the lock wrapper (controller notes, Bench start state). `signoff sim signoff/strobe.toml loop --corner tt` with it gave the earlier figures to the printed digits: locked 1, lock flag up at 163.69 ns, held slave error −0.90 ps and duty error −0.08% on codes 44 and 45, both ten-cycle runs with 3 logic edges and the right sign, decision latency 1.77 cycles. The settling run took 1998 CPU s and started after 298 s, on a lightly loaded machine (load average 2 to 3), so its CPU is not comparable with the sign-off runs below. That run waited 24 logic cycles of win for duty locked, and the committed controller waits 32; the duty was inside the window long before the delay loop qualified there.
+
 ### Clean-clone sign-off run of commit 3355ab0
 
 `.ci/run` on a clean clone of commit 3355ab0 (empty HOME, CI=true, 8 cores, nothing else running) ran the loop bench at every corner with the fixed duty loop, beside the duty bench.
