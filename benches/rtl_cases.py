@@ -171,6 +171,17 @@ class Bench:
         return None
 
     # REGISTER PORT
+    @property
+    def window_ns(self):
+        return 64 / self.reg_hz * 1e9
+
+    async def write_limits(self):
+        """FREQ_MIN and FREQ_MAX for 2.4 to 3.2 GHz with margin at this reg_clk; returns them."""
+        low, high = judges.frequency_limits(self.reg_hz)
+        await self.write(FREQ_MIN, low)
+        await self.write(FREQ_MAX, high)
+        return low, high
+
     async def write(self, address, data):
         dut = self.dut
         await FallingEdge(dut.reg_clk)
@@ -436,7 +447,7 @@ async def case_stopped_clock(dut, verdict):
     locked = await cold_lock(bench, verdict, hold_ns=50)
     stop = bench.now_ps()
     bench.stopped = True
-    window_ns = 64 / bench.reg_hz * 1e9
+    window_ns = bench.window_ns
     oor = await bench.wait_for("oor", 1, 3 * window_ns)
     await bench.wait_ns(window_ns)
     values = bench.read_outputs()
@@ -571,10 +582,8 @@ async def case_out_of_range(dut, verdict, frequency_hz):
     bench = Bench(dut, record("ss"), frequency_hz, 0.5)
     await bench.start()
     await bench.reset()
-    low, high = judges.frequency_limits(bench.reg_hz)
-    await bench.write(FREQ_MIN, low)
-    await bench.write(FREQ_MAX, high)
-    window_ns = 64 / bench.reg_hz * 1e9
+    low, high = await bench.write_limits()
+    window_ns = bench.window_ns
     written = bench.now_ps()
     oor = await bench.wait_for("oor", 1, 4 * window_ns)
     verdict.figure("count_expected", round(judges.scaled_count(frequency_hz, bench.reg_hz), 1))
@@ -590,9 +599,7 @@ async def case_jump(dut, verdict):
     bench = Bench(dut, record("ss"), 2.4e9, 0.5)
     await bench.start()
     await bench.reset()
-    low, high = judges.frequency_limits(bench.reg_hz)
-    await bench.write(FREQ_MIN, low)
-    await bench.write(FREQ_MAX, high)
+    await bench.write_limits()
     locked = await bench.wait_for("lock", 1, 2500)
     verdict.check("lock at 2.4 GHz", locked is not None, "")
     if locked is None:
@@ -601,7 +608,7 @@ async def case_jump(dut, verdict):
     await bench.wait_ns(50)
     bench.set_frequency(3.6e9)
     jump = bench.now_ps()
-    window_ns = 64 / bench.reg_hz * 1e9
+    window_ns = bench.window_ns
     oor = await bench.wait_for("oor", 1, 4 * window_ns)
     verdict.check("oor after the jump", oor is not None,
                   "never" if oor is None else f"{(oor - jump) / 1000:.0f} ns")
@@ -718,10 +725,8 @@ async def case_standby_mid_window(dut, verdict):
     bench = Bench(dut, record("ss"), 2.8e9, 0.5, reg_hz=50e6)
     await bench.start()
     await bench.reset()
-    low, high = judges.frequency_limits(bench.reg_hz)
-    await bench.write(FREQ_MIN, low)
-    await bench.write(FREQ_MAX, high)
-    window_ns = 64 / bench.reg_hz * 1e9
+    low, high = await bench.write_limits()
+    window_ns = bench.window_ns
     await bench.wait_ns(1.5 * window_ns)
     start = bench.now_ps()
     # Standby starts in the middle of a window and outlasts a window and the watchdog's wait, so a
