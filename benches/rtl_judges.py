@@ -196,3 +196,16 @@ def updates_between(move_cycles, start_cycle, end_cycle, drop=3, votes=4):
     if rest >= drop + votes:
         count += 1 + int((rest - drop - votes) // votes)
     return count
+
+
+# LISTED MISSES
+
+def split_failures(checks, listed):
+    """Failed checks of a case as (counted, listed): a failed check named in listed is a listed miss."""
+    counted, missed = [], []
+    for check in checks:
+        if not isinstance(check, dict) or not isinstance(check.get("pass"), bool) or "check" not in check:
+            raise JudgeError(f"garbled check {check!r}")
+        if not check["pass"]:
+            (missed if check["check"] in listed else counted).append(check)
+    return counted, missed

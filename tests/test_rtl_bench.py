@@ -194,3 +194,36 @@ def test_updates_between_garbled():
         judges.updates_between([3], 0, 10)
     with pytest.raises(judges.JudgeError):
         judges.updates_between([], 10, 0)
+
+
+# LISTED MISSES
+
+def test_listed_miss_excuses_only_its_own_check():
+    checks = [{"check": "lock asserted", "pass": False, "detail": ""},
+              {"check": "no unknown output from reset on", "pass": True, "detail": ""}]
+    counted, missed = judges.split_failures(checks, {"lock asserted": "reason"})
+    assert counted == [] and [check["check"] for check in missed] == ["lock asserted"]
+    checks[1]["pass"] = False
+    counted, missed = judges.split_failures(checks, {"lock asserted": "reason"})
+    assert [check["check"] for check in counted] == ["no unknown output from reset on"]
+    counted, missed = judges.split_failures(checks, {})
+    assert len(counted) == 2 and missed == []
+
+
+def test_listed_miss_garbled_check():
+    with pytest.raises(judges.JudgeError):
+        judges.split_failures([{"check": "lock asserted"}], {"lock asserted": "reason"})
+
+
+def test_case_line_marks_listed_misses():
+    data = {"case": "cold", "checks": [{"check": "lock asserted", "pass": False, "detail": "no lock"}],
+            "figures": {}}
+    assert "listed miss: lock asserted" in rtl.case_line(data, {"lock asserted": "duty outside"})
+    assert rtl.case_line(data).startswith("case cold: FAIL")
+    data["checks"][0]["pass"] = True
+    assert "no longer fails" in rtl.case_line(data, {"lock asserted": "duty outside"})
+
+
+def test_listed_misses_name_real_cases():
+    import rtl_cases
+    assert set(rtl.LISTED_MISSES) <= set(rtl_cases.CASES)
