@@ -30,7 +30,7 @@ Every figure below comes from the schematic (transistors, with 0.15 fF on every 
 
 | Figure | Value | Limit or budget | Run |
 |---|---|---|---|
-| Closed loop locked, settling run | 1 (tt), 1 (ss), 1 (ff) | 1 | `loop`, clean-clone sign-off run of commit 9a32ea4 (the same figures as the run of commit 3355ab0) (line fitted to the line bench and set against the transistor line, see `doc/loop.md`) |
+| Closed loop locked, settling run | 1 (tt), 1 (ss), 1 (ff) | 1 | `loop`, clean-clone sign-off run of commit a907c72 with the whole controller (the same figures as the runs of commits 9a32ea4 and 3355ab0) (line fitted to the line bench and set against the transistor line, see `doc/loop.md`) |
 | Lock flag up after reset release | 163.7 ns (tt), 137.4 ns (ss), 189.9 ns (ff) | | same run |
 | Worst slave and duty error over the held cycles | −0.90 ps, −0.07% (tt, codes 44 and 45); −2.57 ps, −0.24% (ss, codes 25 and 26); −0.80 ps, +0.18% (ff, codes 65 and 66) | ±6 ps, ±1.5% | same run |
 | Ten transistor cycles: logic edges, right sign, worst slave error | 3 and 3, 1, −0.94 and −0.17 ps (tt); 3 and 3, 1, −2.61 and −0.69 ps (ss); 3 and 3, 1, −0.83 and +0.39 ps (ff) | 2 to 3 edges, 1, ±6 ps | `loop`, same run |
@@ -54,7 +54,7 @@ Every figure below comes from the schematic (transistors, with 0.15 fF on every 
 | Control stage range at 3.2 GHz, 50% input | 73.1 to 23.2% (tt), 63.8 to 23.9% (ss), 74.9 to 24.4% (ff) | 76 to 24% | `control_stage`, vctl = vdd/2 ± 0.25 V |
 | Control stage and driver power at 3.2 GHz | 0.175 mW (tt), 0.157 mW (ss), 0.192 mW (ff) | 0.2 mW at tt planned | `control_stage` |
 | Control stage ready after standby exit, within 2% | 2.99 ns (tt), 3.30 ns (ss), 2.67 ns (ff) | 5 ns | `control_stage` |
-| Logic bench: failed checks, cases | 0 failures and 28 cases, with 3 listed misses: cold lock on the ss table from 40% input never asserts lock, because the ss record's duty loop locks outside the window (the duty loop's ss miss) | 0, at least 8 | `rtl`, RTL around the loop model with typed-in records (model, not transistors) |
+| Logic bench: failed checks, cases | 0 failures and 28 cases, with 3 listed misses: cold lock on the ss table from 40% input never asserts lock, because the ss record's duty loop locks outside the window (the duty loop's ss miss) | 0, at least 8 | `rtl`, clean-clone sign-off run of commit a907c72, RTL around the loop model with typed-in records (model, not transistors) |
 | Controller flops | 153 | ≤ 250 | Yosys generic synthesis of `rtl/` |
 | Control stage and driver random jitter, estimate from .noise sensitivities | 0.42 ps falling and 0.28 ps rising (3.2 GHz), 0.60 and 0.41 ps (2.4 GHz) an edge | 0.3 ps planned | hand estimate in `doc/control_stage.md`, tt |
 
@@ -62,7 +62,7 @@ The line figures are described in `doc/line.md`, the receiver and detector in `d
 
 ### Sign-off time
 
-The clean-clone `.ci/run` of commit 9a32ea4 took 76.8 minutes on 8 cores, about 84 minutes scaled to the slower of the machines it has run on. The specification's aim of 30 minutes is not reached: the closed loop is judged by three transistor settling runs of 2,500 to 3,300 CPU seconds each, at a 2 ps step that the kit model needs (a larger step collapses on an invalid operation inside the model's evaluation), and the duty bench with its seeds takes about 3,000 to 3,900 CPU seconds a corner. The CPU of each bench is in `doc/loop.md` (CI time against the budget).
+The clean-clone `.ci/run` of commit a907c72 took 73.1 minutes on 8 cores, about 77 minutes scaled to the slower of the machines it has run on. The specification's aim of 30 minutes is not reached: the closed loop is judged by three transistor settling runs of 2,400 to 3,300 CPU seconds each, at a 2 ps step that the kit model needs (a larger step collapses on an invalid operation inside the model's evaluation), and the duty bench with its seeds takes about 2,900 to 3,700 CPU seconds a corner. The CPU of each bench is in `doc/loop.md` (CI time against the budget).
 
 ![Lock transient at tt](doc/lock_transient.png)
 

@@ -151,24 +151,24 @@ xmu = 0.49 at 4 ps moves the slave error by +0.055 ps, inside a tenth of a code 
 
 ## CI time against the budget
 
-The clean-clone `.ci/run` of commit 9a32ea4 (empty HOME, CI=true, 8 cores, shared/ beside it, nothing else running) exited 0 in 4609 s, or 76.8 minutes, with SIGNOFF OPEN: `make test` 437 passed, the spec check 4412 s, the planted line fault 153 s. Its ten-cycle run at the lower code at tt took 633 CPU s against about 690 s on the slower machine, so the run scales to about 84 minutes there, inside the 85 minutes allowed with every bench and over the 75 minutes for today's benches. The specification's 30-minute aim is not reached, because three corners of transistor settling runs at the 2 ps step take about 50 to 55 minutes of one core each.
+The clean-clone `.ci/run` of commit a907c72 (empty HOME, CI=true, 8 cores, shared/ beside it, nothing else running) exited 0 in 4385 s, or 73.1 minutes, with SIGNOFF OPEN: `make test` 490 passed, the spec check 4156 s, the two planted faults 159 s. Its ten-cycle run at the lower code at tt took 657 CPU s against about 690 s on the slower machine, so the run scales to about 77 minutes there, inside the 85 minutes allowed with every bench and over the 75 minutes for today's benches. The logic bench `rtl` joined the check in that run and took 136 CPU s against its 200. The earlier run of commit 9a32ea4 took 4609 s (76.8 minutes, about 84 scaled). The specification's 30-minute aim is not reached, because three corners of transistor settling runs at the 2 ps step take about 45 to 55 minutes of one core each.
 
 The cuts behind it: the line bench reads the coarse codes only, line_mismatch loads its master decks early, the duty bench's sign-off set has two presets and short seeds in place of four presets in every run, the settling run ends about 11 ns earlier, the transistor calibration decks start beside the line table, and `signoff run -j 15` starts every bench run at once. The last matters because signoff takes the runs in the order of the specification's rows, which puts the duty bench last. In a run of commit 2b8bfbb with 8 slots, stopped after 50 minutes, the duty bench at tt and ss started 37 minutes in and its ff corner was still waiting, so it would have trailed the settling runs by about 30 minutes.
 
-CPU of each run in the 9a32ea4 run (the bench's own figure where it prints one, ngspice's elapsed analysis time for the line decks):
+CPU of each run in the a907c72 run (the bench's own figure), with the 9a32ea4 run's in parentheses:
 
 | Run | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| Loop, settling run starts after (wall) | 699 s | 640 s | 758 s | |
-| Loop, calibration transistor decks | 391, 397 s | 337, 358 s | 447, 418 s | 750 |
-| Loop, calibration fitted decks | 53, 51 s | 49, 51 s | 62, 52 s | |
-| Loop, settling run | 2944 s | 2564 s | 3322 s | 2800 |
-| Loop, ten-cycle runs | 633, 601 s | 564, 544 s | 708, 620 s | 1250 |
-| Duty, sign-off set with 8 seeds (715 ns) | 3196 s | 3110 s | 3869 s | 2200 |
-| line_mismatch | 1197 s | 1172 s | 1225 s | 900 |
-| Line, a temperature point (two coarse decks, elapsed) | about 1400 s each under the full load | | | 400 |
+| Loop, settling run starts after (wall) | 595 s (699) | 531 s (640) | 584 s (758) | |
+| Loop, calibration transistor decks | 308, 349 s (391, 397) | 289, 280 s (337, 358) | 343, 328 s (447, 418) | 750 |
+| Loop, calibration fitted decks | 38, 39 s (53, 51) | 52, 42 s (49, 51) | 50, 41 s (62, 52) | |
+| Loop, settling run | 2903 s (2944) | 2453 s (2564) | 3258 s (3322) | 2800 |
+| Loop, ten-cycle runs | 657, 602 s (633, 601) | 601, 529 s (564, 544) | 672, 681 s (708, 620) | 1250 |
+| Duty, sign-off set with 8 seeds (715 ns) | 3047 s (3196) | 2949 s (3110) | 3722 s (3869) | 2200 |
+| line_mismatch | 1151 s (1197) | 1135 s (1172) | 1184 s (1225) | 900 |
+| Logic bench `rtl`, once | 136 s | | | 200 |
 
-The loop's line table is not timed by the bench. The settling runs, the duty bench and line_mismatch are over their budgets, and the pending list carries each. The settling run at ff set the length: it started after 758 s and ended at about 67 minutes.
+The loop's line table is not timed by the bench. The settling runs, the duty bench and line_mismatch are over their budgets, and the pending list carries each. The settling run at ff set the length.
 
 ## Results
 
@@ -176,7 +176,7 @@ Every figure below is schematic (transistors with wire loads), with the line fit
 
 ### The whole controller at tt
 
-The controller with the coarse search, the duty-locked wait, the monitor and the register port (commit 75c4fcb) starts the settling run in tracking through its image's forced start state and the ten-cycle runs through the lock wrapper (controller notes, Bench start state). `signoff sim signoff/strobe.toml loop --corner tt` with it gave the earlier figures to the printed digits: locked 1, lock flag up at 163.69 ns, held slave error −0.90 ps and duty error −0.08% on codes 44 and 45, both ten-cycle runs with 3 logic edges and the right sign, decision latency 1.77 cycles. The settling run took 1998 CPU s and started after 298 s, on a lightly loaded machine (load average 2 to 3), so its CPU is not comparable with the sign-off runs below. That run waited 24 logic cycles of win for duty locked, and the committed controller waits 32; the duty was inside the window long before the delay loop qualified there.
+The controller with the coarse search, the duty-locked wait, the monitor and the register port (commit 75c4fcb) starts the settling run in tracking through its image's forced start state and the ten-cycle runs through the lock wrapper (controller notes, Bench start state). `signoff sim signoff/strobe.toml loop --corner tt` with it gave the earlier figures to the printed digits: locked 1, lock flag up at 163.69 ns, held slave error −0.90 ps and duty error −0.08% on codes 44 and 45, both ten-cycle runs with 3 logic edges and the right sign, decision latency 1.77 cycles. The settling run took 1998 CPU s and started after 298 s, on a lightly loaded machine (load average 2 to 3), so its CPU is not comparable with the sign-off runs below. The clean-clone sign-off run of commit a907c72 then gave the same figures as the run of commit 3355ab0 below at every corner (lock at 163.69, 137.45 and 189.93 ns, held slave error −0.90, −2.57 and −0.80 ps, the same codes, both ten-cycle runs of the right sign). That run waited 24 logic cycles of win for duty locked, and the committed controller waits 32; the duty was inside the window long before the delay loop qualified there.
 
 ### Clean-clone sign-off run of commit 3355ab0
 
