@@ -73,16 +73,21 @@ module ctrl_regs (
   // FLAGS
   // lol is set by a loss of lock in the logic domain, or by oor rising while the loops were
   // locked, because a stopped clock freezes the logic that would see it.
-  logic locked_seen;
+  logic phase_seen;
   logic duty_seen;
+  logic locked_seen;
   logic lol_seen;
   logic lol_last;
   logic oor_last;
   logic clear_lol;
 
+  // Each flop crosses on its own and the AND follows the synchroniser, because a gate ahead of
+  // it could glitch when both flags change on one edge.
   ctrl_sync #(.WIDTH(3)) flag_sync (.clk(reg_clk), .rst_n(reg_rst_n),
-                                    .d({phase_locked && duty_locked, duty_locked, lol_toggle}),
-                                    .q({locked_seen, duty_seen, lol_seen}));
+                                    .d({phase_locked, duty_locked, lol_toggle}),
+                                    .q({phase_seen, duty_seen, lol_seen}));
+
+  assign locked_seen = phase_seen && duty_seen;
 
   assign clear_lol = reg_re && (reg_addr == STATUS);
 

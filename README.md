@@ -55,7 +55,7 @@ Every figure below comes from the schematic (transistors, with 0.15 fF on every 
 | Control stage and driver power at 3.2 GHz | 0.175 mW (tt), 0.157 mW (ss), 0.192 mW (ff) | 0.2 mW at tt planned | `control_stage` |
 | Control stage ready after standby exit, within 2% | 2.99 ns (tt), 3.30 ns (ss), 2.67 ns (ff) | 5 ns | `control_stage` |
 | Logic bench: failed checks, cases | 0 failures and 28 cases, with 3 listed misses: cold lock on the ss table from 40% input never asserts lock, because the ss record's duty loop locks outside the window (the duty loop's ss miss) | 0, at least 8 | `rtl`, clean-clone sign-off run of commit a907c72, RTL around the loop model with typed-in records (model, not transistors) |
-| Controller flops | 153 | ≤ 250 | Yosys generic synthesis of `rtl/` |
+| Controller flops | 154 | ≤ 250 | Yosys generic synthesis of `rtl/` |
 | Control stage and driver random jitter, estimate from .noise sensitivities | 0.42 ps falling and 0.28 ps rising (3.2 GHz), 0.60 and 0.41 ps (2.4 GHz) an edge | 0.3 ps planned | hand estimate in `doc/control_stage.md`, tt |
 
 The line figures are described in `doc/line.md`, the receiver and detector in `doc/clocking.md`, the crossings run so far in `doc/crossings.md`, the redesigned duty loop in `doc/duty_loop.md` and its control stage in `doc/control_stage.md`, the closed loop and its CPU time in `doc/loop.md`, and the controller in `doc/controller.md`. `doc/design_review.rst` lists the faults found in the plan and the first cut, and what covers each.

@@ -10,7 +10,7 @@ The controller (module `ctrl`, rtl/ctrl.sv) owns the delay code of the master an
 | `ctrl_regs` | both | Register port, code and state handshake, lol |
 | `ctrl_sync` | any | Two-flop synchroniser |
 
-Yosys (read_slang, generic synthesis) counts 153 flops against the 250 allowed. Every flop has one asynchronous reset and a plain if-else, as the logic flow's front end needs.
+Yosys (read_slang, generic synthesis) counts 154 flops against the 250 allowed. Every flop has one asynchronous reset and a plain if-else, as the logic flow's front end needs.
 
 ## Ports
 
@@ -137,7 +137,7 @@ The logic-clock side is held in reset through standby (its reset is rst_n AND NO
 
 Writes and reads take effect on the rising edge of reg_clk. The CTRL fields drive fl_en and the preset outputs directly from reg_clk flops, since the duty loop's switches have no clock. A CTRL write also toggles a flag that the logic clock synchronises to restart the duty-locked wait.
 
-CODE and the controller state are copied by a toggle handshake. The reg_clk side toggles a request, the logic-clock side copies code and state when it sees the new request and answers with the same toggle, and the reg_clk side takes the copy when the answer arrives and asks again. The copy does not change between the answer and the next request, so CODE never tears. lock, duty locked and the loss-of-lock toggle reach STATUS through two-flop synchronisers. lol is set by a loss of lock or by oor rising while the synchronised lock was high, because a stopped clock freezes the logic that would see the loss. A STATUS read with reg_re clears lol, and a new event in the same cycle wins.
+CODE and the controller state are copied by a toggle handshake. The reg_clk side toggles a request, the logic-clock side copies code and state when it sees the new request and answers with the same toggle, and the reg_clk side takes the copy when the answer arrives and asks again. The copy does not change between the answer and the next request, so CODE never tears. The delay loop's qualification, duty locked and the loss-of-lock toggle reach STATUS through two-flop synchronisers, each flop on its own, and STATUS's lock is their AND after the synchroniser, so no gate sits ahead of a synchroniser. lol is set by a loss of lock or by oor rising while the synchronised lock was high, because a stopped clock freezes the logic that would see the loss. A STATUS read with reg_re clears lol, and a new event in the same cycle wins.
 
 ## Co-simulation in ngspice
 
