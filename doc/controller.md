@@ -246,6 +246,7 @@ The planted fault `tests/cases/ctrl_drop_short.patch` drops one sample after a m
 | Failure | Cause | Fix |
 |---|---|---|
 | Settling image: code unknown after the first move | The reg_clk domain never saw a reset edge without a reg_clk, so oor and the restart it drives were unknown | The bench images hold the reg_clk domain in reset by force |
+| STATUS lock crossed to reg_clk as the AND of two logic-clock flops | A gate ahead of a synchroniser can glitch when both flags change on one edge | Each flop is synchronised on its own and the AND follows the synchroniser |
 | Reset test: outputs unknown while rst_n was low | rst_n was 0 from time zero, so the asynchronous resets saw no edge until the first clock | The test drives rst_n from unknown to 0, as a pin does |
 | Lock reasserted on the first edge after standby | The qualification test used the update count before the resume flag cleared it | Qualification also needs the resume flag low |
 | Ten transistor cycles could not show the detector's decision | A decision needed three logic edges after the detector's first whole line transit, and ten reference cycles hold two or three | The two-flop synchroniser on dec is replaced by one retiming flop, and DROP goes from 5 to 3 |
