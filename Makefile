@@ -113,6 +113,16 @@ control-stage: all
 clocking: all
 	signoff sim benches/blocks.toml clocking --corner $(CORNER)
 
+# WIRE LOADS
+# Every transistor bench with cwire doubled to 0.3 fF at tt, ss and ff, each row judged as in sign-off.
+# WIRE_BENCHES picks some of them, each set into its own WIRE_OUT; the figures land in WIRE_OUT/spec/table.md.
+WIRE_BENCHES ?= loop model duty line line_mismatch
+WIRE_JOBS ?= 3
+WIRE_OUT ?= build/signoff/wire-loads
+.PHONY: wire-loads
+wire-loads: all
+	signoff sim signoff/strobe.toml $(WIRE_BENCHES) --corner tt,ss,ff --at cwire=0.3e-15 -j $(WIRE_JOBS) --out $(WIRE_OUT)
+
 # CROSSINGS
 # Corners the specification's ranges allow beyond the sign-off three, one at a time:
 # make crossing-duty CROSSING=ss-cold. The duty bench runs only the lock of its run 3g2_40.
