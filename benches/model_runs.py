@@ -247,9 +247,9 @@ def run(folder, record, names=None):
             times[name] = case_times(folder, name)
         except ModelRunError as error:
             lost[name] = f"{error}" + (f"; simulator: {errors[name]}" if errors[name] else "")
-    result, unsettled = figures(times) if times else ({figure: None for figure in FIGURES}, [])
+    result, unsettled = figures(times)
     if lost:
-        result.update({figure: None for figure in FIGURES})
+        result.update({key: None for figure in FIGURES for key in (figure, figure + "_case")})
     result.update(cases=times, unsettled=unsettled, lost=lost, corner=from_dict(record).name,
                   cpu_s=round(cpu_seconds() - start_cpu, 1), wall_s=round(time.time() - start_wall, 1))
     (folder / "summary.json").write_text(json.dumps(result, indent=1))
