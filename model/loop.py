@@ -154,6 +154,17 @@ class Plant:
         self.levels = deque([level] * corner.detector_latency_cycles,
                             maxlen=corner.detector_latency_cycles)
 
+    def preload(self, code_m: int, code_s: int, vd_v: float, drive_v=None, armed=False):
+        """Start at given codes with the pipeline full of their level and the duty loop at vd."""
+        for name, value in (("code_m", code_m), ("code_s", code_s)):
+            if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= CODE_MAX:
+                raise ValueError(f"{name} = {value!r} outside 0..{CODE_MAX}")
+        self.code_m = int(code_m)
+        self.code_s = int(code_s)
+        self.levels = deque([self.level()] * self.corner.detector_latency_cycles,
+                            maxlen=self.corner.detector_latency_cycles)
+        self.duty_loop.set_state(float(vd_v), drive_v, armed)
+
     @property
     def period_ps(self):
         return 1e12 / self.frequency_hz

@@ -181,6 +181,28 @@ def test_detector_pipeline(latency):
     assert decs == [1] * (latency - 1) + [0] * (11 - latency)
 
 
+def test_preload_starts_at_code_with_pipeline_full():
+    corner = linear_line(record("tt"))
+    period_ps = 4 * (40.0 + 1.25 * 50.5)
+    for code, level in ((50, 1), (51, 0)):
+        plant = Plant(corner, 1e12 / period_ps, 0.5)
+        plant.preload(code, code - 2, -0.004, armed=False)
+        samples = [plant.cycle(0, 0, 0, 1, 2, 0) for _ in range(4)]
+        assert [s.dec for s in samples] == [level] * 4
+        assert samples[0].phase_error_ps == pytest.approx(40.0 + 1.25 * (code - 2) - period_ps / 4)
+        assert samples[0].vd_v == pytest.approx(-0.004)
+        assert not any(s.branches_on for s in samples)
+
+    # amplifier settled on vd unless its output is given
+    plant = Plant(corner, 3.2e9, 0.5)
+    plant.preload(40, 40, -0.004)
+    assert plant.duty_loop.duty(0.5) == pytest.approx(0.5 + corner.centre_skew + corner.kc_per_v * corner.amp_gain * 0.004)
+    plant.preload(40, 40, -0.004, drive_v=0.01)
+    assert plant.duty_loop.duty(0.5) == pytest.approx(0.5 + corner.centre_skew + corner.kc_per_v * 0.01)
+    with pytest.raises(ValueError):
+        plant.preload(128, 40, 0.0)
+
+
 # STANDBY
 
 def test_standby():
