@@ -2,6 +2,7 @@
 import csv
 import json
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -62,7 +63,9 @@ def plot(runs, title, output):
         # DUTY
         start, end = summary["duty_step_start_ns"], summary["duty_step_end_ns"]
         duty.plot(*run["duty_pct"], lw=0.9, label="transistors")
-        duty.plot(*model["duty_pct"], lw=0.9, ls="--", label="model")
+        # the model's duty loop is set at the step's start, so its earlier periods stand for nothing
+        kept = [(when, value) for when, value in zip(*model["duty_pct"]) if when >= start - 0.01]
+        duty.plot(*zip(*kept), lw=0.9, ls="--", label="model")
         duty.axvspan(start, end, color="tab:gray", alpha=0.12, lw=0)
         duty.set_xlim(0, end + 2 * (end - start))
         duty.set_ylim(45, 57)
@@ -71,7 +74,7 @@ def plot(runs, title, output):
             phase.set_ylabel("slave error (ps)")
             duty.set_ylabel("strobe duty (%)")
             phase.legend(fontsize=8, loc="lower right")
-    figure.suptitle(title, fontsize=9)
+    figure.suptitle("\n".join(textwrap.wrap(title, 120)), fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 
