@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import measure  # noqa: E402
-from model.loop import lock_vd  # noqa: E402
+from model.loop import lock_vd, pump_rates  # noqa: E402
 from model.params import PRESET_DUTIES, Corner, ParamError, from_dict  # noqa: E402
 
 WRAPPER = ROOT / "benches" / "ctrl_track_start.sv"
@@ -204,20 +204,27 @@ def record_dict(record):
     return corner, data
 
 
-def duty_state(corner, rule, duty, input_duty, run_vd, lock_distance=None):
-    """vd and amplifier output (None when settled on vd) that give a first duty."""
+def duty_state(corner, rule, duty, input_duty, period, run_vd, lock_distance=None):
+    """vd at a period's start and amplifier output that give a first duty, by one of DUTY_RULES.
+
+    The rules set vd's mean over the period, which is what the amplifier sees, so vd at the
+    period's start lies half the pump ripple below it."""
     shift = duty - input_duty - corner.centre_skew
     if not corner.range_low < shift < corner.range_high:
         raise AgreementError(f"a duty of {100 * duty:.2f}% lies outside the model's control range")
+    drive = shift / corner.kc_per_v
     if rule == "lock_distance":
         if lock_distance is None:
             raise AgreementError("no vc - vr trace of the run for the lock_distance rule")
-        return lock_vd(corner, input_duty, 2) + lock_distance, shift / corner.kc_per_v
-    if rule == "settled":
-        return -shift / (corner.kc_per_v * corner.amp_gain), None
-    if rule == "held_vd":
-        return run_vd, shift / corner.kc_per_v
-    raise AgreementError(f"unknown duty start rule {rule!r}")
+        mean = lock_vd(corner, input_duty, 2) + lock_distance
+    elif rule == "settled":
+        mean = -drive / corner.amp_gain
+    elif rule == "held_vd":
+        mean = run_vd
+    else:
+        raise AgreementError(f"unknown duty start rule {rule!r}")
+    rising = pump_rates(corner, 2, 0.0)[0]
+    return mean - rising * duty * period / 2, drive
 
 
 def run_model(folder, setup):
@@ -328,7 +335,7 @@ def compare(folder, record, start, traces, rules=DUTY_RULES):
     figures = {}
     models = {}
     for rule in rules:
-        duty_vd, duty_drive = duty_state(corner, rule, duty[begin] / 100.0, input_duty, run_vd, distance)
+        duty_vd, duty_drive = duty_state(corner, rule, duty[begin] / 100.0, input_duty, period, run_vd, distance)
         setup = {"record": data, "code": code, "frequency_hz": 1.0 / period, "input_duty": input_duty,
                  "vd_v": run_vd, "drive_v": None, "first_edge_ps": edge_time(first_index) * 1e12,
                  "divider": (first_index - logic_index) % 4, "release_ps": release * 1e12,

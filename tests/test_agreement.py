@@ -11,7 +11,8 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "tools")]
 
 import agreement  # noqa: E402
 import plot_agreement  # noqa: E402
-from model import load, lock_vd  # noqa: E402
+from model import DutyLoop, load, lock_duty, lock_vd  # noqa: E402
+from model.loop import pump_rates  # noqa: E402
 
 PERIOD = 312.5e-12
 
@@ -153,18 +154,34 @@ def test_duty_still_moving_fails():
 
 def test_duty_start_rules_give_the_first_duty():
     corner = record("ss")
+    ripple = pump_rates(corner, 2, 0.0)[0] * 0.555 * PERIOD / 2
     for rule in agreement.DUTY_RULES:
-        vd, drive = agreement.duty_state(corner, rule, 0.555, 0.5, -0.011, -0.006)
-        if drive is None:
-            drive = -corner.amp_gain * vd
+        vd, drive = agreement.duty_state(corner, rule, 0.555, 0.5, PERIOD, -0.011, -0.006)
         assert 0.5 + corner.centre_skew + corner.kc_per_v * drive == pytest.approx(0.555)
-    vd, _ = agreement.duty_state(corner, "lock_distance", 0.555, 0.5, -0.011, -0.006)
-    assert vd == pytest.approx(lock_vd(corner, 0.5, 2) - 0.006)
-    assert agreement.duty_state(corner, "held_vd", 0.555, 0.5, -0.011)[0] == -0.011
+    vd, drive = agreement.duty_state(corner, "settled", 0.555, 0.5, PERIOD, -0.011)
+    assert vd + ripple == pytest.approx(-drive / corner.amp_gain)
+    vd, _ = agreement.duty_state(corner, "lock_distance", 0.555, 0.5, PERIOD, -0.011, -0.006)
+    assert vd + ripple == pytest.approx(lock_vd(corner, 0.5, 2) - 0.006)
+    vd, _ = agreement.duty_state(corner, "held_vd", 0.555, 0.5, PERIOD, -0.011)
+    assert vd + ripple == pytest.approx(-0.011)
     with pytest.raises(agreement.AgreementError):
-        agreement.duty_state(corner, "settled", 0.9, 0.5, 0.0)
+        agreement.duty_state(corner, "settled", 0.9, 0.5, PERIOD, 0.0)
     with pytest.raises(agreement.AgreementError):
-        agreement.duty_state(corner, "lock_distance", 0.55, 0.5, 0.0, None)
+        agreement.duty_state(corner, "lock_distance", 0.55, 0.5, PERIOD, 0.0, None)
+
+
+def test_settled_start_holds_its_duty():
+    # started settled at the lock point, the model's duty stays there: vd's mean, not its value
+    # at the period's start, is what the amplifier settles on
+    corner = record("tt")
+    vd, drive = agreement.duty_state(corner, "settled", lock_duty(corner, 2), 0.5, PERIOD, 0.0)
+    loop = DutyLoop(corner)
+    loop.set_state(vd, drive, armed=False)
+    duties = [loop.period(PERIOD, 0.5, 2, 0)[0] for _ in range(200)]
+    assert np.ptp(duties) < 1e-4
+    loop.set_state(vd + pump_rates(corner, 2, 0.0)[0] * lock_duty(corner, 2) * PERIOD / 2, drive, armed=False)
+    duties = [loop.period(PERIOD, 0.5, 2, 0)[0] for _ in range(200)]
+    assert np.ptp(duties) > 3e-3
 
 
 # WHOLE COMPARISON
