@@ -25,7 +25,7 @@ DUTY_BAND = 0.1            # the duty step ends inside this share of its excursi
 # vd as far from the model's lock point as the run's vc - vr is from its settled value then, and
 # the amplifier output set for that duty. settled: the amplifier settled on vd, and vd where the
 # model's own loop gives that duty. held_vd: vd from the run's start values, and the amplifier
-# output set for that duty.
+# output set for that duty. The first is judged, the others are printed beside it.
 DUTY_RULES = ("lock_distance", "settled", "held_vd")
 
 
@@ -112,7 +112,10 @@ def duty_step(cycles, duty, first):
     """Cycle indices where the run's duty step begins and ends.
 
     The step ends at the cycle from which the duty stays within DUTY_BAND of its excursion from
-    the settled value, and begins at the largest duty before that on the side it settles from."""
+    the settled value, and begins at the largest duty before that on the side it settles from:
+    the cycles before carry the supply ramp's kick to the control stage, which the model does not
+    have, and the error after is the run's static offset, which the integral would weight by the
+    length of the run."""
     cycles, duty = _series(cycles, duty, "duty trace")
     if duty.size < first + SETTLED_CYCLES + 2:
         raise AgreementError(f"duty trace of {duty.size} cycles is too short")
@@ -308,7 +311,7 @@ def compare(folder, record, start, traces, rules=DUTY_RULES):
     # release fall in the same input cycles. A strobe cycle belongs to the launch edge before it.
     phase = edge_phase(launch, period)
     logic_index = math.floor((logic_edge - phase) / period + 1e-6)
-    first_index = math.ceil((0.3 * period - phase) / period)
+    first_index = math.ceil((0.3 * period - phase) / period)  # past the supply ramp
     pairs = np.searchsorted(np.asarray(launch), cycles, side="right") - 1
     valid = pairs >= 0
     strobe_offset = float(np.median(cycles[valid] - np.asarray(launch)[pairs[valid]]))
