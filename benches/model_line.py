@@ -13,10 +13,10 @@ import spicerun  # noqa: E402
 CODE_MAX = 127
 LOCK_FREQUENCIES_HZ = (2.4e9, 2.8e9, 3.2e9)
 
-# With the two ends and code 120, every coarse code lies within 0.17 ps of the line bench's delay,
-# and the model's cold lock at 2.4, 2.8 and 3.2 GHz from 40 and 60% input kept every lock time,
-# dither code and master error of the full table at tt, ss and ff, where codes 0 and 127 alone
-# did not.
+# With the two ends and code 120, every coarse code lies within 0.17 ps of the line bench's delay
+# (0.34 ps without 120), and with the fine codes below, the model's cold lock at 2.4, 2.8 and
+# 3.2 GHz from 40 and 60% input kept every lock time, dither code and master error of the full
+# table at tt, ss and ff.
 COARSE_CODES = (0, 120, 127)
 
 # The interpolator's fine steps put a lock point up to 0.8 code below and 0.5 code above the coarse
@@ -161,7 +161,7 @@ REFINE_COUNTS = (3, 4)      # skews inside a 4 ps bracket, then inside 1 ps, for
 LEVELS = ("section",)
 
 
-def test_plan(skews):
+def skew_plan(skews):
     if not skews:
         raise ModelLineError("no detector skew to test")
     return list(WARM_UP) + list(skews) + list(reversed(skews))
@@ -169,7 +169,7 @@ def test_plan(skews):
 
 def detector_body(skews):
     """Deck text and the names it must measure, for source skews (positive when fb leads)."""
-    plan = test_plan(skews)
+    plan = skew_plan(skews)
     points = ["0 0"]
     for index, skew in enumerate(plan):
         rise = DETECTOR_START + index * PERIOD - skew
@@ -206,7 +206,7 @@ def detector_body(skews):
 
 def detector_rows(values, skews, supply):
     """(prior decision, skew at the section inputs, decision, source skew) for every tested period."""
-    plan = test_plan(skews)
+    plan = skew_plan(skews)
     rows = []
     for index in range(len(WARM_UP), len(plan)):
         names = (f"dec{index - 1}", f"dec{index}", f"tr{index}", f"tf{index}")

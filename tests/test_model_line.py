@@ -210,7 +210,7 @@ def test_detector_offset_known_answer(detector):
     assert offset == pytest.approx(0.3, abs=0.1)
     assert after_0 == pytest.approx(0.3, abs=0.1) and after_1 == pytest.approx(0.3, abs=0.1)
     assert len(stand_in.decks) == 3
-    assert stand_in.decks[0] == pytest.approx(list(model_line.test_plan(model_line.FIRST_SKEWS)))
+    assert stand_in.decks[0] == pytest.approx(list(model_line.skew_plan(model_line.FIRST_SKEWS)))
 
 
 def test_detector_offset_doubled(detector):
