@@ -1,7 +1,11 @@
-"""Closed loop at 3.2 GHz: a settling run with the line fitted to the line bench, beside ten reference cycles on transistors."""
+"""Closed loop at 3.2 GHz: a settling run with the line fitted to the line bench, beside ten reference cycles on
+transistors, and the loop model fitted to block decks at the corner. With --model it stops after the model."""
+import argparse
 import csv
+import json
 import math
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -10,11 +14,16 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parent.parent)]
+import agreement  # noqa: E402
 import cosim  # noqa: E402
 import line  # noqa: E402
 import measure  # noqa: E402
+import model_duty  # noqa: E402
+import model_line  # noqa: E402
+import model_runs  # noqa: E402
 import spicerun  # noqa: E402
+from model.params import ParamError, from_dict  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 312.5e-12
@@ -693,7 +702,86 @@ def table_and_calibration(folder, supply):
             fitted[code] = path_offsets(time_axis, values, supply)
             print(f"# fitted line at code {code}: fb - ref {fitted[code]['master'] * 1e12:.3f} ps, "
                   f"slave {fitted[code]['slave'] * 1e12:.3f} ps, {cpu:.0f} CPU s")
-    return table, transistor, fitted, sampling
+    return table, transistor, fitted, sampling, measured
+
+
+# LOOP MODEL
+# The model bench measures its record in short block decks. The loop bench measures the duty side
+# and the detector in the same decks beside its own table and calibration, and takes the model's
+# delay table from the line decks it runs anyway plus one deck of the model's other lock points.
+
+MODEL_JOBS = 2             # ngspice processes of the model's decks beside the loop's own
+MODEL_NICENESS = 10
+
+
+def model_record(line_part, duty_part, supply):
+    record = {"name": os.environ.get("SIGNOFF_CORNER", ""), "vdd_v": supply, **line_part, **duty_part}
+    from_dict(record)
+    return record
+
+
+def write_record(folder, record):
+    data = dict(record, section_delay_ps={str(code): delay for code, delay in record["section_delay_ps"].items()})
+    (Path(folder) / "model_record.json").write_text(json.dumps(data, indent=1) + "\n")
+
+
+def print_record(record):
+    for key, value in record.items():
+        if key != "section_delay_ps":
+            print(f"# record {key}: {value}")
+
+
+def path_offset_ps(table, transistor):
+    """Master path beyond four table sections, from the transistor calibration decks.
+
+    fb - ref there is the whole master path against the reference at a code, so what it holds
+    beyond 4 d(code) - T is the receiver's, the section inputs' and the tap buffers' share, which
+    moves the model's decision as the detector offset does."""
+    if not transistor:
+        raise LoopError("no transistor calibration deck for the model's path offset")
+    return float(np.mean([transistor[code]["master"] - (4 * table[code] - PERIOD) for code in transistor])) * 1e12
+
+
+def loop_model_record(folder, supply, measured, detector, duty_side, model_pool):
+    """The model's record in the loop bench, from the loop's line decks and the model's own."""
+    extra_codes = [code for code in model_line.fine_codes(measured) if code not in measured]
+    extra = line.measure("model_line_extra", extra_codes) if extra_codes else {}
+    offset, after_0, after_1 = detector.result()
+    print(f"# detector flip after 0 {after_0:.3f} ps, after 1 {after_1:.3f} ps")
+    for job in model_line.completion_jobs({**measured, **extra}, offset):
+        extra.update(model_pool.submit(line.measure, *job).result())
+    line_part = {"section_delay_ps": model_line.loop_table(measured, extra, offset_ps=offset),
+                 "detector_offset_ps": offset,
+                 "detector_latency_cycles": model_line.DETECTOR_LATENCY_CYCLES}
+    return model_record(line_part, duty_side.result(), supply)
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def model_main():
+    """The model bench: block decks, the record, and the model's cold lock and relock with the RTL."""
+    env = spicerun.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    spicerun.NICENESS = MODEL_NICENESS
+    with ThreadPoolExecutor(max_workers=START_JOBS) as pool, ThreadPoolExecutor(max_workers=2) as sides:
+        line_side = sides.submit(model_line.measure, folder, supply, pool)
+        duty_side = sides.submit(model_duty.measure, folder, supply, pool)
+        record = model_record(line_side.result(), duty_side.result(), supply)
+    decks_cpu = children_cpu()
+    write_record(folder, record)
+    print_record(record)
+    result = model_runs.run(folder / "model_runs", record)
+    print("\n".join(model_runs.report(result)))
+    print(f"model_decks_cpu_s = {decks_cpu:.1f}")
+    print(f"cpu_s = {children_cpu() + resource.getrusage(resource.RUSAGE_SELF).ru_utime:.1f}")
+    if result["lost"] or result["unsettled"] or any(result[name] is None for name in model_runs.FIGURES):
+        print("model bench: a case could not run or did not settle", file=sys.stderr)
+        return 1
+    return 0
 
 
 def main():
@@ -702,8 +790,20 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
 
-    # FITTED TABLE AND CALIBRATION
-    table, transistor, fitted, sampling = table_and_calibration(folder, supply)
+    # FITTED TABLE AND CALIBRATION, WITH THE MODEL'S DECKS BESIDE THEM
+    # The model's decks are niced behind the loop's own, which lie on the sign-off run's critical path.
+    model_pool = ThreadPoolExecutor(max_workers=MODEL_JOBS, initializer=spicerun.set_thread_niceness,
+                                    initargs=(MODEL_NICENESS,))
+    sides = ThreadPoolExecutor(max_workers=2, initializer=spicerun.set_thread_niceness, initargs=(MODEL_NICENESS,))
+    detector = model_pool.submit(model_line.detector_offset, supply)
+    duty_side = sides.submit(model_duty.measure, folder, supply, model_pool)
+    try:
+        table, transistor, fitted, sampling, measured = table_and_calibration(folder, supply)
+    except BaseException:
+        for pool in (sides, model_pool):
+            pool.shutdown(cancel_futures=True)
+        raise
+    record_side = sides.submit(loop_model_record, folder, supply, measured, detector, duty_side, model_pool)
     init = start_code(table)
     latency = calibrated_latency(transistor, fitted)
     print(f"# bridge latency master {latency[0] * 1e12:.3f} ps, slave {latency[1] * 1e12:.3f} ps")
@@ -732,6 +832,23 @@ def main():
         futures.update({name: pool.submit(simulate, *job) for name, job in jobs.items()})
         results = {name: future.result() for name, future in futures.items()}
 
+    # The settling run does not wait on the model: a record that cannot be made leaves the
+    # agreement rows without figures.
+    try:
+        record = record_side.result()
+        path_offset = path_offset_ps(table, transistor)
+        print(f"# master path offset {path_offset:.3f} ps beyond the table, from the calibration decks")
+        record["detector_offset_ps"] += path_offset
+        from_dict(record)
+        write_record(folder, record)
+        print_record(record)
+    except Exception as error:  # any failure of the model's decks or record
+        print(f"model record not made: {type(error).__name__}: {error}", file=sys.stderr)
+        record = None
+    finally:
+        sides.shutdown()
+        model_pool.shutdown()
+
     time_axis, values, cpu_settle = results["settle"]
     figures, traces = settle_figures(time_axis, values, supply)
     write_trace(folder, traces, time_axis, values, supply)
@@ -741,6 +858,26 @@ def main():
     # repeated as a figure, since signoff's summary shows only named figures
     print(f"settle_start_s = {settle_start:.0f}")
     print_figures(figures)
+
+    # MODEL AGAINST THE SETTLING RUN
+    # A failed comparison leaves both agreement rows without a figure, which fails them, and the
+    # ten-cycle figures still print.
+    try:
+        if record is None:
+            raise agreement.AgreementError("no model record")
+        start = agreement.settle_start(time_axis, values, supply, init, duty_wide(), PERIOD,
+                                       RESET_RELEASE + 10e-12, START_CYCLES)
+        agreed = agreement.compare(folder, record, start,
+                                   agreement.settle_traces(traces, time_axis, values, code_trace(values, supply)),
+                                   rules=("lock_distance",))
+    except agreement.AgreementError as error:
+        print(f"model agreement not measured: {error}", file=sys.stderr)
+    else:
+        for key, value in agreed.items():
+            if key in ("phase_model_error_pct", "duty_model_error_pct"):
+                print(f"{key} = {value:.3f}")
+            else:
+                print(f"# agreement {key}: {value}")
 
     steps = {}
     ten = {}
@@ -766,8 +903,11 @@ def main():
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--model", action="store_true", help="stop after the model's decks and runs")
+    arguments = parser.parse_args()
     try:
-        main()
-    except (spicerun.SpiceError, measure.MeasureError, cosim.CosimError, LoopError, ValueError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(model_main() if arguments.model else main())
+    except (spicerun.SpiceError, measure.MeasureError, cosim.CosimError, LoopError, ValueError, RuntimeError) as error:
+        print(f"{'model' if arguments.model else 'loop'} bench failed: {error}", file=sys.stderr)
         sys.exit(1)

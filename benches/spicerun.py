@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,6 +30,16 @@ REVERSAL_LIMIT = 1e-12
 # Niceness of every ngspice run started here; a bench that is off the sign-off run's critical
 # path raises it at its entry point.
 NICENESS = 0
+_thread = threading.local()
+
+
+def set_thread_niceness(niceness):
+    """Niceness of the ngspice runs started from this thread from now on, for a pool's initializer."""
+    _thread.niceness = niceness
+
+
+def niceness():
+    return getattr(_thread, "niceness", NICENESS)
 
 
 class SpiceError(RuntimeError):
@@ -107,7 +118,7 @@ def run_batch(deck, folder):
     log_path = deck.with_suffix(".log")
     with open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                   preexec_fn=lowered(NICENESS))
+                                   preexec_fn=lowered(niceness()))
         _, status, usage = os.wait4(process.pid, 0)
     return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime, log_path.read_text()
 
@@ -121,7 +132,7 @@ def run(name, title, body, levels=(), expect=(), timeout=3600):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text(title, body, levels))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                            text=True, timeout=timeout, preexec_fn=lowered(NICENESS))
+                            text=True, timeout=timeout, preexec_fn=lowered(niceness()))
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
