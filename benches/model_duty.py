@@ -32,6 +32,11 @@ BIAS_SETTLE_NS = 2.0
 HOLD_NS = 1.0
 CENTRE_HOLD_NS = 1.5
 EDGE_NS = 0.05
+# vc moves between holds with slow edges, because a step of vc kicks the ladder taps through the
+# comparators' gates. Entering the window still upsets the taps for about 2.5 ns.
+TARGET_EDGE_NS = 0.3
+RECOVERY_NS = 2.5
+TAP_TOLERANCE_V = 2e-4
 # Each hold is averaged over its last 40%, and its two halves of that must agree.
 AVERAGE_SHARE = 0.4
 HOLD_DRIFT = 0.02
@@ -41,7 +46,8 @@ OUTER_SPACINGS = 0.75
 # comparators resolve 3 mV in up to 1.6 ns (ff), which sets the holds.
 WINDOW_CHECK_V = 0.003
 CHECK_IN_NS = 1.5
-CHECK_OUT_NS = 3.5
+CHECK_OUT_NS = 4.0
+FLAG_SHARE = 0.25
 WINDOW_CHECKS = (("h1_in", True), ("h1_out", False), ("l1_in", True), ("l1_out", False))
 
 # AMPLIFIER DECK
@@ -143,9 +149,11 @@ def integrating_capacitor(netlist_text, params):
 
 # HOLDS
 
-def hold_mean(time_s, values, start, stop, share=AVERAGE_SHARE, drift=HOLD_DRIFT, floor=0.0):
+def hold_mean(time_s, values, start, stop, share=AVERAGE_SHARE, drift=HOLD_DRIFT, floor=0.0,
+              tolerance=None):
     """Mean of values over the last share of start..stop. The two halves of that span must agree
-    within drift of the mean's magnitude (or of floor, if larger), or the hold has not settled."""
+    within tolerance, or else within drift of the mean's magnitude (or of floor, if larger), or
+    the hold has not settled."""
     if not stop > start:
         raise BenchError("empty hold")
     begin = stop - share * (stop - start)
@@ -154,9 +162,23 @@ def hold_mean(time_s, values, start, stop, share=AVERAGE_SHARE, drift=HOLD_DRIFT
     _, second = signals.window(time_s, values, middle, stop)
     _, whole = signals.window(time_s, values, begin, stop)
     mean = float(np.mean(whole))
-    if abs(np.mean(second) - np.mean(first)) > drift * max(abs(mean), floor):
+    limit = drift * max(abs(mean), floor) if tolerance is None else tolerance
+    if abs(np.mean(second) - np.mean(first)) > limit:
         raise BenchError(f"hold {start * 1e9:.2f} to {stop * 1e9:.2f} ns still moving")
     return mean
+
+
+def flag_at_end(time_s, values, start, stop, level, share=FLAG_SHARE):
+    """True when a logic trace stays above level over the last share of start..stop, False
+    when it stays below, and an error when it crosses level there."""
+    if not stop > start:
+        raise BenchError("empty hold")
+    _, tail = signals.window(time_s, values, stop - share * (stop - start), stop)
+    if np.all(tail > level):
+        return True
+    if np.all(tail < level):
+        return False
+    raise BenchError(f"flag still switching {stop * 1e9:.2f} ns")
 
 
 # PUMPS, PRESETS AND BRANCHES
@@ -369,7 +391,7 @@ def pulses_per_cycle(rises, windows, period):
 
 # DECKS
 
-def pwl(points):
+def pwl(points, edge=EDGE_NS):
     """PWL text of (ns, volts) points, holding each level until the next edge."""
     text = [f"0 {points[0][1]:.5f}"]
     level = points[0][1]
@@ -377,7 +399,7 @@ def pwl(points):
         if value == level:
             continue
         text.append(f"{moment:.4f}n {level:.5f}")
-        text.append(f"{moment + EDGE_NS:.4f}n {value:.5f}")
+        text.append(f"{moment + edge:.4f}n {value:.5f}")
         level = value
     return f"pwl({' '.join(text)})"
 
@@ -415,6 +437,7 @@ def pump_schedule():
                 stby=0, fl_en=fast_lock, sink_p=0, preset=None)
     # Entering the window clears the branch latch, and each change of the pump switches
     # upsets the pump bias lines for over a nanosecond.
+    add("window_entry", RECOVERY_NS, target="zero", stby=0, fl_en=0, sink_p=0, preset=None)
     add("centre_source", CENTRE_HOLD_NS, target="zero", stby=0, fl_en=0, sink_p=0, preset=None)
     for preset in ("pup1", "pup2"):
         add(preset, HOLD_NS, target="zero", stby=0, fl_en=0, sink_p=0, preset=preset)
@@ -438,7 +461,7 @@ def pump_deck(supply, wave, largest):
     weights, terms = [], []
     for name in found:
         points = [(start, 1.0 if settings["target"] == name else 0.0) for _, start, _, settings in holds]
-        weights.append(f"vw_{name} w_{name} 0 {pwl(points)}")
+        weights.append(f"vw_{name} w_{name} 0 {pwl(points, TARGET_EDGE_NS)}")
         terms.append(f"v(w_{name})*({found[name]})")
     presets = []
     for preset in ("pdn1", "pdn2", "pup1", "pup2"):
@@ -622,8 +645,8 @@ def pump_figures(time_s, traces, holds, supply):
     """Ip, preset sinks, branch multiples, window and region edges from the pump deck."""
     span = {name: (start * 1e-9, stop * 1e-9) for name, start, stop, _ in holds}
 
-    def mean(trace, name, floor=0.0):
-        return hold_mean(time_s, traces[trace], *span[name], floor=floor)
+    def mean(trace, name, floor=0.0, tolerance=None):
+        return hold_mean(time_s, traces[trace], *span[name], floor=floor, tolerance=tolerance)
 
     # current into vc is positive from a source, into vr negative from a sink
     source_p = mean("vc_a", "centre_source") * -1
@@ -652,13 +675,17 @@ def pump_figures(time_s, traces, holds, supply):
         samples.append(values)
     multiples = multiples_by_region(samples)
 
-    taps = {name: mean(name, "centre_source", floor=supply) for name in LADDER_TAPS}
-    vr = mean("vr", "centre_source", floor=supply)
+    taps = {name: mean(name, "centre_source", tolerance=TAP_TOLERANCE_V) for name in LADDER_TAPS}
+    vr = mean("vr", "centre_source", tolerance=TAP_TOLERANCE_V)
     window, edges, centre = window_figures(taps, vr)
-    if mean("win", "centre_source", floor=supply) < supply / 2:
+
+    def flag(name):
+        return flag_at_end(time_s, traces["win"], *span[name], supply / 2)
+
+    if not flag("centre_source"):
         raise BenchError("win low at vc = vr")
     for name, inside in WINDOW_CHECKS:
-        if (mean("win", name, floor=supply) > supply / 2) != inside:
+        if flag(name) != inside:
             raise BenchError(f"win {'low' if inside else 'high'} {1e3 * WINDOW_CHECK_V:g} mV "
                              f"{'inside' if inside else 'outside'} the tap ({name})")
     details = {"ip_parts_a": (source_p, sink_p, source_n, sink_n), "branch_samples": samples,

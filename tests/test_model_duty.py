@@ -77,6 +77,24 @@ def test_hold_mean_of_a_settled_hold():
     assert duty.hold_mean(time, values, 1e-9, 2e-9) == pytest.approx(2.0)
 
 
+def test_hold_with_an_absolute_tolerance():
+    time = np.linspace(0, 2e-9, 401)
+    values = 0.37 + 1e-3 * time / 1e-9
+    assert duty.hold_mean(time, values, 1e-9, 2e-9) == pytest.approx(0.3718, abs=1e-4)
+    with pytest.raises(duty.BenchError, match="still moving"):
+        duty.hold_mean(time, values, 1e-9, 2e-9, tolerance=1e-4)
+
+
+def test_flag_at_end():
+    time = np.linspace(0, 2e-9, 401)
+    rising = np.where(time < 1.2e-9, 0.0, 0.7)
+    assert duty.flag_at_end(time, rising, 0, 2e-9, 0.35) is True
+    assert duty.flag_at_end(time, 0.7 - rising, 0, 2e-9, 0.35) is False
+    late = np.where(time < 1.8e-9, 0.0, 0.7)
+    with pytest.raises(duty.BenchError, match="switching"):
+        duty.flag_at_end(time, late, 0, 2e-9, 0.35)
+
+
 def test_hold_still_moving_fails():
     time = np.linspace(0, 2e-9, 401)
     values = 1.0 + 0.5 * time / 1e-9
