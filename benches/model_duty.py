@@ -42,12 +42,13 @@ AVERAGE_SHARE = 0.4
 HOLD_DRIFT = 0.02
 # Outer hold: three quarters of a tap spacing beyond the outermost tap
 OUTER_SPACINGS = 0.75
-# The window is read from its taps, so win is checked just inside and outside each edge. The
-# comparators resolve 3 mV in up to 1.6 ns (ff), which sets the holds.
+# The window is read from its taps, so win is checked just inside and outside each edge. At ss
+# the taps take 2 ns to recover from a move of vc and the comparator then resolves 3 mV in over
+# 1 ns, which sets the holds.
 WINDOW_CHECK_V = 0.003
 CHECK_IN_NS = 1.5
-CHECK_OUT_NS = 4.0
-FLAG_SHARE = 0.25
+CHECK_OUT_NS = 5.5
+FLAG_SHARE = 0.2
 WINDOW_CHECKS = (("h1_in", True), ("h1_out", False), ("l1_in", True), ("l1_out", False))
 
 # AMPLIFIER DECK
