@@ -23,7 +23,7 @@ LADDER_TAPS = ("h1", "h2", "h3", "h4", "l1", "l2", "l3", "l4")
 # PUMP AND WINDOW DECK
 # Every node hangs between off devices in standby and the latch is bistable with stby low, so the
 # operating point is found in standby with the duty bench's shunt, and every figure is read from
-# holds of a transient after standby exit. A DC sweep with stby low found no point at tt.
+# holds of a transient after standby exit. No operating point with stby low was found at tt.
 SHUNT = ".options rshunt=1e9"
 LARGEST_STEPS = ("4p", "2p")
 STEP_COLLAPSED = "timestep too small"
