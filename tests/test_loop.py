@@ -10,6 +10,7 @@ import loop  # noqa: E402
 import measure  # noqa: E402
 
 SUPPLY = 0.7
+ROOT = Path(__file__).resolve().parent.parent
 PERIOD = loop.PERIOD
 
 
@@ -623,13 +624,14 @@ def test_calibration_codes_sit_below_a_quarter_period():
 def test_confirmed_guess_runs_each_deck_once(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     decks = StartDecks(monkeypatch, bend=0.0)
-    table, transistor, fitted, _ = loop.table_and_calibration(tmp_path, SUPPLY)
+    table, transistor, fitted, _, measured = loop.table_and_calibration(tmp_path, SUPPLY)
     codes, full = expected_codes(0.0)
     assert codes == (59, 60)
     assert sorted(decks.transistor) == [59, 60]
     assert sorted(decks.fitted) == [59, 60]
     assert sorted(transistor) == sorted(fitted) == [59, 60]
     assert table == full
+    assert loop.interpolate(measured) == full
     assert decks.waited == [True, True]
     assert sorted(name for name, _ in decks.line_decks[:2]) == ["loop_line_coarse_a", "loop_line_coarse_b"]
 
@@ -638,7 +640,7 @@ def test_confirmed_guess_runs_each_deck_once(monkeypatch, tmp_path):
 def test_unconfirmed_guess_reruns_only_the_missing_codes(monkeypatch, tmp_path, bend, codes, extra):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     decks = StartDecks(monkeypatch, bend=bend)
-    table, transistor, fitted, _ = loop.table_and_calibration(tmp_path, SUPPLY)
+    table, transistor, fitted, _, measured = loop.table_and_calibration(tmp_path, SUPPLY)
     assert expected_codes(bend)[0] == codes
     assert sorted(decks.transistor) == sorted([59, 60] + extra)
     assert sorted(transistor) == sorted(fitted) == sorted(decks.fitted) == list(codes)
@@ -666,7 +668,7 @@ def test_corner_guess_starts_beside_the_coarse_decks(monkeypatch, tmp_path, gues
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setattr(loop, "CALIBRATION_GUESS", {"tt": guess, "ss": (1, 2)})
     decks = StartDecks(monkeypatch, bend=bend, waiting="coarse")
-    table, transistor, fitted, _ = loop.table_and_calibration(tmp_path, SUPPLY)
+    table, transistor, fitted, _, measured = loop.table_and_calibration(tmp_path, SUPPLY)
     assert decks.waited == [True, True]
     assert sorted(decks.transistor[:2]) == list(guess)
     assert sorted(transistor) == sorted(fitted) == sorted(decks.fitted) == list(codes)
@@ -681,3 +683,44 @@ def test_start_runs_only_the_coarse_decks_at_an_unknown_corner(monkeypatch, tmp_
     loop.table_and_calibration(tmp_path, SUPPLY)
     assert decks.waited == [False, False]
     assert sorted(decks.transistor) == [59, 60]
+
+
+# MODEL RECORD IN THE LOOP BENCH
+
+def test_path_offset_is_what_fb_minus_ref_holds_beyond_four_sections():
+    table = {44: 77.25e-12, 45: 78.0e-12}
+    transistor = {44: {"master": 4 * 77.25e-12 - loop.PERIOD + 2.5e-12},
+                  45: {"master": 4 * 78.0e-12 - loop.PERIOD + 3.5e-12}}
+    assert loop.path_offset_ps(table, transistor) == pytest.approx(3.0)
+    late = {code: {"master": value["master"] - 6e-12} for code, value in transistor.items()}
+    assert loop.path_offset_ps(table, late) == pytest.approx(-3.0)
+
+
+def test_path_offset_needs_a_calibration_deck():
+    with pytest.raises(loop.LoopError):
+        loop.path_offset_ps({44: 77.25e-12}, {})
+    with pytest.raises(KeyError):
+        loop.path_offset_ps({44: 77.25e-12}, {45: {"master": 0.0}})
+
+
+def typed_record(corner):
+    import tomllib
+    with open(ROOT / "tests" / "cases" / f"model_{corner}.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def test_model_record_joins_both_sides_and_is_checked(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    data = typed_record("tt")
+    line_keys = ("section_delay_ps", "detector_offset_ps", "detector_latency_cycles")
+    line_part = {key: data[key] for key in line_keys}
+    duty_part = {key: value for key, value in data.items() if key not in line_keys + ("name", "vdd_v")}
+    record = loop.model_record(line_part, duty_part, 0.7)
+    assert record["name"] == "tt" and record["vdd_v"] == 0.7
+    loop.write_record(tmp_path, record)
+    import json
+    written = json.loads((tmp_path / "model_record.json").read_text())
+    assert loop.from_dict(written).section_delay_ps == loop.from_dict(record).section_delay_ps
+    del duty_part["kc_per_v"]
+    with pytest.raises(loop.ParamError, match="kc_per_v"):
+        loop.model_record(line_part, duty_part, 0.7)

@@ -120,3 +120,18 @@ def test_run_at_the_module_niceness(tmp_path, monkeypatch, niceness_probe):
     monkeypatch.setattr(spicerun, "NICENESS", 0)
     spicerun.run("any", "* any", "")
     assert niceness_probe() == base
+
+
+def test_thread_niceness_stays_in_its_thread():
+    import threading
+    seen = {}
+
+    def worker():
+        spicerun.set_thread_niceness(10)
+        seen["worker"] = spicerun.niceness()
+
+    thread = threading.Thread(target=worker)
+    thread.start()
+    thread.join()
+    assert seen["worker"] == 10
+    assert spicerun.niceness() == spicerun.NICENESS == 0
