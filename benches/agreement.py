@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import measure  # noqa: E402
-from model.loop import lock_vd, pump_rates  # noqa: E402
+from model.loop import lock_vd, pump_rates, stage_drive  # noqa: E402
 from model.params import PRESET_DUTIES, Corner, ParamError, from_dict  # noqa: E402
 
 WRAPPER = ROOT / "benches" / "ctrl_track_start.sv"
@@ -215,7 +215,7 @@ def duty_state(corner, rule, duty, input_duty, period, run_vd, lock_distance=Non
     shift = duty - input_duty - corner.centre_skew
     if not corner.range_low < shift < corner.range_high:
         raise AgreementError(f"a duty of {100 * duty:.2f}% lies outside the model's control range")
-    drive = shift / corner.kc_per_v
+    drive = stage_drive(corner, shift)
     if rule == "lock_distance":
         if lock_distance is None:
             raise AgreementError("no vc - vr trace of the run for the lock_distance rule")

@@ -15,7 +15,7 @@ import spicerun
 
 FIGURES = ("pump_current_a", "cap_f", "amp_gain", "amp_pole1_hz", "amp_pole2_hz", "kc_per_v",
            "centre_skew", "range_low", "range_high", "window_v", "region_edges_v",
-           "branch_multiples", "preset_sinks")
+           "branch_multiples", "preset_sinks", "stage_curve")
 PRESETS = ("pdn2", "pdn1", None, "pup1", "pup2")  # record order, 45% to 55%
 REGIONS = 4  # branch regions beyond the window, window side first
 LADDER_TAPS = ("h1", "h2", "h3", "h4", "l1", "l2", "l3", "l4")
@@ -377,8 +377,12 @@ def stage_figures(levels, duties, balance):
     narrow = float(duties[-2]) - centre
     if not (wide > 0 > narrow):
         raise BenchError("the range ends are not on either side of the centre")
+    # The model follows the measured curve between the steps, because the slope between two steps
+    # differs from the fitted Kc by up to a fifth (1.56 against 1.29 /V at ss).
+    curve = sorted((float(balance - level), float(duty - centre)) for level, duty in zip(levels[:-1], duties[:-1]))
+    curve = [(drive, 0.0 if abs(drive) < 1e-12 else shift) for drive, shift in curve]
     return {"kc_per_v": kc, "centre_skew": centre - STAGE_INPUT_DUTY,
-            "range_low": narrow, "range_high": wide}
+            "range_low": narrow, "range_high": wide, "stage_curve": curve}
 
 
 def pulses_per_cycle(rises, windows, period):

@@ -41,10 +41,26 @@ def lock_duty(corner: Corner, preset):
     return -low / (high - low)
 
 
+def stage_shift(corner: Corner, drive_v):
+    """Duty shift of the control stage at an amplifier output, limited to the range ends."""
+    if corner.stage_curve is None:
+        return float(np.clip(corner.kc_per_v * drive_v, corner.range_low, corner.range_high))
+    drives, shifts = zip(*corner.stage_curve)
+    return float(np.interp(drive_v, drives, shifts))
+
+
+def stage_drive(corner: Corner, shift):
+    """Amplifier output that gives a duty shift inside the range."""
+    if corner.stage_curve is None:
+        return shift / corner.kc_per_v
+    drives, shifts = zip(*corner.stage_curve)
+    return float(np.interp(shift, shifts, drives))
+
+
 def lock_vd(corner: Corner, input_duty, preset):
     """vc - vr at lock, when the stage is inside its range."""
     shift = lock_duty(corner, preset) - input_duty - corner.centre_skew
-    return -shift / (corner.amp_gain * corner.kc_per_v)
+    return -stage_drive(corner, shift) / corner.amp_gain
 
 
 class DutyLoop:
@@ -72,8 +88,8 @@ class DutyLoop:
             self.inverse = np.linalg.inv(self.vectors)
             self.input_modes = self.inverse @ self.input
 
-        self.drive_low = corner.range_low / corner.kc_per_v
-        self.drive_high = corner.range_high / corner.kc_per_v
+        self.drive_low = stage_drive(corner, corner.range_low)
+        self.drive_high = stage_drive(corner, corner.range_high)
         self.standby()
 
     def standby(self):
@@ -113,7 +129,7 @@ class DutyLoop:
 
     def duty(self, input_duty):
         corner = self.corner
-        shift = np.clip(corner.kc_per_v * self.state[2], corner.range_low, corner.range_high)
+        shift = stage_shift(corner, self.state[2])
         return float(np.clip(input_duty + corner.centre_skew + shift, 0.0, 1.0))
 
     def period(self, period_s, input_duty, preset, fl_en):

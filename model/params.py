@@ -30,6 +30,9 @@ class Corner:
     region_edges_v: tuple[float, ...]  # |vc - vr| where the branch multiple changes
     branch_multiples: tuple[float, ...]  # branch current / Ip per region, window side first
     preset_sinks: tuple[float, ...]  # sink / Ip for presets 0..4
+    # The stage's measured duty shift against amplifier output, rising pairs from the narrow end to
+    # the wide end. Without it the shift is kc_per_v times the output, clipped at the range ends.
+    stage_curve: tuple[tuple[float, float], ...] | None = None
 
     def section_delays(self):
         codes = sorted(self.section_delay_ps)
@@ -37,6 +40,7 @@ class Corner:
 
 
 FIELD_NAMES = tuple(f.name for f in fields(Corner))
+OPTIONAL_FIELDS = ("stage_curve",)
 CODE_MAX = 127
 PRESET_DUTIES = (0.45, 0.475, 0.50, 0.525, 0.55)
 
@@ -99,10 +103,28 @@ def _delay_table(value):
     return table
 
 
+def _stage_curve(value, range_low, range_high):
+    name = "stage_curve"
+    points = _sequence(name, value)
+    if len(points) < 2:
+        raise ParamError(f"{name}: needs at least two points")
+    curve = []
+    for index, point in enumerate(points):
+        pair = _sequence(f"{name}[{index}]", point, 2)
+        curve.append((_number(f"{name}[{index}] drive", pair[0], -2.0, 2.0),
+                      _number(f"{name}[{index}] shift", pair[1], -1.0, 1.0)))
+    for (drive_a, shift_a), (drive_b, shift_b) in zip(curve, curve[1:]):
+        if drive_b <= drive_a or shift_b <= shift_a:
+            raise ParamError(f"{name}: drive and shift must both rise")
+    if abs(curve[0][1] - range_low) > 1e-6 or abs(curve[-1][1] - range_high) > 1e-6:
+        raise ParamError(f"{name}: must end at range_low and range_high")
+    return tuple(curve)
+
+
 def from_dict(data: dict) -> Corner:
     if not isinstance(data, dict):
         raise ParamError(f"corner record: expected a table, got {type(data).__name__}")
-    missing = [name for name in FIELD_NAMES if name not in data]
+    missing = [name for name in FIELD_NAMES if name not in data and name not in OPTIONAL_FIELDS]
     if missing:
         raise ParamError(f"{missing[0]}: missing")
     extra = sorted(set(data) - set(FIELD_NAMES))
@@ -134,6 +156,10 @@ def from_dict(data: dict) -> Corner:
     if sinks[2] != 0.0:
         raise ParamError("preset_sinks[2]: the 50% preset has no sink")
 
+    curve = None
+    if data.get("stage_curve") is not None:
+        curve = _stage_curve(data["stage_curve"], range_low, range_high)
+
     corner = Corner(
         name=name,
         vdd_v=_number("vdd_v", data["vdd_v"], 0.3, 1.5),
@@ -153,6 +179,7 @@ def from_dict(data: dict) -> Corner:
         region_edges_v=edges,
         branch_multiples=multiples,
         preset_sinks=sinks,
+        stage_curve=curve,
     )
     return corner
 

@@ -294,3 +294,49 @@ def test_garbled_toml(tmp_path):
         load(path)
     with pytest.raises(ParamError):
         load(tmp_path / "missing.toml")
+
+
+# STAGE CURVE
+
+def curved(name="tt", points=None):
+    data = raw(name)
+    low, high, kc = data["range_low"], data["range_high"], data["kc_per_v"]
+    data["stage_curve"] = points or [[low / kc, low], [-0.05, -0.05 * kc * 0.8], [0.0, 0.0],
+                                     [0.05, 0.05 * kc * 1.2], [high / kc, high]]
+    return data
+
+
+def test_stage_curve_sets_the_duty_between_its_points():
+    from model.loop import stage_drive, stage_shift
+    corner = from_dict(curved())
+    kc = corner.kc_per_v
+    assert stage_shift(corner, 0.025) == pytest.approx(0.025 * kc * 1.2)
+    assert stage_shift(corner, -0.025) == pytest.approx(-0.025 * kc * 0.8)
+    assert stage_shift(corner, 5.0) == pytest.approx(corner.range_high)
+    assert stage_shift(corner, -5.0) == pytest.approx(corner.range_low)
+    assert stage_drive(corner, stage_shift(corner, 0.03)) == pytest.approx(0.03)
+    linear = record()
+    assert stage_shift(linear, 0.025) == pytest.approx(0.025 * kc)
+    assert stage_shift(linear, 5.0) == pytest.approx(linear.range_high)
+
+
+def test_stage_curve_moves_the_lock_point():
+    corner = from_dict(curved())
+    linear = record()
+    # 46% input asks for a slightly wider strobe, where the curve is 1.2 times steeper than Kc
+    assert lock_vd(corner, 0.46, 2) == pytest.approx(lock_vd(linear, 0.46, 2) / 1.2, rel=1e-6)
+    loop = DutyLoop(corner)
+    loop.set_state(lock_vd(corner, 0.46, 2))
+    assert loop.duty(0.46) == pytest.approx(0.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("points, message", [
+    ([[0.1, 0.1]], "two points"),
+    ([[-0.3, -0.29], [0.2, 0.1], [0.1, 0.209]], "rise"),
+    ([[-0.3, -0.29], [0.0, 0.1], [0.2, 0.05]], "rise"),
+    ([[-0.3, -0.28], [0.2, 0.209]], "range_low"),
+    ([[-0.3, "x"], [0.2, 0.209]], "shift"),
+])
+def test_stage_curve_garbled_fails(points, message):
+    with pytest.raises(ParamError, match=message):
+        from_dict(curved(points=points))

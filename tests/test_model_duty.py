@@ -341,6 +341,21 @@ def test_stage_figures_known_answer():
     assert figures["range_low"] == pytest.approx(0.52 - 1.2 * (0.6 - 0.318) - 0.52)
 
 
+def test_stage_curve_follows_the_steps_from_the_narrow_end():
+    levels = duty.stage_levels(0.318, 0.1, 0.6)
+    duties = stage_duties(levels)
+    duties[2] += 0.01  # one step off the line, balance - 0.05 V
+    figures = duty.stage_figures(levels, duties, 0.318)
+    curve = figures["stage_curve"]
+    assert len(curve) == len(levels) - 1
+    assert curve[0][1] == pytest.approx(figures["range_low"]) and curve[-1][1] == pytest.approx(figures["range_high"])
+    assert curve[0][0] == pytest.approx(0.318 - 0.6) and curve[-1][0] == pytest.approx(0.318 - 0.1)
+    assert dict(curve)[0.0] == 0.0
+    step = min(curve, key=lambda point: abs(point[0] - 0.05))
+    assert step == (pytest.approx(0.05), pytest.approx(1.2 * 0.05 + 0.01))
+    assert all(b[0] > a[0] and b[1] > a[1] for a, b in zip(curve, curve[1:]))
+
+
 def test_stage_figures_sign_and_factor():
     levels = duty.stage_levels(0.318, 0.1, 0.6)
     figures = duty.stage_figures(levels, stage_duties(levels, kc=2.4), 0.318)
