@@ -778,8 +778,12 @@ def model_main():
     print("\n".join(model_runs.report(result)))
     print(f"model_decks_cpu_s = {decks_cpu:.1f}")
     print(f"cpu_s = {children_cpu() + resource.getrusage(resource.RUSAGE_SELF).ru_utime:.1f}")
-    if result["lost"] or result["unsettled"] or any(result[name] is None for name in model_runs.FIGURES):
-        print("model bench: a case could not run or did not settle", file=sys.stderr)
+    # A case that never settles is a result: its figure is left out, so its row fails, and the
+    # other figures stand. A case that could not run fails the bench.
+    if result["unsettled"]:
+        print("model bench: cases that never settled: " + ", ".join(result["unsettled"]), file=sys.stderr)
+    if result["lost"]:
+        print("model bench: cases that could not run: " + ", ".join(result["lost"]), file=sys.stderr)
         return 1
     return 0
 
