@@ -63,6 +63,11 @@ test: all
 loop: all
 	signoff sim signoff/strobe.toml loop --corner $(CORNER)
 
+# Model bench at one corner: block decks, the record, cold lock and relock with the RTL
+.PHONY: model
+model: all
+	signoff sim signoff/strobe.toml model --corner $(CORNER)
+
 signoff: all
 	signoff run signoff/strobe.toml
 

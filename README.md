@@ -98,6 +98,8 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 |---|---|
 | Closed loop at tt, printing its figures | `make loop CORNER=tt` |
 | Logic bench around the loop model | `make logic` |
+| Model bench at one corner: block decks, the model's record, cold lock and relock | `make model CORNER=tt` |
+| Every transistor bench with the wire loads doubled, at tt, ss and ff | `make wire-loads` |
 | Tests (what CI calls) | `make test` |
 | Whole sign-off | `make signoff` |
 | Line over 32 mismatch seeds | `make line-mismatch-32 CORNER=tt` |
