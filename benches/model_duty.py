@@ -10,6 +10,7 @@ from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import control_stage
+from duty import BenchError, RunFailed
 import measure as signals
 import spicerun
 
@@ -75,19 +76,6 @@ REPEAT_CYCLES = 6
 KC_OFFSETS_V = (-0.1, -0.05, 0.0, 0.05, 0.1)
 # duty at balance reached from below and from above
 REPEAT_LIMIT = 0.01
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-class RunFailed(spicerun.SpiceError):
-    """A failed ngspice run, with the CPU it took and its log."""
-
-    def __init__(self, message, cpu, log):
-        super().__init__(message)
-        self.cpu = cpu
-        self.log = log
 
 
 # NETLIST AND HEADER

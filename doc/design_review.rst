@@ -349,9 +349,10 @@ Review of the revised plan
      - major
      - Duty locked from the window comparators staying inside for the settling time, restarted
        on preset writes, out of range, loss of lock and standby exit.
-     - Logic bench cases (``rtl``): fast lock off, a preset write while locked. The model's
-       relock with fast lock on and off and the planted polarity fault are pending with the
-       model bench.
+     - Logic bench cases (``rtl``): fast lock off, a preset write while locked. The model bench
+       (``model``) times relock with fast lock on and off from the model's errors, never from a
+       flag, and the planted fault ``fast_lock_polarity`` (the enable inverted in the controller)
+       must fail relock_time at every corner.
 
 Jitter of the first control stage
 ---------------------------------
@@ -503,8 +504,10 @@ named here are from the schematic.
        Phase agreement is judged over the travel to the first reversal, the dither is compared
        on its own, and the 32 judged cycles lie inside the four-update hold.
      - The loop bench's settling run, started 10 ps off at the strobe and ended four updates
-       after the lock flag, with the 32 judged cycles the last of that hold. For the agreement
-       part, model_phase_agreement, which is pending until the model is built.
+       after the lock flag, with the 32 judged cycles the last of that hold. model_phase_agreement
+       at every corner, judged from the start to the first reversal of the code, with the dither's
+       codes and update period printed on their own (model notes, Agreement with the transistor
+       settling run).
    * - H2
      - A skew of the stage's centre puts every lock point the skew over A0·Kc away from the
        window's centre, so trading A0 against Kc cannot remove it. At ss the rising path runs

@@ -53,7 +53,7 @@ Each park node is held at its own pump's output (parkc at vc for pump P, park at
 
 The ladder current comes from pbias and nbias, so the tap spacing follows Iref and not the resistor spread. The window taps are vrb ± 25 mV (10 kΩ·rfac), then every 20 mV (8 kΩ·rfac) out to ± 85 mV. A DC operating point at tt gives 2.2 µA of ladder current, so the window edges sit 22 mV from vrb (21 mV at ss). The region comparators are five-transistor OTAs. The two window comparators have the same first stage (128-fin pair, 32-fin mirror, 5 µA tail), then a 64-fin PMOS common-source stage on a 5 µA load and an inverter, so hi1 and lo1 swing rail to rail.
 
-The window-side pair hi1 and lo1 shares a unit of 2 Ip (80 µA), hi2, lo2 and hi3, lo3 have units of 4 Ip (160 µA), and the outer pair a unit of 12 Ip (480 µA), so the regions beyond 25, 45, 65 and 85 mV carry 2, 6, 10 and 22 Ip. The window-side unit is the only one still on while hi1 lags the window entry, so it sets how far vc − vr overshoots before the latch clears. The outer unit may be large because every branch is off in lock. The sum flows through the 64-fin enable switch into the 96-fin pbx diode and its nbx mirror, and each pump's branch devices copy it 1:1 through switches of their own, so the steering switches and park buffers carry only Ip. The branch latch is a NOR latch. Standby sets it (armed high), and the first time both window comparators say "inside" with standby low it clears until the next standby. The DAC's enable and the pulls on the branch lines follow fl_en AND armed AND NOT stby.
+The window-side pair hi1 and lo1 shares a unit of 2 Ip (80 µA), hi2, lo2 and hi3, lo3 have units of 4 Ip (160 µA), and the outer pair a unit of 12 Ip (480 µA), so the regions beyond 25, 45, 65 and 85 mV are sized for 2, 6, 10 and 22 Ip. The model bench's pump deck measures less in the outer region and more near the window: 3.1, 6.7, 10.2 and 14.4 Ip at tt, 5.3, 8.2, 10.6 and 12.4 Ip at ss and 2.6, 6.2, 10.0 and 15.7 Ip at ff (mean of pump P's source and pump N's sink branch, which differ by 11 to 49%, model notes). The cause was not looked into. The window-side unit is the only one still on while hi1 lags the window entry, so it sets how far vc − vr overshoots before the latch clears. The outer unit may be large because every branch is off in lock. The sum flows through the 64-fin enable switch into the 96-fin pbx diode and its nbx mirror, and each pump's branch devices copy it 1:1 through switches of their own, so the steering switches and park buffers carry only Ip. The branch latch is a NOR latch. Standby sets it (armed high), and the first time both window comparators say "inside" with standby low it clears until the next standby. The DAC's enable and the pulls on the branch lines follow fl_en AND armed AND NOT stby.
 
 The outer region covers about 0.6 V of the 0.7 V from the rails, so its unit sets the standby exit. In scratch decks of the duty loop alone from standby exit (3.2 GHz, 60% input, 45% preset held from exit, C = 8.5 pF·cfac at +20%, schematic, commit b0e45c0) the window was reached 13.1 ns (tt), 17.1 ns (ss) and 5.3 ns (ff, 2 ps step) after stby fell. Branches of 2, 4, 6 and 16 Ip (commit aab1c69) gave 17.6, 22.1 and 7.9 ns. These decks were not rerun with C = 6.5 pF.
 

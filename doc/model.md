@@ -57,13 +57,15 @@ With the branches off the pumps balance at D* = (2 − s_dn)/(4 − s_dn − s_u
 ### Amplifier and control stage
 
 - a1' = ω1·(−A0·vd − a1), a2' = ω2·(a1 − a2),
-- D = d_in + ΔDc + clip(Kc·a2, range_low, range_high), limited to 0 to 1.
+- D = d_in + ΔDc + S(a2), limited to 0 to 1.
 
-The amplifier is inverting in the model, so that a larger vd gives a narrower strobe and the loop is negative feedback with Kc positive. In the circuit vctl rises with vc − vr and a higher vctl narrows the strobe (Kc is the negated slope in the control stage notes), so the circuit's sign sits in the stage. At the end of every period vd is clipped to ±vdd, where vc and vr reach the rails, and a1 and a2 are clipped to range_low/Kc and range_high/Kc, because the amplifier's output swing ends about where the stage's range does (0.136 to 0.566 V at tt, against a balance of 0.318 V). Without that the amplifier would wind up to −A0·vdd at standby exit and hold the stage at its end for several ns after vd has come back.
+S is the control stage's measured duty shift against the amplifier's output, linear between the points of the record's stage curve and held at its ends, which are the range ends. A record without a curve takes S(a2) = clip(Kc·a2, range_low, range_high). The curve matters because the slope between two of its points differs from the fitted Kc by up to a fifth (1.57 against 1.29 /V at ss on the wide side).
+
+The amplifier is inverting in the model, so that a larger vd gives a narrower strobe and the loop is negative feedback with Kc positive. In the circuit vctl rises with vc − vr and a higher vctl narrows the strobe (Kc is the negated slope in the control stage notes), so the circuit's sign sits in the stage. At the end of every period vd is clipped to ±vdd, where vc and vr reach the rails, and a1 and a2 are clipped to the outputs that give the range ends, because the amplifier's output swing ends about where the stage's range does (0.136 to 0.566 V at tt, against a balance of 0.318 V). Without that the amplifier would wind up to −A0·vdd at standby exit and hold the stage at its end for several ns after vd has come back.
 
 The duty of a period is set by a2 at its starting edge. The period then integrates in two phases of constant pump current, D·T and (1 − D)·T long, each solved exactly: x(t) = e^(At)·x0 + ∫ e^(Aτ) dτ·b·r, with r the phase's dvd/dt. A is lower triangular with eigenvalues 0, −ω1 and −ω2, so the solution goes through its eigenvectors, and through scipy's expm when the two poles are equal.
 
-The lock point in vd, with the stage inside its range, is vd* = (d_in + ΔDc − D*)/(A0·Kc). vd carries the pump ripple, a triangle of about 2·Ip·D·T/C peak to peak (1.8 mV at tt, 3.2 GHz), which the amplifier averages.
+The lock point in vd, with the stage inside its range, is vd* = −S⁻¹(D* − d_in − ΔDc)/A0, which is (d_in + ΔDc − D*)/(A0·Kc) for a linear stage. vd carries the pump ripple, a triangle of about 2·Ip·D·T/C peak to peak (1.8 mV at tt, 3.2 GHz), which the amplifier averages.
 
 ### Window, branches and standby
 
@@ -94,7 +96,7 @@ At ss the 50% lock point from 40% input lies outside the 21 mV window, as in the
 
 ## Parameter record
 
-Every field is required, and a missing, extra, wrong-typed, NaN or out-of-range field raises `ParamError` naming it. The delay table must hold codes 0 and 127 and rise with the code. The figures are from the schematic (transistors with wire loads), typed in from the notes named.
+Every field but the stage curve is required, and a missing, extra, wrong-typed, NaN or out-of-range field raises `ParamError` naming it. The delay table must hold codes 0 and 127 and rise with the code, and the stage curve must rise in both drive and shift and end at the range ends. The model bench measures its own record at each corner (below). The logic bench runs on the typed-in records of this table, whose figures are from the schematic (transistors with wire loads), typed in from the notes named.
 
 | Field | Unit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -143,11 +145,92 @@ Every other case ends within 0.1% of its target (45.098% and 54.902%, the sinks'
 
 The slowest settling from the window edge is 15.3 ns at tt, 38.4 ns at ss and 5.6 ns at ff. In the standby-exit runs the time from the first window entry to settled reaches 14.4, 37.9 and 6.3 ns, so the duty-locked wait must cover about 39 ns at ss. Fast lock off lengthens every standby exit by 3.6 to 23.8 times, most at 60% input with the 45% preset, where the stage's narrow end leaves the least net pump current.
 
+## Model bench
+
+The bench `model` in the sign-off configuration is the loop script stopping after the model (`python3 benches/loop.py --model`). At each corner it measures the record in short block decks through the header and netlist that signoff gives it, builds the record, checks it with `from_dict`, writes it to `model_record.json` in the run folder, and then runs the model with the controller's RTL under Icarus and cocotb. It shares no result with another bench and keeps no cache.
+
+| Deck | Leaves | Figures |
+|---|---|---|
+| Line, codes 0, 120 and 127 (`benches/model_line.py`) | one section and its copy, as in the line bench | the coarse part of section_delay_ps |
+| Line, three codes around each lock point at 2.4, 2.8 and 3.2 GHz | the same | the fine part of section_delay_ps; one more deck only if a lock point is not bracketed by neighbouring codes |
+| Detector, three decks of a rising and falling skew sweep | bbpd with ref and fb on section inputs | detector_offset_ps, the mean of the flips after a 0 and after a 1, to ±0.1 ps |
+| Pumps and window, one transient after standby exit (`benches/model_duty.py`) | duty_bias, both pumps, duty_preset, duty_vddc | pump_current_a, preset_sinks, branch_multiples, window_v, region_edges_v |
+| Amplifier, DC and AC about its balance | duty_amp with the control stage's input as its load | amp_gain, amp_pole1_hz, amp_pole2_hz (the second pole and the right-half-plane zero lumped as 1/p = 1/p2 + 1/z), the output range |
+| Control stage stepped about the balance, 3.2 GHz, 50% input | duty_ctrl, duty_drv | kc_per_v (slope over ±0.1 V), centre_skew, range_low, range_high, stage_curve |
+
+cap_f is read from the netlist (6.5 pF times cfac), and detector_latency_cycles is the design's pipeline of three input periods.
+
+With three coarse codes and the fine codes at the lock points, a cycle-by-cycle copy of the controller's delay path around the plant gave the same lock time, dither codes and master error as the full 128-code table at every corner, frequency and input duty. Codes 0 and 127 alone lost the lower dither code at ff and 2.4 GHz.
+
+The runs (`benches/model_runs.py`, `benches/model_cases.py`) take the unchanged controller RTL with the logic bench's `Bench` around the plant, at 2.4, 2.8 and 3.2 GHz with 40 and 60% input, and at 3.2 GHz also with the end preset on the far side (55% from 40% input, 45% from 60% input):
+
+- cold lock from the reset release, fast lock on,
+- relock from the first input edge after a 100 ns standby, with fast lock on and with fl_en cleared by a CTRL write before standby.
+
+A time is the start of the first input period from which the slave error stays within ±6 ps and the duty error within ±1.5% for at least 100 ns, which is longer than eight fine updates at 2.4 GHz and about ten of the duty loop's slowest time constants. No time comes from a flag. cold_lock_ns, relock_ns and relock_slow_ns are the worst over the cases. A case that never settles gives no time, its figure is left out so that its row fails, and the other figures stand.
+
+The records measured at each corner (schematic, runs below):
+
+| Field | tt | ss | ff |
+|---|---|---|---|
+| section_delay_ps | codes 0, 44 to 46, 55 to 57, 70 to 72, 120, 127; 31.369 to 161.126 | codes 0, 26 to 28, 34 to 36, 45 to 47, 120, 127; 40.954 to 215.262 | codes 0, 65 to 67, 79 to 81, 97 to 99, 120, 127; 25.525 to 126.402 |
+| detector_offset_ps | +0.050 | −0.100 | +0.128 |
+| pump_current_a | 36.67e-6 | 28.30e-6 | 49.72e-6 |
+| cap_f | 6.5e-12 | 7.8e-12 | 5.2e-12 |
+| amp_gain | 6.993 | 4.759 | 9.568 |
+| amp_pole1_hz, amp_pole2_hz | 146.5e6, 1.699e9 | 103.1e6, 0.903e9 | 228.6e6, 3.165e9 |
+| kc_per_v | 1.222 | 1.288 | 1.179 |
+| centre_skew | +0.0548 | −0.0347 | +0.0872 |
+| range_low, range_high | −0.314, +0.178 | −0.216, +0.164 | −0.347, +0.166 |
+| window_v | 0.0221 | 0.0213 | 0.0233 |
+| region_edges_v | 0.0398, 0.0575, 0.0752 | 0.0383, 0.0553, 0.0723 | 0.0420, 0.0606, 0.0792 |
+| branch_multiples | 3.14, 6.73, 10.24, 14.43 | 5.31, 8.18, 10.58, 12.44 | 2.59, 6.23, 9.96, 15.70 |
+| preset_sinks | 0.3568, 0.1903, 0, 0.1898, 0.3560 | 0.3560, 0.1897, 0, 0.1833, 0.3455 | 0.3566, 0.1902, 0, 0.1903, 0.3568 |
+| stage_curve, shift at drive −0.1, −0.05, +0.05, +0.1 V | −0.129, −0.064, +0.062, +0.113 | −0.121, −0.064, +0.079, +0.130 | −0.125, −0.061, +0.059, +0.109 |
+
+Against the typed-in records the second pole is 2.2 to 2.7 times higher (the right-half-plane zero of the 22 fF amplifier lies at 1.1 to 4.4 GHz, where the estimate had taken the older 45 fF amplifier's phase), the centre skew is the duty at the balance rather than the mid-point of the range ends, and the branches beyond the window carry 12 to 16 Ip in the outer region rather than 22, with pump N's sink branch 11 to 49% above pump P's source branch. The duty loop notes' branch multiples come from the unit sizes, and the cause of the difference was not looked into.
+
+Model figures on the records measured at each corner, run `signoff sim signoff/strobe.toml model` at commit dce40be (tt and ff) and fc83798 (ss):
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| cold_lock_ns | 162.6 | 110.9 | 165.9 | 600 ns |
+| relock_ns, fast lock on | 23.1 | none; 26.6 to 39.6 over the seven cases that settle | 13.4 | 64 ns, 32 ns stretch |
+| relock_slow_ns, fast lock off | 302.8 | none; 157.5 to 493.8 over those cases | 188.1 | |
+| CPU, decks and runs | 281 s | 291 s | 327 s | 600 s on the slower machine |
+
+Every cold lock is longest at 2.4 GHz, where the search runs furthest. At ss the 55% preset from 40% input never comes within 1.5%, because the stage's wide end stops the strobe at 52.9% (centre skew −3.5%, wide end +16.4% of the period), the duty loop's miss at ss that the duty bench shows too. The slowest relock with fast lock off is the 45% preset from 60% input at every corner.
+
+The planted fault `tests/cases/fast_lock_polarity.patch` inverts the controller's fast-lock enable. On the typed-in records it moved relock_ns to 283.1 ns (tt), 451.3 ns (ss) and 194.7 ns (ff), each past the 64 ns row.
+
+## Agreement with the transistor settling run
+
+The loop bench measures the same record beside its line table and calibration, niced behind them, with two differences. The delay table holds every code the loop bench measures (its own table for the fitted line and one deck of the model's other codes), and the detector offset carries the master path's offset from the transistor calibration decks: fb − ref there minus 4·d(code) − T, the share of the receiver, section inputs and tap buffers beyond four table sections (+2.87 ps at tt, +4.40 ps at ss and +2.26 ps at ff in the saved runs). After the settling run, `benches/agreement.py` starts the model with the controller RTL (`benches/ctrl_track_start.sv`, the settling run's forced fine tracking without the line) from the run's own start: the same start code and reset release, the same input, the first edge aligned on the run's slave launch edges, and the duty loop set at the peak of the run's duty step with its first duty equal to the run's, and with vc − vr as far from the model's lock point as the run's is from its own.
+
+Agreement is 100·∫|e_model − e_transistor| dt / ∫|e_transistor| dt. The phase is judged from the start to the first reversal of the code. The dither after it is compared on its own (codes held, update period) and printed. The duty is judged from the peak of the run's duty step to the cycle from which it stays within a tenth of the step of its settled value, because only the run's static offset remains after that.
+
+Replays of the loop bench's glue on the settling runs of the clean-clone sign-off run of commit 55f4976 (model on records measured by the same decks against the schematic's settling run):
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| model_phase_agreement | 0.42% | 1.31% | 2.00% | 20% |
+| model_duty_agreement, stage curve | 4.32% | 14.30% | 4.14% | 20% |
+| model_duty_agreement, linear Kc (first attempt) | 5.86% | 21.20% | 6.69% | |
+| Dither codes, run and model | 44-45, 44-45 | 25-26, 25-26 | 65-66, 65-66 | |
+| Update period, run and model | 8.75 ns, 8.75 ns | 8.75 ns, 8.75 ns | 8.75 ns, 8.75 ns | |
+
+The first attempt used the stage's fitted Kc of 1.29 /V at ss, while the run's step from 55.5% down to 50% lies where the stage's slope is 1.57 /V. The model's duty then fell slower after the first nanoseconds, and the figure was 21.2% against 20%. With the measured curve it is 14.3%, of which most is the run's static offset (it settles at 49.77%, the model at 50.00%), which the model leaves out with the driver's and receiver's duty distortion.
+
+![Model against the settling runs](model_agreement.png)
+
+![Cold lock and relock from the model](model_lock.png)
+
 ## Not in the model
 
 - the receiver's duty distortion (−0.2 to −0.5% of the period in the clocking notes) and its gating beyond holding every state,
 - the window's offset from vr (vrb − vr of +3.2 mV at tt and +9.4 mV at ss), so the model's window is centred,
-- the amplifier's falling gain away from balance and the stage's Kc that changes with input duty (0.71 to 1.76 /V at ss),
+- the amplifier's falling gain away from balance, and the stage curve's change with input duty and frequency (the curve is measured at 3.2 GHz with 50% input; Kc spans 0.71 to 1.76 /V at ss over 40 to 60% input),
+- the master path's offset in the model bench's record (the loop bench adds it from its calibration decks),
 - the stage's ready time after standby exit (up to 5 ns of strobe held low),
 - mismatch and noise.
 
