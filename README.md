@@ -26,7 +26,7 @@ The closed loop is judged by two runs, as the specification allows where a whole
 
 ### Results
 
-Every figure below comes from the schematic (transistors, with 0.15 fF on every internal net) and has no mismatch unless it says so, except the logic bench, whose figures come from the RTL around the loop model. The run column names the bench in `benches/` and the corner. `loop`, `line`, `line_mismatch` and `duty` are in `signoff/strobe.toml`. The duty bench runs there at every corner from standby exit: four runs that lock at 50%, the end presets at 3.2 GHz, and 8 mismatch seeds on the 3.2 GHz cases nearest the limit. The logic bench `rtl` is in `signoff/strobe.toml` too, with no corners. The control-stage bench runs from `benches/blocks.toml` (`make control-stage`), and so do the middle presets, every preset at 2.4 GHz and 32 seeds (`make duty-presets`).
+Every figure below comes from the schematic (transistors, with 0.15 fF on every internal net) and has no mismatch unless it says so, except the logic bench, whose figures come from the RTL around the loop model. The run column names the bench in `benches/` and the corner. `loop`, `model`, `line`, `line_mismatch` and `duty` are in `signoff/strobe.toml`. The model bench is the loop script stopping after the loop model, whose record it measures in short block decks at the corner; its figures come from the model, not from transistors. The duty bench runs there at every corner from standby exit: four runs that lock at 50%, the end presets at 3.2 GHz, and 8 mismatch seeds on the 3.2 GHz cases nearest the limit. The logic bench `rtl` is in `signoff/strobe.toml` too, with no corners. The control-stage bench runs from `benches/blocks.toml` (`make control-stage`), and so do the middle presets, every preset at 2.4 GHz and 32 seeds (`make duty-presets`).
 
 | Figure | Value | Limit or budget | Run |
 |---|---|---|---|
@@ -54,11 +54,15 @@ Every figure below comes from the schematic (transistors, with 0.15 fF on every 
 | Control stage range at 3.2 GHz, 50% input | 73.1 to 23.2% (tt), 63.8 to 23.9% (ss), 74.9 to 24.4% (ff) | 76 to 24% | `control_stage`, vctl = vdd/2 ± 0.25 V |
 | Control stage and driver power at 3.2 GHz | 0.175 mW (tt), 0.157 mW (ss), 0.192 mW (ff) | 0.2 mW at tt planned | `control_stage` |
 | Control stage ready after standby exit, within 2% | 2.99 ns (tt), 3.30 ns (ss), 2.67 ns (ff) | 5 ns | `control_stage` |
+| Cold lock to both the phase and duty limits, worst of 2.4, 2.8 and 3.2 GHz from 40 and 60% input | 162.6 ns (tt), 110.9 ns (ss), 165.9 ns (ff) | ≤ 600 ns | `model`, `signoff sim` at commits dce40be and fc83798, loop model on records measured at the corner (model) |
+| Relock from standby exit to both limits, fast lock on | 23.1 ns (tt), 13.4 ns (ff); no figure at ss, where the 55% preset from 40% input never comes within 1.5% (the stage's wide end), the other cases 26.6 to 39.6 ns | ≤ 64 ns, 32 ns stretch | same runs |
+| Relock with fast lock off | 302.8 ns (tt), 188.1 ns (ff); 157.5 to 493.8 ns at ss over the cases that settle | | same runs |
+| Model against the settling run, phase and duty | 0.42 and 4.32% (tt), 1.31 and 14.30% (ss), 2.00 and 4.14% (ff) | ≤ 20% | the loop bench's glue replayed on the settling runs of the clean-clone sign-off run of commit 55f4976, records measured by the same decks |
 | Logic bench: failed checks, cases | 0 failures and 28 cases, with 3 listed misses: cold lock on the ss table from 40% input never asserts lock, because the ss record's duty loop locks outside the window (the duty loop's ss miss) | 0, at least 8 | `rtl`, clean-clone sign-off run of commit a907c72, RTL around the loop model with typed-in records (model, not transistors) |
 | Controller flops | 154 | ≤ 250 | Yosys generic synthesis of `rtl/` |
 | Control stage and driver random jitter, estimate from .noise sensitivities | 0.42 ps falling and 0.28 ps rising (3.2 GHz), 0.60 and 0.41 ps (2.4 GHz) an edge | 0.3 ps planned | hand estimate in `doc/control_stage.md`, tt |
 
-The line figures are described in `doc/line.md`, the receiver and detector in `doc/clocking.md`, the crossings run so far in `doc/crossings.md`, the redesigned duty loop in `doc/duty_loop.md` and its control stage in `doc/control_stage.md`, the closed loop and its CPU time in `doc/loop.md`, and the controller in `doc/controller.md`. `doc/design_review.rst` lists the faults found in the plan and the first cut, and what covers each.
+The line figures are described in `doc/line.md`, the receiver and detector in `doc/clocking.md`, the crossings run so far in `doc/crossings.md`, the redesigned duty loop in `doc/duty_loop.md` and its control stage in `doc/control_stage.md`, the closed loop and its CPU time in `doc/loop.md`, the controller in `doc/controller.md`, the loop model, its bench and its agreement with the transistors in `doc/model.md`, and every row with the wire loads doubled in `doc/wire_loads.md`. `doc/design_review.rst` lists the faults found in the plan and the first cut, and what covers each.
 
 ### Sign-off time
 
