@@ -20,14 +20,14 @@ The 0.15 fF column is the sign-off corners' own: the clean-clone sign-off run of
 | slave_delay_line_mismatch, 8 seeds | ±6 ps | −1.29 to +1.83 (tt), −2.14 to +1.69 (ss), −1.47 to +0.93 ps (ff) | −1.49 to +1.30 (tt), −2.13 to +2.21 (ss), −1.17 to +1.43 ps (ff) | 3.8 ps at ss |
 | range_spare_3g2, −40 and 125 °C | ≥ 1 step | 6.43, 4.89 (tt); 4.71, 3.31 (ss); 8.20, 6.31 (ff) | 5.02, 3.66 (tt); 3.46, 2.35 (ss); 6.65, 5.06 (ff) | 1.35 steps at ss, 125 °C |
 | range_spare_2g4, −40 and 125 °C | ≥ 1 step | 5.91, 8.08 (tt); 8.43, 10.18 (ss); 3.61, 5.97 (ff) | 7.98, 9.76 (tt); 10.13, 11.58 (ss); 5.75, 7.83 (ff) | 4.75 steps at ff, −40 °C |
-| duty_error, nominal and seeds | ±1.5% | −0.085 to +0.540% (tt), +0.010 to +0.556% (ff); ss misses from 40% input | −0.116 to +0.490% (tt); ss −0.156 to −0.803% from 60% input and a seed at +1.573%, and the 40% input cases drift by 0.29 to 1.63% | 1.01% at tt; fails at ss |
-| duty_preset_error, nominal and seeds | ±1.5% | −0.873 to +0.446% (tt), −0.507 to +0.856% (ff); ss to −3.824% | −0.796 to +0.393% (tt); ss −5.169 to +0.167% | 0.70% at tt; fails at ss |
+| duty_error, nominal and seeds | ±1.5% | −0.085 to +0.540% (tt), +0.010 to +0.556% (ff); ss misses from 40% input | −0.116 to +0.490% (tt); ss −0.156 to −0.803% from 60% input and a seed at +1.573%, and the 40% input cases drift by 0.29 to 1.63%; ff −0.025 to +0.008% over the four lock runs, seeds not finished | 1.01% at tt; fails at ss |
+| duty_preset_error, nominal and seeds | ±1.5% | −0.873 to +0.446% (tt), −0.507 to +0.856% (ff); ss to −3.824% | −0.796 to +0.393% (tt); ss −5.169 to +0.167%; ff −0.197 and +0.131% (the two end presets), seeds not finished | 0.70% at tt; fails at ss |
 | cold_lock_time | ≤ 600 ns | 162.6 (tt), 110.9 (ss), 165.9 ns (ff) | 159.3 (tt), 165.9 ns (ff); ss no figure (see below) | 434 ns at ff |
 | relock_time | ≤ 64 ns | 23.1 (tt), none (ss), 13.4 ns (ff) | 22.8 (tt), 12.9 ns (ff); ss no figure | 41 ns at tt |
 | relock_time_without_fast_lock (stretch, no limit) | | 302.8 (tt), none (ss), 188.1 ns (ff) | 301.9 (tt), 183.1 ns (ff) | |
 | model_phase_agreement, model_duty_agreement | ≤ 20% | see the model notes | not run | |
 
-The duty bench at ff with 0.3 fF was still running when these notes were written, and its rows have no figure here.
+The duty bench at ff with 0.3 fF ran its four lock runs and both end presets, and then passed the bench's 90 minutes in its seeds, niced to 19 behind the sign-off run, so signoff gave the rows no figure at ff. The figures above are the bench's own lines for the runs that finished.
 
 ## Rows that fail at doubled loads
 
