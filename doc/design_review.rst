@@ -352,7 +352,8 @@ Review of the revised plan
      - Logic bench cases (``rtl``): fast lock off, a preset write while locked. The model bench
        (``model``) times relock with fast lock on and off from the model's errors, never from a
        flag, and the planted fault ``fast_lock_polarity`` (the enable inverted in the controller)
-       must fail relock_time at every corner.
+       moves relock_time from 23.1 to 302.8 ns at tt and from 13.4 to 188.1 ns at ff. signoff
+       cannot count it while relock_time fails at ss without it, so it stands in signoff/pending.
 
 Jitter of the first control stage
 ---------------------------------
@@ -532,8 +533,10 @@ named here are from the schematic.
        needs the bench cuts and a duty loop of about 200 devices. A larger settling step is
        ruled out, because at ff the calibration's fitted deck collapsed at 3 and 4 ps.
      - The timed clean-clone CI run, with each bench's CPU in the loop notes (CI time against
-       the budget): 104 minutes for commit 3355ab0 and 98 minutes for commit c47ba1b. The
-       smaller duty loop is not built, and ci-time stands in signoff/pending.
+       the budget): 104 minutes for commit 3355ab0, 98 minutes for commit c47ba1b, and 77.8
+       minutes for commit ba5bd08 with the model bench (300 to 314 CPU s a corner against its
+       600) and its fault, about 90 minutes scaled to the slower machine. The smaller duty loop
+       is not built, and ci-time stands in signoff/pending.
    * - H4
      - The ten-cycle runs could vote on a sample taken before any edge had left the master
        line, so both runs would see the same decision and one would step the wrong way.

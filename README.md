@@ -54,10 +54,10 @@ Every figure below comes from the schematic (transistors, with 0.15 fF on every 
 | Control stage range at 3.2 GHz, 50% input | 73.1 to 23.2% (tt), 63.8 to 23.9% (ss), 74.9 to 24.4% (ff) | 76 to 24% | `control_stage`, vctl = vdd/2 ± 0.25 V |
 | Control stage and driver power at 3.2 GHz | 0.175 mW (tt), 0.157 mW (ss), 0.192 mW (ff) | 0.2 mW at tt planned | `control_stage` |
 | Control stage ready after standby exit, within 2% | 2.99 ns (tt), 3.30 ns (ss), 2.67 ns (ff) | 5 ns | `control_stage` |
-| Cold lock to both the phase and duty limits, worst of 2.4, 2.8 and 3.2 GHz from 40 and 60% input | 162.6 ns (tt), 110.9 ns (ss), 165.9 ns (ff) | ≤ 600 ns | `model`, `signoff sim` at commits dce40be and fc83798, loop model on records measured at the corner (model) |
+| Cold lock to both the phase and duty limits, worst of 2.4, 2.8 and 3.2 GHz from 40 and 60% input | 162.6 ns (tt), 110.9 ns (ss), 165.9 ns (ff) | ≤ 600 ns | `model`, clean-clone sign-off run of commit ba5bd08, loop model on records measured at the corner (model) |
 | Relock from standby exit to both limits, fast lock on | 23.1 ns (tt), 13.4 ns (ff); no figure at ss, where the 55% preset from 40% input never comes within 1.5% (the stage's wide end), the other cases 26.6 to 39.6 ns | ≤ 64 ns, 32 ns stretch | same runs |
 | Relock with fast lock off | 302.8 ns (tt), 188.1 ns (ff); 157.5 to 493.8 ns at ss over the cases that settle | | same runs |
-| Model against the settling run, phase and duty | 0.42 and 4.32% (tt), 1.31 and 14.30% (ss), 2.00 and 4.14% (ff) | ≤ 20% | the loop bench's glue replayed on the settling runs of the clean-clone sign-off run of commit 55f4976, records measured by the same decks |
+| Model against the settling run, phase and duty | 0.42 and 4.32% (tt), 1.31 and 14.30% (ss), 2.00 and 4.14% (ff) | ≤ 20% | `loop`, clean-clone sign-off run of commit ba5bd08, model on records measured at the corner against the settling run |
 | Logic bench: failed checks, cases | 0 failures and 28 cases, with 3 listed misses: cold lock on the ss table from 40% input never asserts lock, because the ss record's duty loop locks outside the window (the duty loop's ss miss) | 0, at least 8 | `rtl`, clean-clone sign-off run of commit a907c72, RTL around the loop model with typed-in records (model, not transistors) |
 | Controller flops | 154 | ≤ 250 | Yosys generic synthesis of `rtl/` |
 | Control stage and driver random jitter, estimate from .noise sensitivities | 0.42 ps falling and 0.28 ps rising (3.2 GHz), 0.60 and 0.41 ps (2.4 GHz) an edge | 0.3 ps planned | hand estimate in `doc/control_stage.md`, tt |
@@ -66,11 +66,13 @@ The line figures are described in `doc/line.md`, the receiver and detector in `d
 
 ### Sign-off time
 
-The clean-clone `.ci/run` of commit a907c72 took 73.1 minutes on 8 cores, about 77 minutes scaled to the slower of the machines it has run on. The specification's aim of 30 minutes is not reached: the closed loop is judged by three transistor settling runs of 2,400 to 3,300 CPU seconds each, at a 2 ps step that the kit model needs (a larger step collapses on an invalid operation inside the model's evaluation), and the duty bench with its seeds takes about 2,900 to 3,700 CPU seconds a corner. The CPU of each bench is in `doc/loop.md` (CI time against the budget).
+The clean-clone `.ci/run` of commit ba5bd08, the first with the model bench and its planted fault, took 77.8 minutes on 8 cores. Its ten-cycle run at the lower code at tt took 599 CPU s, which scales the run to about 90 minutes on the slower of the machines it has run on, over the 85 minutes allowed with every bench. The specification's aim of 30 minutes is not reached: the closed loop is judged by three transistor settling runs of 2,400 to 3,300 CPU seconds each, at a 2 ps step that the kit model needs (a larger step collapses on an invalid operation inside the model's evaluation), and the duty bench with its seeds takes about 2,900 to 3,700 CPU seconds a corner. The CPU of each bench is in `doc/loop.md` (CI time against the budget).
 
 ![Lock transient at tt](doc/lock_transient.png)
 
 ![Duty loop from standby exit at tt](doc/duty_transient.png)
+
+![Cold lock and relock from the loop model at each corner](doc/model_lock.png)
 
 ## Ports and registers
 

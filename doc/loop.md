@@ -151,6 +151,19 @@ xmu = 0.49 at 4 ps moves the slave error by +0.055 ps, inside a tenth of a code 
 
 ## CI time against the budget
 
+The clean-clone `.ci/run` of commit ba5bd08 added the model bench at every corner, the model's decks and the agreement inside the loop bench, and the fast-lock polarity fault. It ran 4670 s, or 77.8 minutes: `make test` 650 passed, the spec check 4305 s and the three planted faults 310 s (the model bench at three corners on an idle machine). It ended SIGNOFF FAIL only on the fault, which signoff cannot count while relock_time fails at ss without it, and which the pending list now carries. Its ten-cycle run at the lower code at tt took 599 CPU s, so the rule scales the run to about 90 minutes on the slower machine, over the 85 minutes allowed with every bench. The loop figures were those of the earlier runs to the printed digits.
+
+| Run | tt | ss | ff | Budget a corner |
+|---|---|---|---|---|
+| Loop, settling run starts after (wall) | 595 s | 579 s | 659 s | |
+| Loop, calibration transistor decks | 290, 286 s | 268, 249 s | 311, 321 s | 750 |
+| Loop, settling run | 2958 s | 2502 s | 3294 s | 2800 |
+| Loop, ten-cycle runs | 599, 614 s | 515, 574 s | 634, 668 s | 1250 |
+| Loop, agreement (model with the RTL) | 3.0 s | 3.1 s | 2.5 s | |
+| Model bench, decks and runs | 300 s | 292 s | 314 s | 600 |
+
+The model bench started with every other run and ran niced, so its decks took 40 to 50 minutes of wall time. The first run of this set (commit 442071b) stopped it at signoff's default 30 minutes, and the bench now has 120.
+
 The clean-clone `.ci/run` of commit a907c72 (empty HOME, CI=true, 8 cores, shared/ beside it, nothing else running) exited 0 in 4385 s, or 73.1 minutes, with SIGNOFF OPEN: `make test` 490 passed, the spec check 4156 s, the two planted faults 159 s. Its ten-cycle run at the lower code at tt took 657 CPU s against about 690 s on the slower machine, so the run scales to about 77 minutes there, inside the 85 minutes allowed with every bench and over the 75 minutes for today's benches. The logic bench `rtl` joined the check in that run and took 136 CPU s against its 200. The earlier run of commit 9a32ea4 took 4609 s (76.8 minutes, about 84 scaled). The specification's 30-minute aim is not reached, because three corners of transistor settling runs at the 2 ps step take about 45 to 55 minutes of one core each.
 
 The cuts behind it: the line bench reads the coarse codes only, line_mismatch loads its master decks early, the duty bench's sign-off set has two presets and short seeds in place of four presets in every run, the settling run ends about 11 ns earlier, the transistor calibration decks start beside the line table, and `signoff run -j 15` starts every bench run at once. The last matters because signoff takes the runs in the order of the specification's rows, which puts the duty bench last. In a run of commit 2b8bfbb with 8 slots, stopped after 50 minutes, the duty bench at tt and ss started 37 minutes in and its ff corner was still waiting, so it would have trailed the settling runs by about 30 minutes.

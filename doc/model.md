@@ -190,7 +190,7 @@ The records measured at each corner (schematic, runs below):
 
 Against the typed-in records the second pole is 2.2 to 2.7 times higher (the right-half-plane zero of the 22 fF amplifier lies at 1.1 to 4.4 GHz, where the estimate had taken the older 45 fF amplifier's phase), the centre skew is the duty at the balance rather than the mid-point of the range ends, and the branches beyond the window carry 12 to 16 Ip in the outer region rather than 22, with pump N's sink branch 11 to 49% above pump P's source branch. The duty loop notes' branch multiples come from the unit sizes, and the cause of the difference was not looked into.
 
-Model figures on the records measured at each corner, run `signoff sim signoff/strobe.toml model` at commit dce40be (tt and ff) and fc83798 (ss):
+Model figures on the records measured at each corner, run `signoff sim signoff/strobe.toml model` at commit dce40be (tt and ff) and fc83798 (ss). The clean-clone sign-off run of commit ba5bd08 gave the same records and figures to the printed digits, with 300, 292 and 314 CPU s at tt, ss and ff.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -201,7 +201,7 @@ Model figures on the records measured at each corner, run `signoff sim signoff/s
 
 Every cold lock is longest at 2.4 GHz, where the search runs furthest. At ss the 55% preset from 40% input never comes within 1.5%, because the stage's wide end stops the strobe at 52.9% (centre skew −3.5%, wide end +16.4% of the period), the duty loop's miss at ss that the duty bench shows too. The slowest relock with fast lock off is the 45% preset from 60% input at every corner.
 
-The planted fault `tests/cases/fast_lock_polarity.patch` inverts the controller's fast-lock enable. On the typed-in records it moved relock_ns to 283.1 ns (tt), 451.3 ns (ss) and 194.7 ns (ff), each past the 64 ns row.
+The planted fault `tests/cases/fast_lock_polarity.patch` inverts the controller's fast-lock enable. In the clean-clone sign-off run of commit ba5bd08 it moved relock_ns to 302.8 ns at tt and 188.1 ns at ff, past the 64 ns row, and cold lock to 191.4 and 165.9 ns. signoff does not count the fault, because relock_time fails without it at ss, where the 55% preset from 40% input never settles with or without it, so the fault stands in the pending list until the duty loop meets that case. On the typed-in records it gave 283.1, 451.3 and 194.7 ns.
 
 ## Agreement with the transistor settling run
 
@@ -209,12 +209,13 @@ The loop bench measures the same record beside its line table and calibration, n
 
 Agreement is 100·∫|e_model − e_transistor| dt / ∫|e_transistor| dt. The phase is judged from the start to the first reversal of the code. The dither after it is compared on its own (codes held, update period) and printed. The duty is judged from the peak of the run's duty step to the cycle from which it stays within a tenth of the step of its settled value, because only the run's static offset remains after that.
 
-Replays of the loop bench's glue on the settling runs of the clean-clone sign-off run of commit 55f4976 (model on records measured by the same decks against the schematic's settling run):
+The clean-clone sign-off run of commit ba5bd08 (model on records measured at the corner, against the schematic's settling run; the first-attempt row is a replay of the loop bench's glue on the settling runs of the clean-clone sign-off run of commit 55f4976, which held the same waves):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | model_phase_agreement | 0.42% | 1.31% | 2.00% | 20% |
 | model_duty_agreement, stage curve | 4.32% | 14.30% | 4.14% | 20% |
+| CPU of the comparison | 3.0 s | 3.1 s | 2.5 s | |
 | model_duty_agreement, linear Kc (first attempt) | 5.86% | 21.20% | 6.69% | |
 | Dither codes, run and model | 44-45, 44-45 | 25-26, 25-26 | 65-66, 65-66 | |
 | Update period, run and model | 8.75 ns, 8.75 ns | 8.75 ns, 8.75 ns | 8.75 ns, 8.75 ns | |
