@@ -162,7 +162,7 @@ The clean-clone `.ci/run` of commit ba5bd08 added the model bench at every corne
 | Loop, agreement (model with the RTL) | 3.0 s | 3.1 s | 2.5 s | |
 | Model bench, decks and runs | 300 s | 292 s | 314 s | 600 |
 
-The model bench started with every other run and ran niced, so its decks took 40 to 50 minutes of wall time. The first run of this set (commit 442071b) stopped it at signoff's default 30 minutes, and the bench now has 120.
+The model bench started with every other run and ran niced, so its decks took 40 to 50 minutes of wall time. In the first run of this set (commit 442071b) signoff stopped it at the default 30 minutes, that run was ended there, and the bench now has 120.
 
 The clean-clone `.ci/run` of commit a907c72 (empty HOME, CI=true, 8 cores, shared/ beside it, nothing else running) exited 0 in 4385 s, or 73.1 minutes, with SIGNOFF OPEN: `make test` 490 passed, the spec check 4156 s, the two planted faults 159 s. Its ten-cycle run at the lower code at tt took 657 CPU s against about 690 s on the slower machine, so the run scales to about 77 minutes there, inside the 85 minutes allowed with every bench and over the 75 minutes for today's benches. The logic bench `rtl` joined the check in that run and took 136 CPU s against its 200. The earlier run of commit 9a32ea4 took 4609 s (76.8 minutes, about 84 scaled). The specification's 30-minute aim is not reached, because three corners of transistor settling runs at the 2 ps step take about 45 to 55 minutes of one core each.
 
