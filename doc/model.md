@@ -209,7 +209,7 @@ The loop bench measures the same record beside its line table and calibration, n
 
 Agreement is 100·∫|e_model − e_transistor| dt / ∫|e_transistor| dt. The phase is judged from the start to the first reversal of the code. The dither after it is compared on its own (codes held, update period) and printed. The duty is judged from the peak of the run's duty step to the cycle from which it stays within a tenth of the step of its settled value, because only the run's static offset remains after that.
 
-The clean-clone sign-off run of commit ba5bd08 (model on records measured at the corner, against the schematic's settling run; the first-attempt row is a replay of the loop bench's glue on the settling runs of the clean-clone sign-off run of commit 55f4976, which held the same waves):
+The clean-clone sign-off run of commit ba5bd08 (model on records measured at the corner, against the schematic's settling run; the first-attempt row is a replay of the loop bench's glue on the settling runs of the clean-clone sign-off run of commit 55f4976, whose loop figures the later run repeated to the printed digits):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -220,7 +220,7 @@ The clean-clone sign-off run of commit ba5bd08 (model on records measured at the
 | Dither codes, run and model | 44-45, 44-45 | 25-26, 25-26 | 65-66, 65-66 | |
 | Update period, run and model | 8.75 ns, 8.75 ns | 8.75 ns, 8.75 ns | 8.75 ns, 8.75 ns | |
 
-The first attempt used the stage's fitted Kc of 1.29 /V at ss, while the run's step from 55.5% down to 50% lies where the stage's slope is 1.57 /V. The model's duty then fell slower after the first nanoseconds, and the figure was 21.2% against 20%. With the measured curve it is 14.3%, of which most is the run's static offset (it settles at 49.77%, the model at 50.00%), which the model leaves out with the driver's and receiver's duty distortion.
+The first attempt used the stage's fitted Kc of 1.29 /V at ss, while the run's step from 55.5% down to 50% lies where the stage's slope is 1.57 /V. The model's duty then left the run's, falling faster in the first nanoseconds and slower after them, and the figure was 21.2% against 20%. With the measured curve it is 14.3%, of which most is the run's static offset (it settles at 49.77%, the model at 50.00%), which the model leaves out with the driver's and receiver's duty distortion.
 
 ![Model against the settling runs](model_agreement.png)
 
