@@ -96,7 +96,7 @@ line-mismatch-seeds: all
 line-fine: all
 	LINE_FINE=1 signoff sim signoff/strobe.toml line --corner $(CORNER) -j 1 --out build/signoff/line-fine-$(CORNER)
 
-# Duty loop and control stage at one corner. make duty runs the sign-off set with its 8 seeds.
+# Duty loop and control stage at one corner. make duty runs the sign-off set with its 12 seeds.
 .PHONY: duty control-stage duty-fast-lock-off duty-presets
 duty: all
 	signoff sim benches/blocks.toml duty --corner $(CORNER)

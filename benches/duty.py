@@ -24,7 +24,7 @@ TARGET_PCT = 50.0
 END_PRESET = {0.4: "pup2", 0.6: "pdn2"}
 SEED_FREQUENCY = "3g2"
 SETS = ("ci", "presets")
-SEED_COUNTS = {"ci": 8, "presets": 32}
+SEED_COUNTS = {"ci": 12, "presets": 48}
 
 # SCHEDULE
 # stby falls at EXIT_NS and the clock restarts on a low phase CLOCK_DELAY_NS later.
@@ -132,8 +132,11 @@ def high_fraction(time, values, level, start, stop):
     time, values = measure.window(time, values, start, stop)
     if time.size < 2:
         raise BenchError("fewer than two samples in the window")
-    above = (values[:-1] > level).astype(float)
-    return float(np.sum(above * np.diff(time)) / (time[-1] - time[0]))
+    steps = np.diff(time)
+    above = values[:-1] > level
+    # Both sums over the same steps, so that a flag held high reads exactly 1.
+    high = np.sum(steps[above])
+    return float(high / (high + np.sum(steps[~above])))
 
 
 # SCHEDULE
@@ -200,13 +203,24 @@ def seed_cases(name_of_duty):
     return lock, preset
 
 
-def seed_numbers(count):
-    """Seed numbers of the lock group and the preset group: the first half of 1 to count
-    locks at 50%, the rest takes the preset."""
+def other_case(cases, errors):
+    """The case of a pair that nearest_limit does not choose."""
+    if len(set(cases)) != 2:
+        raise BenchError(f"{len(set(cases))} distinct cases, two needed")
+    nearest = nearest_limit(cases, errors)
+    return next(case for case in cases if case != nearest)
+
+
+def seed_groups(count):
+    """Seed numbers of the three groups, a third of 1 to count each: lock at 50% on the lock
+    case nearest the limit, end preset written, lock at 50% on the other lock case."""
     if count < 0:
         raise BenchError("negative seed count")
-    half = (count + 1) // 2
-    return list(range(1, half + 1)), list(range(half + 1, count + 1))
+    if count % 3:
+        raise BenchError(f"{count} seeds do not split into three equal groups")
+    size = count // 3
+    return (list(range(1, size + 1)), list(range(size + 1, 2 * size + 1)),
+            list(range(2 * size + 1, count + 1)))
 
 
 # DECKS
@@ -412,6 +426,14 @@ def case_label(result, case):
     return f"{result['label']} {case['preset'] or 'lock'}"
 
 
+def win_text(share):
+    """The window flag's high share in % with 2 decimals. A flag low for a few ps of the window
+    would round to 100.00 and meet the row, so only a flag held high over the whole window
+    prints 100.00."""
+    percent = 100 * share
+    return f"{percent if share >= 1 else min(percent, 99.99):.2f}"
+
+
 def report(result, failures):
     """Print the figures of one run; returns {preset or None: error} of its good cases."""
     print(f"# {result['label']}: CPU {result['cpu']:.0f} s for {result['simulated_ns']:.1f} ns simulated"
@@ -429,6 +451,7 @@ def report(result, failures):
             continue
         print(f"# {label}{seed}: duty {case['mean']:.3f}% against {case['target']:g}%, "
               f"drift {case['drift']:+.3f}%, win high {100 * case['win']:.0f}% of the figure's cycles")
+        print(f"win_high_pct = {win_text(case['win'])}")
         if abs(case["drift"]) > DRIFT_LIMIT_PCT:
             failures.append(f"{label}: duty drifts {case['drift']:+.3f}% over its last {AVERAGE_CYCLES} cycles")
             continue
@@ -480,7 +503,7 @@ def main(argv):
     lock_ns = options.lock_ns if given else LOCK_NS if fast_lock else SLOW_LOCK_NS
     seed_lock_ns = options.lock_ns if given else SEED_LOCK_NS if fast_lock else SLOW_LOCK_NS
     seeds = options.seeds if options.seeds >= 0 else SEED_COUNTS[options.set]
-    lock_seeds, preset_seeds = seed_numbers(seeds)
+    lock_seeds, preset_seeds, other_seeds = seed_groups(seeds)
 
     chosen = [run for run in runs() if not options.runs or run[0] in options.runs.split(",")]
     if not chosen:
@@ -505,7 +528,7 @@ def main(argv):
             raise BenchError("seeds need both 3.2 GHz runs")
         lock_cases, preset_cases = seed_cases(name_of_duty)
         scheduled = {(name, segment[0]) for name, _, _, segments in plans for segment in segments}
-        needed = (lock_cases if lock_seeds else []) + (preset_cases if preset_seeds else [])
+        needed = (lock_cases if lock_seeds or other_seeds else []) + (preset_cases if preset_seeds else [])
         missing = [case for case in needed if case not in scheduled]
         if missing:
             raise BenchError(f"seeds need the nominal cases {missing}")
@@ -529,18 +552,20 @@ def main(argv):
         seed_futures = []
         collect(lambda name: name in name_of_duty.values())
         if seeds:
-            groups = [(lock_seeds, lock_cases, "lock"), (preset_seeds, preset_cases, "end preset")]
-            for numbers, cases, kind in groups:
+            groups = [(lock_seeds, lock_cases, "lock", nearest_limit, "nearest the limit"),
+                      (preset_seeds, preset_cases, "end preset", nearest_limit, "nearest the limit"),
+                      (other_seeds, lock_cases, "other lock", other_case, "not nearest the limit")]
+            for numbers, cases, kind, choose, reason in groups:
                 if not numbers:
                     continue
-                case = nearest_limit(cases, errors)
+                case = choose(cases, errors)
                 name, preset = case
                 frequency, duty_in = next((plan[1], plan[2]) for plan in plans if plan[0] == name)
                 considered = ", ".join(f"{run} {written or 'lock'} "
                                        + ("failed" if errors.get((run, written)) is None else f"{errors[(run, written)]:+.3f}%")
                                        for run, written in cases)
                 print(f"# seeds {numbers[0]} to {numbers[-1]} ({kind}) take {name} {preset or 'lock'}, "
-                      f"nearest the limit of {considered}; sigma {sigvt * 1e3:.1f} mV/sqrt(nfin) per FinFET", flush=True)
+                      f"{reason} of {considered}; sigma {sigvt * 1e3:.1f} mV/sqrt(nfin) per FinFET", flush=True)
                 segments = seed_schedule(frequency, preset, seed_lock_ns)
                 seeded.append((case, numbers))
                 seed_futures += [pool.submit(simulate, (name, frequency, duty_in, segments, seed, sigvt, fast_lock, supply))

@@ -206,12 +206,42 @@ def test_seed_cases_are_the_3g2_lock_and_end_presets():
     assert preset == [("3g2_40", "pup2"), ("3g2_60", "pdn2")]
 
 
-def test_seed_numbers_split_in_halves():
-    assert duty.seed_numbers(8) == ([1, 2, 3, 4], [5, 6, 7, 8])
-    assert duty.seed_numbers(32) == (list(range(1, 17)), list(range(17, 33)))
-    assert duty.seed_numbers(0) == ([], [])
+def test_seed_groups_split_in_thirds():
+    assert duty.seed_groups(12) == ([1, 2, 3, 4], [5, 6, 7, 8], [9, 10, 11, 12])
+    assert duty.seed_groups(48) == (list(range(1, 17)), list(range(17, 33)), list(range(33, 49)))
+    assert duty.seed_groups(0) == ([], [], [])
+
+
+def test_seed_groups_of_a_bad_count_fail():
     with pytest.raises(duty.BenchError):
-        duty.seed_numbers(-1)
+        duty.seed_groups(-1)
+    with pytest.raises(duty.BenchError):
+        duty.seed_groups(7)
+
+
+def test_other_case_either_order():
+    cases = [("3g2_40", None), ("3g2_60", None)]
+    first_nearest = {cases[0]: -0.6, cases[1]: 0.2}
+    second_nearest = {cases[0]: 0.2, cases[1]: -0.6}
+    assert duty.other_case(cases, first_nearest) == cases[1]
+    assert duty.other_case(list(reversed(cases)), first_nearest) == cases[1]
+    assert duty.other_case(cases, second_nearest) == cases[0]
+    assert duty.other_case(list(reversed(cases)), second_nearest) == cases[0]
+
+
+def test_other_case_of_a_failed_case_is_the_good_one():
+    cases = [("3g2_40", None), ("3g2_60", None)]
+    assert duty.other_case(cases, {cases[1]: 3.0}) == cases[1]
+    assert duty.other_case(cases, {cases[0]: 3.0}) == cases[0]
+
+
+def test_other_case_needs_a_pair():
+    with pytest.raises(duty.BenchError):
+        duty.other_case([("3g2_40", None)], {})
+    with pytest.raises(duty.BenchError):
+        duty.other_case([("3g2_40", None)] * 2, {})
+    with pytest.raises(duty.BenchError):
+        duty.other_case([("3g2_40", None), ("3g2_60", None), ("2g4_40", None)], {})
 
 
 def test_spread_known_answer():
@@ -233,6 +263,12 @@ def test_high_fraction_of_a_square():
     time, volts = square(1e9, 0.25, cycles=20)
     assert duty.high_fraction(time, volts, 0.35, 2e-9, 18e-9) == pytest.approx(0.25, abs=0.01)
     assert duty.high_fraction(time, 0.7 - volts, 0.35, 2e-9, 18e-9) == pytest.approx(0.75, abs=0.01)
+
+
+def test_high_fraction_of_a_flag_held_high_or_low_is_exact():
+    time = np.sort(np.random.default_rng(5).uniform(0.0, 20e-9, 5000))
+    assert duty.high_fraction(time, np.full(time.size, 0.7), 0.35, 2e-9, 18e-9) == 1.0
+    assert duty.high_fraction(time, np.zeros(time.size), 0.35, 2e-9, 18e-9) == 0.0
 
 
 def test_high_fraction_empty_window_fails():
@@ -440,10 +476,12 @@ def test_report_prints_the_figures_of_a_run(capsys):
     errors = duty.report(result, failures)
     lines = capsys.readouterr().out.splitlines()
     figures = [line for line in lines if " = " in line]
-    assert figures[0].startswith("duty_error_pct = 0.2")
-    assert figures[1].startswith("preset_error_pct = 0.3")
-    assert figures[2].startswith("duty_relock_ns = ")
-    assert len(figures) == 3 and failures == []
+    assert figures[0] == "win_high_pct = 100.00"
+    assert figures[1].startswith("duty_error_pct = 0.2")
+    assert figures[2] == "win_high_pct = 100.00"
+    assert figures[3].startswith("preset_error_pct = 0.3")
+    assert figures[4].startswith("duty_relock_ns = ")
+    assert len(figures) == 5 and failures == []
     assert errors[None] == pytest.approx(0.2, abs=0.02) and errors["pdn2"] == pytest.approx(0.3, abs=0.02)
 
 
@@ -462,8 +500,72 @@ def test_drifting_case_prints_no_figure_and_fails(capsys):
     errors = duty.report(result, failures)
     out = capsys.readouterr().out
     assert "preset_error_pct" not in out and "duty_error_pct = " in out
+    assert [line for line in out.splitlines() if line.startswith("win_high_pct")] == ["win_high_pct = 100.00"] * 2
     assert len(failures) == 1 and "drifts" in failures[0]
     assert "pdn2" not in errors
+
+
+def figure_window(segment, frequency):
+    """Start and stop in s of the figure window of a segment that more cycles follow, for a strobe
+    from stepped_square: its last 16 whole cycles, each from a rising edge's midpoint, and the
+    tail to the stop."""
+    period = 1 / frequency
+    edge = 7.5e-12
+    stop = segment[3] * 1e-9
+    last = int((stop - edge) / period) - 1
+    return (last - duty.AVERAGE_CYCLES + 1) * period + edge, stop
+
+
+def test_window_flag_low_for_a_quarter_of_the_figure_window(capsys):
+    segments = duty.schedule(3.2e9, ["pdn2"])
+    time, traces = run_traces(3.2e9, segments, lambda index, cycle: [50.2, 45.3][index])
+    start, stop = figure_window(segments[0], 3.2e9)
+    quarter = (stop - start) / 4
+    traces["win"][(time >= start + quarter) & (time < start + 2 * quarter)] = 0.0
+    traces["win"][(time > segments[0][2] * 1e-9) & (time < start - 2e-12)] = 0.0
+    result = {"label": "3g2_40", "name": "3g2_40", "seed": None, "error": None, "cpu": 1.0,
+              "simulated_ns": segments[-1][3], "end": {},
+              **duty.measure_segments(time, traces, segments, 0.7)}
+    failures = []
+    duty.report(result, failures)
+    shares = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()
+              if line.startswith("win_high_pct")]
+    assert shares[0] == pytest.approx(75.0, abs=0.1)
+    assert shares[1] == 100.0
+    assert failures == []
+
+
+def test_window_flag_low_before_the_figure_window_reads_high():
+    segments = duty.schedule(3.2e9, ["pup2"])
+    time, traces = run_traces(3.2e9, segments, lambda index, cycle: 50.0)
+    start, _ = figure_window(segments[0], 3.2e9)
+    traces["win"][time < start - 2e-12] = 0.0
+    result = duty.measure_segments(time, traces, segments, 0.7)
+    assert result["cases"][0]["win"] == 1.0
+
+
+def test_window_share_just_short_of_whole_prints_below_100(capsys):
+    result = {"label": "3g2_60_seed9", "name": "3g2_60", "seed": 9, "error": None, "cpu": 1.0,
+              "simulated_ns": 56.0, "end": {}, "relock": None, "relock_error": None,
+              "cases": [{"preset": None, "target": 50.0, "mean": 50.1, "drift": 0.0, "win": win, "error": None}
+                        for win in (0.99999, 0.5, 0.0)]}
+    duty.report(result, [])
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("win_high_pct")]
+    assert lines == ["win_high_pct = 99.99", "win_high_pct = 50.00", "win_high_pct = 0.00"]
+
+
+def test_case_without_a_window_share_prints_no_figure_and_fails(capsys):
+    segments = duty.schedule(3.2e9, ["pdn2"])
+    time, traces = run_traces(3.2e9, segments, lambda index, cycle: 50.0)
+    traces["strobe"][time > segments[0][3] * 1e-9] = 0.0
+    result = {"label": "3g2_60", "name": "3g2_60", "seed": None, "error": None, "cpu": 1.0,
+              "simulated_ns": segments[-1][3], "end": {},
+              **duty.measure_segments(time, traces, segments, 0.7)}
+    failures = []
+    duty.report(result, failures)
+    out = capsys.readouterr().out
+    assert out.count("win_high_pct = ") == 1
+    assert len(failures) == 1 and failures[0].startswith("3g2_60 pdn2: ")
 
 
 def test_strobe_that_stops_fails_its_cases():
@@ -644,7 +746,7 @@ def fake_bench(monkeypatch, tmp_path, errors, drifting=()):
 
 NOMINAL = {("3g2_40", None): 0.10, ("3g2_60", None): -0.30, ("3g2_40", "pup2"): -0.50,
            ("3g2_60", "pdn2"): 0.20, ("2g4_40", None): 0.05, ("2g4_60", None): -0.05}
-SEEDED = {("seed", seed): 0.1 * seed for seed in range(1, 33)}
+SEEDED = {("seed", seed): 0.1 * seed for seed in range(1, 49)}
 
 
 def seed_jobs(jobs):
@@ -658,20 +760,27 @@ def test_ci_set_runs_and_seed_cases(monkeypatch, tmp_path, capsys):
     assert [job[0] for job in nominal] == ["3g2_40", "3g2_60", "2g4_40", "2g4_60"]
     assert [[segment[0] for segment in job[3]] for job in nominal] == [[None, "pup2"], [None, "pdn2"], [None], [None]]
     seeds = seed_jobs(jobs)
-    assert sorted(seeds) == list(range(1, 9))
+    assert sorted(seeds) == list(range(1, 13))
     for seed in range(1, 5):
         assert seeds[seed][:3] == ("3g2_60", 3.2e9, 0.6)
         assert seeds[seed][3] == duty.seed_schedule(3.2e9, None)
     for seed in range(5, 9):
         assert seeds[seed][:3] == ("3g2_40", 3.2e9, 0.4)
         assert seeds[seed][3] == duty.seed_schedule(3.2e9, "pup2")
+    for seed in range(9, 13):
+        assert seeds[seed][:3] == ("3g2_40", 3.2e9, 0.4)
+        assert seeds[seed][3] == duty.seed_schedule(3.2e9, None)
     out = capsys.readouterr().out
     figures = [line for line in out.splitlines() if " = " in line]
-    assert sum(line.startswith("duty_error_pct") for line in figures) == 4 + 4
+    assert sum(line.startswith("duty_error_pct") for line in figures) == 4 + 8
     assert sum(line.startswith("preset_error_pct") for line in figures) == 2 + 4
+    assert figures.count("win_high_pct = 100.00") == 6 + 12
+    assert "# seeds 9 to 12 (other lock) take 3g2_40 lock, not nearest the limit of 3g2_40 lock +0.100%, " \
+           "3g2_60 lock -0.300%" in out
     assert "seeds on 3g2_60 lock: mean +0.250%, sigma 0.129% over 4 of 4 seeds" in out
     assert "seeds on 3g2_40 pup2: mean +0.650%, sigma 0.129% over 4 of 4 seeds" in out
-    assert "seed 7" in out
+    assert "seeds on 3g2_40 lock: mean +1.050%, sigma 0.129% over 4 of 4 seeds" in out
+    assert "seed 7" in out and "seed 11" in out
 
 
 def test_ci_set_seed_cases_follow_the_values_swapped(monkeypatch, tmp_path):
@@ -682,6 +791,7 @@ def test_ci_set_seed_cases_follow_the_values_swapped(monkeypatch, tmp_path):
     seeds = seed_jobs(jobs)
     assert seeds[1][0] == "3g2_40" and seeds[1][3][0][0] is None
     assert seeds[8][0] == "3g2_60" and seeds[8][3][0][0] == "pdn2"
+    assert all(seeds[seed][0] == "3g2_60" and seeds[seed][3][0][0] is None for seed in range(9, 13))
 
 
 def test_failed_nominal_case_takes_the_seeds_and_fails_the_bench(monkeypatch, tmp_path, capsys):
@@ -689,8 +799,10 @@ def test_failed_nominal_case_takes_the_seeds_and_fails_the_bench(monkeypatch, tm
     assert duty.main([]) == 1
     seeds = seed_jobs(jobs)
     assert seeds[1][0] == "3g2_40" and seeds[5][0] == "3g2_60" and seeds[5][3][0][0] == "pdn2"
+    assert seeds[9][0] == "3g2_60" and seeds[9][3][0][0] is None
     out = capsys.readouterr().out
     assert "FAIL 3g2_40 lock: duty drifts" in out
+    assert out.count("win_high_pct = ") == 6 + 12
     assert "3g2_60 pdn2 failed" in out
 
 
@@ -725,9 +837,10 @@ def test_presets_set_runs(monkeypatch, tmp_path):
     assert nominal == {"3g2_40": [None, "pup2", "pup1", "pdn1"], "3g2_60": [None, "pdn2", "pdn1", "pup1"],
                        "2g4_40": [None, "pdn1", "pdn2", "pup1", "pup2"], "2g4_60": [None, "pdn1", "pdn2", "pup1", "pup2"]}
     seeds = seed_jobs(jobs)
-    assert sorted(seeds) == list(range(1, 33))
+    assert sorted(seeds) == list(range(1, 49))
     assert all(seeds[seed][0] == "3g2_60" and seeds[seed][3][0][0] is None for seed in range(1, 17))
     assert all(seeds[seed][0] == "3g2_40" and seeds[seed][3][0][0] == "pup2" for seed in range(17, 33))
+    assert all(seeds[seed][0] == "3g2_40" and seeds[seed][3][0][0] is None for seed in range(33, 49))
 
 
 def test_seeds_without_the_3g2_runs_fail(monkeypatch, tmp_path):
