@@ -23,34 +23,34 @@ C {lab_pin.sym} 480 70 0 0 {name=l5 lab=stbyb}
 C {lab_pin.sym} 440 100 0 0 {name=l6 lab=stby}
 C {lab_pin.sym} 480 130 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 480 100 0 0 {name=l8 lab=vss}
-C {pfet.sym} 720 100 0 0 {name=N3 model=pmos_rvt nfin=2}
+C {pfet.sym} 720 100 0 0 {name=N3 model=pmos_rvt nfin=8}
 C {lab_pin.sym} 740 70 0 0 {name=l9 lab=pbias}
 C {lab_pin.sym} 700 100 0 0 {name=l10 lab=pbias}
 C {lab_pin.sym} 740 130 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 740 100 0 0 {name=l12 lab=vdd}
-T {reference diode, 10 uA at 0.45 V} 680 145 0 0 0.2 0.2 {}
-C {res.sym} 980 100 0 0 {name=R1 value="\{25k*rfac\}" m=1}
+T {reference diode, 40 uA at 0.45 V. 8 fins halve the mismatch that every copy of pbias and nbias shares} 680 145 0 0 0.2 0.2 {}
+C {res.sym} 980 100 0 0 {name=R1 value="\{6.25k*rfac\}" m=1}
 C {lab_pin.sym} 980 70 0 0 {name=l13 lab=pbias}
 C {lab_pin.sym} 980 130 0 0 {name=l14 lab=rb}
 T {sets Iref = (vdd - Vsg)/R} 940 145 0 0 0.2 0.2 {}
-C {nfet.sym} 1240 100 0 0 {name=N4 model=nmos_rvt nfin=4}
+C {nfet.sym} 1240 100 0 0 {name=N4 model=nmos_rvt nfin=16}
 C {lab_pin.sym} 1260 70 0 0 {name=l15 lab=rb}
 C {lab_pin.sym} 1220 100 0 0 {name=l16 lab=stbyb}
 C {lab_pin.sym} 1260 130 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 1260 100 0 0 {name=l18 lab=vss}
 T {cuts Iref in standby} 1200 145 0 0 0.2 0.2 {}
-C {pfet.sym} 1500 100 0 0 {name=N5 model=pmos_rvt nfin=2}
+C {pfet.sym} 1500 100 0 0 {name=N5 model=pmos_rvt nfin=8}
 C {lab_pin.sym} 1520 70 0 0 {name=l19 lab=nbias}
 C {lab_pin.sym} 1480 100 0 0 {name=l20 lab=pbias}
 C {lab_pin.sym} 1520 130 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 1520 100 0 0 {name=l22 lab=vdd}
-T {1:1 to the NMOS line} 1460 145 0 0 0.2 0.2 {}
-C {nfet.sym} 1760 100 0 0 {name=N6 model=nmos_rvt nfin=2}
+T {1:1 to the NMOS line, 8 fins as the diodes} 1460 145 0 0 0.2 0.2 {}
+C {nfet.sym} 1760 100 0 0 {name=N6 model=nmos_rvt nfin=8}
 C {lab_pin.sym} 1780 70 0 0 {name=l23 lab=nbias}
 C {lab_pin.sym} 1740 100 0 0 {name=l24 lab=nbias}
 C {lab_pin.sym} 1780 130 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 1780 100 0 0 {name=l26 lab=vss}
-T {NMOS line diode, 10 uA} 1720 145 0 0 0.2 0.2 {}
+T {NMOS line diode, 40 uA, 8 fins} 1720 145 0 0 0.2 0.2 {}
 C {pfet.sym} 2020 100 0 0 {name=N7 model=pmos_rvt nfin=1}
 C {lab_pin.sym} 2040 70 0 0 {name=l27 lab=pbias}
 C {lab_pin.sym} 2000 100 0 0 {name=l28 lab=stbyb}

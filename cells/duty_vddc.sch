@@ -18,24 +18,24 @@ C {opin.sym} 0 345 0 0 {name=p18 lab=park}
 C {opin.sym} 0 350 0 0 {name=p19 lab=parkc}
 C {iopin.sym} 0 360 0 0 {name=p16 lab=vdd}
 C {iopin.sym} 0 390 0 0 {name=p17 lab=vss}
-C {nfet.sym} 200 100 0 0 {name=N1 model=nmos_slvt nfin=128}
+C {nfet.sym} 200 100 0 0 {name=N1 model=nmos_slvt nfin=1024}
 C {lab_pin.sym} 220 70 0 0 {name=l1 lab=ba}
-C {lab_pin.sym} 180 100 0 0 {name=l2 lab=vr}
+C {lab_pin.sym} 180 100 0 0 {name=l2 lab=vrb}
 C {lab_pin.sym} 220 130 0 0 {name=l3 lab=bs1}
 C {lab_pin.sym} 220 100 0 0 {name=l4 lab=vss}
-T {unity-gain copy of vr that carries the ladder, 128 fins for offset, stacked on N101} 160 145 0 0 0.2 0.2 {}
-C {nfet.sym} 460 100 0 0 {name=N2 model=nmos_slvt nfin=128}
-C {lab_pin.sym} 480 70 0 0 {name=l5 lab=vrb}
-C {lab_pin.sym} 440 100 0 0 {name=l6 lab=vrb}
+T {ladder buffer input pair, stacked on N101 and N102. vrb on the diode side, because the output stage inverts} 160 145 0 0 0.2 0.2 {}
+C {nfet.sym} 460 100 0 0 {name=N2 model=nmos_slvt nfin=1024}
+C {lab_pin.sym} 480 70 0 0 {name=l5 lab=bo}
+C {lab_pin.sym} 440 100 0 0 {name=l6 lab=vr}
 C {lab_pin.sym} 480 130 0 0 {name=l7 lab=bs2}
 C {lab_pin.sym} 480 100 0 0 {name=l8 lab=vss}
-C {pfet.sym} 720 100 0 0 {name=N3 model=pmos_lvt nfin=32}
+C {pfet.sym} 720 100 0 0 {name=N3 model=pmos_lvt nfin=256}
 C {lab_pin.sym} 740 70 0 0 {name=l9 lab=ba}
 C {lab_pin.sym} 700 100 0 0 {name=l10 lab=ba}
 C {lab_pin.sym} 740 130 0 0 {name=l11 lab=bp3}
 C {lab_pin.sym} 740 100 0 0 {name=l12 lab=vdd}
-C {pfet.sym} 980 100 0 0 {name=N4 model=pmos_lvt nfin=32}
-C {lab_pin.sym} 1000 70 0 0 {name=l13 lab=vrb}
+C {pfet.sym} 980 100 0 0 {name=N4 model=pmos_lvt nfin=256}
+C {lab_pin.sym} 1000 70 0 0 {name=l13 lab=bo}
 C {lab_pin.sym} 960 100 0 0 {name=l14 lab=ba}
 C {lab_pin.sym} 1000 130 0 0 {name=l15 lab=bp4}
 C {lab_pin.sym} 1000 100 0 0 {name=l16 lab=vdd}
@@ -44,102 +44,98 @@ C {lab_pin.sym} 1260 70 0 0 {name=l17 lab=bt}
 C {lab_pin.sym} 1220 100 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 1260 130 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1260 100 0 0 {name=l20 lab=vss}
-T {10 uA, takes the ladder imbalance} 1200 145 0 0 0.2 0.2 {}
-C {pfet.sym} 1500 100 0 0 {name=N6 model=pmos_rvt nfin=1}
+T {10 uA} 1200 145 0 0 0.2 0.2 {}
+C {pfet.sym} 1500 100 0 0 {name=N6 model=pmos_lvt nfin=32}
 C {lab_pin.sym} 1520 70 0 0 {name=l21 lab=ha}
-C {lab_pin.sym} 1480 100 0 0 {name=l22 lab=pbias}
+C {lab_pin.sym} 1480 100 0 0 {name=l22 lab=stby}
 C {lab_pin.sym} 1520 130 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 1520 100 0 0 {name=l24 lab=vdd}
-T {ladder current 2.5 uA from the bias, so taps follow Iref R ratios} 1460 145 0 0 0.2 0.2 {}
-C {pfet.sym} 1760 100 0 0 {name=N7 model=pmos_rvt nfin=1}
-C {lab_pin.sym} 1780 70 0 0 {name=l25 lab=h4}
-C {lab_pin.sym} 1740 100 0 0 {name=l26 lab=pbias}
-C {lab_pin.sym} 1780 130 0 0 {name=l27 lab=ha}
-C {lab_pin.sym} 1780 100 0 0 {name=l28 lab=vdd}
-C {res.sym} 2020 100 0 0 {name=R1 value="\{8k*rfac\}" m=1}
+C {res.sym} 1780 100 0 0 {name=R9 value="\{12.8k*rfac\}" m=1}
+C {lab_pin.sym} 1780 70 0 0 {name=l509 lab=h4}
+C {lab_pin.sym} 1780 130 0 0 {name=l510 lab=ha}
+T {ladder from the rails, 20 uA. Every tap is a resistor ratio of vdd - vrb or vrb, and no current source moves it. The switch cuts it in standby} 1460 145 0 0 0.2 0.2 {}
+C {res.sym} 2020 100 0 0 {name=R1 value="\{1k*rfac\}" m=1}
 C {lab_pin.sym} 2020 70 0 0 {name=l29 lab=h4}
 C {lab_pin.sym} 2020 130 0 0 {name=l30 lab=h3}
-T {20 mV steps} 1980 145 0 0 0.2 0.2 {}
-C {res.sym} 200 300 0 0 {name=R2 value="\{8k*rfac\}" m=1}
+T {20 mV steps at tt} 1980 145 0 0 0.2 0.2 {}
+C {res.sym} 200 300 0 0 {name=R2 value="\{1k*rfac\}" m=1}
 C {lab_pin.sym} 200 270 0 0 {name=l31 lab=h3}
 C {lab_pin.sym} 200 330 0 0 {name=l32 lab=h2}
-C {res.sym} 460 300 0 0 {name=R3 value="\{8k*rfac\}" m=1}
+C {res.sym} 460 300 0 0 {name=R3 value="\{1k*rfac\}" m=1}
 C {lab_pin.sym} 460 270 0 0 {name=l33 lab=h2}
 C {lab_pin.sym} 460 330 0 0 {name=l34 lab=h1}
-C {res.sym} 720 300 0 0 {name=R4 value="\{10k*rfac\}" m=1}
+C {res.sym} 720 300 0 0 {name=R4 value="\{1.7k*rfac\}" m=1}
 C {lab_pin.sym} 720 270 0 0 {name=l35 lab=h1}
 C {lab_pin.sym} 720 330 0 0 {name=l36 lab=vrb}
-T {window edge 25 mV} 680 345 0 0 0.2 0.2 {}
-C {res.sym} 980 300 0 0 {name=R5 value="\{10k*rfac\}" m=1}
+T {upper window edge 34 mV at tt, vdd/2 times 1.7k/17.5k. Standby exit enters the window from above, so this edge sets where the branches latch off} 680 345 0 0 0.2 0.2 {}
+C {res.sym} 980 300 0 0 {name=R5 value="\{2.35k*rfac\}" m=1}
 C {lab_pin.sym} 980 270 0 0 {name=l37 lab=vrb}
 C {lab_pin.sym} 980 330 0 0 {name=l38 lab=l1}
-C {res.sym} 1240 300 0 0 {name=R6 value="\{8k*rfac\}" m=1}
+C {res.sym} 1240 300 0 0 {name=R6 value="\{1k*rfac\}" m=1}
 C {lab_pin.sym} 1240 270 0 0 {name=l39 lab=l1}
 C {lab_pin.sym} 1240 330 0 0 {name=l40 lab=l2}
-C {res.sym} 1500 300 0 0 {name=R7 value="\{8k*rfac\}" m=1}
+C {res.sym} 1500 300 0 0 {name=R7 value="\{1k*rfac\}" m=1}
 C {lab_pin.sym} 1500 270 0 0 {name=l41 lab=l2}
 C {lab_pin.sym} 1500 330 0 0 {name=l42 lab=l3}
-C {res.sym} 1760 300 0 0 {name=R8 value="\{8k*rfac\}" m=1}
+C {res.sym} 1760 300 0 0 {name=R8 value="\{1k*rfac\}" m=1}
 C {lab_pin.sym} 1760 270 0 0 {name=l43 lab=l3}
 C {lab_pin.sym} 1760 330 0 0 {name=l44 lab=l4}
-C {nfet.sym} 2020 300 0 0 {name=N8 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 2040 270 0 0 {name=l45 lab=l4}
-C {lab_pin.sym} 2000 300 0 0 {name=l46 lab=nbias}
-C {lab_pin.sym} 2040 330 0 0 {name=l47 lab=la}
-C {lab_pin.sym} 2040 300 0 0 {name=l48 lab=vss}
-C {nfet.sym} 200 500 0 0 {name=N9 model=nmos_rvt nfin=1}
+C {res.sym} 2040 300 0 0 {name=R10 value="\{12.15k*rfac\}" m=1}
+C {lab_pin.sym} 2040 270 0 0 {name=l511 lab=l4}
+C {lab_pin.sym} 2040 330 0 0 {name=l512 lab=la}
+C {nfet.sym} 200 500 0 0 {name=N9 model=nmos_lvt nfin=32}
 C {lab_pin.sym} 220 470 0 0 {name=l49 lab=la}
-C {lab_pin.sym} 180 500 0 0 {name=l50 lab=nbias}
+C {lab_pin.sym} 180 500 0 0 {name=l50 lab=stbyb}
 C {lab_pin.sym} 220 530 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 220 500 0 0 {name=l52 lab=vss}
-C {nfet.sym} 460 500 0 0 {name=N10 model=nmos_slvt nfin=128}
+C {nfet.sym} 460 500 0 0 {name=N10 model=nmos_slvt nfin=512}
 C {lab_pin.sym} 480 470 0 0 {name=l53 lab=hi1_a}
 C {lab_pin.sym} 440 500 0 0 {name=l54 lab=vc}
 C {lab_pin.sym} 480 530 0 0 {name=l55 lab=hi1_t}
 C {lab_pin.sym} 480 500 0 0 {name=l56 lab=vss}
-T {window comparator, 128 fins for 2.5 mV offset sigma, high when outside} 420 545 0 0 0.2 0.2 {}
-C {nfet.sym} 720 500 0 0 {name=N11 model=nmos_slvt nfin=128}
+T {window comparator, 512-fin pair and 256-fin mirror for 2 to 3 mV offset sigma, high when outside} 420 545 0 0 0.2 0.2 {}
+C {nfet.sym} 720 500 0 0 {name=N11 model=nmos_slvt nfin=512}
 C {lab_pin.sym} 740 470 0 0 {name=l57 lab=hi1_o}
 C {lab_pin.sym} 700 500 0 0 {name=l58 lab=h1}
 C {lab_pin.sym} 740 530 0 0 {name=l59 lab=hi1_t}
 C {lab_pin.sym} 740 500 0 0 {name=l60 lab=vss}
-C {pfet.sym} 980 500 0 0 {name=N12 model=pmos_lvt nfin=32}
+C {pfet.sym} 980 500 0 0 {name=N12 model=pmos_lvt nfin=256}
 C {lab_pin.sym} 1000 470 0 0 {name=l61 lab=hi1_a}
 C {lab_pin.sym} 960 500 0 0 {name=l62 lab=hi1_a}
 C {lab_pin.sym} 1000 530 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 1000 500 0 0 {name=l64 lab=vdd}
-C {pfet.sym} 1240 500 0 0 {name=N13 model=pmos_lvt nfin=32}
+C {pfet.sym} 1240 500 0 0 {name=N13 model=pmos_lvt nfin=256}
 C {lab_pin.sym} 1260 470 0 0 {name=l65 lab=hi1_o}
 C {lab_pin.sym} 1220 500 0 0 {name=l66 lab=hi1_a}
 C {lab_pin.sym} 1260 530 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 1260 500 0 0 {name=l68 lab=vdd}
-C {nfet.sym} 1500 500 0 0 {name=N14 model=nmos_rvt nfin=1}
+C {nfet.sym} 1500 500 0 0 {name=N14 model=nmos_rvt nfin=4}
 C {lab_pin.sym} 1520 470 0 0 {name=l69 lab=hi1_t}
 C {lab_pin.sym} 1480 500 0 0 {name=l70 lab=nbias}
 C {lab_pin.sym} 1520 530 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1520 500 0 0 {name=l72 lab=vss}
-T {5 uA} 1460 545 0 0 0.2 0.2 {}
-C {nfet.sym} 1760 500 0 0 {name=N15 model=nmos_slvt nfin=128}
+T {20 uA} 1460 545 0 0 0.2 0.2 {}
+C {nfet.sym} 1760 500 0 0 {name=N15 model=nmos_slvt nfin=512}
 C {lab_pin.sym} 1780 470 0 0 {name=l73 lab=lo1_a}
 C {lab_pin.sym} 1740 500 0 0 {name=l74 lab=l1}
 C {lab_pin.sym} 1780 530 0 0 {name=l75 lab=lo1_t}
 C {lab_pin.sym} 1780 500 0 0 {name=l76 lab=vss}
-C {nfet.sym} 2020 500 0 0 {name=N16 model=nmos_slvt nfin=128}
+C {nfet.sym} 2020 500 0 0 {name=N16 model=nmos_slvt nfin=512}
 C {lab_pin.sym} 2040 470 0 0 {name=l77 lab=lo1_o}
 C {lab_pin.sym} 2000 500 0 0 {name=l78 lab=vc}
 C {lab_pin.sym} 2040 530 0 0 {name=l79 lab=lo1_t}
 C {lab_pin.sym} 2040 500 0 0 {name=l80 lab=vss}
-C {pfet.sym} 200 700 0 0 {name=N17 model=pmos_lvt nfin=32}
+C {pfet.sym} 200 700 0 0 {name=N17 model=pmos_lvt nfin=256}
 C {lab_pin.sym} 220 670 0 0 {name=l81 lab=lo1_a}
 C {lab_pin.sym} 180 700 0 0 {name=l82 lab=lo1_a}
 C {lab_pin.sym} 220 730 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 220 700 0 0 {name=l84 lab=vdd}
-C {pfet.sym} 460 700 0 0 {name=N18 model=pmos_lvt nfin=32}
+C {pfet.sym} 460 700 0 0 {name=N18 model=pmos_lvt nfin=256}
 C {lab_pin.sym} 480 670 0 0 {name=l85 lab=lo1_o}
 C {lab_pin.sym} 440 700 0 0 {name=l86 lab=lo1_a}
 C {lab_pin.sym} 480 730 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 480 700 0 0 {name=l88 lab=vdd}
-C {nfet.sym} 720 700 0 0 {name=N19 model=nmos_rvt nfin=1}
+C {nfet.sym} 720 700 0 0 {name=N19 model=nmos_rvt nfin=4}
 C {lab_pin.sym} 740 670 0 0 {name=l89 lab=lo1_t}
 C {lab_pin.sym} 700 700 0 0 {name=l90 lab=nbias}
 C {lab_pin.sym} 740 730 0 0 {name=l91 lab=vss}
@@ -568,28 +564,28 @@ C {lab_pin.sym} 1220 2700 0 0 {name=l414 lab=nbias}
 C {lab_pin.sym} 1260 2730 0 0 {name=l415 lab=vss}
 C {lab_pin.sym} 1260 2700 0 0 {name=l416 lab=vss}
 T {60 uA tail, the park current is up to about 10 uA} 1200 2745 0 0 0.2 0.2 {}
-C {nfet.sym} 200 2900 0 0 {name=N101 model=nmos_slvt nfin=128}
+C {nfet.sym} 200 2900 0 0 {name=N101 model=nmos_slvt nfin=1024}
 C {lab_pin.sym} 220 2870 0 0 {name=l417 lab=bs1}
-C {lab_pin.sym} 180 2900 0 0 {name=l418 lab=vr}
+C {lab_pin.sym} 180 2900 0 0 {name=l418 lab=vrb}
 C {lab_pin.sym} 220 2930 0 0 {name=l419 lab=bt}
 C {lab_pin.sym} 220 2900 0 0 {name=l420 lab=vss}
-T {stacks halve the buffer's offset at ss, the ladder imbalance sets the rest} 160 2945 0 0 0.2 0.2 {}
-C {nfet.sym} 460 2900 0 0 {name=N102 model=nmos_slvt nfin=128}
+T {1024-fin pair and 256-fin mirror for 1.2 mV offset sigma at tt} 160 2945 0 0 0.2 0.2 {}
+C {nfet.sym} 460 2900 0 0 {name=N102 model=nmos_slvt nfin=1024}
 C {lab_pin.sym} 480 2870 0 0 {name=l421 lab=bs2}
-C {lab_pin.sym} 440 2900 0 0 {name=l422 lab=vrb}
+C {lab_pin.sym} 440 2900 0 0 {name=l422 lab=vr}
 C {lab_pin.sym} 480 2930 0 0 {name=l423 lab=bt}
 C {lab_pin.sym} 480 2900 0 0 {name=l424 lab=vss}
-C {pfet.sym} 720 2900 0 0 {name=N103 model=pmos_lvt nfin=32}
+C {pfet.sym} 720 2900 0 0 {name=N103 model=pmos_lvt nfin=256}
 C {lab_pin.sym} 740 2870 0 0 {name=l425 lab=bp3}
 C {lab_pin.sym} 700 2900 0 0 {name=l426 lab=ba}
 C {lab_pin.sym} 740 2930 0 0 {name=l427 lab=vdd}
 C {lab_pin.sym} 740 2900 0 0 {name=l428 lab=vdd}
-C {pfet.sym} 980 2900 0 0 {name=N104 model=pmos_lvt nfin=32}
+C {pfet.sym} 980 2900 0 0 {name=N104 model=pmos_lvt nfin=256}
 C {lab_pin.sym} 1000 2870 0 0 {name=l429 lab=bp4}
 C {lab_pin.sym} 960 2900 0 0 {name=l430 lab=ba}
 C {lab_pin.sym} 1000 2930 0 0 {name=l431 lab=vdd}
 C {lab_pin.sym} 1000 2900 0 0 {name=l432 lab=vdd}
-C {pfet.sym} 1240 2900 0 0 {name=N105 model=pmos_lvt nfin=64}
+C {pfet.sym} 1240 2900 0 0 {name=N105 model=pmos_lvt nfin=128}
 C {lab_pin.sym} 1260 2870 0 0 {name=l433 lab=hi1_n}
 C {lab_pin.sym} 1220 2900 0 0 {name=l434 lab=hi1_o}
 C {lab_pin.sym} 1260 2930 0 0 {name=l435 lab=vdd}
@@ -618,7 +614,7 @@ C {lab_pin.sym} 220 3070 0 0 {name=l449 lab=hi1}
 C {lab_pin.sym} 180 3100 0 0 {name=l450 lab=hi1_n}
 C {lab_pin.sym} 220 3130 0 0 {name=l451 lab=vss}
 C {lab_pin.sym} 220 3100 0 0 {name=l452 lab=vss}
-C {pfet.sym} 460 3100 0 0 {name=N110 model=pmos_lvt nfin=64}
+C {pfet.sym} 460 3100 0 0 {name=N110 model=pmos_lvt nfin=128}
 C {lab_pin.sym} 480 3070 0 0 {name=l453 lab=lo1_n}
 C {lab_pin.sym} 440 3100 0 0 {name=l454 lab=lo1_o}
 C {lab_pin.sym} 480 3130 0 0 {name=l455 lab=vdd}
@@ -671,3 +667,29 @@ C {lab_pin.sym} 1220 3300 0 0 {name=l490 lab=nbias}
 C {lab_pin.sym} 1260 3330 0 0 {name=l491 lab=vss}
 C {lab_pin.sym} 1260 3300 0 0 {name=l492 lab=vss}
 T {60 uA tail, the park current of pump P is up to about 10 uA} 1200 3345 0 0 0.2 0.2 {}
+C {pfet.sym} 200 3500 0 0 {name=N120 model=pmos_lvt nfin=1024}
+C {lab_pin.sym} 220 3470 0 0 {name=l493 lab=vrb}
+C {lab_pin.sym} 180 3500 0 0 {name=l494 lab=bo}
+C {lab_pin.sym} 220 3530 0 0 {name=l495 lab=bq}
+C {lab_pin.sym} 220 3500 0 0 {name=l496 lab=vdd}
+C {pfet.sym} 460 3500 0 0 {name=N121 model=pmos_lvt nfin=1024}
+C {lab_pin.sym} 480 3470 0 0 {name=l497 lab=bq}
+C {lab_pin.sym} 440 3500 0 0 {name=l498 lab=bo}
+C {lab_pin.sym} 480 3530 0 0 {name=l499 lab=vdd}
+C {lab_pin.sym} 480 3500 0 0 {name=l500 lab=vdd}
+C {nfet.sym} 720 3500 0 0 {name=N122 model=nmos_rvt nfin=4}
+C {lab_pin.sym} 740 3470 0 0 {name=l501 lab=vrb}
+C {lab_pin.sym} 700 3500 0 0 {name=l502 lab=nbias}
+C {lab_pin.sym} 740 3530 0 0 {name=l503 lab=vss}
+C {lab_pin.sym} 740 3500 0 0 {name=l504 lab=vss}
+C {res.sym} 980 3500 0 0 {name=R11 value="\{1.7k*rfac\}" m=1}
+C {lab_pin.sym} 980 3470 0 0 {name=l505 lab=bo}
+C {lab_pin.sym} 980 3530 0 0 {name=l506 lab=bz}
+C {capa.sym} 1240 3500 0 0 {name=C1 value="\{100f*cfac\}" m=1}
+C {lab_pin.sym} 1240 3470 0 0 {name=l507 lab=bz}
+C {lab_pin.sym} 1240 3530 0 0 {name=l508 lab=vrb}
+T {LADDER BUFFER OUTPUT} 160 3420 0 0 0.3 0.3 {}
+T {output stack at the mirror's density, so both input drains sit at the same voltage and the stage adds no offset} 160 3545 0 0 0.2 0.2 {}
+T {20 uA sink} 680 3545 0 0 0.2 0.2 {}
+T {Miller compensation with a nulling resistor} 940 3545 0 0 0.2 0.2 {}
+T {lower window edge 47 mV at tt, so the lock points from 40% input at ss sit inside it with their offsets} 940 345 0 0 0.2 0.2 {}
