@@ -39,12 +39,12 @@ C {lab_pin.sym} 1000 70 0 0 {name=l13 lab=bo}
 C {lab_pin.sym} 960 100 0 0 {name=l14 lab=ba}
 C {lab_pin.sym} 1000 130 0 0 {name=l15 lab=bp4}
 C {lab_pin.sym} 1000 100 0 0 {name=l16 lab=vdd}
-C {nfet.sym} 1240 100 0 0 {name=N5 model=nmos_rvt nfin=2}
+C {nfet.sym} 1240 100 0 0 {name=N5 model=nmos_rvt nfin=8}
 C {lab_pin.sym} 1260 70 0 0 {name=l17 lab=bt}
 C {lab_pin.sym} 1220 100 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 1260 130 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1260 100 0 0 {name=l20 lab=vss}
-T {10 uA} 1200 145 0 0 0.2 0.2 {}
+T {40 uA, so vrb slews from its standby level to vr within about 1 ns of standby exit} 1200 145 0 0 0.2 0.2 {}
 C {pfet.sym} 1500 100 0 0 {name=N6 model=pmos_lvt nfin=32}
 C {lab_pin.sym} 1520 70 0 0 {name=l21 lab=ha}
 C {lab_pin.sym} 1480 100 0 0 {name=l22 lab=stby}
@@ -677,12 +677,12 @@ C {lab_pin.sym} 480 3470 0 0 {name=l497 lab=bq}
 C {lab_pin.sym} 440 3500 0 0 {name=l498 lab=bo}
 C {lab_pin.sym} 480 3530 0 0 {name=l499 lab=vdd}
 C {lab_pin.sym} 480 3500 0 0 {name=l500 lab=vdd}
-C {nfet.sym} 720 3500 0 0 {name=N122 model=nmos_rvt nfin=4}
+C {nfet.sym} 720 3500 0 0 {name=N122 model=nmos_rvt nfin=16}
 C {lab_pin.sym} 740 3470 0 0 {name=l501 lab=vrb}
 C {lab_pin.sym} 700 3500 0 0 {name=l502 lab=nbias}
 C {lab_pin.sym} 740 3530 0 0 {name=l503 lab=vss}
 C {lab_pin.sym} 740 3500 0 0 {name=l504 lab=vss}
-C {res.sym} 980 3500 0 0 {name=R11 value="\{1.7k*rfac\}" m=1}
+C {res.sym} 980 3500 0 0 {name=R11 value="\{0.5k*rfac\}" m=1}
 C {lab_pin.sym} 980 3470 0 0 {name=l505 lab=bo}
 C {lab_pin.sym} 980 3530 0 0 {name=l506 lab=bz}
 C {capa.sym} 1240 3500 0 0 {name=C1 value="\{100f*cfac\}" m=1}
@@ -690,6 +690,6 @@ C {lab_pin.sym} 1240 3470 0 0 {name=l507 lab=bz}
 C {lab_pin.sym} 1240 3530 0 0 {name=l508 lab=vrb}
 T {LADDER BUFFER OUTPUT} 160 3420 0 0 0.3 0.3 {}
 T {output stack at the mirror's density, so both input drains sit at the same voltage and the stage adds no offset} 160 3545 0 0 0.2 0.2 {}
-T {20 uA sink} 680 3545 0 0 0.2 0.2 {}
+T {80 uA sink; the output stack at 80 uA keeps the mirror's density} 680 3545 0 0 0.2 0.2 {}
 T {Miller compensation with a nulling resistor} 940 3545 0 0 0.2 0.2 {}
 T {lower window edge 47 mV at tt, so the lock points from 40% input at ss sit inside it with their offsets} 940 345 0 0 0.2 0.2 {}
