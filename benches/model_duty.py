@@ -216,10 +216,11 @@ def multiples_by_region(samples):
 
 
 def window_figures(taps, vr):
-    """Window half width, region edges and window centre on vc - vr, from the ladder taps.
+    """Window edge, region edges and window centre on vc - vr, from the ladder taps.
 
-    The comparators trip where vc crosses a tap, and the model centres its window, so each
-    figure is half the distance between the upper and lower tap of the same rank."""
+    The comparators trip where vc crosses a tap. The model's window is symmetric, and standby
+    exit always enters it from above, so the window and region edges are the upper taps. The
+    lower edge lies further out, where only a duty recovering from below would meet it."""
     missing = [name for name in LADDER_TAPS if name not in taps]
     if missing:
         raise BenchError(f"ladder tap {missing[0]} not read")
@@ -229,8 +230,7 @@ def window_figures(taps, vr):
         raise BenchError("ladder taps do not spread outwards from vr")
     if not (upper[0] > 0 > lower[0]):
         raise BenchError("the window does not hold vc = vr")
-    halves = (upper - lower) / 2
-    return float(halves[0]), [float(value) for value in halves[1:]], float((upper[0] + lower[0]) / 2)
+    return float(upper[0]), [float(value) for value in upper[1:]], float((upper[0] + lower[0]) / 2)
 
 
 # AMPLIFIER

@@ -50,7 +50,7 @@ C {lab_pin.sym} 1520 70 0 0 {name=l21 lab=ha}
 C {lab_pin.sym} 1480 100 0 0 {name=l22 lab=stby}
 C {lab_pin.sym} 1520 130 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 1520 100 0 0 {name=l24 lab=vdd}
-C {res.sym} 1780 100 0 0 {name=R9 value="\{12.8k*rfac\}" m=1}
+C {res.sym} 1780 100 0 0 {name=R9 value="\{13k*rfac\}" m=1}
 C {lab_pin.sym} 1780 70 0 0 {name=l509 lab=h4}
 C {lab_pin.sym} 1780 130 0 0 {name=l510 lab=ha}
 T {ladder from the rails, 20 uA. Every tap is a resistor ratio of vdd - vrb or vrb, and no current source moves it. The switch cuts it in standby} 1460 145 0 0 0.2 0.2 {}
@@ -64,10 +64,10 @@ C {lab_pin.sym} 200 330 0 0 {name=l32 lab=h2}
 C {res.sym} 460 300 0 0 {name=R3 value="\{1k*rfac\}" m=1}
 C {lab_pin.sym} 460 270 0 0 {name=l33 lab=h2}
 C {lab_pin.sym} 460 330 0 0 {name=l34 lab=h1}
-C {res.sym} 720 300 0 0 {name=R4 value="\{1.7k*rfac\}" m=1}
+C {res.sym} 720 300 0 0 {name=R4 value="\{1.5k*rfac\}" m=1}
 C {lab_pin.sym} 720 270 0 0 {name=l35 lab=h1}
 C {lab_pin.sym} 720 330 0 0 {name=l36 lab=vrb}
-T {upper window edge 34 mV at tt, vdd/2 times 1.7k/17.5k. Standby exit enters the window from above, so this edge sets where the branches latch off} 680 345 0 0 0.2 0.2 {}
+T {upper window edge 30 mV at tt, vdd/2 times 1.5k/17.5k. Standby exit enters the window from above, so this edge sets where the branches latch off, and it lies as close to the lock points as their offsets allow} 680 345 0 0 0.2 0.2 {}
 C {res.sym} 980 300 0 0 {name=R5 value="\{2.35k*rfac\}" m=1}
 C {lab_pin.sym} 980 270 0 0 {name=l37 lab=vrb}
 C {lab_pin.sym} 980 330 0 0 {name=l38 lab=l1}

@@ -152,9 +152,17 @@ def taps(offset=0.003, half=0.022, spacing=0.0176, vr=0.35):
 
 def test_window_figures_known_answer():
     window, edges, centre = duty.window_figures(taps(), 0.35)
-    assert window == pytest.approx(0.022)
-    assert edges == pytest.approx([0.0396, 0.0572, 0.0748])
+    assert window == pytest.approx(0.025)
+    assert edges == pytest.approx([0.0426, 0.0602, 0.0778])
     assert centre == pytest.approx(0.003)
+
+
+def test_window_figures_take_the_upper_taps_of_an_uneven_ladder():
+    uneven = taps(offset=-0.0085, half=0.0385)
+    window, edges, centre = duty.window_figures(uneven, 0.35)
+    assert window == pytest.approx(0.030)
+    assert edges == pytest.approx([0.0476, 0.0652, 0.0828])
+    assert centre == pytest.approx(-0.0085)
 
 
 def test_window_figures_swapped_or_missing_taps_fail():
@@ -207,8 +215,8 @@ def test_pump_figures_known_answer():
     assert record["pump_current_a"] == pytest.approx(36.7e-6)
     assert record["branch_multiples"] == pytest.approx([2, 6, 10, 22])
     assert record["preset_sinks"] == pytest.approx([15 / 42, 8 / 42, 0.0, 8 / 42, 15 / 42])
-    assert record["window_v"] == pytest.approx(0.022)
-    assert record["region_edges_v"] == pytest.approx([0.0396, 0.0572, 0.0748])
+    assert record["window_v"] == pytest.approx(0.025)
+    assert record["region_edges_v"] == pytest.approx([0.0426, 0.0602, 0.0778])
 
 
 def test_pump_figures_with_the_latch_clear_fail():
