@@ -101,7 +101,7 @@ line-fine: all
 duty: all
 	signoff sim benches/blocks.toml duty --corner $(CORNER)
 
-# Middle presets at 3.2 GHz, every preset at 2.4 GHz and 32 seeds, for the duty loop notes
+# Middle presets at 3.2 GHz, every preset at 2.4 GHz and 48 seeds, for the duty loop notes
 duty-presets: all
 	DUTY_SET=presets signoff sim benches/blocks.toml duty --corner $(CORNER) --out build/signoff/$@-$(CORNER)
 

@@ -573,5 +573,15 @@ named here are from the schematic.
      - The tracking stage of H2, with fixed delays at most 50% of T at every crossing. The
        crossing stays listed until then.
      - The control-stage bench at the crossings, which fails at ss −40 °C (pending as
-       ctrl-cold-range). The duty bench at ss −40 °C is the make target ``crossing-duty`` and
-       has not been run with the lean stage (duty-cold-start).
+       ctrl-cold-range). With the lean stage the duty loop fails there too: from 40% input at
+       3.2 GHz the strobe stays near the input duty (duty-cold-start).
+   * - H8
+     - Under mismatch the duty loop locked with win low, so lock never asserted.
+     - high
+     - A ladder that divides the supply, and a wider buffer, comparators and amplifier.
+     - Row duty_window_held, with duty bench seeds from both input duties.
+   * - H9
+     - The notes called the cold duty loop unrun and read the bench's input duty as clk_in's.
+     - low
+     - The failure stated, and the input duty named at the loop's input.
+     - Duty loop and crossings notes, README and pending rows.

@@ -20,13 +20,13 @@ A master line of four identical sections is locked to one period by a bang-bang 
 
 ## Status
 
-The line, the receiver and the detector carry their real loads: every section output drives a real section input or an exact copy of one, and the detector's two inputs and the duty loop's input each come through a section input's tap buffer. The receiver outputs and the ends of the master and slave drive `section_input`, a section input whose deselected entry gates are merged by select state into two leaves at the summed fins, which moves no edge by more than 0.001 ps. The controller retimes the detector's decision in one flop and drops three samples after a move. The duty loop has been redesigned for corners and matching (`cells/duty_*.sch`, `spice/duty_loop.spice`), with a two-stage error amplifier, window comparators that give logic levels, steered pumps that park at their own integrating node, and a lean control stage of 57 FinFETs whose switched-capacitor reference is held through standby. The closed loop carries it. Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints.
+The line, the receiver and the detector carry their real loads: every section output drives a real section input or an exact copy of one, and the detector's two inputs and the duty loop's input each come through a section input's tap buffer. The receiver outputs and the ends of the master and slave drive `section_input`, a section input whose deselected entry gates are merged by select state into two leaves at the summed fins, which moves no edge by more than 0.001 ps. The controller retimes the detector's decision in one flop and drops three samples after a move. The duty loop has been redesigned for corners and matching (`cells/duty_*.sch`, `spice/duty_loop.spice`), with a two-stage error amplifier, a fast-lock ladder that divides the supply around a buffered copy of vr so that its window holds the lock points under mismatch, window comparators that give logic levels, steered pumps that park at their own integrating node, and a lean control stage of 57 FinFETs whose switched-capacitor reference is held through standby. The closed loop carries it. Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints.
 
 The closed loop is judged by two runs, as the specification allows where a whole transistor settling run would take over 30 minutes a corner. The settling run has the line fitted to the line bench at the same corner and every other block as transistors. Before it, short decks set the fitted line's latency against the transistor line at the corner, and the transistor detector's own verdicts in those decks choose the two codes of the dither. Two runs of ten reference cycles with every block as transistors start beside the settling run at those codes, so that the transistor detector makes the step. Every deck starts from a supply ramp, so its operating point is found at every corner. The ten-cycle figures are printed only when the settling run held those same two codes. In the clean-clone sign-off run of commit 9a32ea4, with the lean control stage and working fast lock, the closed loop locked at tt, ss and ff, and at every corner both ten-cycle runs stepped the right way.
 
 ### Results
 
-Every figure below comes from the schematic (transistors, with 0.15 fF on every internal net) and has no mismatch unless it says so, except the logic bench, whose figures come from the RTL around the loop model. The run column names the bench in `benches/` and the corner. `loop`, `model`, `line`, `line_mismatch` and `duty` are in `signoff/strobe.toml`. The model bench is the loop script stopping after the loop model, whose record it measures in short block decks at the corner; its figures come from the model, not from transistors. The duty bench runs there at every corner from standby exit: four runs that lock at 50%, the end presets at 3.2 GHz, and 8 mismatch seeds on the 3.2 GHz cases nearest the limit. The logic bench `rtl` is in `signoff/strobe.toml` too, with no corners. The control-stage bench runs from `benches/blocks.toml` (`make control-stage`), and so do the middle presets, every preset at 2.4 GHz and 32 seeds (`make duty-presets`).
+Every figure below comes from the schematic (transistors, with 0.15 fF on every internal net) and has no mismatch unless it says so, except the logic bench, whose figures come from the RTL around the loop model. The run column names the bench in `benches/` and the corner. `loop`, `model`, `line`, `line_mismatch` and `duty` are in `signoff/strobe.toml`. The model bench is the loop script stopping after the loop model, whose record it measures in short block decks at the corner; its figures come from the model, not from transistors. The duty bench runs there at every corner from standby exit: four runs that lock at 50%, the end presets at 3.2 GHz, and 12 mismatch seeds on the 3.2 GHz cases, both lock cases and the end preset nearest the limit. Its input duty is the duty at the duty loop's input (bench inverters), not at clk_in. The logic bench `rtl` is in `signoff/strobe.toml` too, with no corners. The control-stage bench runs from `benches/blocks.toml` (`make control-stage`), and so do the middle presets, every preset at 2.4 GHz and 48 seeds (`make duty-presets`).
 
 | Figure | Value | Limit or budget | Run |
 |---|---|---|---|
@@ -43,21 +43,23 @@ Every figure below comes from the schematic (transistors, with 0.15 fF on every 
 | σ of slave minus a quarter of the master, mismatch | 0.62 ps (tt), 1.03 ps (ss), 0.23 ps (ff) over 8 seeds | 1.0 ps planned | `line_mismatch`, same run |
 | Slave minus a quarter of the master, nominal cascade | −0.62 (tt), −0.86 (ss), −0.52 ps (ff) | | `line_mismatch`, same run |
 | Detector offset with the section loads | +0.05 ps (tt), −0.52 ps (ss, −40 °C), +0.16 ps (ff, 125 °C, 0.665 V) | ≤ 2 ps | `clocking` (`make clocking` and the crossing targets) |
-| Duty error at 50% from standby exit, nominal and 4 seeds | −0.085 to +0.540% (tt), +0.010 to +0.556% (ff); at ss −0.154 and −0.481% from 60% input and none from 40% input, where the lock cases and seeds still drift by 0.25 to 0.60% | ±1.5% | `duty`, clean-clone sign-off run of commit 9a32ea4, 2.4 and 3.2 GHz with 40 and 60% input, seeds on the 3.2 GHz case nearest the limit |
-| End preset error from standby exit, nominal and 4 seeds | −0.873 to +0.446% (tt), −0.507 to +0.856% (ff); −3.824 to +0.053% at ss, where 55% from 40% input ends short; seed 4's draw with 55% written gives −1.589% at tt (run after the sign-off run, not in the sign-off set) | ±1.5% | same run |
-| Duty relock from standby exit, within ±1.5% | 15.10 to 16.04 ns (tt), 9.15 to 20.00 ns (ff), 22.34 and 33.80 ns (ss, 60% input; none from 40% input) | 40 ns share of relock planned | same run |
+| Duty error at 50% from standby exit, nominal and 8 seeds | −0.516 to +0.540% (tt), −0.608 to +0.587% (ff); at ss −0.488 to +0.438% from 60% input, and from 40% input −1.315% in one seed while the lock cases and three seeds still drift by 0.28 to 0.58% | ±1.5% | `duty`, `signoff sim` of the sign-off set at commit c18b91f, 2.4 and 3.2 GHz with 40 and 60% input at the duty loop's input (bench inverters), not at clk_in, seeds on both 3.2 GHz lock cases |
+| End preset error from standby exit, nominal and 4 seeds | −0.998 to +0.675% (tt), −0.786 to +1.021% (ff); −3.259 to +0.041% at ss, where 55% from 40% input (at the duty loop's input) ends short | ±1.5% | same run |
+| Duty relock from standby exit, within ±1.5% | 7.92 to 12.52 ns (tt), 9.77 to 15.83 ns (ff), 23.27 and 32.55 ns (ss, 60% input; none from 40% input) | 40 ns share of relock planned | same run |
+| Window flag high over the figure's cycles, every case and seed | 100% at tt, ss and ff | 100% (own row duty_window_held) | same run |
+| Window edges on vc − vr, nominal and σ over 30 draws | +29.9 (1.8) and −46.9 (2.6) mV at tt, +30.2 (2.8) and −45.9 (3.9) mV at ss, +31.4 (1.8) and −49.1 (2.6) mV at ff | every lock point inside with 3σ offsets | DC sweeps of the bias cell and the window part of `duty_vddc`, commit c18b91f (`doc/duty_loop.md`, Window flag) |
 | Duty relock with fast lock off | 174.5 ns (3.2 GHz, 60% input), 116.7 ns (2.4 GHz, 40% input) | | `make duty-fast-lock-off`, tt, on the loop before the fast-lock fix (commit 4c608e6) |
 | 45% preset error, pumps with their own park buffers | +0.13 to +0.22% (tt, ff), +0.03 to +0.34% (ss) over vc − vr of −15 to +25 mV | | block decks in `doc/duty_loop.md`, 3.2 GHz |
-| Duty loop ζ and ωn/2π, from the loop equations | 1.11, 64.1 MHz (tt); 1.40, 35.3 MHz (ss); 0.91, 121.8 MHz (ff), with C = 6.5 pF, Cf = 22 fF and Kc 1.15 /V (0.90 and 39.7 MHz at tt with 8.5 pF and 45 fF before) | 0.7 to 1, 20 to 45 MHz | block AC and DC decks in `doc/duty_loop.md` (Attempts at ss), schematic |
+| Duty loop ζ and ωn/2π, from the loop equations | 0.99, 71.7 MHz (tt); 1.27, 39.1 MHz (ss); 0.81, 136.1 MHz (ff), with C = 6.5 pF, A0 of 8.7, 5.8 and 11.9 and Kc 1.15 /V | 0.7 to 1, 20 to 45 MHz | block AC and DC decks in `doc/duty_loop.md` (Loop numbers), schematic |
 | Strobe insertion delay, slave output to strobe, 2.4 and 3.2 GHz | 163 and 143 ps (tt), 191 and 180 ps (ss), 145 and 124 ps (ff); 201 and 198 ps (ss, −40 °C), 149 and 131 ps (ff, 125 °C, 0.665 V) | datasheet figure, at most T/2 (208 and 156 ps) planned | `control_stage`, 50% input, vctl = vdd/2 |
 | Control stage duty per volt, 40 to 60% input, 2.4 and 3.2 GHz | 1.07 to 1.44 (tt), 0.71 to 1.76 (ss), 1.15 to 1.33 (ff) per volt | | `control_stage` |
 | Control stage range at 3.2 GHz, 50% input | 73.1 to 23.2% (tt), 63.8 to 23.9% (ss), 74.9 to 24.4% (ff) | 76 to 24% | `control_stage`, vctl = vdd/2 ± 0.25 V |
 | Control stage and driver power at 3.2 GHz | 0.175 mW (tt), 0.157 mW (ss), 0.192 mW (ff) | 0.2 mW at tt planned | `control_stage` |
 | Control stage ready after standby exit, within 2% | 2.99 ns (tt), 3.30 ns (ss), 2.67 ns (ff) | 5 ns | `control_stage` |
-| Cold lock to both the phase and duty limits, worst of 2.4, 2.8 and 3.2 GHz from 40 and 60% input | 162.6 ns (tt), 110.9 ns (ss), 165.9 ns (ff) | ≤ 600 ns | `model`, clean-clone sign-off run of commit ba5bd08, loop model on records measured at the corner (model) |
-| Relock from standby exit to both limits, fast lock on | 23.1 ns (tt), 13.4 ns (ff); no figure at ss, where the 55% preset from 40% input never comes within 1.5% (the stage's wide end), the other cases 26.6 to 39.6 ns | ≤ 64 ns, 32 ns stretch | same runs |
-| Relock with fast lock off | 302.8 ns (tt), 188.1 ns (ff); 157.5 to 493.8 ns at ss over the cases that settle | | same runs |
-| Model against the settling run, phase and duty | 0.42 and 4.32% (tt), 1.31 and 14.30% (ss), 2.00 and 4.14% (ff) | ≤ 20% | `loop`, clean-clone sign-off run of commit ba5bd08, model on records measured at the corner against the settling run |
+| Cold lock to both the phase and duty limits, worst of 2.4, 2.8 and 3.2 GHz from 40 and 60% input | 162.6 ns (tt), 110.9 ns (ss), 165.9 ns (ff) | ≤ 600 ns | `model`, `signoff sim` at commit c18b91f, loop model on records measured at the corner (model) |
+| Relock from standby exit to both limits, fast lock on | 21.8 ns (tt), 12.8 ns (ff); no figure at ss, where the 55% preset from 40% input never comes within 1.5% (the stage's wide end), the other cases 33.9 to 41.9 ns | ≤ 64 ns, 32 ns stretch | same runs |
+| Relock with fast lock off | 284.4 ns (tt), 178.1 ns (ff); 149.7 to 471.9 ns at ss over the cases that settle | | same runs |
+| Model against the settling run, phase and duty | 0.42 and 5.69% (tt), 1.31 and 14.77% (ss), 2.00 and 5.54% (ff) | ≤ 20% | `loop`, `signoff sim` at commit 6aafd9c, model on records measured at the corner against the settling run; the loop bench was not run on commit c18b91f before the sign-off run |
 | Logic bench: failed checks, cases | 0 failures and 28 cases, with 3 listed misses: cold lock on the ss table from 40% input never asserts lock, because the ss record's duty loop locks outside the window (the duty loop's ss miss) | 0, at least 8 | `rtl`, clean-clone sign-off run of commit a907c72, RTL around the loop model with typed-in records (model, not transistors) |
 | Controller flops | 154 | ≤ 250 | Yosys generic synthesis of `rtl/` |
 | Control stage and driver random jitter, estimate from .noise sensitivities | 0.42 ps falling and 0.28 ps rising (3.2 GHz), 0.60 and 0.41 ps (2.4 GHz) an edge | 0.3 ps planned | hand estimate in `doc/control_stage.md`, tt |
@@ -110,8 +112,8 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | Whole sign-off | `make signoff` |
 | Line over 32 mismatch seeds | `make line-mismatch-32 CORNER=tt` |
 | Fine sweeps, DNL and largest fine step at both temperature ends | `make line-fine CORNER=tt` |
-| Duty loop from standby exit, the sign-off set with its 8 seeds | `make duty CORNER=tt` |
-| The middle presets, every preset at 2.4 GHz and 32 seeds | `make duty-presets CORNER=tt` |
+| Duty loop from standby exit, the sign-off set with its 12 seeds | `make duty CORNER=tt` |
+| The middle presets, every preset at 2.4 GHz and 48 seeds | `make duty-presets CORNER=tt` |
 | The same at tt with fast lock off | `make duty-fast-lock-off` |
 | Control stage, open-loop sweep | `make control-stage CORNER=tt` |
 | Duty transient plot from a duty bench run | `build/venv/bin/python tools/plot_duty.py WAVES.txt SUPPLY TITLE OUT.png` |

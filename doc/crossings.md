@@ -84,7 +84,7 @@ Range ends as strobe duty in percent, wide end at vdd/2 − 0.2 V and narrow end
 
 ## Duty loop
 
-The runs in this section used the first redesign's control stage and the earlier duty bench, which started near the lock point by `.ic`. The duty bench from standby exit has not been run at any crossing.
+With the lean control stage the duty loop fails at SS, −40 °C, 0.665 V: from 40% input at 3.2 GHz the strobe stays near the input duty, far outside 50 ± 1.5%, with vctl at its low rail and win low, because the control stage cannot widen it (ctrl-cold-range). The runs below used the first redesign's control stage and the earlier duty bench, which started near the lock point by `.ic`.
 
 Duty bench (`benches/duty.py`, stanza `duty` in `benches/blocks.toml`) with the redesigned duty loop as it stands on the main line (`cells/duty_*.sch`, `spice/duty_loop.spice`), schematic with estimated wire loads. The window comparators of that loop are being changed on another branch at the same time, and these runs do not include that change. Each crossing ran the single case lock_3g2_50 (3.2 GHz, 50% input, no preset, no seeds): `DUTY_CASES=lock_3g2_50 DUTY_SEEDS=0 DUTY_JOBS=1` with the crossing's `--at` settings and `-j 1`, which is what `make crossing-duty` runs. The bench first runs the control stage alone for 14 ns to start its bias nodes, then the loop for 25 ns from near its lock point, and averages the last 16 cycles. `signoff sim` exits 1 on every such run, because the preset row then has no value, so each run's own line decides.
 
@@ -104,7 +104,7 @@ Duty bench (`benches/duty.py`, stanza `duty` in `benches/blocks.toml`) with the 
 
 - At slow and cold the control stage is not monotonic outside about vdd/2 ± 0.05 V at either frequency, and its 3.2 GHz report stops on a step with no rising strobe edge. Not mended.
 - At fast and hot with 0.665 V the control stage's narrow end with 60% input is 47.6% at 2.4 GHz and 46.0% at 3.2 GHz, so the 45% preset from a 60% input cannot be reached within the swept vctl. Not mended.
-- At slow and cold the duty loop has no operating point with `.ic` on vc and vr and gives no strobe edge in 25 ns from a supply ramp, so it has no figure there.
+- With the lean control stage the duty loop fails at slow and cold: from 40% input at 3.2 GHz the strobe stays near the input duty, because the control stage cannot widen it (ctrl-cold-range).
 - The duty loop ran one case a crossing. Its presets, the other input duties, 2.4 GHz and the seeded runs were not run at any crossing.
 - The receiver, detector and divider were not run at the passive crossings, which do not reach them. The clocking bench has still not run at the SS and FF sign-off corners with the section loads.
 - No block was run at a crossing with doubled wire loads.

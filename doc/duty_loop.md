@@ -11,7 +11,7 @@ The lock point depends only on how well the four pump currents match. A current 
 - transistor gates (amplifier, common-mode sense, window comparators, buffers),
 - the standby hold switches, which are off in operation.
 
-Fast lock follows Section III of the paper. Eight comparators sit on a resistor ladder that hangs on a unity-gain buffered copy of vr, so no ladder current flows in vr. Outside the lock window a branch current DAC adds 2, 6, 10 or 22 times Ip to both pumps by region. The branches are latched off at the first entry into the window and stay off until the next standby, so amplifier and comparator offsets cannot leave them on in lock. Presets follow Section IV, where added sinks lower one current of pump P.
+Fast lock follows Section III of the paper. Eight comparators sit on a resistor ladder whose centre is held at vr by a buffer, so no ladder current flows in vr. Outside the lock window a branch current DAC adds 2, 6, 10 or 22 times Ip to both pumps by region. The branches are latched off at the first entry into the window and stay off until the next standby, so amplifier and comparator offsets cannot leave them on in lock. Presets follow Section IV, where added sinks lower one current of pump P.
 
 Every block is a flat xschem leaf (`cells/duty_*.sch`). The level `spice/duty_loop.spice` joins them and holds the integrating capacitors and the park capacitors. The loop is judged by the duty bench in the sign-off run (also `make duty`), its control stage by the control-stage bench (`make control-stage`, control stage notes), and it is the duty loop of the closed loop (`loop` bench). The first cut and the first redesign's control stage are in the project history with their notes.
 
@@ -30,16 +30,16 @@ Internal nets of note are vc and vr (integrating nodes), vctl (amplifier output)
 
 ## Blocks and sizes
 
-The whole loop has 394 FinFETs, 65 of them in the control stage and driver. Currents are at tt, 25 °C, from DC operating points of the schematic.
+The whole loop has 395 FinFETs, 65 of them in the control stage and driver. Currents are at tt, 25 °C, from DC operating points of the schematic.
 
 | Leaf | Contents and sizing |
 |---|---|
-| `duty_bias` | PMOS diode and 25 kΩ·rfac set Iref ≈ 10 µA. Two stacked diodes (8 × 20 fins PMOS, 8 × 21 fins NMOS) at 20 µA make the pump lines pbp and nbp, so every pump and preset device copies a diode of its own stack length. The PMOS diode is one fin short of half a source, which brings source and sink within 1% of each other at tt (36.5 and 36.8 µA) and 3% at ss. Every line is pulled off in standby |
+| `duty_bias` | An 8-fin PMOS diode and 6.25 kΩ·rfac set Iref ≈ 40 µA, and an 8-fin NMOS diode at 40 µA makes nbias. The diodes are four times the first cut's in fins and current, so every 1-fin and 2-fin copy keeps its current while the mismatch they all share halves. Two stacked diodes (8 × 20 fins PMOS, 8 × 21 fins NMOS) at 20 µA make the pump lines pbp and nbp, so every pump and preset device copies a diode of its own stack length. The PMOS diode is one fin short of half a source, which brings source and sink within 1% of each other at tt (36.5 and 36.8 µA) and 3% at ss. Every line is pulled off in standby |
 | `duty_pump` ×2 | Source and sink of Ip = 36.7 µA, each 8 devices of 42 fins in series (336 fins of gate area). Four 8-fin LVT switches steer the source and the sink either to the output or to the park node. Three local 4-fin inverters drive the switches, the output pair from the second and the park pair from the third. One 96-fin LVT branch device on each side copies the branch lines and reaches the output through a 32-fin LVT switch of its own, driven from swb by a fourth 4-fin inverter |
 | `duty_preset` | Units of 8 and 7 fins in stacks of 8, copied from the pump lines, so s/Ip is a fin ratio: 8/42 = 0.190 (47.5% and 52.5%) and 15/42 = 0.357 (45% and 55%, against 0.364 ideal) |
-| `duty_amp` | Two stages. NMOS SLVT pair of 64 fins, PMOS mirror of 32 fins and 10 µA tail, then a 12-fin PMOS common-source stage with a 20 µA load. Rf = 50 kΩ·rfac and Cf = 22 fF·cfac from vctl to the first stage's output |
+| `duty_amp` | Two stages. NMOS SLVT pair of 512 fins, PMOS mirror of 256 fins and 80 µA tail, then a 96-fin PMOS common-source stage with a 160 µA load. Rf = 7.8 kΩ·rfac and Cf = 141 fF·cfac from vctl to the first stage's output. Every width and current is eight times the first cut's, which keeps its voltages and halves its offset (2.2 mV σ at tt over 30 draws with the bias cell), and Rf is 1.25 times an eighth of the first cut's, so A0 is 8.7 at tt |
 | `duty_cmfb` | Sense pairs against vmid (1 MΩ divider, cut in standby), a 12 × 8 fin PMOS diode, and 12 × 16 fin PMOS injectors and NMOS sinks of about 10 µA on each of vc and vr. Standby holds vc at vdd and vr at vss (8-fin LVT) |
-| `duty_vddc` | Ladder buffer (128-fin pair and 32-fin mirror, each device stacked two high), ladder of 2.5 µA from the bias, eight comparators (128-fin pairs and 32-fin loads on the two window comparators, which also have a second stage and an inverter), window NOR, branch latch, branch DAC (one 2 Ip, two 4 Ip and one 12 Ip unit, 64-fin enable, 96-fin branch diodes) and two park buffers (64-fin pair, 32-fin mirror, 60 µA tail each), one following vr and one following vc |
+| `duty_vddc` | Two-stage ladder buffer (1024-fin pair and 256-fin mirror, each device stacked two high, 40 µA tail, then a PMOS stack of two 1024-fin devices on an 80 µA sink, with 100 fF and 0.5 kΩ of Miller compensation), a resistor ladder of 17.5 kΩ·rfac a side from the rails through 32-fin standby switches, eight comparators (512-fin pairs, 256-fin mirrors and 20 µA tails on the two window comparators, which also have a second stage and an inverter), window NOR, branch latch, branch DAC (one 2 Ip, two 4 Ip and one 12 Ip unit, 64-fin enable, 96-fin branch diodes) and two park buffers (64-fin pair, 32-fin mirror, 60 µA tail each), one following vr and one following vc |
 
 The integrating capacitors are C = 6.5 pF·cfac on each of vc and vr (8.5 pF·cfac before Attempt 1), and each park node has 1 pF·cfac. They are ideal because the kit has no capacitor. The pump current is set by matching, so C and the amplifier's Rf and Cf set the loop's speed and damping.
 
@@ -51,25 +51,29 @@ Each park node is held at its own pump's output (parkc at vc for pump P, park at
 
 ### Fast lock
 
-The ladder current comes from pbias and nbias, so the tap spacing follows Iref and not the resistor spread. The window taps are vrb ± 25 mV (10 kΩ·rfac), then every 20 mV (8 kΩ·rfac) out to ± 85 mV. A DC operating point at tt gives 2.2 µA of ladder current, so the window edges sit 22 mV from vrb (21 mV at ss). The region comparators are five-transistor OTAs. The two window comparators have the same first stage (128-fin pair, 32-fin mirror, 5 µA tail), then a 64-fin PMOS common-source stage on a 5 µA load and an inverter, so hi1 and lo1 swing rail to rail.
+The ladder is a divider of 17.5 kΩ·rfac a side between the rails, cut by a 32-fin switch at each end in standby, and its centre vrb is held at vr by the ladder buffer. Every tap is a resistor ratio of vdd − vrb above the centre and of vrb below it, so neither the resistor spread nor a current source moves a tap, and the window follows the supply alone. The upper window tap is 1.5 kΩ from the centre (+30 mV at tt) and the lower one 2.35 kΩ (−47 mV at tt). Beyond each, three region taps follow 1 kΩ apart (20 mV at tt). Standby exit always enters the window from above, so the upper edge sets where the branches latch off, and it is kept as close to the lock points as their offsets allow. The lower edge costs no settling time and is wider, so that the lock points from 40% input at ss lie inside it with their offsets.
 
-The window-side pair hi1 and lo1 shares a unit of 2 Ip (80 µA), hi2, lo2 and hi3, lo3 have units of 4 Ip (160 µA), and the outer pair a unit of 12 Ip (480 µA), so the regions beyond 25, 45, 65 and 85 mV are sized for 2, 6, 10 and 22 Ip. The model bench's pump deck measures less in the outer region and more near the window: 3.1, 6.7, 10.2 and 14.4 Ip at tt, 5.3, 8.2, 10.6 and 12.4 Ip at ss and 2.6, 6.2, 10.0 and 15.7 Ip at ff (mean of pump P's source and pump N's sink branch, which differ by 11 to 49%, model notes). The cause was not looked into. The window-side unit is the only one still on while hi1 lags the window entry, so it sets how far vc − vr overshoots before the latch clears. The outer unit may be large because every branch is off in lock. The sum flows through the 64-fin enable switch into the 96-fin pbx diode and its nbx mirror, and each pump's branch devices copy it 1:1 through switches of their own, so the steering switches and park buffers carry only Ip. The branch latch is a NOR latch. Standby sets it (armed high), and the first time both window comparators say "inside" with standby low it clears until the next standby. The DAC's enable and the pulls on the branch lines follow fl_en AND armed AND NOT stby.
+The buffer carries only the difference of the two halves' currents, (2·vr − vdd)/17.5 kΩ, under 3 µA over the lock points. It has two stages. The output stage is a PMOS stack at the mirror's current density on an 80 µA sink, so both input devices see the same drain voltage, with Miller compensation of 100 fF and a 0.5 kΩ nulling resistor. Its 40 µA tail lets vrb slew from its standby level to vr soon after standby exit. With 10 µA the taps were still moving 2.5 ns after exit, where the model bench's pump deck reads its first hold. A one-stage follower with its output on an input device's drain put vrb 4.5 mV above vr at tt and 20 mV at ss, from drain-induced barrier lowering in the wide input devices.
+
+The region comparators are five-transistor OTAs. The two window comparators have the same first stage (512-fin pair, 256-fin mirror, 20 µA tail), then a 128-fin PMOS common-source stage on a 5 µA load and an inverter, so hi1 and lo1 swing rail to rail. The second stage runs at the mirror's current density, so it trips where the first stage balances.
+
+The window-side pair hi1 and lo1 shares a unit of 2 Ip (80 µA), hi2, lo2 and hi3, lo3 have units of 4 Ip (160 µA), and the outer pair a unit of 12 Ip (480 µA), so the regions beyond the window edge and 20, 40 and 60 mV further out (at tt) are sized for 2, 6, 10 and 22 Ip. With the earlier ladder (commit 5da309c) the model bench's pump deck measured less in the outer region and more near the window: 3.1, 6.7, 10.2 and 14.4 Ip at tt, 5.3, 8.2, 10.6 and 12.4 Ip at ss and 2.6, 6.2, 10.0 and 15.7 Ip at ff (mean of pump P's source and pump N's sink branch, which differ by 11 to 49%, model notes). The cause was not looked into. The window-side unit is the only one still on while hi1 lags the window entry, so it sets how far vc − vr overshoots before the latch clears. The outer unit may be large because every branch is off in lock. The sum flows through the 64-fin enable switch into the 96-fin pbx diode and its nbx mirror, and each pump's branch devices copy it 1:1 through switches of their own, so the steering switches and park buffers carry only Ip. The branch latch is a NOR latch. Standby sets it (armed high), and the first time both window comparators say "inside" with standby low it clears until the next standby. The DAC's enable and the pulls on the branch lines follow fl_en AND armed AND NOT stby.
 
 The outer region covers about 0.6 V of the 0.7 V from the rails, so its unit sets the standby exit. In scratch decks of the duty loop alone from standby exit (3.2 GHz, 60% input, 45% preset held from exit, C = 8.5 pF·cfac at +20%, schematic, commit b0e45c0) the window was reached 13.1 ns (tt), 17.1 ns (ss) and 5.3 ns (ff, 2 ps step) after stby fell. Branches of 2, 4, 6 and 16 Ip (commit aab1c69) gave 17.6, 22.1 and 7.9 ns. These decks were not rerun with C = 6.5 pF.
 
 ### Window flag
 
-DC operating points of the bias cell and `duty_vddc` alone, with vc − vr swept at a common mode of vdd/2 (schematic, hand deck), put the window flag's edges at the taps to within the sweep's steps.
+DC sweeps of vc at vr = vdd/2 on the bias cell and the window part of `duty_vddc` (ladder buffer, ladder and comparators) give the edges where hi1 and lo1 trip. The branch latch and the DAC are left out of these decks, because the latch's two states stop a DC sweep, and the decks carry rshunt = 100 MΩ, under 4 nA on a node. Each corner ran the nominal schematic and 30 draws (seeds 1 to 30) of DELVTRAND on every FinFET of both leaves with σ = sigvt/√nfin (scratch decks, commit c18b91f).
 
-| Figure | tt | ss |
-|---|---|---|
-| vrb − vr | +3.2 mV | +9.4 mV |
-| Lower tap l1 − vr | −18.8 mV | −11.7 mV |
-| lo1 trips between | −20 and −15 mV | −13 and −12 mV |
-| Upper tap h1 − vr | +25.5 mV | +30.9 mV |
-| hi1 trips between | +24 and +26 mV | +30 and +32 mV |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vrb − vr, nominal and σ | 0.0 mV, 1.1 mV | +0.2 mV, 1.1 mV | 0.0 mV, 1.1 mV |
+| Upper edge, nominal and σ | +29.9 mV, 1.8 mV | +30.2 mV, 2.8 mV | +31.4 mV, 1.8 mV |
+| Lower edge, nominal and σ | −46.9 mV, 2.6 mV | −45.9 mV, 3.9 mV | −49.1 mV, 2.6 mV |
 
-The buffer offset comes partly from the drain voltages of its input devices, which the stacks reduce, and partly from the 1-fin ladder source and sink, whose difference flows into its output. The window comparator resolves a small overdrive in 0.8 to 1.8 ns, because its first stage charges the 64-fin gate of the second stage with a few microamps. That delays the latch and the flag by under 2 ns, short against the controller's qualification of eight updates (70 ns), so it was left. At ff `duty_vddc` has no DC operating point on its own, and the window was judged there only in one transient deck with rshunt.
+The taps themselves move by only 1.0 mV σ, which is the buffer's offset. The rest of each edge's spread is its comparator's offset. At ss the comparators trip about 2 mV outside their taps in the nominal schematic as well, and the cause was not looked into.
+
+The window comparators lag the edge. In the sign-off set of commit c18b91f (Results) vc − vr falls through the upper edge at up to 36 mV/ns at tt and ss and 60 mV/ns at ff, and win first rises with vc − vr at +5 to +21 mV at tt, +20 to +26 mV at ss and −7.5 mV at ff, so the window-side branch unit runs on for up to about 1 ns past the edge. The latch then clears, and the duty settles on the base current.
 
 ### Presets
 
@@ -117,7 +121,26 @@ A stack of eight does not share its mismatch evenly. In a DC operating point at 
 
 The uneven weights cost only about 10% against an even spread, and the four stacks give σD = 0.32%.
 
-The window must hold every lock point with the offsets at 3σ. Input-referred offsets are about 3.5 mV σ for the amplifier's first stage, 2.5 mV for the ladder buffer, 2.5 mV for each window comparator and about 2.5 mV of tap error from the 1-fin ladder sources, about 5.5 mV in all, so 3σ is about 16 mV. In the earlier duty bench (commit 479aca9) the lock points of vc − vr at tt spanned −15.6 mV (55% from 40% input, 3.2 GHz) to +24.7 mV (45% from 60% input, 2.4 GHz), inside the window without offsets. With 16 mV of offsets the end presets from 40% and 60% input can lie outside it. The room between the outermost lock point and the range end is 8%/(A0·Kc) a side, 9.9 mV at tt, 14.6 mV at ss and 7.3 mV at ff (Loop numbers), against 16 mV at 3σ.
+The window must hold every lock point with its offsets at 3σ, or win reads outside in lock and the controller never asserts lock. A lock point moves in vc − vr with the amplifier's input offset, and with the duty offsets of the control stage, the pumps and the presets divided by A0·Kc. Each window edge moves with the ladder buffer and its own comparator. Scratch decks at commit c18b91f with DELVTRAND on every FinFET of the leaves named give these σ (schematic):
+
+| σ | tt | ss | ff |
+|---|---|---|---|
+| Amplifier input offset, bias cell and amplifier, 30 draws, DC sweeps | 2.2 mV | 2.6 mV | 2.1 mV |
+| Control stage duty at the amplifier's balance, 3.2 GHz, 40% input, stage and driver, 20 ns transients, 30 draws at tt and 20 at ss and ff | 2.41% | 2.64% | 2.13% |
+| The same from 60% input, 20 draws | 1.93% | | |
+| Upper and lower window edge, 30 draws (Window flag) | 1.8, 2.6 mV | 2.8, 3.9 mV | 1.8, 2.6 mV |
+
+A lock point's σ is the root sum of squares of the amplifier's offset and of σD/(A0·Kc) for the stage and for the pumps, with Kc at that input duty and frequency from the control stage notes and the pumps' σD of 0.38% at 50% and 0.7% with a preset (the 16 seeds of each at tt, commit 734f256). The stage was not run from 60% input at ss and ff, and its σ from 40% input stands in there. The room on each side is the distance from the lock point to the nominal edge less three times the root sum of squares of the lock point's σ and that edge's σ.
+
+Lock points are the mean of vc − vr over the last 16 cycles of each case of `make duty-presets` with `DUTY_SEEDS=0` at commit c18b91f (every preset from 40% and 60% input at 2.4 and 3.2 GHz, 20 cases a corner, schematic). Least room on each side:
+
+| Corner | Lock points | Least room above | Least room below | Cases without room |
+|---|---|---|---|---|
+| tt | −11.1 to +16.9 mV | +3.2 mV (45% from 60% input, 3.2 GHz) | +23.1 mV (55% from 40% input, 2.4 GHz) | none |
+| ss | −34.7 to +11.2 mV | +5.0 mV (45% from 60% input, 2.4 GHz) | +4.1 mV (47.5% from 40% input, 3.2 GHz) | 52.5% and 55% from 40% input at both frequencies, −2.0 to −12.5 mV |
+| ff | −4.6 to +15.6 mV | +6.5 mV (45% from 60% input, 2.4 GHz) | +33.4 mV (55% from 40% input, 3.2 GHz) | none |
+
+At ff the 2.4 GHz run from 40% input ran its lock case and the 47.5% preset only before this table was taken, and the three presets after them are not in it. The four cases without room at ss are those where the control stage's wide end stops the strobe 0.3 to 2.8% short of its target (duty_preset_error at ss), with vctl near the amplifier's low limit and vc − vr at −27 to −35 mV. At ss the 55% preset from 40% input at 3.2 GHz then sits at −34 mV, inside the lower edge, with the duty 2.8% short, so win reads inside where the duty has not locked.
 
 ## Loop numbers
 
@@ -125,24 +148,22 @@ The loop is second order as in the paper's Eq. 3. With G = 4·Ip the differentia
 
 - K = G·A0·Kc/C (the loop's integrator gain, 1/s),
 - ωn² = K·ωa and ζ = ωa/(2ωn) = ½·√(ωa/K),
-- room between the outermost lock point and the range end, a side: M/(A0·Kc), with M = 8% of duty,
-- A0·Kc = ωn·C/(2ζ·G), so the room holds 3σ offsets of σ3 when Ip/C ≥ ωn·σ3/(8ζ·M),
+- a lock point ΔD from the stage's centre sits at ΔD/(A0·Kc) in vc − vr, and the control stage's duty offset σD moves it by σD/(A0·Kc),
 - standby exit, from vc − vr = vdd to the window edge: t = Σ C·ΔVi/(4·ΔD·Ip·(1 + ki)) over the regions, where ΔVi is a region's width, ki its branch current in units of Ip and ΔD ≈ 11% the distance from the saturated stage's range end to the lock point.
 
-The box is ζ from 0.7 to 1 and ωn/2π from 20 to 45 MHz at every corner. Kc is taken as 1.15 /V. Ip comes from DC operating points of the bias cell and a pump with its output at vdd/2, and A0 and ωa from an AC analysis of the bias cell and the amplifier with Cf = 22 fF and 25 fF on vctl, at vc − vr = 0 and a common mode of vdd/2 (schematic, scratch decks). With C = 6.5 pF·cfac:
+The box is ζ from 0.7 to 1 and ωn/2π from 20 to 45 MHz at every corner. Kc is taken as 1.15 /V. Ip comes from DC operating points of the bias cell and a pump with its output at vdd/2, and ωa from an AC analysis of the bias cell and the first cut's amplifier (Rf = 50 kΩ, Cf = 22 fF, 25 fF on vctl) at vc − vr = 0 and a common mode of vdd/2. The scaled amplifier keeps Rf·Cf, and its AC analysis was not rerun. A0 comes from DC sweeps of the bias cell and the present amplifier (commit e3b3e5b). Schematic, scratch decks. With C = 6.5 pF·cfac:
 
 | Quantity | tt | ss | ff |
 |---|---|---|---|
 | Ip (source, sink) | 36.5, 36.8 µA | 27.9, 28.4 µA | 49.6, 49.9 µA |
-| A0 | 6.99 | 4.76 | 9.57 |
+| A0 | 8.72 | 5.84 | 11.94 |
 | ωa/2π | 142.4 MHz | 99.1 MHz | 221.5 MHz |
-| K/2π | 28.9 MHz | 12.6 MHz | 67.0 MHz |
-| ωn/2π | 64.1 MHz | 35.3 MHz | 121.8 MHz |
-| ζ | 1.11 | 1.40 | 0.91 |
-| A0·Kc | 8.0 /V | 5.5 /V | 11.0 /V |
-| Room a side | 9.9 mV | 14.6 mV | 7.3 mV |
+| K/2π | 36.1 MHz | 15.5 MHz | 83.6 MHz |
+| ωn/2π | 71.7 MHz | 39.1 MHz | 136.1 MHz |
+| ζ | 0.99 | 1.27 | 0.81 |
+| A0·Kc | 10.0 /V | 6.7 /V | 13.7 /V |
 
-With 8.5 pF and 45 fF (commit b0e45c0) they were ζ 0.90, 1.14 and 0.74 and ωn/2π 39.7, 21.9 and 75.4 MHz. By the formulas the present loop misses the box on ωn at tt and ff and on ζ at tt and ss. The same formulas gave ζ of 0.93 to 1.00 at ss for the loops with 45 fF that rang in the duty bench, because the bench's 3.2 GHz, 60% case has Kc = 1.76 /V at ss and the amplifier has a second pole (phase −169° at 1 GHz at ss). The transients are therefore the evidence for settling (Attempts at ss).
+With the first cut's A0 of 6.99, 4.76 and 9.57 they were ζ 1.11, 1.40 and 0.91 and ωn/2π 64.1, 35.3 and 121.8 MHz, and with 8.5 pF and 45 fF (commit b0e45c0) ζ 0.90, 1.14 and 0.74 and ωn/2π 39.7, 21.9 and 75.4 MHz. By the formulas the present loop misses the box on ωn at tt and ff and on ζ at ss. A0 was raised 1.25 times with the window change, because a higher A0 brings the lock points and the control stage's offset closer to vc − vr = 0 by the same factor while the window's own offsets stay, and it speeds the slow settling at ss. The same formulas gave ζ of 0.93 to 1.00 at ss for the loops with 45 fF that rang in the duty bench, because the bench's 3.2 GHz, 60% case has Kc = 1.76 /V at ss and the amplifier has a second pole (phase −169° at 1 GHz at ss). The transients are therefore the evidence for settling (Attempts at ss).
 
 No choice of C, Rf and Cf brings all three corners into the box while the bias stays as it is. Ip follows (vdd − Vsg)/R while C follows cfac, A0·ωa = Gm1/Cf follows the tail current over the thermal voltage, and ωa follows rfac·cfac. That spread (3.4 times in ωn from ss to ff with 8.5 pF and 45 fF) exceeds the box (2.25).
 
@@ -154,30 +175,31 @@ The window then has to move out with the lock points (edge at about 61 mV, range
 
 ### Amplifier range
 
-The lock points need vctl from about 0.21 V (55% from 40% input at 3.2 GHz) to 0.48 V (45% from 60% input). A single five-transistor stage compressed below about 0.3 V (gain 7.8 falling to 2.5 at 0.27 V), so those cases settled two to three times slower, and a PMOS pair moved the compression to the narrow presets. The amplifier therefore has a second stage. Rf from vctl back to the first stage's output holds that node nearly still, so A0 = Gm1·Rf, and Cf across Rf sets the pole. The balanced output is vdd − Vsg of the common-source device at 20 µA, 0.318 V at tt, 0.322 V at ss and 0.323 V at ff.
+The lock points need vctl from about 0.21 V (55% from 40% input at 3.2 GHz) to 0.48 V (45% from 60% input). A single five-transistor stage compressed below about 0.3 V (gain 7.8 falling to 2.5 at 0.27 V), so those cases settled two to three times slower, and a PMOS pair moved the compression to the narrow presets. The amplifier therefore has a second stage. Rf from vctl back to the first stage's output holds that node nearly still, so A0 = Gm1·Rf, and Cf across Rf sets the pole. The balanced output is 0.310 V at tt, 0.312 V at ss and 0.314 V at ff. It lies 8 mV below the first cut's, because the first stage's small systematic current now flows in a relatively larger Rf.
 
-DC sweep of vc − vr at a common mode of vdd/2, bias cell, amplifier, control stage and driver (hand deck, schematic, run with Cf at 45 fF):
+DC sweep of vc − vr at a common mode of vdd/2, bias cell and amplifier with 25 fF on vctl (scratch deck, schematic, commit e3b3e5b):
 
-| vctl at tt (V) | 0.136 | 0.188 | 0.250 | 0.318 | 0.388 | 0.456 | 0.516 | 0.566 |
-|---|---|---|---|---|---|---|---|---|
-| Small-signal gain | 4.5 | 5.7 | 6.6 | 7.0 | 7.0 | 6.5 | 5.6 | 4.3 |
+| vctl at tt (V) | 0.10 | 0.15 | 0.20 | 0.25 | 0.30 | 0.35 | 0.40 | 0.45 | 0.50 | 0.55 | 0.60 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| vc − vr (mV) | −28.4 | −19.8 | −13.0 | −7.0 | −1.2 | +4.6 | +10.4 | +16.2 | +22.6 | +29.6 | +39.0 |
+| Small-signal gain | 4.9 | 6.8 | 7.8 | 8.4 | 8.7 | 8.8 | 8.6 | 8.3 | 7.6 | 6.4 | 3.9 |
 
-At ss the gain stays above 3.7 from 0.19 to 0.46 V (vc − vr of about −27 to +29 mV), and at ff above 4.4 from 0.09 to 0.58 V. At tt the window edges (−19 and +25 mV) lie inside the linear range, and at ss the upper edge (+31 mV) lies at its end. A higher gain does not widen the room, because the lock points and the linear range both scale as 1/(A0·Kc).
+The gain stays above half of A0 from vc − vr of −31 to +38 mV at tt (vctl 0.09 to 0.59 V), −43 to +43 mV at ss (vctl 0.11 to 0.52 V) and −24 to +32 mV at ff (vctl 0.08 to 0.65 V). The upper window edge therefore lies inside that range at every corner, at ff by 0.6 mV. The lower edge lies beyond it at every corner, which only a duty recovering from below would notice.
 
 ## Duty bench
 
-The duty bench (`benches/duty.py`, bench `duty` of the sign-off configuration, also `make duty CORNER=...` through `benches/blocks.toml`) starts every run from standby exit, as the product does. The operating point is found with stby high, so the loop's own standby circuit holds vc at vdd and vr at vss, and nothing is set by `.ic` or nodesets. stby falls at 1 ns, and the clock (50 Ω source, 20 ps edges, two bench inverters) starts 0.25 ns later on a low phase. Every digital control comes from a PWL source with 20 ps edges through two bench inverters, and every deck carries `.options rshunt=1e9`.
+The duty bench (`benches/duty.py`, bench `duty` of the sign-off configuration, also `make duty CORNER=...` through `benches/blocks.toml`) starts every run from standby exit, as the product does. The operating point is found with stby high, so the loop's own standby circuit holds vc at vdd and vr at vss, and nothing is set by `.ic` or nodesets. stby falls at 1 ns, and the clock (50 Ω source, 20 ps edges, two bench inverters) starts 0.25 ns later on a low phase. Every input duty of this bench is the duty at the duty loop's input (bench inverters), not at clk_in. In the product the receiver, the slave section and its tap buffer widen the duty by a few points before the loop, and from 40% at clk_in the 55% preset miss at ss is larger than this bench's figure. Every digital control comes from a PWL source with 20 ps edges through two bench inverters, and every deck carries `.options rshunt=1e9`.
 
 The sign-off set has four runs, at 2.4 and 3.2 GHz with 40% and 60% input. Each locks at 50% for 40 ns and 16 cycles (duty_error_pct, duty_relock_ns). The two 3.2 GHz runs then take the end preset on their far side by writing it, 55% (pup2) from 40% input and 45% (pdn2) from 60% input, for 35 ns and 16 cycles (preset_error_pct), because those sit nearest the stage's range ends. A 3.2 GHz run lasts 86 ns and a 2.4 GHz run 47.7 ns. The 40 ns is the duty's share of the relock budget.
 
 - The figure of a case is the mean strobe duty at vdd/2 over its last 16 whole cycles, minus its target.
 - A case whose mean over the second 8 of those cycles differs from the first 8 by more than 0.25% prints no figure and fails the bench.
 - duty_relock_ns runs from standby exit to the start of the first cycle after which every cycle of the lock case lies within 50 ± 1.5%. A lock case that ends outside that band prints no relock and fails the bench.
-- Each case also prints the share of its figure's cycles for which win was high.
+- Each case prints the share of its figure's cycles for which win was high (win_high_pct, 100.00 only when win stayed high over all of them), also when it drifts. The row duty_window_held, the project's own in `signoff/strobe.toml` and `benches/blocks.toml`, asks for 100% in every case and seed, because the controller asserts lock only after win has read inside for 32 logic cycles.
 
-Eight seeded runs follow at 3.2 GHz, each drawing DELVTRAND on every FinFET of the loop with σ = sigvt/√nfin from its seed and each one segment of 50 ns and 16 cycles from standby exit. Seeds 1 to 4 lock at 50% from the input duty of the 3.2 GHz lock case with the larger |error|. Seeds 5 to 8 have the end preset written before standby exit, at the 3.2 GHz end-preset case with the larger |error|. A nominal case that failed counts as nearest the limit (`nearest_limit` in the bench). The 50 ns covers the slowest relock measured so far, 42 ns at ss. Every seed prints its figure under the row's name, so duty_error and duty_preset_error take the worst over the nominal cases and the seeds, and each group prints its mean and σ.
+Twelve seeded runs follow at 3.2 GHz, each drawing DELVTRAND on every FinFET of the loop with σ = sigvt/√nfin from its seed and each one segment of 50 ns and 16 cycles from standby exit. Seeds 1 to 4 lock at 50% from the input duty of the 3.2 GHz lock case with the larger |error|. Seeds 5 to 8 have the end preset written before standby exit, at the 3.2 GHz end-preset case with the larger |error|. Seeds 9 to 12 lock at 50% from the other input duty, so that both input duties are drawn at every corner. A nominal case that failed counts as nearest the limit (`nearest_limit` in the bench). The 50 ns covers the slowest relock measured so far, 42 ns at ss. Every seed prints its figure under the row's name, so duty_error and duty_preset_error take the worst over the nominal cases and the seeds, and each group prints its mean and σ.
 
-`make duty-presets CORNER=...` runs the rest: the 3.2 GHz runs with their end preset and then the middle presets (47.5% and 52.5%, ordered so that no step exceeds 5%), the 2.4 GHz runs with every preset, and 32 seeds under the same rule (1 to 16 at 50%, 17 to 32 with the end preset written).
+`make duty-presets CORNER=...` runs the rest: the 3.2 GHz runs with their end preset and then the middle presets (47.5% and 52.5%, ordered so that no step exceeds 5%), the 2.4 GHz runs with every preset, and 48 seeds under the same rule (1 to 16 at 50%, 17 to 32 with the end preset written, 33 to 48 at 50% from the other input duty).
 
 Every run uses a 4 ps largest step. Once a time point is rejected in these decks no smaller step recovers (Failures met, step collapse), so a run whose step collapses runs once more at 2 ps, and the bench reports the step used. Every ngspice run of the bench starts at a niceness of 10, so that in the sign-off run it leaves the cores to the loop bench's settling runs. DUTY_SET, DUTY_RUNS, DUTY_PRESETS, DUTY_SEEDS, DUTY_JOBS (3 by default), DUTY_LOCK_NS and DUTY_FAST_LOCK select the preset set, a shorter or a diagnostic run. `make duty-fast-lock-off` runs the bench at tt with fl_en low, a 300 ns lock case and no seeds.
 
@@ -211,6 +233,10 @@ That is 4.2 to 6.1 CPU s a simulated ns at the 4 ps step, against about 2.7 in t
 - **Shared park node at vr.** Pump P's switch nodes moved by vc − vr at every commutation, and the lock point followed vc − vr by 0.16% per 25 mV (block deck, tt). Pump P parks at vc on its own buffer.
 - **Weak standby holds.** 2-fin hold switches left vc at 0.41 V 20 ns after standby entry. They are 8-fin LVT.
 - **Amplifier output floor and mirror offset.** The single-stage amplifier compressed below 0.3 V (Amplifier range), which the second stage fixed. A 2-fin mirror load added about 20 mV of offset, and the mirror is 32 fins.
+- **Window edges moved with mismatch.** The controller asserts lock only after win has read inside for 32 logic cycles, but in seeded runs at tt the loop locked with win low: in the duty bench (`DUTY_RUNS=3g2_40,3g2_60 DUTY_SEEDS=3`, commit 02e7c09) seed 3, locking at 50% from 40% input at 3.2 GHz, held 50.38% with win low over its whole figure, and in the 32 seeds of `make duty-presets` (commit 734f256) 8 of 16 with the 55% preset written locked outside the window. DC sweeps of the bias cell and the window part of `duty_vddc` over 30 to 40 draws at tt put the edges' spread at 9 to 11 mV σ, from the ladder's 1-fin current sources (7 to 8 mV), the bias cell's 2-fin diodes that set their current (5 to 9 mV), the one-stage ladder buffer (3.7 mV) and the window comparators (5 to 6 mV), and the amplifier's own offset was 6.1 mV σ. The duty bench printed win's share but held no limit on it. The ladder is now a divider from the rails around a two-stage buffer, the window comparators and the amplifier are wider, the bias diodes are four times wider, and the bench holds win high in every case and seed (row duty_window_held).
+  - The larger input pair in the one-stage buffer put vrb 4.5 mV above vr at tt and 20 mV at ss, because the input device with the output on its drain sees another drain voltage, so the buffer got a second stage.
+  - A symmetric window of ±42 mV at tt with the first cut's A0 slowed the approach from standby exit at ss so much that 2.4 GHz from 60% input still drifted by 0.263% over its figure (0.202% before). A0 raised 1.25 times brings the lock points and the control stage's offset 1.25 times closer to vc − vr = 0, so the upper edge could come in to +34 mV, and that case then settled with 0.019% of drift.
+  - With the upper edge at +34 mV and the lower one at −47 mV the model bench centred its window at 38 mV at ss, and the model's relock of the ss cases that settle grew from 26.6 to 39.6 ns to 36.4 to 47.5 ns. The upper edge came in to +30 mV, where the highest lock points at tt still have 3σ of offsets with room, and the model bench reads its symmetric window from the upper taps, because standby exit enters from above.
 - **Window comparators without logic levels.** The five-transistor window comparators sat at 0.25 to 0.54 V when untripped, so win was 1 mV at ss in the closed loop and lock could not rise. Each has a second stage and an inverter, and the ladder buffer's devices are stacked, which brought its offset at ss from +17 to +9.4 mV.
 - **Overdamped, then underdamped loop.** C = 15 pF and C_A = 25 fF left a slow pole of about 11 ns at tt, so C went to 8.5 pF (ζ = 0.90 at tt). At ss that loop then rang after the window entry (Attempt 1), and C = 6.5 pF with Cf = 22 fF settles it.
 - **Source stack without headroom at ss.** The PMOS source stack's output conductance leaves 0.30% of duty over 40 mV of vc − vr at ss (Presets). Not fixed.
@@ -221,6 +247,37 @@ That is 4.2 to 6.1 CPU s a simulated ns at the 4 ps step, against about 2.7 in t
 - **Bench fault in `settle_figures`.** A flat dec made the margin's `except` clause rebind the name of the slave errors, and the loop bench died with an UnboundLocalError. The exception has its own name, and `tests/test_loop.py` covers a flat dec.
 
 ## Results
+
+The first section below is the loop as built. Every section after it ran with the ladder fed by current sources, the one-stage ladder buffer and the first cut's amplifier and bias cell, which commit e3b3e5b replaced.
+
+### Sign-off set of commit c18b91f
+
+`DUTY_JOBS=4 signoff sim benches/blocks.toml duty --corner CORNER` at each corner, the three corners side by side with other runs, schematic. Nominal cases (error in % of duty, drift in brackets where it exceeds 0.01%):
+
+| Case | tt | ss | ff |
+|---|---|---|---|
+| 3g2_40, 50% | +0.000 | none (−3.154, drift +0.583) | +0.010 |
+| 3g2_40, 55% | −0.297 | −2.804 (+0.074) | −0.219 |
+| 3g2_60, 50% | −0.089 | −0.170 (+0.014) | +0.232 |
+| 3g2_60, 45% | +0.098 | +0.041 | +0.386 |
+| 2g4_40, 50% | −0.069 | none (−1.878, drift +0.432) | +0.053 |
+| 2g4_60, 50% | +0.031 | −0.234 (+0.131) | +0.142 |
+| duty_relock_ns | 7.92 to 12.52 | 23.27 (3g2_60), 32.55 (2g4_60), none from 40% input | 9.77 to 15.83 |
+| win_high_pct | 100.00 in every case | 100.00 in every case | 100.00 in every case |
+
+Against the clean-clone sign-off run of commit 9a32ea4 on the earlier loop, the relock at tt fell from 15.1 to 16.0 ns to 7.9 to 12.5 ns and at ff from 9.2 to 20.0 ns to 9.8 to 15.8 ns. At ss the cases from 40% input still fail, with less drift (+0.583% and +0.432% against +0.600% and +0.546%) and the 55% preset 2.804% short against 3.393%, 3g2_60 relocks in 23.27 ns against 22.34 ns, and 2g4_60 in 32.55 ns against 33.80 ns.
+
+The 12 seeds of the same runs (error in % of duty; seeds draw other offsets than on the earlier loop, because the device list changed):
+
+| Group | tt | ss | ff |
+|---|---|---|---|
+| Seeds 1 to 4, lock case nearest the limit | 3g2_60: +0.176, +0.223, +0.379, +0.055 | 3g2_40: seed 2 −1.315; seeds 1, 3 and 4 drift by 0.433, 0.480 and 0.276% | 3g2_60: +0.060, +0.447, +0.471, +0.172 |
+| Seeds 5 to 8, end preset written | 3g2_40 at 55%: +0.675, −0.998, −0.497, −0.244 (σ 0.701%) | 3g2_40 at 55%: −2.052, −3.259, −1.738, −1.827 | 3g2_60 at 45%: +1.021, −0.786, −0.073, −0.169 (σ 0.751%) |
+| Seeds 9 to 12, the other lock case | 3g2_40: −0.165, −0.516, +0.540, +0.427 (σ 0.499%) | 3g2_60: −0.140, −0.488, +0.438, +0.369 (σ 0.439%) | 3g2_40: −0.137, −0.608, +0.513, +0.587 (σ 0.567%) |
+| win_high_pct | 100.00 in every seed | 100.00 in every seed | 100.00 in every seed |
+| CPU of the set (939 ns) | 2288 s | 2193 s | 2851 s |
+
+Both duty rows and duty_window_held are met at tt and ff with every seed, and duty_window_held at ss too. The seeds at 50% from 40% input at tt, where the earlier loop had locked with win low, all hold win high.
 
 ### Clean-clone sign-off run of commit 3355ab0
 

@@ -96,7 +96,7 @@ In 10 ns cut pairs at tt, ss and ff the merged gates and the buffers left out to
 | loop | 4 before the settling run (line table beside the two transistor calibration decks), then the settling run beside the two ten-cycle runs one after the other | `LOOP_START_JOBS`, default 4, and `LOOP_JOBS`, default 2 |
 | line_mismatch | 1 (cascade, then the seeds) | `WORKERS` in `benches/line_mismatch.py` |
 | line | 2 (the coarse codes only) | `WORKERS` in `benches/line.py` |
-| duty | 3 (four runs, then 8 seeds) | `DUTY_JOBS` |
+| duty | 3 (four runs, then 12 seeds) | `DUTY_JOBS` |
 
 Every ngspice run of the line, line_mismatch and duty benches starts at a niceness of 10, which leaves the cores to the loop bench, whose settling runs set the length of the sign-off run.
 
@@ -182,6 +182,8 @@ CPU of each run in the a907c72 run (the bench's own figure), with the 9a32ea4 ru
 | Logic bench `rtl`, once | 136 s | | | 200 |
 
 The loop's line table is not timed by the bench. The settling runs, the duty bench and line_mismatch are over their budgets, and the pending list carries each. The settling run at ff set the length.
+
+The duty bench's sign-off set has 12 seeds since commit 02e7c09, four more than in the runs above (939 ns a corner against 715). `signoff sim` of that set at commit c18b91f, beside other runs on another machine, took 2288, 2193 and 2851 CPU s at tt, ss and ff.
 
 ## Results
 

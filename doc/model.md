@@ -169,7 +169,7 @@ The runs (`benches/model_runs.py`, `benches/model_cases.py`) take the unchanged 
 
 A time is the start of the first input period from which the slave error stays within ±6 ps and the duty error within ±1.5% for at least 100 ns, which is longer than eight fine updates at 2.4 GHz and about ten of the duty loop's slowest time constants. No time comes from a flag. cold_lock_ns, relock_ns and relock_slow_ns are the worst over the cases. A case that never settles gives no time, its figure is left out so that its row fails, and the other figures stand.
 
-The records measured at each corner (schematic, runs below):
+The records measured at each corner (schematic, `signoff sim signoff/strobe.toml model` at commit c18b91f). window_v and region_edges_v are the upper taps, because standby exit enters the window from above; the lower window edge lies further out (duty loop notes, Fast lock).
 
 | Field | tt | ss | ff |
 |---|---|---|---|
@@ -177,27 +177,29 @@ The records measured at each corner (schematic, runs below):
 | detector_offset_ps | +0.050 | −0.100 | +0.128 |
 | pump_current_a | 36.67e-6 | 28.30e-6 | 49.72e-6 |
 | cap_f | 6.5e-12 | 7.8e-12 | 5.2e-12 |
-| amp_gain | 6.993 | 4.759 | 9.568 |
-| amp_pole1_hz, amp_pole2_hz | 146.5e6, 1.699e9 | 103.1e6, 0.903e9 | 228.6e6, 3.165e9 |
-| kc_per_v | 1.222 | 1.288 | 1.179 |
-| centre_skew | +0.0548 | −0.0347 | +0.0872 |
-| range_low, range_high | −0.314, +0.178 | −0.216, +0.164 | −0.347, +0.166 |
-| window_v | 0.0221 | 0.0213 | 0.0233 |
-| region_edges_v | 0.0398, 0.0575, 0.0752 | 0.0383, 0.0553, 0.0723 | 0.0420, 0.0606, 0.0792 |
-| branch_multiples | 3.14, 6.73, 10.24, 14.43 | 5.31, 8.18, 10.58, 12.44 | 2.59, 6.23, 9.96, 15.70 |
-| preset_sinks | 0.3568, 0.1903, 0, 0.1898, 0.3560 | 0.3560, 0.1897, 0, 0.1833, 0.3455 | 0.3566, 0.1902, 0, 0.1903, 0.3568 |
-| stage_curve, shift at drive −0.1, −0.05, +0.05, +0.1 V | −0.129, −0.064, +0.062, +0.113 | −0.121, −0.064, +0.079, +0.130 | −0.125, −0.061, +0.059, +0.109 |
+| amp_gain | 8.784 | 5.997 | 11.975 |
+| amp_pole1_hz, amp_pole2_hz | 147.1e6, 2.133e9 | 103.7e6, 1.143e9 | 229.6e6, 3.955e9 |
+| kc_per_v | 1.204 | 1.272 | 1.161 |
+| centre_skew | +0.0653 | −0.0186 | +0.0980 |
+| range_low, range_high | −0.333, +0.171 | −0.237, +0.150 | −0.364, +0.157 |
+| window_v | 0.0296 | 0.0282 | 0.0312 |
+| region_edges_v | 0.0494, 0.0691, 0.0889 | 0.0469, 0.0655, 0.0842 | 0.0519, 0.0727, 0.0935 |
+| branch_multiples | 3.15, 6.79, 10.25, 14.28 | 5.07, 8.06, 10.52, 12.40 | 2.60, 6.31, 10.03, 15.50 |
+| preset_sinks | 0.3568, 0.1903, 0, 0.1898, 0.3560 | 0.3560, 0.1898, 0, 0.1832, 0.3453 | 0.3566, 0.1902, 0, 0.1903, 0.3568 |
+| stage_curve, shift at drive −0.1, −0.05, +0.05, +0.1 V | −0.129, −0.063, +0.061, +0.110 | −0.126, −0.067, +0.075, +0.121 | −0.125, −0.061, +0.058, +0.106 |
 
-Against the typed-in records the second pole is 2.2 to 2.7 times higher (the right-half-plane zero of the 22 fF amplifier lies at 1.1 to 4.4 GHz, where the estimate had taken the older 45 fF amplifier's phase), the centre skew is the duty at the balance rather than the mid-point of the range ends, and the branches beyond the window carry 12 to 16 Ip in the outer region rather than 22, with pump N's sink branch 11 to 49% above pump P's source branch. The duty loop notes' branch multiples come from the unit sizes, and the cause of the difference was not looked into.
+With the earlier amplifier and ladder (commit dce40be) amp_gain was 6.99, 4.76 and 9.57 and window_v, the centred half width, 22.1, 21.3 and 23.3 mV. Against the typed-in records the second pole is 2.2 to 2.7 times higher (the right-half-plane zero of the 22 fF amplifier lies at 1.1 to 4.4 GHz, where the estimate had taken the older 45 fF amplifier's phase), the centre skew is the duty at the balance rather than the mid-point of the range ends, and the branches beyond the window carry 12 to 16 Ip in the outer region rather than 22, with pump N's sink branch 11 to 49% above pump P's source branch. The duty loop notes' branch multiples come from the unit sizes, and the cause of the difference was not looked into.
 
-Model figures on the records measured at each corner, run `signoff sim signoff/strobe.toml model` at commit dce40be (tt and ff) and fc83798 (ss). The clean-clone sign-off run of commit ba5bd08 gave the same records and figures to the printed digits, with 300, 292 and 314 CPU s at tt, ss and ff.
+Model figures on the records measured at each corner, the same runs at commit c18b91f, beside other runs:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | cold_lock_ns | 162.6 | 110.9 | 165.9 | 600 ns |
-| relock_ns, fast lock on | 23.1 | none; 26.6 to 39.6 over the seven cases that settle | 13.4 | 64 ns, 32 ns stretch |
-| relock_slow_ns, fast lock off | 302.8 | none; 157.5 to 493.8 over those cases | 188.1 | |
-| CPU, decks and runs | 281 s | 291 s | 327 s | 600 s on the slower machine |
+| relock_ns, fast lock on | 21.8 | none; 33.9 to 41.9 over the seven cases that settle | 12.8 | 64 ns, 32 ns stretch |
+| relock_slow_ns, fast lock off | 284.4 | none; 149.7 to 471.9 over those cases | 178.1 | |
+| CPU, decks and runs | 164 s | 160 s | 169 s | 600 s on the slower machine |
+
+With the earlier amplifier and ladder (commit dce40be, and the clean-clone sign-off run of commit ba5bd08 to the printed digits) relock_ns was 23.1 ns at tt and 13.4 ns at ff, and 26.6 to 39.6 ns over the seven ss cases that settle.
 
 Every cold lock is longest at 2.4 GHz, where the search runs furthest. At ss the 55% preset from 40% input never comes within 1.5%, because the stage's wide end stops the strobe at 52.9% (centre skew −3.5%, wide end +16.4% of the period), the duty loop's miss at ss that the duty bench shows too. The slowest relock with fast lock off is the 45% preset from 60% input at every corner.
 
@@ -220,6 +222,8 @@ The clean-clone sign-off run of commit ba5bd08 (model on records measured at the
 | Dither codes, run and model | 44-45, 44-45 | 25-26, 25-26 | 65-66, 65-66 | |
 | Update period, run and model | 8.75 ns, 8.75 ns | 8.75 ns, 8.75 ns | 8.75 ns, 8.75 ns | |
 
+With the widened amplifier and the resistor ladder (commit 6aafd9c, `signoff sim signoff/strobe.toml loop` at each corner, beside other runs) the agreement was 0.42 and 5.69% at tt, 1.31 and 14.77% at ss and 2.00 and 5.54% at ff, with the same dither codes and update period. The loop bench was not run on commit c18b91f, whose upper window edge and model window differ, before the sign-off run.
+
 The first attempt used the stage's fitted Kc of 1.29 /V at ss, while the run's step from 55.5% down to 50% lies where the stage's slope is 1.57 /V. The model's duty then left the run's, falling faster in the first nanoseconds and slower after them, and the figure was 21.2% against 20%. With the measured curve it is 14.3%, of which most is the run's static offset (it settles at 49.77%, the model at 50.00%), which the model leaves out with the driver's and receiver's duty distortion.
 
 ![Model against the settling runs](model_agreement.png)
@@ -229,7 +233,7 @@ The first attempt used the stage's fitted Kc of 1.29 /V at ss, while the run's s
 ## Not in the model
 
 - the receiver's duty distortion (−0.2 to −0.5% of the period in the clocking notes) and its gating beyond holding every state,
-- the window's offset from vr (vrb − vr of +3.2 mV at tt and +9.4 mV at ss), so the model's window is centred,
+- the window's lower edge, which lies further from vr than the upper one (−47 against +30 mV at tt), so the model's window is the upper edge on both sides,
 - the amplifier's falling gain away from balance, and the stage curve's change with input duty and frequency (the curve is measured at 3.2 GHz with 50% input; Kc spans 0.71 to 1.76 /V at ss over 40 to 60% input),
 - the master path's offset in the model bench's record (the loop bench adds it from its calibration decks),
 - the stage's ready time after standby exit (up to 5 ns of strobe held low),
