@@ -235,7 +235,7 @@ That is 4.2 to 6.1 CPU s a simulated ns at the 4 ps step, against about 2.7 in t
 - **Amplifier output floor and mirror offset.** The single-stage amplifier compressed below 0.3 V (Amplifier range), which the second stage fixed. A 2-fin mirror load added about 20 mV of offset, and the mirror is 32 fins.
 - **Window edges moved with mismatch.** The controller asserts lock only after win has read inside for 32 logic cycles, but in seeded runs at tt the loop locked with win low: in the duty bench (`DUTY_RUNS=3g2_40,3g2_60 DUTY_SEEDS=3`, commit 02e7c09) seed 3, locking at 50% from 40% input at 3.2 GHz, held 50.38% with win low over its whole figure, and in the 32 seeds of `make duty-presets` (commit 734f256) 8 of 16 with the 55% preset written locked outside the window. DC sweeps of the bias cell and the window part of `duty_vddc` over 30 to 40 draws at tt put the edges' spread at 9 to 11 mV σ, from the ladder's 1-fin current sources (7 to 8 mV), the bias cell's 2-fin diodes that set their current (5 to 9 mV), the one-stage ladder buffer (3.7 mV) and the window comparators (5 to 6 mV), and the amplifier's own offset was 6.1 mV σ. The duty bench printed win's share but held no limit on it. The ladder is now a divider from the rails around a two-stage buffer, the window comparators and the amplifier are wider, the bias diodes are four times wider, and the bench holds win high in every case and seed (row duty_window_held).
   - The larger input pair in the one-stage buffer put vrb 4.5 mV above vr at tt and 20 mV at ss, because the input device with the output on its drain sees another drain voltage, so the buffer got a second stage.
-  - A symmetric window of ±42 mV at tt with the first cut's A0 slowed the approach from standby exit at ss so much that 2.4 GHz from 60% input still drifted by 0.263% over its figure (0.202% before). A0 raised 1.25 times brings the lock points and the control stage's offset 1.25 times closer to vc − vr = 0, so the upper edge could come in to +34 mV, and that case then settled with 0.019% of drift.
+  - In scratch variants run through the duty bench before commit e3b3e5b, a symmetric window of ±42 mV at tt with the first cut's A0 slowed the approach from standby exit at ss so much that 2.4 GHz from 60% input still drifted by 0.263% over its figure (0.202% before). A0 raised 1.25 times brings the lock points and the control stage's offset 1.25 times closer to vc − vr = 0, so the upper edge could come in to +34 mV, and that case then settled with 0.019% of drift.
   - With the upper edge at +34 mV and the lower one at −47 mV the model bench centred its window at 38 mV at ss, and the model's relock of the ss cases that settle grew from 26.6 to 39.6 ns to 36.4 to 47.5 ns. The upper edge came in to +30 mV, where the highest lock points at tt still have 3σ of offsets with room, and the model bench reads its symmetric window from the upper taps, because standby exit enters from above.
 - **Window comparators without logic levels.** The five-transistor window comparators sat at 0.25 to 0.54 V when untripped, so win was 1 mV at ss in the closed loop and lock could not rise. Each has a second stage and an inverter, and the ladder buffer's devices are stacked, which brought its offset at ss from +17 to +9.4 mV.
 - **Overdamped, then underdamped loop.** C = 15 pF and C_A = 25 fF left a slow pole of about 11 ns at tt, so C went to 8.5 pF (ζ = 0.90 at tt). At ss that loop then rang after the window entry (Attempt 1), and C = 6.5 pF with Cf = 22 fF settles it.
