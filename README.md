@@ -59,7 +59,7 @@ Every figure below comes from the schematic (transistors, with 0.15 fF on every 
 | Cold lock to both the phase and duty limits, worst of 2.4, 2.8 and 3.2 GHz from 40 and 60% input | 162.6 ns (tt), 110.9 ns (ss), 165.9 ns (ff) | ≤ 600 ns | `model`, `signoff sim` at commit c18b91f, loop model on records measured at the corner (model) |
 | Relock from standby exit to both limits, fast lock on | 21.8 ns (tt), 12.8 ns (ff); no figure at ss, where the 55% preset from 40% input never comes within 1.5% (the stage's wide end), the other cases 33.9 to 41.9 ns | ≤ 64 ns, 32 ns stretch | same runs |
 | Relock with fast lock off | 284.4 ns (tt), 178.1 ns (ff); 149.7 to 471.9 ns at ss over the cases that settle | | same runs |
-| Model against the settling run, phase and duty | 0.42 and 5.69% (tt), 1.31 and 14.77% (ss), 2.00 and 5.54% (ff) | ≤ 20% | `loop`, `signoff sim` at commit 6aafd9c, model on records measured at the corner against the settling run; the loop bench was not run on commit c18b91f before the sign-off run |
+| Model against the settling run, phase and duty | 0.42 and 5.69% (tt), 1.31 and 14.77% (ss), 2.00 and 5.54% (ff) | ≤ 20% | `loop`, `signoff sim` at commit 6aafd9c and the clean-clone sign-off run of commit 01c943e (same figures), model on records measured at the corner against the settling run |
 | Logic bench: failed checks, cases | 0 failures and 28 cases, with 3 listed misses: cold lock on the ss table from 40% input never asserts lock, because the ss record's duty loop locks outside the window (the duty loop's ss miss) | 0, at least 8 | `rtl`, clean-clone sign-off run of commit a907c72, RTL around the loop model with typed-in records (model, not transistors) |
 | Controller flops | 154 | ≤ 250 | Yosys generic synthesis of `rtl/` |
 | Control stage and driver random jitter, estimate from .noise sensitivities | 0.42 ps falling and 0.28 ps rising (3.2 GHz), 0.60 and 0.41 ps (2.4 GHz) an edge | 0.3 ps planned | hand estimate in `doc/control_stage.md`, tt |

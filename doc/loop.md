@@ -183,7 +183,7 @@ CPU of each run in the a907c72 run (the bench's own figure), with the 9a32ea4 ru
 
 The loop's line table is not timed by the bench. The settling runs, the duty bench and line_mismatch are over their budgets, and the pending list carries each. The settling run at ff set the length.
 
-The duty bench's sign-off set has 12 seeds since commit 02e7c09, four more than in the runs above (939 ns a corner against 715). `signoff sim` of that set at commit c18b91f, beside other runs on another machine, took 2288, 2193 and 2851 CPU s at tt, ss and ff.
+The duty bench's sign-off set has 12 seeds since commit 02e7c09, four more than in the runs above (939 ns a corner against 715). `signoff sim` of that set at commit c18b91f, beside other runs on another machine, took 2288, 2193 and 2851 CPU s at tt, ss and ff. The clean-clone `.ci/run` of commit 01c943e on that machine took about 49 minutes with a ten-cycle run of 347 CPU s at the lower code at tt, about 98 minutes scaled to the slowest machine, and its settling runs gave the earlier loop figures to the printed digits.
 
 ## Results
 

@@ -222,7 +222,7 @@ The clean-clone sign-off run of commit ba5bd08 (model on records measured at the
 | Dither codes, run and model | 44-45, 44-45 | 25-26, 25-26 | 65-66, 65-66 | |
 | Update period, run and model | 8.75 ns, 8.75 ns | 8.75 ns, 8.75 ns | 8.75 ns, 8.75 ns | |
 
-With the widened amplifier and the resistor ladder (commit 6aafd9c, `signoff sim signoff/strobe.toml loop` at each corner, beside other runs) the agreement was 0.42 and 5.69% at tt, 1.31 and 14.77% at ss and 2.00 and 5.54% at ff, with the same dither codes and update period. The loop bench was not run on commit c18b91f, whose upper window edge and model window differ, before the sign-off run.
+With the widened amplifier and the resistor ladder (commit 6aafd9c, `signoff sim signoff/strobe.toml loop` at each corner, beside other runs) the agreement was 0.42 and 5.69% at tt, 1.31 and 14.77% at ss and 2.00 and 5.54% at ff, with the same dither codes and update period. The clean-clone sign-off run of commit 01c943e, with the upper edge at +30 mV and the model's window from the upper taps, gave the same figures to the printed digits.
 
 The first attempt used the stage's fitted Kc of 1.29 /V at ss, while the run's step from 55.5% down to 50% lies where the stage's slope is 1.57 /V. The model's duty then left the run's, falling faster in the first nanoseconds and slower after them, and the figure was 21.2% against 20%. With the measured curve it is 14.3%, of which most is the run's static offset (it settles at 49.77%, the model at 50.00%), which the model leaves out with the driver's and receiver's duty distortion.
 
