@@ -44,7 +44,7 @@ C {lab_pin.sym} 1260 70 0 0 {name=l17 lab=bt}
 C {lab_pin.sym} 1220 100 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 1260 130 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1260 100 0 0 {name=l20 lab=vss}
-T {40 uA, so vrb slews from its standby level to vr within about 1 ns of standby exit} 1200 145 0 0 0.2 0.2 {}
+T {40 uA, so vrb follows vr soon after standby exit; at 10 uA it took over 3 ns} 1200 145 0 0 0.2 0.2 {}
 C {pfet.sym} 1500 100 0 0 {name=N6 model=pmos_lvt nfin=32}
 C {lab_pin.sym} 1520 70 0 0 {name=l21 lab=ha}
 C {lab_pin.sym} 1480 100 0 0 {name=l22 lab=stby}
@@ -569,7 +569,7 @@ C {lab_pin.sym} 220 2870 0 0 {name=l417 lab=bs1}
 C {lab_pin.sym} 180 2900 0 0 {name=l418 lab=vrb}
 C {lab_pin.sym} 220 2930 0 0 {name=l419 lab=bt}
 C {lab_pin.sym} 220 2900 0 0 {name=l420 lab=vss}
-T {1024-fin pair and 256-fin mirror for 1.2 mV offset sigma at tt} 160 2945 0 0 0.2 0.2 {}
+T {1024-fin pair and 256-fin mirror for 1.1 mV offset sigma at tt} 160 2945 0 0 0.2 0.2 {}
 C {nfet.sym} 460 2900 0 0 {name=N102 model=nmos_slvt nfin=1024}
 C {lab_pin.sym} 480 2870 0 0 {name=l421 lab=bs2}
 C {lab_pin.sym} 440 2900 0 0 {name=l422 lab=vr}
@@ -689,7 +689,7 @@ C {capa.sym} 1240 3500 0 0 {name=C1 value="\{100f*cfac\}" m=1}
 C {lab_pin.sym} 1240 3470 0 0 {name=l507 lab=bz}
 C {lab_pin.sym} 1240 3530 0 0 {name=l508 lab=vrb}
 T {LADDER BUFFER OUTPUT} 160 3420 0 0 0.3 0.3 {}
-T {output stack at the mirror's density, so both input drains sit at the same voltage and the stage adds no offset} 160 3545 0 0 0.2 0.2 {}
+T {output stack at the mirror's density, so both input drains sit at the same voltage and the stage adds no systematic offset} 160 3545 0 0 0.2 0.2 {}
 T {80 uA sink; the output stack at 80 uA keeps the mirror's density} 680 3545 0 0 0.2 0.2 {}
 T {Miller compensation with a nulling resistor} 940 3545 0 0 0.2 0.2 {}
 T {lower window edge 47 mV at tt, so the lock points from 40% input at ss sit inside it with their offsets} 940 345 0 0 0.2 0.2 {}
